@@ -30,6 +30,7 @@ T_SETTLE = 50e-9       # specification: the locked window starts 50 ns after the
 T_WINDOW = 100e-9      # and lasts at least 100 ns (25 reference cycles)
 T_STOP = T_SETTLE + T_WINDOW + 2e-9
 T_DIVREL = 1.0e-9      # div_rst falls here, in the lean phase run and in the whole deck alike
+T_PHASE = T_DIVREL + 6 * T_REF + 2e-9   # the lean phase run: the divider's first edge and two periods more
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (docs/stepcheck.md, R8)
 D_R2 = 15e-12          # reference divide-by-2, clock to output, at typical (fll decks): aligns r2 with div_out
 # The gm cell's polarity: positive current into vctl for v(sp) > v(sn), sp and sn being the inverted p1 and
@@ -95,7 +96,7 @@ X1 vdd 0 vctl b0 b1 b2 b3 leanring
 .tran 2p 4.5n
 .save v(x1.rp1)
 """
-    raw = run.ngspice(run.deck(f"lean_{tag}", body))
+    raw = run.ngspice(run.deck(f"lean_{tag}", body), 4.5e-9)
     return run.blumeas("freq", raw, "x1.rp1", run.vdd / 2, 1.5e-9, 4.5e-9)[0]["freq_hz"]
 
 
@@ -168,11 +169,11 @@ Xsp vddl 0 clk_out spine
 Bd d1 0 V = v(x1.rp1) - v(x1.rn1)
 {tap_ic('x1.')}
 .options method=trap
-.tran 2p {T_DIVREL + 6 * T_REF + 2e-9:.6e}
+.tran 2p {T_PHASE:.6e}
 .save v(d1) v(div_out)
 """
     # runs through the divider's first latency and two more of its periods (2 x 2 T_ref)
-    raw = run.ngspice(run.deck("lean_phase", body, ["divider"]))
+    raw = run.ngspice(run.deck("lean_phase", body, ["divider"]), T_PHASE)
     cross = run.edges(raw, "d1", 0.0, LOCK_SENSE)
     div = run.edges(raw, "div_out", run.vdd / 2, "rise", T_DIVREL, 1.0)
     if len(cross) < 10 or len(div) < 2:
@@ -192,7 +193,7 @@ Xsp vddl 0 clk_out spine
 .tran 0.5p {T_STOP:.6e} 0 {MAXSTEP}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd)
 """
-    return run.ngspice(run.deck("loop", body, ["detector", "divider", "blusampler"]))
+    return run.ngspice(run.deck("loop", body, ["detector", "divider", "blusampler"]), T_STOP)
 
 
 def bench():

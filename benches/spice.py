@@ -45,6 +45,8 @@ class Run:
             ap.add_argument("--temp", type=float, default=None)
             ap.add_argument("--dir", default=None)
             ap.add_argument("--behav", action="store_true", help="behavioural leaf blocks from behav/")
+            ap.add_argument("--swap", default="",
+                            help="with --behav: comma-separated leaves taken from blocks/ (transistors)")
             ap.add_argument("--levels", default=os.path.join(ROOT, "blocks"),
                             help="folder of detector.sp, divider.sp and blusampler.sp")
             a = ap.parse_args(argv)
@@ -60,11 +62,15 @@ class Run:
             with open(self.header, "w") as f:
                 f.write(_header.header(a.corner, self.temp))
             self.netlist = os.path.join(self.dir, "cells.spice")
-            src = "behav" if a.behav else "blocks"
+            swap = [c for c in a.swap.split(",") if c]
+            for c in swap:
+                if c not in LEAVES:
+                    raise SystemExit(f"{name}: --swap names {c!r}, which is no leaf block")
             with open(self.netlist, "w") as f:
                 if a.behav:
                     f.write(open(os.path.join(ROOT, "behav", "digital.inc")).read())
                 for c in cells:
+                    src = "behav" if a.behav and c not in swap else "blocks"
                     f.write(open(os.path.join(ROOT, src, c + ".sp")).read() + "\n")
         os.makedirs(self.dir, exist_ok=True)
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
@@ -86,8 +92,10 @@ class Run:
             f.write(body.rstrip() + "\n.end\n")
         return p
 
-    def ngspice(self, deck):
-        """Run one deck in batch mode with one thread; return the raw file. Any error fails the bench."""
+    def ngspice(self, deck, tstop=None):
+        """Run one deck in batch mode with one thread; return the raw file. Any error, an aborted
+        analysis, or a transient that stops short of tstop fails the bench. A 'singular matrix' warning
+        that gmin stepping then resolves (dynamic TSPC nodes at the operating point) is not an error."""
         base = deck[:-3]
         raw, log = base + ".raw", base + ".log"
         for p in (raw, log):
@@ -99,10 +107,15 @@ class Run:
                                 stdout=lf, stderr=subprocess.STDOUT).returncode
         text = open(log, errors="replace").read()
         bad = [l for l in text.splitlines()
-               if re.search(r"\berror\b|aborted|timestep too small|singular matrix|no such vector",
+               if re.search(r"\berror\b|aborted|timestep too small|no such vector|gmin stepping failed|"
+                         r"source stepping failed|no convergence",
                             l, re.I) and "errors found" not in l.lower()]
         if rc != 0 or bad or not os.path.exists(raw) or os.path.getsize(raw) == 0:
             raise BenchError(f"ngspice failed on {deck} (exit {rc}): " + "; ".join(bad[:3]) + f" (log {log})")
+        if tstop is not None:
+            t_last = self.blumeas("span", raw)[0]["t_last"]
+            if t_last < tstop * (1 - 1e-9):
+                raise BenchError(f"{deck}: the transient stopped at {t_last:.4g} s, short of {tstop:.4g} s")
         return raw
 
     def blumeas(self, *args):

@@ -6,6 +6,8 @@
 //   blumeas avg RAW VEC T0 T1
 //   blumeas tie RAW VEC LEVEL PERIOD FREF T0 T1 [--dump FILE]
 //   blumeas jitter TABLE FCARRIER F1 F2
+//   blumeas sweep RAW VEC [VEC ...]
+//   blumeas span RAW
 //
 // Results go to stdout as "name = number" lines (vectors and edges: one item a line).
 // Any fault goes to stderr and exits with code 2; no number is printed then.
@@ -35,6 +37,8 @@ const char* kUsage =
     "  blumeas avg RAW VEC T0 T1\n"
     "  blumeas tie RAW VEC LEVEL PERIOD FREF T0 T1 [--dump FILE]\n"
     "  blumeas jitter TABLE FCARRIER F1 F2\n"
+    "  blumeas sweep RAW VEC [VEC ...]        columns of the last DC sweep, one point a line\n"
+    "  blumeas span RAW                       t_first and t_last of the transient (did it reach its end?)\n"
     "numbers may carry a SPICE scale suffix (f p n u m k meg g t)\n";
 
 struct UsageError : std::runtime_error {
@@ -98,13 +102,25 @@ int cmd_edges(const std::vector<std::string>& a) {
     return 0;
 }
 
+// A measurement window must lie inside the run: a run that stopped early is an error, never a shorter answer.
+void window_inside(const std::vector<double>& t, double t0, double t1, const std::string& path) {
+    if (!t.empty() && t0 >= t.front() && t1 <= t.back()) return;
+    char msg[256];
+    if (t.empty()) std::snprintf(msg, sizeof msg, ": window %.6g .. %.6g s, but the run has no points", t0, t1);
+    else std::snprintf(msg, sizeof msg, ": window %.6g .. %.6g s reaches outside the run (%.6g .. %.6g s)",
+                       t0, t1, t.front(), t.back());
+    throw std::runtime_error(path + msg);
+}
+
 int cmd_freq(const std::vector<std::string>& a) {
     need_args(a, 6, 6);
     const double level = number(a[3], "LEVEL");
     const double t0 = number(a[4], "T0"), t1 = number(a[5], "T1");
     if (!(t0 < t1)) throw UsageError("T0 must be below T1");
     const Plot p = read_transient(a[1]);
-    const std::vector<double> e = crossings(time_vector(p), checked_vector(p, a[2]), level, true, t0, t1);
+    const std::vector<double>& y = checked_vector(p, a[2]);
+    window_inside(time_vector(p), t0, t1, a[1]);
+    const std::vector<double> e = crossings(time_vector(p), y, level, true, t0, t1);
     if (e.size() < 3)
         throw std::runtime_error("freq needs at least 3 rising edges of " + a[2] + " in the window, found " +
                                  std::to_string(e.size()));
@@ -116,7 +132,9 @@ int cmd_avg(const std::vector<std::string>& a) {
     need_args(a, 5, 5);
     const double t0 = number(a[3], "T0"), t1 = number(a[4], "T1");
     const Plot p = read_transient(a[1]);
-    std::printf("avg = %.12g\n", time_average(time_vector(p), checked_vector(p, a[2]), t0, t1));
+    const std::vector<double>& y = checked_vector(p, a[2]);
+    window_inside(time_vector(p), t0, t1, a[1]);
+    std::printf("avg = %.12g\n", time_average(time_vector(p), y, t0, t1));
     return 0;
 }
 
@@ -137,7 +155,9 @@ int cmd_tie(std::vector<std::string> a) {
     if (!(t0 < t1)) throw UsageError("T0 must be below T1");
     if (!(period > 0.0) || !(fref > 0.0)) throw UsageError("PERIOD and FREF must be positive");
     const Plot p = read_transient(a[1]);
-    const std::vector<double> e = crossings(time_vector(p), checked_vector(p, a[2]), level, true, t0, t1);
+    const std::vector<double>& y = checked_vector(p, a[2]);
+    window_inside(time_vector(p), t0, t1, a[1]);
+    const std::vector<double> e = crossings(time_vector(p), y, level, true, t0, t1);
     const Tie r = tie_fit(e, period);
     const std::size_t k1 = whole_cycle_edges(e.size(), period, fref);
     const std::size_t k2 = whole_cycle_edges(e.size(), period, fref / 2.0);
@@ -167,6 +187,36 @@ int cmd_jitter(const std::vector<std::string>& a) {
     return 0;
 }
 
+// The last DC-sweep plot's vectors as columns, one sweep point a line (%.9e), for DC benches.
+int cmd_sweep(const std::vector<std::string>& a) {
+    need_args(a, 3, 64);
+    const std::vector<Plot> plots = read_raw_plots(a[1]);
+    const Plot* dc = nullptr;
+    for (const Plot& p : plots)
+        if (p.plotname.find("DC transfer") != std::string::npos) dc = &p;
+    if (dc == nullptr) throw std::runtime_error(a[1] + ": no DC transfer characteristic plot in raw file");
+    if (dc->complex_data) throw std::runtime_error(a[1] + ": DC plot holds complex data");
+    std::vector<const std::vector<double>*> cols;
+    for (std::size_t i = 2; i < a.size(); ++i) cols.push_back(&checked_vector(*dc, a[i]));
+    if (dc->npoints == 0) throw std::runtime_error(a[1] + ": DC plot has no points");
+    for (std::size_t k = 0; k < dc->npoints; ++k) {
+        for (std::size_t j = 0; j < cols.size(); ++j)
+            std::printf(j ? " %.9e" : "%.9e", (*cols[j])[k]);
+        std::printf("\n");
+    }
+    return 0;
+}
+
+// The transient's first and last time, so that a bench can tell a run that stopped early.
+int cmd_span(const std::vector<std::string>& a) {
+    need_args(a, 2, 2);
+    const Plot p = read_transient(a[1]);
+    const std::vector<double>& t = time_vector(p);
+    if (t.empty()) throw std::runtime_error(a[1] + ": transient plot has no points");
+    std::printf("t_first = %.15e\nt_last = %.15e\npoints = %zu\n", t.front(), t.back(), t.size());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -180,6 +230,8 @@ int main(int argc, char** argv) {
         if (c == "avg") return cmd_avg(a);
         if (c == "tie") return cmd_tie(a);
         if (c == "jitter") return cmd_jitter(a);
+        if (c == "sweep") return cmd_sweep(a);
+        if (c == "span") return cmd_span(a);
         if (c == "-h" || c == "--help" || c == "help") {
             std::fputs(kUsage, stdout);
             return 0;

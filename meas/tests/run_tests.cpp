@@ -373,7 +373,7 @@ void case_tie_pp_exact() {
     clock_times(1.07e-9, 200 * kPs, n, dt, r, f);
     rawwrite::write_file(path("tie.raw"), rawwrite::render({clock_plot(r, f, 20 * kPs, 5)}, true));
     const std::string dump = path("tie.txt");
-    const Run o = blumeas("tie " + path("tie.raw") + " clk 0.5 200p 250meg 0 1e-6 --dump " + dump);
+    const Run o = blumeas("tie " + path("tie.raw") + " clk 0.5 200p 250meg 0 33n --dump " + dump);
     double mean = 0, ss = 0;
     for (int k = 0; k < n; ++k) mean += pat[k % pat.size()] / n;
     for (int k = 0; k < n; ++k) ss += std::pow(pat[k % pat.size()] - mean, 2) / n;
@@ -485,8 +485,19 @@ void case_err_few_edges() {
     rawwrite::write_file(path("few.raw"), rawwrite::render({clock_plot(r, f, 20 * kPs, 10)}, true));
     expect_error(blumeas("freq " + path("few.raw") + " clk 0.5 1n 1.3n"), "at least 3");
     // 10 edges do not make a pair of reference cycles (40 edges)
-    expect_error(blumeas("tie " + path("few.raw") + " clk 0.5 200p 250meg 0 1"), "whole cycle");
+    expect_error(blumeas("tie " + path("few.raw") + " clk 0.5 200p 250meg 1n 2.5n"), "whole cycle");
     expect_error(blumeas("freq " + path("few.raw") + " clk 0.5 1x 2n"), "not a number");
+}
+
+// A window that reaches past the end of the run (a transient that stopped early) is an error, not a
+// measurement of the shorter run.
+void case_err_window_outside() {
+    std::vector<double> r, f;
+    clock_times(1e-9, 200 * kPs, 10, {}, r, f);
+    rawwrite::write_file(path("short.raw"), rawwrite::render({clock_plot(r, f, 20 * kPs, 10)}, true));
+    expect_error(blumeas("tie " + path("short.raw") + " clk 0.5 200p 250meg 1n 1"), "outside the run");
+    expect_error(blumeas("freq " + path("short.raw") + " clk 0.5 1n 1"), "outside the run");
+    expect_error(blumeas("avg " + path("short.raw") + " clk 1n 1"), "outside the run");
 }
 
 struct Case {
@@ -511,6 +522,7 @@ const Case kCases[] = {
     {"jitter: 1/f^2 then flat", case_jitter_f2_then_flat},
     {"jitter: 1/f", case_jitter_f1},
     {"error: jitter range outside the table", case_jitter_outside},
+    {"error: measurement window beyond the end of the run", case_err_window_outside},
     {"error: jitter table with an unparsed line", case_jitter_bad_line},
     {"error: malformed raw header", case_err_bad_header},
     {"error: truncated binary raw", case_err_truncated_binary},

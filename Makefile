@@ -1,0 +1,53 @@
+# blusampler: make targets (architecture section 9). CORNER = tt, ss or ff.
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/blusampler.toml
+SIM    := signoff sim $(CONFIG)
+RUNS   ?= build/runs
+
+.PHONY: all meas blocks vco loop behav-loop stepcheck plots test check clean
+
+all: meas
+
+meas:
+	$(MAKE) -C meas
+
+# Block decks at the corner: the dead-zone windows (R1), the detector, the divider and pump decks, the
+# start-up (R10), then the oscillator bench.
+blocks: meas
+	$(PYTHON) benches/blockdecks.py --corner $(CORNER)
+	$(SIM) vco --corner $(CORNER)
+
+vco: meas
+	$(SIM) vco --corner $(CORNER)
+
+# The main job: the whole transistor loop at the corner (typical by default).
+loop: meas
+	$(SIM) loop --corner $(CORNER)
+
+# The loop on the behavioural blocks of behav/ (how the loop was first closed).
+behav-loop: meas
+	$(PYTHON) benches/loop.py --behav --corner $(CORNER) --dir $(RUNS)/behav-loop-$(CORNER)
+
+# R8: the whole deck's edge times at 1, 2 and 4 ps maximum step on a 20 ns slice.
+stepcheck: meas
+	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER)
+
+# Small PNG plots for docs/ (tuning curves, lock transient), from runs at typical.
+plots: meas
+	$(PYTHON) benches/vco.py --corner tt --temp 25 --dir $(RUNS)/vco-plot
+	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv docs/tuning_tt.png
+	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop-plot
+	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot docs/lock_tt.png
+
+# Short tests with known answers.
+test: meas
+	$(MAKE) -C meas test
+
+# The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	$(MAKE) -C meas clean
+	rm -rf build
