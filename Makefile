@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas blocks vco loop behav-loop stepcheck plots test check clean
+.PHONY: all meas blocks vco loop behav-loop swaps stepcheck plots results test check clean
 
 all: meas
 
@@ -29,9 +29,16 @@ loop: meas
 behav-loop: meas
 	$(PYTHON) benches/loop.py --behav --corner $(CORNER) --dir $(RUNS)/behav-loop-$(CORNER)
 
+# The behavioural-to-transistor swap, one step at a time, the loop after each (docs/swaps.md).
+swaps: meas
+	mkdir -p build
+	$(PYTHON) benches/swaps.py $(RUNS)/swaps > build/swaps.md && mv build/swaps.md docs/swaps.md
+
 # R8: the whole deck's edge times at 1, 2 and 4 ps maximum step on a 20 ns slice.
 stepcheck: meas
-	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER)
+	mkdir -p build
+	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER) > build/stepcheck.md
+	mv build/stepcheck.md docs/stepcheck.md
 
 # Small PNG plots for docs/ (tuning curves, lock transient), from runs at typical.
 plots: meas
@@ -39,6 +46,10 @@ plots: meas
 	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv docs/tuning_tt.png
 	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop-plot
 	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot docs/lock_tt.png
+
+# The README's results table from the last signoff run (build/signoff/blusampler).
+results:
+	$(PYTHON) benches/results.py
 
 # Short tests with known answers.
 test: meas

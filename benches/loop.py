@@ -3,7 +3,8 @@
 spur_dbc, spur_half_dbc, power_mw; architecture section 8).
 
 1. A lean measurement of the ring at this corner (the ring with its taps loaded by inverters, vctl from an
-   ideal source) picks the band: the lowest band whose frequency at the window's middle reaches N x f_ref,
+   ideal source) picks the band: the lowest band whose frequency at the middle of the control window
+   (benches/window.py, at this corner) reaches N x f_ref,
    found in four binary steps, then vctl0 by the secant method until the ring is within 2e-4 of N x f_ref.
    (The logic and the model take this choice over in the next issue.)
 2. A lean phase run: the ring, the sampler, the buffer with its spine load and the divider at (band,
@@ -25,13 +26,21 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_OF_CORNER = {"tt": 20, "ss": 20, "ff": 16}
 PW_CODE = 3            # nominal pulse code (architecture section 4)
-V_MID = 0.35           # middle of the control window (docs/conventions.md)
 T_SETTLE = 50e-9       # specification: the locked window starts 50 ns after the start
 T_WINDOW = 100e-9      # and lasts at least 100 ns (25 reference cycles)
 T_STOP = T_SETTLE + T_WINDOW + 2e-9
 T_DIVREL = 1.0e-9      # div_rst falls here, in the lean phase run and in the whole deck alike
 T_PHASE = T_DIVREL + 6 * T_REF + 2e-9   # the lean phase run: the divider's first edge and two periods more
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (docs/stepcheck.md, R8)
+# The whole deck integrates with the trapezoidal method and a charge tolerance of 1e-17 C: with the
+# default 1e-14 C (far above a 7 nm node's charge) the run stopped with "timestep too small" at ff, where
+# the pulse steers the gm cell's output, and at a 4 ps step at tt; 1e-16 C still stopped at ff at 20.7 ns;
+# Gear ran but drifted 8 ps from the 1 ps run over a 20 ns slice (docs/failures.md, docs/stepcheck.md).
+OPTIONS = "method=trap chgtol=1e-17"
+# Where even that stops with "timestep too small" (so far only at corners whose ring cannot reach N x f_ref,
+# where the pump drives vctl into a rail), the deck is run again with Gear at the same step, and the bench
+# says so (figure integration_fallback): a measured figure with a noted method, never a skipped row.
+FALLBACK = ("method=gear chgtol=1e-17", "2p")
 D_R2 = 15e-12          # reference divide-by-2, clock to output, at typical (fll decks): aligns r2 with div_out
 # The gm cell's polarity: positive current into vctl for v(sp) > v(sn), sp and sn being the inverted p1 and
 # n1. A late ring then sees p1 below n1 at the hold edge and is pushed faster, so the loop locks where
@@ -100,36 +109,41 @@ X1 vdd 0 vctl b0 b1 b2 b3 leanring
     return run.blumeas("freq", raw, "x1.rp1", run.vdd / 2, 1.5e-9, 4.5e-9)[0]["freq_hz"]
 
 
-def choose_band(run, target):
-    """Lowest band fast enough at the window's middle (binary, 4 steps), then vctl0 by secant."""
+def choose_band(run, target, v_mid):
+    """Lowest band fast enough at the window's middle (binary, 4 steps), then vctl0 by secant, kept
+    inside 0..vdd. Where no band and vctl reach the target at this corner, the nearest the ring gets is
+    returned with reached = False: the whole deck still runs, so that its rows are measured (unmet)."""
     lo, hi = 0, 15
     f_mid = {}
     while lo < hi:
         b = (lo + hi) // 2
-        f_mid[b] = ring_freq(run, b, V_MID, f"b{b}_mid")
+        f_mid[b] = ring_freq(run, b, v_mid, f"b{b}_mid")
         if f_mid[b] >= target:
             hi = b
         else:
             lo = b + 1
     band = lo
     if band not in f_mid:
-        f_mid[band] = ring_freq(run, band, V_MID, f"b{band}_mid")
+        f_mid[band] = ring_freq(run, band, v_mid, f"b{band}_mid")
     # secant on vctl from the window's middle and a point 50 mV away on the side of the target
-    v0, f0 = V_MID, f_mid[band]
-    v1 = V_MID - 0.05 if f0 >= target else V_MID + 0.05
+    v0, f0 = v_mid, f_mid[band]
+    v1 = v_mid - 0.05 if f0 >= target else v_mid + 0.05
     f1 = ring_freq(run, band, v1, f"b{band}_s0")
     for i in range(6):
         if abs(f1 - target) / target < 2e-4:
-            break
+            return band, v1, f1, True
         if f1 == f0:
-            raise BenchError(f"ring frequency does not move with vctl at band {band}")
-        v2 = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.0), run.vdd)
+            break
+        v2 = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.0), run.vdd)
+        if v2 == v1:
+            break               # pinned at a rail: the ring cannot reach the target in this band
         v0, f0 = v1, f1
         v1, f1 = v2, ring_freq(run, band, v2, f"b{band}_s{i + 1}")
-    if abs(f1 - target) / target >= 2e-4:
-        raise BenchError(f"no vctl brings band {band} to {target / 1e9:.3f} GHz (last {f1 / 1e9:.4f} GHz)")
-    return band, v1, f1
+    reached = abs(f1 - target) / target < 2e-4
+    if not reached:
+        print(f"note: band {band} reaches {f1 / 1e9:.4f} GHz at vctl {v1:.3f} V, not "
+              f"{target / 1e9:.3f} GHz: the loop runs from there and cannot lock", file=sys.stderr)
+    return band, v1, f1, reached
 
 
 def controls(band, n, t_divrel, t_pfdrel, ref_delay):
@@ -181,7 +195,8 @@ Bd d1 0 V = v(x1.rp1) - v(x1.rn1)
     return cross, div
 
 
-def whole_deck(run, band, vctl0, n, ref_delay, t_pfdrel):
+def whole_deck(run, band, vctl0, n, ref_delay, t_pfdrel, t_stop=T_STOP, maxstep=MAXSTEP, tag="loop",
+               options=OPTIONS):
     body = SPINE + controls(band, n, T_DIVREL, t_pfdrel, ref_delay) + f"""
 Vdl vddl 0 {{vdd}}
 X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd_rst narrow dz_clr
@@ -189,18 +204,20 @@ X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd
 Xsp vddl 0 clk_out spine
 {tap_ic('x1.')}
 .ic v(vctl)={vctl0:.6f} v(x1.xlpf.z)={vctl0:.6f}
-.options method=trap
-.tran 0.5p {T_STOP:.6e} 0 {MAXSTEP}
+.options {options}
+.tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd)
 """
-    return run.ngspice(run.deck("loop", body, ["detector", "divider", "blusampler"]), T_STOP)
+    return run.ngspice(run.deck(tag, body, ["detector", "divider", "blusampler"]), t_stop)
 
 
-def bench():
-    run = Run("loop")
+def near_lock(run):
+    """Steps 1 and 2: the band, vctl0, the reference's delay and pfd_rst's release for this corner."""
     n = N_OF_CORNER[run.corner]
     target = n * F_REF
-    band, vctl0, f0 = choose_band(run, target)
+    import window
+    w_lo, w_hi = window.control_window(run)
+    band, vctl0, f0, reached = choose_band(run, target, 0.5 * (w_lo + w_hi))
     cross, div = phase_run(run, band, vctl0, n)
     # the divider's edges come every 2N VCO periods; the second one is the r2 edge to meet
     t_meet = div[1] - D_R2
@@ -211,7 +228,27 @@ def bench():
     # the first reference edge after pfd_rst falls is the one at t_meet's edge
     e_meet = ref_delay + round((t_meet - ref_delay) / T_REF) * T_REF
     t_pfdrel = e_meet - 1e-9
-    raw = whole_deck(run, band, vctl0, n, ref_delay, t_pfdrel)
+    return dict(n=n, band=band, vctl0=vctl0, f0=f0, reached=reached, w_lo=w_lo, w_hi=w_hi,
+                ref_delay=ref_delay, t_pfdrel=t_pfdrel)
+
+
+def bench():
+    run = Run("loop")
+    s = near_lock(run)
+    n, band, vctl0, f0, reached, w_lo, w_hi = (s[k] for k in ("n", "band", "vctl0", "f0", "reached",
+                                                              "w_lo", "w_hi"))
+    target = n * F_REF
+    fallback = 0
+    try:
+        raw = whole_deck(run, band, vctl0, n, s["ref_delay"], s["t_pfdrel"])
+    except BenchError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        print(f"note: {e}; running the deck again with {FALLBACK[0]} at a {FALLBACK[1]}s step",
+              file=sys.stderr)
+        fallback = 1
+        raw = whole_deck(run, band, vctl0, n, s["ref_delay"], s["t_pfdrel"], maxstep=FALLBACK[1],
+                         tag="loop_fallback", options=FALLBACK[0])
     period = 1.0 / target
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
     tie, _ = run.blumeas("tie", raw, "clk_out", run.vdd / 2, period, F_REF, t0, t1,
@@ -224,12 +261,16 @@ def bench():
     figure("band", band, "%d")
     figure("vctl0_v", vctl0, "%.4f")
     figure("f_lean_ghz", f0 / 1e9, "%.5f")
+    figure("target_reached", int(reached), "%d")
+    figure("vctl_lo_v", w_lo, "%.3f")
+    figure("vctl_hi_v", w_hi, "%.3f")
     figure("tie_pp_ps", tie["tie_pp_ps"], "%.3f")
     figure("tie_rms_ps", tie["tie_rms_ps"], "%.3f")
     figure("spur_dbc", tie["spur_dbc"], "%.2f")
     figure("spur_half_dbc", tie["spur_half_dbc"], "%.2f")
     figure("power_mw", power_mw, "%.3f")
     figure("fll_pulses", len(ups) + len(dns), "%d")
+    figure("integration_fallback", fallback, "%d")
     figure("runtime_s", run.runtime(), "%.0f")
 
 

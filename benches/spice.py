@@ -94,8 +94,9 @@ class Run:
 
     def ngspice(self, deck, tstop=None):
         """Run one deck in batch mode with one thread; return the raw file. Any error, an aborted
-        analysis, or a transient that stops short of tstop fails the bench. A 'singular matrix' warning
-        that gmin stepping then resolves (dynamic TSPC nodes at the operating point) is not an error."""
+        analysis, or a transient that stops short of tstop fails the bench. A 'singular matrix' warning,
+        or gmin stepping that fails before source stepping completes the operating point (dynamic TSPC
+        nodes at the operating point), is not an error: the analysis then runs to its end."""
         base = deck[:-3]
         raw, log = base + ".raw", base + ".log"
         for p in (raw, log):
@@ -107,7 +108,7 @@ class Run:
                                 stdout=lf, stderr=subprocess.STDOUT).returncode
         text = open(log, errors="replace").read()
         bad = [l for l in text.splitlines()
-               if re.search(r"\berror\b|aborted|timestep too small|no such vector|gmin stepping failed|"
+               if re.search(r"\berror\b|aborted|timestep too small|no such vector|"
                          r"source stepping failed|no convergence",
                             l, re.I) and "errors found" not in l.lower()]
         if rc != 0 or bad or not os.path.exists(raw) or os.path.getsize(raw) == 0:

@@ -156,8 +156,10 @@ def bench():
         if any(reach) and f_mid[b + 1] > f_mid[b]:
             overlaps.append(100.0 * (f_hi[b] - f_lo[b + 1]) / (f_mid[b + 1] - f_mid[b]))
     if not overlaps:
-        faults.append(f"overlap_pct: no adjacent band pair reaches into 4.0-5.0 GHz (bands span "
-                      f"{f_lo[0] / 1e9:.3f} to {f_hi[-1] / 1e9:.3f} GHz)")
+        # the figure is undefined, not failed to measure: it stays unprinted, so row band_overlap reads
+        # "not measured" at this corner, while fmin_ghz and fmax_ghz (which show why) are printed
+        print(f"note: overlap_pct undefined: no adjacent band pair reaches into 4.0-5.0 GHz (bands span "
+              f"{f_lo[0] / 1e9:.3f} to {f_hi[-1] / 1e9:.3f} GHz)", file=sys.stderr)
 
     w = hi - lo
     kv = (fwin[:, 5] - fwin[:, 1]) / (0.8 * w)

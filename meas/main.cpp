@@ -8,6 +8,7 @@
 //   blumeas jitter TABLE FCARRIER F1 F2
 //   blumeas sweep RAW VEC [VEC ...]
 //   blumeas span RAW
+//   blumeas table RAW VEC [VEC ...]
 //
 // Results go to stdout as "name = number" lines (vectors and edges: one item a line).
 // Any fault goes to stderr and exits with code 2; no number is printed then.
@@ -39,6 +40,7 @@ const char* kUsage =
     "  blumeas jitter TABLE FCARRIER F1 F2\n"
     "  blumeas sweep RAW VEC [VEC ...]        columns of the last DC sweep, one point a line\n"
     "  blumeas span RAW                       t_first and t_last of the transient (did it reach its end?)\n"
+    "  blumeas table RAW VEC [VEC ...]        time and the vectors of the transient, one point a line\n"
     "numbers may carry a SPICE scale suffix (f p n u m k meg g t)\n";
 
 struct UsageError : std::runtime_error {
@@ -104,7 +106,9 @@ int cmd_edges(const std::vector<std::string>& a) {
 
 // A measurement window must lie inside the run: a run that stopped early is an error, never a shorter answer.
 void window_inside(const std::vector<double>& t, double t0, double t1, const std::string& path) {
-    if (!t.empty() && t0 >= t.front() && t1 <= t.back()) return;
+    // the run's own end time, written by ngspice, may differ from the caller's by rounding
+    const double tol = t.empty() ? 0.0 : 1e-9 * (std::fabs(t.back()) + std::fabs(t1 - t0));
+    if (!t.empty() && t0 >= t.front() - tol && t1 <= t.back() + tol) return;
     char msg[256];
     if (t.empty()) std::snprintf(msg, sizeof msg, ": window %.6g .. %.6g s, but the run has no points", t0, t1);
     else std::snprintf(msg, sizeof msg, ": window %.6g .. %.6g s reaches outside the run (%.6g .. %.6g s)",
@@ -217,6 +221,21 @@ int cmd_span(const std::vector<std::string>& a) {
     return 0;
 }
 
+// The transient's time and named vectors as columns (%.9e), for plots.
+int cmd_table(const std::vector<std::string>& a) {
+    need_args(a, 3, 64);
+    const Plot p = read_transient(a[1]);
+    const std::vector<double>& t = time_vector(p);
+    std::vector<const std::vector<double>*> cols;
+    for (std::size_t i = 2; i < a.size(); ++i) cols.push_back(&checked_vector(p, a[i]));
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        std::printf("%.9e", t[k]);
+        for (const std::vector<double>* c : cols) std::printf(" %.9e", (*c)[k]);
+        std::printf("\n");
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -232,6 +251,7 @@ int main(int argc, char** argv) {
         if (c == "jitter") return cmd_jitter(a);
         if (c == "sweep") return cmd_sweep(a);
         if (c == "span") return cmd_span(a);
+        if (c == "table") return cmd_table(a);
         if (c == "-h" || c == "--help" || c == "help") {
             std::fputs(kUsage, stdout);
             return 0;

@@ -105,6 +105,21 @@ std::vector<double> numbers(const Run& r) {
     return v;
 }
 
+// Every number of every line (columns of sweep and table), in order; fails on anything unparsed.
+std::vector<double> all_numbers(const Run& r) {
+    check(r.rc == 0, "blumeas exit " + std::to_string(r.rc) + ": " + r.err);
+    std::vector<double> v;
+    std::istringstream ss(r.out);
+    std::string word;
+    while (ss >> word) {
+        char* end = nullptr;
+        const double x = std::strtod(word.c_str(), &end);
+        check(end != word.c_str() && *end == '\0', "unparsed word \"" + word + "\"");
+        v.push_back(x);
+    }
+    return v;
+}
+
 // Largest |a_k - b_k|; fails when the lengths differ.
 double max_diff(const std::vector<double>& a, const std::vector<double>& b) {
     check(a.size() == b.size(), "found " + std::to_string(a.size()) + " edges, expected " + std::to_string(b.size()));
@@ -319,6 +334,34 @@ void case_ngspice_pulse_edges() {
     check(er < 0.01 * kPs && ef < 0.01 * kPs, "rise error " + fmt(er / kPs) + " ps, fall " + fmt(ef / kPs) + " ps");
 }
 
+// A DC sweep through ngspice: blumeas sweep gives the swept node and a branch current exactly
+// (a 1 kOhm resistor: i = -v/1k through the source), and span/table on the pulse deck's transient.
+const char* kDcDeck =
+    "dc sweep for meas tests\n"
+    "V1 a 0 0\n"
+    "R1 a 0 1k\n"
+    ".dc V1 0 1 0.25\n"
+    ".end\n";
+
+void case_ngspice_dc_sweep_span_table() {
+    const std::string raw = ngspice("dc", kDcDeck);
+    const std::vector<double> col = all_numbers(blumeas("sweep " + raw + " a 'i(v1)'"));
+    check(col.size() == 10, "sweep printed " + std::to_string(col.size()) + " numbers, expected 10");
+    for (int k = 0; k < 5; ++k) {
+        check(std::fabs(col[2 * k] - 0.25 * k) < 1e-12, "swept value " + fmt(col[2 * k]));
+        check(std::fabs(col[2 * k + 1] + 0.25e-3 * k) < 1e-12, "branch current " + fmt(col[2 * k + 1]));
+    }
+    expect_error(blumeas("sweep " + raw + " nosuch"), "missing vector");
+    const std::string tr = ngspice("pulse2", kPulseDeck);
+    const double t_last = value_of(blumeas("span " + tr), "t_last");
+    check(std::fabs(t_last - 2e-9) < 1e-15, "t_last = " + fmt(t_last) + ", expected the deck's 2 ns");
+    const std::vector<double> tab = all_numbers(blumeas("table " + tr + " clk"));
+    const double pts = value_of(blumeas("span " + tr), "points");
+    check(tab.size() == 2 * static_cast<std::size_t>(pts), "table printed " + std::to_string(tab.size()) +
+                                                               " numbers for " + fmt(pts) + " points");
+    expect_error(blumeas("sweep " + tr + " clk"), "no DC");
+}
+
 void case_ngspice_sine_ascii() {
     const std::string raw = ngspice("sine", kSinDeck);
     std::vector<double> want;
@@ -523,6 +566,7 @@ const Case kCases[] = {
     {"jitter: 1/f", case_jitter_f1},
     {"error: jitter range outside the table", case_jitter_outside},
     {"error: measurement window beyond the end of the run", case_err_window_outside},
+    {"ngspice: DC sweep columns, transient span and table", case_ngspice_dc_sweep_span_table},
     {"error: jitter table with an unparsed line", case_jitter_bad_line},
     {"error: malformed raw header", case_err_bad_header},
     {"error: truncated binary raw", case_err_truncated_binary},

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""The README's table of results, from a signoff run's values (build/signoff/blusampler/spec/values.csv)
+and verdict (report.json). `make results` rewrites the part of README.md between the RESULTS markers.
+
+Every row of the specification is listed: its limit, the value at each corner where it was measured,
+and its state (met, unmet, not measured, pending); the heading names the run that made the figures.
+"""
+import csv
+import datetime
+import json
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN = os.path.join(ROOT, "build", "signoff", "blusampler")
+
+
+def main():
+    limits = tomllib.load(open(os.path.join(ROOT, "signoff", "blusampler.limits.toml"), "rb"))
+    report = json.load(open(os.path.join(RUN, "report.json")))
+    values = {}
+    for r in csv.DictReader(open(os.path.join(RUN, "spec", "values.csv"))):
+        values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+    status = {it["name"]: it["status"] for it in report["checks"]["spec"]["items"]}
+    pending = set()
+    for line in open(os.path.join(ROOT, "signoff", "pending")):
+        m = re.match(r"blusampler:spec:(\w+)\s", line)
+        if m:
+            pending.add(m.group(1))
+    when = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(RUN, "report.json")),
+                                           datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    out = [f"From `signoff run signoff/blusampler.toml` of {when} (verdict {report['verdict']}; "
+           f"build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. "
+           "Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's "
+           "transistors.", "",
+           "| row | figure | limit | measured (corner: value) | state |", "|---|---|---|---|---|"]
+    for s in limits["spec"]:
+        lim = (f"{s['min']:g} to {s['max']:g}" if "min" in s and "max" in s else
+               f"≥ {s['min']:g}" if "min" in s else f"≤ {s['max']:g}")
+        unit = s.get("unit", "")
+        vals = "; ".join(f"{w}: {v:g}" for w, v in values.get(s["name"], [])) or "—"
+        st = status.get(s["name"], "")
+        state = ("met" if st == "pass" else
+                 "stretch" if s.get("stretch") else
+                 "pending (signoff/pending)" if s["name"] in pending else st or "not run")
+        out.append(f"| {s['name']} | {s['figure']} | {lim} {unit} | {vals} | {state} |")
+    text = "\n".join(out)
+    readme = os.path.join(ROOT, "README.md")
+    body = open(readme).read()
+    new, n = re.subn(r"(<!-- RESULTS -->\n).*?(<!-- /RESULTS -->)", lambda m: m.group(1) + text + "\n" + m.group(2),
+                     body, flags=re.S)
+    if n != 1:
+        sys.exit("results.py: README.md has no RESULTS markers")
+    open(readme, "w").write(new)
+
+
+if __name__ == "__main__":
+    main()

@@ -28,3 +28,62 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   detector's average current at full scale (I x pulse x f_ref) must exceed the current that moves vctl by
   the frequency error through Rz; 20 uA x 45 ps x 250 MHz gave only 0.23 uA. Fix: full scale 150 uA, and the
   gm sized for the crossover (80 uS with the behavioural ring's 1 GHz/V).
+
+## Transistor blocks
+
+- **Ring: the corners move the frequency by 0.63x (ss, 105 C) and 1.5x (ff, 0 C).** Cause: the kit's
+  process corners together with the +-15 % on every capacitor; an unstarved ring shows the same ratios,
+  and an ideal fixed starving current still left 0.78x / 1.25x, since at ss the ring runs out of drive.
+  Fix: not made in this issue (repairs at the corners are the next issue's); covering 3.9-5.1 GHz at every
+  corner needs more band bits or a coarse range, and a starving current from the bias block (a new ring
+  port). The vco bench measures how far each corner gets; the rows stand in signoff/pending.
+- **Ring: K_v is an S-curve, +-12.5 % over the central 80 % of the window at best (aim +-10 %, R2).**
+  Cause: the tail's subthreshold turn-on at the bottom and the virtual ground's floor at the top leave a
+  straight part only about 0.2 V wide. Fix so far: an slvt tail with light degeneration; open.
+- **vco bench: the K_v spread read 1.1 % where a finer grid showed 12.5 %.** Cause: with five control
+  points the central 80 % holds two slopes, and the S-curve's halves cancel. Fix: seven window points.
+- **Output buffer duty 47.2 %.** Cause: the ring's 0.15-0.7 V swing skews the first inverters. Fix: the
+  first driver skewed (PMOS 4 fins, NMOS 8): 50.3 % at 5 GHz at typical.
+- **Pulser: uneven code steps (+-3 ps).** Causes: the end edge's speed depended on which tap fed the
+  selection tree; the two delay rails switched at slightly different speeds; the chain's last tap was
+  unloaded. Fixes: a buffer inverter on every tap and a restoring inverter after the tree; 4-fin first
+  pass gates on rail a; an end-load stage.
+- **Detector runs stopped at 1.07 ns yet exited 0.** Cause: "timestep too small" at 2 ps maximum step
+  let a wrong charge through. Fix: 1 ps maximum step and a check that every run reaches its end.
+- **gm cell: 126 uS at the real input level.** Cause: sp/sn hold at 0.25 V, not 0.35 V, which put the
+  tail in triode. Fix: an slvt input pair of 8 fins (174 uS at typical).
+- **gm cell: charge at zero input -2.1 % (limit 1 %).** Cause: the dummy node sat at 0.337 V, below vctl.
+  Fix: the dummy's PMOS at 4 fins, putting it at 0.364 V. At ff and pw = 3 it is still +1.23 %: open.
+- **gm cell window 0.24 V.** Fix: four-high stacks of 12 fins on every mirror (0.15-0.52 V at typical).
+  At ss the PMOS output's headroom still limits it to 0.26 V (aim 0.30 V): open.
+- **bias: vmid slow under the filter load (61 ns at typical).** Fix: a 96-fin follower (29 ns).
+- **Divider: wrong ratio (32 for 40).** Cause: the divide-by-3 read the modulus signal in a precharged
+  stage at the same edge where it falls, one stage later: a race. Fix: a small latch on the modulus
+  signal that holds during the clock's high phase (+4 transistors a cell).
+- **Divider cell outputs oscillating.** Cause: held outputs fell to 0.45-0.5 V by charge sharing. Fix: the
+  clock device next to the output in every output stage and in the swallow latch.
+- **Dead-zone narrow window 62 ps (limit 25 ps).** Cause: a switched MOS capacitor's off capacitance is
+  large. Fix: in narrow mode the delayed input is bypassed inside the gate (17 ps at typical).
+- **Divider deck would not start.** Cause: the dynamic nodes have no DC path at the operating point. Fix
+  in the block decks: `uic` with rst high from t = 0. In the loop decks the operating point is found by
+  gmin or source stepping; the benches accept that and check that every transient reaches its end.
+- **Pump: up current 13 % off mid-window at vctl = 0.5 V at ss.** Cause: the PMOS source's headroom at
+  0.665 V. Open (a corner repair, next issue).
+
+## Loop and benches
+
+- **The detector gain was about 3x below the first filter's assumption.** Cause: the filter was sized for
+  K_d = 2.5 uA/rad; the detector bench measured 0.77 uA/rad at pw = 3 (full scale only +-18 uA over a
+  40 ps pulse). Fix: Rz 5.6 to 12.5 kOhm, Cz 13 to 5.5 pF, Cp 260 to 110 fF (crossover ~14 MHz).
+- **Mixed decks (behavioural blocks with some transistor blocks) stopped with "timestep too small".**
+  Cause: XSPICE bridges and discontinuous behavioural sources beside fast transistor nodes; even gear
+  stopped at 65 ns. Fix: the swap went from the whole behavioural loop (locked) straight to the whole
+  transistor loop (locked); the one-at-a-time swaps are recorded as not run.
+- **The start-up deck and the 4 ps step stopped with "timestep too small" at the bias's enb node.** Cause:
+  the trapezoidal method rings on the stiff minimum-size power-down inverter (0.15 fF of wire) once the
+  step is long, and with en on its own source. Fix: the start-up deck ties en and hold to the supply (as
+  the bias bench does); the loop runs at a 2 ps maximum step, and the 4 ps case stands in the recorded
+  comparison (docs/stepcheck.md).
+- **Loop bench at ss: the lean phase run was rejected although it ran to its end.** Cause: the bench read
+  "gmin stepping failed" as an error, where ngspice then completed the operating point by source stepping.
+  Fix: only an aborted analysis, a failed source stepping or a transient that stops short fail a run.

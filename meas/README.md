@@ -19,7 +19,13 @@ blumeas avg RAW VEC T0 T1                          avg = trapezoidal time averag
 blumeas tie RAW VEC LEVEL PERIOD FREF T0 T1 [--dump FILE]
                                                    tie_pp_ps, tie_rms_ps, edges, spur_dbc, spur_half_dbc
 blumeas jitter TABLE FCARRIER F1 F2                jitter_ps = sqrt(2 * int L) / (2 pi fc)
+blumeas sweep RAW VEC [VEC ...]                    columns of the last DC sweep, one point a line
+blumeas span RAW                                   t_first, t_last, points of the transient
+blumeas table RAW VEC [VEC ...]                    time and vectors of the transient, one point a line
 ```
+
+A measurement window (freq, avg, tie) must lie inside the run: a transient that stopped early is an
+error, never a measurement of the shorter run.
 
 Vector names match case-insensitively, with or without `v( )`; `i(x)` and `x#branch` name the same
 current. Numbers may carry a SPICE scale suffix (`50n`, `250meg`, `5g`). Every fault goes to stderr

@@ -1,0 +1,95 @@
+# blusampler
+
+blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predictive models, pre-layout):
+the clock source of the PHY of an HBM-class stacked-memory interface. A 250 MHz reference and N = 16…20
+give 4.0…5.0 GHz. The sub-sampling phase detector reads the ring's phase directly at each reference edge
+through a gm cell gated by a pulser, whose width sets the loop gain; a dead-zone frequency-locked loop runs
+beside it and stays silent while locked. Supply 0.7 V ±5 %, 0 to 105 °C. It follows the published design
+"A 14 GHz Integer-N Sub-Sampling PLL With RMS-Jitter of 85.4 fs Occupying an Ultra Low Area of 0.0918 mm²",
+with a ring in place of the LC oscillator (the kit has no inductor) and TSPC dividers in place of CML.
+
+## Block diagram
+
+```
+ ref ─┬─► sampler: isolation inverters, NMOS track/hold ×2 ─ sp,sn ─► gmcell ──┐ i_ss (during pul)
+      ├─► pulser: en, (2+pw) inverter delays after the hold edge ─ pul ┘        ▼
+      │                                                        vctl ●── lpf: Rz ─ Cz to vss, Cp on vctl,
+      │                                                              │        hold: Rz–Cz junction → vmid
+      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ i_fll ┘
+      │                                   ▲                  │ aup, adn (sticky)
+      │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2
+      ▼
+   control pins (the logic blu_ctrl, next issue): band[3:0] pw[2:0] pul_en nsel[3:0] hold div_rst
+   pfd_rst narrow dz_clr bias_en
+   ring: 3 pseudo-differential stages, keepers, degenerated NMOS tail from vctl, 4-bit band caps ─► outbuf ─► clk_out
+   bias: constant-gm (gm·R tracks the filter resistor), start-up circuit; ib_gm, ib_cp, vmid
+```
+
+## Results
+
+<!-- RESULTS -->
+From `signoff run signoff/blusampler.toml` of 2026-12-20 08:41 UTC (verdict FAIL; build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
+
+| row | figure | limit | measured (corner: value) | state |
+|---|---|---|---|---|
+| tuning_low | vco.fmin_ghz | ≤ 4 GHz | — | pending (signoff/pending) |
+| tuning_high | vco.fmax_ghz | ≥ 5 GHz | — | pending (signoff/pending) |
+| band_overlap | vco.overlap_pct | ≥ 30 % | — | pending (signoff/pending) |
+| bandwidth | model.bw_mhz | ≥ 15 to ≤ 25 MHz | — | pending (signoff/pending) |
+| peaking | model.peaking_db | ≤ 2 dB | — | pending (signoff/pending) |
+| lock_time | model.lock_us | ≤ 1.5 us | — | pending (signoff/pending) |
+| relock | model.relock_ns | ≤ 200 ns | — | pending (signoff/pending) |
+| relock_stretch | model.relock_ns | ≤ 100 ns | — | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | — | pending (signoff/pending) |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | — | stretch |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | tt: 3.109 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | — | pending (signoff/pending) |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | — | pending (signoff/pending) |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | — | pending (signoff/pending) |
+| power | loop.power_mw | ≤ 15 mW | tt: 0.811 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | — | pending (signoff/pending) |
+| duty_low | buffer.duty_lo_pct | ≥ 47 % | — | pending (signoff/pending) |
+| duty_high | buffer.duty_hi_pct | ≤ 53 % | — | pending (signoff/pending) |
+| logic_bench | logic.bench_failures | ≤ 0  | — | pending (signoff/pending) |
+| logic_reset | logic.reset_failures | ≤ 0  | — | pending (signoff/pending) |
+| logic_coverage | logic.line_coverage_pct | ≥ 90 % | — | pending (signoff/pending) |
+| flow_ref_period | flow.ref_period_ns | ≤ 4 ns | — | pending (signoff/pending) |
+| flow_div_period | flow.div_period_ns | ≤ 4 ns | — | pending (signoff/pending) |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | — | pending (signoff/pending) |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | — | pending (signoff/pending) |
+| flow_drc | flow.drc_violations | ≤ 0  | — | pending (signoff/pending) |
+| logic_power | flow.power_mw | ≤ 1 mW | — | stretch |
+<!-- /RESULTS -->
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under
+$PDK_ROOT, g++, Python 3 with numpy, and `signoff` on the path):
+
+    make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others)
+    make check    # the tests: meas/ known-answer tests, then `signoff run signoff/blusampler.toml`
+
+`.ci/run` installs what is missing, prints signoff/pending and runs `make check`.
+
+Other targets: `make blocks CORNER=…` (the block decks: dead-zone windows R1, start-up R10, divider,
+pump, detector, bias, then the oscillator bench), `make vco`, `make behav-loop` (the loop on behav/),
+`make swaps` (behavioural to transistor, one block at a time: docs/swaps.md), `make stepcheck` (R8:
+docs/stepcheck.md), `make plots` (docs/tuning_tt.png, docs/lock_tt.png), `make test`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and the project needs it: `signoff run signoff/blusampler.toml`
+runs every bench at every corner against the locked limits (signoff/blusampler.limits.toml, an equal copy
+of the specification's locked file). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that all that failed stands in signoff/pending with its reason; that is not signed off.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| blocks/ | the twelve leaf blocks, hand-written ASAP7 SPICE, one a file; detector.sp, divider.sp, blusampler.sp above them |
+| behav/ | behavioural versions of the leaves, same ports, used to close the loop first |
+| benches/ | the command benches (vco.py, loop.py), block decks, the control window, plots |
+| meas/ | blumeas, the C++ measurement tool (raw files, edges, timing error, spur DFT, jitter), with tests |
+| signoff/ | the configuration, the locked limits copy, the pending list |
+| docs/ | conventions, design failures, the design review's coverage, the step comparison, plots |
