@@ -28,25 +28,25 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-20 08:41 UTC (verdict FAIL; build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
+From `signoff run signoff/blusampler.toml` of 2026-12-20 10:00 UTC (verdict OPEN; build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
 
 | row | figure | limit | measured (corner: value) | state |
 |---|---|---|---|---|
-| tuning_low | vco.fmin_ghz | ≤ 4 GHz | — | pending (signoff/pending) |
-| tuning_high | vco.fmax_ghz | ≥ 5 GHz | — | pending (signoff/pending) |
+| tuning_low | vco.fmin_ghz | ≤ 4 GHz | tt temp=0: 3.40699; tt temp=105: 3.13312; ss temp=0: 2.2089; ss temp=105: 2.05587; ff temp=0: 5.20157; ff temp=105: 4.72579 | pending (signoff/pending) |
+| tuning_high | vco.fmax_ghz | ≥ 5 GHz | tt temp=0: 5.92648; tt temp=105: 5.26092; ss temp=0: 4.00234; ss temp=105: 3.577; ff temp=0: 8.59493; ff temp=105: 7.57298 | pending (signoff/pending) |
 | band_overlap | vco.overlap_pct | ≥ 30 % | — | pending (signoff/pending) |
-| bandwidth | model.bw_mhz | ≥ 15 to ≤ 25 MHz | — | pending (signoff/pending) |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | — | pending (signoff/pending) |
 | peaking | model.peaking_db | ≤ 2 dB | — | pending (signoff/pending) |
 | lock_time | model.lock_us | ≤ 1.5 us | — | pending (signoff/pending) |
 | relock | model.relock_ns | ≤ 200 ns | — | pending (signoff/pending) |
 | relock_stretch | model.relock_ns | ≤ 100 ns | — | stretch |
 | jitter | model.jitter_ps | ≤ 5 ps | — | pending (signoff/pending) |
 | jitter_stretch | model.jitter_ps | ≤ 4 ps | — | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | tt: 3.109 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | — | pending (signoff/pending) |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | — | pending (signoff/pending) |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | — | pending (signoff/pending) |
-| power | loop.power_mw | ≤ 15 mW | tt: 0.811 | met |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | tt: 2.429 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | tt: 2.429; ss: 25676.3; ff: 29722.8 | pending (signoff/pending) |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | tt: -59.48; ss: 11.31; ff: 7.23 | pending (signoff/pending) |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | tt: -61.27; ss: 19.52; ff: 13.46 | pending (signoff/pending) |
+| power | loop.power_mw | ≤ 15 mW | tt: 0.812 | met |
 | agreement | agree.step_error_pct | ≤ 20 % | — | pending (signoff/pending) |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | — | pending (signoff/pending) |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | — | pending (signoff/pending) |

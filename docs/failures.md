@@ -75,15 +75,27 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
 - **The detector gain was about 3x below the first filter's assumption.** Cause: the filter was sized for
   K_d = 2.5 uA/rad; the detector bench measured 0.77 uA/rad at pw = 3 (full scale only +-18 uA over a
   40 ps pulse). Fix: Rz 5.6 to 12.5 kOhm, Cz 13 to 5.5 pF, Cp 260 to 110 fF (crossover ~14 MHz).
-- **Mixed decks (behavioural blocks with some transistor blocks) stopped with "timestep too small".**
-  Cause: XSPICE bridges and discontinuous behavioural sources beside fast transistor nodes; even gear
-  stopped at 65 ns. Fix: the swap went from the whole behavioural loop (locked) straight to the whole
-  transistor loop (locked); the one-at-a-time swaps are recorded as not run.
-- **The start-up deck and the 4 ps step stopped with "timestep too small" at the bias's enb node.** Cause:
-  the trapezoidal method rings on the stiff minimum-size power-down inverter (0.15 fF of wire) once the
-  step is long, and with en on its own source. Fix: the start-up deck ties en and hold to the supply (as
-  the bias bench does); the loop runs at a 2 ps maximum step, and the 4 ps case stands in the recorded
-  comparison (docs/stepcheck.md).
+- **Mixed decks (behavioural XSPICE logic beside transistor logic) stopped with "timestep too small".**
+  Cause: XSPICE bridges and discontinuous behavioural sources beside fast transistor nodes; even Gear
+  stopped at 65 ns. Fix: the swap (benches/swaps.py) takes the whole frequency-loop path (div2, div23,
+  pfd, dzd, cp) in one step, then one block a step; the behavioural ring's taps got 200 Ohm and 2 fF so
+  that transistor loads see a node with an output resistance.
+- **The whole deck stopped with "timestep too small" (trouble named at the bias's enb node).** Seen at ff
+  at 0.66 ns (where the first pulse steers the gm cell's output), at a 4 ps step at typical, and in the
+  start-up deck with en on its own source. Cause: the default charge tolerance (chgtol 1e-14 C) is far
+  above the charge of a 7 nm node, so the local-error control misjudges the stiff minimum-size nodes; the
+  node named (enb, at about 1 uV) is only where the relative error looks largest. Tried: xmu 0.45, 2 fF
+  more on enb, trtol 1, vntol 1e-5, abstol 1e-10 (all stopped at the same time); Gear ran but its edges
+  drifted 8 ps from the 1 ps trapezoidal run over 20 ns. Fix: the trapezoidal method with chgtol 1e-17 C
+  (1e-16 C still stopped at ff at 20.7 ns), a 2 ps maximum step (docs/stepcheck.md); where a run still
+  stops, the bench reruns it with Gear and prints integration_fallback = 1. The start-up deck ties en and
+  hold to the supply, as the bias bench does. The 4 ps step still stops and stays recorded as such.
 - **Loop bench at ss: the lean phase run was rejected although it ran to its end.** Cause: the bench read
   "gmin stepping failed" as an error, where ngspice then completed the operating point by source stepping.
   Fix: only an aborted analysis, a failed source stepping or a transient that stops short fail a run.
+- **The loop bench runs about 23 min at typical (budget 20 min), a third of it in the 172-transistor
+  pulser.** A lean pulser of 69 transistors (one chain of unit inverters with a parity stage and a
+  two-level selection tree) met the widths at tt but missed code 0 by far at ss and ff and made the 3-to-4
+  step 1.25x at tt. Cause: two light inverters standing in for one loaded chain stage do not track it over
+  corners. Fix: not found in this issue; the 172-transistor pulser stays, and the run time over budget
+  stands in the closing note.

@@ -12,11 +12,11 @@ A "pending" entry names the key under which signoff/pending lists it until its t
 | R5 | false lock on wide-quiet counts | model: forced 0.3 % residual must not raise lock; logic bench | pending (`model-r5-false-lock`, `blusampler:spec:logic_bench`) |
 | R6 | band search reads a stale count; the PFD pumps during search | logic bench with behavioural ring and divider; transistor check of vctl during a search step | pending (`logic-r6-search`, `r6-vctl-during-search`) |
 | R7 | the ring must cover 3.9-5.1 GHz at every corner and both temperature ends | the vco bench at every corner and at 0 and 105 C (fmin_ghz, fmax_ghz, overlap_pct) | built; unmet corners stand in signoff/pending with their figures |
-| R8 | run cost | every bench prints runtime_s; `make stepcheck` compares the loop deck's edges at 1, 2 and 4 ps (docs/stepcheck.md); the sign-off's wall time is in the issue's closing note | built |
+| R8 | run cost | every bench prints runtime_s; `make stepcheck` compares the loop deck's edges at 1, 2 and 4 ps on a 20 ns slice (docs/stepcheck.md: 2 ps is within 2.3 ps of 1 ps, 4 ps stops); the sign-off's wall time is in the issue's closing note | built |
 | R9 | a stopped reference freezes lock; one missing edge | logic bench; model missing-edge case | pending (`logic-r9-watchdog`, `model-r9-missing-edge`) |
 | R10 | start-up: vmid collapsed in reset; the filter had not settled before the search | start-up deck `benches/startup.sp`: bias, lpf and ring from power-up with hold on, printing when vmid and vctl settle | built |
 | R11 | spurs at f_ref/2 from the FLL's comparison | loop bench prints spur_half_dbc (row half_ref_spur) | built |
-| R12 | the power row leaves out the logic | flow power and goal ip_power_mw | pending (`blusampler:spec:logic_power`, flow issue) |
-| S1 | band search can miscount by one with either reset level of the divider | the divider's reset level and first-rise time are measured at every corner (`benches/fll_divider.sp`); the logic's search compares with the count that the first-rise time gives; one transistor search step at each corner | divider timing built; logic and transistor search step pending (`s1-band-search-count`) |
-| S2 | the frequency loop is about three times too slow for the 200 ns relock | model relock with the FLL's integral path, before the filter and pump are redesigned | pending (`s2-fll-relock-speed`, with `blusampler:spec:relock`) |
-| S3 | a band chosen cold need not hold lock when warm (no drift limit) | vco bench with the band held, frequency at both temperature ends against half a step plus drift | pending (`s3-band-drift-margin`) |
+| R12 | the power row leaves out the logic | flow power and goal ip_power_mw | pending (`blusampler:goals:ip_power_mw`; the stretch row logic_power is printed unmet until the flow exists) |
+| S1 | band search can miscount by one with either reset level of the divider: with the divider's first edge soon after release, 64 ns holds 8 edges for bands up to 12.5 % slow | the divider's reset level (div_out low while rst is high) and first-rise time are measured at every corner (`benches/fll_divider.sp`: the first edge comes after the 29th VCO edge plus 51 ps at tt, 67 ps at ss, 41 ps at ff, at N = 20 and 16); rule for the logic: the search compares its count with the count that this first-rise time gives for the target (window and first edge both counted in VCO periods), and one transistor search step runs at each corner | divider timing measured; logic and the transistor search step pending (`s1-band-search-count`) |
+| S2 | the frequency loop (crossover about 2 f_z) is about three times too slow for the 200 ns relock | rule for the model: relock at +-1 % with the FLL's integral path shown inside the 60 ns budget before the filter and pump are redesigned (e.g. a pump straight into the Rz-Cz junction) | pending (`s2-fll-relock-speed`, with `blusampler:spec:relock`) |
+| S3 | a band chosen at one temperature need not hold lock over 0 to 105 C | the vco bench at both temperature ends: at tt, band 0 at the window's bottom runs 3.41 GHz at 0 C and 3.13 GHz at 105 C, and band 15 at its top 5.93 and 5.26 GHz (`signoff sim ... vco --corner tt`, 2026-12-20): a drift of about 8 to 11 %, three or more band steps of about 140 MHz, where the plan leaves 0.35 step. The case holds. Rule for the ring and the logic: each band reaches, on both sides of its middle, half a step plus the drift over 0-105 C and +-5 % supply, checked in the vco bench with the band held | still open (`s3-band-drift-margin`) |

@@ -4,8 +4,8 @@ Whole loop deck at tt, N = 20, band 12, vctl0 0.2921 V; slice 0 to 20 ns; rising
 
 | maximum step | run time (s) | edges | greatest edge-time difference from 1 ps (ps) | greatest difference about its mean (ps) | drift of the difference, last edge less first (ps) |
 |---|---|---|---|---|---|
-| 1ps | 256 | 74 | 0.000 | 0.000 | 0.000 |
-| 2ps | 136 | 74 | 2.906 | 0.966 | 1.750 |
-| 4ps | 14 | - | the run failed: doAnalyses: TRAN:  Timestep too small; time = 7.09991e-10, timestep = 5e-24: trouble with node "x1.xbias.enb"; run simulation(s) aborted | - | - |
+| 1ps | 241 | 74 | 0.000 | 0.000 | 0.000 |
+| 2ps | 184 | 74 | 2.289 | 0.776 | 1.416 |
+| 4ps | 172 | - | the run failed: doAnalyses: TRAN:  Timestep too small; time = 1.89021e-08, timestep = 5e-24: trouble with node "x1.xbias.enb"; run simulation(s) aborted | - | - |
 
 The loop bench runs at a maximum step of 2ps (benches/loop.py, MAXSTEP). The timing-error figure is fitted in offset, so a difference common to all edges does not move it; a drift of the difference is a frequency error of the integration during capture, which the phase-locked loop removes once locked.
