@@ -99,3 +99,10 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   step 1.25x at tt. Cause: two light inverters standing in for one loaded chain stage do not track it over
   corners. Fix: not found in this issue; the 172-transistor pulser stays, and the run time over budget
   stands in the closing note.
+- **Swap step 2 (the transistor ring with the behavioural detector, filter and buffer) did not lock
+  within the window: tie_pp_ps 37.0 (docs/swaps.md); step 3 gave 6.3 ps.** Both ran on the Gear fallback.
+  Suspected cause, not investigated: the behavioural sampler takes vdd - v(p) as its isolation stage,
+  while the transistor ring swings from about 0.15 V to vdd, so the behavioural detector's zero and gain
+  differ from the transistor detector's, and the loop settles slowly from the bench's near-lock start.
+  Fix: none needed for the product (from step 4, with the transistor sampler, every step locks; the whole
+  transistor loop gives 2.43 ps); the miss stays in the record.
