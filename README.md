@@ -61,6 +61,12 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 10:00 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | — | stretch |
 <!-- /RESULTS -->
 
+Plots: docs/tuning_tt.png, the ring's tuning curves at tt 25 C with the control window (benches/vco.py
+run by hand at tt 25 C, drawn by benches/plot_tuning.py); docs/lock_tt.png, vctl and the output's timing
+error in the tt run of bench loop of the same sign-off run as the table (drawn by benches/plot_lock.py).
+The behavioural-to-transistor swap is recorded in docs/swaps.md, the time-step comparison in
+docs/stepcheck.md.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under
