@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The README's table of results, from a signoff run's values (build/signoff/blusampler/spec/values.csv)
-and verdict (report.json). `make results` rewrites the part of README.md between the RESULTS markers.
+and verdict (report.json). `make results` rewrites the part of README.md between the RESULTS markers;
+an argument names another run folder (such as a clean clone's build/signoff/blusampler).
 
 Every row of the specification is listed: its limit, the value at each corner where it was measured,
 and its state (met, unmet, not measured, pending); the heading names the run that made the figures.
@@ -18,6 +19,11 @@ RUN = os.path.join(ROOT, "build", "signoff", "blusampler")
 
 
 def main():
+    global RUN
+    where = "this checkout's build/signoff/blusampler"
+    if len(sys.argv) > 1:
+        RUN = os.path.abspath(sys.argv[1])       # another checkout's build/signoff/blusampler
+        where = sys.argv[2] if len(sys.argv) > 2 else RUN
     limits = tomllib.load(open(os.path.join(ROOT, "signoff", "blusampler.limits.toml"), "rb"))
     report = json.load(open(os.path.join(RUN, "report.json")))
     values = {}
@@ -32,7 +38,7 @@ def main():
     when = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(RUN, "report.json")),
                                            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = [f"From `signoff run signoff/blusampler.toml` of {when} (verdict {report['verdict']}; "
-           f"build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. "
+           f"{where}, spec/values.csv), made into this table by benches/results.py. "
            "Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's "
            "transistors.", "",
            "| row | figure | limit | measured (corner: value) | state |", "|---|---|---|---|---|"]

@@ -28,7 +28,7 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-20 10:00 UTC (verdict OPEN; build/signoff/blusampler/spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
+From `signoff run signoff/blusampler.toml` of 2026-12-20 10:38 UTC (verdict OPEN; run by .ci/run in a clean clone of commit 4fee8a0, whose circuits, benches and configuration are this commit's, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
 
 | row | figure | limit | measured (corner: value) | state |
 |---|---|---|---|---|
@@ -63,7 +63,8 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 10:00 UTC (verdict OPEN
 
 Plots: docs/tuning_tt.png, the ring's tuning curves at tt 25 C with the control window (benches/vco.py
 run by hand at tt 25 C, drawn by benches/plot_tuning.py); docs/lock_tt.png, vctl and the output's timing
-error in the tt run of bench loop of the same sign-off run as the table (drawn by benches/plot_lock.py).
+error in the tt run of bench loop of the same sign-off run as the table, a clean clone's `.ci/run` (drawn by
+benches/plot_lock.py).
 The behavioural-to-transistor swap is recorded in docs/swaps.md, the time-step comparison in
 docs/stepcheck.md.
 
