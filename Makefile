@@ -29,23 +29,23 @@ loop: meas
 behav-loop: meas
 	$(PYTHON) benches/loop.py --behav --corner $(CORNER) --dir $(RUNS)/behav-loop-$(CORNER)
 
-# The behavioural-to-transistor swap, one step at a time, the loop after each (docs/swaps.md).
+# The behavioural-to-transistor swap, one step at a time, the loop after each (doc/swaps.md).
 swaps: meas
 	mkdir -p build
-	$(PYTHON) benches/swaps.py $(RUNS)/swaps > build/swaps.md && mv build/swaps.md docs/swaps.md
+	$(PYTHON) benches/swaps.py $(RUNS)/swaps > build/swaps.md && mv build/swaps.md doc/swaps.md
 
 # R8: the whole deck's edge times at 1, 2 and 4 ps maximum step on a 20 ns slice.
 stepcheck: meas
 	mkdir -p build
 	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER) > build/stepcheck.md
-	mv build/stepcheck.md docs/stepcheck.md
+	mv build/stepcheck.md doc/stepcheck.md
 
-# Small PNG plots for docs/ (tuning curves, lock transient), from runs at typical.
+# Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
 plots: meas
 	$(PYTHON) benches/vco.py --corner tt --temp 25 --dir $(RUNS)/vco-plot
-	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv docs/tuning_tt.png
+	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv doc/tuning_tt.png
 	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop-plot
-	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot docs/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot doc/lock_tt.png
 
 # The README's results table from the last signoff run (build/signoff/blusampler).
 results:

@@ -1,6 +1,6 @@
 * ring (behavioural): a phase integrator standing in for the three-stage ring while the loop is closed on
 * behavioural blocks. f = 3.5 GHz + 140 MHz per band step + 1.0 GHz/V * (vctl - 0.35 V), the aims of
-* docs/conventions.md; taps 60 degrees apart, n taps opposite their p taps, edges shaped by tanh.
+* doc/conventions.md; taps 60 degrees apart, n taps opposite their p taps, edges shaped by tanh.
 .subckt ring vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 Bband band vss V = (v(b0)>v(vdd)/2) + 2*(v(b1)>v(vdd)/2) + 4*(v(b2)>v(vdd)/2) + 8*(v(b3)>v(vdd)/2)
 * phase in cycles: an XSPICE integrator of the frequency in GHz (0 at the operating point)

@@ -31,11 +31,11 @@ T_WINDOW = 100e-9      # and lasts at least 100 ns (25 reference cycles)
 T_STOP = T_SETTLE + T_WINDOW + 2e-9
 T_DIVREL = 1.0e-9      # div_rst falls here, in the lean phase run and in the whole deck alike
 T_PHASE = T_DIVREL + 6 * T_REF + 2e-9   # the lean phase run: the divider's first edge and two periods more
-MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (docs/stepcheck.md, R8)
+MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # The whole deck integrates with the trapezoidal method and a charge tolerance of 1e-17 C: with the
 # default 1e-14 C (far above a 7 nm node's charge) the run stopped with "timestep too small" at ff, where
 # the pulse steers the gm cell's output, and at a 4 ps step at tt; 1e-16 C still stopped at ff at 20.7 ns;
-# Gear ran but drifted 8 ps from the 1 ps run over a 20 ns slice (docs/failures.md, docs/stepcheck.md).
+# Gear ran but drifted 8 ps from the 1 ps run over a 20 ns slice (doc/failures.md, doc/stepcheck.md).
 OPTIONS = "method=trap chgtol=1e-17"
 # Where even that stops with "timestep too small" (so far only at corners whose ring cannot reach N x f_ref,
 # where the pump drives vctl into a rail), the deck is run again with Gear at the same step, and the bench

@@ -2,7 +2,7 @@
 """Tuning curves of the ring: f against vctl for all 16 bands, the control window shaded.
 
 usage: python3 benches/plot_tuning.py RUN_DIR/vco_curves.csv LO HI [OUT.png]
-LO and HI are the window the vco bench printed (vctl_lo_v, vctl_hi_v); OUT defaults to docs/tuning_tt.png.
+LO and HI are the window the vco bench printed (vctl_lo_v, vctl_hi_v); OUT defaults to doc/tuning_tt.png.
 """
 import csv
 import os

@@ -4,7 +4,7 @@
 The slice starts as bench loop does (benches/loop.py: the same band, vctl0, reference delay and pfd_rst
 release); the three decks run side by side, one thread each. Prints a markdown table: for each step, the
 run time and the greatest difference of the output's rising-edge times from the 1 ps run over 5 to 20 ns.
-`make stepcheck` writes it to docs/stepcheck.md.
+`make stepcheck` writes it to doc/stepcheck.md.
 """
 import concurrent.futures
 import os

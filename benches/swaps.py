@@ -3,9 +3,9 @@
 
 Step 0 is the whole behavioural loop (behav/). Step 1 swaps the whole frequency-loop path at once (div2,
 div23, pfd, dzd, cp), since behavioural XSPICE logic beside transistor logic stops ngspice with "timestep
-too small" (docs/failures.md); every later step swaps one more block. The last step is the whole
+too small" (doc/failures.md); every later step swaps one more block. The last step is the whole
 transistor loop, as bench loop runs it. Runs at typical, three at a time, one ngspice thread each, and
-prints a markdown table of each step's figures (`make swaps` writes docs/swaps.md).
+prints a markdown table of each step's figures (`make swaps` writes doc/swaps.md).
 """
 import concurrent.futures
 import os

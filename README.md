@@ -61,12 +61,12 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 10:38 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | — | stretch |
 <!-- /RESULTS -->
 
-Plots: docs/tuning_tt.png, the ring's tuning curves at tt 25 C with the control window (benches/vco.py
-run by hand at tt 25 C, drawn by benches/plot_tuning.py); docs/lock_tt.png, vctl and the output's timing
+Plots: doc/tuning_tt.png, the ring's tuning curves at tt 25 C with the control window (benches/vco.py
+run by hand at tt 25 C, drawn by benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing
 error in the tt run of bench loop of the same sign-off run as the table, a clean clone's `.ci/run` (drawn by
 benches/plot_lock.py).
-The behavioural-to-transistor swap is recorded in docs/swaps.md, the time-step comparison in
-docs/stepcheck.md.
+The behavioural-to-transistor swap is recorded in doc/swaps.md, the time-step comparison in
+doc/stepcheck.md.
 
 ## Set-up and use
 
@@ -80,8 +80,8 @@ $PDK_ROOT, g++, Python 3 with numpy, and `signoff` on the path):
 
 Other targets: `make blocks CORNER=…` (the block decks: dead-zone windows R1, start-up R10, divider,
 pump, detector, bias, then the oscillator bench), `make vco`, `make behav-loop` (the loop on behav/),
-`make swaps` (behavioural to transistor, one block at a time: docs/swaps.md), `make stepcheck` (R8:
-docs/stepcheck.md), `make plots` (docs/tuning_tt.png, docs/lock_tt.png), `make test`.
+`make swaps` (behavioural to transistor, one block at a time: doc/swaps.md), `make stepcheck` (R8:
+doc/stepcheck.md), `make plots` (doc/tuning_tt.png, doc/lock_tt.png), `make test`.
 
 ## Sign-off
 
@@ -99,4 +99,4 @@ that all that failed stands in signoff/pending with its reason; that is not sign
 | benches/ | the command benches (vco.py, loop.py), block decks, the control window, plots |
 | meas/ | blumeas, the C++ measurement tool (raw files, edges, timing error, spur DFT, jitter), with tests |
 | signoff/ | the configuration, the locked limits copy, the pending list |
-| docs/ | conventions, design failures, the design review's coverage, the step comparison, plots |
+| doc/ | conventions, design failures, the design review's coverage, the step comparison, plots |

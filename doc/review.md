@@ -12,7 +12,7 @@ A "pending" entry names the key under which signoff/pending lists it until its t
 | R5 | false lock on wide-quiet counts | model: forced 0.3 % residual must not raise lock; logic bench | pending (`model-r5-false-lock`, `blusampler:spec:logic_bench`) |
 | R6 | band search reads a stale count; the PFD pumps during search | logic bench with behavioural ring and divider; transistor check of vctl during a search step | pending (`logic-r6-search`, `r6-vctl-during-search`) |
 | R7 | the ring must cover 3.9-5.1 GHz at every corner and both temperature ends | the vco bench at every corner and at 0 and 105 C (fmin_ghz, fmax_ghz, overlap_pct); in the sign-off run fmin is 3.13-3.41 GHz at tt, 2.06-2.21 at ss, 4.73-5.20 at ff, and fmax 5.26-5.93 at tt, 3.58-4.00 at ss, 7.57-8.59 at ff | built; unmet at ss and ff, standing in signoff/pending with these figures (the corner repair is the next issue's) |
-| R8 | run cost | every bench prints runtime_s; `make stepcheck` compares the loop deck's edges at 1, 2 and 4 ps on a 20 ns slice (docs/stepcheck.md: 2 ps is within 2.3 ps of 1 ps, 4 ps stops); the sign-off's wall time is in the issue's closing note | built |
+| R8 | run cost | every bench prints runtime_s; `make stepcheck` compares the loop deck's edges at 1, 2 and 4 ps on a 20 ns slice (doc/stepcheck.md: 2 ps is within 2.3 ps of 1 ps, 4 ps stops); the sign-off's wall time is in the issue's closing note | built |
 | R9 | a stopped reference freezes lock; one missing edge | logic bench; model missing-edge case | pending (`logic-r9-watchdog`, `model-r9-missing-edge`) |
 | R10 | start-up: vmid collapsed in reset; the filter had not settled before the search | start-up deck `benches/startup.sp`: bias, lpf and ring from power-up with hold on, printing when vmid and vctl settle | built |
 | R11 | spurs at f_ref/2 from the FLL's comparison | loop bench prints spur_half_dbc (row half_ref_spur) | built |

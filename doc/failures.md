@@ -87,7 +87,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   node named (enb, at about 1 uV) is only where the relative error looks largest. Tried: xmu 0.45, 2 fF
   more on enb, trtol 1, vntol 1e-5, abstol 1e-10 (all stopped at the same time); Gear ran but its edges
   drifted 8 ps from the 1 ps trapezoidal run over 20 ns. Fix: the trapezoidal method with chgtol 1e-17 C
-  (1e-16 C still stopped at ff at 20.7 ns), a 2 ps maximum step (docs/stepcheck.md); where a run still
+  (1e-16 C still stopped at ff at 20.7 ns), a 2 ps maximum step (doc/stepcheck.md); where a run still
   stops, the bench reruns it with Gear and prints integration_fallback = 1. The start-up deck ties en and
   hold to the supply, as the bias bench does. The 4 ps step still stops and stays recorded as such.
 - **Loop bench at ss: the lean phase run was rejected although it ran to its end.** Cause: the bench read
@@ -100,7 +100,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   corners. Fix: not found in this issue; the 172-transistor pulser stays, and the run time over budget
   stands in the closing note.
 - **Swap step 2 (the transistor ring with the behavioural detector, filter and buffer) did not lock
-  within the window: tie_pp_ps 37.0 (docs/swaps.md); step 3 gave 6.3 ps.** Both ran on the Gear fallback.
+  within the window: tie_pp_ps 37.0 (doc/swaps.md); step 3 gave 6.3 ps.** Both ran on the Gear fallback.
   Suspected cause, not investigated: the behavioural sampler takes vdd - v(p) as its isolation stage,
   while the transistor ring swings from about 0.15 V to vdd, so the behavioural detector's zero and gain
   differ from the transistor detector's, and the loop settles slowly from the bench's near-lock start.
