@@ -5,9 +5,9 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas blocks vco loop behav-loop swaps stepcheck plots results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck plots results test check clean
 
-all: meas
+all: meas model-bin
 
 meas:
 	$(MAKE) -C meas
@@ -21,9 +21,29 @@ blocks: meas
 vco: meas
 	$(SIM) vco --corner $(CORNER)
 
-# The main job: the whole transistor loop at the corner (typical by default).
-loop: meas
+# The main job: the whole transistor loop at the corner (typical by default). It prints each stage as it
+# starts and the deck's simulated time while it runs.
+loop: meas model-bin
 	$(SIM) loop --corner $(CORNER)
+
+model-bin:
+	$(MAKE) -C model
+
+# The block tables at the corner, then the model: bandwidth, peaking, lock and relock for N = 16..20.
+model: meas model-bin
+	$(SIM) model --corner $(CORNER)
+
+# The model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) on the committed tables.
+model-cases: model-bin
+	$(MAKE) -C model cases
+
+# The model against the transistor deck after a 10 ps reference step.
+agree: meas model-bin
+	$(SIM) agree --corner $(CORNER)
+
+# The logic: the Verilator bench around the model, the Icarus reset test, line coverage.
+logic:
+	$(SIM) logic
 
 # The loop on the behavioural blocks of behav/ (how the loop was first closed).
 behav-loop: meas
@@ -51,14 +71,17 @@ plots: meas
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers.
+# Short tests with known answers: the measurement tool, then the model.
 test: meas
 	$(MAKE) -C meas test
+	$(MAKE) -C model test
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
-check: test
+check: test model-bin
 	signoff run $(CONFIG)
 
 clean:
 	$(MAKE) -C meas clean
+	$(MAKE) -C model clean
+	$(MAKE) -C tb clean
 	rm -rf build
