@@ -19,7 +19,7 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
       │                                   ▲                  │ aup, adn (sticky)
       │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2
       ▼
-   control pins (the logic blu_ctrl, next issue): band[3:0] pw[2:0] pul_en nsel[3:0] hold div_rst
+   control pins (the logic blu_ctrl, rtl/): band[3:0] pw[2:0] pul_en nsel[3:0] hold div_rst
    pfd_rst narrow dz_clr bias_en
    ring: 3 pseudo-differential stages, keepers, degenerated NMOS tail from vctl, 4-bit band caps ─► outbuf ─► clk_out
    bias: constant-gm (gm·R tracks the filter resistor), start-up circuit; ib_gm, ib_cp, vmid

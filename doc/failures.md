@@ -17,7 +17,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   bench (the loop bench starts from near lock, as the specification's tie_pp_ps does): the ring starts from
   the same initial state in a lean phase run and in the whole deck, and the reference's rising edges are
   placed on the ring's locking crossing. The capture time itself is a design topic for the model (lock and
-  relock budgets, next issue).
+  relock budgets, in the model).
 - **The FLL pumped the ring off lock as soon as the PFD left reset.** Cause: a tri-state PFD pairs edges by
   whichever comes first after reset; the reference divide-by-2 shared div_rst, so its first edge could not
   be placed on the divider's, and the PFD read a 1.7 ns offset as a 6.3 ns lead of the other sign. Fix: the
@@ -34,7 +34,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
 - **Ring: the corners move the frequency by 0.63x (ss, 105 C) and 1.5x (ff, 0 C).** Cause: the kit's
   process corners together with the +-15 % on every capacitor; an unstarved ring shows the same ratios,
   and an ideal fixed starving current still left 0.78x / 1.25x, since at ss the ring runs out of drive.
-  Fix: not made in this issue (repairs at the corners are the next issue's); covering 3.9-5.1 GHz at every
+  Fix: not made with the first loop (the corner repair came later, below); covering 3.9-5.1 GHz at every
   corner needs more band bits or a coarse range, and a starving current from the bias block (a new ring
   port). The vco bench measures how far each corner gets; the rows stand in signoff/pending.
 - **Ring: K_v is an S-curve, +-12.5 % over the central 80 % of the window at best (aim +-10 %, R2).**
@@ -68,7 +68,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   in the block decks: `uic` with rst high from t = 0. In the loop decks the operating point is found by
   gmin or source stepping; the benches accept that and check that every transient reaches its end.
 - **Pump: up current 13 % off mid-window at vctl = 0.5 V at ss.** Cause: the PMOS source's headroom at
-  0.665 V. Open (a corner repair, next issue).
+  0.665 V. Open then (the corner repair, below).
 
 ## Loop and benches
 
@@ -97,8 +97,8 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   pulser.** A lean pulser of 69 transistors (one chain of unit inverters with a parity stage and a
   two-level selection tree) met the widths at tt but missed code 0 by far at ss and ff and made the 3-to-4
   step 1.25x at tt. Cause: two light inverters standing in for one loaded chain stage do not track it over
-  corners. Fix: not found in this issue; the 172-transistor pulser stays, and the run time over budget
-  stands in the closing note.
+  corners. Fix: not found then; the 172-transistor pulser stayed, and the run time over budget was
+  recorded (see the lean pulser below).
 - **Swap step 2 (the transistor ring with the behavioural detector, filter and buffer) did not lock
   within the window: tie_pp_ps 37.0 (doc/swaps.md); step 3 gave 6.3 ps.** Both ran on the Gear fallback.
   Suspected cause, not investigated: the behavioural sampler takes vdd - v(p) as its isolation stage,
