@@ -12,7 +12,11 @@ struct SimOptions {
     std::string tables;      // folder of one corner's block tables (model/README.md); required
     double f_ref = 250e6;    // reference frequency at start (Hz)
     uint64_t seed = 1;       // fixed seed of any random start phase
+    double v_start = 0;      // vctl and the Rz-Cz junction at start (V)
 };
+
+class Loop;
+struct Tables;
 
 class Sim {
 public:
@@ -53,6 +57,21 @@ public:
     double f_vco() const;                        // the ring's present frequency (Hz)
     double tie() const;                          // output timing error against N x f_ref, fitted offset removed (s)
     double phase_error_rad() const;              // the ring's phase at the last hold edge (VCO radians)
+
+    // Additions.
+    void set_ref_delay(double s);                // every later reference edge this much later (phase step)
+    void set_pump_scale(double iv, double iz);   // the pump's vctl and junction currents scaled (FLL sizing)
+    void run_ref_edges(int n);                   // advance through n reference rising edges
+    bool hold() const;
+    bool div_rst() const;
+    bool pfd_rst() const;
+    bool aup() const;                            // the dead zone's sticky flags
+    bool adn() const;
+    unsigned long long pump_events() const;      // dead-zone openings (the pump turned on) since start
+    double t_last_ref() const;                   // time of the last reference rising edge (s)
+    void tie_zero();                             // tie() restarts from its nearest whole VCO period
+    Loop& loop();                                // the analog loop (model/loop.h)
+    const Tables& tables() const;
 
 private:
     struct Impl;

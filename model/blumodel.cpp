@@ -1,0 +1,152 @@
+// blumodel: the model's figures from one corner's block tables (interfaces; specification, "How each figure
+// is measured"). For each N it locks from reset release through the logic's search and trim (lock_us),
+// modulates the reference's phase from 1 to 100 MHz (bw_mhz, peaking_db), and relocks after +1 % and -1 %
+// reference steps from a fresh lock (relock_ns), printing the FLL's decay rate beside them (S2).
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <string>
+#include <vector>
+
+#include "harness.h"
+#include "loop.h"
+#include "tables.h"
+
+using namespace blu;
+
+namespace {
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]\n"
+                 "       blumodel --tables DIR --state N\n"
+                 "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n");
+    std::exit(2);
+}
+
+void fig(const char* name, double v) {
+    if (std::isinf(v)) std::printf("%s = inf\n", name);
+    else if (std::isnan(v)) std::printf("%s = nan\n", name);
+    else std::printf("%s = %.6g\n", name, v);
+}
+
+void fig_n(const char* name, int n, double v) {
+    char b[64];
+    std::snprintf(b, sizeof b, "%s_n%d", name, n);
+    fig(b, v);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    auto t_start = std::chrono::steady_clock::now();
+    std::string tables;
+    std::vector<int> ns;
+    int state_n = 0, step_n = 0;
+    double step_ps = 10, at_ns = 5, for_ns = 150;
+    Setup base;
+    for (int i = 1; i < argc; ++i) {
+        auto arg = [&](int k) -> const char* {
+            if (i + k >= argc) usage();
+            return argv[i + k];
+        };
+        if (!std::strcmp(argv[i], "--tables")) tables = arg(1), ++i;
+        else if (!std::strcmp(argv[i], "--n")) ns.push_back(std::atoi(arg(1))), ++i;
+        else if (!std::strcmp(argv[i], "--state")) state_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--seed")) base.seed = std::strtoull(arg(1), nullptr, 10), ++i;
+        else if (!std::strcmp(argv[i], "--pump-scale")) {
+            base.iv_scale = std::atof(arg(1));
+            base.iz_scale = std::atof(arg(2));
+            i += 2;
+        } else usage();
+    }
+    if (tables.empty()) usage();
+    for (int n : ns)
+        if (n < 16 || n > 20) usage();
+    if (ns.empty()) ns = {16, 17, 18, 19, 20};
+
+    try {
+        load_tables(tables);                 // fails here, before any run, on a missing or garbled table
+
+        if (state_n) {                       // the locked state after the model's search
+            Setup s = base;
+            s.n = state_n;
+            auto r = lock_from_reset(tables, s);
+            if (std::isinf(r->lock_s)) throw std::runtime_error("no lock at N = " + std::to_string(state_n));
+            Sim& m = *r->sim;
+            fig("state_band", m.band());
+            fig("state_pw", m.pw());
+            fig("state_vctl_v", m.vctl());
+            fig("state_vz_v", m.vz());
+            fig("state_f_hz", m.f_vco());
+            fig("state_phase_rad", m.phase_error_rad());
+            return 0;
+        }
+
+        if (step_n) {                        // output timing error after a reference phase step
+            Setup s = base;
+            s.n = step_n;
+            auto r = lock_from_reset(tables, s);
+            if (std::isinf(r->lock_s)) throw std::runtime_error("no lock at N = " + std::to_string(step_n));
+            Sim& m = *r->sim;
+            Loop& L = m.loop();
+            m.run_ref_edges(1);                      // t = 0 on a reference rising edge
+            double t0 = m.now();
+            m.tie_zero();
+            L.ref_step_at = L.t_last_nom + at_ns * 1e-9;   // edges due from at_ns on come step_ps later
+            L.ref_step_s = step_ps * 1e-12;
+            L.on_ref = [&] { std::printf("e %.6e %.6e\n", L.t - t0, L.e_last); };
+            m.run((at_ns + for_ns) * 1e-9 + 1e-12);
+            return 0;
+        }
+
+        for (int n : ns) {
+            Setup s = base;
+            s.n = n;
+            // cold lock, then bandwidth and peaking on the locked loop
+            auto r = lock_from_reset(tables, s);
+            Sim& m = *r->sim;
+            double bw = NAN, pk = NAN;
+            bool held = false;                 // lock still high after the modulation sweep
+            if (!std::isinf(r->lock_s)) {
+                BwResult b = bandwidth(m.loop());
+                bw = b.bw_hz > 0 ? b.bw_hz * 1e-6 : NAN;
+                pk = b.peak_db;
+                held = m.lock();
+            }
+            fig("bw_mhz", bw);
+            fig("peaking_db", pk);
+            fig("lock_us", r->lock_s * 1e6);
+            double decay = std::isinf(r->lock_s) ? NAN : fll_decay(m, s.iv_scale);
+            int band = m.band(), pw = m.pw();
+            // relock from a fresh lock each way
+            double rel[2];
+            for (int k = 0; k < 2; ++k) {
+                auto q = lock_from_reset(tables, s);
+                rel[k] = std::isinf(q->lock_s) ? INFINITY : relock_after_step(*q, k == 0 ? 0.01 : -0.01);
+                fig("relock_ns", rel[k] * 1e9);
+            }
+            fig_n("bw_mhz", n, bw);
+            fig_n("peaking_db", n, pk);
+            fig_n("lock_us", n, r->lock_s * 1e6);
+            fig_n("relock_up_ns", n, rel[0] * 1e9);
+            fig_n("relock_dn_ns", n, rel[1] * 1e9);
+            fig_n("band", n, band);
+            fig_n("pw", n, pw);
+            fig_n("lock_held_bw", n, held ? 1 : 0);
+            fig_n("fll_decay_per_us", n, decay * 1e-6);
+        }
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "blumodel: %s\n", e.what());
+        return 1;
+    }
+    double rt = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
+    std::printf("runtime_s = %.2f\n", rt);
+    return 0;
+}

@@ -1,0 +1,72 @@
+// Cold lock and relock runs (harness.h).
+#include "harness.h"
+
+#include <cmath>
+#include <limits>
+
+#include "loop.h"
+#include "tables.h"
+
+namespace blu {
+
+void run_until_locked(Run& r, double min_s, double cap_s, double hold_s) {
+    Sim& s = *r.sim;
+    double t_start = s.now(), t_high = -1;
+    while (s.now() - t_start < cap_s) {
+        s.run(20e-9);
+        if (s.lock()) {
+            if (t_high < 0) t_high = s.now();
+        } else {
+            t_high = -1;
+        }
+        if (s.now() - t_start >= min_s && t_high >= 0 && s.now() - t_high >= hold_s) break;
+    }
+}
+
+std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& st, double cap_s, double hold_s) {
+    std::unique_ptr<Run> rp(new Run);
+    Run& r = *rp;
+    SimOptions o;
+    o.tables = tables;
+    o.seed = st.seed;
+    r.sim.reset(new Sim(o));
+    Sim& s = *r.sim;
+    s.set_pump_scale(st.iv_scale, st.iz_scale);
+    s.set_div_delay(st.div_delay);
+    Loop& L = s.loop();
+    L.on_ref = [&r, &L] { r.rec.add(L.t, r.sim->lock(), L.e_last); };
+    s.set_rst_n(false);
+    s.run(10e-9);
+    s.set_rst_n(true);
+    r.t_release = s.now();
+    s.run_ref_edges(3);                      // the reference domain's reset synchroniser
+    for (auto& w : st.regs) s.write_reg(w.first, w.second);
+    if (st.n != 20) s.write_reg(A_N, st.n);
+    run_until_locked(r, 0, cap_s, hold_s);
+    r.lock_s = r.rec.settle(r.t_release, e_tol(st.n, L.f_ref));
+    return rp;
+}
+
+double relock_after_step(Run& r, double frac, double cap_s, double hold_s) {
+    Sim& s = *r.sim;
+    s.run_ref_edges(1);
+    double f0 = s.loop().f_ref;
+    s.set_f_ref(f0 * (1 + frac));
+    s.tie_zero();                            // the timing error restarts near zero at the step
+    double t0 = s.now() + 1 / f0;            // the first period at the new frequency starts here
+    size_t mark = r.rec.s.size();
+    run_until_locked(r, 1.5e-6, cap_s, hold_s);
+    Recorder after;
+    after.s.assign(r.rec.s.begin() + mark, r.rec.s.end());
+    return after.settle(t0, e_tol(s.n(), f0 * (1 + frac)));
+}
+
+double fll_decay(Sim& sim, double iv_scale) {
+    const Tables& tb = sim.tables();
+    double v = sim.vctl();
+    double iv = 0.5 * (tb.i_up.at(v) + tb.i_dn.at(v)) * iv_scale;
+    double kv = tb.ring[sim.band()].slope(v);
+    return iv * tb.rz * kv / (4.0 * sim.n());
+}
+
+}  // namespace blu

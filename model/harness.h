@@ -1,0 +1,50 @@
+// Runs of the whole model shared by blumodel, trimgen and the model cases: a cold lock from reset release
+// with the logic's search and trim, a relock after a reference frequency step, and their timing.
+#pragma once
+#include <memory>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "measure.h"
+#include "sim.h"
+
+namespace blu {
+
+// Register addresses of blu_ctrl (doc/logic.md).
+enum : unsigned { A_N = 0x01, A_BOVR = 0x04, A_POVR = 0x05, A_TRIM0 = 0x06, A_BTYP0 = 0x0a, A_CEXP16 = 0x0d };
+
+struct Setup {
+    int n = 20;
+    uint64_t seed = 1;
+    double iv_scale = 1, iz_scale = 1;       // pump currents scaled
+    double div_delay = 0;                    // extra divider delay (R1)
+    std::vector<std::pair<unsigned, unsigned>> regs;   // written after reset release, before N
+};
+
+struct Run {
+    std::unique_ptr<Sim> sim;
+    Recorder rec;                            // one sample a reference edge
+    double t_release = 0;
+    double lock_s = 0;                       // reset release to lock (s); +inf if not locked
+};
+
+// Tolerance of the timing error: 10 % of a VCO period at N x f_ref.
+inline double e_tol(int n, double f_ref) { return 0.1 / (n * f_ref); }
+
+// Reset, release, registers, then run until lock has stayed high for `hold_s` (or until `cap_s`).
+// The Run is held by pointer: the loop's per-edge hook records into it.
+std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& s, double cap_s = 12e-6,
+                                     double hold_s = 1.5e-6);
+
+// Keep running until lock has been high for hold_s, at least min_s and at most cap_s from now.
+void run_until_locked(Run& r, double min_s, double cap_s, double hold_s);
+
+// Reference frequency stepped by frac at the next edge; the time until lock stays high and the timing error
+// stays within 10 % of a VCO period of its final value (s; +inf if lock is low at the end).
+double relock_after_step(Run& r, double frac, double cap_s = 6e-6, double hold_s = 1.5e-6);
+
+// I_v Rz K_v / 4N at the locked point (1/s): the FLL's decay rate (architecture section 2, S2).
+double fll_decay(Sim& sim, double iv_scale);
+
+}  // namespace blu

@@ -1,0 +1,232 @@
+// Strict readers of the block tables.
+#include "tables.h"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace blu {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& file, int line, const std::string& what) {
+    std::ostringstream s;
+    s << file;
+    if (line > 0) s << ":" << line;
+    s << ": " << what;
+    throw std::runtime_error(s.str());
+}
+
+std::string trim(const std::string& s) {
+    size_t a = s.find_first_not_of(" \t\r");
+    size_t b = s.find_last_not_of(" \t\r");
+    return a == std::string::npos ? "" : s.substr(a, b - a + 1);
+}
+
+std::vector<std::string> split(const std::string& s) {
+    std::vector<std::string> f;
+    std::string cur;
+    std::istringstream in(s);
+    while (std::getline(in, cur, ',')) f.push_back(trim(cur));
+    if (!s.empty() && s.back() == ',') f.push_back("");
+    return f;
+}
+
+double number(const std::string& file, int line, const std::string& text) {
+    if (text.empty()) fail(file, line, "empty field");
+    errno = 0;
+    char* end = nullptr;
+    double v = std::strtod(text.c_str(), &end);
+    if (errno != 0 || end == text.c_str() || *end != '\0' || !std::isfinite(v))
+        fail(file, line, "not a finite number: '" + text + "'");
+    return v;
+}
+
+// Rows of a CSV file whose header must equal `header` exactly.
+std::vector<std::pair<int, std::vector<std::string>>> read_csv(const std::string& path,
+                                                             const std::string& header) {
+    std::ifstream in(path);
+    if (!in) fail(path, 0, "missing or unreadable table");
+    std::string line;
+    int n = 0;
+    bool got_header = false;
+    std::vector<std::pair<int, std::vector<std::string>>> rows;
+    size_t ncol = split(header).size();
+    while (std::getline(in, line)) {
+        ++n;
+        std::string t = trim(line);
+        if (t.empty()) continue;
+        if (!got_header) {
+            if (t != header) fail(path, n, "header must be '" + header + "', got '" + t + "'");
+            got_header = true;
+            continue;
+        }
+        auto f = split(t);
+        if (f.size() != ncol) fail(path, n, "expected " + std::to_string(ncol) + " fields");
+        rows.emplace_back(n, f);
+    }
+    if (!got_header) fail(path, 0, "empty table");
+    if (rows.empty()) fail(path, 0, "no data lines");
+    return rows;
+}
+
+void finish_curve(Curve& c, const std::string& path, const std::string& what) {
+    std::vector<size_t> idx(c.x.size());
+    for (size_t i = 0; i < idx.size(); ++i) idx[i] = i;
+    std::sort(idx.begin(), idx.end(), [&](size_t a, size_t b) { return c.x[a] < c.x[b]; });
+    Curve s;
+    for (size_t i : idx) {
+        if (!s.x.empty() && c.x[i] == s.x.back()) fail(path, 0, what + ": duplicate point");
+        s.x.push_back(c.x[i]);
+        s.y.push_back(c.y[i]);
+    }
+    if (s.x.size() < 2) fail(path, 0, what + ": fewer than two points");
+    c = s;
+}
+
+}  // namespace
+
+double Curve::at(double v) const {
+    if (v <= x.front()) return y.front();
+    if (v >= x.back()) return y.back();
+    size_t i = std::upper_bound(x.begin(), x.end(), v) - x.begin();
+    double t = (v - x[i - 1]) / (x[i] - x[i - 1]);
+    return y[i - 1] + t * (y[i] - y[i - 1]);
+}
+
+double Curve::slope(double v) const {
+    size_t i = std::upper_bound(x.begin(), x.end(), v) - x.begin();
+    if (i < 1) i = 1;
+    if (i >= x.size()) i = x.size() - 1;
+    return (y[i] - y[i - 1]) / (x[i] - x[i - 1]);
+}
+
+double Tables::det_charge(unsigned pw, double ph) const {
+    const Curve& c = det[pw & 7];
+    ph = std::remainder(ph, 2 * M_PI);             // -pi..pi
+    if (ph >= c.x.front() && ph <= c.x.back()) return c.at(ph);
+    // across the wrap: between the last point and the first point one period on
+    double x0 = c.x.back(), y0 = c.y.back();
+    double x1 = c.x.front() + 2 * M_PI, y1 = c.y.front();
+    double p = ph < c.x.front() ? ph + 2 * M_PI : ph;
+    if (x1 <= x0) return c.at(ph);
+    return y0 + (p - x0) / (x1 - x0) * (y1 - y0);
+}
+
+double Tables::key(const std::string& k) const {
+    auto it = num.find(k);
+    if (it == num.end()) fail(dir + "/blocks.csv", 0, "missing key " + k);
+    return it->second;
+}
+
+double Tables::key_or(const std::string& k, double dflt) const {
+    auto it = num.find(k);
+    return it == num.end() ? dflt : it->second;
+}
+
+Tables load_tables(const std::string& dir) {
+    Tables t;
+    t.dir = dir;
+
+    // blocks.csv
+    {
+        std::string p = dir + "/blocks.csv";
+        for (auto& [ln, f] : read_csv(p, "name,value")) {
+            if (f[0].empty()) fail(p, ln, "empty name");
+            if (f[0] == "corner") {
+                if (f[1].empty()) fail(p, ln, "empty corner");
+                t.corner = f[1];
+                continue;
+            }
+            if (t.num.count(f[0])) fail(p, ln, "duplicate key " + f[0]);
+            t.num[f[0]] = number(p, ln, f[1]);
+        }
+        if (t.corner.empty()) fail(p, 0, "missing key corner");
+        t.vdd = t.key("vdd_v");
+        t.f_ref = t.key("f_ref_hz");
+        t.rz = t.key("rz_ohm");
+        t.cz = t.key("cz_f");
+        t.cp = t.key("cp_f");
+        t.vmid = t.key("vmid_v");
+        t.vctl_lo = t.key("vctl_lo_v");
+        t.vctl_hi = t.key("vctl_hi_v");
+        t.dz_narrow = t.key("dz_narrow_s");
+        t.dz_wide = t.key("dz_wide_s");
+        t.div_delay = t.key("div_delay_s");
+        t.div_first_edges = t.key("div_first_edges");
+        t.div_first_extra = t.key("div_first_extra_s");
+        t.r2_delay = t.key("r2_delay_s");
+        t.pul_start = t.key("pul_start_s");
+        t.temp_c = t.key("temp_c");
+        t.t_inv = t.key_or("t_inv_s", 8e-12);
+        t.hold_ohm = t.key_or("hold_ohm", 1e3);
+        auto pos = [&](const char* k, double v) {
+            if (!(v > 0)) fail(p, 0, std::string(k) + " must be positive");
+        };
+        pos("vdd_v", t.vdd); pos("f_ref_hz", t.f_ref); pos("rz_ohm", t.rz); pos("cz_f", t.cz);
+        pos("cp_f", t.cp); pos("dz_wide_s", t.dz_wide); pos("t_inv_s", t.t_inv); pos("hold_ohm", t.hold_ohm);
+        if (t.dz_narrow < 0 || t.div_delay < 0 || t.r2_delay < 0 || t.pul_start < 0 || t.div_first_extra < 0)
+            fail(p, 0, "negative delay");
+        if (t.div_first_edges < 1 || t.div_first_edges != std::floor(t.div_first_edges))
+            fail(p, 0, "div_first_edges must be a positive whole number");
+        if (!(t.vctl_lo < t.vctl_hi)) fail(p, 0, "vctl_lo_v must lie below vctl_hi_v");
+    }
+
+    // ring.csv
+    {
+        std::string p = dir + "/ring.csv";
+        for (auto& [ln, f] : read_csv(p, "band,vctl_v,freq_hz")) {
+            double b = number(p, ln, f[0]);
+            if (b < 0 || b > 15 || b != std::floor(b)) fail(p, ln, "band outside 0..15");
+            double f_hz = number(p, ln, f[2]);
+            if (f_hz < 0) fail(p, ln, "negative frequency");
+            t.ring[(int)b].x.push_back(number(p, ln, f[1]));
+            t.ring[(int)b].y.push_back(f_hz);
+        }
+        for (int b = 0; b < 16; ++b) {
+            finish_curve(t.ring[b], p, "band " + std::to_string(b));
+            if (t.ring[b].x.front() > 0.05 * t.vdd || t.ring[b].x.back() < 0.95 * t.vdd)
+                fail(p, 0, "band " + std::to_string(b) + " does not span 0..vdd");
+        }
+    }
+
+    // detector.csv
+    {
+        std::string p = dir + "/detector.csv";
+        for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
+            double c = number(p, ln, f[0]);
+            if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
+            double ph = number(p, ln, f[1]);
+            if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
+            t.det[(int)c].x.push_back(ph);
+            t.det[(int)c].y.push_back(number(p, ln, f[2]));
+        }
+        for (int c = 0; c < 8; ++c) finish_curve(t.det[c], p, "pw " + std::to_string(c));
+    }
+
+    // pump.csv
+    {
+        std::string p = dir + "/pump.csv";
+        for (auto& [ln, f] : read_csv(p, "vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a")) {
+            double v = number(p, ln, f[0]);
+            Curve* c[4] = {&t.i_up, &t.i_dn, &t.i_up_z, &t.i_dn_z};
+            for (int i = 0; i < 4; ++i) {
+                double a = number(p, ln, f[i + 1]);
+                if (a < 0) fail(p, ln, "pump currents are magnitudes (>= 0)");
+                c[i]->x.push_back(v);
+                c[i]->y.push_back(a);
+            }
+        }
+        finish_curve(t.i_up, p, "i_up_a");
+        finish_curve(t.i_dn, p, "i_dn_a");
+        finish_curve(t.i_up_z, p, "i_up_z_a");
+        finish_curve(t.i_dn_z, p, "i_dn_z_a");
+    }
+    return t;
+}
+
+}  // namespace blu

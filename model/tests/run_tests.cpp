@@ -1,0 +1,275 @@
+// Short tests of the model with known answers. Usage: run_tests CASES_DIR (tests/cases/model).
+// Scratch tables go under /tmp/model-tests/. Prints one line a case and closes with "N passed, M failed";
+// exits non-zero on any failure.
+#include <complex>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "loop.h"
+#include "measure.h"
+#include "tables.h"
+
+using namespace blu;
+
+namespace {
+
+const std::string WORK = "/tmp/model-tests";
+
+struct LinearLoop {              // a sampled loop with fixed gains
+    double f_ref = 250e6, kd = 0.1e-6, rz = 12.5e3, cz = 10e-12, cp = 0.1e-12, kv = 4.4e9, f0 = 5e9;
+    double sign = 1;             // -1: detector reversed
+};
+
+void write_linear(const std::string& dir, const LinearLoop& p) {
+    mkdir(WORK.c_str(), 0755);
+    mkdir(dir.c_str(), 0755);
+    std::ofstream r(dir + "/ring.csv");
+    r << "band,vctl_v,freq_hz\n";
+    for (int b = 0; b < 16; ++b)
+        for (int i = 0; i <= 7; ++i) r << b << "," << 0.1 * i << "," << p.f0 + p.kv * (0.1 * i - 0.35) << "\n";
+    std::ofstream d(dir + "/detector.csv");
+    d << "pw,phase_rad,charge_c\n";
+    for (int c = 0; c < 8; ++c)
+        for (int i = 0; i <= 64; ++i) {
+            double ph = -M_PI + 2 * M_PI * i / 64;
+            d << c << "," << ph << "," << -p.sign * p.kd / p.f_ref * ph << "\n";   // linear, no saturation
+        }
+    std::ofstream u(dir + "/pump.csv");
+    u << "vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a\n0,0,0,0,0\n0.7,0,0,0,0\n";
+    std::ofstream k(dir + "/blocks.csv");
+    k << "name,value\nvdd_v,0.7\nf_ref_hz," << p.f_ref << "\nrz_ohm," << p.rz << "\ncz_f," << p.cz << "\ncp_f," << p.cp
+      << "\nvmid_v,0.35\nvctl_lo_v,0.2\nvctl_hi_v,0.5\ndz_narrow_s,20e-12\ndz_wide_s,180e-12\ndiv_delay_s,100e-12\n"
+         "div_first_edges,29\ndiv_first_extra_s,50e-12\nr2_delay_s,30e-12\npul_start_s,15e-12\ntemp_c,25\n"
+         "corner,tt\n";
+}
+
+// Exact sampled response of that loop: a charge -K*phase at each edge into Z(s) = (1 + s a)/(s Ctot (1 + s b)),
+// ring phase 2 pi Kv integral of vctl, sampled at the next edges: G(z) = sum_{n>=1} p(nT) z^-n with
+// p(t) = 2 pi Kv (t + (a - b)(1 - exp(-t/b))) / Ctot; H = K G / (1 + K G).
+std::complex<double> h_exact(const LinearLoop& p, double f) {
+    double T = 1 / p.f_ref, ct = p.cz + p.cp, a = p.rz * p.cz, b = p.rz * p.cz * p.cp / ct, r = std::exp(-T / b);
+    std::complex<double> zi = std::polar(1.0, -2 * M_PI * f * T);   // z^-1
+    std::complex<double> g = T * zi / ((1.0 - zi) * (1.0 - zi)) + (a - b) * zi / (1.0 - zi) - (a - b) * r * zi / (1.0 - r * zi);
+    g *= 2 * M_PI * p.kv / ct;
+    std::complex<double> kg = p.kd * T * g;
+    return kg / (1.0 + kg);
+}
+
+void exact_bw(const LinearLoop& p, double& bw, double& peak_db) {
+    auto db = [&](double f) { return 20 * std::log10(std::abs(h_exact(p, f))); };
+    peak_db = -1e9;
+    double fpk = 0;
+    for (double lf = std::log(1e5); lf < std::log(1e8); lf += 1e-4)
+        if (db(std::exp(lf)) > peak_db) peak_db = db(std::exp(lf)), fpk = std::exp(lf);
+    double lo = std::log(fpk), hi = std::log(1e8);
+    for (int i = 0; i < 60; ++i) {
+        double m = 0.5 * (lo + hi);
+        (db(std::exp(m)) >= -3 ? lo : hi) = m;
+    }
+    bw = std::exp(lo);
+}
+
+Loop* locked_linear(const Tables& tb, FixedLogic& fl) {
+    Loop* L = new Loop(tb, tb.f_ref, 5, 0.35);
+    fl.c.band = 0;
+    fl.c.pw = 3;
+    fl.c.nsel = 4;
+    fl.c.pul_en = true;
+    fl.c.hold = false;
+    fl.c.pfd_rst = true;
+    fl.c.div_rst = true;
+    L->attach(&fl);
+    L->run_until(3e-6);
+    return L;
+}
+
+bool throws_on(const std::string& dir, std::string& msg) {
+    try {
+        load_tables(dir);
+    } catch (const std::exception& e) {
+        msg = e.what();
+        return true;
+    }
+    return false;
+}
+
+void copy_file(const std::string& a, const std::string& b) {
+    std::ifstream i(a);
+    std::ofstream o(b);
+    o << i.rdbuf();
+}
+
+std::string copy_tables(const std::string& from, const std::string& name) {
+    std::string d = WORK + "/" + name;
+    mkdir(WORK.c_str(), 0755);
+    mkdir(d.c_str(), 0755);
+    for (const char* f : {"ring.csv", "detector.csv", "pump.csv", "blocks.csv"}) copy_file(from + "/" + f, d + "/" + f);
+    return d;
+}
+
+void replace_in(const std::string& file, const std::string& a, const std::string& b) {
+    std::ifstream i(file);
+    std::string s((std::istreambuf_iterator<char>(i)), std::istreambuf_iterator<char>());
+    i.close();
+    size_t p = s.find(a);
+    if (p != std::string::npos) s.replace(p, a.size(), b);
+    std::ofstream(file) << s;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: run_tests CASES_DIR\n");
+        return 2;
+    }
+    std::string cases = argv[1];
+    std::string synth = cases + "/synth/tt";
+    int passed = 0, failed = 0;
+    auto check = [&](const std::string& name, bool ok, const std::string& detail) {
+        std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.c_str());
+        (ok ? passed : failed)++;
+    };
+    char b[512];
+
+    // 1. the closed-form sampled loop: -3 dB point and peaking within 2 %
+    {
+        LinearLoop p;
+        write_linear(WORK + "/linear", p);
+        Tables tb = load_tables(WORK + "/linear");
+        FixedLogic fl;
+        Loop* L = locked_linear(tb, fl);
+        BwResult r = bandwidth(*L, 0.2e6, 50e6, 2e-6);
+        double bw, pk;
+        exact_bw(p, bw, pk);
+        std::snprintf(b, sizeof b, "model %.3f MHz / %.3f dB, closed form %.3f MHz / %.3f dB", r.bw_hz * 1e-6,
+                      r.peak_db, bw * 1e-6, pk);
+        check("closed-form bandwidth", std::fabs(r.bw_hz / bw - 1) < 0.02, b);
+        check("closed-form peaking", std::fabs(r.peak_db / pk - 1) < 0.02, b);
+        // one point of the response, magnitude and phase, at 5 MHz
+        std::complex<double> hm = transfer(*L, 5e6, 2e-12, 2e-6), he = h_exact(p, 5e6);
+        std::snprintf(b, sizeof b, "model %.4f at %.2f deg, closed form %.4f at %.2f deg", std::abs(hm),
+                      std::arg(hm) * 180 / M_PI, std::abs(he), std::arg(he) * 180 / M_PI);
+        check("closed-form response at 5 MHz", std::abs(hm - he) < 0.02 * std::abs(he), b);
+        delete L;
+    }
+
+    // 2. the same loop with the detector's sign reversed does not hold its phase
+    {
+        LinearLoop p;
+        p.sign = -1;
+        write_linear(WORK + "/reversed", p);
+        Tables tb = load_tables(WORK + "/reversed");
+        FixedLogic fl;
+        Loop* L = locked_linear(tb, fl);
+        double ph = std::fabs(L->ph_last), dv = std::fabs(L->vctl - 0.35);
+        std::snprintf(b, sizeof b, "after 3 us: |phase| %.3f rad, vctl moved %.3f V", ph, dv);
+        check("reversed detector does not lock", ph > 0.3 || dv > 0.05, b);
+        delete L;
+    }
+
+    // 3. the filter: a constant current keeps total charge and settles the drop across Rz at I*Rz*Cz/(Cz+Cp)
+    {
+        Tables tb = load_tables(synth);
+        Loop L(tb, tb.f_ref, 1, 0.3);
+        FixedLogic fl;
+        fl.c.hold = false;
+        fl.c.pfd_rst = false;
+        fl.c.div_rst = false;
+        fl.c.narrow = true;
+        L.attach(&fl);
+        // force a slow ring: the PFD's up stays high once the reference leads, the pump sources I_up
+        L.force_hz = 1e9;
+        L.run_until(200e-9);
+        bool up = L.aup;                         // the first pairing after release may set either flag once
+        std::snprintf(b, sizeof b, "ring at 1 GHz for N = 20: aup %d adn %d, vctl %.3f V (from 0.300)", L.aup, L.adn,
+                      L.vctl);
+        check("slow ring pumps up", up && L.vctl > 0.31, b);
+        // the FLL alone (narrow window, pulser off) brings the ring to N x f_ref: 5 GHz at N = 20
+        Loop L3(tb, tb.f_ref, 1, 0.43);
+        fl.c.band = 9;
+        L3.attach(&fl);
+        L3.run_until(2e-6);
+        uint64_t ev = L3.pump_events;
+        double c0 = L3.phi;
+        L3.run_until(3e-6);
+        double f_avg = (L3.phi - c0) / 1e-6;
+        std::snprintf(b, sizeof b, "band 9 from vmid: %.5f GHz averaged over the third us, %llu pump events in it",
+                      f_avg * 1e-9, (unsigned long long)(L3.pump_events - ev));
+        check("FLL reaches N x f_ref", std::fabs(f_avg / 5e9 - 1) < 1e-4, b);
+        Loop L2(tb, tb.f_ref, 1, 0.45);
+        L2.attach(&fl);
+        L2.force_hz = 9e9;
+        L2.run_until(200e-9);
+        std::snprintf(b, sizeof b, "ring at 9 GHz: aup %d adn %d, vctl %.3f V (from 0.450)", L2.aup, L2.adn, L2.vctl);
+        check("fast ring pumps down", L2.adn && L2.vctl < 0.44, b);
+    }
+
+    // 4. the divider: first rise after div_first_edges ring edges + div_first_extra_s, then every 2N edges
+    {
+        Tables tb = load_tables(synth);
+        Loop L(tb, tb.f_ref, 3, 0.35);
+        FixedLogic fl;
+        fl.c.div_rst = true;
+        L.attach(&fl);
+        L.force_hz = 5e9;
+        L.run_until(10e-9);
+        fl.c.div_rst = false;
+        L.eval_logic();
+        double t_rel = L.t, phi_rel = L.phi;
+        double first_edge = std::floor(phi_rel) + tb.div_first_edges;   // ring phase of the counted edge
+        double t_first = t_rel + (first_edge - phi_rel) / 5e9 + tb.div_first_extra;
+        L.run_until(t_rel + 64e-9);
+        // rises at t_first + k * 40 / 5 GHz inside 64 ns
+        int expect = 0;
+        for (int k = 0; k < 64; ++k)
+            if (t_first + k * 40 / 5e9 < t_rel + 64e-9) ++expect;
+        std::snprintf(b, sizeof b, "%llu rises in 64 ns at 5 GHz, N = 20; expected %d", (unsigned long long)L.div_rises,
+                      expect);
+        check("divider count", (int)L.div_rises == expect, b);
+    }
+
+    // 5. missing and garbled tables fail, naming the file
+    {
+        std::string msg;
+        std::string d = copy_tables(synth, "missing");
+        std::remove((d + "/pump.csv").c_str());
+        check("missing pump.csv fails", throws_on(d, msg) && msg.find("pump.csv") != std::string::npos, msg);
+        d = copy_tables(synth, "garbled_number");
+        replace_in(d + "/ring.csv", "0,0.02500,", "0,0.0x500,");
+        check("garbled number fails", throws_on(d, msg) && msg.find("ring.csv") != std::string::npos, msg);
+        d = copy_tables(synth, "garbled_header");
+        replace_in(d + "/detector.csv", "pw,phase_rad,charge_c", "pw,phase,charge");
+        check("wrong header fails", throws_on(d, msg) && msg.find("detector.csv") != std::string::npos, msg);
+        d = copy_tables(synth, "short_line");
+        replace_in(d + "/pump.csv", "\n0.02500,", "\n0.02500\n0.03,");
+        check("short line fails", throws_on(d, msg) && msg.find("pump.csv") != std::string::npos, msg);
+        d = copy_tables(synth, "missing_key");
+        replace_in(d + "/blocks.csv", "rz_ohm,", "rz_kohm,");
+        check("missing key fails", throws_on(d, msg) && msg.find("rz_ohm") != std::string::npos, msg);
+        d = copy_tables(synth, "missing_band");
+        {
+            std::ifstream i(d + "/ring.csv");
+            std::string line, keep;
+            while (std::getline(i, line))
+                if (line.rfind("15,", 0) != 0) keep += line + "\n";
+            i.close();
+            std::ofstream(d + "/ring.csv") << keep;
+        }
+        check("missing band fails", throws_on(d, msg) && msg.find("band 15") != std::string::npos, msg);
+        // the binary: non-zero exit on a missing table
+        std::string cmd = "./blumodel --tables " + WORK + "/missing --n 20 > " + WORK + "/out.txt 2>&1";
+        int rc = std::system(cmd.c_str());
+        std::snprintf(b, sizeof b, "blumodel exit status %d", rc);
+        check("blumodel fails on a missing table", rc != 0, b);
+    }
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
