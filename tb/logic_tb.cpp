@@ -1,0 +1,664 @@
+// Self-checking bench of blu_ctrl in the closed loop of model/sim.h, one corner's block tables at a time.
+// Each check prints one PASS or FAIL line; a case that cannot run (missing tables, a model error) fails.
+// Usage: logic_tb [--tables ROOT] [--corners tt,ss,ff] [--cov DIR]; prints bench_failures and bench_checks.
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "sim.h"
+#include "tables.h"
+#include "verilated.h"
+#include "verilated_cov.h"
+
+namespace {
+
+constexpr double F_REF = 250e6;
+
+// state codes (rtl/blu_seq.sv, doc/logic.md)
+enum : unsigned { S_RESET = 0, S_BIAS, S_SEARCH, S_TRIM, S_ACQ_F, S_ACQ_S, S_LOCKED, S_RELOCK_F,
+                  S_RELOCK_S, S_NEIGHBOR, S_FAIL, S_PDOWN, S_ALIGN };
+// registers
+enum : unsigned { A_STATUS = 0x00, A_N = 0x01, A_CODES = 0x02, A_CTRL = 0x03, A_BOVR = 0x04,
+                  A_POVR = 0x05, A_CEXP16 = 0x0d, A_CNT0 = 0x18, A_TIMING = 0x1d, A_RUNS = 0x1e,
+                  A_ID = 0x1f };
+
+int g_fails = 0, g_checks = 0;
+std::string g_cov_dir;
+int g_cov_n = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail) {
+    ++g_checks;
+    if (!ok) ++g_fails;
+    std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.c_str());
+    std::fflush(stdout);
+}
+
+std::string fmt(const char* f, ...) __attribute__((format(printf, 1, 2)));
+std::string fmt(const char* f, ...) {
+    char buf[512];
+    va_list ap;
+    va_start(ap, f);
+    std::vsnprintf(buf, sizeof buf, f, ap);
+    va_end(ap);
+    return buf;
+}
+
+// seconds to microseconds; -1 for a time that never came (-1 s)
+double us(double t) { return t < 0 ? -1 : t * 1e6; }
+
+bool file_exists(const std::string& p) {
+    struct stat s;
+    return stat(p.c_str(), &s) == 0;
+}
+
+// One closed loop: the model's Sim, its Verilator context (for the coverage file) and the tables.
+struct Run {
+    std::unique_ptr<blu::Sim> sim;
+    VerilatedContext* ctx = nullptr;
+    const blu::Tables* tb = nullptr;
+    std::string corner;
+    double t_rel = 0;
+
+    Run(const std::string& dir, const std::string& c, uint64_t seed, double v_start) : corner(c) {
+        blu::SimOptions o;
+        o.tables = dir;
+        o.f_ref = F_REF;
+        o.seed = seed;
+        o.v_start = v_start;
+        sim.reset(new blu::Sim(o));
+        ctx = Verilated::threadContextp();   // the context the Sim just constructed
+        tb = &sim->tables();
+    }
+    ~Run() {
+        if (!g_cov_dir.empty() && ctx) {
+            std::string f = g_cov_dir + "/cov_" + std::to_string(g_cov_n++) + ".dat";
+            ctx->coveragep()->write(f.c_str());
+        }
+    }
+    blu::Sim& s() { return *sim; }
+    double target() { return sim->n() * F_REF; }
+
+    // reset held 20 ns, then released; optionally N written first
+    void start(unsigned n) {
+        sim->set_rst_n(false);
+        sim->run(20e-9);
+        sim->set_rst_n(true);
+        t_rel = sim->now();
+        sim->run(16e-9);                         // the ref domain leaves reset on its third edge
+        if (n != 20) sim->write_reg(A_N, n);
+    }
+    // run until pred() or t_max more seconds; returns the time spent, or -1
+    double until(const std::function<bool()>& pred, double t_max, double dt = 4e-9) {
+        double t0 = sim->now();
+        while (sim->now() - t0 < t_max) {
+            if (pred()) return sim->now() - t0;
+            sim->run(dt);
+        }
+        return pred() ? sim->now() - t0 : -1;
+    }
+    // lock high within t_max and staying high for t_hold; returns the simulated time it rose, or -1.
+    // tie_pp: the output timing error's peak-to-peak over the held time, in VCO periods. A slip or a
+    // frequency error moves it by a whole period; the sampler's capture just after lock by up to half.
+    double lock_and_hold(double t_max, double t_hold, bool& held, double& tie_pp) {
+        double tl = until([&] { return sim->lock(); }, t_max, 2e-9);
+        held = false;
+        tie_pp = -1;                             // no figure: never locked
+        if (tl < 0) return -1;
+        tl = sim->now();
+        held = true;
+        double t0 = sim->now(), lo = 1e9, hi = -1e9;
+        while (sim->now() - t0 < t_hold) {
+            sim->run(8e-9);
+            if (!sim->lock()) held = false;
+            lo = std::min(lo, sim->tie());
+            hi = std::max(hi, sim->tie());
+        }
+        tie_pp = (hi - lo) * target();
+        return tl;
+    }
+    // the search window in reference cycles (register TIMING[7:4], 0 = 16)
+    int window() {
+        unsigned w = sim->read_reg(A_TIMING) >> 4;
+        return w == 0 ? 16 : (int)w;
+    }
+    // the band the search settles on (state leaves SEARCH)
+    int search_band(double t_max = 2e-6) {
+        double t = until([&] { unsigned s = sim->state(); return s != S_SEARCH && s != S_BIAS &&
+                                                                   s != S_RESET; }, t_max, 4e-9);
+        if (t < 0) return -1;
+        return (int)sim->band();
+    }
+};
+
+// The count the search reads for a ring at f (Hz) at vmid: rises at (E - frac + 2N k)/f + delay, counted
+// while they fall before the 16th reference edge. Min and max over the ring's phase at the release.
+void predict_count(const blu::Tables& tb, double f, unsigned n, int& cmin, int& cmax, int win = 16) {
+    const double W = win / F_REF;
+    auto count = [&](double frac) {
+        int c = 0;
+        for (int k = 0; k < 64; ++k) {
+            double t = (tb.div_first_edges - frac + 2.0 * n * k) / f + (k == 0 ? tb.div_first_extra
+                                                                            : tb.div_delay);
+            if (t < W) ++c;
+        }
+        return c;
+    };
+    cmin = count(0.0);
+    cmax = count(0.999);
+}
+
+// bands the search may pick for a ring scaled by k: the lowest band counted fast enough, for either end
+// of the phase uncertainty; 16 means none
+std::set<int> predict_bands(const blu::Tables& tb, double k, unsigned n, int cnt_exp, int win = 16) {
+    std::set<int> r;
+    for (int end = 0; end < 2; ++end) {
+        int pick = 16;
+        for (int b = 0; b < 16; ++b) {
+            int cmin, cmax;
+            predict_count(tb, tb.ring_hz(b, tb.vmid) * k, n, cmin, cmax, win);
+            if ((end ? cmax : cmin) >= cnt_exp) {
+                pick = b;
+                break;
+            }
+        }
+        r.insert(pick);
+    }
+    return r;
+}
+
+std::string set_str(const std::set<int>& s) {
+    std::string r;
+    for (int v : s) r += (r.empty() ? "" : "/") + std::to_string(v);
+    return r;
+}
+
+// ---- cases ----------------------------------------------------------------------------------------
+
+void case_lock(const std::string& dir, const std::string& c, unsigned n) {
+    Run r(dir, c, 10 + n, 0.0);
+    r.start(n);
+    int cexp = (int)r.s().read_reg(A_CEXP16 + (n - 16));
+    int win = r.window();
+    int band = r.search_band();
+    std::set<int> pb = predict_bands(*r.tb, 1.0, n, cexp, win);
+    bool none = pb.count(16) > 0;
+    // no band fast enough: the search must end at band 15 with cal_fail
+    if (none && band == 15 && r.s().cal_fail()) pb.insert(15);
+    check(pb.count(band) > 0, fmt("%s lock N=%u search band", c.c_str(), n),
+          fmt("band %d, predicted %s (count %d expected in %d cycles)%s", band, set_str(pb).c_str(), cexp,
+              win, none ? (r.s().cal_fail() ? ", cal_fail set" : ", cal_fail NOT set") : ""));
+    bool held;
+    double tpp;
+    double tl = r.lock_and_hold(4e-6, 1e-6, held, tpp);
+    check(tl >= 0 && held && tpp < 1.0 && !r.s().cal_fail(),
+          fmt("%s lock N=%u", c.c_str(), n),
+          fmt("lock %.3f us after reset release, held 1 us: %s, tie pp %.3f VCO periods, band %u pw %u, "
+              "vctl %.3f V, neighbour tries %u", tl < 0 ? -1 : (tl - r.t_rel) * 1e6, held ? "yes" : "no",
+              tpp, r.s().band(), r.s().pw(), r.s().vctl(), r.s().read_reg(A_RUNS) >> 4));
+}
+
+// R6: band 7 at vmid placed (set_ring_scale) on the target +-0.3 % and +-1 %, and on the count's threshold
+// +-0.3 % and +-1 %; the search must pick the band the count predicts and the loop must lock.
+void case_search_boundary(const std::string& dir, const std::string& c, unsigned n) {
+    blu::Tables tb = blu::load_tables(dir);
+    const double tgt = n * F_REF;
+    const int b = 7;
+    Run r0(dir, c, 3, 0.0);
+    r0.start(n);
+    int cexp = (int)r0.s().read_reg(A_CEXP16 + (n - 16));
+    int win = r0.window();
+    // the search's threshold in frequency: the lowest f whose smallest count reaches cexp
+    double lo = 0.5 * tgt, hi = 1.5 * tgt;
+    for (int i = 0; i < 60; ++i) {
+        double m = 0.5 * (lo + hi);
+        int cmin, cmax;
+        predict_count(tb, m, n, cmin, cmax, win);
+        (cmin >= cexp ? hi : lo) = m;
+    }
+    const double f_thr = hi;
+    const double fb = tb.ring_hz(b, tb.vmid);
+    struct Pt { const char* what; double f; };
+    const Pt pts[] = {{"target+0.3%", tgt * 1.003}, {"target-0.3%", tgt * 0.997},
+                      {"target+1%", tgt * 1.01},    {"target-1%", tgt * 0.99},
+                      {"threshold+0.3%", f_thr * 1.003}, {"threshold-0.3%", f_thr * 0.997},
+                      {"threshold+1%", f_thr * 1.01},    {"threshold-1%", f_thr * 0.99}};
+    int seed = 40;
+    for (const Pt& p : pts) {
+        double k = p.f / fb;
+        Run r(dir, c, seed++, 0.0);
+        r.s().set_ring_scale(k);
+        r.start(n);
+        int got = r.search_band();
+        std::set<int> pb = predict_bands(tb, k, n, cexp, win);
+        bool held;
+        double tpp;
+        double tl = r.lock_and_hold(4e-6, 0.5e-6, held, tpp);
+        check(pb.count(got) > 0 && got == (int)r.s().band() && tl >= 0 && held && tpp < 1.0,
+              fmt("%s search N=%u, band at vmid on %s", c.c_str(), n, p.what),
+              fmt("band %d scaled %.4f, searched band %d (predicted %s), lock %s %.3f us after release, band at "
+                  "lock %u, tie pp %.3f VCO periods", b, k, got, set_str(pb).c_str(), held ? "held" : "not held",
+                  tl < 0 ? -1 : (tl - r.t_rel) * 1e6, r.s().band(), tpp));
+    }
+}
+
+// G5: the first count after reset and a count of the same band after a restart are equal.
+void case_g5(const std::string& dir, const std::string& c) {
+    Run r(dir, c, 7, 0.0);
+    r.start(20);
+    r.search_band();
+    unsigned c1 = r.s().read_reg(A_CNT0);      // step 0 counts band 7
+    r.s().write_reg(A_N, 20);                  // restart at SEARCH
+    r.s().run(200e-9);
+    r.search_band();
+    unsigned c2 = r.s().read_reg(A_CNT0);
+    r.start(20);                               // and from a second reset
+    r.search_band();
+    unsigned c3 = r.s().read_reg(A_CNT0);
+    check(c1 == c2 && c1 == c3 && c1 > 0, fmt("%s G5 band 7 counted from reset and again", c.c_str()),
+          fmt("counts %u (first after reset), %u (after a restart), %u (after a second reset)", c1, c2,
+              c3));
+}
+
+// R5: a ring forced 0.3 % off the target never raises lock (from reset, and after a lock).
+void case_r5(const std::string& dir, const std::string& c) {
+    for (double d : {+0.003, -0.003}) {
+        Run r(dir, c, 21, 0.0);
+        r.s().force_ring_hz(20 * F_REF * (1 + d));
+        r.start(20);
+        double t = r.until([&] { return r.s().lock(); }, 6e-6, 2e-9);
+        check(t < 0, fmt("%s R5 ring forced %+.1f%% from reset", c.c_str(), d * 100),
+              t < 0 ? fmt("lock never rose in 6 us (state %u, searches %u)", r.s().state(),
+                          r.s().read_reg(A_RUNS) & 15)
+                    : fmt("lock rose after %.3f us", t * 1e6));
+    }
+    Run r(dir, c, 22, 0.0);
+    r.start(20);
+    bool held;
+    double tpp;
+    if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+        check(false, fmt("%s R5 ring forced +0.3%% after lock", c.c_str()), "no first lock");
+        return;
+    }
+    r.s().force_ring_hz(20 * F_REF * 1.003);
+    double tdrop = r.until([&] { return !r.s().lock(); }, 2e-6, 2e-9);
+    r.s().run(40e-9);
+    double t2 = r.until([&] { return r.s().lock(); }, 5e-6, 2e-9);
+    check(tdrop >= 0 && t2 < 0, fmt("%s R5 ring forced +0.3%% after lock", c.c_str()),
+          fmt("lock fell after %.0f ns, %s", tdrop * 1e9,
+              t2 < 0 ? "never rose again in 5 us" : fmt("rose again after %.3f us", us(t2)).c_str()));
+}
+
+// R9: a stopped reference drops lock within 8 divider periods; one missing edge is recovered with the band
+// kept.
+void case_r9(const std::string& dir, const std::string& c) {
+    {
+        Run r(dir, c, 31, 0.0);
+        r.start(20);
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+            check(false, fmt("%s R9 stopped reference", c.c_str()), "no first lock");
+        } else {
+            unsigned band = r.s().band();
+            r.s().run_ref_edges(1);
+            double t_edge = r.s().t_last_ref();
+            r.s().stop_ref(true);
+            // divider periods since the last reference edge, from the ring's frequency
+            double periods = (r.s().now() - t_edge) * r.s().f_vco() / (2.0 * r.s().n());
+            double tdrop = r.until([&] {
+                if (!r.s().lock()) return true;
+                periods += 0.5e-9 * r.s().f_vco() / (2.0 * r.s().n());
+                return false;
+            }, 1e-6, 0.5e-9);
+            double drop_ns = (r.s().now() - t_edge) * 1e9;
+            bool low = true;
+            double v0 = r.s().vctl();
+            for (int i = 0; i < 100; ++i) {
+                r.s().run(10e-9);
+                if (r.s().lock()) low = false;
+            }
+            double dv = r.s().vctl() - v0;
+            // 4 periods without an edge, 2 synchroniser edges, and up to one period before the first
+            check(tdrop >= 0 && periods <= 7.0 && low, fmt("%s R9 stopped reference", c.c_str()),
+                  fmt("lock fell %.1f ns (%.2f divider periods, limit 7) after the last reference edge, "
+                      "%s for 1 us; vctl moved %+.1f mV in that 1 us (PFD held)", drop_ns, periods,
+                      low ? "stayed low" : "rose again", dv * 1e3));
+            r.s().stop_ref(false);
+            double t0 = r.s().now();
+            double tl = r.lock_and_hold(4e-6, 0.2e-6, held, tpp);
+            tl = tl < 0 ? -1 : tl - t0;
+            check(tl >= 0 && held && r.s().band() == band,
+                  fmt("%s R9 relock after the reference returns", c.c_str()),
+                  fmt("lock after %.3f us, band %u (was %u), tie pp %.3f VCO periods", us(tl),
+                      r.s().band(), band, tpp));
+        }
+    }
+    {
+        Run r(dir, c, 32, 0.0);
+        r.start(20);
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+            check(false, fmt("%s R9 one missing reference edge", c.c_str()), "no first lock");
+        } else {
+            unsigned band = r.s().band();
+            unsigned runs0 = r.s().read_reg(A_RUNS);
+            r.s().skip_ref_edges(1);
+            double tdrop = r.until([&] { return !r.s().lock(); }, 0.3e-6, 1e-9);
+            double t0 = r.s().now();
+            double tl = r.lock_and_hold(4e-6, 0.3e-6, held, tpp);
+            tl = tl < 0 ? -1 : tl - t0;
+            unsigned runs1 = r.s().read_reg(A_RUNS);
+            check(tdrop >= 0 && tl >= 0 && held && r.s().band() == band && (runs1 & 15) == (runs0 & 15),
+                  fmt("%s R9 one missing reference edge", c.c_str()),
+                  fmt("lock fell after %.0f ns, relocked %.3f us later, band %u (was %u), full searches "
+                      "%u -> %u", tdrop * 1e9, us(tl), r.s().band(), band, runs0 & 15, runs1 & 15));
+        }
+    }
+}
+
+// A ring that cannot reach the target: calibration fails, cal_fail rises and lock never does. Too slow:
+// band 15 at vdd 10 % short of N x f_ref; too fast: band 0 at vmid 1.5x and at 0 V 1.1x N x f_ref.
+void case_cal_fail(const std::string& dir, const std::string& c) {
+    blu::Tables tb = blu::load_tables(dir);
+    const double tgt = 20 * F_REF;
+    const double k_slow = 0.9 * tgt / tb.ring_hz(15, tb.vdd);
+    const double k_fast = std::max(1.5 * tgt / tb.ring_hz(0, tb.vmid), 1.1 * tgt / tb.ring_hz(0, 0.0));
+    for (double k : {k_slow, k_fast}) {
+        Run r(dir, c, 51, 0.0);
+        r.s().set_ring_scale(k);
+        r.start(20);
+        double tf = r.until([&] { return r.s().cal_fail(); }, 6e-6);
+        bool never = r.until([&] { return r.s().lock(); }, 3e-6, 4e-9) < 0;
+        unsigned endband = r.s().band();
+        check(tf >= 0 && never && r.s().cal_fail() && r.s().state() == S_FAIL &&
+                  endband == (k == k_slow ? 15u : 0u),
+              fmt("%s cal_fail, ring too %s", c.c_str(), k == k_slow ? "slow" : "fast"),
+              fmt("ring x%.2f: cal_fail %s (after %.3f us), band %u, state %u, lock %s", k,
+                  r.s().cal_fail() ? "set" : "clear", us(tf), endband, r.s().state(),
+                  never ? "never rose" : "rose"));
+        // a restart clears the flag and searches again
+        r.s().write_reg(A_CTRL, 0x03);
+        bool cleared = !r.s().cal_fail();
+        double tf2 = r.until([&] { return r.s().cal_fail(); }, 6e-6);
+        check(cleared && tf2 >= 0, fmt("%s cal_fail, ring too %s, restart", c.c_str(),
+                                       k == k_slow ? "slow" : "fast"),
+              fmt("flag %s by the restart, set again after %.3f us", cleared ? "cleared" : "kept",
+                  us(tf2)));
+    }
+}
+
+// A ring held 8 % fast whatever vctl (above the search's threshold, below band 0's too-fast count): the
+// search ends at band 0, whose pump then stays down with no lower band to try: calibration failure.
+void case_cal_fail_pump(const std::string& dir, const std::string& c) {
+    Run r(dir, c, 52, 0.0);
+    r.s().force_ring_hz(20 * F_REF * 1.08);
+    r.start(20);
+    double tf = r.until([&] { return r.s().cal_fail(); }, 6e-6);
+    bool never = r.until([&] { return r.s().lock(); }, 2e-6, 4e-9) < 0;
+    check(tf >= 0 && never && r.s().band() == 0 && r.s().state() == S_FAIL,
+          fmt("%s cal_fail, band 0 pumping down", c.c_str()),
+          fmt("cal_fail %s after %.3f us, band %u, state %u, lock %s", r.s().cal_fail() ? "set" : "clear",
+              us(tf), r.s().band(), r.s().state(), never ? "never rose" : "rose"));
+}
+
+// An N outside 16..20 is refused and flagged; N and lock stay; a valid N clears the flag and relocks.
+void case_n_err(const std::string& dir, const std::string& c) {
+    Run r(dir, c, 61, 0.0);
+    r.start(20);
+    bool held;
+    double tpp;
+    if (r.lock_and_hold(4e-6, 0.1e-6, held, tpp) < 0) {
+        check(false, fmt("%s N refused", c.c_str()), "no first lock");
+        return;
+    }
+    for (unsigned bad : {21u, 15u, 0u, 255u}) {
+        r.s().write_reg(A_N, bad);
+        r.s().run(40e-9);
+        unsigned nr = r.s().read_reg(A_N);
+        check(r.s().n_err() && nr == 20 && r.s().n() == 20 && r.s().lock() &&
+                  (r.s().read_reg(A_STATUS) & 0x20),
+              fmt("%s N=%u refused", c.c_str(), bad),
+              fmt("n_err %d, N read %u, nsel N %u, lock %d", r.s().n_err(), nr, r.s().n(), r.s().lock()));
+    }
+    r.s().write_reg(A_N, 18);
+    bool cleared = !r.s().n_err() && !r.s().lock();
+    double t0 = r.s().now();
+    double tl = r.lock_and_hold(4e-6, 0.2e-6, held, tpp);
+    tl = tl < 0 ? -1 : tl - t0;
+    check(cleared && tl >= 0 && held && r.s().n() == 18,
+          fmt("%s N=18 after a refusal", c.c_str()),
+          fmt("n_err %s, lock after %.3f us at N %u", cleared ? "cleared, lock dropped" : "kept",
+              us(tl), r.s().n()));
+}
+
+// Reset in the middle of a search: reset values at once, then a clean search and lock with the same band.
+void case_reset_mid(const std::string& dir, const std::string& c) {
+    Run ref(dir, c, 71, 0.0);
+    ref.start(20);
+    int b_clean = ref.search_band();
+    Run r(dir, c, 71, 0.0);
+    r.start(20);
+    r.until([&] { return r.s().state() == S_SEARCH; }, 1e-6);
+    r.s().run(150e-9);                           // inside the second step
+    r.s().set_rst_n(false);
+    bool rv = r.s().state() == S_RESET && r.s().hold() && r.s().div_rst() && r.s().pfd_rst() &&
+              !r.s().lock() && !r.s().pul_en();
+    r.s().run(30e-9);
+    r.s().set_rst_n(true);
+    int b = r.search_band();
+    bool held;
+    double tpp;
+    double tl = r.lock_and_hold(4e-6, 0.3e-6, held, tpp);
+    tl = tl < 0 ? -1 : tl - r.t_rel;
+    check(rv && b == b_clean && tl >= 0 && held, fmt("%s reset mid-search", c.c_str()),
+          fmt("reset values %s at once, band %d (clean run %d), lock after %.3f us", rv ? "taken" : "NOT taken",
+              b, b_clean, tl < 0 ? -1 : us(tl)));
+}
+
+// Relock after a +-1 % reference step keeps the band and needs no search.
+void case_relock(const std::string& dir, const std::string& c, unsigned n) {
+    for (double d : {+0.01, -0.01}) {
+        Run r(dir, c, 81, 0.0);
+        r.start(n);
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.3e-6, held, tpp) < 0) {
+            check(false, fmt("%s relock N=%u %+.0f%%", c.c_str(), n, d * 100), "no first lock");
+            continue;
+        }
+        unsigned band = r.s().band(), runs0 = r.s().read_reg(A_RUNS);
+        r.s().set_f_ref(F_REF * (1 + d));
+        double t_step = r.s().now();
+        double tdrop = r.until([&] { return !r.s().lock(); }, 0.5e-6, 1e-9);
+        double tl = r.lock_and_hold(3e-6, 0.4e-6, held, tpp);
+        unsigned runs1 = r.s().read_reg(A_RUNS);
+        check(tdrop >= 0 && tl >= 0 && held && tpp < 1.0 && r.s().band() == band &&
+                  (runs1 & 15) == (runs0 & 15),
+              fmt("%s relock N=%u %+.0f%%", c.c_str(), n, d * 100),
+              fmt("lock fell after %.0f ns, back %.0f ns from the step, band %u (was %u), tie pp %.3f VCO "
+                  "periods, full searches %u -> %u", tdrop * 1e9, (tl - t_step) * 1e9, r.s().band(), band,
+                  tpp, runs0 & 15, runs1 & 15));
+    }
+}
+
+// R7: a drift that leaves the band's reach (half a band step short even with vctl at a rail): the first
+// move is to the neighbouring band in the pump's direction, and the loop locks again.
+void case_neighbour(const std::string& dir, const std::string& c) {
+    for (int dirn : {+1, -1}) {
+        Run r(dir, c, 91, 0.0);
+        r.start(20);
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+            check(false, fmt("%s neighbour band %s", c.c_str(), dirn > 0 ? "up" : "down"), "no first lock");
+            continue;
+        }
+        const blu::Tables& tb = *r.tb;
+        unsigned band = r.s().band();
+        double drift;
+        if (dirn > 0) {
+            double step = band < 15 ? tb.ring_hz(band + 1, tb.vdd) / tb.ring_hz(band, tb.vdd) : 1.05;
+            drift = r.target() / (std::sqrt(step) * tb.ring_hz(band, tb.vdd)) - 1;
+        } else {
+            double step = band > 0 ? tb.ring_hz(band, 0.0) / tb.ring_hz(band - 1, 0.0) : 1.05;
+            drift = std::sqrt(step) * r.target() / tb.ring_hz(band, 0.0) - 1;
+        }
+        unsigned runs0 = r.s().read_reg(A_RUNS);
+        r.s().set_temp_drift(drift);
+        double t0 = r.s().now();
+        int first = -1;                          // band of the first neighbour step
+        double tdrop = r.until([&] { return !r.s().lock(); }, 1e-6, 2e-9);
+        r.until([&] {
+            if (first < 0 && r.s().state() == S_NEIGHBOR) first = (int)r.s().band();
+            return first >= 0 || r.s().state() == S_SEARCH;
+        }, 4e-6, 4e-9);
+        double t2 = r.lock_and_hold(8e-6, 0.3e-6, held, tpp);
+        unsigned runs1 = r.s().read_reg(A_RUNS);
+        check(tdrop >= 0 && first == (int)band + dirn && t2 >= 0 && held,
+              fmt("%s neighbour band %s", c.c_str(), dirn > 0 ? "up" : "down"),
+              fmt("ring drift %+.1f%%: lock fell, first neighbour step to band %d (from %u), lock again "
+                  "%.3f us after the drift at band %u, neighbour tries %u -> %u, full searches %u -> %u",
+                  drift * 100, first, band, t2 < 0 ? -1 : (t2 - t0) * 1e6, r.s().band(), runs0 >> 4,
+                  runs1 >> 4, runs0 & 15, runs1 & 15));
+    }
+}
+
+// Register block: identity, overrides, power-down.
+void case_registers(const std::string& dir, const std::string& c) {
+    Run r(dir, c, 101, 0.0);
+    r.start(20);
+    check(r.s().read_reg(A_ID) == 0xb5, fmt("%s register ID", c.c_str()),
+          fmt("read 0x%02x", r.s().read_reg(A_ID)));
+    bool held;
+    double tpp;
+    r.lock_and_hold(4e-6, 0.1e-6, held, tpp);
+    unsigned b0 = r.s().band();
+    // band override to the band the search found, pw override: restart, no count, lock
+    r.s().write_reg(A_POVR, 0x80 | 5);
+    r.s().write_reg(A_BOVR, 0x80 | b0);
+    double t0 = r.s().now();
+    double tl = r.lock_and_hold(4e-6, 0.2e-6, held, tpp);
+    tl = tl < 0 ? -1 : tl - t0;
+    check(tl >= 0 && held && r.s().band() == b0 && r.s().pw() == 5,
+          fmt("%s band and pw overrides", c.c_str()),
+          fmt("band %u (override %u), pw %u (override 5), lock after %.3f us", r.s().band(), b0, r.s().pw(),
+              us(tl)));
+    r.s().write_reg(A_BOVR, 0);
+    r.s().write_reg(A_POVR, 0);
+    // configuration registers read back what was written, then their reset values again
+    int bad = 0;
+    std::string which;
+    for (unsigned a = 0x06; a <= 0x17; ++a) {
+        unsigned mask = (a >= 0x06 && a <= 0x09) ? 0x77 : (a == 0x0c ? 0x0f : 0xff);
+        unsigned v0 = r.s().read_reg(a);
+        unsigned v1 = (v0 ^ 0x5a) & mask;
+        r.s().write_reg(a, v1);
+        unsigned got = r.s().read_reg(a);
+        r.s().write_reg(a, v0);
+        unsigned back = r.s().read_reg(a);
+        if (got != v1 || back != v0) {
+            ++bad;
+            which += fmt(" 0x%02x(%02x/%02x %02x/%02x)", a, got, v1, back, v0);
+        }
+    }
+    check(bad == 0, fmt("%s configuration registers read back", c.c_str()),
+          bad == 0 ? "0x06..0x17 read back a written pattern and their reset values" : "mismatch:" + which);
+    unsigned codes = r.s().read_reg(A_CODES);
+    check((codes & 15) == r.s().band() && ((codes >> 4) & 7) == r.s().pw(), fmt("%s CODES register", c.c_str()),
+          fmt("read 0x%02x, band %u pw %u", codes, r.s().band(), r.s().pw()));
+    // power-down and back
+    r.s().write_reg(A_CTRL, 0x00);
+    r.s().run(20e-9);
+    bool pd = r.s().state() == S_PDOWN && !r.s().lock() && r.s().hold();
+    r.s().write_reg(A_CTRL, 0x01);
+    t0 = r.s().now();
+    tl = r.lock_and_hold(4e-6, 0.1e-6, held, tpp);
+    tl = tl < 0 ? -1 : tl - t0;
+    check(pd && tl >= 0 && held, fmt("%s power-down and back", c.c_str()),
+          fmt("power-down state %s, lock after %.3f us on power-up", pd ? "taken" : "NOT taken", us(tl)));
+}
+
+// The other search window, 16 cycles (register TIMING): the search keeps the band the count predicts for
+// it, and the loop locks.
+void case_window(const std::string& dir, const std::string& c) {
+    Run r(dir, c, 111, 0.0);
+    r.start(20);
+    r.s().write_reg(A_TIMING, 0x00);
+    int cexp = (int)r.s().read_reg(A_CEXP16 + 4);
+    int b = r.search_band();
+    std::set<int> pb = predict_bands(*r.tb, 1.0, 20, cexp, 16);
+    bool held;
+    double tpp;
+    double t0 = r.s().now();
+    double tl = r.lock_and_hold(4e-6, 0.3e-6, held, tpp);
+    check(pb.count(b) > 0 && tl >= 0 && held && tpp < 1.0, fmt("%s search window 16 cycles", c.c_str()),
+          fmt("band %d, predicted %s (count %d expected), lock %.3f us after the search, tie pp %.3f, "
+              "vctl %.3f V", b, set_str(pb).c_str(), cexp, tl < 0 ? -1 : (tl - t0) * 1e6, tpp,
+              r.s().vctl()));
+}
+
+void run_corner(const std::string& root, const std::string& c) {
+    const std::string dir = root + "/" + c;
+    for (const char* f : {"ring.csv", "detector.csv", "pump.csv", "blocks.csv"}) {
+        if (!file_exists(dir + "/" + f)) {
+            check(false, c + " tables", "missing " + dir + "/" + f + ": every case of this corner fails");
+            return;
+        }
+    }
+    std::printf("== corner %s, tables %s\n", c.c_str(), dir.c_str());
+    auto guard = [&](const std::string& name, const std::function<void()>& fn) {
+        try {
+            fn();
+        } catch (const std::exception& e) {
+            check(false, c + " " + name, std::string("could not run: ") + e.what());
+        }
+    };
+    for (unsigned n = 16; n <= 20; ++n) guard(fmt("lock N=%u", n), [&] { case_lock(dir, c, n); });
+    guard("search boundary N=20", [&] { case_search_boundary(dir, c, 20); });
+    guard("search boundary N=16", [&] { case_search_boundary(dir, c, 16); });
+    guard("G5", [&] { case_g5(dir, c); });
+    guard("R5", [&] { case_r5(dir, c); });
+    guard("R9", [&] { case_r9(dir, c); });
+    guard("cal_fail", [&] { case_cal_fail(dir, c); });
+    guard("cal_fail pump", [&] { case_cal_fail_pump(dir, c); });
+    guard("N refused", [&] { case_n_err(dir, c); });
+    guard("reset mid-search", [&] { case_reset_mid(dir, c); });
+    guard("relock N=20", [&] { case_relock(dir, c, 20); });
+    guard("relock N=16", [&] { case_relock(dir, c, 16); });
+    guard("neighbour", [&] { case_neighbour(dir, c); });
+    guard("registers", [&] { case_registers(dir, c); });
+    guard("window", [&] { case_window(dir, c); });
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string root = "tests/cases/tables";
+    std::string corners = "tt,ss,ff";
+    for (int i = 1; i < argc; ++i) {
+        std::string a = argv[i];
+        if (a == "--tables" && i + 1 < argc) root = argv[++i];
+        else if (a == "--corners" && i + 1 < argc) corners = argv[++i];
+        else if (a == "--cov" && i + 1 < argc) g_cov_dir = argv[++i];
+        else {
+            std::fprintf(stderr, "usage: logic_tb [--tables ROOT] [--corners tt,ss,ff] [--cov DIR]\n");
+            return 2;
+        }
+    }
+    std::stringstream ss(corners);
+    std::string c;
+    while (std::getline(ss, c, ',')) run_corner(root, c);
+    std::printf("bench_checks = %d\n", g_checks);
+    std::printf("bench_failures = %d\n", g_fails);
+    return 0;
+}
