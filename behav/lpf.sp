@@ -1,5 +1,5 @@
 * lpf (behavioural): the same passives as blocks/lpf.sp with an ideal hold switch.
-.subckt lpf vctl vss vmid hold
+.subckt lpf vctl vss vmid hold z
 Rz vctl z {12.5e3*rscale}
 Cz z vss {5.5e-12*cscale}
 Cp vctl vss {110e-15*cscale}

@@ -8,7 +8,7 @@
 .include ../blocks/lpf.sp
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Xb vdd 0 vdd ib_gm ib_cp vmid bias
-Xf vctl 0 vmid vdd lpf                        $ hold high: the filter's junction is tied to vmid
+Xf vctl 0 vmid vdd z lpf                      $ hold high: the filter's junction is tied to vmid
 Vmg mg 0 {vdd/2}
 Nmg mg ib_gm 0 0 nmos_lvt l=20n nfin=2        $ the convention device on ib_gm, drain at vdd/2
 Vmp mp 0 {vdd/2}
@@ -26,7 +26,7 @@ end
 meas tran ibg_v find v(ib_gm) at=149n
 meas tran ibp_v find v(ib_cp) at=149n
 meas tran vmid_v find v(vmid) at=149n
-meas tran z_v find v(xf.z) at=149n
+meas tran z_v find v(z) at=149n
 meas tran ig find i(vmg) at=149n
 meas tran ip find i(vmp) at=149n
 meas tran idd_avg avg i(vdd) from=140n to=149n
@@ -41,7 +41,7 @@ echo "bias_i_cp_ua = $&ip_ua"
 echo "bias_power_uw = $&pwr_uw"
 * settling: the last time each node is more than 1 % away from its final value
 let tt_ = time
-foreach nd ib_gm ib_cp vmid xf.z
+foreach nd ib_gm ib_cp vmid z
   let vv = v($nd)
   let vf = vv[length(vv)-2]
   let bad = abs(vv - vf) gt 0.01*abs(vf)

@@ -24,7 +24,7 @@ Bp p 0 v = (mode == 0) ? {vdd}/2*(1 + sin(2*pi*5e9*time)) : ((mode == 1) ? 0 : {
 Bn n 0 v = (mode == 0) ? {vdd}/2*(1 + sin(2*pi*5e9*time)) : ((mode == 1) ? {vdd} : 0)
 Vctl vctl 0 0.35
 Xd vdd 0 ref p n en pw0 pw1 pw2 ib vctl detector
-.options method=trap
+.options method=trap chgtol=1e-18             $ the charges are aC: the default 1e-14 C let ~2 aC of integration error through at ff
 .control
 set nfail = 0
 foreach c 4 3

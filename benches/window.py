@@ -3,9 +3,10 @@ the charge pump keep their output current within 10 % of its value at mid-window
 
 One DC sweep of vctl from 0 to vdd drives three copies from the corner's bias block: the gm cell with pul
 high and a 20 mV differential input about vdd/2 (the sampled inverter outputs near lock), the pump with upg
-high, and the pump with dng high. Mid-window is found by iteration: start at 0.35 V, take the widest
-interval around it where all three currents stay within 10 %, move the middle to that interval's centre,
-and repeat until it stands still.
+high, and the pump with dng high. The pump's junction output z follows the same sweep (z sits at vctl in
+steady state), so five currents count: gm, up and dn into vctl, up and dn into z. Mid-window is found by
+iteration: start at 0.35 V, take the widest interval around it where all five currents stay within 10 %,
+move the middle to that interval's centre, and repeat until it stands still.
 """
 import numpy as np
 
@@ -16,7 +17,7 @@ V_START = 0.35
 
 
 def sweep(run):
-    """One DC sweep: gm cell, pump up and pump down, their outputs all at the swept vctl."""
+    """One DC sweep: gm cell, pump up and pump down (vctl and junction outputs), all at the swept vctl."""
     body = """
 Vdd vdd 0 {vdd}
 Xb vdd 0 vdd ib_gm ib_cp vmid bias
@@ -25,18 +26,22 @@ Vsn sn 0 {vdd/2 - 0.01}
 Vpul pul 0 {vdd}
 Vlo lo 0 0
 Xg vdd 0 sp sn pul ib_gm og gmcell
-Xu vdd 0 vdd lo ib_cp ou cp
-Xd vdd 0 lo vdd ib_cp od cp
+Xu vdd 0 vdd lo ib_cp ou ouz cp
+Xd vdd 0 lo vdd ib_cp od odz cp
 Vog og 0 0.35
 Eou ou 0 og 0 1
 Eod od 0 og 0 1
+Eouz ouz 0 og 0 1
+Eodz odz 0 og 0 1
 .dc Vog 0 {vdd} 5m
-.save v(og) i(Vog) i(Eou) i(Eod)
+.save v(og) i(Vog) i(Eou) i(Eod) i(Eouz) i(Eodz)
 """
     raw = run.ngspice(run.deck("window", body))
-    cols = run.blumeas("sweep", raw, "og", "i(vog)", "i(eou)", "i(eod)")[1]
+    cols = run.blumeas("sweep", raw, "og", "i(vog)", "i(eou)", "i(eod)", "i(eouz)", "i(eodz)")[1]
     data = np.array([[float(x) for x in line.split()] for line in cols])
-    return data[:, 0], [data[:, 1], data[:, 2], data[:, 3]]
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise BenchError("window sweep: the raw file lacks a current")
+    return data[:, 0], [data[:, k] for k in range(1, 6)]
 
 
 def window_from(v, currents, start=V_START):

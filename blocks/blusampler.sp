@@ -8,11 +8,11 @@
 Xbias vdd vss bias_en ib_gm ib_cp vmid bias
 Xring vdd vss vctl b0 b1 b2 b3 rp1 rn1 rp2 rn2 rp3 rn3 ring
 Xdet vdd vss ref rp1 rn1 pul_en pw0 pw1 pw2 ib_gm vctl detector
-Xlpf vctl vss vmid hold lpf
+Xlpf vctl vss vmid hold vz lpf
 Xdiv vdd vss rp2 rn2 n0 n1 n2 n3 div_rst div_out divider
 Xr2 vdd vss ref pfd_rst r2 r2b div2
 Xpfd vdd vss r2 div_out pfd_rst up dn pfd
 Xdzd vdd vss up dn narrow dz_clr upg dng aup adn dzd
-Xcp vdd vss upg dng ib_cp vctl cp
+Xcp vdd vss upg dng ib_cp vctl vz cp
 Xbuf vdd vss rp3 rn3 clk_out outbuf
 .ends blusampler

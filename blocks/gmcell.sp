@@ -1,17 +1,22 @@
 * gmcell: the detector's transconductor (architecture sections 3 and 4).
 * An NMOS pair on the held voltages sp/sn, its tail mirrored from ib; each drain current is mirrored out,
 * I1 (sp side) by a PMOS source and I2 (sn side) by a PMOS then an NMOS mirror as a sink, so the output
-* node o carries I1 - I2 = gm (sp - sn): current flows INTO vctl when sp > sn (sp holds inverted p, so
-* when the ring's p tap sits below n at ref's rising edge). Full scale is ~+-18 uA of the 20 uA tail.
+* node o carries (I1 - I2) fo/12: current flows INTO vctl when sp > sn (sp holds inverted p, so when the
+* ring's p tap sits below n at ref's rising edge).
+* Gain (review G4): fo, the fins of the two PMOS output copies against the diodes' 12, is the one ratio that
+* sets gm. The first cell copied 1:1 (18 uA full scale); fo = 4 cuts gm and full scale 3x for a ring whose
+* K_v is 3x the first one's (fo = 3 and 5 give 4x and 2.4x). The diodes, the pair and the tail are the
+* first cell's, so the cell settles from tracking as before and K_d falls by the ratio alone.
 * Output resistance: 0.20-0.50 V of control window leaves no room for cascodes at 0.7 V, so each mirror
 * device is a stack of four l=20n gates of 12 fins, in weak inversion (saturated from ~0.1 V), with the
 * diodes stacked alike so the mirrors match; the P and N outputs are matched where vctl equals the NMOS
-* diode voltage nd, ~0.33 V at typical (stacks of 2 and 3 gave windows of 0.26 and 0.32 V).
+* diode voltage nd (stacks of 2 and 3 gave windows of 0.26 and 0.32 V). The NMOS mirror carries I2 fo/12 on
+* 4 fins, the first cell's current density, so it settles as fast as before.
 * Steering: o goes to vctl through a transmission gate while pul is high and to the dummy node dm
-* otherwise; dm is a self-biased inverter (gate on drain) at ~0.36 V, set so that the charge o carries
+* otherwise; dm is a self-biased inverter (gate on drain) at ~0.37 V, set so that the charge o carries
 * into vctl (0.35 V) at the pulse's start cancels the cell's zero-input error (detector_zero.sp).
-.subckt gmcell vdd vss sp sn pul ib vctl
-Nt tail ib vss vss nmos_lvt l=20n nfin=4      $ 2x the 10 uA reference device: 20 uA tail, sets full scale and gm
+.subckt gmcell vdd vss sp sn pul ib vctl params: fo=4
+Nt tail ib vss vss nmos_lvt l=20n nfin=4      $ 2x the 10 uA reference device: 20 uA tail
 N1 d1 sp tail vss nmos_slvt l=20n nfin=8      $ slvt, 8 fins: weak inversion at 10 uA, gm ~ 175 uS at the held common mode (~0.25 V), where 4 fins gave 126 uS (tail in triode)
 N2 d2 sn tail vss nmos_slvt l=20n nfin=8      $ matched to N1
 Np1a d1 d1 x1_1 vdd pmos_lvt l=20n nfin=12   $ diode for I1: a 4-stack of 12 fins, matched to Npo (weak inversion: saturated from ~0.1 V)
@@ -22,31 +27,31 @@ Np2a d2 d2 x2_1 vdd pmos_lvt l=20n nfin=12   $ diode for I2, as Np1
 Np2b x2_1 d2 x2_2 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Np2c x2_2 d2 x2_3 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Np2d x2_3 d2 vdd vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npoa o d1 y1_1 vdd pmos_lvt l=20n nfin=12   $ output source, 1:1 copy of I1; 4-stack keeps it within 10 % up to vctl ~0.5 V
-Npob y1_1 d1 y1_2 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npoc y1_2 d1 y1_3 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npod y1_3 d1 vdd vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npma nd d2 y2_1 vdd pmos_lvt l=20n nfin=12   $ 1:1 copy of I2 into the NMOS diode, as Npo
-Npmb y2_1 d2 y2_2 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npmc y2_2 d2 y2_3 vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Npmd y2_3 d2 vdd vdd pmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nnda nd nd z2_1 vss nmos_lvt l=20n nfin=12   $ NMOS diode for I2: 4-stack of 12 fins, ~0.33 V (the zero-error point of the output)
-Nndb z2_1 nd z2_2 vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nndc z2_2 nd z2_3 vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nndd z2_3 nd vss vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nnoa o nd z3_1 vss nmos_lvt l=20n nfin=12   $ output sink, 1:1 copy of I2; 4-stack keeps it within 10 % down to vctl ~0.2 V
-Nnob z3_1 nd z3_2 vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nnoc z3_2 nd z3_3 vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-Nnod z3_3 nd vss vss nmos_lvt l=20n nfin=12   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npoa o d1 y1_1 vdd pmos_lvt l=20n nfin={fo}  $ output source, fo/12 of I1: the gain ratio; 4-stack keeps it within 10 % up to vctl ~0.45 V
+Npob y1_1 d1 y1_2 vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npoc y1_2 d1 y1_3 vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npod y1_3 d1 vdd vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npma nd d2 y2_1 vdd pmos_lvt l=20n nfin={fo}  $ fo/12 of I2 into the NMOS diode, as Npo
+Npmb y2_1 d2 y2_2 vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npmc y2_2 d2 y2_3 vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Npmd y2_3 d2 vdd vdd pmos_lvt l=20n nfin={fo}   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nnda nd nd z2_1 vss nmos_lvt l=20n nfin=4    $ NMOS diode for I2 fo/12: 4-stack of 4 fins (the first cell's density at fo = 4)
+Nndb z2_1 nd z2_2 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nndc z2_2 nd z2_3 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nndd z2_3 nd vss vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nnoa o nd z3_1 vss nmos_lvt l=20n nfin=4    $ output sink, 1:1 copy of the NMOS diode; 4-stack keeps it within 10 % down to vctl ~0.2 V
+Nnob z3_1 nd z3_2 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nnoc z3_2 nd z3_3 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+Nnod z3_3 nd vss vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 * steering: make o -> vctl while pul, o -> dm otherwise
 Npi pulb pul vdd vdd pmos_lvt l=20n nfin=2    $ local inverse of pul for the PMOS halves
 Nni pulb pul vss vss nmos_lvt l=20n nfin=2    $ as above
-Nsvn o pul vctl vss nmos_lvt l=20n nfin=2     $ transmission gate to vctl: ~2 kOhm, small next to the mirrors' output resistance
-Nsvp o pulb vctl vdd pmos_lvt l=20n nfin=2    $ PMOS half: its injection opposes the NMOS half's
-Nsdn o pulb dm vss nmos_lvt l=20n nfin=2      $ transmission gate to the dummy, the same size
-Nsdp o pul dm vdd pmos_lvt l=20n nfin=2       $ as above
-Ndmn dm dm vss vss nmos_lvt l=20n nfin=2      $ dummy: self-biased inverter, ~2 kOhm
-Ndmp dm dm vdd vdd pmos_lvt l=20n nfin=4      $ 4 fins over 2: dm at ~0.364 V at typical, so o carries to vctl (0.35 V) the charge that cancels the cell's zero-input error (measured: 2 fins, 0.337 V: -2.1 % of full scale; 3 fins, 0.353 V: -1.1 %)
+Nsvn o pul vctl vss nmos_lvt l=20n nfin=1     $ transmission gate to vctl, 1 fin: half the first cell's injection for a third of its current
+Nsvp o pulb vctl vdd pmos_lvt l=20n nfin=1    $ PMOS half: its injection opposes the NMOS half's
+Nsdn o pulb dm vss nmos_lvt l=20n nfin=1      $ transmission gate to the dummy, the same size
+Nsdp o pul dm vdd pmos_lvt l=20n nfin=1       $ as above
+Ndmn dm dm vss vss nmos_lvt l=20n nfin=4      $ dummy: self-biased inverter, ~1 kOhm
+Ndmp dm dm vdd vdd pmos_lvt l=20n nfin=9      $ 9 fins over 4: dm ~0.37 V, the zero-input charge within -0.8 % (tt) and +0.7 % (ff); P/N 4/2 left -1.2 % at tt, 7/3 +1.1 % at ff
 Cw_tail tail vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
