@@ -21,7 +21,7 @@ def main(argv):
     if len(argv) not in (4, 5):
         raise SystemExit(__doc__)
     path, lo, hi = argv[1], float(argv[2]), float(argv[3])
-    out = argv[4] if len(argv) == 5 else os.path.join(ROOT, "docs", "tuning_tt.png")
+    out = argv[4] if len(argv) == 5 else os.path.join(ROOT, "doc", "tuning_tt.png")
     curves = defaultdict(list)
     with open(path) as f:
         for row in csv.DictReader(f):
