@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Bench model (architecture section 9): every block measured at the corner on transistors, then the loop
+model on those tables.
+
+benches/characterise.py writes ring.csv, detector.csv, pump.csv and blocks.csv into tables/ of the run's
+folder; model/blumodel --tables that folder then prints the model's figures, which pass through, with
+this bench's runtime_s. Any failed simulation, missing vector, table that cannot be made, or a missing or
+failing model binary fails the bench.
+
+Under signoff (every leaf block in cell): python3 benches/model.py
+By hand: python3 benches/model.py --corner tt [--dir DIR]
+Tables only: python3 benches/model.py --corner tt --tables-only --out DIR
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterise  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, figure  # noqa: E402
+
+BLUMODEL = os.path.join(spice.ROOT, "model", "blumodel")
+# a figure line: a number, or nan / inf where the model says that a case did not lock (passed through, so
+# that the row fails as unmet rather than unmeasured)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf))\s*$")
+
+
+def note(msg):
+    print(f"# model: {msg}", file=sys.stderr, flush=True)
+
+
+def run_model(tables):
+    """model/blumodel --tables DIR; its figure lines, parsed; anything else with '=' fails."""
+    if not os.access(BLUMODEL, os.X_OK):
+        raise BenchError(f"{BLUMODEL} is missing or not executable (make -C model)")
+    r = subprocess.run([BLUMODEL, "--tables", tables], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"blumodel exited {r.returncode}: {r.stderr.strip()[-400:]}")
+    figs = []
+    for line in r.stdout.splitlines():
+        if "=" not in line:
+            continue
+        m = FIGURE.match(line)
+        if not m:
+            raise BenchError(f"blumodel printed a line that is no figure: {line!r}")
+        figs.append((m.group(1), m.group(2)))
+    if not figs:
+        raise BenchError("blumodel printed no figures")
+    return figs
+
+
+def bench():
+    argv = sys.argv[1:]
+    tables_only, out = False, None
+    if "--tables-only" in argv:
+        tables_only = True
+        argv.remove("--tables-only")
+    if "--out" in argv:
+        i = argv.index("--out")
+        out = os.path.abspath(argv[i + 1])
+        del argv[i:i + 2]
+    if (tables_only or out) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--tables-only and --out are for runs by hand")
+    if tables_only and not out:
+        raise BenchError("--tables-only needs --out DIR")
+    run = spice.Run("model", argv)
+    tables = out or run.path("tables")
+    note(f"{run.corner} {run.temp:g} C, tables in {tables}")
+    times, _ = characterise.all_tables(run, tables, log=note)
+    note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
+    if tables_only:
+        return
+    figs = run_model(tables)
+    for name, value in figs:
+        if name == "runtime_s":
+            continue          # the bench's own run time, tables and model together, is printed below
+        print(f"{name} = {value}", flush=True)
+    figure("runtime_s", run.runtime(), "%.1f")
+
+
+if __name__ == "__main__":
+    spice.main(bench)
