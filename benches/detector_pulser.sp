@@ -1,5 +1,7 @@
 * detector_pulser: pulse width of the pulser for each code pw = 0..7, its delay after ref's rising edge,
-* the ratio of adjacent codes, no pulse at ref's falling edge or with en low.
+* the ratio of adjacent codes, the code steps against their mean (pw_step_dev_pct, the largest departure),
+* code 0 in mean steps (pw_w0_steps, 2 by design), steps that are not positive (pw_nonmonotonic), no pulse
+* at ref's falling edge or with en low.
 * Run from a folder holding header.spice (benches/header.py CORNER > header.spice) and .spiceinit.
 .include header.spice
 .include ../blocks/pulser.sp
@@ -65,6 +67,32 @@ dowhile k < 8
   echo "pw_ratio_$&k = $&r"
   let k = k + 1
 end
+let wmean = (w[7] - w[0])/7
+let smin = 1e9
+let smax = -1e9
+let nmono = 0
+let k = 1
+dowhile k < 8
+  let st = w[k] - w[k-1]
+  if st < smin
+    let smin = st
+  end
+  if st > smax
+    let smax = st
+  end
+  if st <= 0
+    let nmono = nmono + 1
+  end
+  let k = k + 1
+end
+let sdev = 100*max(abs(smax/wmean - 1), abs(smin/wmean - 1))
+let w0s = w[0]/wmean
+echo "pw_step_mean_ps = $&wmean"
+echo "pw_step_min_ps = $&smin"
+echo "pw_step_max_ps = $&smax"
+echo "pw_step_dev_pct = $&sdev"
+echo "pw_w0_steps = $&w0s"
+echo "pw_nonmonotonic = $&nmono"
 echo "falling_edge_pulses = $&nbad"
 echo "pulser_failures = $&nfail"
 alter ven dc = 0
