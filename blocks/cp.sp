@@ -2,13 +2,15 @@
 * upg high sources both currents (vctl up: ring faster); dng high sinks both. ib is the bias line (an
 * nmos_lvt l=20n nfin=2 at ib carries 10 uA at typical). Each current is a copy of one unit, the ~23 uA
 * of a replica leg: I_v = mv units and I_z = mz units (architecture section 2, FLL speed: I_v Rz K_v >= 2e9 /s
-* with K_v ~4.4 GHz/V, then I_z ~3 I_v). mv and mz are the only retuning knobs.
+* with K_v ~4.4 GHz/V, then a junction pump to damp it). mv and mz are the only retuning knobs: 3.5 and 18 give
+* the 80 uA and 420 uA at which the model relocked within 200 ns at every corner on its synthetic tables
+* (doc/relock.md).
 * Bias: the replica leg (a 2-stack at ib and an on switch) sets the PMOS diode pg; a PMOS copy of it feeds
 * the NMOS diode ng, so that the sinks too sit deep in weak inversion (ib's own level left them 10 % off by
 * 0.12 V). Every mirror is a 4-stack (a longer channel in effect): at 0.7 V there is no room for a cascode.
 * The switches sit at the rails, away from the outputs, so their edges couple less into vctl and the off
 * leakage is two off devices in series; each leg holds an on switch of each kind, so up matches dn.
-.subckt cp vdd vss upg dng ib vctl z params: mv=2 mz=6
+.subckt cp vdd vss upg dng ib vctl z params: mv=3.5 mz=18
 * unit: replica leg, ib to the PMOS diode pg
 Nrn0 pg ib rn1 vss nmos_lvt l=20n nfin=11            $ 2-stack of 11 fins at ib: ~23 uA, the unit of both ratios
 Nrn1 rn1 ib rs vss nmos_lvt l=20n nfin=11            $ lower gate of the same stack

@@ -116,10 +116,14 @@ void Loop::pump_set(int p) {
     if (p != 0 && pump_ == 0) {
         ++pump_events;
         t_pump_on_ = t;
+        ++pump_gen_;
+        if (tb.dz_flag_min > 0) push(t + tb.dz_flag_min, DZ_FLAG, pump_gen_);
     }
     if (p == 0 && pump_ != 0) pump_on_time += t - t_pump_on_;
-    if (p > 0) aup = true;                               // set dominates the clear
-    if (p < 0) adn = true;
+    if (tb.dz_flag_min <= 0) {                           // set dominates the clear
+        if (p > 0) aup = true;
+        if (p < 0) adn = true;
+    }
     pump_ = p;
 }
 
@@ -144,8 +148,9 @@ void Loop::apply(const Codes& nc) {
         ++pfd_rst_gen_;
     }
     if (nc.dz_clr && !c.dz_clr) {                        // clear pulse at clr's rising edge
-        aup = pump_ > 0;
-        adn = pump_ < 0;
+        bool held = tb.dz_flag_min <= 0 || t - t_pump_on_ >= tb.dz_flag_min;
+        aup = pump_ > 0 && held;
+        adn = pump_ < 0 && held;
     }
     if (nc.div_rst && !c.div_rst) {
         div_count_last = div_rises - div_rises_at_release_;
@@ -265,6 +270,10 @@ void Loop::run_ref_edges(int n, double t_max) {
                 break;
             case DZ_ON:
                 if (ev.gen == pfd_gen_ && pfd_ != 0) pump_set(pfd_);
+                break;
+            case DZ_FLAG:                                    // the passed pulse is long enough to set the flag
+                if (ev.gen == pump_gen_ && pump_ > 0) aup = true;
+                if (ev.gen == pump_gen_ && pump_ < 0) adn = true;
                 break;
             }
             continue;

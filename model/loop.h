@@ -80,7 +80,7 @@ public:
     void eval_logic() { logic_eval(); }       // after a pin of the logic changed outside an edge
 
 private:
-    enum Ev { REF_RISE, REF_FALL, PUL_ON, PUL_OFF, R2_RISE, DIV_RISE, DIV_FALL, DZ_ON };
+    enum Ev { REF_RISE, REF_FALL, PUL_ON, PUL_OFF, R2_RISE, DIV_RISE, DIV_FALL, DZ_ON, DZ_FLAG };
     struct Event {
         double t;
         Ev e;
@@ -106,6 +106,7 @@ private:
     uint64_t pfd_gen_ = 0;
     int pump_ = 0;                             // +1 upg, -1 dng, 0 off
     double t_pump_on_ = 0;
+    uint64_t pump_gen_ = 0;                    // pump turn-ons, for the flag's minimum pulse
     // divider
     bool div_run_ = false;
     uint64_t div_gen_ = 0;

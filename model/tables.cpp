@@ -164,6 +164,7 @@ Tables load_tables(const std::string& dir) {
         t.temp_c = t.key("temp_c");
         t.t_inv = t.key_or("t_inv_s", 8e-12);
         t.hold_ohm = t.key_or("hold_ohm", 1e3);
+        t.dz_flag_min = t.key_or("dz_flag_min_s", 0.0);
         auto pos = [&](const char* k, double v) {
             if (!(v > 0)) fail(p, 0, std::string(k) + " must be positive");
         };
@@ -171,6 +172,7 @@ Tables load_tables(const std::string& dir) {
         pos("cp_f", t.cp); pos("dz_wide_s", t.dz_wide); pos("t_inv_s", t.t_inv); pos("hold_ohm", t.hold_ohm);
         if (t.dz_narrow < 0 || t.div_delay < 0 || t.r2_delay < 0 || t.pul_start < 0 || t.div_first_extra < 0)
             fail(p, 0, "negative delay");
+        if (!(t.dz_flag_min >= 0)) fail(p, 0, "dz_flag_min_s must not be negative");
         if (t.div_first_edges < 1 || t.div_first_edges != std::floor(t.div_first_edges))
             fail(p, 0, "div_first_edges must be a positive whole number");
         if (!(t.vctl_lo < t.vctl_hi)) fail(p, 0, "vctl_lo_v must lie below vctl_hi_v");

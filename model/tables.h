@@ -26,6 +26,7 @@ struct Tables {
     double div_delay, div_first_edges, div_first_extra, r2_delay, pul_start, temp_c;
     double t_inv;                     // optional t_inv_s: one pulser unit delay (pulse = (2+pw) t_inv)
     double hold_ohm;                  // optional hold_ohm: the hold switch's resistance
+    double dz_flag_min;               // optional dz_flag_min_s: shortest passed pulse that sets aup/adn (0)
 
     double ring_hz(unsigned band, double vctl) const { return ring[band & 15].at(vctl); }
     double det_charge(unsigned pw, double phase_rad) const;  // periodic in phase

@@ -29,14 +29,14 @@ module blu_ctrl (
 );
     logic        rst_n_ref, rst_n_div;
     logic        restart, band_ovr_en, pw_ovr_en, ref_lost, ref_lost_s, wd_ack, lock_q;
-    logic        loss, act_clr;
+    logic        loss_nx, act_clr;
     logic [4:0]  n_val;
     logic [3:0]  band_ovr, band_typ, searches, neighbours;
     logic [2:0]  pw_ovr, pfd_dly;
     logic [3:0]  win;
     logic        pfd_rst_q;
     logic [23:0] trim_pw;
-    logic [7:0]  cnt_exp, cnt_span, nq_acq, nq_rel, wq, persist, lock_to, divcnt, quiet_cyc;
+    logic [7:0]  cnt_exp, cnt_span, nq_acq, nq_rel, wq, persist, lock_to, divcnt, quiet_nx;
     logic [9:0]  pers_up, pers_dn;
     logic [39:0] cnt_steps;
 
@@ -67,7 +67,8 @@ module blu_ctrl (
 
     blu_act u_act (
         .clk(ref_clk), .rst_n(rst_n_ref), .pfd_rst(pfd_rst_q), .aup(aup), .adn(adn), .clr(act_clr),
-        .dz_clr(dz_clr), .quiet_cyc(quiet_cyc), .loss(loss),
+        .narrow(narrow),
+        .dz_clr(dz_clr), .quiet_nx(quiet_nx), .loss_nx(loss_nx),
         .pers_up(pers_up), .pers_dn(pers_dn)
     );
 
@@ -76,7 +77,7 @@ module blu_ctrl (
         .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .pw_ovr_en(pw_ovr_en), .pw_ovr(pw_ovr),
         .trim_pw(trim_pw), .band_typ(band_typ), .cnt_exp(cnt_exp), .cnt_span(cnt_span),
         .nq_acq(nq_acq), .nq_rel(nq_rel), .wq(wq), .persist(persist), .lock_to(lock_to),
-        .pfd_dly(pfd_dly), .win(win), .quiet_cyc(quiet_cyc), .loss(loss), .pers_up(pers_up),
+        .pfd_dly(pfd_dly), .win(win), .quiet(quiet_nx), .loss(loss_nx), .pers_up(pers_up),
         .pers_dn(pers_dn), .act_clr(act_clr), .divcnt(divcnt), .ref_lost_s(ref_lost_s),
         .wd_ack(wd_ack), .state(state), .band(band), .pw(pw), .pul_en(pul_en), .hold(hold),
         .div_rst(div_rst), .pfd_rst(pfd_rst_q), .narrow(narrow), .lock_q(lock_q),

@@ -24,8 +24,8 @@ module blu_seq (
     input  logic [7:0]  lock_to,
     input  logic [2:0]  pfd_dly,
     input  logic [3:0]  win,
-    // activity (blu_act)
-    input  logic [7:0]  quiet_cyc,
+    // activity (blu_act), with the reading consumed at this edge
+    input  logic [7:0]  quiet,
     input  logic        loss,
     input  logic [9:0]  pers_up,
     input  logic [9:0]  pers_dn,
@@ -161,15 +161,15 @@ module blu_seq (
                 if (cyc >= 5'(pfd_dly) && !ref_lost_s && !wd_ack) state_d = rl ? S_RELOCK_F : S_ACQ_F;
                 else if (cyc == 5'd31)                             cyc_d = cyc;
             end
-            S_ACQ_F:    if (quiet_cyc >= nq_acq) state_d = S_ACQ_S;
+            S_ACQ_F:    if (quiet >= nq_acq) state_d = S_ACQ_S;
             S_ACQ_S: begin
-                if (quiet_cyc >= wq) state_d = S_LOCKED;
+                if (quiet >= wq) state_d = S_LOCKED;
                 else if (loss)       state_d = S_RELOCK_F;
             end
             S_LOCKED:   if (loss) state_d = S_RELOCK_F;
-            S_RELOCK_F: if (quiet_cyc >= nq_rel) state_d = S_RELOCK_S;
+            S_RELOCK_F: if (quiet >= nq_rel) state_d = S_RELOCK_S;
             S_RELOCK_S: begin
-                if (quiet_cyc >= wq) state_d = S_LOCKED;
+                if (quiet >= wq) state_d = S_LOCKED;
                 else if (loss)       state_d = S_RELOCK_F;
             end
             S_NEIGHBOR: begin

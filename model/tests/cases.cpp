@@ -145,13 +145,15 @@ int main(int argc, char** argv) {
                     agree += logic_cnt[k] == model_cnt[k];
                 }
                 unsigned cexp = m.read_reg(A_CEXP16 + (n - 16));
+                unsigned win = m.read_reg(0x1d) >> 4;   // the search window in reference cycles (0 = 16)
+                if (win == 0) win = 16;
                 // lowest band fast enough at vmid by the divider's count rule
                 int ideal = -1;
                 for (int band = 0; band < 16 && ideal < 0; ++band) {
                     double f = tb.ring_hz(band, tb.vmid);
                     int c = 0;
                     for (int j = 0; j < 64; ++j)
-                        if ((tb.div_first_edges - 0.5 + 2.0 * n * j) / f + tb.div_first_extra < 16 / f_ref) ++c;
+                        if ((tb.div_first_edges - 0.5 + 2.0 * n * j) / f + tb.div_first_extra < win / f_ref) ++c;
                     if (c >= (int)cexp) ideal = band;
                 }
                 std::string steps_txt;
@@ -160,8 +162,8 @@ int main(int argc, char** argv) {
                     std::snprintf(t, sizeof t, " b%u:%u/%u", bands[k], logic_cnt[k], model_cnt[k]);
                     steps_txt += t;
                 }
-                std::snprintf(b, sizeof b, "N=%d: band %u chosen, lowest fast enough %d, expected count %u; steps (band:logic/divider)%s",
-                              n, m.band(), ideal, cexp, steps_txt.c_str());
+                std::snprintf(b, sizeof b, "N=%d: band %u chosen, lowest fast enough %d, expected count %u in %u cycles; steps (band:logic/divider)%s",
+                              n, m.band(), ideal, cexp, win, steps_txt.c_str());
                 check("S1 search count", steps >= 4 && agree == steps && (int)m.band() == ideal, b);
             }
 

@@ -2,8 +2,8 @@
 
 Roughly today's blocks: ring f = f_mid(band) + K_v(band) * g(vctl - 0.35), f_mid 2.6..8 GHz over 16 bands at
 typical, K_v 4.4 GHz/V at 4.5 GHz and proportional to f_mid; detector charge -K_d T_ref sin(phase) with
-K_d = 0.77/3 uA/rad at pw = 3 scaled (2+pw)/5; Rz 12.5 kOhm, Cz 5.5 pF, Cp 110 fF; pump 40 uA into vctl and
-120 uA into the junction; narrow window 20 ps, wide T_vco/2 + 60 ps at 3.96 GHz; divider first rise after 29 ring edges
+K_d = 0.77/3 uA/rad at pw = 3 scaled (2+pw)/5; Rz 12.5 kOhm, Cz 5.5 pF, Cp 110 fF; pump 80 uA into vctl and
+420 uA into the junction at typical (the FLL currents doc/relock.md asks of the pump); narrow window 20 ps, wide T_vco/2 + 60 ps at 3.96 GHz; divider first rise after 29 ring edges
 + 50 ps. Usage: python3 model/tests/mksynth.py OUTDIR [--iv A] [--iz A]
 """
 import math
@@ -73,7 +73,7 @@ def main():
     args = sys.argv[1:]
     if not args:
         sys.exit(__doc__)
-    iv, iz = 40e-6, 120e-6
+    iv, iz = 80e-6, 420e-6
     if "--iv" in args:
         iv = float(args[args.index("--iv") + 1])
     if "--iz" in args:
@@ -81,7 +81,8 @@ def main():
     for c in CORNERS:
         write(args[0], c, iv, iz)
     with open(os.path.join(args[0], "README"), "w") as f:
-        f.write("Synthetic tables for the model's tests, made by: python3 model/tests/mksynth.py %s\n" % args[0])
+        f.write("Synthetic tables for the model's tests, made by: python3 model/tests/mksynth.py %s --iv %g --iz %g\n"
+                % (args[0], iv, iz))
 
 
 if __name__ == "__main__":

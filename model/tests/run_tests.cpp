@@ -235,6 +235,53 @@ int main(int argc, char** argv) {
         check("divider count", (int)L.div_rises == expect, b);
     }
 
+    // 4b. the dead zone's flag: with dz_flag_min_s a passed pulse sets aup only when it is at least that long
+    {
+        auto flag_run = [&](const std::string& dir, double div_extra, double& e, double& pulse, bool& flag) {
+            Tables tb = load_tables(dir);
+            Loop L(tb, tb.f_ref, 5, 0.35);
+            FixedLogic fl;
+            fl.c.hold = false;
+            fl.c.pfd_rst = false;
+            fl.c.div_rst = false;
+            fl.c.narrow = true;
+            L.force_hz = 5e9;                     // N x f_ref: a constant PFD error, whatever the pump does
+            L.div_extra = div_extra;
+            L.attach(&fl);
+            L.run_until(100e-9);
+            fl.c.dz_clr = true;                   // clear once the first pairings are over
+            L.eval_logic();
+            fl.c.dz_clr = false;
+            L.eval_logic();
+            double on0 = L.pump_on_time;
+            uint64_t ev0 = L.pump_events;
+            L.run_until(200e-9);
+            e = L.pfd_e;
+            pulse = L.pump_events > ev0 ? (L.pump_on_time - on0) / (L.pump_events - ev0) : 0;
+            flag = L.aup || L.adn;
+        };
+        double e0, w, e, w_on, w_off;
+        bool f0, f_on, f_off;
+        flag_run(synth, 0, e0, w, f0);
+        Tables ts = load_tables(synth);
+        double extra = ts.dz_narrow + 30e-12 - e0;          // the divider 30 ps beyond the window: up pulses
+        extra -= 8e-9 * std::floor(extra / 8e-9);           // a delay, modulo the divider's 8 ns period
+        flag_run(synth, extra, e, w, f0);
+        std::string d = copy_tables(synth, "flag_long");
+        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s," << (w - 5e-12) << "\n";
+        flag_run(d, extra, e, w_on, f_on);
+        d = copy_tables(synth, "flag_short");
+        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s," << (w + 5e-12) << "\n";
+        flag_run(d, extra, e, w_off, f_off);
+        std::snprintf(b, sizeof b, "PFD error %.1f ps, pulses %.1f ps: flag set %d without a minimum, %d with %.1f ps, %d with %.1f ps",
+                      e * 1e12, w * 1e12, f0, f_on, (w - 5e-12) * 1e12, f_off, (w + 5e-12) * 1e12);
+        check("dead-zone flag minimum pulse", std::fabs(w - 30e-12) < 3e-12 && f0 && f_on && !f_off, b);
+        d = copy_tables(synth, "flag_negative");
+        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s,-1e-12\n";
+        std::string msg;
+        check("negative dz_flag_min_s fails", throws_on(d, msg) && msg.find("dz_flag_min_s") != std::string::npos, msg);
+    }
+
     // 5. missing and garbled tables fail, naming the file
     {
         std::string msg;

@@ -58,7 +58,7 @@ forced (lock low, PFD held) from there; they are released only through the ref d
 | 12 | ALIGN | 0 | 1 for one cycle, then 0 | 1 | 0 | 1 | PFD released PFD_DLY cycles after the divider, to ACQ_F or RELOCK_F |
 | 4 | ACQ_F | 0 | 0 | 0 | 0 | 1 | 16 narrow-quiet cycles, to ACQ_S |
 | 5 | ACQ_S | 0 | 0 | 0 | 1 | 0 | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
-| 6 | LOCKED | 0 | 0 | 0 | 1 | 0 | loss (wide activity in 2 of any 8 cycles), to RELOCK_F |
+| 6 | LOCKED | 0 | 0 | 0 | 1 | 0 | loss (one wide-window event in any 8 cycles), to RELOCK_F |
 | 7 | RELOCK_F | 0 | 0 | 0 | 0 | 1 | 8 narrow-quiet cycles, to RELOCK_S |
 | 8 | RELOCK_S | 0 | 0 | 0 | 1 | 0 | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
 | 9 | NEIGHBOR | 1 | 1 | 1 | 0 | 1 | 8 cycles at the neighbouring band, to TRIM |
@@ -161,17 +161,25 @@ every neighbour step.
 ## Acquisition, lock and loss
 
 **Sampling (R9).** The PFD compares on every other reference edge: the reference divide-by-2 rises on the
-first reference edge after pfd_rst falls and on every second one after it (the "A" edges). blu_act keeps
-that phase and reads aup and adn (through two flops) at the "B" edges in between, 4 ns from any PFD edge;
-dz_clr rises just after each B edge and falls after the next A edge. A flag is therefore always read before
-the clear, and dzd keeps a set that arrives while dz_clr is high, so no event is lost. One reading covers
-one comparison, that is two reference cycles, and the counts below are kept in reference cycles.
+first reference edge after pfd_rst falls and on every second one after it (the "A" edges). blu_act samples
+aup and adn on the falling reference edge 2 ns after each A edge, when the pump of that comparison has
+started (it starts within the window after the comparison's leading edge), and again on the next rising
+edge (B): a two-flop synchroniser with half a cycle to settle. dz_clr rises just after each B edge and falls
+after the next A edge, so a flag is always read before the clear, and dzd keeps a set that arrives while
+dz_clr is high, so no event is lost. The reading is consumed at the next A edge, and the sequencer decides
+on the counts with that reading included, so a decision takes effect 8 ns after its comparison. One reading
+covers one comparison, that is two reference cycles, and the counts below are kept in reference cycles.
+
+The first reading after a state change belongs to the comparison made at that edge, under either window.
+It never counts as activity, and it counts as quiet only in the wide-window states (a comparison quiet in
+the narrow window is quiet in the wide one too); in ACQ_F and RELOCK_F every counted reading is a
+narrow-window comparison.
 
 | count | rule |
 |---|---|
 | narrow-quiet | consecutive quiet readings x 2 cycles; ACQ_F ends at NQ_ACQ (16), RELOCK_F at NQ_REL (8) |
 | wide-quiet | the same with the wide window and the pulser on; lock rises at WQ (8) (R5) |
-| loss | active readings in 2 of the last 4 (2 of any 8 cycles), in ACQ_S, LOCKED and RELOCK_S: RELOCK_F, band and pw kept |
+| loss | an active reading among the last 4 (any 8 cycles), in ACQ_S, LOCKED and RELOCK_S: RELOCK_F, band and pw kept. A wide-window event means the divided phase is beyond T_vco/2 + 50 ps of the centre, which a locked loop does not reach; waiting for a second one cost 8 ns of the relock budget (doc/relock.md) |
 | persistence | aup alone (or adn alone) in consecutive readings for PERSIST x 8 cycles (128): the neighbouring band up (down), through NEIGHBOR and TRIM (R7); at band 15 (0) there is none: cal_fail |
 | time-out | no lock for LOCK_TO x 8 cycles (512) since the last search or lock: full search |
 
@@ -197,7 +205,7 @@ rule drops lock and RELOCK brings it back.
 |---|---|---|
 | rst_n | pin, ref | blu_rst_sync: asynchronous assert, release on the second ref_clk edge |
 | rst_n | pin, div | blu_rst_sync on div_clk (runs once the divider runs in BIAS) |
-| aup, adn | dzd, ref | two flops, read at B edges |
+| aup, adn | dzd, ref | a falling-edge flop 2 ns after each A edge, then a rising-edge flop (half a cycle to settle); consumed at the next A edge |
 | divider count (8 bits) | div, ref | read only while the divider is held, standing still (a false path for timing) |
 | reference Gray count (4 bits) | ref, div | two flops, one bit changing a reference edge |
 | ref_lost | div, ref | two flops; acknowledged by wd_ack |
@@ -242,26 +250,27 @@ tests/cases/tables; a missing table fails every case of its corner.
 
 ### Results
 
-Runs: `python3 tb/logic.py --tables tests/cases/model/synth` (the model's synthetic tables) and
-`python3 tb/logic.py` (the committed tables of tests/cases/tables, made from the blocks before the ring's
-corner repair), 2026-12-20.
+Runs: `python3 tb/logic.py --tables tests/cases/model/synth` (the model's synthetic tables, pump 80/420 uA)
+and `python3 tb/logic.py --tables tests/cases/tables` (the committed tables, made from the blocks before the
+ring's corner repair, as remade at 14:16), 2026-12-20, with the relock changes of doc/relock.md and
+rtl/blu_trim.svh from model/trimgen on the synthetic tables.
 
 | figure | synthetic tables | committed tables |
 |---|---|---|
 | bench checks (tt, ss, ff) | 56, 56, 56 | 56, 51, 51 (a case with no first lock is one check) |
-| bench_failures | 0 | 52 (tt 2, ss 27, ff 23) |
+| bench_failures | 0 | 47 (tt 2, ss 23, ff 22) |
 | reset_failures | 0 (1202 checks over 1164 reference cycles) | 0 |
-| line_coverage_pct | 97.2 (311 of 320 points) | 97.5 (312 of 320) |
-| runtime_s | 41 with the builds, 9 when built | 52 with the builds, 10 when built |
+| line_coverage_pct | 97.3 | 97.6 |
+| runtime_s | 44 with the builds | 49 with the builds |
 
 The coverage misses are saturation branches of counters and band 15 counted fast in the fifth step.
 
 | tables, corner | bands N = 16..20 | lock after reset release (us) | relock +1 % / -1 %, N = 20 (ns from the step) | lock low after the reference stops |
 |---|---|---|---|---|
-| synthetic, tt | 6 7 7 8 9 | 0.81-0.82 | 196 / 215 | 67.5 ns (6.5 divider periods) |
-| synthetic, ss | 9 10 10 11 12 | 0.88-0.89 | 234 / 215 | 67.0 ns (6.5) |
-| synthetic, ff | 3 4 5 5 6 | 0.85 | 266 / 247 | 69.0 ns (6.5) |
-| committed, tt | 6 7 9 11 12 (N = 17: searched 8, one neighbour step) | 1.76-2.49 | 630 / 619 | 54.0 ns (6.5) |
+| synthetic, tt | 6 7 7 8 9 | 0.73-0.76 | 156 / 135 | 68.0 ns (6.5 divider periods) |
+| synthetic, ss | 9 10 10 11 12 | 0.71-0.72 | 148 / 175 | 68.0 ns (6.5) |
+| synthetic, ff | 3 4 5 5 6 | 0.74-0.77 | 156 / 183 | 70.0 ns (6.5) |
+| committed, tt | 6 7 9 11 12 (N = 17: searched 8, one neighbour step) | 1.77-2.49 | 614 / 619 | 54.0 ns (6.5) |
 | committed, ss | none: band 15 runs 3.60 GHz at vmid; cal_fail | never | - | - |
 | committed, ff | none: band 0 runs 5.18 GHz at 0 V; cal_fail | never | - | - |
 

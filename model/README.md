@@ -24,7 +24,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
 | detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction |
-| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_wide_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s temp_c corner; optional t_inv_s (one pulser delay, default 8 ps) and hold_ohm (hold switch, default 1 kOhm) |
+| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_wide_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s temp_c corner; optional t_inv_s (one pulser delay, default 8 ps), hold_ohm (hold switch, default 1 kOhm) and dz_flag_min_s (shortest passed pulse that sets aup/adn, default 0) |
 
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
 without two points, or a ring band that does not span 0..vdd stops the model with the file and line.
@@ -52,7 +52,8 @@ Reference divide-by-2: toggles at each reference rising edge while pfd_rst is lo
 r2_delay_s later. PFD: tri-state, pairing whichever edge comes first after reset. Dead zone: the pump runs
 from t_dz after the leading edge (dz_narrow_s or dz_wide_s) until the lagging one; up sources I_up(vctl)
 into vctl and I_up_z(vctl) into the junction, down sinks the same. aup/adn are set when the pump turns on
-and cleared at dz_clr's rising edge unless the pump is on at that moment.
+(or, with dz_flag_min_s > 0, once it has been on that long) and cleared at dz_clr's rising edge unless the
+pump is on (that long) at that moment.
 
 Output timing error at reference edge k: e_k = -(phi(t_k) - sum N - c) / (N f_ref), c a whole number of
 VCO periods fixed at the first edge (or after `tie_zero`); negative = output early.
@@ -102,38 +103,30 @@ lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN, band_nN, pw_nN, lock_held_bw_nN an
 
 ## Results on the synthetic tables
 
-`model/blumodel --tables tests/cases/model/synth/CORNER`, 20 Dec 2026, with the placeholder trim values of
-rtl/blu_trim.svh (each corner runs in 1.2-1.5 s):
+`model/blumodel --tables tests/cases/model/synth/CORNER`, 20 Dec 2026, pump 80 uA into vctl and 420 uA into
+the junction at typical, rtl/blu_trim.svh from model/trimgen on the same tables (each corner runs in
+1.3-1.6 s):
 
 | corner | N | band | pw | bw_mhz | peaking_db | lock_us | relock_ns +1 % | relock_ns -1 % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 5 | 4 | 20.7 | 1.01 | 0.84 | 202 | 238 |
-| tt | 20 | 8 | 3 | 21.8 | 0.98 | 0.84 | 190 | 380 |
-| ss | 16 | 8 | 3 | 16.1 | 0.94 | 0.91 | 214 | 234 |
-| ss | 20 | 11 | 2 | 16.2 | 0.94 | 0.78 | 234 | 234 |
-| ff | 16 | 2 | 5 | 24.4 | 1.22 | 0.88 | 246 | 275 |
-| ff | 20 | 5 | 4 | 26.6 | 1.16 | 0.89 | 246 | 267 |
+| tt | 16 | 6 | 3 | 18.3 | 1.10 | 0.74 | 127 | 145 |
+| tt | 20 | 9 | 3 | 23.9 | 0.93 | 0.75 | 147 | 178 |
+| ss | 16 | 9 | 3 | 17.5 | 0.89 | 0.71 | 150 | 170 |
+| ss | 20 | 12 | 3 | 23.0 | 0.76 | 0.70 | 143 | 174 |
+| ff | 16 | 3 | 3 | 18.2 | 1.46 | 0.75 | 150 | 178 |
+| ff | 20 | 6 | 3 | 23.4 | 1.25 | 0.76 | 194 | 182 |
+
+Every N (17-19 too) and both signs stay within 127-194 ns; doc/relock.md has the whole table, the attempts
+that led there and how the figure moves with the pump's currents.
 
 ## FLL sizing (S2)
 
-Worst relock_ns over N = 16 and 20, +1 % and -1 %, seeds 1-6, on the synthetic tables with the pump table
-scaled (`model/blumodel --tables tests/cases/model/synth/CORNER --n 16 --n 20 --pump-scale IV IZ --seed S`,
-20 Dec 2026; currents at mid-window, the decay I_v Rz K_v / 4N at N = 20, typical):
-
-| I_v (uA) | I_z (uA) | decay (1/us) | tt | ss | ff |
-|---|---|---|---|---|---|
-| 40 | 120 | 29 | 380 | 234 | 275 |
-| 60 | 240 | 43 | 202 | 222 | 242 |
-| 80 | 240 | 58 | 214 | 764 | 190 |
-| 80 | 360 | 58 | 202 | 202 | 230 |
-| 80 | 480 | 58 | 218 | 218 | 206 |
-| 80 | 600 | 58 | 206 | 190 | 242 |
-| 100 | 600 | 72 | 174 | 457 | 198 |
-
-No pair meets 200 ns at every corner. Where it is close (80 uA with 360-600 uA) the FLL itself settles in
-30-40 ns; the rest is the wake (40-61 ns), the narrow-quiet count from the last pump event (about 44 ns) and
-the wide capture and count (about 32 ns). Above about 80 uA, I_v Rz exceeds the pump's compliance and the
-narrow-window FLL rings.
+The FLL compares once every 8 ns. Per comparison its proportional step is I_v Rz K_v / f and its integral
+step (I_v + I_z) K_v T_cmp / (f Cz); both near 1 make it dead-beat, which 80 uA into vctl and 420 uA into the
+junction give on the synthetic tables (0.92-1.01 and 0.6-1.0 over the corners; decay I_v Rz K_v / 4N = 55-65
+per us). With more proportional gain at ss the dead-zone FLL creeps onto the narrow window's edge and every
+shrinking pulse sets the flag; with less it is too slow for the count (doc/relock.md, scan). Both currents
+can be scaled with `--pump-scale IV IZ`.
 
 These tables are made up (tests/mksynth.py); the model's rows come from the tables that benches/model.py
 measures at each corner.

@@ -1,0 +1,172 @@
+# Relock after a 1 % reference step: attempts and results
+
+The relock row asks for lock high for good, and the output's timing error within 10 % of a VCO period of its
+final value, at most 200 ns after a +1 % or -1 % reference step (specification, relock_ns), at every corner
+and N = 16..20. The budget (architecture section 8) is wake <= 40 ns, FLL <= 60 ns, narrow count 32 ns,
+capture and count <= 60 ns. This page records what was changed to get there, what each attempt gave and
+what the blocks must deliver for the figures to hold. All figures are from the model on the synthetic
+tables (tests/cases/model/synth, made by model/tests/mksynth.py); the committed block tables of the old ring
+are at the end.
+
+## Where the time went (starting point)
+
+The model at the start (logic and model of the last commit, synthetic pump 40 uA into vctl and 120 uA into
+the Rz-Cz junction) relocked in 190-311 ns. A trace of each relock split it as follows:
+
+| phase | time | cause |
+|---|---|---|
+| wake | 36-67 ns | the wide window is crossed after (t_dz -+ e_lock) / (80 ps per comparison); then 2 active comparisons of 4, then 16 ns from a comparison to the state change (sample at the B edge, second flop at the A edge, count at the next B edge, state at the next A edge) |
+| FLL, narrow window | 50-150 ns | a phase step of t_dz or more at the entry (the wide FLL parks the divided phase at the window's edge), the type-2 overshoot, then a residual of 0.1-0.15 % drifting through the +-20 ps window |
+| narrow count | 44-48 ns | 4 readings and the 16 ns latency; two of the four readings belonged to comparisons made before or at the switch, under the wide window |
+| capture and wide count | 32-48 ns | 4 readings, plus a slow capture when the narrow window's centre sits near the sampler's unstable point |
+
+Two properties of the synthetic blocks make it worse. The narrow window's centre sits div_delay - r2_delay
+= 90 ps from the sampler's lock point, 0.36-0.45 of a VCO period, so the captured zero is near the
+sampler's unstable point and the wake margins differ by sign (96 ps one way, 276 ps the other). And the
+dead-zone FLL, being type 2 with a dead zone, can converge onto the window's edge from outside, each
+comparison firing a pulse that shrinks towards zero but still sets the sticky flag, so the narrow count
+never completes until something disturbs it ("edge parking", up to 300 ns).
+
+Figures below: relock_ns from a scratch program that runs lock_from_reset and relock_after_step of
+model/harness.h as blumodel does, but steps one reference edge later (so single values differ from
+blumodel's by the step's phase; the final table is blumodel's own). Rows are N = 16, 17, 18, 19, 20.
+
+Baseline, pump as in the tables (40/120 uA):
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 198 198 202 198 190 | 234 230 311 210 210 |
+| ss | 206 206 206 206 230 | 238 238 259 263 226 |
+| ff | 238 238 265 265 265 | 275 267 234 259 242 |
+
+## Attempt 1: the logic's timing (rtl/blu_act.sv, blu_seq.sv, blu_ctrl.sv)
+
+- aup/adn are sampled on the falling reference edge 2 ns after each A edge and again on the next rising
+  (B) edge, a two-flop synchroniser with half a cycle to settle. The pump of a comparison starts within the
+  window after its leading edge, so the flag is set by then; dz_clr still rises after the B edge, so no
+  event is lost.
+- The reading is consumed at the next A edge, and the sequencer decides on counts that include it
+  (blu_act's next-state outputs quiet_nx and loss_nx): a decision takes effect 8 ns after its comparison
+  instead of 16 ns.
+- The first reading after a state change belongs to the comparison made at the change, under either
+  window. It never counts as activity; it counts as quiet only in a wide-window state (narrow-quiet is
+  wide-quiet too). Before, two of the four readings of RELOCK_F's count could be wide-window readings,
+  which weakened R5 (4 real narrow readings now: an error above 2 x 20 ps / 24 ns = 0.17 % is rejected).
+
+Pump as in the tables (40/120 uA):
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 182 182 186 182 182 | 210 218 214 210 210 |
+| ss | 206 206 206 206 234 | 226 226 226 226 210 |
+| ff | 238 238 238 238 238 | 267 267 259 259 259 |
+
+The wake fell by 8 ns everywhere; the narrow phase still took 110-190 ns, so the FLL's currents were
+scanned next (--pump-scale, both currents scaled at every corner). At 80/480 uA (2x, 4x):
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 182 182 182 182 186 | 166 162 210 218 166 |
+| ss | 139 139 139 139 147 | 174 174 174 174 170 |
+| ff | 170 186 186 162 202 | 198 174 174 198 178 |
+
+Missed: 202-218 ns at tt N = 18, 19 (-1 %) and ff N = 20 (+1 %). Each miss is one extra narrow pump event
+from a residual drift of 0.12-0.15 % that leaves the +-20 ps window before four quiet readings (40 ns more).
+
+## Attempt 2: three narrow readings on relock (NQ_REL = 6), rejected
+
+Three readings reject 2 x 20 ps / 16 ns = 0.25 %, so R5's 0.3 % is still refused. At 80/480 uA the worst
+fell to 190, 162, 182 ns (tt, ss, ff), but the change lets a residual of up to 0.25 % into the capture,
+where the sampler can take the far zero: at 76/456 uA, tt N = 16, -1 % captured the zero 26 ps inside the
+wide window, woke 39 times and never relocked; at 84/480 uA ss reached 315-380 ns. NQ_REL stays 8.
+
+## Attempt 3: wake on one active comparison, and the FLL's currents
+
+- Loss is now one active wide-window comparison among the last four (it was two). A wide event means the
+  divided phase has moved beyond t_dz >= T_vco/2 + 50 ps, which a locked loop does not do; the lock flag
+  falls 8 ns after that comparison. A missing reference edge or a real disturbance also drops lock.
+- FLL currents 80 uA into vctl and 420 uA into the junction at typical, mid-window (the synthetic tables
+  were made again with them: python3 model/tests/mksynth.py tests/cases/model/synth; 0.9x at ss, 1.1x at
+  ff as before). The characteristic equation of architecture section 2 then has I_v Rz K_v / 4N = 57-65 per
+  us and, per comparison, a proportional step I_v Rz K_v / f of 0.9-1.0 and an integral step
+  (I_v + I_z) K_v T_cmp / (f Cz) of 0.6-1.0: close to dead-beat.
+- rtl/blu_trim.svh was still the hand-written placeholder; it now holds model/trimgen's values for the
+  synthetic tables (pw = 3 everywhere, BAND_TYP 6 7 7 8 9), to be generated again from the real tables.
+
+`model/blumodel --tables tests/cases/model/synth/C` (2026-12-20):
+
+| corner | N | band | pw | bw_mhz | peaking_db | lock_us | relock_ns +1 % | relock_ns -1 % |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 6 | 3 | 18.33 | 1.10 | 0.744 | 127 | 145 |
+| tt | 17 | 7 | 3 | 19.95 | 1.04 | 0.736 | 131 | 149 |
+| tt | 18 | 7 | 3 | 19.95 | 1.04 | 0.772 | 131 | 190 |
+| tt | 19 | 8 | 3 | 21.78 | 0.98 | 0.780 | 127 | 194 |
+| tt | 20 | 9 | 3 | 23.86 | 0.93 | 0.752 | 147 | 178 |
+| ss | 16 | 9 | 3 | 17.55 | 0.89 | 0.712 | 150 | 170 |
+| ss | 17 | 10 | 3 | 19.15 | 0.84 | 0.712 | 154 | 178 |
+| ss | 18 | 10 | 3 | 19.15 | 0.84 | 0.720 | 154 | 166 |
+| ss | 19 | 11 | 3 | 20.95 | 0.80 | 0.712 | 166 | 162 |
+| ss | 20 | 12 | 3 | 22.99 | 0.76 | 0.704 | 143 | 174 |
+| ff | 16 | 3 | 3 | 18.23 | 1.46 | 0.752 | 150 | 178 |
+| ff | 17 | 4 | 3 | 19.74 | 1.39 | 0.752 | 150 | 178 |
+| ff | 18 | 5 | 3 | 21.44 | 1.32 | 0.744 | 154 | 178 |
+| ff | 19 | 5 | 3 | 21.44 | 1.32 | 0.768 | 178 | 182 |
+| ff | 20 | 6 | 3 | 23.36 | 1.25 | 0.756 | 194 | 182 |
+
+Every row is met at every corner and N: relock 127-194 ns, lock 0.70-0.78 us, bw 17.5-23.9 MHz, peaking
+<= 1.46 dB. The stretch (100 ns) is not. R5 (forced +-0.3 % from reset, and after lock) and R9 hold
+(`make -C model cases`, tb/logic.py). With seeds 2 and 3 (`--seed`) the figures stay within 127-198 ns.
+In the three slowest cases (tt N = 18 and 19 at -1 %, ff N = 20 at +1 %) lock is back after 150-154 ns;
+the remaining 40 ns is the sampler's capture, which starts 0.36-0.45 of a VCO period from its zero (the
+window-centre offset above) and needs that long to bring the timing error within 10 % of a period.
+
+## How robust it is
+
+The margin is thin and depends on the pump's current. Worst relock over every corner, N and sign with both
+currents scaled together (scratch sweep as above; I_v, I_z at tt, mid-window):
+
+| I_v (uA) | I_z 360 | I_z 396 | I_z 420 | I_z 432 | I_z 456 |
+|---|---|---|---|---|---|
+| 72 | 206 | 230 | 242 | 210 | 222 |
+| 76 | 186 | 186 | 218 | 218 | 234 |
+| 80 | 574 | 404 | 190 | 194 | 186 |
+| 84 | 550 | 499 | 501 | 436 | 412 |
+
+Above 80 uA (and at 80 uA with less junction current) ss fails by edge parking: the dead-zone FLL
+approaches the narrow window's edge monotonically (proportional step above 1 with an integral step near 0.6
+at ss), and every shrinking pulse sets the flag. Below 76 uA the FLL is too slow for the 4-reading count.
+A real dzd does not pass a pulse of a fraction of a picosecond: with a 2 ps shortest flag-setting pulse
+(blocks.csv key dz_flag_min_s, read by the model, default 0) the 400-570 ns cases at 80-84 uA fall to
+182-226 ns and the nominal point gives 123-194 ns; the scan still spans 182-254 ns, with 368 ns at 72/540 uA. With the window's centre on the sampler's lock point (r2_delay_s =
+div_delay_s = 120 ps), the nominal point gives 135-174 ns, the same for both signs.
+
+## What the blocks must deliver (requirements from these runs)
+
+| block | requirement | why |
+|---|---|---|
+| cp | 80 uA into vctl and 420 uA into the Rz-Cz junction at typical mid-window, held to Rz and K_v so that I_v Rz K_v / f stays within 0.92-1.01 at every corner (its spread on the synthetic tables) | the FLL's dead-beat point; 84 uA fails at ss, 76 uA misses at tt |
+| cp | full current for vctl from 0.15 to 0.55 V (vctl reached 0.20-0.39 V at reference edges during relock; a pulse of 150 ps adds I_v t / Cp = 110 mV on Cp) | the pump's compliance enters the FLL through the model's pump table |
+| cp | the junction output (i_up_z, i_dn_z) brought out, as architecture section 2 and S2 ask | without it the FLL is 3-4x slower |
+| dzd | a passed pulse shorter than about 2 ps does not set aup/adn (dz_flag_min_s measured by the dzd bench) | edge parking |
+| pfd, div2 | the narrow window's centre within T_vco/8 (25 ps at 5 GHz) of the sampler's lock point: r2_delay_s (with the sampler's aperture) matched to div_delay_s | the capture lands on the near zero, the wake margins are equal for both signs |
+| dzd | narrow window <= 20 ps | R5 with 4 readings keeps 0.17 % |
+| pfd or div2 (suggested) | a small register-set delay in the reference divide-by-2's path (a few taps of T_vco/8), set per N like the trim | would let the logic put the window's centre on the lock point whatever the blocks' delays turn out to be |
+
+The pump bench notes that each pump pulse returns extra charge after its switches open (doc/failures.md);
+the model reads I x W. If the real pump gives more charge per pulse, its effective I_v and I_z are higher
+and the scan above says where that lands.
+
+## Committed tables (old ring, tests/cases/tables)
+
+`model/blumodel --tables tests/cases/tables/C` with this logic (2026-12-20, tables of 14:16): tt locks in
+1.80-2.52 us and relocks in 590-1822 ns (pump 20 uA, no junction output; bw 5.2-8.1 MHz with the synthetic
+trim); ss and ff never lock (band 15 too slow, band 0 too fast), as before. These are the blocks before the
+repairs and say nothing yet about the new ring.
+
+## Commands
+
+    python3 model/tests/mksynth.py tests/cases/model/synth
+    make -C model && model/blumodel --tables tests/cases/model/synth/tt     (ss, ff)
+    model/blumodel --tables tests/cases/model/synth/ss --n 16 --n 20 --pump-scale 1.05 1   (current scan)
+    make -C model test cases
+    python3 tb/logic.py --tables tests/cases/model/synth
