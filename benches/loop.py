@@ -1,51 +1,70 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole transistor PLL at one corner, started from near lock (specification, tie_pp_ps,
-spur_dbc, spur_half_dbc, power_mw; architecture section 8).
+"""Bench loop: the whole transistor PLL at one corner, started off lock in phase and frequency
+(specification: tie_pp_ps, spur_dbc, spur_half_dbc, power_mw; architecture section 9; review F2, F5).
 
-1. A lean measurement of the ring at this corner (the ring with its taps loaded by inverters, vctl from an
-   ideal source) picks the band: the lowest band whose frequency at the middle of the control window
-   (benches/window.py, at this corner) reaches N x f_ref,
-   found in four binary steps, then vctl0 by the secant method until the ring is within 2e-4 of N x f_ref.
-   (The logic and the model take this choice over in the next issue.)
-2. A lean phase run: the ring, the sampler, the buffer with its spine load and the divider at (band,
-   vctl0), from the same initial state as the whole deck, gives the ring's crossing times and the
-   divider's first edge after div_rst falls.
-3. The whole transistor deck at N (20 at tt and ss, 16 at ff): the filter starts at vctl0, the reference's
-   rising edges land on the ring's locking crossing, and pfd_rst releases the PFD and the reference
-   divide-by-2 so that their first edges meet the divider's. 50 ns settle, then a 100 ns locked window.
-4. meas/blumeas reads the output's rising edges (tie_pp_ps, spur_dbc, spur_half_dbc) and the supply
-   current (power_mw, the loop without the spine load, which has its own supply).
+1. The locked state (locked_state, the one place that changes when the model lands): band, pulse code and
+   filter voltages for N. Today a lean measurement of the ring at this corner (taps loaded by
+   benches/tapload.sp, vctl from a source) picks the lowest band whose frequency at mid-window reaches
+   N f_ref, then vctl by secant; K_v from a point 15 mV above. With the model: a lean characterisation of the
+   ring into a tables folder, then `model/blumodel --tables DIR --state N` (model_state).
+2. The start (start_plan): vctl and the Rz-Cz junction moved by 5e-4 f / K_v, so the ring runs 5e-4 fast. A
+   lean phase run (the ring with its real tap loads: sampler, divider, buffer, spine) at that vctl checks the
+   frequency (one correction), and gives the ring's locking crossings and the divider's first edge.
+3. The reference: the bench's source drives ref through two tapload inverters (F5). A lean driver deck with
+   ref's real loads (detector, reference divide-by-2) gives the delay from the source to the sampler's hold
+   edge, so the hold edges land 25 ps after the ring's locking crossing: the ring leads and is fast, and an
+   open loop drifts about 50 ps over the window.
+4. The whole deck at N (20 at tt and ss, 16 at ff): 50 ns to settle, then the 100 ns window. meas/blumeas
+   reads tie_pp_ps, spur_dbc, spur_half_dbc, and the loop's supply for power_mw (the spine and the reference
+   driver have their own supplies).
+Progress goes to stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
 """
+import math
 import os
+import re
+import resource
+import subprocess
 import sys
+import threading
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice import BenchError, Run, figure, main  # noqa: E402
+from spice import ROOT, BenchError, Run, figure, main  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_OF_CORNER = {"tt": 20, "ss": 20, "ff": 16}
-PW_CODE = 3            # nominal pulse code (architecture section 4)
+PW_CODE = 3            # nominal pulse code until the model's trim chooses it
+START_FAST = 5e-4      # specification, tie_pp_ps: the ring starts 5e-4 fast
+REF_OFFSET = 25e-12    # and the reference's edges 25 ps off the lock point (hold edge after the crossing)
+FAST_TOL = 1e-4        # the lean phase run's frequency may miss 1 + START_FAST by this, else one correction
+KV_DV = 0.015          # vctl step of the K_v measurement
 T_SETTLE = 50e-9       # specification: the locked window starts 50 ns after the start
-T_WINDOW = 100e-9      # and lasts at least 100 ns (25 reference cycles)
-T_STOP = T_SETTLE + T_WINDOW + 2e-9
+T_WINDOW = 100e-9      # and lasts 100 ns (25 reference cycles)
+T_STOP = T_SETTLE + T_WINDOW + 0.5e-9
 T_DIVREL = 1.0e-9      # div_rst falls here, in the lean phase run and in the whole deck alike
-T_PHASE = T_DIVREL + 6 * T_REF + 2e-9   # the lean phase run: the divider's first edge and two periods more
+T_FIRST = 1.5e-9       # the reference's offset is set at the first ring crossing after this
+T_PHASE = T_DIVREL + 2.5 * T_REF   # lean phase run: the divider's first edge comes about 6 ns after release
+T_FMEAS = 3e-9         # the lean phase run measures the ring's frequency from here (start-up settled)
+T_EDGE = 20e-12        # the bench source's edges
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
-# The whole deck integrates with the trapezoidal method and a charge tolerance of 1e-17 C: with the
-# default 1e-14 C (far above a 7 nm node's charge) the run stopped with "timestep too small" at ff, where
-# the pulse steers the gm cell's output, and at a 4 ps step at tt; 1e-16 C still stopped at ff at 20.7 ns;
-# Gear ran but drifted 8 ps from the 1 ps run over a 20 ns slice (doc/failures.md, doc/stepcheck.md).
-OPTIONS = "method=trap chgtol=1e-17"
-# Where even that stops with "timestep too small" (so far only at corners whose ring cannot reach N x f_ref,
-# where the pump drives vctl into a rail), the deck is run again with Gear at the same step, and the bench
-# says so (figure integration_fallback): a measured figure with a noted method, never a skipped row.
-FALLBACK = ("method=gear chgtol=1e-17", "2p")
-D_R2 = 15e-12          # reference divide-by-2, clock to output, at typical (fll decks): aligns r2 with div_out
-# The gm cell's polarity: positive current into vctl for v(sp) > v(sn), sp and sn being the inverted p1 and
-# n1. A late ring then sees p1 below n1 at the hold edge and is pushed faster, so the loop locks where
-# p1 - n1 rises through zero: the reference's rising edges are placed there.
-LOCK_SENSE = "rise"
+# Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
+# the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md).
+OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
+# Where even that stops, the deck runs again with Gear at the same step and says so (integration_fallback).
+FALLBACK = ("method=gear chgtol=1e-17 reltol=4e-3", "2p")
+TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
+RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
+BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid
+
+
+def progress(msg):
+    print(f"loop: {msg}", file=sys.stderr, flush=True)
+
+
+def bits(value, names):
+    return "".join(f"V{n} {n} 0 {{{'vdd' if (value >> i) & 1 else '0'}}}\n" for i, n in enumerate(names))
+
 
 # Initial state of the taps, the same in the lean runs and the whole deck, so that the ring starts the
 # same way in both (the operating point is solved with these held, then released at t = 0).
@@ -54,65 +73,98 @@ def tap_ic(prefix):
             f"v({prefix}rp3)=0 v({prefix}rn3)={{vdd}}\n")
 
 
-def bits(value, names):
-    return "".join(f"V{n} {n} 0 {{{'vdd' if (value >> i) & 1 else '0'}}}\n" for i, n in enumerate(names))
-
-
-INV_LOAD = """
-.subckt tapload vdd vss a
-* the tap-loading rule: one pmos_lvt nfin=2 over nmos_lvt nfin=2 inverter on every tap
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Cw y vss {cwire}
-.ends tapload
-"""
-
 SPINE = """
-* the clock spine's first stage on its own supply: four BUFx12f_ASAP7_75t_R inputs (12-fin inverters)
-* and 20 fF of wire
+* the clock spine's first stage on its own supply: four BUFx12f_ASAP7_75t_R inputs (12-fin inverters, drawn
+* as one inverter of their 48 fins: the same gate and Miller load) and 20 fF of wire
 .subckt spine vdd vss a
-Np1 y1 a vdd vdd pmos_rvt l=20n nfin=12
-Nn1 y1 a vss vss nmos_rvt l=20n nfin=12
-Np2 y2 a vdd vdd pmos_rvt l=20n nfin=12
-Nn2 y2 a vss vss nmos_rvt l=20n nfin=12
-Np3 y3 a vdd vdd pmos_rvt l=20n nfin=12
-Nn3 y3 a vss vss nmos_rvt l=20n nfin=12
-Np4 y4 a vdd vdd pmos_rvt l=20n nfin=12
-Nn4 y4 a vss vss nmos_rvt l=20n nfin=12
+Np y a vdd vdd pmos_rvt l=20n nfin=48
+Nn y a vss vss nmos_rvt l=20n nfin=48
 Cwire a vss {20e-15*cscale}
 .ends spine
 """
 
 
+def subckt_ports(path, name):
+    """Port names of .subckt NAME in a netlist file (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", open(path).read())
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not m:
+        raise BenchError(f"{path}: no .subckt {name}")
+    ports = []
+    for tok in m.group(1).split():
+        if tok.lower().startswith("params:") or "=" in tok:
+            break
+        ports.append(tok)
+    return ports
+
+
+def ring_instance(run, taps, vctl="vctl"):
+    """The ring's instance with the given tap nets. A port the ring has beyond architecture section 3's (a
+    bias line, as its last port) comes from a bias block of its own, joined by port name."""
+    rp = subckt_ports(run.netlist, "ring")
+    extra = rp[RING_PORTS:]
+    lines = []
+    if extra:
+        bp = subckt_ports(run.netlist, "bias")
+        missing = [e for e in extra if e not in bp[3:]]
+        if missing:
+            raise BenchError(f"ring port(s) {missing} match no bias port ({bp})")
+        lines.append("Xrbias vdd vss vdd " + " ".join(f"rb_{p}" if p not in extra else p for p in bp[3:])
+                     + " bias")
+    lines.append(f"Xring vdd vss {vctl} b0 b1 b2 b3 " + " ".join(taps) + " " + " ".join(extra) + " ring")
+    return "\n".join(lines) + "\n"
+
+
+def junction_node(run):
+    """The Rz-Cz junction's node name in the whole deck: lpf's internal z, or the blusampler net that lpf's
+    port for it is joined to, where lpf brings it out."""
+    lp = subckt_ports(run.netlist, "lpf")
+    body = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", open(run.netlist).read(), re.I | re.M | re.S)
+    m = re.search(r"^\s*Rz\s+(\S+)\s+(\S+)", body.group(1) if body else "", re.I | re.M)
+    if not m:
+        raise BenchError("lpf: no Rz line")
+    z = m.group(2) if m.group(1) == lp[0] else m.group(1)
+    if z not in lp:
+        return f"x1.xlpf.{z}"
+    top = re.sub(r"\n\+", " ", open(os.path.join(run.levels, "blusampler.sp")).read())
+    inst = re.search(r"^\s*Xlpf\s+(.*)$", top, re.I | re.M)
+    if not inst:
+        raise BenchError("blusampler.sp: no Xlpf line")
+    nets = inst.group(1).split()[:-1]
+    return f"x1.{nets[lp.index(z)]}"
+
+
+# ---------------------------------------------------------------- the locked state
 def ring_freq(run, band, vctl, tag):
-    """Frequency of the lean ring (taps loaded by inverters) at one band and vctl."""
-    body = INV_LOAD + f"""
+    """Frequency of the lean ring (taps loaded by tapload inverters) at one band and vctl."""
+    body = f"""
+.include {TAPLOAD}
 Vdd vdd 0 {{vdd}}
 Vc vctl 0 {vctl:.6f}
 {bits(band, ['b0', 'b1', 'b2', 'b3'])}
 .subckt leanring vdd vss vctl b0 b1 b2 b3
-Xring vdd vss vctl b0 b1 b2 b3 rp1 rn1 rp2 rn2 rp3 rn3 ring
-Xl1 vdd vss rp1 tapload
-Xl2 vdd vss rn1 tapload
-Xl3 vdd vss rp2 tapload
-Xl4 vdd vss rn2 tapload
-Xl5 vdd vss rp3 tapload
-Xl6 vdd vss rn3 tapload
+{ring_instance(run, ['rp1', 'rn1', 'rp2', 'rn2', 'rp3', 'rn3'])}
+Xl1 vdd vss rp1 l1 tapload
+Xl2 vdd vss rn1 l2 tapload
+Xl3 vdd vss rp2 l3 tapload
+Xl4 vdd vss rn2 l4 tapload
+Xl5 vdd vss rp3 l5 tapload
+Xl6 vdd vss rn3 l6 tapload
 .ends leanring
 X1 vdd 0 vctl b0 b1 b2 b3 leanring
 {tap_ic('x1.')}
-.options method=trap
-.tran 2p 4.5n
+.options {OPTIONS}
+.tran 0.5p 4.5n 0 {MAXSTEP}
 .save v(x1.rp1)
 """
     raw = run.ngspice(run.deck(f"lean_{tag}", body), 4.5e-9)
     return run.blumeas("freq", raw, "x1.rp1", run.vdd / 2, 1.5e-9, 4.5e-9)[0]["freq_hz"]
 
 
-def choose_band(run, target, v_mid):
-    """Lowest band fast enough at the window's middle (binary, 4 steps), then vctl0 by secant, kept
-    inside 0..vdd. Where no band and vctl reach the target at this corner, the nearest the ring gets is
-    returned with reached = False: the whole deck still runs, so that its rows are measured (unmet)."""
+def choose_band(run, target, v_mid, tol=2e-4):
+    """Lowest band fast enough at the window's middle (binary, 4 steps), then vctl by secant, kept inside
+    0..vdd. Where no band and vctl reach the target at this corner, the nearest the ring gets is returned
+    with reached = False: the whole deck still runs, so that its rows are measured (unmet)."""
     lo, hi = 0, 15
     f_mid = {}
     while lo < hi:
@@ -125,12 +177,11 @@ def choose_band(run, target, v_mid):
     band = lo
     if band not in f_mid:
         f_mid[band] = ring_freq(run, band, v_mid, f"b{band}_mid")
-    # secant on vctl from the window's middle and a point 50 mV away on the side of the target
     v0, f0 = v_mid, f_mid[band]
     v1 = v_mid - 0.05 if f0 >= target else v_mid + 0.05
     f1 = ring_freq(run, band, v1, f"b{band}_s0")
     for i in range(6):
-        if abs(f1 - target) / target < 2e-4:
+        if abs(f1 - target) / target < tol:
             return band, v1, f1, True
         if f1 == f0:
             break
@@ -139,41 +190,101 @@ def choose_band(run, target, v_mid):
             break               # pinned at a rail: the ring cannot reach the target in this band
         v0, f0 = v1, f1
         v1, f1 = v2, ring_freq(run, band, v2, f"b{band}_s{i + 1}")
-    reached = abs(f1 - target) / target < 2e-4
+    reached = abs(f1 - target) / target < tol
     if not reached:
-        print(f"note: band {band} reaches {f1 / 1e9:.4f} GHz at vctl {v1:.3f} V, not "
-              f"{target / 1e9:.3f} GHz: the loop runs from there and cannot lock", file=sys.stderr)
+        progress(f"band {band} reaches {f1 / 1e9:.4f} GHz at vctl {v1:.3f} V, not {target / 1e9:.3f} GHz: "
+                 "the loop runs from there and cannot lock")
     return band, v1, f1, reached
 
 
-def controls(band, n, t_divrel, t_pfdrel, ref_delay):
-    m = n - 16
-    return f"""
-Vdd vdd 0 {{vdd}}
-Vref ref 0 PULSE(0 {{vdd}} {ref_delay:.15e} 20p 20p {T_REF / 2 - 20e-12:.15e} {T_REF:.15e})
-{bits(band, ['b0', 'b1', 'b2', 'b3'])}{bits(PW_CODE, ['pw0', 'pw1', 'pw2'])}{bits(m, ['n0', 'n1', 'n2', 'n3'])}
-Vpe pul_en 0 {{vdd}}
-Vhold hold 0 0
-Vdrst div_rst 0 PWL(0 {{vdd}} {t_divrel:.15e} {{vdd}} {t_divrel + 20e-12:.15e} 0)
-Vprst pfd_rst 0 PWL(0 {{vdd}} {t_pfdrel:.15e} {{vdd}} {t_pfdrel + 20e-12:.15e} 0)
-Vnar narrow 0 0
-Vclr dz_clr 0 0
-Ven bias_en 0 {{vdd}}
-"""
+def lean_ring_state(run, n):
+    """The state from the lean ring measurement (until the model lands)."""
+    import window
+    target = n * F_REF
+    progress("control window (gm cell, pump, bias)")
+    w_lo, w_hi = window.control_window(run)
+    progress(f"lean ring: band and vctl for {target / 1e9:.3f} GHz")
+    band, vctl, f, reached = choose_band(run, target, 0.5 * (w_lo + w_hi))
+    f2 = ring_freq(run, band, vctl + KV_DV, f"b{band}_kv")
+    kv = (f2 - f) / KV_DV
+    if kv <= 0:
+        raise BenchError(f"band {band}: K_v {kv:.3g} Hz/V at {vctl:.3f} V is not positive")
+    return dict(band=band, pw=PW_CODE, vctl=vctl, vz=vctl, f=f, kv=kv, reached=reached,
+                w_lo=w_lo, w_hi=w_hi, source="lean ring")
 
 
-def phase_run(run, band, vctl0, n):
-    """The ring with its real tap loads and the divider, from the whole deck's initial state."""
+def model_state(run, n, tables):
+    """The state from the model's search: `model/blumodel --tables DIR --state N` (interfaces), with K_v from
+    the ring table around the state's vctl."""
+    exe = os.path.join(ROOT, "model", "blumodel")
+    r = subprocess.run([exe, "--tables", tables, "--state", str(n)], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"blumodel --state {n}: exit {r.returncode}: {r.stderr.strip()[-300:]}")
+    s = {}
+    for line in r.stdout.splitlines():
+        if "=" in line:
+            k, v = line.split("=", 1)
+            s[k.strip()] = float(v)
+    return state_from_model(s, tables)
+
+
+def state_from_model(s, tables):
+    """A state dict from the model's `state_*` figures, with K_v from the ring table around its vctl."""
+    need = ["state_band", "state_pw", "state_vctl_v", "state_vz_v", "state_f_hz"]
+    if any(k not in s for k in need):
+        raise BenchError(f"the model's state has no {[k for k in need if k not in s]}")
+    band, vctl = int(s["state_band"]), float(s["state_vctl_v"])
+    pts = []
+    with open(os.path.join(tables, "ring.csv")) as f:
+        next(f)
+        for line in f:
+            b, v, fr = line.split(",")[:3]
+            if int(b) == band:
+                pts.append((float(v), float(fr)))
+    pts.sort()
+    below = [p for p in pts if p[0] <= vctl]
+    above = [p for p in pts if p[0] > vctl]
+    if not below or not above or above[0][0] == below[-1][0]:
+        raise BenchError(f"ring.csv: band {band} has no points around {vctl:.3f} V")
+    kv = (above[0][1] - below[-1][1]) / (above[0][0] - below[-1][0])
+    if kv <= 0:
+        raise BenchError(f"ring.csv: band {band}: K_v {kv:.3g} Hz/V at {vctl:.3f} V is not positive")
+    # the detector's lock point from the tables: the ring's phase past the rising zero of p1 - n1 at which
+    # ref's rising edge sits at lock (blocks.csv, lock_phase_rad), where the tables give it
+    lock_phase = None
+    bpath = os.path.join(tables, "blocks.csv")
+    if os.path.exists(bpath):
+        for line in open(bpath):
+            k, _, v = line.strip().partition(",")
+            if k == "lock_phase_rad":
+                lock_phase = float(v)
+    return dict(band=band, pw=int(s["state_pw"]), vctl=vctl, vz=float(s["state_vz_v"]),
+                f=float(s["state_f_hz"]), kv=kv, reached=True, w_lo=float("nan"), w_hi=float("nan"),
+                source="model", lock_phase=lock_phase)
+
+
+def locked_state(run, n):
+    """The loop's locked state for N at this corner: band, pw, vctl, vz (the Rz-Cz junction), f, K_v there.
+    The one place that changes when the model lands: characterise the ring lean into a tables folder, then
+    return model_state(run, n, tables)."""
+    return lean_ring_state(run, n)
+
+
+# ---------------------------------------------------------------- the start
+def phase_run(run, band, vctl, n, tag, t_end=T_PHASE):
+    """The ring with its real tap loads, the divider running from T_DIVREL, from the whole deck's initial
+    state, ref low (the sampler tracks). Returns the raw file (di: the sampled difference, inverted p less
+    inverted n), the divider's rising edges and the ring's frequency after T_FMEAS."""
+    taps = ["rp1", "rn1", "rp2", "rn2", "rp3", "rn3"]
     body = SPINE + f"""
 Vdd vdd 0 {{vdd}}
 Vdl vddl 0 {{vdd}}
-Vc vctl 0 {vctl0:.6f}
+Vc vctl 0 {vctl:.6f}
 Vref ref 0 0
-Vhi hi 0 {{vdd}}
 {bits(band, ['b0', 'b1', 'b2', 'b3'])}{bits(n - 16, ['n0', 'n1', 'n2', 'n3'])}
 Vdrst div_rst 0 PWL(0 {{vdd}} {T_DIVREL:.15e} {{vdd}} {T_DIVREL + 20e-12:.15e} 0)
 .subckt leanphase vdd vss vctl b0 b1 b2 b3 n0 n1 n2 n3 div_rst div_out ref clk_out
-Xring vdd vss vctl b0 b1 b2 b3 rp1 rn1 rp2 rn2 rp3 rn3 ring
+{ring_instance(run, taps)}
 Xsam vdd vss ref rp1 rn1 sp sn sampler
 Xdiv vdd vss rp2 rn2 n0 n1 n2 n3 div_rst div_out divider
 Xbuf vdd vss rp3 rn3 clk_out outbuf
@@ -181,96 +292,262 @@ Xbuf vdd vss rp3 rn3 clk_out outbuf
 X1 vdd 0 vctl b0 b1 b2 b3 n0 n1 n2 n3 div_rst div_out ref clk_out leanphase
 Xsp vddl 0 clk_out spine
 Bd d1 0 V = v(x1.rp1) - v(x1.rn1)
+Bi di 0 V = v(x1.xsam.pi) - v(x1.xsam.ni)
 {tap_ic('x1.')}
-.options method=trap
-.tran 2p {T_PHASE:.6e}
-.save v(d1) v(div_out)
+.options {OPTIONS}
+.tran 0.5p {t_end:.6e} 0 {MAXSTEP}
+.save v(d1) v(di) v(div_out)
 """
-    # runs through the divider's first latency and two more of its periods (2 x 2 T_ref)
-    raw = run.ngspice(run.deck("lean_phase", body, ["divider"]), T_PHASE)
-    cross = run.edges(raw, "d1", 0.0, LOCK_SENSE)
-    div = run.edges(raw, "div_out", run.vdd / 2, "rise", T_DIVREL, 1.0)
-    if len(cross) < 10 or len(div) < 2:
-        raise BenchError("lean phase run: too few ring crossings or divider edges")
-    return cross, div
+    raw = run.ngspice(run.deck(f"lean_{tag}", body, ["divider"]), t_end)
+    div = run.edges(raw, "div_out", run.vdd / 2, "rise", T_DIVREL, t_end)
+    f = run.blumeas("freq", raw, "d1", 0.0, T_FMEAS, t_end)[0]["freq_hz"]
+    if not div:
+        raise BenchError(f"lean phase run {tag}: no divider edge")
+    return raw, div, f
 
 
-def whole_deck(run, band, vctl0, n, ref_delay, t_pfdrel, t_stop=T_STOP, maxstep=MAXSTEP, tag="loop",
-               options=OPTIONS):
-    body = SPINE + controls(band, n, T_DIVREL, t_pfdrel, ref_delay) + f"""
+def ref_source(t_first, t_stop, t_step=None, step=0.0):
+    """The bench's reference source, PWL with T_EDGE edges: rising edges start at t_first + k T_REF (every
+    k whose edges fall inside 0..t_stop); edges starting at or after t_step come `step` later."""
+    edges = []
+    k = -int(t_first // T_REF) - 1
+    while t_first + k * T_REF <= t_stop:
+        for t_e, up in ((t_first + k * T_REF, True), (t_first + (k + 0.5) * T_REF, False)):
+            if t_step is not None and t_e >= t_step:
+                t_e += step
+            if 1e-12 <= t_e <= t_stop:
+                edges.append((t_e, up))
+        k += 1
+    high = "{vdd}"
+    pts = [f"0 {'0' if edges[0][1] else high}"]
+    for t_e, up in edges:
+        a, b = ("0", high) if up else (high, "0")
+        pts.append(f"{t_e:.15e} {a} {t_e + T_EDGE:.15e} {b}")
+    return "Vsrc refsrc 0 PWL(" + " ".join(pts) + ")\n"
+
+
+REF_DRIVER = """
+* the reference reaches ref through two kit inverters on the bench's own supply (F5)
+Vdr vddr 0 {vdd}
+Xrd1 vddr 0 refsrc refb tapload
+Xrd2 vddr 0 refb ref tapload
+"""
+
+
+def driver_delays(run, pw, vctl):
+    """Delays from a source edge's start to ref's rising crossing (d_pin), to the sampler's hold edge (its
+    switch gate ckb falling through vdd/2, d_hold), and from ref to the reference divide-by-2's output
+    (d_r2), with ref's real loads: the detector and the divide-by-2. With p held high and n low at the hold
+    edge, the sign of the detector's charge into vctl (sign_pn) says which crossing the loop locks on:
+    negative, p above n is an early ring, so the lock point is where p - n rises."""
+    t0 = 1.0e-9
+    bp = subckt_ports(run.netlist, "bias")
+    body = f"""
+.include {TAPLOAD}
+Vdd vdd 0 {{vdd}}
+{ref_source(t0, 2e-9)}{REF_DRIVER}
+{bits(pw, ['pw0', 'pw1', 'pw2'])}
+Vpe pul_en 0 {{vdd}}
+Vp p 0 {{vdd}}
+Vn n 0 0
+Vc vctl 0 {vctl:.6f}
+Vrst rst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
+Xb vdd 0 vdd {' '.join(bp[3:])} bias
+Xdet vdd 0 ref p n pul_en pw0 pw1 pw2 ib_gm vctl detector
+Xr2 vdd 0 ref rst r2 r2b div2
+.options {OPTIONS}
+.tran 0.5p 1.6n 0 {MAXSTEP}
+.save v(ref) v(xdet.xs.ckb) v(r2) i(vc)
+"""
+    raw = run.ngspice(run.deck("lean_refdrv", body, ["detector"]), 1.6e-9)
+    h = run.vdd / 2
+    t_ref = run.edges(raw, "ref", h, "rise", 0.8e-9, 1.6e-9)
+    t_ckb = run.edges(raw, "xdet.xs.ckb", h, "fall", 0.8e-9, 1.6e-9)
+    t_r2 = run.edges(raw, "r2", h, "rise", 0.8e-9, 1.6e-9)
+    if not (t_ref and t_ckb and t_r2):
+        raise BenchError("reference driver deck: no edge on ref, the hold gate or r2")
+    # i(vc) flows into the source's + node from the circuit: what the detector puts into vctl
+    q_in = run.blumeas("avg", raw, "i(vc)", t_ref[0], 1.6e-9)[0]["avg"]
+    q_before = run.blumeas("avg", raw, "i(vc)", 0.6e-9, 0.95e-9)[0]["avg"]
+    if q_in == q_before:
+        raise BenchError("reference driver deck: the detector put no charge into vctl")
+    return t_ref[0] - t0, t_ckb[0] - t0, t_r2[0] - t_ref[0], (1 if q_in > q_before else -1)
+
+
+def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, corrections=1, pul_en=True,
+               tag="phase"):
+    """The whole deck's start: vctl and the junction moved for a ring `fast` above N f_ref (checked by a lean
+    phase run, up to `corrections` more), the source's first edge time so that hold edges land `offset` after the
+    ring's locking crossing, and pfd_rst's release so that the PFD's first edges meet."""
+    target = n * F_REF * (1 + fast)
+    dv = (target - state["f"]) / state["kv"]
+    vctl = state["vctl"] + dv
+    progress("reference driver deck")
+    d_pin, d_hold, d_r2, sign_pn = driver_delays(run, state["pw"], vctl)
+    progress(f"lean phase run at vctl {vctl:.4f} V")
+    raw, div, f = phase_run(run, state["band"], vctl, n, tag)
+    for i in range(corrections):
+        if abs(f / target - 1) <= tol:
+            break
+        dv2 = (target - f) / state["kv"]
+        vctl += dv2
+        dv += dv2
+        progress(f"lean phase run gave {f / 1e9:.5f} GHz; again at vctl {vctl:.4f} V")
+        raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}")
+    if abs(f / target - 1) > tol:
+        progress(f"the ring starts {f / target - 1:+.1e} from its aim (tolerance {tol:.0e})")
+    t_ring = 1.0 / f
+    if state.get("lock_phase") is None:
+        # the lock point: the sampler's hold edge on the zero of the sampled difference
+        zeros = run.edges(raw, "di", 0.0, "fall" if sign_pn < 0 else "rise")
+        d_align = d_hold
+    else:
+        # the tables' lock point: ref's rising edge lock_phase past the rising zero of p1 - n1
+        zeros = [c + state["lock_phase"] / (2 * math.pi) * t_ring for c in run.edges(raw, "d1", 0.0, "rise")]
+        d_align = d_pin
+    if len(zeros) < 10:
+        raise BenchError("lean phase run: too few ring crossings")
+    t_div = div[1] if len(div) > 1 else div[0] + 2 * n * t_ring
+    # The reference edge whose r2 edge meets the divider's first counted edge (the FLL's centre) gets its
+    # hold edge `offset` after the ring crossing nearest there, so that both loops start near their lock
+    # points; the crossings are extrapolated at the measured period past the lean run's end.
+    hold_meet = t_div - d_r2 - d_pin + d_align
+    z_meet = zeros[-1] + round((hold_meet - offset - zeros[-1]) / t_ring) * t_ring
+    # the same crossing family k reference cycles earlier, at the first reference edge after T_FIRST, where
+    # the offset is set (the fast ring then gains 2 ps a cycle on it)
+    k = int((z_meet - T_FIRST) // T_REF)
+    z_first = min(zeros, key=lambda c: abs(c - (z_meet - k * n * t_ring)))
+    t_src = (z_first + offset - d_align) % T_REF
+    e_meet = t_src + round((t_div - d_r2 - d_pin - t_src) / T_REF) * T_REF
+    t_pfdrel = e_meet - 1e-9
+    return dict(vctl=vctl, vz=state["vz"] + dv, f_start=f, t_src=t_src, t_pfdrel=t_pfdrel, d_pin=d_pin,
+                d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn)
+
+
+# ---------------------------------------------------------------- the whole deck
+def controls(state, n, t_pfdrel, pul_en):
+    return f"""
+Vdd vdd 0 {{vdd}}
+{bits(state['band'], ['b0', 'b1', 'b2', 'b3'])}{bits(state['pw'], ['pw0', 'pw1', 'pw2'])}{bits(n - 16, ['n0', 'n1', 'n2', 'n3'])}
+Vpe pul_en 0 {{{'vdd' if pul_en else '0'}}}
+Vhold hold 0 0
+Vdrst div_rst 0 PWL(0 {{vdd}} {T_DIVREL:.15e} {{vdd}} {T_DIVREL + 20e-12:.15e} 0)
+Vprst pfd_rst 0 PWL(0 {{vdd}} {t_pfdrel:.15e} {{vdd}} {t_pfdrel + 20e-12:.15e} 0)
+Vnar narrow 0 0
+Vclr dz_clr 0 0
+Ven bias_en 0 {{vdd}}
+"""
+
+
+def sim_time(log):
+    """The simulated time ngspice last reported in its log (its progress lines), or None."""
+    try:
+        with open(log, "rb") as f:
+            f.seek(0, 2)
+            f.seek(max(0, f.tell() - 4096))
+            tail = f.read().decode(errors="replace")
+    except OSError:
+        return None
+    m = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", tail)
+    return float(m[-1]) if m else None
+
+
+def run_with_progress(run, deck, t_stop, what, every=30.0):
+    """run.ngspice on a long deck, reporting its simulated time on stderr; returns (raw, cpu seconds)."""
+    log = deck[:-3] + ".log"
+    done = threading.Event()
+    t0 = time.time()
+
+    def watch():
+        while not done.wait(every):
+            t = sim_time(log)
+            if t is not None:
+                progress(f"{what}: {t * 1e9:.1f} of {t_stop * 1e9:.0f} ns simulated after {time.time() - t0:.0f} s")
+
+    threading.Thread(target=watch, daemon=True).start()
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        raw = run.ngspice(deck, t_stop)
+    finally:
+        done.set()
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return raw, (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+
+
+def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
+               options=OPTIONS, maxstep=MAXSTEP, extra_save=""):
+    """The whole transistor deck from the plan's start; returns (raw, cpu seconds)."""
+    body = SPINE + f"""
+.include {TAPLOAD}
+{controls(state, n, plan['t_pfdrel'], pul_en)}{ref_source(plan['t_src'], t_stop, t_step, step)}{REF_DRIVER}
 Vdl vddl 0 {{vdd}}
 X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd_rst narrow dz_clr
 + bias_en div_out aup adn vctl blusampler
 Xsp vddl 0 clk_out spine
 {tap_ic('x1.')}
-.ic v(vctl)={vctl0:.6f} v(x1.xlpf.z)={vctl0:.6f}
+.ic v(vctl)={plan['vctl']:.6f} v({junction_node(run)})={plan['vz']:.6f}
 .options {options}
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
-.save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd)
+.save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
 """
-    return run.ngspice(run.deck(tag, body, ["detector", "divider", "blusampler"]), t_stop)
+    deck = run.deck(tag, body, ["detector", "divider", "blusampler"])
+    progress(f"whole deck {tag}: {t_stop * 1e9:.0f} ns")
+    return run_with_progress(run, deck, t_stop, f"whole deck {tag}")
 
 
-def near_lock(run):
-    """Steps 1 and 2: the band, vctl0, the reference's delay and pfd_rst's release for this corner."""
-    n = N_OF_CORNER[run.corner]
-    target = n * F_REF
-    import window
-    w_lo, w_hi = window.control_window(run)
-    band, vctl0, f0, reached = choose_band(run, target, 0.5 * (w_lo + w_hi))
-    cross, div = phase_run(run, band, vctl0, n)
-    # the divider's edges come every 2N VCO periods; the second one is the r2 edge to meet
-    t_meet = div[1] - D_R2
-    # the reference edge lands on the ring's locking crossing nearest t_meet, modulo T_ref
-    cands = [c for c in cross if c > 0.5e-9]
-    k = min(cands, key=lambda c: abs(((t_meet - c + T_REF / 2) % T_REF) - T_REF / 2))
-    ref_delay = k % T_REF
-    # the first reference edge after pfd_rst falls is the one at t_meet's edge
-    e_meet = ref_delay + round((t_meet - ref_delay) / T_REF) * T_REF
-    t_pfdrel = e_meet - 1e-9
-    return dict(n=n, band=band, vctl0=vctl0, f0=f0, reached=reached, w_lo=w_lo, w_hi=w_hi,
-                ref_delay=ref_delay, t_pfdrel=t_pfdrel)
-
-
-def bench():
-    run = Run("loop")
-    s = near_lock(run)
-    n, band, vctl0, f0, reached, w_lo, w_hi = (s[k] for k in ("n", "band", "vctl0", "f0", "reached",
-                                                              "w_lo", "w_hi"))
-    target = n * F_REF
-    fallback = 0
+def whole_deck_or_fallback(run, state, plan, n, **kw):
+    """The whole deck; where the trapezoidal run stops with 'timestep too small', once more with Gear.
+    Returns (raw, cpu seconds, fallback flag)."""
     try:
-        raw = whole_deck(run, band, vctl0, n, s["ref_delay"], s["t_pfdrel"])
+        raw, cpu = whole_deck(run, state, plan, n, **kw)
+        return raw, cpu, 0
     except BenchError as e:
         if "timestep too small" not in str(e).lower():
             raise
-        print(f"note: {e}; running the deck again with {FALLBACK[0]} at a {FALLBACK[1]}s step",
-              file=sys.stderr)
-        fallback = 1
-        raw = whole_deck(run, band, vctl0, n, s["ref_delay"], s["t_pfdrel"], maxstep=FALLBACK[1],
-                         tag="loop_fallback", options=FALLBACK[0])
-    period = 1.0 / target
+        progress(f"{e}; running the deck again with {FALLBACK[0]} at a {FALLBACK[1]}s step")
+        kw = dict(kw, tag=kw.get("tag", "loop") + "_fallback", options=FALLBACK[0], maxstep=FALLBACK[1])
+        raw, cpu = whole_deck(run, state, plan, n, **kw)
+        return raw, cpu, 1
+
+
+def bench():
+    argv = sys.argv[1:]
+    pul_en = "--pul-off" not in argv
+    argv = [a for a in argv if a != "--pul-off"]
+    run = Run("loop", argv)
+    n = N_OF_CORNER[run.corner]
+    state = locked_state(run, n)
+    plan = start_plan(run, state, n, pul_en=pul_en)
+    raw, cpu, fallback = whole_deck_or_fallback(run, state, plan, n, pul_en=pul_en)
+    progress("measuring")
+    period = 1.0 / (n * F_REF)
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
     tie, _ = run.blumeas("tie", raw, "clk_out", run.vdd / 2, period, F_REF, t0, t1,
                          "--dump", run.path("tie.txt"))
     p = run.blumeas("avg", raw, "i(vdd)", t0, t1)[0]["avg"]
-    power_mw = -p * run.vdd * 1e3
     ups = run.edges(raw, "x1.upg", run.vdd / 2, "rise", t0, t1)
     dns = run.edges(raw, "x1.dng", run.vdd / 2, "rise", t0, t1)
     figure("n", n, "%d")
-    figure("band", band, "%d")
-    figure("vctl0_v", vctl0, "%.4f")
-    figure("f_lean_ghz", f0 / 1e9, "%.5f")
-    figure("target_reached", int(reached), "%d")
-    figure("vctl_lo_v", w_lo, "%.3f")
-    figure("vctl_hi_v", w_hi, "%.3f")
+    figure("band", state["band"], "%d")
+    figure("pw", state["pw"], "%d")
+    figure("pul_en", int(pul_en), "%d")
+    figure("vctl_lock_v", state["vctl"], "%.4f")
+    figure("kv_ghz_per_v", state["kv"] / 1e9, "%.3f")
+    figure("target_reached", int(state["reached"]), "%d")
+    figure("vctl_start_v", plan["vctl"], "%.4f")
+    figure("start_fast_ppm", (plan["f_start"] / (n * F_REF) - 1) * 1e6, "%.0f")
+    figure("ref_hold_delay_ps", plan["d_hold"] * 1e12, "%.1f")
+    if state["source"] == "lean ring":
+        figure("vctl_lo_v", state["w_lo"], "%.3f")
+        figure("vctl_hi_v", state["w_hi"], "%.3f")
     figure("tie_pp_ps", tie["tie_pp_ps"], "%.3f")
     figure("tie_rms_ps", tie["tie_rms_ps"], "%.3f")
     figure("spur_dbc", tie["spur_dbc"], "%.2f")
     figure("spur_half_dbc", tie["spur_half_dbc"], "%.2f")
-    figure("power_mw", power_mw, "%.3f")
+    figure("power_mw", -p * run.vdd * 1e3, "%.3f")
     figure("fll_pulses", len(ups) + len(dns), "%d")
     figure("integration_fallback", fallback, "%d")
+    figure("deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     figure("runtime_s", run.runtime(), "%.0f")
 
 

@@ -31,7 +31,8 @@ def main():
     a2.set_ylabel("timing error (ps)")
     a2.set_xlabel("time (ns); shaded: the locked window")
     a2.axvspan(50, 150, color="0.92")
-    fig.suptitle("blusampler at typical, N = 20: whole transistor loop (bench loop)", fontsize=9)
+    fig.suptitle("blusampler at typical, N = 20: whole transistor loop (bench loop), started 5e-4 fast and "
+                 "25 ps off lock", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

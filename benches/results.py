@@ -16,6 +16,9 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "blusampler")
+SOURCE = {"vco": "schematic (transistors)", "loop": "schematic (transistors)",
+          "buffer": "schematic (transistors)", "model": "model, on block tables from the corner's transistors",
+          "agree": "model against schematic", "logic": "logic benches", "flow": "OpenROAD flow"}
 
 
 def main():
@@ -39,9 +42,8 @@ def main():
                                            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = [f"From `signoff run signoff/blusampler.toml` of {when} (verdict {report['verdict']}; "
            f"{where}, spec/values.csv), made into this table by benches/results.py. "
-           "Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's "
-           "transistors.", "",
-           "| row | figure | limit | measured (corner: value) | state |", "|---|---|---|---|---|"]
+           "Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.", "",
+           "| row | figure | limit | source | measured (corner: value) | state |", "|---|---|---|---|---|---|"]
     for s in limits["spec"]:
         lim = (f"{s['min']:g} to {s['max']:g}" if "min" in s and "max" in s else
                f"≥ {s['min']:g}" if "min" in s else f"≤ {s['max']:g}")
@@ -51,7 +53,8 @@ def main():
         state = ("met" if st == "pass" else
                  "stretch" if s.get("stretch") else
                  "pending (signoff/pending)" if s["name"] in pending else st or "not run")
-        out.append(f"| {s['name']} | {s['figure']} | {lim} {unit} | {vals} | {state} |")
+        src = SOURCE.get(s["figure"].split(".")[0], "")
+        out.append(f"| {s['name']} | {s['figure']} | {lim} {unit} | {src} | {vals} | {state} |")
     text = "\n".join(out)
     readme = os.path.join(ROOT, "README.md")
     body = open(readme).read()

@@ -18,16 +18,13 @@ Xb vdd 0 vdd ib_gm ib_cp vmid bias
 Xf vctl 0 vmid vdd lpf
 Xr vdd 0 vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 ring
 * the tap-loading rule: one nfin=2 inverter on every tap
-.subckt tapload vdd vss a
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a vss vss nmos_lvt l=20n nfin=2
-.ends tapload
-Xl1 vdd 0 p1 tapload
-Xl2 vdd 0 n1 tapload
-Xl3 vdd 0 p2 tapload
-Xl4 vdd 0 n2 tapload
-Xl5 vdd 0 p3 tapload
-Xl6 vdd 0 n3 tapload
+.include tapload.sp
+Xl1 vdd 0 p1 l1 tapload
+Xl2 vdd 0 n1 l2 tapload
+Xl3 vdd 0 p2 l3 tapload
+Xl4 vdd 0 n2 l4 tapload
+Xl5 vdd 0 p3 l5 tapload
+Xl6 vdd 0 n3 l6 tapload
 .options method=trap
 .tran 5p 120n 0 5p
 .control

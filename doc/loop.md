@@ -1,0 +1,80 @@
+# Loop and agree benches
+
+Bench loop (benches/loop.py, `make loop CORNER=...`) runs the whole transistor PLL from a start off lock in
+phase and frequency; bench agree's transistor part (benches/agree.py) runs the same deck started locked and
+steps the reference. Both print progress to stderr and figures as `name = value` on stdout.
+
+## How bench loop starts
+
+| step | what | cost at tt |
+|---|---|---|
+| locked state | today a lean ring (taps loaded by benches/tapload.sp, vctl from a source): the lowest band that reaches N f_ref at mid-window, vctl by secant to 2e-4, K_v from a point 15 mV above. With the model this one function (`locked_state`) becomes a lean ring characterisation and `model/blumodel --tables DIR --state N` | about 10 lean runs of 4.5 ns |
+| reference driver | the source's PWL edges (20 ps) through two tapload inverters (lvt, nfin=2) on their own supply; a lean deck with ref's real loads (detector, reference divide-by-2) gives the delays to ref, to the sampler's hold gate and to r2, and the detector's sign (which crossing the loop locks on) | 1.6 ns |
+| start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (ring with its real tap loads: sampler, divider, buffer, spine) checks the frequency over 3-11 ns and corrects once if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
+| start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 1 ns before the meeting edge | - |
+| whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns | 150.5 ns (152 ns in the runs below) |
+
+The figures: tie_pp_ps, spur_dbc, spur_half_dbc (meas/blumeas tie), power_mw (the loop's own supply; the
+spine and the reference driver have theirs), with the state, the start (start_fast_ppm), FLL pulses in the
+window, deck_cpu_s_per_ns and runtime_s. `--pul-off` (by hand) holds pul_en low: the sub-sampling loop open.
+
+## How bench agree's transistor part starts
+
+As bench loop, with no offset: the ring within 2e-5 of N f_ref in the lean phase run (up to three
+corrections), the hold edges on the locking crossing, the reference's edges 10 ps later from 5 ns, 155.5 ns
+in all. e(t) is each output rising edge's time less its place on the grid of period 1/(N f_ref), relative
+to its mean over the 4 ns before the step (positive: the output late). `agree(run, tables, state, n)` takes
+the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`blumodel --step N --step-ps
+10 --at-ns 5 --for-ns 150`) and prints step_error_pct = 100 max |e_tr - e_model| / 10 ps over the 150 ns.
+
+## Results
+
+| run | corner | tie_pp_ps | spur_dbc | spur_half_dbc | power_mw | deck s/ns | runtime_s |
+|---|---|---|---|---|---|---|---|
+| `python3 benches/loop.py --corner tt --dir /tmp/loop/run_tt`, 2026-12-20 | tt, N = 20, band 11, pw 3 | 0.683 | -52.19 | -71.07 | 0.857 | 6.65 | 1100 |
+
+| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/loop/run_tt_puloff`, 2026-12-20 (pulser disabled) | tt, N = 20, band 11 | 9.778 | -46.68 | -48.41 | 0.852 | 7.94 | 1342 |
+
+The pulser-disabled run (review F2's check) passes the lock row, which it should fail: with the
+sub-sampling loop open, vctl stayed at its start (0.2939 V), the pump never fired, and the output drifted
+only 9.3 ps over the window, as a ring 0.9e-4 slow, not 5e-4 fast. The ring slows by itself after start
+(its off band capacitors' far plates float and settle for more than 40 ns, doc/failures.md), by about
+6e-4 between the lean phase run's window (3-11 ns) and the locked window, so the start frequency set in
+3-11 ns does not hold for the window. Until the ring's plates are held, the bench's open-loop drift is
+about 10 ps, not the 50 ps the specification intends.
+
+That run used the blocks as they stood at 13:37 on 2026-12-20: the reworked ring (56 transistors) and a
+48-transistor pulser, both then being reworked; the lean ring gave vctl 0.2932 V and K_v 5.53 GHz/V, the
+start ran 501 ppm fast, r2 led div_out by 50 ps at every comparison and the pump never fired.
+
+Bench agree's transistor part alone, `python3 benches/agree.py --corner tt --dir /tmp/loop/agree_tt`
+(2026-12-20; the ring as it stood at 14:19, band 11, vctl 0.2986 V, the lean phase run 4.7 ppm from
+N f_ref after one correction): e(t) after the 10 ps step, relative to its mean over 1-5 ns.
+
+| after the step | 1 ns | 10 ns | 20 ns | 50 ns | 100 ns | 146 ns |
+|---|---|---|---|---|---|---|
+| e (ps) | 1.2 | 2.2 | 3.3 | 5.2 | 6.4 | 4.7 |
+
+It never reaches 10 ps: the response is slow and then falls back from 6.4 ps at 100 ns, and before the
+step e already moved 4.4 ps peak-to-peak (from -3.1 ps at 1 ns), as the ring's frequency settles after
+start (doc/failures.md). The deck ran 7.38 s/ns, the bench 1268 s. The comparison with the model waits for
+the corner's tables.
+
+## Run cost (CPU seconds per simulated ns, one ngspice thread)
+
+| deck | slice | s/ns |
+|---|---|---|
+| first deck (172-transistor pulser, four 12-fin spine inverters, reference from an ideal source), trap, chgtol 1e-17, 2 ps | 0-6 ns | 15.45 |
+| the same, reltol 2e-3 / 4e-3 | 0-6 ns | 12.28 / 10.46 |
+| the same, Gear at 2 ps / at 4 ps | 0-6 ns | 23.0 / 23.2 |
+| the same, 3 ps with reltol 2e-3 (edges 1.5 ps from the 2 ps run) | 0-6 ns | 10.69 |
+| the same, vntol 1e-5 / abstol 1e-10 / trtol 14 | 0-6 ns | 15.44 / 14.53 / 11.98 |
+| this bench's deck on the first deck's blocks, reltol 4e-3 | 0-6 ns | 11.61 |
+| this bench's deck, reworked ring, 48-transistor pulser, reltol 4e-3 | 0-152 ns | 6.65 |
+| the same, pulser disabled / agree's deck (155.5 ns), heavier machine load | whole run | 7.94 / 7.38 |
+
+The slices ran the first bench's whole_deck (benches/loop.py as committed before this bench) to 6 ns at
+tt, N = 20, band 12, with `acct` added to the options, on 2026-12-20, beside other simulations on the same
+machine; CPU time of the ngspice process. reltol 4e-3 moved the output
+edges by at most 0.35 ps over 2-6 ns against reltol 1e-3, where the 1 and 2 ps steps differ by 2.3 ps
+(doc/stepcheck.md). The first sign-off's loop ran about 10 s/ns over its whole run.
