@@ -10,6 +10,9 @@ failing model binary fails the bench.
 Under signoff (every leaf block in cell): python3 benches/model.py
 By hand: python3 benches/model.py --corner tt [--dir DIR]
 Tables only: python3 benches/model.py --corner tt --tables-only --out DIR
+Bench agree (the same script, --agree): after the tables, the model's locked state for the corner's N
+(`model/blumodel --state N`), then the whole transistor deck from it with a 10 ps reference step, against
+the model (benches/agree.py): step_error_pct.
 """
 import os
 import re
@@ -17,7 +20,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import agree  # noqa: E402
 import characterise  # noqa: E402
+import loop  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, figure  # noqa: E402
 
@@ -51,9 +56,25 @@ def run_model(tables):
     return figs
 
 
+def model_state(tables, n):
+    """The model's locked state after its search for N: `model/blumodel --tables DIR --state N`."""
+    r = subprocess.run([BLUMODEL, "--tables", tables, "--state", str(n)], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"blumodel --state {n} exited {r.returncode}: {r.stderr.strip()[-400:]}")
+    state = {}
+    for line in r.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            state[m.group(1)] = float(m.group(2))
+    return state
+
+
 def bench():
     argv = sys.argv[1:]
     tables_only, out = False, None
+    agree_too = "--agree" in argv
+    if agree_too:
+        argv.remove("--agree")
     if "--tables-only" in argv:
         tables_only = True
         argv.remove("--tables-only")
@@ -71,6 +92,12 @@ def bench():
     times, _ = characterise.all_tables(run, tables, log=note)
     note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
     if tables_only:
+        return
+    if agree_too:
+        # bench agree: the corner's whole transistor deck from the model's locked state, against the model
+        n = loop.N_OF_CORNER[run.corner]
+        agree.agree(run, tables, model_state(tables, n), n)
+        figure("runtime_s", run.runtime(), "%.1f")
         return
     figs = run_model(tables)
     for name, value in figs:

@@ -65,6 +65,7 @@ SWEEP_GAP = 0.02      # a sweep level this close to the window adds nothing to i
 BAND_LO, BAND_HI = 4.0e9, 5.0e9
 TARGET_B0_LO, TARGET_B15_HI = 2.57, 7.85   # GHz at typical: architecture section 4 (3.9/1.52, 5.1/0.65)
 TAPS = ["p1", "n1", "p2", "n2", "p3", "n3"]
+TAPLOAD = os.path.join(spice.ROOT, "benches", "tapload.sp")
 
 
 def window(run):
@@ -102,15 +103,14 @@ def deck_body(band, lv):
         pwl.append(f"{t0 + (T_RAMP if i else 0.0):.6e} {v:.6f}")
         pwl.append(f"{t1:.6e} {v:.6f}")
     lines = [f"* band {band}: b3..b0 = {bits[3]}{bits[2]}{bits[1]}{bits[0]}",
+             f".include {TAPLOAD}",
              "Vring vdd 0 {vdd}",
              "Vld vld 0 {vdd}",
              "Vctl vctl 0 pwl(" + " ".join(pwl) + ")"]
     lines += [f"Vb{i} b{i} 0 {{{bits[i]}*vdd}}" for i in range(4)]
     lines.append("Xr vdd 0 vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 ring")
     for n in TAPS:  # the tap-loading rule: one nfin=2 lvt inverter on every tap, on its own supply
-        lines.append(f"Nlp_{n} l_{n} {n} vld vld pmos_lvt l=20n nfin=2")
-        lines.append(f"Nln_{n} l_{n} {n} 0 0 nmos_lvt l=20n nfin=2")
-        lines.append(f"Cw_l_{n} l_{n} 0 {{cwire}}")
+        lines.append(f"Xl_{n} vld 0 {n} l_{n} tapload")
     lines.append("Bpd pd 0 V=v(p3)-v(n3)")
     # identical rails start in phase from the operating point and lock in antiphase only as numerical noise
     # grows (up to 1.5 ns seen); this start stands in for the mismatch that breaks the tie in silicon

@@ -12,16 +12,16 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 
 ```
  ref ─┬─► sampler: isolation inverters, NMOS track/hold ×2 ─ sp,sn ─► gmcell ──┐ i_ss (during pul)
-      ├─► pulser: en, (2+pw) inverter delays after the hold edge ─ pul ┘        ▼
-      │                                                        vctl ●── lpf: Rz ─ Cz to vss, Cp on vctl,
-      │                                                              │        hold: Rz–Cz junction → vmid
-      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ i_fll ┘
-      │                                   ▲                  │ aup, adn (sticky)
+      ├─► pulser: en, (2+pw) unit delays after the hold edge ─ pul ┘            ▼
+      │                                                        vctl ●── lpf: Rz ─ vz ─ Cz to vss, Cp on vctl,
+      │                                                              │        hold: vz → vmid
+      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v into vctl,
+      │                                   ▲                  │ aup, adn (sticky)            I_z into vz
       │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2
-      ▼
-   control pins (the logic blu_ctrl, rtl/): band[3:0] pw[2:0] pul_en nsel[3:0] hold div_rst
-   pfd_rst narrow dz_clr bias_en
-   ring: 3 pseudo-differential stages, keepers, degenerated NMOS tail from vctl, 4-bit band caps ─► outbuf ─► clk_out
+      ▼                                   │
+   blu_ctrl (rtl/, clocked by ref and div_out): band[3:0] pw[2:0] pul_en nsel[3:0] hold div_rst
+   pfd_rst narrow dz_clr bias_en ─► analog; lock, cal_fail, n_err, registers
+   ring: 3 pseudo-differential stages, keepers, current-source tail from a V-to-I on vctl, 4-bit band caps ─► outbuf ─► clk_out
    bias: constant-gm (gm·R tracks the filter resistor), start-up circuit; ib_gm, ib_cp, vmid
 ```
 
@@ -71,17 +71,27 @@ doc/stepcheck.md.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under
-$PDK_ROOT, g++, Python 3 with numpy, and `signoff` on the path):
+$PDK_ROOT, g++, Verilator, Icarus Verilog, Python 3 with numpy, and `signoff` on the path):
 
-    make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others)
-    make check    # the tests: meas/ known-answer tests, then `signoff run signoff/blusampler.toml`
+    make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others);
+                  # it prints each stage as it starts and the deck's simulated time while it runs
+    make check    # the tests: meas/ and model/ known-answer tests, then `signoff run signoff/blusampler.toml`
 
 `.ci/run` installs what is missing, prints signoff/pending and runs `make check`.
 
-Other targets: `make blocks CORNER=…` (the block decks: dead-zone windows R1, start-up R10, divider,
-pump, detector, bias, then the oscillator bench), `make vco`, `make behav-loop` (the loop on behav/),
-`make swaps` (behavioural to transistor, one block at a time: doc/swaps.md), `make stepcheck` (R8:
-doc/stepcheck.md), `make plots` (doc/tuning_tt.png, doc/lock_tt.png), `make test`.
+Other targets (CORNER=tt, ss or ff where a corner applies):
+
+| target | what it runs |
+|---|---|
+| `make model` | the block tables at the corner, then the model: bw_mhz, peaking_db, lock_us, relock_ns for N = 16…20 |
+| `make model-cases` | the model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) |
+| `make agree` | the model against the whole transistor deck after a 10 ps reference step |
+| `make logic` | the Verilator bench around the model, the Icarus reset test, line coverage |
+| `make blocks` | the block decks (dead-zone windows R1, start-up R10, divider, pump, detector, bias), then the vco bench |
+| `make vco` | the oscillator bench |
+| `make test` | the short tests with known answers (meas/, model/) |
+| `make behav-loop`, `make swaps` | the loop on behav/, and the behavioural-to-transistor swap (doc/swaps.md) |
+| `make stepcheck`, `make plots` | the 1/2/4 ps step comparison (doc/stepcheck.md); the PNG plots in doc/ |
 
 ## Sign-off
 
@@ -96,7 +106,11 @@ that all that failed stands in signoff/pending with its reason; that is not sign
 |---|---|
 | blocks/ | the twelve leaf blocks, hand-written ASAP7 SPICE, one a file; detector.sp, divider.sp, blusampler.sp above them |
 | behav/ | behavioural versions of the leaves, same ports, used to close the loop first |
-| benches/ | the command benches (vco.py, loop.py), block decks, the control window, plots |
+| rtl/ | the control logic blu_ctrl, SystemVerilog (doc/logic.md) |
+| tb/ | the logic's benches: Verilator around the model, the Icarus reset test, coverage |
+| model/ | the event-driven C++ loop model around the Verilated blu_ctrl, its tests and review cases |
+| benches/ | the command benches (vco, model, agree, loop), the block tables, block decks, the control window, plots |
+| tests/ | cases/ (block tables, synthetic tables), faults/ (planted-bug patches) |
 | meas/ | blumeas, the C++ measurement tool (raw files, edges, timing error, spur DFT, jitter), with tests |
 | signoff/ | the configuration, the locked limits copy, the pending list |
-| doc/ | conventions, design failures, the design review's coverage, the step comparison, plots |
+| doc/ | conventions, design failures, the design review (design_review.rst), ring, logic, loop, relock notes, plots |
