@@ -62,8 +62,10 @@ stepcheck: meas
 
 # Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
 plots: meas
-	$(PYTHON) benches/vco.py --corner tt --temp 25 --dir $(RUNS)/vco-plot
-	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv doc/tuning_tt.png
+	mkdir -p $(RUNS)
+	$(PYTHON) benches/vco.py --corner tt --temp 25 --dir $(RUNS)/vco-plot > $(RUNS)/vco-plot.txt
+	$(PYTHON) benches/plot_tuning.py $(RUNS)/vco-plot/vco_curves.csv \
+	    $$(awk '/^vctl_lo_v/ {print $$3}' $(RUNS)/vco-plot.txt) $$(awk '/^vctl_hi_v/ {print $$3}' $(RUNS)/vco-plot.txt) doc/tuning_tt.png
 	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop-plot
 	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot doc/lock_tt.png
 
