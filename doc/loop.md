@@ -31,17 +31,19 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 
 | run | corner | tie_pp_ps | spur_dbc | spur_half_dbc | power_mw | deck s/ns | runtime_s |
 |---|---|---|---|---|---|---|---|
-| `python3 benches/loop.py --corner tt --dir /tmp/loop/run_tt`, 2026-12-20 | tt, N = 20, band 11, pw 3 | 0.683 | -52.19 | -71.07 | 0.857 | 6.65 | 1100 |
+| `python3 benches/loop.py --corner tt --dir /tmp/loop/run_tt`, 2026-12-20, blocks of 13:37 | tt, N = 20, band 11, pw 3 | 0.683 | -52.19 | -71.07 | 0.857 | 6.65 | 1100 |
+| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/loop/run_tt_puloff`, 2026-12-20, blocks of 13:37 (pulser disabled) | tt, N = 20, band 11 | 9.778 | -46.68 | -48.41 | 0.852 | 7.94 | 1342 |
+| `python3 benches/loop.py --corner tt --dir /tmp/lead/loop_tt`, 2026-12-20, commit 9e3b2d2 (ring with its plates held) | tt, N = 20, band 11, pw 3 | 4.214 | -47.35 | -62.36 | 0.890 | 9.06 | 1486 |
+| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/lead/loop_tt_puloff`, 2026-12-20, commit 9e3b2d2 (pulser disabled) | tt, N = 20, band 11 | 40.261 | -45.42 | -35.86 | 0.891 | 7.68 | 1323 |
 
-| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/loop/run_tt_puloff`, 2026-12-20 (pulser disabled) | tt, N = 20, band 11 | 9.778 | -46.68 | -48.41 | 0.852 | 7.94 | 1342 |
-
-The pulser-disabled run (review F2's check) passes the lock row, which it should fail: with the
-sub-sampling loop open, vctl stayed at its start (0.2939 V), the pump never fired, and the output drifted
-only 9.3 ps over the window, as a ring 0.9e-4 slow, not 5e-4 fast. The ring slows by itself after start
-(its off band capacitors' far plates float and settle for more than 40 ns, doc/failures.md), by about
-6e-4 between the lean phase run's window (3-11 ns) and the locked window, so the start frequency set in
-3-11 ns does not hold for the window. Until the ring's plates are held, the bench's open-loop drift is
-about 10 ps, not the 50 ps the specification intends.
+The pulser-disabled run is review F2's check. On the blocks of 13:37 it passed the lock row, which it
+should fail: with the sub-sampling loop open, vctl stayed at its start (0.2939 V), the pump never fired,
+and the output drifted only 9.3 ps over the window, as a ring 0.9e-4 slow, not 5e-4 fast. The ring then
+slowed by itself after start (its off band capacitors' far plates floated and settled for more than 40 ns,
+doc/failures.md). Once the ring held its plates (resistors to vdd, blocks/ring.sp), the same run with the
+pulser disabled gives tie_pp_ps 40.3: the row (at most 20 ps) fails, as it must with no phase loop, while
+the pulser-enabled run of the same commit meets it at 4.2 ps. The deck's CPU per simulated ns in these two
+runs (9.06 and 7.68 s/ns) was read on a machine running other simulations beside them.
 
 That run used the blocks as they stood at 13:37 on 2026-12-20: the reworked ring (56 transistors) and a
 48-transistor pulser, both then being reworked; the lean ring gave vctl 0.2932 V and K_v 5.53 GHz/V, the
