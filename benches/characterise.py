@@ -915,12 +915,13 @@ Vprst prst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
 
 
 # The leads that first pass: a ladder of r-leading comparisons 0.8 ns apart on the two chains (the pumps'
-# switches as loads), narrow in 4 ps steps, wide in 10 ps steps about its charge window. dz_*_pass_s is the
-# shortest lead whose upg reaches vdd/2: the window lies within one step below it.
+# switches as loads), narrow in 4 ps steps, wide in 15 ps steps from 100 to 445 ps (architecture section 2:
+# T_vco/2 + 50 ps to 1.5 T_vco at 4-5 GHz). dz_*_pass_s is the shortest lead whose upg reaches vdd/2: the
+# window lies within one step below it. The wide ladder does not follow the charge window: with the 80/420 uA
+# pump a long pulse delivers less than I x t, so the charge window reads longer than the passing one.
 def dz_thresholds(run, wide_q):
     n_l = [4e-12 * k for k in range(1, 9)]
-    w0 = max(20e-12, round(wide_q / 10e-12) * 10e-12 - 60e-12)
-    w_l = [w0 + 10e-12 * k for k in range(13)]
+    w_l = [100e-12 + 15e-12 * k for k in range(24)]
     slot, t0 = 0.8e-9, 0.8e-9
     lines = []
     for m, leads in (("n", n_l), ("w", w_l)):

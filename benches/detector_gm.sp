@@ -1,11 +1,12 @@
 * detector_gm: the gm cell's output current into vctl against vctl (0..vdd) with pul held high and a
 * fixed differential input of +50 mV and -50 mV around the common mode cm; gm at zero input; the control
 * window, where the current stays within 10 % of its value at 0.35 V for both signs; supply current.
-* cm = 0.25 V: the held common mode of sp, sn at the detector's zero at typical (detector_sampler.sp).
+* cm = 0.31 V: the held common mode of sp, sn at the lock point on the ring's waveform at every corner
+* (benches/characterise.py, det_held_cm_v: 0.31-0.33 V).
 * Run from a folder holding header.spice (benches/header.py CORNER > header.spice) and .spiceinit.
 .include header.spice
 .include ../blocks/gmcell.sp
-.param cm=0.25
+.param cm=0.31
 Vdd vdd 0 {vdd}
 Iref vdd ib 10u                               $ the bias convention: 10 uA into an nfin=2 lvt diode
 Nref ib ib 0 0 nmos_lvt l=20n nfin=2

@@ -1,8 +1,10 @@
 * detector_kd_core: included by detector_tb.sp (pw = 4) and detector_tb_pw3.sp (pw = 3), which set pwc.
 * The detector's charge into vctl (held at 0.35 V by a source) over one reference cycle against the
-* phase of an ideal differential 5 GHz drive on p and n (sine, 0..vdd, opposite phase) relative to ref's
-* rising (hold) edge: p = vdd/2 (1 + sin(2 pi 5 GHz t + ph)), n = vdd/2 (1 - sin(...)); with 5 whole VCO
-* cycles before the hold edge at 1 ns, ph is the VCO phase at that edge. The cycle integrated runs from
+* phase of an ideal differential 5 GHz drive on p and n (sine over the ring's tap swing, 0.37 vdd to
+* 0.985 vdd, 0.26-0.69 V at tt, opposite phase) relative to ref's rising (hold) edge:
+* p = vm + va sin(2 pi 5 GHz t + ph), n = vm - va sin(...); with 5 whole VCO cycles before the hold edge
+* at 1 ns, ph is the VCO phase at that edge. The whole detector on the ring's own waveform is measured by
+* benches/characterise.py (bench model); this sine is its stand-in among the block decks. The cycle integrated runs from
 * 0.9 ns to 4.9 ns (ref falls at 3 ns, period 4 ns); every run is checked to reach 4.9 ns.
 * A coarse sweep in 60 degree steps brackets the zero where the charge falls with phase (the
 * negative-feedback zero for this cell's sign and a ring whose early phase must lower vctl); three
@@ -26,8 +28,9 @@ Vpw1 pw1 0 {b1*vdd}
 Vpw2 pw2 0 {b2*vdd}
 Iref vdd ib 10u                               $ the bias convention: 10 uA into an nfin=2 lvt diode
 Nref ib ib 0 0 nmos_lvt l=20n nfin=2
-Bp p 0 v = {vdd}/2*(1 + sin(2*pi*5e9*time + {ph}*pi/180))
-Bn n 0 v = {vdd}/2*(1 - sin(2*pi*5e9*time + {ph}*pi/180))
+.param vm={0.6775*vdd} va={0.3075*vdd}             $ the ring's tap swing, 0.37 vdd to 0.985 vdd
+Bp p 0 v = {vm} + {va}*sin(2*pi*5e9*time + {ph}*pi/180)
+Bn n 0 v = {vm} - {va}*sin(2*pi*5e9*time + {ph}*pi/180)
 Vctl vctl 0 0.35
 Xd vdd 0 ref p n en pw0 pw1 pw2 ib vctl detector
 .options method=trap

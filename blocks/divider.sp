@@ -6,11 +6,11 @@
 * div_out is the first cell's modout, buffered: it is clocked by the fastest stage, so its delay from
 * the VCO edge is short and carries no ripple from the slower cells.
 .subckt divider vdd vss tp tn n0 n1 n2 n3 rst div_out
-* tap inverters: exactly one pmos_lvt nfin=2 / nmos_lvt nfin=2 inverter on each tap (tap-loading rule)
-Npi ck  tp vdd vdd pmos_lvt l=20n nfin=2    $ tap-loading rule
-Nni ck  tp vss vss nmos_lvt l=20n nfin=2    $ tap-loading rule
-Npd ckd tn vdd vdd pmos_lvt l=20n nfin=2    $ tap-loading rule, dummy on the other tap
-Nnd ckd tn vss vss nmos_lvt l=20n nfin=2    $ tap-loading rule, dummy on the other tap
+* tap inverters: exactly one pmos_slvt nfin=3 / nmos_rvt nfin=1 inverter on each tap (tap-loading rule)
+Npi ck  tp vdd vdd pmos_slvt l=20n nfin=3   $ tap-loading rule: switches near the ring's crossing (~0.47 V)
+Nni ck  tp vss vss nmos_rvt l=20n nfin=1    $ tap-loading rule
+Npd ckd tn vdd vdd pmos_slvt l=20n nfin=3   $ tap-loading rule, dummy on the other tap
+Nnd ckd tn vss vss nmos_rvt l=20n nfin=1    $ tap-loading rule, dummy on the other tap
 Cdum ckd vss {0.5f*cscale}                  $ stands for div2's clock input, so both taps see alike loads
 Xd2 vdd vss ck rst q2 q2b div2
 Xc0 vdd vss q2 mo1 n0 rst f0 mo0 div23

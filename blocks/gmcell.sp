@@ -13,8 +13,10 @@
 * diode voltage nd (stacks of 2 and 3 gave windows of 0.26 and 0.32 V). The NMOS mirror carries I2 fo/12 on
 * 4 fins, the first cell's current density, so it settles as fast as before.
 * Steering: o goes to vctl through a transmission gate while pul is high and to the dummy node dm
-* otherwise; dm is a self-biased inverter (gate on drain) at ~0.37 V, set so that the charge o carries
-* into vctl (0.35 V) at the pulse's start cancels the cell's zero-input error (detector_zero.sp).
+* otherwise; dm is a self-biased inverter (gate on drain) at ~0.38 V, set so that the charge o carries
+* into vctl (0.35 V) at the pulse's start cancels the switches' charge at the pulse's end (detector_zero.sp,
+* with sp, sn held at 0.31 V as on the ring at lock). rvt devices: their level moves 16 mV from ss to ff
+* where lvt moved 22 mV, and the charge moves about 0.4 aC per mV.
 .subckt gmcell vdd vss sp sn pul ib vctl params: fo=4
 Nt tail ib vss vss nmos_lvt l=20n nfin=4      $ 2x the 10 uA reference device: 20 uA tail
 N1 d1 sp tail vss nmos_slvt l=20n nfin=8      $ slvt, 8 fins: weak inversion at 10 uA, gm ~ 175 uS at the held common mode (~0.25 V), where 4 fins gave 126 uS (tail in triode)
@@ -50,8 +52,8 @@ Nsvn o pul vctl vss nmos_lvt l=20n nfin=1     $ transmission gate to vctl, 1 fin
 Nsvp o pulb vctl vdd pmos_lvt l=20n nfin=1    $ PMOS half: its injection opposes the NMOS half's
 Nsdn o pulb dm vss nmos_lvt l=20n nfin=1      $ transmission gate to the dummy, the same size
 Nsdp o pul dm vdd pmos_lvt l=20n nfin=1       $ as above
-Ndmn dm dm vss vss nmos_lvt l=20n nfin=4      $ dummy: self-biased inverter, ~1 kOhm
-Ndmp dm dm vdd vdd pmos_lvt l=20n nfin=9      $ 9 fins over 4: dm ~0.37 V, the zero-input charge within -0.8 % (tt) and +0.7 % (ff); P/N 4/2 left -1.2 % at tt, 7/3 +1.1 % at ff
+Ndmn dm dm vss vss nmos_rvt l=20n nfin=4      $ dummy: self-biased inverter
+Ndmp dm dm vdd vdd pmos_rvt l=20n nfin=13     $ 13 fins over 4: dm 0.374/0.377/0.390 V (ss/tt/ff); lvt 9/4 (0.361-0.383 V) left -2.6 to -0.7 %
 Cw_tail tail vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
