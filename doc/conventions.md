@@ -17,8 +17,9 @@ The rules every circuit, bench and script of blusampler keeps. The specification
 - Parameters come from the header that signoff writes (or a bench's own header when run by hand):
   `vdd rscale cscale cwire sigvt`. A block never sets them.
 - Ring taps p1 n1 p2 n2 p3 n3 are loaded alike: each tap drives exactly one inverter of
-  `pmos_lvt nfin=2` over `nmos_lvt nfin=2` (l=20n): the sampler's isolation inverters on p1/n1, the
-  divider's input inverters on p2/n2 (in divider.sp), the output buffer's input on p3/n3.
+  `pmos_slvt nfin=3` over `nmos_rvt nfin=1` (l=20n), which switches near the ring's 0.47 V crossing: the
+  sampler's isolation inverters on p1/n1, the divider's input inverters on p2/n2 (in divider.sp), the
+  output buffer's input on p3/n3. benches/tapload.sp holds the same inverter for the benches.
 - Logic levels: 0 and vdd. Bias lines ib_gm and ib_cp are NMOS gate voltages: a `nmos_lvt l=20n nfin=2`
   whose gate sits at ib and whose source is at vss carries 10 uA at about half vdd on its drain at typical
   (the bias block's reference device is a diode of the same size carrying the same current).
@@ -43,4 +44,7 @@ The rules every circuit, bench and script of blusampler keeps. The specification
 - Control window: 0.20 to 0.50 V, where the gm cell and the pump keep their current within 10 % of its
   value at mid-window (0.35 V).
 - vmid (the band-search and hold voltage): about 0.43 V, half a band step above the window's middle.
-- Ring: 4-bit band code b3..b0, band 0 slowest; K_v about 1 GHz/V or more; band step about 140 MHz.
+- Ring: 4-bit band code b3..b0, band 0 slowest; K_v about 3.4-4.9 GHz/V near 4-5 GHz (doc/ring.md).
+- Ports added by repairs (architecture section 3's table, until the datasheet's port table rules):
+  `lpf vctl vss vmid hold z` (the Rz-Cz junction brought out) and `cp vdd vss upg dng ib vctl z` (the
+  junction pump, I_z); blusampler wires both z to the net vz.

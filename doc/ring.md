@@ -14,7 +14,7 @@ block from vctl and resistors, so the ring has no line from the bias block.
 | vdd, vss | supply | |
 | vctl | in | control voltage; two gates only (4 and 8 fins), no DC load on the filter |
 | b0..b3 | in | band code, 0 slowest; a high bit removes its capacitor |
-| p1 n1 p2 n2 p3 n3 | out | stage outputs, swing about 0.25 V to vdd; each drives one nfin=2 lvt inverter |
+| p1 n1 p2 n2 p3 n3 | out | stage outputs, swing about 0.25 V to vdd; each drives one tap-loading inverter (pmos_slvt 3 over nmos_rvt 1) |
 
 ## Circuit
 
