@@ -493,16 +493,26 @@ void case_relock(const std::string& dir, const std::string& c, unsigned n) {
 
 // R7: a drift that leaves the band's reach (half a band step short even with vctl at a rail): the first
 // move is to the neighbouring band in the pump's direction, and the loop locks again.
+// The case runs at the largest N whose band has a neighbour in the drift's direction: at ss N = 20 takes
+// band 15, which has no band above it.
 void case_neighbour(const std::string& dir, const std::string& c) {
     for (int dirn : {+1, -1}) {
-        Run r(dir, c, 91, 0.0);
-        r.start(20);
-        bool held;
+        std::unique_ptr<Run> rp;
+        bool held = false, first_lock = false;
         double tpp;
-        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
-            check(false, fmt("%s neighbour band %s", c.c_str(), dirn > 0 ? "up" : "down"), "no first lock");
+        for (unsigned n = 20; n >= 16 && !first_lock; --n) {
+            rp.reset(new Run(dir, c, 91, 0.0));
+            rp->start(n);
+            if (rp->lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) break;
+            unsigned b = rp->s().band();
+            first_lock = dirn > 0 ? b < 15 : b > 0;
+        }
+        if (!first_lock) {
+            check(false, fmt("%s neighbour band %s", c.c_str(), dirn > 0 ? "up" : "down"),
+                  "no first lock with a neighbouring band at N = 16..20");
             continue;
         }
+        Run& r = *rp;
         const blu::Tables& tb = *r.tb;
         unsigned band = r.s().band();
         double drift;
