@@ -97,7 +97,7 @@ def step_error_pct(t_tr, e_tr, t_mod, e_mod):
 
 
 def agree(run, tables, state, n):
-    """The comparison: prints and returns step_error_pct (the lead's model.py prints runtime_s)."""
+    """The comparison: prints and returns step_error_pct (benches/model.py --agree prints runtime_s)."""
     st = loop.state_from_model(state, tables)
     t_tr, e_tr, cpu, fallback, _ = transistor_step(run, st, n)
     t_mod, e_mod = model_step(tables, n)

@@ -106,3 +106,248 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   differ from the transistor detector's, and the loop settles slowly from the bench's near-lock start.
   Fix: none needed for the product (from step 4, with the transistor sampler, every step locks; the whole
   transistor loop gives 2.43 ps); the miss stays in the record.
+
+## Loop model (model/)
+
+- **Relock over 200 ns in the model with the FLL at 40 uA into vctl and 120 uA into the junction
+  (I_v Rz K_v / 4N about 29 per us).** On the synthetic tables (tests/cases/model/synth) relock_ns read
+  190-380 ns at typical and 214-275 ns at ss and ff. Cause: the wake (40-61 ns), the narrow-quiet count
+  from the last pump event (about 44 ns) and the wide capture and count (about 32 ns) leave the FLL 60-80 ns,
+  and at 40 uA it took 60-250 ns, ringing in the narrow window. Fix so far: 80 uA with 240-480 uA into the
+  junction brings the FLL's part to 30-40 ns and relock to 147-202 ns at typical, not at every corner; open
+  (model/README.md; the sizing scan in the model's notes).
+- **Relock limit cycle at ss, N = 16, -1 %: lock, loss and relock every 160 ns for good.** Cause: the
+  synthetic wide window (T_vco/2 + 60 ps at 4.5 GHz, 171 ps) was below T_vco/2 + 50 ps at the slowest lock
+  point, 3.96 GHz (N = 16 after a -1 % step), so the sampler could capture a zero outside the window (R1).
+  Fix: the window sized at 3.96 GHz (186 ps); the dead-zone block must meet R1 at that point at every corner.
+- **A sampled detector whose sign is reversed still locks.** A table with its charge negated (the gm cell's
+  inputs swapped) locks on the opposite crossing with the same bandwidth, so such a slip moves no model
+  row. Fix: the planted gm-cell fault inverts the output steering instead (tests/faults/gmcell-polarity.patch).
+
+## Logic (rtl/, tb/)
+
+- **The first search step after reset counted band 7 as 5 where a later count of the same band read 7
+  (G5's symptom).** Cause: the end of BIAS entered SEARCH with BIAS's cycle counter still at 16, so the
+  first step's window opened at once and its start count was never taken. Fix: the end of BIAS starts the
+  search exactly as a restart does (counter, bounds and band set); the bench's G5 case counts band 7 from
+  reset, after a restart and after a second reset and requires equal counts.
+- **The bench's first N write after reset was ignored.** Cause: the ref domain leaves reset on the second
+  reference edge after rst_n rises (its synchroniser), and the write came on the first. Fix: the bench
+  writes from the third edge on; the register table in doc/logic.md says so.
+- **The model's library, built with make -j2, linked with an empty libverilated.a.** Cause: model/Makefile
+  names libVblu_ctrl.a and libverilated.a as two targets of one recipe, which make runs twice at once under
+  -j. Fix: tb/Makefile builds that library with -j1; a grouped target (&:) in model/Makefile would mend it.
+- **The reset test's Verilator build missed the reset values at the first instant.** Cause: two-state
+  simulation starts the ref domain's synchronised reset at 0, so the flops it resets see no edge until the
+  first clock. Fix: that build checks from the first reference edge; Icarus, whose count is
+  reset_failures, checks from the first instant after reset is asserted.
+- **The sequencer could search forever without cal_fail when band 0 was fast enough by count but could not
+  be pulled down to the target (a ring held 3 % fast).** Cause: the neighbour rule had no band below 0 to
+  try and the time-out restarted the same search. Fix: one-sided pumping that persists at band 0 (down) or
+  band 15 (up) is a calibration failure; bench case "cal_fail, band 0 pumping down".
+
+## Block tables (benches/characterise.py, bench model)
+
+- **Detector gain on the transistor ring a third of the sine-driven bench's.** The whole detector (ring at
+  band 9, 4.5 GHz, sampler, pulser, gm cell, real filter) gives K_d/f_ref = 1.0 fC/rad at pw = 3 at tt
+  (0.25 uA/rad; ss 1.6 fC/rad, ff 1.0 fC/rad), where benches/detector_tb_pw3.sp, driven by an ideal sine,
+  gives 3.1 fC/rad and the filter was sized from it. Cause: on the ring's own waveform sp, sn hold at
+  0.165 V at the lock point (0.25 V with the sine), where the gm cell gives 2.3 fC/V at pw = 3 (about
+  67 uS over its 34 ps pulse). Fix: none in the benches; the model's bandwidth from these tables is 4-7 MHz
+  at tt (`model/blumodel --tables tests/cases/tables/tt`, 2026-12-20).
+- **The reworked ring (current working copy) holds sp, sn at 0.048 V at the lock point: no detector gain.**
+  The code-scale cycles of bench model give the same 0.038-0.040 fC at +40 and -40 mV for every code
+  (`signoff sim signoff/blusampler.toml model --corner tt`, 2026-12-20), so the bench stops with "the
+  reference code's charge does not rise with sp - sn". Cause: the ring's crossing sits high, the isolation
+  inverters' outputs low, and the gm cell's input pair is off. Fix: open (sampler or gm cell input level).
+- **Model bench, ring table: running rings recorded as stopped at ss.** Holds of 0.9 ns measured over
+  0.65 ns saw fewer than two edges at 2.3 GHz. Fix: bands run from the fastest down, each hold sized to 2.8
+  periods of the slowest point of the band above, and a band with a point short of three edges runs again.
+  The reworked ring also runs at up to 11 GHz for its first 1.6 ns, which the first hold's reading took in:
+  the first hold now has 2 ns more before its measured part.
+- **Model bench, code scale not monotonic (1.11, 1.06, 1.15, 1, 2.23 ... for pw = 0..4).** Cause: the
+  current read in each short cycle's quiet parts, taken for leakage and extrapolated over 3.2 ns, was
+  settling current and swamped the charge of a 15 mV input. Fix: the gm cell's DC leakage with its pulse off
+  (pA, from the DC sweep) and +-40 mV inputs: 0.46, 0.62, 0.83, 1, 1.18, 1.35, 1.54, 1.72 at tt.
+- **With the committed tt tables the search kept bands 2-3 % slow at vmid, which the ring could not pull
+  up: lock took a neighbour step (over 2 us) and one boundary case did not lock in 4 us.** Cause: counted in
+  16 cycles against the generated CNT_EXP, the threshold sits 1-4 % below N x f_ref, while that ring tunes
+  about 9 % below vmid and under 1 % above it in the control window. Fix: a 15-cycle window by default
+  (TIMING), which puts the threshold 3-5.5 % above N x f_ref with the same CNT_EXP and step length. Still
+  open at N = 16, where a band up to 8.6 % fast at vmid is at the end of its reach (two listed misses).
+
+## Ring at the corners (blocks/ring.sp, benches/vco.py)
+
+- **A wide band bank on the resistive tail gave K_v spreads of 30-40 %.** With a span of 1.3x a band, the
+  tail from vctl entered triode as vt fell and the curve folded over at the window's top. Cause: a tail of
+  resistive devices (a bypass with its gate at vdd beside an slvt device from vctl) cannot be straight over
+  0.3 V once it carries most of the current. Fix: a current-source tail (Nst) copying a complementary
+  V-to-I converter (an NMOS from vctl drawing and a PMOS from vctl feeding one diode), with the ring's own
+  devices far stronger than the tail: 6-15 % over windows 0.21-0.31 V wide, but 10-21 % over the
+  reworked gm cell's and pump's 0.36-0.46 V, which reach down to 0.08 V where the V-to-I is off: open.
+- **With the current-source tail the bands ran 6-8 % faster hot, and S3 failed by 4.3 % of f (band 11).**
+  Cause: the V-to-I's thresholds fall when hot, and its fixed draw (a resistor at the diode's node) rises
+  with the diode's voltage. Fix: part of the fixed draw and the floor from devices with their gates at a
+  rail (Nb, Npf), whose currents fall with mobility: a band's middle moves -1.4 to +2.6 % from 0 to 105 C.
+- **vco bench: band 4 read 7.39 GHz at the window's bottom (2.4x) at tt 105 C.** Cause: the identical p and
+  n rails start in phase from the operating point and lock in antiphase only as numerical noise grows,
+  which took up to 1.5 ns, past the start hold. Fix: each transient starts from p1 high and n1 low, and a
+  measured level whose periods differ by more than 2 % fails the run.
+- **vco bench: 170 s a run with fixed 1.1 ns holds, and band 0 at ss 105 C (1.5 GHz) showed fewer than
+  three crossings.** Fix: band 0's holds 1.6 ns; every later band's holds sized from the band below (bands
+  rise in frequency): 98-159 s a run.
+- **vco bench at ss: periods drifted 2-3 % after the step from above the window to 0.095 V.** Cause: the
+  tail's diode node, at low current with 200 fF on it, settled over about 1 ns. Fix: 50 fF, and the sweep
+  points below the window measured before the window, those above it after, so every step stays short.
+- **The reworked ring's taps swing 0.26-0.69 V at tt (0.25-0.66 V ss, 0.29-0.73 V ff), where the first
+  ring's swung 0.15-0.70 V.** Cause: a saturated current-source tail needs vt at about 0.25 V; weaker
+  stage devices (rvt, 24 fins) with 20 % more tail current bring it to 0.17-0.19 V, but the tail then
+  leaves saturation: 8-10 % slower and a 14 % K_v spread in band 15 (tt 0 C). Fix: none in the ring; the blocks that read the taps (the sampler's isolation
+  inverters, the divider's and buffer's input inverters) see the higher crossing: open.
+
+## Loop and agree benches, run cost (benches/loop.py, benches/agree.py)
+
+- **Loop bench, first run of the off-lock start: the FLL's first comparison lifted vctl by 52 mV and the
+  loop did not lock (tie_pp_ps 783 at tt).** Cause: the reference's phase was set on the first ring
+  crossing after 1.5 ns, regardless of the divider, so the reference divide-by-2's first edge came 1.05 ns
+  before div_out's and the pump fired a long pulse. Fix: the reference's edges sit on the ring crossing
+  nearest to where r2 meets div_out (as the first bench did), and the 25 ps offset is set on that crossing
+  family at the first reference edge; r2 then leads div_out by 50 ps, inside the dead zone, and the run
+  locks (tie_pp_ps 0.68).
+- **The ring's frequency drifts for tens of ns after start: -2.9e-4 over 40 ns (first ring, band 12, tt)
+  and -8.5e-4 (reworked ring, band 11, tt), still moving at 40 ns.** Cause: a band capacitor whose bit is
+  high keeps its far plate floating behind the off PMOS switch, and that plate's mean level settles slowly
+  (0.67 to 0.60 V over 40 ns). Effect: the loop and agree benches can set the start frequency only for the
+  lean phase run's window (3-11 ns); the drift then works against the bench's 5e-4 start and, in agree,
+  acts as a frequency ramp during the comparison. Fix: not in the benches; the ring's off plates need a
+  defined level (open, ring).
+- **The deck at 15.5 s of CPU per simulated ns on its first 6 ns (first deck, 172-transistor pulser).**
+  Causes: 16 % of its time points were rejected (676 of 4158) and each took about four Newton iterations;
+  Gear was slower (23 s/ns at 2 and at 4 ps: its own error control held the step at 1.25 ps), a 3 ps
+  maximum step stopped with "timestep too small" at 8.1 ns, and vntol 1e-5, abstol 1e-10 or trtol 14 saved
+  0-22 %. Fix: reltol 4e-3 (18 rejected points, 10.5 s/ns, the output edges within 0.35 ps of the reltol
+  1e-3 run over 2-6 ns, against 2.3 ps between the 1 and 2 ps steps); the spine's four 12-fin inputs
+  drawn as one 48-fin inverter; the lean pulser. The whole deck then ran 6.65 s/ns over 152 ns at tt
+  (aim 6), and the loop bench 1100 s (aim 960 s): open.
+
+## Pulser at 60 transistors or fewer (blocks/pulser.sp)
+
+- **The 69-transistor lean pulser missed code 0 at ss and ff; the recorded cause does not explain it.**
+  Two 1-fin inverters standing in for a loaded unit stage track it within 4-6 % of their delay (hand runs
+  of 2026-12-20: the unit stage x1.30 and x0.82 of typical at ss and ff, the light pair x1.35 and x0.78),
+  a few tenths of a ps, and code 0 does not even pass the parity stage. That netlist was not kept; lean
+  candidates built in its place reproduced the miss and show three causes. Code 0 is the small
+  difference of two long paths, the start path against the fixed part of the selection path (pass gates,
+  restoring inverters that also drive the next selection stage, the tree's loads); built of different
+  parts, the two move apart over the corners (a 54-transistor candidate with a start path of four
+  inverters: code 0 = 1.29, 0.34 and 1.96 mean steps at tt, ss and ff). The output NAND and inverter,
+  whose edge into 2 fF (15 ps, 10-90 %) is as long as a code-0 pulse, narrow it further (the same
+  candidate with that 4-fin output stage: no code-0 pulse at tt and ss). A start edge taken from a node
+  whose load the code switches moves with the code (2.6 ps between codes 0 and 1 in another candidate),
+  which unbalances the steps where that bit changes, such as 3 to 4. Fix: every width comes from one
+  device, the isolation-stage inverter charging a bank of 2 + pw gate-load units switched onto its
+  output; start and end edges leave the same gate; an 8-fin output stage (8 ps edges).
+- **The first bank pulser cut K_d at pw = 3 from 0.765 to 0.145 uA/rad at tt.** Cause: its pulse
+  started 19 ps after the hold edge instead of 53 ps, while the gm cell's output is still settling from
+  tracking the 5 GHz input (0.58 with a 41 ps start, 0.90 with 56 ps, the widths unchanged). Fix: a
+  start-delay chain before the front gate: 53 ps at tt, 68 at ss, 44 at ff, as the former pulser. K_d
+  stays steep in the start delay, about 2.5 % a ps near 50 ps at tt.
+- **A bank of capacitors (C x cscale) spread K_d over the corners: 0.78, 0.85 and 0.42 uA/rad at tt, ss
+  and ff, against 0.77, 0.70 and 0.54 with the former pulser.** Cause: the widths then follow cscale as
+  well as the devices (x1.57 and x0.68 of typical at ss and ff, against x1.33 and x0.84 with gate loads),
+  and the sampled slope does not follow Ch x cscale as that design assumed. Fix: gate-load units.
+- **Gate-load units as MOS capacitors with the gate on the bank node upset the operating point.** At tt,
+  code 4, dynamic and true gmin stepping failed (source stepping then completed) and `make blocks`
+  rejected the deck; ngspice named the devices' internal nodes ("singular matrix: check node
+  n.xp.nc0p#t"). Fix: each unit is the channel of an n and a p device held on (gates at the rails): every
+  code and corner converges; the "singular matrix" warnings of drain-and-source-on-one-node devices stay.
+- **Ring: an off band capacitor's far plate floated, and the frequency drifted -1.1e-3 over 40 ns (band
+  11, tt), still moving.** Cause: behind its off PMOS switch the plate has no DC path, so its mean level
+  (set at the operating point, then pumped by the swing) settles over tens of ns. Fix: a resistor from
+  each far plate to vdd, sized to 1 ns with its capacitor (250 kOhm for 4 fF to 31 kOhm for 32 fF): -8e-5
+  by 15 ns and settled (bands 11 and 15, lean 40 ns decks at tt), the frequency 0.7 % lower.
+- **Loop bench with the pulser disabled (pul_en low, the sub-sampling loop open) still met the lock row:
+  tie_pp_ps 9.78 at tt, against 0.68 with the loop closed.** Cause: the ring's slow drift after start
+  (above) took about 6e-4 off its frequency between the lean phase run's window, where the bench sets it
+  5e-4 fast, and the locked window, so the open loop drifted 9.3 ps instead of about 50 ps. Fix: open; the
+  ring's off plates held at a defined level would make the 3-11 ns measurement hold for the window (the
+  bench could instead aim at a drift measured in a 150 ns lean ring run, about 3 more CPU minutes).
+- **Model bench, ring table at 4 ps read 0.04-0.13 % slow against the 2 ps whole-loop decks** (400 ppm at
+  band 0, 790 ppm at band 9, 1260 ppm at band 15, tt), enough to start the agree bench's locked deck several
+  MHz off. Cause: the trapezoidal method's phase error grows as (f h)^2. Fix: the detector's band runs again
+  at 2 ps, and each level's ratio, taken as c f^2, brings every band to 2 ps (14-90 ppm left at bands 0, 15).
+
+## Detector gain and frequency-loop pump (gmcell, cp, lpf)
+
+- **gm cell with a constant bleed into each diode (half the pair's current): zero-input charge +28 % of
+  full scale.** The bleed halved the outputs' common-mode current and widened the window to 0.37 V at ss,
+  but each diode cuts off while the pair starves during tracking, and the one-mirror P side recovers
+  before the two-mirror N side. Fix: none kept (bleed dropped).
+- **gm cell with cross-coupled diode loads (12 of 36 fins on the other side): K_d fell 22x, not 3x.**
+  Window 0.36, 0.44, 0.45 V (ss, tt, ff) and zero-input charge within 1 %, but K_d = 0.035 uA/rad at tt,
+  pw = 3 (benches/detector_tb_pw3.sp): the cross device pulls the cut-off side's diode to vdd while
+  tracking, and it recovers only after the pulse. Fix: the first cell's diodes with the output copies cut
+  to fo/12 (fo = 4): K_d 0.798 to 0.336 uA/rad at tt, pw = 3 (2.4x; gm at DC 3.0x). Open: the window
+  stays 0.28, 0.21, 0.285 V (tt, ss, ff; benches/window.py), as before; 8-high output stacks gave 0.385,
+  0.275, 0.425 V but +8 to +11 % zero-input charge, not retuned.
+- **detector_zero: the default charge tolerance let ~2 aC of integration error through.** At ff, pw = 3
+  the same cell read 3.5 aC (chgtol 1e-14 C), 1.3 aC (1e-17) and 1.0 aC (1e-18). Fix: chgtol=1e-18.
+- **Pump: a 50 ps pulse delivered a tenth of its charge.** Cause: the weak-inversion source stacks'
+  gates coupled ~0.12 V into pg when the rail switches closed. Fix: 1 pF (x cscale) on pg and on ng.
+- **Pump: up and dn 14-17 % apart at the window's edges.** Cause: sinks at ib's own inversion level leave
+  10 % of their current by 0.12 V. Fix: a PMOS copy of the unit into a deep-weak-inversion NMOS diode
+  (ng) and 4-high stacks: up/dn within 4.5, 3.0, 6.3 % over the window (tt, ss, ff).
+- **Pump: each pulse returns extra charge after the switches open.** The switched stacks' inner nodes
+  discharge into the output: vctl settles 4.0 mV higher for a 50 ps pulse at tt where I W alone gives
+  ~1.6 mV (benches/gmcp_kick.sp). Open: the model should read the charge per pulse, not I x W.
+
+## Relock after a 1 % step (rtl/blu_act.sv, the FLL's currents; doc/relock.md)
+
+- **Relock 190-311 ns on the synthetic tables (row 200 ns).** Cause: a dead-zone reading took 16 ns from
+  its comparison to a state change, two wide events were needed to wake, and the 40/120 uA FLL took 50-150
+  ns in the narrow window. Fix: aup/adn sampled on the falling edge 2 ns after the comparison, decisions on
+  the counts that include the reading consumed (8 ns), one wide event wakes, FLL 80 uA into vctl and 420 uA
+  into the junction: 127-194 ns at every corner and N.
+- **RELOCK_F's narrow count read two wide-window comparisons as narrow-quiet.** Cause: the readings in
+  flight at the state change were counted. Fix: the first reading after a change never counts as activity
+  and counts as quiet only in a wide-window state; R5 keeps 4 real narrow readings (0.17 %).
+- **Three narrow readings on relock (NQ_REL = 6) captured the far zero.** A 0.25 % residual let the sampler
+  take the zero 26 ps inside the wide window at tt N = 16, -1 %; it woke 39 times and never relocked.
+  Fix: none kept (NQ_REL stays 8).
+- **Dead-zone FLL parks on the narrow window's edge (ss, I_v at 84 uA or more).** The type-2 FLL approaches
+  the edge from outside, each comparison's pulse shrinks towards zero and still sets the flag, so the narrow
+  count waits 300-500 ns. Open: a dzd that sets no flag for a passed pulse under about 2 ps (model key
+  dz_flag_min_s) removes it; the pump's current must stay within about -5/+5 % of 80 uA meanwhile.
+- **Agree's transistor part at tt: after a 10 ps reference step the output's timing error reached only
+  6.4 ps at 100 ns and fell back to 4.7 ps at 146 ns, and moved 4.4 ps before the step.** Cause, in part:
+  the ring's frequency still settles in the first tens of ns after start (above), so the deck cannot start
+  within 2e-5 of N f_ref at 0-5 ns and a frequency ramp runs under the whole comparison. Fix: open, with the
+  ring's off plates; compare with the model once the corner's tables exist.
+
+## Detector on the reworked ring (sampler, gmcell, tap-loading inverter)
+
+- **sp, sn held at 0.05 V at the lock point: no detector gain on the reworked ring.** Cause: the 2/2 lvt
+  tap inverter switches at 0.34 V (DC), while the ring's taps swing 0.26-0.69 V and cross near 0.47 V, so
+  both isolation inverters sit low at the crossing and the gm cell's pair is off (its gm is flat only for
+  an input common mode of 0.3-0.4 V). Fix: the tap-loading inverter on all six taps (sampler, divider,
+  buffer, benches/tapload.sp) is pmos_slvt nfin=3 over nmos_rvt nfin=1 (0.44 V at DC, the same four fins
+  of gate): sp, sn hold at 0.31-0.34 V at the lock point at tt, ss and ff. pmos_slvt/nmos_rvt 2/2 held
+  them at 0.17 V, a footer under the 2/2 lvt inverter at 0.15-0.24 V.
+- **With that inverter and Ch = 2 fF, K_d on the ring was 0.41 uA/rad at pw = 3 (tt), 1.5x the aim.**
+  Cause: the ring's edges give the held sp - sn about 0.8 V/rad at tt, where the 0..vdd sine that set the
+  gm cell's cut gave less. Fix: Ch 3.5 fF (x cscale): 0.26 uA/rad at tt, 0.20 at ss, 0.41 at ff (bench
+  model's whole-detector run, two points nearest the lock point). fo = 3 gave 0.30 at tt but doubled the
+  zero-input charge (-1.05 % at tt).
+- **detector_zero read the gm cell's zero-input charge with sp, sn held at 0.53 V, not at the lock point's
+  0.31 V; there the cell gave -2.2 % (tt), -2.6 % (ss), -0.7 % (ff) at pw = 3.** Cause: the bench's
+  0..vdd sine held at its crossing; the dummy level dm (lvt 9/4, 0.361-0.383 V over ss..ff) had been
+  tuned at the wrong hold level. Fix: the bench drives the ring's swing and finds the phase that holds sp, sn
+  at 0.31 V; dm is rvt 13/4 (0.374-0.390 V): -0.60 % (tt), -0.89 % (ss), +1.38 % (ff) at pw = 3, -0.58,
+  -0.85, +0.71 % at pw = 4. Still open at ff, pw = 3: the charge is zero for dm at 0.380-0.384 V at every
+  corner (about vctl + 32 mV), and a self-biased inverter moves 16 mV from ss to ff; a dm that follows
+  vctl, or steering the mirrors instead of the output node, would remove it.
+- **The buffer's duty rose from 49.9 % to 53.4 % at tt (53.3 % ss, 52.6 % ff; 4.5 GHz, spine load, no
+  mismatch) with the new input inverters.** Cause: its first driver's skew (PMOS 4, NMOS 8) corrected the
+  48 % high time of the old inputs, which the new inputs no longer have. Fix: open (the driver is not part
+  of the input stage); by hand, driver and dummy at 6/6 gave 50.8 % (tt), at 7/5 50.8 % (tt) and 49.2 %
+  (ss).

@@ -33,8 +33,8 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 |---|---|---|---|---|---|---|---|
 | `python3 benches/loop.py --corner tt --dir /tmp/loop/run_tt`, 2026-12-20, blocks of 13:37 | tt, N = 20, band 11, pw 3 | 0.683 | -52.19 | -71.07 | 0.857 | 6.65 | 1100 |
 | `python3 benches/loop.py --corner tt --pul-off --dir /tmp/loop/run_tt_puloff`, 2026-12-20, blocks of 13:37 (pulser disabled) | tt, N = 20, band 11 | 9.778 | -46.68 | -48.41 | 0.852 | 7.94 | 1342 |
-| `python3 benches/loop.py --corner tt --dir /tmp/lead/loop_tt`, 2026-12-20, commit 9e3b2d2 (ring with its plates held) | tt, N = 20, band 11, pw 3 | 4.214 | -47.35 | -62.36 | 0.890 | 9.06 | 1486 |
-| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/lead/loop_tt_puloff`, 2026-12-20, commit 9e3b2d2 (pulser disabled) | tt, N = 20, band 11 | 40.261 | -45.42 | -35.86 | 0.891 | 7.68 | 1323 |
+| `python3 benches/loop.py --corner tt --dir /tmp/runs/loop_tt`, 2026-12-20, commit 9e3b2d2 (ring with its plates held) | tt, N = 20, band 11, pw 3 | 4.214 | -47.35 | -62.36 | 0.890 | 9.06 | 1486 |
+| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/runs/loop_tt_puloff`, 2026-12-20, commit 9e3b2d2 (pulser disabled) | tt, N = 20, band 11 | 40.261 | -45.42 | -35.86 | 0.891 | 7.68 | 1323 |
 
 The pulser-disabled run is review F2's check. On the blocks of 13:37 it passed the lock row, which it
 should fail: with the sub-sampling loop open, vctl stayed at its start (0.2939 V), the pump never fired,
