@@ -35,7 +35,7 @@ model: meas model-bin
 
 # The model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) on the committed tables.
 model-cases: model-bin
-	$(MAKE) -C model cases
+	$(MAKE) -C model cases CASE_TABLES=../tests/cases/tables
 
 # The model against the transistor deck after a 10 ps reference step.
 agree: meas model-bin

@@ -156,12 +156,24 @@ The pump bench notes that each pump pulse returns extra charge after its switche
 the model reads I x W. If the real pump gives more charge per pulse, its effective I_v and I_z are higher
 and the scan above says where that lands.
 
-## Committed tables (old ring, tests/cases/tables)
+## The repaired blocks (tests/cases/tables, commit 06ee325)
 
-`model/blumodel --tables tests/cases/tables/C` with this logic (2026-12-20, tables of 14:16): tt locks in
-1.80-2.52 us and relocks in 590-1822 ns (pump 20 uA, no junction output; bw 5.2-8.1 MHz with the synthetic
-trim); ss and ff never lock (band 15 too slow, band 0 too fast), as before. These are the blocks before the
-repairs and say nothing yet about the new ring.
+`model/blumodel --tables tests/cases/tables/C` on the tables of the repaired ring, detector and pump (pump
+at 81 uA into vctl and 417 uA into the junction, benches/fll_cp.sp at tt), with the trim that model/trimgen
+made from them (2026-12-20). relock_ns, +1 % / -1 %, rows N = 16..20:
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 143 135 131 139 194 | 141 186 202 162 226 |
+| ss | 337 491 297 166 166 | 424 323 331 158 162 |
+| ff | 194 202 210 214 206 | 170 170 170 170 166 |
+
+The row is missed at every corner: by 26 ns at tt, 291 ns at ss (N = 16-18, where the S2 case's decay is
+70 per us, the fastest) and 14 ns at ff. Three attempts are recorded above; the third met 200 ns on the
+synthetic tables only, whose K_v and pump curves differ from the measured ones. The row stays unmet, with
+these figures, in signoff/pending. What the scan above says is still to be tried: the pump's currents
+held to I_v Rz K_v / f across the corners (at ss the measured K_v/f is higher, which the synthetic tables
+did not have), and the dead zone's minimum flag-setting pulse (dz_flag_min_s) from the dzd bench.
 
 ## Commands
 
