@@ -21,14 +21,14 @@ a pending key is the row under which signoff/pending lists it.
      - Two-phase acquisition (narrow window, pulser off, then wide window, pulser on); wide window between
        T_vco/2 + 50 ps and 1.5 T_vco; ports pulser en and dzd narrow.
      - dzd deck benches/dzd_windows.sp (both windows, ``make blocks``); the model's divider-delay sweep
-       (``make model-cases``). RESULT_R1
+       (``make model-cases``). Model case R1 on the committed tables (``make model-cases``, 2026-12-20): every N and 8 delays over a VCO period end with no pump activity, lock high and |e| <= t_dz - 50 ps, least margin 12.4 ps (tt). Met.
    * - R2
      - A 20 MHz crossover gives a 33 MHz closed-loop bandwidth; a typical trim table cannot follow the corners.
      - high
      - Crossover near 14 MHz, f_z <= f_c/6, pw = 3-4 nominal; trim indexed by the band's offset from the
        band typical silicon picks for N (rtl/blu_trim.svh, from model/trimgen).
      - vco bench prints K_v per band and its spread; model bw_mhz and peaking_db at every corner and N.
-       RESULT_R2
+       bw_mhz 17.0-23.4 and peaking_db 0.80-1.32 at every corner and N after trim (model/blumodel on tests/cases/tables, 2026-12-20). K_v spread 4.6-13.7 % (vco bench): over the 10 % aim at ss 0 C and ff 0 C (pending block-kv-spread).
    * - R3
      - Without a shunt capacitor the pulse kicks leave the control window; a model fed by charge into a
        fixed vctl disagrees with transistors.
@@ -36,108 +36,108 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       RESULT_R3
+       Built; bench agree measures the comparison at every corner (see the sign-off run).
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
      - Window tracking T_vco; the FLL sized in the model first (S2, G2).
-     - model relock_ns at +-1 % for N = 16..20 at every corner. RESULT_R4
+     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts); pending blusampler:spec:relock.
    * - R5
      - False lock: wide-quiet counts raise lock while the sampler slips.
      - high
      - Lock qualified in the narrow window (16 narrow-quiet cycles, 8 on relock), then 8 wide-quiet cycles.
-     - logic bench case "forced 0.3 % residual"; model case R5. RESULT_R5
+     - logic bench case "forced 0.3 % residual"; model case R5. Logic bench and model case R5 pass at every corner: lock never rises with a forced +-0.3 % residual (tb/logic.py; ``make model-cases``, 2026-12-20). Met.
    * - R6
      - The band search reads a stale count and the PFD pumps during the search.
      - high
      - Divider frozen at the 16th edge, compared three cycles later; pfd_rst during hold and search.
      - logic bench cases at target +-0.3 % and +-1 % from a band boundary; transistor check of vctl during a
-       search step. RESULT_R6
+       search step. Logic bench search cases at +-0.3 % and +-1 % pass at every corner; the transistor check of vctl during a search step is not built (pending r6-vctl-during-search).
    * - R7
      - Bands spanning 1.3 steps leave 0.15 step at the range ends; a warm-up after lock leaves the band.
      - high
      - Ring covers 3.9-5.1 GHz at every corner and both temperature ends; relock tries the neighbouring band
        in the pump's direction.
-     - vco rows at both temperatures; model case cold lock then warm-up. RESULT_R7
+     - vco rows at both temperatures; model case cold lock then warm-up. vco rows met at every corner and both temperatures (fmin 2.16-3.65 GHz, fmax 5.34-12.0 GHz, overlap 104-347 %, doc/ring.md); the warm-up case keeps the band with no outage at every corner; the logic bench's neighbour-band cases pass. Met.
    * - R8
      - The planned benches cost far more than CI's time.
      - medium
      - Loop started from the model's locked state; agree in its own bench; time step from a recorded
        1/2/4 ps comparison.
      - every bench prints runtime_s; doc/stepcheck.md; the sign-off's wall time and core-minutes.
-       RESULT_R8
+       Every bench prints runtime_s; doc/stepcheck.md (2 ps within 3.7 ps of 1 ps over 20 ns, 4 ps stops). The whole deck runs 7.7-9.1 s/ns against 6 (pending run-cost-deck).
    * - R9
      - A stopped reference freezes lock high; one missing edge flips ref/2; clearing act races its setting.
      - high
      - Watchdog in the divider's domain; flags cleared away from the PFD's edges; recovery through RELOCK.
-     - logic bench cases stopped reference and missing edge; model case R9. RESULT_R9
+     - logic bench cases stopped reference and missing edge; model case R9. Logic bench: stopped reference and missing edge pass at every corner; model case R9: recovery 156-464 ns after a missing edge. Met.
    * - R10
      - Start-up: vmid collapsed in reset; the search ran on a moving vctl.
      - high
      - Bias on from power-up; hold ties the Rz-Cz junction to vmid.
-     - start-up deck benches/startup.sp (``make blocks``). RESULT_R10
+     - start-up deck benches/startup.sp (``make blocks``). Passed at tt on 2026-12-20 before the tap-inverter change; not rerun since, nor at ss and ff.
    * - R11
      - The FLL's comparison at f_ref/2 puts spurs at 125 MHz that a spur at f_ref never sees.
      - medium
      - A second spur figure at f_ref/2.
-     - row half_ref_spur, bench loop at every corner. RESULT_R11
+     - row half_ref_spur, bench loop at every corner. Measured at every corner by bench loop (see the sign-off run); met at tt (-62.4 dBc, doc/loop.md).
    * - R12
      - The power row leaves out the logic.
      - low
      - The flow reports the logic's power; goal ip_power_mw.
-     - stretch row logic_power and goal ip_power_mw (the flow is not built yet). RESULT_R12
+     - stretch row logic_power and goal ip_power_mw (the flow is not built yet). Open until the flow exists (pending bench-flow, blusampler:goals:ip_power_mw).
    * - S1
      - The band search miscounts by one: 64 ns holds 8 divider edges for bands up to 12.5 % slow.
      - high
      - The expected count comes from the divider's measured first-rise time (CNT_EXP in rtl/blu_trim.svh).
-     - benches/fll_divider.sp (first rise at every corner); logic bench; model case S1. RESULT_S1
+     - benches/fll_divider.sp (first rise at every corner); logic bench; model case S1. Model case S1: the logic's count equals the divider's rises at every step; the chosen band is the lowest fast enough at every N at tt and ss, one band fast at ff N = 17 (listed miss of ``make model-cases``). The transistor search step is not built (pending s1-transistor-search-step).
    * - S2
      - The frequency loop is about three times too slow for the 200 ns relock.
      - high
      - I_v Rz K_v >= 2e9 1/s, then a junction pump of about 3 I_v (cp's second output into the Rz-Cz
        junction).
-     - model case S2 prints the decay rate beside relock_ns. RESULT_S2
+     - model case S2 prints the decay rate beside relock_ns. Pump at 81 uA into vctl and 417 uA into the junction (I_v Rz K_v >= 2e9 1/s at every corner); the decay rate is 59-70 per us, but relock still misses (R4).
    * - S3
      - A band chosen at one temperature need not hold lock over 0-105 C.
      - high
      - Each band spans half a step plus its drift on both sides of its middle.
-     - the vco bench with each band held at 0 and 105 C (doc/ring.md). RESULT_S3
+     - the vco bench with each band held at 0 and 105 C (doc/ring.md). Each band held at 0 and 105 C: worst margin +2.0 % of f in the bands reaching 3.96-5.05 GHz; band 15 at ff misses by 0.33 % at 10.5-10.9 GHz, outside the loop's range; +-5 % supply not covered (pending s3-band-drift-margin).
    * - F1
      - The ring misses 4.0-5.0 GHz at ss 105 C and ff 0 C; the loop cannot lock there.
      - high
      - Architecture section 4: the bank and tail sized for the worst ratio and hardest temperature.
-     - vco rows at every corner and both temperatures; lock_corners and the spurs. RESULT_F1
+     - vco rows at every corner and both temperatures; lock_corners and the spurs. vco rows met at all six corner-temperature points (doc/ring.md); lock at ss and ff measured by bench loop in the sign-off run.
    * - F2
      - The loop bench started on the lock point and read 8.04 ps with the pulser disabled: the row passed
        with no phase loop.
      - high
      - The loop bench starts with the ring 5e-4 fast and the reference 25 ps off its lock point.
-     - bench loop at every corner; the pulser-disabled run (doc/loop.md). RESULT_F2
+     - bench loop at every corner; the pulser-disabled run (doc/loop.md). The pulser-disabled run reads tie_pp_ps 40.3 and fails the row; the enabled run of the same commit meets it at 4.2 ps (doc/loop.md). Met.
    * - F3
      - 26 ring devices at l=40n, which ASAP7 cannot draw.
      - medium
      - Stacks of l=20n gates.
-     - blocks/ring.sp; vco bench after the change. RESULT_F3
+     - blocks/ring.sp; vco bench after the change. Every ring device at l=20n (56 transistors). Met.
    * - F4
      - The plan's benches reach about 250 core-minutes.
      - medium
      - Budgets of architecture section 9; pulser <= 60 transistors; faults on short benches.
-     - runtime_s of every bench; the sign-off's wall time and core-minutes. RESULT_F4
+     - runtime_s of every bench; the sign-off's wall time and core-minutes. Pulser 48 transistors (was 172); over the run-time budget still (pending run-cost-deck).
    * - F5
      - The reference was an ideal source on the sampler's clock.
      - medium
      - Two kit inverters between the bench's source and ref.
-     - loop, agree and detector decks. RESULT_F5
+     - loop, agree and detector decks. The reference goes through two tap-load inverters in the loop, agree, detector and table decks. Met.
    * - F6
      - The pending list and the review table named the project's work items.
      - low
      - Project files name the missing part and what it waits for.
-     - reading signoff/pending and this table. RESULT_F6
+     - reading signoff/pending and this table. signoff/pending and this table name parts and what they wait for. Met.
    * - F7
      - The vco bench ran two ngspice at once inside a signoff bench.
      - medium
      - A bench run by signoff runs one ngspice at a time.
-     - runtime_s of the vco and loop benches. RESULT_F7
+     - runtime_s of the vco and loop benches. vco, model, loop and agree run one ngspice at a time. Met.
    * - F8
      - The review table had no severity column and lived elsewhere.
      - low
@@ -147,24 +147,24 @@ a pending key is the row under which signoff/pending lists it.
      - The first revision sized the bank from the best ss ratio and no drift.
      - high
      - Each end sized at its worst ratio and hardest temperature; the vco bench prints both typical targets.
-     - vco rows at every corner and both temperatures. RESULT_G1
+     - vco rows at every corner and both temperatures. Band 0's bottom 2.16 GHz at tt 0 C (target 2.57), band 15's top 7.82 GHz at tt 105 C (target 7.85) with a starving current that cancels most of the drift; ss still reaches 5.34 GHz. Met in the rows.
    * - G2
      - A junction pump alone cannot speed the FLL; relock 440-640 ns.
      - high
      - I_v Rz K_v >= 2e9 1/s first, then the junction pump.
-     - model case S2 at N = 16 and 20, both signs, every corner. RESULT_G2
+     - model case S2 at N = 16 and 20, both signs, every corner. As S2: the decay is fast enough, the relock row is not met.
    * - G3
      - The loop and agree decks at 10 s per simulated ns cost 152 core-minutes.
      - medium
      - The deck at <= 6 s per simulated ns; the sign-off within 220 core-minutes and 35 minutes on 8 cores.
-     - runtime_s of every bench; the whole sign-off's wall time. RESULT_G3
+     - runtime_s of every bench; the whole sign-off's wall time. The deck at 7.7-9.1 s/ns, not 6 (pending run-cost-deck).
    * - G4
      - A tail sized for step plus drift triples K_v, and the bandwidth with it.
      - high
      - The gm cell's transconductance cut by the K_v ratio through its mirror ratio.
-     - model bw_mhz and peaking_db at every corner and N. RESULT_G4
+     - model bw_mhz and peaking_db at every corner and N. gm cut 3x through fo = 4; K_d on the ring 0.26 uA/rad at pw = 3 at tt (0.20 ss, 0.41 ff); bandwidth 17-23 MHz after trim at every corner. Met.
    * - G5
      - The divider's domain leaves reset on its own stopped clock; the first search step reads 6 for 8.
      - high
      - The divider runs for the last 8 cycles of BIAS with pfd_rst and hold asserted.
-     - logic bench case "the same band counted twice from reset"; lock_us at N = 16..20. RESULT_G5
+     - logic bench case "the same band counted twice from reset"; lock_us at N = 16..20. Logic bench case: the same band counted twice from reset gives equal counts at every corner; lock_us 0.69-0.94 us at every corner and N. Met.

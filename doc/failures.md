@@ -351,3 +351,14 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   48 % high time of the old inputs, which the new inputs no longer have. Fix: open (the driver is not part
   of the input stage); by hand, driver and dummy at 6/6 gave 50.8 % (tt), at 7/5 50.8 % (tt) and 49.2 %
   (ss).
+
+## Planted faults
+
+- **The planned fault "gm cell's output polarity reversed" fails no row.** The sampler is differential and
+  the ring's crossing repeats every half period, so a reversed detector locks on the other crossing: the
+  model on a negated detector table gave the same bandwidth and peaking (21.8 MHz, 0.98 dB), and the table
+  measured on transistors anchors its phase to the lock point it finds. Inverting the output steering
+  instead (current into vctl outside the pulse) stops the model bench before any figure: its control window
+  collapses to one point (bench model by hand at tt on a patched copy, 2026-12-20), which a sign-off fault
+  check counts as a crash, not a catch. Fix: the gm-cell fault is the slip that review G4 warns of, the
+  output copies left at the first cell's 1:1 ratio (tests/faults/gmcell-gain-uncut.patch).
