@@ -36,7 +36,7 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built; bench agree measures the comparison at every corner (see the sign-off run).
+       Built. Bench agree (clean-clone sign-off of commit ca80cc1): step_error_pct 55.1 at tt and 36.2 at ff, a cycle slip at ss: unmet (pending blusampler:spec:agreement).
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
@@ -80,7 +80,7 @@ a pending key is the row under which signoff/pending lists it.
      - The FLL's comparison at f_ref/2 puts spurs at 125 MHz that a spur at f_ref never sees.
      - medium
      - A second spur figure at f_ref/2.
-     - row half_ref_spur, bench loop at every corner. Measured at every corner by bench loop (see the sign-off run); met at tt (-62.4 dBc, doc/loop.md).
+     - row half_ref_spur, bench loop at every corner. Met at every corner: spur at f_ref/2 -61.5 / -39.5 / -50.6 dBc at tt / ss / ff (bench loop, clean-clone sign-off of commit ca80cc1, 2026-12-20).
    * - R12
      - The power row leaves out the logic.
      - low
@@ -106,7 +106,7 @@ a pending key is the row under which signoff/pending lists it.
      - The ring misses 4.0-5.0 GHz at ss 105 C and ff 0 C; the loop cannot lock there.
      - high
      - Architecture section 4: the bank and tail sized for the worst ratio and hardest temperature.
-     - vco rows at every corner and both temperatures; lock_corners and the spurs. vco rows met at all six corner-temperature points (doc/ring.md); lock at ss and ff measured by bench loop in the sign-off run.
+     - vco rows at every corner and both temperatures; lock_corners and the spurs. vco rows met at all six corner-temperature points (doc/ring.md). Bench loop (clean-clone sign-off of commit ca80cc1): tie_pp_ps 1.78 / 33.9 / 10.6 ps at tt / ss / ff, spurs met at every corner; lock at ss unmet (pending blusampler:spec:lock_corners).
    * - F2
      - The loop bench started on the lock point and read 8.04 ps with the pulser disabled: the row passed
        with no phase loop.

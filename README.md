@@ -28,43 +28,48 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-20 10:38 UTC (verdict OPEN; run by .ci/run in a clean clone of commit 4fee8a0, whose circuits, benches and configuration are this commit's, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; every figure is a simulation of the corner's transistors.
+From `signoff run signoff/blusampler.toml` of 2026-12-20 16:53 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ca80cc1, whose circuits, benches and configuration are this commit's, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
-| row | figure | limit | measured (corner: value) | state |
-|---|---|---|---|---|
-| tuning_low | vco.fmin_ghz | ≤ 4 GHz | tt temp=0: 3.40699; tt temp=105: 3.13312; ss temp=0: 2.2089; ss temp=105: 2.05587; ff temp=0: 5.20157; ff temp=105: 4.72579 | pending (signoff/pending) |
-| tuning_high | vco.fmax_ghz | ≥ 5 GHz | tt temp=0: 5.92648; tt temp=105: 5.26092; ss temp=0: 4.00234; ss temp=105: 3.577; ff temp=0: 8.59493; ff temp=105: 7.57298 | pending (signoff/pending) |
-| band_overlap | vco.overlap_pct | ≥ 30 % | — | pending (signoff/pending) |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | — | pending (signoff/pending) |
-| peaking | model.peaking_db | ≤ 2 dB | — | pending (signoff/pending) |
-| lock_time | model.lock_us | ≤ 1.5 us | — | pending (signoff/pending) |
-| relock | model.relock_ns | ≤ 200 ns | — | pending (signoff/pending) |
-| relock_stretch | model.relock_ns | ≤ 100 ns | — | stretch |
-| jitter | model.jitter_ps | ≤ 5 ps | — | pending (signoff/pending) |
-| jitter_stretch | model.jitter_ps | ≤ 4 ps | — | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | tt: 2.429 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | tt: 2.429; ss: 25676.3; ff: 29722.8 | pending (signoff/pending) |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | tt: -59.48; ss: 11.31; ff: 7.23 | pending (signoff/pending) |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | tt: -61.27; ss: 19.52; ff: 13.46 | pending (signoff/pending) |
-| power | loop.power_mw | ≤ 15 mW | tt: 0.812 | met |
-| agreement | agree.step_error_pct | ≤ 20 % | — | pending (signoff/pending) |
-| duty_low | buffer.duty_lo_pct | ≥ 47 % | — | pending (signoff/pending) |
-| duty_high | buffer.duty_hi_pct | ≤ 53 % | — | pending (signoff/pending) |
-| logic_bench | logic.bench_failures | ≤ 0  | — | pending (signoff/pending) |
-| logic_reset | logic.reset_failures | ≤ 0  | — | pending (signoff/pending) |
-| logic_coverage | logic.line_coverage_pct | ≥ 90 % | — | pending (signoff/pending) |
-| flow_ref_period | flow.ref_period_ns | ≤ 4 ns | — | pending (signoff/pending) |
-| flow_div_period | flow.div_period_ns | ≤ 4 ns | — | pending (signoff/pending) |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | — | pending (signoff/pending) |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | — | pending (signoff/pending) |
-| flow_drc | flow.drc_violations | ≤ 0  | — | pending (signoff/pending) |
-| logic_power | flow.power_mw | ≤ 1 mW | — | stretch |
+| row | figure | limit | source | measured (corner: value) | state |
+|---|---|---|---|---|---|
+| tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.33207; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.64648 | met |
+| tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.82289; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.2154 | met |
+| band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 118.56; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 194.8 | met |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 19.3274; tt: 17.9519; tt: 20.7111; tt: 22.47; tt: 20.8278; ss: 16.9896; ss: 17.9048; ss: 20.224; ss: 18.2298; ss: 18.6235; ff: 20.0429; ff: 20.2354; ff: 21.2656; ff: 22.223; ff: 23.4201 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.06393; tt: 1.11009; tt: 1.00561; tt: 0.947348; tt: 0.990235; ss: 0.890731; ss: 0.860559; ss: 0.798924; ss: 0.851097; ss: 0.839869; ff: 1.31842; ff: 1.30302; ff: 1.2547; ff: 1.20978; ff: 1.15859 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.756; tt: 0.76; tt: 0.748; tt: 0.796; ss: 0.896; ss: 0.872; ss: 0.944; ss: 0.72; ss: 0.824; ff: 0.796; ff: 0.8; ff: 0.78; ff: 0.776 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 142.574; tt: 141.414; tt: 134.653; tt: 185.859; tt: 130.693; tt: 202.02; tt: 138.614; tt: 161.616; tt: 194.059; tt: 226.263; ss: 336.634; ss: 424.242; ss: 491.089; ss: 323.232; ss: 297.03; ss: 331.313; ss: 166.337; ss: 157.576; ss: 161.616; ff: 194.059; ff: 169.697; ff: 201.98; ff: 209.901; ff: 213.861; ff: 205.941; ff: 165.657 | pending (signoff/pending) |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 142.574; tt: 141.414; tt: 134.653; tt: 185.859; tt: 130.693; tt: 202.02; tt: 138.614; tt: 161.616; tt: 194.059; tt: 226.263; ss: 336.634; ss: 424.242; ss: 491.089; ss: 323.232; ss: 297.03; ss: 331.313; ss: 166.337; ss: 157.576; ss: 161.616; ff: 194.059; ff: 169.697; ff: 201.98; ff: 209.901; ff: 213.861; ff: 205.941; ff: 165.657 | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | — | pending (signoff/pending) |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | — | stretch |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.784 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.784; ss: 33.94; ff: 10.648 | pending (signoff/pending) |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -48.47; ss: -46.07; ff: -55.95 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -61.53; ss: -39.52; ff: -50.58 | met |
+| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.886 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | — | pending (signoff/pending) |
+| duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | — | pending (signoff/pending) |
+| duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | — | pending (signoff/pending) |
+| logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
+| logic_reset | logic.reset_failures | ≤ 0  | logic benches | tt: 0 | met |
+| logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.6 | met |
+| flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
+| flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | — | pending (signoff/pending) |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | — | pending (signoff/pending) |
+| flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | — | pending (signoff/pending) |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
 <!-- /RESULTS -->
 
-Plots: doc/tuning_tt.png, the ring's tuning curves at tt 25 C with the control window (benches/vco.py
-run by hand at tt 25 C, drawn by benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing
-error in the tt run of bench loop of the same sign-off run as the table, a clean clone's `.ci/run` (drawn by
-benches/plot_lock.py).
+That clean-clone `.ci/run` took 43.9 minutes on 8 cores and about 198 core-minutes of user CPU (faults
+included); the budget is 35 minutes and 220 core-minutes (signoff/pending, run-cost-deck).
+
+Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
+(`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
+benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of the first loop's tt run
+(the first ring and detector, sign-off run of commit e704341), not yet redrawn for the repaired blocks.
+The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop and agree benches in
+doc/loop.md, the relock attempts in doc/relock.md, the design review's findings in doc/design_review.rst.
 The behavioural-to-transistor swap is recorded in doc/swaps.md, the time-step comparison in
 doc/stepcheck.md.
 
