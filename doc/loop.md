@@ -80,3 +80,17 @@ tt, N = 20, band 12, with `acct` added to the options, on 2026-12-20, beside oth
 machine; CPU time of the ngspice process. reltol 4e-3 moved the output
 edges by at most 0.35 ps over 2-6 ns against reltol 1e-3, where the 1 and 2 ps steps differ by 2.3 ps
 (doc/stepcheck.md). The first sign-off's loop ran about 10 s/ns over its whole run.
+
+## The loop at ss in the clean-clone sign-off (commit ca80cc1, 2026-12-20)
+
+Bench loop at ss (N = 20, band 15, vctl 0.300 V) read tie_pp_ps 33.9: the output's timing error ramps
+from +7 to -11 ps across the window. Read from the same run's raw file (meas/blumeas on
+build/signoff/blusampler/spec/loop/ss/loop.raw): the pump's down output fires at every comparison from 95
+ns on (every 8 ns, 7 pulses in the window; also at 23, 31 and 39 ns), while vctl stays at 0.297-0.299 V.
+The sampler pulls the ring up and the frequency loop pulls it down each comparison: the sampler holds a
+zero that lies beyond the wide dead zone, the case of review R1. In the bench the reference's edges are
+placed on the ring crossing nearest to where r2 meets div_out, which at tt leaves r2 50 ps ahead of
+div_out, inside the window; at ss the divider's delay is about 16 ps longer (62.6 ps against 46.8) and
+the chosen crossing evidently leaves the comparison outside it. Not yet repaired: the bench should take
+the divided phase from the model's locked state (the narrow-window acquisition centres it before the
+pulser turns on), and the wide window's margin at ss should be checked against T_vco/2 + 50 ps.
