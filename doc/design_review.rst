@@ -21,7 +21,7 @@ a pending key is the row under which signoff/pending lists it.
      - Two-phase acquisition (narrow window, pulser off, then wide window, pulser on); wide window between
        T_vco/2 + 50 ps and 1.5 T_vco; ports pulser en and dzd narrow.
      - dzd deck benches/dzd_windows.sp (both windows, ``make blocks``); the model's divider-delay sweep
-       (``make model-cases``). Model case R1 on the committed tables (``make model-cases``, 2026-12-20): every N and 8 delays over a VCO period end with no pump activity, lock high and |e| <= t_dz - 50 ps, least margin 12.4 ps (tt). Met.
+       (``make model-cases``). Model case R1 on the committed tables (``make model-cases``, 2026-12-20): every N and 8 delays over a VCO period end with no pump activity, lock high and |e| <= t_dz - 50 ps, least margin 12.4 ps (tt). Met in the model; the transistor loop at ss shows the case (the pump fires at every comparison against the sampler, doc/loop.md), from the bench's start: open with blusampler:spec:lock_corners.
    * - R2
      - A 20 MHz crossover gives a 33 MHz closed-loop bandwidth; a typical trim table cannot follow the corners.
      - high
