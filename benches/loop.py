@@ -6,7 +6,8 @@
    filter voltages for N. Today a lean measurement of the ring at this corner (taps loaded by
    benches/tapload.sp, vctl from a source) picks the lowest band whose frequency at mid-window reaches
    N f_ref, then vctl by secant; K_v from a point 15 mV above. With the model: a lean characterisation of the
-   ring into a tables folder, then `model/blumodel --tables DIR --state N` (model_state).
+   ring into a tables folder, then `model/blumodel --tables DIR --state N` (benches/model.py, model_state)
+   read through state_from_model, as bench agree does.
 2. The start (start_plan): vctl and the Rz-Cz junction moved by 5e-4 f / K_v, so the ring runs 5e-4 fast. A
    lean phase run (the ring with its real tap loads: sampler, divider, buffer, spine) at that vctl checks the
    frequency (one correction), and gives the ring's locking crossings and the divider's first edge.
@@ -23,7 +24,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import threading
 import time
@@ -213,21 +213,6 @@ def lean_ring_state(run, n):
                 w_lo=w_lo, w_hi=w_hi, source="lean ring")
 
 
-def model_state(run, n, tables):
-    """The state from the model's search: `model/blumodel --tables DIR --state N` (interfaces), with K_v from
-    the ring table around the state's vctl."""
-    exe = os.path.join(ROOT, "model", "blumodel")
-    r = subprocess.run([exe, "--tables", tables, "--state", str(n)], capture_output=True, text=True)
-    if r.returncode != 0:
-        raise BenchError(f"blumodel --state {n}: exit {r.returncode}: {r.stderr.strip()[-300:]}")
-    s = {}
-    for line in r.stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=", 1)
-            s[k.strip()] = float(v)
-    return state_from_model(s, tables)
-
-
 def state_from_model(s, tables):
     """A state dict from the model's `state_*` figures, with K_v from the ring table around its vctl."""
     need = ["state_band", "state_pw", "state_vctl_v", "state_vz_v", "state_f_hz"]
@@ -266,7 +251,7 @@ def state_from_model(s, tables):
 def locked_state(run, n):
     """The loop's locked state for N at this corner: band, pw, vctl, vz (the Rz-Cz junction), f, K_v there.
     The one place that changes when the model lands: characterise the ring lean into a tables folder, then
-    return model_state(run, n, tables)."""
+    return state_from_model(model.model_state(tables, n), tables), as bench agree does."""
     return lean_ring_state(run, n)
 
 
