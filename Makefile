@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck plots results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results test check clean
 
 all: meas model-bin
 
@@ -44,6 +44,11 @@ agree: meas model-bin
 # The logic: the Verilator bench around the model, the Icarus reset test, line coverage.
 logic:
 	$(SIM) logic
+
+# One band-search step on transistors at the corner: the divider's count against the model's (S1) and
+# vctl against vmid (R6), by hand, outside CI.
+searchstep: meas
+	$(PYTHON) benches/searchstep.py --corner $(CORNER) --dir $(RUNS)/searchstep-$(CORNER)
 
 # The loop on the behavioural blocks of behav/ (how the loop was first closed).
 behav-loop: meas

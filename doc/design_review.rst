@@ -52,7 +52,7 @@ a pending key is the row under which signoff/pending lists it.
      - high
      - Divider frozen at the 16th edge, compared three cycles later; pfd_rst during hold and search.
      - logic bench cases at target +-0.3 % and +-1 % from a band boundary; transistor check of vctl during a
-       search step. Logic bench search cases at +-0.3 % and +-1 % pass at every corner; the transistor check of vctl during a search step is not built (pending r6-vctl-during-search).
+       search step. Logic bench search cases at +-0.3 % and +-1 % pass at every corner; the transistor search step (benches/searchstep.py, by hand at tt, ss and ff on the blocks of commit ab945bf, 2026-12-20; doc/logic.md) holds vctl within 0.006 / 1.21 / 0.010 mV of vmid. Met.
    * - R7
      - Bands spanning 1.3 steps leave 0.15 step at the range ends; a warm-up after lock leaves the band.
      - high
@@ -90,7 +90,7 @@ a pending key is the row under which signoff/pending lists it.
      - The band search miscounts by one: 64 ns holds 8 divider edges for bands up to 12.5 % slow.
      - high
      - The expected count comes from the divider's measured first-rise time (CNT_EXP in rtl/blu_trim.svh).
-     - benches/fll_divider.sp (first rise at every corner); logic bench; model case S1. Model case S1: the logic's count equals the divider's rises at every step; the chosen band is the lowest fast enough at every N at tt and ss, one band fast at ff N = 17 (listed miss of ``make model-cases``). The transistor search step is not built (pending s1-transistor-search-step).
+     - benches/fll_divider.sp (first rise at every corner); logic bench; model case S1. Model case S1: the logic's count equals the divider's rises at every step; the chosen band is the lowest fast enough at every N at tt and ss, one band fast at ff N = 17 (listed miss of ``make model-cases``). The transistor search step (benches/searchstep.py, same runs) counts 8 / 7 / 8 divider rises at tt / ss / ff, equal to the model's count from the tables, with the first rise 3-6 ps before the model's.
    * - S2
      - The frequency loop is about three times too slow for the 200 ns relock.
      - high

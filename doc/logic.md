@@ -153,6 +153,28 @@ the band can sit up to 8.6 % above it at vmid, at the end of its reach below vmi
 band down before they lock (listed misses below). Neither window covers every N with those bands; the
 bands' reach around vmid must cover the spread above.
 
+### One search step on transistors (S1, R6)
+
+benches/searchstep.py (`make searchstep CORNER=...`, by hand, outside CI) runs the whole transistor deck as
+the logic holds it in SEARCH: hold on, pfd_rst high, the pulser off, the narrow window, the reference
+through its two inverters; div_rst falls 30 ps after a reference edge and rises 15 reference cycles later.
+It counts the divider's rises in that window and predicts them as the model does, from the corner's
+committed tables (div_first_edges, div_first_extra_s) and the ring's period in the same deck; it also reads
+vctl against vmid through the step (R6: within 5 mV). The band is the lowest whose table frequency at vmid
+reaches N f_ref. Runs of 2026-12-20 (`python3 benches/searchstep.py --corner C` on the blocks of commit ab945bf):
+
+| corner | N | band | ring at vmid, over N f_ref | count, transistors / model | first rise after release, transistors / model | vctl - vmid, worst |
+|---|---|---|---|---|---|---|
+| tt | 20 | 10 | 5.2745 GHz, +5.49 % | 8 / 8 | 5.4823 / 5.4875 ns | 0.006 mV |
+| ss | 20 | 14 | 5.0358 GHz, +0.72 % | 7 / 7 | 5.7947 / 5.8006 ns | 1.207 mV |
+| ff | 16 | 0 | 4.4515 GHz, +11.29 % | 8 / 8 | 6.5033 / 6.5060 ns | 0.010 mV |
+
+The first rise on transistors comes 3-6 ps before the model's, a fortieth of a ring period, so the count
+the logic reads is the model's; in these runs no rise fell within 1.4 ns of the window's end, so the step
+shows the first-rise time and not a count on its threshold. At ss band 14 counts 7 and is too slow in the
+15-cycle window (its threshold sits about 1 + (E/N - 1)/15 above the target), which is why the loop at ss
+runs on band 15. vctl stays within 1.3 mV of vmid with the PFD held in reset.
+
 ## Trim
 
 pw = TRIM[clamp(band - band_typ(N), -4, +3)], or PW_OVR when enabled, taken in TRIM after every search and
