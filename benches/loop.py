@@ -47,6 +47,7 @@ T_FIRST = 1.5e-9       # the reference's offset is set at the first ring crossin
 T_PHASE = T_DIVREL + 2.5 * T_REF   # lean phase run: the divider's first edge comes about 6 ns after release
 T_FMEAS = 3e-9         # the lean phase run measures the ring's frequency from here (start-up settled)
 T_EDGE = 20e-12        # the bench source's edges
+T_CQ = 100e-12         # pfd_rst's fall after ref's rising edge: a ref-domain flop's clock to output
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md).
@@ -363,7 +364,8 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
                tag="phase"):
     """The whole deck's start: vctl and the junction moved for a ring `fast` above N f_ref (checked by a lean
     phase run, up to `corrections` more), the source's first edge time so that hold edges land `offset` after the
-    ring's locking crossing, and pfd_rst's release so that the PFD's first edges meet."""
+    ring's locking crossing, and pfd_rst's release just after the reference edge before the one whose r2
+    edge meets the divider's first counted edge."""
     target = n * F_REF * (1 + fast)
     dv = (target - state["f"]) / state["kv"]
     vctl = state["vctl"] + dv
@@ -404,7 +406,11 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     z_first = min(zeros, key=lambda c: abs(c - (z_meet - k * n * t_ring)))
     t_src = (z_first + offset - d_align) % T_REF
     e_meet = t_src + round((t_div - d_r2 - d_pin - t_src) / T_REF) * T_REF
-    t_pfdrel = e_meet - 1e-9
+    # pfd_rst falls as the logic's ref-domain flop lets it go: just after the reference's rising edge one
+    # cycle before the meeting edge, so the divide-by-2 rises first at the meeting edge. Released in ref's
+    # low phase instead, the divide-by-2's output floats, the PFD's own recharge kicks it to about 0.16 V,
+    # and at 105 C the PFD's up node leaks into a false up pulse (doc/failures.md).
+    t_pfdrel = e_meet - T_REF + d_pin + T_CQ
     return dict(vctl=vctl, vz=state["vz"] + dv, f_start=f, t_src=t_src, t_pfdrel=t_pfdrel, d_pin=d_pin,
                 d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn)
 

@@ -8,53 +8,56 @@
 * Bias: the replica leg (a 2-stack at ib and an on switch) sets the PMOS diode pg; a PMOS copy of it feeds
 * the NMOS diode ng, so that the sinks too sit deep in weak inversion (ib's own level left them 10 % off by
 * 0.12 V). Every mirror is a 4-stack (a longer channel in effect): at 0.7 V there is no room for a cascode.
-* The switches sit at the rails, away from the outputs, so their edges couple less into vctl and the off
-* leakage is two off devices in series; each leg holds an on switch of each kind, so up matches dn.
+* The switches sit at the rails, away from the outputs, so their edges couple less into vctl; each leg
+* holds an on switch of each kind, so up matches dn. The source stacks stay biased on, so an idle output's
+* leakage is its off switch's alone, across nearly the whole of vdd - vctl (or vctl).
+* The switches are sram devices: with lvt ones the idle pump put 0.36 uA into the filter at ss (105 C),
+* more than ten times what the detector can hold at lock; sram ones leak 28 nA there.
 .subckt cp vdd vss upg dng ib vctl z params: mv=3.5 mz=18
 * unit: replica leg, ib to the PMOS diode pg
 Nrn0 pg ib rn1 vss nmos_lvt l=20n nfin=11            $ 2-stack of 11 fins at ib: ~23 uA, the unit of both ratios
 Nrn1 rn1 ib rs vss nmos_lvt l=20n nfin=11            $ lower gate of the same stack
-Nrsw rs vdd vss vss nmos_lvt l=20n nfin=12           $ replica of an on sink switch
+Nrsw rs vdd vss vss nmos_sram l=20n nfin=12          $ replica of an on sink switch (sram, as the switches)
 Nrpa pg pg rp1 vdd pmos_lvt l=20n nfin=66          $ PMOS diode, 4-stack of 66 fins: deep weak inversion, the sources saturate from ~0.12 V
 Nrpb rp1 pg rp2 vdd pmos_lvt l=20n nfin=66        $ next gate of the same 4-stack
 Nrpc rp2 pg rp3 vdd pmos_lvt l=20n nfin=66        $ next gate of the same 4-stack
 Nrpd rp3 pg rt vdd pmos_lvt l=20n nfin=66          $ next gate of the same 4-stack
-Nrpw rt vss vdd vdd pmos_lvt l=20n nfin=12           $ replica of an on source switch
+Nrpw rt vss vdd vdd pmos_sram l=20n nfin=12          $ replica of an on source switch (sram, as the switches)
 Cdp pg vdd {1p*cscale}                               $ holds pg when the switches close: the source stacks' gates coupled ~0.12 V into it and cut a 50 ps pulse's charge to a tenth
 * PMOS copy of the unit into the NMOS diode ng
 Ngpa ng pg gp1 vdd pmos_lvt l=20n nfin=66          $ 1:1 copy of the unit
 Ngpb gp1 pg gp2 vdd pmos_lvt l=20n nfin=66        $ next gate of the same 4-stack
 Ngpc gp2 pg gp3 vdd pmos_lvt l=20n nfin=66        $ next gate of the same 4-stack
 Ngpd gp3 pg gt vdd pmos_lvt l=20n nfin=66          $ next gate of the same 4-stack
-Ngpw gt vss vdd vdd pmos_lvt l=20n nfin=12           $ replica of an on source switch
+Ngpw gt vss vdd vdd pmos_sram l=20n nfin=12          $ replica of an on source switch
 Ngna ng ng gn1 vss nmos_lvt l=20n nfin=88          $ NMOS diode, 4-stack of 88 fins: deep weak inversion, the sinks saturate from ~0.1 V
 Ngnb gn1 ng gn2 vss nmos_lvt l=20n nfin=88        $ next gate of the same 4-stack
 Ngnc gn2 ng gn3 vss nmos_lvt l=20n nfin=88        $ next gate of the same 4-stack
 Ngnd gn3 ng gs vss nmos_lvt l=20n nfin=88          $ next gate of the same 4-stack
-Ngsw gs vdd vss vss nmos_lvt l=20n nfin=12           $ replica of an on sink switch
+Ngsw gs vdd vss vss nmos_sram l=20n nfin=12          $ replica of an on sink switch
 Cdn ng vss {1p*cscale}                               $ holds ng, as Cdp
 * vctl: sink and source, mv units
 Nsva vctl ng sv1 vss nmos_lvt l=20n nfin={88*mv}   $ sink: mv x the diode ng
 Nsvb sv1 ng sv2 vss nmos_lvt l=20n nfin={88*mv}   $ next gate of the same 4-stack
 Nsvc sv2 ng sv3 vss nmos_lvt l=20n nfin={88*mv}   $ next gate of the same 4-stack
 Nsvd sv3 ng nsv vss nmos_lvt l=20n nfin={88*mv}    $ next gate of the same 4-stack
-Nwv nsv dn vss vss nmos_lvt l=20n nfin={12*mv}       $ switch, 12 fins a unit: ~10 mV of headroom
+Nwv nsv dn vss vss nmos_sram l=20n nfin={12*mv}      $ switch, 12 fins a unit; sram: its off leakage is what the detector must hold at lock
 Npva vctl pg pv1 vdd pmos_lvt l=20n nfin={66*mv}   $ source: mv x the diode pg
 Npvb pv1 pg pv2 vdd pmos_lvt l=20n nfin={66*mv}   $ next gate of the same 4-stack
 Npvc pv2 pg pv3 vdd pmos_lvt l=20n nfin={66*mv}   $ next gate of the same 4-stack
 Npvd pv3 pg psv vdd pmos_lvt l=20n nfin={66*mv}    $ next gate of the same 4-stack
-Nqv psv upb vdd vdd pmos_lvt l=20n nfin={12*mv}      $ switch, as the sink's
+Nqv psv upb vdd vdd pmos_sram l=20n nfin={12*mv}     $ switch, as the sink's
 * z: sink and source, mz units
 Nsza z ng sz1 vss nmos_lvt l=20n nfin={88*mz}      $ sink: mz x the diode ng
 Nszb sz1 ng sz2 vss nmos_lvt l=20n nfin={88*mz}   $ next gate of the same 4-stack
 Nszc sz2 ng sz3 vss nmos_lvt l=20n nfin={88*mz}   $ next gate of the same 4-stack
 Nszd sz3 ng nsz vss nmos_lvt l=20n nfin={88*mz}    $ next gate of the same 4-stack
-Nwz nsz dn vss vss nmos_lvt l=20n nfin={12*mz}       $ switch, 12 fins a unit: ~10 mV of headroom
+Nwz nsz dn vss vss nmos_sram l=20n nfin={12*mz}      $ switch, as Nwv
 Npza z pg pz1 vdd pmos_lvt l=20n nfin={66*mz}      $ source: mz x the diode pg
 Npzb pz1 pg pz2 vdd pmos_lvt l=20n nfin={66*mz}   $ next gate of the same 4-stack
 Npzc pz2 pg pz3 vdd pmos_lvt l=20n nfin={66*mz}   $ next gate of the same 4-stack
 Npzd pz3 pg psz vdd pmos_lvt l=20n nfin={66*mz}    $ next gate of the same 4-stack
-Nqz psz upb vdd vdd pmos_lvt l=20n nfin={12*mz}      $ switch, as the sink's
+Nqz psz upb vdd vdd pmos_sram l=20n nfin={12*mz}     $ switch, as the sink's
 * switch drivers: upg and dng see no more gate than the first pump's switches and inverter did
 Nub upb upg vdd vdd pmos_lvt l=20n nfin=4            $ upg inverted for the PMOS switches: 4 fins drive their 96 fins
 Nun upb upg vss vss nmos_lvt l=20n nfin=4            $ as above

@@ -11,7 +11,7 @@ steps the reference. Both print progress to stderr and figures as `name = value`
 | locked state | today a lean ring (taps loaded by benches/tapload.sp, vctl from a source): the lowest band that reaches N f_ref at mid-window, vctl by secant to 2e-4, K_v from a point 15 mV above. With the model this one function (`locked_state`) becomes a lean ring characterisation and `model/blumodel --tables DIR --state N` | about 10 lean runs of 4.5 ns |
 | reference driver | the source's PWL edges (20 ps) through two tapload inverters (lvt, nfin=2) on their own supply; a lean deck with ref's real loads (detector, reference divide-by-2) gives the delays to ref, to the sampler's hold gate and to r2, and the detector's sign (which crossing the loop locks on) | 1.6 ns |
 | start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (ring with its real tap loads: sampler, divider, buffer, spine) checks the frequency over 3-11 ns and corrects once if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
-| start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 1 ns before the meeting edge | - |
+| start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go, so that r2 first rises at the meeting edge | - |
 | whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns | 150.5 ns (152 ns in the runs below) |
 
 The figures: tie_pp_ps, spur_dbc, spur_half_dbc (meas/blumeas tie), power_mw (the loop's own supply; the
@@ -35,6 +35,15 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `python3 benches/loop.py --corner tt --pul-off --dir /tmp/loop/run_tt_puloff`, 2026-12-20, blocks of 13:37 (pulser disabled) | tt, N = 20, band 11 | 9.778 | -46.68 | -48.41 | 0.852 | 7.94 | 1342 |
 | `python3 benches/loop.py --corner tt --dir /tmp/runs/loop_tt`, 2026-12-20, commit 9e3b2d2 (ring with its plates held) | tt, N = 20, band 11, pw 3 | 4.214 | -47.35 | -62.36 | 0.890 | 9.06 | 1486 |
 | `python3 benches/loop.py --corner tt --pul-off --dir /tmp/runs/loop_tt_puloff`, 2026-12-20, commit 9e3b2d2 (pulser disabled) | tt, N = 20, band 11 | 40.261 | -45.42 | -35.86 | 0.891 | 7.68 | 1323 |
+| `python3 benches/loop.py --corner ss --dir /tmp/ss-lock/loop_ss`, 2026-12-20, commit ab945bf with pfd_rst released after a rising ref edge (pump unchanged) | ss, N = 20, band 15, pw 3 | 234.416 | -29.37 | -20.74 | 0.670 | 9.22 | 1508 |
+| `python3 benches/loop.py --corner tt --dir /tmp/ss-lock/loop_tt`, the same | tt, N = 20, band 11, pw 3 | 1.778 | -48.47 | -61.33 | 0.886 | 9.17 | 1499 |
+| `python3 benches/loop.py --corner ff --dir /tmp/ss-lock/loop_ff`, the same | ff, N = 16, band 0, pw 3 | 10.818 | -55.90 | -50.28 | 1.239 | 9.72 | 1596 |
+| `python3 benches/loop.py --corner ss --dir /tmp/ss-lock/loop2_ss`, 2026-12-20, the same and the pump's sram switches | ss, N = 20, band 15, pw 3 | 1.363 | -44.93 | -68.67 | 0.666 | 10.08 | 1656 |
+| `python3 benches/loop.py --corner tt --dir /tmp/ss-lock/loop2_tt`, the same | tt, N = 20, band 11, pw 3 | 1.634 | -49.23 | -60.96 | 0.884 | 11.45 | 1865 |
+| `python3 benches/loop.py --corner ff --dir /tmp/ss-lock/loop2_ff`, the same | ff, N = 16, band 0, pw 3 | 11.537 | -54.51 | -49.58 | 1.238 | 11.88 | 1958 |
+
+The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
+(9.2-11.9 s/ns) and run times are not the deck's own cost.
 
 The pulser-disabled run is review F2's check. On the blocks of 13:37 it passed the lock row, which it
 should fail: with the sub-sampling loop open, vctl stayed at its start (0.2939 V), the pump never fired,
@@ -84,13 +93,22 @@ edges by at most 0.35 ps over 2-6 ns against reltol 1e-3, where the 1 and 2 ps s
 ## The loop at ss in the clean-clone sign-off (commit ca80cc1, 2026-12-20)
 
 Bench loop at ss (N = 20, band 15, vctl 0.300 V) read tie_pp_ps 33.9: the output's timing error ramps
-from +7 to -11 ps across the window. Read from the same run's raw file (meas/blumeas on
-build/signoff/blusampler/spec/loop/ss/loop.raw): the pump's down output fires at every comparison from 95
-ns on (every 8 ns, 7 pulses in the window; also at 23, 31 and 39 ns), while vctl stays at 0.297-0.299 V.
-The sampler pulls the ring up and the frequency loop pulls it down each comparison: the sampler holds a
-zero that lies beyond the wide dead zone, the case of review R1. In the bench the reference's edges are
-placed on the ring crossing nearest to where r2 meets div_out, which at tt leaves r2 50 ps ahead of
-div_out, inside the window; at ss the divider's delay is about 16 ps longer (62.6 ps against 46.8) and
-the chosen crossing evidently leaves the comparison outside it. Not yet repaired: the bench should take
-the divided phase from the model's locked state (the narrow-window acquisition centres it before the
-pulser turns on), and the wide window's margin at ss should be checked against T_vco/2 + 50 ps.
+from +7 to -11 ps across the window, the pump's down output fires at every comparison from 95 ns on while
+vctl stays at 0.297-0.299 V. The start plan was not the cause: it put div_out's first counted edge 30 ps
+after r2 at ss as at tt (14.699 against 14.669 ns), inside the 205 ps window. Two faults were, read from
+that run's raw file and from reruns of its deck with more nets saved (meas/blumeas, 2026-12-20):
+
+| fault | what the raw files show | repair |
+|---|---|---|
+| the bench released pfd_rst 1 ns before the meeting edge, in ref's low phase | the reference divide-by-2's output floats there (its last TSPC stage holds no level while ck is low) and the PFD's own recharge of its x node, through a PMOS gated by r2, kicks it to 0.16 V; at 105 C the PFD's dynamic y node leaks through the NMOS gated by that 0.16 V from 0.665 to 0.3 V in 700 ps, so up rose at 14.33 ns, before r2's edge. upg then ran 200 ps, vctl jumped from 0.300 to 0.394 V and the next divider edge came 264 ps early. At tt r2 is kicked alike and y sagged to 0.50 V of 0.70 by the edge, without firing | start_plan releases pfd_rst 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go: r2 is then driven low while the PFD recharges. A rerun of the deck to 24 ns so released: r2 stays below 32 mV, y above 0.649 V, no upg or dng |
+| the idle pump leaked 0.36 uA into the filter at ss | between the detector's pulses the filter (Cp v(vctl) + Cz v(z)) gained 1190 aC each reference cycle, while the detector's pulses gave -12 to +114 aC (the ss table's largest is 280 aC); the pump alone at 105 C, vctl = z = 0.30 V, puts 58 nA into vctl and 299 nA into z (its lvt switches' off leakage, the source stacks staying biased on), against 4 nA at tt and -3 nA at ff. With only the pfd_rst repair the ring ran away fast from the start, slipped a cycle at 70 ns and the pump fired from 102 ns: tie_pp_ps 234 | blocks/cp.sp: the eight switches (four outputs, four replicas) are sram devices; the idle pump then leaks 28 nA at ss, 0.6 nA at tt, 0.08 nA at ff (.op, vctl = z = 0.30 V) |
+
+The block deck benches/fll_cp.sp at each corner before and after the pump's change (ngspice on the corner's
+header, 2026-12-20): I_v at 0.35 V 81.0 to 76.4 uA (ss), 81.0 to 77.9 (tt), 82.3 to 80.1 (ff), I_z the
+same ratio (5.14); window deviation 4.8 / 2.0 % (ss), 2.6 / 1.9 (tt), 2.8 / 2.1 (ff), as before; up/dn
+mismatch 7.9, 5.9, 6.9 % (was 8.0, 6.2, 7.1); cp_off_leak_max_na (into vctl only) 60.7 to 4.8 nA at ss.
+The deck reads no leakage into z, where five sixths of it goes.
+
+Bench agree at ss in the same sign-off slipped for the first of these reasons: its raw file shows upg at
+14.538 ns before r2's edge at 14.675 ns and the next divider edge 7.73 ns after the first, the same
+false up pulse; it starts with start_plan, so it takes the same release, and the same pump.
