@@ -341,6 +341,9 @@ Vrst rst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
 Xb vdd 0 vdd {' '.join(bp[3:])} bias
 Xdet vdd 0 ref p n pul_en pw0 pw1 pw2 ib_gm vctl detector
 Xr2 vdd 0 ref rst r2 r2b div2
+* the divide-by-2's reset state, held while the operating point is solved: its dynamic nodes have no DC
+* path, and at tt the operating point failed for some vctl without it
+.ic v(xr2.n1)=0 v(xr2.n2)=0 v(xr2.a)=0 v(xr2.b)={{vdd}} v(xr2.n3)=0 v(xr2.n4)=0 v(r2)=0 v(r2b)={{vdd}}
 .options {OPTIONS}
 .tran 0.5p 1.6n 0 {MAXSTEP}
 .save v(ref) v(xdet.xs.ckb) v(r2) i(vc)
