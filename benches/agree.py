@@ -7,13 +7,20 @@ agree(run, tables, state, n) is called by benches/model.py --agree with the mode
 `name = value` lines of `model/blumodel --tables DIR --state N`, as a dict). It prints step_error_pct and
 returns it. The start is bench loop's (benches/loop.py, start_plan) with no offset: the ring within 2e-5 of
 N f_ref in a lean phase run with its real tap loads (up to three corrections), the sampler's hold edges on
-the ring's locking crossing, the reference through the same two inverters.
+the ring's locking crossing, the reference through the same two inverters. The lean run holds ref low, so
+its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
+short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and
+phase, and the deck starts again with both taken out (settle_start).
 Timing error e(t): each output rising edge's time less its place on the ideal grid of period 1/(N f_ref),
 taken relative to its mean over the last 4 ns before the step; positive = the output late, so it rises
 from 0 to 10 ps. The model prints each output edge against its (stepped) reference edge, one line
 "e t_s e_s" a reference cycle, which falls from -10 ps to 0: 10 ps is added after the step to compare.
-Run by hand, `benches/agree.py --corner tt` runs the transistor part alone from the lean ring state and
-prints its e(t) (agree_tr.txt in the run folder) and the settled step.
+The model's reference edges fall on its own grid (0, 4, 8 ns), the deck's where the start put them: each
+model line is compared with the transistor e at the deck's hold edge of the same reference cycle, counted
+from the first stepped edge.
+Run by hand, `benches/agree.py --corner tt --tables DIR` runs the transistor part from the model's state
+on the tables of DIR (made before by benches/model.py --tables-only) and the comparison, and keeps both
+e(t) in the run folder (agree_tr.txt; agree_model.txt on the deck's time axis).
 """
 import os
 import subprocess
@@ -31,15 +38,100 @@ T_AFTER = 150e-9       # compared over the 150 ns after the step
 T_PRE = 4e-9           # e(t) is taken relative to its mean over this long before the step
 LOCK_TOL = 2e-5        # the ring within 2e-5 of N f_ref at the start (the note after G5)
 T_STOP = T_STEP + T_AFTER + 0.5e-9
+T_CHECK = 13e-9        # the start's check run: two whole reference cycles after the ring's start-up, before
+T_CHECK_FROM = 2.5e-9  # the PFD leaves reset; the ring's start-up transient is over by T_CHECK_FROM
+CHECKS = 2             # check runs, each correcting the start; the second shows what the first left
+# A MOS capacitor's internal nodes (drain and source on one net) and the dynamic nodes of the divide-by-2
+# have no DC path: at tt the whole deck's operating point failed (gmin and source stepping) for a 0.2 mV
+# move of vctl. 1e12 Ohm from every node to ground gives them one; on the deck's 0.1-5 pF nodes that is a
+# time constant of 0.1 ms or more, far beyond its 156 ns.
+OPTIONS = loop.OPTIONS + " rshunt=1e12"
 
 
-def transistor_step(run, st, n, tag="agree"):
-    """The whole deck started locked, the step at T_STEP; returns (t, e) arrays over the step's window and
-    the deck's CPU seconds."""
+def blocks(tables):
+    """blocks.csv of a tables folder as a dict of floats (strings kept where a value is no number)."""
+    out = {}
+    with open(os.path.join(tables, "blocks.csv")) as f:
+        next(f)
+        for line in f:
+            k, _, v = line.strip().partition(",")
+            try:
+                out[k] = float(v)
+            except ValueError:
+                out[k] = v
+    return out
+
+
+def hold_edges(plan, t0, t1, t_step=None):
+    """The deck's hold edges (the sampler's switch opening) in t0..t1: the source's rising edges, stepped
+    from t_step, plus the driver's delay to the hold edge."""
+    k = np.arange(int(np.ceil((t0 - plan["t_src"] - plan["d_hold"]) / loop.T_REF)) - 1,
+                  int((t1 - plan["t_src"]) / loop.T_REF) + 2)
+    src = plan["t_src"] + k * loop.T_REF
+    if t_step is not None:
+        src = np.where(src >= t_step, src + STEP, src)
+    h = src + plan["d_hold"]
+    return h[(h >= t0) & (h <= t1)]
+
+
+def filter_charge(t, vctl, blk):
+    """Charge on the filter's two capacitors, Cp vctl + Cz vz, with vz integrated from vctl through Rz from
+    its start at vctl (the deck's .ic)."""
+    rz, cz, cp = blk["rz_ohm"], blk["cz_f"], blk["cp_f"]
+    vz = np.empty_like(vctl)
+    vz[0] = vctl[0]
+    tau = rz * cz
+    for i in range(1, len(t)):
+        a = np.exp(-(t[i] - t[i - 1]) / tau)
+        vz[i] = vz[i - 1] * a + 0.5 * (vctl[i] + vctl[i - 1]) * (1 - a)
+    return cp * vctl + cz * vz
+
+
+def settle_start(run, st, plan, n, blk, tag="agree_pre"):
+    """The whole deck without the step to T_CHECK from the plan's start. Over the whole reference cycles after
+    T_CHECK_FROM: the ring's residual frequency at the start's vctl, from the output's timing error less what
+    vctl's excursions give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
+    the hold edges, from the detector's charge there over K_d. Returns the plan with vctl and the junction
+    moved by b f / K_v and the reference's edges moved onto the phase's zero, and the two residuals it
+    found."""
+    raw, _ = loop.whole_deck(run, st, plan, n, t_stop=T_CHECK, tag=tag, options=OPTIONS)
+    h = hold_edges(plan, T_CHECK_FROM, T_CHECK - 0.5e-9)
+    if len(h) < 2:
+        raise BenchError(f"agree start check: {len(h)} hold edges after {T_CHECK_FROM * 1e9:.1f} ns")
+    rows = run.blumeas("table", raw, "v(vctl)")[1]
+    tab = np.array([[float(x) for x in r.split()] for r in rows])
+    t, v = tab[:, 0], tab[:, 1]
+    period = 1.0 / (n * loop.F_REF)
+    edges = np.array(run.edges(raw, "clk_out", run.vdd / 2, "rise", h[0], h[-1]))
+    if len(edges) < 20:
+        raise BenchError(f"agree start check: {len(edges)} output edges")
+    e = edges - edges[0] - np.round((edges - edges[0]) / period) * period
+    integ = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1] - 2 * plan["vctl"]) * np.diff(t))])
+    kvf = st["kv"] / (n * loop.F_REF)
+    y = e + kvf * np.interp(edges, t, integ)
+    b, _ = np.polyfit(edges, y, 1)           # residual: the ring slow by b (the output late by b a second)
+    q = filter_charge(t, v, blk)
+    dq = [np.interp(x + 0.9 * loop.T_REF, t, q) - np.interp(x - 0.05e-9, t, q) for x in h[:-1]]
+    kd = blk[f"kd_c_per_rad_pw{st['pw']}"]
+    theta = float(np.mean(dq)) / kd          # VCO rad, positive = ring early at the hold edge
+    dv = b * n * loop.F_REF / st["kv"]
+    new = dict(plan, vctl=plan["vctl"] + dv, vz=plan["vz"] + dv,
+               t_src=plan["t_src"] - theta / (2 * np.pi * n * loop.F_REF))
+    loop.progress(f"agree: start check: ring {-b:+.2e} from N f_ref, phase {theta:+.4f} rad at the hold edges;"
+                  f" vctl {new['vctl']:.6f} V, source {(new['t_src'] - plan['t_src']) * 1e12:+.2f} ps")
+    return new, -b, theta
+
+
+def transistor_step(run, st, n, blk, tag="agree"):
+    """The whole deck started locked, the step at T_STEP; returns (t, e) arrays over the step's window,
+    the deck's CPU seconds, the integration fallback flag and the plan (with the start check's residuals)."""
     plan = loop.start_plan(run, st, n, fast=0.0, offset=0.0, tol=LOCK_TOL, corrections=3, tag="agree_phase")
     loop.progress(f"agree: start {plan['f_start'] / (n * loop.F_REF) - 1:+.2e} from N f_ref")
+    for i in range(CHECKS):
+        plan, f_res, theta = settle_start(run, st, plan, n, blk, tag=f"agree_pre{i + 1}")
+    plan["pre_f_residual"], plan["pre_theta"] = f_res, theta
     raw, cpu, fallback = loop.whole_deck_or_fallback(run, st, plan, n, t_stop=T_STOP, t_step=T_STEP, step=STEP,
-                                                     tag=tag)
+                                                     tag=tag, options=OPTIONS)
     edges = np.array(run.edges(raw, "clk_out", run.vdd / 2, "rise", T_STEP - T_PRE, T_STEP + T_AFTER))
     if len(edges) < 100:
         raise BenchError(f"agree: only {len(edges)} output edges")
@@ -86,46 +178,55 @@ def model_step(tables, n):
     return a[:, 0], a[:, 1]
 
 
-def step_error_pct(t_tr, e_tr, t_mod, e_mod):
-    """100 max |e_tr - e_model| / 10 ps over the 150 ns after the step, at the model's times (the
-    transistor e interpolated between its edges)."""
+def step_error_pct(t_tr, e_tr, t_mod, e_mod, shift):
+    """100 max |e_tr - e_model| / 10 ps over the 150 ns after the step, at the model's reference edges; the
+    transistor e (interpolated between its edges) at the deck's hold edge of the same cycle, `shift` later."""
     sel = (t_mod >= T_STEP) & (t_mod <= T_STEP + T_AFTER)
-    if sel.sum() < 10 or t_tr[0] > T_STEP or t_tr[-1] < T_STEP + T_AFTER - 1e-9:
+    if sel.sum() < 10 or t_tr[0] > T_STEP or t_tr[-1] < t_mod[sel][-1] + shift:
         raise BenchError("agree: the transistor and model windows do not cover the 150 ns after the step")
-    d = np.interp(t_mod[sel], t_tr, e_tr) - e_mod[sel]
+    d = np.interp(t_mod[sel] + shift, t_tr, e_tr) - e_mod[sel]
     return 100.0 * np.max(np.abs(d)) / STEP
+
+
+def cycle_shift(plan, t_mod):
+    """Deck time less model time of the first stepped reference edge (the model's lines are its edges)."""
+    first = hold_edges(plan, T_STEP, T_STEP + 2 * loop.T_REF, t_step=T_STEP)
+    after = t_mod[t_mod >= T_STEP]
+    if len(first) == 0 or len(after) == 0:
+        raise BenchError("agree: no stepped reference edge")
+    return float(first[0] - after[0])
 
 
 def agree(run, tables, state, n):
     """The comparison: prints and returns step_error_pct (benches/model.py --agree prints runtime_s)."""
     st = loop.state_from_model(state, tables)
-    t_tr, e_tr, cpu, fallback, _ = transistor_step(run, st, n)
+    t_tr, e_tr, cpu, fallback, plan = transistor_step(run, st, n, blocks(tables))
     t_mod, e_mod = model_step(tables, n)
-    pct = step_error_pct(t_tr, e_tr, t_mod, e_mod)
+    shift = cycle_shift(plan, t_mod)
+    np.savetxt(run.path("agree_model.txt"), np.column_stack([t_mod + shift, e_mod]), fmt="%.9e")
+    pct = step_error_pct(t_tr, e_tr, t_mod, e_mod, shift)
     figure("step_error_pct", pct, "%.1f")
+    figure("agree_pre_pp_ps", np.ptp(e_tr[t_tr < T_STEP]) * 1e12, "%.2f")
+    figure("agree_start_ppm", plan["pre_f_residual"] * 1e6, "%.1f")
+    figure("agree_start_phase_rad", plan["pre_theta"], "%.4f")
     figure("agree_integration_fallback", fallback, "%d")
     figure("agree_deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     return pct
 
 
 def bench():
-    """The transistor part alone, from the lean ring state, at one corner."""
-    run = Run("agree")
+    """The transistor part and the comparison alone, on a tables folder made before, at one corner."""
+    argv = sys.argv[1:]
+    if "--tables" not in argv:
+        raise BenchError("--tables DIR is needed: the start and the comparison take the model's state, the "
+                         "filter and K_d from that folder")
+    i = argv.index("--tables")
+    tables = os.path.abspath(argv[i + 1])
+    del argv[i:i + 2]
+    run = Run("agree", argv)
     n = loop.N_OF_CORNER[run.corner]
-    st = loop.locked_state(run, n)
-    t, e, cpu, fallback, plan = transistor_step(run, st, n)
-    late = (t > T_STEP + T_AFTER - 20e-9)
-    figure("n", n, "%d")
-    figure("band", st["band"], "%d")
-    figure("start_ppm", (plan["f_start"] / (n * loop.F_REF) - 1) * 1e6, "%.1f")
-    figure("e_pre_pp_ps", np.ptp(e[t < T_STEP]) * 1e12, "%.3f")
-    figure("e_peak_ps", e.max() * 1e12, "%.3f")
-    for dt in (10, 20, 50, 100):
-        near = np.abs(t - T_STEP - dt * 1e-9) < 1e-9
-        figure(f"e_at_{dt}ns_ps", e[near].mean() * 1e12, "%.3f")
-    figure("e_last20ns_ps", e[late].mean() * 1e12, "%.3f")
-    figure("integration_fallback", fallback, "%d")
-    figure("deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
+    import model
+    agree(run, tables, model.model_state(tables, n), n)
     figure("runtime_s", run.runtime(), "%.0f")
 
 

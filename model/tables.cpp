@@ -105,8 +105,7 @@ double Curve::slope(double v) const {
     return (y[i] - y[i - 1]) / (x[i] - x[i - 1]);
 }
 
-double Tables::det_charge(unsigned pw, double ph) const {
-    const Curve& c = det[pw & 7];
+static double periodic_at(const Curve& c, double ph) {
     ph = std::remainder(ph, 2 * M_PI);             // -pi..pi
     if (ph >= c.x.front() && ph <= c.x.back()) return c.at(ph);
     // across the wrap: between the last point and the first point one period on
@@ -115,6 +114,13 @@ double Tables::det_charge(unsigned pw, double ph) const {
     double p = ph < c.x.front() ? ph + 2 * M_PI : ph;
     if (x1 <= x0) return c.at(ph);
     return y0 + (p - x0) / (x1 - x0) * (y1 - y0);
+}
+
+double Tables::det_charge(unsigned pw, double ph, double vctl) const {
+    double q = periodic_at(det[pw & 7], ph);
+    if (!det_two()) return q;
+    double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
+    return q + w * (periodic_at(det2[pw & 7], ph) - q);
 }
 
 double Tables::key(const std::string& k) const {
@@ -208,6 +214,26 @@ Tables load_tables(const std::string& dir) {
             t.det[(int)c].y.push_back(number(p, ln, f[2]));
         }
         for (int c = 0; c < 8; ++c) finish_curve(t.det[c], p, "pw " + std::to_string(c));
+    }
+
+    // detector2.csv (optional): the detector again at a second vctl of the same band
+    {
+        std::string p = dir + "/detector2.csv";
+        if (std::ifstream(p).good()) {
+            for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
+                double c = number(p, ln, f[0]);
+                if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
+                double ph = number(p, ln, f[1]);
+                if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
+                t.det2[(int)c].x.push_back(ph);
+                t.det2[(int)c].y.push_back(number(p, ln, f[2]));
+            }
+            for (int c = 0; c < 8; ++c) finish_curve(t.det2[c], p, "pw " + std::to_string(c));
+            t.det_vctl = t.key("det_vctl_v");
+            t.det2_vctl = t.key("det2_vctl_v");
+            if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
+                fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
+        }
     }
 
     // pump.csv

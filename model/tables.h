@@ -17,7 +17,9 @@ struct Curve {                        // y(x), x strictly rising
 struct Tables {
     std::string dir;
     Curve ring[16];                   // freq_hz against vctl_v, for each band
-    Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw
+    Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw, at det_vctl
+    Curve det2[8];                    // optional detector2.csv: the same at det2_vctl (empty if absent)
+    double det_vctl = 0, det2_vctl = 0;
     Curve i_up, i_dn, i_up_z, i_dn_z; // pump magnitudes (A) against vctl_v
     std::map<std::string, double> num;
     std::string corner;
@@ -29,7 +31,9 @@ struct Tables {
     double dz_flag_min;               // optional dz_flag_min_s: shortest passed pulse that sets aup/adn (0)
 
     double ring_hz(unsigned band, double vctl) const { return ring[band & 15].at(vctl); }
-    double det_charge(unsigned pw, double phase_rad) const;  // periodic in phase
+    // periodic in phase; with detector2.csv, linear in vctl between the two curves, clamped at each
+    double det_charge(unsigned pw, double phase_rad, double vctl) const;
+    bool det_two() const { return !det2[0].x.empty(); }
     double key(const std::string& k) const;                  // a numeric key of blocks.csv, throws if absent
     double key_or(const std::string& k, double dflt) const;
 };

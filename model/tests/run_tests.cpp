@@ -317,6 +317,35 @@ int main(int argc, char** argv) {
         check("blumodel fails on a missing table", rc != 0, b);
     }
 
+    // 6. a second detector curve: charge linear in vctl between the two, clamped beyond them
+    {
+        std::string d = copy_tables(synth, "detector2");
+        {
+            std::ifstream i(d + "/detector.csv");
+            std::string line, out;
+            std::getline(i, line);
+            out = line + "\n";
+            while (std::getline(i, line)) {     // the same phases, twice the charge
+                size_t c = line.rfind(',');
+                char v[64];
+                std::snprintf(v, sizeof v, "%.9e", 2 * std::atof(line.c_str() + c + 1));
+                out += line.substr(0, c + 1) + v + "\n";
+            }
+            std::ofstream(d + "/detector2.csv") << out;
+        }
+        std::ofstream(d + "/blocks.csv", std::ios::app) << "det_vctl_v,0.30\ndet2_vctl_v,0.40\n";
+        Tables t1 = load_tables(synth), t2 = load_tables(d);
+        double q = t1.det_charge(3, 0.2, 0.35), qm = t2.det_charge(3, 0.2, 0.35);
+        double qlo = t2.det_charge(3, 0.2, 0.1), qhi = t2.det_charge(3, 0.2, 0.6);
+        std::snprintf(b, sizeof b, "q %.3e, with detector2 at 0.35 / 0.1 / 0.6 V: %.3e / %.3e / %.3e", q, qm, qlo,
+                      qhi);
+        std::string msg;
+        replace_in(d + "/blocks.csv", "det2_vctl_v,", "det2_vctl,");
+        bool key_fails = throws_on(d, msg) && msg.find("det2_vctl_v") != std::string::npos;
+        check("second detector curve interpolated in vctl", q != 0 && std::fabs(qm / q - 1.5) < 1e-6 &&
+              std::fabs(qlo / q - 1) < 1e-6 && std::fabs(qhi / q - 2) < 1e-6 && key_fails, b);
+    }
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -23,6 +23,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 |---|---|---|
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
 | detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
+| detector2.csv | `pw,phase_rad,charge_c` | optional: the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction |
 | blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_wide_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s temp_c corner; optional t_inv_s (one pulser delay, default 8 ps), hold_ohm (hold switch, default 1 kOhm) and dz_flag_min_s (shortest passed pulse that sets aup/adn, default 0) |
 
@@ -42,7 +43,9 @@ Filter, exact between events for constant currents (Simpson's rule for the phase
 
 Sampler and pulser: at each reference rising edge with pul_en, theta = 2 pi rem(phi, 1) and
 Q = detector(pw, theta) (periodic in theta), delivered as Q/w into vctl from pul_start_s for
-w = (2 + pw) t_inv.
+w = (2 + pw) t_inv. With detector2.csv, Q = Q1 + w_v (Q2 - Q1), w_v = (vctl - det_vctl_v) /
+(det2_vctl_v - det_vctl_v) clamped to 0..1: the sampled swing follows the ring's current, so the charge
+depends on where vctl sits.
 
 Divider: from div_rst's fall at phi_r, div_out rises when phi reaches floor(phi_r) + div_first_edges, plus
 div_first_extra_s; then every 2N ring edges plus div_delay_s (plus the R1 sweep's extra delay); it falls

@@ -1,0 +1,105 @@
+# Bench agree: the model against the transistors after a reference step
+
+Row agreement (specification, step_error_pct, at most 20 %): the corner's whole transistor deck started on
+its lock point, the reference's edges 10 ps later from 5 ns, and the output's timing error e(t) over the
+150 ns after the step against the model's (`model/blumodel --tables DIR --step N --step-ps 10 --at-ns 5
+--for-ns 150`) on the tables measured at the same corner: 100 max |e_tr - e_model| / 10 ps.
+
+## Commands
+
+| what | command |
+|---|---|
+| the bench (tables, model state, transistor deck, comparison) | `signoff sim signoff/blusampler.toml agree --corner tt` |
+| the same by hand | `python3 benches/model.py --agree --corner tt --dir DIR` |
+| tables only | `python3 benches/model.py --corner tt --tables-only --out DIR` |
+| transistor part and comparison on tables made before | `python3 benches/agree.py --corner tt --tables DIR --dir RUN` |
+| the model alone | `model/blumodel --tables DIR --step 20 --step-ps 10 --at-ns 5 --for-ns 150` |
+
+A run folder keeps agree_tr.txt (each output edge: time, e) and agree_model.txt (the model's lines on the
+deck's time axis). N is 20 at tt and ss, 16 at ff.
+
+## How the comparison is made
+
+- The deck starts from the model's locked state (band, pw, vctl, vz) through bench loop's start
+  (benches/loop.py, start_plan, no offset): vctl set in a lean phase run for N f_ref within 2e-5, the
+  hold edges on the tables' lock phase.
+- Start check (benches/agree.py, settle_start): the lean phase run holds ref low, so its sampler only
+  tracks; in the whole deck it also holds, which slows the ring. Twice, the whole deck runs without the step
+  to 13 ns; over the two reference cycles after 2.5 ns the output's timing error less what vctl's own
+  excursions give through K_v is a straight line whose slope is the ring's residual frequency, and the
+  detector's charge at the hold edges (Cp vctl + Cz vz across each edge) over K_d is the phase off the
+  deck's own lock point. vctl and vz move by the residual over K_v, the reference's edges by the phase.
+  The last check's residuals are printed as agree_start_ppm and agree_start_phase_rad.
+- The check runs and the deck add `rshunt=1e12` to bench loop's options: without it the deck's operating
+  point failed at tt (nodes with no DC path); 1e12 Ohm on the deck's nodes is a time constant of 0.1 ms
+  or more.
+- e_tr is taken relative to its mean over the 4 ns before the step (agree_pre_pp_ps: its peak-to-peak
+  there).
+- The model's reference edges fall at 0, 4, 8 ns of its own time, the deck's where the start put them
+  (2.62 + 4k ns at tt). Each model line (its output's timing error at one reference edge) is compared
+  with e_tr at the deck's hold edge of the same reference cycle, counted from the first stepped edge. The
+  earlier comparison took e_tr at the model's own times, 1.33 ns into each of the deck's cycles at tt,
+  where the deck had already taken most of that cycle's correction.
+
+## What the sign-off run showed (no new transistor runs)
+
+From the clean-clone sign-off run of 2026-12-20 (kept run folders of `signoff sim signoff/blusampler.toml
+agree --corner tt`, and ff): tt 55.1 %, ff 36.2 %; at ss the deck slipped a cycle (its start is bench loop's).
+
+| check | tt (N = 20, band 10) | ff (N = 16, band 0) |
+|---|---|---|
+| e_tr from vctl(t) alone: e = -(K_v/f) int vctl dt + b t + c, 5-150 ns | K_v 4.92 GHz/V (ring.csv 4.74), rms residual 0.13 ps | K_v 3.96 GHz/V (ring.csv 3.95), 0.05 ps |
+| deck's charge per cycle / detector.csv, at 0.27, 0.20, 0.11, 0.04 rad | 1.42, 1.40, 1.28, 1.00 | 0.96-1.01 once the start's phase is allowed for |
+| the same against a curve measured at the deck's vctl (0.376 V, band 10, 5 GHz) | 0.96, 0.97, 1.07, 0.91 | - |
+| e_tr before the step | rose 4.1 ps over 1-4.8 ns, flat 4.8-6.6 ns | 0.5, -0.3, 0.5 ps at 1, 4, 7.5 ns |
+| start | vctl 0.19 mV under the deck's lock value: the ring 2.5e-4 slow; vctl climbed 0.19 mV over the 150 ns and e_tr overshot to 12.4 ps | the first reference edge at 0.03 ns, before the ring runs, kicked vctl +1.5 mV; the ring then stood 0.05 rad (2 ps) early and e_tr settled near 12 ps, not 10 ps |
+
+So the ring side of the model holds (K_v within 4 %). The detector side did not: detector.csv had no
+point between 0.15 and 0.6 rad, where a 10 ps step lands (0.25-0.31 rad) and the curve bends over, and at
+tt it was measured at vctl 0.276 V (4.5 GHz) while the N = 20 loop runs at 0.376 V, where the charge at
+0.2-0.3 rad is 25-30 % larger (the sampled swing follows the ring's current). At ff the table's point
+(0.361 V) sits near the loop's (0.334 V) and agrees. The transistor side was not started locked: a
+frequency residual at tt, a phase offset at ff, and the 1.33 ns misalignment of the comparison.
+
+## Attempts
+
+| # | change | run (date 2026-12-20) | tt | ff | what it showed |
+|---|---|---|---|---|---|
+| 0 | none | clean-clone sign-off, `signoff sim signoff/blusampler.toml agree --corner tt` (and ff) | 55.1 | 36.2 | the diagnosis above |
+| 1 | comparison by reference cycle | kept decks of run 0, the model on its tables, hand comparison | 47.1 | 36.2 | alignment alone is worth 8 points at tt; ff's grid was already within 0.06 ns |
+| 2 | + detector.csv with points at +-0.22, 0.3, 0.4, 1.1 rad | kept decks of run 0, tables of `python3 benches/model.py --corner tt --tables-only --out DIR` (and ff) | 40.4 | 36.2 | the chord was 13 % low at 0.27 rad; the rest of tt's gap is the operating point |
+| 3 | + a second curve at vctl 0.376 V, band 10 (detector2.csv; the model interpolates in vctl) | kept tt deck of run 0 | 28.0 | - | the model's first cycles now rise 1.9-2.0 ps a cycle, the deck's 2.5 ps: the deck's own 2.5e-4 residual and its 1.3 ps pre-step offset remain |
+| 4 | all of the above in the bench, the start check (two runs), detector2.csv at det_vctl_v +- 0.35 of the window | `python3 benches/model.py --agree --corner ff --dir /tmp/agree/run1_ff` | - | 9.9 | met. Start check: -5.9e-5 and 0.050 rad, then -2.4e-6 and 0.027 rad (the phase converges by about half a check); e_tr before the step 0.95 ps peak-to-peak (from +0.6 to -0.3 ps), which puts e_tr 0.4 ps under the model at the step; the largest gap -0.99 ps at 32 ns, where the model rises 1.3 ps a cycle and the deck 1.1-1.25 ps; after 60 ns within +0.45 ps |
+| 5 | as 4, with `rshunt=1e12` in the deck's options | tables of `python3 benches/model.py --agree --corner tt --dir /tmp/agree/run1_tt`, then `benches/agree.py --corner tt --tables /tmp/agree/run1_tt/tables --dir /tmp/agree/run2_tt` through a scratch wrapper that adds the divide-by-2's reset .ic to bench loop's reference-driver deck (that deck failed its operating point) | 7.3 | - | met. Start check: -2.05e-4 and -0.016 rad, then +4.1e-6 and +0.021 rad. The model and the deck now take the same correction each cycle (1.9-2.0 ps in the first cycles) and their difference stays at +0.45 to +0.72 ps over the whole window: e_tr before the step still carries the ring's start-up (-2.5 ps at 1 ns, 0.6 ps at 4 ns; agree_pre_pp_ps 3.53), so its 1-5 ns mean sits 0.6 ps under its level at the step |
+| 6 | the charge windows of the detector table no longer take in the next cycle's pulse (characterise.py, _place) | `python3 benches/model.py --corner ff --tables-only --out /tmp/agree/tab4_ff`, the model on it against run 4's deck | - | 9.9 | the point at -1.1 rad now reads 1.55e-16 C (was 2e-18 C); the step's range of the curve is unchanged |
+
+Runs 4 and 5 used the tables with the faulty -1.1 rad point (run 6's fix came after); the step never
+reaches that phase. Run 4 ran without `rshunt`, which only helps the operating point.
+
+## Effect on the model's other rows
+
+The second curve raises the model's detector gain wherever the loop locks above det_vctl_v (tt) and lowers
+it below (ff). `model/blumodel --tables DIR`, 2026-12-20, bw_mhz for N = 16..20 (row: 15 to 25 MHz):
+
+| tables | N = 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|
+| tt, sign-off run (one curve) | 19.3 | 18.0 | 20.7 | 22.5 | 20.8 |
+| tt, /tmp/agree/run1_tt/tables (two curves) | 20.0 | 19.3 | 22.2 | 23.8 | 22.8 |
+| ff, sign-off run (one curve) | 20.0 | 20.2 | 21.3 | 22.2 | 23.4 |
+| ff, /tmp/agree/tab4_ff (two curves) | 18.8 | 19.7 | 21.2 | 22.2 | 23.5 |
+
+The committed tables of the logic bench and the model cases (tests/cases/tables) have no detector2.csv;
+on them the model gives what it gave before (`make model-cases`: the same lines, 20 passed, 2 failed, as
+before this change).
+
+## Still open
+
+- ss: not run here; its deck slipped a cycle in the sign-off run (bench loop's start).
+- Bench loop's reference-driver deck (benches/loop.py, driver_delays) failed its operating point at tt on
+  the new tables (vctl moved by 0.05 mV); it needs the divide-by-2's reset state held while the operating
+  point is solved, as the detector decks now do. Until then the bench can stop there at any corner.
+- Run cost: the two check runs add about 26 ns of whole deck, detector2.csv about 2 min of tables; bench
+  agree took 2398 s at ff (tables 540 s, deck 9.7 s of CPU per ns beside another run) against the
+  architecture's 16 core-min.
+- The residual 0.6 ps at tt is the ring's start-up inside the specification's 1-5 ns pre-step window; a
+  deck started with the ring's internal nodes (tail, band plates) at their running levels would take it out.
