@@ -21,7 +21,10 @@ from spice import BenchError
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 BANDS = 16
-OPTIONS = "method=trap chgtol=1e-17"   # mixed decks: doc/failures.md, doc/stepcheck.md
+# mixed decks: doc/failures.md, doc/stepcheck.md. rshunt (1 TOhm from every node, under 1 pA) gives the
+# pulser's dynamic nodes a path at the operating point: without it the code-scale deck's operating point
+# failed at tt for a 0.3 mV change of its input common mode.
+OPTIONS = "method=trap chgtol=1e-17 rshunt=1e12"
 MAXSTEP_MIXED = "2p"
 MAXSTEP_RING = 4e-12                    # ring alone, as the vco bench: 50 points a cycle at 5 GHz
 
@@ -221,21 +224,36 @@ Vctl vctl 0 pwl({' '.join(pwl)})
 {bias_inst(run) if with_bias else ''}
 """ + "".join(f"Xl_{n} vld 0 {n} ly_{n} tapload\n" for n in TAPS) + f"""
 Bpd pd 0 V=v(p1)-v(n1)
+Bq2 q2 0 V=v(p2)-v(n2)
+Bq3 q3 0 V=v(p3)-v(n3)
 .options method=trap
-.tran 1p {t:.6e} 0 {maxstep:.1e}
-.save v(pd)
+.tran 1p {t:.6e} 0 {maxstep:.4e}
+.save v(pd) v(q2) v(q3)
 """
-    tag = "" if maxstep == MAXSTEP_RING else f"_{maxstep * 1e12:.0f}ps"
+    tag = "" if maxstep == MAXSTEP_RING else f"_{maxstep * 1e12:.1f}ps"
     return run.deck(f"ring_b{band:02d}{tag}", body), holds, _ts(t)
 
 
 def _ring_freqs(run, raw, holds):
-    """Frequency at each hold (0 for fewer than two rising edges) and whether a hold had fewer than three."""
+    """Frequency at each hold (0 for fewer than two rising edges of p1 - n1) and whether a hold had fewer
+    than three. With three, the period is fitted to the rising and falling zero crossings of all three tap
+    pairs, an offset for each: a crossing's error depends on where it falls on the step grid, and this
+    cut the scatter at 7-8 ps from +-300 ppm to under 100 ppm (ff, bands 5 and 6, against 2 ps)."""
     pts, short = [], False
     for v, m0, m1 in holds:
         e = run.edges(raw, "pd", 0.0, "rise", m0, m1)
         if len(e) >= 3:
-            f = 1.0 / float(np.polyfit(np.arange(len(e)), e, 1)[0])
+            series = [np.array(run.edges(raw, x, 0.0, sense, m0, m1)) for x in ("pd", "q2", "q3")
+                      for sense in ("rise", "fall")]
+            series = [x for x in series if len(x) >= 2]
+            a = np.zeros((sum(len(x) for x in series), 1 + len(series)))
+            y = np.concatenate(series)
+            r = 0
+            for j, x in enumerate(series):
+                a[r:r + len(x), 0] = np.arange(len(x))
+                a[r:r + len(x), 1 + j] = 1.0
+                r += len(x)
+            f = 1.0 / float(np.linalg.lstsq(a, y, rcond=None)[0][0])
         elif len(e) == 2:
             f, short = 1.0 / (e[1] - e[0]), True
         else:
@@ -244,18 +262,33 @@ def _ring_freqs(run, raw, holds):
     return pts, short
 
 
-def _ring_4ps(run, lo, hi):
-    """The ring at 4 ps steps: {band: [(vctl, f), ...]}, the levels, each band's hold. Bands run from
-    the fastest down, each hold sized from the band above (R_PERIODS of its slowest point); a band with a
-    point short of three edges runs again with holds sized from its own slowest point. A point with fewer
-    than two rising edges over such a hold is a stopped ring (0)."""
+# Steps: the fastest band at MAXSTEP_RING; every other band at the longest step up to R_STEP_MAX that keeps
+# R_POINTS points a cycle at the top of the band above (trapezoidal integration fails to converge below
+# about 13 points a cycle: band 15 at ff aborted at 8 ps).
+R_STEP_MAX = 8e-12
+R_POINTS = 20
+
+
+def _ring_step(f_top):
+    """The band's maximum step: R_POINTS a cycle at f_top, on a 0.1 ps grid, at most R_STEP_MAX."""
+    if f_top is None:
+        return MAXSTEP_RING
+    return min(R_STEP_MAX, max(MAXSTEP_RING, math.floor(1e13 / (R_POINTS * f_top)) * 1e-13))
+
+
+def _ring_bands(run, lo, hi):
+    """Every band: {band: [(vctl, f), ...]}, the levels, each band's hold and step. Bands run from the
+    fastest down, each hold sized from the band above (R_PERIODS of its slowest point), each step from its
+    fastest (_ring_step); a band with a point short of three edges runs again with holds sized from its own
+    slowest point. A point with fewer than two rising edges over such a hold is a stopped ring (0)."""
     order = ring_levels(lo, hi, run.vdd)
     _, with_bias = ring_inst(run, "r", "vctl", ["b0", "b1", "b2", "b3"], TAPS)
-    table, f_slow, hold_of = {}, None, {}
+    table, f_slow, f_top, hold_of, step_of = {}, None, None, {}, {}
     for band in range(BANDS - 1, -1, -1):
         hold = R_HOLD if f_slow is None else max(R_HOLD, R_SETTLE + R_PERIODS / (0.9 * f_slow))
+        step = _ring_step(f_top)
         for attempt in range(2):
-            deck, holds, tstop = _ring_deck(run, band, order, with_bias, hold)
+            deck, holds, tstop = _ring_deck(run, band, order, with_bias, hold, maxstep=step)
             raw = run.ngspice(deck, tstop)
             pts, short = _ring_freqs(run, raw, holds)
             running = [f for _, f in pts if f > 0]
@@ -265,45 +298,72 @@ def _ring_4ps(run, lo, hi):
         if pts[0][1] <= 0:
             raise BenchError(f"ring band {band}: no oscillation at mid-window")
         table[band] = sorted(pts)
-        hold_of[band] = hold
+        hold_of[band], step_of[band] = hold, step
         f_slow = min(f for _, f in pts if f > 0)
-    return table, order, hold_of, with_bias
+        f_top = max(f for _, f in pts)
+    return table, order, hold_of, step_of, with_bias
 
 
 def ring_table(run, lo, hi, out):
-    """ring.csv: band, vctl_v, freq_hz, every band at 4 ps steps, brought to the 2 ps decks' frequency
-    (ring_step_correction); returns the table and the correction at the detector's band, mid-window."""
-    table, order, hold_of, with_bias = _ring_4ps(run, lo, hi)
+    """ring.csv: band, vctl_v, freq_hz, every band at its own step, brought to the 2 ps decks' frequency
+    (ring_step_correction); returns the table and blocks.csv rows: the correction at the detector's band,
+    mid-window (ppm), and the end bands' scale of it."""
+    table, order, hold_of, step_of, with_bias = _ring_bands(run, lo, hi)
     band = choose_point(run, table, lo, hi)[0]
-    table, step_ppm = ring_step_correction(run, table, order, hold_of, with_bias, band)
+    table, step_ppm, anchors = ring_step_correction(run, table, order, hold_of, step_of, with_bias, band)
     with open(os.path.join(out, "ring.csv"), "w") as f:
         f.write("band,vctl_v,freq_hz\n")
         for b in range(BANDS):
             for v, fr in table[b]:
                 f.write(f"{b},{v:.6f},{fr:.6e}\n")
-    return table, step_ppm
+    rows = {"ring_step_ppm": step_ppm}
+    rows.update({f"ring_step_scale_b{b}": x for b, x in anchors.items() if b != band})
+    return table, rows
 
 
-# The whole-loop decks run at 2 ps, where the ring runs 0.04-0.13 % faster than at the table's 4 ps (the
-# trapezoidal method's phase error grows as (f h)^2). One band, the detector's, runs again at 2 ps; at
-# each level the ratio gives c in f_2ps = f_4ps (1 + c f_4ps^2), applied to every band. Against 2 ps runs of
-# bands 0 and 15 at tt this left 14-90 ppm of the 400-1260 ppm.
-def ring_step_correction(run, table, order, hold_of, with_bias, band):
-    deck, holds, tstop = _ring_deck(run, band, order, with_bias, hold_of[band], maxstep=2e-12)
+# The whole-loop decks run at 2 ps, where the ring runs faster than at the table's steps h (the trapezoidal
+# method's phase error grows as (f h)^2: 0.04-0.13 % at 4 ps, 0.1-0.5 % at 8 ps at tt). One band, the
+# detector's, runs again at 2 ps; at each level the ratio gives c in f_2ps = f_h (1 + c f_h^2) at that
+# band's step, and a band at step h takes c (h^2 - (2 ps)^2) / (h_c^2 - (2 ps)^2), the same error law
+# (tt, bands 0, 9, 15 at 4, 6 and 8 ps: the law gives the measured c at 8 ps from 4 ps within 6 %).
+# c also drifts with the band, 14 % from band 9 to band 0 at tt: bands 0 and 15 run their first hold
+# (mid-window) at 2 ps as well, and each band's c is scaled by the ratio found there, interpolated
+# linearly in band between the three.
+R_STEP_REF = 2e-12
+
+
+def ring_step_correction(run, table, order, hold_of, step_of, with_bias, band):
+    deck, holds, tstop = _ring_deck(run, band, order, with_bias, hold_of[band], maxstep=R_STEP_REF)
     pts, _ = _ring_freqs(run, run.ngspice(deck, tstop), holds)
     f2 = dict(pts)
     c = {}
-    for v, f4 in table[band]:
-        if f4 > 0:
+    for v, fh in table[band]:
+        if fh > 0:
             if not f2.get(v, 0) > 0:
                 raise BenchError(f"ring band {band} at 2 ps: no oscillation at vctl {v:.3f} V")
-            c[v] = (f2[v] / f4 - 1.0) / f4 ** 2
+            c[v] = (f2[v] / fh - 1.0) / fh ** 2
     if order[0] not in c:
         raise BenchError(f"ring band {band}: no oscillation at mid-window")
     # a level where the detector's band stopped takes the nearest level's c
     cv = {v: c[v] if v in c else c[min(c, key=lambda u: abs(u - v))] for v, _ in table[band]}
-    new = {b: [(v, f * (1.0 + cv[v] * f * f)) for v, f in pts_b] for b, pts_b in table.items()}
-    return new, 1e6 * c[order[0]] * dict(table[band])[order[0]] ** 2
+
+    def law(b):
+        return (step_of[b] ** 2 - R_STEP_REF ** 2) / (step_of[band] ** 2 - R_STEP_REF ** 2)
+    # the band's drift of c, from the mid-window hold of the end bands at 2 ps
+    anchors = {band: 1.0}
+    for b in (0, BANDS - 1):
+        if b in anchors:
+            continue
+        deck, holds, tstop = _ring_deck(run, b, order[:1], with_bias, hold_of[b], maxstep=R_STEP_REF)
+        (v, fa), = _ring_freqs(run, run.ngspice(deck, tstop), holds)[0]
+        fh = dict(table[b])[v]
+        if not (fa > 0 and fh > 0):
+            raise BenchError(f"ring band {b}: no oscillation at mid-window at 2 ps")
+        anchors[b] = (fa / fh - 1.0) / fh ** 2 / (c[v] * law(b))
+    ab = sorted(anchors)
+    scale = {b: float(np.interp(b, ab, [anchors[x] for x in ab])) for b in table}
+    new = {b: [(v, f * (1.0 + cv[v] * law(b) * scale[b] * f * f)) for v, f in pts_b] for b, pts_b in table.items()}
+    return new, 1e6 * c[order[0]] * dict(table[band])[order[0]] ** 2, anchors
 
 
 # ------------------------------------------------------------------------------ pump, window and vmid
@@ -398,13 +458,21 @@ Eoo oo 0 og 0 1
 # table holds the charge of one 4 ns reference cycle.
 DET_CODE = 3
 DET_F = 4.5e9                  # middle of 4.0-5.0 GHz (N = 18)
-DP_WALK = 24                   # pre-run cycles
+DP_WALK = 12                   # pre-run cycles: 0.52 rad apart (24 gave the same zero within 0.006 rad)
 DP_CYCLE = 0.8e-9
 RING_SETTLED = 2.0e-9          # the reworked ring runs fast for up to 1.6 ns after t = 0
 DP_START = RING_SETTLED + 0.2e-9
-DET_CYCLE = 1.2e-9             # whole-detector cycles
-DET_PHASES = [0.0, -0.03, 0.03, -0.07, 0.07, -0.15, 0.15, -0.6, 0.6, -1.8, 1.8, math.pi]
+DET_CYCLE = 0.8e-9             # whole-detector cycles, as the code-scale deck
+# The charge bends over between 0.15 and 0.6 rad, where a 10 ps step lands (0.25-0.31 rad at 4-5 GHz):
+# points there, or the model interpolates a chord 13 % under the curve (tt, 0.27 rad).
+DET_PHASES = [0.0, -0.03, 0.03, -0.07, 0.07, -0.15, 0.15, -0.22, 0.22, -0.3, 0.3, -0.4, 0.4, -0.6, 0.6,
+              -1.1, 1.1, -1.8, 1.8, math.pi]
 SC_CYCLE = 0.8e-9              # code-scale cycles
+# The charge also depends on vctl (the ring's current sets the sampled swing, vctl the gm cell's output):
+# at tt a curve at 0.28 V gave a 10 ps step 22 % less charge than the loop draws at 0.38 V (N = 20). So the
+# reference code's curve is measured again on the same band DET_V2 of the window towards its far side
+# (detector2.csv), and the model interpolates between the two in vctl.
+DET_V2 = 0.35
 SC_DV = 0.04                   # differential input of the code-scale cycles, V (gm cell near linear)
 EDGE = 20e-12
 
@@ -483,6 +551,19 @@ def _r2_load(run):
             "\nVr2rst r2rst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)\n")
 
 
+# The divide-by-2's dynamic nodes float at the operating point; with ref low in reset, gmin stepping at
+# times found no operating point for a change of 0.3 mV in a source. Its reset state, held only while the
+# operating point is solved, settles it.
+R2_IC = (".ic v(xr2.n1)=0 v(xr2.n2)=0 v(xr2.a)=0 v(xr2.b)={vdd} v(xr2.n3)=0 v(xr2.n4)=0 v(r2)=0 "
+         "v(r2b)={vdd}\n")
+# The pulser's delay-trim nodes k0-k2 float when their code bit is off; at ss the whole detector's operating
+# point failed for vctl 0.350-0.351 V without them. Its state with ref low, held while the operating point
+# is solved.
+PUL_IC = (".ic v(xp.q1)={vdd} v(xp.q2)=0 v(xp.q3)={vdd} v(xp.q4)=0 v(xp.q5)={vdd} v(xp.refd)=0 "
+          "v(xp.c)={vdd} v(xp.h)=0 v(xp.s)=0 v(xp.x)=0 v(xp.eb)={vdd} v(xp.k0)=0 v(xp.k1)=0 v(xp.k2)=0 "
+          "v(xp.pb)={vdd} v(xp.g1)=0 v(pul)=0\n")
+
+
 def _ring_with_loads(run, band, vctl, load_p1n1=False, load_p2n2=True, with_bias=False):
     """The ring at band, its taps loaded by the rule; the bias block too where the ring takes a line from
     it and the deck has none."""
@@ -494,7 +575,7 @@ def _ring_with_loads(run, band, vctl, load_p1n1=False, load_p2n2=True, with_bias
             "".join(f"Xl_{n} vdd 0 {n} ly_{n} tapload\n" for n in taps))
 
 
-def detector_prerun(run, band, vctl, f0):
+def detector_prerun(run, band, vctl, f0, tag="det_pre"):
     """Step 1; returns dict(cross, theta0_est, cm, drv) where drv is the reference driver's delay."""
     T = 1.0 / f0
     m = round(DP_CYCLE / T)
@@ -510,7 +591,7 @@ Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 {inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', '0', ib='ibx'))}
 Vgo gout 0 {vctl:.6f}
 {_r2_load(run)}
-{ref_source(rises, DP_CYCLE / 2, tstop)}
+{R2_IC}{ref_source(rises, DP_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 Bs ds 0 V=v(sp)-v(sn)
 Bc cs 0 V=0.5*(v(sp)+v(sn))
@@ -519,7 +600,7 @@ Bc cs 0 V=0.5*(v(sp)+v(sn))
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(d1) v(ds) v(cs) v(ref) v(rs)
 """
-    raw = run.ngspice(run.deck("det_pre", body), tstop)
+    raw = run.ngspice(run.deck(tag, body), tstop)
     cross = run.edges(raw, "d1", 0.0, "rise")
     tr = run.edges(raw, "ref", run.vdd / 2, "rise")
     ts = run.edges(raw, "rs", run.vdd / 2, "rise")
@@ -568,15 +649,17 @@ def _held_crossing(held, level):
 
 
 def _place(pre, phases, t0, cycle):
-    """Reference source rises that put the ref pin's rising edge at theta0 + phase, one cycle apart."""
+    """Reference source rises that put the ref pin's rising edge at theta0 + phase, at least one cycle
+    apart. A phase is not wrapped into the period: wrapped, theta0 - 1.1 rad went one ring period late, the
+    next edge came 0.97 ns after it, and that cycle's charge window took in the next pulse."""
     c = pre["cross"]
     c = c[c > RING_SETTLED]
     n = np.arange(len(c))
     T, a = np.polyfit(n, c, 1)
-    m = round(cycle / T)
+    m = round(cycle / T) + 1           # one period spare: the phase may fall by up to 2 pi between cycles
     rises, k = [], round((t0 - a) / T)
     for ph in phases:
-        t = a + k * T + ((pre["theta0"] + ph) % (2 * math.pi)) / (2 * math.pi) * T
+        t = a + k * T + (pre["theta0"] + ph) / (2 * math.pi) * T
         rises.append(t - pre["drv"] - EDGE / 2)
         k += m
     return rises
@@ -612,7 +695,7 @@ def _code_bits(code, pw="pw"):
     return bits(code, [f"{pw}0", f"{pw}1", f"{pw}2"])
 
 
-def detector_whole(run, band, vctl, pre):
+def detector_whole(run, band, vctl, pre, tag="det_whole"):
     """Step 2: the reference code's charge against phase."""
     rises = _place(pre, DET_PHASES, DP_START, DET_CYCLE)
     tstop = _ts(rises[-1] + DET_CYCLE)
@@ -628,14 +711,14 @@ Vc vctl 0 {vctl:.6f}
 Vq gout vf 0
 {_filter_inst(run, 'vf', vctl)}
 {_r2_load(run)}
-{ref_source(rises, DET_CYCLE / 2, tstop)}
+{R2_IC}{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 {ring_ic()}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(d1) v(ref) v(pul) i(Vq)
 """
-    raw = run.ngspice(run.deck("det_whole", body), tstop)
+    raw = run.ngspice(run.deck(tag, body), tstop)
     cross = run.edges(raw, "d1", 0.0, "rise")
     tr = run.edges(raw, "ref", run.vdd / 2, "rise")
     tp = run.edges(raw, "pul", run.vdd / 2, "rise")
@@ -677,7 +760,7 @@ Bsn sn 0 V={cm:.6f}-v(dv)
 Vq gout vf 0
 {_filter_inst(run, 'vf', vf0)}
 {_r2_load(run)}
-{ref_source(rises, SC_CYCLE / 2, tstop)}
+{R2_IC}{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(ref) v(pul) i(Vq)
@@ -744,7 +827,24 @@ def detector_table(run, table, lo, hi, out, i_off):
     kd_ref = (q[i_p] - q[i_m]) / (ph[i_p] - ph[i_m])
     if kd_ref >= 0:
         raise BenchError("whole detector: the charge rises with phase at the lock point (sign)")
-    rows, extra = [], {}
+    rows, rows2, extra = [], [], {}
+    # the second point: the same band, DET_V2 of the window from the first towards its far side
+    v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
+    pts = sorted(table[band])
+    f2 = float(np.interp(v2, [p[0] for p in pts], [p[1] for p in pts]))
+    # its own pre-run places its phases: placed about the first curve's estimate instead, its points near
+    # zero moved by up to 0.045 rad and its chord slope over +-0.05 rad by 6 % (ff)
+    pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre")
+    pre2.update(vctl=v2, i_leak=float(np.interp(v2, i_off[0], i_off[1])))
+    est2 = _held_crossing(pre2["held"], float(np.clip(v_off, 0.9 * min(h[1] for h in pre2["held"]),
+                                                      0.9 * max(h[1] for h in pre2["held"]))))
+    if est2 is not None:
+        pre2["theta0"] = est2
+    th2, q2, _ = detector_whole(run, band, v2, pre2, tag="det2_whole")
+    z2, _, _ = _falling_zero(th2, q2)
+    ph2 = (th2 - z2 + math.pi) % (2 * math.pi) - math.pi
+    o2 = np.argsort(ph2)
+    ph2, q2 = ph2[o2], q2[o2]
     for c in range(8):
         g = sc[c][0] - sc[c][1]
         s = g / g_ref
@@ -753,6 +853,8 @@ def detector_table(run, table, lo, hi, out, i_off):
             raise BenchError(f"code-scale run: code {c} has no gain")
         qc = q if c == DET_CODE else s * q + off
         rows += [(c, p, x) for p, x in zip(ph, qc)]
+        qc2 = q2 if c == DET_CODE else s * q2 + off
+        rows2 += [(c, p, x) for p, x in zip(ph2, qc2)]
         extra[f"kd_c_per_rad_pw{c}"] = kd_ref * s
         extra[f"det_scale_pw{c}"] = s
         extra[f"det_offset_c_pw{c}"] = off
@@ -760,14 +862,15 @@ def detector_table(run, table, lo, hi, out, i_off):
     # the unit delay: the pulse is (2 + pw) unit delays; least squares over the eight measured widths
     k = np.arange(8) + 2.0
     extra["t_inv_s"] = float(np.dot(width, k) / np.dot(k, k))
-    with open(os.path.join(out, "detector.csv"), "w") as f:
-        f.write("pw,phase_rad,charge_c\n")
-        for c, p, x in rows:
-            f.write(f"{c},{p:.6f},{x:.6e}\n")
+    for name, rr in (("detector.csv", rows), ("detector2.csv", rows2)):
+        with open(os.path.join(out, name), "w") as f:
+            f.write("pw,phase_rad,charge_c\n")
+            for c, p, x in rr:
+                f.write(f"{c},{p:.6f},{x:.6e}\n")
     extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_ref_code=DET_CODE,
                  lock_phase_rad=z, lock_phase_est_rad=pre["theta0"], lock_phase_held_rad=pre["theta0_held"],
                  det_gm_offset_v=v_off, det_kd_bracket_rad=float(ph[i_p] - ph[i_m]),
-                 det_leak_a=pre["i_leak"],
+                 det_leak_a=pre["i_leak"], det2_vctl_v=v2, det2_f_hz=f2, lock_phase2_rad=z2,
                  pul_start_s=pul_start, det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"])
     return extra, pre
 
@@ -788,7 +891,35 @@ def divider_figures(run, band, vctl, pre, lock_phase):
     T, a = np.polyfit(np.arange(len(c)), c, 1)
     k = math.ceil((RING_SETTLED - a) / T)
     t_rel = a + (k + 0.5) * T - EDGE / 2
-    tstop = _ts(t_rel + (2 * n + 44) * T)   # the first rise comes within 40 edges (29 at tt)
+    # the first rise comes after 29 edges at every corner; a deck that ends before the second reruns longer
+    for extra in DIV_EXTRA:
+        raw, c1, t_fall, rises = _divider_run(run, band, vctl, n, t_rel, _ts(t_rel + (2 * n + extra) * T))
+        if len(rises) >= 2:
+            break
+    # the model's ring edges: the instants the ring passes its lock phase
+    cross = c1[:-1] + lock_phase / (2 * math.pi) * np.diff(c1)
+    if len(t_fall) != 1 or len(rises) < 2:
+        raise BenchError(f"divider run: {len(rises)} div_out rises, {len(t_fall)} div_rst falls")
+    t0 = t_fall[0]
+
+    def last_edge(t):
+        k = np.searchsorted(cross, t) - 1
+        return k, cross[k]
+
+    k1, e1 = last_edge(rises[0])
+    k2, e2 = last_edge(rises[1])
+    if k2 - k1 != 2 * n:
+        raise BenchError(f"divider run: {k2 - k1} ring edges between div_out rises at N = {n}, not {2 * n}")
+    first = int(np.sum((cross > t0) & (cross <= e1)))
+    return dict(div_n=n, div_first_edges=first, div_first_extra_s=rises[0] - e1, div_delay_s=rises[1] - e2,
+                div_release_phase_rad=2 * math.pi * ((t0 - last_edge(t0)[1]) / T))
+
+
+DIV_EXTRA = (33, 44)   # ring periods beyond 2N in the divider deck: 29 to the first rise, then a margin
+
+
+def _divider_run(run, band, vctl, n, t_rel, tstop):
+    """The divider deck; returns the raw file, p1 - n1's rising crossings, div_rst's falls, div_out's rises."""
     ring, needs_bias = ring_inst(run, "ring", "vctl", ["b0", "b1", "b2", "b3"], TAPS)
     if needs_bias:
         ring += "\n" + bias_inst(run)
@@ -812,160 +943,116 @@ Bd d1 0 V=v(p1)-v(n1)
 """
     raw = run.ngspice(run.deck("divider", body, ["divider"]), tstop)
     c1 = np.array(run.edges(raw, "d1", 0.0, "rise"))
-    # the model's ring edges: the instants the ring passes its lock phase
-    cross = c1[:-1] + lock_phase / (2 * math.pi) * np.diff(c1)
-    t_fall = run.edges(raw, "div_rst", run.vdd / 2, "fall")
-    rises = run.edges(raw, "div_out", run.vdd / 2, "rise")
-    if len(t_fall) != 1 or len(rises) < 2:
-        raise BenchError(f"divider run: {len(rises)} div_out rises, {len(t_fall)} div_rst falls")
-    t0 = t_fall[0]
-
-    def last_edge(t):
-        k = np.searchsorted(cross, t) - 1
-        return k, cross[k]
-
-    k1, e1 = last_edge(rises[0])
-    k2, e2 = last_edge(rises[1])
-    if k2 - k1 != 2 * n:
-        raise BenchError(f"divider run: {k2 - k1} ring edges between div_out rises at N = {n}, not {2 * n}")
-    first = int(np.sum((cross > t0) & (cross <= e1)))
-    return dict(div_n=n, div_first_edges=first, div_first_extra_s=rises[0] - e1, div_delay_s=rises[1] - e2,
-                div_release_phase_rad=2 * math.pi * ((t0 - last_edge(t0)[1]) / T))
+    return (raw, c1, run.edges(raw, "div_rst", run.vdd / 2, "fall"),
+            run.edges(raw, "div_out", run.vdd / 2, "rise"))
 
 
 # ---------------------------------------------------------------------- dead zones and reference / 2
-# Two chains pfd - dzd - cp on the corner's bias, one narrow and one wide, each into a source at mid-window.
-# Each chain gets four comparisons 1.2 ns apart: r leading d by two leads (upg), then d leading r by the same
-# (dng). The charge of each comparison over the pump's current at mid-window (pump.csv) is the time the
-# pump ran: dz_*_q_s is the lead less that time, averaged over the two leads and both signs (a lead e
-# beyond the window runs the pump for e - dz_*_q_s). dz_*_s is the window itself, the shortest lead that
-# passes (dz_thresholds). The
-# reference divide-by-2 (on ref behind the two tapload inverters, loaded by a pfd input) gives r2_delay_s.
-DZ_LEADS = {"narrow": (60e-12, 120e-12), "wide": (500e-12, 700e-12)}
-DZ_SLOT = 1.2e-9
+# The dead zones are the shortest leads that pass: r leading d on two chains pfd - dzd - cp (the pumps'
+# switches as loads), one comparison each 0.8 ns, narrow in 4 ps steps, wide in 15 ps steps from 100 to
+# 445 ps (architecture section 2: T_vco/2 + 50 ps to 1.5 T_vco at 4-5 GHz). dz_*_s is the shortest lead
+# whose upg reaches vdd/2: the window lies within one step below it. The wide window's RC has not recovered
+# from one comparison when the next comes (a lead passes 15 ps sooner after a long one than from rest), so
+# the ladder runs in order: the first deck holds the narrow ladder and the first DZ_WIDE_FIRST wide leads,
+# and only a wide window beyond them runs the rest in a second deck, after the two leads before it again.
+DZ_NARROW = [4e-12 * k for k in range(1, 9)]
+DZ_WIDE = [100e-12 + 15e-12 * k for k in range(24)]
+DZ_WIDE_FIRST = 9      # the wide window passes at the eighth lead (205 ps) at every corner
+DZ_SLOT, DZ_T0 = 0.8e-9, 0.8e-9
 
 
-def deadzones(run, vmid_win, i_up_mid, i_dn_mid):
+def _dz_chain(run, m, leads):
+    """Chain m ('n' narrow, 'w' wide) on the ideal 10 uA bias, its pump into vdd/2, with r leading d by
+    leads[k] in slot k."""
+    r_pts, d_pts = ["0 0"], ["0 0"]
+    for k, e in enumerate(leads):
+        tc = DZ_T0 + k * DZ_SLOT
+        for pts, t in ((r_pts, tc), (d_pts, tc + e)):
+            pts += [f"{t:.15e} 0", f"{t + EDGE:.15e} {{vdd}}", f"{tc + 0.45e-9:.15e} {{vdd}}",
+                    f"{tc + 0.45e-9 + EDGE:.15e} 0"]
+    cpc = {"vdd": "vdd", "vss": "0", "upg": f"upg{m}", "dng": f"dng{m}", "ib": "ibx", "vctl": f"w{m}"}
     z = _cp_extra(run)
-    lines, t_c = [], [1.0e-9 + k * DZ_SLOT for k in range(4)]
-    for mode, (l1, l2) in DZ_LEADS.items():
-        r_pts, d_pts = ["0 0"], ["0 0"]
-        for k, (sgn, e) in enumerate([(1, l1), (1, l2), (-1, l1), (-1, l2)]):
-            tr = t_c[k] + (0.0 if sgn > 0 else e)
-            td = t_c[k] + (e if sgn > 0 else 0.0)
-            for pts, t in ((r_pts, tr), (d_pts, td)):
-                pts += [f"{t:.15e} 0", f"{t + EDGE:.15e} {{vdd}}", f"{t_c[k] + 0.8e-9:.15e} {{vdd}}",
-                        f"{t_c[k] + 0.8e-9 + EDGE:.15e} 0"]
-        m = mode[0]
-        cpc = {"vdd": "vdd", "vss": "0", "upg": f"upg{m}", "dng": f"dng{m}", "ib": "ib_cp", "vctl": f"w{m}"}
-        if z:
-            cpc[z] = f"wz{m}"
-        lines += [f"Vr{m} r{m} 0 PWL({' '.join(r_pts)})", f"Vd{m} d{m} 0 PWL({' '.join(d_pts)})",
-                  inst(run, f"pfd{m}", "pfd", {"vdd": "vdd", "vss": "0", "r": f"r{m}", "d": f"d{m}",
-                                               "rst": "prst", "up": f"up{m}", "dn": f"dn{m}"}),
-                  inst(run, f"dzd{m}", "dzd", {"vdd": "vdd", "vss": "0", "up": f"up{m}", "dn": f"dn{m}",
-                                               "narrow": "vdd" if mode == "narrow" else "0", "clr": "0",
-                                               "upg": f"upg{m}", "dng": f"dng{m}", "aup": f"aup{m}",
-                                               "adn": f"adn{m}"}),
-                  inst(run, f"cp{m}", "cp", cpc),
-                  f"Vw{m} w{m} 0 {vmid_win:.6f}"] + ([f"Vwz{m} wz{m} 0 {vmid_win:.6f}"] if z else [])
-    rises = [0.5e-9 + k * 1e-9 for k in range(6)]
-    tstop = _ts(t_c[-1] + DZ_SLOT)
-    body = REF_DRIVER + TAPLOAD + f"""
-Vdd vdd 0 {{vdd}}
-{bias_inst(run)}
-Vprst prst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
-""" + "\n".join(lines) + f"""
-{_r2_load(run)}
-{inst(run, 'pl', 'pfd', {'vdd': 'vdd', 'vss': '0', 'r': 'r2', 'd': '0', 'rst': 'vdd', 'up': 'lu', 'dn': 'ld'})}
-{ref_source(rises, 0.5e-9, tstop)}
-.options {OPTIONS}
-.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(ref) v(r2) i(Vwn) i(Vww)
-"""
-    raw = run.ngspice(run.deck("deadzone", body), tstop)
-    out = {}
-    for mode, (l1, l2) in DZ_LEADS.items():
-        vec = f"i(vw{mode[0]})"
-        dz = {}
-        for k, (sgn, e) in enumerate([(1, l1), (1, l2), (-1, l1), (-1, l2)]):
-            a, b = t_c[k] - 0.1e-9, t_c[k] + 0.9e-9
-            q = run.blumeas("avg", raw, vec, a, b)[0]["avg"] * (b - a)
-            leak = run.blumeas("avg", raw, vec, t_c[k] + 0.9e-9, t_c[k] + 1.1e-9)[0]["avg"]
-            q -= leak * (b - a)
-            # the sink pulls current out of the source's node: its charge is negative
-            t_on = q / i_up_mid if sgn > 0 else -q / i_dn_mid
-            dz[(sgn, e)] = e - t_on
-        up = 0.5 * (dz[(1, l1)] + dz[(1, l2)])
-        dn = 0.5 * (dz[(-1, l1)] + dz[(-1, l2)])
-        out[f"dz_{mode}_q_s"] = 0.5 * (up + dn)
-        out[f"dz_{mode}_q_up_s"] = up
-        out[f"dz_{mode}_q_dn_s"] = dn
-        out[f"dz_{mode}_q_spread_s"] = max(dz.values()) - min(dz.values())
-    th = dz_thresholds(run, out["dz_wide_q_s"])
-    out.update(th)
-    out["dz_narrow_s"], out["dz_wide_s"] = th["dz_narrow_pass_s"], th["dz_wide_pass_s"]
-    ref_r = np.array(run.edges(raw, "ref", run.vdd / 2, "rise"))
-    r2_r = run.edges(raw, "r2", run.vdd / 2, "rise", 0.6e-9, tstop)
-    if len(r2_r) < 2:
-        raise BenchError("reference divide-by-2: fewer than two rises")
-    d = [t - ref_r[ref_r < t].max() for t in r2_r]
-    out["r2_delay_s"] = float(np.mean(d))
-    return out
+    if z:
+        cpc[z] = f"w{m}"
+    return [f"Vr{m} r{m} 0 PWL({' '.join(r_pts)})", f"Vd{m} d{m} 0 PWL({' '.join(d_pts)})",
+            inst(run, f"pfd{m}", "pfd", {"vdd": "vdd", "vss": "0", "r": f"r{m}", "d": f"d{m}",
+                                         "rst": "prst", "up": f"up{m}", "dn": f"dn{m}"}),
+            inst(run, f"dzd{m}", "dzd", {"vdd": "vdd", "vss": "0", "up": f"up{m}", "dn": f"dn{m}",
+                                         "narrow": "vdd" if m == "n" else "0", "clr": "0",
+                                         "upg": f"upg{m}", "dng": f"dng{m}", "aup": f"aup{m}",
+                                         "adn": f"adn{m}"}),
+            inst(run, f"cp{m}", "cp", cpc), f"Vw{m} w{m} 0 {{vdd/2}}"]
 
 
-# The leads that first pass: a ladder of r-leading comparisons 0.8 ns apart on the two chains (the pumps'
-# switches as loads), narrow in 4 ps steps, wide in 15 ps steps from 100 to 445 ps (architecture section 2:
-# T_vco/2 + 50 ps to 1.5 T_vco at 4-5 GHz). dz_*_pass_s is the shortest lead whose upg reaches vdd/2: the
-# window lies within one step below it. The wide ladder does not follow the charge window: with the 80/420 uA
-# pump a long pulse delivers less than I x t, so the charge window reads longer than the passing one.
-def dz_thresholds(run, wide_q):
-    n_l = [4e-12 * k for k in range(1, 9)]
-    w_l = [100e-12 + 15e-12 * k for k in range(24)]
-    slot, t0 = 0.8e-9, 0.8e-9
-    lines = []
-    for m, leads in (("n", n_l), ("w", w_l)):
-        r_pts, d_pts = ["0 0"], ["0 0"]
-        for k, e in enumerate(leads):
-            tc = t0 + k * slot
-            for pts, t in ((r_pts, tc), (d_pts, tc + e)):
-                pts += [f"{t:.15e} 0", f"{t + EDGE:.15e} {{vdd}}", f"{tc + 0.45e-9:.15e} {{vdd}}",
-                        f"{tc + 0.45e-9 + EDGE:.15e} 0"]
-        cpc = {"vdd": "vdd", "vss": "0", "upg": f"upg{m}", "dng": f"dng{m}", "ib": "ibx", "vctl": f"w{m}"}
-        z = _cp_extra(run)
-        if z:
-            cpc[z] = f"w{m}"
-        lines += [f"Vr{m} r{m} 0 PWL({' '.join(r_pts)})", f"Vd{m} d{m} 0 PWL({' '.join(d_pts)})",
-                  inst(run, f"pfd{m}", "pfd", {"vdd": "vdd", "vss": "0", "r": f"r{m}", "d": f"d{m}",
-                                               "rst": "prst", "up": f"up{m}", "dn": f"dn{m}"}),
-                  inst(run, f"dzd{m}", "dzd", {"vdd": "vdd", "vss": "0", "up": f"up{m}", "dn": f"dn{m}",
-                                               "narrow": "vdd" if m == "n" else "0", "clr": "0",
-                                               "upg": f"upg{m}", "dng": f"dng{m}", "aup": f"aup{m}",
-                                               "adn": f"adn{m}"}),
-                  inst(run, f"cp{m}", "cp", cpc), f"Vw{m} w{m} 0 {{vdd/2}}"]
-    tstop = _ts(t0 + len(w_l) * slot)
+def _dz_ladder(run, name, chains):
+    """One deck of ladders [(m, leads)]; for each chain, whether upg reached vdd/2 in each slot."""
+    tstop = _ts(DZ_T0 + max(len(leads) for _, leads in chains) * DZ_SLOT)
     body = f"""
 Vdd vdd 0 {{vdd}}
 Iib vdd ibx 10u
 Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 Vprst prst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
-""" + "\n".join(lines) + f"""
+""" + "\n".join(sum((_dz_chain(run, m, leads) for m, leads in chains), [])) + f"""
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(upgn) v(upgw)
+.save {' '.join(f'v(upg{m})' for m, _ in chains)}
 """
-    raw = run.ngspice(run.deck("dz_ladder", body), tstop)
+    raw = run.ngspice(run.deck(name, body), tstop)
+    return [[len(run.edges(raw, f"upg{m}", run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT, DZ_T0 + (k + 1) * DZ_SLOT))
+             > 0 for k in range(len(leads))] for m, leads in chains]
+
+
+def _first_pass(name, passed):
+    """Index of the first pass of a ladder that fails first and never fails after a pass, else None."""
+    if passed[0]:
+        raise BenchError(f"dead zone {name}: the shortest lead passes ({passed})")
+    if True not in passed:
+        return None
+    k = passed.index(True)
+    if not all(passed[k:]):
+        raise BenchError(f"dead zone {name}: a longer lead fails after a shorter one passed ({passed})")
+    return k
+
+
+def deadzones(run):
+    """dz_narrow_s, dz_wide_s and r2_delay_s."""
+    n, w = _dz_ladder(run, "dz_ladder", [("n", DZ_NARROW), ("w", DZ_WIDE[:DZ_WIDE_FIRST])])
     out = {}
-    for m, leads, name in (("n", n_l, "narrow"), ("w", w_l, "wide")):
-        passed = []
-        for k, e in enumerate(leads):
-            tc = t0 + k * slot
-            passed.append(len(run.edges(raw, f"upg{m}", run.vdd / 2, "rise", tc, tc + slot)) > 0)
-        if passed[0] or not passed[-1]:
-            raise BenchError(f"dead zone {name}: the ladder {leads[0] * 1e12:.0f}..{leads[-1] * 1e12:.0f} ps "
-                             f"does not bracket the window ({passed})")
-        out[f"dz_{name}_pass_s"] = leads[passed.index(True)]
+    k = _first_pass("narrow", n)
+    if k is None:
+        raise BenchError(f"dead zone narrow: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps passes ({n})")
+    out["dz_narrow_s"] = DZ_NARROW[k]
+    k = _first_pass("wide", w)
+    if k is None:
+        h = DZ_WIDE_FIRST - 2
+        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:])])[0]
+        k = _first_pass("wide", w + rest[2:])
+        if k is None:
+            raise BenchError(f"dead zone wide: no lead up to {DZ_WIDE[-1] * 1e12:.0f} ps passes")
+    out["dz_wide_s"] = DZ_WIDE[k]
+    out["r2_delay_s"] = r2_delay(run)
     return out
+
+
+# The reference divide-by-2 on ref behind the two tapload inverters, loaded by a pfd input.
+def r2_delay(run):
+    rises = [0.5e-9 + k * 1e-9 for k in range(6)]
+    tstop = _ts(rises[-1] + 0.3e-9)
+    body = REF_DRIVER + TAPLOAD + f"""
+Vdd vdd 0 {{vdd}}
+{_r2_load(run)}
+{inst(run, 'pl', 'pfd', {'vdd': 'vdd', 'vss': '0', 'r': 'r2', 'd': '0', 'rst': 'vdd', 'up': 'lu', 'dn': 'ld'})}
+{ref_source(rises, 0.5e-9, tstop)}
+.options {OPTIONS}
+.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
+.save v(ref) v(r2)
+"""
+    raw = run.ngspice(run.deck("r2", body), tstop)
+    ref_r = np.array(run.edges(raw, "ref", run.vdd / 2, "rise"))
+    r2_r = run.edges(raw, "r2", run.vdd / 2, "rise", 0.6e-9, tstop)
+    if len(r2_r) < 2:
+        raise BenchError("reference divide-by-2: fewer than two rises")
+    return float(np.mean([t - ref_r[ref_r < t].max() for t in r2_r]))
 
 
 # ------------------------------------------------------------------------------------------ all tables
@@ -1010,13 +1097,13 @@ def all_tables(run, out, log=None):
     i_up_mid = float(np.interp(mid, pump[0], pump[1]))
     i_dn_mid = float(np.interp(mid, pump[0], pump[2]))
     lap("pump_window")
-    rtab, step_ppm = ring_table(run, lo, hi, out)
+    rtab, ring_rows = ring_table(run, lo, hi, out)
     lap("ring")
     det, pre = detector_table(run, rtab, lo, hi, out, i_off)
     lap("detector")
     div = divider_figures(run, det["det_band"], det["det_vctl_v"], pre, det["lock_phase_rad"])
     lap("divider")
-    dz = deadzones(run, mid, i_up_mid, i_dn_mid)
+    dz = deadzones(run)
     lap("deadzone")
     rz, cz, cp, _ = filter_values(run)
     rows = {"corner": run.corner, "vdd_v": run.vdd, "temp_c": run.temp, "f_ref_hz": F_REF,
@@ -1026,7 +1113,7 @@ def all_tables(run, out, log=None):
             "div_first_extra_s": div["div_first_extra_s"], "r2_delay_s": dz["r2_delay_s"],
             "pul_start_s": det["pul_start_s"], "t_inv_s": det["t_inv_s"], "hold_ohm": hold_ohm,
             "i_up_mid_a": i_up_mid, "i_dn_mid_a": i_dn_mid}
-    rows["ring_step_ppm"] = step_ppm
+    rows.update(ring_rows)
     for d in (div, dz, det):
         for k, val in d.items():
             rows.setdefault(k, val)

@@ -362,3 +362,74 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   collapses to one point (bench model by hand at tt on a patched copy, 2026-12-20), which a sign-off fault
   check counts as a crash, not a catch. Fix: the gm-cell fault is the slip that review G4 warns of, the
   output copies left at the first cell's 1:1 ratio (tests/faults/gmcell-gain-uncut.patch).
+
+## Block tables, run cost (benches/characterise.py; doc/cost.md)
+
+- **The tables' wide dead zone reads one ladder step short of a comparison from rest: 205 ps, where a lone
+  comparison first passes at 220 ps (tt).** Cause: the ladder's comparisons come 0.8 ns apart and the
+  window's RC (58 kOhm into about 7 fF of gate) has not recovered from the last long up pulse: 205 ps
+  passes after a 175 or 190 ps lead and fails after 2 ns of rest (by hand, tt, 2026-12-20). Fix: open. The
+  ladder still runs in order with 0.8 ns slots, so the tables keep their value; the loop compares once
+  every 8 ns and meets the window from rest, between 205 and 220 ps.
+- **Ring table decks at an 8 ps maximum step stopped with "timestep too small" at 0.2-0.35 ns: band 15 at
+  ff (about 13 points a cycle), and at 10 ps band 15 at tt.** Cause: trapezoidal integration does not
+  converge through the ring's start at so few points a cycle. Fix: each band's step keeps 20 points a
+  cycle at the top of the band above, at most 8 ps; band 15 runs at 4 ps.
+- **At 7-8 ps the ring's frequency from the rising crossings of p1 - n1 scattered by up to +-300 ppm
+  against 2 ps runs (ff, bands 5 and 6), against +-70 ppm at 4 ps.** Cause: a crossing's error depends on
+  where it falls on the step grid, and a hold has three to five of them. Fix: the period is fitted to the
+  rising and falling crossings of all three tap pairs: -63..+91 ppm.
+- **With the new ring table, the detector's code-scale deck failed its operating point at tt ("source
+  stepping failed"), for a 0.3 mV change of its input common mode and 0.05 mV of vctl.** Cause: the
+  pulser's dynamic nodes have no DC path, and the operating point had only just converged before. Fix:
+  `rshunt=1e12` in the mixed decks' options (1 TOhm from every node, under 1 pA).
+- **The model's lock and relock figures cannot be reproduced from a re-measured ring table: scaling every
+  ring frequency of tests/cases/tables/ss by 1 +- 5e-6 moves relock_ns (-1 %, N = 16) from 424 ns to 400
+  or 465 ns and (+1 %, N = 17) from 491 ns to 436 or 531 ns, and +-50 ppm at ff flips the band chosen for
+  N = 17 (bw_mhz 20.2 to 19.2 MHz)** (model/blumodel by hand, 2026-12-20). The table's own error against
+  2 ps runs is up to 250 ppm at tt and 890 ppm at ff. Cause: not found. Fix: open.
+
+## Loop at ss (benches/loop.py start, blocks/cp.sp)
+
+- **At ss the PFD's up fired 340 ps before the first comparison's r2 edge, and the loop lost the start.**
+  Cause: bench loop released pfd_rst in ref's low phase, where the reference divide-by-2's output floats;
+  the PFD's recharge through a PMOS gated by r2 kicked r2 to 0.16 V, and at 105 C the PFD's dynamic up node
+  leaked away through the NMOS gated by it. A 200 ps up pulse lifted vctl by 94 mV. Fix: start_plan
+  releases pfd_rst just after a rising reference edge, as the logic's ref-domain flop does (r2 is then
+  driven low). The divide-by-2 and PFD keep the hazard for a release in ref's low phase.
+- **At ss the sub-sampling loop could not hold lock: the idle pump leaked 0.36 uA into the filter.**
+  Cause: the pump's lvt switches at 105 C (the source and sink stacks stay biased on, so each idle output
+  sees one off switch across most of the supply); 299 nA went into the Rz-Cz junction, which the block
+  deck benches/fll_cp.sp does not read, and the detector holds about a tenth of that. Fix: sram switches
+  and replicas in blocks/cp.sp, 28 nA at ss, pump currents 3-6 % lower; bench loop at ss then 1.36 ps.
+
+## Bench agree (benches/agree.py, the detector's table, model/; doc/agree.md)
+
+- **Bench agree read 55.1 % at tt and 36.2 % at ff (limit 20 %).** Causes, found on the kept decks: the
+  ring side held (e from vctl through K_v within 4 %, 0.13 ps rms), but detector.csv had no point between
+  0.15 and 0.6 rad, where a 10 ps step lands, and at tt it was measured at vctl 0.276 V while N = 20 locks
+  at 0.376 V, where the charge at 0.2-0.3 rad is 25-30 % larger; the deck was not started locked (tt: the
+  ring 2.5e-4 slow, since the lean phase run holds ref low and its sampler only tracks; ff: 0.05 rad off,
+  kicked by a reference edge at 0.03 ns before the ring runs); and the comparison read the deck 1.33 ns
+  into each of its cycles at tt. Fix: points at +-0.22, 0.3, 0.4, 1.1 rad; a second curve on the same band
+  (detector2.csv) that the model interpolates in vctl; two 13 ns check runs of the whole deck that take
+  out the start's frequency and phase; the comparison pairs reference cycles. tt 7.3 %, ff 9.9 %.
+- **The detector table's new point at -1.1 rad read 2e-18 C between neighbours of 1.5e-16 C.** Cause: the
+  placement wrapped the lock phase plus -1.1 rad into the period, so that edge came one ring period late,
+  the next 0.97 ns after it, and the 1.2 ns charge window took in the next pulse. Fix: no wrap, one ring
+  period spare between cycles.
+- **Detector decks and the whole agree deck stopped at the operating point ("source stepping failed") for
+  sub-mV changes of a source.** Cause: nodes without a DC path, the divide-by-2's dynamic nodes and the
+  internal nodes of MOS capacitors. Fix: the detector decks hold the divide-by-2's reset state while the
+  operating point is solved; agree's whole deck adds rshunt 1e12 Ohm. Bench loop's reference-driver deck
+  failed the same way at tt: open.
+
+## Block tables, run cost, second round (benches/characterise.py; doc/cost.md)
+
+- **At ss the second detector curve's whole-detector deck (det2_whole) failed its operating point ("source
+  stepping failed", then "timestep too small" at p1) for its vctl anywhere in 0.350-0.351 V; it converged
+  at 0.352 V, or with 1 GOhm shunts, which leak too much for a charge deck.** Cause: the pulser's
+  delay-trim nodes k0-k2 float when their code bit is off (code 3 leaves k2 on two off pass gates), and the
+  1 TOhm rshunt barely defines them. Fix: the whole-detector and code-scale decks hold the pulser's state
+  with ref low (every stage, k0-k2 at x's 0 V) while the operating point is solved (PUL_IC, as R2_IC for the
+  divide-by-2); the deck then solves its operating point in 0.6 s at ss.

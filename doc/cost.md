@@ -1,0 +1,237 @@
+# Run cost of the block tables
+
+`all_tables` in benches/characterise.py measures one corner's block tables on transistors; bench model
+and bench agree both start with it. This page records where its time goes, what was cut, and how far the
+tables moved. The tables keep their files, columns and meaning.
+
+## Parts
+
+Wall seconds / ngspice CPU seconds, as `all_tables` logs them.
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pump_window | 3/3 | 2/2 | 2/2 | 1/1 | 3/3 | 3/3 |
+| ring | 178/175 | 141/134 | 237/232 | 155/152 | 158/155 | 138/132 |
+| detector | 148/147 | 418/415 | 127/125 | 311/308 | 151/149 | 458/454 |
+| divider | 67/67 | 63/62 | 61/60 | 43/43 | 55/54 | 84/83 |
+| deadzone | 95/94 | 44/44 | 85/85 | 31/31 | 85/81 | 36/36 |
+| all | 491 | 668 | 512 | 541 | 452 | 719 |
+
+Before: bench model in the sign-off run of commit ca80cc1 (`python3 benches/model.py` under signoff,
+2026-12-20 16:10-16:20 UTC, all cores busy). After: `python3 benches/model.py --corner C --tables-only
+--out DIR`, 2026-12-20 18:37-18:50 UTC for tt and ff and 18:08-18:18 UTC for ss (the same decks; the ring
+then read its period from p1 - n1's rising crossings only), two corners side by side beside other work
+(load average about 5 on 8 cores). A later ss run (18:48 UTC; ring 190 s) stopped in det2_whole, whose
+operating point fails for its vctl anywhere in 0.350-0.351 V with 1 TOhm shunts; it converges at 0.352 V,
+or with 1 GOhm shunts, which would leak too much for a charge deck.
+
+The ring, pump and dead-zone parts are the ones cut here. The detector part grew in the meantime with a
+second detector curve (detector2.csv, decks det2_pre and det2_whole, about 200 s at tt by themselves),
+which is why all_tables did not shrink.
+
+## Decks at tt
+
+ngspice's own analysis time; time points are the raw file's rows.
+
+| deck | before: ns / step / points / s | after: ns / step / points / s |
+|---|---|---|
+| pump (DC sweep) | - / - / 141 / 2.5 | - / - / 141 / 2.3 |
+| ring, 16 bands | 249.5 / 4 ps / 63488 / 160.9 | 250.4 / 4-8 ps / 35350 / 102.4 |
+| ring, detector's band at 2 ps | 14.1 / 2 ps / 7119 / 15.8 | 13.4 / 2 ps / 6757 / 15.3 |
+| ring, bands 0 and 15, first hold at 2 ps | - | 6.6 / 2 ps / 3336 / 6.3 |
+| deadzone (charge per comparison, r2) | 5.8 / 2 ps / 3198 / 32.4 | dropped |
+| r2 | - | 5.8 / 2 ps / 3019 / 3.8 |
+| dz_ladder | 20.0 / 2 ps / 10877 / 62.4 | 8.0 / 2 ps / 4420 / 40.0 |
+| det_pre, det_scale | 37.1 / 2 ps / 19903 / 85.3 | 37.1 / 2 ps / 19913 / 92.3 |
+| det_whole | 15.8 / 2 ps / 8491 / 62.5 | 28.9 / 2 ps / 15426 / 119.7 |
+| det2_pre, det2_whole | - | 51.7 / 2 ps / 27423 / 205.2 |
+| divider | 19.9 / 2 ps / 10202 / 67.1 | 19.9 / 2 ps / 10232 / 62.4 |
+| all | 488.9 s | 649.8 s |
+
+Time points are the measure to trust here: det_scale, unchanged at 7522 points, took 26.1 s before and
+35.3 s after, so the shared machine ran about a third slower per point in the later run. By points, the
+ring's decks fell from 70607 to 45443 (36 %) and the dead zones' from 14075 to 7439 (47 %).
+
+A ring band's time goes into its 69 transistors: 93 % of the analysis is matrix load, at 3.8-4.3 Newton
+iterations a time point (4-8 ps) and 0.4-0.7 ms an iteration (`.options acct`, bands 9 and 15 at tt). The
+mixed decks cost 5-10 ms a point.
+
+## What was cut
+
+**Ring.** Every band but the fastest now runs at the longest step up to 8 ps that keeps 20 points a cycle
+at the top of the band above (band 15 at 4 ps; at tt bands 14-11 at 5.7-7.3 ps and 10-0 at 8 ps): 44 %
+fewer time points. The trapezoidal method's error grows as (f h)^2, 0.1-0.5 % at 8 ps, and the correction
+to the 2 ps decks' frequency now follows the step: c (h^2 - (2 ps)^2) / (h_c^2 - (2 ps)^2) from the
+detector's band, which runs at 2 ps as before. That law gave the measured c at 8 ps from the one at 4 ps
+within 6 % (bands 0, 9, 15 at tt at 2, 4, 6 and 8 ps). c also drifts with the band (band 0's is 14 % under
+band 9's at tt), so bands 0 and 15 run their mid-window hold at 2 ps too, and every band's c is scaled by
+a ratio interpolated between those two and the detector's band (blocks.csv keys ring_step_scale_b0,
+ring_step_scale_b15). Below about 14 points a cycle the ring's start does not converge: band 15 at 8 ps at
+ff and at 10 ps at tt stopped with "timestep too small" at 0.2-0.35 ns.
+
+At 7-8 ps a period read from the rising crossings of p1 - n1 alone scattered by up to +-300 ppm, because
+a crossing's error depends on where it falls on the step grid. Each hold's period is now fitted to the
+rising and falling crossings of all three tap pairs, with an offset for each; that brought the scatter to
+the reference's at 4 ps (table below).
+
+Holds were left as they were. Holds sized per level from the band above (2.8 periods of each level rather
+than of the slowest) left some levels with two rising edges and ran those bands twice, for no gain; the
+start-up hold stays at 2 ns, since the ring's period still creeps by 0.1 ps (400 ppm) until 2.9 ns after
+t = 0 and a shorter one would move the mid-window point.
+
+**Dead zones.** The charge-per-comparison deck gave only the dz_*_q_* rows of blocks.csv, which nothing
+reads (the model takes dz_narrow_s, dz_wide_s and r2_delay_s); it is gone, with those rows and the
+duplicate dz_*_pass_s rows, and the reference divide-by-2 has a 5.8 ns deck of its own. The ladder keeps
+its leads, slots and order but stops after the ninth wide lead (the window passes at the eighth, 205 ps,
+at every corner); a window beyond it runs the rest in a second deck, after the two leads before it again
+(checked at tt by stopping the first deck at the fifth lead: 205 ps). The order matters: the wide window's
+RC has not recovered from one comparison when the next comes 0.8 ns later. At tt, 205 ps passes after a
+175 or 190 ps lead and fails from rest (2 ns between comparisons), where 220 ps passes; a coarse-then-fine
+ladder read 220 ps.
+
+**Operating point.** `rshunt=1e12` joins the mixed decks' options. With the new ring table the detector's
+band point moved by 0.05 mV, the code-scale deck's common mode by 0.3 mV, and that deck's operating point
+failed at tt (source stepping failed; the pulser's dynamic nodes have no DC path). 1 TOhm from every node,
+under 1 pA, lets it converge.
+
+## How far the tables moved
+
+Against tests/cases/tables (made at commit 78170be from the same blocks as the sign-off run above). The
+ring rows come from ring_table alone with the code as it stands (by hand, 2026-12-20 18:31-18:37 UTC; the
+full runs give the same ring.csv); the other rows from full runs of 18:08-18:30 UTC, before blocks/cp.sp
+changed (its new sram switches moved the pump by 4 % in the later runs).
+
+| table | tt | ss | ff | use tolerates |
+|---|---|---|---|---|
+| ring, worst in the control window | 224 ppm (band 15) | -270 ppm (band 11) | 901 ppm (band 15); -111..+67 ppm in bands 0-3 | 0.1 % |
+| ring, rms in the control window | 63 ppm | 69 ppm | 276 ppm | |
+| pump, every column in the window | 0 | 0 | 0 | 1 % |
+| dz_narrow_s, dz_wide_s | 0, 0 | 0, 0 | 0, 0 | 2 ps |
+| r2_delay_s | under 0.001 ps | under 0.001 ps | 0.002 ps | 1 ps |
+| div_delay_s, div_first_extra_s | -0.009, -0.006 ps | +0.018, +0.001 ps | -0.026, -0.031 ps | 1 ps |
+| detector K_d, codes 0-7 | 0.05 % | 0.00 % | 0.30 % | 2 % |
+
+The reference ring table is not the 2 ps frequency either. Against 2 ps runs of the same bands with the
+reference run's holds (by hand, 2026-12-20), in the control window:
+
+| band | reference | after |
+|---|---|---|
+| tt band 0 | +11..+42 ppm | -26..+10 ppm |
+| tt band 9 | -2..+4 ppm | -6..+56 ppm |
+| tt band 15 | -249..-40 ppm | -26..+37 ppm |
+| ff band 1 | -14..+21 ppm | -23..+34 ppm |
+| ff band 5 | -66..-10 ppm | -39..+62 ppm |
+| ff band 6 | -69..+16 ppm | -63..+91 ppm |
+| ff band 15 | -888..-539 ppm | -25..+59 ppm |
+
+The largest moves against the reference are at band 15 (tt, ff), where the reference was off.
+
+## Model figures
+
+`model/blumodel --tables` on the reference tables with only ring.csv replaced by the new one (by hand,
+2026-12-20): bw_mhz and peaking_db stay within 1 % at every corner and N. lock_us and relock_ns moved
+by more than one step in seven cases: tt relock_ns -1 % at N = 16 (+2 steps), lock_us at N = 19 (+2),
+relock_ns +1 % at N = 20 (194 to 135 ns); ss relock_ns -1 % at N = 16 (+6), +1 % at N = 17 (491 to 444 ns),
+-1 % at N = 18 (+2); ff lock_us at N = 19 (-2). A step is one reference cycle, 4 ns (3.96 ns after the
++1 % step).
+
+These two figures cannot be held for any change of the ring table. On the reference tables, scaling every
+ring frequency by 1 +- 5e-6 moves ss relock_ns -1 % at N = 16 from 424 ns to 400 or 465 ns and +1 % at
+N = 17 from 491 ns to 436 or 531 ns; +25 ppm moves tt lock_us at N = 19 by two steps; +-50 ppm at ff
+flips the band the search picks for N = 17 (band 1 to 0) and its bw_mhz from 20.2 to 19.2 MHz (by hand,
+2026-12-20). That is less than the reference's own error against 2 ps runs.
+
+## Second round
+
+The detector and divider parts were cut, and all_tables now runs at ss. The ring, pump and dead-zone
+parts are as the first round left them.
+
+**ss.** det2_whole's operating point failed at ss for its vctl in 0.350-0.351 V: the pulser's delay-trim
+nodes k0-k2 float when their code bit is off. The whole-detector and code-scale decks now hold the
+pulser's state with ref low (PUL_IC) while the operating point is solved, as R2_IC does for the
+divide-by-2; no shunt is added. The deck of the failed run (vctl 0.350481 V) then solves its operating
+point in 0.6 s.
+
+**What was cut.**
+
+| deck | before: ns / points | after: ns / points | what changed |
+|---|---|---|---|
+| det_pre | 23.7 / 12391 | 13.0 / 6775 | 12 walk cycles, not 24: the held zero moved by 0.006 rad, the held common mode by 4-6 mV |
+| det_scale | 13.4 / 7522 | 13.4 / 7522 | - |
+| det_whole | 28.9 / 15426 | 24.3 / 13114 | cycles of 0.8 ns (as det_scale), not 1.2 ns: 5 ring periods a cycle, not 6 |
+| det2_pre | 21.6 / 11370 | 12.0 / 6286 | 12 walk cycles, not 24 |
+| det2_whole | 30.1 / 16053 | 22.1 / 12044 | 0.8 ns cycles |
+| divider | 19.9 / 10232 | 17.4 / 9018 | 2N + 33 ring periods after div_rst's fall, not 2N + 44 (the first rise comes after 29 at every corner); a deck without two rises reruns at 2N + 44 |
+| detector and divider | 72994 | 54759 (-25 %) | |
+
+Time points at tt, "before" from the first round's run (/tmp/cost/full_tt, 18:37-18:48 UTC), "after" from
+the final run below.
+
+Two cuts were tried and dropped. Placing the second curve's phases about the first curve's lock point
+estimate, with a pre-run of 8 cycles that gave only the ring's edges, moved its points near zero by up to
+0.045 rad; the table's chord between points then differed from the uncut one by up to 12 % of a 60 aC
+charge at -0.04 rad, and its slope over +-0.05 rad by 6 % (ff). The divider run inside det_whole (its
+input inverters in place of p2/n2's loads) did not save time: that deck's time per point rose by about
+the divider deck's own (tt, 19:38-19:47 UTC: det_whole 198 s with the divider, against 84 s and a 38 s
+divider deck apart at 19:29-19:36).
+
+**Parts.** Wall seconds / ngspice CPU seconds, as `all_tables` logs them.
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pump_window | 2/2 | 2/2 | 2/2 | 2/2 | 3/3 | 3/3 |
+| ring | 141/134 | 156/149 | 190/182 | 203/194 | 138/132 | 142/136 |
+| detector | 418/415 | 270/269 | stopped | 252/250 | 458/454 | 273/271 |
+| divider | 63/62 | 72/71 | - | 66/65 | 84/83 | 74/73 |
+| deadzone | 44/44 | 44/43 | - | 38/38 | 36/36 | 44/44 |
+| all | 668 | 544 | - | 561 | 719 | 536 |
+
+Before: the first round's runs (above; ss stopped in det2_whole after ring 190 s and the detector's
+first curve). After: the final runs, `python3 benches/model.py --corner C --tables-only --out
+/tmp/cost2/final_C --dir /tmp/cost2/run_final_C` for C = tt, ss, ff, side by side, 19:57-20:07 UTC
+2026-12-20; load average 3.0 (these three runs; 8 cores). The per-point cost varied by up to 2x between
+runs of the same deck in this hour (det_pre at tt: 2.9 ms a point at 19:30, 5.8 ms at 19:49, same load
+average), so the points are the measure to trust. The same decks, except det2_pre at 8 walk cycles (now
+12), ran at tt in 435 s (19:29-19:36 UTC, three corners side by side: pump_window 2, ring 148, detector
+212, divider 38, deadzone 35). The uncut detector part at ss, run alone at 20:08-20:16 UTC for the
+comparison below, took 402 s.
+
+**How far the tables moved.** Final tables against the uncut code at the same corner: at tt and ff the
+first round's runs (/tmp/cost/full_C, 18:37-18:50 UTC, the same blocks, without PUL_IC); at ss, where that
+code stopped, the uncut detector and divider with PUL_IC on the final run's ring table (/tmp/cost2/uncut_ss,
+20:08-20:16 UTC). Charges of code 3, each table interpolated linearly in phase as the model does; the other
+codes are scaled copies of it and move alike.
+
+| figure | tt | ss | ff | use tolerates |
+|---|---|---|---|---|
+| detector.csv, 0.2-0.3 rad either side, worst | 0.56 % | 1.36 % | 0.28 % | 2 % |
+| detector.csv, +-0.05 and +-0.1 rad, worst | 1.65 % | 4.01 % | 0.97 % | 2 % |
+| detector.csv, slope over +-0.05 rad | -0.03 % | +0.57 % | -0.84 % | 2 % |
+| detector2.csv, 0.2-0.3 rad either side, worst | 0.38 % | 0.56 % | 0.52 % | 2 % |
+| detector2.csv, +-0.05 and +-0.1 rad, worst | 0.70 % | 1.37 % | 3.14 % | 2 % |
+| detector2.csv, slope over +-0.05 rad | +0.17 % | -0.69 % | +3.03 % | 2 % |
+| lock_phase_rad, lock_phase2_rad | -0.0001, +0.0001 rad | -0.0023, +0.0000 rad | -0.0003, -0.0010 rad | 0.01 rad |
+| div_delay_s, div_first_extra_s | -0.034, -0.009 ps | +0.087, +0.086 ps | +0.074, +0.021 ps | 1 ps |
+| div_first_edges | 29, 29 | 29, 29 | 29, 29 | equal |
+| pul_start_s | -0.001 ps | +0.001 ps | -0.008 ps | 1 ps |
+| ring.csv, pump.csv | identical | identical | identical | |
+
+The phases of the cut tables' points moved by 0.007-0.03 rad against the uncut ones (the shorter walk's
+lock point estimate, 0.006 rad, and the shorter cycles' placement). Near zero the charge bends between
+points 0.03-0.04 rad apart, so a table's chord there depends on where its points fall: at ff the cut
+tables' points near zero lie 2-5 % (1-3 aC) beyond the uncut tables' chords, in both curves, while points
+that fall within 0.01 rad of an uncut one agree within 0.3-1.5 %. That is the uncut table's own
+resolution near zero; the second curve at ff is over 2 % by it (3.1 % at -0.05 rad), and points at
++-0.015 rad in DET_PHASES might hold it (two cycles, about 2 ns a curve; not tried). At ss the first
+curve moved as a whole by about 3 aC near zero (+4.0 % at -0.05 rad, +3.4 % at +0.05 rad, its slope by
++0.6 %): its zero moved by 0.0023 rad, which the phase axis takes up as lock_phase_rad.
+
+`model/blumodel --tables` (by hand, 2026-12-20), bw_mhz for N = 16..20:
+
+| tables | tt | ss | ff |
+|---|---|---|---|
+| uncut | 20.03, 19.43, 22.36, 23.91, 22.95 | 17.26, 18.19, 20.46, 18.39, 18.83 | 18.78, 19.72, 21.18, 22.21, 23.52 |
+| final (cut) | 20.05, 19.36, 22.31, 23.97, 22.76 | 17.10, 18.01, 20.32, 18.46, 18.82 | 18.95, 19.76, 21.13, 22.14, 23.57 |
+| tests/cases/tables (committed) | 19.33, 17.95, 20.71, 22.47, 20.83 | 16.99, 17.90, 20.22, 18.23, 18.62 | 20.04, 20.24, 21.27, 22.22, 23.42 |
+
+The committed tables predate the second detector curve and the pump's sram switches.
