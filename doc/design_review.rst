@@ -21,7 +21,7 @@ a pending key is the row under which signoff/pending lists it.
      - Two-phase acquisition (narrow window, pulser off, then wide window, pulser on); wide window between
        T_vco/2 + 50 ps and 1.5 T_vco; ports pulser en and dzd narrow.
      - dzd deck benches/dzd_windows.sp (both windows, ``make blocks``); the model's divider-delay sweep
-       (``make model-cases``). Model case R1 on the committed tables (``make model-cases``, 2026-12-20): every N and 8 delays over a VCO period end with no pump activity, lock high and |e| <= t_dz - 50 ps, least margin 12.4 ps (tt). Met in the model; the transistor loop at ss shows the case (the pump fires at every comparison against the sampler, doc/loop.md), from the bench's start: open with blusampler:spec:lock_corners.
+       (``make model-cases``). Model case R1 on the committed tables (``make model-cases``, 2026-12-20): every N and 8 delays over a VCO period end with no pump activity, lock high and |e| <= t_dz - 50 ps, least margin 12.4 ps (tt). Met in the model. The transistor loop at ss that looked like this case (the pump firing at every comparison, clean-clone sign-off of commit ca80cc1) was not it: the bench released pfd_rst in ref's low phase, where the PFD fired a false up pulse at 105 C, and the idle pump leaked 0.36 uA into the filter (doc/loop.md). With pfd_rst released after ref's edge as the logic does and sram pump switches, bench loop in the clean-clone sign-off of commit e57c0ea reads tie_pp_ps 1.63 / 1.36 / 11.5 ps at tt / ss / ff with no pump pulse in the window at ss. The PFD and the reference divide-by-2 still misbehave if pfd_rst is ever released while ref is low; the logic releases it only from ref-domain flops (doc/failures.md).
    * - R2
      - A 20 MHz crossover gives a 33 MHz closed-loop bandwidth; a typical trim table cannot follow the corners.
      - high
@@ -36,7 +36,7 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built. Bench agree (clean-clone sign-off of commit ca80cc1): step_error_pct 55.1 at tt and 36.2 at ff, a cycle slip at ss: unmet (pending blusampler:spec:agreement).
+       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree by hand on 2026-12-20: step_error_pct 7.3 at tt, 9.9 at ff, 22.7 at ss (three recorded attempts at ss); in the clean-clone sign-off of commit e57c0ea it passed its 30-minute time-out at every corner. Unmet at ss (pending blusampler:spec:agreement).
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
@@ -96,7 +96,7 @@ a pending key is the row under which signoff/pending lists it.
      - high
      - I_v Rz K_v >= 2e9 1/s, then a junction pump of about 3 I_v (cp's second output into the Rz-Cz
        junction).
-     - model case S2 prints the decay rate beside relock_ns. Pump at 81 uA into vctl and 417 uA into the junction (I_v Rz K_v >= 2e9 1/s at every corner); the decay rate is 59-70 per us, but relock still misses (R4).
+     - model case S2 prints the decay rate beside relock_ns. Pump at 76-80 uA into vctl and 5.14 times that into the junction after its switches became sram devices (I_v Rz K_v >= 2e9 1/s at every corner); the decay rate is 58-67 per us (``make model-cases`` on the tables of commit 68fe5fd), but relock still misses (R4).
    * - S3
      - A band chosen at one temperature need not hold lock over 0-105 C.
      - high
@@ -106,7 +106,7 @@ a pending key is the row under which signoff/pending lists it.
      - The ring misses 4.0-5.0 GHz at ss 105 C and ff 0 C; the loop cannot lock there.
      - high
      - Architecture section 4: the bank and tail sized for the worst ratio and hardest temperature.
-     - vco rows at every corner and both temperatures; lock_corners and the spurs. vco rows met at all six corner-temperature points (doc/ring.md). Bench loop (clean-clone sign-off of commit ca80cc1): tie_pp_ps 1.78 / 33.9 / 10.6 ps at tt / ss / ff, spurs met at every corner; lock at ss unmet (pending blusampler:spec:lock_corners).
+     - vco rows at every corner and both temperatures; lock_corners and the spurs. vco rows met at all six corner-temperature points (doc/ring.md). Bench loop (clean-clone sign-off of commit e57c0ea): tie_pp_ps 1.63 / 1.36 / 11.5 ps at tt / ss / ff, spur_dbc -49.3 / -44.9 / -54.4 dBc, spur_half_dbc -61.1 / -68.7 / -49.6 dBc. Met.
    * - F2
      - The loop bench started on the lock point and read 8.04 ps with the pulser disabled: the row passed
        with no phase loop.
@@ -157,7 +157,7 @@ a pending key is the row under which signoff/pending lists it.
      - The loop and agree decks at 10 s per simulated ns cost 152 core-minutes.
      - medium
      - The deck at <= 6 s per simulated ns; the sign-off within 220 core-minutes and 35 minutes on 8 cores.
-     - runtime_s of every bench; the whole sign-off's wall time. The deck at 7.7-9.1 s/ns, not 6 (pending run-cost-deck).
+     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit e57c0ea: 56.9 min on 8 cores and 200.7 core-minutes, the deck at 9.2-9.4 s/ns under load, bench agree over its 30-minute time-out; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). Unmet (pending run-cost-deck).
    * - G4
      - A tail sized for step plus drift triples K_v, and the bandwidth with it.
      - high

@@ -28,25 +28,25 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-20 16:53 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ca80cc1, whose circuits, benches and configuration are this commit's, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN; run by .ci/run in a clean clone of commit e57c0ea, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
 | tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.33207; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.64648 | met |
 | tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.82289; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.2154 | met |
 | band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 118.56; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 194.8 | met |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 19.3274; tt: 17.9519; tt: 20.7111; tt: 22.47; tt: 20.8278; ss: 16.9896; ss: 17.9048; ss: 20.224; ss: 18.2298; ss: 18.6235; ff: 20.0429; ff: 20.2354; ff: 21.2656; ff: 22.223; ff: 23.4201 | met |
-| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.06393; tt: 1.11009; tt: 1.00561; tt: 0.947348; tt: 0.990235; ss: 0.890731; ss: 0.860559; ss: 0.798924; ss: 0.851097; ss: 0.839869; ff: 1.31842; ff: 1.30302; ff: 1.2547; ff: 1.20978; ff: 1.15859 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.756; tt: 0.76; tt: 0.748; tt: 0.796; ss: 0.896; ss: 0.872; ss: 0.944; ss: 0.72; ss: 0.824; ff: 0.796; ff: 0.8; ff: 0.78; ff: 0.776 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 142.574; tt: 141.414; tt: 134.653; tt: 185.859; tt: 130.693; tt: 202.02; tt: 138.614; tt: 161.616; tt: 194.059; tt: 226.263; ss: 336.634; ss: 424.242; ss: 491.089; ss: 323.232; ss: 297.03; ss: 331.313; ss: 166.337; ss: 157.576; ss: 161.616; ff: 194.059; ff: 169.697; ff: 201.98; ff: 209.901; ff: 213.861; ff: 205.941; ff: 165.657 | pending (signoff/pending) |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 142.574; tt: 141.414; tt: 134.653; tt: 185.859; tt: 130.693; tt: 202.02; tt: 138.614; tt: 161.616; tt: 194.059; tt: 226.263; ss: 336.634; ss: 424.242; ss: 491.089; ss: 323.232; ss: 297.03; ss: 331.313; ss: 166.337; ss: 157.576; ss: 161.616; ff: 194.059; ff: 169.697; ff: 201.98; ff: 209.901; ff: 213.861; ff: 205.941; ff: 165.657 | stretch |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 20.0504; tt: 19.36; tt: 22.3064; tt: 23.9706; tt: 22.7582; ss: 17.095; ss: 18.0091; ss: 20.3228; ss: 18.4636; ss: 18.8234; ff: 18.9544; ff: 19.7558; ff: 21.1266; ff: 22.144; ff: 23.5698 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.01628; tt: 1.05097; tt: 0.955046; tt: 0.90936; tt: 0.937443; ss: 0.902826; ss: 0.848934; ss: 0.756138; ss: 0.853263; ss: 0.817074; ff: 1.36569; ff: 1.31559; ff: 1.25112; ff: 1.20687; ff: 1.15376 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.74; tt: 0.744; tt: 0.768; ss: 0.84; ss: 0.72; ss: 0.712; ss: 0.848; ff: 0.784; ff: 0.808; ff: 0.804; ff: 0.788; ff: 0.78 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 153.535; tt: 210.101; tt: 206.061; tt: 181.818; tt: 214.141; ss: 289.109; ss: 400; ss: 166.337; ss: 173.737; ss: 315.152; ss: 158.416; ss: 161.616; ff: 201.98; ff: 177.778; ff: 213.861; ff: 169.697; ff: 221.782; ff: 225.743; ff: 165.657 | pending (signoff/pending) |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 153.535; tt: 210.101; tt: 206.061; tt: 181.818; tt: 214.141; ss: 289.109; ss: 400; ss: 166.337; ss: 173.737; ss: 315.152; ss: 158.416; ss: 161.616; ff: 201.98; ff: 177.778; ff: 213.861; ff: 169.697; ff: 221.782; ff: 225.743; ff: 165.657 | stretch |
 | jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | — | pending (signoff/pending) |
 | jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | — | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.784 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.784; ss: 33.94; ff: 10.648 | pending (signoff/pending) |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -48.47; ss: -46.07; ff: -55.95 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -61.53; ss: -39.52; ff: -50.58 | met |
-| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.886 | met |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.627 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.627; ss: 1.363; ff: 11.539 | met |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -49.26; ss: -44.93; ff: -54.36 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -61.12; ss: -68.67; ff: -49.61 | met |
+| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.884 | met |
 | agreement | agree.step_error_pct | ≤ 20 % | model against schematic | — | pending (signoff/pending) |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | — | pending (signoff/pending) |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | — | pending (signoff/pending) |
@@ -61,17 +61,20 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 16:53 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` took 43.9 minutes on 8 cores and about 198 core-minutes of user CPU (faults
-included); the budget is 35 minutes and 220 core-minutes (signoff/pending, run-cost-deck).
+That clean-clone `.ci/run` took 56.9 minutes on 8 cores and 200.7 core-minutes of user CPU (faults
+included), with one other simulation beside it; the budget is 35 minutes and 220 core-minutes
+(signoff/pending, run-cost-deck). In it bench agree passed its 30-minute time-out at every corner and gave
+no value; run by hand on the same code it reads step_error_pct 7.3 at tt, 9.9 at ff and 22.7 at ss
+(doc/agree.md).
 
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
-benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of the first loop's tt run
-(the first ring and detector, sign-off run of commit e704341), not yet redrawn for the repaired blocks.
-The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop and agree benches in
-doc/loop.md, the relock attempts in doc/relock.md, the design review's findings in doc/design_review.rst.
-The behavioural-to-transistor swap is recorded in doc/swaps.md, the time-step comparison in
-doc/stepcheck.md.
+benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the
+clean-clone sign-off above (drawn by benches/plot_lock.py from that run's folder).
+The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in doc/loop.md, the
+agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the block tables' run cost in
+doc/cost.md, the design review's findings in doc/design_review.rst. The behavioural-to-transistor swap is
+recorded in doc/swaps.md, the time-step comparison in doc/stepcheck.md.
 
 ## Set-up and use
 
@@ -95,6 +98,7 @@ Other targets (CORNER=tt, ss or ff where a corner applies):
 | `make blocks` | the block decks (dead-zone windows R1, start-up R10, divider, pump, detector, bias), then the vco bench |
 | `make vco` | the oscillator bench |
 | `make test` | the short tests with known answers (meas/, model/) |
+| `make searchstep` | one band-search step on transistors: the divider's count against the model's (S1), vctl against vmid (R6); by hand (doc/logic.md) |
 | `make behav-loop`, `make swaps` | the loop on behav/, and the behavioural-to-transistor swap (doc/swaps.md) |
 | `make stepcheck`, `make plots` | the 1/2/4 ps step comparison (doc/stepcheck.md); the PNG plots in doc/ |
 
@@ -118,4 +122,4 @@ that all that failed stands in signoff/pending with its reason; that is not sign
 | tests/ | cases/ (block tables, synthetic tables), faults/ (planted-bug patches) |
 | meas/ | blumeas, the C++ measurement tool (raw files, edges, timing error, spur DFT, jitter), with tests |
 | signoff/ | the configuration, the locked limits copy, the pending list |
-| doc/ | conventions, design failures, the design review (design_review.rst), ring, logic, loop, relock notes, plots |
+| doc/ | conventions, design failures, the design review (design_review.rst), ring, logic, loop, agree, relock and run-cost notes, plots |

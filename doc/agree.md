@@ -73,6 +73,21 @@ frequency residual at tt, a phase offset at ff, and the 1.33 ns misalignment of 
 | 5 | as 4, with `rshunt=1e12` in the deck's options | tables of `python3 benches/model.py --agree --corner tt --dir /tmp/agree/run1_tt`, then `benches/agree.py --corner tt --tables /tmp/agree/run1_tt/tables --dir /tmp/agree/run2_tt` through a scratch wrapper that adds the divide-by-2's reset .ic to bench loop's reference-driver deck (that deck failed its operating point) | 7.3 | - | met. Start check: -2.05e-4 and -0.016 rad, then +4.1e-6 and +0.021 rad. The model and the deck now take the same correction each cycle (1.9-2.0 ps in the first cycles) and their difference stays at +0.45 to +0.72 ps over the whole window: e_tr before the step still carries the ring's start-up (-2.5 ps at 1 ns, 0.6 ps at 4 ns; agree_pre_pp_ps 3.53), so its 1-5 ns mean sits 0.6 ps under its level at the step |
 | 6 | the charge windows of the detector table no longer take in the next cycle's pulse (characterise.py, _place) | `python3 benches/model.py --corner ff --tables-only --out /tmp/agree/tab4_ff`, the model on it against run 4's deck | - | 9.9 | the point at -1.1 rad now reads 1.55e-16 C (was 2e-18 C); the step's range of the curve is unchanged |
 
+At ss (N = 20, band 15), on the tables of commit 68fe5fd (`python3 benches/model.py --corner ss --tables-only
+--out DIR`, copied to tests/cases/tables/ss), with bench loop's repaired start (pfd_rst after ref's edge) and
+the sram pump:
+
+| # | change | run (date 2026-12-20) | ss | what it showed |
+|---|---|---|---|---|
+| 0 | none | clean-clone sign-off of commit ca80cc1 | slip | a false up pulse at the PFD's release (bench loop's start, doc/loop.md) |
+| 7 | attempts 1-6 and the repaired start | `python3 benches/agree.py --corner ss --tables DIR --dir /tmp/lead/agree_ss2` | 22.7 | start check +8.3e-6, 0.017 rad; e_tr before the step rises from -3.4 to +1.6 ps over 1-5 ns (the ring's start-up), agree_pre_pp_ps 4.92. After the step e_tr follows the model within 1 ps to 50 ns (10.1 against 10.8 ps), then falls to 8.0 ps at 150 ns while the model holds 10.3: the largest gap, -2.27 ps, is at the window's end |
+| 8 | + the Rz-Cz junction started at vctl + I_z Rz, I_z measured in the check runs (the idle pump's leakage into the junction, 23.7 nA at ss, holds the junction 0.34 mV above vctl at lock; started at vctl it settles over Rz Cz, about 90 ns) | the same command, `--dir /tmp/lead/agree_ss3`, with that change in benches/agree.py (not kept) | 33.6 | the late drift fell (-0.94 ps at 150 ns) but the start check left -0.044 rad and +14.8e-6, and e_tr rose more slowly than the model (1.4 against 2.1 ps at 10 ns, 6.0 against 9.4 at 30 ns); reverted |
+
+The row is met at tt and ff and missed at ss by these three recorded attempts; the best ss figure is
+attempt 7's 22.7 %, the code of the sign-off. What is left at ss is the start: the ring's own start-up in
+the 1-5 ns before the step, the junction's offset from the idle pump's leakage (which the model does not
+carry), and a start check that converges by about half a residual a run.
+
 Runs 4 and 5 used the tables with the faulty -1.1 rad point (run 6's fix came after); the step never
 reaches that phase. Run 4 ran without `rshunt`, which only helps the operating point.
 
@@ -94,12 +109,11 @@ before this change).
 
 ## Still open
 
-- ss: not run here; its deck slipped a cycle in the sign-off run (bench loop's start).
-- Bench loop's reference-driver deck (benches/loop.py, driver_delays) failed its operating point at tt on
-  the new tables (vctl moved by 0.05 mV); it needs the divide-by-2's reset state held while the operating
-  point is solved, as the detector decks now do. Until then the bench can stop there at any corner.
-- Run cost: the two check runs add about 26 ns of whole deck, detector2.csv about 2 min of tables; bench
-  agree took 2398 s at ff (tables 540 s, deck 9.7 s of CPU per ns beside another run) against the
-  architecture's 16 core-min.
-- The residual 0.6 ps at tt is the ring's start-up inside the specification's 1-5 ns pre-step window; a
-  deck started with the ring's internal nodes (tail, band plates) at their running levels would take it out.
+- ss: 22.7 % at best (attempts 0, 7 and 8 above), over the 20 % row.
+- Run cost: the two check runs add about 26 ns of whole deck and the second curve about 2 min of tables;
+  bench agree takes 27-40 min a corner on a loaded machine against the architecture's 16 core-min.
+- The model carries no pump leakage; at ss the idle pump's 24 nA into the junction is a steady load that
+  the transistor loop holds with a static phase offset (about 0.14 rad, from K_d at pw 3).
+- The ring's start-up inside the specification's 1-5 ns pre-step window moves e_tr by 3.5-4.9 ps at tt
+  and ss; a deck started with the ring's internal nodes (tail, band plates) at their running levels would
+  take it out.

@@ -234,4 +234,22 @@ curve moved as a whole by about 3 aC near zero (+4.0 % at -0.05 rad, +3.4 % at +
 | final (cut) | 20.05, 19.36, 22.31, 23.97, 22.76 | 17.10, 18.01, 20.32, 18.46, 18.82 | 18.95, 19.76, 21.13, 22.14, 23.57 |
 | tests/cases/tables (committed) | 19.33, 17.95, 20.71, 22.47, 20.83 | 16.99, 17.90, 20.22, 18.23, 18.62 | 20.04, 20.24, 21.27, 22.22, 23.42 |
 
-The committed tables predate the second detector curve and the pump's sram switches.
+The committed tables of that day predated the second detector curve and the pump's sram switches; the
+final (cut) tables above are now tests/cases/tables (commit 68fe5fd).
+
+## The sign-off run
+
+`.ci/run` in a clean clone of commit e57c0ea (2026-12-20, 20:20-21:17 UTC, one other ngspice run beside it
+most of the time): 56.9 min on 8 cores, 200.7 core-minutes of user CPU; spec 2335 s, faults 1004 s.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 177 / 162 s | 203 / 190 s | 166 / 163 s |
+| model | 534 s | 574 s | 517 s |
+| loop | 1622 s (9.37 s/ns) | 1594 s (9.16) | 1602 s (9.29) |
+| agree | over its 30-minute time-out | the same | the same |
+
+Bench agree at tt spent 8.5 min on the tables, about 24 min on the lean phase runs and the two check
+runs; its deck had reached 93 of its 156 ns when its log last moved (21:12 UTC), past the time-out. Its cost and the loop deck's, about 9 s of
+CPU a simulated ns on a loaded machine against the 6 of architecture section 9, are what stands between
+the sign-off and its 35 minutes.

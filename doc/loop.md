@@ -41,6 +41,7 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `python3 benches/loop.py --corner ss --dir /tmp/ss-lock/loop2_ss`, 2026-12-20, the same and the pump's sram switches | ss, N = 20, band 15, pw 3 | 1.363 | -44.93 | -68.67 | 0.666 | 10.08 | 1656 |
 | `python3 benches/loop.py --corner tt --dir /tmp/ss-lock/loop2_tt`, the same | tt, N = 20, band 11, pw 3 | 1.634 | -49.23 | -60.96 | 0.884 | 11.45 | 1865 |
 | `python3 benches/loop.py --corner ff --dir /tmp/ss-lock/loop2_ff`, the same | ff, N = 16, band 0, pw 3 | 11.537 | -54.51 | -49.58 | 1.238 | 11.88 | 1958 |
+| bench loop in the clean-clone sign-off of commit e57c0ea (2026-12-20) | tt / ss / ff | 1.627 / 1.363 / 11.539 | -49.26 / -44.93 / -54.36 | -61.12 / -68.67 / -49.61 | 0.884 (tt) | 9.37 / 9.16 / 9.29 | 1622 / 1594 / 1602 |
 
 The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
 (9.2-11.9 s/ns) and run times are not the deck's own cost.
