@@ -422,7 +422,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   sub-mV changes of a source.** Cause: nodes without a DC path, the divide-by-2's dynamic nodes and the
   internal nodes of MOS capacitors. Fix: the detector decks hold the divide-by-2's reset state while the
   operating point is solved; agree's whole deck adds rshunt 1e12 Ohm. Bench loop's reference-driver deck
-  failed the same way at tt: open.
+  failed the same way at tt; it now holds the divide-by-2's reset state too.
 
 ## Block tables, run cost, second round (benches/characterise.py; doc/cost.md)
 
@@ -433,3 +433,12 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   1 TOhm rshunt barely defines them. Fix: the whole-detector and code-scale decks hold the pulser's state
   with ref low (every stage, k0-k2 at x's 0 V) while the operating point is solved (PUL_IC, as R2_IC for the
   divide-by-2); the deck then solves its operating point in 0.6 s at ss.
+
+## Bench agree at ss
+
+- **At ss bench agree read 22.7 % (limit 20 %): after the step the deck's timing error fell from 10.1 ps at
+  50 ns to 8.0 ps at 150 ns while the model held 10.3 ps.** Cause, in part: the idle pump's 24 nA into the
+  Rz-Cz junction, which the model does not carry, holds the locked junction 0.34 mV above vctl; the deck
+  starts it at vctl and it settles over Rz Cz (about 90 ns). Fix tried: the junction started at
+  vctl + I_z Rz with I_z from the check runs; the drift fell but the start check then left 0.044 rad and
+  15 ppm, and the figure rose to 33.6 %, so it was not kept (doc/agree.md). Open.
