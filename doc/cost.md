@@ -249,7 +249,9 @@ most of the time): 56.9 min on 8 cores, 200.7 core-minutes of user CPU; spec 233
 | loop | 1622 s (9.37 s/ns) | 1594 s (9.16) | 1602 s (9.29) |
 | agree | over its 30-minute time-out | the same | the same |
 
-Bench agree at tt spent 8.5 min on the tables, about 24 min on the lean phase runs and the two check
-runs; its deck had reached 93 of its 156 ns when its log last moved (21:12 UTC), past the time-out. Its cost and the loop deck's, about 9 s of
+Bench agree at tt spent 8.5 min on the tables, 2.2 min on the reference-driver deck and three lean phase
+runs, 4.6 min on the two check runs (140 s of ngspice each), and its deck had reached 93 of its 156 ns
+(9.4 s of CPU a ns) when the 30-minute time-out stopped it at 20:54:51 UTC: the whole bench needs about
+40 min on a loaded machine. Its cost and the loop deck's, about 9 s of
 CPU a simulated ns on a loaded machine against the 6 of architecture section 9, are what stands between
 the sign-off and its 35 minutes.
