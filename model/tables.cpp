@@ -202,38 +202,25 @@ Tables load_tables(const std::string& dir) {
         }
     }
 
-    // detector.csv
-    {
-        std::string p = dir + "/detector.csv";
+    // detector.csv, and detector2.csv (optional): the detector again at a second vctl of the same band
+    auto read_detector = [](const std::string& p, Curve (&det)[8]) {
         for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
             double c = number(p, ln, f[0]);
             if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
             double ph = number(p, ln, f[1]);
             if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
-            t.det[(int)c].x.push_back(ph);
-            t.det[(int)c].y.push_back(number(p, ln, f[2]));
+            det[(int)c].x.push_back(ph);
+            det[(int)c].y.push_back(number(p, ln, f[2]));
         }
-        for (int c = 0; c < 8; ++c) finish_curve(t.det[c], p, "pw " + std::to_string(c));
-    }
-
-    // detector2.csv (optional): the detector again at a second vctl of the same band
-    {
-        std::string p = dir + "/detector2.csv";
-        if (std::ifstream(p).good()) {
-            for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
-                double c = number(p, ln, f[0]);
-                if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
-                double ph = number(p, ln, f[1]);
-                if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
-                t.det2[(int)c].x.push_back(ph);
-                t.det2[(int)c].y.push_back(number(p, ln, f[2]));
-            }
-            for (int c = 0; c < 8; ++c) finish_curve(t.det2[c], p, "pw " + std::to_string(c));
-            t.det_vctl = t.key("det_vctl_v");
-            t.det2_vctl = t.key("det2_vctl_v");
-            if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
-                fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
-        }
+        for (int c = 0; c < 8; ++c) finish_curve(det[c], p, "pw " + std::to_string(c));
+    };
+    read_detector(dir + "/detector.csv", t.det);
+    if (std::ifstream(dir + "/detector2.csv").good()) {
+        read_detector(dir + "/detector2.csv", t.det2);
+        t.det_vctl = t.key("det_vctl_v");
+        t.det2_vctl = t.key("det2_vctl_v");
+        if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
+            fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
     }
 
     // pump.csv
