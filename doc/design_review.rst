@@ -36,7 +36,7 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree by hand on 2026-12-20: step_error_pct 7.3 at tt, 9.9 at ff, 22.7 at ss (three recorded attempts at ss); in the clean-clone sign-off of commit e57c0ea it passed its 30-minute time-out at every corner. Unmet at ss (pending blusampler:spec:agreement).
+       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit 86be663: step_error_pct 7.2 at tt, 12.0 at ff, 22.7 at ss (three recorded attempts at ss, doc/agree.md). Unmet at ss (pending blusampler:spec:agreement).
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
@@ -157,7 +157,7 @@ a pending key is the row under which signoff/pending lists it.
      - The loop and agree decks at 10 s per simulated ns cost 152 core-minutes.
      - medium
      - The deck at <= 6 s per simulated ns; the sign-off within 220 core-minutes and 35 minutes on 8 cores.
-     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit e57c0ea: 56.9 min on 8 cores and 200.7 core-minutes, the deck at 9.2-9.4 s/ns under load, bench agree over its 30-minute time-out; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). Unmet (pending run-cost-deck).
+     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit 86be663: spec benches 52 min on 8 cores, the deck at about 9.3 s/ns, bench agree 41-43 min a corner; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). Unmet (pending run-cost-deck).
    * - G4
      - A tail sized for step plus drift triples K_v, and the bandwidth with it.
      - high

@@ -61,11 +61,8 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` took 56.9 minutes on 8 cores and 200.7 core-minutes of user CPU (faults
-included), with one other simulation beside it; the budget is 35 minutes and 220 core-minutes
-(signoff/pending, run-cost-deck). In it bench agree passed its 30-minute time-out at every corner and gave
-no value; run by hand on the same code it reads step_error_pct 7.3 at tt, 9.9 at ff and 22.7 at ss
-(doc/agree.md).
+That clean-clone `.ci/run` ran its spec benches in 3126 s (52 min) before its faults; the budget is 35 minutes and 220 core-minutes (signoff/pending, run-cost-deck). Bench agree
+took 41-43 minutes a corner in it.
 
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by

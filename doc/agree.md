@@ -109,7 +109,8 @@ before this change).
 
 ## Still open
 
-- ss: 22.7 % at best (attempts 0, 7 and 8 above), over the 20 % row.
+- The clean-clone sign-off of commit 86be663 (2026-12-20) read step_error_pct 7.2 at tt, 12.0 at ff and
+  22.7 at ss: met at tt and ff, missed at ss (attempts 0, 7 and 8 above).
 - Run cost: the two check runs add about 26 ns of whole deck and the second curve about 2 min of tables;
   bench agree takes 27-40 min a corner on a loaded machine against the architecture's 16 core-min.
 - The model carries no pump leakage; at ss the idle pump's 24 nA into the junction is a steady load that
