@@ -64,8 +64,8 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN
 That clean-clone `.ci/run` (commit e57c0ea) took 56.9 minutes on 8 cores and 200.7 core-minutes of user
 CPU; the budget is 35 minutes and 220 core-minutes (signoff/pending, run-cost-deck). In it bench agree
 passed its 30-minute time-out. In a second clean-clone run on commit 86be663 (time-out 60 minutes) bench
-agree read step_error_pct 7.2 at tt, 22.7 at ss and 12.0 at ff, in 41-43 minutes a corner; its spec
-benches took 3126 s.
+agree read step_error_pct 7.2 at tt, 22.7 at ss and 12.0 at ff, in 41-43 minutes a corner; that run took 72.0 minutes
+and 290.9 core-minutes (exit 0, SIGNOFF OPEN).
 
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
