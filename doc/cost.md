@@ -255,3 +255,54 @@ runs, 4.6 min on the two check runs (140 s of ngspice each), and its deck had re
 40 min on a loaded machine. Its cost and the loop deck's, about 9 s of
 CPU a simulated ns on a loaded machine against the 6 of architecture section 9, are what stands between
 the sign-off and its 35 minutes.
+
+## The whole deck: where its time goes
+
+The loop deck of the clean-clone sign-off of commit 86be663 (build/signoff/blusampler/spec/loop/tt/loop.sp,
+N = 20, band 11) run again for its first 10 ns with `.options acct` added, alone and then six variants side
+by side, one thread each (2026-12-20, 23:45-23:55 UTC, 8 idle cores before the runs):
+
+| figure | value |
+|---|---|
+| BSIM-CMG devices (ring 56, divider 118, detector 95, FLL 130, bias 24, outbuf 14, reference driver and spine 6) | 444 |
+| circuit equations | 1194 |
+| time points a ns (maximum step 2 ps) | 515 (1.3 % rejected) |
+| Newton iterations a time point | 3.31 |
+| load time (device evaluation) / factor / solve / truncation, share of the analysis | 89 / 5.5 / 1.4 / 2.7 % |
+| load time an iteration / a device evaluation | 5.25 ms / 11.8 us |
+| CPU a simulated ns, transient only | 10.0 s |
+
+The deck's cost is the product 444 devices x 3.31 iterations x 515 points a ns x 11.8 us. The linear
+solver is not where it goes, so KLU gains nothing; the device evaluation is the kit's compiled BSIM-CMG,
+which the sign-off loads as it is.
+
+Solver options, each on the same 10 ns (iterations, time points, transient CPU):
+
+| options (with method=trap) | iterations | points | rejected | CPU s |
+|---|---|---|---|---|
+| chgtol=1e-17 reltol=4e-3 (the benches') | 17032 | 5145 | 69 | 100.5 |
+| reltol=1e-2 | 16383 | 5046 | 0 | 101.6 |
+| reltol=4e-3 abstol=1e-10 vntol=1e-5 | 16755 | 5137 | 63 | 102.9 |
+| reltol=4e-3 abstol=1e-9 vntol=1e-4 | 16355 | 5115 | 48 | 96.0 |
+| chgtol=1e-16 reltol=4e-3 | 16741 | 5046 | 0 | 95.6 |
+| reltol=1e-3 | 21894 | 6523 | 828 | 127.2 |
+| chgtol=1e-17 reltol=4e-3 klu | 17033 | 5145 | 69 | 94.8 |
+
+No option moves the cost by more than 5 %: the step sits at its 2 ps maximum (doc/stepcheck.md: 3 ps saves
+16 % and moves the edges by 10 ps, 4 ps stops), and a time point takes about three iterations however loose
+the tolerances, which is near Newton's floor of two (a prediction and one check).
+
+Nor does any block slow the others' convergence. With the frequency loop's pfd, dzd and cp emptied (116
+devices fewer) the same 10 ns took 73.3 s with 17036 iterations, 27 % less time for 26 % fewer devices; with
+the divider's four 2/3 cells emptied (96 fewer), 80.9 s and 16795 iterations (same runs, same hour).
+
+So the deck's CPU a simulated ns follows its device count: the 6 s/ns of architecture section 9 needs about
+270 devices, 175 fewer than today. The 6.65 s/ns recorded for the first deck with the 69-transistor pulser
+(about 430 devices; doc/failures.md) is not reproduced by this per-device cost, which would put that deck
+near 9.7 s/ns. Three routes have been tried against the deck's cost: the lean pulser (172 to 48
+transistors), the maximum step (doc/stepcheck.md) and the solver options above. What is left is fewer
+devices in the blocks themselves, which moves every block table and figure of the loop.
+
+What that means for the sign-off: the six whole decks of bench loop and bench agree (150.5 and 156 ns) take
+about 8,500 s of CPU, 142 core-minutes, before any table, lean run or fault; bench agree's deck alone is
+about 24 minutes of one core, so the spec benches cannot end inside 35 minutes whatever else is cut.
