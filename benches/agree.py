@@ -5,9 +5,10 @@ error over the 150 ns after the step against the model's.
 
 agree(run, tables, state, n) is called by benches/model.py --agree with the model's locked state (the
 `name = value` lines of `model/blumodel --tables DIR --state N`, as a dict). It prints step_error_pct and
-returns it. The start is bench loop's (benches/loop.py, start_plan) with no offset: the ring within 2e-5 of
-N f_ref in a lean phase run with its real tap loads (up to three corrections), the sampler's hold edges on
-the ring's locking crossing, the reference through the same two inverters. The lean run holds ref low, so
+returns it. The start is bench loop's (benches/loop.py, start_plan) with no offset: the ring started from a
+snapshot of its settled state, within 2e-5 of N f_ref in a lean phase run with its real tap loads (up to
+three corrections), the sampler's hold edges on the ring's locking crossing, the reference through the same
+two inverters; the whole deck starts from the same snapshot. The lean run holds ref low, so
 its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
 short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and
 phase, and the deck starts again with both taken out (settle_start).
@@ -125,13 +126,17 @@ def settle_start(run, st, plan, n, blk, tag="agree_pre"):
 def transistor_step(run, st, n, blk, tag="agree"):
     """The whole deck started locked, the step at T_STEP; returns (t, e) arrays over the step's window,
     the deck's CPU seconds, the integration fallback flag and the plan (with the start check's residuals)."""
+    c0 = loop.cpu_children()
     plan = loop.start_plan(run, st, n, fast=0.0, offset=0.0, tol=LOCK_TOL, corrections=3, tag="agree_phase")
+    c1 = loop.cpu_children()
     loop.progress(f"agree: start {plan['f_start'] / (n * loop.F_REF) - 1:+.2e} from N f_ref")
     for i in range(CHECKS):
         plan, f_res, theta = settle_start(run, st, plan, n, blk, tag=f"agree_pre{i + 1}")
     plan["pre_f_residual"], plan["pre_theta"] = f_res, theta
+    c2 = loop.cpu_children()
     raw, cpu, fallback = loop.whole_deck_or_fallback(run, st, plan, n, t_stop=T_STOP, t_step=T_STEP, step=STEP,
                                                      tag=tag, options=OPTIONS)
+    loop.progress(f"agree: ngspice CPU: start {c1 - c0:.0f} s, checks {c2 - c1:.0f} s, deck {cpu:.0f} s")
     edges = np.array(run.edges(raw, "clk_out", run.vdd / 2, "rise", T_STEP - T_PRE, T_STEP + T_AFTER))
     if len(edges) < 100:
         raise BenchError(f"agree: only {len(edges)} output edges")

@@ -2,15 +2,18 @@
 """Bench loop: the whole transistor PLL at one corner, started off lock in phase and frequency
 (specification: tie_pp_ps, spur_dbc, spur_half_dbc, power_mw; architecture section 9; review F2, F5).
 
-1. The locked state (locked_state, the one place that changes when the model lands): band, pulse code and
-   filter voltages for N. Today a lean measurement of the ring at this corner (taps loaded by
-   benches/tapload.sp, vctl from a source) picks the lowest band whose frequency at mid-window reaches
-   N f_ref, then vctl by secant; K_v from a point 15 mV above. With the model: a lean characterisation of the
-   ring into a tables folder, then `model/blumodel --tables DIR --state N` (benches/model.py, model_state)
-   read through state_from_model, as bench agree does.
+1. The locked state (locked_state): band and pulse code from a lean run of the model's search at this
+   corner, `model/blumodel --tables DIR --search N` on a tables folder holding what the search reads: vmid,
+   the hold switch and the filter (benches/characterise.py, pump_table and filter_values), the divider's
+   timing (characterise's divider run at band 7, vmid) and the ring's frequency at vmid in each band the
+   model asks for (ring_freq: the ring, taps loaded by benches/tapload.sp, vctl from a source). Then vctl for
+   N f_ref in that band by secant; K_v from a point 15 mV above.
 2. The start (start_plan): vctl and the Rz-Cz junction moved by 5e-4 f / K_v, so the ring runs 5e-4 fast. A
-   lean phase run (the ring with its real tap loads: sampler, divider, buffer, spine) at that vctl checks the
-   frequency (one correction), and gives the ring's locking crossings and the divider's first edge.
+   lean deck (the ring with its real tap loads: sampler, divider in reset, buffer, spine) at that vctl runs
+   until the ring has settled and gives a snapshot of every net of the ring; a lean phase run from that
+   snapshot checks the frequency (one correction, with a new snapshot), and gives the ring's locking
+   crossings and the divider's first edge. The whole deck starts from the same snapshot, on the same
+   timeline, so the ring runs at its settled frequency and phase from t = 0.
 3. The reference: the bench's source drives ref through two tapload inverters (F5). A lean driver deck with
    ref's real loads (detector, reference divide-by-2) gives the delay from the source to the sampler's hold
    edge, so the hold edges land 25 ps after the ring's locking crossing: the ring leads and is fast, and an
@@ -24,17 +27,23 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 import time
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from characterise import R2_IC  # noqa: E402
 from spice import ROOT, BenchError, Run, figure, main  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_OF_CORNER = {"tt": 20, "ss": 20, "ff": 16}
-PW_CODE = 3            # nominal pulse code until the model's trim chooses it
+BLUMODEL = os.path.join(ROOT, "model", "blumodel")
+SEARCH_BAND0 = 7       # the logic's band from reset and its search's first step (doc/logic.md)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 START_FAST = 5e-4      # specification, tie_pp_ps: the ring starts 5e-4 fast
 REF_OFFSET = 25e-12    # and the reference's edges 25 ps off the lock point (hold edge after the crossing)
 FAST_TOL = 1e-4        # the lean phase run's frequency may miss 1 + START_FAST by this, else one correction
@@ -67,8 +76,8 @@ def bits(value, names):
     return "".join(f"V{n} {n} 0 {{{'vdd' if (value >> i) & 1 else '0'}}}\n" for i, n in enumerate(names))
 
 
-# Initial state of the taps, the same in the lean runs and the whole deck, so that the ring starts the
-# same way in both (the operating point is solved with these held, then released at t = 0).
+# Initial state of the taps: the kick that starts the ring from rest in the lean ring runs and the ring
+# snapshot deck (the operating point is solved with these held, then released at t = 0).
 def tap_ic(prefix):
     return (f".ic v({prefix}rp1)=0 v({prefix}rn1)={{vdd}} v({prefix}rp2)={{vdd}} v({prefix}rn2)=0 "
             f"v({prefix}rp3)=0 v({prefix}rn3)={{vdd}}\n")
@@ -162,23 +171,12 @@ X1 vdd 0 vctl b0 b1 b2 b3 leanring
     return run.blumeas("freq", raw, "x1.rp1", run.vdd / 2, 1.5e-9, 4.5e-9)[0]["freq_hz"]
 
 
-def choose_band(run, target, v_mid, tol=2e-4):
-    """Lowest band fast enough at the window's middle (binary, 4 steps), then vctl by secant, kept inside
-    0..vdd. Where no band and vctl reach the target at this corner, the nearest the ring gets is returned
-    with reached = False: the whole deck still runs, so that its rows are measured (unmet)."""
-    lo, hi = 0, 15
-    f_mid = {}
-    while lo < hi:
-        b = (lo + hi) // 2
-        f_mid[b] = ring_freq(run, b, v_mid, f"b{b}_mid")
-        if f_mid[b] >= target:
-            hi = b
-        else:
-            lo = b + 1
-    band = lo
-    if band not in f_mid:
-        f_mid[band] = ring_freq(run, band, v_mid, f"b{band}_mid")
-    v0, f0 = v_mid, f_mid[band]
+def choose_band(run, band, target, v_mid, f_mid, tol=2e-4):
+    """vctl for the target in the band the model's search chose, by secant from vmid (where the
+    ring runs f_mid), kept inside 0..vdd. Where the band does not reach the target at this corner, the
+    nearest it gets is returned with reached = False: the whole deck still runs, so that its rows are
+    measured (unmet)."""
+    v0, f0 = v_mid, f_mid
     v1 = v_mid - 0.05 if f0 >= target else v_mid + 0.05
     f1 = ring_freq(run, band, v1, f"b{band}_s0")
     for i in range(6):
@@ -198,20 +196,91 @@ def choose_band(run, target, v_mid, tol=2e-4):
     return band, v1, f1, reached
 
 
-def lean_ring_state(run, n):
-    """The state from the lean ring measurement (until the model lands)."""
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def write_ring(tables, f_vmid, vmid):
+    with open(os.path.join(tables, "ring.csv"), "w") as f:
+        f.write("band,vctl_v,freq_hz\n")
+        for b in sorted(f_vmid):
+            f.write(f"{b},{vmid:.6f},{f_vmid[b]:.6e}\n")
+
+
+def model_search(tables, n):
+    """`blumodel --tables DIR --search N`: (exit status, figures)."""
+    if not os.access(BLUMODEL, os.X_OK):
+        raise BenchError(f"{BLUMODEL} is missing or not executable (make -C model)")
+    r = subprocess.run([BLUMODEL, "--tables", tables, "--search", str(n)], capture_output=True, text=True)
+    if r.returncode not in (0, 3):
+        raise BenchError(f"blumodel --search {n} exited {r.returncode}: {r.stderr.strip()[-400:]}")
+    figs = {}
+    for line in r.stdout.splitlines():
+        m = FIGURE.match(line)
+        if not m:
+            raise BenchError(f"blumodel --search {n}: unparsed line {line!r}")
+        figs[m.group(1)] = float(m.group(2))
+    return r.returncode, figs
+
+
+def lean_search_state(run, n):
+    """The state from a lean run of the model's search (architecture section 9, loop row): the search's
+    tables measured at this corner, the band the model asks for measured at vmid until its search ends."""
+    import characterise as ch
     import window
     target = n * F_REF
-    progress("control window (gm cell, pump, bias)")
-    w_lo, w_hi = window.control_window(run)
-    progress(f"lean ring: band and vctl for {target / 1e9:.3f} GHz")
-    band, vctl, f, reached = choose_band(run, target, 0.5 * (w_lo + w_hi))
+    c0 = cpu_children()
+    tables = run.path("search_tables")
+    os.makedirs(tables, exist_ok=True)
+    progress("search tables: vmid, hold switch and control window (pump sweep), filter")
+    v, cur, vmid, _, hold_ohm, _ = ch.pump_table(run, tables)
+    w_lo, w_hi = (float(x) for x in window.window_from(v, cur))
+    rz, cz, cp, _ = ch.filter_values(run)
+    progress(f"search tables: ring band {SEARCH_BAND0} at vmid {vmid:.4f} V")
+    f_vmid = {SEARCH_BAND0: ring_freq(run, SEARCH_BAND0, vmid, f"b{SEARCH_BAND0}_vmid")}
+    progress(f"search tables: divider timing at band {SEARCH_BAND0}, vmid")
+    pre = ch.detector_prerun(run, SEARCH_BAND0, vmid, f_vmid[SEARCH_BAND0])
+    div = ch.divider_figures(run, SEARCH_BAND0, vmid, pre, pre["theta0"])
+    ch.write_blocks(tables, {"corner": run.corner, "f_ref_hz": F_REF, "vmid_v": vmid, "rz_ohm": rz, "cz_f": cz,
+                             "cp_f": cp, "hold_ohm": hold_ohm, "div_first_edges": div["div_first_edges"],
+                             "div_first_extra_s": div["div_first_extra_s"], "div_delay_s": div["div_delay_s"],
+                             "div_band": SEARCH_BAND0, "div_vctl_v": vmid, "lock_phase_est_rad": pre["theta0"],
+                             "vctl_lo_v": w_lo, "vctl_hi_v": w_hi})
+    model_s = 0.0
+    while True:
+        write_ring(tables, f_vmid, vmid)
+        rc, figs = model_search(tables, n)
+        model_s += figs.get("runtime_s", 0.0)
+        if rc == 0:
+            break
+        if "need_band" not in figs:
+            raise BenchError(f"blumodel --search {n} exited 3 without need_band")
+        b = int(figs["need_band"])
+        if b in f_vmid:
+            raise BenchError(f"blumodel --search {n} asks again for band {b}")
+        progress(f"model search (N = {n}) asks for band {b}: ring at vmid")
+        f_vmid[b] = ring_freq(run, b, vmid, f"b{b}_vmid")
+    need = ["search_band", "search_pw", "search_cal_fail", "search_steps"]
+    if any(k not in figs for k in need):
+        raise BenchError(f"blumodel --search {n} printed no {[k for k in need if k not in figs]}")
+    steps = int(figs["search_steps"])
+    bands = [int(figs[f"search_band_step{i}"]) for i in range(1, steps + 1)]
+    counts = [int(figs[f"search_count_step{i}"]) for i in range(1, steps + 1)]
+    band, pw, cal_fail = int(figs["search_band"]), int(figs["search_pw"]), int(figs["search_cal_fail"])
+    progress(f"model search (N = {n}): bands {bands} counted {counts}; band {band}, pw {pw}"
+             f"{', cal_fail' if cal_fail else ''} ({model_s:.2f} s in the model)")
+    search_cpu = cpu_children() - c0
+    progress(f"vctl for {target / 1e9:.3f} GHz in band {band} by secant from vmid")
+    band, vctl, f, reached = choose_band(run, band, target, vmid, f_vmid[band])
     f2 = ring_freq(run, band, vctl + KV_DV, f"b{band}_kv")
     kv = (f2 - f) / KV_DV
     if kv <= 0:
         raise BenchError(f"band {band}: K_v {kv:.3g} Hz/V at {vctl:.3f} V is not positive")
-    return dict(band=band, pw=PW_CODE, vctl=vctl, vz=vctl, f=f, kv=kv, reached=reached,
-                w_lo=w_lo, w_hi=w_hi, source="lean ring")
+    return dict(band=band, pw=pw, vctl=vctl, vz=vctl, f=f, kv=kv, reached=reached and not cal_fail,
+                w_lo=w_lo, w_hi=w_hi, vmid=vmid, source="model search", cal_fail=cal_fail,
+                search_bands=bands, search_counts=counts, search_cpu=search_cpu, model_s=model_s,
+                f_band_vmid=f_vmid[band], div=div)
 
 
 def state_from_model(s, tables):
@@ -250,27 +319,34 @@ def state_from_model(s, tables):
 
 
 def locked_state(run, n):
-    """The loop's locked state for N at this corner: band, pw, vctl, vz (the Rz-Cz junction), f, K_v there.
-    The one place that changes when the model lands: characterise the ring lean into a tables folder, then
-    return state_from_model(model.model_state(tables, n), tables), as bench agree does."""
-    return lean_ring_state(run, n)
+    """The loop's locked state for N at this corner: band and pw from the lean run of the model's search,
+    vctl, vz (the Rz-Cz junction), f and K_v there from the ring in that band."""
+    return lean_search_state(run, n)
 
 
 # ---------------------------------------------------------------- the start
-def phase_run(run, band, vctl, n, tag, t_end=T_PHASE):
-    """The ring with its real tap loads, the divider running from T_DIVREL, from the whole deck's initial
-    state, ref low (the sampler tracks). Returns the raw file (di: the sampled difference, inverted p less
-    inverted n), the divider's rising edges and the ring's frequency after T_FMEAS."""
-    taps = ["rp1", "rn1", "rp2", "rn2", "rp3", "rn3"]
-    body = SPINE + f"""
+TAPS = ["rp1", "rn1", "rp2", "rn2", "rp3", "rn3"]   # the ring's tap nets in the lean decks and in blusampler
+T_SNAP = 12e-9         # the snapshot deck's length: the ring's start-up (tail, band plates at 1 ns) is over
+SNAP_WIN = 4e-9        # its last two windows of this length are compared
+SNAP_TOL_F = 3e-6      # settled: the two windows' mean periods within this (under a sixth of agree's 2e-5)
+SNAP_TOL_A = 1e-3      # and p1's swing within this, V
+SNAP_RUNS = 3          # snapshot decks in a row, each from the last one's end, before the start fails
+
+
+def lean_phase_deck(run, band, vctl, n, ic, t_end, t_divrel, save, extra=""):
+    """The ring with its real tap loads (sampler, divider, buffer, spine), ref low (the sampler tracks), from
+    the initial state `ic`; the divider released at t_divrel, or held in reset where that is None."""
+    drst = (f"PWL(0 {{vdd}} {t_divrel:.15e} {{vdd}} {t_divrel + 20e-12:.15e} 0)" if t_divrel is not None
+            else "{vdd}")
+    return SPINE + f"""
 Vdd vdd 0 {{vdd}}
 Vdl vddl 0 {{vdd}}
 Vc vctl 0 {vctl:.6f}
 Vref ref 0 0
 {bits(band, ['b0', 'b1', 'b2', 'b3'])}{bits(n - 16, ['n0', 'n1', 'n2', 'n3'])}
-Vdrst div_rst 0 PWL(0 {{vdd}} {T_DIVREL:.15e} {{vdd}} {T_DIVREL + 20e-12:.15e} 0)
+Vdrst div_rst 0 {drst}
 .subckt leanphase vdd vss vctl b0 b1 b2 b3 n0 n1 n2 n3 div_rst div_out ref clk_out
-{ring_instance(run, taps)}
+{ring_instance(run, TAPS)}
 Xsam vdd vss ref rp1 rn1 sp sn sampler
 Xdiv vdd vss rp2 rn2 n0 n1 n2 n3 div_rst div_out divider
 Xbuf vdd vss rp3 rn3 clk_out outbuf
@@ -278,12 +354,91 @@ Xbuf vdd vss rp3 rn3 clk_out outbuf
 X1 vdd 0 vctl b0 b1 b2 b3 n0 n1 n2 n3 div_rst div_out ref clk_out leanphase
 Xsp vddl 0 clk_out spine
 Bd d1 0 V = v(x1.rp1) - v(x1.rn1)
-Bi di 0 V = v(x1.xsam.pi) - v(x1.xsam.ni)
-{tap_ic('x1.')}
-.options {OPTIONS}
+{extra}{ic}.options {OPTIONS}
 .tran 0.5p {t_end:.6e} 0 {MAXSTEP}
-.save v(d1) v(di) v(div_out)
+.save {save}
 """
+
+
+def ring_nodes(run):
+    """Every net of the ring's instance that no source drives, as named below the lean decks' and the whole
+    deck's X1: the six taps and the ring's internal nets (xring.vt, the band plates, ...). Its supplies,
+    vctl, the band bits and any bias port beyond architecture section 3's are driven, and left out."""
+    text = re.sub(r"\n\+", " ", open(run.netlist).read())
+    body = re.search(r"^\.subckt\s+ring\b(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise BenchError(f"{run.netlist}: no .subckt ring")
+    ports = subckt_ports(run.netlist, "ring")
+    nets = set()
+    for line in body.group(1).splitlines()[1:]:
+        tok = line.split(";")[0].split("$")[0].split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        kind = tok[0][0].upper()
+        if kind in "NM":
+            nets.update(tok[1:5])
+        elif kind in "RCLVIBDQ":
+            nets.update(tok[1:3])
+        elif kind == "X":
+            nets.update(t for t in tok[1:-1] if "=" not in t)
+        else:
+            raise BenchError(f"ring: element {tok[0]} of an unknown kind; its nets cannot be listed")
+    inner = sorted(x for x in nets if x not in ports and x not in ("0", "gnd"))
+    return TAPS + [f"xring.{x}" for x in inner]
+
+
+# The snapshot goes in as .ic, without uic: ngspice solves the operating point with these nets held and
+# releases them at t = 0. Every other net (the tap loads, the divider, the filter) then starts at its DC
+# value around the held ring, where uic would start it at 0 V. Only nets no source drives are held: an
+# .ic on vctl's source, a supply or a band bit would fight the source. The ring's capacitors and device
+# charges follow from the held voltages, so at t = 0 the ring goes on from the snapshot's instant.
+def ring_ic(snap, prefix="x1."):
+    """The .ic lines that start a deck from a snapshot of the ring (dict: node below X1 -> volts)."""
+    items = [f"v({prefix}{k})={v:.9e}" for k, v in snap.items()]
+    lines = [" ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
+    return ".ic " + "\n+ ".join(lines) + "\n"
+
+
+def ring_snapshot(run, band, vctl, n, tag, start=None):
+    """The ring's state after its start-up: the lean phase deck with the divider held in reset runs T_SNAP
+    from the taps' kick (or from `start`, an earlier snapshot), checks that the ring has settled (the mean
+    period and p1's swing of the last two SNAP_WIN windows within SNAP_TOL_F and SNAP_TOL_A; if not, it
+    runs on from its end, SNAP_RUNS decks in all), and returns the voltage of every net of the ring's
+    instance (ring_nodes) at the deck's last time point, a solved point of the transient (no interpolation).
+    Returns (snapshot, the settled frequency, a summary string)."""
+    nodes = ring_nodes(run)
+    save = " ".join(f"v(x1.{x})" for x in nodes) + " v(d1)"
+    t0, t1, t2 = T_SNAP - 2 * SNAP_WIN, T_SNAP - SNAP_WIN, T_SNAP
+    for i in range(SNAP_RUNS):
+        ic = tap_ic("x1.") if start is None else ring_ic(start)
+        body = lean_phase_deck(run, band, vctl, n, ic, T_SNAP, None, save)
+        raw = run.ngspice(run.deck(f"lean_{tag}{i + 1}", body, ["divider"]), T_SNAP)
+        rows = run.blumeas("table", raw, *[f"x1.{x}" for x in nodes])[1]
+        last = [float(x) for x in rows[-1].split()]
+        if abs(last[0] - T_SNAP) > 1e-15:
+            raise BenchError(f"ring snapshot {tag}: the last time point is {last[0]:.6e} s, not {T_SNAP:.6e} s")
+        start = dict(zip(nodes, last[1:]))
+        z = run.edges(raw, "d1", 0.0, "rise", t0, t2)
+        per = [np.mean(np.diff([c for c in z if a <= c <= b])) for a, b in ((t0, t1), (t1, t2))]
+        tab = np.array([[float(x) for x in r.split()] for r in run.blumeas("table", raw, "x1.rp1")[1]])
+        amp = [np.ptp(tab[(tab[:, 0] >= a) & (tab[:, 0] <= b), 1]) for a, b in ((t0, t1), (t1, t2))]
+        df, da = per[1] / per[0] - 1, amp[1] - amp[0]
+        note = (f"period {per[1] * 1e12:.4f} ps ({df:+.1e} over {SNAP_WIN * 1e9:.0f} ns), swing {amp[1]:.4f} V "
+                f"({da * 1e3:+.2f} mV), after {(i + 1) * T_SNAP * 1e9:.0f} ns")
+        progress(f"ring snapshot {tag}: {note}")
+        if abs(df) <= SNAP_TOL_F and abs(da) <= SNAP_TOL_A:
+            return start, 1.0 / per[1], note
+    raise BenchError(f"ring snapshot {tag}: not settled after {SNAP_RUNS} decks ({note}; tolerance "
+                     f"{SNAP_TOL_F:.0e} and {SNAP_TOL_A * 1e3:.0f} mV)")
+
+
+def phase_run(run, band, vctl, n, tag, snap, t_end=T_PHASE):
+    """The ring with its real tap loads, the divider running from T_DIVREL, from the ring's snapshot (the
+    whole deck's initial state), ref low (the sampler tracks). Returns the raw file (di: the sampled
+    difference, inverted p less inverted n), the divider's rising edges and the ring's frequency after
+    T_FMEAS."""
+    body = lean_phase_deck(run, band, vctl, n, ring_ic(snap), t_end, T_DIVREL, "v(d1) v(di) v(div_out)",
+                           "Bi di 0 V = v(x1.xsam.pi) - v(x1.xsam.ni)\n")
     raw = run.ngspice(run.deck(f"lean_{tag}", body, ["divider"]), t_end)
     div = run.edges(raw, "div_out", run.vdd / 2, "rise", T_DIVREL, t_end)
     f = run.blumeas("freq", raw, "d1", 0.0, T_FMEAS, t_end)[0]["freq_hz"]
@@ -343,8 +498,7 @@ Xdet vdd 0 ref p n pul_en pw0 pw1 pw2 ib_gm vctl detector
 Xr2 vdd 0 ref rst r2 r2b div2
 * the divide-by-2's reset state, held while the operating point is solved: its dynamic nodes have no DC
 * path, and at tt the operating point failed for some vctl without it
-.ic v(xr2.n1)=0 v(xr2.n2)=0 v(xr2.a)=0 v(xr2.b)={{vdd}} v(xr2.n3)=0 v(xr2.n4)=0 v(r2)=0 v(r2b)={{vdd}}
-.options {OPTIONS}
+{R2_IC}.options {OPTIONS}
 .tran 0.5p 1.6n 0 {MAXSTEP}
 .save v(ref) v(xdet.xs.ckb) v(r2) i(vc)
 """
@@ -374,8 +528,9 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     vctl = state["vctl"] + dv
     progress("reference driver deck")
     d_pin, d_hold, d_r2, sign_pn = driver_delays(run, state["pw"], vctl)
-    progress(f"lean phase run at vctl {vctl:.4f} V")
-    raw, div, f = phase_run(run, state["band"], vctl, n, tag)
+    progress(f"ring snapshot and lean phase run at vctl {vctl:.4f} V")
+    snap, _, snap_note = ring_snapshot(run, state["band"], vctl, n, f"{tag}_snap")
+    raw, div, f = phase_run(run, state["band"], vctl, n, tag, snap)
     for i in range(corrections):
         if abs(f / target - 1) <= tol:
             break
@@ -383,7 +538,8 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
         vctl += dv2
         dv += dv2
         progress(f"lean phase run gave {f / 1e9:.5f} GHz; again at vctl {vctl:.4f} V")
-        raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}")
+        snap, _, snap_note = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
+        raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}", snap)
     if abs(f / target - 1) > tol:
         progress(f"the ring starts {f / target - 1:+.1e} from its aim (tolerance {tol:.0e})")
     t_ring = 1.0 / f
@@ -415,7 +571,7 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     # and at 105 C the PFD's up node leaks into a false up pulse (doc/failures.md).
     t_pfdrel = e_meet - T_REF + d_pin + T_CQ
     return dict(vctl=vctl, vz=state["vz"] + dv, f_start=f, t_src=t_src, t_pfdrel=t_pfdrel, d_pin=d_pin,
-                d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn)
+                d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn, ring_ic=ring_ic(snap), snap_note=snap_note)
 
 
 # ---------------------------------------------------------------- the whole deck
@@ -478,8 +634,7 @@ Vdl vddl 0 {{vdd}}
 X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd_rst narrow dz_clr
 + bias_en div_out aup adn vctl blusampler
 Xsp vddl 0 clk_out spine
-{tap_ic('x1.')}
-.ic v(vctl)={plan['vctl']:.6f} v({junction_node(run)})={plan['vz']:.6f}
+{plan['ring_ic']}.ic v(vctl)={plan['vctl']:.6f} v({junction_node(run)})={plan['vz']:.6f}
 .options {options}
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
@@ -510,9 +665,13 @@ def bench():
     argv = [a for a in argv if a != "--pul-off"]
     run = Run("loop", argv)
     n = N_OF_CORNER[run.corner]
+    c0 = cpu_children()
     state = locked_state(run, n)
+    c1 = cpu_children()
     plan = start_plan(run, state, n, pul_en=pul_en)
+    c2 = cpu_children()
     raw, cpu, fallback = whole_deck_or_fallback(run, state, plan, n, pul_en=pul_en)
+    progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
     progress("measuring")
     period = 1.0 / (n * F_REF)
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
@@ -531,9 +690,21 @@ def bench():
     figure("vctl_start_v", plan["vctl"], "%.4f")
     figure("start_fast_ppm", (plan["f_start"] / (n * F_REF) - 1) * 1e6, "%.0f")
     figure("ref_hold_delay_ps", plan["d_hold"] * 1e12, "%.1f")
-    if state["source"] == "lean ring":
+    if state["source"] == "model search":
         figure("vctl_lo_v", state["w_lo"], "%.3f")
         figure("vctl_hi_v", state["w_hi"], "%.3f")
+        figure("vmid_v", state["vmid"], "%.4f")
+        figure("band_vmid_ghz", state["f_band_vmid"] / 1e9, "%.4f")
+        figure("search_cal_fail", state["cal_fail"], "%d")
+        figure("search_steps", len(state["search_bands"]), "%d")
+        for i, (b, c) in enumerate(zip(state["search_bands"], state["search_counts"])):
+            figure(f"search_band_step{i + 1}", b, "%d")
+            figure(f"search_count_step{i + 1}", c, "%d")
+        figure("search_bands_measured", len(set(state["search_bands"])), "%d")
+        figure("div_first_edges", state["div"]["div_first_edges"], "%d")
+        figure("div_first_extra_ps", state["div"]["div_first_extra_s"] * 1e12, "%.2f")
+        figure("search_cpu_s", state["search_cpu"], "%.0f")
+        figure("search_model_s", state["model_s"], "%.2f")
     figure("tie_pp_ps", tie["tie_pp_ps"], "%.3f")
     figure("tie_rms_ps", tie["tie_rms_ps"], "%.3f")
     figure("spur_dbc", tie["spur_dbc"], "%.2f")

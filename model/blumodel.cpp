@@ -1,7 +1,8 @@
 // blumodel: the model's figures from one corner's block tables (interfaces; specification, "How each figure
 // is measured"). For each N it locks from reset release through the logic's search and trim (lock_us),
 // modulates the reference's phase from 1 to 100 MHz (bw_mhz, peaking_db), and relocks after +1 % and -1 %
-// reference steps from a fresh lock (relock_ns), printing the FLL's decay rate beside them (S2).
+// reference steps from a fresh lock (relock_ns), printing the FLL's decay rate beside them (S2). --search N
+// runs the logic's band search and trim alone, on ring.csv and a few blocks.csv keys (bench loop's codes).
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -22,6 +23,7 @@ void usage() {
     std::fprintf(stderr,
                  "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]\n"
                  "       blumodel --tables DIR --state N\n"
+                 "       blumodel --tables DIR --search N\n"
                  "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n");
     std::exit(2);
 }
@@ -44,7 +46,7 @@ int main(int argc, char** argv) {
     auto t_start = std::chrono::steady_clock::now();
     std::string tables;
     std::vector<int> ns;
-    int state_n = 0, step_n = 0;
+    int state_n = 0, step_n = 0, search_n = 0;
     double step_ps = 10, at_ns = 5, for_ns = 150;
     Setup base;
     for (int i = 1; i < argc; ++i) {
@@ -55,6 +57,7 @@ int main(int argc, char** argv) {
         if (!std::strcmp(argv[i], "--tables")) tables = arg(1), ++i;
         else if (!std::strcmp(argv[i], "--n")) ns.push_back(std::atoi(arg(1))), ++i;
         else if (!std::strcmp(argv[i], "--state")) state_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--search")) search_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
@@ -70,6 +73,40 @@ int main(int argc, char** argv) {
     for (int n : ns)
         if (n < 16 || n > 20) usage();
     if (ns.empty()) ns = {16, 17, 18, 19, 20};
+    if (search_n && (search_n < 16 || search_n > 20 || state_n || step_n)) usage();
+    auto runtime = [&] {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
+    };
+
+    if (search_n) {                          // the band search alone; exit 3 names a band the table lacks
+        try {
+            load_search_tables(tables);
+            Setup s = base;
+            s.n = search_n;
+            SearchResult r = search_from_reset(tables, s, true);
+            fig("search_band", r.band);
+            fig("search_pw", r.pw);
+            fig("search_cal_fail", r.cal_fail ? 1 : 0);
+            fig("search_steps", r.bands.size());
+            for (size_t i = 0; i < r.bands.size(); ++i) {
+                char b[64];
+                std::snprintf(b, sizeof b, "search_band_step%zu", i + 1);
+                fig(b, r.bands[i]);
+                std::snprintf(b, sizeof b, "search_count_step%zu", i + 1);
+                fig(b, r.counts[i]);
+            }
+            fig("search_us", r.t_s * 1e6);
+        } catch (const MissingBand& e) {
+            fig("need_band", e.band);
+            std::printf("runtime_s = %.2f\n", runtime());
+            return 3;
+        } catch (const std::exception& e) {
+            std::fprintf(stderr, "blumodel: %s\n", e.what());
+            return 1;
+        }
+        std::printf("runtime_s = %.2f\n", runtime());
+        return 0;
+    }
 
     try {
         load_tables(tables);                 // fails here, before any run, on a missing or garbled table
@@ -146,7 +183,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "blumodel: %s\n", e.what());
         return 1;
     }
-    double rt = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
-    std::printf("runtime_s = %.2f\n", rt);
+    std::printf("runtime_s = %.2f\n", runtime());
     return 0;
 }

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <limits>
+#include <stdexcept>
 
 #include "loop.h"
 #include "tables.h"
@@ -59,6 +60,45 @@ double relock_after_step(Run& r, double frac, double cap_s, double hold_s) {
     Recorder after;
     after.s.assign(r.rec.s.begin() + mark, r.rec.s.end());
     return after.settle(t0, e_tol(s.n(), f0 * (1 + frac)));
+}
+
+SearchResult search_from_reset(const std::string& tables, const Setup& st, bool search_only, int max_ref_edges) {
+    SimOptions o;
+    o.tables = tables;
+    o.seed = st.seed;
+    o.search_only = search_only;
+    Sim s(o);
+    s.set_rst_n(false);
+    s.run(10e-9);
+    s.set_rst_n(true);
+    double t_release = s.now();
+    s.run_ref_edges(3);                      // the reference domain's reset synchroniser
+    for (auto& w : st.regs) s.write_reg(w.first, w.second);
+    if (st.n != 20) s.write_reg(A_N, st.n);
+    SearchResult r;
+    bool searched = false;
+    for (int k = 0;; ++k) {
+        if (k >= max_ref_edges) throw std::runtime_error("the search did not end within " +
+                                                         std::to_string(max_ref_edges) + " reference edges");
+        unsigned q = s.state();
+        if (q == ST_SEARCH) {
+            searched = true;
+            if (r.bands.empty() || r.bands.back() != s.band()) r.bands.push_back(s.band());
+        } else if (searched && q != ST_TRIM) {
+            break;                           // left the search and the trim
+        } else if (q != ST_RESET && q != ST_BIAS && q != ST_TRIM) {
+            throw std::runtime_error("state " + std::to_string(q) + " before the search");
+        }
+        if (!s.pfd_rst() || s.pul_en())
+            throw std::runtime_error("the PFD or the pulser ran during the search (state " + std::to_string(q) + ")");
+        s.run_ref_edges(1);
+    }
+    r.band = s.band();
+    r.pw = s.pw();
+    r.cal_fail = s.cal_fail();
+    r.t_s = s.now() - t_release;
+    for (size_t i = 0; i < r.bands.size(); ++i) r.counts.push_back(s.peek_reg(A_CNT0 + i));
+    return r;
 }
 
 double fll_decay(Sim& sim, double iv_scale) {

@@ -12,7 +12,10 @@
 namespace blu {
 
 // Register addresses of blu_ctrl (doc/logic.md).
-enum : unsigned { A_N = 0x01, A_BOVR = 0x04, A_POVR = 0x05, A_TRIM0 = 0x06, A_BTYP0 = 0x0a, A_CEXP16 = 0x0d };
+enum : unsigned { A_N = 0x01, A_BOVR = 0x04, A_POVR = 0x05, A_TRIM0 = 0x06, A_BTYP0 = 0x0a, A_CEXP16 = 0x0d,
+                  A_CNT0 = 0x18 };
+// Sequencer states the band search passes through (doc/logic.md).
+enum : unsigned { ST_RESET = 0, ST_BIAS = 1, ST_SEARCH = 2, ST_TRIM = 3 };
 
 struct Setup {
     int n = 20;
@@ -43,6 +46,18 @@ void run_until_locked(Run& r, double min_s, double cap_s, double hold_s);
 // Reference frequency stepped by frac at the next edge; the time until lock stays high and the timing error
 // stays within 10 % of a VCO period of its final value (s; +inf if lock is low at the end).
 double relock_after_step(Run& r, double frac, double cap_s = 6e-6, double hold_s = 1.5e-6);
+
+// The logic's band search alone: reset release through the search and the trim, until the logic leaves
+// them (for ALIGN, or FAIL) with band and pw set. With search_only the tables are load_search_tables'; a
+// band they lack throws MissingBand. Throws if the logic releases the PFD or the pulser before it stops.
+struct SearchResult {
+    unsigned band = 0, pw = 0;
+    bool cal_fail = false;
+    std::vector<unsigned> bands, counts;     // each step's band and its divider count (CNT0..CNT4)
+    double t_s = 0;                          // reset release to the end of the trim (s)
+};
+SearchResult search_from_reset(const std::string& tables, const Setup& s, bool search_only,
+                               int max_ref_edges = 2000);
 
 // I_v Rz K_v / 4N at the locked point (1/s): the FLL's decay rate (architecture section 2, S2).
 double fll_decay(Sim& sim, double iv_scale);

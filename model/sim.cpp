@@ -42,11 +42,24 @@ struct Sim::Impl {
     Tables tb;
     VLogic logic;
     Loop loop;
-    Impl(const SimOptions& o) : tb(load_tables(o.tables)), loop(tb, o.f_ref, o.seed, o.v_start) {
+    Impl(const SimOptions& o)
+        : tb(o.search_only ? load_search_tables(o.tables) : load_tables(o.tables)), loop(tb, o.f_ref, o.seed, o.v_start) {
         logic.top.rst_n = 0;
         logic.top.addr = 0;
         logic.top.wdata = 0;
         logic.top.we = 0;
+        if (o.search_only) {
+            // Verilated flops start at 0 and take an asynchronous reset only on a falling edge of their
+            // reset, so until the first reference edge the outputs read 0 (band 0, PFD and divider
+            // released). The search starts from the reset values, as the circuit does: both reset
+            // synchronisers are clocked out of 0 and then reset, before time starts.
+            logic.top.rst_n = 1;
+            for (int i = 0; i < 2; ++i) {
+                logic.eval(true, true, false, false);
+                logic.eval(false, false, false, false);
+            }
+            logic.top.rst_n = 0;
+        }
         loop.attach(&logic);
     }
 };
@@ -74,6 +87,14 @@ unsigned Sim::read_reg(unsigned addr) {
     top.addr = addr & 31;
     top.we = 0;
     p_->loop.run_ref_edges(1, p_->loop.t + 1e-6);
+    return top.rdata;
+}
+
+unsigned Sim::peek_reg(unsigned addr) {
+    auto& top = p_->logic.top;
+    top.addr = addr & 31;
+    top.we = 0;
+    top.eval();
     return top.rdata;
 }
 

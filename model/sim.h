@@ -13,6 +13,7 @@ struct SimOptions {
     double f_ref = 250e6;    // reference frequency at start (Hz)
     uint64_t seed = 1;       // fixed seed of any random start phase
     double v_start = 0;      // vctl and the Rz-Cz junction at start (V)
+    bool search_only = false;// tables read by load_search_tables (the band search alone)
 };
 
 class Loop;
@@ -28,6 +29,7 @@ public:
     void set_rst_n(bool v);                      // asynchronous reset of blu_ctrl, active low
     void write_reg(unsigned addr, unsigned data);// one write on the ref-domain register port (one ref cycle)
     unsigned read_reg(unsigned addr);            // one read on the register port (one ref cycle)
+    unsigned peek_reg(unsigned addr);            // rdata for addr now, without a clock (rdata is combinational)
 
     // Time.
     void run(double seconds);                    // advance simulated time by this much

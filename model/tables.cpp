@@ -74,7 +74,7 @@ std::vector<std::pair<int, std::vector<std::string>>> read_csv(const std::string
     return rows;
 }
 
-void finish_curve(Curve& c, const std::string& path, const std::string& what) {
+void finish_curve(Curve& c, const std::string& path, const std::string& what, size_t min_points = 2) {
     std::vector<size_t> idx(c.x.size());
     for (size_t i = 0; i < idx.size(); ++i) idx[i] = i;
     std::sort(idx.begin(), idx.end(), [&](size_t a, size_t b) { return c.x[a] < c.x[b]; });
@@ -84,8 +84,35 @@ void finish_curve(Curve& c, const std::string& path, const std::string& what) {
         s.x.push_back(c.x[i]);
         s.y.push_back(c.y[i]);
     }
-    if (s.x.size() < 2) fail(path, 0, what + ": fewer than two points");
+    if (s.x.size() < min_points)
+        fail(path, 0, what + (min_points == 1 ? ": no points" : ": fewer than two points"));
     c = s;
+}
+
+// blocks.csv: every numeric key into t.num, the corner's name into t.corner
+void read_blocks(const std::string& p, Tables& t) {
+    for (auto& [ln, f] : read_csv(p, "name,value")) {
+        if (f[0].empty()) fail(p, ln, "empty name");
+        if (f[0] == "corner") {
+            if (f[1].empty()) fail(p, ln, "empty corner");
+            t.corner = f[1];
+            continue;
+        }
+        if (t.num.count(f[0])) fail(p, ln, "duplicate key " + f[0]);
+        t.num[f[0]] = number(p, ln, f[1]);
+    }
+}
+
+// ring.csv: the points of each band, unsorted
+void read_ring(const std::string& p, Tables& t) {
+    for (auto& [ln, f] : read_csv(p, "band,vctl_v,freq_hz")) {
+        double b = number(p, ln, f[0]);
+        if (b < 0 || b > 15 || b != std::floor(b)) fail(p, ln, "band outside 0..15");
+        double f_hz = number(p, ln, f[2]);
+        if (f_hz < 0) fail(p, ln, "negative frequency");
+        t.ring[(int)b].x.push_back(number(p, ln, f[1]));
+        t.ring[(int)b].y.push_back(f_hz);
+    }
 }
 
 }  // namespace
@@ -141,16 +168,7 @@ Tables load_tables(const std::string& dir) {
     // blocks.csv
     {
         std::string p = dir + "/blocks.csv";
-        for (auto& [ln, f] : read_csv(p, "name,value")) {
-            if (f[0].empty()) fail(p, ln, "empty name");
-            if (f[0] == "corner") {
-                if (f[1].empty()) fail(p, ln, "empty corner");
-                t.corner = f[1];
-                continue;
-            }
-            if (t.num.count(f[0])) fail(p, ln, "duplicate key " + f[0]);
-            t.num[f[0]] = number(p, ln, f[1]);
-        }
+        read_blocks(p, t);
         if (t.corner.empty()) fail(p, 0, "missing key corner");
         t.vdd = t.key("vdd_v");
         t.f_ref = t.key("f_ref_hz");
@@ -187,14 +205,7 @@ Tables load_tables(const std::string& dir) {
     // ring.csv
     {
         std::string p = dir + "/ring.csv";
-        for (auto& [ln, f] : read_csv(p, "band,vctl_v,freq_hz")) {
-            double b = number(p, ln, f[0]);
-            if (b < 0 || b > 15 || b != std::floor(b)) fail(p, ln, "band outside 0..15");
-            double f_hz = number(p, ln, f[2]);
-            if (f_hz < 0) fail(p, ln, "negative frequency");
-            t.ring[(int)b].x.push_back(number(p, ln, f[1]));
-            t.ring[(int)b].y.push_back(f_hz);
-        }
+        read_ring(p, t);
         for (int b = 0; b < 16; ++b) {
             finish_curve(t.ring[b], p, "band " + std::to_string(b));
             if (t.ring[b].x.front() > 0.05 * t.vdd || t.ring[b].x.back() < 0.95 * t.vdd)
@@ -241,6 +252,41 @@ Tables load_tables(const std::string& dir) {
         finish_curve(t.i_up_z, p, "i_up_z_a");
         finish_curve(t.i_dn_z, p, "i_dn_z_a");
     }
+    return t;
+}
+
+Tables load_search_tables(const std::string& dir) {
+    Tables t;
+    t.dir = dir;
+    t.search_only = true;
+    const double nan = std::nan("");
+    t.vdd = t.f_ref = t.rz = t.cz = t.cp = t.vmid = t.vctl_lo = t.vctl_hi = t.dz_narrow = t.dz_wide = nan;
+    t.div_delay = t.div_first_edges = t.div_first_extra = t.r2_delay = t.pul_start = t.temp_c = nan;
+    t.t_inv = t.hold_ohm = t.dz_flag_min = nan;
+
+    // blocks.csv: the filter held at vmid, the reference, the divider
+    std::string p = dir + "/blocks.csv";
+    read_blocks(p, t);
+    t.f_ref = t.key("f_ref_hz");
+    t.vmid = t.key("vmid_v");
+    t.rz = t.key("rz_ohm");
+    t.cz = t.key("cz_f");
+    t.cp = t.key("cp_f");
+    t.hold_ohm = t.key("hold_ohm");
+    t.div_delay = t.key("div_delay_s");
+    t.div_first_edges = t.key("div_first_edges");
+    t.div_first_extra = t.key("div_first_extra_s");
+    for (double v : {t.f_ref, t.rz, t.cz, t.cp, t.hold_ohm})
+        if (!(v > 0)) fail(p, 0, "f_ref_hz, rz_ohm, cz_f, cp_f and hold_ohm must be positive");
+    if (t.div_delay < 0 || t.div_first_extra < 0) fail(p, 0, "negative delay");
+    if (t.div_first_edges < 1 || t.div_first_edges != std::floor(t.div_first_edges))
+        fail(p, 0, "div_first_edges must be a positive whole number");
+
+    // ring.csv: the bands measured, one point or more each
+    p = dir + "/ring.csv";
+    read_ring(p, t);
+    for (int b = 0; b < 16; ++b)
+        if (!t.ring[b].x.empty()) finish_curve(t.ring[b], p, "band " + std::to_string(b), 1);
     return t;
 }
 

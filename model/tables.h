@@ -1,8 +1,11 @@
 // Block tables of one corner (interfaces: ring.csv, detector.csv, pump.csv, blocks.csv; model/README.md).
 // Each is read strictly: a missing file, a wrong header, a short or non-numeric line, a missing band, code
-// or key throws std::runtime_error naming the file and line. Lookups interpolate linearly.
+// or key throws std::runtime_error naming the file and line. Lookups interpolate linearly. The band search's
+// reader (load_search_tables) takes ring.csv and the blocks.csv keys the search uses; a band it lacks throws
+// MissingBand when the loop first needs its frequency.
 #pragma once
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -14,8 +17,15 @@ struct Curve {                        // y(x), x strictly rising
     double slope(double v) const;     // dy/dx of the segment holding v
 };
 
+// The search reached a band whose frequency the search tables do not hold.
+struct MissingBand : std::runtime_error {
+    unsigned band;
+    explicit MissingBand(unsigned b) : std::runtime_error("ring.csv: no band " + std::to_string(b)), band(b) {}
+};
+
 struct Tables {
     std::string dir;
+    bool search_only = false;         // read by load_search_tables: ring bands may be missing or one point
     Curve ring[16];                   // freq_hz against vctl_v, for each band
     Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw, at det_vctl
     Curve det2[8];                    // optional detector2.csv: the same at det2_vctl (empty if absent)
@@ -30,7 +40,11 @@ struct Tables {
     double hold_ohm;                  // optional hold_ohm: the hold switch's resistance
     double dz_flag_min;               // optional dz_flag_min_s: shortest passed pulse that sets aup/adn (0)
 
-    double ring_hz(unsigned band, double vctl) const { return ring[band & 15].at(vctl); }
+    double ring_hz(unsigned band, double vctl) const {
+        const Curve& c = ring[band & 15];
+        if (c.x.empty()) throw MissingBand(band & 15);
+        return c.at(vctl);
+    }
     // periodic in phase; with detector2.csv, linear in vctl between the two curves, clamped at each
     double det_charge(unsigned pw, double phase_rad, double vctl) const;
     bool det_two() const { return !det2[0].x.empty(); }
@@ -39,5 +53,10 @@ struct Tables {
 };
 
 Tables load_tables(const std::string& dir);
+
+// What the band search uses, strictly: blocks.csv keys vmid_v, rz_ohm, cz_f, cp_f, hold_ohm, f_ref_hz,
+// div_first_edges, div_first_extra_s, div_delay_s (every other value NaN), and ring.csv with any subset of
+// the bands, each with one point or more (one point: the same frequency at every vctl).
+Tables load_search_tables(const std::string& dir);
 
 }  // namespace blu

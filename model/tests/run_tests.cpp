@@ -7,6 +7,8 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <map>
+#include <sys/wait.h>
 #include <string>
 #include <sys/stat.h>
 #include <vector>
@@ -120,6 +122,19 @@ void replace_in(const std::string& file, const std::string& a, const std::string
     size_t p = s.find(a);
     if (p != std::string::npos) s.replace(p, a.size(), b);
     std::ofstream(file) << s;
+}
+
+// blumodel's `name = value` lines and its exit status
+std::map<std::string, double> blumodel(const std::string& args, int& status) {
+    std::map<std::string, double> f;
+    FILE* p = popen(("./blumodel " + args + " 2>/dev/null").c_str(), "r");
+    char line[256], name[128];
+    double v;
+    while (p && std::fgets(line, sizeof line, p))
+        if (std::sscanf(line, "%127s = %lf", name, &v) == 2) f[name] = v;
+    int st = p ? pclose(p) : -1;
+    status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+    return f;
 }
 
 }  // namespace
@@ -344,6 +359,61 @@ int main(int argc, char** argv) {
         bool key_fails = throws_on(d, msg) && msg.find("det2_vctl_v") != std::string::npos;
         check("second detector curve interpolated in vctl", q != 0 && std::fabs(qm / q - 1.5) < 1e-6 &&
               std::fabs(qlo / q - 1) < 1e-6 && std::fabs(qhi / q - 2) < 1e-6 && key_fails, b);
+    }
+
+    // 7. the band search alone (--search): the band and pw of the full model's locked state (--state), on the
+    // committed tables and on their lean copies (tests/cases/model/lean, one point a band at vmid); a lean
+    // copy without a band the search counts exits 3 naming it. At ff, N = 17, band 0 counts 8 in --search
+    // and 7 in --state, on its threshold: the full model runs its first 2 ns before the first reference edge
+    // at band 0 with the logic's outputs still 0, which moves the ring's phase at the divider's release.
+    {
+        std::string full = cases + "/../tables", lean = cases + "/lean";
+        for (const char* c : {"tt", "ss", "ff"})
+            for (int n = 16; n <= 20; ++n) {
+                int st0, st1, st2;
+                std::string ns = std::to_string(n);
+                auto s0 = blumodel("--tables " + full + "/" + c + " --state " + ns, st0);
+                auto s1 = blumodel("--tables " + full + "/" + c + " --search " + ns, st1);
+                auto s2 = blumodel("--tables " + lean + "/" + c + " --search " + ns, st2);
+                bool threshold = std::string(c) == "ff" && n == 17;
+                double want = threshold ? s0["state_band"] - 1 : s0["state_band"];
+                bool ok = st0 == 0 && st1 == 0 && st2 == 0 && s1.count("search_band") && s2.count("search_band") &&
+                          s1["search_band"] == want && s2["search_band"] == want &&
+                          s1["search_pw"] == s0["state_pw"] && s2["search_pw"] == s0["state_pw"] &&
+                          s1["search_cal_fail"] == 0 && s2["search_cal_fail"] == 0;
+                if (threshold) ok = ok && s0["state_band"] == 1 && s1["search_count_step4"] == 8;
+                std::snprintf(b, sizeof b, "%s N=%d: --state band %g pw %g; --search band %g pw %g, lean %g pw %g%s", c,
+                              n, s0["state_band"], s0["state_pw"], s1["search_band"], s1["search_pw"],
+                              s2["search_band"], s2["search_pw"], threshold ? " (band 0 on its threshold)" : "");
+                check("search alone gives the locked codes", ok, b);
+            }
+        // without a band the search counts (tt, N = 20: 7, 11, 9, 10): exit 3, need_band = 11
+        std::string d = WORK + "/lean_no11";
+        mkdir(WORK.c_str(), 0755);
+        mkdir(d.c_str(), 0755);
+        copy_file(lean + "/tt/blocks.csv", d + "/blocks.csv");
+        {
+            std::ifstream i(lean + "/tt/ring.csv");
+            std::ofstream o(d + "/ring.csv");
+            std::string line;
+            while (std::getline(i, line))
+                if (line.rfind("11,", 0) != 0) o << line << "\n";
+        }
+        int st;
+        auto r = blumodel("--tables " + d + " --search 20", st);
+        std::snprintf(b, sizeof b, "exit %d, need_band %g", st, r.count("need_band") ? r["need_band"] : -1.0);
+        check("search without a band it counts exits 3 naming it", st == 3 && r.count("need_band") &&
+              r["need_band"] == 11 && !r.count("search_band"), b);
+        // a missing key and a garbled line fail
+        replace_in(d + "/blocks.csv", "hold_ohm,", "hold,");
+        r = blumodel("--tables " + d + " --search 20", st);
+        std::snprintf(b, sizeof b, "exit %d", st);
+        check("search tables without hold_ohm fail", st == 1 && !r.count("search_band") && !r.count("need_band"), b);
+        copy_file(lean + "/tt/blocks.csv", d + "/blocks.csv");
+        replace_in(d + "/ring.csv", "7,", "7,x");
+        r = blumodel("--tables " + d + " --search 20", st);
+        std::snprintf(b, sizeof b, "exit %d", st);
+        check("search tables with a garbled ring line fail", st == 1 && !r.count("search_band"), b);
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -22,7 +22,10 @@ deck's time axis). N is 20 at tt and ss, 16 at ff.
 
 - The deck starts from the model's locked state (band, pw, vctl, vz) through bench loop's start
   (benches/loop.py, start_plan, no offset): vctl set in a lean phase run for N f_ref within 2e-5, the
-  hold edges on the tables' lock phase.
+  hold edges on the tables' lock phase. The lean phase run and the whole deck start from one snapshot of
+  the ring's 34 nets (taps, tail, V-to-I nodes, band plates), taken at the end of a lean deck that ran
+  until the ring's period and swing were steady (doc/loop.md), so the ring runs at its settled frequency
+  and phase from t = 0 in both, on one timeline.
 - Start check (benches/agree.py, settle_start): the lean phase run holds ref low, so its sampler only
   tracks; in the whole deck it also holds, which slows the ring. Twice, the whole deck runs without the step
   to 13 ns; over the two reference cycles after 2.5 ns the output's timing error less what vctl's own
@@ -72,6 +75,7 @@ frequency residual at tt, a phase offset at ff, and the 1.33 ns misalignment of 
 | 4 | all of the above in the bench, the start check (two runs), detector2.csv at det_vctl_v +- 0.35 of the window | `python3 benches/model.py --agree --corner ff --dir /tmp/agree/run1_ff` | - | 9.9 | met. Start check: -5.9e-5 and 0.050 rad, then -2.4e-6 and 0.027 rad (the phase converges by about half a check); e_tr before the step 0.95 ps peak-to-peak (from +0.6 to -0.3 ps), which puts e_tr 0.4 ps under the model at the step; the largest gap -0.99 ps at 32 ns, where the model rises 1.3 ps a cycle and the deck 1.1-1.25 ps; after 60 ns within +0.45 ps |
 | 5 | as 4, with `rshunt=1e12` in the deck's options | tables of `python3 benches/model.py --agree --corner tt --dir /tmp/agree/run1_tt`, then `benches/agree.py --corner tt --tables /tmp/agree/run1_tt/tables --dir /tmp/agree/run2_tt` through a scratch wrapper that adds the divide-by-2's reset .ic to bench loop's reference-driver deck (that deck failed its operating point) | 7.3 | - | met. Start check: -2.05e-4 and -0.016 rad, then +4.1e-6 and +0.021 rad. The model and the deck now take the same correction each cycle (1.9-2.0 ps in the first cycles) and their difference stays at +0.45 to +0.72 ps over the whole window: e_tr before the step still carries the ring's start-up (-2.5 ps at 1 ns, 0.6 ps at 4 ns; agree_pre_pp_ps 3.53), so its 1-5 ns mean sits 0.6 ps under its level at the step |
 | 6 | the charge windows of the detector table no longer take in the next cycle's pulse (characterise.py, _place) | `python3 benches/model.py --corner ff --tables-only --out /tmp/agree/tab4_ff`, the model on it against run 4's deck | - | 9.9 | the point at -1.1 rad now reads 1.55e-16 C (was 2e-18 C); the step's range of the curve is unchanged |
+| 9 | the ring started from a snapshot of its settled state in the lean phase runs, the check runs and the deck (benches/loop.py, ring_snapshot) | `python3 benches/model.py --agree --corner tt --dir /tmp/snap/agree_tt` (and ff), 2026-12-21 | 2.5 | 8.0 | met. agree_pre_pp_ps 0.47 (tt) and 0.79 (ff), was 3.53 (tt, run 5) and 0.95 (ff, run 4). Start check at tt: -1.96e-4 and -0.0125 rad, then +3.7e-6 and +0.0214 rad; at ff: -5.62e-5 and -0.0158 rad, then +2.6e-6 and +0.0068 rad. Largest gap +0.25 ps at 35 ns (tt), +0.80 ps at 44 ns (ff) |
 
 At ss (N = 20, band 15), on the tables of commit 68fe5fd (`python3 benches/model.py --corner ss --tables-only
 --out DIR`, copied to tests/cases/tables/ss), with bench loop's repaired start (pfd_rst after ref's edge) and
@@ -82,11 +86,15 @@ the sram pump:
 | 0 | none | clean-clone sign-off of commit ca80cc1 | slip | a false up pulse at the PFD's release (bench loop's start, doc/loop.md) |
 | 7 | attempts 1-6 and the repaired start | `python3 benches/agree.py --corner ss --tables DIR --dir /tmp/lead/agree_ss2` | 22.7 | start check +8.3e-6, 0.017 rad; e_tr before the step rises from -3.4 to +1.6 ps over 1-5 ns (the ring's start-up), agree_pre_pp_ps 4.92. After the step e_tr follows the model within 1 ps to 50 ns (10.1 against 10.8 ps), then falls to 8.0 ps at 150 ns while the model holds 10.3: the largest gap, -2.27 ps, is at the window's end |
 | 8 | + the Rz-Cz junction started at vctl + I_z Rz, I_z measured in the check runs (the idle pump's leakage into the junction, 23.7 nA at ss, holds the junction 0.34 mV above vctl at lock; started at vctl it settles over Rz Cz, about 90 ns) | the same command, `--dir /tmp/lead/agree_ss3`, with that change in benches/agree.py (not kept) | 33.6 | the late drift fell (-0.94 ps at 150 ns) but the start check left -0.044 rad and +14.8e-6, and e_tr rose more slowly than the model (1.4 against 2.1 ps at 10 ns, 6.0 against 9.4 at 30 ns); reverted |
+| 9 | attempt 7 with the ring started from a snapshot of its settled state (benches/loop.py, ring_snapshot) | `python3 benches/model.py --agree --corner ss --dir /tmp/snap/agree_ss`, 2026-12-21, on its own tables | 28.8 | start check -2.80e-4 and -0.039 rad, then +3.1e-6 and +0.017 rad; e_tr before the step flat within 0.64 ps (agree_pre_pp_ps, was 4.92). After the step e_tr rises more slowly than the model (1.53 against 2.05 ps at 10.7 ns, 8.45 against 9.39 at 30.7 ns), reaches 9.85 ps at 50.7 ns (model 10.84), then falls to 7.43 ps at 150.7 ns while the model holds 10.31: the largest gap, -2.88 ps, at the window's end. vctl's mean over 4 ns sits 15-30 uV above the start's from 40 ns on (the ring 1-2e-5 fast), the junction's settling of attempt 8. Attempt 7's start-up ramp had put its 1-5 ns reference mean under e_tr's level at the step, which raised e_tr against the model after the step and hid part of this |
+| 10 | 9 + attempt 8's junction start: each check run saves the junction, I_z = (Cz dvz - int (vctl - vz)/Rz dt) / dt over its last 10 ns, the junction restarted at vctl + I_z Rz, the phase from the saved junction's charge | `benches/agree.py --corner ss --tables /tmp/snap/agree_ss/tables --dir /tmp/snap/agree_ss_jn` through a scratch wrapper that replaces settle_start (not kept), 2026-12-21 | 31.1 | I_z 23.1 then 23.6 nA (junction 0.34 mV above vctl). Start check -2.80e-4 and -0.118 rad (the leak's charge now counted: the static phase offset that removes it), then +3.3e-6 and +0.0027 rad: converged. agree_pre_pp_ps 0.82. The late drift is gone (e_tr within 0.34-0.52 ps of the model from 75 to 150 ns) but e_tr rises more slowly than the model from the offset (0.57 against 2.05 ps at 10.7 ns, 6.42 against 9.39 at 30.7 ns): the largest gap, -3.11 ps, at 22.7 ns |
 
-The row is met at tt and ff and missed at ss by these three recorded attempts; the best ss figure is
-attempt 7's 22.7 %, the code of the sign-off. What is left at ss is the start: the ring's own start-up in
-the 1-5 ns before the step, the junction's offset from the idle pump's leakage (which the model does not
-carry), and a start check that converges by about half a residual a run.
+The row is met at tt and ff and missed at ss by these recorded attempts; the best ss figure is attempt
+7's 22.7 %. With the ring's start-up taken out of the 1-5 ns before the step (attempt 9, the code now),
+what is left at ss is the idle pump's leakage into the junction, which the model does not carry: started
+at vctl, the junction's settling makes the deck drift 2.4 ps over the last 100 ns (attempt 9); started
+settled, the deck locks with the static phase offset (0.12 rad) that removes the leak each cycle, and from
+there its step response is slower than the model's from zero phase (attempt 10).
 
 Runs 4 and 5 used the tables with the faulty -1.1 rad point (run 6's fix came after); the step never
 reaches that phase. Run 4 ran without `rshunt`, which only helps the operating point.
@@ -110,11 +118,24 @@ before this change).
 ## Still open
 
 - The clean-clone sign-off of commit 86be663 (2026-12-20) read step_error_pct 7.2 at tt, 12.0 at ff and
-  22.7 at ss: met at tt and ff, missed at ss (attempts 0, 7 and 8 above).
+  22.7 at ss: met at tt and ff, missed at ss (attempts 0, 7 and 8 above). With the ring started from its
+  snapshot (attempt 9, `python3 benches/model.py --agree --corner C --dir /tmp/snap/agree_C`, 2026-12-21):
+  2.5 at tt, 8.0 at ff, 28.8 at ss; agree_pre_pp_ps 0.47, 0.79, 0.64.
+- The check runs now take the frequency within their aim after the first run: the second run reads
+  +3.7e-6 (tt), +2.6e-6 (ff), +3.1e-6 (ss), against 2e-5; the first read -1.96e-4, -5.62e-5, -2.80e-4 (the
+  sampler's holds in the whole deck). The phase is not: -0.0125, -0.0158, -0.039 rad in the first run and
+  +0.0214, +0.0068, +0.0172 rad in the second, the sign flipped: the phase is a mean over cycles in which
+  the slow ring drifts, and once the frequency correction removes that drift the phase correction, which
+  took it out too, overshoots. At ss with
+  the junction's charge measured (attempt 10) the phase converged to 0.0027 rad.
 - Run cost: the two check runs add about 26 ns of whole deck and the second curve about 2 min of tables;
   bench agree takes 27-40 min a corner on a loaded machine against the architecture's 16 core-min.
-- The model carries no pump leakage; at ss the idle pump's 24 nA into the junction is a steady load that
-  the transistor loop holds with a static phase offset (about 0.14 rad, from K_d at pw 3).
-- The ring's start-up inside the specification's 1-5 ns pre-step window moves e_tr by 3.5-4.9 ps at tt
-  and ss; a deck started with the ring's internal nodes (tail, band plates) at their running levels would
-  take it out.
+- The model carries no pump leakage. At ss the idle pump's 24 nA into the junction is a steady load that
+  the transistor loop holds with a static phase offset (0.118 rad measured in attempt 10's first check
+  run, about 0.14 from K_d at pw 3): the deck either drifts while its junction settles (attempt 9) or,
+  started settled, steps from that offset (attempt 10). Agreement there needs the idle pump's junction
+  current in the tables (pump.csv has the pump's on currents only) and in the model.
+- Run cost of the start: the ring snapshots (12 ns lean decks, 24 ns from the kick at tt and ss) and the
+  phase runs took 291 / 297 / 180 s of ngspice CPU at tt / ss / ff (was the phase runs alone, about
+  48 s each), the two check runs 267 / 253 / 242 s, the deck 1403 / 1421 / 1419 s (9.0-9.1 s/ns, four
+  runs side by side); the tables 501 / 526 / 537 s.

@@ -442,3 +442,31 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   starts it at vctl and it settles over Rz Cz (about 90 ns). Fix tried: the junction started at
   vctl + I_z Rz with I_z from the check runs; the drift fell but the start check then left 0.044 rad and
   15 ppm, and the figure rose to 33.6 %, so it was not kept (doc/agree.md). Open.
+
+## The model's band search alone (model/ --search; bench loop's codes)
+
+- **`blumodel --search` on tables holding only what the search reads never ended.** Cause: before the first
+  reference edge (2 ns) the Verilated blu_ctrl's outputs read 0, not their reset values (its flops start at
+  0 and take the asynchronous reset only on a falling edge of a reset that starts at 0), so the loop ran
+  with the PFD and the divider released, scheduled the reference divide-by-2's edge r2_delay_s later, which
+  those tables leave unset, and waited for an event at no time. The full mode reads band 0 at vctl 0 in the
+  same 2 ns. Fix: in the search mode both reset synchronisers are clocked out of 0 and then reset before
+  time starts, so the logic holds band 7, the PFD and the divider from t = 0, as the circuit does; the full
+  mode is unchanged, and at ff, N = 17 its search counts band 0 one short of the search alone (7 against 8,
+  on the threshold; model/README.md).
+
+## Ring snapshot start (benches/loop.py ring_snapshot; doc/agree.md, doc/loop.md)
+
+- **With the ring started from a snapshot of its settled state, bench agree at ss read 28.8 % (limit 20 %),
+  against 22.7 % with the kick start, while tt and ff improved to 2.5 and 8.0 %.** Cause: the kick start's
+  4.9 ps ramp before the step had put the 1-5 ns reference mean under e_tr's level at the step, which
+  raised e_tr after the step and hid part of the junction's settling; with the pre-step window flat
+  (0.64 ps), the idle pump's 23-24 nA into the Rz-Cz junction, which the model does not carry, shows as a
+  2.4 ps drift over the last 100 ns. Fix tried: the junction started at vctl + I_z Rz with I_z from the
+  check runs (a scratch wrapper): the drift went and the start check converged (3.3 ppm, 0.0027 rad), but
+  the deck then steps from the 0.12 rad offset that removes the leak and rises more slowly than the model:
+  31.1 %, not kept. Open: the model and its tables need the idle pump's junction current.
+- **From the taps' kick the ring was not settled after 12 ns at ss and tt (the mean period of 4-8 and
+  8-12 ns differed by 1.5-3.7e-5).** Cause: the start-up's slow part (tail and band plates) outlasts the
+  first deck. Fix: the snapshot deck runs on from its own end until the period agrees within 3e-6 and the
+  swing within 1 mV (it did after 24 ns; three decks at most, then the bench fails).

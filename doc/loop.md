@@ -8,15 +8,74 @@ steps the reference. Both print progress to stderr and figures as `name = value`
 
 | step | what | cost at tt |
 |---|---|---|
-| locked state | today a lean ring (taps loaded by benches/tapload.sp, vctl from a source): the lowest band that reaches N f_ref at mid-window, vctl by secant to 2e-4, K_v from a point 15 mV above. With the model this one function (`locked_state`) becomes a lean ring characterisation and `model/blumodel --tables DIR --state N` | about 10 lean runs of 4.5 ns |
+| locked state | band and pw from a lean run of the model's search (below); vctl for N f_ref in that band by secant from vmid to 2e-4 on the lean ring (taps loaded by benches/tapload.sp, vctl from a source), K_v from a point 15 mV above | a pump sweep, a 12 ns pre-run, a 17 ns divider deck, 7-10 lean ring runs of 4.5 ns; about 100 s of CPU more than the lean ring's own search |
 | reference driver | the source's PWL edges (20 ps) through two tapload inverters (lvt, nfin=2) on their own supply; a lean deck with ref's real loads (detector, reference divide-by-2) gives the delays to ref, to the sampler's hold gate and to r2, and the detector's sign (which crossing the loop locks on) | 1.6 ns |
-| start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (ring with its real tap loads: sampler, divider, buffer, spine) checks the frequency over 3-11 ns and corrects once if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
+| ring snapshot | at the start's band and vctl (next row), a lean deck (the ring with its real tap loads: sampler, divider held in reset, buffer, spine; ref low) runs 12 ns from the taps' kick; settled when the mean period of 4-8 and 8-12 ns agree within 3e-6 and p1's swing within 1 mV (else it runs on from its end, three decks at most); every net of the ring's instance (six taps, tail, V-to-I nodes, the 24 band plates) at its last time point | 12 ns (24 ns at ss) |
+| start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (the same lean deck, the divider released at 1 ns) from the snapshot checks the frequency over 3-11 ns and corrects once, with a new snapshot from the last one, if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
 | start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go, so that r2 first rises at the meeting edge | - |
 | whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns | 150.5 ns (152 ns in the runs below) |
+
+The whole deck starts from the ring snapshot as `.ic` lines (benches/loop.py, ring_ic), without `uic`:
+ngspice solves the operating point with the ring's 34 nets held at the snapshot and releases them at
+t = 0, so every other net (tap loads, divider, filter) starts at its DC value around the held ring. Only
+nets that no source drives are held; vctl's source, the supplies and the band bits are not. The lean phase
+run starts from the same lines, so the crossings it gives are the whole deck's, on one timeline. Before,
+both started from a kick on the six taps and the ring took several ns to reach its swing and frequency
+(tail, band plates), inside the phase run's measurement and agree's pre-step window. From the snapshot,
+the lean phase run at tt (band 10, 0.376 V) read the snapshot's frequency within 4e-6 in every slice from
+0.2 ns on (0.2-1.5, 1.5-3, 3-6, 6-11 ns; scratch run of ring_snapshot and phase_run, 2026-12-21).
+With this start, `signoff sim signoff/blusampler.toml loop --corner ss` (2026-12-21) read tie_pp_ps 1.648,
+spur_dbc -45.24 and spur_half_dbc -66.40 dBc (the last sign-off: 1.363, -44.93, -68.67), start_fast_ppm
+481; ff read 7.279, -57.81, -54.43 (was 11.539, -54.36, -49.61), all within their limits (Results). At ss
+the ring from the taps' kick was not settled after 12 ns (-2.9e-5 between the two windows) and the
+snapshot deck ran on to 24 ns. The start (reference driver, snapshots, phase runs) took 240 s of ngspice
+CPU at ss and 182 s at ff, the whole deck 1354 and 1397 s.
 
 The figures: tie_pp_ps, spur_dbc, spur_half_dbc (meas/blumeas tie), power_mw (the loop's own supply; the
 spine and the reference driver have theirs), with the state, the start (start_fast_ppm), FLL pulses in the
 window, deck_cpu_s_per_ns and runtime_s. `--pul-off` (by hand) holds pul_en low: the sub-sampling loop open.
+
+## How bench loop finds its codes
+
+The specification (tie_pp_ps) runs the loop with the band and pulse codes that the logic chose in the model.
+While the logic searches it holds the filter at vmid (hold on, pfd_rst high, pul_en off), so its search
+needs only the ring's frequency at vmid in the bands it counts, the divider's timing and the reference;
+the pulse code follows from the trim table (rtl/blu_trim.svh) by the band's offset from band_typ(N).
+locked_state (lean_search_state) measures just that at the corner into the run folder's search_tables/
+and runs `model/blumodel --tables search_tables --search N` (model/README.md) until the search ends:
+
+| step | what | from |
+|---|---|---|
+| vmid, hold switch, control window | one DC sweep of the gm cell and pump with the bias block | characterise.pump_table, window.window_from |
+| filter | Rz, Cz, Cp from the netlist | characterise.filter_values |
+| divider timing | div_first_edges, div_first_extra_s, div_delay_s at band 7, vmid; the ring's edges at the pre-run's lock-phase estimate (the full tables take the detector's measured lock point, about 0.03 rad away at tt) | characterise.detector_prerun, divider_figures |
+| ring | band 7 at vmid, then each band the model names (exit 3, `need_band = b`) at vmid, one point a band | ring_freq |
+| codes | search_band, search_pw, search_cal_fail and each step's band and count | blumodel --search |
+
+The bench prints band and pw, the steps (search_band_stepK, search_count_stepK), search_cal_fail, vmid_v,
+band_vmid_ghz, the divider's figures, search_cpu_s (ngspice CPU from the pump sweep to the model's last
+run) and search_model_s. A search that ends in cal_fail still runs the deck on its band (target_reached 0).
+
+Runs of 2026-12-21 (00:03-00:44 UTC, three corners side by side, on commit 895e3f0 with this search):
+`signoff sim signoff/blusampler.toml loop --corner C` (at ss and ff with `--out
+build/signoff/blusampler.sim.loop.C`), against bench loop in the clean-clone sign-off of e57c0ea, whose lean
+ring picked the lowest band reaching N f_ref at the control window's middle and ran pw 3:
+
+| corner, N | search: bands counted (counts) | band, pw | before | vmid, band at vmid | vctl_lock_v | search_cpu_s (lean ring search before) | tie_pp_ps | spur_dbc | spur_half_dbc | power_mw | runtime_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 20 | 7, 11, 9, 10 (6, 8, 7, 8) | 10, 3 | 11, 3 | 0.4345 V, 5.270 GHz | 0.3756 (0.2996) | 113 (26) | 1.217 (1.627) | -50.22 (-49.26) | -61.77 (-61.12) | 0.948 (0.884) | 1628 |
+| ss, 20 | 7, 11, 13, 14, 15 (4, 6, 7, 7, 8) | 15, 4 | 15, 3 | 0.4125 V, 5.437 GHz | 0.3001 (0.3003) | 126 (28) | 1.195 (1.363) | -45.27 (-44.93) | -67.84 (-68.67) | 0.666 (0.666) | 1576 |
+| ff, 16 | 7, 3, 1, 0 (12, 9, 8, 8) | 0, 2 | 0, 3 | 0.4572 V, 4.452 GHz | 0.3340 (0.3340) | 104 (27) | 17.581 (11.539) | -50.33 (-54.36) | -45.05 (-49.61) | 1.238 (1.238) | 1680 |
+
+The count threshold is 8 (CNT_EXP) in the logic's 15-cycle window. At tt the model's search keeps band 10,
+5.4 % above N f_ref at vmid, where the old search, at the window's middle (0.305 V), took band 11; the loop
+then locks in band 10 at 0.376 V (band 11 at 0.300 V before), K_v 4.81 against 5.54 GHz/V. At ss and ff the band is
+the old one; the pulse code now comes from the trim table: 4 at ss (band 15, offset +5 from band_typ 10,
+saturated to +3) and 2 at ff (band 0, offset -8 saturated to -4). At ff pw 2 slows the capture: the output's
+timing error still climbs from -11 to +6 ps over 50-120 ns and is flat from 120 ns (tie_rms_ps 6.14), so
+tie_pp_ps is the capture's tail, 17.6 ps of the 20 ps limit. The lean search cost 77-98 s of CPU more than
+the old lean ring search (pre-run 23-30 s and divider deck 55-79 s; the old one's window sweep and four
+4.5 ns ring runs, five at ss, took 26-28 s), about 5 % of the run.
 
 ## How bench agree's transistor part starts
 
@@ -42,6 +101,9 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `python3 benches/loop.py --corner tt --dir /tmp/ss-lock/loop2_tt`, the same | tt, N = 20, band 11, pw 3 | 1.634 | -49.23 | -60.96 | 0.884 | 11.45 | 1865 |
 | `python3 benches/loop.py --corner ff --dir /tmp/ss-lock/loop2_ff`, the same | ff, N = 16, band 0, pw 3 | 11.537 | -54.51 | -49.58 | 1.238 | 11.88 | 1958 |
 | bench loop in the clean-clone sign-off of commit e57c0ea (2026-12-20) | tt / ss / ff | 1.627 / 1.363 / 11.539 | -49.26 / -44.93 / -54.36 | -61.12 / -68.67 / -49.61 | 0.884 (tt) | 9.37 / 9.16 / 9.29 | 1622 / 1594 / 1602 |
+| `signoff sim signoff/blusampler.toml loop --corner ss`, 2026-12-21, the ring started from its snapshot | ss, N = 20, band 15, pw 3 | 1.648 | -45.24 | -66.40 | 0.666 | 9.00 | 1654 |
+| `signoff sim signoff/blusampler.toml loop --corner ff`, the same | ff, N = 16, band 0, pw 3 | 7.279 | -57.81 | -54.43 | 1.238 | 9.28 | 1626 |
+| `signoff sim signoff/blusampler.toml loop --corner tt`, 2026-12-21, the ring's snapshot and the codes from the model's search (lean_search_state) | tt, N = 20, band 10, pw 3 | 1.101 | -50.34 | -62.56 | 0.948 | 6.95 | 1406 |
 
 The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
 (9.2-11.9 s/ns) and run times are not the deck's own cost.

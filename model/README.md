@@ -10,12 +10,13 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | loop.h/.cpp | the analog loop: reference, ring phase, filter, sampler and pulser, divider, PFD, dead zone, pump |
 | sim.h, sim.cpp | `blu::Sim`: the loop around the Verilated `blu_ctrl` (API fixed; additions listed below) |
 | measure.h/.cpp | phase transfer, -3 dB point and peaking, settling time |
-| harness.h/.cpp | cold lock from reset release, relock after a reference step, the FLL's decay rate |
+| harness.h/.cpp | cold lock from reset release, the band search alone, relock after a reference step, the FLL's decay rate |
 | blumodel.cpp | the binary of interfaces.md |
 | trimgen.cpp | writes rtl/blu_trim.svh from the three corners' tables |
 | tests/run_tests.cpp | short tests with known answers (`make test`) |
 | tests/cases.cpp | the design review's model cases (`make cases`) |
 | tests/mksynth.py | synthetic tables for the tests (tests/cases/model/synth) |
+| tests/mklean.py | lean search tables for the tests (tests/cases/model/lean), from tests/cases/tables |
 
 ## Tables (one folder a corner, CSV with a header line)
 
@@ -84,6 +85,7 @@ locked vctl, K_v the ring table's slope there.
 
     model/blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]
     model/blumodel --tables DIR --state N
+    model/blumodel --tables DIR --search N
     model/blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]
 
 `--step` prints `e t_s e_s` at each reference edge; t = 0 is a reference rising edge of the locked loop and
@@ -91,11 +93,42 @@ the edges due from at_ns on come step_ps later. `--pump-scale` multiplies the pu
 junction currents (FLL sizing). Besides the five rows for each N, blumodel prints bw_mhz_nN, peaking_db_nN,
 lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN, band_nN, pw_nN, lock_held_bw_nN and fll_decay_per_us_nN.
 
+## The band search alone (`--search N`)
+
+`--search N` runs the Verilated blu_ctrl from reset release through the band search and the trim, and stops
+at the reference edge where the logic leaves them (for ALIGN, or FAIL) with band and pw set. It prints
+search_band, search_pw, search_cal_fail, search_steps, search_band_stepK and search_count_stepK for each
+step K (the band counted and the divider's count, CNT0..CNT4), search_us (reset release to the end of the
+trim) and runtime_s. Bench loop takes its codes from it (doc/loop.md).
+
+While the logic searches it holds the filter (hold on, pfd_rst high, pul_en off), so only the ring's
+frequency near vmid, the filter held at vmid and the divider's timing count; the mode reads only those:
+
+| table | what it reads |
+|---|---|
+| blocks.csv | f_ref_hz, vmid_v, rz_ohm, cz_f, cp_f, hold_ohm, div_first_edges, div_first_extra_s, div_delay_s; every one required (hold_ohm too, which the full mode takes as 1 kOhm when absent) |
+| ring.csv | any of the bands, each with one point or more; one point is the same frequency at every vctl (a band measured at vmid alone) |
+
+The readers are the full mode's: a missing key, a wrong header or a garbled, short or non-finite line stops
+the model with exit 1. A band the search reaches and ring.csv lacks stops it with exit 3 and the line
+`need_band = b`, before the loop uses that band; the caller measures it and runs again. A search that
+releases the PFD or the pulser before it stops is an error. The run takes about 0.5 us of loop time and
+0.01-0.03 s.
+
+The search starts from the logic's reset values from t = 0 (band 7, the PFD and divider held). The full
+mode does not: Verilated flops start at 0 and take an asynchronous reset only on a falling edge, so there
+the outputs read 0 (band 0, PFD and divider released) until the first reference edge, 2 ns in. That moves
+the ring's phase at the divider's release, which moves a count on its threshold: on the committed ff tables
+at N = 17, band 0 counts 8 here and 7 in `--state`, which then locks on band 1. The other fourteen corner and
+N pairs of tests/cases/tables give the same band and pw in both modes, and on the lean copies.
+
 ## Sim additions (sim.h)
 
 | method | purpose |
 |---|---|
 | `SimOptions::v_start` | vctl and the junction at start |
+| `SimOptions::search_only` | tables read by load_search_tables; the logic in reset from t = 0 |
+| `peek_reg(a)` | rdata for address a without a clock |
 | `set_ref_delay(s)` | every later reference edge s later |
 | `set_pump_scale(iv, iz)` | pump currents scaled |
 | `run_ref_edges(n)` | advance through n reference rising edges |
