@@ -12,6 +12,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 FULL = os.path.join(ROOT, "tests", "cases", "tables")
 BLUMODEL = os.path.join(ROOT, "model", "blumodel")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from loop import write_ring  # noqa: E402  (the lean ring.csv as bench loop writes it)
 KEYS = ["corner", "f_ref_hz", "vmid_v", "rz_ohm", "cz_f", "cp_f", "hold_ohm", "div_first_edges",
         "div_first_extra_s", "div_delay_s"]
 
@@ -32,13 +34,6 @@ def ring_at(path, vmid):
                 out[b] = f0 + (f1 - f0) * (vmid - v0) / (v1 - v0)
                 break
     return out
-
-
-def write_ring(d, freqs, vmid):
-    with open(os.path.join(d, "ring.csv"), "w") as f:
-        f.write("band,vctl_v,freq_hz\n")
-        for b in sorted(freqs):
-            f.write(f"{b},{vmid:.6f},{freqs[b]:.6e}\n")
 
 
 def corner(c, out):
