@@ -157,7 +157,7 @@ a pending key is the row under which signoff/pending lists it.
      - The loop and agree decks at 10 s per simulated ns cost 152 core-minutes.
      - medium
      - The deck at <= 6 s per simulated ns; the sign-off within 220 core-minutes and 35 minutes on 8 cores.
-     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit 86be663: spec benches 52 min on 8 cores, the deck at about 9.3 s/ns, bench agree 41-43 min a corner; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). The deck's cost is its 444 devices' evaluation (11.8 us each, 3.3 iterations a point, 515 points a ns; no solver option moves it by more than 5 %, doc/cost.md, "The whole deck"): 6 s/ns needs about 270 devices. Unmet (pending run-cost-deck).
+     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit 86be663: spec benches 52 min on 8 cores, the deck at about 9.3 s/ns, bench agree 41-43 min a corner; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). The deck's cost is its 444 devices' evaluation (11.8 us each, 3.3 iterations a point, 515 points a ns; no solver option moves it by more than 5 %, doc/cost.md, "The whole deck"): 6 s/ns under the sign-off's load needs about 290 devices. Unmet (pending run-cost-deck).
    * - G4
      - A tail sized for step plus drift triples K_v, and the bandwidth with it.
      - high

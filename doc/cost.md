@@ -296,10 +296,12 @@ Nor does any block slow the others' convergence. With the frequency loop's pfd, 
 devices fewer) the same 10 ns took 73.3 s with 17036 iterations, 27 % less time for 26 % fewer devices; with
 the divider's four 2/3 cells emptied (96 fewer), 80.9 s and 16795 iterations (same runs, same hour).
 
-So the deck's CPU a simulated ns follows its device count: the 6 s/ns of architecture section 9 needs about
-270 devices, 175 fewer than today. The 6.65 s/ns recorded for the first deck with the 69-transistor pulser
-(about 430 devices; doc/failures.md) is not reproduced by this per-device cost, which would put that deck
-near 9.7 s/ns. Three routes have been tried against the deck's cost: the lean pulser (172 to 48
+So the deck's CPU a simulated ns follows its device count. The first 10 ns above (the start, with the
+frequency loop's pulses and the capture) cost 10.0 s/ns; whole runs of 150 ns have read 6.65 s/ns on a
+quieter machine (doc/loop.md, run cost), 7.49 / 7.74 s/ns at ss / ff with two to four runs beside them
+(bench loop, `signoff sim signoff/blusampler.toml loop --corner ss` and ff, 2026-12-21 01:25-01:50 UTC) and
+9.2-9.4 s/ns in the sign-off, where every core is busy. Under that load the 6 s/ns of architecture section 9
+needs about 290 devices, 155 fewer than today. Three routes have been tried against the deck's cost: the lean pulser (172 to 48
 transistors), the maximum step (doc/stepcheck.md) and the solver options above. What is left is fewer
 devices in the blocks themselves, which moves every block table and figure of the loop.
 
