@@ -112,7 +112,7 @@ a pending key is the row under which signoff/pending lists it.
        with no phase loop.
      - high
      - The loop bench starts with the ring 5e-4 fast and the reference 25 ps off its lock point.
-     - bench loop at every corner; the pulser-disabled run (doc/loop.md). The pulser-disabled run reads tie_pp_ps 40.3 and fails the row; the enabled run of the same commit meets it at 4.2 ps (doc/loop.md). Met.
+     - bench loop at every corner; the pulser-disabled run (doc/loop.md). The pulser-disabled run reads tie_pp_ps 40.3 and fails the row; the enabled run of the same commit meets it at 4.2 ps (doc/loop.md). The band and pw now come from a lean run of the model's search at the corner (``blumodel --search N``), and the deck starts from a snapshot of the settled ring: tie_pp_ps 1.101 / 1.473 / 13.780 ps at tt / ss / ff by hand (doc/loop.md, 2026-12-21). Met.
    * - F3
      - 26 ring devices at l=40n, which ASAP7 cannot draw.
      - medium

@@ -470,3 +470,11 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   8-12 ns differed by 1.5-3.7e-5).** Cause: the start-up's slow part (tail and band plates) outlasts the
   first deck. Fix: the snapshot deck runs on from its own end until the period agrees within 3e-6 and the
   swing within 1 mV (it did after 24 ns; three decks at most, then the bench fails).
+
+## Sign-off run cost (signoff/blusampler.toml)
+
+- **Bench loop passed its 30-minute time-out at tt in the clean-clone sign-off of commit afb86ab
+  (2026-12-21): its deck stood at 146 of 150 ns.** Cause: the lean run of the model's search (136 s of
+  CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
+  loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
+  40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
