@@ -36,7 +36,7 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit 86be663: step_error_pct 7.2 at tt, 12.0 at ff, 22.7 at ss (three recorded attempts at ss, doc/agree.md). Unmet at ss (pending blusampler:spec:agreement).
+       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit ff359e9, with the ring started from its snapshot: step_error_pct 2.5 at tt, 8.0 at ff, 28.8 at ss (best 22.7 at ss, attempt 7; attempts 0 and 7-10 recorded, doc/agree.md). Unmet at ss: the model carries no idle pump leakage (pending blusampler:spec:agreement).
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
@@ -157,7 +157,7 @@ a pending key is the row under which signoff/pending lists it.
      - The loop and agree decks at 10 s per simulated ns cost 152 core-minutes.
      - medium
      - The deck at <= 6 s per simulated ns; the sign-off within 220 core-minutes and 35 minutes on 8 cores.
-     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit 86be663: spec benches 52 min on 8 cores, the deck at about 9.3 s/ns, bench agree 41-43 min a corner; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). The deck's cost is its 444 devices' evaluation (11.8 us each, 3.3 iterations a point, 515 points a ns; no solver option moves it by more than 5 %, doc/cost.md, "The whole deck"): 6 s/ns under the sign-off's load needs about 290 devices. Unmet (pending run-cost-deck).
+     - runtime_s of every bench; the whole sign-off's wall time. Clean-clone sign-off of commit ff359e9: 61.5 min and 271.2 core-minutes, spec benches 44 min on 8 cores, bench agree 36-39 min a corner, the deck 7.5-8.1 s/ns in bench loop. Before it, commit 86be663: spec benches 52 min, the deck at about 9.3 s/ns, bench agree 41-43 min a corner; the block tables cut from 668 to 544 s at tt after the second detector curve came in (doc/cost.md). The deck's cost is its 444 devices' evaluation (11.8 us each, 3.3 iterations a point, 515 points a ns; no solver option moves it by more than 5 %, doc/cost.md, "The whole deck"): 6 s/ns under the sign-off's load needs about 290 devices. Unmet (pending run-cost-deck).
    * - G4
      - A tail sized for step plus drift triples K_v, and the bandwidth with it.
      - high

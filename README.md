@@ -28,7 +28,7 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN; run by .ci/run in a clean clone of commit e57c0ea, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-21 03:49 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ff359e9, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
@@ -42,12 +42,12 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN
 | relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 153.535; tt: 210.101; tt: 206.061; tt: 181.818; tt: 214.141; ss: 289.109; ss: 400; ss: 166.337; ss: 173.737; ss: 315.152; ss: 158.416; ss: 161.616; ff: 201.98; ff: 177.778; ff: 213.861; ff: 169.697; ff: 221.782; ff: 225.743; ff: 165.657 | stretch |
 | jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | — | pending (signoff/pending) |
 | jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | — | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.627 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.627; ss: 1.363; ff: 11.539 | met |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -49.26; ss: -44.93; ff: -54.36 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -61.12; ss: -68.67; ff: -49.61 | met |
-| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.884 | met |
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | — | pending (signoff/pending) |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.101 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.101; ss: 1.473; ff: 13.78 | met |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -50.34; ss: -45.34; ff: -52.53 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -62.56; ss: -66.21; ff: -47.61 | met |
+| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.948 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.5; ss: 28.8; ff: 8 | pending (signoff/pending) |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | — | pending (signoff/pending) |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | — | pending (signoff/pending) |
 | logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
@@ -61,16 +61,16 @@ From `signoff run signoff/blusampler.toml` of 2026-12-20 21:17 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit e57c0ea) took 56.9 minutes on 8 cores and 200.7 core-minutes of user
-CPU; the budget is 35 minutes and 220 core-minutes (signoff/pending, run-cost-deck). In it bench agree
-passed its 30-minute time-out. In a second clean-clone run on commit 86be663 (time-out 60 minutes) bench
-agree read step_error_pct 7.2 at tt, 22.7 at ss and 12.0 at ff, in 41-43 minutes a corner; that run took 72.0 minutes
-and 290.9 core-minutes (exit 0, SIGNOFF OPEN).
+That clean-clone `.ci/run` (commit ff359e9) ended SIGNOFF OPEN with exit 0 in 61.5 minutes on 8 cores and
+271.2 core-minutes of user CPU, against a budget of 35 minutes and 220 core-minutes (signoff/pending,
+run-cost-deck; doc/cost.md): the six whole transistor decks of benches loop and agree are most of it. Bench
+loop takes its band and pulse code from a lean run of the model's search, and the decks start from a
+snapshot of the settled ring (doc/loop.md). Agreement is met at tt and ff and missed at ss (doc/agree.md).
 
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
 benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the
-clean-clone sign-off above (drawn by benches/plot_lock.py from that run's folder).
+clean-clone sign-off above (commit ff359e9) (drawn by benches/plot_lock.py from that run's folder).
 The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in doc/loop.md, the
 agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the block tables' run cost in
 doc/cost.md, the design review's findings in doc/design_review.rst. The behavioural-to-transistor swap is

@@ -308,3 +308,24 @@ devices in the blocks themselves, which moves every block table and figure of th
 What that means for the sign-off: the six whole decks of bench loop and bench agree (150.5 and 156 ns) take
 about 8,500 s of CPU, 142 core-minutes, before any table, lean run or fault; bench agree's deck alone is
 about 24 minutes of one core, so the spec benches cannot end inside 35 minutes whatever else is cut.
+
+## The sign-off run of commit ff359e9
+
+`.ci/run` in a clean clone of commit ff359e9 (2026-12-21, 02:47-03:49 UTC, nothing else running): exit 0,
+SIGNOFF OPEN, 61.5 min on 8 cores, 271.2 core-minutes of user CPU; spec 2654 s, faults 974 s (3 of 3). The
+same commit's first run (afb86ab, 01:55 UTC) stopped bench loop at tt at its 30-minute time-out
+(doc/failures.md); the time-out is now 40 minutes.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 161 / 145 s | 180 / 167 s | 155 / 154 s |
+| model | 492 s | 555 s | 455 s |
+| loop (search / start / deck, ngspice CPU) | 1497 s (132 / 228 / 1131) | 1608 s (162 / 223 / 1215) | 1515 s (138 / 149 / 1222) |
+| agree (start / checks / deck, ngspice CPU) | 2315 s (265 / 250 / 1318) | 2331 s (284 / 247 / 1269) | 2161 s (173 / 202 / 1272) |
+| logic | 48 s | | |
+
+The decks ran 7.5-8.1 s/ns in bench loop. The spec benches add up to about 13,900 s (232 core-minutes),
+bench agree 6,800 s of it and bench loop 4,600 s; the other 39 core-minutes of the run are the faults (the vco
+bench at six points, the model bench at three corners, the logic bench) and .ci/run's builds and tests. Bench agree, 36-39 minutes a corner, sets
+the spec benches' 44 minutes, and the model bench's fault the faults' 16.
+
