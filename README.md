@@ -70,7 +70,7 @@ snapshot of the settled ring (doc/loop.md). Agreement is met at tt and ff and mi
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
 benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the
-clean-clone sign-off above (commit ff359e9) (drawn by benches/plot_lock.py from that run's folder).
+clean-clone sign-off above (commit ff359e9; drawn by benches/plot_lock.py from that run's folder).
 The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in doc/loop.md, the
 agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the block tables' run cost in
 doc/cost.md, the design review's findings in doc/design_review.rst. The behavioural-to-transistor swap is
