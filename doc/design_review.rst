@@ -2,7 +2,7 @@ Design review: findings and their coverage
 ==========================================
 
 Every finding of the reviews of the plan: R1-R12 (the plan), S1-S3 (its second reading), F1-F8 (the first
-closed loop) and G1-G5 (the revised plan). Severity: high stops a binding row or the loop, medium costs a
+closed loop), G1-G5 (the revised plan) and H1-H17 (the calibrating loop). Severity: high stops a binding row or the loop, medium costs a
 margin or a budget, low is a record. "Result" gives where the finding stands, with the run that shows it;
 a pending key is the row under which signoff/pending lists it.
 
@@ -168,3 +168,38 @@ a pending key is the row under which signoff/pending lists it.
      - high
      - The divider runs for the last 8 cycles of BIAS with pfd_rst and hold asserted.
      - logic bench case "the same band counted twice from reset"; lock_us at N = 16..20. Logic bench case: the same band counted twice from reset gives equal counts at every corner; lock_us 0.69-0.94 us at every corner and N. Met.
+   * - H10
+     - The narrow window's centre sits 45-50 ps (1.3-1.6 rad) from the sampler's lock point, so capture starts with the detector saturated: relock 214 ns at tt, 226 ns at ff.
+     - high
+     - A reference divide-by-2 whose output stage replicates the divider's last stage and its load.
+     - Waiting for the frequency loop's redesign: the divider deck's centre offset at every corner, then relock_ns. Open (pending blusampler:spec:relock).
+   * - H11
+     - The pump enters the model as DC current times width; a 50 ps pulse moves vctl 4.0 mV where that gives 1.6 mV, so the FLL runs near a gain of 2.5.
+     - high
+     - The charge per passed pulse from transient runs into vctl and the junction; the pump's inner nodes stop dumping charge; the FLL's gain sized again.
+     - Waiting for the frequency loop's redesign: the model against a transistor pump-and-filter deck at three widths, within 10 %. Open (pending blusampler:spec:relock).
+   * - H12
+     - Agreement at ss misses: the idle pump's 24 nA into the junction is not carried, the detector curves come from another band and pw 4's is pw 3's scaled.
+     - high
+     - Cut the idle leak five-fold (static offset <= 0.025 rad at ss, 105 C), carry the off currents, detector curves at the band and every code.
+     - Waiting for the frequency loop's redesign: bench agree at ss. Open (pending blusampler:spec:agreement).
+   * - H13
+     - The TSPC reference divide-by-2 floats while ref is low and the PFD's edge catcher is dynamic: a reset released in ref's low phase gives a 200 ps false up pulse (+94 mV on vctl); late div_out in acquisition can do the same.
+     - high
+     - A static master-slave reference divide-by-2 carrying H10's replica delay.
+     - Waiting for the frequency loop's redesign: a PFD and divide-by-2 deck with the reset in ref's low phase at ss, 105 C. Listed until then (pending h13-ref-div2-pfd-hazard).
+   * - H14
+     - The dead-zone table comes from ideal inputs, an ideal bias, comparisons every 0.8 ns, the up side only and 15 ps steps; the window is a fixed RC.
+     - medium
+     - Inputs through the reference driver, bias from the bias block, comparisons at 125 MHz, both sides, finer steps; the window against T_vco/2 + 50 ps.
+     - Waiting for the frequency loop's redesign: the dead-zone deck at every corner. Open.
+   * - H16
+     - At ss vmid (0.4125 V) sits above the control window's top (0.385 V), so the search counts where K_v and the pump are not the locked loop's.
+     - medium
+     - vmid inside the window, near its middle, at every corner.
+     - Waiting for the frequency loop's redesign: the vco bench prints vmid beside the window. Open.
+   * - H17
+     - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
+     - medium
+     - Find the cause with the model and a lean deck, then give the shortest code enough large-signal charge to pull 0.6 rad in within 30 ns.
+     - Waiting for the frequency loop's redesign: bench loop at ff within 1 ps of its final value when the window opens. Open (lock_corners met at 13.78 ps).
