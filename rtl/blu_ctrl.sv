@@ -33,12 +33,11 @@ module blu_ctrl (
     logic [4:0]  n_val;
     logic [3:0]  band_ovr, band_typ, searches, neighbours;
     logic [2:0]  pw_ovr, pfd_dly;
-    logic [3:0]  win;
     logic        pfd_rst_q;
     logic [23:0] trim_pw;
-    logic [7:0]  cnt_exp, cnt_span, nq_acq, nq_rel, wq, persist, lock_to, divcnt, quiet_nx;
+    logic [7:0]  cnt_exp, nq_acq, nq_rel, wq, persist, lock_to, divcnt, quiet_nx;
     logic [9:0]  pers_up, pers_dn;
-    logic [39:0] cnt_steps;
+    logic [31:0] cnt_steps;
 
     // resets
     blu_rst_sync u_rsr (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
@@ -60,9 +59,9 @@ module blu_ctrl (
         .st_neighbours(neighbours),
         .n_val(n_val), .n_err(n_err), .bias_en(bias_en), .restart(restart),
         .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .pw_ovr_en(pw_ovr_en), .pw_ovr(pw_ovr),
-        .trim_pw(trim_pw), .band_typ(band_typ), .cnt_exp(cnt_exp), .cnt_span(cnt_span),
+        .trim_pw(trim_pw), .band_typ(band_typ), .cnt_exp(cnt_exp),
         .nq_acq(nq_acq), .nq_rel(nq_rel), .wq(wq), .persist(persist), .lock_to(lock_to),
-        .pfd_dly(pfd_dly), .win(win)
+        .pfd_dly(pfd_dly)
     );
 
     blu_act u_act (
@@ -75,9 +74,9 @@ module blu_ctrl (
     blu_seq u_seq (
         .clk(ref_clk), .rst_n(rst_n_ref), .restart(restart), .bias_en(bias_en),
         .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .pw_ovr_en(pw_ovr_en), .pw_ovr(pw_ovr),
-        .trim_pw(trim_pw), .band_typ(band_typ), .cnt_exp(cnt_exp), .cnt_span(cnt_span),
+        .trim_pw(trim_pw), .band_typ(band_typ), .cnt_exp(cnt_exp),
         .nq_acq(nq_acq), .nq_rel(nq_rel), .wq(wq), .persist(persist), .lock_to(lock_to),
-        .pfd_dly(pfd_dly), .win(win), .quiet(quiet_nx), .loss(loss_nx), .pers_up(pers_up),
+        .pfd_dly(pfd_dly), .quiet(quiet_nx), .loss(loss_nx), .pers_up(pers_up),
         .pers_dn(pers_dn), .act_clr(act_clr), .divcnt(divcnt), .ref_lost_s(ref_lost_s),
         .wd_ack(wd_ack), .state(state), .band(band), .pw(pw), .pul_en(pul_en), .hold(hold),
         .div_rst(div_rst), .pfd_rst(pfd_rst_q), .narrow(narrow), .lock_q(lock_q),

@@ -16,7 +16,7 @@ module blu_regs (
     input  logic        st_lock,
     input  logic        st_cal_fail,
     input  logic        st_ref_lost,
-    input  logic [39:0] st_cnt,       // counts of search steps 0..3 and of the band-15 check, step 0 lowest
+    input  logic [31:0] st_cnt,       // counts of search steps 0..3, step 0 lowest
     input  logic [3:0]  st_searches,
     input  logic [3:0]  st_neighbours,
     // configuration out
@@ -31,23 +31,21 @@ module blu_regs (
     output logic [23:0] trim_pw,      // 3 bits for each offset -4..+3, offset -4 lowest
     output logic [3:0]  band_typ,     // for the N in force
     output logic [7:0]  cnt_exp,      // for the N in force
-    output logic [7:0]  cnt_span,
     output logic [7:0]  nq_acq,
     output logic [7:0]  nq_rel,
     output logic [7:0]  wq,
     output logic [7:0]  persist,
     output logic [7:0]  lock_to,
-    output logic [2:0]  pfd_dly,
-    output logic [3:0]  win           // search window in reference cycles, 0 = 16
+    output logic [2:0]  pfd_dly
 );
     `include "blu_trim.svh"
 
     localparam logic [4:0] A_STATUS = 5'h00, A_N = 5'h01, A_CODES = 5'h02, A_CTRL = 5'h03,
                            A_BOVR = 5'h04, A_POVR = 5'h05, A_TRIM0 = 5'h06, A_TRIM3 = 5'h09,
                            A_BTYP0 = 5'h0a, A_BTYP1 = 5'h0b, A_BTYP2 = 5'h0c,
-                           A_CEXP16 = 5'h0d, A_CEXP20 = 5'h11, A_SPAN = 5'h12,
+                           A_CEXP16 = 5'h0d, A_CEXP20 = 5'h11,
                            A_NQACQ = 5'h13, A_NQREL = 5'h14, A_WQ = 5'h15, A_PERS = 5'h16,
-                           A_LOCKTO = 5'h17, A_CNT0 = 5'h18, A_CNT4 = 5'h1c, A_TIMING = 5'h1d,
+                           A_LOCKTO = 5'h17, A_CNT0 = 5'h18, A_CNT3 = 5'h1b, A_TIMING = 5'h1d,
                            A_RUNS = 5'h1e, A_ID = 5'h1f;
     localparam logic [7:0] ID = 8'hb5;
 
@@ -73,14 +71,12 @@ module blu_regs (
             trim_pw     <= TRIM_PW;
             btyp        <= BAND_TYP;
             cexp        <= CNT_EXP;
-            cnt_span    <= 8'd2;
             nq_acq      <= 8'd16;
             nq_rel      <= 8'd8;
             wq          <= 8'd8;
             persist     <= 8'd16;
             lock_to     <= 8'd64;
             pfd_dly     <= 3'd0;
-            win         <= 4'd15;    // threshold just above N x f_ref (doc/logic.md)
         end else if (we) begin
             case (addr)
                 A_N: begin
@@ -103,16 +99,12 @@ module blu_regs (
                 A_BTYP0:  btyp[7:0]   <= wdata;
                 A_BTYP1:  btyp[15:8]  <= wdata;
                 A_BTYP2:  btyp[19:16] <= wdata[3:0];
-                A_SPAN:   cnt_span <= wdata;
                 A_NQACQ:  nq_acq   <= wdata;
                 A_NQREL:  nq_rel   <= wdata;
                 A_WQ:     wq       <= wdata;
                 A_PERS:   persist  <= wdata;
                 A_LOCKTO: lock_to  <= wdata;
-                A_TIMING: begin
-                    pfd_dly <= wdata[2:0];
-                    win     <= wdata[7:4];
-                end
+                A_TIMING: pfd_dly  <= wdata[2:0];
                 default: begin
                     if (addr >= A_TRIM0 && addr <= A_TRIM3)
                         trim_pw[6*(addr - A_TRIM0) +: 6] <= {wdata[6:4], wdata[2:0]};
@@ -140,13 +132,12 @@ module blu_regs (
             A_BOVR:   rdata = {band_ovr_en, 3'd0, band_ovr};
             A_POVR:   rdata = {pw_ovr_en, 4'd0, pw_ovr};
             A_BTYP0, A_BTYP1, A_BTYP2: rdata = btyp_rd[8*(addr - A_BTYP0) +: 8];
-            A_SPAN:   rdata = cnt_span;
             A_NQACQ:  rdata = nq_acq;
             A_NQREL:  rdata = nq_rel;
             A_WQ:     rdata = wq;
             A_PERS:   rdata = persist;
             A_LOCKTO: rdata = lock_to;
-            A_TIMING: rdata = {win, 1'b0, pfd_dly};
+            A_TIMING: rdata = {5'd0, pfd_dly};
             A_RUNS:   rdata = {st_neighbours, st_searches};
             A_ID:     rdata = ID;
             default: begin
@@ -154,7 +145,7 @@ module blu_regs (
                     rdata = {1'b0, trim_pw[6*(addr - A_TRIM0) + 3 +: 3], 1'b0, trim_pw[6*(addr - A_TRIM0) +: 3]};
                 if (addr >= A_CEXP16 && addr <= A_CEXP20)
                     rdata = cexp[8*(addr - A_CEXP16) +: 8];
-                if (addr >= A_CNT0 && addr <= A_CNT4)
+                if (addr >= A_CNT0 && addr <= A_CNT3)
                     rdata = st_cnt[8*(addr - A_CNT0) +: 8];
             end
         endcase

@@ -1,8 +1,9 @@
 // Sequencer of blu_ctrl (state codes in doc/logic.md). After reset and the bias wait it searches the band in
 // four binary steps (each: band, 8 settle cycles, a 16-cycle divider count, compare three cycles later with
-// the expected count), sets the pulse code from the trim table, then acquires in two phases (narrow window
-// with the pulser off, then wide with the pulser on) and watches for loss, persistent one-sided pumping
-// (neighbour band), the acquisition time-out (full search) and the reference watchdog (R9).
+// the target's count for that window), sets the pulse code from the trim table, then acquires in two phases
+// (narrow window with the pulser off, then wide with the pulser on) and watches for loss, persistent
+// one-sided pumping (neighbour band; calibration failure at band 0 or 15), the acquisition time-out (full
+// search) and the reference watchdog (R9), after which the divider and the PFD restart as at start-up.
 module blu_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,14 +17,12 @@ module blu_seq (
     input  logic [23:0] trim_pw,
     input  logic [3:0]  band_typ,
     input  logic [7:0]  cnt_exp,
-    input  logic [7:0]  cnt_span,
     input  logic [7:0]  nq_acq,
     input  logic [7:0]  nq_rel,
     input  logic [7:0]  wq,
     input  logic [7:0]  persist,
     input  logic [7:0]  lock_to,
     input  logic [2:0]  pfd_dly,
-    input  logic [3:0]  win,
     // activity (blu_act), with the reading consumed at this edge
     input  logic [7:0]  quiet,
     input  logic        loss,
@@ -45,7 +44,7 @@ module blu_seq (
     output logic        narrow,
     output logic        lock_q,
     output logic        cal_fail,
-    output logic [39:0] cnt_steps,
+    output logic [31:0] cnt_steps,
     output logic [3:0]  searches,
     output logic [3:0]  neighbours
 );
@@ -56,24 +55,24 @@ module blu_seq (
     localparam int BIAS_CYC   = 16;  // bias settling; the divider runs in its last 8 cycles (G5)
     localparam int SETTLE_CYC = 8;   // band settling before each count
     localparam int CMP_CYC    = 3;   // cycles from re-asserting div_rst to the compare (R6)
-    localparam int WIN_MAX    = 16;  // count window in reference cycles (register TIMING, 0 = 16)
-    localparam logic [4:0] C_FRZ  = 5'(SETTLE_CYC + WIN_MAX - 1);         // edge re-asserting div_rst
-    localparam logic [4:0] C_CMP  = 5'(SETTLE_CYC + WIN_MAX + CMP_CYC - 1);
+    localparam int WIN_CYC    = 16;  // count window; CNT_EXP is the target's count in it (H4)
+    localparam logic [4:0] C_REL  = 5'(SETTLE_CYC - 1);                   // edge releasing div_rst
+    localparam logic [4:0] C_FRZ  = 5'(SETTLE_CYC + WIN_CYC - 1);         // edge re-asserting div_rst
+    localparam logic [4:0] C_CMP  = 5'(SETTLE_CYC + WIN_CYC + CMP_CYC - 1);
+    localparam logic [4:0] C_WAIT = 5'd31;                               // ALIGN: handshake running
 
     logic [3:0]  state_d, band_d, lo, lo_d, hi, hi_d;
-    logic [2:0]  pw_d, step, step_d;
+    logic [2:0]  pw_d;
+    logic [1:0]  step, step_d;
     logic [4:0]  cyc, cyc_d;
     logic [7:0]  cnt0, cnt0_d, count;
-    logic [39:0] cnt_steps_d;
+    logic [31:0] cnt_steps_d;
     logic [10:0] timer, timer_d;
     logic        rl, rl_d, cal_fail_d, wd_evt, fast, in_acq, new_search;
     logic [3:0]  searches_d, neighbours_d;
     logic [3:0]  mid_d;
     logic [4:0]  off;
     logic [2:0]  tidx;
-    logic [4:0]  c_rel;                // edge releasing div_rst: a shorter window settles longer
-
-    assign c_rel = C_FRZ - ((win == 4'd0) ? 5'd16 : 5'(win));
 
     assign wd_evt = ref_lost_s && !wd_ack;
     assign count  = divcnt - cnt0;
@@ -119,34 +118,18 @@ module blu_seq (
                     band_d  = band_ovr;
                     state_d = S_TRIM;
                 end
-                if (cyc == c_rel) cnt0_d = divcnt;
+                if (cyc == C_REL) cnt0_d = divcnt;
                 if (cyc == C_CMP) begin
+                    // keep the lowest band fast enough; the last step goes to the trim whatever it counted,
+                    // and only the pump can tell later that band 0 or 15 cannot hold lock
                     cyc_d = 5'd0;
                     cnt_steps_d[8*step +: 8] = count;
-                    if (step == 3'd4) begin
-                        // band 15 checked after the binary steps ended there
-                        if (fast) state_d = S_TRIM;
-                        else begin
-                            state_d    = S_FAIL;
-                            cal_fail_d = 1'b1;
-                        end
-                    end else begin
-                        if (fast) hi_d = band;
-                        else      lo_d = band + 4'd1;
-                        mid_d  = 4'((5'(lo_d) + 5'(hi_d)) >> 1);
-                        step_d = step + 3'd1;
-                        if (step != 3'd3) begin
-                            band_d = mid_d;
-                        end else if (!fast && band == 4'd14) begin
-                            band_d = 4'd15;               // band 15 untested: count it
-                        end else if (fast && band == 4'd0 && 9'(count) >= 9'(cnt_exp) + 9'(cnt_span)) begin
-                            state_d    = S_FAIL;          // band 0 far too fast
-                            cal_fail_d = 1'b1;
-                        end else begin
-                            band_d  = lo_d;
-                            state_d = S_TRIM;
-                        end
-                    end
+                    if (fast) hi_d = band;
+                    else      lo_d = band + 4'd1;
+                    mid_d  = 4'((5'(lo_d) + 5'(hi_d)) >> 1);
+                    step_d = step + 2'd1;
+                    band_d = mid_d;
+                    if (step == 2'd3) state_d = S_TRIM;
                 end
             end
             S_TRIM: begin
@@ -156,10 +139,13 @@ module blu_seq (
                 cyc_d   = 5'd0;
             end
             S_ALIGN: begin
+                // cycle 0 holds the divider; the PFD follows it PFD_DLY cycles later. While the watchdog's
+                // handshake runs (C_WAIT) the divider runs, as it clocks the watchdog; once it has ended the
+                // divider is held again for one cycle, so both restart together as at start-up (H8).
                 cyc_d = cyc + 5'd1;
-                // after a reference loss, wait until ref_lost (which also holds the PFD) has fallen
-                if (cyc >= 5'(pfd_dly) && !ref_lost_s && !wd_ack) state_d = rl ? S_RELOCK_F : S_ACQ_F;
-                else if (cyc == 5'd31)                             cyc_d = cyc;
+                if (ref_lost_s || wd_ack)    cyc_d = C_WAIT;
+                else if (cyc == C_WAIT)      cyc_d = 5'd0;
+                else if (cyc >= 5'(pfd_dly)) state_d = rl ? S_RELOCK_F : S_ACQ_F;
             end
             S_ACQ_F:    if (quiet >= nq_acq) state_d = S_ACQ_S;
             S_ACQ_S: begin
@@ -207,7 +193,7 @@ module blu_seq (
         if (wd_evt && (in_acq || state == S_LOCKED || state == S_ALIGN)) begin
             state_d = S_ALIGN;
             rl_d    = 1'b1;
-            cyc_d   = 5'd0;
+            cyc_d   = C_WAIT;
         end
 
         // full search: end of bias, time-out, restart by a register write, or the watchdog during a count
@@ -218,7 +204,7 @@ module blu_seq (
             band_d     = 4'd7;
             lo_d       = 4'd0;
             hi_d       = 4'd15;
-            step_d     = 3'd0;
+            step_d     = 2'd0;
             cyc_d      = 5'd0;
             cal_fail_d = 1'b0;
             searches_d = (searches == 4'hf) ? searches : searches + 4'd1;
@@ -248,10 +234,10 @@ module blu_seq (
             pw         <= 3'd3;
             lo         <= 4'd0;
             hi         <= 4'd15;
-            step       <= 3'd0;
+            step       <= 2'd0;
             cyc        <= 5'd0;
             cnt0       <= 8'd0;
-            cnt_steps  <= 40'd0;
+            cnt_steps  <= 32'd0;
             timer      <= 11'd0;
             rl         <= 1'b0;
             cal_fail   <= 1'b0;
@@ -283,7 +269,7 @@ module blu_seq (
             // registered outputs, decoded from the next state
             case (state_d)
                 S_BIAS:   div_rst <= (cyc_d < 5'(BIAS_CYC - 8));
-                S_SEARCH: div_rst <= (cyc_d <= c_rel) || (cyc_d > C_FRZ);
+                S_SEARCH: div_rst <= (cyc_d <= C_REL) || (cyc_d > C_FRZ);
                 S_ALIGN:  div_rst <= (cyc_d == 5'd0);
                 S_ACQ_F, S_ACQ_S, S_LOCKED, S_RELOCK_F, S_RELOCK_S: div_rst <= 1'b0;
                 default:  div_rst <= 1'b1;

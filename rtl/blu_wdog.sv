@@ -1,9 +1,11 @@
 // Reference watchdog (R9). A Gray counter in the ref domain advances on every reference edge; the divider's
-// domain synchronises it and counts its own edges since the value last moved. At WD_PERIODS edges without a
-// move, ref_lost rises at once (it gates lock and holds the PFD outside the ref domain). ref_lost falls only
-// after the ref domain has seen it and acknowledged (four-phase handshake), so lock never rises in between.
+// domain samples it on div_clk's falling edge and compares it at the rising edge, half a period later, with
+// the sample before. WD_QUIET samples in a row without a move raise ref_lost (it gates lock and holds the PFD
+// outside the ref domain): 2.5 to 3.5 divider periods after the last reference edge, while one missing edge
+// leaves at most one still sample. ref_lost falls only after the ref domain has seen it and acknowledged
+// (four-phase handshake) and the reference moves again, so lock never rises in between.
 module blu_wdog #(
-    parameter int WD_PERIODS = 4
+    parameter int WD_QUIET = 2
 ) (
     input  logic ref_clk,
     input  logic rst_n_ref,
@@ -12,9 +14,9 @@ module blu_wdog #(
     input  logic ack,        // ref domain: ref_lost seen and acted on
     output logic ref_lost    // div domain level
 );
-    logic [3:0] bin_ref, gray_ref, gray_div, gray_old;
-    logic       ack_div;
-    logic [2:0] quiet;
+    logic [3:0] bin_ref, gray_ref, gray_s, gray_p;
+    logic       ack_div, still;
+    logic [1:0] quiet;
 
     // ref domain: 4-bit Gray counter
     always_ff @(posedge ref_clk or negedge rst_n_ref) begin
@@ -27,22 +29,31 @@ module blu_wdog #(
         end
     end
 
-    // into the div domain
-    blu_sync #(.W(4)) u_sg (.clk(div_clk), .rst_n(rst_n_div), .d(gray_ref), .q(gray_div));
+    // div domain: the Gray count on the falling edge, and the sample before it. One bit changes at a time,
+    // and half a period settles gray_s before the rising-edge flops read it (as in blu_act).
+    always_ff @(negedge div_clk or negedge rst_n_div) begin
+        if (!rst_n_div) begin
+            gray_s <= 4'd0;
+            gray_p <= 4'd0;
+        end else begin
+            gray_s <= gray_ref;
+            gray_p <= gray_s;
+        end
+    end
+    assign still = (gray_s == gray_p);
+
     blu_sync #(.W(1)) u_sa (.clk(div_clk), .rst_n(rst_n_div), .d(ack), .q(ack_div));
 
-    // divider periods without a reference edge
+    // still samples in a row
     always_ff @(posedge div_clk or negedge rst_n_div) begin
         if (!rst_n_div) begin
-            gray_old <= 4'd0;
-            quiet    <= 3'd0;
+            quiet    <= 2'd0;
             ref_lost <= 1'b0;
         end else begin
-            gray_old <= gray_div;
-            if (gray_div != gray_old)          quiet <= 3'd0;
-            else if (quiet != 3'(WD_PERIODS))  quiet <= quiet + 3'd1;
-            if (gray_div == gray_old && quiet == 3'(WD_PERIODS - 1)) ref_lost <= 1'b1;
-            else if (ack_div && quiet != 3'(WD_PERIODS))            ref_lost <= 1'b0;
+            if (!still)                        quiet <= 2'd0;
+            else if (quiet != 2'(WD_QUIET))    quiet <= quiet + 2'd1;
+            if (still && quiet == 2'(WD_QUIET - 1)) ref_lost <= 1'b1;
+            else if (ack_div && !still)             ref_lost <= 1'b0;
         end
     end
 endmodule

@@ -14,6 +14,7 @@
 #include <sys/stat.h>
 #include <vector>
 
+#include "loop.h"
 #include "sim.h"
 #include "tables.h"
 #include "verilated.h"
@@ -28,8 +29,10 @@ enum : unsigned { S_RESET = 0, S_BIAS, S_SEARCH, S_TRIM, S_ACQ_F, S_ACQ_S, S_LOC
                   S_RELOCK_S, S_NEIGHBOR, S_FAIL, S_PDOWN, S_ALIGN };
 // registers
 enum : unsigned { A_STATUS = 0x00, A_N = 0x01, A_CODES = 0x02, A_CTRL = 0x03, A_BOVR = 0x04,
-                  A_POVR = 0x05, A_CEXP16 = 0x0d, A_CNT0 = 0x18, A_TIMING = 0x1d, A_RUNS = 0x1e,
+                  A_POVR = 0x05, A_CEXP16 = 0x0d, A_NQACQ = 0x13, A_NQREL = 0x14, A_WQ = 0x15,
+                  A_PERS = 0x16, A_LOCKTO = 0x17, A_CNT0 = 0x18, A_TIMING = 0x1d, A_RUNS = 0x1e,
                   A_ID = 0x1f };
+constexpr int WIN = 16;                      // the search's count window in reference cycles (H4)
 
 int g_fails = 0, g_checks = 0;
 std::string g_cov_dir;
@@ -125,11 +128,6 @@ struct Run {
         tie_pp = (hi - lo) * target();
         return tl;
     }
-    // the search window in reference cycles (register TIMING[7:4], 0 = 16)
-    int window() {
-        unsigned w = sim->read_reg(A_TIMING) >> 4;
-        return w == 0 ? 16 : (int)w;
-    }
     // the band the search settles on (state leaves SEARCH)
     int search_band(double t_max = 2e-6) {
         double t = until([&] { unsigned s = sim->state(); return s != S_SEARCH && s != S_BIAS &&
@@ -141,7 +139,7 @@ struct Run {
 
 // The count the search reads for a ring at f (Hz) at vmid: rises at (E - frac + 2N k)/f + delay, counted
 // while they fall before the 16th reference edge. Min and max over the ring's phase at the release.
-void predict_count(const blu::Tables& tb, double f, unsigned n, int& cmin, int& cmax, int win = 16) {
+void predict_count(const blu::Tables& tb, double f, unsigned n, int& cmin, int& cmax, int win = WIN) {
     const double W = win / F_REF;
     auto count = [&](double frac) {
         int c = 0;
@@ -158,7 +156,7 @@ void predict_count(const blu::Tables& tb, double f, unsigned n, int& cmin, int& 
 
 // bands the search may pick for a ring scaled by k: the lowest band counted fast enough, for either end
 // of the phase uncertainty; 16 means none
-std::set<int> predict_bands(const blu::Tables& tb, double k, unsigned n, int cnt_exp, int win = 16) {
+std::set<int> predict_bands(const blu::Tables& tb, double k, unsigned n, int cnt_exp, int win = WIN) {
     std::set<int> r;
     for (int end = 0; end < 2; ++end) {
         int pick = 16;
@@ -187,15 +185,15 @@ void case_lock(const std::string& dir, const std::string& c, unsigned n) {
     Run r(dir, c, 10 + n, 0.0);
     r.start(n);
     int cexp = (int)r.s().read_reg(A_CEXP16 + (n - 16));
-    int win = r.window();
     int band = r.search_band();
-    std::set<int> pb = predict_bands(*r.tb, 1.0, n, cexp, win);
+    std::set<int> pb = predict_bands(*r.tb, 1.0, n, cexp);
     bool none = pb.count(16) > 0;
-    // no band fast enough: the search must end at band 15 with cal_fail
-    if (none && band == 15 && r.s().cal_fail()) pb.insert(15);
-    check(pb.count(band) > 0, fmt("%s lock N=%u search band", c.c_str(), n),
-          fmt("band %d, predicted %s (count %d expected in %d cycles)%s", band, set_str(pb).c_str(), cexp,
-              win, none ? (r.s().cal_fail() ? ", cal_fail set" : ", cal_fail NOT set") : ""));
+    // no band fast enough: the search ends at band 15 (the pump decides later)
+    if (none) pb.insert(15);
+    check(pb.count(band) > 0 && !r.s().cal_fail(), fmt("%s lock N=%u search band", c.c_str(), n),
+          fmt("band %d, predicted %s (count %d expected in %d cycles)%s, cal_fail after the search %s", band,
+              set_str(pb).c_str(), cexp, WIN, none ? " (none fast enough)" : "",
+              r.s().cal_fail() ? "SET" : "clear"));
     bool held;
     double tpp;
     double tl = r.lock_and_hold(4e-6, 1e-6, held, tpp);
@@ -206,30 +204,37 @@ void case_lock(const std::string& dir, const std::string& c, unsigned n) {
               tpp, r.s().band(), r.s().pw(), r.s().vctl(), r.s().read_reg(A_RUNS) >> 4));
 }
 
-// R6: band 7 at vmid placed (set_ring_scale) on the target +-0.3 % and +-1 %, and on the count's threshold
-// +-0.3 % and +-1 %; the search must pick the band the count predicts and the loop must lock.
+// The search's threshold in frequency for N: the middle of the band where the count reaches cnt_exp for some
+// of the ring's phases at the release and not for others (about 0.35 % wide); its width in `width`.
+double threshold_hz(const blu::Tables& tb, unsigned n, int cexp, double& width) {
+    double f_end[2];
+    for (int end = 0; end < 2; ++end) {
+        double lo = 0.5 * n * F_REF, hi = 1.5 * n * F_REF;
+        for (int i = 0; i < 60; ++i) {
+            double m = 0.5 * (lo + hi);
+            int cmin, cmax;
+            predict_count(tb, m, n, cmin, cmax);
+            ((end ? cmax : cmin) >= cexp ? hi : lo) = m;
+        }
+        f_end[end] = hi;
+    }
+    width = f_end[0] / f_end[1] - 1;
+    return std::sqrt(f_end[0] * f_end[1]);
+}
+
+// R6, H7: band 7 at vmid placed (set_ring_scale) on the count's threshold +-0.3 % and +-1 %; the search must
+// pick the band the count predicts and the loop must lock on it.
 void case_search_boundary(const std::string& dir, const std::string& c, unsigned n) {
     blu::Tables tb = blu::load_tables(dir);
-    const double tgt = n * F_REF;
     const int b = 7;
     Run r0(dir, c, 3, 0.0);
     r0.start(n);
     int cexp = (int)r0.s().read_reg(A_CEXP16 + (n - 16));
-    int win = r0.window();
-    // the search's threshold in frequency: the lowest f whose smallest count reaches cexp
-    double lo = 0.5 * tgt, hi = 1.5 * tgt;
-    for (int i = 0; i < 60; ++i) {
-        double m = 0.5 * (lo + hi);
-        int cmin, cmax;
-        predict_count(tb, m, n, cmin, cmax, win);
-        (cmin >= cexp ? hi : lo) = m;
-    }
-    const double f_thr = hi;
+    double width;
+    const double f_thr = threshold_hz(tb, n, cexp, width);
     const double fb = tb.ring_hz(b, tb.vmid);
     struct Pt { const char* what; double f; };
-    const Pt pts[] = {{"target+0.3%", tgt * 1.003}, {"target-0.3%", tgt * 0.997},
-                      {"target+1%", tgt * 1.01},    {"target-1%", tgt * 0.99},
-                      {"threshold+0.3%", f_thr * 1.003}, {"threshold-0.3%", f_thr * 0.997},
+    const Pt pts[] = {{"threshold+0.3%", f_thr * 1.003}, {"threshold-0.3%", f_thr * 0.997},
                       {"threshold+1%", f_thr * 1.01},    {"threshold-1%", f_thr * 0.99}};
     int seed = 40;
     for (const Pt& p : pts) {
@@ -238,136 +243,317 @@ void case_search_boundary(const std::string& dir, const std::string& c, unsigned
         r.s().set_ring_scale(k);
         r.start(n);
         int got = r.search_band();
-        std::set<int> pb = predict_bands(tb, k, n, cexp, win);
+        std::set<int> pb = predict_bands(tb, k, n, cexp);
         bool held;
         double tpp;
         double tl = r.lock_and_hold(4e-6, 0.5e-6, held, tpp);
-        check(pb.count(got) > 0 && got == (int)r.s().band() && tl >= 0 && held && tpp < 1.0,
+        check(pb.size() == 1 && pb.count(got) > 0 && got == (int)r.s().band() && tl >= 0 && held && tpp < 1.0,
               fmt("%s search N=%u, band at vmid on %s", c.c_str(), n, p.what),
-              fmt("band %d scaled %.4f, searched band %d (predicted %s), lock %s %.3f us after release, band at "
-                  "lock %u, tie pp %.3f VCO periods", b, k, got, set_str(pb).c_str(), held ? "held" : "not held",
-                  tl < 0 ? -1 : (tl - r.t_rel) * 1e6, r.s().band(), tpp));
+              fmt("threshold %.4f of N f_ref (phase band %.2f %%); band %d scaled %.4f, searched band %d (predicted "
+                  "%s), lock %s %.3f us after release, band at lock %u, tie pp %.3f VCO periods",
+                  f_thr / (n * F_REF), width * 100, b, k,
+                  got, set_str(pb).c_str(), held ? "held" : "not held", tl < 0 ? -1 : (tl - r.t_rel) * 1e6,
+                  r.s().band(), tpp));
     }
 }
 
-// G5: the first count after reset and a count of the same band after a restart are equal.
+// H4: an end band just able to reach the target is the search's answer and locks with no flag: band 15 at
+// vmid 1 % above N f_ref, and band 0 at vmid 1 % below it. cal_fail is watched from reset release on.
+void case_end_band(const std::string& dir, const std::string& c, unsigned n) {
+    blu::Tables tb = blu::load_tables(dir);
+    const double tgt = n * F_REF;
+    for (int end : {15, 0}) {
+        double k = (end == 15 ? 1.01 : 0.99) * tgt / tb.ring_hz(end, tb.vmid);
+        Run r(dir, c, 45 + end, 0.0);
+        r.s().set_ring_scale(k);
+        r.start(n);
+        bool flag = false;
+        int got = -1;
+        unsigned st_after = 0;
+        for (int e = 0; e < 500 && got < 0; ++e) {       // every reference edge: each state is seen
+            r.s().run_ref_edges(1);
+            flag = flag || r.s().cal_fail();
+            unsigned st = r.s().state();
+            if (st != S_SEARCH && st != S_BIAS && st != S_RESET) {
+                got = (int)r.s().band();
+                st_after = st;
+            }
+        }
+        bool held = false;
+        double tpp = -1;
+        double tl = r.until([&] { flag = flag || r.s().cal_fail(); return r.s().lock(); }, 4e-6, 2e-9);
+        double t_lock = r.s().now();
+        if (tl >= 0) {
+            double t0 = r.s().now();
+            held = true;
+            double lo = 1e9, hi = -1e9;
+            while (r.s().now() - t0 < 1e-6) {
+                r.s().run(8e-9);
+                flag = flag || r.s().cal_fail();
+                if (!r.s().lock()) held = false;
+                lo = std::min(lo, r.s().tie());
+                hi = std::max(hi, r.s().tie());
+            }
+            tpp = (hi - lo) * tgt;
+        }
+        check(got == end && st_after == S_TRIM && tl >= 0 && held && tpp < 1.0 && !flag &&
+                  (int)r.s().band() == end,
+              fmt("%s end band N=%u, band %d at vmid %s1 %%", c.c_str(), n, end, end == 15 ? "+" : "-"),
+              fmt("searched band %d, then state %u (TRIM %u), lock %s %.3f us after release, band at lock %u, "
+                  "vctl %.3f V, tie pp %.3f VCO periods, cal_fail %s", got, st_after, S_TRIM,
+                  held ? "held 1 us" : "not held", tl < 0 ? -1 : (t_lock - r.t_rel) * 1e6,
+                  r.s().band(), r.s().vctl(), tpp, flag ? "SET at some point" : "never set"));
+    }
+}
+
+// G5: band 7's count in the search's first step, after reset, after a restart and after a second reset,
+// equals the rises the divider made in that window (none lost in the divider domain's reset synchroniser),
+// within the count the tables predict for either end of the ring's phase.
 void case_g5(const std::string& dir, const std::string& c) {
     Run r(dir, c, 7, 0.0);
+    blu::Loop& L = r.s().loop();
+    // the divider's rises in the first window of the next search, then the logic's count of it
+    auto first_step = [&](unsigned& logic, unsigned& divider) {
+        divider = 1000;
+        bool prev = r.s().div_rst(), released = false;
+        for (int e = 0; e < 400 && divider == 1000; ++e) {
+            r.s().run_ref_edges(1);
+            bool d = r.s().div_rst();
+            if (r.s().state() == S_SEARCH && prev && !d) released = true;
+            if (released && !prev && d) divider = (unsigned)L.div_count_last;
+            prev = d;
+        }
+        r.search_band();
+        logic = r.s().read_reg(A_CNT0);
+    };
+    unsigned l[3], d[3];
     r.start(20);
-    r.search_band();
-    unsigned c1 = r.s().read_reg(A_CNT0);      // step 0 counts band 7
-    r.s().write_reg(A_N, 20);                  // restart at SEARCH
-    r.s().run(200e-9);
-    r.search_band();
-    unsigned c2 = r.s().read_reg(A_CNT0);
-    r.start(20);                               // and from a second reset
-    r.search_band();
-    unsigned c3 = r.s().read_reg(A_CNT0);
-    check(c1 == c2 && c1 == c3 && c1 > 0, fmt("%s G5 band 7 counted from reset and again", c.c_str()),
-          fmt("counts %u (first after reset), %u (after a restart), %u (after a second reset)", c1, c2,
-              c3));
+    first_step(l[0], d[0]);
+    r.s().write_reg(A_N, 20);                    // restart at SEARCH
+    first_step(l[1], d[1]);
+    r.start(20);                                 // and from a second reset
+    first_step(l[2], d[2]);
+    int cmin, cmax;
+    predict_count(*r.tb, r.tb->ring_hz(7, r.tb->vmid), 20, cmin, cmax);
+    bool ok = true;
+    for (int i = 0; i < 3; ++i) ok = ok && l[i] == d[i] && (int)l[i] >= cmin && (int)l[i] <= cmax;
+    check(ok, fmt("%s G5 band 7 counted from reset and again", c.c_str()),
+          fmt("logic / divider counts %u/%u (first after reset), %u/%u (after a restart), %u/%u (after a second "
+              "reset); tables %d..%d", l[0], d[0], l[1], d[1], l[2], d[2], cmin, cmax));
 }
 
-// R5: a ring forced 0.3 % off the target never raises lock (from reset, and after a lock).
+// R5, H5: a ring forced 0.3 % off N f_ref never raises lock. The band is forced (BAND_OVR, the band a clean
+// search takes), and the persistence and the time-out are at their longest (PERSIST = LOCK_TO = 255, 8.2 us),
+// so that only the lock counts stand between the forced ring and lock: ACQ_F (from reset) or RELOCK_F (after
+// a lock) must be entered, FAIL must not, and lock must never rise. Every nanosecond is watched. A tri-state
+// PFD sees the forced ring's phase pass the lock point only if it starts on the other side, so each sign runs
+// from reset with the PFD released with the divider (PFD_DLY 0: the divider's first rise lags ref/2's) and a
+// cycle after it (PFD_DLY 1: it leads), and after lock with the reference stepped 300 ps the other way.
+struct Watch {
+    bool lock = false, acq_f = false, relock_f = false, fail = false;
+    void see(blu::Sim& s) {
+        lock = lock || s.lock();
+        unsigned st = s.state();
+        acq_f = acq_f || st == S_ACQ_F;
+        relock_f = relock_f || st == S_RELOCK_F;
+        fail = fail || st == S_FAIL || s.cal_fail();
+    }
+    std::string str() const {
+        return fmt("ACQ_F %s, RELOCK_F %s, FAIL %s, lock %s", acq_f ? "entered" : "never", relock_f ? "entered" : "never",
+                   fail ? "ENTERED" : "never", lock ? "ROSE" : "never rose");
+    }
+};
+
 void case_r5(const std::string& dir, const std::string& c) {
-    for (double d : {+0.003, -0.003}) {
-        Run r(dir, c, 21, 0.0);
-        r.s().force_ring_hz(20 * F_REF * (1 + d));
-        r.start(20);
-        double t = r.until([&] { return r.s().lock(); }, 6e-6, 2e-9);
-        check(t < 0, fmt("%s R5 ring forced %+.1f%% from reset", c.c_str(), d * 100),
-              t < 0 ? fmt("lock never rose in 6 us (state %u, searches %u)", r.s().state(),
-                          r.s().read_reg(A_RUNS) & 15)
-                    : fmt("lock rose after %.3f us", t * 1e6));
-    }
-    Run r(dir, c, 22, 0.0);
-    r.start(20);
-    bool held;
-    double tpp;
-    if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
-        check(false, fmt("%s R5 ring forced +0.3%% after lock", c.c_str()), "no first lock");
-        return;
-    }
-    r.s().force_ring_hz(20 * F_REF * 1.003);
-    double tdrop = r.until([&] { return !r.s().lock(); }, 2e-6, 2e-9);
-    r.s().run(40e-9);
-    double t2 = r.until([&] { return r.s().lock(); }, 5e-6, 2e-9);
-    check(tdrop >= 0 && t2 < 0, fmt("%s R5 ring forced +0.3%% after lock", c.c_str()),
-          fmt("lock fell after %.0f ns, %s", tdrop * 1e9,
-              t2 < 0 ? "never rose again in 5 us" : fmt("rose again after %.3f us", us(t2)).c_str()));
-}
-
-// R9: a stopped reference drops lock within 8 divider periods; one missing edge is recovered with the band
-// kept.
-void case_r9(const std::string& dir, const std::string& c) {
+    int band;
     {
-        Run r(dir, c, 31, 0.0);
+        Run r0(dir, c, 20, 0.0);
+        r0.start(20);
+        band = r0.search_band();
+    }
+    auto setup = [&](Run& r, unsigned pfd_dly) {
         r.start(20);
+        r.s().write_reg(A_PERS, 255);
+        r.s().write_reg(A_LOCKTO, 255);
+        r.s().write_reg(A_TIMING, pfd_dly);
+        r.s().write_reg(A_BOVR, 0x80 | (unsigned)band);
+    };
+    for (double d : {+0.003, -0.003})
+        for (unsigned dly : {0u, 1u}) {
+            Run r(dir, c, 21, 0.0);
+            r.s().force_ring_hz(20 * F_REF * (1 + d));
+            setup(r, dly);
+            Watch w;
+            r.until([&] { w.see(r.s()); return false; }, 6e-6, 1e-9);
+            check(w.acq_f && !w.fail && !w.lock,
+                  fmt("%s R5 ring forced %+.1f%% from reset, band %d forced, PFD_DLY %u", c.c_str(), d * 100, band, dly),
+                  fmt("6 us from reset release: %s (band %u, state %u at the end)", w.str().c_str(), r.s().band(),
+                      r.s().state()));
+        }
+    for (double d : {+0.003, -0.003}) {
+        Run r(dir, c, 22, 0.0);
+        setup(r, 0);
         bool held;
         double tpp;
         if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
-            check(false, fmt("%s R9 stopped reference", c.c_str()), "no first lock");
-        } else {
-            unsigned band = r.s().band();
-            r.s().run_ref_edges(1);
-            double t_edge = r.s().t_last_ref();
-            r.s().stop_ref(true);
-            // divider periods since the last reference edge, from the ring's frequency
-            double periods = (r.s().now() - t_edge) * r.s().f_vco() / (2.0 * r.s().n());
-            double tdrop = r.until([&] {
-                if (!r.s().lock()) return true;
-                periods += 0.5e-9 * r.s().f_vco() / (2.0 * r.s().n());
-                return false;
-            }, 1e-6, 0.5e-9);
-            double drop_ns = (r.s().now() - t_edge) * 1e9;
-            bool low = true;
-            double v0 = r.s().vctl();
-            for (int i = 0; i < 100; ++i) {
-                r.s().run(10e-9);
-                if (r.s().lock()) low = false;
-            }
-            double dv = r.s().vctl() - v0;
-            // 4 periods without an edge, 2 synchroniser edges, and up to one period before the first
-            check(tdrop >= 0 && periods <= 7.0 && low, fmt("%s R9 stopped reference", c.c_str()),
-                  fmt("lock fell %.1f ns (%.2f divider periods, limit 7) after the last reference edge, "
-                      "%s for 1 us; vctl moved %+.1f mV in that 1 us (PFD held)", drop_ns, periods,
-                      low ? "stayed low" : "rose again", dv * 1e3));
-            r.s().stop_ref(false);
-            double t0 = r.s().now();
-            double tl = r.lock_and_hold(4e-6, 0.2e-6, held, tpp);
-            tl = tl < 0 ? -1 : tl - t0;
-            check(tl >= 0 && held && r.s().band() == band,
-                  fmt("%s R9 relock after the reference returns", c.c_str()),
-                  fmt("lock after %.3f us, band %u (was %u), tie pp %.3f VCO periods", us(tl),
-                      r.s().band(), band, tpp));
+            check(false, fmt("%s R5 ring forced %+.1f%% after lock", c.c_str(), d * 100), "no first lock");
+            continue;
         }
+        r.s().force_ring_hz(20 * F_REF * (1 + d));
+        r.s().set_ref_delay(d > 0 ? -300e-12 : 300e-12);
+        double tdrop = r.until([&] { return !r.s().lock(); }, 2e-6, 1e-9);
+        Watch w;
+        r.until([&] { w.see(r.s()); return false; }, 5e-6, 1e-9);
+        check(tdrop >= 0 && w.relock_f && !w.fail && !w.lock,
+              fmt("%s R5 ring forced %+.1f%% after lock, reference %+.0f ps, band %d forced", c.c_str(), d * 100,
+                  d > 0 ? -300.0 : 300.0, band),
+              fmt("lock fell after %.0f ns; the next 5 us: %s", tdrop * 1e9, w.str().c_str()));
     }
-    {
+}
+
+// H8: reference edges until the PFD is released (pfd_rst falls). The divided phase at that edge is the ring's
+// phase since the divider's last release (ring cycles; 2N make one divider period): 0 when both restart at the
+// same edge. Also the first divider rise minus the first reference divide-by-2 rise after it (s).
+struct Release {
+    bool found = false, div_seen = false;
+    double cycles = 0, off = 0;
+    std::string str() const {
+        if (!found) return "no PFD release";
+        if (!div_seen) return "PFD released, but the divider was not released since the loss";
+        return fmt("divided phase at the PFD's release %.2f ring cycles, first divider rise %.3f ns after "
+                   "ref/2's", cycles, off * 1e9);
+    }
+    bool ok() const { return found && div_seen && std::fabs(cycles) < 0.5; }
+};
+
+Release pfd_release(Run& r, int max_edges) {
+    Release out;
+    blu::Loop& L = r.s().loop();
+    double phi_div = 0;
+    bool div_prev = r.s().div_rst();
+    for (int e = 0; e < max_edges; ++e) {
+        r.s().run_ref_edges(1);                  // the loop stands at this edge, its codes applied
+        if (div_prev && !r.s().div_rst()) {
+            phi_div = L.phi;
+            out.div_seen = true;
+        }
+        div_prev = r.s().div_rst();
+        if (r.s().pfd_rst()) continue;
+        double t_rel = r.s().t_last_ref();
+        out.found = true;
+        out.cycles = L.phi - phi_div;
+        uint64_t d0 = L.div_rises;
+        double t_div = -1, t_r2 = -1;
+        while (r.s().now() - t_rel < 40e-9 && (t_div < 0 || t_r2 < 0)) {
+            r.s().run(0.25e-9);
+            if (t_div < 0 && L.div_rises != d0) t_div = L.t_div_last;
+            if (t_r2 < 0 && L.t_r2_last > t_rel) t_r2 = L.t_r2_last;
+        }
+        out.off = t_div - t_r2;
+        return out;
+    }
+    return out;
+}
+
+// R9, H6, H8: a stopped reference drops lock within 4 divider periods of its last edge (either parity of that
+// edge against the divider), and when it returns the divider and the PFD restart together as at start-up;
+// one missing edge never trips the watchdog (ref_lost, seen as pfd_rst or STATUS[4], or ALIGN), and the loop
+// relocks with the band kept and no full search.
+void case_r9(const std::string& dir, const std::string& c) {
+    for (int parity : {1, 2}) {
+        Run r(dir, c, 31, 0.0);
+        r.start(20);
+        Release rs = pfd_release(r, 400);          // the start-up release, for comparison
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+            check(false, fmt("%s R9 stopped reference (parity %d)", c.c_str(), parity), "no first lock");
+            continue;
+        }
+        unsigned band = r.s().band();
+        r.s().run_ref_edges(parity);
+        double t_edge = r.s().t_last_ref();
+        r.s().stop_ref(true);
+        // divider rises from the last one before the edge on: periods counted on the divider itself, which
+        // slows as the PFD pumps down until it is held
+        blu::Loop& L = r.s().loop();
+        std::vector<double> rises = {L.t_div_last};
+        uint64_t nr = L.div_rises;
+        auto track = [&] {
+            if (L.div_rises != nr) {
+                rises.push_back(L.t_div_last);
+                nr = L.div_rises;
+            }
+        };
+        double tdrop = r.until([&] { track(); return !r.s().lock(); }, 1e-6, 0.25e-9);
+        double t_drop = r.s().now(), drop_s = t_drop - t_edge;
+        bool low = true;
+        double v0 = r.s().vctl();
+        for (int i = 0; i < 400; ++i) {
+            r.s().run(2.5e-9);
+            track();
+            if (r.s().lock()) low = false;
+        }
+        double dv = r.s().vctl() - v0;
+        auto pos = [&](double t) {               // divider periods since rises[0]
+            for (size_t i = 0; i + 1 < rises.size(); ++i)
+                if (t < rises[i + 1]) return i + (t - rises[i]) / (rises[i + 1] - rises[i]);
+            return 1e9;
+        };
+        double periods = pos(t_drop) - pos(t_edge);
+        check(tdrop >= 0 && periods <= 4.0 && low, fmt("%s R9 stopped reference (parity %d)", c.c_str(), parity),
+              fmt("lock fell %.2f ns (%.2f divider periods, limit 4) after the last reference edge, %s for 1 us; "
+                  "vctl %.3f V, moved %+.1f mV in that 1 us (PFD held)", drop_s * 1e9, periods,
+                  low ? "stayed low" : "rose again", r.s().vctl(), dv * 1e3));
+        r.s().stop_ref(false);
+        double t0 = r.s().now();
+        Release rl = pfd_release(r, 100);
+        check(rs.ok() && rl.ok(), fmt("%s R9 restart after the reference returns (parity %d)", c.c_str(), parity),
+              fmt("start-up: %s; after the loss: %s", rs.str().c_str(), rl.str().c_str()));
+        double tl = r.lock_and_hold(4e-6, 0.2e-6, held, tpp);
+        tl = tl < 0 ? -1 : tl - t0;
+        check(tl >= 0 && held && r.s().band() == band,
+              fmt("%s R9 relock after the reference returns (parity %d)", c.c_str(), parity),
+              fmt("lock after %.3f us, band %u (was %u), tie pp %.3f VCO periods", us(tl), r.s().band(), band,
+                  tpp));
+    }
+    for (int parity : {1, 2}) {
         Run r(dir, c, 32, 0.0);
         r.start(20);
         bool held;
         double tpp;
         if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
-            check(false, fmt("%s R9 one missing reference edge", c.c_str()), "no first lock");
-        } else {
-            unsigned band = r.s().band();
-            unsigned runs0 = r.s().read_reg(A_RUNS);
-            r.s().skip_ref_edges(1);
-            double tdrop = r.until([&] { return !r.s().lock(); }, 0.3e-6, 1e-9);
-            double t0 = r.s().now();
-            double tl = r.lock_and_hold(4e-6, 0.3e-6, held, tpp);
-            tl = tl < 0 ? -1 : tl - t0;
-            unsigned runs1 = r.s().read_reg(A_RUNS);
-            check(tdrop >= 0 && tl >= 0 && held && r.s().band() == band && (runs1 & 15) == (runs0 & 15),
-                  fmt("%s R9 one missing reference edge", c.c_str()),
-                  fmt("lock fell after %.0f ns, relocked %.3f us later, band %u (was %u), full searches "
-                      "%u -> %u", tdrop * 1e9, us(tl), r.s().band(), band, runs0 & 15, runs1 & 15));
+            check(false, fmt("%s R9 one missing reference edge (parity %d)", c.c_str(), parity), "no first lock");
+            continue;
         }
+        unsigned band = r.s().band();
+        unsigned runs0 = r.s().read_reg(A_RUNS);
+        r.s().run_ref_edges(parity);
+        r.s().skip_ref_edges(1);
+        bool tripped = false, fell = false;
+        double t0 = r.s().now();
+        while (r.s().now() - t0 < 0.3e-6) {
+            r.s().run(0.5e-9);
+            fell = fell || !r.s().lock();
+            tripped = tripped || r.s().pfd_rst() || (r.s().peek_reg(A_STATUS) & 0x10) || r.s().state() == S_ALIGN;
+        }
+        check(!tripped, fmt("%s R9 one missing reference edge: watchdog (parity %d)", c.c_str(), parity),
+              tripped ? "the watchdog TRIPPED (pfd_rst, STATUS ref lost or ALIGN seen)"
+                      : "never tripped in 300 ns (pfd_rst low, STATUS ref lost clear, no ALIGN)");
+        t0 = r.s().now();
+        double tl = fell ? r.lock_and_hold(4e-6, 0.3e-6, held, tpp) : -1;
+        tl = tl < 0 ? -1 : tl - t0;
+        unsigned runs1 = r.s().read_reg(A_RUNS);
+        check(fell && tl >= 0 && held && r.s().band() == band && (runs1 & 15) == (runs0 & 15),
+              fmt("%s R9 one missing reference edge (parity %d)", c.c_str(), parity),
+              fmt("lock %s, relocked %.3f us after 300 ns, band %u (was %u), full searches %u -> %u",
+                  fell ? "fell" : "did NOT fall", us(tl), r.s().band(), band, runs0 & 15, runs1 & 15));
     }
 }
 
 // A ring that cannot reach the target: calibration fails, cal_fail rises and lock never does. Too slow:
-// band 15 at vdd 10 % short of N x f_ref; too fast: band 0 at vmid 1.5x and at 0 V 1.1x N x f_ref.
+// band 15 at vdd 10 % short of N x f_ref; too fast: band 0 at vmid 1.5x and at 0 V 1.1x N x f_ref. The
+// search ends at the end band and the flag comes from its pump persisting in acquisition (H4).
 void case_cal_fail(const std::string& dir, const std::string& c) {
     blu::Tables tb = blu::load_tables(dir);
     const double tgt = 20 * F_REF;
@@ -377,14 +563,19 @@ void case_cal_fail(const std::string& dir, const std::string& c) {
         Run r(dir, c, 51, 0.0);
         r.s().set_ring_scale(k);
         r.start(20);
-        double tf = r.until([&] { return r.s().cal_fail(); }, 6e-6);
+        bool acq = false;
+        double tf = r.until([&] {
+            acq = acq || r.s().state() == S_ACQ_F || r.s().state() == S_RELOCK_F;
+            return r.s().cal_fail();
+        }, 6e-6, 2e-9);
         bool never = r.until([&] { return r.s().lock(); }, 3e-6, 4e-9) < 0;
         unsigned endband = r.s().band();
-        check(tf >= 0 && never && r.s().cal_fail() && r.s().state() == S_FAIL &&
+        check(tf >= 0 && acq && never && r.s().cal_fail() && r.s().state() == S_FAIL &&
                   endband == (k == k_slow ? 15u : 0u),
               fmt("%s cal_fail, ring too %s", c.c_str(), k == k_slow ? "slow" : "fast"),
-              fmt("ring x%.2f: cal_fail %s (after %.3f us), band %u, state %u, lock %s", k,
-                  r.s().cal_fail() ? "set" : "clear", us(tf), endband, r.s().state(),
+              fmt("ring x%.2f: cal_fail %s (after %.3f us, %s), band %u, state %u, lock %s", k,
+                  r.s().cal_fail() ? "set" : "clear", us(tf),
+                  acq ? "after acquisition began" : "NOT from acquisition", endband, r.s().state(),
                   never ? "never rose" : "rose"));
         // a restart clears the flag and searches again
         r.s().write_reg(A_CTRL, 0x03);
@@ -397,8 +588,8 @@ void case_cal_fail(const std::string& dir, const std::string& c) {
     }
 }
 
-// A ring held 8 % fast whatever vctl (above the search's threshold, below band 0's too-fast count): the
-// search ends at band 0, whose pump then stays down with no lower band to try: calibration failure.
+// A ring held 8 % fast whatever vctl: the search ends at band 0, whose pump then stays down with no lower
+// band to try: calibration failure.
 void case_cal_fail_pump(const std::string& dir, const std::string& c) {
     Run r(dir, c, 52, 0.0);
     r.s().force_ring_hz(20 * F_REF * 1.08);
@@ -568,8 +759,9 @@ void case_registers(const std::string& dir, const std::string& c) {
     // configuration registers read back what was written, then their reset values again
     int bad = 0;
     std::string which;
-    for (unsigned a = 0x06; a <= 0x17; ++a) {
-        unsigned mask = (a >= 0x06 && a <= 0x09) ? 0x77 : (a == 0x0c ? 0x0f : 0xff);
+    for (unsigned a = 0x06; a <= 0x1d; ++a) {
+        if (a >= 0x18 && a <= 0x1c) continue;    // the search's counts, read only
+        unsigned mask = (a >= 0x06 && a <= 0x09) ? 0x77 : a == 0x0c ? 0x0f : a == 0x12 ? 0x00 : a == 0x1d ? 0x07 : 0xff;
         unsigned v0 = r.s().read_reg(a);
         unsigned v1 = (v0 ^ 0x5a) & mask;
         r.s().write_reg(a, v1);
@@ -582,7 +774,8 @@ void case_registers(const std::string& dir, const std::string& c) {
         }
     }
     check(bad == 0, fmt("%s configuration registers read back", c.c_str()),
-          bad == 0 ? "0x06..0x17 read back a written pattern and their reset values" : "mismatch:" + which);
+          bad == 0 ? "0x06..0x17 and 0x1d read back a written pattern and their reset values, 0x12 reads 0"
+                   : "mismatch:" + which);
     unsigned codes = r.s().read_reg(A_CODES);
     check((codes & 15) == r.s().band() && ((codes >> 4) & 7) == r.s().pw(), fmt("%s CODES register", c.c_str()),
           fmt("read 0x%02x, band %u pw %u", codes, r.s().band(), r.s().pw()));
@@ -596,25 +789,6 @@ void case_registers(const std::string& dir, const std::string& c) {
     tl = tl < 0 ? -1 : tl - t0;
     check(pd && tl >= 0 && held, fmt("%s power-down and back", c.c_str()),
           fmt("power-down state %s, lock after %.3f us on power-up", pd ? "taken" : "NOT taken", us(tl)));
-}
-
-// The other search window, 16 cycles (register TIMING): the search keeps the band the count predicts for
-// it, and the loop locks.
-void case_window(const std::string& dir, const std::string& c) {
-    Run r(dir, c, 111, 0.0);
-    r.start(20);
-    r.s().write_reg(A_TIMING, 0x00);
-    int cexp = (int)r.s().read_reg(A_CEXP16 + 4);
-    int b = r.search_band();
-    std::set<int> pb = predict_bands(*r.tb, 1.0, 20, cexp, 16);
-    bool held;
-    double tpp;
-    double t0 = r.s().now();
-    double tl = r.lock_and_hold(4e-6, 0.3e-6, held, tpp);
-    check(pb.count(b) > 0 && tl >= 0 && held && tpp < 1.0, fmt("%s search window 16 cycles", c.c_str()),
-          fmt("band %d, predicted %s (count %d expected), lock %.3f us after the search, tie pp %.3f, "
-              "vctl %.3f V", b, set_str(pb).c_str(), cexp, tl < 0 ? -1 : (tl - t0) * 1e6, tpp,
-              r.s().vctl()));
 }
 
 void run_corner(const std::string& root, const std::string& c) {
@@ -634,8 +808,9 @@ void run_corner(const std::string& root, const std::string& c) {
         }
     };
     for (unsigned n = 16; n <= 20; ++n) guard(fmt("lock N=%u", n), [&] { case_lock(dir, c, n); });
-    guard("search boundary N=20", [&] { case_search_boundary(dir, c, 20); });
-    guard("search boundary N=16", [&] { case_search_boundary(dir, c, 16); });
+    for (unsigned n = 16; n <= 20; ++n)
+        guard(fmt("search boundary N=%u", n), [&] { case_search_boundary(dir, c, n); });
+    for (unsigned n : {20u, 16u}) guard(fmt("end band N=%u", n), [&] { case_end_band(dir, c, n); });
     guard("G5", [&] { case_g5(dir, c); });
     guard("R5", [&] { case_r5(dir, c); });
     guard("R9", [&] { case_r9(dir, c); });
@@ -647,7 +822,6 @@ void run_corner(const std::string& root, const std::string& c) {
     guard("relock N=16", [&] { case_relock(dir, c, 16); });
     guard("neighbour", [&] { case_neighbour(dir, c); });
     guard("registers", [&] { case_registers(dir, c); });
-    guard("window", [&] { case_window(dir, c); });
 }
 
 }  // namespace
