@@ -363,9 +363,9 @@ int main(int argc, char** argv) {
 
     // 7. the band search alone (--search): the band and pw of the full model's locked state (--state), on the
     // committed tables and on their lean copies (tests/cases/model/lean, one point a band at vmid); a lean
-    // copy without a band the search counts exits 3 naming it. At ff, N = 17, band 0 counts 8 in --search
-    // and 7 in --state, on its threshold: the full model runs its first 2 ns before the first reference edge
-    // at band 0 with the logic's outputs still 0, which moves the ring's phase at the divider's release.
+    // copy without a band the search counts exits 3 naming it. A band on its count's threshold could differ
+    // between the two (the full model runs its first 2 ns before the first reference edge with the logic's
+    // outputs still 0, which moves the ring's phase at the divider's release); none is, with a 16-cycle window.
     {
         std::string full = cases + "/../tables", lean = cases + "/lean";
         for (const char* c : {"tt", "ss", "ff"})
@@ -375,19 +375,17 @@ int main(int argc, char** argv) {
                 auto s0 = blumodel("--tables " + full + "/" + c + " --state " + ns, st0);
                 auto s1 = blumodel("--tables " + full + "/" + c + " --search " + ns, st1);
                 auto s2 = blumodel("--tables " + lean + "/" + c + " --search " + ns, st2);
-                bool threshold = std::string(c) == "ff" && n == 17;
-                double want = threshold ? s0["state_band"] - 1 : s0["state_band"];
+                double want = s0["state_band"];
                 bool ok = st0 == 0 && st1 == 0 && st2 == 0 && s1.count("search_band") && s2.count("search_band") &&
                           s1["search_band"] == want && s2["search_band"] == want &&
                           s1["search_pw"] == s0["state_pw"] && s2["search_pw"] == s0["state_pw"] &&
                           s1["search_cal_fail"] == 0 && s2["search_cal_fail"] == 0;
-                if (threshold) ok = ok && s0["state_band"] == 1 && s1["search_count_step4"] == 8;
-                std::snprintf(b, sizeof b, "%s N=%d: --state band %g pw %g; --search band %g pw %g, lean %g pw %g%s", c,
+                std::snprintf(b, sizeof b, "%s N=%d: --state band %g pw %g; --search band %g pw %g, lean %g pw %g", c,
                               n, s0["state_band"], s0["state_pw"], s1["search_band"], s1["search_pw"],
-                              s2["search_band"], s2["search_pw"], threshold ? " (band 0 on its threshold)" : "");
+                              s2["search_band"], s2["search_pw"]);
                 check("search alone gives the locked codes", ok, b);
             }
-        // without a band the search counts (tt, N = 20: 7, 11, 9, 10): exit 3, need_band = 11
+        // without a band the search counts (tt, N = 20: 7, 11, 9, 8): exit 3, need_band = 11
         std::string d = WORK + "/lean_no11";
         mkdir(WORK.c_str(), 0755);
         mkdir(d.c_str(), 0755);
