@@ -348,7 +348,8 @@ void case_g5(const std::string& dir, const std::string& c) {
 // a lock) must be entered, FAIL must not, and lock must never rise. Every nanosecond is watched. A tri-state
 // PFD sees the forced ring's phase pass the lock point only if it starts on the other side, so each sign runs
 // from reset with the PFD released with the divider (PFD_DLY 0: the divider's first rise lags ref/2's) and a
-// cycle after it (PFD_DLY 1: it leads), and after lock with the reference stepped 300 ps the other way.
+// cycle after it (PFD_DLY 1: it leads), and after lock with the reference stepped 300 ps the other way (beyond
+// the wide window's 205 ps, so lock must fall within 50 ns, the first comparisons after the step).
 struct Watch {
     bool lock = false, acq_f = false, relock_f = false, fail = false;
     void see(blu::Sim& s) {
@@ -404,10 +405,10 @@ void case_r5(const std::string& dir, const std::string& c) {
         double tdrop = r.until([&] { return !r.s().lock(); }, 2e-6, 1e-9);
         Watch w;
         r.until([&] { w.see(r.s()); return false; }, 5e-6, 1e-9);
-        check(tdrop >= 0 && w.relock_f && !w.fail && !w.lock,
+        check(tdrop >= 0 && tdrop <= 50e-9 && w.relock_f && !w.fail && !w.lock,
               fmt("%s R5 ring forced %+.1f%% after lock, reference %+.0f ps, band %d forced", c.c_str(), d * 100,
                   d > 0 ? -300.0 : 300.0, band),
-              fmt("lock fell after %.0f ns; the next 5 us: %s", tdrop * 1e9, w.str().c_str()));
+              fmt("lock fell after %.0f ns (limit 50); the next 5 us: %s", tdrop * 1e9, w.str().c_str()));
     }
 }
 
