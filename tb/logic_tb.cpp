@@ -348,8 +348,8 @@ void case_g5(const std::string& dir, const std::string& c) {
 // a lock) must be entered, FAIL must not, and lock must never rise. Every nanosecond is watched. A tri-state
 // PFD sees the forced ring's phase pass the lock point only if it starts on the other side, so each sign runs
 // from reset with the PFD released with the divider (PFD_DLY 0: the divider's first rise lags ref/2's) and a
-// cycle after it (PFD_DLY 1: it leads), and after lock with the reference stepped 300 ps the other way (beyond
-// the wide window's 205 ps, so lock must fall within 50 ns, the first comparisons after the step).
+// cycle after it (PFD_DLY 1: it leads), and after lock with the reference stepped 500 ps the other way (beyond
+// the wide window and the lock point's offset from the PFD's centre, so lock must fall within 50 ns).
 struct Watch {
     bool lock = false, acq_f = false, relock_f = false, fail = false;
     void see(blu::Sim& s) {
@@ -401,13 +401,13 @@ void case_r5(const std::string& dir, const std::string& c) {
             continue;
         }
         r.s().force_ring_hz(20 * F_REF * (1 + d));
-        r.s().set_ref_delay(d > 0 ? -300e-12 : 300e-12);
+        r.s().set_ref_delay(d > 0 ? -500e-12 : 500e-12);
         double tdrop = r.until([&] { return !r.s().lock(); }, 2e-6, 1e-9);
         Watch w;
         r.until([&] { w.see(r.s()); return false; }, 5e-6, 1e-9);
         check(tdrop >= 0 && tdrop <= 50e-9 && w.relock_f && !w.fail && !w.lock,
               fmt("%s R5 ring forced %+.1f%% after lock, reference %+.0f ps, band %d forced", c.c_str(), d * 100,
-                  d > 0 ? -300.0 : 300.0, band),
+                  d > 0 ? -500.0 : 500.0, band),
               fmt("lock fell after %.0f ns (limit 50); the next 5 us: %s", tdrop * 1e9, w.str().c_str()));
     }
 }
