@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """One band-search step on transistors (review S1 and R6): the whole deck held as the logic holds it in
 SEARCH (hold on, pfd_rst high, pulser off, narrow window), the divider released on a reference edge and
-held again 15 reference cycles later, as rtl/blu_seq.sv does.
+held again 16 reference cycles later, as rtl/blu_seq.sv does.
 
 S1: the divider's rises counted in the window against the count the model predicts from the corner's
 committed tables (div_first_edges, div_first_extra_s: the first rise after release) and the ring's period
@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 from spice import ROOT, BenchError, Run, figure, main  # noqa: E402
 
-WINDOW = 15            # reference cycles between div_rst's release and its return (doc/logic.md, search)
+WINDOW = 16            # reference cycles between div_rst's release and its return (doc/logic.md, search)
 T_SRC = 1.0e-9         # the source's first rising edge
 T_CQ = 30e-12          # the logic's flip-flop, clock to div_rst, after ref's edge at the pin
 VCTL_TOL = 5e-3        # review R6: vctl within 5 mV of vmid

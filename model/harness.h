@@ -53,7 +53,7 @@ double relock_after_step(Run& r, double frac, double cap_s = 6e-6, double hold_s
 struct SearchResult {
     unsigned band = 0, pw = 0;
     bool cal_fail = false;
-    std::vector<unsigned> bands, counts;     // each step's band and its divider count (CNT0..CNT4)
+    std::vector<unsigned> bands, counts;     // each step's band and its divider count (CNT0..CNT3)
     double t_s = 0;                          // reset release to the end of the trim (s)
 };
 SearchResult search_from_reset(const std::string& tables, const Setup& s, bool search_only,

@@ -175,6 +175,26 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   about 9 % below vmid and under 1 % above it in the control window. Fix: a 15-cycle window by default
   (TIMING), which puts the threshold 3-5.5 % above N x f_ref with the same CNT_EXP and step length. Still
   open at N = 16, where a band up to 8.6 % fast at vmid is at the end of its reach (two listed misses).
+- **The 15-cycle window put the search's threshold 3-5.5 % above N x f_ref (design review H4): a band 15
+  running 1.00-1.02x the target counted slow, a fifth step flagged cal_fail and lock never rose.** Cause:
+  CNT_EXP is the count for 16 cycles. Fix: the window is fixed at 16 cycles, the last step goes to TRIM and
+  cal_fail comes only from an end band's persisting pump; bench cases "end band". With the committed
+  tables this brings back the entry above: the kept bands sit up to 3.7 % below the target at vmid and lock
+  with vctl above the control window, and trimgen misses the bandwidth at tt N = 19 (25.7 MHz) and ff
+  N = 19, 20 (11.2, 11.8 MHz). Open: vmid inside the window (review H16); with vmid at the window's middle
+  in a scratch copy of the tables trimgen has no miss.
+- **A stopped reference dropped lock 6-6.5 divider periods after its last edge (review H6), and vctl fell
+  to the rail meanwhile.** Cause: four still periods counted behind a two-flop synchroniser and a compare
+  flop. Fix: the Gray count sampled on div_clk's falling edge and compared half a period later, two still
+  samples trip it: 2.5-3.5 periods; vctl still falls to 0.02-0.10 V before the PFD is held.
+- **After a reference loss the divider restarted at once and the PFD about ten reference cycles later
+  (review H8): the bench read 161-168 ring cycles of divided phase at the PFD's release.** Cause: ALIGN
+  pulsed div_rst on entry and then waited for the watchdog's handshake. Fix: the divider runs through the
+  handshake (it clocks the watchdog), then ALIGN holds it one cycle and releases it with the PFD: 0 cycles.
+- **The R5 false-lock cases passed with the lock counts at 1 (review H5).** Cause: the frozen ring failed
+  the search first, and after lock its phase never crossed the lock point. Fix: band forced, persistence
+  and time-out at 255, and starts on both sides of the lock point (PFD_DLY 0 and 1; a 500 ps reference step
+  after lock); tests/faults/logic-lock-counts-one.patch then fails 12 of the 18 R5 cases.
 
 ## Ring at the corners (blocks/ring.sp, benches/vco.py)
 
