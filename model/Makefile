@@ -14,9 +14,9 @@ VINC     = -I$(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CASE_TABLES ?= ../tests/cases/model/synth
 TRIM_TABLES ?= ../tests/cases/tables
 
-SRC  = tables.cpp loop.cpp measure.cpp sim.cpp harness.cpp
-HDRS = tables.h loop.h measure.h sim.h harness.h
-OBJ  = $(SRC:%.cpp=$(BUILD)/%.o)
+SRC  = tables.cpp loop.cpp measure.cpp sim.cpp harness.cpp noise.cpp
+HDRS = tables.h loop.h measure.h sim.h harness.h noise.h
+OBJ  = $(SRC:%.cpp=$(BUILD)/%.o) $(BUILD)/jitter.o
 VLIB = $(VOBJ)/libVblu_ctrl.a $(VOBJ)/libverilated.a
 LIB  = $(BUILD)/libblusim.a
 
@@ -41,6 +41,11 @@ $(BUILD)/%.o: %.cpp $(HDRS) $(VOBJ)/Vblu_ctrl.h
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) $(VINC) -c $< -o $@
 
+# meas/jitter's integrator, for the model's jitter (noise.cpp)
+$(BUILD)/jitter.o: ../meas/jitter.cpp ../meas/jitter.h
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
 $(LIB): $(OBJ) $(VLIB)
 	rm -f $@
 	ar rcs $@ $(OBJ)
@@ -58,12 +63,16 @@ trimgen: trimgen.cpp $(LIB) $(HDRS)
 tests/run_tests: tests/run_tests.cpp $(LIB) $(HDRS)
 	$(CXX) $(CXXFLAGS) $(VINC) -I. -o $@ tests/run_tests.cpp $(LINK)
 
+tests/noise_tests: tests/noise_tests.cpp $(LIB) $(HDRS)
+	$(CXX) $(CXXFLAGS) $(VINC) -I. -o $@ tests/noise_tests.cpp $(LINK)
+
 tests/cases: tests/cases.cpp $(LIB) $(HDRS)
 	$(CXX) $(CXXFLAGS) $(VINC) -I. -o $@ tests/cases.cpp $(LINK)
 
 # Short tests with known answers; the runner writes its scratch tables under /tmp/model-tests/.
-test: tests/run_tests blumodel
+test: tests/run_tests tests/noise_tests blumodel
 	./tests/run_tests ../tests/cases/model
+	./tests/noise_tests
 
 # Model cases (R1, R5, R9, S1, S2, R7/S3) at each corner of CASE_TABLES (tt/ ss/ ff/); every corner runs,
 # and any failed check fails the target.
@@ -75,4 +84,4 @@ trim: trimgen
 	./trimgen $(TRIM_TABLES) -o ../rtl/blu_trim.svh
 
 clean:
-	rm -rf $(BUILD) blumodel trimgen tests/run_tests tests/cases
+	rm -rf $(BUILD) blumodel trimgen tests/run_tests tests/noise_tests tests/cases

@@ -13,6 +13,7 @@
 
 #include "harness.h"
 #include "loop.h"
+#include "noise.h"
 #include "tables.h"
 
 using namespace blu;
@@ -143,6 +144,17 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        // jitter (noise.h): the noise tables fail the run here, before any lock, when missing or garbled
+        NoiseTables nt = load_noise_tables(tables);
+        RingNoise rn = ring_noise(nt);
+        DetNoise dn = det_noise(nt);
+        std::printf("# jitter: estimates from simulated sensitivities (the ring's ISF from charge kicks) and "
+                    "device noise (.noise at bias points through the cycle), not from a noise transient\n");
+        fig("ring_gamma_rms", rn.gamma_rms);
+        fig("ring_gamma_dc", rn.gamma_dc);
+        fig("ring_flicker_corner_hz", rn.corner_hz());
+        fig("ring_l1m_dbc", 10 * std::log10(rn.L(1e6, rn.f_osc)));
+
         for (int n : ns) {
             Setup s = base;
             s.n = n;
@@ -162,6 +174,10 @@ int main(int argc, char** argv) {
             fig("lock_us", r->lock_s * 1e6);
             double decay = std::isinf(r->lock_s) ? NAN : fll_decay(m, s.iv_scale);
             int band = m.band(), pw = m.pw();
+            Jitter jt;
+            jt.total_ps = jt.ring_ps = jt.det_ps = jt.rz_ps = jt.ref_ps = jt.h_bw_hz = NAN;
+            if (!std::isinf(r->lock_s)) jt = loop_jitter(loop_point(m.tables(), n, band, pw, m.vctl()), rn, dn);
+            fig("jitter_ps", jt.total_ps);
             // relock from a fresh lock each way
             double rel[2];
             for (int k = 0; k < 2; ++k) {
@@ -178,6 +194,12 @@ int main(int argc, char** argv) {
             fig_n("pw", n, pw);
             fig_n("lock_held_bw", n, held ? 1 : 0);
             fig_n("fll_decay_per_us", n, decay * 1e-6);
+            fig_n("jitter_ps", n, jt.total_ps);
+            fig_n("jitter_ring_ps", n, jt.ring_ps);
+            fig_n("jitter_det_ps", n, jt.det_ps);
+            fig_n("jitter_rz_ps", n, jt.rz_ps);
+            fig_n("jitter_ref_ps", n, jt.ref_ps);
+            fig_n("jitter_h_bw_mhz", n, jt.h_bw_hz * 1e-6);
         }
     } catch (const std::exception& e) {
         std::fprintf(stderr, "blumodel: %s\n", e.what());

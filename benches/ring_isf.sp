@@ -1,0 +1,70 @@
+* ring_isf: the ring's impulse sensitivity function at the loop's operating point (architecture section 7).
+* From the settled snapshot, one unkicked run and one run for each kicked node (p1, n1, the tail node vt)
+* and size: nk kicks of charge qk, each a 2 ps current pulse, one every ncyc periods plus tper/nk, so the
+* kicks walk once through the cycle. Each kick's phase step, against the unkicked run, gives Gamma at the
+* kick's phase (benches/ringnoise.py reads the crossings of p1 - n1 from the raw files written here).
+* p1 runs at two sizes, qk and 2 qk, to show that the kicks are small enough to be linear.
+* Run from a folder holding header.spice, cells.spice, ring_op.spice and ring_ic.spice (the snapshot).
+.include header.spice
+.include cells.spice
+.include ring_op.spice
+.include ring_ic.spice
+.include tapload.sp
+.param kp1=0 kn1=0 kvt=0
+.param tw=2p
+.param ik={qk/(tw+1p)}
+.param tk0={2.5*tper}
+.param tslot={ncyc*tper + tper/nk}
+.param tstop={tk0 + nk*tslot}
+Vdd vdd 0 {vdd}
+Vc vctl 0 {vctl}
+Vb0 b0 0 {bb0*vdd}
+Vb1 b1 0 {bb1*vdd}
+Vb2 b2 0 {bb2*vdd}
+Vb3 b3 0 {bb3*vdd}
+Xring vdd 0 vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 ring
+Xl_p1 vdd 0 p1 y_p1 tapload
+Xl_n1 vdd 0 n1 y_n1 tapload
+Xl_p2 vdd 0 p2 y_p2 tapload
+Xl_n2 vdd 0 n2 y_n2 tapload
+Xl_p3 vdd 0 p3 y_p3 tapload
+Xl_n3 vdd 0 n3 y_n3 tapload
+Bd d 0 V = v(p1) - v(n1)
+* kicks into p1, n1 and vt; ngspice names the ring's inner net xring.vt once flattened, so a source
+* on that name reaches the tail node
+Ikp1 0 p1 PULSE(0 {kp1*ik} {tk0} 1p 1p {tw} {tslot})
+Ikn1 0 n1 PULSE(0 {kn1*ik} {tk0} 1p 1p {tw} {tslot})
+Ikvt 0 xring.vt PULSE(0 {kvt*ik} {tk0} 1p 1p {tw} {tslot})
+.options method=trap chgtol=1e-17 rshunt=1e12
+* p1 - n1 for the crossings; the taps and vt for ring_noise.sp's bias points
+.save v(d) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(xring.vt)
+* trap, 200 points a cycle (jitter)
+.tran 1p {tstop} 0 {tper/200}
+.control
+* unkicked, then each kicked node and size
+run
+write isf_0.raw
+destroy all
+alterparam kp1=1
+reset
+run
+write isf_p1.raw
+destroy all
+alterparam kp1=2
+reset
+run
+write isf_p1x2.raw
+destroy all
+alterparam kp1=0
+alterparam kn1=1
+reset
+run
+write isf_n1.raw
+destroy all
+alterparam kn1=0
+alterparam kvt=1
+reset
+run
+write isf_vt.raw
+.endc
+.end
