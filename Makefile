@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots pnplot results test check clean
 
 all: meas model-bin
 
@@ -65,7 +65,7 @@ stepcheck: meas
 	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER) > build/stepcheck.md
 	mv build/stepcheck.md doc/stepcheck.md
 
-# Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
+# Small PNG plots for doc/ (tuning curves, lock transient, phase noise by source), from runs at typical.
 plots: meas
 	mkdir -p $(RUNS)
 	$(PYTHON) benches/vco.py --corner tt --temp 25 --dir $(RUNS)/vco-plot > $(RUNS)/vco-plot.txt
@@ -73,6 +73,11 @@ plots: meas
 	    $$(awk '/^vctl_lo_v/ {print $$3}' $(RUNS)/vco-plot.txt) $$(awk '/^vctl_hi_v/ {print $$3}' $(RUNS)/vco-plot.txt) doc/tuning_tt.png
 	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop-plot
 	$(PYTHON) benches/plot_lock.py $(RUNS)/loop-plot doc/lock_tt.png
+	$(MAKE) pnplot
+
+# Phase noise by source at N = 18 from the committed typical tables and their noise tables (by hand).
+pnplot: model-bin
+	$(PYTHON) benches/plot_pn.py tests/cases/tables/tt 18 doc/phase_noise_tt.png
 
 # The README's results table from the last signoff run (build/signoff/blusampler).
 results:

@@ -3,8 +3,9 @@
 model on those tables.
 
 benches/characterise.py writes ring.csv, detector.csv, pump.csv and blocks.csv into tables/ of the run's
-folder; model/blumodel --tables that folder then prints the model's figures, which pass through, with
-this bench's runtime_s. Any failed simulation, missing vector, table that cannot be made, or a missing or
+folder, then benches/ringnoise.py the noise tables (isf.csv, ringnoise.csv, detnoise.csv, noiseop.csv);
+model/blumodel --tables that folder then prints the model's figures, which pass through with its notes
+(lines starting '# '), with this bench's runtime_s. Any failed simulation, missing vector, table that cannot be made, or a missing or
 failing model binary fails the bench.
 
 Under signoff (every leaf block in cell): python3 benches/model.py
@@ -23,6 +24,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import agree  # noqa: E402
 import characterise  # noqa: E402
 import loop  # noqa: E402
+import ringnoise  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, figure  # noqa: E402
 
@@ -45,6 +47,9 @@ def run_model(tables):
         raise BenchError(f"blumodel exited {r.returncode}: {r.stderr.strip()[-400:]}")
     figs = []
     for line in r.stdout.splitlines():
+        if line.startswith("# "):
+            print(line, flush=True)       # the model's notes (the jitter is an estimate) pass through
+            continue
         if "=" not in line:
             continue
         m = FIGURE.match(line)
@@ -91,6 +96,8 @@ def bench():
     note(f"{run.corner} {run.temp:g} C, tables in {tables}")
     times, _ = characterise.all_tables(run, tables, log=note)
     note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
+    if not agree_too:
+        ringnoise.make(run, tables)      # the jitter's noise tables: ISF and .noise decks at the detector's point
     if tables_only:
         return
     if agree_too:

@@ -3,6 +3,8 @@
 * and size: nk kicks of charge qk, each a 2 ps current pulse, one every ncyc periods plus tper/nk, so the
 * kicks walk once through the cycle. Each kick's phase step, against the unkicked run, gives Gamma at the
 * kick's phase (benches/ringnoise.py reads the crossings of p1 - n1 from the raw files written here).
+* The kicks alternate in sign: a starved ring keeps the charge it is given (Gamma has a large mean), and
+* kicks of one sign moved it by a radian over the run, so later kicks landed off their planned phase.
 * p1 runs at two sizes, qk and 2 qk, to show that the kicks are small enough to be linear.
 * Run from a folder holding header.spice, cells.spice, ring_op.spice and ring_ic.spice (the snapshot).
 .include header.spice
@@ -32,9 +34,12 @@ Xl_n3 vdd 0 n3 y_n3 tapload
 Bd d 0 V = v(p1) - v(n1)
 * kicks into p1, n1 and vt; ngspice names the ring's inner net xring.vt once flattened, so a source
 * on that name reaches the tail node
-Ikp1 0 p1 PULSE(0 {kp1*ik} {tk0} 1p 1p {tw} {tslot})
-Ikn1 0 n1 PULSE(0 {kn1*ik} {tk0} 1p 1p {tw} {tslot})
-Ikvt 0 xring.vt PULSE(0 {kvt*ik} {tk0} 1p 1p {tw} {tslot})
+Ikp1 0 p1 PULSE(0 {kp1*ik} {tk0} 1p 1p {tw} {2*tslot})
+Ikp1m p1 0 PULSE(0 {kp1*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
+Ikn1 0 n1 PULSE(0 {kn1*ik} {tk0} 1p 1p {tw} {2*tslot})
+Ikn1m n1 0 PULSE(0 {kn1*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
+Ikvt 0 xring.vt PULSE(0 {kvt*ik} {tk0} 1p 1p {tw} {2*tslot})
+Ikvtm xring.vt 0 PULSE(0 {kvt*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
 .options method=trap chgtol=1e-17 rshunt=1e12
 * p1 - n1 for the crossings; the taps and vt for ring_noise.sp's bias points
 .save v(d) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(xring.vt)

@@ -7,7 +7,8 @@ time, in RUN/ringnoise, with the ring at the detector's band and vctl (blocks.cs
 the gm cell at the held common mode det_held_cm_v. It writes into the tables folder:
 
   isf.csv         node,x_rad,q_c,dphi_rad     each kick's phase (0 at the rising crossing of p1 - n1), its
-                                              charge and the phase step it left (positive = earlier)
+                                              charge (signed: the kicks alternate) and the phase step it left
+                                              (positive = earlier)
   ringnoise.csv   node,x_rad,device,white_a2hz,flicker_a2
                                               each device's noise current into each held node at each bias
                                               point: white (A^2/Hz) and 1/f (A^2, the PSD is flicker_a2 / f)
@@ -62,14 +63,16 @@ def read_blocks(tables):
 
 
 def deck(run, work, name, raw=None):
-    """ngspice -b benches/NAME.sp in work; the log, checked as spice.Run.ngspice checks it."""
-    log = os.path.join(work, name + ".log")
+    """ngspice -b benches/NAME.sp in work; its standard output (the log), with its messages (NAME.err) checked
+    as spice.Run.ngspice checks them. The two are kept apart: a message written into a printed line garbles
+    the value."""
+    log, err = os.path.join(work, name + ".log"), os.path.join(work, name + ".err")
     args = ["ngspice", "-b", os.path.join(BENCHES, name + ".sp")] + (["-r", raw] if raw else [])
-    with open(log, "w") as lf:
+    with open(log, "w") as lf, open(err, "w") as ef:
         rc = subprocess.run(args, cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=run.dir),
-                            stdout=lf, stderr=subprocess.STDOUT).returncode
+                            stdout=lf, stderr=ef).returncode
     text = open(log, errors="replace").read()
-    bad = [l for l in text.splitlines()
+    bad = [l for l in (text + open(err, errors="replace").read()).splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|no such vector|no convergence|"
                         r"not available|simulation\(s\) aborted", l, re.I)]
     if rc != 0 or bad:
@@ -101,7 +104,7 @@ def snapshot(run, work):
     per = [np.mean(np.diff(e[(e >= a) & (e <= a + 4e-9)])) for a in (4e-9, 8e-9)]
     if abs(per[1] / per[0] - 1) > SNAP_TOL:
         raise BenchError(f"ring_snap: period {per[0] * 1e12:.3f} then {per[1] * 1e12:.3f} ps, not settled")
-    vecs = [v for v in run.blumeas("vectors", raw)[1][0].split()
+    vecs = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
             if v.startswith("v(") and not v.startswith("v(n.")
             and v[2:-1] not in ("vdd", "vctl", "b0", "b1", "b2", "b3", "d")]
     last = table(run, raw, vecs)[-1]
@@ -117,7 +120,7 @@ def kicks(run, work, tper):
     c0 = np.array(run.edges(os.path.join(work, "isf_0.raw"), "d", 0.0, "rise"))
     tk0, slot = 2.5 * tper, NCYC * tper + tper / NK
     tk = tk0 + slot * np.arange(NK)
-    rows, steps, spread = {}, {}, 0.0
+    rows, spread = {}, 0.0
     for name, raw, scale in ISF_RUNS:
         c = np.array(run.edges(os.path.join(work, raw), "d", 0.0, "rise"))
         if len(c) != len(c0):
@@ -138,10 +141,10 @@ def kicks(run, work, tper):
             kb = np.searchsorted(c, tk[k]) - 1
             x = 2 * math.pi * (tk[k] + 2e-12 - c[kb]) / (c0[kb + 1] - c0[kb])   # the pulse's middle
             prev = before if k == 0 else shift[k - 1]
-            out.append((x % (2 * math.pi), QK * scale, -2 * math.pi * (shift[k] - prev) / tper))
+            sign = 1 if k % 2 == 0 else -1                      # the kicks alternate in sign
+            out.append((x % (2 * math.pi), sign * QK * scale, -2 * math.pi * (shift[k] - prev) / tper))
         rows[name] = out
-        steps[name] = np.array([r[2] for r in out])
-    big = max(np.max(np.abs(s / q)) for s, q in ((steps[n], r[0][1]) for n, r in rows.items()))
+    big = max(np.max(np.abs(np.array([d / q for _, q, d in r]))) for r in rows.values())
     # linearity: 2 qk's step per charge against qk's, at qk's kick phases (periodic interpolation)
     a, b = np.array(rows["p1"]), np.array(rows["p1x2"])
     o = np.argsort(b[:, 0])
@@ -175,47 +178,73 @@ GENERATORS = ("_1overf", "_thermal", "_corl", "_id", "_igb", "_igbd", "_igbs", "
               "_rs")
 
 
+# The largest density a device of the ring can give (1 nA/sqrt(Hz); the largest met is about 2e-11 A/sqrt(Hz)).
+# With ngspice's messages in the same log, a tap load's density read 30 and 700 A/sqrt(Hz) at one point of
+# ss and ff, and 2e-16 when run again (doc/failures.md); the log and the messages are now apart. A point
+# above the bound runs once more, and fails the step if it reads above it again.
+S_MAX = 1e-18
+
+
 def ring_noise(run, work, xs, vals):
     """ring_noise.sp at each bias point: rows (node, x, device, white, flicker) and the mean capacitances."""
     rows, caps = [], {"p1": [], "vt": []}
     for x, v in zip(xs, vals):
-        with open(os.path.join(work, "ring_bias.spice"), "w") as f:
-            f.write(f"* bias point at {x:.4f} rad (benches/ringnoise.py)\n.param " +
-                    " ".join(f"h{n.replace('xring.', '')}={u:.9e}" for n, u in zip(BIAS_NODES, v)) + "\n")
-        text = deck(run, work, "ring_noise")
-        node, tot, fl = None, {}, {}
-        blocks = []
-        for line in text.splitlines():
-            line = line.strip()
-            m = re.match(r"^cap_(p1|vt) = (\S+)$", line)
-            if m:
-                caps[m.group(1)].append(float(m.group(2)))
-            if line.startswith("node "):
-                if node:
-                    blocks.append((node, tot, fl))
-                node, tot, fl = line.split()[1], {}, {}
-                continue
-            m = NOISE_LINE.match(line)
-            if m and node:
-                name, val = m.group(1), float(m.group(2).split(",")[0]) ** 2
-                if name.endswith("_1overf"):
-                    fl[name[:-len("_1overf")]] = val
-                elif not name.endswith(GENERATORS):
-                    tot[name] = val
-        if node:
-            blocks.append((node, tot, fl))
-        if [b[0] for b in blocks] != ["p1", "n1", "p2", "n2", "p3", "n3", "vt"] or any(not b[1] for b in blocks):
-            raise BenchError(f"ring_noise at {x:.3f} rad: nodes {[b[0] for b in blocks]} or their devices missing")
-        for nd, tot, fl in blocks:
-            s = sum(tot.values())
-            for dev, t in sorted(tot.items()):
-                if t <= 1e-6 * s:
-                    continue
-                f1 = fl.get(dev, 0.0)
-                rows.append((nd, x, dev, max(t - f1, 0.0), f1 * F_SPOT))
+        for attempt in range(2):
+            got, cp = _noise_point(run, work, x, v)
+            if max(max(w, fl / F_SPOT) for _, _, _, w, fl in got) <= S_MAX:
+                break
+            note(f"ring_noise at {x:.3f} rad: a density above {S_MAX:.0e} A^2/Hz" +
+                 (", once more" if attempt == 0 else ""))
+        else:
+            raise BenchError(f"ring_noise at {x:.3f} rad: a density above {S_MAX:.0e} A^2/Hz twice")
+        rows += got
+        for k in caps:
+            caps[k].append(cp[k])
     if len(caps["p1"]) != len(xs) or len(caps["vt"]) != len(xs):
         raise BenchError("ring_noise: node capacitances missing")
     return rows, float(np.mean(caps["p1"])), float(np.mean(caps["vt"]))
+
+
+def _noise_point(run, work, x, v):
+    """ring_noise.sp at one bias point: rows (node, x, device, white, flicker) and {p1, vt: capacitance}."""
+    rows, caps = [], {}
+    with open(os.path.join(work, "ring_bias.spice"), "w") as f:
+        f.write(f"* bias point at {x:.4f} rad (benches/ringnoise.py)\n.param " +
+                " ".join(f"h{n.replace('xring.', '')}={u:.9e}" for n, u in zip(BIAS_NODES, v)) + "\n")
+    text = deck(run, work, "ring_noise")
+    node, tot, fl = None, {}, {}
+    blocks = []
+    for line in text.splitlines():
+        line = line.strip()
+        m = re.match(r"^cap_(p1|vt) = (\S+)$", line)
+        if m:
+            caps[m.group(1)] = float(m.group(2))
+        if line.startswith("node "):
+            if node:
+                blocks.append((node, tot, fl))
+            node, tot, fl = line.split()[1], {}, {}
+            continue
+        m = NOISE_LINE.match(line)
+        if m and node:
+            name, val = m.group(1), float(m.group(2).split(",")[0]) ** 2
+            if name.endswith("_1overf"):
+                fl[name[:-len("_1overf")]] = val
+            elif not name.endswith(GENERATORS):
+                tot[name] = val
+    if node:
+        blocks.append((node, tot, fl))
+    if [b[0] for b in blocks] != ["p1", "n1", "p2", "n2", "p3", "n3", "vt"] or any(not b[1] for b in blocks):
+        raise BenchError(f"ring_noise at {x:.3f} rad: nodes {[b[0] for b in blocks]} or their devices missing")
+    for nd, tot, fl in blocks:
+        s = sum(tot.values())
+        for dev, t in sorted(tot.items()):
+            if t <= 1e-6 * s:
+                continue
+            f1 = fl.get(dev, 0.0)
+            rows.append((nd, x, dev, max(t - f1, 0.0), f1 * F_SPOT))
+    if set(caps) != {"p1", "vt"}:
+        raise BenchError(f"ring_noise at {x:.3f} rad: node capacitances missing")
+    return rows, caps
 
 
 def det_noise(run, work):

@@ -71,8 +71,8 @@ tests/cases: tests/cases.cpp $(LIB) $(HDRS)
 
 # Short tests with known answers; the runner writes its scratch tables under /tmp/model-tests/.
 test: tests/run_tests tests/noise_tests blumodel
-	./tests/run_tests ../tests/cases/model
 	./tests/noise_tests
+	./tests/run_tests ../tests/cases/model
 
 # Model cases (R1, R5, R9, S1, S2, R7/S3) at each corner of CASE_TABLES (tt/ ss/ ff/); every corner runs,
 # and any failed check fails the target.

@@ -25,7 +25,8 @@ void usage() {
                  "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]\n"
                  "       blumodel --tables DIR --state N\n"
                  "       blumodel --tables DIR --search N\n"
-                 "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n");
+                 "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n"
+                 "       blumodel --tables DIR --pn N\n");
     std::exit(2);
 }
 
@@ -47,7 +48,7 @@ int main(int argc, char** argv) {
     auto t_start = std::chrono::steady_clock::now();
     std::string tables;
     std::vector<int> ns;
-    int state_n = 0, step_n = 0, search_n = 0;
+    int state_n = 0, step_n = 0, search_n = 0, pn_n = 0;
     double step_ps = 10, at_ns = 5, for_ns = 150;
     Setup base;
     for (int i = 1; i < argc; ++i) {
@@ -60,6 +61,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--state")) state_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--search")) search_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--pn")) pn_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
@@ -124,6 +126,27 @@ int main(int argc, char** argv) {
             fig("state_vz_v", m.vz());
             fig("state_f_hz", m.f_vco());
             fig("state_phase_rad", m.phase_error_rad());
+            return 0;
+        }
+
+        if (pn_n) {                          // the output's phase noise by source after lock at N
+            NoiseTables nt = load_noise_tables(tables);
+            RingNoise rn = ring_noise(nt);
+            DetNoise dn = det_noise(nt);
+            Setup s = base;
+            s.n = pn_n;
+            auto r = lock_from_reset(tables, s);
+            if (std::isinf(r->lock_s)) throw std::runtime_error("no lock at N = " + std::to_string(pn_n));
+            Sim& m = *r->sim;
+            LoopPoint lp = loop_point(m.tables(), pn_n, m.band(), m.pw(), m.vctl());
+            std::printf("# f_hz ring_free ring det rz ref (SSB, dBc/Hz; band %u, pw %u)\n", m.band(), m.pw());
+            for (int i = 0; i <= 80; ++i) {
+                double f = 1e4 * std::pow(10.0, i / 20.0), o[4];
+                loop_terms(lp, rn, dn, -150, f, o);
+                std::printf("pn %.6e %.3f %.3f %.3f %.3f %.3f\n", f, 10 * std::log10(rn.L(f, pn_n * lp.f_ref)),
+                            10 * std::log10(o[0]), 10 * std::log10(o[1]), 10 * std::log10(o[2]),
+                            10 * std::log10(o[3]));
+            }
             return 0;
         }
 

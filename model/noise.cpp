@@ -91,7 +91,7 @@ NoiseTables load_noise_tables(const std::string& dir) {
         for (auto& [ln, f] : csv(p, "node,x_rad,q_c,dphi_rad")) {
             NoiseTables::Kick k{number(p, ln, f[1]), number(p, ln, f[2]), number(p, ln, f[3])};
             if (k.x < -1e-9 || k.x > kTwoPi + 1e-9) fail(p, ln, "kick phase outside 0..2 pi");
-            if (!(k.q > 0)) fail(p, ln, "kick charge must be positive");
+            if (!(std::fabs(k.q) > 0)) fail(p, ln, "kick charge must not be zero");
             t.isf[f[0]].push_back(k);
         }
         for (const char* n : {"p1", "p1x2", "n1", "vt"}) {

@@ -18,7 +18,7 @@ namespace blu {
 
 struct NoiseTables {
     std::string dir;
-    struct Kick { double x, q, dphi; };                    // kick phase (rad), charge (C), phase step (rad)
+    struct Kick { double x, q, dphi; };                    // kick phase (rad), signed charge (C), phase step (rad)
     std::map<std::string, std::vector<Kick>> isf;           // isf.csv by kicked run: p1, p1x2, n1, vt
     struct Dev { std::string node; double x; std::string dev; double white, flicker; };
     std::vector<Dev> ring;                                  // ringnoise.csv

@@ -478,3 +478,19 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## Jitter: the ring's ISF (benches/ring_isf.sp, benches/ringnoise.py)
+
+- **The first ISF run read the 2 qk kicks 83 % off twice the qk kicks, and the phase read 1.5 and 2.5
+  periods after a kick differed by 59 % of the largest step (tt).** Cause: the ring is starved, so the
+  charge a kick leaves must leave through the tail and every kick delays it (Gamma's mean is about -0.36);
+  24 kicks of one sign moved the kicked ring by up to a radian against the unkicked one, the kicks landed
+  off the phases read from the unkicked run, and the crossings paired by number slipped past the next kick.
+  Fix: each kick's phase read from the kicked run's own crossings and only its crossings between two kicks
+  used (4.0 % and 0.4 % at tt), then the kicks alternate in sign so that the ring stays near the unkicked
+  one (ss read 10.5 % against the 10 % tolerance with one sign).
+- **The first noise tables at ss and ff held one tap load's white density at 30 and 700 A/sqrt(Hz) (the
+  ring's largest is about 2e-11): ss read +149 dBc/Hz at 1 MHz and 5e11 ps.** Cause: ngspice's messages
+  and its printed values went into one log; the same bias points read 2e-16 A/sqrt(Hz) when run again.
+  Fix: the step keeps the messages apart from the printed values, and a density above 1 nA/sqrt(Hz) runs
+  its bias point again once, then fails the step.

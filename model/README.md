@@ -10,10 +10,12 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | loop.h/.cpp | the analog loop: reference, ring phase, filter, sampler and pulser, divider, PFD, dead zone, pump |
 | sim.h, sim.cpp | `blu::Sim`: the loop around the Verilated `blu_ctrl` (API fixed; additions listed below) |
 | measure.h/.cpp | phase transfer, -3 dB point and peaking, settling time |
+| noise.h/.cpp | the ring's phase noise from its ISF and device noise; the loop's output phase noise and jitter by source |
 | harness.h/.cpp | cold lock from reset release, the band search alone, relock after a reference step, the FLL's decay rate |
 | blumodel.cpp | the binary of interfaces.md |
 | trimgen.cpp | writes rtl/blu_trim.svh from the three corners' tables |
 | tests/run_tests.cpp | short tests with known answers (`make test`) |
+| tests/noise_tests.cpp | the jitter estimate's tests with known answers (`make test`) |
 | tests/cases.cpp | the design review's model cases (`make cases`) |
 | tests/mksynth.py | synthetic tables for the tests (tests/cases/model/synth) |
 | tests/mklean.py | lean search tables for the tests (tests/cases/model/lean), from tests/cases/tables |
@@ -30,6 +32,16 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
 without two points, or a ring band that does not span 0..vdd stops the model with the file and line.
+
+The full mode (the figures for each N, and `--pn`) also reads the noise tables that benches/ringnoise.py
+writes; a missing or garbled one stops it the same way, before any lock:
+
+| file | header | content |
+|---|---|---|
+| isf.csv | `node,x_rad,q_c,dphi_rad` | the ring's kicks: run p1, p1x2 (twice the charge), n1, vt; phase of the kick (0 at the rising crossing of p1 - n1), signed charge, the phase step it left (positive = earlier); at least 8 a run |
+| ringnoise.csv | `node,x_rad,device,white_a2hz,flicker_a2` | each device's noise current into each held node (p1..n3, vt) at each bias point: white density and the 1/f coefficient (density = flicker_a2 / f); every node at the same bias points, at least 8 |
+| detnoise.csv | `f_hz,s_a2hz` | the gm cell's output noise current with its pulse on, rising frequency, at least 4 points |
+| noiseop.csv | `name,value` | f_osc_hz, cap_p1_f, swing_p1_v, gm_s (the gm cell's transconductance), ch_f (the capacitance at sp while held), and what the decks report |
 
 ## Equations
 
@@ -72,6 +84,34 @@ lock_us: reset release to the time when lock is high for good and |e - e_final| 
 (e_final: the mean over the last 100 ns; the run goes on 1.5 us after lock rises). relock_ns: the same from
 the first reference period at f_ref (1 +- 1 %), each sign from a fresh lock. inf when lock is low at the end.
 
+Jitter (noise.h; estimates from simulated sensitivities and device noise, not a noise transient). The
+ring: g_n(x) = dphi/dq of node n (isf.csv; p2, p3 = p1 shifted by -4 pi/3, -2 pi/3, likewise n2, n3
+from n1), and for each device d its current into the held nodes at the bias points x_j. A device at two
+nodes drives one current out of one and into the other, so g_d = g_a - g_b with the larger node's current;
+otherwise each node counts alone. With W_d(x) its white density and F_d(x)/f its 1/f density:
+
+    L_ring(f) = (a_w / f^2 + a_f / f^3) (f_c / f_osc)^2
+    a_w = sum_d mean_j[g_d^2 W_d] / (8 pi^2)              (Gamma_rms^2 i^2/df / (8 pi^2 q_max^2 f^2))
+    a_f = sum_d (mean_j[g_d sqrt(F_d)])^2 / (8 pi^2)      (through each device's own Gamma_dc)
+
+(f_c / f_osc)^2 carries the kicks' operating point (the detector's band and vctl) to another N: a band with
+less capacitance runs the same current, so q_max falls as 1/f. Gamma_rms and Gamma_dc are p1's, with
+q_max = cap_p1_f x swing_p1_v; the flicker corner is a_f / a_w.
+
+The loop at the locked band, pw and vctl of each N: K_q = dQ/dtheta of the detector table (with
+detector2.csv's vctl interpolation) at its falling zero nearest 0, K_v the ring table's slope, w the
+code's pulse width, tau = pul_start_s + w/2:
+
+    G(s) = -K_q f_ref Z(s) 2 pi K_v / s e^(-s tau),   Z = (1 + s Rz Cz) / (s (Cz + Cp) (1 + s Rz Cz Cp / (Cz + Cp)))
+    L_out = |1/(1+G)|^2 L_ring + |G/(1+G)|^2 (N^2 L_ref + L_det) + |2 pi K_v T_n / (s (1+G))|^2 4kT Rz / 2
+    L_det = (gm w)^2 2kT/C_h / K_q^2 / f_ref + (d S_w + d^2 S_f / f) / (2 (K_q f_ref)^2),  d = w f_ref
+    T_n = Cz / (Cz + Cp + s Rz Cz Cp)
+
+L_ref = -150 dBc/Hz; the gm cell's S_w + S_f/f is fitted to detnoise.csv (weighted least squares). Each
+term is integrated from 10 kHz to 100 MHz with meas/jitter's integrator (a power law between 100 points a
+decade), jitter = sqrt(2 int L) / (2 pi N f_ref), and jitter_ps is the root sum of squares of the four.
+jitter_h_bw_mhz_nN is this H's -3 dB point, beside the model's measured bw_mhz_nN.
+
 FLL speed (architecture section 2): decay = I_v Rz K_v / 4N, I_v the pump's mean of up and down at the
 locked vctl, K_v the ring table's slope there.
 
@@ -87,11 +127,16 @@ locked vctl, K_v the ring table's slope there.
     model/blumodel --tables DIR --state N
     model/blumodel --tables DIR --search N
     model/blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]
+    model/blumodel --tables DIR --pn N      # L by source after lock at N (benches/plot_pn.py)
 
 `--step` prints `e t_s e_s` at each reference edge; t = 0 is a reference rising edge of the locked loop and
 the edges due from at_ns on come step_ps later. `--pump-scale` multiplies the pump table's vctl and
 junction currents (FLL sizing). Besides the five rows for each N, blumodel prints bw_mhz_nN, peaking_db_nN,
-lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN, band_nN, pw_nN, lock_held_bw_nN and fll_decay_per_us_nN.
+lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN, band_nN, pw_nN, lock_held_bw_nN and fll_decay_per_us_nN,
+and for the jitter: jitter_ps (a row for each N), ring_gamma_rms, ring_gamma_dc, ring_flicker_corner_hz and
+ring_l1m_dbc once, jitter_ps_nN, jitter_ring_ps_nN, jitter_det_ps_nN, jitter_rz_ps_nN, jitter_ref_ps_nN and
+jitter_h_bw_mhz_nN, after a line starting '# jitter:' that says they are estimates (benches/model.py
+passes lines starting '# ' through).
 
 ## The band search alone (`--search N`)
 
