@@ -41,8 +41,9 @@ Ikn1m n1 0 PULSE(0 {kn1*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
 Ikvt 0 xring.vt PULSE(0 {kvt*ik} {tk0} 1p 1p {tw} {2*tslot})
 Ikvtm xring.vt 0 PULSE(0 {kvt*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
 .options method=trap chgtol=1e-17 rshunt=1e12
-* p1 - n1 for the crossings; the taps and vt for ring_noise.sp's bias points
+* p1 - n1 for the crossings; the taps, vt and the tap loads' outputs for ring_noise.sp's bias points
 .save v(d) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(xring.vt)
++ v(y_p1) v(y_n1) v(y_p2) v(y_n2) v(y_p3) v(y_n3)
 * trap, 200 points a cycle (jitter)
 .tran 1p {tstop} 0 {tper/200}
 .control

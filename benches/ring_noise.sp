@@ -29,6 +29,14 @@ Vhn2 n2 0 {hn2}
 Vhp3 p3 0 {hp3}
 Vhn3 n3 0 {hn3}
 Vhvt xring.vt 0 {hvt}
+* the tap loads' outputs, held too: left to the operating point, a load on a tap near its switching point
+* found outputs far outside the rails at ss and ff, and gate noise of 30 A/sqrt(Hz)
+Vhy_p1 y_p1 0 {hy_p1}
+Vhy_n1 y_n1 0 {hy_n1}
+Vhy_p2 y_p2 0 {hy_p2}
+Vhy_n2 y_n2 0 {hy_n2}
+Vhy_p3 y_p3 0 {hy_p3}
+Vhy_n3 y_n3 0 {hy_n3}
 * each held node's current as a voltage, 1 V/A
 Hop1 op1 0 Vhp1 1
 Hon1 on1 0 Vhn1 1

@@ -42,7 +42,7 @@ LIN_TOL = 0.1        # 2 qk against qk: phase steps within this share of the lar
 SETTLE_TOL = 0.1     # the two crossings read after a kick agree within this share of the largest step
 F_SPOT = 1e6         # ring_noise.sp's .noise frequency
 ISF_RUNS = [("p1", "isf_p1.raw", 1), ("p1x2", "isf_p1x2.raw", 2), ("n1", "isf_n1.raw", 1), ("vt", "isf_vt.raw", 1)]
-BIAS_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "xring.vt"]
+BIAS_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "xring.vt", "y_p1", "y_n1", "y_p2", "y_n2", "y_p3", "y_n3"]
 
 
 def note(msg):
@@ -179,9 +179,9 @@ GENERATORS = ("_1overf", "_thermal", "_corl", "_id", "_igb", "_igbd", "_igbs", "
 
 
 # The largest density a device of the ring can give (1 nA/sqrt(Hz); the largest met is about 2e-11 A/sqrt(Hz)).
-# With ngspice's messages in the same log, a tap load's density read 30 and 700 A/sqrt(Hz) at one point of
-# ss and ff, and 2e-16 when run again (doc/failures.md); the log and the messages are now apart. A point
-# above the bound runs once more, and fails the step if it reads above it again.
+# A tap load left to the operating point read 30 and 700 A/sqrt(Hz) at one point of ss and ff
+# (doc/failures.md); its output is held now. A point above the bound runs once more, and fails the step if
+# it reads above it again.
 S_MAX = 1e-18
 
 

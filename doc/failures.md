@@ -490,7 +490,9 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   used (4.0 % and 0.4 % at tt), then the kicks alternate in sign so that the ring stays near the unkicked
   one (ss read 10.5 % against the 10 % tolerance with one sign).
 - **The first noise tables at ss and ff held one tap load's white density at 30 and 700 A/sqrt(Hz) (the
-  ring's largest is about 2e-11): ss read +149 dBc/Hz at 1 MHz and 5e11 ps.** Cause: ngspice's messages
-  and its printed values went into one log; the same bias points read 2e-16 A/sqrt(Hz) when run again.
-  Fix: the step keeps the messages apart from the printed values, and a density above 1 nA/sqrt(Hz) runs
-  its bias point again once, then fails the step.
+  ring's largest is about 2e-11): ss read +149 dBc/Hz at 1 MHz and 5e11 ps.** Cause: ring_noise.sp held
+  the taps but left the tap loads' outputs to the operating point; with its tap near the load's switching
+  point that output found a solution far from the transient's, where the load's gate noise is absurd (a
+  bias point 1e-6 of a period away read 2e-16 A/sqrt(Hz)). Fix: the loads' outputs are held at the
+  transient's values too, and a density above 1 nA/sqrt(Hz) runs its bias point again once, then fails
+  the step.
