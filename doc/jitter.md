@@ -1,0 +1,77 @@
+# Jitter (model.jitter_ps)
+
+The jitter is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise
+analysis and its devices are silent in transient. benches/ringnoise.py runs four plain decks at the
+detector's band and vctl of the corner (about 4.5 GHz), one ngspice at a time, and model/blumodel turns
+their tables into the output's phase noise and jitter for each N (model/noise.h, model/README.md).
+
+| deck | what it gives |
+|---|---|
+| benches/ring_snap.sp | the ring from rest, 12 ns at 4 ps; its last point is the snapshot (.ic) of the others |
+| benches/ring_isf.sp | unkicked, then 24 kicks of 1 fC (2 ps pulses, alternating sign, 3 periods apart, walking once through the cycle) into p1, p1 at 2 fC, n1 and the tail node vt; trap, 200 points a cycle; dphi/dq of each kick |
+| benches/ring_noise.sp | at 24 bias points of the unkicked cycle, the taps, vt and the tap loads' outputs held; .noise at 1 MHz with every generator: each device's white and 1/f current into each held node |
+| benches/det_noise.sp | the gm cell's gm and output noise (pulse on, 1 kHz to 1 GHz, fitted white + 1/f), the capacitance at sp while held (kT/C) |
+
+The loop at each N is the model's own: the band, pw and vctl its search and lock reach, the detector's
+slope at its falling zero (pw, vctl), the ring table's K_v, the filter's Rz, Cz, Cp, and the pulse's
+delay. The reference is -150 dBc/Hz flat; Rz's noise is 4kTR. Each term is integrated from 10 kHz to
+100 MHz, both sidebands.
+
+## Results on the committed tables
+
+`model/blumodel --tables tests/cases/tables/C` at commit 0856c9f, 2026-12-21 (the noise tables made by
+`python3 benches/ringnoise.py --corner C --tables tests/cases/tables/C`); ps rms; H's -3 dB beside the
+model's measured bw_mhz.
+
+| corner | N | band | pw | jitter | ring | Rz | detector | reference | H -3 dB (MHz) | bw_mhz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 8 | 3 | 2.45 | 2.30 | 0.82 | 0.13 | 0.14 | 18.2 | 20.1 |
+| tt | 17 | 8 | 3 | 2.47 | 2.35 | 0.74 | 0.12 | 0.14 | 17.5 | 19.4 |
+| tt | 18 | 9 | 3 | 2.32 | 2.19 | 0.75 | 0.12 | 0.15 | 19.9 | 22.3 |
+| tt | 19 | 10 | 3 | 2.24 | 2.11 | 0.74 | 0.11 | 0.15 | 21.4 | 24.0 |
+| tt | 20 | 10 | 3 | 2.27 | 2.16 | 0.67 | 0.10 | 0.15 | 20.5 | 22.8 |
+| ss | 16 | 12 | 4 | 2.85 | 2.69 | 0.92 | 0.17 | 0.13 | 15.8 | 17.1 |
+| ss | 17 | 13 | 4 | 2.78 | 2.63 | 0.88 | 0.17 | 0.14 | 16.5 | 18.0 |
+| ss | 18 | 14 | 4 | 2.65 | 2.49 | 0.88 | 0.16 | 0.14 | 18.4 | 20.3 |
+| ss | 19 | 14 | 4 | 2.72 | 2.59 | 0.80 | 0.15 | 0.14 | 17.0 | 18.5 |
+| ss | 20 | 15 | 4 | 2.69 | 2.57 | 0.77 | 0.14 | 0.14 | 17.3 | 18.8 |
+| ff | 16 | 0 | 2 | 1.85 | 1.72 | 0.67 | 0.09 | 0.14 | 17.8 | 19.0 |
+| ff | 17 | 1 | 2 | 1.79 | 1.67 | 0.62 | 0.09 | 0.15 | 18.6 | 19.8 |
+| ff | 18 | 2 | 2 | 1.72 | 1.60 | 0.60 | 0.08 | 0.15 | 19.8 | 21.1 |
+| ff | 19 | 3 | 2 | 1.67 | 1.56 | 0.58 | 0.08 | 0.15 | 20.9 | 22.1 |
+| ff | 20 | 4 | 2 | 1.62 | 1.50 | 0.57 | 0.08 | 0.16 | 22.2 | 23.6 |
+
+| corner | Gamma_rms (p1) | Gamma_dc (p1) | q_max (fC) | flicker corner of L | L_ring at 1 MHz | kicks linear | decks' CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.603 | -0.348 | 20.0 | 2.20 MHz | -73.4 dBc/Hz | 3.9 % | 116 s |
+| ss | 0.540 | -0.284 | 14.0 | 1.51 MHz | -73.7 dBc/Hz | 3.4 % | 105 s |
+| ff | 0.582 | -0.340 | 30.9 | 2.37 MHz | -75.8 dBc/Hz | 1.7 % | 124 s |
+
+The limit (5 ps) and the stretch (4 ps) hold at every corner and N; the budget of architecture section 8
+(1.0 ps: ring 0.7, detector + Rz 0.5, reference 0.2) does not: the ring gives 1.5-2.7 ps and Rz 0.57-0.92.
+
+The ring is starved: every charge it is given leaves through the tail, so each kick delays it (Gamma's
+mean is -0.28 to -0.35, and a kick into vt moves it by -34 mrad/fC at tt at every phase, within 1.1). The
+tail's current noise therefore goes straight to frequency: the V-to-I converter and the tail mirror (Nb,
+Nnd, Npf, Npm, Npd, Nst) give 99-100 % of the 1/f term and 86-90 % of the white term at every corner;
+the stage devices are negligible. The ring's share falls only with less noise in that chain (larger
+mirror devices, fewer mirror stages) or a lighter starve (toolnotes, Ring oscillators and PLLs).
+
+![Phase noise by source at N = 18, tt](phase_noise_tt.png)
+
+`make pnplot` (`python3 benches/plot_pn.py tests/cases/tables/tt 18 doc/phase_noise_tt.png`), commit
+0856c9f, 2026-12-21.
+
+## What the estimate assumes
+
+- The loop is taken in continuous time with the pulse's delay; its -3 dB point reads 6-11 % under the
+  model's measured bw_mhz.
+- The kicks and the .noise run at the detector's band and vctl (N = 18); another N scales L_ring by
+  (f / f_osc)^2 (the band's capacitance sets f at the same current).
+- p2, p3, n2, n3 take p1's and n1's ISF shifted by the ring's symmetry (n1 against p1 shifted by pi:
+  within 3.5 % of the largest value at tt).
+- A device at two held nodes drives one current between them (g = g_a - g_b); its 1/f noise is one slow
+  source through its cycle-weighted ISF; its white noise at each bias point is independent.
+- BSIM-CMG's 1/f exponent is 1 (the kit sets none); the densities are read at 1 MHz.
+- The detector: kT/C of the held pair (2kT/C_h differential) times gm w, and the gm cell's noise while the
+  pulse is on; the pump (idle in lock) and the bias block's noise are left out.
