@@ -5,6 +5,8 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <iterator>
+#include <sys/wait.h>
 #include <string>
 
 #include "noise.h"
@@ -182,6 +184,29 @@ int main() {
             f << "vt,0.123,d9,1e-22,0\n";
         }
         check("a node with other bias points fails", fails(d));
+    }
+
+    // 6. blumodel on the committed typical tables: without ringnoise.csv, or with a garbled line in it, it
+    //    exits 1 before any lock and prints no jitter
+    {
+        std::string d = WORK + "/tt";
+        std::system(("mkdir -p " + d + " && cp ../tests/cases/tables/tt/*.csv " + d).c_str());
+        auto run = [&](const std::string& tag) {
+            std::string out = WORK + "/" + tag + ".txt";
+            int rc = std::system(("./blumodel --tables " + d + " --n 18 > " + out + " 2>&1").c_str());
+            std::ifstream f(out);
+            std::string all((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
+            return std::make_pair(WEXITSTATUS(rc), all.find("jitter_ps") != std::string::npos);
+        };
+        std::remove((d + "/ringnoise.csv").c_str());
+        auto r1 = run("missing");
+        check("blumodel without ringnoise.csv exits 1 and prints no jitter", r1.first == 1 && !r1.second,
+              fmt("exit %g", r1.first));
+        std::system(("cp ../tests/cases/tables/tt/ringnoise.csv " + d + " && echo 'p1,0.000000,xring.npp1,1e-22' >> " +
+                     d + "/ringnoise.csv").c_str());
+        auto r2 = run("garbled");
+        check("blumodel with a short ringnoise.csv line exits 1 and prints no jitter", r2.first == 1 && !r2.second,
+              fmt("exit %g", r2.first));
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);
