@@ -57,6 +57,12 @@ Nnd, Npf, Npm, Npd, Nst) give 99-100 % of the 1/f term and 86-90 % of the white 
 the stage devices are negligible. The ring's share falls only with less noise in that chain (larger
 mirror devices, fewer mirror stages) or a lighter starve (toolnotes, Ring oscillators and PLLs).
 
+Bench model under signoff, `signoff sim signoff/blusampler.toml model --corner tt --out
+build/signoff-jitter` (commit 0856c9f, 2026-12-21, 6.6 min, the noise step 118 s of it with 114 s of
+ngspice CPU) measured its own tables and read the same figures: jitter_ps 2.45, 2.47, 2.32, 2.24, 2.27 ps
+for N = 16..20 (ring 2.30, 2.35, 2.19, 2.11, 2.16; Rz 0.82, 0.74, 0.75, 0.74, 0.67; detector 0.10-0.13;
+reference 0.14-0.15), rows jitter and jitter_stretch met at tt.
+
 ![Phase noise by source at N = 18, tt](phase_noise_tt.png)
 
 `make pnplot` (`python3 benches/plot_pn.py tests/cases/tables/tt 18 doc/phase_noise_tt.png`), commit
