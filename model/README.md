@@ -210,4 +210,5 @@ shrinking pulse sets the flag; with less it is too slow for the count (doc/reloc
 can be scaled with `--pump-scale IV IZ`.
 
 These tables are made up (tests/mksynth.py); the model's rows come from the tables that benches/model.py
-measures at each corner.
+measures at each corner. They hold no noise tables, so the full mode now stops on them at isf.csv (the
+table above was made before the jitter); tests/cases/tables holds noise tables for each corner.
