@@ -13,6 +13,7 @@
 
 #include "harness.h"
 #include "loop.h"
+#include "noise.h"
 #include "tables.h"
 
 using namespace blu;
@@ -24,7 +25,8 @@ void usage() {
                  "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]\n"
                  "       blumodel --tables DIR --state N\n"
                  "       blumodel --tables DIR --search N\n"
-                 "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n");
+                 "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n"
+                 "       blumodel --tables DIR --pn N\n");
     std::exit(2);
 }
 
@@ -46,7 +48,7 @@ int main(int argc, char** argv) {
     auto t_start = std::chrono::steady_clock::now();
     std::string tables;
     std::vector<int> ns;
-    int state_n = 0, step_n = 0, search_n = 0;
+    int state_n = 0, step_n = 0, search_n = 0, pn_n = 0;
     double step_ps = 10, at_ns = 5, for_ns = 150;
     Setup base;
     for (int i = 1; i < argc; ++i) {
@@ -59,6 +61,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--state")) state_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--search")) search_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--pn")) pn_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
@@ -126,6 +129,27 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        if (pn_n) {                          // the output's phase noise by source after lock at N
+            NoiseTables nt = load_noise_tables(tables);
+            RingNoise rn = ring_noise(nt);
+            DetNoise dn = det_noise(nt);
+            Setup s = base;
+            s.n = pn_n;
+            auto r = lock_from_reset(tables, s);
+            if (std::isinf(r->lock_s)) throw std::runtime_error("no lock at N = " + std::to_string(pn_n));
+            Sim& m = *r->sim;
+            LoopPoint lp = loop_point(m.tables(), pn_n, m.band(), m.pw(), m.vctl());
+            std::printf("# f_hz ring_free ring det rz ref (SSB, dBc/Hz; band %u, pw %u)\n", m.band(), m.pw());
+            for (int i = 0; i <= 80; ++i) {
+                double f = 1e4 * std::pow(10.0, i / 20.0), o[4];
+                loop_terms(lp, rn, dn, -150, f, o);
+                std::printf("pn %.6e %.3f %.3f %.3f %.3f %.3f\n", f, 10 * std::log10(rn.L(f, pn_n * lp.f_ref)),
+                            10 * std::log10(o[0]), 10 * std::log10(o[1]), 10 * std::log10(o[2]),
+                            10 * std::log10(o[3]));
+            }
+            return 0;
+        }
+
         if (step_n) {                        // output timing error after a reference phase step
             Setup s = base;
             s.n = step_n;
@@ -142,6 +166,17 @@ int main(int argc, char** argv) {
             m.run((at_ns + for_ns) * 1e-9 + 1e-12);
             return 0;
         }
+
+        // jitter (noise.h): the noise tables fail the run here, before any lock, when missing or garbled
+        NoiseTables nt = load_noise_tables(tables);
+        RingNoise rn = ring_noise(nt);
+        DetNoise dn = det_noise(nt);
+        std::printf("# jitter: estimates from simulated sensitivities (the ring's ISF from charge kicks) and "
+                    "device noise (.noise at bias points through the cycle), not from a noise transient\n");
+        fig("ring_gamma_rms", rn.gamma_rms);
+        fig("ring_gamma_dc", rn.gamma_dc);
+        fig("ring_flicker_corner_hz", rn.corner_hz());
+        fig("ring_l1m_dbc", 10 * std::log10(rn.L(1e6, rn.f_osc)));
 
         for (int n : ns) {
             Setup s = base;
@@ -162,6 +197,10 @@ int main(int argc, char** argv) {
             fig("lock_us", r->lock_s * 1e6);
             double decay = std::isinf(r->lock_s) ? NAN : fll_decay(m, s.iv_scale);
             int band = m.band(), pw = m.pw();
+            Jitter jt;
+            jt.total_ps = jt.ring_ps = jt.det_ps = jt.rz_ps = jt.ref_ps = jt.h_bw_hz = NAN;
+            if (!std::isinf(r->lock_s)) jt = loop_jitter(loop_point(m.tables(), n, band, pw, m.vctl()), rn, dn);
+            fig("jitter_ps", jt.total_ps);
             // relock from a fresh lock each way
             double rel[2];
             for (int k = 0; k < 2; ++k) {
@@ -178,6 +217,12 @@ int main(int argc, char** argv) {
             fig_n("pw", n, pw);
             fig_n("lock_held_bw", n, held ? 1 : 0);
             fig_n("fll_decay_per_us", n, decay * 1e-6);
+            fig_n("jitter_ps", n, jt.total_ps);
+            fig_n("jitter_ring_ps", n, jt.ring_ps);
+            fig_n("jitter_det_ps", n, jt.det_ps);
+            fig_n("jitter_rz_ps", n, jt.rz_ps);
+            fig_n("jitter_ref_ps", n, jt.ref_ps);
+            fig_n("jitter_h_bw_mhz", n, jt.h_bw_hz * 1e-6);
         }
     } catch (const std::exception& e) {
         std::fprintf(stderr, "blumodel: %s\n", e.what());
