@@ -955,19 +955,27 @@ Bd d1 0 V=v(p1)-v(n1)
 # from one comparison when the next comes (a lead passes 15 ps sooner after a long one than from rest), so
 # the ladder runs in order: the first deck holds the narrow ladder and the first DZ_WIDE_FIRST wide leads,
 # and only a wide window beyond them runs the rest in a second deck, after the two leads before it again.
+# The flags are cleared once before the first lead; a set flag stays, so its first rise brackets the
+# shortest lead that sets aup within one step. A fine ladder (DZ_FINE steps) then brackets the narrow
+# window's edge and each side's flag again, clearing the flags between leads: up on r leading d, dn on d
+# leading r. dz_narrow_s and dz_narrow_dn_s are the up and dn sides' edges at that resolution;
+# dz_flag_min_up_s and dz_flag_min_dn_s the shortest leads that set aup and adn less each side's edge: the
+# passed pulse that sets the flag.
 DZ_NARROW = [4e-12 * k for k in range(1, 9)]
 DZ_WIDE = [100e-12 + 15e-12 * k for k in range(24)]
 DZ_WIDE_FIRST = 9      # the wide window passes at the eighth lead (205 ps) at every corner
 DZ_SLOT, DZ_T0 = 0.8e-9, 0.8e-9
+DZ_FINE = 0.5e-12
+DZ_CLR = (0.6e-9, 0.7e-9)   # flag clear in each fine slot: clr high from, to (after r and d fall)
 
 
-def _dz_chain(run, m, leads):
-    """Chain m ('n' narrow, 'w' wide) on the ideal 10 uA bias, its pump into vdd/2, with r leading d by
-    leads[k] in slot k."""
+def _dz_chain(run, m, leads, dn=False, clr="clr"):
+    """Chain m (narrow if m starts with 'n', else wide) on the ideal 10 uA bias, its pump into vdd/2, with r
+    leading d by leads[k] in slot k (d leading r with dn)."""
     r_pts, d_pts = ["0 0"], ["0 0"]
     for k, e in enumerate(leads):
         tc = DZ_T0 + k * DZ_SLOT
-        for pts, t in ((r_pts, tc), (d_pts, tc + e)):
+        for pts, t in ((r_pts, tc + (e if dn else 0)), (d_pts, tc + (0 if dn else e))):
             pts += [f"{t:.15e} 0", f"{t + EDGE:.15e} {{vdd}}", f"{tc + 0.45e-9:.15e} {{vdd}}",
                     f"{tc + 0.45e-9 + EDGE:.15e} 0"]
     cpc = {"vdd": "vdd", "vss": "0", "upg": f"upg{m}", "dng": f"dng{m}", "ib": "ibx", "vctl": f"w{m}"}
@@ -978,28 +986,55 @@ def _dz_chain(run, m, leads):
             inst(run, f"pfd{m}", "pfd", {"vdd": "vdd", "vss": "0", "r": f"r{m}", "d": f"d{m}",
                                          "rst": "prst", "up": f"up{m}", "dn": f"dn{m}"}),
             inst(run, f"dzd{m}", "dzd", {"vdd": "vdd", "vss": "0", "up": f"up{m}", "dn": f"dn{m}",
-                                         "narrow": "vdd" if m == "n" else "0", "clr": "0",
+                                         "narrow": "vdd" if m.startswith("n") else "0", "clr": clr,
                                          "upg": f"upg{m}", "dng": f"dng{m}", "aup": f"aup{m}",
                                          "adn": f"adn{m}"}),
             inst(run, f"cp{m}", "cp", cpc), f"Vw{m} w{m} 0 {{vdd/2}}"]
 
 
-def _dz_ladder(run, name, chains):
-    """One deck of ladders [(m, leads)]; for each chain, whether upg reached vdd/2 in each slot."""
-    tstop = _ts(DZ_T0 + max(len(leads) for _, leads in chains) * DZ_SLOT)
+def _dz_deck(run, name, chains, clr_pts, saves):
+    """One deck of chains [(m, leads, dn)], clr driven by clr_pts; returns the raw file and stop time."""
+    tstop = _ts(DZ_T0 + max(len(leads) for _, leads, _ in chains) * DZ_SLOT)
     body = f"""
 Vdd vdd 0 {{vdd}}
 Iib vdd ibx 10u
 Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 Vprst prst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
-""" + "\n".join(sum((_dz_chain(run, m, leads) for m, leads in chains), [])) + f"""
+Vclr clr 0 PWL({' '.join(clr_pts)})
+""" + "\n".join(sum((_dz_chain(run, m, leads, dn) for m, leads, dn in chains), [])) + f"""
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save {' '.join(f'v(upg{m})' for m, _ in chains)}
+.save {' '.join(saves)}
 """
-    raw = run.ngspice(run.deck(name, body), tstop)
-    return [[len(run.edges(raw, f"upg{m}", run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT, DZ_T0 + (k + 1) * DZ_SLOT))
-             > 0 for k in range(len(leads))] for m, leads in chains]
+    return run.ngspice(run.deck(name, body), tstop), tstop
+
+
+def _slot_rises(run, raw, vec, n, t_end=DZ_SLOT):
+    """For each of n slots, whether vec rises through vdd/2 within [slot start, slot start + t_end)."""
+    return [len(run.edges(raw, vec, run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT, DZ_T0 + k * DZ_SLOT + t_end)) > 0
+            for k in range(n)]
+
+
+def _low_at(run, raw, vec, t):
+    """vec below vdd/2 over the 20 ps before t."""
+    return run.blumeas("avg", raw, vec, t - 20e-12, t)[0]["avg"] < run.vdd / 2
+
+
+def _dz_ladder(run, name, chains):
+    """One deck of ladders [(m, leads)], r leading d, the flags cleared once before the first lead; for
+    each chain, whether upg reached vdd/2 in each slot and the slot of aup's first rise (None if none)."""
+    clr = ["0 0", "0.3n 0", "0.32n {vdd}"]
+    raw, _ = _dz_deck(run, name, [(m, leads, False) for m, leads in chains], clr,
+                      [f"v(upg{m}) v(aup{m})" for m, _ in chains])
+    out = []
+    for m, leads in chains:
+        if not _low_at(run, raw, f"aup{m}", DZ_T0):
+            raise BenchError(f"dead zone {name}: aup{m} is not clear before the first lead")
+        set_at = _slot_rises(run, raw, f"aup{m}", len(leads))
+        out.append(([len(run.edges(raw, f"upg{m}", run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT,
+                                   DZ_T0 + (k + 1) * DZ_SLOT)) > 0 for k in range(len(leads))],
+                    set_at.index(True) if True in set_at else None))
+    return out
 
 
 def _first_pass(name, passed):
@@ -1014,18 +1049,71 @@ def _first_pass(name, passed):
     return k
 
 
+def _fine_leads(coarse):
+    """Leads in DZ_FINE steps over each coarse bracket (one coarse step up to each coarse pass), merged."""
+    n = int(round(DZ_NARROW[0] / DZ_FINE))
+    ticks = set()
+    for c in coarse:
+        top = int(round(c / DZ_FINE))
+        ticks.update(range(top - n, top + 1))
+    return [t * DZ_FINE for t in sorted(ticks)]
+
+
+def _dz_fine(run, coarse):
+    """The narrow window's edge and the shortest lead that sets each flag, in DZ_FINE steps over the
+    coarse brackets: up (r leading d: upg, aup) and dn (d leading r: dng, adn), the flags cleared in each
+    slot. Returns {side: (window edge, flag lead)}."""
+    leads = _fine_leads(coarse)
+    if leads[0] <= 0:
+        raise BenchError(f"dead zone fine ladder: a lead of {leads[0] * 1e12:.1f} ps")
+    clr = ["0 0", "0.3n 0", "0.32n {vdd}", "0.4n {vdd}", "0.42n 0"]
+    for k in range(len(leads)):
+        tc = DZ_T0 + k * DZ_SLOT
+        clr += [f"{tc + DZ_CLR[0]:.15e} 0", f"{tc + DZ_CLR[0] + EDGE:.15e} {{vdd}}",
+                f"{tc + DZ_CLR[1]:.15e} {{vdd}}", f"{tc + DZ_CLR[1] + EDGE:.15e} 0"]
+    sides = {"up": ("nu", False, "upg", "aup", "adn"), "dn": ("nd", True, "dng", "adn", "aup")}
+    raw, _ = _dz_deck(run, "dz_flag", [(m, leads, dn) for m, dn, *_ in sides.values()], clr,
+                      [f"v(upg{m}) v(dng{m}) v(aup{m}) v(adn{m})" for m, *_ in sides.values()])
+    out = {}
+    for side, (m, _, g, flag, other) in sides.items():
+        for k in range(len(leads)):
+            tc = DZ_T0 + k * DZ_SLOT
+            if not (_low_at(run, raw, f"{flag}{m}", tc) and _low_at(run, raw, f"{other}{m}", tc)):
+                raise BenchError(f"dead zone fine ladder, {side}: a flag is not clear at lead "
+                                 f"{leads[k] * 1e12:.1f} ps")
+        passed = _slot_rises(run, raw, f"{g}{m}", len(leads))
+        sets = _slot_rises(run, raw, f"{flag}{m}", len(leads), DZ_CLR[0])
+        wrong = _slot_rises(run, raw, f"{other}{m}", len(leads), DZ_CLR[0])
+        if any(wrong):
+            raise BenchError(f"dead zone fine ladder, {side}: {other} set by the other side's leads ({wrong})")
+        kg, kf = _first_pass(f"fine {g}", passed), _first_pass(f"fine {flag}", sets)
+        if kg is None or kf is None:
+            raise BenchError(f"dead zone fine ladder, {side}: no lead up to {leads[-1] * 1e12:.1f} ps passes "
+                             f"({g} {passed}, {flag} {sets})")
+        out[side] = (leads[kg], leads[kf])
+    return out
+
+
 def deadzones(run):
-    """dz_narrow_s, dz_wide_s and r2_delay_s."""
-    n, w = _dz_ladder(run, "dz_ladder", [("n", DZ_NARROW), ("w", DZ_WIDE[:DZ_WIDE_FIRST])])
+    """dz_narrow_s, dz_wide_s, the flags' shortest passed pulses and r2_delay_s."""
+    (n, n_flag), (w, _) = _dz_ladder(run, "dz_ladder", [("n", DZ_NARROW), ("w", DZ_WIDE[:DZ_WIDE_FIRST])])
     out = {}
     k = _first_pass("narrow", n)
     if k is None:
         raise BenchError(f"dead zone narrow: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps passes ({n})")
-    out["dz_narrow_s"] = DZ_NARROW[k]
+    if n_flag is None:
+        raise BenchError(f"dead zone narrow: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps sets aup")
+    fine = _dz_fine(run, [DZ_NARROW[k], DZ_NARROW[n_flag]])
+    out["dz_narrow_s"] = fine["up"][0]
+    out["dz_narrow_dn_s"] = fine["dn"][0]
+    out["dz_flag_lead_up_s"] = fine["up"][1]
+    out["dz_flag_lead_dn_s"] = fine["dn"][1]
+    out["dz_flag_min_up_s"] = fine["up"][1] - out["dz_narrow_s"]
+    out["dz_flag_min_dn_s"] = fine["dn"][1] - out["dz_narrow_dn_s"]
     k = _first_pass("wide", w)
     if k is None:
         h = DZ_WIDE_FIRST - 2
-        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:])])[0]
+        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:])])[0][0]
         k = _first_pass("wide", w + rest[2:])
         if k is None:
             raise BenchError(f"dead zone wide: no lead up to {DZ_WIDE[-1] * 1e12:.0f} ps passes")
@@ -1105,10 +1193,16 @@ def all_tables(run, out, log=None):
     lap("divider")
     dz = deadzones(run)
     lap("deadzone")
+    if log:
+        log("narrow window up / dn {:.1f} / {:.1f} ps; shortest passed pulse setting aup / adn {:.1f} / {:.1f} ps"
+            .format(*(dz[k] * 1e12 for k in ("dz_narrow_s", "dz_narrow_dn_s", "dz_flag_min_up_s",
+                                              "dz_flag_min_dn_s"))))
     rz, cz, cp, _ = filter_values(run)
     rows = {"corner": run.corner, "vdd_v": run.vdd, "temp_c": run.temp, "f_ref_hz": F_REF,
             "rz_ohm": rz, "cz_f": cz, "cp_f": cp, "vmid_v": vmid, "vctl_lo_v": lo, "vctl_hi_v": hi,
             "dz_narrow_s": dz["dz_narrow_s"], "dz_wide_s": dz["dz_wide_s"],
+            "dz_narrow_dn_s": dz["dz_narrow_dn_s"],
+            "dz_flag_min_up_s": dz["dz_flag_min_up_s"], "dz_flag_min_dn_s": dz["dz_flag_min_dn_s"],
             "div_delay_s": div["div_delay_s"], "div_first_edges": div["div_first_edges"],
             "div_first_extra_s": div["div_first_extra_s"], "r2_delay_s": dz["r2_delay_s"],
             "pul_start_s": det["pul_start_s"], "t_inv_s": det["t_inv_s"], "hold_ohm": hold_ohm,
