@@ -1,7 +1,8 @@
 // blumodel: the model's figures from one corner's block tables (interfaces; specification, "How each figure
 // is measured"). For each N it locks from reset release through the logic's search and trim (lock_us),
 // modulates the reference's phase from 1 to 100 MHz (bw_mhz, peaking_db), and relocks after +1 % and -1 %
-// reference steps from a fresh lock (relock_ns), printing the FLL's decay rate beside them (S2). --search N
+// reference steps on either edge of a comparison, each from a fresh lock (relock_ns, the worse edge),
+// printing the FLL's decay rate beside them (S2). --search N
 // runs the logic's band search and trim alone, on ring.csv and a few blocks.csv keys (bench loop's codes).
 #include <chrono>
 #include <cmath>
@@ -109,7 +110,7 @@ int main(int argc, char** argv) {
     }
 
     try {
-        load_tables(tables);                 // fails here, before any run, on a missing or garbled table
+        Tables tb = load_tables(tables);     // fails here, before any run, on a missing or garbled table
 
         if (state_n) {                       // the locked state after the model's search
             Setup s = base;
@@ -143,6 +144,8 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        fig("dz_flag_min_up_ps", tb.dz_flag_min_up * 1e12);
+        fig("dz_flag_min_dn_ps", tb.dz_flag_min_dn * 1e12);
         for (int n : ns) {
             Setup s = base;
             s.n = n;
@@ -162,11 +165,10 @@ int main(int argc, char** argv) {
             fig("lock_us", r->lock_s * 1e6);
             double decay = std::isinf(r->lock_s) ? NAN : fll_decay(m, s.iv_scale);
             int band = m.band(), pw = m.pw();
-            // relock from a fresh lock each way
-            double rel[2];
+            // relock each way, the worse of a step on either edge of a comparison, each from a fresh lock
+            double rel[2], edge[2][2];
             for (int k = 0; k < 2; ++k) {
-                auto q = lock_from_reset(tables, s);
-                rel[k] = std::isinf(q->lock_s) ? INFINITY : relock_after_step(*q, k == 0 ? 0.01 : -0.01);
+                rel[k] = relock_worst(tables, s, k == 0 ? 0.01 : -0.01, edge[k]);
                 fig("relock_ns", rel[k] * 1e9);
             }
             fig_n("bw_mhz", n, bw);
@@ -174,6 +176,10 @@ int main(int argc, char** argv) {
             fig_n("lock_us", n, r->lock_s * 1e6);
             fig_n("relock_up_ns", n, rel[0] * 1e9);
             fig_n("relock_dn_ns", n, rel[1] * 1e9);
+            fig_n("relock_up_r2rise_ns", n, edge[0][0] * 1e9);
+            fig_n("relock_up_r2fall_ns", n, edge[0][1] * 1e9);
+            fig_n("relock_dn_r2rise_ns", n, edge[1][0] * 1e9);
+            fig_n("relock_dn_r2fall_ns", n, edge[1][1] * 1e9);
             fig_n("band", n, band);
             fig_n("pw", n, pw);
             fig_n("lock_held_bw", n, held ? 1 : 0);

@@ -48,18 +48,33 @@ std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& st,
     return rp;
 }
 
-double relock_after_step(Run& r, double frac, double cap_s, double hold_s) {
+double relock_after_step(Run& r, double frac, int edge, double cap_s, double hold_s) {
     Sim& s = *r.sim;
+    Loop& L = s.loop();
+    if (s.pfd_rst()) throw std::runtime_error("relock: the PFD is held at the step");
+    // after an edge r2 holds its new state: low means the next edge makes it rise
     s.run_ref_edges(1);
-    double f0 = s.loop().f_ref;
+    if (L.r2() != (edge == 1)) s.run_ref_edges(1);
+    double f0 = L.f_ref;
     s.set_f_ref(f0 * (1 + frac));
     s.tie_zero();                            // the timing error restarts near zero at the step
     double t0 = s.now() + 1 / f0;            // the first period at the new frequency starts here
     size_t mark = r.rec.s.size();
+    s.run_ref_edges(1);
+    if (std::fabs(L.t_last_ref - t0) > 1e-12 || L.r2() != (edge == 0))
+        throw std::runtime_error("relock: the step missed its reference edge");
     run_until_locked(r, 1.5e-6, cap_s, hold_s);
     Recorder after;
     after.s.assign(r.rec.s.begin() + mark, r.rec.s.end());
     return after.settle(t0, e_tol(s.n(), f0 * (1 + frac)));
+}
+
+double relock_worst(const std::string& tables, const Setup& s, double frac, double each[2]) {
+    for (int e = 0; e < 2; ++e) {
+        auto q = lock_from_reset(tables, s);
+        each[e] = std::isinf(q->lock_s) ? INFINITY : relock_after_step(*q, frac, e);
+    }
+    return worst_of(each[0], each[1]);
 }
 
 SearchResult search_from_reset(const std::string& tables, const Setup& st, bool search_only, int max_ref_edges) {

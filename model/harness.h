@@ -43,9 +43,16 @@ std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& s, 
 // Keep running until lock has been high for hold_s, at least min_s and at most cap_s from now.
 void run_until_locked(Run& r, double min_s, double cap_s, double hold_s);
 
-// Reference frequency stepped by frac at the next edge; the time until lock stays high and the timing error
-// stays within 10 % of a VCO period of its final value (s; +inf if lock is low at the end).
-double relock_after_step(Run& r, double frac, double cap_s = 6e-6, double hold_s = 1.5e-6);
+// Reference frequency stepped by frac: the first period at the new frequency starts at a reference edge
+// where the divide-by-2 feeding the PFD rises (edge 0) or at the edge one reference period later (edge 1),
+// so the step lands on either edge of a comparison. Returns the time from that edge until lock stays high
+// and the timing error stays within 10 % of a VCO period of its final value (s; +inf if lock is low at the
+// end). Throws if the PFD is held at the step.
+double relock_after_step(Run& r, double frac, int edge, double cap_s = 6e-6, double hold_s = 1.5e-6);
+
+// The worse of the two edges, each from a fresh lock (each[0], each[1]: edge 0 and edge 1; +inf where the
+// first lock fails).
+double relock_worst(const std::string& tables, const Setup& s, double frac, double each[2]);
 
 // The logic's band search alone: reset release through the search and the trim, until the logic leaves
 // them (for ALIGN, or FAIL) with band and pw set. With search_only the tables are load_search_tables'; a

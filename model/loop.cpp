@@ -117,13 +117,12 @@ void Loop::pump_set(int p) {
         ++pump_events;
         t_pump_on_ = t;
         ++pump_gen_;
-        if (tb.dz_flag_min > 0) push(t + tb.dz_flag_min, DZ_FLAG, pump_gen_);
+        double m = flag_min(p);
+        if (m > 0) push(t + m, DZ_FLAG, pump_gen_);
+        else if (p > 0) aup = true;                      // set dominates the clear
+        else adn = true;
     }
     if (p == 0 && pump_ != 0) pump_on_time += t - t_pump_on_;
-    if (tb.dz_flag_min <= 0) {                           // set dominates the clear
-        if (p > 0) aup = true;
-        if (p < 0) adn = true;
-    }
     pump_ = p;
 }
 
@@ -135,7 +134,8 @@ void Loop::pfd_edge(int which) {
     } else if (pfd_ == 0) {
         pfd_ = which;
         ++pfd_gen_;
-        push(t + (c.narrow ? tb.dz_narrow : tb.dz_wide), DZ_ON, pfd_gen_);
+        double t_dz = !c.narrow ? tb.dz_wide : which > 0 ? tb.dz_narrow : tb.dz_narrow_dn;
+        push(t + t_dz, DZ_ON, pfd_gen_);
     }
 }
 
@@ -148,7 +148,7 @@ void Loop::apply(const Codes& nc) {
         ++pfd_rst_gen_;
     }
     if (nc.dz_clr && !c.dz_clr) {                        // clear pulse at clr's rising edge
-        bool held = tb.dz_flag_min <= 0 || t - t_pump_on_ >= tb.dz_flag_min;
+        bool held = pump_ != 0 && t - t_pump_on_ >= flag_min(pump_);
         aup = pump_ > 0 && held;
         adn = pump_ < 0 && held;
     }

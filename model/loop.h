@@ -74,6 +74,7 @@ public:
     unsigned N() const { return 16 + c.nsel; }
     double f_vco() const { return ring_f(vctl); }
     double ring_f(double v) const;
+    bool r2() const { return r2_; }            // the reference divide-by-2 after the last edge
     void tie_zero();                           // restart the timing error's offset at the next edge
 
     std::function<void()> on_ref;              // after each reference rising edge is processed
@@ -120,6 +121,7 @@ private:
     void apply(const Codes& nc);
     void pfd_edge(int which);                  // +1 reference (r2), -1 divider
     void pump_set(int p);
+    double flag_min(int p) const { return p > 0 ? tb.dz_flag_min_up : tb.dz_flag_min_dn; }
     double next_ref_time() const;
 };
 

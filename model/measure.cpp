@@ -134,4 +134,9 @@ double Recorder::settle(double t0, double tol, double tail) const {
     return std::max(t_lock, t_err) - t0;
 }
 
+double worst_of(double a, double b) {
+    if (std::isnan(a) || std::isnan(b)) return std::nan("");
+    return std::max(a, b);
+}
+
 }  // namespace blu

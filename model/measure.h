@@ -39,4 +39,7 @@ public:
     double final_e(double tail = 100e-9) const;
 };
 
+// The worse (greater) of two times; nan if either is nan, so that an unmeasured case is never hidden.
+double worst_of(double a, double b);
+
 }  // namespace blu

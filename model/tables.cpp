@@ -145,7 +145,6 @@ static double periodic_at(const Curve& c, double ph) {
 
 double Tables::det_charge(unsigned pw, double ph, double vctl) const {
     double q = periodic_at(det[pw & 7], ph);
-    if (!det_two()) return q;
     double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
     return q + w * (periodic_at(det2[pw & 7], ph) - q);
 }
@@ -154,11 +153,6 @@ double Tables::key(const std::string& k) const {
     auto it = num.find(k);
     if (it == num.end()) fail(dir + "/blocks.csv", 0, "missing key " + k);
     return it->second;
-}
-
-double Tables::key_or(const std::string& k, double dflt) const {
-    auto it = num.find(k);
-    return it == num.end() ? dflt : it->second;
 }
 
 Tables load_tables(const std::string& dir) {
@@ -179,6 +173,7 @@ Tables load_tables(const std::string& dir) {
         t.vctl_lo = t.key("vctl_lo_v");
         t.vctl_hi = t.key("vctl_hi_v");
         t.dz_narrow = t.key("dz_narrow_s");
+        t.dz_narrow_dn = t.key("dz_narrow_dn_s");
         t.dz_wide = t.key("dz_wide_s");
         t.div_delay = t.key("div_delay_s");
         t.div_first_edges = t.key("div_first_edges");
@@ -186,17 +181,19 @@ Tables load_tables(const std::string& dir) {
         t.r2_delay = t.key("r2_delay_s");
         t.pul_start = t.key("pul_start_s");
         t.temp_c = t.key("temp_c");
-        t.t_inv = t.key_or("t_inv_s", 8e-12);
-        t.hold_ohm = t.key_or("hold_ohm", 1e3);
-        t.dz_flag_min = t.key_or("dz_flag_min_s", 0.0);
+        t.t_inv = t.key("t_inv_s");
+        t.hold_ohm = t.key("hold_ohm");
+        t.dz_flag_min_up = t.key("dz_flag_min_up_s");
+        t.dz_flag_min_dn = t.key("dz_flag_min_dn_s");
         auto pos = [&](const char* k, double v) {
             if (!(v > 0)) fail(p, 0, std::string(k) + " must be positive");
         };
         pos("vdd_v", t.vdd); pos("f_ref_hz", t.f_ref); pos("rz_ohm", t.rz); pos("cz_f", t.cz);
         pos("cp_f", t.cp); pos("dz_wide_s", t.dz_wide); pos("t_inv_s", t.t_inv); pos("hold_ohm", t.hold_ohm);
-        if (t.dz_narrow < 0 || t.div_delay < 0 || t.r2_delay < 0 || t.pul_start < 0 || t.div_first_extra < 0)
+        if (t.dz_narrow < 0 || t.dz_narrow_dn < 0 || t.div_delay < 0 || t.r2_delay < 0 || t.pul_start < 0 || t.div_first_extra < 0)
             fail(p, 0, "negative delay");
-        if (!(t.dz_flag_min >= 0)) fail(p, 0, "dz_flag_min_s must not be negative");
+        if (!(t.dz_flag_min_up >= 0)) fail(p, 0, "dz_flag_min_up_s must not be negative");
+        if (!(t.dz_flag_min_dn >= 0)) fail(p, 0, "dz_flag_min_dn_s must not be negative");
         if (t.div_first_edges < 1 || t.div_first_edges != std::floor(t.div_first_edges))
             fail(p, 0, "div_first_edges must be a positive whole number");
         if (!(t.vctl_lo < t.vctl_hi)) fail(p, 0, "vctl_lo_v must lie below vctl_hi_v");
@@ -213,7 +210,7 @@ Tables load_tables(const std::string& dir) {
         }
     }
 
-    // detector.csv, and detector2.csv (optional): the detector again at a second vctl of the same band
+    // detector.csv, and detector2.csv: the detector again at a second vctl of the same band
     auto read_detector = [](const std::string& p, Curve (&det)[8]) {
         for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
             double c = number(p, ln, f[0]);
@@ -226,13 +223,11 @@ Tables load_tables(const std::string& dir) {
         for (int c = 0; c < 8; ++c) finish_curve(det[c], p, "pw " + std::to_string(c));
     };
     read_detector(dir + "/detector.csv", t.det);
-    if (std::ifstream(dir + "/detector2.csv").good()) {
-        read_detector(dir + "/detector2.csv", t.det2);
-        t.det_vctl = t.key("det_vctl_v");
-        t.det2_vctl = t.key("det2_vctl_v");
-        if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
-            fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
-    }
+    read_detector(dir + "/detector2.csv", t.det2);
+    t.det_vctl = t.key("det_vctl_v");
+    t.det2_vctl = t.key("det2_vctl_v");
+    if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
+        fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
 
     // pump.csv
     {
@@ -260,9 +255,9 @@ Tables load_search_tables(const std::string& dir) {
     t.dir = dir;
     t.search_only = true;
     const double nan = std::nan("");
-    t.vdd = t.f_ref = t.rz = t.cz = t.cp = t.vmid = t.vctl_lo = t.vctl_hi = t.dz_narrow = t.dz_wide = nan;
+    t.vdd = t.f_ref = t.rz = t.cz = t.cp = t.vmid = t.vctl_lo = t.vctl_hi = t.dz_narrow = t.dz_narrow_dn = t.dz_wide = nan;
     t.div_delay = t.div_first_edges = t.div_first_extra = t.r2_delay = t.pul_start = t.temp_c = nan;
-    t.t_inv = t.hold_ohm = t.dz_flag_min = nan;
+    t.t_inv = t.hold_ohm = t.dz_flag_min_up = t.dz_flag_min_dn = nan;
 
     // blocks.csv: the filter held at vmid, the reference, the divider
     std::string p = dir + "/blocks.csv";

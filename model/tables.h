@@ -1,6 +1,7 @@
-// Block tables of one corner (interfaces: ring.csv, detector.csv, pump.csv, blocks.csv; model/README.md).
+// Block tables of one corner (interfaces: ring.csv, detector.csv, detector2.csv, pump.csv, blocks.csv;
+// model/README.md).
 // Each is read strictly: a missing file, a wrong header, a short or non-numeric line, a missing band, code
-// or key throws std::runtime_error naming the file and line. Lookups interpolate linearly. The band search's
+// or key throws std::runtime_error naming the file and line; no key has a default. Lookups interpolate linearly. The band search's
 // reader (load_search_tables) takes ring.csv and the blocks.csv keys the search uses; a band it lacks throws
 // MissingBand when the loop first needs its frequency.
 #pragma once
@@ -28,28 +29,26 @@ struct Tables {
     bool search_only = false;         // read by load_search_tables: ring bands may be missing or one point
     Curve ring[16];                   // freq_hz against vctl_v, for each band
     Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw, at det_vctl
-    Curve det2[8];                    // optional detector2.csv: the same at det2_vctl (empty if absent)
+    Curve det2[8];                    // detector2.csv: the same at det2_vctl
     double det_vctl = 0, det2_vctl = 0;
     Curve i_up, i_dn, i_up_z, i_dn_z; // pump magnitudes (A) against vctl_v
     std::map<std::string, double> num;
     std::string corner;
 
-    double vdd, f_ref, rz, cz, cp, vmid, vctl_lo, vctl_hi, dz_narrow, dz_wide;
+    double vdd, f_ref, rz, cz, cp, vmid, vctl_lo, vctl_hi, dz_narrow, dz_narrow_dn, dz_wide;
     double div_delay, div_first_edges, div_first_extra, r2_delay, pul_start, temp_c;
-    double t_inv;                     // optional t_inv_s: one pulser unit delay (pulse = (2+pw) t_inv)
-    double hold_ohm;                  // optional hold_ohm: the hold switch's resistance
-    double dz_flag_min;               // optional dz_flag_min_s: shortest passed pulse that sets aup/adn (0)
+    double t_inv;                     // t_inv_s: one pulser unit delay (pulse = (2+pw) t_inv)
+    double hold_ohm;                  // hold_ohm: the hold switch's resistance
+    double dz_flag_min_up, dz_flag_min_dn;   // dz_flag_min_{up,dn}_s: shortest passed pulse that sets aup, adn
 
     double ring_hz(unsigned band, double vctl) const {
         const Curve& c = ring[band & 15];
         if (c.x.empty()) throw MissingBand(band & 15);
         return c.at(vctl);
     }
-    // periodic in phase; with detector2.csv, linear in vctl between the two curves, clamped at each
+    // periodic in phase; linear in vctl between the two curves, clamped at each
     double det_charge(unsigned pw, double phase_rad, double vctl) const;
-    bool det_two() const { return !det2[0].x.empty(); }
     double key(const std::string& k) const;                  // a numeric key of blocks.csv, throws if absent
-    double key_or(const std::string& k, double dflt) const;
 };
 
 Tables load_tables(const std::string& dir);

@@ -175,9 +175,11 @@ int main(int argc, char** argv) {
                     s.n = n;
                     auto r = lock_from_reset(tables, s);
                     double decay = fll_decay(*r->sim, 1.0);
-                    double rel = std::isinf(r->lock_s) ? INFINITY : relock_after_step(*r, fr);
-                    std::snprintf(b, sizeof b, "N=%d, %+.0f %%: decay I_v Rz K_v / 4N = %.1f per us, relock %.1f ns", n,
-                                  fr * 100, decay * 1e-6, rel * 1e9);
+                    double each[2];
+                    double rel = relock_worst(tables, s, fr, each);
+                    std::snprintf(b, sizeof b, "N=%d, %+.0f %%: decay I_v Rz K_v / 4N = %.1f per us, relock %.1f ns "
+                                  "(step where r2 rises %.1f, one period later %.1f)", n, fr * 100, decay * 1e-6,
+                                  rel * 1e9, each[0] * 1e9, each[1] * 1e9);
                     check("S2 FLL speed and relock", rel <= 200e-9, b);
                 }
 

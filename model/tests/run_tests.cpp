@@ -13,6 +13,7 @@
 #include <sys/stat.h>
 #include <vector>
 
+#include "harness.h"
 #include "loop.h"
 #include "measure.h"
 #include "tables.h"
@@ -35,20 +36,23 @@ void write_linear(const std::string& dir, const LinearLoop& p) {
     r << "band,vctl_v,freq_hz\n";
     for (int b = 0; b < 16; ++b)
         for (int i = 0; i <= 7; ++i) r << b << "," << 0.1 * i << "," << p.f0 + p.kv * (0.1 * i - 0.35) << "\n";
-    std::ofstream d(dir + "/detector.csv");
-    d << "pw,phase_rad,charge_c\n";
-    for (int c = 0; c < 8; ++c)
-        for (int i = 0; i <= 64; ++i) {
-            double ph = -M_PI + 2 * M_PI * i / 64;
-            d << c << "," << ph << "," << -p.sign * p.kd / p.f_ref * ph << "\n";   // linear, no saturation
-        }
+    for (const char* name : {"/detector.csv", "/detector2.csv"}) {     // the same curve at both vctl
+        std::ofstream d(dir + name);
+        d << "pw,phase_rad,charge_c\n";
+        for (int c = 0; c < 8; ++c)
+            for (int i = 0; i <= 64; ++i) {
+                double ph = -M_PI + 2 * M_PI * i / 64;
+                d << c << "," << ph << "," << -p.sign * p.kd / p.f_ref * ph << "\n";   // linear, no saturation
+            }
+    }
     std::ofstream u(dir + "/pump.csv");
     u << "vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a\n0,0,0,0,0\n0.7,0,0,0,0\n";
     std::ofstream k(dir + "/blocks.csv");
     k << "name,value\nvdd_v,0.7\nf_ref_hz," << p.f_ref << "\nrz_ohm," << p.rz << "\ncz_f," << p.cz << "\ncp_f," << p.cp
       << "\nvmid_v,0.35\nvctl_lo_v,0.2\nvctl_hi_v,0.5\ndz_narrow_s,20e-12\ndz_wide_s,180e-12\ndiv_delay_s,100e-12\n"
          "div_first_edges,29\ndiv_first_extra_s,50e-12\nr2_delay_s,30e-12\npul_start_s,15e-12\ntemp_c,25\n"
-         "corner,tt\n";
+         "dz_narrow_dn_s,20e-12\ndz_flag_min_up_s,1e-12\ndz_flag_min_dn_s,1e-12\nt_inv_s,8e-12\nhold_ohm,1e3\n"
+         "det_vctl_v,0.3\ndet2_vctl_v,0.4\ncorner,tt\n";
 }
 
 // Exact sampled response of that loop: a charge -K*phase at each edge into Z(s) = (1 + s a)/(s Ctot (1 + s b)),
@@ -111,7 +115,8 @@ std::string copy_tables(const std::string& from, const std::string& name) {
     std::string d = WORK + "/" + name;
     mkdir(WORK.c_str(), 0755);
     mkdir(d.c_str(), 0755);
-    for (const char* f : {"ring.csv", "detector.csv", "pump.csv", "blocks.csv"}) copy_file(from + "/" + f, d + "/" + f);
+    for (const char* f : {"ring.csv", "detector.csv", "detector2.csv", "pump.csv", "blocks.csv"})
+        copy_file(from + "/" + f, d + "/" + f);
     return d;
 }
 
@@ -122,6 +127,30 @@ void replace_in(const std::string& file, const std::string& a, const std::string
     size_t p = s.find(a);
     if (p != std::string::npos) s.replace(p, a.size(), b);
     std::ofstream(file) << s;
+}
+
+// blocks.csv's line for key k set to value v (or removed when v is empty); false when the key is absent
+bool set_key(const std::string& file, const std::string& k, const std::string& v) {
+    std::ifstream i(file);
+    std::string line, out;
+    bool found = false;
+    while (std::getline(i, line)) {
+        if (line.rfind(k + ",", 0) == 0) {
+            found = true;
+            if (!v.empty()) out += k + "," + v + "\n";
+        } else {
+            out += line + "\n";
+        }
+    }
+    i.close();
+    std::ofstream(file) << out;
+    return found;
+}
+
+std::string num(double v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.9e", v);
+    return b;
 }
 
 // blumodel's `name = value` lines and its exit status
@@ -250,51 +279,193 @@ int main(int argc, char** argv) {
         check("divider count", (int)L.div_rises == expect, b);
     }
 
-    // 4b. the dead zone's flag: with dz_flag_min_s a passed pulse sets aup only when it is at least that long
+    // 4b. the dead zone: each side's narrow window and the passed pulse that sets its flag. The ring runs at
+    // N x f_ref, so the PFD's error stays where it is put: the divider's edges are moved 30 ps beyond one
+    // side's window (18 ps dn, 20 ps up: a swapped window gives 28 or 32 ps of pump), and the PFD is released
+    // where that side's edge comes first. The flag is set with its own minimum 5 ps under the pulse and the
+    // other side's 5 ps over it, and not with the two swapped; the other flag stays clear.
     {
-        auto flag_run = [&](const std::string& dir, double div_extra, double& e, double& pulse, bool& flag) {
+        struct Flags {
+            double e, pulse;
+            bool aup, adn;
+        };
+        auto flag_run = [&](const std::string& dir, int side) {
             Tables tb = load_tables(dir);
+            const double T = 1 / tb.f_ref;
             Loop L(tb, tb.f_ref, 5, 0.35);
             FixedLogic fl;
             fl.c.hold = false;
-            fl.c.pfd_rst = false;
+            fl.c.pfd_rst = true;
             fl.c.div_rst = false;
             fl.c.narrow = true;
             L.force_hz = 5e9;                     // N x f_ref: a constant PFD error, whatever the pump does
-            L.div_extra = div_extra;
             L.attach(&fl);
             L.run_until(100e-9);
+            // the divider's edges at the wanted offset from a reference edge (reference edges at T/2 + kT)
+            double want = side > 0 ? tb.r2_delay + tb.dz_narrow + 30e-12 : tb.r2_delay - tb.dz_narrow_dn - 30e-12;
+            auto offset = [&](double t) { return t - 0.5 * T - T * std::floor((t - 0.5 * T) / T); };
+            double d = want - offset(L.t_div_last);
+            L.div_extra = d - T * std::floor(d / T);
+            L.run_until(140e-9);
+            // release the PFD so that r2 rises first (up) or the divider's edge comes first (dn)
+            double tr = L.t_div_last + (side > 0 ? 4.5e-9 : 7e-9);
+            while (tr < L.t) tr += 2 * T;
+            L.run_until(tr);
+            fl.c.pfd_rst = false;
+            L.eval_logic();
+            L.run_until(tr + 40e-9);
             fl.c.dz_clr = true;                   // clear once the first pairings are over
             L.eval_logic();
             fl.c.dz_clr = false;
             L.eval_logic();
             double on0 = L.pump_on_time;
             uint64_t ev0 = L.pump_events;
-            L.run_until(200e-9);
-            e = L.pfd_e;
-            pulse = L.pump_events > ev0 ? (L.pump_on_time - on0) / (L.pump_events - ev0) : 0;
-            flag = L.aup || L.adn;
+            L.run_until(tr + 140e-9);
+            Flags f;
+            f.e = L.pfd_e;
+            f.pulse = L.pump_events > ev0 ? (L.pump_on_time - on0) / (L.pump_events - ev0) : 0;
+            f.aup = L.aup;
+            f.adn = L.adn;
+            return f;
         };
-        double e0, w, e, w_on, w_off;
-        bool f0, f_on, f_off;
-        flag_run(synth, 0, e0, w, f0);
         Tables ts = load_tables(synth);
-        double extra = ts.dz_narrow + 30e-12 - e0;          // the divider 30 ps beyond the window: up pulses
-        extra -= 8e-9 * std::floor(extra / 8e-9);           // a delay, modulo the divider's 8 ns period
-        flag_run(synth, extra, e, w, f0);
-        std::string d = copy_tables(synth, "flag_long");
-        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s," << (w - 5e-12) << "\n";
-        flag_run(d, extra, e, w_on, f_on);
-        d = copy_tables(synth, "flag_short");
-        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s," << (w + 5e-12) << "\n";
-        flag_run(d, extra, e, w_off, f_off);
-        std::snprintf(b, sizeof b, "PFD error %.1f ps, pulses %.1f ps: flag set %d without a minimum, %d with %.1f ps, %d with %.1f ps",
-                      e * 1e12, w * 1e12, f0, f_on, (w - 5e-12) * 1e12, f_off, (w + 5e-12) * 1e12);
-        check("dead-zone flag minimum pulse", std::fabs(w - 30e-12) < 3e-12 && f0 && f_on && !f_off, b);
-        d = copy_tables(synth, "flag_negative");
-        std::ofstream(d + "/blocks.csv", std::ios::app) << "dz_flag_min_s,-1e-12\n";
+        for (int side : {+1, -1}) {
+            const char* own = side > 0 ? "dz_flag_min_up_s" : "dz_flag_min_dn_s";
+            const char* other = side > 0 ? "dz_flag_min_dn_s" : "dz_flag_min_up_s";
+            double want = side > 0 ? ts.dz_narrow + 30e-12 : -(ts.dz_narrow_dn + 30e-12);   // PFD error
+            std::string d = copy_tables(synth, side > 0 ? "flag_up" : "flag_dn");
+            set_key(d + "/blocks.csv", own, num(25e-12));
+            set_key(d + "/blocks.csv", other, num(35e-12));
+            Flags on = flag_run(d, side);
+            set_key(d + "/blocks.csv", own, num(35e-12));
+            set_key(d + "/blocks.csv", other, num(25e-12));
+            Flags off = flag_run(d, side);
+            bool set_on = side > 0 ? on.aup : on.adn, set_off = side > 0 ? off.aup : off.adn;
+            bool other_flag = side > 0 ? on.adn || off.adn : on.aup || off.aup;
+            std::snprintf(b, sizeof b, "%s: PFD error %.2f ps (aim %.2f), pulses %.2f ps; flag set %d with its "
+                          "minimum 25 ps, %d with 35 ps; other flag set %d", side > 0 ? "up" : "dn", on.e * 1e12,
+                          want * 1e12, on.pulse * 1e12, set_on, set_off, other_flag);
+            check("dead-zone window and flag minimum, each side", std::fabs(on.e - want) < 0.1e-12 &&
+                  std::fabs(on.pulse - 30e-12) < 0.5e-12 && set_on && !set_off && !other_flag, b);
+        }
+        for (const char* k : {"dz_flag_min_up_s", "dz_flag_min_dn_s"}) {
+            std::string d = copy_tables(synth, "flag_negative");
+            set_key(d + "/blocks.csv", k, "-1e-12");
+            std::string msg;
+            check(std::string("negative ") + k + " fails", throws_on(d, msg) && msg.find(k) != std::string::npos,
+                  msg);
+        }
+    }
+
+    // 4c. no key has a default (design review H9): each key the model reads, removed from blocks.csv, stops
+    // load_tables with a message naming it; so does a missing detector2.csv, and blumodel exits 1
+    {
+        for (const char* k : {"dz_flag_min_up_s", "dz_flag_min_dn_s", "dz_narrow_s", "dz_narrow_dn_s", "dz_wide_s",
+                              "t_inv_s", "hold_ohm", "det_vctl_v", "det2_vctl_v", "r2_delay_s", "pul_start_s",
+                              "div_delay_s", "div_first_extra_s", "vmid_v", "cp_f", "temp_c"}) {
+            std::string d = copy_tables(synth, "no_key");
+            bool had = set_key(d + "/blocks.csv", k, "");
+            std::string msg;
+            bool fails = throws_on(d, msg) && msg.find(std::string("missing key ") + k) != std::string::npos;
+            check(std::string("table without ") + k + " fails", had && fails, had ? msg : "key not in the synthetic table");
+        }
+        std::string d = copy_tables(synth, "no_detector2");
+        std::remove((d + "/detector2.csv").c_str());
         std::string msg;
-        check("negative dz_flag_min_s fails", throws_on(d, msg) && msg.find("dz_flag_min_s") != std::string::npos, msg);
+        check("table without detector2.csv fails", throws_on(d, msg) && msg.find("detector2.csv") != std::string::npos,
+              msg);
+        d = copy_tables(synth, "no_flag_key");
+        set_key(d + "/blocks.csv", "dz_flag_min_dn_s", "");
+        int st;
+        auto r = blumodel("--tables " + d + " --n 20", st);
+        std::snprintf(b, sizeof b, "exit %d, %zu figures", st, r.size());
+        check("blumodel without dz_flag_min_dn_s exits 1 with no figure", st == 1 && r.empty(), b);
+    }
+
+    // 4d. the settle measurement behind lock_us and relock_ns (Recorder::settle), on records with known
+    // answers: one sample each 4 ns to 2 us, lock high throughout unless said, t0 = 0. The error is
+    // 3 tol until 100 ns, then a level until 300 ns, then 0 (the final value) with a sign that alternates:
+    // a level within tol settles at 100 ns, one just over tol (1.05) or at twice it at 300 ns.
+    {
+        const double tol = e_tol(20, 250e6);
+        check("tolerance is 10 % of a VCO period", std::fabs(tol - 20e-12) < 1e-18 &&
+              std::fabs(e_tol(16, 250e6) - 25e-12) < 1e-18, num(tol));
+        auto record = [&](double level, double ef, double lock_low_at, bool lock_end) {
+            Recorder r;
+            for (int k = 0; k <= 500; ++k) {
+                double t = 4e-9 * k;
+                double sgn = (k & 1) ? -1 : 1;
+                double e = t < 100e-9 ? 3 * tol * sgn : t < 300e-9 ? level * tol * sgn : 0.0;
+                bool lock = std::fabs(t - lock_low_at) > 1e-12 && (lock_end || k < 500);
+                r.add(t, lock, ef + e);
+            }
+            return r;
+        };
+        struct Case {
+            const char* what;
+            double level, ef, lock_low_at;
+            bool lock_end;
+            double t0, want;
+        };
+        const double inf = INFINITY;
+        for (const Case& c : {Case{"within tol (0.95)", 0.95, 0, -1, true, 0, 100e-9},
+                              Case{"within tol, final value 7 ps", 0.95, 7e-12, -1, true, 0, 100e-9},
+                              Case{"just over tol (1.05)", 1.05, 0, -1, true, 0, 300e-9},
+                              Case{"twice tol", 2.0, 0, -1, true, 0, 300e-9},
+                              Case{"twice tol, final value -7 ps", 2.0, -7e-12, -1, true, 0, 300e-9},
+                              Case{"within tol, from t0 = 40 ns", 0.95, 0, -1, true, 40e-9, 60e-9},
+                              Case{"within tol, lock low at 200 ns", 0.95, 0, 200e-9, true, 0, 204e-9},
+                              Case{"within tol, lock low at the end", 0.95, 0, -1, false, 0, inf}}) {
+            Recorder r = record(c.level, c.ef, c.lock_low_at, c.lock_end);
+            double got = r.settle(c.t0, tol);
+            bool ok = std::isinf(c.want) ? std::isinf(got) : std::fabs(got - c.want) < 1e-13;
+            std::snprintf(b, sizeof b, "%s: settle %.1f ns, known %.1f ns", c.what, got * 1e9, c.want * 1e9);
+            check("settle on a known record", ok, b);
+        }
+        // a record at twice the tolerance to its very end never settles within it
+        Recorder r;
+        for (int k = 0; k <= 500; ++k) r.add(4e-9 * k, true, (k & 1 ? -2 : 2) * tol);
+        double got = r.settle(0, tol);
+        std::snprintf(b, sizeof b, "settle %.1f ns (last sample 2000 ns)", got * 1e9);
+        check("settle never reached at twice tol", std::isinf(got) || got > 2000e-9 - 1e-12, b);
+    }
+
+    // 4e. the worse of two relock times, in both orders; nan is never hidden
+    {
+        double a = 150e-9, c = 210e-9, inf = INFINITY, nan = std::nan("");
+        bool ok = worst_of(a, c) == c && worst_of(c, a) == c && std::isinf(worst_of(a, inf)) &&
+                  std::isinf(worst_of(inf, a)) && std::isnan(worst_of(a, nan)) && std::isnan(worst_of(nan, a));
+        check("worst of two, both orders", ok, "150/210 ns, inf, nan");
+    }
+
+    // 4f. relock steps on either edge of a comparison: the first period at the new frequency starts where
+    // the reference divide-by-2 rises (edge 0) or one reference period later (edge 1); read from the edges
+    {
+        Tables ts = load_tables(synth);
+        for (int edge : {0, 1}) {
+            Setup st;
+            st.n = 20;
+            auto r = lock_from_reset(synth, st);
+            Loop& L = r->sim->loop();
+            std::vector<std::pair<double, bool>> edges;    // (time, r2 after the edge)
+            auto rec = L.on_ref;
+            L.on_ref = [&] {
+                rec();
+                edges.push_back({L.t_last_ref, L.r2()});
+            };
+            double rel = relock_after_step(*r, 0.01, edge);
+            // the step's edge: the first whose next period is 1/(1.01 f_ref)
+            int found = -1;
+            for (size_t i = 0; i + 1 < edges.size(); ++i)
+                if (std::fabs(edges[i + 1].first - edges[i].first - 1 / (1.01 * ts.f_ref)) < 1e-13) {
+                    found = (int)i;
+                    break;
+                }
+            bool rise = found >= 0 && edges[found].second;
+            std::snprintf(b, sizeof b, "edge %d: step at edge %d of the record, r2 %s there; relock %.1f ns", edge,
+                          found, found < 0 ? "-" : rise ? "rises" : "falls", rel * 1e9);
+            check("relock step lands on the chosen edge", found > 0 && rise == (edge == 0) && std::isfinite(rel), b);
+        }
     }
 
     // 5. missing and garbled tables fail, naming the file
@@ -348,7 +519,8 @@ int main(int argc, char** argv) {
             }
             std::ofstream(d + "/detector2.csv") << out;
         }
-        std::ofstream(d + "/blocks.csv", std::ios::app) << "det_vctl_v,0.30\ndet2_vctl_v,0.40\n";
+        set_key(d + "/blocks.csv", "det_vctl_v", "0.30");
+        set_key(d + "/blocks.csv", "det2_vctl_v", "0.40");
         Tables t1 = load_tables(synth), t2 = load_tables(d);
         double q = t1.det_charge(3, 0.2, 0.35), qm = t2.det_charge(3, 0.2, 0.35);
         double qlo = t2.det_charge(3, 0.2, 0.1), qhi = t2.det_charge(3, 0.2, 0.6);

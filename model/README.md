@@ -24,10 +24,14 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 |---|---|---|
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
 | detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
-| detector2.csv | `pw,phase_rad,charge_c` | optional: the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
+| detector2.csv | `pw,phase_rad,charge_c` | the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction |
-| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_wide_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s temp_c corner; optional t_inv_s (one pulser delay, default 8 ps), hold_ohm (hold switch, default 1 kOhm) and dz_flag_min_s (shortest passed pulse that sets aup/adn, default 0) |
+| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_narrow_dn_s dz_wide_s dz_flag_min_up_s dz_flag_min_dn_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s t_inv_s hold_ohm det_vctl_v det2_vctl_v temp_c corner |
 
+Every key is required and none has a default (design review H9): each is measured at the corner by
+benches/characterise.py. dz_narrow_s and dz_narrow_dn_s are the narrow window on the up and dn sides;
+dz_flag_min_up_s and dz_flag_min_dn_s the passed pulse (the lead beyond that side's window) that sets aup
+and adn, from the dead-zone ladder in 0.5 ps steps. The wide window is one value, the up side's.
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
 without two points, or a ring band that does not span 0..vdd stops the model with the file and line.
 
@@ -54,10 +58,10 @@ N ring periods later and at once when div_rst rises.
 
 Reference divide-by-2: toggles at each reference rising edge while pfd_rst is low; its rise reaches the PFD
 r2_delay_s later. PFD: tri-state, pairing whichever edge comes first after reset. Dead zone: the pump runs
-from t_dz after the leading edge (dz_narrow_s or dz_wide_s) until the lagging one; up sources I_up(vctl)
-into vctl and I_up_z(vctl) into the junction, down sinks the same. aup/adn are set when the pump turns on
-(or, with dz_flag_min_s > 0, once it has been on that long) and cleared at dz_clr's rising edge unless the
-pump is on (that long) at that moment.
+from t_dz after the leading edge (dz_narrow_s for up, dz_narrow_dn_s for dn, or dz_wide_s) until the lagging
+one; up sources I_up(vctl) into vctl and I_up_z(vctl) into the junction, down sinks the same. aup is set once
+the up pump has been on dz_flag_min_up_s (at once when it is 0), adn likewise with dz_flag_min_dn_s; both
+are cleared at dz_clr's rising edge unless the pump is on, and has been on that long, at that moment.
 
 Output timing error at reference edge k: e_k = -(phi(t_k) - sum N - c) / (N f_ref), c a whole number of
 VCO periods fixed at the first edge (or after `tie_zero`); negative = output early.
@@ -70,7 +74,9 @@ is no crossing below 100 MHz or no lock.
 
 lock_us: reset release to the time when lock is high for good and |e - e_final| <= 0.1/(N f_ref) for good
 (e_final: the mean over the last 100 ns; the run goes on 1.5 us after lock rises). relock_ns: the same from
-the first reference period at f_ref (1 +- 1 %), each sign from a fresh lock. inf when lock is low at the end.
+the first reference period at f_ref (1 +- 1 %), each sign from a fresh lock, and the worse of two steps: the
+first new period starting at a reference edge where the divide-by-2 feeding the PFD rises, or one reference
+period later (the FLL compares once every two reference periods). inf when lock is low at the end.
 
 FLL speed (architecture section 2): decay = I_v Rz K_v / 4N, I_v the pump's mean of up and down at the
 locked vctl, K_v the ring table's slope there.
@@ -91,7 +97,9 @@ locked vctl, K_v the ring table's slope there.
 `--step` prints `e t_s e_s` at each reference edge; t = 0 is a reference rising edge of the locked loop and
 the edges due from at_ns on come step_ps later. `--pump-scale` multiplies the pump table's vctl and
 junction currents (FLL sizing). Besides the five rows for each N, blumodel prints bw_mhz_nN, peaking_db_nN,
-lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN, band_nN, pw_nN, lock_held_bw_nN and fll_decay_per_us_nN.
+lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN (the worse edge), relock_up_r2rise_ns_nN,
+relock_up_r2fall_ns_nN, relock_dn_r2rise_ns_nN, relock_dn_r2fall_ns_nN (each edge), band_nN, pw_nN,
+lock_held_bw_nN and fll_decay_per_us_nN, and once dz_flag_min_up_ps and dz_flag_min_dn_ps.
 
 ## The band search alone (`--search N`)
 
@@ -106,7 +114,7 @@ frequency near vmid, the filter held at vmid and the divider's timing count; the
 
 | table | what it reads |
 |---|---|
-| blocks.csv | f_ref_hz, vmid_v, rz_ohm, cz_f, cp_f, hold_ohm, div_first_edges, div_first_extra_s, div_delay_s; every one required (hold_ohm too, which the full mode takes as 1 kOhm when absent) |
+| blocks.csv | f_ref_hz, vmid_v, rz_ohm, cz_f, cp_f, hold_ohm, div_first_edges, div_first_extra_s, div_delay_s; every one required |
 | ring.csv | any of the bands, each with one point or more; one point is the same frequency at every vctl (a band measured at vmid alone) |
 
 The readers are the full mode's: a missing key, a wrong header or a garbled, short or non-finite line stops
