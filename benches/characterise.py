@@ -955,10 +955,10 @@ Bd d1 0 V=v(p1)-v(n1)
 # from one comparison when the next comes (a lead passes 15 ps sooner after a long one than from rest), so
 # the ladder runs in order: the first deck holds the narrow ladder and the first DZ_WIDE_FIRST wide leads,
 # and only a wide window beyond them runs the rest in a second deck, after the two leads before it again.
-# The flags are cleared once before the first lead; a set flag stays, so its first rise brackets the
-# shortest lead that sets aup within one step. A fine ladder (DZ_FINE steps) then brackets the narrow
-# window's edge and each side's flag again, clearing the flags between leads: up on r leading d, dn on d
-# leading r. dz_narrow_s and dz_narrow_dn_s are the up and dn sides' edges at that resolution;
+# A third chain runs the narrow ladder on the dn side (d leading r). The flags are cleared once before the
+# first lead; a set flag stays, so its first rise brackets the shortest lead that sets aup (adn) within one
+# step. A fine ladder (DZ_FINE steps) then brackets each side's narrow window and flag again, clearing the
+# flags between leads. dz_narrow_s and dz_narrow_dn_s are the up and dn sides' edges at that resolution;
 # dz_flag_min_up_s and dz_flag_min_dn_s the shortest leads that set aup and adn less each side's edge: the
 # passed pulse that sets the flag.
 DZ_NARROW = [4e-12 * k for k in range(1, 9)]
@@ -1021,19 +1021,18 @@ def _low_at(run, raw, vec, t):
 
 
 def _dz_ladder(run, name, chains):
-    """One deck of ladders [(m, leads)], r leading d, the flags cleared once before the first lead; for
-    each chain, whether upg reached vdd/2 in each slot and the slot of aup's first rise (None if none)."""
+    """One deck of ladders [(m, leads, dn)], the flags cleared once before the first lead; for each chain,
+    whether its side's gate (upg, or dng with dn) reached vdd/2 in each slot, and the slot of its flag's
+    (aup, adn) first rise (None if none)."""
     clr = ["0 0", "0.3n 0", "0.32n {vdd}"]
-    raw, _ = _dz_deck(run, name, [(m, leads, False) for m, leads in chains], clr,
-                      [f"v(upg{m}) v(aup{m})" for m, _ in chains])
+    raw, _ = _dz_deck(run, name, chains, clr, [f"v(upg{m}) v(dng{m}) v(aup{m}) v(adn{m})" for m, _, _ in chains])
     out = []
-    for m, leads in chains:
-        if not _low_at(run, raw, f"aup{m}", DZ_T0):
-            raise BenchError(f"dead zone {name}: aup{m} is not clear before the first lead")
-        set_at = _slot_rises(run, raw, f"aup{m}", len(leads))
-        out.append(([len(run.edges(raw, f"upg{m}", run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT,
-                                   DZ_T0 + (k + 1) * DZ_SLOT)) > 0 for k in range(len(leads))],
-                    set_at.index(True) if True in set_at else None))
+    for m, leads, dn in chains:
+        g, flag = ("dng", "adn") if dn else ("upg", "aup")
+        if not _low_at(run, raw, f"{flag}{m}", DZ_T0):
+            raise BenchError(f"dead zone {name}: {flag}{m} is not clear before the first lead")
+        set_at = _slot_rises(run, raw, f"{flag}{m}", len(leads))
+        out.append((_slot_rises(run, raw, f"{g}{m}", len(leads)), set_at.index(True) if True in set_at else None))
     return out
 
 
@@ -1060,60 +1059,61 @@ def _fine_leads(coarse):
 
 
 def _dz_fine(run, coarse):
-    """The narrow window's edge and the shortest lead that sets each flag, in DZ_FINE steps over the
-    coarse brackets: up (r leading d: upg, aup) and dn (d leading r: dng, adn), the flags cleared in each
-    slot. Returns {side: (window edge, flag lead)}."""
-    leads = _fine_leads(coarse)
-    if leads[0] <= 0:
-        raise BenchError(f"dead zone fine ladder: a lead of {leads[0] * 1e12:.1f} ps")
+    """The narrow window's edge and the shortest lead that sets each flag, in DZ_FINE steps over each
+    side's coarse brackets {side: [window pass, flag set]}: up (r leading d: upg, aup) and dn (d leading r:
+    dng, adn), the flags cleared in each slot. Returns {side: (window edge, flag lead)}."""
+    sides = {"up": ("nu", False, "upg", "aup", "adn"), "dn": ("nd", True, "dng", "adn", "aup")}
+    leads = {side: _fine_leads(coarse[side]) for side in sides}
+    for side, ls in leads.items():
+        if ls[0] <= 0:
+            raise BenchError(f"dead zone fine ladder, {side}: a lead of {ls[0] * 1e12:.1f} ps")
     clr = ["0 0", "0.3n 0", "0.32n {vdd}", "0.4n {vdd}", "0.42n 0"]
-    for k in range(len(leads)):
+    for k in range(max(len(ls) for ls in leads.values())):
         tc = DZ_T0 + k * DZ_SLOT
         clr += [f"{tc + DZ_CLR[0]:.15e} 0", f"{tc + DZ_CLR[0] + EDGE:.15e} {{vdd}}",
                 f"{tc + DZ_CLR[1]:.15e} {{vdd}}", f"{tc + DZ_CLR[1] + EDGE:.15e} 0"]
-    sides = {"up": ("nu", False, "upg", "aup", "adn"), "dn": ("nd", True, "dng", "adn", "aup")}
-    raw, _ = _dz_deck(run, "dz_flag", [(m, leads, dn) for m, dn, *_ in sides.values()], clr,
+    raw, _ = _dz_deck(run, "dz_flag", [(m, leads[side], dn) for side, (m, dn, *_) in sides.items()], clr,
                       [f"v(upg{m}) v(dng{m}) v(aup{m}) v(adn{m})" for m, *_ in sides.values()])
     out = {}
     for side, (m, _, g, flag, other) in sides.items():
-        for k in range(len(leads)):
+        ls = leads[side]
+        for k in range(len(ls)):
             tc = DZ_T0 + k * DZ_SLOT
             if not (_low_at(run, raw, f"{flag}{m}", tc) and _low_at(run, raw, f"{other}{m}", tc)):
-                raise BenchError(f"dead zone fine ladder, {side}: a flag is not clear at lead "
-                                 f"{leads[k] * 1e12:.1f} ps")
-        passed = _slot_rises(run, raw, f"{g}{m}", len(leads))
-        sets = _slot_rises(run, raw, f"{flag}{m}", len(leads), DZ_CLR[0])
-        wrong = _slot_rises(run, raw, f"{other}{m}", len(leads), DZ_CLR[0])
+                raise BenchError(f"dead zone fine ladder, {side}: a flag is not clear at lead {ls[k] * 1e12:.1f} ps")
+        passed = _slot_rises(run, raw, f"{g}{m}", len(ls))
+        sets = _slot_rises(run, raw, f"{flag}{m}", len(ls), DZ_CLR[0])
+        wrong = _slot_rises(run, raw, f"{other}{m}", len(ls), DZ_CLR[0])
         if any(wrong):
             raise BenchError(f"dead zone fine ladder, {side}: {other} set by the other side's leads ({wrong})")
         kg, kf = _first_pass(f"fine {g}", passed), _first_pass(f"fine {flag}", sets)
         if kg is None or kf is None:
-            raise BenchError(f"dead zone fine ladder, {side}: no lead up to {leads[-1] * 1e12:.1f} ps passes "
+            raise BenchError(f"dead zone fine ladder, {side}: no lead up to {ls[-1] * 1e12:.1f} ps passes "
                              f"({g} {passed}, {flag} {sets})")
-        out[side] = (leads[kg], leads[kf])
+        out[side] = (ls[kg], ls[kf])
     return out
 
 
 def deadzones(run):
-    """dz_narrow_s, dz_wide_s, the flags' shortest passed pulses and r2_delay_s."""
-    (n, n_flag), (w, _) = _dz_ladder(run, "dz_ladder", [("n", DZ_NARROW), ("w", DZ_WIDE[:DZ_WIDE_FIRST])])
-    out = {}
-    k = _first_pass("narrow", n)
-    if k is None:
-        raise BenchError(f"dead zone narrow: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps passes ({n})")
-    if n_flag is None:
-        raise BenchError(f"dead zone narrow: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps sets aup")
-    fine = _dz_fine(run, [DZ_NARROW[k], DZ_NARROW[n_flag]])
-    out["dz_narrow_s"] = fine["up"][0]
-    out["dz_narrow_dn_s"] = fine["dn"][0]
-    out["dz_flag_lead_up_s"] = fine["up"][1]
-    out["dz_flag_lead_dn_s"] = fine["dn"][1]
+    """dz_narrow_s, dz_narrow_dn_s, dz_wide_s, the flags' shortest passed pulses and r2_delay_s."""
+    (n, n_flag), (nd, nd_flag), (w, _) = _dz_ladder(
+        run, "dz_ladder", [("n", DZ_NARROW, False), ("nd", DZ_NARROW, True), ("w", DZ_WIDE[:DZ_WIDE_FIRST], False)])
+    coarse = {}
+    for side, passed, flag in (("up", n, n_flag), ("dn", nd, nd_flag)):
+        k = _first_pass(f"narrow {side}", passed)
+        if k is None or flag is None:
+            raise BenchError(f"dead zone narrow {side}: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps passes and "
+                             f"sets the flag ({passed}, flag slot {flag})")
+        coarse[side] = [DZ_NARROW[k], DZ_NARROW[flag]]
+    fine = _dz_fine(run, coarse)
+    out = {"dz_narrow_s": fine["up"][0], "dz_narrow_dn_s": fine["dn"][0],
+           "dz_flag_lead_up_s": fine["up"][1], "dz_flag_lead_dn_s": fine["dn"][1]}
     out["dz_flag_min_up_s"] = fine["up"][1] - out["dz_narrow_s"]
     out["dz_flag_min_dn_s"] = fine["dn"][1] - out["dz_narrow_dn_s"]
     k = _first_pass("wide", w)
     if k is None:
         h = DZ_WIDE_FIRST - 2
-        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:])])[0][0]
+        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:], False)])[0][0]
         k = _first_pass("wide", w + rest[2:])
         if k is None:
             raise BenchError(f"dead zone wide: no lead up to {DZ_WIDE[-1] * 1e12:.0f} ps passes")
