@@ -478,3 +478,22 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## Dead-zone flag and relock in the model (model/, benches/characterise.py)
+
+- **The model took the shortest passed pulse that sets aup/adn as 0 when blocks.csv lacked
+  dz_flag_min_s, and no bench measured it: any pump pulse, however short, set the sticky flag, and at ss
+  the dead-zone FLL parked on the narrow window's edge (relock 400 ns at N = 16, -1 %).** Cause: defaults
+  in the table reader (dz_flag_min_s 0, t_inv_s 8 ps, hold_ohm 1 kOhm) and an optional detector2.csv.
+  Fix: every key the model reads is required and none has a default; the dead-zone ladder measures each
+  side's narrow window and the lead beyond it that sets each flag, in 0.5 ps steps (0.5-1.5 ps at tt, ss
+  and ff), and the model uses each side's value. Model tests: a table without each key fails.
+- **The narrow window, read in 4 ps steps, stood up to 3.5 ps above its edge (12 ps at tt against
+  10.5 ps), and the dn side's window was not measured.** Cause: the coarse ladder and the up side only.
+  Fix: the fine ladder gives both sides' edges (dn 0.5-1 ps narrower); the model reads dz_narrow_dn_s.
+- **The first fine ladder, spanning the up side's coarse brackets, failed at ss and ff: the dn side's
+  window (12.0 ps at ss) lay below them.** Cause: a bracket assumed common to both sides. Fix: a third
+  chain runs the coarse narrow ladder on the dn side, and each side's fine ladder spans its own brackets.
+- **relock_ns stepped the reference at one point of the FLL's comparison cycle (every second reference
+  edge).** Fix: the step lands on an edge where the PFD's reference divide-by-2 rises and, from a fresh
+  lock, one reference period later; relock_ns is the worse of the two.

@@ -1,7 +1,20 @@
 # Block tables at tt, ss and ff
 
-Made on 2026-12-20 from the blocks of commit 05e260e (the pump with sram switches) and the
-characterisation committed with these tables, by
-`python3 benches/model.py --corner C --tables-only --out DIR --dir RUN` for C = tt, ss, ff (one run a
-corner, side by side), then copied here. They feed the logic bench (tb/) and model/trimgen, which writes
+Generated files: made on 2026-12-21 (06:15-06:35 UTC) from the blocks of commit 05e260e (the pump with
+sram switches) and the characterisation of commit 71eadf4 (the dead-zone ladder on both sides in 0.5 ps
+steps: dz_narrow_dn_s, dz_flag_min_up_s, dz_flag_min_dn_s), by
+`python3 benches/model.py --corner C --tables-only --out DIR --dir RUN` for C = tt, ss, ff (one corner
+after another), then copied here. They feed the logic bench (tb/) and model/trimgen, which writes
 rtl/blu_trim.svh from them; bench model measures its own tables at each corner in every sign-off run.
+
+Dead zone at each corner (narrow window's edge, and the passed pulse beyond it that sets the flag; each
+within 0.5 ps):
+
+| corner | window up (ps) | window dn (ps) | aup: dz_flag_min_up_s (ps) | adn: dz_flag_min_dn_s (ps) |
+|---|---|---|---|---|
+| tt | 10.5 | 9.5 | 1.0 | 1.0 |
+| ss | 13.0 | 12.0 | 1.5 | 1.0 |
+| ff | 8.5 | 8.0 | 1.0 | 0.5 |
+
+The ring, pump and divider tables are the same as the previous set's; the detector tables moved in their
+last digits; the narrow window, 12 / 16 / 12 ps in 4 ps steps before, is now read in 0.5 ps steps.
