@@ -136,7 +136,7 @@ Above 80 uA (and at 80 uA with less junction current) ss fails by edge parking: 
 approaches the narrow window's edge monotonically (proportional step above 1 with an integral step near 0.6
 at ss), and every shrinking pulse sets the flag. Below 76 uA the FLL is too slow for the 4-reading count.
 A real dzd does not pass a pulse of a fraction of a picosecond: with a 2 ps shortest flag-setting pulse
-(blocks.csv key dz_flag_min_s, read by the model, default 0) the 400-570 ns cases at 80-84 uA fall to
+(then blocks.csv key dz_flag_min_s, default 0; now dz_flag_min_up_s and dz_flag_min_dn_s, measured) the 400-570 ns cases at 80-84 uA fall to
 182-226 ns and the nominal point gives 123-194 ns; the scan still spans 182-254 ns, with 368 ns at 72/540 uA. With the window's centre on the sampler's lock point (r2_delay_s =
 div_delay_s = 120 ps), the nominal point gives 135-174 ns, the same for both signs.
 
@@ -147,7 +147,7 @@ div_delay_s = 120 ps), the nominal point gives 135-174 ns, the same for both sig
 | cp | 80 uA into vctl and 420 uA into the Rz-Cz junction at typical mid-window, held to Rz and K_v so that I_v Rz K_v / f stays within 0.92-1.01 at every corner (its spread on the synthetic tables) | the FLL's dead-beat point; 84 uA fails at ss, 76 uA misses at tt |
 | cp | full current for vctl from 0.15 to 0.55 V (vctl reached 0.20-0.39 V at reference edges during relock; a pulse of 150 ps adds I_v t / Cp = 110 mV on Cp) | the pump's compliance enters the FLL through the model's pump table |
 | cp | the junction output (i_up_z, i_dn_z) brought out, as architecture section 2 and S2 ask | without it the FLL is 3-4x slower |
-| dzd | a passed pulse shorter than about 2 ps does not set aup/adn (dz_flag_min_s measured by the dzd bench) | edge parking |
+| dzd | a passed pulse shorter than about 2 ps does not set aup/adn (measured: 0.5-1.5 ps, below) | edge parking |
 | pfd, div2 | the narrow window's centre within T_vco/8 (25 ps at 5 GHz) of the sampler's lock point: r2_delay_s (with the sampler's aperture) matched to div_delay_s | the capture lands on the near zero, the wake margins are equal for both signs |
 | dzd | narrow window <= 20 ps | R5 with 4 readings keeps 0.17 % |
 | pfd or div2 (suggested) | a small register-set delay in the reference divide-by-2's path (a few taps of T_vco/8), set per N like the trim | would let the logic put the window's centre on the lock point whatever the blocks' delays turn out to be |
@@ -174,6 +174,35 @@ synthetic tables only, whose K_v and pump curves differ from the measured ones. 
 these figures, in signoff/pending. What the scan above says is still to be tried: the pump's currents
 held to I_v Rz K_v / f across the corners (at ss the measured K_v/f is higher, which the synthetic tables
 did not have), and the dead zone's minimum flag-setting pulse (dz_flag_min_s) from the dzd bench.
+
+## Measured flag minimum and both comparison edges (tests/cases/tables, commit 8279fc0)
+
+The model no longer takes any table key by default: the dead-zone ladder measures each side's narrow
+window and the passed pulse that sets aup and adn, in 0.5 ps steps (tests/cases/tables/README.md:
+1.0 / 1.0 ps at tt, 1.5 / 1.0 at ss, 1.0 / 0.5 at ff, up / dn), and relock_ns is the worse of two steps,
+the first new reference period starting where the PFD's divide-by-2 rises or one reference period later,
+each from a fresh lock. `model/blumodel --tables tests/cases/tables/C` at commit 8279fc0 (2026-12-21),
+relock_ns, rows N = 16..20, each the worse edge (the two edges differ by 0-8 ns):
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 127 182 135 131 178 | 162 194 170 190 202 |
+| ss | 158 150 154 150 150 | 162 162 162 166 178 |
+| ff | 230 206 202 198 202 | 170 170 170 170 170 |
+
+Before, on the previous tables (flag minimum 0 by default, the narrow window in 4 ps steps, one step
+edge; commit e8f4ade, the same command):
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 131 131 131 131 131 | 154 210 206 182 214 |
+| ss | 289 166 166 158 158 | 400 174 315 162 174 |
+| ff | 202 214 222 226 214 | 178 170 170 170 166 |
+
+The edge parking at ss is gone (worst 400 to 178 ns). The row is still missed: by 2 ns at tt (N = 20,
+-1 %) and by 30 ns at ff (N = 16, +1 %; N = 17, 18 and 20 at 202-206 ns). What is left is the frequency
+loop's design (the window centre's offset from the lock point, the pump's charge per pulse against I x W,
+the design review of the calibrating loop, findings H10 and H11), not a table default.
 
 ## Commands
 

@@ -147,21 +147,22 @@ N pairs of tests/cases/tables give the same band and pw in both modes, and on th
 
 ## Results on the synthetic tables
 
-`model/blumodel --tables tests/cases/model/synth/CORNER`, 20 Dec 2026, pump 80 uA into vctl and 420 uA into
-the junction at typical, rtl/blu_trim.svh from model/trimgen on the same tables (each corner runs in
-1.3-1.6 s):
+`model/blumodel --tables tests/cases/model/synth/CORNER --n 16 --n 20`, commit 8279fc0, 2026-12-21: pump
+80 uA into vctl and 420 uA into the junction at typical, 1 ps flag minimum on both sides, the
+rtl/blu_trim.svh of that commit (made from tests/cases/tables, so pw is not the synthetic tables' own
+trim); relock_ns is the worse of the two step edges (each corner runs in 0.6-0.9 s):
 
 | corner | N | band | pw | bw_mhz | peaking_db | lock_us | relock_ns +1 % | relock_ns -1 % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 6 | 3 | 18.3 | 1.10 | 0.74 | 127 | 145 |
-| tt | 20 | 9 | 3 | 23.9 | 0.93 | 0.75 | 147 | 178 |
-| ss | 16 | 9 | 3 | 17.5 | 0.89 | 0.71 | 150 | 170 |
-| ss | 20 | 12 | 3 | 23.0 | 0.76 | 0.70 | 143 | 174 |
-| ff | 16 | 3 | 3 | 18.2 | 1.46 | 0.75 | 150 | 178 |
-| ff | 20 | 6 | 3 | 23.4 | 1.25 | 0.76 | 194 | 182 |
+| tt | 16 | 6 | 3 | 18.3 | 1.10 | 0.74 | 131 | 149 |
+| tt | 20 | 9 | 3 | 23.9 | 0.93 | 0.75 | 150 | 158 |
+| ss | 16 | 9 | 3 | 17.5 | 0.89 | 0.70 | 143 | 166 |
+| ss | 20 | 12 | 4 | 29.2 | 0.66 | 0.70 | 143 | 166 |
+| ff | 16 | 3 | 2 | 14.6 | 1.71 | 0.76 | 154 | 182 |
+| ff | 20 | 6 | 2 | 18.3 | 1.46 | 0.76 | 194 | 182 |
 
-Every N (17-19 too) and both signs stay within 127-194 ns; doc/relock.md has the whole table, the attempts
-that led there and how the figure moves with the pump's currents.
+Every N (17-19 too) and both signs stay within 131-194 ns; doc/relock.md has the attempts that led there,
+how the figure moves with the pump's currents, and the figures on the measured tables.
 
 ## FLL sizing (S2)
 
