@@ -139,3 +139,7 @@ before this change).
   phase runs took 291 / 297 / 180 s of ngspice CPU at tt / ss / ff (was the phase runs alone, about
   48 s each), the two check runs 267 / 253 / 242 s, the deck 1403 / 1421 / 1419 s (9.0-9.1 s/ns, four
   runs side by side); the tables 501 / 526 / 537 s.
+- With the dead zone read in 0.5 ps steps and the flags' measured minimum (tables of commit 8279fc0), the
+  model's side of the bench is unchanged: `blumodel --state N` and `blumodel --step N --step-ps 10 --at-ns 5
+  --for-ns 150` (N = 20, 20, 16 at tt, ss, ff) on the new tables against the binary and tables of commit
+  e8f4ade differ by at most 1e-4 ps in e(t) and 3e-9 rad in the locked phase, so the figures above stand.

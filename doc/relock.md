@@ -204,6 +204,10 @@ The edge parking at ss is gone (worst 400 to 178 ns). The row is still missed: b
 loop's design (the window centre's offset from the lock point, the pump's charge per pulse against I x W,
 the design review of the calibrating loop, findings H10 and H11), not a table default.
 
+Bench model under the sign-off tool, measuring its own tt tables (`signoff sim signoff/blusampler.toml model
+--corner tt --out build/signoff-model`, commit 99640ea, 2026-12-21 06:37-06:43 UTC, bench runtime 350 s),
+printed the same figures: relock 126.7-202.0 ns, the row missed by 2 ns.
+
 ## Commands
 
     python3 model/tests/mksynth.py tests/cases/model/synth
