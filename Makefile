@@ -78,10 +78,11 @@ plots: meas
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers: the measurement tool, then the model.
+# Short tests with known answers: the measurement tool, the model, the window and vmid's place in it.
 test: meas
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	$(PYTHON) benches/window_test.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin

@@ -20,16 +20,19 @@ hi - 0.1 w, the two halves of an S-shaped tuning curve average out and the sprea
 Figures: fmin_ghz (band 0 at lo), fmax_ghz (band 15 at hi), overlap_pct (least over adjacent band pairs
 whose ranges reach into 4.0-5.0 GHz of 100 (f_max(b) - f_min(b+1)) / (f_mid(b+1) - f_mid(b)); a pair that
 runs backwards counts wherever it lies, with its negative step, so the figure reads negative),
-vctl_lo_v, vctl_hi_v, kv_bNN_ghz_v (slope from lo + 0.1 w to hi - 0.1 w), kv_spread_pct (worst deviation
-of the four local slopes inside the central 80 % from that slope, over the bands), ring_power_mw, tap_lo_v
+vctl_lo_v, vctl_hi_v, vmid_v (the bias block's vmid, from the same sweep as the window) and vmid_pos (its
+place in the window: 0 at the bottom, 0.5 in the middle, 1 at the top; design review H16), kv_bNN_ghz_v
+(slope from lo + 0.1 w to hi - 0.1 w), kv_spread_pct (worst deviation of the four local slopes inside the
+central 80 % from that slope, over the bands), ring_power_mw, tap_lo_v
 and tap_hi_v (ring supply, and the swing of tap p1, at band 8, mid-window), target_b0_lo_ghz and target_b15_hi_ghz (the typical sizing targets of
 architecture section 4, printed beside fmin_ghz and fmax_ghz; constants, not measurements), runtime_s.
 Writes vco_curves.csv (band, vctl_v, freq_hz) and vco_bands.csv (band, f_lo, f_mid, f_hi in Hz at the
 window's bottom, middle and top) in its folder.
 
 Run by hand: python3 benches/vco.py --corner tt --temp 0 --dir /tmp/ring-work/tt0
-The window comes from benches/window.py (gm cell, pump, bias of the same corner); by hand only, the
-environment variables VCTL_LO and VCTL_HI, when both are set, replace it and the bench says so.
+The window and vmid come from benches/window.py (gm cell, pump, bias of the same corner); by hand only, the
+environment variables VCTL_LO and VCTL_HI, when both are set, replace the window and the bench says so
+(vmid is then not measured and not printed).
 
 Band drift margin (S3), from two runs of one corner at 0 and 105 C:
     python3 benches/vco.py --s3 RUN_DIR_0C RUN_DIR_105C
@@ -69,13 +72,13 @@ TAPLOAD = os.path.join(spice.ROOT, "benches", "tapload.sp")
 
 
 def window(run):
-    """(lo, hi) of vctl, and where it came from."""
+    """(lo, hi) of vctl, vmid (None when the window is given by hand), and where they came from."""
     lo_env, hi_env = os.environ.get("VCTL_LO"), os.environ.get("VCTL_HI")
     if not os.environ.get("SIGNOFF_HEADER") and lo_env is not None and hi_env is not None:
-        return float(lo_env), float(hi_env), "environment VCTL_LO, VCTL_HI"
+        return float(lo_env), float(hi_env), None, "environment VCTL_LO, VCTL_HI"
     import window as win
-    lo, hi = win.control_window(run)
-    return lo, hi, "benches/window.py"
+    lo, hi, vmid = win.control_window(run)
+    return lo, hi, vmid, "benches/window.py"
 
 
 def levels(lo, hi, vdd, t_win, t_sweep):
@@ -169,7 +172,7 @@ def bench():
               and os.environ.get("VCTL_HI") is not None)
     # by hand, the netlist holds the ring, and the window's blocks unless the environment gives the window
     run = spice.Run("vco", cells=["ring"] if by_env else ["ring", "bias", "gmcell", "cp"])
-    lo, hi, src = window(run)
+    lo, hi, vmid, src = window(run)
     if not (0.0 <= lo < hi <= run.vdd):
         raise BenchError(f"control window {lo:.3f}..{hi:.3f} V is not inside 0..vdd")
     print(f"# vco: {run.corner} {run.temp:g} C, control window from {src}", flush=True)
@@ -239,6 +242,14 @@ def bench():
         figure("overlap_pct", min(overlaps))
     figure("vctl_lo_v", lo)
     figure("vctl_hi_v", hi)
+    if vmid is not None:
+        import window as win
+        pos = win.vmid_position(vmid, lo, hi)
+        figure("vmid_v", vmid)
+        figure("vmid_pos", pos, "%.3f")
+        if not 0.0 <= pos <= 1.0:
+            print(f"note: vmid {vmid:.4f} V lies outside the control window {lo:.3f}..{hi:.3f} V",
+                  file=sys.stderr)
     for b in range(BANDS):
         figure(f"kv_b{b:02d}_ghz_v", kv[b] / 1e9)
     if spread is not None:

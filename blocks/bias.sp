@@ -8,10 +8,12 @@
 * diode of that size fed 10 uA by its own PMOS copy, so the pump's and the gm cell's kicks stay apart.
 * Start-up: while the core sits at zero current, ng is low, so Nsd is off, su rises through the weak Psu
 * and Nsu pulls pg down; once current flows, Nsd (10 uA class) pulls su low and Nsu turns off.
-* vmid: ~0.62*vdd from a resistor divider (0.63 vdd less the amplifier's offset), buffered by an
-* NMOS-input amplifier driving an NMOS source follower; the follower's pull-up is strong (Vgs up to
-* vdd - vmid on 96 slvt fins), its pull-down a 10 uA sink, so the Rz-Cz junction (~13 pF through the
-* hold switch) charges in tens of ns. Names: Npc1/Npc2 are the PMOS mirror Pc1/Pc2, Nsup is Psu.
+* vmid: 0.44 vdd from a resistor divider, the control window's middle at every corner and from 0 to 105 C
+* (design review H16), buffered by a PMOS-input amplifier (an NMOS pair at ~0.3 V leaves its tail no
+* headroom) driving an NMOS source follower; the follower's pull-up is strong (96 slvt fins), its pull-down
+* a 10 uA sink, so the Rz-Cz junction (~13 pF through the hold switch) charges in tens of ns. en low also
+* turns the follower off and cuts the start-up's pull-up. Names: Npc1/Npc2 are the PMOS mirror Pc1/Pc2,
+* Nsup is Psu.
 .subckt bias vdd vss en ib_gm ib_cp vmid params: Rb=7.1k Rd=140k
 * power-down: enb high turns the core and the start-up off
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1    $ static control, minimum size
@@ -26,7 +28,8 @@ Rc rs vss {Rb*rscale}                         $ tracks the loop filter's Rz over
 Npc1 ng pg vdd vdd pmos_lvt l=20n nfin=2      $ mirror into Nc1; drain ~0.335 V, matched to Npc2's diode (~0.335 V)
 Npc2 pg pg vdd vdd pmos_lvt l=20n nfin=2      $ PMOS diode of the core, 10 uA
 * start-up
-Nsup su ng vdd vdd pmos_rvt l=20n nfin=1      $ weak pull-up: strong while ng is low, ~1 uA against Nsd once biased
+Nsup su ng sus vdd pmos_rvt l=20n nfin=1      $ weak pull-up: strong while ng is low, ~1 uA against Nsd once biased
+Npd5 sus enb vdd vdd pmos_lvt l=20n nfin=1    $ en low: cuts Nsup, which would fight Npd3 (30 uA) with ng low
 Nsd su ng vss vss nmos_lvt l=20n nfin=2       $ turns the start-up off once ng reaches ~0.3 V
 Nsu pg su vss vss nmos_lvt l=20n nfin=1       $ start-up kick: pulls pg down while su is high
 * bias lines
@@ -34,19 +37,20 @@ Npg ib_gm pg vdd vdd pmos_lvt l=20n nfin=2    $ 10 uA copy for the gm cell's lin
 Nbg ib_gm ib_gm vss vss nmos_lvt l=20n nfin=2 $ ib_gm diode: the convention's device
 Npp ib_cp pg vdd vdd pmos_lvt l=20n nfin=2    $ 10 uA copy for the pump's line
 Nbp ib_cp ib_cp vss vss nmos_lvt l=20n nfin=2 $ ib_cp diode: the convention's device
-* vmid reference: 0.63 vdd
-Rd1 vdd vr {0.37*Rd*rscale}                   $ 140 kOhm in all: 5 uA
-Rd2 vr rdb {0.63*Rd*rscale}                   $ lower leg: vr = 0.63 vdd; the amplifier's ~10 mV systematic offset (load Vds) brings vmid to ~0.43 V
+* vmid reference: 0.44 vdd
+Rd1 vdd vr {0.56*Rd*rscale}                   $ 140 kOhm in all: 5 uA
+Rd2 vr rdb {0.44*Rd*rscale}                   $ lower leg: vr = 0.44 vdd, the control window's middle at every corner
 Nrd rdb en vss vss nmos_lvt l=20n nfin=2      $ power-down switch; ~2 kOhm, 1 % of the leg
-* amplifier: NMOS pair at ~0.43 V leaves ~0.12 V on the tail; vr on the diode side, vmid on the output side
-Nat at ng vss vss nmos_lvt l=20n nfin=2       $ 10 uA tail from the core
-Na1 ad vr at vss nmos_lvt l=20n nfin=2        $ non-inverting input (diode side)
-Na2 ag vmid at vss nmos_lvt l=20n nfin=2      $ inverting input (output side)
-Nal1 ad ad vdd vdd pmos_lvt l=20n nfin=2      $ mirror load, diode
-Nal2 ag ad vdd vdd pmos_lvt l=20n nfin=2      $ mirror load, output: drives the follower gate ag
+* amplifier: PMOS pair, inputs at ~0.3 V; vr on the diode side, vmid on the output side
+Nat at pg vdd vdd pmos_lvt l=20n nfin=2       $ 10 uA tail from the core
+Na1 ad vr at vdd pmos_slvt l=20n nfin=4       $ non-inverting input (diode side)
+Na2 ag vmid at vdd pmos_slvt l=20n nfin=4     $ inverting input (output side)
+Nal1 ad ad vss vss nmos_lvt l=20n nfin=2      $ mirror load, diode
+Nal2 ag ad vss vss nmos_lvt l=20n nfin=2      $ mirror load, output: drives the follower gate ag
+Npd4 ag enb vss vss nmos_lvt l=20n nfin=1     $ en low: follower off
 Cc ag vss {50f*cscale}                        $ dominant pole at the amplifier output: stable with or without the 13 pF load
 * follower
-Nf vdd ag vmid vss nmos_slvt l=20n nfin=96    $ slvt, 96 fins: ag ~ vmid + 0.13 V fits under vdd; vmid under the filter load settles in 29 ns (tt), 53 ns (ss); 16 fins took 61 ns at tt
+Nf vdd ag vmid vss nmos_slvt l=20n nfin=96    $ slvt, 96 fins: strong pull-up for the filter load
 Nfs vmid ng vss vss nmos_lvt l=20n nfin=2     $ 10 uA sink
 Cm vmid vss {0.2p*cscale}                     $ local decoupling: holds vmid against the hold switch's kick
 Cw_enb enb vss {cwire}
@@ -54,6 +58,7 @@ Cw_pg pg vss {cwire}
 Cw_ng ng vss {cwire}
 Cw_rs rs vss {cwire}
 Cw_su su vss {cwire}
+Cw_sus sus vss {cwire}
 Cw_ib_gm ib_gm vss {cwire}
 Cw_ib_cp ib_cp vss {cwire}
 Cw_vr vr vss {cwire}
