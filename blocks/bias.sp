@@ -11,7 +11,7 @@
 * vmid: 0.44 vdd from a resistor divider, the control window's middle at every corner and from 0 to 105 C
 * (design review H16), buffered by a PMOS-input amplifier (an NMOS pair at ~0.3 V leaves its tail no
 * headroom) driving an NMOS source follower; the follower's pull-up is strong (96 slvt fins), its pull-down
-* a 10 uA sink, so the Rz-Cz junction (~13 pF through the hold switch) charges in tens of ns. en low also
+* a 10 uA sink, so the Rz-Cz junction (Cz through the hold switch) charges in tens of ns. en low also
 * turns the follower off and cuts the start-up's pull-up. Names: Npc1/Npc2 are the PMOS mirror Pc1/Pc2,
 * Nsup is Psu.
 .subckt bias vdd vss en ib_gm ib_cp vmid params: Rb=7.1k Rd=140k
@@ -39,18 +39,18 @@ Npp ib_cp pg vdd vdd pmos_lvt l=20n nfin=2    $ 10 uA copy for the pump's line
 Nbp ib_cp ib_cp vss vss nmos_lvt l=20n nfin=2 $ ib_cp diode: the convention's device
 * vmid reference: 0.44 vdd
 Rd1 vdd vr {0.56*Rd*rscale}                   $ 140 kOhm in all: 5 uA
-Rd2 vr rdb {0.44*Rd*rscale}                   $ lower leg: vr = 0.44 vdd, the control window's middle at every corner
+Rd2 vr rdb {0.44*Rd*rscale}                   $ lower leg: vr = 0.44 vdd; vmid 11-15 mV below it (amplifier offset) is mid-window at every corner
 Nrd rdb en vss vss nmos_lvt l=20n nfin=2      $ power-down switch; ~2 kOhm, 1 % of the leg
 * amplifier: PMOS pair, inputs at ~0.3 V; vr on the diode side, vmid on the output side
 Nat at pg vdd vdd pmos_lvt l=20n nfin=2       $ 10 uA tail from the core
-Na1 ad vr at vdd pmos_slvt l=20n nfin=4       $ non-inverting input (diode side)
-Na2 ag vmid at vdd pmos_slvt l=20n nfin=4     $ inverting input (output side)
-Nal1 ad ad vss vss nmos_lvt l=20n nfin=2      $ mirror load, diode
+Na1 ad vr at vdd pmos_slvt l=20n nfin=4       $ non-inverting input (diode side); slvt, 4 fins: Vsg ~0.2 V leaves the tail >= 0.15 V (ss, 0 C)
+Na2 ag vmid at vdd pmos_slvt l=20n nfin=4     $ inverting input (output side), matched to Na1
+Nal1 ad ad vss vss nmos_lvt l=20n nfin=2      $ mirror load, diode; ~0.29 V leaves the pair ~0.2 V of Vsd
 Nal2 ag ad vss vss nmos_lvt l=20n nfin=2      $ mirror load, output: drives the follower gate ag
 Npd4 ag enb vss vss nmos_lvt l=20n nfin=1     $ en low: follower off
-Cc ag vss {50f*cscale}                        $ dominant pole at the amplifier output: stable with or without the 13 pF load
+Cc ag vss {50f*cscale}                        $ dominant pole at the amplifier output: phase margin >= 64 deg with or without the filter, every corner, 0-105 C
 * follower
-Nf vdd ag vmid vss nmos_slvt l=20n nfin=96    $ slvt, 96 fins: strong pull-up for the filter load
+Nf vdd ag vmid vss nmos_slvt l=20n nfin=96    $ slvt, 96 fins: Vgs is bounded by the pair's Vsg (~0.2 V); the filter's z settles in 19 ns (tt), 35 ns (ss)
 Nfs vmid ng vss vss nmos_lvt l=20n nfin=2     $ 10 uA sink
 Cm vmid vss {0.2p*cscale}                     $ local decoupling: holds vmid against the hold switch's kick
 Cw_enb enb vss {cwire}

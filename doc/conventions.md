@@ -43,7 +43,8 @@ The rules every circuit, bench and script of blusampler keeps. The specification
 ## Control window and bias points (aims at typical; every block bench prints what it got)
 - Control window: 0.20 to 0.50 V, where the gm cell and the pump keep their current within 10 % of its
   value at mid-window (0.35 V).
-- vmid (the band-search and hold voltage): about 0.43 V, half a band step above the window's middle.
+- vmid (the band-search and hold voltage): 0.44 vdd less the buffer's offset, near the window's middle at
+  every corner (0.30 V at typical; design review H16).
 - Ring: 4-bit band code b3..b0, band 0 slowest; K_v about 3.4-4.9 GHz/V near 4-5 GHz (doc/ring.md).
 - Ports added by repairs (architecture section 3's table, until the datasheet's port table rules):
   `lpf vctl vss vmid hold z` (the Rz-Cz junction brought out) and `cp vdd vss upg dng ib vctl z` (the

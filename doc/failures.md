@@ -498,3 +498,20 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## vmid in the control window (blocks/bias.sp; design review H16)
+
+- **After the search's threshold became the target's count (review H4), trimgen missed the bandwidth: tt
+  N = 19 at 25.7 MHz, ff N = 19, 20 at 11.2 and 11.8 MHz.** Cause: vmid sat at the control window's top
+  (tt 0.4345 V in 0.165-0.445 V, ff 0.4572 V in 0.200-0.485 V) or above it (ss 0.4125 V in
+  0.175-0.385 V); the kept bands run up to 4 % below the target there and lock with vctl above vmid, where
+  K_v is small. Fix: vmid at 0.44 vdd, buffered by a PMOS-input amplifier (an NMOS pair at 0.3 V leaves
+  its tail no headroom): vmid 0.3034 V (tt), 0.2868 V (ss), 0.3186 V (ff), 0.42-0.53 of the window at
+  every corner, 0 and 105 C; the Rz-Cz junction settles in 19 ns (tt) and 35 ns (ss), where it took 29
+  and 53 ns. With only vmid_v changed in copies of the tables, trimgen has no miss (15.3-22.9 MHz,
+  peaking <= 1.41 dB).
+- **Power-down drew 30 uA.** Cause: with ng low the start-up's pull-up Psu stays on against Npd3. Fix: a
+  PMOS switch on enb in series with Psu (1.5 nA).
+- **The startup deck stopped with "Too few parameters for subcircuit lpf", and then with its ring
+  measure out of the run.** Cause: the filter gained its z port; at vmid 0.30 V band 0 runs at 2.5 GHz,
+  so 300 rises do not fit in 120 ns. Fix: z wired; the ring measured over 50 periods from 60 ns.
