@@ -11,7 +11,8 @@ three corrections), the sampler's hold edges on the ring's locking crossing, the
 two inverters; the whole deck starts from the same snapshot. The lean run holds ref low, so
 its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
 short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and
-phase, and the deck starts again with both taken out (settle_start).
+phase, and the deck starts again with both taken out (settle_start). A lean run still outside 2e-5 after
+its corrections, or a last check outside it, fails the bench (review H1); so does a deck that stops (H2).
 Timing error e(t): each output rising edge's time less its place on the ideal grid of period 1/(N f_ref),
 taken relative to its mean over the last 4 ns before the step; positive = the output late, so it rises
 from 0 to 10 ps. The model prints each output edge against its (stepped) reference edge, one line
@@ -123,9 +124,17 @@ def settle_start(run, st, plan, n, blk, tag="agree_pre"):
     return new, -b, theta
 
 
+def start_gate(f_res, tol=LOCK_TOL):
+    """Review H1: the last check's residual frequency outside LOCK_TOL fails the bench."""
+    if not abs(f_res) <= tol:
+        raise BenchError(f"agree start check: the ring {f_res:+.2e} from N f_ref after {CHECKS} check(s) "
+                         f"(tolerance {tol:.0e})")
+
+
 def transistor_step(run, st, n, blk, tag="agree"):
     """The whole deck started locked, the step at T_STEP; returns (t, e) arrays over the step's window,
-    the deck's CPU seconds, the integration fallback flag and the plan (with the start check's residuals)."""
+    the deck's CPU seconds and the plan (with the start check's residuals, printed as figures; a residual
+    frequency outside LOCK_TOL fails the bench before the deck runs)."""
     c0 = loop.cpu_children()
     plan = loop.start_plan(run, st, n, fast=0.0, offset=0.0, tol=LOCK_TOL, corrections=3, tag="agree_phase")
     c1 = loop.cpu_children()
@@ -133,9 +142,11 @@ def transistor_step(run, st, n, blk, tag="agree"):
     for i in range(CHECKS):
         plan, f_res, theta = settle_start(run, st, plan, n, blk, tag=f"agree_pre{i + 1}")
     plan["pre_f_residual"], plan["pre_theta"] = f_res, theta
+    figure("agree_start_ppm", f_res * 1e6, "%.1f")
+    figure("agree_start_phase_rad", theta, "%.4f")
+    start_gate(f_res)
     c2 = loop.cpu_children()
-    raw, cpu, fallback = loop.whole_deck_or_fallback(run, st, plan, n, t_stop=T_STOP, t_step=T_STEP, step=STEP,
-                                                     tag=tag, options=OPTIONS)
+    raw, cpu = loop.whole_deck(run, st, plan, n, t_stop=T_STOP, t_step=T_STEP, step=STEP, tag=tag, options=OPTIONS)
     loop.progress(f"agree: ngspice CPU: start {c1 - c0:.0f} s, checks {c2 - c1:.0f} s, deck {cpu:.0f} s")
     edges = np.array(run.edges(raw, "clk_out", run.vdd / 2, "rise", T_STEP - T_PRE, T_STEP + T_AFTER))
     if len(edges) < 100:
@@ -148,7 +159,7 @@ def transistor_step(run, st, n, blk, tag="agree"):
     pre = edges < T_STEP
     e -= e[pre].mean()
     np.savetxt(run.path("agree_tr.txt"), np.column_stack([edges, e]), fmt="%.9e")
-    return edges, e, cpu, fallback, plan
+    return edges, e, cpu, plan
 
 
 def model_step(tables, n):
@@ -205,16 +216,13 @@ def cycle_shift(plan, t_mod):
 def agree(run, tables, state, n):
     """The comparison: prints and returns step_error_pct (benches/model.py --agree prints runtime_s)."""
     st = loop.state_from_model(state, tables)
-    t_tr, e_tr, cpu, fallback, plan = transistor_step(run, st, n, blocks(tables))
+    t_tr, e_tr, cpu, plan = transistor_step(run, st, n, blocks(tables))
     t_mod, e_mod = model_step(tables, n)
     shift = cycle_shift(plan, t_mod)
     np.savetxt(run.path("agree_model.txt"), np.column_stack([t_mod + shift, e_mod]), fmt="%.9e")
     pct = step_error_pct(t_tr, e_tr, t_mod, e_mod, shift)
     figure("step_error_pct", pct, "%.1f")
     figure("agree_pre_pp_ps", np.ptp(e_tr[t_tr < T_STEP]) * 1e12, "%.2f")
-    figure("agree_start_ppm", plan["pre_f_residual"] * 1e6, "%.1f")
-    figure("agree_start_phase_rad", plan["pre_theta"], "%.4f")
-    figure("agree_integration_fallback", fallback, "%d")
     figure("agree_deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     return pct
 

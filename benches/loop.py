@@ -7,13 +7,19 @@
    the hold switch and the filter (benches/characterise.py, pump_table and filter_values), the divider's
    timing (characterise's divider run at band 7, vmid) and the ring's frequency at vmid in each band the
    model asks for (ring_freq: the ring, taps loaded by benches/tapload.sp, vctl from a source). Then vctl for
-   N f_ref in that band by secant; K_v from a point 15 mV above.
+   N f_ref in that band by secant; K_v from a point 15 mV above. A search that sets the calibration-failure
+   flag, or a band that does not reach N f_ref inside the control window, fails the bench (review H3).
 2. The start (start_plan): vctl and the Rz-Cz junction moved by 5e-4 f / K_v, so the ring runs 5e-4 fast. A
    lean deck (the ring with its real tap loads: sampler, divider in reset, buffer, spine) at that vctl runs
    until the ring has settled and gives a snapshot of every net of the ring; a lean phase run from that
    snapshot checks the frequency (one correction, with a new snapshot), and gives the ring's locking
    crossings and the divider's first edge. The whole deck starts from the same snapshot, on the same
-   timeline, so the ring runs at its settled frequency and phase from t = 0.
+   timeline, so the ring runs at its settled frequency and phase from t = 0. A check run of the whole deck
+   to 12 ns measures the start as that deck runs it (start_check: the frequency from the output's edges less
+   vctl's excursions through K_v, the offset from the sampler's hold edge and the ring's crossing) and
+   corrects vctl and the reference's edges once; the whole deck's own start, measured the same way, is
+   printed (start_fast_ppm, start_offset_ps) and a start outside 5e-4 +- 1e-4 or 25 +- 2.5 ps fails the
+   bench, as does the lean run outside its tolerance after its correction (review H1).
 3. The reference: the bench's source drives ref through two tapload inverters (F5). A lean driver deck with
    ref's real loads (detector, reference divide-by-2) gives the delay from the source to the sampler's hold
    edge, so the hold edges land 25 ps after the ring's locking crossing: the ring leads and is fast, and an
@@ -21,7 +27,8 @@
 4. The whole deck at N (20 at tt and ss, 16 at ff): 50 ns to settle, then the 100 ns window. meas/blumeas
    reads tie_pp_ps, spur_dbc, spur_half_dbc, and the loop's supply for power_mw (the spine and the reference
    driver have their own supplies).
-Progress goes to stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
+A deck that stops, short of its end or with any error, fails the bench (review H2). Progress goes to
+stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
 """
 import math
 import os
@@ -46,7 +53,9 @@ SEARCH_BAND0 = 7       # the logic's band from reset and its search's first step
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 START_FAST = 5e-4      # specification, tie_pp_ps: the ring starts 5e-4 fast
 REF_OFFSET = 25e-12    # and the reference's edges 25 ps off the lock point (hold edge after the crossing)
-FAST_TOL = 1e-4        # the lean phase run's frequency may miss 1 + START_FAST by this, else one correction
+FAST_TOL = 1e-4        # the start's frequency may miss 1 + START_FAST by this (lean phase run and whole deck)
+OFFSET_TOL = 2.5e-12   # the whole deck's reference offset may miss REF_OFFSET by this
+REACH_TOL = 2e-4       # the search's band reaches N f_ref within this inside the control window
 KV_DV = 0.015          # vctl step of the K_v measurement
 T_SETTLE = 50e-9       # specification: the locked window starts 50 ns after the start
 T_WINDOW = 100e-9      # and lasts 100 ns (25 reference cycles)
@@ -59,10 +68,9 @@ T_EDGE = 20e-12        # the bench source's edges
 T_CQ = 100e-12         # pfd_rst's fall after ref's rising edge: a ref-domain flop's clock to output
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
-# the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md).
+# the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
+# the bench: there is no rerun with another method.
 OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
-# Where even that stops, the deck runs again with Gear at the same step and says so (integration_fallback).
-FALLBACK = ("method=gear chgtol=1e-17 reltol=4e-3", "2p")
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid
@@ -171,11 +179,10 @@ X1 vdd 0 vctl b0 b1 b2 b3 leanring
     return run.blumeas("freq", raw, "x1.rp1", run.vdd / 2, 1.5e-9, 4.5e-9)[0]["freq_hz"]
 
 
-def choose_band(run, band, target, v_mid, f_mid, tol=2e-4):
+def choose_band(run, band, target, v_mid, f_mid, tol=REACH_TOL):
     """vctl for the target in the band the model's search chose, by secant from vmid (where the
     ring runs f_mid), kept inside 0..vdd. Where the band does not reach the target at this corner, the
-    nearest it gets is returned with reached = False: the whole deck still runs, so that its rows are
-    measured (unmet)."""
+    nearest it gets is returned with reached = False (reach_gate then fails the bench)."""
     v0, f0 = v_mid, f_mid
     v1 = v_mid - 0.05 if f0 >= target else v_mid + 0.05
     f1 = ring_freq(run, band, v1, f"b{band}_s0")
@@ -189,11 +196,20 @@ def choose_band(run, band, target, v_mid, f_mid, tol=2e-4):
             break               # pinned at a rail: the ring cannot reach the target in this band
         v0, f0 = v1, f1
         v1, f1 = v2, ring_freq(run, band, v2, f"b{band}_s{i + 1}")
-    reached = abs(f1 - target) / target < tol
-    if not reached:
-        progress(f"band {band} reaches {f1 / 1e9:.4f} GHz at vctl {v1:.3f} V, not {target / 1e9:.3f} GHz: "
-                 "the loop runs from there and cannot lock")
-    return band, v1, f1, reached
+    return band, v1, f1, abs(f1 - target) / target < tol
+
+
+def reach_gate(band, vctl, f, target, w_lo, w_hi, f_vmid, tol=REACH_TOL):
+    """Review H3: the bench fails unless the search's band reaches the target within tol at a vctl inside
+    the control window, from the bench's own ring runs. The message says whether the band is an end
+    band the search ran into (then no band reaches: the bands' order is the ring's)."""
+    if abs(f / target - 1) < tol and w_lo <= vctl <= w_hi:
+        return
+    at = ", ".join(f"band {b} {f_vmid[b] / 1e9:.4f}" for b in sorted(f_vmid))
+    end = (band == 15 and f < target) or (band == 0 and f > target)
+    raise BenchError(f"band {band} gives {f / 1e9:.4f} GHz at vctl {vctl:.4f} V, not {target / 1e9:.4f} GHz "
+                     f"within {tol:.0e} inside the control window {w_lo:.3f}-{w_hi:.3f} V"
+                     f"{': no band measured reaches it' if end else ''} (at vmid, GHz: {at})")
 
 
 def cpu_children():
@@ -224,6 +240,42 @@ def model_search(tables, n):
     return r.returncode, figs
 
 
+def search_codes(tables, n, f_vmid, vmid, measure):
+    """`blumodel --search N` on the tables folder until its search ends, measure(b) giving the ring's
+    frequency at vmid in each band it asks for (added to f_vmid and ring.csv). Review H3: a search that
+    sets the calibration-failure flag (search_cal_fail as blumodel prints it) fails the bench. Returns
+    (the model's figures, its run time)."""
+    model_s = 0.0
+    while True:
+        write_ring(tables, f_vmid, vmid)
+        rc, figs = model_search(tables, n)
+        model_s += figs.get("runtime_s", 0.0)
+        if rc == 0:
+            break
+        if "need_band" not in figs:
+            raise BenchError(f"blumodel --search {n} exited 3 without need_band")
+        b = int(figs["need_band"])
+        if b in f_vmid:
+            raise BenchError(f"blumodel --search {n} asks again for band {b}")
+        progress(f"model search (N = {n}) asks for band {b}: ring at vmid")
+        f_vmid[b] = measure(b)
+    need = ["search_band", "search_pw", "search_cal_fail", "search_steps"]
+    if any(k not in figs for k in need):
+        raise BenchError(f"blumodel --search {n} printed no {[k for k in need if k not in figs]}")
+    steps = int(figs["search_steps"])
+    for i in range(1, steps + 1):
+        if f"search_band_step{i}" not in figs or f"search_count_step{i}" not in figs:
+            raise BenchError(f"blumodel --search {n}: no band or count for step {i} of {steps}")
+    if figs["search_cal_fail"] != 0:
+        steps_s = ", ".join(f"band {int(figs[f'search_band_step{i}'])} count {int(figs[f'search_count_step{i}'])}"
+                            for i in range(1, steps + 1))
+        at = ", ".join(f"band {b} {f_vmid[b] / 1e9:.4f}" for b in sorted(f_vmid))
+        raise BenchError(f"blumodel --search {n} set the calibration-failure flag (search_cal_fail = "
+                         f"{figs['search_cal_fail']:g}, band {int(figs['search_band'])}; steps: {steps_s}; "
+                         f"ring at vmid, GHz: {at})")
+    return figs, model_s
+
+
 def lean_search_state(run, n):
     """The state from a lean run of the model's search (architecture section 9, loop row): the search's
     tables measured at this corner, the band the model asks for measured at vmid until its search ends."""
@@ -247,38 +299,23 @@ def lean_search_state(run, n):
                              "div_first_extra_s": div["div_first_extra_s"], "div_delay_s": div["div_delay_s"],
                              "div_band": SEARCH_BAND0, "div_vctl_v": vmid, "lock_phase_est_rad": pre["theta0"],
                              "vctl_lo_v": w_lo, "vctl_hi_v": w_hi})
-    model_s = 0.0
-    while True:
-        write_ring(tables, f_vmid, vmid)
-        rc, figs = model_search(tables, n)
-        model_s += figs.get("runtime_s", 0.0)
-        if rc == 0:
-            break
-        if "need_band" not in figs:
-            raise BenchError(f"blumodel --search {n} exited 3 without need_band")
-        b = int(figs["need_band"])
-        if b in f_vmid:
-            raise BenchError(f"blumodel --search {n} asks again for band {b}")
-        progress(f"model search (N = {n}) asks for band {b}: ring at vmid")
-        f_vmid[b] = ring_freq(run, b, vmid, f"b{b}_vmid")
-    need = ["search_band", "search_pw", "search_cal_fail", "search_steps"]
-    if any(k not in figs for k in need):
-        raise BenchError(f"blumodel --search {n} printed no {[k for k in need if k not in figs]}")
+    figs, model_s = search_codes(tables, n, f_vmid, vmid, lambda b: ring_freq(run, b, vmid, f"b{b}_vmid"))
     steps = int(figs["search_steps"])
     bands = [int(figs[f"search_band_step{i}"]) for i in range(1, steps + 1)]
     counts = [int(figs[f"search_count_step{i}"]) for i in range(1, steps + 1)]
-    band, pw, cal_fail = int(figs["search_band"]), int(figs["search_pw"]), int(figs["search_cal_fail"])
+    band, pw = int(figs["search_band"]), int(figs["search_pw"])
     progress(f"model search (N = {n}): bands {bands} counted {counts}; band {band}, pw {pw}"
-             f"{', cal_fail' if cal_fail else ''} ({model_s:.2f} s in the model)")
+             f" ({model_s:.2f} s in the model)")
     search_cpu = cpu_children() - c0
     progress(f"vctl for {target / 1e9:.3f} GHz in band {band} by secant from vmid")
-    band, vctl, f, reached = choose_band(run, band, target, vmid, f_vmid[band])
+    band, vctl, f, _ = choose_band(run, band, target, vmid, f_vmid[band])
+    reach_gate(band, vctl, f, target, w_lo, w_hi, f_vmid)
     f2 = ring_freq(run, band, vctl + KV_DV, f"b{band}_kv")
     kv = (f2 - f) / KV_DV
     if kv <= 0:
         raise BenchError(f"band {band}: K_v {kv:.3g} Hz/V at {vctl:.3f} V is not positive")
-    return dict(band=band, pw=pw, vctl=vctl, vz=vctl, f=f, kv=kv, reached=reached and not cal_fail,
-                w_lo=w_lo, w_hi=w_hi, vmid=vmid, source="model search", cal_fail=cal_fail,
+    return dict(band=band, pw=pw, vctl=vctl, vz=vctl, f=f, kv=kv,
+                w_lo=w_lo, w_hi=w_hi, vmid=vmid, source="model search", cal_fail=int(figs["search_cal_fail"]),
                 search_bands=bands, search_counts=counts, search_cpu=search_cpu, model_s=model_s,
                 f_band_vmid=f_vmid[band], div=div)
 
@@ -314,7 +351,7 @@ def state_from_model(s, tables):
             if k == "lock_phase_rad":
                 lock_phase = float(v)
     return dict(band=band, pw=int(s["state_pw"]), vctl=vctl, vz=float(s["state_vz_v"]),
-                f=float(s["state_f_hz"]), kv=kv, reached=True, w_lo=float("nan"), w_hi=float("nan"),
+                f=float(s["state_f_hz"]), kv=kv, w_lo=float("nan"), w_hi=float("nan"),
                 source="model", lock_phase=lock_phase)
 
 
@@ -541,7 +578,8 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
         snap, _, snap_note = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
         raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}", snap)
     if abs(f / target - 1) > tol:
-        progress(f"the ring starts {f / target - 1:+.1e} from its aim (tolerance {tol:.0e})")
+        raise BenchError(f"lean phase run: the ring starts {f / target - 1:+.2e} from its aim after "
+                         f"{corrections} correction(s) (tolerance {tol:.0e})")
     t_ring = 1.0 / f
     if state.get("lock_phase") is None:
         # the lock point: the sampler's hold edge on the zero of the sampled difference
@@ -571,7 +609,108 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     # and at 105 C the PFD's up node leaks into a false up pulse (doc/failures.md).
     t_pfdrel = e_meet - T_REF + d_pin + T_CQ
     return dict(vctl=vctl, vz=state["vz"] + dv, f_start=f, t_src=t_src, t_pfdrel=t_pfdrel, d_pin=d_pin,
-                d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn, ring_ic=ring_ic(snap), snap_note=snap_note)
+                d_hold=d_hold, d_r2=d_r2, dv=dv, sign_pn=sign_pn, ring_ic=ring_ic(snap), snap_note=snap_note,
+                t_hold0=z_first + offset)
+
+
+# ---------------------------------------------------------------- the start on the whole deck
+SAMPLER = "x1.xdet.xs"  # the detector's sampler in the whole deck: pi, ni (its inverted taps), ckb (hold gate)
+START_SAVE = f"v({SAMPLER}.pi) v({SAMPLER}.ni) v({SAMPLER}.ckb)"
+T_CHECK = 12e-9         # the start's check run of the whole deck
+T_SMEAS = 11.5e-9       # the start's frequency is measured over T_FIRST..T_SMEAS on the whole deck
+
+
+def crossings(t, y, sense):
+    """Times where y crosses zero, rising or falling, linear between points."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if sense == "rise":
+        k = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    elif sense == "fall":
+        k = np.nonzero((y[:-1] >= 0) & (y[1:] < 0))[0]
+    else:
+        raise BenchError(f"crossings: sense {sense!r}")
+    return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+def start_fast(edges, t, v, v_start, kvf, period):
+    """The ring's frequency above 1/period at vctl = v_start, from the output's rising edges: their timing
+    error e on the grid of `period`, less what vctl's excursions from v_start give through K_v
+    (e = -kvf int_0^t (vctl - v_start) dt - x t + c, kvf = K_v / f), is a line whose slope is -x."""
+    edges, t, v = (np.asarray(a, float) for a in (edges, t, v))
+    if len(edges) < 20 or len(t) < 2 or len(t) != len(v) or not np.all(np.isfinite(v)):
+        raise BenchError(f"start frequency: {len(edges)} output edges, {len(t)} vctl points")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise BenchError("start frequency: the output edges fall outside vctl's record")
+    k = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(k) != 1):
+        raise BenchError("start frequency: an output edge is missing or doubled")
+    e = edges - edges[0] - k * period
+    integ = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1] - 2 * v_start) * np.diff(t))])
+    b, _ = np.polyfit(edges, e + kvf * np.interp(edges, t, integ), 1)
+    return -b
+
+
+def start_offset(holds, zeros, t_aim, t_ring):
+    """The reference offset where the start sets it: the hold edge nearest t_aim less the nearest locking
+    crossing of the ring (positive: the hold edge after the crossing). Both edges must be there: a hold edge
+    within a quarter reference cycle of t_aim, crossings on both sides of it within a ring period."""
+    holds, zeros = np.asarray(holds, float), np.asarray(zeros, float)
+    if len(holds) == 0 or len(zeros) == 0:
+        raise BenchError(f"start offset: {len(holds)} hold edges, {len(zeros)} ring crossings")
+    h = holds[np.argmin(abs(holds - t_aim))]
+    if abs(h - t_aim) > T_REF / 4:
+        raise BenchError(f"start offset: no hold edge near {t_aim * 1e9:.4f} ns (nearest {h * 1e9:.4f} ns)")
+    before, after = zeros[zeros <= h], zeros[zeros > h]
+    if len(before) == 0 or len(after) == 0 or h - before[-1] > t_ring or after[0] - h > t_ring:
+        raise BenchError(f"start offset: no ring crossing on both sides of the hold edge at {h * 1e9:.4f} ns")
+    z = before[-1] if h - before[-1] <= after[0] - h else after[0]
+    return h - z
+
+
+def measure_start(run, raw, state, plan, n, t1=T_SMEAS):
+    """The start as the whole deck (raw, saved with START_SAVE) ran it: the ring's frequency above N f_ref at
+    the start's vctl over T_FIRST..t1, and the reference offset at the hold edge where the start sets it."""
+    period = 1.0 / (n * F_REF)
+    edges = run.edges(raw, "clk_out", run.vdd / 2, "rise", T_FIRST, t1)
+    rows = run.blumeas("table", raw, "vctl", f"{SAMPLER}.pi", f"{SAMPLER}.ni")[1]
+    tab = np.array([[float(x) for x in r.split()] for r in rows])
+    if tab.ndim != 2 or tab.shape[1] != 4:
+        raise BenchError("start: the whole deck's table of vctl, pi and ni is garbled")
+    tab = tab[tab[:, 0] <= t1 + period]
+    holds = run.edges(raw, f"{SAMPLER}.ckb", run.vdd / 2, "fall", 0.0, t1)
+    zeros = crossings(tab[:, 0], tab[:, 2] - tab[:, 3], "fall" if plan["sign_pn"] < 0 else "rise")
+    fast = start_fast(edges, tab[:, 0], tab[:, 1], plan["vctl"], state["kv"] / (n * F_REF), period)
+    return fast, start_offset(holds, zeros, plan["t_hold0"], period)
+
+
+def start_gate(fast, offset, fast_aim=START_FAST, offset_aim=REF_OFFSET):
+    """Review H1: a start outside its tolerance fails the bench."""
+    bad = []
+    if not abs(fast - fast_aim) <= FAST_TOL:
+        bad.append(f"the ring {fast * 1e6:.1f} ppm fast against {fast_aim * 1e6:.0f} +- {FAST_TOL * 1e6:.0f}")
+    if not abs(offset - offset_aim) <= OFFSET_TOL:
+        bad.append(f"the reference offset {offset * 1e12:.2f} ps against {offset_aim * 1e12:.0f} +- "
+                   f"{OFFSET_TOL * 1e12:.1f}")
+    if bad:
+        raise BenchError("the whole deck's start misses its aim: " + "; ".join(bad))
+
+
+def start_check(run, state, plan, n, pul_en=True):
+    """The whole deck to T_CHECK from the plan's start, measured as measure_start; returns the plan with
+    vctl and the junction moved by the frequency's miss over K_v and the reference's edges (and pfd_rst's
+    release) moved by the offset's miss, the crossing's own move with the new frequency allowed for, and
+    the check's two figures."""
+    raw, _ = whole_deck(run, state, plan, n, t_stop=T_CHECK, pul_en=pul_en, tag="loop_check",
+                        extra_save=START_SAVE)
+    fast, offset = measure_start(run, raw, state, plan, n)
+    dfast = START_FAST - fast
+    dv = dfast * n * F_REF / state["kv"]
+    shift = REF_OFFSET - offset - dfast * plan["t_hold0"]
+    progress(f"start check (whole deck to {T_CHECK * 1e9:.0f} ns): the ring {fast * 1e6:+.1f} ppm, offset "
+             f"{offset * 1e12:.2f} ps; vctl {dv * 1e3:+.3f} mV, reference edges {shift * 1e12:+.2f} ps")
+    return dict(plan, vctl=plan["vctl"] + dv, vz=plan["vz"] + dv, dv=plan["dv"] + dv, t_src=plan["t_src"] + shift,
+                t_pfdrel=plan["t_pfdrel"] + shift, t_hold0=plan["t_hold0"] + shift, check_fast=fast,
+                check_offset=offset)
 
 
 # ---------------------------------------------------------------- the whole deck
@@ -644,21 +783,6 @@ Xsp vddl 0 clk_out spine
     return run_with_progress(run, deck, t_stop, f"whole deck {tag}")
 
 
-def whole_deck_or_fallback(run, state, plan, n, **kw):
-    """The whole deck; where the trapezoidal run stops with 'timestep too small', once more with Gear.
-    Returns (raw, cpu seconds, fallback flag)."""
-    try:
-        raw, cpu = whole_deck(run, state, plan, n, **kw)
-        return raw, cpu, 0
-    except BenchError as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-        progress(f"{e}; running the deck again with {FALLBACK[0]} at a {FALLBACK[1]}s step")
-        kw = dict(kw, tag=kw.get("tag", "loop") + "_fallback", options=FALLBACK[0], maxstep=FALLBACK[1])
-        raw, cpu = whole_deck(run, state, plan, n, **kw)
-        return raw, cpu, 1
-
-
 def bench():
     argv = sys.argv[1:]
     pul_en = "--pul-off" not in argv
@@ -669,9 +793,21 @@ def bench():
     state = locked_state(run, n)
     c1 = cpu_children()
     plan = start_plan(run, state, n, pul_en=pul_en)
+    progress("start check: the whole deck to its first reference cycles")
+    plan = start_check(run, state, plan, n, pul_en=pul_en)
     c2 = cpu_children()
-    raw, cpu, fallback = whole_deck_or_fallback(run, state, plan, n, pul_en=pul_en)
+    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE)
     progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
+    progress("measuring the start")
+    fast, offset = measure_start(run, raw, state, plan, n)
+    figure("start_fast_ppm", fast * 1e6, "%.1f")
+    figure("start_fast_err_ppm", (fast - START_FAST) * 1e6, "%.1f")
+    figure("start_offset_ps", offset * 1e12, "%.2f")
+    figure("start_offset_err_ps", (offset - REF_OFFSET) * 1e12, "%.2f")
+    figure("start_lean_fast_ppm", (plan["f_start"] / (n * F_REF) - 1) * 1e6, "%.1f")
+    figure("start_check_fast_ppm", plan["check_fast"] * 1e6, "%.1f")
+    figure("start_check_offset_ps", plan["check_offset"] * 1e12, "%.2f")
+    start_gate(fast, offset)
     progress("measuring")
     period = 1.0 / (n * F_REF)
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
@@ -686,9 +822,7 @@ def bench():
     figure("pul_en", int(pul_en), "%d")
     figure("vctl_lock_v", state["vctl"], "%.4f")
     figure("kv_ghz_per_v", state["kv"] / 1e9, "%.3f")
-    figure("target_reached", int(state["reached"]), "%d")
     figure("vctl_start_v", plan["vctl"], "%.4f")
-    figure("start_fast_ppm", (plan["f_start"] / (n * F_REF) - 1) * 1e6, "%.0f")
     figure("ref_hold_delay_ps", plan["d_hold"] * 1e12, "%.1f")
     if state["source"] == "model search":
         figure("vctl_lo_v", state["w_lo"], "%.3f")
@@ -711,7 +845,6 @@ def bench():
     figure("spur_half_dbc", tie["spur_half_dbc"], "%.2f")
     figure("power_mw", -p * run.vdd * 1e3, "%.3f")
     figure("fll_pulses", len(ups) + len(dns), "%d")
-    figure("integration_fallback", fallback, "%d")
     figure("deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     figure("runtime_s", run.runtime(), "%.0f")
 

@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""Short tests of the loop and agree benches' gates (design review H1, H2, H3) on synthetic inputs
+(tests/cases/gates), with no long simulation: the start check, a deck that stops, a ring that cannot reach.
+Scratch files go to a fresh folder under /tmp/gates-tests/. Ends with "N passed, M failed"; exits 1 on a
+failure."""
+import contextlib
+import io
+import os
+import shutil
+import sys
+import tempfile
+import traceback
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+CASES = os.path.join(ROOT, "tests", "cases", "gates")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import agree  # noqa: E402
+import loop  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+os.makedirs("/tmp/gates-tests", exist_ok=True)
+WORK = tempfile.mkdtemp(dir="/tmp/gates-tests")
+N = 20
+F_G = N * loop.F_REF
+VDD = 0.7
+TABLE_VMID = 0.4345401            # vmid of the committed tt lean tables
+KV = 2e9                          # Hz/V of the synthetic ring
+
+
+class Sentinel(Exception):
+    """Raised by a stand-in to show that the bench went on past the point under test."""
+
+
+@contextlib.contextmanager
+def patched(obj, **kw):
+    old = {k: getattr(obj, k) for k in kw}
+    for k, v in kw.items():
+        setattr(obj, k, v)
+    try:
+        yield
+    finally:
+        for k, v in old.items():
+            setattr(obj, k, v)
+
+
+def quiet(fn, *a, **kw):
+    """fn's result with its stdout and stderr kept; returns (result, stdout text)."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        r = fn(*a, **kw)
+    return r, out.getvalue()
+
+
+def raises(fn, *a, match="", **kw):
+    """The BenchError fn raises, checked to contain `match`; a return or another exception fails."""
+    try:
+        quiet(fn, *a, **kw)
+    except BenchError as e:
+        if match not in str(e):
+            raise AssertionError(f"BenchError without {match!r}: {e}")
+        return str(e)
+    raise AssertionError(f"{fn.__name__} raised no BenchError")
+
+
+def close(a, b, tol, what):
+    if not abs(a - b) <= tol:
+        raise AssertionError(f"{what}: {a:.9g}, expected {b:.9g} within {tol:.3g}")
+
+
+# ---------------------------------------------------------------- synthetic whole-deck start (raw file)
+def write_raw(path, names, data):
+    """An ngspice binary raw file of one transient plot (doubles, point-major)."""
+    n = len(data[0])
+    head = ("Title: gates test\nDate: Thu Jan  1 00:00:00  1970\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {n}\nVariables:\n"
+            + "".join(f"\t{i}\t{nm}\t{'time' if i == 0 else 'voltage'}\n" for i, nm in enumerate(names))
+            + "Binary:\n")
+    with open(path, "wb") as f:
+        f.write(head.encode())
+        f.write(np.ascontiguousarray(np.array(data).T, dtype="<f8").tobytes())
+
+
+def synthetic_start(path, fast, offset, bump=0.0, t_stop=12e-9, dt=0.5e-12):
+    """The whole deck's first 12 ns as measure_start reads them: a ring running `fast` above N f_ref at the
+    start's vctl (v_s), plus K_v (vctl - v_s) where vctl carries a bump of `bump` volts over 4-6 ns; the
+    sampled difference pi - ni rising through zero a fixed phase after the output's rising edge; the hold
+    gate ckb falling `offset` after the rising crossing nearest 3 ns, then every reference cycle. Returns
+    (state, plan) as the bench would give them."""
+    v_s = 0.35
+    t = np.arange(0.0, t_stop + dt / 2, dt)
+    v = v_s + bump * np.clip(np.minimum((t - 4e-9) / 0.2e-9, (6e-9 - t) / 0.2e-9), 0.0, 1.0)
+    integ = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1] - 2 * v_s) * np.diff(t))])
+    phi = F_G * (1 + fast) * t + KV * integ + 0.1          # cycles
+    clk = VDD / 2 + 0.3 * np.sin(2 * np.pi * phi)
+    d = 0.6 * np.sin(2 * np.pi * (phi - 0.3))
+    z = loop.crossings(t, d, "rise")
+    z0 = z[np.argmin(abs(z - 3e-9))]
+    holds = z0 + offset + loop.T_REF * np.arange(-1, 4)
+    ckb = np.full_like(t, VDD)
+    for h in holds:                                         # 5 ps edges, low for 2 ns from each hold edge
+        ckb = np.minimum(ckb, np.clip(VDD * (0.5 - np.minimum(t - h, h + 2e-9 - t) / 5e-12), 0, VDD))
+    write_raw(path, ["time", "v(clk_out)", "v(vctl)", "v(x1.xdet.xs.pi)", "v(x1.xdet.xs.ni)",
+                     "v(x1.xdet.xs.ckb)"], [t, clk, v, VDD / 2 + d / 2, VDD / 2 - d / 2, ckb])
+    return dict(kv=KV), dict(vctl=v_s, sign_pn=1, t_hold0=z0 + loop.REF_OFFSET)
+
+
+class FakeRun:
+    """What the start functions use of a Run: vdd, blumeas and edges on real raw files."""
+    vdd = VDD
+    blumeas = spice.Run.blumeas
+    edges = spice.Run.edges
+
+
+# ---------------------------------------------------------------- H1: the start
+def test_measure_start_known():
+    state, plan = synthetic_start(os.path.join(WORK, "s1.raw"), 5.0e-4, 25e-12, bump=2e-3)
+    fast, off = loop.measure_start(FakeRun(), os.path.join(WORK, "s1.raw"), state, plan, N)
+    close(fast, 5.0e-4, 2e-6, "fast, vctl bump taken out")
+    close(off, 25e-12, 0.05e-12, "offset")
+    state, plan = synthetic_start(os.path.join(WORK, "s2.raw"), -1.5e-4, -40e-12)
+    fast, off = loop.measure_start(FakeRun(), os.path.join(WORK, "s2.raw"), state, plan, N)
+    close(fast, -1.5e-4, 2e-6, "slow ring")
+    close(off, -40e-12, 0.05e-12, "hold edge before the crossing")
+
+
+def test_measure_start_garbled():
+    state, plan = synthetic_start(os.path.join(WORK, "s3.raw"), 5e-4, 25e-12)
+    raises(loop.measure_start, FakeRun(), os.path.join(WORK, "s3.raw"), state, dict(plan, t_hold0=30e-9), N,
+           match="no hold edge")
+    raises(loop.measure_start, FakeRun(), os.path.join(WORK, "missing.raw"), state, plan, N)
+    raises(loop.start_fast, [1e-9, 2e-9], [0, 1e-9], [0.3, 0.3], 0.3, 1.0, 2e-10, match="output edges")
+
+
+def test_start_gate():
+    quiet(loop.start_gate, 5.4e-4, 26e-12)
+    quiet(loop.start_gate, 4.1e-4, 23e-12)
+    raises(loop.start_gate, 3.0e-4, 25e-12, match="fast")
+    raises(loop.start_gate, 7.0e-4, 25e-12, match="fast")
+    raises(loop.start_gate, 5.0e-4, 30e-12, match="offset")
+    raises(loop.start_gate, 5.0e-4, 20e-12, match="offset")
+    raises(loop.start_gate, float("nan"), 25e-12, match="fast")
+
+
+def bench_with(raw=None, deck_error=None, tag="b"):
+    """bench loop's bench() with its state, plan and check stood in for, the whole deck giving `raw` or
+    raising `deck_error`; returns the whole deck's calls and the BenchError's message (or None)."""
+    calls = []
+
+    def deck(run, state, plan, n, **kw):
+        calls.append(kw)
+        if deck_error:
+            raise BenchError(deck_error)
+        return raw, 1.0
+
+    state, plan = synthetic_start(os.path.join(WORK, "ok.raw"), 5e-4, 25e-12)
+    state.update(band=10, pw=3, vctl=0.35, source="model", f=F_G)
+    plan.update(f_start=F_G * 1.0005, d_hold=30e-12, check_fast=4e-4, check_offset=20e-12)
+    argv = sys.argv
+    sys.argv = ["loop.py", "--corner", "tt", "--dir", os.path.join(WORK, f"bench_{tag}")]
+    try:
+        with patched(loop, locked_state=lambda run, n: state, start_plan=lambda run, st, n, pul_en: plan,
+                     start_check=lambda run, st, p, n, pul_en: p, whole_deck=deck):
+            try:
+                quiet(loop.bench)
+                return calls, None
+            except BenchError as e:
+                return calls, str(e)
+    finally:
+        sys.argv = argv
+
+
+def test_bench_start_gate():
+    synthetic_start(os.path.join(WORK, "slow.raw"), 3.0e-4, 25e-12)
+    calls, err = bench_with(raw=os.path.join(WORK, "slow.raw"), tag="slow")
+    if not err or "misses its aim" not in err:
+        raise AssertionError(f"a start 3e-4 fast passed the bench's gate ({err})")
+    synthetic_start(os.path.join(WORK, "late.raw"), 5.0e-4, 31e-12)
+    calls, err = bench_with(raw=os.path.join(WORK, "late.raw"), tag="late")
+    if not err or "offset" not in err:
+        raise AssertionError(f"a start 31 ps off passed the bench's gate ({err})")
+    # on its aim the start passes; the synthetic raw then lacks the loop's own vectors
+    calls, err = bench_with(raw=os.path.join(WORK, "ok.raw"), tag="ok")
+    if err and "misses its aim" in err:
+        raise AssertionError(f"a start on its aim failed: {err}")
+
+
+class LeanRun:
+    """A Run stand-in for start_plan: ring crossings every ring period."""
+    vdd = VDD
+
+    def __init__(self, f):
+        self.f = f
+
+    def edges(self, raw, vec, level, sense, *t):
+        return list(0.2e-9 + np.arange(40) / self.f)
+
+
+def test_start_plan_gate():
+    target = F_G * (1 + loop.START_FAST)
+    st = dict(band=10, pw=3, vctl=0.35, vz=0.35, f=F_G, kv=5e9)
+    for miss, fails in ((3e-4, True), (-2e-4, True), (5e-5, False)):
+        f = target * (1 + miss)
+        with patched(loop, driver_delays=lambda run, pw, v: (20e-12, 30e-12, 10e-12, 1),
+                     ring_snapshot=lambda run, b, v, n, tag, start=None: ({"rp1": 0.3}, f, "settled"),
+                     phase_run=lambda run, b, v, n, tag, snap: ("raw", [6e-9, 10e-9], f)):
+            if fails:
+                raises(loop.start_plan, LeanRun(f), st, N, match="lean phase run")
+            else:
+                quiet(loop.start_plan, LeanRun(f), st, N)
+
+
+def agree_with(f_res, deck_error=None):
+    calls = []
+
+    def deck(run, st, plan, n, **kw):
+        calls.append(kw)
+        if deck_error:
+            raise BenchError(deck_error)
+        raise Sentinel()
+
+    plan = dict(f_start=F_G)
+    with patched(loop, start_plan=lambda *a, **k: plan, whole_deck=deck), \
+            patched(agree, settle_start=lambda run, st, p, n, blk, tag="": (p, f_res, 0.01)):
+        try:
+            quiet(agree.transistor_step, None, {}, N, {})
+        except Sentinel:
+            return calls, None
+        except BenchError as e:
+            return calls, str(e)
+    return calls, None
+
+
+def test_agree_start_gate():
+    calls, err = agree_with(5e-5)
+    if not err or "agree start check" not in err or calls:
+        raise AssertionError(f"a start 5e-5 off N f_ref passed agree's gate ({err}, deck calls {len(calls)})")
+    calls, err = agree_with(-3e-5)
+    if not err or calls:
+        raise AssertionError("a start -3e-5 off passed agree's gate")
+    calls, err = agree_with(5e-6)
+    if err or len(calls) != 1:
+        raise AssertionError(f"a start 5e-6 off did not reach the deck ({err})")
+
+
+# ---------------------------------------------------------------- H2: a deck that stops
+def scratch_run(tag):
+    return spice.Run("gates", ["--corner", "tt", "--dir", os.path.join(WORK, tag)])
+
+
+def test_ngspice_stops():
+    run = scratch_run("stops")
+    deck = run.path("stops.sp")
+    shutil.copy(os.path.join(CASES, "stops.sp"), deck)
+    raises(run.ngspice, deck, 5e-9, match="timestep too small")
+
+
+def test_ngspice_short():
+    run = scratch_run("short")
+    deck = run.path("short.sp")
+    shutil.copy(os.path.join(CASES, "short.sp"), deck)
+    quiet(run.ngspice, deck, 5e-9)
+    raises(run.ngspice, deck, 10e-9, match="short of")
+
+
+def test_whole_deck_no_rerun():
+    run = scratch_run("wd")
+    calls = []
+
+    def stopped(deck, t_stop=None):
+        calls.append(deck)
+        raise BenchError(f"ngspice failed on {deck} (exit 1): doAnalyses: TRAN:  Timestep too small")
+
+    run.ngspice = stopped
+    state = dict(band=10, pw=3)
+    plan = dict(t_pfdrel=5e-9, t_src=1e-9, ring_ic=".ic v(x1.rp1)=0.3\n", vctl=0.35, vz=0.35)
+    raises(loop.whole_deck, run, state, plan, N, match="Timestep too small")
+    if len(calls) != 1:
+        raise AssertionError(f"the stopped deck ran {len(calls)} times")
+
+
+def test_bench_deck_stops():
+    calls, err = bench_with(deck_error="doAnalyses: TRAN:  Timestep too small", tag="stops")
+    if not err or "Timestep too small" not in err or len(calls) != 1:
+        raise AssertionError(f"bench loop after a stopped deck: {err}, {len(calls)} deck runs")
+    calls, err = agree_with(0.0, deck_error="the transient stopped at 9e-08 s, short of 1.555e-07 s")
+    if not err or "short of" not in err or len(calls) != 1:
+        raise AssertionError(f"bench agree after a stopped deck: {err}, {len(calls)} deck runs")
+
+
+# ---------------------------------------------------------------- H3: a ring that cannot reach
+def slow_ring():
+    with open(os.path.join(CASES, "ring_slow.csv")) as f:
+        next(f)
+        return {int(b): float(v) for b, v in (line.strip().split(",") for line in f if line.strip())}
+
+
+def lean_tables(tag):
+    d = os.path.join(WORK, tag)
+    os.makedirs(d, exist_ok=True)
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "model", "lean", "tt", "blocks.csv"), d)
+    return d
+
+
+def test_search_unreachable_model():
+    # the real model's search on a lean table every band of which runs under N f_ref at vmid: either the
+    # flag or the bench's own secant in the band it ends on must fail the bench
+    ring = slow_ring()
+    d = lean_tables("slow")
+    try:
+        figs, _ = quiet(loop.search_codes, d, N, {7: ring[7]}, TABLE_VMID, lambda b: ring[b])[0]
+    except BenchError as e:
+        if "calibration-failure flag" not in str(e):
+            raise
+        return
+    band = int(figs["search_band"])
+    run = LeanRun(1.0)
+    with patched(loop, ring_freq=lambda r, b, v, tag: ring[b] + KV * (v - TABLE_VMID)):
+        b, v, f, _ = quiet(loop.choose_band, run, band, F_G, TABLE_VMID, ring[band])[0]
+    raises(loop.reach_gate, b, v, f, F_G, 0.165, 0.445, {band: ring[band]}, match="not")
+
+
+def test_search_flag():
+    d = lean_tables("flag")
+    exe = os.path.join(CASES, "fake_blumodel")
+    os.environ["FAKE_SEARCH"] = os.path.join(CASES, "search_calfail.txt")
+    with patched(loop, BLUMODEL=exe):
+        raises(loop.search_codes, d, N, {7: 4.2e9}, TABLE_VMID, lambda b: 5e9, match="search_cal_fail = 1")
+        os.environ["FAKE_SEARCH"] = os.path.join(CASES, "search_band15.txt")
+        figs, _ = quiet(loop.search_codes, d, N, {7: 4.2e9}, TABLE_VMID, lambda b: 5e9)[0]
+    if int(figs["search_band"]) != 15 or figs["search_cal_fail"] != 0:
+        raise AssertionError(f"the stand-in's figures were misread: {figs}")
+
+
+def test_reach_gate():
+    f_vmid = {7: 4.2e9, 10: 5.27e9}
+    quiet(loop.reach_gate, 10, 0.376, F_G * (1 + 1e-4), F_G, 0.165, 0.445, f_vmid)
+    raises(loop.reach_gate, 10, 0.376, F_G * (1 + 3e-4), F_G, 0.165, 0.445, f_vmid, match="not")
+    raises(loop.reach_gate, 10, 0.450, F_G, F_G, 0.165, 0.445, f_vmid, match="control window")
+    raises(loop.reach_gate, 10, 0.160, F_G, F_G, 0.165, 0.445, f_vmid, match="control window")
+    e = raises(loop.reach_gate, 15, 0.445, 4.6e9, F_G, 0.165, 0.445, {15: 4.3e9})
+    if "no band measured reaches" not in e:
+        raise AssertionError(f"band 15 short of the target is not named an end band: {e}")
+
+
+def test_lean_search_unreachable():
+    # lean_search_state with its decks stood in for: the stand-in model ends on band 15 with no flag (as a
+    # logic that flags only an end band that cannot hold lock may), the ring's table cannot reach 5 GHz
+    import characterise as ch
+    import window
+    ring = slow_ring()
+    run = scratch_run("lss")
+    os.environ["FAKE_SEARCH"] = os.path.join(CASES, "search_band15.txt")
+    stand = dict(pump_table=lambda r, t: (np.linspace(0, VDD, 5), [], TABLE_VMID, None, 944.0, None),
+                 filter_values=lambda r: (12.5e3, 5.5e-12, 1.1e-13, None),
+                 detector_prerun=lambda r, b, v, f: {"theta0": 1.0},
+                 divider_figures=lambda r, b, v, pre, th: {"div_first_edges": 29, "div_first_extra_s": 5.6e-11,
+                                                             "div_delay_s": 5.6e-11},
+                 write_blocks=lambda d, kv: None)
+    with patched(ch, **stand), patched(window, window_from=lambda v, c: (0.165, 0.445)), \
+            patched(loop, BLUMODEL=os.path.join(CASES, "fake_blumodel"),
+                    ring_freq=lambda r, b, v, tag: ring[b] + KV * (v - TABLE_VMID)):
+        raises(loop.lean_search_state, run, N, match="no band measured reaches")
+        # the same with a ring that reaches: the stand-ins are sound
+        with patched(loop, ring_freq=lambda r, b, v, tag: ring[b] + 1.25e9 + KV * (v - TABLE_VMID)):
+            st, _ = quiet(loop.lean_search_state, run, N)
+        if not (0.165 <= st["vctl"] <= 0.445 and abs(st["f"] / F_G - 1) < loop.REACH_TOL):
+            raise AssertionError(f"the reachable ring gave {st['f']:.4g} Hz at {st['vctl']:.3f} V")
+
+
+TESTS = [
+    ("H1 start measured on a synthetic deck: 5e-4 fast with a vctl bump, 25 ps; slow, hold before",
+     test_measure_start_known),
+    ("H1 start measurement: missing hold edge, missing raw, too few edges fail", test_measure_start_garbled),
+    ("H1 start gate: inside passes, outside either side fails, nan fails", test_start_gate),
+    ("H1 bench loop fails on a whole-deck start 3e-4 fast or 31 ps off", test_bench_start_gate),
+    ("H1 start_plan fails when the lean run misses after its correction", test_start_plan_gate),
+    ("H1 agree fails on a start check outside 2e-5, before its deck", test_agree_start_gate),
+    ("H2 a deck with timestep too small fails Run.ngspice", test_ngspice_stops),
+    ("H2 a deck that ends short of tstop fails Run.ngspice", test_ngspice_short),
+    ("H2 whole_deck runs a stopped deck once and fails", test_whole_deck_no_rerun),
+    ("H2 bench loop and agree fail on a stopped deck, no rerun", test_bench_deck_stops),
+    ("H3 the model's search on a ring that cannot reach fails the bench", test_search_unreachable_model),
+    ("H3 search_cal_fail = 1 as blumodel prints it fails the bench", test_search_flag),
+    ("H3 reach gate: off target or outside the window fails", test_reach_gate),
+    ("H3 lean_search_state fails on an unreachable ring with no flag", test_lean_search_unreachable),
+]
+
+
+def main():
+    passed = failed = 0
+    for name, fn in TESTS:
+        try:
+            fn()
+            print(f"PASS {name}")
+            passed += 1
+        except Exception as e:  # noqa: BLE001  (any failure of a case is a listed miss)
+            print(f"FAIL {name}: {e}")
+            traceback.print_exc(limit=3, file=sys.stdout)
+            failed += 1
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
