@@ -21,10 +21,17 @@ blocks: meas
 vco: meas
 	$(SIM) vco --corner $(CORNER)
 
-# The main job: the whole transistor loop at the corner (typical by default). It prints each stage as it
-# starts and the deck's simulated time while it runs.
+# The main job: the whole transistor loop at the corner (typical by default). signoff sim writes the
+# bench's output to its log and shows it when the bench ends (about 25 minutes): benches/follow.py shows
+# that log (each stage, the deck's simulated time) while it runs, then signoff's own output follows.
+# The exit status is signoff's.
+LOOP_OUT ?= build/signoff/blusampler.sim.loop.$(CORNER)
 loop: meas model-bin
-	$(SIM) loop --corner $(CORNER)
+	rm -rf $(LOOP_OUT) $(LOOP_OUT).txt
+	mkdir -p $(dir $(LOOP_OUT))
+	$(SIM) loop --corner $(CORNER) --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & pid=$$!; \
+	$(PYTHON) benches/follow.py $(LOOP_OUT)/spec/loop/$(CORNER)/command.log $$pid; \
+	wait $$pid; st=$$?; echo "== signoff sim loop --corner $(CORNER) (exit $$st)"; cat $(LOOP_OUT).txt; exit $$st
 
 model-bin:
 	$(MAKE) -C model
@@ -78,10 +85,11 @@ plots: meas
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers: the measurement tool, then the model.
+# Short tests with known answers: the measurement tool, the model, then the benches' gates (review H1-H3).
 test: meas
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	$(PYTHON) benches/tests/run_tests.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin
