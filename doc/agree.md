@@ -32,7 +32,9 @@ deck's time axis). N is 20 at tt and ss, 16 at ff.
   excursions give through K_v is a straight line whose slope is the ring's residual frequency, and the
   detector's charge at the hold edges (Cp vctl + Cz vz across each edge) over K_d is the phase off the
   deck's own lock point. vctl and vz move by the residual over K_v, the reference's edges by the phase.
-  The last check's residuals are printed as agree_start_ppm and agree_start_phase_rad.
+  The last check's residuals are printed as agree_start_ppm and agree_start_phase_rad; a residual
+  frequency outside 2e-5 fails the bench before the deck runs, as does a lean phase run still outside 2e-5
+  after its three corrections (review H1). A deck that stops fails the bench (H2).
 - The check runs and the deck add `rshunt=1e12` to bench loop's options: without it the deck's operating
   point failed at tt (nodes with no DC path); 1e12 Ohm on the deck's nodes is a time constant of 0.1 ms
   or more.

@@ -88,7 +88,8 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   more on enb, trtol 1, vntol 1e-5, abstol 1e-10 (all stopped at the same time); Gear ran but its edges
   drifted 8 ps from the 1 ps trapezoidal run over 20 ns. Fix: the trapezoidal method with chgtol 1e-17 C
   (1e-16 C still stopped at ff at 20.7 ns), a 2 ps maximum step (doc/stepcheck.md); where a run still
-  stops, the bench reruns it with Gear and prints integration_fallback = 1. The start-up deck ties en and
+  stops, the bench reran it with Gear and printed integration_fallback = 1 (removed since: a deck that
+stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   hold to the supply, as the bias bench does. The 4 ps step still stops and stays recorded as such.
 - **Loop bench at ss: the lean phase run was rejected although it ran to its end.** Cause: the bench read
   "gmin stepping failed" as an error, where ngspice then completed the operating point by source stepping.
@@ -478,3 +479,22 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## Bench gates (design review, H1-H3)
+
+- **Bench loop went on from a start that missed its aim, with a progress line; agree's 2e-5 start was
+  unchecked (H1).** Cause: the start was aimed and checked on the lean phase deck only, and start_fast_ppm
+  was that deck's; the whole deck, whose sampler also holds, runs about 2e-4 slower than the lean deck at
+  tt (agree's first check). Fix: a lean run outside its tolerance after its corrections fails the bench;
+  bench loop runs the whole deck to 12 ns, measures the start as that deck runs it and corrects it once,
+  then measures the long deck's own start (start_fast_ppm, start_offset_ps) and fails outside 5e-4 +- 1e-4
+  or 25 +- 2.5 ps; agree fails when its last check is outside 2e-5.
+- **A deck that stopped with "timestep too small" was run again with Gear and its figures signed (H2).**
+  Cause: the fallback of the first transistor loop (above), kept in loop and agree. Fix: removed; a deck
+  that stops, ends short or logs an error fails its bench.
+- **Bench loop could run on, and meet its rows, from a search that set the calibration-failure flag or a
+  band that does not reach N f_ref (H3).** Cause: choose_band returned the nearest frequency with
+  reached = False and the bench printed target_reached 0. Fix: search_cal_fail = 1 as blumodel prints it
+  fails the bench, and so does the search's band when the bench's own secant on the lean ring does not
+  reach N f_ref within 2e-4 at a vctl inside the control window.
+

@@ -2,7 +2,10 @@
 
 Bench loop (benches/loop.py, `make loop CORNER=...`) runs the whole transistor PLL from a start off lock in
 phase and frequency; bench agree's transistor part (benches/agree.py) runs the same deck started locked and
-steps the reference. Both print progress to stderr and figures as `name = value` on stdout.
+steps the reference. Both print progress to stderr and figures as `name = value` on stdout. `make loop`
+runs bench loop through `signoff sim` into build/signoff/blusampler.sim.loop.CORNER, shows the bench's log
+(spec/loop/CORNER/command.log there) while it runs, each stage and the deck's simulated time every 30 s
+(benches/follow.py), then signoff's own output; the recipe exits with signoff's status.
 
 ## How bench loop starts
 
@@ -13,7 +16,23 @@ steps the reference. Both print progress to stderr and figures as `name = value`
 | ring snapshot | at the start's band and vctl (next row), a lean deck (the ring with its real tap loads: sampler, divider held in reset, buffer, spine; ref low) runs 12 ns from the taps' kick; settled when the mean period of 4-8 and 8-12 ns agree within 3e-6 and p1's swing within 1 mV (else it runs on from its end, three decks at most); every net of the ring's instance (six taps, tail, V-to-I nodes, the 24 band plates) at its last time point | 12 ns (24 ns at ss) |
 | start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (the same lean deck, the divider released at 1 ns) from the snapshot checks the frequency over 3-11 ns and corrects once, with a new snapshot from the last one, if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
 | start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go, so that r2 first rises at the meeting edge | - |
-| whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns | 150.5 ns (152 ns in the runs below) |
+| start check | the whole deck to 12 ns from that start: the ring's frequency over 1.5-11.5 ns from the output's rising edges less what vctl's excursions give through K_v (e = -(K_v/f) int (vctl - v_s) dt - x t + c), the offset as the sampler's hold edge (ckb falling through vdd/2) less the ring's locking crossing of pi - ni nearest it, at the start's first reference edge after 1.5 ns; vctl and the junction move by the frequency's miss over K_v, the reference's edges and pfd_rst's release by the offset's miss | 12 ns |
+| whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns; its own start measured as in the check | 150.5 ns (152 ns in the runs below) |
+
+Gates (design review H1-H3), each a failure of the bench (a message, non-zero exit), never a progress line:
+
+| gate | fails when |
+|---|---|
+| search flag | `blumodel --search N` prints search_cal_fail = 1 |
+| reach | the search's band does not give N f_ref within 2e-4 by secant on the lean ring at a vctl inside the control window (vctl_lo_v..vctl_hi_v); the message names it an end band (no band reaches) where it is band 15 short or band 0 over |
+| lean start | the lean phase run outside 5e-4 +- 1e-4 after its correction |
+| start | the whole deck's own start: start_fast_ppm outside 500 +- 100, or start_offset_ps outside 25 +- 2.5 |
+| deck | any deck stops, ends short of its end or logs an error; there is no rerun with another method |
+
+The start figures: start_fast_ppm and start_offset_ps (the whole deck's), start_fast_err_ppm and
+start_offset_err_ps (less the aims, 500 ppm and 25 ps), start_lean_fast_ppm (the lean phase run's, what
+start_fast_ppm was before), start_check_fast_ppm and start_check_offset_ps (the check run's, before its
+correction). They are printed before the start gate, so a failed start still shows them.
 
 The whole deck starts from the ring snapshot as `.ic` lines (benches/loop.py, ring_ic), without `uic`:
 ngspice solves the operating point with the ring's 34 nets held at the snapshot and releases them at
@@ -32,7 +51,7 @@ snapshot deck ran on to 24 ns. The start (reference driver, snapshots, phase run
 CPU at ss and 182 s at ff, the whole deck 1354 and 1397 s.
 
 The figures: tie_pp_ps, spur_dbc, spur_half_dbc (meas/blumeas tie), power_mw (the loop's own supply; the
-spine and the reference driver have theirs), with the state, the start (start_fast_ppm), FLL pulses in the
+spine and the reference driver have theirs), with the state, the start (above), FLL pulses in the
 window, deck_cpu_s_per_ns and runtime_s. `--pul-off` (by hand) holds pul_en low: the sub-sampling loop open.
 
 ## How bench loop finds its codes
@@ -54,7 +73,8 @@ and runs `model/blumodel --tables search_tables --search N` (model/README.md) un
 
 The bench prints band and pw, the steps (search_band_stepK, search_count_stepK), search_cal_fail, vmid_v,
 band_vmid_ghz, the divider's figures, search_cpu_s (ngspice CPU from the pump sweep to the model's last
-run) and search_model_s. A search that ends in cal_fail still runs the deck on its band (target_reached 0).
+run) and search_model_s. A search that ends in cal_fail, or a band that does not reach N f_ref inside the
+control window, fails the bench (gates above); target_reached and integration_fallback are gone.
 
 Runs of 2026-12-21 (00:03-00:44 UTC, three corners side by side, on commit 895e3f0 with this search):
 `signoff sim signoff/blusampler.toml loop --corner C` (at ss and ff with `--out
@@ -80,7 +100,7 @@ the old lean ring search (pre-run 23-30 s and divider deck 55-79 s; the old one'
 ## How bench agree's transistor part starts
 
 As bench loop, with no offset: the ring within 2e-5 of N f_ref in the lean phase run (up to three
-corrections), the hold edges on the locking crossing, the reference's edges 10 ps later from 5 ns, 155.5 ns
+corrections, else the bench fails; its own whole-deck checks then fail it outside 2e-5, doc/agree.md), the hold edges on the locking crossing, the reference's edges 10 ps later from 5 ns, 155.5 ns
 in all. e(t) is each output rising edge's time less its place on the grid of period 1/(N f_ref), relative
 to its mean over the 4 ns before the step (positive: the output late). `agree(run, tables, state, n)` takes
 the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`blumodel --step N --step-ps
