@@ -71,6 +71,10 @@ MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
 # the bench: there is no rerun with another method.
 OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
+# The whole deck's operating point fails (gmin and source stepping) for some vctl: MOS capacitors' inner
+# nodes and the divide-by-2's dynamic nodes have no DC path. 1e12 Ohm from every node to ground gives them
+# one; on the deck's 0.1-5 pF nodes that is 0.1 ms or more, far beyond its 150 ns.
+WHOLE_OPTIONS = OPTIONS + " rshunt=1e12"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid
@@ -764,7 +768,7 @@ def run_with_progress(run, deck, t_stop, what, every=30.0):
 
 
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
-               options=OPTIONS, maxstep=MAXSTEP, extra_save=""):
+               options=WHOLE_OPTIONS, maxstep=MAXSTEP, extra_save=""):
     """The whole transistor deck from the plan's start; returns (raw, cpu seconds)."""
     body = SPINE + f"""
 .include {TAPLOAD}

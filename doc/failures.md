@@ -497,4 +497,11 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   reached = False and the bench printed target_reached 0. Fix: search_cal_fail = 1 as blumodel prints it
   fails the bench, and so does the search's band when the bench's own secant on the lean ring does not
   reach N f_ref within 2e-4 at a vctl inside the control window.
+- **Bench loop's new start check at tt with the pulser disabled (2026-12-21) stopped at the operating
+  point: gmin and source stepping failed, "Transient op failed, timestep too small".** Cause: the whole
+  deck's MOS capacitors' inner nodes and the divide-by-2's dynamic nodes have no DC path, so the operating
+  point fails for some vctl (here 0.3747 V after the lean run's correction); the long deck from the same
+  start would have stopped alike, and bench agree met the same at tt before. Fix: the whole deck of loop
+  and agree runs with `rshunt=1e12` (WHOLE_OPTIONS); the same deck then completed its operating point by
+  source stepping.
 
