@@ -72,9 +72,10 @@ MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md
 # the bench: there is no rerun with another method.
 OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
 # The whole deck's operating point fails (gmin and source stepping) for some vctl: MOS capacitors' inner
-# nodes and the divide-by-2's dynamic nodes have no DC path. 1e12 Ohm from every node to ground gives them
-# one; on the deck's 0.1-5 pF nodes that is 0.1 ms or more, far beyond its 150 ns.
-WHOLE_OPTIONS = OPTIONS + " rshunt=1e12"
+# nodes and the divide-by-2's dynamic nodes have no DC path. 1e11 Ohm from every node to ground gives them
+# one (1e12, agree's, still failed at tt for one vctl); on the sampler's 3.5 fF hold nodes that is 0.35 ms,
+# a droop of 2 uV over a 2 ns hold, and 4 pA into the filter's 5.6 pF.
+WHOLE_OPTIONS = OPTIONS + " rshunt=1e11"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid

@@ -501,7 +501,9 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   point: gmin and source stepping failed, "Transient op failed, timestep too small".** Cause: the whole
   deck's MOS capacitors' inner nodes and the divide-by-2's dynamic nodes have no DC path, so the operating
   point fails for some vctl (here 0.3747 V after the lean run's correction); the long deck from the same
-  start would have stopped alike, and bench agree met the same at tt before. Fix: the whole deck of loop
-  and agree runs with `rshunt=1e12` (WHOLE_OPTIONS); the same deck then completed its operating point by
-  source stepping.
+  start would have stopped alike, and bench agree met the same at tt before. Tried: `rshunt=1e12`, agree's:
+  the check deck then completed its operating point by source stepping, but the long deck, 0.24 mV higher
+  after the check's correction, failed it again. Fix: bench loop's whole deck runs with `rshunt=1e11`
+  (WHOLE_OPTIONS; the failed deck's operating point then completed by dynamic gmin stepping): 2 uV of droop
+  on the sampler's hold nodes over a hold, 4 pA into the filter.
 
