@@ -71,11 +71,6 @@ MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
 # the bench: there is no rerun with another method.
 OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
-# The whole deck's operating point fails (gmin and source stepping) for some vctl: MOS capacitors' inner
-# nodes and the divide-by-2's dynamic nodes have no DC path. 1e11 Ohm from every node to ground gives them
-# one (1e12, agree's, still failed at tt for one vctl); on the sampler's 3.5 fF hold nodes that is 0.35 ms,
-# a droop of 2 uV over a 2 ns hold, and 4 pA into the filter's 5.6 pF.
-WHOLE_OPTIONS = OPTIONS + " rshunt=1e11"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid
@@ -768,8 +763,18 @@ def run_with_progress(run, deck, t_stop, what, every=30.0):
     return raw, (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
 
 
+def op_hold(state):
+    """The .ic lines of the whole deck's nodes with no DC path, held only while the operating point is
+    solved: the reference divide-by-2 in reset (pfd_rst is high at t = 0) and the pulser's delay-trim nodes
+    of the code bits that are off. Without them the operating point failed (gmin and source stepping) for
+    some vctl, a fraction of a mV apart, at tt (doc/failures.md)."""
+    r2 = R2_IC.replace("v(xr2.", "v(x1.xr2.").replace("v(r2)", "v(x1.r2)").replace("v(r2b)", "v(x1.r2b)")
+    ks = " ".join(f"v(x1.xdet.xp.k{i})=0" for i in range(3) if not (state["pw"] >> i) & 1)
+    return r2 + (f".ic {ks}\n" if ks else "")
+
+
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
-               options=WHOLE_OPTIONS, maxstep=MAXSTEP, extra_save=""):
+               options=OPTIONS, maxstep=MAXSTEP, extra_save=""):
     """The whole transistor deck from the plan's start; returns (raw, cpu seconds)."""
     body = SPINE + f"""
 .include {TAPLOAD}
@@ -779,7 +784,7 @@ X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd
 + bias_en div_out aup adn vctl blusampler
 Xsp vddl 0 clk_out spine
 {plan['ring_ic']}.ic v(vctl)={plan['vctl']:.6f} v({junction_node(run)})={plan['vz']:.6f}
-.options {options}
+{op_hold(state)}.options {options}
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
 """

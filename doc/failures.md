@@ -498,12 +498,12 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   fails the bench, and so does the search's band when the bench's own secant on the lean ring does not
   reach N f_ref within 2e-4 at a vctl inside the control window.
 - **Bench loop's new start check at tt with the pulser disabled (2026-12-21) stopped at the operating
-  point: gmin and source stepping failed, "Transient op failed, timestep too small".** Cause: the whole
-  deck's MOS capacitors' inner nodes and the divide-by-2's dynamic nodes have no DC path, so the operating
-  point fails for some vctl (here 0.3747 V after the lean run's correction); the long deck from the same
-  start would have stopped alike, and bench agree met the same at tt before. Tried: `rshunt=1e12`, agree's:
-  the check deck then completed its operating point by source stepping, but the long deck, 0.24 mV higher
-  after the check's correction, failed it again. Fix: bench loop's whole deck runs with `rshunt=1e11`
-  (WHOLE_OPTIONS; the failed deck's operating point then completed by dynamic gmin stepping): 2 uV of droop
-  on the sampler's hold nodes over a hold, 4 pA into the filter.
-
+  point: gmin and source stepping failed, "Transient op failed, timestep too small".** Cause: nodes with
+  no DC path in the whole deck: the reference divide-by-2's dynamic nodes (held in reset, ref high at
+  t = 0) and the pulser's delay-trim node of the code bit that is off (k2 at pw 3); the operating point
+  then fails for some vctl, a fraction of a mV apart (here 0.3747 V after the lean run's correction), and
+  the long deck from the same start would have stopped alike. Tried: `rshunt=1e12` (agree's), then 1e11:
+  each let one deck through and failed the next, 0.24 mV away. Fix: the whole deck holds those nodes at
+  their reset and off states while the operating point is solved (benches/loop.py, op_hold; characterise's
+  R2_IC and PUL_IC did this for the block decks); the failed deck then solved its operating point by
+  dynamic gmin stepping, with or without rshunt.
