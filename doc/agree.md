@@ -37,7 +37,9 @@ deck's time axis). N is 20 at tt and ss, 16 at ff.
   after its three corrections (review H1). A deck that stops fails the bench (H2).
 - The check runs and the deck add `rshunt=1e12` to bench loop's options: without it the deck's operating
   point failed at tt (nodes with no DC path); 1e12 Ohm on the deck's nodes is a time constant of 0.1 ms
-  or more.
+  or more. They also take bench loop's op_hold (the divide-by-2's reset state and the pulser's off trim
+  nodes held while the operating point is solved), since rshunt alone let one loop deck through and failed
+  the next (doc/failures.md).
 - e_tr is taken relative to its mean over the 4 ns before the step (agree_pre_pp_ps: its peak-to-peak
   there).
 - The model's reference edges fall at 0, 4, 8 ns of its own time, the deck's where the start put them

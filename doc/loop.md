@@ -17,7 +17,7 @@ runs bench loop through `signoff sim` into build/signoff/blusampler.sim.loop.COR
 | start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (the same lean deck, the divider released at 1 ns) from the snapshot checks the frequency over 3-11 ns and corrects once, with a new snapshot from the last one, if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
 | start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go, so that r2 first rises at the meeting edge | - |
 | start check | the whole deck to 12 ns from that start: the ring's frequency over 1.5-11.5 ns from the output's rising edges less what vctl's excursions give through K_v (e = -(K_v/f) int (vctl - v_s) dt - x t + c), the offset as the sampler's hold edge (ckb falling through vdd/2) less the ring's locking crossing of pi - ni nearest it, at the start's first reference edge after 1.5 ns; vctl and the junction move by the frequency's miss over K_v, the reference's edges and pfd_rst's release by the offset's miss | 12 ns |
-| whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns; its own start measured as in the check | 150.5 ns (152 ns in the runs below) |
+| whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns; its own start measured as in the check; the divide-by-2's reset state and the pulser's off trim nodes held while its operating point is solved (op_hold) | 150.5 ns (152 ns in the runs below) |
 
 Gates (design review H1-H3), each a failure of the bench (a message, non-zero exit), never a progress line:
 
