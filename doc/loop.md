@@ -127,6 +127,8 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `signoff sim signoff/blusampler.toml loop --corner ss --out build/signoff/blusampler.sim.loop.ss`, 2026-12-21 01:25-01:50 UTC, commit 56b69e1 (the ring's snapshot and the codes from the model's search) | ss, N = 20, band 15, pw 4 | 1.473 | -45.34 | -66.21 | 0.666 | 7.49 | 1486 |
 | `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff/blusampler.sim.loop.ff`, the same | ff, N = 16, band 0, pw 2 | 13.780 | -52.53 | -47.61 | 1.238 | 7.74 | 1453 |
 
+| `python3 benches/loop.py --corner tt --pul-off --dir /tmp/gates-puloff`, 2026-12-21 06:23-06:42 UTC, commit 6492d28 (the start check and gates, pulser disabled) | tt, N = 20, band 10 | 50.731 | -42.48 | -33.82 | 0.949 | 5.18 | 1092 |
+
 The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
 (9.2-11.9 s/ns) and run times are not the deck's own cost.
 
@@ -138,6 +140,16 @@ doc/failures.md). Once the ring held its plates (resistors to vdd, blocks/ring.s
 pulser disabled gives tie_pp_ps 40.3: the row (at most 20 ps) fails, as it must with no phase loop, while
 the pulser-enabled run of the same commit meets it at 4.2 ps. The deck's CPU per simulated ns in these two
 runs (9.06 and 7.68 s/ns) was read on a machine running other simulations beside them.
+
+With the start check and the gates (review H1-H3), the same run on commit 6492d28 (the table's last row)
+fails the row lock_typical as it must, tie_pp_ps 50.7 against 20 ps (tie_rms_ps 14.7, no FLL pulse), and
+passes the start gate: start_fast_ppm 504.9 and start_offset_ps 25.00 on the whole deck. The check run
+shows what the lean start alone gave: the lean phase run read 477 ppm after its correction (within its
+1e-4), but the whole deck from that start ran only 273.2 ppm fast, 2.3e-4 under the aim and outside its
+tolerance, with the offset at 23.98 ps; the check's correction (vctl +0.236 mV, the reference's edges
++0.38 ps) put the long deck at 504.9 ppm and 25.00 ps. Bench loop before this change printed the lean run's
+figure as start_fast_ppm. The start took 225 s of ngspice CPU (lean decks and the 12 ns check), the state
+84 s, the whole deck 780 s.
 
 That run used the blocks as they stood at 13:37 on 2026-12-20: the reworked ring (56 transistors) and a
 48-transistor pulser, both then being reworked; the lean ring gave vctl 0.2932 V and K_v 5.53 GHz/V, the
