@@ -126,7 +126,6 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `signoff sim signoff/blusampler.toml loop --corner tt`, 2026-12-21, the ring's snapshot and the codes from the model's search (lean_search_state) | tt, N = 20, band 10, pw 3 | 1.101 | -50.34 | -62.56 | 0.948 | 6.95 | 1406 |
 | `signoff sim signoff/blusampler.toml loop --corner ss --out build/signoff/blusampler.sim.loop.ss`, 2026-12-21 01:25-01:50 UTC, commit 56b69e1 (the ring's snapshot and the codes from the model's search) | ss, N = 20, band 15, pw 4 | 1.473 | -45.34 | -66.21 | 0.666 | 7.49 | 1486 |
 | `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff/blusampler.sim.loop.ff`, the same | ff, N = 16, band 0, pw 2 | 13.780 | -52.53 | -47.61 | 1.238 | 7.74 | 1453 |
-
 | `python3 benches/loop.py --corner tt --pul-off --dir /tmp/gates-puloff`, 2026-12-21 06:23-06:42 UTC, commit 6492d28 (the start check and gates, pulser disabled) | tt, N = 20, band 10 | 50.731 | -42.48 | -33.82 | 0.949 | 5.18 | 1092 |
 
 The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
