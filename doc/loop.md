@@ -127,6 +127,7 @@ the model's state (`blumodel --state`), runs the deck, reads the model's e(t) (`
 | `signoff sim signoff/blusampler.toml loop --corner ss --out build/signoff/blusampler.sim.loop.ss`, 2026-12-21 01:25-01:50 UTC, commit 56b69e1 (the ring's snapshot and the codes from the model's search) | ss, N = 20, band 15, pw 4 | 1.473 | -45.34 | -66.21 | 0.666 | 7.49 | 1486 |
 | `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff/blusampler.sim.loop.ff`, the same | ff, N = 16, band 0, pw 2 | 13.780 | -52.53 | -47.61 | 1.238 | 7.74 | 1453 |
 | `python3 benches/loop.py --corner tt --pul-off --dir /tmp/gates-puloff`, 2026-12-21 06:23-06:42 UTC, commit 6492d28 (the start check and gates, pulser disabled) | tt, N = 20, band 10 | 50.731 | -42.48 | -33.82 | 0.949 | 5.18 | 1092 |
+| `make loop LOOP_OUT=build/signoff-gates` (`signoff sim signoff/blusampler.toml loop --corner tt --out build/signoff-gates`), 2026-12-21 06:42-06:58 UTC, commit ff2b3b0 (code of 6492d28) | tt, N = 20, band 10, pw 3 | 6.003 | -46.58 | -52.57 | 0.948 | 4.02 | 867 |
 
 The runs in /tmp/ss-lock shared the machine with up to six other simulations, so their CPU per simulated ns
 (9.2-11.9 s/ns) and run times are not the deck's own cost.
@@ -149,6 +150,10 @@ tolerance, with the offset at 23.98 ps; the check's correction (vctl +0.236 mV, 
 +0.38 ps) put the long deck at 504.9 ppm and 25.00 ps. Bench loop before this change printed the lean run's
 figure as start_fast_ppm. The start took 225 s of ngspice CPU (lean decks and the 12 ns check), the state
 84 s, the whole deck 780 s.
+
+With the pulser enabled (the table's row after it, through `make loop`, exit 0) the check read 265.3 ppm
+and 23.98 ps, the long deck started at 505.3 ppm and 25.00 ps, and the loop met the row at 6.0 ps, where
+the runs before this change, whose whole deck started about 2.3e-4 slower than aimed, read 1.1-1.6 ps at tt.
 
 That run used the blocks as they stood at 13:37 on 2026-12-20: the reworked ring (56 transistors) and a
 48-transistor pulser, both then being reworked; the lean ring gave vctl 0.2932 V and K_v 5.53 GHz/V, the
