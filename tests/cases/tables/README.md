@@ -1,14 +1,15 @@
 # Block tables at tt, ss and ff
 
-Generated files: made on 2026-12-21 (06:15-06:35 UTC) from the blocks of commit 05e260e (the pump with
-sram switches) and the characterisation of commit 71eadf4 (the dead-zone ladder on both sides in 0.5 ps
-steps: dz_narrow_dn_s, dz_flag_min_up_s, dz_flag_min_dn_s), by
-`python3 benches/model.py --corner C --tables-only --out DIR --dir RUN` for C = tt, ss, ff (one corner
-after another), then copied here. They feed the logic bench (tb/) and model/trimgen, which writes
-rtl/blu_trim.svh from them; bench model measures its own tables at each corner in every sign-off run.
+Generated files: made on 2026-12-21 (07:08-07:25 UTC) from the blocks of commit 763ffd9 (vmid near the
+control window's middle) and its characterisation (the dead-zone ladder on both sides in 0.5 ps steps:
+dz_narrow_dn_s, dz_flag_min_up_s, dz_flag_min_dn_s), by
+`python3 benches/model.py --corner C --tables-only --out DIR --dir RUN` for C = tt, ss, ff (side by side),
+then copied here. They feed the logic bench (tb/) and model/trimgen, which writes rtl/blu_trim.svh from them
+(`make -C model trim`, trim_misses = 0), and model/tests/mklean.py, which writes tests/cases/model/lean;
+bench model measures its own tables at each corner in every sign-off run.
 
 The noise tables isf.csv, ringnoise.csv, detnoise.csv and noiseop.csv in each folder were made on
-2026-12-21 from the same blocks by `python3 benches/ringnoise.py --corner C --tables tests/cases/tables/C
+2026-12-21 from the same blocks by bench model's own step, and again by `python3 benches/ringnoise.py --corner C --tables tests/cases/tables/C
 --dir build/runs/ringnoise-C` (the ring's ISF and .noise decks at that folder's det_band and det_vctl_v,
 benches/ringnoise.py); model/blumodel reads them for the jitter.
 
