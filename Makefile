@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots results test check clean
 
 all: meas model-bin
 
@@ -40,6 +40,10 @@ model-cases: model-bin
 # The model against the transistor deck after a 10 ps reference step.
 agree: meas model-bin
 	$(SIM) agree --corner $(CORNER)
+
+# The duty at the spine's input over 64 mismatch seeds, the ring at 4.5 GHz.
+buffer:
+	$(SIM) buffer --corner $(CORNER)
 
 # The logic: the Verilator bench around the model, the Icarus reset test, line coverage.
 logic:
@@ -78,9 +82,10 @@ plots: meas
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers: the measurement tool, then the model.
+# Short tests with known answers: the measurement tool, bench buffer's reader, then the model.
 test: meas
 	$(MAKE) -C meas test
+	$(PYTHON) -m unittest tests/test_buffer.py
 	$(MAKE) -C model test
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
