@@ -260,18 +260,18 @@ dowhile k <= nseeds + 1
     alter n.$d delvtrand = r
   end
   * buffer
-  let s = mbuf*sigvt/sqrt(18)
-  foreach d xbuf.nd2p xbuf.nd2n
+  let s = mbuf*sigvt/sqrt(30)
+  foreach d xbuf.n5p xbuf.n5n
     let r = mm*sgauss(0)*s
     alter n.$d delvtrand = r
   end
-  let s = mbuf*sigvt/sqrt(7)
-  foreach d xbuf.nd1p xbuf.nmp
+  let s = mbuf*sigvt/sqrt(12)
+  foreach d xbuf.n4p xbuf.n4n
     let r = mm*sgauss(0)*s
     alter n.$d delvtrand = r
   end
   let s = mbuf*sigvt/sqrt(5)
-  foreach d xbuf.nd1n xbuf.nmn
+  foreach d xbuf.n3p xbuf.n3n xbuf.nt3p xbuf.nt3n
     let r = mm*sgauss(0)*s
     alter n.$d delvtrand = r
   end
@@ -281,12 +281,12 @@ dowhile k <= nseeds + 1
     alter n.$d delvtrand = r
   end
   let s = mbuf*sigvt/sqrt(2)
-  foreach d xbuf.nxap xbuf.nxan xbuf.nxbp xbuf.nxbn
+  foreach d xbuf.n2p xbuf.n2n xbuf.nt2p xbuf.nt2n
     let r = mm*sgauss(0)*s
     alter n.$d delvtrand = r
   end
   let s = mbuf*sigvt/sqrt(1)
-  foreach d xbuf.nin xbuf.njn
+  foreach d xbuf.nin xbuf.njn xbuf.nxap xbuf.nxan xbuf.nxbp xbuf.nxbn
     let r = mm*sgauss(0)*s
     alter n.$d delvtrand = r
   end
