@@ -4,15 +4,17 @@ duty_hi_pct; architecture sections 3, 8 and 9).
 
 Runs the plain deck benches/buffer.sp once, in the run folder with the corner's header and the cells
 (ring, outbuf, sampler) as header.spice and cells.spice, and reads the lines it echoes: the band and vctl
-it found for 4.5 GHz, the nominal duty, one duty a seed, the nominal duty again, and two probe devices.
+it found for 4.5 GHz, the nominal duty, one duty a seed (each seed's ring retuned to 4.5 GHz by one vctl
+step), the nominal duty again, and two probe devices.
 Before the run it checks the deck's mismatch list against the netlist: every transistor of ring and
 outbuf once, with sigma = sigvt/sqrt(nfin*m). The run fails on any ngspice error, a missing or garbled
-line, a ring more than 1 % off 4.5 GHz, a nominal duty that does not repeat within 0.05 % after the
+line, a ring more than 1 % off 4.5 GHz in any segment, a nominal duty that does not repeat within 0.05 % after the
 seeds (the settling between segments), or a probe whose threshold does not move by sigvt within 10 %.
 
 Figures: duty_lo_pct = min(least sample, mean - 3 sigma), duty_hi_pct = max(greatest sample, mean +
 3 sigma) (sigma with n - 1), duty_mean_pct, duty_sigma_pct, duty_min_pct, duty_max_pct,
-duty_nominal_pct, seeds, sigvt_mv, band, vctl_v, freq_ghz, buffer_power_mw, probe_n_mv, probe_p_mv,
+duty_nominal_pct, seeds, sigvt_mv, band, vctl_v, freq_ghz, kv_ghz_v, freq_min_ghz and freq_max_ghz (over
+the seeds), buffer_power_mw, probe_n_mv, probe_p_mv,
 runtime_s. Each sample is printed as a text line.
 
 Run by hand: python3 benches/buffer.py --corner tt --dir build/runs/buffer-tt
@@ -119,10 +121,10 @@ def parse_log(text):
         "setup": rf"^setup sigvt {NUM} seeds {NUM} cycles {NUM} ftarget {NUM} tmax {NUM} mring {NUM} mbuf {NUM}$",
         "search": rf"^search band {NUM} vctl {NUM} freq {NUM}$",
         "secant": rf"^secant band {NUM} vctl {NUM} freq {NUM}$",
-        "chosen": rf"^chosen band {NUM} vctl {NUM} freq {NUM}$",
-        "nominal": rf"^nominal duty_pct {NUM} freq {NUM} buffer_power_mw {NUM}$",
-        "sample": rf"^sample {NUM} seed {NUM} duty_pct {NUM} freq {NUM}$",
-        "repeat": rf"^repeat duty_pct {NUM} freq {NUM}$",
+        "chosen": rf"^chosen band {NUM} vctl {NUM} freq {NUM} kv {NUM}$",
+        "nominal": rf"^nominal duty_pct {NUM} freq {NUM} buffer_power_mw {NUM} vctl {NUM}$",
+        "sample": rf"^sample {NUM} seed {NUM} duty_pct {NUM} freq {NUM} vctl {NUM}$",
+        "repeat": rf"^repeat duty_pct {NUM} freq {NUM} vctl {NUM}$",
         "done": rf"^done segments {NUM} time {NUM}$",
         "probe": rf"^probe (\w+) nfin {NUM} delvtrand_v {NUM} gate_shift_mv {NUM}$",
     }
@@ -142,7 +144,7 @@ def parse_log(text):
         elif key == "sample":
             if float(g[0]) != len(r["samples"]) + 1 or float(g[1]) != float(g[0]):
                 raise BenchError(f"sample out of order: {line!r}")
-            r["samples"].append((int(float(g[1])), float(g[2]), float(g[3])))
+            r["samples"].append((int(float(g[1])), float(g[2]), float(g[3]), float(g[4])))
         else:
             if key in r:
                 raise BenchError(f"line {key!r} twice")
@@ -163,8 +165,10 @@ def parse_log(text):
 def check(r):
     """The bench's own aims: the ring at ftarget, the repeat of the nominal duty, the probes."""
     sigvt, _, _, ftarget = r["setup"][:4]
-    for what, f in (("secant", r["chosen"][2]), ("nominal segment", r["nominal"][1]),
-                    ("repeated nominal segment", r["repeat"][1])):
+    segs = [("secant", r["chosen"][2]), ("nominal segment", r["nominal"][1]),
+            ("repeated nominal segment", r["repeat"][1])]
+    segs += [(f"seed {seed}", f) for seed, _, f, _ in r["samples"]]
+    for what, f in segs:
         if abs(f / ftarget - 1) > FREQ_TOL:
             raise BenchError(f"{what}: the ring runs {f / 1e9:.4f} GHz, more than {100 * FREQ_TOL:g} % "
                              f"off {ftarget / 1e9:g} GHz")
@@ -197,16 +201,20 @@ def bench():
         print(f"search: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
     for band, vctl, f in r["secant"]:
         print(f"secant: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
-    for seed, duty, f in r["samples"]:
-        print(f"sample: seed {seed} duty {duty:.3f} % at {f / 1e9:.4f} GHz")
+    for seed, duty, f, v in r["samples"]:
+        print(f"sample: seed {seed} duty {duty:.3f} % at {f / 1e9:.4f} GHz, vctl {v:.4f} V")
     check(r)
-    duties = [d for _, d, _ in r["samples"]]
+    duties = [d for _, d, _, _ in r["samples"]]
     mean, sigma, lo, hi = stats(duties)
     figure("seeds", len(duties), "%d")
     figure("sigvt_mv", 1000 * r["setup"][0], "%.3g")
     figure("band", r["chosen"][0], "%d")
     figure("vctl_v", r["chosen"][1], "%.4f")
     figure("freq_ghz", r["nominal"][1] / 1e9, "%.4f")
+    figure("kv_ghz_v", r["chosen"][3] / 1e9, "%.3f")
+    fs = [f for _, _, f, _ in r["samples"]]
+    figure("freq_min_ghz", min(fs) / 1e9, "%.4f")
+    figure("freq_max_ghz", max(fs) / 1e9, "%.4f")
     figure("duty_nominal_pct", r["nominal"][0], "%.3f")
     figure("duty_mean_pct", mean, "%.3f")
     figure("duty_sigma_pct", sigma, "%.3f")

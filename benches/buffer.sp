@@ -4,7 +4,11 @@
 * a 4-step band search at vstart, a secant on vctl to ftarget, the nominal ring, one segment for each seed
 * (every transistor of ring and buffer gets a delvtrand drawn with sigma = sigvt/sqrt(nfin)), and the
 * nominal ring again. Each segment starts from the state the last one left, so only the first starts up.
+* Each seed's offsets move the ring by several %, which the loop would take out: its frequency at the
+* nominal vctl, then one vctl step with the secant's slope, brings it back to ftarget before its duty.
 * A duty is the high time over the period at vdd/2 at out, over ncyc whole cycles after tsd of settling.
+* ngspice reports the transient's first pause as "Too many iterations without convergence"; it goes on
+* from there as from every later pause.
 * Run from a folder holding header.spice, cells.spice (ring, outbuf, sampler) and .spiceinit
 * (benches/buffer.py sets it up and reads the lines echoed below).
 .include header.spice
@@ -18,10 +22,11 @@
 .param nsec=6          $ and after this many steps at most
 .param nseeds=64
 .param mring=1 mbuf=1  $ weights of the ring's and the buffer's offsets: 1 here; a split by hand sets one to 0
-.param ncyc=8          $ whole cycles in each duty
+.param ncyc=6          $ whole cycles in each duty
 .param tsf=0.8n        $ settling after a band or vctl change
 .param tmf=1.1n        $ frequency window: two periods down to 1.9 GHz after the first rise
-.param tsd=0.5n        $ settling after a mismatch change
+.param tsd=0.4n        $ settling after a mismatch or retune change
+.param tmr=0.78n       $ retune's frequency window: two periods down to 3.9 GHz after the first rise
 .param tmax=1.5p       $ maximum step: 148 points a cycle at 4.5 GHz
 .param tstop=400n      $ beyond the last segment: the run is paused there, never finished
 .csparam vsup={vdd}
@@ -39,6 +44,7 @@
 .csparam tsf={tsf}
 .csparam tmf={tmf}
 .csparam tsd={tsd}
+.csparam tmr={tmr}
 .csparam tmax={tmax}
 .csparam tstop={tstop}
 
@@ -189,7 +195,9 @@ dowhile go > 0.5
     let vn = vsup
   end
   if abs(f1/ftarget - 1) < ftol
-    let go = 0
+    if it > 1
+      let go = 0
+    end
   end
   if it > nsec
     let go = 0
@@ -199,7 +207,9 @@ dowhile go > 0.5
     let v1 = vn
   end
 end
-echo "chosen band $&code vctl $&v1 freq $&f1"
+let kv = (f1 - f0)/(v1 - v0)
+let vnom = v1
+echo "chosen band $&code vctl $&v1 freq $&f1 kv $&kv"
 
 * --- the nominal ring, then one segment a seed, then the nominal ring again
 let tmd = (ncyc + 2.5)/ftarget
@@ -291,6 +301,30 @@ dowhile k <= nseeds + 1
     alter n.$d delvtrand = r
   end
   * end of the mismatch list
+  * retune: the offsets move the ring's frequency by several %, which the loop would take out; one step
+  * from the nominal vctl with the secant's slope brings it back to ftarget
+  alter vc = $&vnom
+  let tn = tn + tsd + tmr
+  delete all
+  stop when time = $&tn
+  resume
+  let nseg = nseg + 1
+  let tl = time[length(time)-1]
+  if tl < tn - 1p
+    echo "ERROR: segment $&nseg ends at $&tl, before $&tn"
+  end
+  let td = tn - tmr
+  meas tran ra when v(out)=$&vh rise=1 td=$&td
+  meas tran rb when v(out)=$&vh rise=3 td=$&td
+  let fs = 2/(rb - ra)
+  let vs = vnom + (ftarget - fs)/kv
+  if vs < 0
+    let vs = 0
+  end
+  if vs > vsup
+    let vs = vsup
+  end
+  alter vc = $&vs
   let tn = tn + tsd + tmd
   delete all
   stop when time = $&tn
@@ -328,13 +362,13 @@ dowhile k <= nseeds + 1
   if k = 0
     meas tran ib avg i(vbuf) from=$&r1 to=$&ra
     let pw = -1000*ib*vsup
-    echo "nominal duty_pct $&duty freq $&fr buffer_power_mw $&pw"
+    echo "nominal duty_pct $&duty freq $&fr buffer_power_mw $&pw vctl $&vs"
   end
   if mm > 0.5
-    echo "sample $&k seed $&k duty_pct $&duty freq $&fr"
+    echo "sample $&k seed $&k duty_pct $&duty freq $&fr vctl $&vs"
   end
   if k > nseeds
-    echo "repeat duty_pct $&duty freq $&fr"
+    echo "repeat duty_pct $&duty freq $&fr vctl $&vs"
   end
   let k = k + 1
 end

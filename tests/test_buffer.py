@@ -14,12 +14,12 @@ LOG = [
     "doAnalyses: Too many iterations without convergence",
     "search band 7 vctl 0.35 freq 3.87737E+09",
     "secant band 9 vctl 0.348678 freq 4.50075E+09",
-    "chosen band 9 vctl 0.348678 freq 4.50075E+09",
-    "nominal duty_pct 49.0247 freq 4.50088E+09 buffer_power_mw 0.0848551",
-    "sample 1 seed 1 duty_pct 50.0441 freq 4.73538E+09",
-    "sample 2 seed 2 duty_pct 47.0929 freq 4.27718E+09",
-    "sample 3 seed 3 duty_pct 51.258 freq 4.27172E+09",
-    "repeat duty_pct 49.024 freq 4.5004E+09",
+    "chosen band 9 vctl 0.348678 freq 4.50075E+09 kv 4.7e+09",
+    "nominal duty_pct 49.0247 freq 4.50088E+09 buffer_power_mw 0.0848551 vctl 0.3487",
+    "sample 1 seed 1 duty_pct 50.0441 freq 4.4938E+09 vctl 0.3012",
+    "sample 2 seed 2 duty_pct 47.0929 freq 4.5118E+09 vctl 0.3962",
+    "sample 3 seed 3 duty_pct 51.258 freq 4.5072E+09 vctl 0.3971",
+    "repeat duty_pct 49.024 freq 4.5004E+09 vctl 0.3487",
     "done segments 12 time 2.74667E-08",
     "probe nmos_rvt nfin 1 delvtrand_v 0.015 gate_shift_mv 15.0001",
     "probe pmos_slvt nfin 3 delvtrand_v 0.015 gate_shift_mv 15.0001",
@@ -81,8 +81,8 @@ class Stats(unittest.TestCase):
 class Log(unittest.TestCase):
     def test_reads(self):
         r = buffer.parse_log("\n".join(LOG))
-        self.assertEqual([d for _, d, _ in r["samples"]], [50.0441, 47.0929, 51.258])
-        self.assertEqual(r["chosen"], (9.0, 0.348678, 4.50075e9))
+        self.assertEqual([d for _, d, _, _ in r["samples"]], [50.0441, 47.0929, 51.258])
+        self.assertEqual(r["chosen"], (9.0, 0.348678, 4.50075e9, 4.7e9))
         self.assertEqual(r["nominal"][0], 49.0247)
         self.assertEqual(r["probes"]["pmos_slvt"], (0.015, 15.0001))
         buffer.check(r)
@@ -109,6 +109,9 @@ class Log(unittest.TestCase):
 
     def test_off_frequency(self):
         self.bad([l.replace("freq 4.50088E+09", "freq 4.41E+09") for l in LOG])
+
+    def test_seed_off_frequency(self):
+        self.bad([l.replace("freq 4.5118E+09", "freq 4.5518E+09") for l in LOG])
 
     def test_not_settled(self):
         self.bad([l.replace("repeat duty_pct 49.024", "repeat duty_pct 49.124") for l in LOG])
