@@ -5,7 +5,7 @@ duty_hi_pct; architecture sections 3, 8 and 9).
 Runs the plain deck benches/buffer.sp once, in the run folder with the corner's header and the cells
 (ring, outbuf, sampler) as header.spice and cells.spice, and reads the lines it echoes: the band and vctl
 it found for 4.5 GHz, the nominal duty, one duty a seed (each seed's ring retuned to 4.5 GHz by one vctl
-step), the nominal duty again, and two probe devices.
+step, more where it lands over 0.4 % off), the nominal duty again, and two probe devices.
 Before the run it checks the deck's mismatch list against the netlist: every transistor of ring and
 outbuf once, with sigma = sigvt/sqrt(nfin*m). The run fails on any ngspice error, a missing or garbled
 line, a ring more than 1 % off 4.5 GHz in any segment, a nominal duty that does not repeat within 0.05 % after the
@@ -123,7 +123,7 @@ def parse_log(text):
         "secant": rf"^secant band {NUM} vctl {NUM} freq {NUM}$",
         "chosen": rf"^chosen band {NUM} vctl {NUM} freq {NUM} kv {NUM}$",
         "nominal": rf"^nominal duty_pct {NUM} freq {NUM} buffer_power_mw {NUM} vctl {NUM}$",
-        "sample": rf"^sample {NUM} seed {NUM} duty_pct {NUM} freq {NUM} vctl {NUM}$",
+        "sample": rf"^sample {NUM} seed {NUM} duty_pct {NUM} freq {NUM} vctl {NUM} steps {NUM}$",
         "repeat": rf"^repeat duty_pct {NUM} freq {NUM} vctl {NUM}$",
         "done": rf"^done segments {NUM} time {NUM}$",
         "probe": rf"^probe (\w+) nfin {NUM} delvtrand_v {NUM} gate_shift_mv {NUM}$",
@@ -144,7 +144,7 @@ def parse_log(text):
         elif key == "sample":
             if float(g[0]) != len(r["samples"]) + 1 or float(g[1]) != float(g[0]):
                 raise BenchError(f"sample out of order: {line!r}")
-            r["samples"].append((int(float(g[1])), float(g[2]), float(g[3]), float(g[4])))
+            r["samples"].append((int(float(g[1])), float(g[2]), float(g[3]), float(g[4]), int(float(g[5]))))
         else:
             if key in r:
                 raise BenchError(f"line {key!r} twice")
@@ -167,7 +167,7 @@ def check(r):
     sigvt, _, _, ftarget = r["setup"][:4]
     segs = [("secant", r["chosen"][2]), ("nominal segment", r["nominal"][1]),
             ("repeated nominal segment", r["repeat"][1])]
-    segs += [(f"seed {seed}", f) for seed, _, f, _ in r["samples"]]
+    segs += [(f"seed {seed}", f) for seed, _, f, _, _ in r["samples"]]
     for what, f in segs:
         if abs(f / ftarget - 1) > FREQ_TOL:
             raise BenchError(f"{what}: the ring runs {f / 1e9:.4f} GHz, more than {100 * FREQ_TOL:g} % "
@@ -201,10 +201,10 @@ def bench():
         print(f"search: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
     for band, vctl, f in r["secant"]:
         print(f"secant: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
-    for seed, duty, f, v in r["samples"]:
-        print(f"sample: seed {seed} duty {duty:.3f} % at {f / 1e9:.4f} GHz, vctl {v:.4f} V")
+    for seed, duty, f, v, n in r["samples"]:
+        print(f"sample: seed {seed} duty {duty:.3f} % at {f / 1e9:.4f} GHz, vctl {v:.4f} V after {n} step(s)")
     check(r)
-    duties = [d for _, d, _, _ in r["samples"]]
+    duties = [d for _, d, _, _, _ in r["samples"]]
     mean, sigma, lo, hi = stats(duties)
     figure("seeds", len(duties), "%d")
     figure("sigvt_mv", 1000 * r["setup"][0], "%.3g")
@@ -212,7 +212,7 @@ def bench():
     figure("vctl_v", r["chosen"][1], "%.4f")
     figure("freq_ghz", r["nominal"][1] / 1e9, "%.4f")
     figure("kv_ghz_v", r["chosen"][3] / 1e9, "%.3f")
-    fs = [f for _, _, f, _ in r["samples"]]
+    fs = [f for _, _, f, _, _ in r["samples"]]
     figure("freq_min_ghz", min(fs) / 1e9, "%.4f")
     figure("freq_max_ghz", max(fs) / 1e9, "%.4f")
     figure("duty_nominal_pct", r["nominal"][0], "%.3f")

@@ -4,8 +4,9 @@
 * a 4-step band search at vstart, a secant on vctl to ftarget, the nominal ring, one segment for each seed
 * (every transistor of ring and buffer gets a delvtrand drawn with sigma = sigvt/sqrt(nfin)), and the
 * nominal ring again. Each segment starts from the state the last one left, so only the first starts up.
-* Each seed's offsets move the ring by several %, which the loop would take out: its frequency at the
-* nominal vctl, then one vctl step with the secant's slope, brings it back to ftarget before its duty.
+* Each seed's offsets move the ring by several %, which the loop would take out: from its frequency at
+* the nominal vctl, one vctl step with the secant's slope brings it back near ftarget before its duty
+* (a second or third step where the duty segment's frequency is more than ftol2 off).
 * A duty is the high time over the period at vdd/2 at out, over ncyc whole cycles after tsd of settling.
 * ngspice reports the transient's first pause as "Too many iterations without convergence"; it goes on
 * from there as from every later pause.
@@ -26,7 +27,8 @@
 .param tsf=0.8n        $ settling after a band or vctl change
 .param tmf=1.1n        $ frequency window: two periods down to 1.9 GHz after the first rise
 .param tsd=0.4n        $ settling after a mismatch or retune change
-.param tmr=0.78n       $ retune's frequency window: two periods down to 3.9 GHz after the first rise
+.param tmr=0.56n       $ retune's frequency window: one period down to 3.6 GHz after the first rise
+.param ftol2=4e-3     $ a seed's duty segment this far off ftarget takes another vctl step
 .param tmax=1.5p       $ maximum step: 148 points a cycle at 4.5 GHz
 .param tstop=400n      $ beyond the last segment: the run is paused there, never finished
 .csparam vsup={vdd}
@@ -45,6 +47,7 @@
 .csparam tmf={tmf}
 .csparam tsd={tsd}
 .csparam tmr={tmr}
+.csparam ftol2={ftol2}
 .csparam tmax={tmax}
 .csparam tstop={tstop}
 
@@ -301,8 +304,9 @@ dowhile k <= nseeds + 1
     alter n.$d delvtrand = r
   end
   * end of the mismatch list
-  * retune: the offsets move the ring's frequency by several %, which the loop would take out; one step
-  * from the nominal vctl with the secant's slope brings it back to ftarget
+  * retune: the offsets move the ring's frequency by several %, which the loop would take out. Its
+  * frequency at the nominal vctl, one step with the secant's slope, then the duty segment; where that
+  * segment's frequency is more than ftol2 off, a secant step on this seed's own points and the duty again
   alter vc = $&vnom
   let tn = tn + tsd + tmr
   delete all
@@ -315,57 +319,75 @@ dowhile k <= nseeds + 1
   end
   let td = tn - tmr
   meas tran ra when v(out)=$&vh rise=1 td=$&td
-  meas tran rb when v(out)=$&vh rise=3 td=$&td
-  let fs = 2/(rb - ra)
-  let vs = vnom + (ftarget - fs)/kv
-  if vs < 0
-    let vs = 0
-  end
-  if vs > vsup
-    let vs = vsup
-  end
-  alter vc = $&vs
-  let tn = tn + tsd + tmd
-  delete all
-  stop when time = $&tn
-  resume
-  let nseg = nseg + 1
-  let tl = time[length(time)-1]
-  if tl < tn - 1p
-    echo "ERROR: segment $&nseg ends at $&tl, before $&tn"
-  end
-  * duty over ncyc whole cycles from the first rise after the settling
-  let t0 = tn - tmd
-  let hs = 0
-  let fp = t0
-  let j = 1
-  dowhile j <= ncyc + 1
-    meas tran ra when v(out)=$&vh rise=$&j td=$&t0
-    if j = 1
-      let r1 = ra
+  meas tran rb when v(out)=$&vh rise=2 td=$&td
+  let fq = 1/(rb - ra)
+  let vp = vnom
+  let vs = vnom + (ftarget - fq)/kv
+  let steps = 0
+  let again = 1
+  dowhile again > 0.5
+    if vs < 0
+      let vs = 0
     end
-    if ra <= fp
-      echo "ERROR: segment $&nseg: rise $&j at $&ra is not after the last fall at $&fp"
+    if vs > vsup
+      let vs = vsup
     end
-    if j <= ncyc
-      meas tran fa when v(out)=$&vh fall=$&j td=$&r1
-      if fa <= ra
-        echo "ERROR: segment $&nseg: fall $&j at $&fa is not after its rise at $&ra"
+    alter vc = $&vs
+    let tn = tn + tsd + tmd
+    delete all
+    stop when time = $&tn
+    resume
+    let nseg = nseg + 1
+    let steps = steps + 1
+    let tl = time[length(time)-1]
+    if tl < tn - 1p
+      echo "ERROR: segment $&nseg ends at $&tl, before $&tn"
+    end
+    * duty over ncyc whole cycles from the first rise after the settling
+    let t0 = tn - tmd
+    let hs = 0
+    let fp = t0
+    let j = 1
+    dowhile j <= ncyc + 1
+      meas tran ra when v(out)=$&vh rise=$&j td=$&t0
+      if j = 1
+        let r1 = ra
       end
-      let hs = hs + fa - ra
-      let fp = fa
+      if ra <= fp
+        echo "ERROR: segment $&nseg: rise $&j at $&ra is not after the last fall at $&fp"
+      end
+      if j <= ncyc
+        meas tran fa when v(out)=$&vh fall=$&j td=$&r1
+        if fa <= ra
+          echo "ERROR: segment $&nseg: fall $&j at $&fa is not after its rise at $&ra"
+        end
+        let hs = hs + fa - ra
+        let fp = fa
+      end
+      let j = j + 1
     end
-    let j = j + 1
+    let fr = ncyc/(ra - r1)
+    let again = 0
+    if abs(fr/ftarget - 1) > ftol2
+      if steps < 3
+        if abs(fr - fq) > 0
+          let again = 1
+          let vn = vs + (ftarget - fr)*(vs - vp)/(fr - fq)
+          let vp = vs
+          let fq = fr
+          let vs = vn
+        end
+      end
+    end
   end
   let duty = 100*hs/(ra - r1)
-  let fr = ncyc/(ra - r1)
   if k = 0
     meas tran ib avg i(vbuf) from=$&r1 to=$&ra
     let pw = -1000*ib*vsup
     echo "nominal duty_pct $&duty freq $&fr buffer_power_mw $&pw vctl $&vs"
   end
   if mm > 0.5
-    echo "sample $&k seed $&k duty_pct $&duty freq $&fr vctl $&vs"
+    echo "sample $&k seed $&k duty_pct $&duty freq $&fr vctl $&vs steps $&steps"
   end
   if k > nseeds
     echo "repeat duty_pct $&duty freq $&fr vctl $&vs"

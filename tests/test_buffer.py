@@ -16,9 +16,9 @@ LOG = [
     "secant band 9 vctl 0.348678 freq 4.50075E+09",
     "chosen band 9 vctl 0.348678 freq 4.50075E+09 kv 4.7e+09",
     "nominal duty_pct 49.0247 freq 4.50088E+09 buffer_power_mw 0.0848551 vctl 0.3487",
-    "sample 1 seed 1 duty_pct 50.0441 freq 4.4938E+09 vctl 0.3012",
-    "sample 2 seed 2 duty_pct 47.0929 freq 4.5118E+09 vctl 0.3962",
-    "sample 3 seed 3 duty_pct 51.258 freq 4.5072E+09 vctl 0.3971",
+    "sample 1 seed 1 duty_pct 50.0441 freq 4.4938E+09 vctl 0.3012 steps 1",
+    "sample 2 seed 2 duty_pct 47.0929 freq 4.5118E+09 vctl 0.3962 steps 1",
+    "sample 3 seed 3 duty_pct 51.258 freq 4.5072E+09 vctl 0.3971 steps 1",
     "repeat duty_pct 49.024 freq 4.5004E+09 vctl 0.3487",
     "done segments 12 time 2.74667E-08",
     "probe nmos_rvt nfin 1 delvtrand_v 0.015 gate_shift_mv 15.0001",
@@ -81,7 +81,7 @@ class Stats(unittest.TestCase):
 class Log(unittest.TestCase):
     def test_reads(self):
         r = buffer.parse_log("\n".join(LOG))
-        self.assertEqual([d for _, d, _, _ in r["samples"]], [50.0441, 47.0929, 51.258])
+        self.assertEqual([d for _, d, _, _, _ in r["samples"]], [50.0441, 47.0929, 51.258])
         self.assertEqual(r["chosen"], (9.0, 0.348678, 4.50075e9, 4.7e9))
         self.assertEqual(r["nominal"][0], 49.0247)
         self.assertEqual(r["probes"]["pmos_slvt"], (0.015, 15.0001))
