@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots pnplot results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results test check clean
 
 all: meas model-bin
 
@@ -47,6 +47,10 @@ model-cases: model-bin
 # The model against the transistor deck after a 10 ps reference step.
 agree: meas model-bin
 	$(SIM) agree --corner $(CORNER)
+
+# The duty at the spine's input over 64 mismatch seeds, the ring at 4.5 GHz.
+buffer:
+	$(SIM) buffer --corner $(CORNER)
 
 # The logic: the Verilator bench around the model, the Icarus reset test, line coverage.
 logic:
@@ -90,10 +94,11 @@ pnplot: model-bin
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers: the measurement tool, the model, the window and vmid's place in it, then
-# the benches' gates (review H1-H3).
+# Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
+# vmid's place in it, then the benches' gates (review H1-H3).
 test: meas
 	$(MAKE) -C meas test
+	$(PYTHON) -m unittest tests/test_buffer.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
