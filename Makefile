@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results wireload2x test check clean
 
 all: meas model-bin
 
@@ -65,6 +65,13 @@ stepcheck: meas
 	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER) > build/stepcheck.md
 	mv build/stepcheck.md doc/stepcheck.md
 
+# Every bench again with cwire doubled (0.3 fF, standing in for layout): the short benches and the block
+# decks at the corner, loop and agree at typical, each at 1x and 2x; margins before and after in
+# doc/wireload2x.md. The four loop and agree runs go side by side (HEAVY at a time), about 40 minutes.
+HEAVY ?= 4
+wireload2x: meas model-bin
+	$(PYTHON) benches/wireload2x.py --corner $(CORNER) --heavy $(HEAVY)
+
 # Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
 plots: meas
 	mkdir -p $(RUNS)
@@ -82,6 +89,7 @@ results:
 test: meas
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	$(PYTHON) tests/sweep_test.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin

@@ -4,7 +4,9 @@
 Each deck is a plain ngspice deck in benches/ that includes header.spice from its run folder and the
 blocks by relative path; it prints its figures as 'name = number' lines. A deck fails when ngspice exits
 non-zero, the log shows an error, an aborted run or a failed measure, or it prints no figure. Every
-figure printed is shown, prefixed by the deck's name. Two decks run at a time, one thread each.
+figure printed is shown, prefixed by the deck's name. Two decks run at a time (-j), one thread each.
+--at NAME=VALUE (repeatable) sets temp, vdd or a corner parameter (rscale, cscale, cwire, sigvt) in the
+header, as signoff sim --at does: make wireload2x and make crossings use it.
 """
 import argparse
 import concurrent.futures
@@ -36,11 +38,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 BAD = re.compile(r"\berror\b|aborted|timestep too small|failed|no such vector", re.I)
 
 
-def run_deck(corner, name, base):
+def run_deck(corner, name, base, at=None):
     d = os.path.join(base, name)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "header.spice"), "w") as f:
-        f.write(header.header(corner))
+        f.write(header.header(corner, at=at))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -60,19 +62,27 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     ap.add_argument("--dir", default=None)
+    ap.add_argument("--at", action="append", default=[], help="NAME=VALUE: temp, vdd or a parameter")
+    ap.add_argument("-j", type=int, default=2, help="decks at a time")
     ap.add_argument("decks", nargs="*", default=DECKS)
     a = ap.parse_args()
+    at = header.parse_at(a.at)
+    header.conditions(a.corner, at=at)
+    for n in a.decks:
+        if not os.path.exists(os.path.join(ROOT, "benches", n + ".sp")):
+            raise SystemExit(f"blockdecks.py: no deck benches/{n}.sp")
     base = os.path.abspath(a.dir or os.path.join(ROOT, "build", "blocks", a.corner))
     failed = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        for name, ok, figs, bad, rc, log in ex.map(lambda n: run_deck(a.corner, n, base), a.decks):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
+        for name, ok, figs, bad, rc, log in ex.map(lambda n: run_deck(a.corner, n, base, at), a.decks):
             for k, v in figs:
                 print(f"{name}.{k} = {v}")
             if not ok:
                 failed.append(name)
                 print(f"FAILED {name} (exit {rc}; {'; '.join(bad) or 'no figure printed'}; log {log})",
                       file=sys.stderr)
-    print(f"{len(a.decks) - len(failed)} decks passed, {len(failed)} failed at {a.corner}")
+    cond = a.corner + "".join(f" {k}={v:g}" for k, v in sorted(at.items()))
+    print(f"{len(a.decks) - len(failed)} decks passed, {len(failed)} failed at {cond}")
     sys.exit(1 if failed else 0)
 
 
