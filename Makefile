@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results wireload2x test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree logic behav-loop swaps stepcheck searchstep plots results wireload2x crossings test check clean
 
 all: meas model-bin
 
@@ -71,6 +71,11 @@ stepcheck: meas
 HEAVY ?= 4
 wireload2x: meas model-bin
 	$(PYTHON) benches/wireload2x.py --corner $(CORNER) --heavy $(HEAVY)
+
+# Each block's shortest bench (vco, the block decks) once at the crossings the ranges allow: ss at 0 C,
+# ff at 105 C and 0.665 V, ss with passives -15 %, ff with passives +15 %; doc/crossings.md. Outside CI.
+crossings: meas
+	$(PYTHON) benches/crossings.py
 
 # Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
 plots: meas

@@ -91,6 +91,23 @@ check("corner-limited row at tt", [r["name"] for r in sweep.rows_for("loop.power
 check("corner-limited row at ss", sweep.rows_for("loop.power_mw", "ss", ROWS), [])
 check("limit text", sweep.limit_text(RANGE), "15 to 25")
 
+# crossings' aims
+import crossings  # noqa: E402
+near("aim min", crossings.aim_margin("min", 175, 190.0, {})[1], 15.0)
+near("aim max missed", crossings.aim_margin("max", 64, 70.0, {})[1], -6.0)
+near("aim absmax negative", crossings.aim_margin("absmax", 1, -1.38, {})[1], -0.38)
+near("aim absmax positive", crossings.aim_margin("absmax", 1, 0.6, {})[1], 0.4)
+check("aim eq met", crossings.aim_margin("eq", 20, 20.0, {})[1] >= 0, True)
+check("aim eq off by one", crossings.aim_margin("eq", 20, 19.0, {})[1] < 0, True)
+check("aim eq 0 against 1", crossings.aim_margin("eq", 0, 1.0, {})[1] < 0, True)
+W = ("detector_gm.gm_window_lo_v", "detector_gm.gm_window_hi_v")
+F = {"detector_gm.gm_window_lo_v": 0.2, "detector_gm.gm_window_hi_v": 0.5}
+near("aim within low side", crossings.aim_margin("within", W, 0.25, F)[1], 0.05)
+near("aim within high side", crossings.aim_margin("within", W, 0.42, F)[1], 0.08)
+near("aim within above", crossings.aim_margin("within", W, 0.55, F)[1], -0.05)
+check("aim within unmeasured", crossings.aim_margin("within", W, 0.3, {})[1], float("-inf"))
+check("aim nan", crossings.aim_margin("min", 1, float("nan"), {})[1], float("-inf"))
+
 if FAILS:
     print("\n".join(FAILS))
     sys.exit(1)
