@@ -3,7 +3,9 @@
 
 Each deck is a plain ngspice deck in benches/ that includes header.spice from its run folder and the
 blocks by relative path; it prints its figures as 'name = number' lines. A deck fails when ngspice exits
-non-zero, the log shows an error, an aborted run or a failed measure, or it prints no figure. Every
+non-zero, the log shows an error, an aborted run or a failed measure, or it prints no figure. As in
+benches/spice.py, gmin stepping that fails before source stepping completes the operating point is no
+error (a failed source stepping is). Every
 figure printed is shown, prefixed by the deck's name. Two decks run at a time (-j), one thread each.
 --at NAME=VALUE (repeatable) sets temp, vdd or a corner parameter (rscale, cscale, cwire, sigvt) in the
 header, as signoff sim --at does: make wireload2x and make crossings use it.
@@ -36,6 +38,7 @@ DECKS = [
 ]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 BAD = re.compile(r"\berror\b|aborted|timestep too small|failed|no such vector", re.I)
+GMIN = re.compile(r"^\s*Warning: (dynamic |true |spice3 )?gmin stepping failed\s*$", re.I)
 
 
 def run_deck(corner, name, base, at=None):
@@ -53,7 +56,8 @@ def run_deck(corner, name, base, at=None):
                             env=dict(os.environ, SPICE_USERINIT_DIR=d)).returncode
     text = open(log, errors="replace").read()
     figs = [(m.group(1), m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m]
-    bad = [l.strip() for l in text.splitlines() if BAD.search(l) and "Reference value" not in l]
+    bad = [l.strip() for l in text.splitlines()
+           if BAD.search(l) and "Reference value" not in l and not GMIN.search(l)]
     ok = rc == 0 and not bad and figs and not any(v in ("nan", "inf") for _, v in figs)
     return name, ok, figs, bad[:3], rc, log
 

@@ -41,9 +41,9 @@ AIMS = [
     ("dzd_windows.dzd_flag_cleared_at_edge", "eq", 1, "review R9: clr's next edge clears the flag"),
     ("startup.vctl_settle_ns", "max", 64, "review R10: vctl within 5 mV of vmid before the search (16 reference cycles)"),
     ("startup.ring_ghz", "min", 0.5, "review R10: the ring runs from power-up"),
-    ("fll_divider.div_n20_ratio", "eq", 20, "the divider divides by N = 20"),
-    ("fll_divider.div_n20_ratio_next", "eq", 20, "the divider divides by N = 20"),
-    ("fll_divider.div_n16_ratio", "eq", 16, "the divider divides by N = 16"),
+    ("fll_divider.div_n20_ratio", "eq", 40, "the divider's output at f_ref/2: the ring over 2N, N = 20"),
+    ("fll_divider.div_n20_ratio_next", "eq", 40, "the divider's output at f_ref/2: the ring over 2N, N = 20"),
+    ("fll_divider.div_n16_ratio", "eq", 32, "the divider's output at f_ref/2: the ring over 2N, N = 16"),
     ("fll_divider.div_power_5ghz_mw", "max", 1.0, "architecture section 3, div23: <= 1.0 mW with div2 at 5 GHz"),
     ("fll_div2.div2_1ghz_ratio", "eq", 1.0, "div2 divides by 2 from 1 to 5.5 GHz"),
     ("fll_div2.div2_5p5ghz_ratio", "eq", 1.0, "div2 divides by 2 from 1 to 5.5 GHz"),
@@ -108,11 +108,11 @@ def jobs_for(case, out):
     f_vco = os.path.join(out, f"vco-{cid}")
     f_blk = os.path.join(out, f"blocks-{cid}")
     return [
-        {"case": cid, "bench": "vco", "log": os.path.join(sweep.ROOT, f_vco + ".log"),
+        {"case": cid, "bench": "vco", "log": os.path.join(sweep.ROOT, f_vco + ".log"), "folder": f_vco,
          "cmd": ["signoff", "sim", sweep.CONFIG, "vco", "--corner", corner] + at_args(at)
          + ["--out", f_vco, "-j", "1"]},
         {"case": cid, "bench": "blocks", "log": os.path.join(sweep.ROOT, f_blk + ".log"),
-         "cmd": [sys.executable, "benches/blockdecks.py", "--corner", corner, "-j", "1", "--dir", f_blk]
+         "cmd": ["python3", "benches/blockdecks.py", "--corner", corner, "-j", "1", "--dir", f_blk]
          + at_args(at)},
     ]
 
@@ -133,7 +133,7 @@ def judge(case, jobs, spec_rows, misses):
     lines = []
     vco = next(j for j in jobs if j["bench"] == "vco")
     blk = next(j for j in jobs if j["bench"] == "blocks")
-    vfigs, vbad = sweep.parse_sim(vco["text"], "vco")
+    vfigs, vbad = sweep.sim_figures(vco["text"], "vco", vco["folder"])
     bfigs, bfail = sweep.parse_blocks(blk["text"])
     if vbad or not vfigs:
         why = "; ".join(vbad[-3:]) or f"exit {vco['rc']}, no figure printed"
@@ -193,8 +193,7 @@ def main():
     cases = [c for c in CASES if c[0] in a.cases]
     if len(cases) != len(a.cases):
         raise SystemExit(f"crossings.py: cases are {', '.join(c[0] for c in CASES)}")
-    out = os.path.join(sweep.ROOT, a.out)
-    os.makedirs(out, exist_ok=True)
+    os.makedirs(os.path.join(sweep.ROOT, a.out), exist_ok=True)
     commit, when = sweep.provenance()
     spec_rows = sweep.rows()
     jobs = [j for c in cases for j in jobs_for(c, a.out)]

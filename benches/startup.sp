@@ -15,7 +15,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Xb vdd 0 vdd ib_gm ib_cp vmid bias
-Xf vctl 0 vmid vdd lpf
+Xf vctl 0 vmid vdd z lpf
 Xr vdd 0 vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 ring
 * the tap-loading rule: one nfin=2 inverter on every tap
 .include tapload.sp

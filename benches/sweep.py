@@ -3,7 +3,8 @@ figures that signoff sim and benches/blockdecks.py print, and hold them to the l
 
 signoff sim prints one line a run, 'BENCH WHERE: name=value, name=value, ...' (WHERE is the corner and its
 --at settings, such as 'tt temp=0'); blockdecks.py prints 'deck.name = value'. A figure printed more than
-once (the model's, once for each N) keeps every value. The margin is the distance to the limit in the
+once keeps every value; signoff sim shows several values of one figure (the model's, one for each N) as
+'least..greatest', which is read as those two values. The margin is the distance to the limit in the
 row's unit, positive when met; a row with both bounds takes the nearer.
 """
 import os
@@ -17,7 +18,9 @@ CONFIG = os.path.join("signoff", "blusampler.toml")
 LIMITS = os.path.join("signoff", "blusampler.limits.toml")
 
 SIM_LINE = re.compile(r"^([A-Za-z_]\w*) ([a-z]+(?: [A-Za-z_]\w*=[^\s:]+)*): (.*)$")
-PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf|-inf)$")
+NUM = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf|-inf"
+PAIR = re.compile(rf"^([A-Za-z_]\w*)=({NUM})(?:\.\.({NUM}))?$")
+LOG_LINE = re.compile(rf"^([A-Za-z_]\w*) = ({NUM})$")
 DECK_LINE = re.compile(r"^([A-Za-z_]\w*)\.([A-Za-z_]\w*) = (\S+)$")
 
 
@@ -58,18 +61,44 @@ def parse_sim(text, bench):
                 bad.append(line.strip())
             continue
         figs = {}
-        for item in m.group(3).split(", "):
+        # signoff sim shortens a long line to its first figures and ' and N more'
+        for item in re.sub(r" and \d+ more$", "", m.group(3)).split(", "):
             p = PAIR.match(item.strip())
             if not p:
                 bad.append(line.strip())
                 figs = None
                 break
             figs.setdefault(p.group(1), []).append(float(p.group(2)))
+            if p.group(3) is not None:      # 'a..b': the least and greatest of several values
+                figs[p.group(1)].append(float(p.group(3)))
         if figs:
             out.setdefault(m.group(2), {})
             for k, v in figs.items():
                 out[m.group(2)].setdefault(k, []).extend(v)
     return out, bad
+
+
+def sim_figures(text, bench, folder):
+    """As parse_sim, with every figure of each run that printed its line read from the bench's own output
+    (FOLDER/spec/BENCH/WHERE/command.log, 'name = number' lines), since signoff sim's line may be shortened.
+    A run whose output is missing is a failure."""
+    out, bad = parse_sim(text, bench)
+    full = {}
+    for where in out:
+        log = os.path.join(ROOT, folder, "spec", bench, where.replace(" ", "_").replace("=", "_"), "command.log")
+        if not os.path.exists(log):
+            bad.append(f"{bench} {where}: no output at {log}")
+            continue
+        figs = {}
+        for line in open(log, errors="replace"):
+            m = LOG_LINE.match(line.strip())
+            if m:
+                figs.setdefault(m.group(1), []).append(float(m.group(2)))
+        if not figs:
+            bad.append(f"{bench} {where}: no figure in {log}")
+            continue
+        full[where] = figs
+    return full, bad
 
 
 def parse_blocks(text):
@@ -151,12 +180,12 @@ def fmt(v):
 
 
 def fmt_values(values):
-    """One value, or the range of several (with their count)."""
+    """One value, or the least and greatest of several."""
     if not values:
         return "—"
-    if len(values) == 1:
+    if len(set(values)) == 1:
         return fmt(values[0])
-    return f"{fmt(min(values))} … {fmt(max(values))} ({len(values)})"
+    return f"{fmt(min(values))} … {fmt(max(values))}"
 
 
 def git(*args):

@@ -29,17 +29,17 @@ LOADS = (("1x", []), ("2x", ["--at", f"cwire={CWIRE_2X}"]))
 def sim_job(bench, corner, load, extra, out):
     folder = os.path.join(out, f"{bench}-{corner}-{load}")
     cmd = ["signoff", "sim", sweep.CONFIG, bench, "--corner", corner] + extra + ["--out", folder, "-j", "1"]
-    return {"kind": "sim", "bench": bench, "corner": corner, "load": load, "cmd": cmd,
-            "log": folder + ".log"}
+    return {"kind": "sim", "bench": bench, "corner": corner, "load": load, "cmd": cmd, "folder": folder,
+            "log": os.path.join(sweep.ROOT, folder + ".log")}
 
 
 def blocks_job(corner, load, extra, out):
     folder = os.path.join(out, f"blocks-{corner}-{load}")
     at = [a for a in extra if a != "--at"]
-    cmd = ([sys.executable, "benches/blockdecks.py", "--corner", corner, "-j", "1", "--dir", folder]
+    cmd = (["python3", "benches/blockdecks.py", "--corner", corner, "-j", "1", "--dir", folder]
            + [x for a in at for x in ("--at", a)])
     return {"kind": "blocks", "bench": "blocks", "corner": corner, "load": load, "cmd": cmd,
-            "log": folder + ".log"}
+            "log": os.path.join(sweep.ROOT, folder + ".log")}
 
 
 def execute(job, lock):
@@ -54,8 +54,8 @@ def execute(job, lock):
 
 def sim_table(bench, j1, j2, spec_rows, misses):
     """Markdown rows for one bench: each figure at 1x and 2x with its row, limit and margins."""
-    f1, bad1 = sweep.parse_sim(j1["text"], bench)
-    f2, bad2 = sweep.parse_sim(j2["text"], bench)
+    f1, bad1 = sweep.sim_figures(j1["text"], bench, j1["folder"])
+    f2, bad2 = sweep.sim_figures(j2["text"], bench, j2["folder"])
     k1 = {sweep.where_key(w, ("cwire",)): v for w, v in f1.items()}
     k2 = {sweep.where_key(w, ("cwire",)): v for w, v in f2.items()}
     lines = []
@@ -63,7 +63,7 @@ def sim_table(bench, j1, j2, spec_rows, misses):
         if bad or not figs:
             reason = "; ".join(bad[-3:]) or f"exit {j['rc']}, no figure printed"
             lines.append(f"| {bench} | {j['load']} | **failed**: {reason} (exit {j['rc']}, log {j['log']}) "
-                         "| | | | | | |")
+                         "| | | | | |")
             misses.append(f"{bench} at {j['corner']} {j['load']}: failed: {reason}")
     wheres = sorted(set(k1) | set(k2))
     for w in wheres:
@@ -75,7 +75,7 @@ def sim_table(bench, j1, j2, spec_rows, misses):
             rs = sweep.rows_for(f"{bench}.{n}", sweep.corner_of(w), spec_rows)
             if not rs:
                 lines.append(f"| {bench}.{n} | {w} | — | {sweep.fmt_values(v1)} | {sweep.fmt_values(v2)} "
-                             "| | | | |")
+                             "| | | |")
                 continue
             for r in rs:
                 m1 = sweep.worst(r, v1) if v1 else None
@@ -93,14 +93,14 @@ def sim_table(bench, j1, j2, spec_rows, misses):
                     f"| {bench}.{n} | {w} | {r['name']}: {sweep.limit_text(r)} "
                     f"| {sweep.fmt(m1[0]) if m1 else '—'} | {sweep.fmt(m2[0]) if m2 else '—'} "
                     f"| {sweep.fmt(m1[1]) if m1 else '—'} | {sweep.fmt(m2[1]) if m2 else '—'} "
-                    f"| {', '.join(state) or 'met at both'} | {len(v1)}/{len(v2)} |")
+                    f"| {', '.join(state) or 'met at both'} |")
     # rows of this bench that it never printed
     printed = {n for d in list(k1.values()) + list(k2.values()) for n in d}
     for r in spec_rows:
         bn, fn = r["figure"].split(".", 1)
         if bn == bench and fn not in printed and (k1 or k2):
             lines.append(f"| {r['figure']} | — | {r['name']}: {sweep.limit_text(r)} | not printed | not printed "
-                         "| | | not measured by the bench | |")
+                         "| | | not measured by the bench |")
     return lines
 
 
@@ -112,7 +112,7 @@ def blocks_table(j1, j2, misses):
         if j["rc"] != 0 and not fail:
             fail = {"(all)": f"exit {j['rc']}"}
         for d, why in fail.items():
-            lines.append(f"| {d} | {load} | **failed**: {why} | | | |")
+            lines.append(f"| {d} | **failed** at {load}: {why} | | |")
             misses.append(f"block deck {d} at {j['corner']} {load}: failed: {why}")
     for d in dict.fromkeys(list(f1) + list(f2)):
         for n in dict.fromkeys(list(f1.get(d, {})) + list(f2.get(d, {}))):
@@ -120,7 +120,7 @@ def blocks_table(j1, j2, misses):
             ch = ""
             if len(v1) == 1 and len(v2) == 1 and v1[0] != 0:
                 ch = f"{100 * (v2[0] - v1[0]) / abs(v1[0]):+.1f} %"
-            lines.append(f"| {d}.{n} | {sweep.fmt_values(v1)} | {sweep.fmt_values(v2)} | {ch} | | |")
+            lines.append(f"| {d}.{n} | {sweep.fmt_values(v1)} | {sweep.fmt_values(v2)} | {ch} |")
     return lines
 
 
@@ -131,8 +131,8 @@ def main():
     ap.add_argument("--out", default="build/wireload2x")
     ap.add_argument("--doc", default="doc/wireload2x.md")
     a = ap.parse_args()
-    out = os.path.join(sweep.ROOT, a.out)
-    os.makedirs(out, exist_ok=True)
+    out = a.out                     # the commands run from the project's root
+    os.makedirs(os.path.join(sweep.ROOT, out), exist_ok=True)
     commit, when = sweep.provenance()
     spec_rows = sweep.rows()
 
@@ -178,17 +178,17 @@ def main():
         doc += ["Left out:", ""] + [f"- {n}: {why}" for n, why in left] + [""]
     doc += ["## Rows", "",
             "Margin: distance to the limit in the row's unit, positive when met (the nearer bound of a range). "
-            "A figure printed more than once (the model's, once for each N) shows its worst value; the last "
-            "column counts the values at 1x/2x.", "",
-            "| figure | where | row: limit | 1x | 2x | margin 1x | margin 2x | state | values |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "A figure with several values (the model's, one for each N) shows its worst against the row, and "
+            "without a row its least … greatest.", "",
+            "| figure | where | row: limit | 1x | 2x | margin 1x | margin 2x | state |",
+            "|---|---|---|---|---|---|---|---|"]
     by = {(j["bench"], j["load"]): j for j in jobs}
     for name in ran:
         doc += sim_table(name, by[(name, "1x")], by[(name, "2x")], spec_rows, misses)
     doc += ["", f"## Block decks at {a.corner}", "",
             "The decks have no row of their own; their aims are in architecture section 3 and the review "
             "(doc/crossings.md holds them to those aims).", "",
-            "| figure | 1x | 2x | change | | |", "|---|---|---|---|---|---|"]
+            "| figure | 1x | 2x | change |", "|---|---|---|---|"]
     doc += blocks_table(by[("blocks", "1x")], by[("blocks", "2x")], misses)
     doc += ["", "## Misses at 2x", ""]
     doc += [f"- {m}" for m in misses] or ["None."]

@@ -68,6 +68,28 @@ check("failed line", (figs, len(bad)), ({}, 1))
 figs, bad = sweep.parse_sim("", "loop")
 check("empty", (figs, bad), ({}, []))
 
+figs, bad = sweep.parse_sim("model tt cwire=3e-16: bw_mhz=20.277..25.595, peaking_db=0.86127..1.003, "
+                            "band_n16=8\n", "model")
+check("range read as least and greatest", figs["tt cwire=3e-16"]["bw_mhz"], [20.277, 25.595])
+check("range no failure", bad, [])
+check("range worst of a band", sweep.worst(RANGE, figs["tt cwire=3e-16"]["bw_mhz"])[0], 25.595)
+figs, bad = sweep.parse_sim("model tt: bw_mhz=20.2..x\n", "model")
+check("broken range fails", (figs, len(bad)), ({}, 1))
+
+figs, bad = sweep.parse_sim("loop tt: tie_pp_ps=1.101 and 8 more\n", "loop")
+check("shortened line", (figs, bad), ({"tt": {"tie_pp_ps": [1.101]}}, []))
+import tempfile  # noqa: E402
+with tempfile.TemporaryDirectory() as tmp:
+    d = os.path.join(tmp, "spec", "model", "tt_cwire_3e-16")
+    os.makedirs(d)
+    with open(os.path.join(d, "command.log"), "w") as f:
+        f.write("# model: tt\nbw_mhz = 21.3\nbw_mhz = 25.6\npeaking_db = 0.95\nloop: note = 3 words\n")
+    figs, bad = sweep.sim_figures("model tt cwire=3e-16: bw_mhz=21.3..25.6 and 40 more\n", "model", tmp)
+    check("full figures from the bench's output", figs, {"tt cwire=3e-16": {"bw_mhz": [21.3, 25.6],
+                                                                         "peaking_db": [0.95]}})
+    figs, bad = sweep.sim_figures("model tt: bw_mhz=21.3\n", "model", tmp)
+    check("missing output fails", (figs, len(bad)), ({}, 1))
+
 # blockdecks.py's lines
 BT = """dzd_windows.tdz_wide_ps = 212.5
 startup.vmid_v = 0.351
