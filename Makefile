@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings test check clean
 
 all: meas model-bin
 
@@ -76,6 +76,18 @@ stepcheck: meas
 	$(PYTHON) benches/stepcheck.py --corner $(CORNER) --dir $(RUNS)/stepcheck-$(CORNER) > build/stepcheck.md
 	mv build/stepcheck.md doc/stepcheck.md
 
+# Every bench again with cwire doubled (0.3 fF, standing in for layout): the short benches and the block
+# decks at the corner, loop and agree at typical, each at 1x and 2x; margins before and after in
+# doc/wireload2x.md. The four loop and agree runs go side by side (HEAVY at a time), about 40 minutes.
+HEAVY ?= 4
+wireload2x: meas model-bin
+	$(PYTHON) benches/wireload2x.py --corner $(CORNER) --heavy $(HEAVY)
+
+# Each block's shortest bench (vco, the block decks) once at the crossings the ranges allow: ss at 0 C,
+# ff at 105 C and 0.665 V, ss with passives -15 %, ff with passives +15 %; doc/crossings.md. Outside CI.
+crossings: meas
+	$(PYTHON) benches/crossings.py
+
 # Small PNG plots for doc/ (tuning curves, lock transient, phase noise by source), from runs at typical.
 plots: meas
 	mkdir -p $(RUNS)
@@ -95,13 +107,14 @@ results:
 	$(PYTHON) benches/results.py
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
-# vmid's place in it, then the benches' gates (review H1-H3).
+# vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers.
 test: meas
 	$(MAKE) -C meas test
 	$(PYTHON) -m unittest tests/test_buffer.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
+	$(PYTHON) tests/sweep_test.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin
