@@ -168,6 +168,51 @@ a pending key is the row under which signoff/pending lists it.
      - high
      - The divider runs for the last 8 cycles of BIAS with pfd_rst and hold asserted.
      - logic bench case "the same band counted twice from reset"; lock_us at N = 16..20. Logic bench case: the same band counted twice from reset gives equal counts at every corner; lock_us 0.69-0.94 us at every corner and N. Met.
+   * - H1
+     - Bench loop went on with a progress line when its start missed its tolerance after the corrections, and start_fast_ppm was the lean deck's; agree's 2e-5 start was unchecked.
+     - high
+     - A start outside its tolerance after the corrections fails the bench in loop and agree; bench loop measures its start on the whole deck and prints the residual (start_fast_ppm, start_offset_ps and their errors).
+     - benches/tests/run_tests.py cases "H1" (6 cases, ``make test``): pass, and each fails with its gate removed on a copy. The pulser-disabled run at tt (``python3 benches/loop.py --corner tt --pul-off``, commit 6492d28, 2026-12-21, doc/loop.md): start 504.9 ppm and 25.00 ps, inside the gate, and tie_pp_ps 50.73, failing lock_typical as it must. It also showed the fault itself: the lean deck read 477 ppm where the whole deck ran 273 ppm fast. With the whole deck's start, bench loop at tt reads tie_pp_ps 6.0 (``make loop``, commit ff2b3b0). Met.
+   * - H2
+     - A deck that stopped with timestep too small was run again with Gear and its figures signed.
+     - high
+     - No fallback: a deck that stops fails its bench; the Gear rerun is gone from loop and agree.
+     - benches/tests/run_tests.py cases "H2" (a deck that aborts, one that ends short, a stopped deck runs once, loop and agree fail): pass. Met.
+   * - H3
+     - Bench loop ran on when the model's search set the calibration-failure flag or no band reached N f_ref.
+     - high
+     - Either fails the bench: search_cal_fail read as blumodel prints it, and the bench's own secant must reach N f_ref inside the control window.
+     - benches/tests/run_tests.py cases "H3" (an unreachable lean table on the real blumodel, the flag from a stand-in blumodel, the reach gate, a clean search): pass. Met.
+   * - H4
+     - The search's threshold sat 3-5.5 % above the target (a 15-cycle window against a count for 16): band 15 at 1.00-1.02 times the target was a calibration failure.
+     - high
+     - A fixed 16-cycle window, the one the expected count is for; the last step goes to TRIM; cal_fail only from an end band whose pump persists in acquisition. The kept band then sits up to about 4 % slow at vmid, which needed vmid inside the window (H16).
+     - tb/logic_tb.cpp cases "end band N=20 and N=16" (band 15 at vmid 1 % above the target, band 0 at 1 % below): lock, no flag, at every corner (``signoff sim ... logic``, commit dabfc9c: bench_failures 0). The search fault tests/faults/logic-search-compare.patch still gives 84 failures. Met.
+   * - H5
+     - The false-lock checks passed with lock qualification disabled (NQ = WQ = 1).
+     - high
+     - The R5 cases force the band with long persistence and time-outs and require ACQUIRE_F or RELOCK_F entered, FAIL never, lock never.
+     - tb/logic_tb.cpp R5 cases (6 a corner): pass. On a copy with tests/faults/logic-lock-counts-one.patch (NQ_ACQ = NQ_REL = WQ = 1, commit 6d9dde3, 2026-12-21): 110 failures of 219, 12 of the 18 R5 cases printing "lock ROSE" (doc/logic.md). Met.
+   * - H6
+     - A stopped reference dropped lock 6.5 divider periods after its last edge; the bench allowed 7.
+     - medium
+     - The watchdog samples the reference's count on the divider's falling edge and trips on two unchanged samples: 2.5-3.5 periods.
+     - tb/logic_tb.cpp "R9 stopped reference" with limit 4 periods, both phases: 2.51-3.03 periods on the committed tables; one missing edge never trips it. Met.
+   * - H7
+     - The search points at the target +-0.3 % and +-1 % decided nothing, and ran at N = 16 and 20 only.
+     - medium
+     - Points at the count's threshold +-0.3 % and +-1 % for every N.
+     - tb/logic_tb.cpp "search N=16..20" (60 cases a table set): pass. Met.
+   * - H8
+     - After a reference loss the divider restarted at once and the PFD ten cycles later.
+     - medium
+     - Once the watchdog's handshake ends, ALIGN holds div_rst one cycle and releases the divider and the PFD together.
+     - tb/logic_tb.cpp "R9 restart after the reference returns": the divided phase at the PFD's release is 0 ring cycles at start-up and after a loss (161-168 with the old logic). Met.
+   * - H9
+     - The model's dz_flag_min_s defaulted to 0 and no bench measured it; a default decided a binding row.
+     - high
+     - Every table key the model reads is required (dz_flag_min_s, t_inv_s, hold_ohm and detector2.csv had defaults); the dead-zone ladder measures each side's narrow window and the shortest passed pulse that sets each flag, in 0.5 ps steps. The flag gate that would keep a pulse under about 2 ps from setting the flag is a dzd change of the frequency loop's redesign (H14).
+     - model/tests/run_tests.cpp (``make test``): each of 16 blocks.csv keys removed in turn fails naming it, a missing detector2.csv fails, blumodel without dz_flag_min_dn_s exits 1; each side's window and flag minimum checked, sides swapped. Widths from the ladder (tests/cases/tables, 2026-12-21): flag 1.0 / 1.0 ps at tt, 1.5 / 1.0 at ss, 1.0 / 0.5 at ff (up / dn). Met for the model; the 2 ps flag gate waits for the redesign.
    * - H10
      - The narrow window's centre sits 45-50 ps (1.3-1.6 rad) from the sampler's lock point, so capture starts with the detector saturated: relock 214 ns at tt, 226 ns at ff.
      - high
@@ -193,11 +238,16 @@ a pending key is the row under which signoff/pending lists it.
      - medium
      - Inputs through the reference driver, bias from the bias block, comparisons at 125 MHz, both sides, finer steps; the window against T_vco/2 + 50 ps.
      - Waiting for the frequency loop's redesign: the dead-zone deck at every corner. Open.
-   * - H16
-     - At ss vmid (0.4125 V) sits above the control window's top (0.385 V), so the search counts where K_v and the pump are not the locked loop's.
+   * - H15
+     - lock_us and relock_ns came from a settle measurement with no known-answer test, and relock was stepped at one point of the comparison cycle.
      - medium
-     - vmid inside the window, near its middle, at every corner.
-     - Waiting for the frequency loop's redesign: the vco bench prints vmid beside the window. Open.
+     - Known-answer records at and beyond the tolerance; relock_ns the worse of a step where the reference divide-by-2 rises and one a reference period later.
+     - model/tests/run_tests.cpp: records at 0.95, 1.05 and 2 times the tolerance settle at 100 ns, 300 ns and never; a non-zero final value, a later start, lock dropping; the worst of two in both orders with inf and nan; each step on its edge. Six planted changes to a copy were each caught. Met; relock itself stands at what it measures (R4).
+   * - H16
+     - At ss vmid (0.4125 V) sat above the control window's top (0.385 V); after H4's threshold repair the bands kept at vmid's edge locked where K_v is small and the bandwidth missed (25.7 MHz at tt N = 19, 11.2 MHz at ff N = 19).
+     - high
+     - vmid = 0.44 vdd through a PMOS-input amplifier and the same follower (blocks/bias.sp); the vco bench prints vmid_v and vmid_pos beside the window.
+     - vco bench at tt, ss, ff (``signoff sim ... vco``, commit a616424, 2026-12-21): vmid_pos 0.42-0.53 at every corner and both temperatures; benches/window_test.py in ``make test``. The model on the tables made again from the merged blocks (tests/cases/tables, commit 4483798): bw_mhz 15.3-22.9, peaking_db at most 1.41, trim_misses 0. Met.
    * - H17
      - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
      - medium
