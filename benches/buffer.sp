@@ -346,15 +346,16 @@ dowhile k <= nseeds + 1
     * duty over ncyc whole cycles from the first rise after the settling
     let t0 = tn - tmd
     let hs = 0
-    let fp = t0
     let j = 1
     dowhile j <= ncyc + 1
       meas tran ra when v(out)=$&vh rise=$&j td=$&t0
       if j = 1
         let r1 = ra
       end
-      if ra <= fp
-        echo "ERROR: segment $&nseg: rise $&j at $&ra is not after the last fall at $&fp"
+      if j > 1
+        if ra <= fp
+          echo "ERROR: segment $&nseg: rise $&j at $&ra is not after the last fall at $&fp"
+        end
       end
       if j <= ncyc
         meas tran fa when v(out)=$&vh fall=$&j td=$&r1

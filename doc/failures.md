@@ -478,3 +478,17 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## Output buffer over mismatch (bench buffer)
+
+- **Output buffer: duty sigma 2.8 % over 64 mismatch seeds at tt, bounds 40.9-57.7 % (limit 47-53 %).**
+  Cause: each input inverter's 1-fin NMOS pulled down a node loaded by a cross-coupled pair of the same
+  strength and the 12-fin first driver; the fight made an edge take about 47 ps through 1- and 2-fin
+  devices, whose 15 mV offsets then moved it by picoseconds. Fix: the input inverters drive only a 2-fin
+  second stage; a half-strength cross-coupled pair there aligns the p and n sides; a taper of fan-out 2.5
+  to 3 drives the spine. Sigma from the buffer's offsets alone fell to 0.44 % at tt (32 seeds); a single-
+  ended taper without the pair gave 0.61 %, a 3-fin second stage 0.60 %.
+- **Bench buffer: the seeds' rings ran 4.24-4.82 GHz at a fixed vctl.** Cause: the offsets of the ring's
+  V-to-I converter and tail mirror move its starving current by several %. Fix: each seed's ring is
+  retuned to 4.5 GHz by a vctl step from the secant's slope, as the loop would; one step left seed 13 at
+  ss 1.1 % off, so a seed whose duty segment lands over 0.4 % off takes a secant step on its own points.
