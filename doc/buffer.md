@@ -35,7 +35,8 @@ minutes of one core at tt, 6.3 at ss, 5.3 at ff, inside architecture section
 
 Outbuf after its repair (below). `signoff sim signoff/blusampler.toml buffer --corner X --out
 build/signoff-buffer-X`, 2026-12-21; tt and ss at commit ed8493c, ff at fb44b16 (the same deck but for an
-order check on a window's first rise, which stopped the ff run of ed8493c part-way and moves no figure).
+order check on a window's first rise, which stopped the ff run of ed8493c part-way). tt again at fb44b16
+gave every figure the same, in 349.6 s on a busier machine.
 
 | corner | band | vctl (V) | K_v (GHz/V) | seeds' f (GHz) | nominal (%) | mean (%) | sigma (%) | min (%) | max (%) | duty_lo_pct | duty_hi_pct | outbuf power (mW) | runtime_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
