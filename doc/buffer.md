@@ -27,21 +27,21 @@ ring more than 1 % off 4.5 GHz, a nominal duty that does not repeat, a probe tha
 mismatch list in the deck that differs from the netlist's transistors and fins.
 
 Cost: 98 BSIM-CMG devices (76 with offsets, the sampler's 12, 4 tap inverters, the spine's 2, 4 probes)
-over 235 ns of transient at tt and 307 ns at ss (more seeds take a second vctl step there): 4.5
-minutes of one core at tt, 6.3 at ss, 5.3 at ff, inside architecture section
+over 235 ns of transient at tt and 307 ns at ss (more seeds take a second vctl step there): 4.5 to
+6.3 minutes of one core a corner, inside architecture section
 9's 8 core-minutes.
 
 ## Results
 
 Outbuf after its repair (below). `signoff sim signoff/blusampler.toml buffer --corner X --out
-build/signoff-buffer-X`, 2026-12-21; tt and ss at commit ed8493c, ff at fb44b16 (the same deck but for an
-order check on a window's first rise, which stopped the ff run of ed8493c part-way). tt again at fb44b16
-gave every figure the same, in 349.6 s on a busier machine.
+build/signoff-buffer-X` at commit fb44b16, 2026-12-21, one corner after another beside other work. tt and
+ss ran first at ed8493c (the same deck but for an order check on a window's first rise, which stopped
+that commit's ff run part-way) with every figure the same, in 270.6 and 378.2 s.
 
 | corner | band | vctl (V) | K_v (GHz/V) | seeds' f (GHz) | nominal (%) | mean (%) | sigma (%) | min (%) | max (%) | duty_lo_pct | duty_hi_pct | outbuf power (mW) | runtime_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 0.3489 | 4.70 | 4.486-4.504 | 49.84 | 49.73 | 0.573 | 48.10 | 51.27 | 48.01 | 51.45 | 0.082 | 270.6 |
-| ss | 14 | 0.2773 | 3.54 | 4.483-4.517 | 49.77 | 49.65 | 0.618 | 47.87 | 51.22 | 47.80 | 51.50 | 0.078 | 378.2 |
+| tt | 9 | 0.3489 | 4.70 | 4.486-4.504 | 49.84 | 49.73 | 0.573 | 48.10 | 51.27 | 48.01 | 51.45 | 0.082 | 349.6 |
+| ss | 14 | 0.2773 | 3.54 | 4.483-4.517 | 49.77 | 49.65 | 0.618 | 47.87 | 51.22 | 47.80 | 51.50 | 0.078 | 364.6 |
 | ff | 3 | 0.3118 | 4.59 | 4.487-4.504 | 49.43 | 49.32 | 0.566 | 47.59 | 50.86 | 47.59 | 51.02 | 0.090 | 317.6 |
 
 Limits 47 and 53 %: met at every corner. Against architecture section 8's budget (systematic +-0.5 %,
