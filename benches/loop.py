@@ -69,8 +69,10 @@ T_CQ = 100e-12         # pfd_rst's fall after ref's rising edge: a ref-domain fl
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
-# the bench: there is no rerun with another method.
-OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
+# the bench: there is no rerun with another method. rshunt (100 GOhm from every node, under 7 pA) gives the
+# divider's and PFD's dynamic nodes a DC path: without it the lean phase deck's operating point from the
+# ring's snapshot failed at tt (band 11, vctl 0.300 V, doc/failures.md); 1e12 was not enough there.
+OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3 rshunt=1e11"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid

@@ -591,3 +591,13 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   V-to-I converter and tail mirror move its starving current by several %. Fix: each seed's ring is
   retuned to 4.5 GHz by a vctl step from the secant's slope, as the loop would; one step left seed 13 at
   ss 1.1 % off, so a seed whose duty segment lands over 0.4 % off takes a secant step on its own points.
+
+## Loop decks' operating point on the merged blocks
+
+- **Bench loop at tt stopped at its lean phase deck's operating point** (make wireload2x at 1x, commit
+  2c31d65, 2026-12-21: "source stepping failed; timestep too small, trouble with node x1.rp1"; band 11 and
+  vctl 0.300 V with vmid in the window). Cause: the ring held at its snapshot through .ic, with the divider's
+  and the sampler's dynamic nodes given no DC path, left gmin and source stepping with no solution; the
+  same deck with another snapshot (2x) solved. rshunt 1e12 did not help, nor more gmin or source steps.
+  Fix: rshunt=1e11 (under 7 pA a node) in the options of every loop and agree deck; the failed deck then
+  solves, as with 1e10 and 1e9 (the deck rerun by hand in that run's folder).
