@@ -74,8 +74,9 @@ wireload2x: meas model-bin
 
 # Each block's shortest bench (vco, the block decks) once at the crossings the ranges allow: ss at 0 C,
 # ff at 105 C and 0.665 V, ss with passives -15 %, ff with passives +15 %; doc/crossings.md. Outside CI.
+LANES ?= 1
 crossings: meas
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py --lanes $(LANES)
 
 # Small PNG plots for doc/ (tuning curves, lock transient), from runs at typical.
 plots: meas

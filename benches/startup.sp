@@ -3,7 +3,7 @@
 * not the reset; hold is high from power-up, R10); hold ties
 * the filter's Rz-Cz junction to vmid, and vctl follows through Rz. The ring runs at band 0 (all band caps on) from vctl.
 * Prints when vmid comes within 2 mV of its final value, when vctl comes within 5 mV of vmid (the
-* condition for the first band-search decision, R6), and the ring's frequency at 100 ns.
+* condition for the first band-search decision, R6), and the ring's frequency from 95 ns.
 * Run from a folder holding header.spice (benches/header.py) and .spiceinit; make blocks does this.
 .include header.spice
 .include ../blocks/bias.sp
@@ -36,9 +36,10 @@ let evmid = abs(v(vmid) - vmid_final)
 let evctl = abs(v(vctl) - v(vmid))
 meas tran t_vmid when evmid=2m cross=last
 meas tran t_vctl when evctl=5m cross=last
-meas tran t_a when v(p1)=0.35 rise=200
-meas tran t_b when v(p1)=0.35 rise=300
-let f_ring = 100/(t_b - t_a)/1e9
+* the ring's frequency over 20 periods from 95 ns (band 0 runs near 1.4 GHz at ss, 0 C)
+meas tran t_a when v(p1)=0.35 rise=1 td=95n
+meas tran t_b when v(p1)=0.35 rise=21 td=95n
+let f_ring = 20/(t_b - t_a)/1e9
 let vmid_settle_ns = t_vmid*1e9
 let vctl_settle_ns = t_vctl*1e9
 echo "vmid_v = $&vmid_final"

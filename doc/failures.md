@@ -478,3 +478,19 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
   CPU at tt, five bands) and the ring's snapshots (about 220 s) came on top of a deck of about 1420 s on a
   loaded machine; ss and ff ended at 1772 and 1773 s, just inside. Fix: the bench's time-out raised to
   40 minutes; the run cost stays over its budget (signoff/pending, run-cost-deck).
+
+## Margins: double wire load and crossings (make wireload2x, make crossings)
+
+- **Bench loop found no operating point at cwire 0.3 fF (make wireload2x at tt, commit 7b08dc6): gmin and
+  source stepping failed, then "timestep too small" at node refb, in the deck and in its gear fallback.**
+  Cause: the whole deck's operating point under the ring snapshot's .ic is fragile, not the wire load: the
+  same deck with cwire 0.15 fF fails too, and the 1x deck's snapshot and vctl solve at 0.3 fF; the
+  singular nodes are the dead-zone detector's and the sampler's dynamic nodes. Fix (in benches/loop.py,
+  not made here): rshunt=1e12 in the deck's options, as benches/characterise.py has. On a copy with it,
+  `signoff sim signoff/blusampler.toml loop --corner tt --at cwire=0.3e-15` (20.0 min) gave tie_pp_ps
+  0.794, spur_dbc -50.7, spur_half_dbc -61.8, power_mw 0.964, all met.
+- **The start-up deck stopped with "Too few parameters for subcircuit type lpf".** Cause: the filter gained
+  its junction port z and benches/startup.sp kept four ports. Fix: z connected (it is the junction).
+- **The block decks called a finished deck failed** (detector_tb_pw3 at tt): the log's "Dynamic gmin
+  stepping failed" matched the word failed, though source stepping then completed the operating point.
+  Fix: benches/blockdecks.py excuses those two gmin lines as benches/spice.py does.
