@@ -494,3 +494,7 @@ Each failure met while building blusampler: what failed, its cause, its fix. New
 - **The block decks called a finished deck failed** (detector_tb_pw3 at tt): the log's "Dynamic gmin
   stepping failed" matched the word failed, though source stepping then completed the operating point.
   Fix: benches/blockdecks.py excuses those two gmin lines as benches/spice.py does.
+- **The start-up deck failed at ss, 0 C and at ss with passives -15 % (first crossings run, commit
+  1a545a5 plus fixes): "measure t_b out of interval".** Cause: it timed the ring from its 200th to its
+  300th rising edge inside 120 ns, which needs 2.5 GHz; band 0 at vmid runs 1.8 GHz at ss, 0 C. Fix: 20
+  periods from 95 ns (down to 0.8 GHz); vctl had settled in 40.8 ns there.
