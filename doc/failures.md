@@ -601,3 +601,22 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   same deck with another snapshot (2x) solved. rshunt 1e12 did not help, nor more gmin or source steps.
   Fix: rshunt=1e11 (under 7 pA a node) in the options of every loop and agree deck; the failed deck then
   solves, as with 1e10 and 1e9 (the deck rerun by hand in that run's folder).
+## Margins: double wire load and crossings (make wireload2x, make crossings)
+
+- **Bench loop found no operating point at cwire 0.3 fF (make wireload2x at tt, commit 7b08dc6): gmin and
+  source stepping failed, then "timestep too small" at node refb, in the deck and in its gear fallback.**
+  Cause: the whole deck's operating point under the ring snapshot's .ic is fragile, not the wire load: the
+  same deck with cwire 0.15 fF fails too, and the 1x deck's snapshot and vctl solve at 0.3 fF; the
+  singular nodes are the dead-zone detector's and the sampler's dynamic nodes. Fix (in benches/loop.py,
+  not made here): rshunt=1e12 in the deck's options, as benches/characterise.py has. On a copy with it,
+  `signoff sim signoff/blusampler.toml loop --corner tt --at cwire=0.3e-15` (20.0 min) gave tie_pp_ps
+  0.794, spur_dbc -50.7, spur_half_dbc -61.8, power_mw 0.964, all met.
+- **The start-up deck stopped with "Too few parameters for subcircuit type lpf".** Cause: the filter gained
+  its junction port z and benches/startup.sp kept four ports. Fix: z connected (it is the junction).
+- **The block decks called a finished deck failed** (detector_tb_pw3 at tt): the log's "Dynamic gmin
+  stepping failed" matched the word failed, though source stepping then completed the operating point.
+  Fix: benches/blockdecks.py excuses those two gmin lines as benches/spice.py does.
+- **The start-up deck failed at ss, 0 C and at ss with passives -15 % (first crossings run, commit
+  1a545a5 plus fixes): "measure t_b out of interval".** Cause: it timed the ring from its 200th to its
+  300th rising edge inside 120 ns, which needs 2.5 GHz; band 0 at vmid runs 1.8 GHz at ss, 0 C. Fix: 20
+  periods from 95 ns (down to 0.8 GHz); vctl had settled in 40.8 ns there.
