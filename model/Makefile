@@ -14,8 +14,8 @@ VINC     = -I$(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CASE_TABLES ?= ../tests/cases/model/synth
 TRIM_TABLES ?= ../tests/cases/tables
 
-SRC  = tables.cpp loop.cpp measure.cpp sim.cpp harness.cpp noise.cpp
-HDRS = tables.h loop.h measure.h sim.h harness.h noise.h
+SRC  = csv.cpp tables.cpp loop.cpp measure.cpp sim.cpp harness.cpp noise.cpp
+HDRS = csv.h tables.h loop.h measure.h sim.h harness.h noise.h
 OBJ  = $(SRC:%.cpp=$(BUILD)/%.o) $(BUILD)/jitter.o
 VLIB = $(VOBJ)/libVblu_ctrl.a $(VOBJ)/libverilated.a
 LIB  = $(BUILD)/libblusim.a

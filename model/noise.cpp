@@ -11,6 +11,7 @@
 #include <stdexcept>
 
 #include "../meas/jitter.h"
+#include "csv.h"
 
 namespace blu {
 
@@ -18,60 +19,9 @@ namespace {
 
 const double kB = 1.380649e-23;
 
-[[noreturn]] void fail(const std::string& file, int line, const std::string& what) {
-    std::ostringstream s;
-    s << file;
-    if (line > 0) s << ":" << line;
-    s << ": " << what;
-    throw std::runtime_error(s.str());
-}
-
-std::string trim(const std::string& s) {
-    size_t a = s.find_first_not_of(" \t\r");
-    size_t b = s.find_last_not_of(" \t\r");
-    return a == std::string::npos ? "" : s.substr(a, b - a + 1);
-}
-
-double number(const std::string& file, int line, const std::string& text) {
-    if (text.empty()) fail(file, line, "empty field");
-    errno = 0;
-    char* end = nullptr;
-    double v = std::strtod(text.c_str(), &end);
-    if (errno != 0 || end == text.c_str() || *end != '\0' || !std::isfinite(v))
-        fail(file, line, "not a finite number: '" + text + "'");
-    return v;
-}
-
-// rows of a CSV file whose header must equal `header`; each row has the header's number of fields
-std::vector<std::pair<int, std::vector<std::string>>> csv(const std::string& path, const std::string& header) {
-    std::ifstream in(path);
-    if (!in) fail(path, 0, "missing or unreadable noise table");
-    std::string line;
-    int n = 0;
-    bool got = false;
-    size_t ncol = std::count(header.begin(), header.end(), ',') + 1;
-    std::vector<std::pair<int, std::vector<std::string>>> rows;
-    while (std::getline(in, line)) {
-        ++n;
-        std::string t = trim(line);
-        if (t.empty()) continue;
-        if (!got) {
-            if (t != header) fail(path, n, "header must be '" + header + "', got '" + t + "'");
-            got = true;
-            continue;
-        }
-        std::vector<std::string> f;
-        std::string cur;
-        std::istringstream ls(t);
-        while (std::getline(ls, cur, ',')) f.push_back(trim(cur));
-        if (t.back() == ',') f.push_back("");
-        if (f.size() != ncol) fail(path, n, "expected " + std::to_string(ncol) + " fields");
-        rows.emplace_back(n, f);
-    }
-    if (!got) fail(path, 0, "empty table");
-    if (rows.empty()) fail(path, 0, "no data lines");
-    return rows;
-}
+using csv::fail;
+using csv::number;
+using csv::trim;
 
 const double kTwoPi = 2 * M_PI;
 
@@ -88,7 +38,7 @@ NoiseTables load_noise_tables(const std::string& dir) {
     t.dir = dir;
     {
         std::string p = dir + "/isf.csv";
-        for (auto& [ln, f] : csv(p, "node,x_rad,q_c,dphi_rad")) {
+        for (auto& [ln, f] : csv::read_csv(p, "node,x_rad,q_c,dphi_rad")) {
             NoiseTables::Kick k{number(p, ln, f[1]), number(p, ln, f[2]), number(p, ln, f[3])};
             if (k.x < -1e-9 || k.x > kTwoPi + 1e-9) fail(p, ln, "kick phase outside 0..2 pi");
             if (!(std::fabs(k.q) > 0)) fail(p, ln, "kick charge must not be zero");
@@ -101,7 +51,7 @@ NoiseTables load_noise_tables(const std::string& dir) {
     }
     {
         std::string p = dir + "/ringnoise.csv";
-        for (auto& [ln, f] : csv(p, "node,x_rad,device,white_a2hz,flicker_a2")) {
+        for (auto& [ln, f] : csv::read_csv(p, "node,x_rad,device,white_a2hz,flicker_a2")) {
             NoiseTables::Dev d{f[0], number(p, ln, f[1]), f[2], number(p, ln, f[3]), number(p, ln, f[4])};
             if (d.node.empty() || d.dev.empty()) fail(p, ln, "empty node or device");
             if (d.white < 0 || d.flicker < 0) fail(p, ln, "negative noise");
@@ -119,7 +69,7 @@ NoiseTables load_noise_tables(const std::string& dir) {
     }
     {
         std::string p = dir + "/detnoise.csv";
-        for (auto& [ln, f] : csv(p, "f_hz,s_a2hz")) {
+        for (auto& [ln, f] : csv::read_csv(p, "f_hz,s_a2hz")) {
             double fr = number(p, ln, f[0]), s = number(p, ln, f[1]);
             if (!(fr > 0) || !(s > 0)) fail(p, ln, "frequency and density must be positive");
             if (!t.det.empty() && !(fr > t.det.back().first)) fail(p, ln, "frequencies must rise");
@@ -129,7 +79,7 @@ NoiseTables load_noise_tables(const std::string& dir) {
     }
     {
         std::string p = dir + "/noiseop.csv";
-        for (auto& [ln, f] : csv(p, "name,value")) {
+        for (auto& [ln, f] : csv::read_csv(p, "name,value")) {
             if (f[0] == "corner") continue;
             t.op[f[0]] = number(p, ln, f[1]);
         }

@@ -1,6 +1,8 @@
 // Strict readers of the block tables.
 #include "tables.h"
 
+#include "csv.h"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -13,66 +15,11 @@ namespace blu {
 
 namespace {
 
-[[noreturn]] void fail(const std::string& file, int line, const std::string& what) {
-    std::ostringstream s;
-    s << file;
-    if (line > 0) s << ":" << line;
-    s << ": " << what;
-    throw std::runtime_error(s.str());
-}
-
-std::string trim(const std::string& s) {
-    size_t a = s.find_first_not_of(" \t\r");
-    size_t b = s.find_last_not_of(" \t\r");
-    return a == std::string::npos ? "" : s.substr(a, b - a + 1);
-}
-
-std::vector<std::string> split(const std::string& s) {
-    std::vector<std::string> f;
-    std::string cur;
-    std::istringstream in(s);
-    while (std::getline(in, cur, ',')) f.push_back(trim(cur));
-    if (!s.empty() && s.back() == ',') f.push_back("");
-    return f;
-}
-
-double number(const std::string& file, int line, const std::string& text) {
-    if (text.empty()) fail(file, line, "empty field");
-    errno = 0;
-    char* end = nullptr;
-    double v = std::strtod(text.c_str(), &end);
-    if (errno != 0 || end == text.c_str() || *end != '\0' || !std::isfinite(v))
-        fail(file, line, "not a finite number: '" + text + "'");
-    return v;
-}
-
-// Rows of a CSV file whose header must equal `header` exactly.
-std::vector<std::pair<int, std::vector<std::string>>> read_csv(const std::string& path,
-                                                             const std::string& header) {
-    std::ifstream in(path);
-    if (!in) fail(path, 0, "missing or unreadable table");
-    std::string line;
-    int n = 0;
-    bool got_header = false;
-    std::vector<std::pair<int, std::vector<std::string>>> rows;
-    size_t ncol = split(header).size();
-    while (std::getline(in, line)) {
-        ++n;
-        std::string t = trim(line);
-        if (t.empty()) continue;
-        if (!got_header) {
-            if (t != header) fail(path, n, "header must be '" + header + "', got '" + t + "'");
-            got_header = true;
-            continue;
-        }
-        auto f = split(t);
-        if (f.size() != ncol) fail(path, n, "expected " + std::to_string(ncol) + " fields");
-        rows.emplace_back(n, f);
-    }
-    if (!got_header) fail(path, 0, "empty table");
-    if (rows.empty()) fail(path, 0, "no data lines");
-    return rows;
-}
+using csv::fail;
+using csv::number;
+using csv::read_csv;
+using csv::split;
+using csv::trim;
 
 void finish_curve(Curve& c, const std::string& path, const std::string& what, size_t min_points = 2) {
     std::vector<size_t> idx(c.x.size());
