@@ -116,16 +116,6 @@ def jobs_for(case, out):
     ]
 
 
-def execute(job, lock):
-    with lock:
-        print("start:", " ".join(job["cmd"]), flush=True)
-    rc, wall, cpu = sweep.run(job["cmd"], job["log"])
-    job.update(rc=rc, wall=wall, cpu=cpu, text=open(job["log"], errors="replace").read())
-    with lock:
-        print(f"done ({rc}, {wall / 60:.1f} min, {cpu / 60:.1f} CPU min):", " ".join(job["cmd"]), flush=True)
-    return job
-
-
 def judge(case, jobs, spec_rows, misses):
     """Table lines for one case."""
     cid, label, corner, at = case
@@ -199,7 +189,7 @@ def main():
     lock = threading.Lock()
     t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.lanes)) as ex:
-        jobs = list(ex.map(lambda j: execute(j, lock), jobs))
+        jobs = list(ex.map(lambda j: sweep.execute(j, lock), jobs))
     wall = time.time() - t0
 
     misses, table, other = [], [], []

@@ -199,3 +199,15 @@ def provenance():
     dirty = git("status", "--porcelain", "--untracked-files=no")
     when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     return commit + (" with uncommitted changes" if dirty else ""), when
+
+
+def execute(job, lock):
+    """Run one job (its cmd into its log) and add rc, wall, cpu and text to it; start and end lines go out
+    under the lock."""
+    with lock:
+        print("start:", " ".join(job["cmd"]), flush=True)
+    rc, wall, cpu = run(job["cmd"], job["log"])
+    job.update(rc=rc, wall=wall, cpu=cpu, text=open(job["log"], errors="replace").read())
+    with lock:
+        print(f"done ({rc}, {wall / 60:.1f} min, {cpu / 60:.1f} CPU min):", " ".join(job["cmd"]), flush=True)
+    return job

@@ -42,16 +42,6 @@ def blocks_job(corner, load, extra, out):
             "log": os.path.join(sweep.ROOT, folder + ".log")}
 
 
-def execute(job, lock):
-    with lock:
-        print("start:", " ".join(job["cmd"]), flush=True)
-    rc, wall, cpu = sweep.run(job["cmd"], job["log"])
-    job.update(rc=rc, wall=wall, cpu=cpu, text=open(job["log"], errors="replace").read())
-    with lock:
-        print(f"done ({rc}, {wall / 60:.1f} min, {cpu / 60:.1f} CPU min):", " ".join(job["cmd"]), flush=True)
-    return job
-
-
 def sim_table(bench, j1, j2, spec_rows, misses):
     """Markdown rows for one bench: each figure at 1x and 2x with its row, limit and margins."""
     f1, bad1 = sweep.sim_figures(j1["text"], bench, j1["folder"])
@@ -160,8 +150,8 @@ def main():
     t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.heavy)) as hx, \
             concurrent.futures.ThreadPoolExecutor(max_workers=1) as sx:
-        hf = [hx.submit(execute, j, lock) for j in heavy]
-        sf = [sx.submit(execute, j, lock) for j in short]
+        hf = [hx.submit(sweep.execute, j, lock) for j in heavy]
+        sf = [sx.submit(sweep.execute, j, lock) for j in short]
         jobs = [f.result() for f in hf + sf]
     wall = time.time() - t0
 

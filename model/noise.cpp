@@ -21,7 +21,6 @@ const double kB = 1.380649e-23;
 
 using csv::fail;
 using csv::number;
-using csv::trim;
 
 const double kTwoPi = 2 * M_PI;
 
