@@ -69,10 +69,8 @@ T_CQ = 100e-12         # pfd_rst's fall after ref's rising edge: a ref-domain fl
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
-# the bench: there is no rerun with another method. rshunt (100 GOhm from every node, under 7 pA) gives the
-# divider's and PFD's dynamic nodes a DC path: without it the lean phase deck's operating point from the
-# ring's snapshot failed at tt (band 11, vctl 0.300 V, doc/failures.md); 1e12 was not enough there.
-OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3 rshunt=1e11"
+# the bench: there is no rerun with another method.
+OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid
@@ -372,6 +370,23 @@ SNAP_TOL_A = 1e-3      # and p1's swing within this, V
 SNAP_RUNS = 3          # snapshot decks in a row, each from the last one's end, before the start fails
 
 
+# The ring's divider in reset (div_rst high at t = 0 in the lean and whole decks), held only while the
+# operating point is solved: with the ring held at its snapshot, the tap inverter leaves div2's clock near
+# mid-rail and the dynamic nodes of div2 and the 2/3 cells (n1, n2, b, n3, n4; x, u, w, s2) have no DC path,
+# and the lean phase deck's operating point failed at tt (gmin and source stepping, doc/failures.md). In
+# reset every cell's clock and output are low, so its precharged nodes are high and its stacks low. The
+# values are numbers: ngspice refused {vdd} in these continued .ic lines.
+def div_reset_ic(vdd, prefix="x1.xdiv."):
+    h = f"{vdd:g}"
+    d2 = {"n1": "0", "n2": "0", "a": "0", "b": h, "n3": "0", "n4": "0", "q": "0", "qb": h}
+    c23 = {"n1": h, "a": h, "bf": h, "x": h, "z": "0", "z2": "0", "s1": h, "sw": h, "s2": "0", "bm": h,
+           "u": "0", "w": "0", "v": "0"}
+    items = [f"v({prefix}xd2.{k})={v}" for k, v in d2.items()]
+    items += [f"v({prefix}xc{i}.{k})={v}" for i in range(4) for k, v in c23.items()]
+    lines = [" ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    return ".ic " + "\n+ ".join(lines) + "\n"
+
+
 def lean_phase_deck(run, band, vctl, n, ic, t_end, t_divrel, save, extra=""):
     """The ring with its real tap loads (sampler, divider, buffer, spine), ref low (the sampler tracks), from
     the initial state `ic`; the divider released at t_divrel, or held in reset where that is None."""
@@ -393,7 +408,7 @@ Xbuf vdd vss rp3 rn3 clk_out outbuf
 X1 vdd 0 vctl b0 b1 b2 b3 n0 n1 n2 n3 div_rst div_out ref clk_out leanphase
 Xsp vddl 0 clk_out spine
 Bd d1 0 V = v(x1.rp1) - v(x1.rn1)
-{extra}{ic}.options {OPTIONS}
+{extra}{ic}{div_reset_ic(run.vdd)}.options {OPTIONS}
 .tran 0.5p {t_end:.6e} 0 {MAXSTEP}
 .save {save}
 """
@@ -765,14 +780,14 @@ def run_with_progress(run, deck, t_stop, what, every=30.0):
     return raw, (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
 
 
-def op_hold(state):
+def op_hold(state, vdd):
     """The .ic lines of the whole deck's nodes with no DC path, held only while the operating point is
     solved: the reference divide-by-2 in reset (pfd_rst is high at t = 0) and the pulser's delay-trim nodes
     of the code bits that are off. Without them the operating point failed (gmin and source stepping) for
     some vctl, a fraction of a mV apart, at tt (doc/failures.md)."""
     r2 = R2_IC.replace("v(xr2.", "v(x1.xr2.").replace("v(r2)", "v(x1.r2)").replace("v(r2b)", "v(x1.r2b)")
     ks = " ".join(f"v(x1.xdet.xp.k{i})=0" for i in range(3) if not (state["pw"] >> i) & 1)
-    return r2 + (f".ic {ks}\n" if ks else "")
+    return r2 + div_reset_ic(vdd) + (f".ic {ks}\n" if ks else "")
 
 
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
@@ -786,7 +801,7 @@ X1 vdd 0 ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd
 + bias_en div_out aup adn vctl blusampler
 Xsp vddl 0 clk_out spine
 {plan['ring_ic']}.ic v(vctl)={plan['vctl']:.6f} v({junction_node(run)})={plan['vz']:.6f}
-{op_hold(state)}.options {options}
+{op_hold(state, run.vdd)}.options {options}
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
 """

@@ -82,7 +82,8 @@ Two commands do all the set-up on a fresh machine of this project's kind (ngspic
 $PDK_ROOT, g++, Verilator, Icarus Verilog, Python 3 with numpy, and `signoff` on the path):
 
     make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others);
-                  # it prints each stage as it starts and the deck's simulated time while it runs
+                  # it shows the bench's log (each stage, the deck's simulated time) while signoff sim
+                  # runs it, then signoff's figures
     make check    # the tests: meas/ and model/ known-answer tests, then `signoff run signoff/blusampler.toml`
 
 `.ci/run` installs what is missing, prints signoff/pending and runs `make check`.
@@ -91,16 +92,19 @@ Other targets (CORNER=tt, ss or ff where a corner applies):
 
 | target | what it runs |
 |---|---|
-| `make model` | the block tables at the corner, then the model: bw_mhz, peaking_db, lock_us, relock_ns for N = 16…20 |
+| `make model` | the block tables at the corner (with the ring's ISF and noise decks), then the model: bw_mhz, peaking_db, lock_us, relock_ns and jitter_ps for N = 16…20 |
 | `make model-cases` | the model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) |
 | `make agree` | the model against the whole transistor deck after a 10 ps reference step |
+| `make buffer` | the ring at 4.5 GHz with the output buffer and the spine load over 64 mismatch seeds: duty_lo_pct, duty_hi_pct |
 | `make logic` | the Verilator bench around the model, the Icarus reset test, line coverage |
 | `make blocks` | the block decks (dead-zone windows R1, start-up R10, divider, pump, detector, bias), then the vco bench |
-| `make vco` | the oscillator bench |
-| `make test` | the short tests with known answers (meas/, model/) |
+| `make vco` | the oscillator bench (with vmid beside the control window) |
+| `make wireload2x` | every bench again with the wire load doubled, margins before and after, into doc/wireload2x.md (outside CI) |
+| `make crossings` | the vco bench and the block decks at the crossings of the ranges, into doc/crossings.md (outside CI) |
+| `make test` | the short tests with known answers (meas/, model/, the noise model, the benches' gates, buffer, window, sweeps) |
 | `make searchstep` | one band-search step on transistors: the divider's count against the model's (S1), vctl against vmid (R6); by hand (doc/logic.md) |
 | `make behav-loop`, `make swaps` | the loop on behav/, and the behavioural-to-transistor swap (doc/swaps.md) |
-| `make stepcheck`, `make plots` | the 1/2/4 ps step comparison (doc/stepcheck.md); the PNG plots in doc/ |
+| `make stepcheck`, `make plots`, `make pnplot` | the 1/2/4 ps step comparison (doc/stepcheck.md); the PNG plots in doc/; the phase noise by source at typical |
 
 ## Sign-off
 

@@ -592,15 +592,6 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   retuned to 4.5 GHz by a vctl step from the secant's slope, as the loop would; one step left seed 13 at
   ss 1.1 % off, so a seed whose duty segment lands over 0.4 % off takes a secant step on its own points.
 
-## Loop decks' operating point on the merged blocks
-
-- **Bench loop at tt stopped at its lean phase deck's operating point** (make wireload2x at 1x, commit
-  2c31d65, 2026-12-21: "source stepping failed; timestep too small, trouble with node x1.rp1"; band 11 and
-  vctl 0.300 V with vmid in the window). Cause: the ring held at its snapshot through .ic, with the divider's
-  and the sampler's dynamic nodes given no DC path, left gmin and source stepping with no solution; the
-  same deck with another snapshot (2x) solved. rshunt 1e12 did not help, nor more gmin or source steps.
-  Fix: rshunt=1e11 (under 7 pA a node) in the options of every loop and agree deck; the failed deck then
-  solves, as with 1e10 and 1e9 (the deck rerun by hand in that run's folder).
 ## Margins: double wire load and crossings (make wireload2x, make crossings)
 
 - **Bench loop found no operating point at cwire 0.3 fF (make wireload2x at tt, commit 7b08dc6): gmin and
@@ -620,3 +611,14 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   1a545a5 plus fixes): "measure t_b out of interval".** Cause: it timed the ring from its 200th to its
   300th rising edge inside 120 ns, which needs 2.5 GHz; band 0 at vmid runs 1.8 GHz at ss, 0 C. Fix: 20
   periods from 95 ns (down to 0.8 GHz); vctl had settled in 40.8 ns there.
+
+## Loop decks' operating point on the merged blocks
+
+- **Bench loop at tt stopped at its lean phase deck's operating point** (make wireload2x at 1x, commits
+  2c31d65 and 17f9c0d, 2026-12-21: "source stepping failed; timestep too small, trouble with node x1.rp1";
+  band 11 and vctl 0.300 V with vmid in the window). Cause: with the ring held at its snapshot through .ic,
+  the tap inverter leaves the divider's clock near mid-rail, and the dynamic nodes of its divide-by-2 and 2/3
+  cells, in reset, have no DC path; the same deck without the divider solved. rshunt 1e12 or 1e11 helped
+  one snapshot and not the next, nor did more gmin or source steps. Fix: the divider's reset state
+  (benches/loop.py, div_reset_ic) held while the operating point is solved, in the lean decks and in the
+  whole deck's op_hold; the failed deck then solves with no rshunt (rerun by hand in that run's folder).
