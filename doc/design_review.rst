@@ -28,7 +28,7 @@ a pending key is the row under which signoff/pending lists it.
      - Crossover near 14 MHz, f_z <= f_c/6, pw = 3-4 nominal; trim indexed by the band's offset from the
        band typical silicon picks for N (rtl/blu_trim.svh, from model/trimgen).
      - vco bench prints K_v per band and its spread; model bw_mhz and peaking_db at every corner and N.
-       bw_mhz 17.0-23.4 and peaking_db 0.80-1.32 at every corner and N after trim (model/blumodel on tests/cases/tables, 2026-12-20). K_v spread 4.6-13.7 % (vco bench): over the 10 % aim at ss 0 C and ff 0 C (pending block-kv-spread).
+       bw_mhz 17.0-23.4 and peaking_db 0.80-1.32 at every corner and N after trim (model/blumodel on tests/cases/tables, 2026-12-20). After the search repair (H4) and vmid in the window (H16), with the trim table made again (trim_misses 0): bw_mhz 15.3-22.9 and peaking_db 0.75-1.41 (model/blumodel on tests/cases/tables, commit 240db8e). K_v spread 4.6-13.7 % (vco bench): over the 10 % aim at ss 0 C and ff 0 C (pending block-kv-spread).
    * - R3
      - Without a shunt capacitor the pulse kicks leave the control window; a model fed by charge into a
        fixed vctl disagrees with transistors.
@@ -41,7 +41,7 @@ a pending key is the row under which signoff/pending lists it.
      - Relock after a 1 % step takes 250-500 ns.
      - high
      - Window tracking T_vco; the FLL sized in the model first (S2, G2).
-     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts); pending blusampler:spec:relock.
+     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts). With each side's measured dead-zone flag (H9), the worse of either comparison edge (H15), the search repair (H4) and vmid in the window (H16): 218 ns at tt, 178 at ss, 206 at ff (model/blumodel on tests/cases/tables, commit 240db8e, doc/relock.md); pending blusampler:spec:relock.
    * - R5
      - False lock: wide-quiet counts raise lock while the sampler slips.
      - high

@@ -19,27 +19,29 @@ delay. The reference is -150 dBc/Hz flat; Rz's noise is 4kTR. Each term is integ
 
 ## Results on the committed tables
 
-`model/blumodel --tables tests/cases/tables/C` at commit 0856c9f, 2026-12-21 (the noise tables made by
-`python3 benches/ringnoise.py --corner C --tables tests/cases/tables/C`); ps rms; H's -3 dB beside the
-model's measured bw_mhz.
+`model/blumodel --tables tests/cases/tables/C` at commit 240db8e, 2026-12-21, on the tables made again
+from the merged blocks (vmid near the window's middle; tests/cases/tables/README.md; the noise tables by
+`python3 benches/ringnoise.py --corner C --tables DIR`); ps rms; H's -3 dB beside the model's measured
+bw_mhz. (The first run, at commit 0856c9f on the tables before vmid moved, gave 2.24-2.85 ps at tt and
+ss and 1.62-1.85 ps at ff.)
 
 | corner | N | band | pw | jitter | ring | Rz | detector | reference | H -3 dB (MHz) | bw_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 8 | 3 | 2.45 | 2.30 | 0.82 | 0.13 | 0.14 | 18.2 | 20.1 |
-| tt | 17 | 8 | 3 | 2.47 | 2.35 | 0.74 | 0.12 | 0.14 | 17.5 | 19.4 |
-| tt | 18 | 9 | 3 | 2.32 | 2.19 | 0.75 | 0.12 | 0.15 | 19.9 | 22.3 |
-| tt | 19 | 10 | 3 | 2.24 | 2.11 | 0.74 | 0.11 | 0.15 | 21.4 | 24.0 |
-| tt | 20 | 10 | 3 | 2.27 | 2.16 | 0.67 | 0.10 | 0.15 | 20.5 | 22.8 |
-| ss | 16 | 12 | 4 | 2.85 | 2.69 | 0.92 | 0.17 | 0.13 | 15.8 | 17.1 |
-| ss | 17 | 13 | 4 | 2.78 | 2.63 | 0.88 | 0.17 | 0.14 | 16.5 | 18.0 |
+| tt | 16 | 8 | 2 | 2.82 | 2.66 | 0.93 | 0.13 | 0.13 | 14.2 | 15.3 |
+| tt | 17 | 9 | 2 | 2.71 | 2.55 | 0.92 | 0.13 | 0.13 | 15.3 | 16.5 |
+| tt | 18 | 10 | 2 | 2.63 | 2.46 | 0.91 | 0.13 | 0.14 | 16.2 | 17.5 |
+| tt | 19 | 10 | 2 | 2.56 | 2.42 | 0.84 | 0.12 | 0.14 | 16.7 | 18.1 |
+| tt | 20 | 11 | 2 | 2.49 | 2.33 | 0.84 | 0.12 | 0.14 | 17.8 | 19.3 |
+| ss | 16 | 13 | 4 | 2.73 | 2.54 | 0.98 | 0.18 | 0.14 | 17.7 | 19.4 |
+| ss | 17 | 14 | 4 | 2.82 | 2.67 | 0.87 | 0.16 | 0.13 | 16.0 | 17.3 |
 | ss | 18 | 14 | 4 | 2.65 | 2.49 | 0.88 | 0.16 | 0.14 | 18.4 | 20.3 |
-| ss | 19 | 14 | 4 | 2.72 | 2.59 | 0.80 | 0.15 | 0.14 | 17.0 | 18.5 |
+| ss | 19 | 15 | 4 | 2.62 | 2.47 | 0.84 | 0.16 | 0.14 | 18.7 | 20.6 |
 | ss | 20 | 15 | 4 | 2.69 | 2.57 | 0.77 | 0.14 | 0.14 | 17.3 | 18.8 |
-| ff | 16 | 0 | 2 | 1.85 | 1.72 | 0.67 | 0.09 | 0.14 | 17.8 | 19.0 |
-| ff | 17 | 1 | 2 | 1.79 | 1.67 | 0.62 | 0.09 | 0.15 | 18.6 | 19.8 |
-| ff | 18 | 2 | 2 | 1.72 | 1.60 | 0.60 | 0.08 | 0.15 | 19.8 | 21.1 |
-| ff | 19 | 3 | 2 | 1.67 | 1.56 | 0.58 | 0.08 | 0.15 | 20.9 | 22.1 |
-| ff | 20 | 4 | 2 | 1.62 | 1.50 | 0.57 | 0.08 | 0.16 | 22.2 | 23.6 |
+| ff | 16 | 1 | 2 | 1.91 | 1.76 | 0.72 | 0.10 | 0.14 | 17.1 | 17.9 |
+| ff | 17 | 2 | 2 | 1.82 | 1.68 | 0.68 | 0.09 | 0.15 | 18.4 | 19.3 |
+| ff | 18 | 3 | 2 | 1.75 | 1.61 | 0.66 | 0.09 | 0.15 | 19.7 | 20.7 |
+| ff | 19 | 4 | 2 | 1.70 | 1.56 | 0.64 | 0.09 | 0.15 | 20.8 | 21.8 |
+| ff | 20 | 5 | 2 | 1.65 | 1.51 | 0.63 | 0.09 | 0.16 | 21.9 | 22.9 |
 
 | corner | Gamma_rms (p1) | Gamma_dc (p1) | q_max (fC) | flicker corner of L | L_ring at 1 MHz | kicks linear | decks' CPU |
 |---|---|---|---|---|---|---|---|

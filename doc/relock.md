@@ -208,6 +208,21 @@ Bench model under the sign-off tool, measuring its own tt tables (`signoff sim s
 --corner tt --out build/signoff-model`, commit 99640ea, 2026-12-21 06:37-06:43 UTC, bench runtime 350 s),
 printed the same figures: relock 126.7-202.0 ns, the row missed by 2 ns.
 
+## After the logic's search repair and vmid in the window
+
+With the search threshold at the target's count for its 16-cycle window (review H4), vmid near the control
+window's middle (H16) and the tables made again from those blocks (tests/cases/tables, commit 4483798;
+`model/blumodel --tables tests/cases/tables/C` at commit 240db8e, 2026-12-21), relock_ns for N = 16..20,
+each the worse of a step on either comparison edge:
+
+| corner | +1 % | -1 % |
+|---|---|---|
+| tt | 127 135 143 131 135 | 178 162 145 218 178 |
+| ss | 158 150 154 154 150 | 170 170 162 170 178 |
+| ff | 202 202 206 198 194 | 178 174 178 182 178 |
+
+The row is met at ss and missed at tt (218 ns, N = 19, -1 %) and ff (206 ns, N = 18, +1 %).
+
 ## Commands
 
     python3 model/tests/mksynth.py tests/cases/model/synth
