@@ -45,9 +45,8 @@ T_CHECK_FROM = 2.5e-9  # the PFD leaves reset; the ring's start-up transient is 
 CHECKS = 2             # check runs, each correcting the start; the second shows what the first left
 # A MOS capacitor's internal nodes (drain and source on one net) and the dynamic nodes of the divide-by-2
 # have no DC path: at tt the whole deck's operating point failed (gmin and source stepping) for a 0.2 mV
-# move of vctl. 1e12 Ohm from every node to ground gives them one; on the deck's 0.1-5 pF nodes that is a
-# time constant of 0.1 ms or more, far beyond its 156 ns.
-OPTIONS = loop.OPTIONS + " rshunt=1e12"
+# move of vctl. loop.OPTIONS carries rshunt=1e12 for them.
+OPTIONS = loop.OPTIONS
 
 
 def blocks(tables):

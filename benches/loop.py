@@ -69,8 +69,11 @@ T_CQ = 100e-12         # pfd_rst's fall after ref's rising edge: a ref-domain fl
 MAXSTEP = "2p"         # from the recorded 1/2/4 ps comparison (doc/stepcheck.md, R8)
 # Trapezoidal with a charge tolerance of 1e-17 C: with the default 1e-14 C (far above a 7 nm node's charge)
 # the deck stopped with "timestep too small" (doc/failures.md, doc/stepcheck.md). A deck that stops fails
-# the bench: there is no rerun with another method.
-OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3"
+# the bench: there is no rerun with another method. rshunt (1e12 Ohm from every node, under 1 pA) gives the
+# deck's dynamic nodes a DC path: the whole deck's operating point from the ring's snapshot failed at tt for
+# one corrected start and solved for the next (doc/failures.md); on its 0.1-5 pF nodes that is a time
+# constant of 0.1 ms or more, far beyond its 156 ns.
+OPTIONS = "method=trap chgtol=1e-17 reltol=4e-3 rshunt=1e12"
 TAPLOAD = os.path.join(ROOT, "benches", "tapload.sp")
 RING_PORTS = 13        # architecture section 3: vdd vss vctl b0 b1 b2 b3 p1 n1 p2 n2 p3 n3
 BIAS_PORTS = 6         # vdd vss en ib_gm ib_cp vmid

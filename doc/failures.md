@@ -622,3 +622,9 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   one snapshot and not the next, nor did more gmin or source steps. Fix: the divider's reset state
   (benches/loop.py, div_reset_ic) held while the operating point is solved, in the lean decks and in the
   whole deck's op_hold; the failed deck then solves with no rshunt (rerun by hand in that run's folder).
+- **Then the whole deck's operating point failed at tt for the corrected start** (make wireload2x at 1x,
+  commit 240db8e: "trouble with node refb" after gmin and source stepping), where the start check's deck
+  0.19 mV away had solved. Cause: the same fragility of a deck held at the ring's snapshot, with dynamic
+  nodes and no DC path. Fix: rshunt=1e12 (under 1 pA a node) in bench loop's options, as bench agree and
+  the block tables already had; that deck then solves with 1e10, 1e11 or 1e12 (rerun by hand in that
+  run's folder).
