@@ -213,3 +213,16 @@ The deck reads no leakage into z, where five sixths of it goes.
 Bench agree at ss in the same sign-off slipped for the first of these reasons: its raw file shows upg at
 14.538 ns before r2's edge at 14.675 ns and the next divider edge 7.73 ns after the first, the same
 false up pulse; it starts with start_plan, so it takes the same release, and the same pump.
+
+## The loop at ff after the gates, the search repair and vmid in the window
+
+`signoff sim signoff/blusampler.toml loop --corner ff --out build/loop-ff` at commit 50859dd (2026-12-21,
+08:34-08:50 UTC, runtime_s 946, deck 4.36 s/ns): N = 16, band 1, pw 2, start 500.1 ppm fast and 24.98 ps
+off (the whole deck's own start, inside the start gate). tie_pp_ps 20.904, over the 20 ps of lock_corners;
+spur_dbc -47.11, spur_half_dbc -43.25, power 1.18 mW. The same bench at commit 240db8e (no rshunt in the
+deck) read 21.013 ps. The output's timing error sits at -9 to -11 ps for the first 45 ns, then
+climbs to +10 ps by 140 ns (10 ns means: -10.0, -8.6, -6.8, -4.5, -1.9, +1.1, +4.3, +7.2, +9.2, +10.0 ps
+from 50 ns on, meas/blumeas edges on that run's raw file): the slow large-signal pull-in of review H17.
+Before the start check (review H1) the deck started about 2.7e-4 fast rather than 5e-4, and the row read
+13.78 ps. The row stands pending until the frequency loop's redesign gives the shortest code enough charge.
+At tt the same commit reads 13.50 ps (make wireload2x's 1x run) and at ss 3.46 ps (commit 240db8e).
