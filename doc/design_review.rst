@@ -252,4 +252,4 @@ a pending key is the row under which signoff/pending lists it.
      - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
      - medium
      - Find the cause with the model and a lean deck, then give the shortest code enough large-signal charge to pull 0.6 rad in within 30 ns.
-     - Waiting for the frequency loop's redesign: bench loop at ff within 1 ps of its final value when the window opens. Open (lock_corners met at 13.78 ps).
+     - Waiting for the frequency loop's redesign: bench loop at ff within 1 ps of its final value when the window opens. Open. With the start the specification asks for (H1's start check) the error ramps from -10 to +10 ps across the window and lock_corners misses at ff: tie_pp_ps 20.90 (commit 50859dd, doc/loop.md; pending blusampler:spec:lock_corners).
