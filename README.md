@@ -28,31 +28,31 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-21 03:49 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ff359e9, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-21 09:37 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ea333e1, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
 | tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.33207; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.64648 | met |
 | tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.82289; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.2154 | met |
 | band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 118.56; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 194.8 | met |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 20.0504; tt: 19.36; tt: 22.3064; tt: 23.9706; tt: 22.7582; ss: 17.095; ss: 18.0091; ss: 20.3228; ss: 18.4636; ss: 18.8234; ff: 18.9544; ff: 19.7558; ff: 21.1266; ff: 22.144; ff: 23.5698 | met |
-| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.01628; tt: 1.05097; tt: 0.955046; tt: 0.90936; tt: 0.937443; ss: 0.902826; ss: 0.848934; ss: 0.756138; ss: 0.853263; ss: 0.817074; ff: 1.36569; ff: 1.31559; ff: 1.25112; ff: 1.20687; ff: 1.15376 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.74; tt: 0.744; tt: 0.768; ss: 0.84; ss: 0.72; ss: 0.712; ss: 0.848; ff: 0.784; ff: 0.808; ff: 0.804; ff: 0.788; ff: 0.78 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 153.535; tt: 210.101; tt: 206.061; tt: 181.818; tt: 214.141; ss: 289.109; ss: 400; ss: 166.337; ss: 173.737; ss: 315.152; ss: 158.416; ss: 161.616; ff: 201.98; ff: 177.778; ff: 213.861; ff: 169.697; ff: 221.782; ff: 225.743; ff: 165.657 | pending (signoff/pending) |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 153.535; tt: 210.101; tt: 206.061; tt: 181.818; tt: 214.141; ss: 289.109; ss: 400; ss: 166.337; ss: 173.737; ss: 315.152; ss: 158.416; ss: 161.616; ff: 201.98; ff: 177.778; ff: 213.861; ff: 169.697; ff: 221.782; ff: 225.743; ff: 165.657 | stretch |
-| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | — | pending (signoff/pending) |
-| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | — | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.101 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 1.101; ss: 1.473; ff: 13.78 | met |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -50.34; ss: -45.34; ff: -52.53 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -62.56; ss: -66.21; ff: -47.61 | met |
-| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.948 | met |
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.5; ss: 28.8; ff: 8 | pending (signoff/pending) |
-| duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | — | pending (signoff/pending) |
-| duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | — | pending (signoff/pending) |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 15.3402; tt: 16.5404; tt: 17.5231; tt: 18.1141; tt: 19.3129; ss: 19.4254; ss: 17.337; ss: 20.3228; ss: 20.622; ss: 18.8234; ff: 17.9317; ff: 19.3129; ff: 20.6878; ff: 21.7859; ff: 22.8607 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.24053; tt: 1.18082; tt: 1.13556; tt: 1.09745; tt: 1.05078; ss: 0.776833; ss: 0.835657; ss: 0.756145; ss: 0.748069; ss: 0.817082; ff: 1.41262; ff: 1.32969; ff: 1.26059; ff: 1.21104; ff: 1.16657 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.748; tt: 0.752; tt: 0.764; tt: 0.76; tt: 0.732; ss: 0.728; ss: 0.704; ss: 0.72; ff: 0.768; ff: 0.764; ff: 0.76 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 126.733; tt: 177.778; tt: 134.653; tt: 161.616; tt: 142.574; tt: 145.455; tt: 130.693; tt: 218.182; ss: 158.416; ss: 169.697; ss: 150.495; ss: 154.455; ss: 161.616; ss: 177.778; ff: 201.98; ff: 177.778; ff: 173.737; ff: 205.941; ff: 198.02; ff: 181.818; ff: 194.059 | pending (signoff/pending) |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 126.733; tt: 177.778; tt: 134.653; tt: 161.616; tt: 142.574; tt: 145.455; tt: 130.693; tt: 218.182; ss: 158.416; ss: 169.697; ss: 150.495; ss: 154.455; ss: 161.616; ss: 177.778; ff: 201.98; ff: 177.778; ff: 173.737; ff: 205.941; ff: 198.02; ff: 181.818; ff: 194.059 | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | met |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | stretch |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.496 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.496; ss: 3.458; ff: 20.904 | pending (signoff/pending) |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -43.31; ss: -43.16; ff: -47.11 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -45.42; ss: -59.7; ff: -43.25 | met |
+| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.882 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 3.5; ss: 28.5; ff: 5.3 | pending (signoff/pending) |
+| duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 48.009; ss: 47.795; ff: 47.589 | met |
+| duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.446; ss: 51.503; ff: 51.016 | met |
 | logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
 | logic_reset | logic.reset_failures | ≤ 0  | logic benches | tt: 0 | met |
-| logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.6 | met |
+| logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
 | flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
 | flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | — | pending (signoff/pending) |

@@ -329,3 +329,24 @@ bench agree 6,800 s of it and bench loop 4,600 s; the other 39 core-minutes of t
 bench at six points, the model bench at three corners, the logic bench) and .ci/run's builds and tests. Bench agree, 36-39 minutes a corner, sets
 the spec benches' 44 minutes, and the model bench's fault the faults' 16.
 
+
+## The sign-off run of commit ea333e1
+
+`.ci/run` in a clean clone of commit ea333e1 (2026-12-21, 08:52-09:38 UTC): exit 0, SIGNOFF OPEN, 45.4 min
+on 8 cores, 186.0 core-minutes of user CPU and 1.6 of system; spec 1755 s (16 of 24 items), faults 924 s
+(3 of 3). For its first 20 minutes two one-core runs (make wireload2x's buffer and block decks, make
+crossings' block decks) ran beside it.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 94 / 90 s | 106 / 98 s | 90 / 90 s |
+| model (tables, ISF and noise decks, model) | 461 s | 493 s | 478 s |
+| loop | 1038 s | 1019 s | 1023 s |
+| agree | 1350 s | 1286 s | 1297 s |
+| buffer (64 seeds) | 369 s | 417 s | 265 s |
+| logic | 30 s | | |
+
+The whole deck ran 4.4-4.6 s of CPU a simulated ns in bench loop and 3.8-4.4 in bench agree, under the aim
+of 6; the difference from the earlier runs (7.5-9.4) is in the machine's load as much as the decks, which
+changed only in their start and options. Bench agree, 21-23 minutes a corner, still sets the spec benches'
+29 minutes, so the 35-minute aim is missed with the faults' 15 after it.
