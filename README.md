@@ -61,18 +61,24 @@ From `signoff run signoff/blusampler.toml` of 2026-12-21 09:37 UTC (verdict OPEN
 | logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit ff359e9) ended SIGNOFF OPEN with exit 0 in 61.5 minutes on 8 cores and
-271.2 core-minutes of user CPU, against a budget of 35 minutes and 220 core-minutes (signoff/pending,
-run-cost-deck; doc/cost.md): the six whole transistor decks of benches loop and agree are most of it. Bench
-loop takes its band and pulse code from a lean run of the model's search, and the decks start from a
-snapshot of the settled ring (doc/loop.md). Agreement is met at tt and ff and missed at ss (doc/agree.md).
+That clean-clone `.ci/run` (commit ea333e1) ended SIGNOFF OPEN with exit 0 in 45.4 minutes on 8 cores and
+187.5 core-minutes of CPU: within the 220 core-minutes, over the 35-minute aim (signoff/pending,
+run-cost-deck; doc/cost.md). Bench loop now measures its start on the whole deck and fails outside its
+tolerance, a stopped deck fails its bench, and a search that cannot reach fails bench loop (doc/loop.md);
+with that honest start the loop at ff pulls in slowly and misses lock_corners by 0.9 ps (pending, review
+H17). The search compares with the target's count for its window and vmid sits in the control window's
+middle (doc/logic.md). Relock misses at tt and ff, agreement at ss (doc/relock.md, doc/agree.md). Jitter is
+an estimate from the ring's ISF and its devices' noise (doc/jitter.md); the duty over 64 mismatch seeds is
+in doc/buffer.md; every bench at twice the wire load is in doc/wireload2x.md (tt), the crossings of the
+ranges in doc/crossings.md.
 
 Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
 (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
 benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the
-clean-clone sign-off above (commit ff359e9; drawn by benches/plot_lock.py from that run's folder).
-The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in doc/loop.md, the
-agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the block tables' run cost in
+clean-clone sign-off above (commit ea333e1; drawn by benches/plot_lock.py from that run's folder);
+doc/phase_noise_tt.png, the output's phase noise by source at tt, N = 18 (`make pnplot` on the committed
+tables, commit ea333e1). The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in
+doc/loop.md, the agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the run cost in
 doc/cost.md, the design review's findings in doc/design_review.rst. The behavioural-to-transistor swap is
 recorded in doc/swaps.md, the time-step comparison in doc/stepcheck.md.
 

@@ -347,6 +347,6 @@ crossings' block decks) ran beside it.
 | logic | 30 s | | |
 
 The whole deck ran 4.4-4.6 s of CPU a simulated ns in bench loop and 3.8-4.4 in bench agree, under the aim
-of 6; the difference from the earlier runs (7.5-9.4) is in the machine's load as much as the decks, which
-changed only in their start and options. Bench agree, 21-23 minutes a corner, still sets the spec benches'
+of 6, against 7.5-9.4 in the earlier runs; since then the decks changed in their start and options and the
+machine's load differed, and which share each has was not measured. Bench agree, 21-23 minutes a corner, still sets the spec benches'
 29 minutes, so the 35-minute aim is missed with the faults' 15 after it.
