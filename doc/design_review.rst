@@ -172,7 +172,7 @@ a pending key is the row under which signoff/pending lists it.
      - Bench loop went on with a progress line when its start missed its tolerance after the corrections, and start_fast_ppm was the lean deck's; agree's 2e-5 start was unchecked.
      - high
      - A start outside its tolerance after the corrections fails the bench in loop and agree; bench loop measures its start on the whole deck and prints the residual (start_fast_ppm, start_offset_ps and their errors).
-     - benches/tests/run_tests.py cases "H1" (6 cases, ``make test``): pass, and each fails with its gate removed on a copy. The pulser-disabled run at tt (``python3 benches/loop.py --corner tt --pul-off``, commit 6492d28, 2026-12-21, doc/loop.md): start 504.9 ppm and 25.00 ps, inside the gate, and tie_pp_ps 50.73, failing lock_typical as it must. It also showed the fault itself: the lean deck read 477 ppm where the whole deck ran 273 ppm fast. With the whole deck's start, bench loop at tt reads tie_pp_ps 6.0 (``make loop``, commit ff2b3b0). Met.
+     - benches/tests/run_tests.py cases "H1" (6 cases, ``make test``): pass, and each fails with its gate removed on a copy. The pulser-disabled run at tt (``python3 benches/loop.py --corner tt --pul-off``, commit 6492d28, 2026-12-21, doc/loop.md): start 504.9 ppm and 25.00 ps, inside the gate, and tie_pp_ps 50.73, failing lock_typical as it must. It also showed the fault itself: the lean deck read 477 ppm where the whole deck ran 273 ppm fast. With the whole deck's start, bench loop at tt reads tie_pp_ps 6.0 (``make loop``, commit ff2b3b0), and 13.5 / 3.5 / 20.9 ps at tt / ss / ff in the clean-clone sign-off of commit ea333e1 after the search repair and vmid's move (band 11, pw 2 at tt; ff pending under H17). Met.
    * - H2
      - A deck that stopped with timestep too small was run again with Gear and its figures signed.
      - high
