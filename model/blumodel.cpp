@@ -4,6 +4,8 @@
 // reference steps on either edge of a comparison, each from a fresh lock (relock_ns, the worse edge),
 // printing the FLL's decay rate beside them (S2). --search N
 // runs the logic's band search and trim alone, on ring.csv and a few blocks.csv keys (bench loop's codes).
+// --trace FILE writes the cold lock from reset (--state N, or the full mode with one --n) as a CSV, one row
+// after each reference edge; it changes no printed figure.
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -23,8 +25,8 @@ namespace {
 
 void usage() {
     std::fprintf(stderr,
-                 "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]\n"
-                 "       blumodel --tables DIR --state N\n"
+                 "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S] [--trace FILE]\n"
+                 "       blumodel --tables DIR --state N [--trace FILE]\n"
                  "       blumodel --tables DIR --search N\n"
                  "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n"
                  "       blumodel --tables DIR --pn N\n");
@@ -47,7 +49,7 @@ void fig_n(const char* name, int n, double v) {
 
 int main(int argc, char** argv) {
     auto t_start = std::chrono::steady_clock::now();
-    std::string tables;
+    std::string tables, trace_path;
     std::vector<int> ns;
     int state_n = 0, step_n = 0, search_n = 0, pn_n = 0;
     double step_ps = 10, at_ns = 5, for_ns = 150;
@@ -63,6 +65,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--search")) search_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--pn")) pn_n = std::atoi(arg(1)), ++i;
+        else if (!std::strcmp(argv[i], "--trace")) trace_path = arg(1), ++i;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
@@ -78,6 +81,27 @@ int main(int argc, char** argv) {
         if (n < 16 || n > 20) usage();
     if (ns.empty()) ns = {16, 17, 18, 19, 20};
     if (search_n && (search_n < 16 || search_n > 20 || state_n || step_n)) usage();
+    // a trace is of one cold lock: --state N, or the full mode with exactly one N
+    if (!trace_path.empty() && (search_n || step_n || pn_n || (!state_n && ns.size() != 1))) usage();
+    FILE* trace = nullptr;
+    if (!trace_path.empty()) {
+        trace = std::fopen(trace_path.c_str(), "w");
+        if (!trace) {
+            std::fprintf(stderr, "blumodel: cannot write %s\n", trace_path.c_str());
+            return 1;
+        }
+        std::fprintf(trace, "t_s,state,band,pw,vctl_v,lock\n");
+        base.on_edge = [trace](Sim& m) {
+            std::fprintf(trace, "%.6e,%u,%u,%u,%.6f,%d\n", m.now(), m.state(), m.band(), m.pw(), m.vctl(),
+                         m.lock() ? 1 : 0);
+        };
+    }
+    struct Closer {
+        FILE* f;
+        ~Closer() {
+            if (f) std::fclose(f);
+        }
+    } closer{trace};
     auto runtime = [&] {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
     };
@@ -127,6 +151,7 @@ int main(int argc, char** argv) {
             fig("state_vz_v", m.vz());
             fig("state_f_hz", m.f_vco());
             fig("state_phase_rad", m.phase_error_rad());
+            if (trace && (std::fflush(trace) != 0 || std::ferror(trace))) throw std::runtime_error("trace: write failed");
             return 0;
         }
 
@@ -206,8 +231,10 @@ int main(int argc, char** argv) {
             fig("jitter_ps", jt.total_ps);
             // relock each way, the worse of a step on either edge of a comparison, each from a fresh lock
             double rel[2], edge[2][2];
+            Setup s_relock = s;
+            s_relock.on_edge = nullptr;      // the trace is of the cold lock above only
             for (int k = 0; k < 2; ++k) {
-                rel[k] = relock_worst(tables, s, k == 0 ? 0.01 : -0.01, edge[k]);
+                rel[k] = relock_worst(tables, s_relock, k == 0 ? 0.01 : -0.01, edge[k]);
                 fig("relock_ns", rel[k] * 1e9);
             }
             fig_n("bw_mhz", n, bw);
@@ -230,6 +257,7 @@ int main(int argc, char** argv) {
             fig_n("jitter_ref_ps", n, jt.ref_ps);
             fig_n("jitter_h_bw_mhz", n, jt.h_bw_hz * 1e-6);
         }
+        if (trace && (std::fflush(trace) != 0 || std::ferror(trace))) throw std::runtime_error("trace: write failed");
     } catch (const std::exception& e) {
         std::fprintf(stderr, "blumodel: %s\n", e.what());
         return 1;

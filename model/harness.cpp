@@ -35,7 +35,11 @@ std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& st,
     s.set_pump_scale(st.iv_scale, st.iz_scale);
     s.set_div_delay(st.div_delay);
     Loop& L = s.loop();
-    L.on_ref = [&r, &L] { r.rec.add(L.t, r.sim->lock(), L.e_last); };
+    std::function<void(Sim&)> trace = st.on_edge;
+    L.on_ref = [&r, &L, trace] {
+        r.rec.add(L.t, r.sim->lock(), L.e_last);
+        if (trace) trace(*r.sim);
+    };
     s.set_rst_n(false);
     s.run(10e-9);
     s.set_rst_n(true);
@@ -45,6 +49,7 @@ std::unique_ptr<Run> lock_from_reset(const std::string& tables, const Setup& st,
     if (st.n != 20) s.write_reg(A_N, st.n);
     run_until_locked(r, 0, cap_s, hold_s);
     r.lock_s = r.rec.settle(r.t_release, e_tol(st.n, L.f_ref));
+    L.on_ref = [&r, &L] { r.rec.add(L.t, r.sim->lock(), L.e_last); };   // the trace covers the cold lock only
     return rp;
 }
 

@@ -1,6 +1,7 @@
 // Runs of the whole model shared by blumodel, trimgen and the model cases: a cold lock from reset release
 // with the logic's search and trim, a relock after a reference frequency step, and their timing.
 #pragma once
+#include <functional>
 #include <memory>
 #include <string>
 #include <utility>
@@ -23,6 +24,7 @@ struct Setup {
     double iv_scale = 1, iz_scale = 1;       // pump currents scaled
     double div_delay = 0;                    // extra divider delay (R1)
     std::vector<std::pair<unsigned, unsigned>> regs;   // written after reset release, before N
+    std::function<void(Sim&)> on_edge;       // lock_from_reset: called after each reference edge (a trace)
 };
 
 struct Run {
