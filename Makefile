@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -103,19 +103,46 @@ plots: meas
 pnplot: model-bin
 	$(PYTHON) benches/plot_pn.py tests/cases/tables/tt 18 doc/phase_noise_tt.png
 
+# The datasheet's figures from one sign-off run folder (the layout of build/signoff/blusampler after
+# `signoff run`) into doc/datasheet_figures.csv, and its tuning curves at every corner into
+# doc/tuning_corners.png. LABEL says which run it is. A missing file or figure fails; ABSENT="power flow"
+# marks those groups not measured, for a run made before their benches printed them (and fails if they did).
+datasheet-figures:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo 'usage: make datasheet-figures RUN=<run folder> LABEL="<which run>" [ABSENT="power flow"]'; exit 2; }
+	$(PYTHON) benches/datasheet_figures.py $(RUN) "$(LABEL)" doc/datasheet_figures.csv $(foreach g,$(ABSENT),--absent $(g))
+	$(PYTHON) benches/plot_tuning_corners.py $(RUN) "$(LABEL)" doc/tuning_corners.png
+
+# doc/datasheet.md from the committed figures, netlists, logic and pending list (benches/datasheet.py).
+datasheet:
+	$(PYTHON) benches/datasheet.py doc/datasheet_figures.csv doc/datasheet.md
+
+# The model's cold lock from reset at tt, N = 18, on the committed tables: band, state, vctl, lock.
+seqplot: model-bin
+	$(PYTHON) benches/plot_seq.py tests/cases/tables/tt 18 doc/lock_sequence_tt.png
+
+# The routed logic's layout from a GDS (never committed), through $$PYTHON_EXE's klayout module; CELL names
+# the cell when the GDS has several top cells, OUT another picture for a trial.
+PYTHON_EXE ?= python3
+LAYOUT_OUT ?= doc/layout_blu_ctrl.png
+layoutplot:
+	@test -n "$(GDS)" || { echo 'usage: make layoutplot GDS=<file.gds> [CELL=<cell>] [LAYOUT_OUT=<png>]'; exit 2; }
+	$(PYTHON_EXE) benches/plot_layout.py $(GDS) $(LAYOUT_OUT) $(if $(CELL),--cell $(CELL))
+
 # The README's results table from the last signoff run (build/signoff/blusampler).
 results:
 	$(PYTHON) benches/results.py
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
-# vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers.
-test: meas
+# vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
+# (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace).
+test: meas model-bin
 	$(MAKE) -C meas test
 	$(PYTHON) -m unittest tests/test_buffer.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
 	$(PYTHON) tests/sweep_test.py
+	$(PYTHON) tests/datasheet_test.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin
