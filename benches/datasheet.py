@@ -587,7 +587,8 @@ def plots_section():
             "benches/plot_pn.py (`make pnplot`) |",
             "| [lock_sequence_tt.png](lock_sequence_tt.png) | the model's lock from reset at tt, N = 18: band "
             "search, state, vctl and lock flag | benches/plot_seq.py (`make seqplot`) |",
-            "| [layout_blu_ctrl.png](layout_blu_ctrl.png) | the routed logic's layout | benches/plot_layout.py "
+            "| [layout_blu_ctrl.png](layout_blu_ctrl.png) | the routed logic's layout (drawn once bench flow has "
+            "routed it: RUN/spec/flow/tt/orfs/results/asap7/blu_ctrl/base/6_final.gds) | benches/plot_layout.py "
             "through $PYTHON_EXE (`make layoutplot GDS=...`) |", ""]
 
 

@@ -368,4 +368,4 @@ blusampler follows the published design, "A 14 GHz Integer-N Sub-Sampling PLL Wi
 | [lock_tt.png](lock_tt.png) | vctl and the output's timing error of the transistor loop at tt | benches/plot_lock.py (`make plots`) |
 | [phase_noise_tt.png](phase_noise_tt.png) | phase noise by source at tt, N = 18 (estimate) | benches/plot_pn.py (`make pnplot`) |
 | [lock_sequence_tt.png](lock_sequence_tt.png) | the model's lock from reset at tt, N = 18: band search, state, vctl and lock flag | benches/plot_seq.py (`make seqplot`) |
-| [layout_blu_ctrl.png](layout_blu_ctrl.png) | the routed logic's layout | benches/plot_layout.py through $PYTHON_EXE (`make layoutplot GDS=...`) |
+| [layout_blu_ctrl.png](layout_blu_ctrl.png) | the routed logic's layout (drawn once bench flow has routed it: RUN/spec/flow/tt/orfs/results/asap7/blu_ctrl/base/6_final.gds) | benches/plot_layout.py through $PYTHON_EXE (`make layoutplot GDS=...`) |
