@@ -122,10 +122,10 @@ seqplot: model-bin
 
 # The routed logic's layout from a GDS (never committed), through $$PYTHON_EXE's klayout module; CELL names
 # the cell when the GDS has several top cells, OUT another picture for a trial.
-PYTHON_EXE ?= python3
 LAYOUT_OUT ?= doc/layout_blu_ctrl.png
 layoutplot:
 	@test -n "$(GDS)" || { echo 'usage: make layoutplot GDS=<file.gds> [CELL=<cell>] [LAYOUT_OUT=<png>]'; exit 2; }
+	@test -n "$(PYTHON_EXE)" || { echo 'make layoutplot: PYTHON_EXE (the Python with klayout) is not set'; exit 2; }
 	$(PYTHON_EXE) benches/plot_layout.py $(GDS) $(LAYOUT_OUT) $(if $(CELL),--cell $(CELL))
 
 # The README's results table from the last signoff run (build/signoff/blusampler).
