@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic flow behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -55,6 +55,11 @@ buffer:
 # The logic: the Verilator bench around the model, the Icarus reset test, line coverage.
 logic:
 	$(SIM) logic
+	$(SIM) flow
+
+# The logic through the OpenROAD flow alone (about 16 minutes): periods, slack, routing violations, power.
+flow:
+	$(SIM) flow
 
 # One band-search step on transistors at the corner: the divider's count against the model's (S1) and
 # vctl against vmid (R6), by hand, outside CI.
@@ -134,7 +139,8 @@ results:
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
 # vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
-# (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace).
+# (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace),
+# bench flow's report readers.
 test: meas model-bin
 	$(MAKE) -C meas test
 	$(PYTHON) -m unittest tests/test_buffer.py
@@ -143,6 +149,7 @@ test: meas model-bin
 	$(PYTHON) benches/tests/run_tests.py
 	$(PYTHON) tests/sweep_test.py
 	$(PYTHON) tests/datasheet_test.py
+	$(PYTHON) -m unittest tests/flow_test.py
 
 # The tests, then the sign-off; only its last line SIGNOFF PASS is signed off.
 check: test model-bin

@@ -1,0 +1,24 @@
+# blu_ctrl through OpenROAD-flow-scripts on asap7 (read by flow/flow.py, which sets BLU_ROOT).
+export PLATFORM            = asap7
+export DESIGN_NAME         = blu_ctrl
+export DESIGN_NICKNAME     = blu_ctrl
+export VERILOG_FILES       = $(sort $(wildcard $(BLU_ROOT)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(BLU_ROOT)/rtl
+export SYNTH_HDL_FRONTEND  = slang
+export SDC_FILE            = $(BLU_ROOT)/flow/blu_ctrl.sdc
+
+# synthesis at the slow corner; timing repaired and reported at slow and fast
+export CORNER              = WC
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+# typical, for the power report alone (flow/power.tcl, run with CORNERS = typ)
+export TYP_LIB_FILES       = $(TC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN   = 20
+export SETUP_SLACK_MARGIN  = 20
+
+# floorplan
+export CORE_UTILIZATION    = 40
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 2
+export PLACE_DENSITY       = 0.60

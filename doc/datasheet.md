@@ -59,11 +59,11 @@ Every row of the specification with its figure at each corner, from the run name
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
 | logic_reset | Icarus reset test: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
 | logic_coverage | Line coverage of the logic by its benches | ≥ 90 % | logic benches (RTL) | 97.8 | — | — | met |
-| flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | pending (4) |
-| flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | pending (5) |
-| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | pending (6) |
-| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | pending (7) |
-| flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | not measured | — | — | pending (8) |
+| flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
+| flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
+| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
+| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
+| flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
 | logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | not measured | — | — | stretch, not measured |
 
 Pending rows and their reasons, as the project's pending list states them:
@@ -71,19 +71,11 @@ Pending rows and their reasons, as the project's pending list states them:
 1. **relock**: unmet in the model at tt and ff: worst relock_ns 218.2 at tt (N = 19, -1 %) and 205.9 at ff (N = 18, +1 %), met at ss (177.8); each the worse of a step on either edge of a comparison, with the dead-zone flag's measured minimum (bench model in the clean-clone sign-off of commit ea333e1, 2026-12-21; doc/relock.md, three earlier attempts); the frequency loop's window centre (review H10) and the pump's charge per pulse (H11) remain
 2. **lock_corners**: unmet at ff: tie_pp_ps 20.904 (limit 20), met at tt (13.496) and ss (3.458), bench loop in the clean-clone sign-off of commit ea333e1, 2026-12-21; the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
 3. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-off of commit ea333e1, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
-4. **flow_ref_period**: the logic's OpenROAD flow (flow/, bench flow) is not built yet
-5. **flow_div_period**: the logic's OpenROAD flow is not built yet
-6. **flow_setup**: the logic's OpenROAD flow is not built yet
-7. **flow_hold**: the logic's OpenROAD flow is not built yet
-8. **flow_drc**: the logic's OpenROAD flow is not built yet
-- goal **ip_power_mw**: needs the logic's power from the flow (row logic_power), which is not built yet
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 
 | item | reason |
 |---|---|
-| bench-flow | bench flow (OpenROAD flow of blu_ctrl) is not built yet |
-| fault-layout | the fourth fault, a slip in the flow's input caught by bench flow, waits for the flow |
 | wireload2x-ss-ff | make wireload2x ran at tt only (doc/wireload2x.md, commit 50859dd, 47.0 min, 124.8 core-minutes: every binding row holds at 2x but relock, 218 -> 226 ns, which misses at 1x too); CORNER=ss and CORNER=ff were not run in this work |
 | datasheet | make datasheet and the datasheet are not built yet |
 | s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); the +-5 % supply is not covered yet |

@@ -628,3 +628,14 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   nodes and no DC path. Fix: rshunt=1e12 (under 1 pA a node) in bench loop's options, as bench agree and
   the block tables already had; that deck then solves with 1e10, 1e11 or 1e12 (rerun by hand in that
   run's folder).
+
+## The logic's OpenROAD flow
+
+- **The first routed blu_ctrl missed setup by 108 ps** (flow/flow.py by hand on the first constraints,
+  2026-12-21: worst slack −108.3 ps, four endpoints). Causes, both in the constraints: the watchdog's Gray
+  bus was named by its sending flops, and synthesis had merged gray_ref[3] into bin_ref[3], so that bit
+  crossed unbounded and was timed as a synchronous path between the unrelated clocks (−1.9 ps); and the
+  1 ns bound on ref_lost also covered the status and control ports, where the 0.8 ns output delay left
+  0.2 ns for the path (−108 ps). Fix: the Gray bus bounded at its receiving flops (u_wd.gray_s), the
+  synchronisers at theirs, and ref_lost's level to the ports bounded at 1 ns on top of the output delay
+  (doc/flow.md).

@@ -1,0 +1,81 @@
+# The logic's OpenROAD flow
+
+blu_ctrl goes through the stock OpenROAD-flow-scripts on asap7 from $FLOW_HOME, driven by one short script,
+flow/flow.py (bench flow). The repository holds only the design's own inputs: flow/config.mk (sources,
+corners, floorplan), flow/blu_ctrl.sdc (constraints) and flow/power.tcl (the power step). The script runs the
+flow's `make finish` with WORK_HOME in a folder outside the sources ($SIGNOFF_DIR/orfs under signoff), then
+`make run` with flow/power.tcl, and reads its figures from OpenROAD's reports; a report or section that is
+missing or cannot be read fails the bench (tests/flow_test.py, in `make test`).
+
+| figure | read from |
+|---|---|
+| ref_period_ns, div_period_ns | the clocks of the final SDC that OpenROAD writes (results/.../6_final.sdc) |
+| setup_slack_ns | section `finish report_worst_slack` of reports/.../6_finish.rpt, checked against the worst path of `finish report_checks -path_delay max` |
+| hold_slack_ns | the worst path of section `finish report_checks -path_delay min` (one path a group, at its worst corner) |
+| drc_violations | the last `Number of violations` of detailed routing (logs/.../5_2_route.log), checked against the violations listed in reports/.../5_route_drc.rpt |
+| power_mw | `report_power` Total in the power step's log (logs/.../7_power_typ.log) |
+| area_um2, util_pct | `report_design_area` in logs/.../6_report.log |
+| cells | finish__design__instance__count__stdcell in logs/.../6_report.json (fillers apart) |
+
+## Corners
+
+Synthesis runs at the slow corner (CORNER = WC). Placement, the clock tree, timing repair and the final
+reports load two corners, as the flow allows (CORNERS = slow fast): the kit's SS Liberty (0.63 V, 100 °C) and
+FF Liberty (0.77 V, 25 °C), with a 5 % derate early and late on cells and nets in the SDC, and a hold and a
+setup margin of 20 ps for the repair. The power step loads the TT Liberty (0.70 V) alone. The kit's Liberty
+exists only at these three points, so the logic is timed at 100 °C where the analog blocks sign off at
+105 °C; the 5 % derate covers more than those 5 °C. The FF SIMPLE library's cells carry a newer library name
+(250407) than their SS twins, and OpenSTA warns (STA-1111) that a few XOR, XNOR and half-adder arcs of one
+are missing in the other; those arcs are timed at the corner that has them.
+
+## Constraints (flow/blu_ctrl.sdc)
+
+| item | value | reason |
+|---|---|---|
+| ref_clk | 4.0 ns | the 250 MHz reference |
+| div_clk | 2.5 ns | div_out runs at 125 MHz in lock but up to 375 MHz in the band search (band 15 at ff with the control at its top, N = 16: 12.0 GHz / 32) |
+| clock uncertainty | 50 ps setup, 20 ps hold | the reference's and the ring's jitter, with room |
+| derate | 0.95 early, 1.05 late, cells and nets | the specification's 5 % |
+| addr, wdata, we | input delay 0.8 ns max, 0 min, on ref_clk | the register port is synchronous to the reference |
+| outputs | output delay 0.8 ns max, 0 min, on ref_clk; 5 fF load | they drive the analog blocks' control inputs and the status pins |
+| rst_n, aup, adn | bounded at 1.0 ns, no hold check | asynchronous: rst_n is released through each domain's reset synchroniser, aup and adn through a two-flop synchroniser |
+| u_cnt.cnt → ref_clk | bounded at 4.0 ns, no hold check | the search reads the divider's count only while div_rst holds the divider, so it stands still when read |
+| ref_clk → u_wd.gray_s | bounded at 1.0 ns, no hold check | the Gray count moves one bit at a time; named at its receiving flops because synthesis merges the count's top bit with its binary twin |
+| ref_clk → u_wd.u_sa.s1, u_wd.ref_lost → u_sl.s1 | bounded at 1.0 ns, no hold check | the watchdog's handshake, through two-flop synchronisers |
+| u_wd.ref_lost → outputs | bounded at 1.8 ns (1.0 ns on top of the output delay), no hold check | ref_lost drops lock and holds the PFD at the ports as a level, in any phase of the reference |
+
+The first trial named the Gray bus by its sending flops (u_wd.gray_ref). Synthesis had merged gray_ref[3]
+into bin_ref[3] (the top bits of a binary and a Gray count are equal), so that bit crossed unbounded and was
+timed as a synchronous path between the unrelated clocks (−1.9 ps at its closest edge pair), and the bound on
+ref_lost to the status port left it 0.2 ns after the output delay (−108 ps). Both were constraint errors, not
+logic errors; the constraints above fix them (doc/failures.md).
+
+## Results
+
+Bench flow by hand (`python3 flow/flow.py --dir /tmp/flowrun1` on the working tree of 2026-12-21 that became
+the commit adding flow/; 16 minutes of one core, detailed routing 11 of them, beside other runs):
+
+| figure | value | limit |
+|---|---|---|
+| ref_period_ns | 4.000 | ≤ 4.0 |
+| div_period_ns | 2.500 | ≤ 4.0 |
+| setup_slack_ns | +0.657 (the lock port from ref_lost; the worst path inside ref_clk has +1.25) | ≥ 0 |
+| hold_slack_ns | +0.017 | ≥ 0 |
+| drc_violations | 0 | 0 |
+| power_mw | 0.275 at typical (sequential 35 %, combinational 40 %, clock tree 25 %) | ≤ 1.0 (stretch) |
+| area_um2 | 333 (2903 cells, 311 of them flops; 45 % of the core) | reported |
+
+In the same run every path between the two clocks fell in the exceptions' group: `report_checks -from` each
+clock `-to` the other listed only bounded paths (the Gray bus, the synchronisers, the count read while held,
+ref_lost to the ports), and `check_setup` reported nothing. The sign-off's own figures are in README.md.
+
+## The planted fault
+
+tests/faults/flow-crossing-bound-ns.patch writes the crossings' bound in ns (`set cross_max 1.0`), where the
+asap7 SDC counts in ps: a slip that the kit's units invite. Every crossing and asynchronous input must then
+close in 1 ps, and bench flow reports a negative setup slack, so row flow_setup fails ([[fault]]
+flow-crossing-bound-ns in signoff/blusampler.toml).
+
+By hand on a copy with the patch applied (`python3 flow/flow.py --dir /tmp/flowfault1`, the same working
+tree, 19 minutes): setup_slack_ns −0.308, every other figure within its limit (hold +0.016 ns, no routing
+violation), so the row flow_setup fails.
