@@ -102,7 +102,11 @@ Other targets (CORNER=tt, ss or ff where a corner applies):
 | `make model-cases` | the model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) |
 | `make agree` | the model against the whole transistor deck after a 10 ps reference step |
 | `make buffer` | the ring at 4.5 GHz with the output buffer and the spine load over 64 mismatch seeds: duty_lo_pct, duty_hi_pct |
-| `make logic` | the Verilator bench around the model, the Icarus reset test, line coverage |
+| `make logic` | the Verilator bench around the model, the Icarus reset test, line coverage, then bench flow |
+| `make flow` | bench flow alone: blu_ctrl through the stock OpenROAD flow on asap7 (flow/, doc/flow.md): clock periods, worst setup and hold slack over the slow and fast corners, routing violations, power at typical, area |
+| `make datasheet-figures RUN=… LABEL=…` | every figure the datasheet uses, from a sign-off run folder, into doc/datasheet_figures.csv (and the tuning curves at every corner) |
+| `make datasheet` | doc/datasheet.md from doc/datasheet_figures.csv, the netlists, the logic and signoff/pending; `make test` checks that it regenerates the committed file exactly |
+| `make seqplot`, `make layoutplot GDS=…` | the model's lock sequence from reset at typical; the routed logic's layout from bench flow's GDS (through $PYTHON_EXE's klayout) |
 | `make blocks` | the block decks (dead-zone windows R1, start-up R10, divider, pump, detector, bias), then the vco bench |
 | `make vco` | the oscillator bench (with vmid beside the control window) |
 | `make wireload2x` | every bench again with the wire load doubled, margins before and after, into doc/wireload2x.md (outside CI) |
@@ -126,10 +130,11 @@ that all that failed stands in signoff/pending with its reason; that is not sign
 | blocks/ | the twelve leaf blocks, hand-written ASAP7 SPICE, one a file; detector.sp, divider.sp, blusampler.sp above them |
 | behav/ | behavioural versions of the leaves, same ports, used to close the loop first |
 | rtl/ | the control logic blu_ctrl, SystemVerilog (doc/logic.md) |
+| flow/ | bench flow: the OpenROAD script, the flow settings, the SDC, the power step (doc/flow.md) |
 | tb/ | the logic's benches: Verilator around the model, the Icarus reset test, coverage |
 | model/ | the event-driven C++ loop model around the Verilated blu_ctrl, its tests and review cases |
 | benches/ | the command benches (vco, model, agree, loop), the block tables, block decks, the control window, plots |
-| tests/ | cases/ (block tables, synthetic tables), faults/ (planted-bug patches) |
+| tests/ | cases/ (block tables, synthetic tables, report excerpts), faults/ (planted-bug patches: two in circuits, one in the logic, one in the flow's constraints) |
 | meas/ | blumeas, the C++ measurement tool (raw files, edges, timing error, spur DFT, jitter), with tests |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | doc/ | conventions, design failures, the design review (design_review.rst), ring, logic, loop, agree, relock and run-cost notes, plots |
