@@ -112,8 +112,10 @@ pnplot: model-bin
 # `signoff run`) into doc/datasheet_figures.csv, and its tuning curves at every corner into
 # doc/tuning_corners.png. LABEL says which run it is. A missing file or figure fails; ABSENT="power flow"
 # marks those groups not measured, for a run made before their benches printed them (and fails if they did).
+# It also reads the pump's currents at vmid from each corner's tables and runs the model's R7/S3 case on them.
 datasheet-figures:
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo 'usage: make datasheet-figures RUN=<run folder> LABEL="<which run>" [ABSENT="power flow"]'; exit 2; }
+	$(MAKE) -C model tests/cases
 	$(PYTHON) benches/datasheet_figures.py $(RUN) "$(LABEL)" doc/datasheet_figures.csv $(foreach g,$(ABSENT),--absent $(g))
 	$(PYTHON) benches/plot_tuning_corners.py $(RUN) "$(LABEL)" doc/tuning_corners.png
 
@@ -139,7 +141,8 @@ results:
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
 # vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
-# (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace),
+# (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace;
+# the pump's currents at vmid; the warm-up case's reader),
 # bench flow's report readers.
 test: meas model-bin
 	$(MAKE) -C meas test
@@ -148,6 +151,7 @@ test: meas model-bin
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
 	$(PYTHON) tests/sweep_test.py
+	$(MAKE) -C model tests/cases
 	$(PYTHON) tests/datasheet_test.py
 	$(PYTHON) -m unittest tests/flow_test.py
 

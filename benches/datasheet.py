@@ -18,8 +18,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import netlist_area  # noqa: E402
-from datasheet_spec import (ABSENT_GROUPS, CORNERS, NOT_MEASURED, NS, POWER_CELLS, REQUIRED, TEMPS,  # noqa: E402
-                            header_line)
+from datasheet_spec import (ABSENT_GROUPS, CORNERS, DERIVED, NOT_MEASURED, NS, POWER_CELLS, REQUIRED,  # noqa: E402
+                            TEMPS, WARMUP_NS, header_line)
 
 HEADER = ["kind", "name", "where", "value", "unit", "source"]
 LEVELS_ABOVE = {"detector", "divider", "blusampler"}
@@ -49,6 +49,11 @@ TOP_PORTS = {
     "adn": ("out", "sticky flag: the frequency loop pumped down beyond the window"),
     "vctl": ("analog", "control voltage on the loop filter (observation only)"),
 }
+
+
+GROUPS = REQUIRED + DERIVED
+WARMUP_SOURCE = re.compile(r"^model case R7/S3 \(cases --only r7\) of commit ([0-9a-f]{7,}(?: with uncommitted changes)?) "
+                           r"on spec/model/(\w+)/tables$")
 
 
 class DatasheetError(Exception):
@@ -97,7 +102,7 @@ def read_figures(path):
                 if not isinstance(fig[key], list):
                     raise DatasheetError(f"{path}:{k}: garbled")
                 fig[key].append((v, unit, source))
-            elif kind in {r[0] for r in REQUIRED}:
+            elif kind in {r[0] for r in GROUPS}:
                 if val == NOT_MEASURED:
                     if kind not in absent:
                         raise DatasheetError(f"{path}:{k}: {kind} {name} {where} is marked not measured, but line 1 "
@@ -110,7 +115,7 @@ def read_figures(path):
                 raise DatasheetError(f"{path}:{k}: unknown kind {kind!r}")
     if ("run", "verdict", "") not in fig:
         raise DatasheetError(f"{path}: no run verdict")
-    for kind, names, wheres in REQUIRED:
+    for kind, names, wheres in GROUPS:
         for w in wheres:
             for n in names:
                 if (kind, n, w) not in fig:
@@ -396,6 +401,57 @@ def model_section(d):
     return out
 
 
+def fll_section(d):
+    out = ["## Frequency loop: pump currents and filter", "",
+           "The frequency loop's charge pump at each corner, read from the run's pump table (bench model: the pump "
+           "deck on the corner's transistors) at the corner's vmid by linear interpolation: I_v into vctl and I_z "
+           "into the Rz–Cz junction, sourcing (up) and sinking (down). Rz, Cz and Cp are the filter's values at the "
+           "corner (the run's block table); the decay rate I_v·Rz·K_v/4N is the model's, as its range over "
+           "N = 16…20 (architecture, section 2, FLL speed).", ""]
+    rows = []
+    for c in CORNERS:
+        f = lambda x: d.g("fll", x, c)  # noqa: E731
+        ua = lambda x: fmt(f(x) * 1e6)  # noqa: E731
+        ratio = f"{fmt(f('i_z_up_a') / f('i_v_up_a'), 3)}, {fmt(f('i_z_dn_a') / f('i_v_dn_a'), 3)}"
+        dec = [d.g("model", f"fll_decay_per_us_n{n}", c) for n in NS]
+        rows.append([c, fmt(f("vmid_v")), ua("i_v_up_a"), ua("i_v_dn_a"), ua("i_z_up_a"), ua("i_z_dn_a"), ratio,
+                     res(f("rz_ohm")), cap(f("cz_f")), cap(f("cp_f")), f"{fmt(min(dec))} to {fmt(max(dec))}"])
+    out += table(["corner", "vmid (V)", "I_v up (µA)", "I_v down (µA)", "I_z up (µA)", "I_z down (µA)",
+                  "I_z/I_v (up, down)", "Rz", "Cz", "Cp", "FLL decay over N (1/µs)"], rows)
+    out.append("")
+    return out
+
+
+def warmup_section(d):
+    revs, ramps = set(), set()
+    for c in CORNERS:
+        for n in ("outage_ns", "lock_drops", "band_changes", "ramp_us"):
+            src = d.fig[("warmup", n, c)][2]
+            m = WARMUP_SOURCE.match(src)
+            if not m or m.group(2) != c:
+                raise DatasheetError(f"warmup {n} at {c}: source does not name the case and its tables: {src!r}")
+            revs.add(m.group(1))
+        ramps.add(d.g("warmup", "ramp_us", c))
+    if len(revs) != 1 or len(ramps) != 1:
+        raise DatasheetError(f"warmup: the corners name different commits {sorted(revs)} or warm-ups {sorted(ramps)}")
+    ns = " and ".join(str(n) for n in WARMUP_NS)
+    out = ["## Warm-up with the band kept (review R7)", "",
+           "The outage of a loop that locks cold and then warms with its band kept. The figure comes from the "
+           "model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 "
+           f"(`cases --only r7`, model/tests/cases.cpp of commit {revs.pop()}) locks from reset at N = {ns}, then "
+           f"slows the ring by 9 % (its drift from 0 to 105 °C) over {fmt(ramps.pop())} µs with the band kept and "
+           "runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over "
+           "N is given, and the number of N whose band changed.", ""]
+    rows = []
+    for c in CORNERS:
+        bc = d.g("warmup", "band_changes", c)
+        rows.append([c, d.s("warmup", "outage_ns", c), d.s("warmup", "lock_drops", c),
+                     "none" if bc == 0 else f"{fmt(bc)} of {len(WARMUP_NS)}"])
+    out += table(["corner", "worst outage (ns)", "worst lock drops", "band changed"], rows)
+    out.append("")
+    return out
+
+
 def jitter_section(d):
     out = ["## Jitter by source", "",
            "Random jitter is an estimate from simulated sensitivities and device noise, not from a noise "
@@ -549,7 +605,7 @@ def departures_section(lib):
            "control window | without it a gm-cell pulse lifts vctl by about a volt a radian (review R3) |",
            f"| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, "
            f"Fig. 2) | the pump drives vctl (I_v, {fmt(mv)} units) and the Rz-Cz junction (I_z, {fmt(mz)} units "
-           "of its ~23 µA replica leg); it compares at f_ref/2 through a reference divide-by-2, so every N, odd "
+           "of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd "
            "ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the "
            "junction pump damps it (architecture, section 2; review S2, G2, R11) |",
            "| acquisition | dead zone and PFD always on; the pulse width's control bits set by hand in the "
@@ -645,6 +701,8 @@ def generate(fig_path, out_path):
     lines += spec_section(d, limits, pending)
     lines += oscillator_section(d)
     lines += model_section(d)
+    lines += fll_section(d)
+    lines += warmup_section(d)
     lines += jitter_section(d)
     lines += power_section(d)
     lines += area_section(d, lib)

@@ -28,12 +28,18 @@ REQUIRED = [
     ("logic", ["bench_failures", "reset_failures", "line_coverage_pct"], ["tt"]),
     ("flow", ["area_um2", "cells", "util_pct"], ["tt"]),
 ]
+# Figures read from the run's block tables and from the model's review case on them, per corner (not from a
+# command.log): the pump's currents at vmid and the filter (fll), R7/S3's warm-up with the band kept (warmup).
+FLL = ["vmid_v", "i_v_up_a", "i_v_dn_a", "i_z_up_a", "i_z_dn_a", "rz_ohm", "cz_f", "cp_f"]
+WARMUP = ["outage_ns", "lock_drops", "band_changes", "ramp_us"]
+WARMUP_NS = [16, 20]                         # the N that model/tests/cases.cpp's R7/S3 case runs
+DERIVED = [("fll", FLL, CORNERS), ("warmup", WARMUP, CORNERS)]
 # Groups a run may lack because their bench did not print them yet; only named on request (--absent).
 ABSENT_GROUPS = {"power": "bench loop's power by block", "flow": "bench flow's area"}
 
 UNITS = [("_ghz_per_v", "GHz/V"), ("_ghz_v", "GHz/V"), ("_per_us", "1/µs"), ("_ghz", "GHz"), ("_mhz", "MHz"),
          ("_pct", "%"), ("_dbc", "dBc"), ("_db", "dB"), ("_ps", "ps"), ("_ns", "ns"), ("_us", "µs"), ("_mw", "mW"),
-         ("_um2", "µm²"), ("_v", "V")]
+         ("_um2", "µm²"), ("_v", "V"), ("_ohm", "Ω"), ("_a", "A"), ("_f", "F")]
 
 
 def unit_of(name):
