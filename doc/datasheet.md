@@ -146,6 +146,26 @@ The model's cold lock from reset release at each corner and N, with the band and
 | ff | 19 | 4 | 2 | 21.79 | 1.211 | 0.764 | 198 | 181.8 | 62.8 |
 | ff | 20 | 5 | 2 | 22.86 | 1.167 | 0.76 | 194.1 | 177.8 | 63.27 |
 
+## Frequency loop: pump currents and filter
+
+The frequency loop's charge pump at each corner, read from the run's pump table (bench model: the pump deck on the corner's transistors) at the corner's vmid by linear interpolation: I_v into vctl and I_z into the Rz–Cz junction, sourcing (up) and sinking (down). Rz, Cz and Cp are the filter's values at the corner (the run's block table); the decay rate I_v·Rz·K_v/4N is the model's, as its range over N = 16…20 (architecture, section 2, FLL speed).
+
+| corner | vmid (V) | I_v up (µA) | I_v down (µA) | I_z up (µA) | I_z down (µA) | I_z/I_v (up, down) | Rz | Cz | Cp | FLL decay over N (1/µs) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3041 | 78.32 | 78.91 | 402.8 | 405.8 | 5.14, 5.14 | 12.5 kΩ | 5.5 pF | 110.1 fF | 65.17 to 69.91 |
+| ss | 0.2879 | 78.81 | 79.12 | 405.3 | 406.9 | 5.14, 5.14 | 14.38 kΩ | 6.325 pF | 126.6 fF | 57.91 to 74.26 |
+| ff | 0.3191 | 90.88 | 92.07 | 467.4 | 473.5 | 5.14, 5.14 | 10.62 kΩ | 4.675 pF | 93.65 fF | 62.31 to 63.27 |
+
+## Warm-up with the band kept (review R7)
+
+The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp of commit 4e6afc6) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
+
+| corner | worst outage (ns) | worst lock drops | band changed |
+|---|---|---|---|
+| tt | 0 | 0 | none |
+| ss | 0 | 0 | none |
+| ff | 0 | 0 | none |
+
 ## Jitter by source
 
 Random jitter is an estimate from simulated sensitivities and device noise, not from a noise transient: ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity function comes from charge kicks in one transient and its devices' noise from .noise at bias points through the cycle; the detector (gm cell), the filter resistor Rz and the reference (−150 dBc/Hz flat at 250 MHz) are added through the loop's transfer functions. Integrated from 10 kHz to 100 MHz, both sidebands, ps rms; bench model of the run named above.
@@ -344,7 +364,7 @@ blusampler follows the published design, "A 14 GHz Integer-N Sub-Sampling PLL Wi
 | prescaler | CML divide-by-2 with a differential-to-single-ended converter, then TSPC and a multi-modulus divider (section V) | TSPC divide-by-2 straight from a ring tap, then four Vaucher 2/3 cells | at 4-5 GHz TSPC runs on 0.7 V without CML's static current |
 | loop filter's Cz | capacitor multiplier, 150 pF effective from 5.35 pF (section III) | plain Cz 5.5 pF with Rz 12.5 kΩ | area is reported, not binding; a multiplier adds noise and a bias |
 | shunt capacitor on vctl | Cp after the unity-gain bandwidth, to smooth ripple (section III) | Cp 110 fF ≈ Cz/50, sized so that Rz·Cp ≤ T_ref/2 and one pulse's kick stays inside the control window | without it a gm-cell pulse lifts vctl by about a volt a radian (review R3) |
-| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3.5 units) and the Rz-Cz junction (I_z, 18 units of its ~23 µA replica leg); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
+| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3.5 units) and the Rz-Cz junction (I_z, 18 units of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
 | acquisition | dead zone and PFD always on; the pulse width's control bits set by hand in the measurement (section V) | two phases: a narrow dead zone with the pulser off until quiet, then the wide window (T_vco/2 + 50 ps to 1.5·T_vco) and the pulser on | a zero just outside the dead zone balanced by the pump never locks (review R1) |
 | band and gain setting | none (one LC tank; bits given externally, section V) | blu_ctrl: binary band search counting divider edges against the reference with vctl held at vmid, the pulse code from a trim table indexed by the band's offset, lock and loss-of-lock from dead-zone activity, neighbour-band retry, reference watchdog, register port | the ring's bands must be found at each corner and N (review R2, R5, R6, R7, R9, S1, G5, H4) |
 | filter hold | none | a switch ties the Rz-Cz junction to vmid during start-up and search; the bias stays on from power-up | the search must run on a settled vctl (review R10) |
