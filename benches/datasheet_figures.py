@@ -191,11 +191,12 @@ def run_warmup(cases_bin, tables):
 
 
 def model_revision():
-    """The commit the case binary is built from, marked when model/ or rtl/ differs from it."""
+    """The last commit that changed the case binary's sources (model/, rtl/, meas/), marked when they differ from
+    it; unlike HEAD it stays the same until the model changes."""
     try:
-        rev = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                             check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", "model", "rtl"],
+        rev = subprocess.run(["git", "-C", ROOT, "log", "-1", "--format=%h", "--", "model", "rtl", "meas"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", "model", "rtl", "meas"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as e:
         raise FigureError(f"git cannot name the model's commit: {e}")

@@ -68,7 +68,7 @@ class Generator(unittest.TestCase):
                       text)
         self.assertIn("| ff | 340 | 2 | 1 of 2 |", text)
         self.assertIn("| tt | 12 | 1 | none |", text)
-        self.assertIn("model/tests/cases.cpp of commit abc1234", text)
+        self.assertIn("the model as last changed in commit abc1234", text)
 
     def test_not_measured_is_printed_never_zero(self):
         def mark(lines):
