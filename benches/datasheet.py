@@ -438,7 +438,8 @@ def warmup_section(d):
     out = ["## Warm-up with the band kept (review R7)", "",
            "The outage of a loop that locks cold and then warms with its band kept. The figure comes from the "
            "model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 "
-           f"(`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit {revs.pop()}) locks from reset at N = {ns}, then "
+           f"(`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit {revs.pop()}) locks "
+           f"from reset at N = {ns}, then "
            f"slows the ring by 9 % (its drift from 0 to 105 °C) over {fmt(ramps.pop())} µs with the band kept and "
            "runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over "
            "N is given, and the number of N whose band changed.", ""]

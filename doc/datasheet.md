@@ -158,7 +158,7 @@ The frequency loop's charge pump at each corner, read from the run's pump table 
 
 ## Warm-up with the band kept (review R7)
 
-The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp of commit 4e6afc6) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
+The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit 2e35a70) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
 
 | corner | worst outage (ns) | worst lock drops | band changed |
 |---|---|---|---|
