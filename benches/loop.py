@@ -26,7 +26,9 @@
    open loop drifts about 50 ps over the window.
 4. The whole deck at N (20 at tt and ss, 16 at ff): 50 ns to settle, then the 100 ns window. meas/blumeas
    reads tie_pp_ps, spur_dbc, spur_half_dbc, and the loop's supply for power_mw (the spine and the reference
-   driver have their own supplies).
+   driver have their own supplies), and over the same window each leaf block's supply through its ammeter
+   (the 0 V sources Vam_* of blusampler.sp, detector.sp and divider.sp) for power_<cell>_mw; their sum must
+   meet power_mw within 1 % (POWER_TOL), or a block's supply is missing an ammeter and the bench fails.
 A deck that stops, short of its end or with any error, fails the bench (review H2). Progress goes to
 stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
 """
@@ -733,6 +735,67 @@ def start_check(run, state, plan, n, pul_en=True):
                 check_offset=offset)
 
 
+# ---------------------------------------------------------------- power by block
+# Each leaf block's ammeters in the whole deck (0 V sources below X1; their current flows from vdd into the
+# block). The divider's own tap inverters and output buffer (divio) are no leaf block but draw from its
+# supply, so they have an ammeter and a figure of their own. lpf has no supply pin and no figure. What is
+# counted where a supply meets another: outbuf's figure includes charging the spine's input (its 48-fin gate
+# and 20 fF of wire on clk_out), while the spine's own stage draws from vddl; the sampler, the pulser and the
+# reference divide-by-2 (rdiv2) take ref from the reference driver on vddr, which charges their ref gates,
+# so their figures hold their own stages only. Over the window's 25 whole reference cycles (500 output
+# cycles) the charge on those gates returns, so neither figure carries another supply's current.
+POWER_BLOCKS = [
+    ("ring", ["vam_ring"]),
+    ("sampler", ["xdet.vam_s"]),
+    ("pulser", ["xdet.vam_p"]),
+    ("gmcell", ["xdet.vam_g"]),
+    ("div2", ["xdiv.vam_d2"]),
+    ("div23", ["xdiv.vam_c0", "xdiv.vam_c1", "xdiv.vam_c2", "xdiv.vam_c3"]),
+    ("divio", ["xdiv.vam_io"]),
+    ("rdiv2", ["vam_r2"]),
+    ("pfd", ["vam_pfd"]),
+    ("dzd", ["vam_dzd"]),
+    ("cp", ["vam_cp"]),
+    ("bias", ["vam_bias"]),
+    ("outbuf", ["vam_buf"]),
+]
+POWER_VECS = [f"i(v.x1.{a})" for _, ams in POWER_BLOCKS for a in ams]
+POWER_SAVE = " ".join(POWER_VECS)
+POWER_TOL = 0.01       # the blocks' sum against power_mw: by KCL they differ only by what no ammeter carries
+
+
+def avg_current(run, raw, vec, t0, t1):
+    """One vector's time average over t0..t1 (blumeas avg); a missing, garbled or non-finite answer fails."""
+    out = run.blumeas("avg", raw, vec, t0, t1)[0]
+    if "avg" not in out or not math.isfinite(out["avg"]):
+        raise BenchError(f"blumeas avg of {vec} over {t0:.4g}..{t1:.4g} s gave no average ({out})")
+    return out["avg"]
+
+
+def block_powers(currents, vdd):
+    """mW of each block of POWER_BLOCKS from its ammeters' average currents (dict: vector -> A)."""
+    missing = [v for v in POWER_VECS if v not in currents]
+    if missing:
+        raise BenchError(f"power by block: no average current for {missing}")
+    return {cell: sum(currents[f"i(v.x1.{a})"] for a in ams) * vdd * 1e3 for cell, ams in POWER_BLOCKS}
+
+
+def measure_power(run, raw, t0, t1):
+    """The whole supply's power and each block's over t0..t1, mW: (total, {cell: mW})."""
+    total = -avg_current(run, raw, "i(vdd)", t0, t1) * run.vdd * 1e3
+    return total, block_powers({v: avg_current(run, raw, v, t0, t1) for v in POWER_VECS}, run.vdd)
+
+
+def power_gate(blocks_mw, total_mw, tol=POWER_TOL):
+    """The blocks' sum must meet the whole supply's power within tol (relative): a block whose supply is not
+    behind an ammeter shows as a difference."""
+    s = sum(blocks_mw.values())
+    if not (total_mw > 0 and abs(s - total_mw) <= tol * total_mw):
+        raise BenchError(f"power by block: the blocks sum to {s:.4f} mW against the supply's {total_mw:.4f} mW "
+                         f"(tolerance {tol * 100:g} %): a block's supply is missing its ammeter")
+    return s
+
+
 # ---------------------------------------------------------------- the whole deck
 def controls(state, n, t_pfdrel, pul_en):
     return f"""
@@ -826,7 +889,7 @@ def bench():
     progress("start check: the whole deck to its first reference cycles")
     plan = start_check(run, state, plan, n, pul_en=pul_en)
     c2 = cpu_children()
-    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE)
+    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE + " " + POWER_SAVE)
     progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
     progress("measuring the start")
     fast, offset = measure_start(run, raw, state, plan, n)
@@ -843,7 +906,7 @@ def bench():
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
     tie, _ = run.blumeas("tie", raw, "clk_out", run.vdd / 2, period, F_REF, t0, t1,
                          "--dump", run.path("tie.txt"))
-    p = run.blumeas("avg", raw, "i(vdd)", t0, t1)[0]["avg"]
+    power_mw, blocks_mw = measure_power(run, raw, t0, t1)
     ups = run.edges(raw, "x1.upg", run.vdd / 2, "rise", t0, t1)
     dns = run.edges(raw, "x1.dng", run.vdd / 2, "rise", t0, t1)
     figure("n", n, "%d")
@@ -873,10 +936,14 @@ def bench():
     figure("tie_rms_ps", tie["tie_rms_ps"], "%.3f")
     figure("spur_dbc", tie["spur_dbc"], "%.2f")
     figure("spur_half_dbc", tie["spur_half_dbc"], "%.2f")
-    figure("power_mw", -p * run.vdd * 1e3, "%.3f")
+    figure("power_mw", power_mw, "%.3f")
+    for cell, mw in blocks_mw.items():
+        figure(f"power_{cell}_mw", mw, "%.4f")
+    figure("power_blocks_sum_mw", sum(blocks_mw.values()), "%.4f")
     figure("fll_pulses", len(ups) + len(dns), "%d")
     figure("deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     figure("runtime_s", run.runtime(), "%.0f")
+    power_gate(blocks_mw, power_mw)
 
 
 if __name__ == "__main__":
