@@ -84,14 +84,17 @@ def write_raw(path, names, data):
         f.write(np.ascontiguousarray(np.array(data).T, dtype="<f8").tobytes())
 
 
-def synthetic_start(path, fast, offset, bump=0.0, t_stop=12e-9, dt=0.5e-12):
+def synthetic_start(path, fast, offset, bump=0.0, t_stop=12e-9, dt=0.5e-12, extra=None):
     """The whole deck's first 12 ns as measure_start reads them: a ring running `fast` above N f_ref at the
     start's vctl (v_s), plus K_v (vctl - v_s) where vctl carries a bump of `bump` volts over 4-6 ns; the
     sampled difference pi - ni rising through zero a fixed phase after the output's rising edge; the hold
-    gate ckb falling `offset` after the rising crossing nearest 3 ns, then every reference cycle. Returns
-    (state, plan) as the bench would give them."""
+    gate ckb falling `offset` after the rising crossing nearest 3 ns, then every reference cycle. Past
+    12 ns (t_stop beyond it) the points are 5 ps apart; extra = {vector: function of t} adds vectors.
+    Returns (state, plan) as the bench would give them."""
     v_s = 0.35
-    t = np.arange(0.0, t_stop + dt / 2, dt)
+    t = np.arange(0.0, min(t_stop, 12e-9) + dt / 2, dt)
+    if t_stop > t[-1] + dt / 2:
+        t = np.concatenate([t, t[-1] + 5e-12 * np.arange(1, int(round((t_stop - t[-1]) / 5e-12)) + 1)])
     v = v_s + bump * np.clip(np.minimum((t - 4e-9) / 0.2e-9, (6e-9 - t) / 0.2e-9), 0.0, 1.0)
     integ = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1] - 2 * v_s) * np.diff(t))])
     phi = F_G * (1 + fast) * t + KV * integ + 0.1          # cycles
@@ -103,8 +106,10 @@ def synthetic_start(path, fast, offset, bump=0.0, t_stop=12e-9, dt=0.5e-12):
     ckb = np.full_like(t, VDD)
     for h in holds:                                         # 5 ps edges, low for 2 ns from each hold edge
         ckb = np.minimum(ckb, np.clip(VDD * (0.5 - np.minimum(t - h, h + 2e-9 - t) / 5e-12), 0, VDD))
+    extra = extra or {}
     write_raw(path, ["time", "v(clk_out)", "v(vctl)", "v(x1.xdet.xs.pi)", "v(x1.xdet.xs.ni)",
-                     "v(x1.xdet.xs.ckb)"], [t, clk, v, VDD / 2 + d / 2, VDD / 2 - d / 2, ckb])
+                     "v(x1.xdet.xs.ckb)"] + list(extra),
+              [t, clk, v, VDD / 2 + d / 2, VDD / 2 - d / 2, ckb] + [fn(t) for fn in extra.values()])
     return dict(kv=KV), dict(vctl=v_s, sign_pn=1, t_hold0=z0 + loop.REF_OFFSET)
 
 
@@ -145,9 +150,10 @@ def test_start_gate():
     raises(loop.start_gate, float("nan"), 25e-12, match="fast")
 
 
-def bench_with(raw=None, deck_error=None, tag="b"):
+def bench_with(raw=None, deck_error=None, tag="b", out=None):
     """bench loop's bench() with its state, plan and check stood in for, the whole deck giving `raw` or
-    raising `deck_error`; returns the whole deck's calls and the BenchError's message (or None)."""
+    raising `deck_error`; returns the whole deck's calls and the BenchError's message (or None). A list
+    `out` gets the bench's figures ({name: value}) on a return and on a BenchError alike."""
     calls = []
 
     def deck(run, state, plan, n, **kw):
@@ -164,11 +170,17 @@ def bench_with(raw=None, deck_error=None, tag="b"):
     try:
         with patched(loop, locked_state=lambda run, n: state, start_plan=lambda run, st, n, pul_en: plan,
                      start_check=lambda run, st, p, n, pul_en: p, whole_deck=deck):
+            text = io.StringIO()
             try:
-                quiet(loop.bench)
+                with contextlib.redirect_stdout(text), contextlib.redirect_stderr(io.StringIO()):
+                    loop.bench()
                 return calls, None
             except BenchError as e:
                 return calls, str(e)
+            finally:
+                if out is not None:
+                    out.append({k.strip(): float(v) for k, _, v in
+                                (line.partition("=") for line in text.getvalue().splitlines()) if v})
     finally:
         sys.argv = argv
 
@@ -371,6 +383,142 @@ def test_lean_search_unreachable():
             raise AssertionError(f"the reachable ring gave {st['f']:.4g} Hz at {st['vctl']:.3f} V")
 
 
+# ---------------------------------------------------------------- power by block
+def ammeter_currents(drop=(), leak=0.0):
+    """Functions of t for each ammeter of loop.POWER_VECS and i(vdd), with unequal known averages over the
+    locked window: ammeter k carries (k + 1) * 23 uA, a reference-rate ripple (whole cycles in the window)
+    and, before the window only, a pulse of 1 mA; i(vdd) is minus their sum less `leak` amps that no
+    ammeter carries. Vectors named in `drop` are left out of the raw file. Returns ({vector: fn}, the
+    expected {cell: mW}, the expected whole supply's mW)."""
+    t0 = loop.T_SETTLE
+    avg = {v: (k + 1) * 23e-6 for k, v in enumerate(loop.POWER_VECS)}
+
+    def current(a):
+        return lambda t: a + 0.4 * a * np.sin(2 * np.pi * t / loop.T_REF) + np.where(t < t0 - 1e-9, 1e-3, 0.0)
+
+    every = {v: current(a) for v, a in avg.items()}
+    fns = {v: fn for v, fn in every.items() if v not in drop}
+    fns["i(vdd)"] = lambda t: -sum(fn(t) for fn in every.values()) - leak
+    want = {cell: sum(avg[f"i(v.x1.{a})"] for a in ams) * VDD * 1e3 for cell, ams in loop.POWER_BLOCKS}
+    return fns, want, (sum(avg.values()) + leak) * VDD * 1e3
+
+
+def power_raw(name, drop=(), leak=0.0):
+    """A raw file of the whole deck over the bench's whole run (its start on its aim) with the supply
+    currents of ammeter_currents; returns (path, expected {cell: mW}, expected total mW)."""
+    fns, want, total = ammeter_currents(drop, leak)
+    path = os.path.join(WORK, name)
+    t_stop = loop.T_SETTLE + loop.T_WINDOW + 0.5e-9
+    fns.update({"v(div_out)": lambda t: 0 * t, "v(x1.r2)": lambda t: 0 * t, "v(x1.upg)": lambda t: 0 * t,
+                "v(x1.dng)": lambda t: 0 * t})
+    synthetic_start(path, 5e-4, 25e-12, t_stop=t_stop, extra=fns)
+    return path, want, total
+
+
+def test_power_ammeters_in_decks():
+    # every supply connection of the three levels: a 0 V ammeter from vdd, or a level with its own ammeters;
+    # each leaf instance's supply net is fed by an ammeter that loop.POWER_BLOCKS gives to that block
+    levels = {"blusampler": "x1.", "detector": "x1.xdet.", "divider": "x1.xdiv."}
+    owner = {f"i(v.x1.{a})": cell for cell, ams in loop.POWER_BLOCKS for a in ams}
+    found = set()
+    for lv, prefix in levels.items():
+        text = open(os.path.join(ROOT, "blocks", lv + ".sp")).read().replace("\n+", " ")
+        feeds, uses = {}, []
+        for line in text.splitlines():
+            tok = line.split("$")[0].split()
+            if not tok or tok[0][0] in "*." or tok[0].startswith("+"):
+                continue
+            if tok[0].lower().startswith("vam_"):
+                if tok[1] != "vdd" or tok[3] != "0":
+                    raise AssertionError(f"{lv}: {line}")
+                feeds[tok[2]] = f"i(v.{prefix}{tok[0].lower()})"
+            elif "vdd" in tok[1:]:
+                if not (lv == "blusampler" and tok[-1] in ("detector", "divider")):
+                    raise AssertionError(f"{lv}: {tok[0]} is on vdd with no ammeter")
+            else:
+                uses.append(tok)
+        found |= set(feeds.values())
+        for tok in uses:
+            nets = [t for t in tok[1:] if t in feeds]
+            if not nets:
+                continue
+            if len(set(nets)) != 1:
+                raise AssertionError(f"{lv}: {tok[0]} on two ammeters")
+            cell = owner.get(feeds[nets[0]])
+            want = tok[-1] if tok[0][0] in "Xx" else "divio"
+            want = "rdiv2" if (lv, tok[0]) == ("blusampler", "Xr2") else want
+            if cell != want:
+                raise AssertionError(f"{lv}: {tok[0]} ({want}) is on {feeds[nets[0]]}, counted as {cell}")
+    if found != set(loop.POWER_VECS):
+        raise AssertionError(f"ammeters in the decks {sorted(found)} against the bench's {loop.POWER_VECS}")
+    cells = {c for c, _ in loop.POWER_BLOCKS}
+    if cells != {"ring", "sampler", "pulser", "gmcell", "div2", "div23", "divio", "rdiv2", "pfd", "dzd", "cp",
+                 "bias", "outbuf"}:
+        raise AssertionError(f"blocks {sorted(cells)}")
+
+
+def test_power_known():
+    path, want, total = power_raw("power.raw")
+    run = FakeRun()
+    got_total, got = loop.measure_power(run, path, loop.T_SETTLE, loop.T_SETTLE + loop.T_WINDOW)
+    close(got_total, total, 1e-5 * total, "power_mw")
+    if list(got) != [c for c, _ in loop.POWER_BLOCKS]:
+        raise AssertionError(f"blocks {list(got)}")
+    for cell in want:
+        close(got[cell], want[cell], 1e-5 * want[cell], f"power_{cell}_mw")
+    # the four 2/3 cells are summed: 6 + 7 + 8 + 9 units of 23 uA
+    close(got["div23"], 30 * 23e-6 * VDD * 1e3, 1e-8, "power_div23_mw")
+    close(loop.power_gate(got, got_total), total, 1e-5 * total, "power_blocks_sum_mw")
+
+
+def test_power_bench():
+    path, want, total = power_raw("power_bench.raw")
+    out = []
+    calls, err = bench_with(raw=path, tag="power", out=out)
+    if err:
+        raise AssertionError(f"bench loop on the synthetic deck failed: {err}")
+    figs = out[0]
+    close(figs["power_mw"], total, 1e-3, "power_mw printed")
+    for cell in want:
+        close(figs[f"power_{cell}_mw"], want[cell], 1e-4, f"power_{cell}_mw printed")
+    close(figs["power_blocks_sum_mw"], total, 1e-4, "power_blocks_sum_mw printed")
+    if "power_lpf_mw" in figs or "power_div2_mw" not in figs or "power_rdiv2_mw" not in figs:
+        raise AssertionError(f"power figures: {sorted(k for k in figs if k.startswith('power'))}")
+    if "start_fast_ppm" not in figs or "tie_pp_ps" not in figs:
+        raise AssertionError("the synthetic deck did not reach the bench's other figures")
+
+
+def test_power_missing():
+    path, _, _ = power_raw("power_nodiv23.raw", drop=["i(v.x1.xdiv.vam_c2)"])
+    calls, err = bench_with(raw=path, tag="power_missing")
+    if not err or "missing vector" not in err or "vam_c2" not in err:
+        raise AssertionError(f"bench loop with an ammeter's vector missing: {err}")
+    raises(loop.measure_power, FakeRun(), path, loop.T_SETTLE, loop.T_SETTLE + loop.T_WINDOW, match="vam_c2")
+    raises(loop.block_powers, {v: 1e-5 for v in loop.POWER_VECS if v != "i(v.x1.vam_bias)"}, VDD,
+           match="vam_bias")
+    # a window past the run's end
+    path, _, _ = power_raw("power_ok.raw")
+    raises(loop.measure_power, FakeRun(), path, loop.T_SETTLE, 200e-9, match="outside the run")
+
+
+def test_power_gate():
+    blocks = {"ring": 0.6, "cp": 0.03, "outbuf": 0.1}
+    quiet(loop.power_gate, blocks, 0.73 * 1.009)
+    quiet(loop.power_gate, blocks, 0.73 * 0.991)
+    raises(loop.power_gate, blocks, 0.73 * 1.02, match="missing its ammeter")
+    raises(loop.power_gate, blocks, 0.73 * 0.98, match="missing its ammeter")
+    raises(loop.power_gate, blocks, float("nan"), match="missing its ammeter")
+    raises(loop.power_gate, blocks, -0.73, match="missing its ammeter")
+    # a supply current that no ammeter carries (3 % of the whole) fails the bench after its figures
+    path, want, total = power_raw("power_leak.raw", leak=0.03 * sum((k + 1) * 23e-6 for k in range(16)))
+    out = []
+    calls, err = bench_with(raw=path, tag="power_leak", out=out)
+    if not err or "missing its ammeter" not in err:
+        raise AssertionError(f"bench loop with 3 % of the supply outside the ammeters: {err}")
+    if "power_blocks_sum_mw" not in out[0]:
+        raise AssertionError("the power figures were not printed before the gate")
+
+
 TESTS = [
     ("H1 start measured on a synthetic deck: 5e-4 fast with a vctl bump, 25 ps; slow, hold before",
      test_measure_start_known),
@@ -387,6 +535,11 @@ TESTS = [
     ("H3 search_cal_fail = 1 as blumodel prints it fails the bench", test_search_flag),
     ("H3 reach gate: off target or outside the window fails", test_reach_gate),
     ("H3 lean_search_state fails on an unreachable ring with no flag", test_lean_search_unreachable),
+    ("power by block: every supply of the three levels behind an ammeter the bench reads", test_power_ammeters_in_decks),
+    ("power by block: unequal known currents, window, div23 summed", test_power_known),
+    ("power by block: bench loop prints each block and the sum", test_power_bench),
+    ("power by block: a missing ammeter vector or a window past the run fails", test_power_missing),
+    ("power by block: sum gate inside 1 % passes, outside either side, nan, negative fail", test_power_gate),
 ]
 
 
