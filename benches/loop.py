@@ -26,9 +26,9 @@
    open loop drifts about 50 ps over the window.
 4. The whole deck at N (20 at tt and ss, 16 at ff): 50 ns to settle, then the 100 ns window. meas/blumeas
    reads tie_pp_ps, spur_dbc, spur_half_dbc, and the loop's supply for power_mw (the spine and the reference
-   driver have their own supplies), and over the same window each leaf block's supply through its ammeter
-   (the 0 V sources Vam_* of blusampler.sp, detector.sp and divider.sp) for power_<cell>_mw; their sum must
-   meet power_mw within 1 % (POWER_TOL), or a block's supply is missing an ammeter and the bench fails.
+   driver have their own supplies), and over the same window each leaf block's supply for power_<cell>_mw,
+   through 0 V ammeters that only this deck carries (metered_levels); their sum must meet power_mw within
+   1 % (POWER_TOL), or a block's supply is missing an ammeter and the bench fails.
 A deck that stops, short of its end or with any error, fails the bench (review H2). Progress goes to
 stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
 """
@@ -45,7 +45,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from characterise import R2_IC  # noqa: E402
-from spice import ROOT, BenchError, Run, figure, main  # noqa: E402
+from spice import LEAVES, ROOT, BenchError, Run, figure, main  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -736,7 +736,13 @@ def start_check(run, state, plan, n, pul_en=True):
 
 
 # ---------------------------------------------------------------- power by block
-# Each leaf block's ammeters in the whole deck (0 V sources below X1; their current flows from vdd into the
+# Only the final whole deck carries the ammeters: it includes copies of the three levels (metered_level),
+# each leaf instance on a supply net of its own fed from vdd through a 0 V source. They are no part of the
+# circuit, but they change the solver's matrix and so its rounding: in divider.sp itself they moved the lean
+# decks' ring snapshot from settled (+2.0e-6 over 4 ns, after 24 ns) to unsettled after 36 ns (+6.1e-6;
+# tolerance 3e-6) at tt, band 11, vctl 0.300 V (doc/failures.md). So blocks/ keeps the levels without them,
+# and every other deck (the lean decks, the check run, agree's and the model's) is as before.
+# Each block's ammeters in the whole deck (0 V sources below X1; their current flows from vdd into the
 # block). The divider's own tap inverters and output buffer (divio) are no leaf block but draw from its
 # supply, so they have an ammeter and a figure of their own. lpf has no supply pin and no figure. What is
 # counted where a supply meets another: outbuf's figure includes charging the spine's input (its 48-fin gate
@@ -762,6 +768,62 @@ POWER_BLOCKS = [
 POWER_VECS = [f"i(v.x1.{a})" for _, ams in POWER_BLOCKS for a in ams]
 POWER_SAVE = " ".join(POWER_VECS)
 POWER_TOL = 0.01       # the blocks' sum against power_mw: by KCL they differ only by what no ammeter carries
+LEVELS = ("detector", "divider", "blusampler")
+VDD_TOKEN = re.compile(r"(?<=\s)vdd(?=\s|$)")
+
+
+def metered_level(text, level):
+    """One level's netlist text with an ammeter on each leaf instance's supply: the instance's vdd becomes
+    vdd_NAME (NAME: the instance name less its X), fed from vdd by `Vam_NAME vdd vdd_NAME 0`; the level's own
+    devices share vdd_io and Vam_io; an instance of another level keeps vdd (it has its own inside). An
+    element on vdd of any other kind fails. Returns (text, ammeter names in order)."""
+    out, ams, at = [], [], None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        code, sep, note = line.partition(" $")
+        tok = code.split()
+        if not tok or tok[0].startswith("*") or tok[0].startswith(".") or "vdd" not in tok[1:]:
+            out.append(line)
+            if tok and tok[0].lower() == ".subckt":
+                at = len(out)
+            continue
+        head = tok[0].lower()
+        sub = [t for t in tok[1:] if "=" not in t and not t.lower().startswith("params:")][-1].lower()
+        if head[0] == "x" and sub in LEVELS:
+            out.append(line)
+            continue
+        if head[0] == "x" and sub in LEAVES:
+            name = head[1:]
+        elif head[0] in "nmrc":
+            name = "io"
+        else:
+            raise BenchError(f"{level}.sp: {tok[0]} is on vdd and is neither a leaf block nor a device")
+        out.append(VDD_TOKEN.sub(f"vdd_{name}", code) + sep + note)
+        if name not in ams:
+            ams.append(name)
+    if at is None:
+        raise BenchError(f"{level}.sp: no .subckt line")
+    out[at:at] = ["* ammeters, no part of the circuit: each 0 V source carries one block's supply current"] + \
+        [f"Vam_{a} vdd vdd_{a} 0" for a in ams]
+    return "\n".join(out) + "\n", ams
+
+
+def metered_levels(run):
+    """The three levels with their ammeters, written to the run folder's metered/; the ammeters' current
+    vectors in the whole deck must be POWER_VECS, each block's, or the bench fails. Returns the folder."""
+    d = run.path("metered")
+    os.makedirs(d, exist_ok=True)
+    vecs = []
+    prefix = {"blusampler": "x1.", "detector": "x1.xdet.", "divider": "x1.xdiv."}
+    for lv in LEVELS:
+        src = os.path.join(run.levels, lv + ".sp")
+        text, ams = metered_level(open(src).read(), lv)
+        with open(os.path.join(d, lv + ".sp"), "w") as f:
+            f.write(f"* Generated by benches/loop.py (metered_level) from {src} for bench loop's whole deck.\n")
+            f.write(text)
+        vecs += [f"i(v.{prefix[lv]}vam_{a})" for a in ams]
+    if sorted(vecs) != sorted(POWER_VECS):
+        raise BenchError(f"power by block: the levels' ammeters {sorted(vecs)} are not the bench's {POWER_VECS}")
+    return d
 
 
 def avg_current(run, raw, vec, t0, t1):
@@ -857,8 +919,9 @@ def op_hold(state, vdd):
 
 
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
-               options=OPTIONS, maxstep=MAXSTEP, extra_save=""):
-    """The whole transistor deck from the plan's start; returns (raw, cpu seconds)."""
+               options=OPTIONS, maxstep=MAXSTEP, extra_save="", levels_dir=None):
+    """The whole transistor deck from the plan's start (the levels from levels_dir where given); returns
+    (raw, cpu seconds)."""
     body = SPINE + f"""
 .include {TAPLOAD}
 {controls(state, n, plan['t_pfdrel'], pul_en)}{ref_source(plan['t_src'], t_stop, t_step, step)}{REF_DRIVER}
@@ -871,7 +934,7 @@ Xsp vddl 0 clk_out spine
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
 """
-    deck = run.deck(tag, body, ["detector", "divider", "blusampler"])
+    deck = run.deck(tag, body, ["detector", "divider", "blusampler"], levels_dir)
     progress(f"whole deck {tag}: {t_stop * 1e9:.0f} ns")
     return run_with_progress(run, deck, t_stop, f"whole deck {tag}")
 
@@ -889,7 +952,8 @@ def bench():
     progress("start check: the whole deck to its first reference cycles")
     plan = start_check(run, state, plan, n, pul_en=pul_en)
     c2 = cpu_children()
-    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE + " " + POWER_SAVE)
+    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE + " " + POWER_SAVE,
+                          levels_dir=metered_levels(run))
     progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
     progress("measuring the start")
     fast, offset = measure_start(run, raw, state, plan, n)

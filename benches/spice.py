@@ -80,15 +80,15 @@ class Run:
     def path(self, name):
         return os.path.join(self.dir, name)
 
-    def deck(self, name, body, levels=()):
+    def deck(self, name, body, levels=(), levels_dir=None):
         """Write a deck that includes the header, the cells and the named levels above them (detector,
-        divider, blusampler), then body; return its path."""
+        divider, blusampler; from levels_dir where given), then body; return its path."""
         p = self.path(name + ".sp")
         with open(p, "w") as f:
             f.write(f"* {self.name}: {name} ({self.corner}, {self.temp:g} C)\n")
             f.write(f".include {self.header}\n.include {self.netlist}\n")
             for lv in levels:
-                f.write(f".include {os.path.join(self.levels, lv + '.sp')}\n")
+                f.write(f".include {os.path.join(levels_dir or self.levels, lv + '.sp')}\n")
             f.write(body.rstrip() + "\n.end\n")
         return p
 

@@ -5,24 +5,14 @@
 * that the PFD and both of its inputs leave reset together (R6).
 .subckt blusampler vdd vss ref clk_out b0 b1 b2 b3 pw0 pw1 pw2 pul_en n0 n1 n2 n3 hold div_rst pfd_rst
 + narrow dz_clr bias_en div_out aup adn vctl
-* Each Vam_* is a 0 V source used as an ammeter, no part of the circuit: it carries one leaf block's supply
-* current for the power figures (bench loop). The detector's and the divider's are inside those levels;
-* lpf has no supply.
-Vam_bias vdd vdd_bias 0
-Vam_ring vdd vdd_ring 0
-Vam_r2 vdd vdd_r2 0
-Vam_pfd vdd vdd_pfd 0
-Vam_dzd vdd vdd_dzd 0
-Vam_cp vdd vdd_cp 0
-Vam_buf vdd vdd_buf 0
-Xbias vdd_bias vss bias_en ib_gm ib_cp vmid bias
-Xring vdd_ring vss vctl b0 b1 b2 b3 rp1 rn1 rp2 rn2 rp3 rn3 ring
+Xbias vdd vss bias_en ib_gm ib_cp vmid bias
+Xring vdd vss vctl b0 b1 b2 b3 rp1 rn1 rp2 rn2 rp3 rn3 ring
 Xdet vdd vss ref rp1 rn1 pul_en pw0 pw1 pw2 ib_gm vctl detector
 Xlpf vctl vss vmid hold vz lpf
 Xdiv vdd vss rp2 rn2 n0 n1 n2 n3 div_rst div_out divider
-Xr2 vdd_r2 vss ref pfd_rst r2 r2b div2
-Xpfd vdd_pfd vss r2 div_out pfd_rst up dn pfd
-Xdzd vdd_dzd vss up dn narrow dz_clr upg dng aup adn dzd
-Xcp vdd_cp vss upg dng ib_cp vctl vz cp
-Xbuf vdd_buf vss rp3 rn3 clk_out outbuf
+Xr2 vdd vss ref pfd_rst r2 r2b div2
+Xpfd vdd vss r2 div_out pfd_rst up dn pfd
+Xdzd vdd vss up dn narrow dz_clr upg dng aup adn dzd
+Xcp vdd vss upg dng ib_cp vctl vz cp
+Xbuf vdd vss rp3 rn3 clk_out outbuf
 .ends blusampler

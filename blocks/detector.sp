@@ -4,12 +4,7 @@
 * Sign: current flows into vctl when sp > sn, i.e. when p is below n at the hold edge.
 * The internal nets sp, sn and pul carry {cwire} from the leaf blocks that drive them (conventions).
 .subckt detector vdd vss ref p n en pw0 pw1 pw2 ib vctl
-* Each Vam_* is a 0 V source used as an ammeter, no part of the circuit: it carries one leaf block's supply
-* current for the power figures (bench loop).
-Vam_s vdd vdd_s 0
-Vam_p vdd vdd_p 0
-Vam_g vdd vdd_g 0
-Xs vdd_s vss ref p n sp sn sampler
-Xp vdd_p vss ref en pw0 pw1 pw2 pul pulser
-Xg vdd_g vss sp sn pul ib vctl gmcell
+Xs vdd vss ref p n sp sn sampler
+Xp vdd vss ref en pw0 pw1 pw2 pul pulser
+Xg vdd vss sp sn pul ib vctl gmcell
 .ends detector

@@ -6,30 +6,21 @@
 * div_out is the first cell's modout, buffered: it is clocked by the fastest stage, so its delay from
 * the VCO edge is short and carries no ripple from the slower cells.
 .subckt divider vdd vss tp tn n0 n1 n2 n3 rst div_out
-* Each Vam_* is a 0 V source used as an ammeter, no part of the circuit: it carries the supply current of
-* div2, of one 2/3 cell, or of this level's own tap inverters and output buffer (vdd_io) for the power
-* figures (bench loop). The last cell's modin is tied high to that cell's own supply.
-Vam_io vdd vdd_io 0
-Vam_d2 vdd vdd_d2 0
-Vam_c0 vdd vdd_c0 0
-Vam_c1 vdd vdd_c1 0
-Vam_c2 vdd vdd_c2 0
-Vam_c3 vdd vdd_c3 0
 * tap inverters: exactly one pmos_slvt nfin=3 / nmos_rvt nfin=1 inverter on each tap (tap-loading rule)
-Npi ck  tp vdd_io vdd_io pmos_slvt l=20n nfin=3   $ tap-loading rule: switches near the ring's crossing (~0.47 V)
+Npi ck  tp vdd vdd pmos_slvt l=20n nfin=3   $ tap-loading rule: switches near the ring's crossing (~0.47 V)
 Nni ck  tp vss vss nmos_rvt l=20n nfin=1    $ tap-loading rule
-Npd ckd tn vdd_io vdd_io pmos_slvt l=20n nfin=3   $ tap-loading rule, dummy on the other tap
+Npd ckd tn vdd vdd pmos_slvt l=20n nfin=3   $ tap-loading rule, dummy on the other tap
 Nnd ckd tn vss vss nmos_rvt l=20n nfin=1    $ tap-loading rule, dummy on the other tap
 Cdum ckd vss {0.5f*cscale}                  $ stands for div2's clock input, so both taps see alike loads
-Xd2 vdd_d2 vss ck rst q2 q2b div2
-Xc0 vdd_c0 vss q2 mo1 n0 rst f0 mo0 div23
-Xc1 vdd_c1 vss f0 mo2 n1 rst f1 mo1 div23
-Xc2 vdd_c2 vss f1 mo3 n2 rst f2 mo2 div23
-Xc3 vdd_c3 vss f2 vdd_c3 n3 rst f3 mo3 div23
+Xd2 vdd vss ck rst q2 q2b div2
+Xc0 vdd vss q2 mo1 n0 rst f0 mo0 div23
+Xc1 vdd vss f0 mo2 n1 rst f1 mo1 div23
+Xc2 vdd vss f1 mo3 n2 rst f2 mo2 div23
+Xc3 vdd vss f2 vdd n3 rst f3 mo3 div23
 * output buffer: the first cell's modout sees only its own swallow gate and this inverter
-Npo1 dob mo0 vdd_io vdd_io pmos_lvt l=20n nfin=2  $ first buffer stage, light load on mo0
+Npo1 dob mo0 vdd vdd pmos_lvt l=20n nfin=2  $ first buffer stage, light load on mo0
 Nno1 dob mo0 vss vss nmos_lvt l=20n nfin=2
-Npo2 div_out dob vdd_io vdd_io pmos_lvt l=20n nfin=4 $ drives the pfd and the logic's divider-domain input
+Npo2 div_out dob vdd vdd pmos_lvt l=20n nfin=4 $ drives the pfd and the logic's divider-domain input
 Nno2 div_out dob vss vss nmos_lvt l=20n nfin=4
 * f0..f3, mo0..mo3, q2, q2b carry their wire load inside div2 and div23
 Cw_ck  ck  vss {cwire}
