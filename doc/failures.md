@@ -628,3 +628,16 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   nodes and no DC path. Fix: rshunt=1e12 (under 1 pA a node) in bench loop's options, as bench agree and
   the block tables already had; that deck then solves with 1e10, 1e11 or 1e12 (rerun by hand in that
   run's folder).
+
+## Power by block
+
+- **With 0 V ammeters in divider.sp, bench loop at tt failed at its ring snapshot** (`signoff sim
+  signoff/blusampler.toml loop --corner tt --out build/signoff-power`, commit 1ce82e5, 2026-12-21: "not
+  settled after 3 decks", +6.1e-6 over 4 ns after 36 ns against a tolerance of 3e-6; band 11, vctl
+  0.300119 V). Cause: the ammeters change no circuit, but they change the solver's matrix and so its
+  rounding and time steps; the snapshot's settle test sits near that noise. The same lean deck with
+  divider.sp as before settled after 24 ns (+2.0e-6), by hand through loop.ring_snapshot in scratch
+  folders. Fix: blocks/ keeps its levels without ammeters; bench loop writes metered copies of the three
+  levels into its run folder (metered_level) for its final whole deck only, so every other deck is as
+  before. Open: the snapshot's settle test is near the solver's noise at tt, so another change that moves
+  no circuit may fail it too.
