@@ -740,8 +740,9 @@ def start_check(run, state, plan, n, pul_en=True):
 # each leaf instance on a supply net of its own fed from vdd through a 0 V source. They are no part of the
 # circuit, but they change the solver's matrix and so its rounding: in divider.sp itself they moved the lean
 # decks' ring snapshot from settled (+2.0e-6 over 4 ns, after 24 ns) to unsettled after 36 ns (+6.1e-6;
-# tolerance 3e-6) at tt, band 11, vctl 0.300 V (doc/failures.md). So blocks/ keeps the levels without them,
-# and every other deck (the lean decks, the check run, agree's and the model's) is as before.
+# tolerance 3e-6) at tt, band 11, vctl 0.300 V (Design failures, Power by block). So blocks/ keeps the
+# levels without them, and every other deck (the lean decks, the check run, agree's and the model's) is as
+# before.
 # Each block's ammeters in the whole deck (0 V sources below X1; their current flows from vdd into the
 # block). The divider's own tap inverters and output buffer (divio) are no leaf block but draw from its
 # supply, so they have an ammeter and a figure of their own. lpf has no supply pin and no figure. What is

@@ -54,6 +54,40 @@ The figures: tie_pp_ps, spur_dbc, spur_half_dbc (meas/blumeas tie), power_mw (th
 spine and the reference driver have theirs), with the state, the start (above), FLL pulses in the
 window, deck_cpu_s_per_ns and runtime_s. `--pul-off` (by hand) holds pul_en low: the sub-sampling loop open.
 
+## Power by block
+
+The final whole deck (not the check run, the lean decks or agree's) includes copies of the three levels
+that the bench writes into its run folder (benches/loop.py, metered_level): each leaf instance's supply
+port on a net of its own, fed from vdd through a 0 V source used as an ammeter, and the divider's own tap
+inverters and output buffer on one more (divio). blocks/ keeps the levels without them: in divider.sp
+they moved the lean decks' ring snapshot out of its settle tolerance (Design failures, Power by block).
+Each ammeter's current is averaged over the locked window as power_mw is; the four 2/3 cells are summed,
+the reference divide-by-2 is rdiv2, lpf has no supply. power_blocks_sum_mw must meet power_mw within 1 %,
+else a supply has no ammeter and the bench fails; by Kirchhoff's current law the two differ only by
+rshunt's current from vdd (under 1 pA). outbuf's figure includes charging the spine's input (48 fins of
+gate, 20 fF of wire); the sampler, pulser and rdiv2 take ref from the reference driver's own supply, so
+theirs hold their own stages only.
+
+From `signoff sim signoff/blusampler.toml loop --corner tt --out build/signoff-power2` (commit ac1b9ab,
+2026-12-21; N = 20, band 11, pw 2; power_mw 0.882):
+
+| block | figure | mW | share |
+|---|---|---|---|
+| ring | power_ring_mw | 0.6637 | 75.3 % |
+| outbuf | power_outbuf_mw | 0.0918 | 10.4 % |
+| bias | power_bias_mw | 0.0456 | 5.2 % |
+| cp | power_cp_mw | 0.0312 | 3.5 % |
+| gmcell | power_gmcell_mw | 0.0265 | 3.0 % |
+| sampler | power_sampler_mw | 0.0088 | 1.0 % |
+| divider's tap inverters and output buffer | power_divio_mw | 0.0044 | 0.5 % |
+| div2 (divider) | power_div2_mw | 0.0040 | 0.5 % |
+| div23 (four cells) | power_div23_mw | 0.0032 | 0.4 % |
+| pulser | power_pulser_mw | 0.0018 | 0.2 % |
+| pfd | power_pfd_mw | 0.0003 | < 0.1 % |
+| div2 (reference) | power_rdiv2_mw | 0.0002 | < 0.1 % |
+| dzd | power_dzd_mw | 0.0001 | < 0.1 % |
+| sum | power_blocks_sum_mw | 0.8817 | |
+
 ## How bench loop finds its codes
 
 The specification (tie_pp_ps) runs the loop with the band and pulse codes that the logic chose in the model.
