@@ -88,6 +88,16 @@ From `signoff sim signoff/blusampler.toml loop --corner tt --out build/signoff-p
 | dzd | power_dzd_mw | 0.0001 | < 0.1 % |
 | sum | power_blocks_sum_mw | 0.8817 | |
 
+The ammeters move the deck's other figures by its rounding alone. The same run's final deck, rerun by hand
+with blocks/'s levels and without the ammeters' vectors (ngspice in a scratch folder, 2026-12-21, 1153 s;
+meas/blumeas tie and avg over 50-150 ns), reads the figures of the last clean-clone sign-off to every
+digit; the metered deck that the bench now measures reads tie_pp_ps 0.047 ps lower:
+
+| deck | tie_pp_ps | tie_rms_ps | spur_dbc | spur_half_dbc | power_mw (i(vdd)) |
+|---|---|---|---|---|---|
+| without ammeters | 13.496 | 4.329 | -43.31 | -45.42 | 0.88171 |
+| with ammeters (bench loop) | 13.450 | 4.314 | -43.34 | -45.47 | 0.88171 |
+
 ## How bench loop finds its codes
 
 The specification (tie_pp_ps) runs the loop with the band and pulse codes that the logic chose in the model.
