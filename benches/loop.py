@@ -26,7 +26,9 @@
    open loop drifts about 50 ps over the window.
 4. The whole deck at N (20 at tt and ss, 16 at ff): 50 ns to settle, then the 100 ns window. meas/blumeas
    reads tie_pp_ps, spur_dbc, spur_half_dbc, and the loop's supply for power_mw (the spine and the reference
-   driver have their own supplies).
+   driver have their own supplies), and over the same window each leaf block's supply for power_<cell>_mw,
+   through 0 V ammeters that only this deck carries (metered_levels); their sum must meet power_mw within
+   1 % (POWER_TOL), or a block's supply is missing an ammeter and the bench fails.
 A deck that stops, short of its end or with any error, fails the bench (review H2). Progress goes to
 stderr. Run by hand, --pul-off holds pul_en low (the sub-sampling loop open, review F2).
 """
@@ -43,7 +45,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from characterise import R2_IC  # noqa: E402
-from spice import ROOT, BenchError, Run, figure, main  # noqa: E402
+from spice import LEAVES, ROOT, BenchError, Run, figure, main  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -733,6 +735,130 @@ def start_check(run, state, plan, n, pul_en=True):
                 check_offset=offset)
 
 
+# ---------------------------------------------------------------- power by block
+# Only the final whole deck carries the ammeters: it includes copies of the three levels (metered_level),
+# each leaf instance on a supply net of its own fed from vdd through a 0 V source. They are no part of the
+# circuit, but they change the solver's matrix and so its rounding: in divider.sp itself they moved the lean
+# decks' ring snapshot from settled (+2.0e-6 over 4 ns, after 24 ns) to unsettled after 36 ns (+6.1e-6;
+# tolerance 3e-6) at tt, band 11, vctl 0.300 V (Design failures, Power by block). So blocks/ keeps the
+# levels without them, and every other deck (the lean decks, the check run, agree's and the model's) is as
+# before.
+# Each block's ammeters in the whole deck (0 V sources below X1; their current flows from vdd into the
+# block). The divider's own tap inverters and output buffer (divio) are no leaf block but draw from its
+# supply, so they have an ammeter and a figure of their own. lpf has no supply pin and no figure. What is
+# counted where a supply meets another: outbuf's figure includes charging the spine's input (its 48-fin gate
+# and 20 fF of wire on clk_out), while the spine's own stage draws from vddl; the sampler, the pulser and the
+# reference divide-by-2 (rdiv2) take ref from the reference driver on vddr, which charges their ref gates,
+# so their figures hold their own stages only. Over the window's 25 whole reference cycles (500 output
+# cycles) the charge on those gates returns, so neither figure carries another supply's current.
+POWER_BLOCKS = [
+    ("ring", ["vam_ring"]),
+    ("sampler", ["xdet.vam_s"]),
+    ("pulser", ["xdet.vam_p"]),
+    ("gmcell", ["xdet.vam_g"]),
+    ("div2", ["xdiv.vam_d2"]),
+    ("div23", ["xdiv.vam_c0", "xdiv.vam_c1", "xdiv.vam_c2", "xdiv.vam_c3"]),
+    ("divio", ["xdiv.vam_io"]),
+    ("rdiv2", ["vam_r2"]),
+    ("pfd", ["vam_pfd"]),
+    ("dzd", ["vam_dzd"]),
+    ("cp", ["vam_cp"]),
+    ("bias", ["vam_bias"]),
+    ("outbuf", ["vam_buf"]),
+]
+POWER_VECS = [f"i(v.x1.{a})" for _, ams in POWER_BLOCKS for a in ams]
+POWER_SAVE = " ".join(POWER_VECS)
+POWER_TOL = 0.01       # the blocks' sum against power_mw: by KCL they differ only by what no ammeter carries
+LEVELS = ("detector", "divider", "blusampler")
+VDD_TOKEN = re.compile(r"(?<=\s)vdd(?=\s|$)")
+
+
+def metered_level(text, level):
+    """One level's netlist text with an ammeter on each leaf instance's supply: the instance's vdd becomes
+    vdd_NAME (NAME: the instance name less its X), fed from vdd by `Vam_NAME vdd vdd_NAME 0`; the level's own
+    devices share vdd_io and Vam_io; an instance of another level keeps vdd (it has its own inside). An
+    element on vdd of any other kind fails. Returns (text, ammeter names in order)."""
+    out, ams, at = [], [], None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        code, sep, note = line.partition(" $")
+        tok = code.split()
+        if not tok or tok[0].startswith("*") or tok[0].startswith(".") or "vdd" not in tok[1:]:
+            out.append(line)
+            if tok and tok[0].lower() == ".subckt":
+                at = len(out)
+            continue
+        head = tok[0].lower()
+        sub = [t for t in tok[1:] if "=" not in t and not t.lower().startswith("params:")][-1].lower()
+        if head[0] == "x" and sub in LEVELS:
+            out.append(line)
+            continue
+        if head[0] == "x" and sub in LEAVES:
+            name = head[1:]
+        elif head[0] in "nmrc":
+            name = "io"
+        else:
+            raise BenchError(f"{level}.sp: {tok[0]} is on vdd and is neither a leaf block nor a device")
+        out.append(VDD_TOKEN.sub(f"vdd_{name}", code) + sep + note)
+        if name not in ams:
+            ams.append(name)
+    if at is None:
+        raise BenchError(f"{level}.sp: no .subckt line")
+    out[at:at] = ["* ammeters, no part of the circuit: each 0 V source carries one block's supply current"] + \
+        [f"Vam_{a} vdd vdd_{a} 0" for a in ams]
+    return "\n".join(out) + "\n", ams
+
+
+def metered_levels(run):
+    """The three levels with their ammeters, written to the run folder's metered/; the ammeters' current
+    vectors in the whole deck must be POWER_VECS, each block's, or the bench fails. Returns the folder."""
+    d = run.path("metered")
+    os.makedirs(d, exist_ok=True)
+    vecs = []
+    prefix = {"blusampler": "x1.", "detector": "x1.xdet.", "divider": "x1.xdiv."}
+    for lv in LEVELS:
+        src = os.path.join(run.levels, lv + ".sp")
+        text, ams = metered_level(open(src).read(), lv)
+        with open(os.path.join(d, lv + ".sp"), "w") as f:
+            f.write(f"* Generated by benches/loop.py (metered_level) from {src} for bench loop's whole deck.\n")
+            f.write(text)
+        vecs += [f"i(v.{prefix[lv]}vam_{a})" for a in ams]
+    if sorted(vecs) != sorted(POWER_VECS):
+        raise BenchError(f"power by block: the levels' ammeters {sorted(vecs)} are not the bench's {POWER_VECS}")
+    return d
+
+
+def avg_current(run, raw, vec, t0, t1):
+    """One vector's time average over t0..t1 (blumeas avg); a missing, garbled or non-finite answer fails."""
+    out = run.blumeas("avg", raw, vec, t0, t1)[0]
+    if "avg" not in out or not math.isfinite(out["avg"]):
+        raise BenchError(f"blumeas avg of {vec} over {t0:.4g}..{t1:.4g} s gave no average ({out})")
+    return out["avg"]
+
+
+def block_powers(currents, vdd):
+    """mW of each block of POWER_BLOCKS from its ammeters' average currents (dict: vector -> A)."""
+    missing = [v for v in POWER_VECS if v not in currents]
+    if missing:
+        raise BenchError(f"power by block: no average current for {missing}")
+    return {cell: sum(currents[f"i(v.x1.{a})"] for a in ams) * vdd * 1e3 for cell, ams in POWER_BLOCKS}
+
+
+def measure_power(run, raw, t0, t1):
+    """The whole supply's power and each block's over t0..t1, mW: (total, {cell: mW})."""
+    total = -avg_current(run, raw, "i(vdd)", t0, t1) * run.vdd * 1e3
+    return total, block_powers({v: avg_current(run, raw, v, t0, t1) for v in POWER_VECS}, run.vdd)
+
+
+def power_gate(blocks_mw, total_mw, tol=POWER_TOL):
+    """The blocks' sum must meet the whole supply's power within tol (relative): a block whose supply is not
+    behind an ammeter shows as a difference."""
+    s = sum(blocks_mw.values())
+    if not (total_mw > 0 and abs(s - total_mw) <= tol * total_mw):
+        raise BenchError(f"power by block: the blocks sum to {s:.4f} mW against the supply's {total_mw:.4f} mW "
+                         f"(tolerance {tol * 100:g} %): a block's supply is missing its ammeter")
+    return s
+
+
 # ---------------------------------------------------------------- the whole deck
 def controls(state, n, t_pfdrel, pul_en):
     return f"""
@@ -794,8 +920,9 @@ def op_hold(state, vdd):
 
 
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",
-               options=OPTIONS, maxstep=MAXSTEP, extra_save=""):
-    """The whole transistor deck from the plan's start; returns (raw, cpu seconds)."""
+               options=OPTIONS, maxstep=MAXSTEP, extra_save="", levels_dir=None):
+    """The whole transistor deck from the plan's start (the levels from levels_dir where given); returns
+    (raw, cpu seconds)."""
     body = SPINE + f"""
 .include {TAPLOAD}
 {controls(state, n, plan['t_pfdrel'], pul_en)}{ref_source(plan['t_src'], t_stop, t_step, step)}{REF_DRIVER}
@@ -808,7 +935,7 @@ Xsp vddl 0 clk_out spine
 .tran 0.5p {t_stop:.6e} 0 {maxstep}
 .save v(clk_out) v(vctl) v(div_out) v(x1.r2) v(x1.upg) v(x1.dng) i(vdd) {extra_save}
 """
-    deck = run.deck(tag, body, ["detector", "divider", "blusampler"])
+    deck = run.deck(tag, body, ["detector", "divider", "blusampler"], levels_dir)
     progress(f"whole deck {tag}: {t_stop * 1e9:.0f} ns")
     return run_with_progress(run, deck, t_stop, f"whole deck {tag}")
 
@@ -826,7 +953,8 @@ def bench():
     progress("start check: the whole deck to its first reference cycles")
     plan = start_check(run, state, plan, n, pul_en=pul_en)
     c2 = cpu_children()
-    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE)
+    raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE + " " + POWER_SAVE,
+                          levels_dir=metered_levels(run))
     progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
     progress("measuring the start")
     fast, offset = measure_start(run, raw, state, plan, n)
@@ -843,7 +971,7 @@ def bench():
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
     tie, _ = run.blumeas("tie", raw, "clk_out", run.vdd / 2, period, F_REF, t0, t1,
                          "--dump", run.path("tie.txt"))
-    p = run.blumeas("avg", raw, "i(vdd)", t0, t1)[0]["avg"]
+    power_mw, blocks_mw = measure_power(run, raw, t0, t1)
     ups = run.edges(raw, "x1.upg", run.vdd / 2, "rise", t0, t1)
     dns = run.edges(raw, "x1.dng", run.vdd / 2, "rise", t0, t1)
     figure("n", n, "%d")
@@ -873,10 +1001,14 @@ def bench():
     figure("tie_rms_ps", tie["tie_rms_ps"], "%.3f")
     figure("spur_dbc", tie["spur_dbc"], "%.2f")
     figure("spur_half_dbc", tie["spur_half_dbc"], "%.2f")
-    figure("power_mw", -p * run.vdd * 1e3, "%.3f")
+    figure("power_mw", power_mw, "%.3f")
+    for cell, mw in blocks_mw.items():
+        figure(f"power_{cell}_mw", mw, "%.4f")
+    figure("power_blocks_sum_mw", sum(blocks_mw.values()), "%.4f")
     figure("fll_pulses", len(ups) + len(dns), "%d")
     figure("deck_cpu_s_per_ns", cpu / (T_STOP * 1e9), "%.2f")
     figure("runtime_s", run.runtime(), "%.0f")
+    power_gate(blocks_mw, power_mw)
 
 
 if __name__ == "__main__":

@@ -639,3 +639,16 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   0.2 ns for the path (−108 ps). Fix: the Gray bus bounded at its receiving flops (u_wd.gray_s), the
   synchronisers at theirs, and ref_lost's level to the ports bounded at 1 ns on top of the output delay
   (doc/flow.md).
+
+## Power by block
+
+- **With 0 V ammeters in divider.sp, bench loop at tt failed at its ring snapshot** (`signoff sim
+  signoff/blusampler.toml loop --corner tt --out build/signoff-power`, commit 1ce82e5, 2026-12-21: "not
+  settled after 3 decks", +6.1e-6 over 4 ns after 36 ns against a tolerance of 3e-6; band 11, vctl
+  0.300119 V). Cause: the ammeters change no circuit, but they change the solver's matrix and so its
+  rounding and time steps; the snapshot's settle test sits near that noise. The same lean deck with
+  divider.sp as before settled after 24 ns (+2.0e-6), by hand through loop.ring_snapshot in scratch
+  folders. Fix: blocks/ keeps its levels without ammeters; bench loop writes metered copies of the three
+  levels into its run folder (metered_level) for its final whole deck only, so every other deck is as
+  before. Open: the snapshot's settle test is near the solver's noise at tt, so another change that moves
+  no circuit may fail it too.
