@@ -5,8 +5,9 @@ import re
 CORNERS = ["tt", "ss", "ff"]
 TEMPS = [0, 105]
 NS = [16, 17, 18, 19, 20]
-# Leaf blocks, as signoff/blusampler.toml lists them, plus rdiv2 (the reference divide-by-2) for power.
-POWER_CELLS = ["ring", "sampler", "pulser", "gmcell", "lpf", "div2", "rdiv2", "div23", "pfd", "dzd", "cp", "bias",
+# Bench loop's power by block: the leaf blocks of signoff/blusampler.toml with a supply (lpf has none), rdiv2
+# (the reference divide-by-2) and divio (the divider's own tap inverters and output buffer).
+POWER_CELLS = ["ring", "sampler", "pulser", "gmcell", "div2", "rdiv2", "div23", "divio", "pfd", "dzd", "cp", "bias",
                "outbuf"]
 NOT_MEASURED = "not measured"
 

@@ -77,7 +77,6 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | item | reason |
 |---|---|
 | wireload2x-ss-ff | make wireload2x ran at tt only (doc/wireload2x.md, commit 50859dd, 47.0 min, 124.8 core-minutes: every binding row holds at 2x but relock, 218 -> 226 ns, which misses at 1x too); CORNER=ss and CORNER=ff were not run in this work |
-| datasheet | make datasheet and the datasheet are not built yet |
 | s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); the +-5 % supply is not covered yet |
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input +1.38 % of a full-scale pulse at ff, pw = 3 (benches/detector_zero.sp, 2026-12-20), over the 1 % of architecture section 3; tt -0.60 %, ss -0.89 %; at tt with the wire load doubled +1.71 / +1.87 % at pw 4 / 3 (doc/wireload2x.md, commit 50859dd); at the crossings -2.47 to -2.52 % at ss 0 C and -2.54 to -2.82 % at ff 105 C, 0.665 V (doc/crossings.md, commit 17f9c0d) |
@@ -202,10 +201,10 @@ The run above printed no power by block: those figures are **not yet measured** 
 | sampler | not yet measured |
 | pulser | not yet measured |
 | gmcell | not yet measured |
-| lpf | not yet measured |
 | div2 | not yet measured |
 | rdiv2 | not yet measured |
 | div23 | not yet measured |
+| divio | not yet measured |
 | pfd | not yet measured |
 | dzd | not yet measured |
 | cp | not yet measured |
