@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic flow behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
+.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic flow behav-loop h13 centre swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -60,6 +60,16 @@ logic:
 # The logic through the OpenROAD flow alone (about 16 minutes): periods, slack, routing violations, power.
 flow:
 	$(SIM) flow
+
+# Review H13: the pfd with the reference divide-by-2 on r, its reset released while ref is low, at ss, tt and
+# ff (benches/pfd_h13.sp; the TSPC div2 beside it as the recorded failing case).
+h13:
+	$(PYTHON) benches/h13.py
+
+# Review H10: r2's and div_out's delays and the narrow window's centre against T_vco/8 at 4.0 and 5.0 GHz,
+# at CORNER (by hand, about 8 minutes of one core).
+centre: meas
+	$(PYTHON) benches/centre.py --corner $(CORNER) --dir $(RUNS)/centre-$(CORNER)
 
 # One band-search step on transistors at the corner: the divider's count against the model's (S1) and
 # vctl against vmid (R6), by hand, outside CI.
@@ -150,6 +160,7 @@ test: meas model-bin
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
+	$(PYTHON) benches/tests/h13_test.py
 	$(PYTHON) tests/sweep_test.py
 	$(MAKE) -C model tests/cases
 	$(PYTHON) tests/datasheet_test.py

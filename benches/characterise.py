@@ -544,18 +544,13 @@ def _pulser_conn(pw="pw"):
 
 
 def _r2_load(run):
-    """The reference divide-by-2 on ref, toggling as in the IP after a reset at the start (its dynamic
-    nodes have no DC path at the operating point)."""
-    return (inst(run, "r2", "div2", {"vdd": "vdd", "vss": "0", "ck": "ref", "rst": "r2rst", "q": "r2",
-                                     "qb": "r2b"}) +
+    """The reference divide-by-2 (rdiv2) on ref, toggling as in the IP after a reset at the start. It is
+    static: in reset every node is driven, so its operating point needs no hold (the TSPC div2 it replaced
+    needed one)."""
+    return (inst(run, "r2", "rdiv2", {"vdd": "vdd", "vss": "0", "ck": "ref", "rst": "r2rst", "q": "r2"}) +
             "\nVr2rst r2rst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)\n")
 
 
-# The divide-by-2's dynamic nodes float at the operating point; with ref low in reset, gmin stepping at
-# times found no operating point for a change of 0.3 mV in a source. Its reset state, held only while the
-# operating point is solved, settles it.
-R2_IC = (".ic v(xr2.n1)=0 v(xr2.n2)=0 v(xr2.a)=0 v(xr2.b)={vdd} v(xr2.n3)=0 v(xr2.n4)=0 v(r2)=0 "
-         "v(r2b)={vdd}\n")
 # The pulser's delay-trim nodes k0-k2 float when their code bit is off; at ss the whole detector's operating
 # point failed for vctl 0.350-0.351 V without them. Its state with ref low, held while the operating point
 # is solved.
@@ -591,7 +586,7 @@ Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 {inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', '0', ib='ibx'))}
 Vgo gout 0 {vctl:.6f}
 {_r2_load(run)}
-{R2_IC}{ref_source(rises, DP_CYCLE / 2, tstop)}
+{ref_source(rises, DP_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 Bs ds 0 V=v(sp)-v(sn)
 Bc cs 0 V=0.5*(v(sp)+v(sn))
@@ -711,7 +706,7 @@ Vc vctl 0 {vctl:.6f}
 Vq gout vf 0
 {_filter_inst(run, 'vf', vctl)}
 {_r2_load(run)}
-{R2_IC}{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
+{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 {ring_ic()}
 .options {OPTIONS}
@@ -760,7 +755,7 @@ Bsn sn 0 V={cm:.6f}-v(dv)
 Vq gout vf 0
 {_filter_inst(run, 'vf', vf0)}
 {_r2_load(run)}
-{R2_IC}{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
+{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(ref) v(pul) i(Vq)
@@ -882,7 +877,9 @@ def detector_table(run, table, lo, hi, out, i_off):
 # rising crossing of p1 - n1), where the detector's phase is zero, so that one ring phase serves the
 # model's divider and detector alike: div_first_edges counts them from div_rst's fall (vdd/2) to the last
 # one before div_out's first rise (vdd/2), div_first_extra_s is the time from that edge to the rise;
-# div_delay_s is the same time for the next rise, which must come 2N edges later.
+# div_delay_s is the same time for the next rise, which must come 2N edges later. div_out carries a pfd
+# input and 1 fF for blu_ctrl's div_clk input, as r2 does in r2_delay (rdiv2 holds the same 1 fF), so
+# that the two delays differ only by the paths that drive them (review H10).
 def divider_figures(run, band, vctl, pre, lock_phase):
     f0 = 1.0 / pre["T"]
     n = min(max(round(f0 / F_REF), 16), 20)
@@ -934,6 +931,7 @@ Xl_p3 vdd 0 p3 ly_p3 tapload
 Xl_n3 vdd 0 n3 ly_n3 tapload
 Xdiv vdd 0 p2 n2 ns0 ns1 ns2 ns3 div_rst div_out divider
 Cdo div_out 0 1f
+{inst(run, 'pl', 'pfd', {'vdd': 'vdd', 'vss': '0', 'r': '0', 'd': 'div_out', 'rst': 'vdd', 'up': 'lu', 'dn': 'ld'})}
 Vdrst div_rst 0 PWL(0 {{vdd}} {t_rel:.15e} {{vdd}} {t_rel + EDGE:.15e} 0)
 Bd d1 0 V=v(p1)-v(n1)
 {ring_ic()}
@@ -1122,7 +1120,7 @@ def deadzones(run):
     return out
 
 
-# The reference divide-by-2 on ref behind the two tapload inverters, loaded by a pfd input.
+# The reference divide-by-2 (rdiv2) on ref behind the two tapload inverters, loaded by a pfd input.
 def r2_delay(run):
     rises = [0.5e-9 + k * 1e-9 for k in range(6)]
     tstop = _ts(rises[-1] + 0.3e-9)

@@ -515,7 +515,7 @@ def area_section(d, lib):
                   "wire-load nets"], rows)
     inst = lib.count("blusampler")["instances"]
     out += ["", "Instances in blusampler: " + ", ".join(f"{k} ×{fmt(v)}" for k, v in sorted(inst.items())) +
-            " (the second div2 is the reference divide-by-2).", ""]
+            " (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).", ""]
     if any(d.g("flow", n, "tt") == NOT_MEASURED for n in ("area_um2", "cells", "util_pct")):
         out += ["The logic (blu_ctrl) after the OpenROAD flow: area, cell count and utilisation **not yet "
                 "measured** in the run named above (bench flow prints them).", ""]
@@ -687,7 +687,7 @@ def generate(fig_path, out_path):
              "      │                                                        vctl ●── lpf: Rz ─ vz ─ Cz to vss, "
              "Cp on vctl,",
              "      │                                                              │        hold: vz → vmid",
-             "      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v "
+             "      ├─► rdiv2 (static ref/2, pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v "
              "into vctl,",
              "      │                                   ▲                  │ aup, adn (sticky)            I_z into vz",
              "      │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2",

@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import header as _header  # noqa: E402
 
-LEAVES = ["ring", "sampler", "pulser", "gmcell", "lpf", "div2", "div23", "pfd", "dzd", "cp", "bias", "outbuf"]
+LEAVES = ["ring", "sampler", "pulser", "gmcell", "lpf", "div2", "rdiv2", "div23", "pfd", "dzd", "cp", "bias", "outbuf"]
 BLUMEAS = os.path.join(ROOT, "meas", "blumeas")
 
 

@@ -12,7 +12,7 @@ blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predi
       ├─► pulser: en, (2+pw) unit delays after the hold edge ─ pul ┘            ▼
       │                                                        vctl ●── lpf: Rz ─ vz ─ Cz to vss, Cp on vctl,
       │                                                              │        hold: vz → vmid
-      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v into vctl,
+      ├─► rdiv2 (static ref/2, pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v into vctl,
       │                                   ▲                  │ aup, adn (sticky)            I_z into vz
       │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2
       ▼                                   │
@@ -231,13 +231,14 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | outbuf | 20 | 124 | 0 | — | 0 | — | 8 |
 | pfd | 24 | 43 | 0 | — | 0 | — | 14 |
 | pulser | 48 | 308 | 0 | — | 0 | — | 20 |
+| rdiv2 | 43 | 66 | 1 | 1 fF | 0 | — | 20 |
 | ring | 56 | 1123 | 31 | 530 fF | 27 | 2.817 MΩ | 35 |
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
 | detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 446 | 17196 | 41 | 8.399 pF | 33 | 3.093 MΩ | 265 |
+| blusampler (level above, all it holds) | 475 | 17225 | 42 | 8.399 pF | 33 | 3.093 MΩ | 277 |
 
-Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×2, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, ring ×1, sampler ×1 (the second div2 is the reference divide-by-2).
+Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
 The logic (blu_ctrl) after the OpenROAD flow: area, cell count and utilisation **not yet measured** in the run named above (bench flow prints them).
 
