@@ -652,3 +652,13 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   levels into its run folder (metered_level) for its final whole deck only, so every other deck is as
   before. Open: the snapshot's settle test is near the solver's noise at tt, so another change that moves
   no circuit may fail it too.
+
+## Reference divide-by-2 (blocks/rdiv2.sp, benches/pfd_h13.sp)
+
+- **The TSPC div2's reset does not pull q low while ck is high.** With q high and b evaluated low in ck's
+  high phase, stage 3's 4-fin pull-up stays on against the 1-fin reset device until ck falls and b
+  precharges: a 0.5 ns pfd_rst inside ref's high phase left r2 high and shifted its count by one reference
+  cycle (benches/pfd_h13.sp at ss by hand, 2026-12-21, first plan of episode 3). Cause: div2's stage-3 reset
+  is ratioed, not static, while b is low. Fix: the reference divide-by-2 is rdiv2, whose reset holds both
+  latches through gates; div2 stays the ring's prescaler, held in reset for many ring cycles. The deck's
+  reset spans one low phase of ref so that the TSPC lane is reset at all.
