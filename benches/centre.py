@@ -5,9 +5,9 @@ The FLL aligns r2's rise with div_out's, so the window's centre sits div_delay -
 point, where both delays are those of the model's tables (benches/characterise.py): r2_delay_s from ref's
 rise at the IP pin (behind the bench's reference driver) to r2's rise, with a pfd input on r2; div_delay_s
 from the ring edge that clocks div_out's rise (the instant the ring passes its lock phase) to that rise,
-with a pfd input and 1 fF on div_out. The ring runs at 4.0 and 5.0 GHz (N = 16, 20), band and vctl from
-this corner's ring table; its lock phase is the detector pre-run's estimate (within about 0.03 rad of the
-full detector table's, under 1 ps). Prints both delays, the offset and T_vco/8; the offset is met when
+with a pfd input and 1 fF on div_out. The ring runs at 4.0 and 5.0 GHz (N = 16, 20; within 1 %, its
+frequency measured in the pre-run), band and vctl from this corner's ring table; its lock phase is the
+detector pre-run's estimate (within about 0.03 rad of the full detector table's, under 1 ps). Prints both delays, the offset and T_vco/8; the offset is met when
 |div_delay - r2_delay| <= T_vco/8. Every figure comes from this corner's transistors.
 
 By hand: python3 benches/centre.py --corner tt [--dir DIR]   (about 8 minutes of one core)
@@ -15,6 +15,8 @@ By hand: python3 benches/centre.py --corner tt [--dir DIR]   (about 8 minutes of
 import math
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise as ch  # noqa: E402
@@ -38,6 +40,15 @@ def centre_offset(div_delay_s, r2_delay_s, f_hz):
     return off, t8, abs(off) <= t8
 
 
+def ring_frequency(cross):
+    """The ring's frequency from its rising crossings after its start-up (a straight-line fit)."""
+    c = np.asarray(cross, dtype=float)
+    c = c[c > ch.RING_SETTLED]
+    if len(c) < 10:
+        raise BenchError(f"centre: {len(c)} ring crossings after {ch.RING_SETTLED * 1e9:.1f} ns")
+    return 1.0 / float(np.polyfit(np.arange(len(c)), c, 1)[0])
+
+
 def bench():
     run = Run("centre")
     out = run.path("tables")
@@ -50,12 +61,12 @@ def bench():
     all_in = True
     for tag, f in TARGETS:
         band, vctl, f0 = ch.choose_point(run, rtab, lo, hi, target=f)
-        if abs(f0 - f) / f > F_TOL:
-            raise BenchError(f"centre: no band reaches {f / 1e9:.1f} GHz within {F_TOL:.0%} "
-                             f"(nearest {f0 / 1e9:.4f} GHz, band {band})")
         pre = ch.detector_prerun(run, band, vctl, f0, tag=f"centre_pre_{tag}")
+        f_run = ring_frequency(pre["cross"])
+        if abs(f_run - f) / f > F_TOL:
+            raise BenchError(f"centre: the ring runs at {f_run / 1e9:.4f} GHz in band {band}, vctl {vctl:.4f} V, "
+                             f"not within {F_TOL:.0%} of {f / 1e9:.1f} GHz")
         div = ch.divider_figures(run, band, vctl, pre, pre["theta0"])
-        f_run = 1.0 / pre["T"]
         off, t8, ok = centre_offset(div["div_delay_s"], r2, f_run)
         all_in = all_in and ok
         figure(f"centre_{tag}_f_ghz", f_run / 1e9)

@@ -544,13 +544,16 @@ def _pulser_conn(pw="pw"):
 
 
 def _r2_load(run):
-    """The reference divide-by-2 (rdiv2) on ref, toggling as in the IP after a reset at the start. It is
-    static: in reset every node is driven, so its operating point needs no hold (the TSPC div2 it replaced
-    needed one)."""
+    """The reference divide-by-2 (rdiv2) on ref, toggling as in the IP after a reset at the start."""
     return (inst(run, "r2", "rdiv2", {"vdd": "vdd", "vss": "0", "ck": "ref", "rst": "r2rst", "q": "r2"}) +
             "\nVr2rst r2rst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)\n")
 
 
+# In reset every signal node of rdiv2 is driven, but the stack node k3 of its slave nand has both devices
+# off; at ss the r2 deck's operating point failed (gmin and source stepping) without a hold. The signal
+# nodes' reset values (the same in both phases of ck), held only while the operating point is solved; k3
+# itself is not held: held at 0 it drew sf low through the nand and the latch settled in a wrong state.
+R2_IC = ".ic v(xr2.mb)={vdd} v(xr2.s)={vdd} v(xr2.sf)={vdd} v(xr2.sb)=0 v(r2)=0\n"
 # The pulser's delay-trim nodes k0-k2 float when their code bit is off; at ss the whole detector's operating
 # point failed for vctl 0.350-0.351 V without them. Its state with ref low, held while the operating point
 # is solved.
@@ -586,7 +589,7 @@ Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 {inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', '0', ib='ibx'))}
 Vgo gout 0 {vctl:.6f}
 {_r2_load(run)}
-{ref_source(rises, DP_CYCLE / 2, tstop)}
+{R2_IC}{ref_source(rises, DP_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 Bs ds 0 V=v(sp)-v(sn)
 Bc cs 0 V=0.5*(v(sp)+v(sn))
@@ -706,7 +709,7 @@ Vc vctl 0 {vctl:.6f}
 Vq gout vf 0
 {_filter_inst(run, 'vf', vctl)}
 {_r2_load(run)}
-{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
+{R2_IC}{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 {ring_ic()}
 .options {OPTIONS}
@@ -755,7 +758,7 @@ Bsn sn 0 V={cm:.6f}-v(dv)
 Vq gout vf 0
 {_filter_inst(run, 'vf', vf0)}
 {_r2_load(run)}
-{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
+{R2_IC}{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(ref) v(pul) i(Vq)
@@ -1128,7 +1131,7 @@ def r2_delay(run):
 Vdd vdd 0 {{vdd}}
 {_r2_load(run)}
 {inst(run, 'pl', 'pfd', {'vdd': 'vdd', 'vss': '0', 'r': 'r2', 'd': '0', 'rst': 'vdd', 'up': 'lu', 'dn': 'ld'})}
-{ref_source(rises, 0.5e-9, tstop)}
+{R2_IC}{ref_source(rises, 0.5e-9, tstop)}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
 .save v(ref) v(r2)

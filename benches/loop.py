@@ -44,6 +44,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from characterise import R2_IC  # noqa: E402
 from spice import LEAVES, ROOT, BenchError, Run, figure, main  # noqa: E402
 
 F_REF = 250e6
@@ -554,7 +555,8 @@ Vrst rst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
 Xb vdd 0 vdd {' '.join(bp[3:])} bias
 Xdet vdd 0 ref p n pul_en pw0 pw1 pw2 ib_gm vctl detector
 Xr2 vdd 0 ref rst r2 rdiv2
-.options {OPTIONS}
+* the divide-by-2's reset state, held while the operating point is solved (characterise.R2_IC)
+{R2_IC}.options {OPTIONS}
 .tran 0.5p 1.6n 0 {MAXSTEP}
 .save v(ref) v(xdet.xs.ckb) v(r2) i(vc)
 """
@@ -908,11 +910,12 @@ def run_with_progress(run, deck, t_stop, what, every=30.0):
 
 def op_hold(state, vdd):
     """The .ic lines of the whole deck's nodes with no DC path, held only while the operating point is
-    solved: the ring's divider in reset and the pulser's delay-trim nodes of the code bits that are off.
-    Without them the operating point failed (gmin and source stepping) for some vctl, a fraction of a mV
-    apart, at tt (doc/failures.md). The reference divide-by-2 (rdiv2) is static and needs none."""
+    solved: the reference divide-by-2 in reset (pfd_rst is high at t = 0), the ring's divider in reset and
+    the pulser's delay-trim nodes of the code bits that are off. Without them the operating point failed
+    (gmin and source stepping) for some vctl, a fraction of a mV apart, at tt (doc/failures.md)."""
+    r2 = R2_IC.replace("v(xr2.", "v(x1.xr2.").replace("v(r2)", "v(x1.r2)").replace("{vdd}", f"{vdd:g}")
     ks = " ".join(f"v(x1.xdet.xp.k{i})=0" for i in range(3) if not (state["pw"] >> i) & 1)
-    return div_reset_ic(vdd) + (f".ic {ks}\n" if ks else "")
+    return r2 + div_reset_ic(vdd) + (f".ic {ks}\n" if ks else "")
 
 
 def whole_deck(run, state, plan, n, t_stop=T_STOP, pul_en=True, t_step=None, step=0.0, tag="loop",

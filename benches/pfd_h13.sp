@@ -55,8 +55,10 @@ Cgn upgn 0 0.5f
 Cdn dngn 0 0.5f
 Cgo upgo 0 0.5f
 Cdo dngo 0 0.5f
-* the TSPC div2's reset state, held while the operating point is solved: its dynamic nodes have no DC
-* path (as in the block tables' decks); rdiv2 needs none
+* the reset states of both, held while the operating point is solved: the TSPC div2's dynamic nodes and
+* rdiv2's nand stack node k3 have no DC path (as in the block tables' decks; rdiv2's signal nodes are held
+* at their reset values, k3 itself is not)
+.ic v(xr2n.mb)={vdd} v(xr2n.s)={vdd} v(xr2n.sf)={vdd} v(xr2n.sb)=0 v(r2n)=0
 .ic v(xr2o.n1)=0 v(xr2o.n2)=0 v(xr2o.a)=0 v(xr2o.b)={vdd} v(xr2o.n3)=0 v(xr2o.n4)=0 v(r2o)=0
 + v(r2ob)={vdd}
 .control

@@ -33,5 +33,17 @@ class Offset(unittest.TestCase):
                 centre.centre_offset(*args)
 
 
+class Frequency(unittest.TestCase):
+    def test_known_period_after_start_up(self):
+        c = [0.5e-9, 1.0e-9] + [2.05e-9 + 200e-12 * k for k in range(40)]    # start-up crossings ignored
+        self.assertAlmostEqual(centre.ring_frequency(c) / 5e9, 1.0, places=9)
+        c = [2.05e-9 + 250e-12 * k for k in range(40)]
+        self.assertAlmostEqual(centre.ring_frequency(c) / 4e9, 1.0, places=9)
+
+    def test_too_few_crossings_fail(self):
+        with self.assertRaises(BenchError):
+            centre.ring_frequency([2.1e-9 + 200e-12 * k for k in range(5)])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -662,3 +662,11 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   is ratioed, not static, while b is low. Fix: the reference divide-by-2 is rdiv2, whose reset holds both
   latches through gates; div2 stays the ring's prescaler, held in reset for many ring cycles. The deck's
   reset spans one low phase of ref so that the TSPC lane is reset at all.
+- **Without a hold, rdiv2's r2 deck found no operating point at ss** (benches/centre.py --corner ss,
+  commit a7a31e6, 2026-12-21: gmin and source stepping failed, then "Transient op failed"). Cause: in reset
+  both devices of the slave nand's stack (k3) are off, one more node with no DC path beside the pfd's own;
+  the same deck solved with k3 held, with r2 held, or without the pfd load. A first hold of k3 at 0 drew sf
+  low through the nand (sb high) and left the latch in a wrong state: benches/pfd_h13.sp then missed its
+  set-up aim at every corner (r2 never rose). Fix: characterise.R2_IC holds rdiv2's signal nodes mb, s, sf,
+  sb and r2 at their reset values (the same in both phases of ck), never k3, while the operating point is
+  solved, in the tables' decks, in bench loop's (op_hold) and in benches/pfd_h13.sp.

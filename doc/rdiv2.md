@@ -1,0 +1,66 @@
+# The reference divide-by-2 (rdiv2)
+
+rdiv2 divides ref by 2 for the frequency loop's PFD (architecture, section 3). It replaces the second TSPC
+div2, whose output floated through ref's low phase (review H13) and which ran 45-50 ps ahead of div_out
+(review H10). div2 stays the ring's prescaler.
+
+| port | dir | function |
+|---|---|---|
+| vdd, vss | | supply |
+| ck | in | ref, behind the reference driver |
+| rst | in | pfd_rst: high holds q low |
+| q | out | r2, to the pfd's r input |
+
+**Circuit** (blocks/rdiv2.sp, 43 transistors, 66 fins). A static master-slave toggle flip-flop: each latch is
+a transmission gate into a loop closed by a second transmission gate, so every signal node is driven in
+both phases of ck. Reset goes through two nands (mb and sf held high), so q is low and the release changes
+no node; q rises at the first rising edge of ck after a low phase begun after the release. The slave's
+output stage is a replica of the divider's last stage: sb is built as the first 2/3 cell's modout stage
+(2-fin pull-up, 2-fin two-high pull-down) and loaded like mo0 (a 1-fin nand input on each side), then the
+divider's output buffer (2 and 4 fins), with a pfd input and 1 fF on q as on div_out. A six-inverter delay
+line in the clock path stands for the divider's stages before mo0. ref sees 4 fins (the TSPC div2: 12).
+
+## H13: pfd reset released while ref is low
+
+benches/pfd_h13.sp, run by `python3 benches/h13.py` (make h13): two lanes from one reference source, each
+through its own reference driver, rdiv2 and the TSPC div2 each driving a pfd into a dzd. Episodes: pfd_rst
+released 0.1 ns into ref's low phase (1.9 ns of hold before r2 rises), halfway through it, and a late
+div_out 0.6 ns into ref's low phase after a normal release. Gate: the widest up or dn pulse above vdd/2 in
+the windows where neither input rises, at most 2 ps (the shortest passed pulse that sets a flag is about
+2 ps, review H9). The TSPC lane is the recorded failing case, not gated.
+
+| corner | rdiv2 widest up / dn (ps) | rdiv2 peak up / dn (mV) | TSPC div2 widest up (ps), episodes 1 / 2 / 3 | TSPC div2 peak up (mV) |
+|---|---|---|---|---|
+| ss, 105 C | 0 / 0 | 4.1 / 1.1 | 1168.0 / 43.7 / 0 | 665 |
+| tt, 25 C | 0 / 0 | 4.7 / 1.2 | 533.3 / 0 / 0 | 688 |
+| ff, 0 C | 0 / 0 | 5.2 / 1.6 | 868.6 / 0 / 0 | 735 |
+
+Run: `python3 benches/h13.py`, commit H13_COMMIT, 2026-12-21.
+
+## H10: the window's centre against the lock point
+
+benches/centre.py (make centre CORNER=...): r2_delay_s and div_delay_s as the model's tables take them
+(benches/characterise.py), the ring at 4.0 and 5.0 GHz from the corner's ring table, the lock phase from
+the detector pre-run. The offset div_delay - r2_delay is the narrow window's centre from the sampler's
+lock point; aim |offset| <= T_vco/8.
+
+| corner | f (GHz) | div_delay (ps) | r2_delay (ps) | offset (ps) | T_vco/8 (ps) | offset / (T_vco/8) |
+|---|---|---|---|---|---|---|
+TABLE_ROWS
+
+Before, with the TSPC div2 (tests/cases/tables, at 4.5 GHz): r2_delay 11.2 / 14.7 / 9.2 ps and offsets
+44.9 / 50.3 / 46.6 ps at tt / ss / ff. Run: `python3 benches/centre.py --corner CORNER`, commit CENTRE_COMMIT
+(tt, ss), a7a31e6 (ff), 2026-12-21.
+
+The delays do not track by construction alone: div_delay holds a part set by the ring's phase (constant in
+time at a given frequency; ff's div_delay is tt's), while r2_delay is all gate delay and scales with the
+corner (45.8 / 57.5 / 76.8 ps at ff / tt / ss). The delay line is set for the middle: the offset spans
+-10.7 ps (ss, 5 GHz) to +15.0 ps (ff, 4 GHz), within T_vco/8 at both ends.
+
+## The model at typical
+
+`signoff sim signoff/blusampler.toml model --corner tt --out build/signoff-rdiv2`, commit 7931455,
+2026-12-21 (680 s): relock_ns worst 141.4 ns (dn step, every N; up 130.7-134.7 ns), against 218.2 ns (N =
+19, -1 %) in the committed sign-off; bw_mhz 15.05-18.86 MHz (committed 15.34-19.31), peaking_db 1.06-1.26 dB
+(committed 1.05-1.24); lock_us 0.68-0.744 (committed 0.732-0.764). bw at N = 16 sits 0.05 MHz above its
+15 MHz limit.
