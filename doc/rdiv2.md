@@ -35,7 +35,7 @@ the windows where neither input rises, at most 2 ps (the shortest passed pulse t
 | tt, 25 C | 0 / 0 | 4.7 / 1.2 | 533.3 / 0 / 0 | 688 |
 | ff, 0 C | 0 / 0 | 5.2 / 1.6 | 868.6 / 0 / 0 | 735 |
 
-Run: `python3 benches/h13.py`, commit H13_COMMIT, 2026-12-21.
+Run: `python3 benches/h13.py`, commit 8e62b9d (its files as run), 2026-12-21.
 
 ## H10: the window's centre against the lock point
 
@@ -46,11 +46,16 @@ lock point; aim |offset| <= T_vco/8.
 
 | corner | f (GHz) | div_delay (ps) | r2_delay (ps) | offset (ps) | T_vco/8 (ps) | offset / (T_vco/8) |
 |---|---|---|---|---|---|---|
-TABLE_ROWS
+| tt, 25 C | 3.999 | 60.9 | 57.5 | +3.4 | 31.26 | +0.11 |
+| tt, 25 C | 4.998 | 55.8 | 57.5 | -1.7 | 25.01 | -0.07 |
+| ss, 105 C | 3.998 | 68.9 | 76.8 | -7.9 | 31.26 | -0.25 |
+| ss, 105 C | 4.998 | 66.1 | 76.8 | -10.7 | 25.01 | -0.43 |
+| ff, 0 C | 4.000 | 60.8 | 45.8 | +15.0 | 31.25 | +0.48 |
+| ff, 0 C | 5.002 | 53.1 | 45.8 | +7.3 | 24.99 | +0.29 |
 
 Before, with the TSPC div2 (tests/cases/tables, at 4.5 GHz): r2_delay 11.2 / 14.7 / 9.2 ps and offsets
-44.9 / 50.3 / 46.6 ps at tt / ss / ff. Run: `python3 benches/centre.py --corner CORNER`, commit CENTRE_COMMIT
-(tt, ss), a7a31e6 (ff), 2026-12-21.
+44.9 / 50.3 / 46.6 ps at tt / ss / ff. Run: `python3 benches/centre.py --corner CORNER` at tt, ss and ff, commit
+8e62b9d, 2026-12-21.
 
 The delays do not track by construction alone: div_delay holds a part set by the ring's phase (constant in
 time at a given frequency; ff's div_delay is tt's), while r2_delay is all gate delay and scales with the
@@ -63,4 +68,6 @@ corner (45.8 / 57.5 / 76.8 ps at ff / tt / ss). The delay line is set for the mi
 2026-12-21 (680 s): relock_ns worst 141.4 ns (dn step, every N; up 130.7-134.7 ns), against 218.2 ns (N =
 19, -1 %) in the committed sign-off; bw_mhz 15.05-18.86 MHz (committed 15.34-19.31), peaking_db 1.06-1.26 dB
 (committed 1.05-1.24); lock_us 0.68-0.744 (committed 0.732-0.764). bw at N = 16 sits 0.05 MHz above its
-15 MHz limit.
+15 MHz limit. In that run's tables r2_delay_s is 57.5 ps and div_delay_s 56.0 ps at 4.5 GHz (offset -1.5 ps,
+before +44.9 ps). That commit has no operating-point hold for rdiv2 (added later for ss; it changes no
+circuit). The whole deck grows from 446 to 475 transistors.
