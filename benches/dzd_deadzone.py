@@ -32,8 +32,8 @@ PORTS = {"pfd": ["vdd", "vss", "r", "d", "rst", "up", "dn"],
          "bias": ["vdd", "vss", "en", "ib_gm", "ib_cp", "vmid"]}
 # chains: name -> (sgn: 1 when r leads, narrow)
 CHAINS = {"narrow_up": (1, 1), "narrow_dn": (-1, 1), "wide_up": (1, 0), "wide_dn": (-1, 0)}
-# coarse ladders (first lead, step, comparisons): narrow 2..48 ps, wide 140..324 ps
-COARSE = {1: (2e-12, 2e-12, 24), 0: (140e-12, 8e-12, 24)}
+# coarse ladders (first lead, step, comparisons): narrow 2..32 ps, wide 140..324 ps
+COARSE = {1: (2e-12, 2e-12, 16), 0: (140e-12, 8e-12, 24)}
 FINE_STEP = {1: 0.5e-12, 0: 1e-12}
 LEAD_TOL = 3e-12          # measured lead against the set one: the pfd loads its two drivers unequally (1.5 ps at 48 ps)
 BAD = re.compile(r"\berror\b|aborted|timestep too small|no such vector|no convergence|not available|"

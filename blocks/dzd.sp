@@ -11,6 +11,9 @@
 * own inertia, a few ps.
 * aup, adn: sticky flags. Set (dominant) by upg/dng; cleared by a short pulse at clr's rising edge
 * only, so a set that arrives while clr is high, or overlaps the clear pulse and outlasts it, is kept.
+* The set is a stack gated by upg and by a slower copy of it (upd, from gu through its own minimum inverter),
+* so a passed pulse sets the flag only once it has lasted about 2 ps (review H9): a shorter one would let
+* the frequency loop park on the window's edge with the flag raised every comparison.
 .subckt dzd vdd vss up dn narrow clr upg dng aup adn
 * --- up side
 Np1 ub  up  vdd vdd pmos_lvt l=20n nfin=2   $ drives the RC: its resistance is small beside R
@@ -30,6 +33,8 @@ Nn4 m2  xu  vss vss nmos_lvt l=20n nfin=2   $ delayed up ...
 Nn4b m2 narrow vss vss nmos_lvt l=20n nfin=2 $ ... or narrow: the bypass
 Np6 upg gu  vdd vdd pmos_lvt l=20n nfin=2   $ drives the pump switch and the flag
 Nn6 upg gu  vss vss nmos_lvt l=20n nfin=2
+Npd6 upd gu vdd vdd pmos_lvt l=20n nfin=1   $ flag gate's copy: minimum, so it lags upg (2.5 ps of pulse at tt; rvt gave 3-4 ps)
+Nnd6 upd gu vss vss nmos_lvt l=20n nfin=1
 * --- dn side
 Np7 db  dn  vdd vdd pmos_lvt l=20n nfin=2   $ as Np1
 Nn7 db  dn  vss vss nmos_lvt l=20n nfin=2
@@ -48,6 +53,8 @@ Nn10 m4 xd  vss vss nmos_lvt l=20n nfin=2
 Nn10b m4 narrow vss vss nmos_lvt l=20n nfin=2
 Np12 dng gd vdd vdd pmos_lvt l=20n nfin=2   $ as Np6
 Nn12 dng gd vss vss nmos_lvt l=20n nfin=2
+Npd12 dnd gd vdd vdd pmos_lvt l=20n nfin=1  $ as Npd6
+Nnd12 dnd gd vss vss nmos_lvt l=20n nfin=1
 * --- clear pulse: cpb low for about one slow inverter delay after clr rises
 Np13 cd clr vdd vdd pmos_rvt l=20n nfin=1   $ slow inverter: sets the clear pulse width
 Nn13 cd clr vss vss nmos_rvt l=20n nfin=1
@@ -57,13 +64,15 @@ Np15 cpb cd  vdd vdd pmos_lvt l=20n nfin=1
 Nn14 cpb clr c1  vss nmos_lvt l=20n nfin=2
 Nn15 c1 cd  vss vss nmos_lvt l=20n nfin=2
 * --- flags: node fb low = flag set
-Nn16 fu upg vss vss nmos_lvt l=20n nfin=4   $ set, twice the clear device: set dominates
+Nn16 fu upg s16 vss nmos_lvt l=20n nfin=4   $ set, upper gate: 4 fins a gate keep the stack above the clear device
+Nn16d s16 upd vss vss nmos_lvt l=20n nfin=4 $ set, gated by the delayed copy: a pulse under about 2 ps sets nothing
 Np16 fu cpb vdd vdd pmos_lvt l=20n nfin=2   $ clear, overpowers the rvt keeper
 Np17 aup fu vdd vdd pmos_lvt l=20n nfin=1   $ flag output to the logic
 Nn17 aup fu vss vss nmos_lvt l=20n nfin=1
 Np18 fu aup vdd vdd pmos_rvt l=20n nfin=1   $ keeper, weak: set and clear overpower it
 Nn18 fu aup vss vss nmos_rvt l=20n nfin=1
-Nn19 fd dng vss vss nmos_lvt l=20n nfin=4   $ as Nn16
+Nn19 fd dng s19 vss nmos_lvt l=20n nfin=4   $ as Nn16
+Nn19d s19 dnd vss vss nmos_lvt l=20n nfin=4 $ as Nn16d
 Np19 fd cpb vdd vdd pmos_lvt l=20n nfin=2   $ as Np16
 Np20 adn fd vdd vdd pmos_lvt l=20n nfin=1
 Nn20 adn fd vss vss nmos_lvt l=20n nfin=1
@@ -77,6 +86,8 @@ Cw_m1 m1 vss {cwire}
 Cw_n5 n5 vss {cwire}
 Cw_m2 m2 vss {cwire}
 Cw_upg upg vss {cwire}
+Cw_upd upd vss {cwire}
+Cw_s16 s16 vss {cwire}
 Cw_db db vss {cwire}
 Cw_sd sd vss {cwire}
 Cw_xd xd vss {cwire}
@@ -85,6 +96,8 @@ Cw_m3 m3 vss {cwire}
 Cw_n6 n6 vss {cwire}
 Cw_m4 m4 vss {cwire}
 Cw_dng dng vss {cwire}
+Cw_dnd dnd vss {cwire}
+Cw_s19 s19 vss {cwire}
 Cw_cd cd vss {cwire}
 Cw_cpb cpb vss {cwire}
 Cw_c1 c1 vss {cwire}

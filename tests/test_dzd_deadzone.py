@@ -1,0 +1,158 @@
+"""Known answers for the dead-zone step's log reader, ladder edges and figures (benches/dzd_deadzone.py)."""
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import dzd_deadzone as dz  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+HV = 0.35
+
+
+def log_text(sgn, nar, l0, dl, rows, extra="", done=True, setup=None):
+    s = setup or f"dzsetup lsg {sgn} nar {nar} l0 {l0:g} dl {dl:g} ncmp {len(rows)} hv 0.35 ib_cp_v 0.337"
+    lines = ["Note: Starting dynamic gmin stepping", "Transient timepoints = 1234", s]
+    for k, r in enumerate(rows, 1):
+        lines.append(f"dzcmp {k} " + " ".join(f"{x:g}" for x in r))
+    if extra:
+        lines.append(extra)
+    if done:
+        lines.append("dzdone")
+    return "\n".join(lines) + "\n"
+
+
+def ladder(sgn, l0, dl, n, w, f):
+    """Rows of a chain whose gate passes from |lead| >= w and whose flag sets from |lead| >= f (seconds)."""
+    rows = []
+    for k in range(n):
+        lead = l0 + k * dl
+        gate = 0.6 if lead >= w - 1e-16 else 0.1
+        flag = 0.7 if lead >= f - 1e-16 else 1e-6
+        up = (gate, 0.001, flag, 1e-6) if sgn > 0 else (0.001, gate, 1e-6, flag)
+        rows.append((sgn * lead * 1e12,) + up + (1e-6, 1e-6))
+    return rows
+
+
+class Parse(unittest.TestCase):
+    def test_rows(self):
+        rows = [(8.03, 0.2, 0.001, 1e-6, 1e-6, 1e-6, 1e-6), (8.52, 0.4, 0.001, 0.7, 1e-6, 1e-6, 1e-6)]
+        out, ib, pts = dz.parse(log_text(1, 1, 8e-12, 0.5e-12, rows), 1, 1, 8e-12, 0.5e-12, 2)
+        self.assertEqual(pts, 1234)
+        self.assertAlmostEqual(ib, 0.337)
+        self.assertAlmostEqual(out[0][0], 8.03e-12)
+        self.assertAlmostEqual(out[1][0], 8.52e-12)
+        self.assertEqual(out[1][1:4], (0.4, 0.001, 0.7))
+
+    def test_dn_lead_is_negative(self):
+        rows = [(-150.1, 0.001, 0.01, 1e-6, 1e-6, 1e-6, 1e-6)]
+        out, _, _ = dz.parse(log_text(-1, 0, 150e-12, 2e-12, rows), -1, 0, 150e-12, 2e-12, 1)
+        self.assertAlmostEqual(out[0][0], -150.1e-12)
+        with self.assertRaises(BenchError):      # the same row read as the up side: lead off by 300 ps
+            dz.parse(log_text(1, 0, 150e-12, 2e-12, rows), 1, 0, 150e-12, 2e-12, 1)
+
+    def test_failures(self):
+        good = [(8.0, 0.2, 0.001, 1e-6, 1e-6, 1e-6, 1e-6), (8.5, 0.4, 0.001, 0.7, 1e-6, 1e-6, 1e-6)]
+        args = (1, 1, 8e-12, 0.5e-12, 2)
+        cases = {
+            "error line": log_text(1, 1, 8e-12, 0.5e-12, good, extra="Error: measure  tr  when(WHEN) : out of interval"),
+            "no end": log_text(1, 1, 8e-12, 0.5e-12, good, done=False),
+            "failed measure": log_text(1, 1, 8e-12, 0.5e-12, [good[0], (8.5, 0.4, 0.001, -1, 1e-6, 1e-6, 1e-6)]),
+            "missing row": log_text(1, 1, 8e-12, 0.5e-12, good[:1]).replace("ncmp 1", "ncmp 2"),
+            "lead off": log_text(1, 1, 8e-12, 0.5e-12, [good[0], (12.5,) + good[1][1:]]),
+            "setup off": log_text(1, 1, 8e-12, 0.5e-12, good).replace("nar 1", "nar 0"),
+            "garbled": log_text(1, 1, 8e-12, 0.5e-12, good).replace("dzcmp 2 8.5", "dzcmp 2 8.5x"),
+            "empty": "",
+        }
+        for name, text in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(BenchError):
+                    dz.parse(text, *args)
+
+
+class Edges(unittest.TestCase):
+    def test_up_and_dn(self):
+        up = ladder(1, 2e-12, 2e-12, 12, 9e-12, 13e-12)
+        self.assertEqual(dz.edges("t", [tuple([r[0] * 1e-12] + list(r[1:])) for r in up], 1, HV), (4, 6))
+        dn = ladder(-1, 2e-12, 2e-12, 12, 13e-12, 17e-12)
+        self.assertEqual(dz.edges("t", [tuple([r[0] * 1e-12] + list(r[1:])) for r in dn], -1, HV), (6, 8))
+
+    def rows(self, r):
+        return [tuple([x[0] * 1e-12] + list(x[1:])) for x in r]
+
+    def test_failures(self):
+        base = ladder(1, 2e-12, 2e-12, 10, 9e-12, 13e-12)
+        bad_other = list(base)
+        bad_other[7] = bad_other[7][:2] + (0.5,) + bad_other[7][3:]          # dng fires on the up side
+        bad_before = list(base)
+        bad_before[8] = bad_before[8][:5] + (0.7,) + bad_before[8][6:]       # aup high before a comparison
+        gap = list(base)
+        gap[6] = gap[6][:1] + (0.1,) + gap[6][2:]                              # a pass, then a fail
+        first = ladder(1, 10e-12, 2e-12, 5, 9e-12, 13e-12)                    # the first lead passes
+        none = ladder(1, 2e-12, 2e-12, 4, 9e-12, 13e-12)                      # nothing passes
+        early = ladder(1, 2e-12, 2e-12, 10, 13e-12, 9e-12)                    # flag before the gate
+        for name, r in (("other", bad_other), ("before", bad_before), ("gap", gap), ("first", first),
+                        ("none", none), ("early flag", early)):
+            with self.subTest(name):
+                with self.assertRaises(BenchError):
+                    dz.edges("t", self.rows(r), 1, HV)
+        # the up ladder read as the dn side: its gate is the other side's
+        with self.assertRaises(BenchError):
+            dz.edges("t", self.rows(base), -1, HV)
+
+    def test_fine_ladder(self):
+        self.assertEqual(dz.fine_ladder(None, 4, 5, 2e-12, 2e-12, 0.5e-12)[1], 9)
+        self.assertAlmostEqual(dz.fine_ladder(None, 4, 5, 2e-12, 2e-12, 0.5e-12)[0], 8e-12)
+        a, n = dz.fine_ladder(None, 9, 9, 140e-12, 8e-12, 1e-12)
+        self.assertAlmostEqual(a, 204e-12)
+        self.assertEqual(n, 9)
+
+
+class Figures(unittest.TestCase):
+    # each chain's true edges (window, flag), unequal on every side
+    TRUE = {(1, 1): (10.3e-12, 12.6e-12), (-1, 1): (9.2e-12, 11.0e-12),
+            (1, 0): (214.5e-12, 216.2e-12), (-1, 0): (209.1e-12, 215.9e-12)}
+
+    def fake_chain(self, run, work, sgn, nar, l0, dl, n, log):
+        w, f = self.TRUE[(sgn, nar)]
+        r = ladder(sgn, l0, dl, n, w, f)
+        return [tuple([x[0] * 1e-12] + list(x[1:])) for x in r], 100
+
+    def test_measure(self):
+        d = tempfile.mkdtemp(dir="/tmp")
+        try:
+            for n in ("h", "c", ".spiceinit"):
+                open(os.path.join(d, n), "w").close()
+            run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
+                            path=lambda name: os.path.join(d, name))
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain):
+                out = dz.measure(run)
+        finally:
+            shutil.rmtree(d)
+        want = {"dz_narrow_s": 10.5e-12, "dz_flag_lead_up_s": 13.0e-12, "dz_flag_min_up_s": 2.5e-12,
+                "dz_narrow_dn_s": 9.5e-12, "dz_flag_lead_dn_s": 11.0e-12, "dz_flag_min_dn_s": 1.5e-12,
+                "dz_wide_s": 215e-12, "dz_wide_flag_lead_up_s": 217e-12, "dz_wide_flag_min_up_s": 2e-12,
+                "dz_wide_dn_s": 210e-12, "dz_wide_flag_lead_dn_s": 216e-12, "dz_wide_flag_min_dn_s": 6e-12}
+        for k, v in want.items():
+            self.assertAlmostEqual(out[k], v, delta=1e-15, msg=k)
+        self.assertEqual(out["dz_points"], 800)
+
+    def test_bounds_and_report(self):
+        self.assertEqual([round(x * 1e12, 6) for x in dz.window_bounds(4e9)], [175.0, 375.0])
+        self.assertEqual([round(x * 1e12, 6) for x in dz.window_bounds(5e9)], [150.0, 300.0])
+        fig = {"dz_narrow_s": 10e-12, "dz_narrow_dn_s": 9e-12, "dz_flag_min_up_s": 2e-12, "dz_flag_min_dn_s": 2e-12,
+               "dz_wide_flag_min_up_s": 2e-12, "dz_wide_flag_min_dn_s": 2e-12}
+        for up, dn in ((170e-12, 210e-12), (210e-12, 170e-12)):
+            lines = dz.report(dict(fig, dz_wide_s=up, dz_wide_dn_s=dn))
+            self.assertIn("OUTSIDE", lines[1])          # 170 ps < 175 ps at 4.0 GHz, either side
+            self.assertIn("inside", lines[2])           # 150..300 ps at 5.0 GHz
+        lines = dz.report(dict(fig, dz_wide_s=310e-12, dz_wide_dn_s=210e-12))
+        self.assertIn("inside", lines[1])
+        self.assertIn("OUTSIDE", lines[2])              # 310 ps > 1.5 T_vco at 5.0 GHz
+
+
+if __name__ == "__main__":
+    unittest.main()
