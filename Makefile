@@ -139,7 +139,8 @@ layoutplot:
 results:
 	$(PYTHON) benches/results.py
 
-# Short tests with known answers: the measurement tool, bench buffer's reader, the model, the window and
+# Short tests with known answers: the measurement tool, bench buffer's reader, the dead-zone step's reader
+# and edges, the model, the window and
 # vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
 # (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace;
 # the pump's currents at vmid; the warm-up case's reader),
@@ -147,6 +148,7 @@ results:
 test: meas model-bin
 	$(MAKE) -C meas test
 	$(PYTHON) -m unittest tests/test_buffer.py
+	$(PYTHON) -m unittest tests/test_dzd_deadzone.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py

@@ -948,176 +948,19 @@ Bd d1 0 V=v(p1)-v(n1)
 
 
 # ---------------------------------------------------------------------- dead zones and reference / 2
-# The dead zones are the shortest leads that pass: r leading d on two chains pfd - dzd - cp (the pumps'
-# switches as loads), one comparison each 0.8 ns, narrow in 4 ps steps, wide in 15 ps steps from 100 to
-# 445 ps (architecture section 2: T_vco/2 + 50 ps to 1.5 T_vco at 4-5 GHz). dz_*_s is the shortest lead
-# whose upg reaches vdd/2: the window lies within one step below it. The wide window's RC has not recovered
-# from one comparison when the next comes (a lead passes 15 ps sooner after a long one than from rest), so
-# the ladder runs in order: the first deck holds the narrow ladder and the first DZ_WIDE_FIRST wide leads,
-# and only a wide window beyond them runs the rest in a second deck, after the two leads before it again.
-# A third chain runs the narrow ladder on the dn side (d leading r). The flags are cleared once before the
-# first lead; a set flag stays, so its first rise brackets the shortest lead that sets aup (adn) within one
-# step. A fine ladder (DZ_FINE steps) then brackets each side's narrow window and flag again, clearing the
-# flags between leads. dz_narrow_s and dz_narrow_dn_s are the up and dn sides' edges at that resolution;
-# dz_flag_min_up_s and dz_flag_min_dn_s the shortest leads that set aup and adn less each side's edge: the
-# passed pulse that sets the flag.
-DZ_NARROW = [4e-12 * k for k in range(1, 9)]
-DZ_WIDE = [100e-12 + 15e-12 * k for k in range(24)]
-DZ_WIDE_FIRST = 9      # the wide window passes at the eighth lead (205 ps) at every corner
-DZ_SLOT, DZ_T0 = 0.8e-9, 0.8e-9
-DZ_FINE = 0.5e-12
-DZ_CLR = (0.6e-9, 0.7e-9)   # flag clear in each fine slot: clr high from, to (after r and d fall)
-
-
-def _dz_chain(run, m, leads, dn=False, clr="clr"):
-    """Chain m (narrow if m starts with 'n', else wide) on the ideal 10 uA bias, its pump into vdd/2, with r
-    leading d by leads[k] in slot k (d leading r with dn)."""
-    r_pts, d_pts = ["0 0"], ["0 0"]
-    for k, e in enumerate(leads):
-        tc = DZ_T0 + k * DZ_SLOT
-        for pts, t in ((r_pts, tc + (e if dn else 0)), (d_pts, tc + (0 if dn else e))):
-            pts += [f"{t:.15e} 0", f"{t + EDGE:.15e} {{vdd}}", f"{tc + 0.45e-9:.15e} {{vdd}}",
-                    f"{tc + 0.45e-9 + EDGE:.15e} 0"]
-    cpc = {"vdd": "vdd", "vss": "0", "upg": f"upg{m}", "dng": f"dng{m}", "ib": "ibx", "vctl": f"w{m}"}
-    z = _cp_extra(run)
-    if z:
-        cpc[z] = f"w{m}"
-    return [f"Vr{m} r{m} 0 PWL({' '.join(r_pts)})", f"Vd{m} d{m} 0 PWL({' '.join(d_pts)})",
-            inst(run, f"pfd{m}", "pfd", {"vdd": "vdd", "vss": "0", "r": f"r{m}", "d": f"d{m}",
-                                         "rst": "prst", "up": f"up{m}", "dn": f"dn{m}"}),
-            inst(run, f"dzd{m}", "dzd", {"vdd": "vdd", "vss": "0", "up": f"up{m}", "dn": f"dn{m}",
-                                         "narrow": "vdd" if m.startswith("n") else "0", "clr": clr,
-                                         "upg": f"upg{m}", "dng": f"dng{m}", "aup": f"aup{m}",
-                                         "adn": f"adn{m}"}),
-            inst(run, f"cp{m}", "cp", cpc), f"Vw{m} w{m} 0 {{vdd/2}}"]
-
-
-def _dz_deck(run, name, chains, clr_pts, saves):
-    """One deck of chains [(m, leads, dn)], clr driven by clr_pts; returns the raw file and stop time."""
-    tstop = _ts(DZ_T0 + max(len(leads) for _, leads, _ in chains) * DZ_SLOT)
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Iib vdd ibx 10u
-Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
-Vprst prst 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
-Vclr clr 0 PWL({' '.join(clr_pts)})
-""" + "\n".join(sum((_dz_chain(run, m, leads, dn) for m, leads, dn in chains), [])) + f"""
-.options {OPTIONS}
-.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save {' '.join(saves)}
-"""
-    return run.ngspice(run.deck(name, body), tstop), tstop
-
-
-def _slot_rises(run, raw, vec, n, t_end=DZ_SLOT):
-    """For each of n slots, whether vec rises through vdd/2 within [slot start, slot start + t_end)."""
-    return [len(run.edges(raw, vec, run.vdd / 2, "rise", DZ_T0 + k * DZ_SLOT, DZ_T0 + k * DZ_SLOT + t_end)) > 0
-            for k in range(n)]
-
-
-def _low_at(run, raw, vec, t):
-    """vec below vdd/2 over the 20 ps before t."""
-    return run.blumeas("avg", raw, vec, t - 20e-12, t)[0]["avg"] < run.vdd / 2
-
-
-def _dz_ladder(run, name, chains):
-    """One deck of ladders [(m, leads, dn)], the flags cleared once before the first lead; for each chain,
-    whether its side's gate (upg, or dng with dn) reached vdd/2 in each slot, and the slot of its flag's
-    (aup, adn) first rise (None if none)."""
-    clr = ["0 0", "0.3n 0", "0.32n {vdd}"]
-    raw, _ = _dz_deck(run, name, chains, clr, [f"v(upg{m}) v(dng{m}) v(aup{m}) v(adn{m})" for m, _, _ in chains])
-    out = []
-    for m, leads, dn in chains:
-        g, flag = ("dng", "adn") if dn else ("upg", "aup")
-        if not _low_at(run, raw, f"{flag}{m}", DZ_T0):
-            raise BenchError(f"dead zone {name}: {flag}{m} is not clear before the first lead")
-        set_at = _slot_rises(run, raw, f"{flag}{m}", len(leads))
-        out.append((_slot_rises(run, raw, f"{g}{m}", len(leads)), set_at.index(True) if True in set_at else None))
-    return out
-
-
-def _first_pass(name, passed):
-    """Index of the first pass of a ladder that fails first and never fails after a pass, else None."""
-    if passed[0]:
-        raise BenchError(f"dead zone {name}: the shortest lead passes ({passed})")
-    if True not in passed:
-        return None
-    k = passed.index(True)
-    if not all(passed[k:]):
-        raise BenchError(f"dead zone {name}: a longer lead fails after a shorter one passed ({passed})")
-    return k
-
-
-def _fine_leads(coarse):
-    """Leads in DZ_FINE steps over each coarse bracket (one coarse step up to each coarse pass), merged."""
-    n = int(round(DZ_NARROW[0] / DZ_FINE))
-    ticks = set()
-    for c in coarse:
-        top = int(round(c / DZ_FINE))
-        ticks.update(range(top - n, top + 1))
-    return [t * DZ_FINE for t in sorted(ticks)]
-
-
-def _dz_fine(run, coarse):
-    """The narrow window's edge and the shortest lead that sets each flag, in DZ_FINE steps over each
-    side's coarse brackets {side: [window pass, flag set]}: up (r leading d: upg, aup) and dn (d leading r:
-    dng, adn), the flags cleared in each slot. Returns {side: (window edge, flag lead)}."""
-    sides = {"up": ("nu", False, "upg", "aup", "adn"), "dn": ("nd", True, "dng", "adn", "aup")}
-    leads = {side: _fine_leads(coarse[side]) for side in sides}
-    for side, ls in leads.items():
-        if ls[0] <= 0:
-            raise BenchError(f"dead zone fine ladder, {side}: a lead of {ls[0] * 1e12:.1f} ps")
-    clr = ["0 0", "0.3n 0", "0.32n {vdd}", "0.4n {vdd}", "0.42n 0"]
-    for k in range(max(len(ls) for ls in leads.values())):
-        tc = DZ_T0 + k * DZ_SLOT
-        clr += [f"{tc + DZ_CLR[0]:.15e} 0", f"{tc + DZ_CLR[0] + EDGE:.15e} {{vdd}}",
-                f"{tc + DZ_CLR[1]:.15e} {{vdd}}", f"{tc + DZ_CLR[1] + EDGE:.15e} 0"]
-    raw, _ = _dz_deck(run, "dz_flag", [(m, leads[side], dn) for side, (m, dn, *_) in sides.items()], clr,
-                      [f"v(upg{m}) v(dng{m}) v(aup{m}) v(adn{m})" for m, *_ in sides.values()])
-    out = {}
-    for side, (m, _, g, flag, other) in sides.items():
-        ls = leads[side]
-        for k in range(len(ls)):
-            tc = DZ_T0 + k * DZ_SLOT
-            if not (_low_at(run, raw, f"{flag}{m}", tc) and _low_at(run, raw, f"{other}{m}", tc)):
-                raise BenchError(f"dead zone fine ladder, {side}: a flag is not clear at lead {ls[k] * 1e12:.1f} ps")
-        passed = _slot_rises(run, raw, f"{g}{m}", len(ls))
-        sets = _slot_rises(run, raw, f"{flag}{m}", len(ls), DZ_CLR[0])
-        wrong = _slot_rises(run, raw, f"{other}{m}", len(ls), DZ_CLR[0])
-        if any(wrong):
-            raise BenchError(f"dead zone fine ladder, {side}: {other} set by the other side's leads ({wrong})")
-        kg, kf = _first_pass(f"fine {g}", passed), _first_pass(f"fine {flag}", sets)
-        if kg is None or kf is None:
-            raise BenchError(f"dead zone fine ladder, {side}: no lead up to {ls[-1] * 1e12:.1f} ps passes "
-                             f"({g} {passed}, {flag} {sets})")
-        out[side] = (ls[kg], ls[kf])
-    return out
-
-
-def deadzones(run):
-    """dz_narrow_s, dz_narrow_dn_s, dz_wide_s, the flags' shortest passed pulses and r2_delay_s."""
-    (n, n_flag), (nd, nd_flag), (w, _) = _dz_ladder(
-        run, "dz_ladder", [("n", DZ_NARROW, False), ("nd", DZ_NARROW, True), ("w", DZ_WIDE[:DZ_WIDE_FIRST], False)])
-    coarse = {}
-    for side, passed, flag in (("up", n, n_flag), ("dn", nd, nd_flag)):
-        k = _first_pass(f"narrow {side}", passed)
-        if k is None or flag is None:
-            raise BenchError(f"dead zone narrow {side}: no lead up to {DZ_NARROW[-1] * 1e12:.0f} ps passes and "
-                             f"sets the flag ({passed}, flag slot {flag})")
-        coarse[side] = [DZ_NARROW[k], DZ_NARROW[flag]]
-    fine = _dz_fine(run, coarse)
-    out = {"dz_narrow_s": fine["up"][0], "dz_narrow_dn_s": fine["dn"][0],
-           "dz_flag_lead_up_s": fine["up"][1], "dz_flag_lead_dn_s": fine["dn"][1]}
-    out["dz_flag_min_up_s"] = fine["up"][1] - out["dz_narrow_s"]
-    out["dz_flag_min_dn_s"] = fine["dn"][1] - out["dz_narrow_dn_s"]
-    k = _first_pass("wide", w)
-    if k is None:
-        h = DZ_WIDE_FIRST - 2
-        rest = _dz_ladder(run, "dz_wide", [("w", DZ_WIDE[h:], False)])[0][0]
-        k = _first_pass("wide", w + rest[2:])
-        if k is None:
-            raise BenchError(f"dead zone wide: no lead up to {DZ_WIDE[-1] * 1e12:.0f} ps passes")
-    out["dz_wide_s"] = DZ_WIDE[k]
+# The dead zones and the flags' shortest passed pulses come from the plain deck benches/dzd_deadzone.sp
+# (benches/dzd_deadzone.py): one pfd - dzd - cp chain with r and d through real drivers, the bias block,
+# comparisons at 125 MHz, both sides, coarse then fine ladders (review H9, H14).
+def deadzones(run, log=None):
+    """dz_narrow_s, dz_narrow_dn_s, dz_wide_s, dz_wide_dn_s, the flags' leads and shortest passed pulses
+    (dz_flag_*), and r2_delay_s."""
+    import dzd_deadzone
+    out = dzd_deadzone.measure(run, log)
+    points = out.pop("dz_points")
+    if log:
+        for line in dzd_deadzone.report(out):
+            log(line)
+        log(f"dead-zone deck: {points} time points in all")
     out["r2_delay_s"] = r2_delay(run)
     return out
 
@@ -1191,12 +1034,8 @@ def all_tables(run, out, log=None):
     lap("detector")
     div = divider_figures(run, det["det_band"], det["det_vctl_v"], pre, det["lock_phase_rad"])
     lap("divider")
-    dz = deadzones(run)
+    dz = deadzones(run, log)
     lap("deadzone")
-    if log:
-        log("narrow window up / dn {:.1f} / {:.1f} ps; shortest passed pulse setting aup / adn {:.1f} / {:.1f} ps"
-            .format(*(dz[k] * 1e12 for k in ("dz_narrow_s", "dz_narrow_dn_s", "dz_flag_min_up_s",
-                                              "dz_flag_min_dn_s"))))
     rz, cz, cp, _ = filter_values(run)
     rows = {"corner": run.corner, "vdd_v": run.vdd, "temp_c": run.temp, "f_ref_hz": F_REF,
             "rz_ohm": rz, "cz_f": cz, "cp_f": cp, "vmid_v": vmid, "vctl_lo_v": lo, "vctl_hi_v": hi,

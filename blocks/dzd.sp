@@ -33,7 +33,7 @@ Nn4 m2  xu  vss vss nmos_lvt l=20n nfin=2   $ delayed up ...
 Nn4b m2 narrow vss vss nmos_lvt l=20n nfin=2 $ ... or narrow: the bypass
 Np6 upg gu  vdd vdd pmos_lvt l=20n nfin=2   $ drives the pump switch and the flag
 Nn6 upg gu  vss vss nmos_lvt l=20n nfin=2
-Npd6 upd gu vdd vdd pmos_lvt l=20n nfin=1   $ flag gate's copy: minimum, so it lags upg (2.5 ps of pulse at tt; rvt gave 3-4 ps)
+Npd6 upd gu vdd vdd pmos_rvt l=20n nfin=1   $ flag gate's copy, minimum; rvt pull-up: with lvt a 1.5 ps pulse set aup at ff
 Nnd6 upd gu vss vss nmos_lvt l=20n nfin=1
 * --- dn side
 Np7 db  dn  vdd vdd pmos_lvt l=20n nfin=2   $ as Np1
@@ -53,7 +53,7 @@ Nn10 m4 xd  vss vss nmos_lvt l=20n nfin=2
 Nn10b m4 narrow vss vss nmos_lvt l=20n nfin=2
 Np12 dng gd vdd vdd pmos_lvt l=20n nfin=2   $ as Np6
 Nn12 dng gd vss vss nmos_lvt l=20n nfin=2
-Npd12 dnd gd vdd vdd pmos_lvt l=20n nfin=1  $ as Npd6
+Npd12 dnd gd vdd vdd pmos_lvt l=20n nfin=1  $ as Npd6 but lvt: dng drives a lighter pump input; rvt here gave 4.3 ps at tt
 Nnd12 dnd gd vss vss nmos_lvt l=20n nfin=1
 * --- clear pulse: cpb low for about one slow inverter delay after clr rises
 Np13 cd clr vdd vdd pmos_rvt l=20n nfin=1   $ slow inverter: sets the clear pulse width

@@ -225,7 +225,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | cp | 44 | 14728 | 2 | 2 pF | 0 | — | 37 |
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
 | div23 | 24 | 45 | 0 | — | 0 | — | 15 |
-| dzd | 48 | 196 | 1 | 1 fF | 2 | 116 kΩ | 23 |
+| dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
 | gmcell | 35 | 205 | 0 | — | 0 | — | 26 |
 | lpf | 1 | 16 | 2 | 5.61 pF | 1 | 12.5 kΩ | 2 |
 | outbuf | 20 | 124 | 0 | — | 0 | — | 8 |
@@ -235,7 +235,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
 | detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 446 | 17196 | 41 | 8.399 pF | 33 | 3.093 MΩ | 265 |
+| blusampler (level above, all it holds) | 452 | 17208 | 41 | 8.399 pF | 33 | 3.093 MΩ | 269 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×2, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, ring ×1, sampler ×1 (the second div2 is the reference divide-by-2).
 

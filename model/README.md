@@ -32,8 +32,11 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 
 Every key is required and none has a default (design review H9): each is measured at the corner by
 benches/characterise.py. dz_narrow_s and dz_narrow_dn_s are the narrow window on the up and dn sides;
-dz_flag_min_up_s and dz_flag_min_dn_s the passed pulse (the lead beyond that side's window) that sets aup
-and adn, from the dead-zone ladder in 0.5 ps steps. The wide window is one value, the up side's.
+dz_flag_min_up_s and dz_flag_min_dn_s the passed pulse (the lead beyond that side's narrow window) that
+sets aup and adn, from the dead-zone deck benches/dzd_deadzone.sp (comparisons at 125 MHz, r and d through
+real drivers, the bias block; 0.5 ps steps near the narrow edges, 1 ps near the wide ones). The wide window
+is one value, the up side's; blocks.csv also carries the dn side's (dz_wide_dn_s), which the model does not
+read.
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
 without two points, or a ring band that does not span 0..vdd stops the model with the file and line.
 
