@@ -652,3 +652,23 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   levels into its run folder (metered_level) for its final whole deck only, so every other deck is as
   before. Open: the snapshot's settle test is near the solver's noise at tt, so another change that moves
   no circuit may fail it too.
+
+## Dead-zone detector at the comparison rate (benches/dzd_deadzone.sp)
+
+- **The sticky flags were set by passed pulses of 1.0-1.5 ps** (review H9): at tt, narrow window, aup set
+  1.0 ps and adn 1.5 ps beyond each side's edge, and 2.0 / 1.0 ps in the wide window (`python3
+  benches/dzd_deadzone.py --corner tt`, the deck of commit 1684553 on dzd.sp of commit 7711c63,
+  2026-12-21). Cause: the set device pulled the flag node down as soon as upg's runt reached about 0.44 V.
+  Fix: the set is a stack gated by upg and by a slower copy of it (upd, dnd from the gate's own NAND through
+  a minimum inverter), so the flag waits for the copy.
+- **The first gated set, an rvt copy on both sides, needed 3.0 ps (up) and 4.25 ps (dn) at tt** once the
+  copy's node carried its wire load (a trial on commit 1684553, not committed); lvt copies on both sides
+  gave 2.5 / 2.5 ps at tt but 1.5 ps on the up side at ff (`python3 benches/dzd_deadzone.py --corner C`,
+  commit b1e84c8, 2026-12-21). Cause: upg drives the pump's 4-fin
+  inverter and dng a 1-fin one, so the up side's passed pulse grows more slowly. Fix: an rvt pull-up in the
+  up side's copy only.
+- **Trap stopped the dead-zone deck with "timestep too small"** (wide window, lead about 244 ps, at tt; the
+  node named changed with the circuit: xbias.enb, then ib_cp with an ideal bias). Cause: a 45 ps step as the
+  window's gate-capacitor node (a 60-fin NMOS) crossed the NMOS threshold; maximum steps of 50 ps and other
+  tolerances did not help. Fix: the deck uses gear, which gave the same narrow ladder within 0.05 ps (about
+  44 % more time points).
