@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks vco loop model model-cases agree buffer logic flow behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
+.PHONY: all meas model-bin blocks dzd vco loop model model-cases agree buffer logic flow behav-loop swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -20,6 +20,11 @@ blocks: meas
 
 vco: meas
 	$(SIM) vco --corner $(CORNER)
+
+# The dead-zone windows, both sides, and the flags' shortest passed pulses at the comparison rate (review
+# H9, H14): benches/dzd_deadzone.sp through benches/dzd_deadzone.py, about 3 minutes, one ngspice.
+dzd:
+	$(PYTHON) benches/dzd_deadzone.py --corner $(CORNER) --dir $(RUNS)/dzd-$(CORNER)
 
 # The main job: the whole transistor loop at the corner (typical by default). signoff sim writes the
 # bench's output to its log and shows it when the bench ends (about 25 minutes): benches/follow.py shows
