@@ -40,6 +40,7 @@ AIMS = [
     ("dzd_windows.tdz_wide_pulse_ps", "min", 175, "review H14: the wide window >= T_vco/2 + 50 ps at 4.0 GHz"),
     ("dzd_windows.dzd_flag_kept_during_clr", "eq", 1, "review R9: a flag set while clr is high stays set"),
     ("dzd_windows.dzd_flag_cleared_at_edge", "eq", 1, "review R9: clr's next edge clears the flag"),
+    ("dzd_windows.dzd_flag_set_over_clear", "eq", 1, "review R9: a set that outlasts a clear pulse is kept"),
     ("startup.vctl_settle_ns", "max", 64, "review R10: vctl within 5 mV of vmid before the search (16 reference cycles)"),
     ("startup.ring_ghz", "min", 0.5, "review R10: the ring runs from power-up"),
     ("fll_divider.div_n20_ratio", "eq", 40, "the divider's output at f_ref/2: the ring over 2N, N = 20"),

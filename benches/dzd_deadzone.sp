@@ -21,6 +21,7 @@
 .param t0=4.5n     $ first r edge at the source; the flags are cleared 4 ns before it
 .param tedge=20p   $ source ramps, before the drivers
 .param tmax=200p   $ largest time step: the sources' corners and the edges set the small ones (20p gave the same lines)
+*                   (both compared with trap on a first four-chain form of this deck)
 .csparam ncmp={ncmp}
 .csparam tstop={t0+ncmp*tcmp+2n}
 .csparam tmax={tmax}
@@ -31,7 +32,7 @@
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
-Vctl vc 0 {0.44*vdd}
+Vctl vc 0 {0.44*vdd}   $ the pump's outputs at vmid's level, the control window's middle
 Vnar nar 0 {nar*vdd}
 Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias

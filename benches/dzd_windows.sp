@@ -6,8 +6,9 @@
 *                  15 ps steps (wide), so the window lies
 *                  between this value less one step and this value. A ladder with no passing pulse,
 *                  or whose first pulse passes, prints no figure (an error).
-* Then the flags: aup set by a pulse while clr is high stays set; clr's next rising edge clears it; a set
-* that overlaps a clear pulse and outlasts it is kept (R9).
+* Then the flags (the narrow chain gets a 38 ps pulse at 10.5 ns, after its ladder: at ss the ladder's
+* one passing pulse lies within the flag's gate): aup set by a pulse while clr is high stays set; clr's
+* next rising edge clears it; a set that overlaps a clear pulse and outlasts it is kept (R9).
 * Run: python3 benches/header.py CORNER > RUN/header.spice, then in RUN: ngspice -b dzd_windows.sp
 .include header.spice
 .include ../blocks/dzd.sp
@@ -15,7 +16,7 @@
 Vdd vdd 0 {vdd}
 * long pulse at 0.2 ns for the delay reading, then the ladder from 1.5 ns, one pulse a ns
 Vuw upw 0 PWL(0 0 0.2n 0 0.21n {vdd} 1.2n {vdd} 1.21n 0 1.5000n 0 1.5100n {vdd} 1.6200n {vdd} 1.6300n 0 2.5000n 0 2.5100n {vdd} 2.6350n {vdd} 2.6450n 0 3.5000n 0 3.5100n {vdd} 3.6500n {vdd} 3.6600n 0 4.5000n 0 4.5100n {vdd} 4.6650n {vdd} 4.6750n 0 5.5000n 0 5.5100n {vdd} 5.6800n {vdd} 5.6900n 0 6.5000n 0 6.5100n {vdd} 6.6950n {vdd} 6.7050n 0 7.5000n 0 7.5100n {vdd} 7.7100n {vdd} 7.7200n 0 8.5000n 0 8.5100n {vdd} 8.7250n {vdd} 8.7350n 0 9.5000n 0 9.5100n {vdd} 9.7400n {vdd} 9.7500n 0 10.5000n 0 10.5100n {vdd} 10.7550n {vdd} 10.7650n 0 11.5000n 0 11.5100n {vdd} 11.7700n {vdd} 11.7800n 0 12.5000n 0 12.5100n {vdd} 12.7850n {vdd} 12.7950n 0 13.5000n 0 13.5100n {vdd} 13.8000n {vdd} 13.8100n 0 14.5000n 0 14.5100n {vdd} 14.8150n {vdd} 14.8250n 0 15.5000n 0 15.5100n {vdd} 15.8300n {vdd} 15.8400n 0 16.5000n 0 16.5100n {vdd} 16.8450n {vdd} 16.8550n 0 21.3n 0 21.31n {vdd} 21.8n {vdd} 21.81n 0)
-Vun upn 0 PWL(0 0 0.2n 0 0.21n {vdd} 1.2n {vdd} 1.21n 0 1.5000n 0 1.5020n {vdd} 1.5020n {vdd} 1.5040n 0 2.5000n 0 2.5020n {vdd} 2.5040n {vdd} 2.5060n 0 3.5000n 0 3.5020n {vdd} 3.5060n {vdd} 3.5080n 0 4.5000n 0 4.5020n {vdd} 4.5080n {vdd} 4.5100n 0 5.5000n 0 5.5020n {vdd} 5.5100n {vdd} 5.5120n 0 6.5000n 0 6.5020n {vdd} 6.5140n {vdd} 6.5160n 0 7.5000n 0 7.5020n {vdd} 7.5180n {vdd} 7.5200n 0 8.5000n 0 8.5020n {vdd} 8.5220n {vdd} 8.5240n 0 21.3n 0 21.31n {vdd} 21.8n {vdd} 21.81n 0)
+Vun upn 0 PWL(0 0 0.2n 0 0.21n {vdd} 1.2n {vdd} 1.21n 0 1.5000n 0 1.5020n {vdd} 1.5020n {vdd} 1.5040n 0 2.5000n 0 2.5020n {vdd} 2.5040n {vdd} 2.5060n 0 3.5000n 0 3.5020n {vdd} 3.5060n {vdd} 3.5080n 0 4.5000n 0 4.5020n {vdd} 4.5080n {vdd} 4.5100n 0 5.5000n 0 5.5020n {vdd} 5.5100n {vdd} 5.5120n 0 6.5000n 0 6.5020n {vdd} 6.5140n {vdd} 6.5160n 0 7.5000n 0 7.5020n {vdd} 7.5180n {vdd} 7.5200n 0 8.5000n 0 8.5020n {vdd} 8.5220n {vdd} 8.5240n 0 10.5n 0 10.502n {vdd} 10.540n {vdd} 10.542n 0 21.3n 0 21.31n {vdd} 21.8n {vdd} 21.81n 0)
 Xw vdd 0 upw 0 0 clr upgw dngw aupw adnw dzd
 Xn vdd 0 upn 0 vdd clr upgn dngn aupn adnn dzd
 * each upg drives a pump switch, about 0.5 fF

@@ -672,3 +672,8 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   window's gate-capacitor node (a 60-fin NMOS) crossed the NMOS threshold; maximum steps of 50 ps and other
   tolerances did not help. Fix: the deck uses gear, which gave the same narrow ladder within 0.05 ps (about
   44 % more time points).
+- **dzd_windows.sp's flag check failed at ss once the set was gated** (dzd_flag_kept_during_clr = 0,
+  `python3 benches/blockdecks.py --corner ss dzd_windows fll_pfd_dzd`, commit 962dfbb, 2026-12-21). Cause:
+  the narrow ladder's one passing pulse there (22 ps, upg peaking at 0.44 V) is a passed pulse shorter than
+  the flag's gate, so it rightly set nothing. Fix: the narrow chain gets a 38 ps pulse after its ladder for
+  the flag checks; the three checks read 1 at tt, ss and ff.
