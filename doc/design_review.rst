@@ -58,7 +58,7 @@ a pending key is the row under which signoff/pending lists it.
      - high
      - Ring covers 3.9-5.1 GHz at every corner and both temperature ends; relock tries the neighbouring band
        in the pump's direction.
-     - vco rows at both temperatures; model case cold lock then warm-up. vco rows met at every corner and both temperatures (fmin 2.16-3.65 GHz, fmax 5.34-12.0 GHz, overlap 104-347 %, doc/ring.md); the warm-up case keeps the band with no outage at every corner; the logic bench's neighbour-band cases pass. Met.
+     - vco rows at both temperatures; model case cold lock then warm-up. vco rows met at every corner and both temperatures (fmin 2.16-3.65 GHz, fmax 5.34-12.0 GHz, overlap 104-347 %, doc/ring.md); the warm-up case keeps the band with no outage at every corner; the logic bench's neighbour-band cases pass. The datasheet reports the outage from that case on the sign-off run's own tables (make datasheet-figures): 0 ns, no lock drop, no band change at tt, ss and ff for N = 16 and 20 (the tables of the clean-clone sign-off of commit 7711c63). Met.
    * - R8
      - The planned benches cost far more than CI's time.
      - medium
@@ -85,7 +85,7 @@ a pending key is the row under which signoff/pending lists it.
      - The power row leaves out the logic.
      - low
      - The flow reports the logic's power; goal ip_power_mw.
-     - stretch row logic_power and goal ip_power_mw (the flow is not built yet). Open until the flow exists (pending bench-flow, blusampler:goals:ip_power_mw).
+     - stretch row logic_power (flow.power_mw) and goal ip_power_mw. Bench flow (flow/, doc/flow.md) in the clean-clone sign-off of commit 7711c63: the routed blu_ctrl draws 0.275 mW at typical with the clocks of lock, so ip_power_mw is 0.882 + 0.275 = 1.157 mW against 15 mW. Met.
    * - S1
      - The band search miscounts by one: 64 ns holds 8 divider edges for bands up to 12.5 % slow.
      - high

@@ -28,7 +28,7 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-21 09:37 UTC (verdict OPEN; run by .ci/run in a clean clone of commit ea333e1, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-21 13:46 UTC (verdict OPEN; run by .ci/run in a clean clone of commit 7711c63, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
@@ -42,10 +42,10 @@ From `signoff run signoff/blusampler.toml` of 2026-12-21 09:37 UTC (verdict OPEN
 | relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 126.733; tt: 177.778; tt: 134.653; tt: 161.616; tt: 142.574; tt: 145.455; tt: 130.693; tt: 218.182; ss: 158.416; ss: 169.697; ss: 150.495; ss: 154.455; ss: 161.616; ss: 177.778; ff: 201.98; ff: 177.778; ff: 173.737; ff: 205.941; ff: 198.02; ff: 181.818; ff: 194.059 | stretch |
 | jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | met |
 | jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.496 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.496; ss: 3.458; ff: 20.904 | pending (signoff/pending) |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -43.31; ss: -43.16; ff: -47.11 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -45.42; ss: -59.7; ff: -43.25 | met |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.45 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.45; ss: 3.461; ff: 20.808 | pending (signoff/pending) |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -43.34; ss: -43.15; ff: -47.08 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -45.47; ss: -59.78; ff: -43.3 | met |
 | power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.882 | met |
 | agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 3.5; ss: 28.5; ff: 5.3 | pending (signoff/pending) |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 48.009; ss: 47.795; ff: 47.589 | met |
@@ -53,31 +53,39 @@ From `signoff run signoff/blusampler.toml` of 2026-12-21 09:37 UTC (verdict OPEN
 | logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
 | logic_reset | logic.reset_failures | ≤ 0  | logic benches | tt: 0 | met |
 | logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
-| flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
-| flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | — | pending (signoff/pending) |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | — | pending (signoff/pending) |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | — | pending (signoff/pending) |
-| flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | — | pending (signoff/pending) |
-| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | — | stretch |
+| flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | tt: 4 | met |
+| flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | tt: 2.5 | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.6567 | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.017 | met |
+| flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | tt: 0 | met |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.275 | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit ea333e1) ended SIGNOFF OPEN with exit 0 in 45.4 minutes on 8 cores and
-187.5 core-minutes of CPU: within the 220 core-minutes, over the 35-minute aim (signoff/pending,
-run-cost-deck; doc/cost.md). Bench loop now measures its start on the whole deck and fails outside its
-tolerance, a stopped deck fails its bench, and a search that cannot reach fails bench loop (doc/loop.md);
-with that honest start the loop at ff pulls in slowly and misses lock_corners by 0.9 ps (pending, review
-H17). The search compares with the target's count for its window and vmid sits in the control window's
-middle (doc/logic.md). Relock misses at tt and ff, agreement at ss (doc/relock.md, doc/agree.md). Jitter is
-an estimate from the ring's ISF and its devices' noise (doc/jitter.md); the duty over 64 mismatch seeds is
-in doc/buffer.md; every bench at twice the wire load is in doc/wireload2x.md (tt), the crossings of the
-ranges in doc/crossings.md.
+That clean-clone `.ci/run` (commit 7711c63) ended SIGNOFF OPEN with exit 0: spec 21 of 24 items, the four
+faults caught, in 69.7 minutes on 8 cores and 326.6 core-minutes of CPU, with two one-core ngspice runs of
+other work beside it for most of its spec part; within the 90-minute limit, over the 35-minute and
+220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). What stays open: relock at tt and ff,
+agreement at ss (doc/relock.md, doc/agree.md) and lock_corners at ff, where the loop pulls in slowly from the
+start the specification asks for (review H17, doc/loop.md); all three wait for the frequency loop's
+redesign. The logic goes through the stock OpenROAD flow on asap7 routed with no violation and positive
+slack at the slow and fast corners with a 5 % derate, 0.275 mW at typical (doc/flow.md); the fourth fault is
+a slip in its constraints. Jitter is an estimate from the ring's ISF and its devices' noise (doc/jitter.md);
+the duty over 64 mismatch seeds is in doc/buffer.md; every bench at twice the wire load is in
+doc/wireload2x.md (tt), the crossings of the ranges in doc/crossings.md.
 
-Plots: doc/tuning_tt.png, the repaired ring's tuning curves at tt 25 C with the control window
-(`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20, drawn by
-benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the
-clean-clone sign-off above (commit ea333e1; drawn by benches/plot_lock.py from that run's folder);
-doc/phase_noise_tt.png, the output's phase noise by source at tt, N = 18 (`make pnplot` on the committed
-tables, commit ea333e1). The ring's repair is in doc/ring.md, the logic in doc/logic.md, the loop bench in
+The datasheet, doc/datasheet.md (`make datasheet`, from that run's figures in doc/datasheet_figures.csv),
+gives every row at every corner with its source and state, the jitter by source, the power by block, the
+area by block, the ports and registers, and the departures from the published design.
+
+Plots: doc/tuning_corners.png, the ring's tuning curves at tt, ss and ff at 0 and 105 C with each control
+window (benches/plot_tuning_corners.py, `make datasheet-figures` on the run above); doc/tuning_tt.png, the
+same at tt 25 C (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20,
+benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the run
+above (benches/plot_lock.py from that run's folder); doc/phase_noise_tt.png, the output's phase noise by
+source at tt, N = 18 (`make pnplot` on the committed tables, commit ea333e1); doc/lock_sequence_tt.png, the
+model's cold lock from reset at tt, N = 18, band search to lock flag (`make seqplot` on the committed
+tables); doc/layout_blu_ctrl.png, the routed logic (`make layoutplot` on bench flow's GDS in the run above).
+The ring's repair is in doc/ring.md, the logic in doc/logic.md and doc/flow.md, the loop bench in
 doc/loop.md, the agreement attempts in doc/agree.md, the relock attempts in doc/relock.md, the run cost in
 doc/cost.md, the design review's findings in doc/design_review.rst. The behavioural-to-transistor swap is
 recorded in doc/swaps.md, the time-step comparison in doc/stepcheck.md.
@@ -85,7 +93,8 @@ recorded in doc/swaps.md, the time-step comparison in doc/stepcheck.md.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under
-$PDK_ROOT, g++, Verilator, Icarus Verilog, Python 3 with numpy, and `signoff` on the path):
+$PDK_ROOT, g++, Verilator, Icarus Verilog, Python 3 with numpy, OpenROAD-flow-scripts with its asap7 platform in
+$FLOW_HOME with Yosys and OpenROAD, and `signoff` on the path; the layout plot uses $PYTHON_EXE, a Python with klayout):
 
     make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others);
                   # it shows the bench's log (each stage, the deck's simulated time) while signoff sim

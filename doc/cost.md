@@ -350,3 +350,26 @@ The whole deck ran 4.4-4.6 s of CPU a simulated ns in bench loop and 3.8-4.4 in 
 of 6, against 7.5-9.4 in the earlier runs; since then the decks changed in their start and options and the
 machine's load differed, and which share each has was not measured. Bench agree, 21-23 minutes a corner, still sets the spec benches'
 29 minutes, so the 35-minute aim is missed with the faults' 15 after it.
+
+## The sign-off run of commit 7711c63
+
+`.ci/run` in a clean clone of commit 7711c63 (2026-12-21, 12:36-13:46 UTC): exit 0, SIGNOFF OPEN, 69.7 min
+on 8 cores, 322.1 core-minutes of user CPU and 4.5 of system; spec 2904 s (21 of 24 items), faults 1206 s
+(4 of 4). Two one-core ngspice runs of other work ran beside it for most of its spec part, and it added
+bench flow and its fault.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 103 / 97 s | 122 / 114 s | 100 / 97 s |
+| model | 605 s | 632 s | 646 s |
+| loop | 1996 s | 1913 s | 1952 s |
+| agree | 2383 s | 2340 s | 2298 s |
+| buffer (64 seeds) | 528 s | 704 s | 619 s |
+| logic | 66 s | | |
+| flow | 1178 s | | |
+
+The decks ran 8.2-8.5 s of CPU a simulated ns in bench loop and 7.2-7.8 in bench agree, against 3.8-4.6 in
+the run of ea333e1 with the same decks (the loop's final deck now carries 13 supply ammeters, agree's none):
+with eleven or more processes on 8 logical cores each ran about half as fast, which also raised the
+core-minutes. The faults' part is set by bench flow under its fault (about 20 minutes of one core, detailed
+routing most of it), where the model's fault takes about 11.

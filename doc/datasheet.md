@@ -3,7 +3,7 @@
 
 blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predictive models, pre-layout): the clock source of the PHY of an HBM-class stacked-memory interface. A 250 MHz reference and N = 16…20 give 4.0…5.0 GHz. The sub-sampling phase detector reads the ring's phase directly at each reference edge through a gm cell gated by a pulser, whose width sets the loop gain; a dead-zone frequency-locked loop runs beside it and stays silent while locked. On-chip logic (blu_ctrl) finds the ring's band, trims the loop bandwidth through the pulse code and flags lock.
 
-**Run.** Every measured figure here is from the clean-clone sign-off of commit ea333e1, 2026-12-21 (verdict OPEN), through doc/datasheet_figures.csv; bench loop's power by block and bench flow's area had not been measured in that run and are printed as not yet measured. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
+**Run.** Every measured figure here is from the clean-clone sign-off of commit 7711c63, 2026-12-21 (verdict OPEN), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
 
 ## Block diagram
 
@@ -48,10 +48,10 @@ Every row of the specification with its figure at each corner, from the run name
 | relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | stretch, missed |
 | jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | stretch, met |
-| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.5 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.5 | 3.458 | 20.9 | pending (2) |
-| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -43.31 | -43.16 | -47.11 | met |
-| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -45.42 | -59.7 | -43.25 | met |
+| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | — | — | met |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | pending (2) |
+| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -43.34 | -43.15 | -47.08 | met |
+| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -45.47 | -59.78 | -43.3 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 0.882 | — | — | met |
 | agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | pending (3) |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 48.01 | 47.8 | 47.59 | met |
@@ -59,18 +59,18 @@ Every row of the specification with its figure at each corner, from the run name
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
 | logic_reset | Icarus reset test: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
 | logic_coverage | Line coverage of the logic by its benches | ≥ 90 % | logic benches (RTL) | 97.8 | — | — | met |
-| flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
-| flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
-| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
-| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
-| flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | not measured | — | — | unmet (fail) |
-| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | not measured | — | — | stretch, not measured |
+| flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 4 | — | — | met |
+| flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 2.5 | — | — | met |
+| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.6567 | — | — | met |
+| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.017 | — | — | met |
+| flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | 0 | — | — | met |
+| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.275 | — | — | stretch, met |
 
 Pending rows and their reasons, as the project's pending list states them:
 
-1. **relock**: unmet in the model at tt and ff: worst relock_ns 218.2 at tt (N = 19, -1 %) and 205.9 at ff (N = 18, +1 %), met at ss (177.8); each the worse of a step on either edge of a comparison, with the dead-zone flag's measured minimum (bench model in the clean-clone sign-off of commit ea333e1, 2026-12-21; doc/relock.md, three earlier attempts); the frequency loop's window centre (review H10) and the pump's charge per pulse (H11) remain
-2. **lock_corners**: unmet at ff: tie_pp_ps 20.904 (limit 20), met at tt (13.496) and ss (3.458), bench loop in the clean-clone sign-off of commit ea333e1, 2026-12-21; the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
-3. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-off of commit ea333e1, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
+1. **relock**: unmet in the model at tt and ff: worst relock_ns 218.2 at tt (N = 19, -1 %) and 205.9 at ff (N = 18, +1 %), met at ss (177.8); each the worse of a step on either edge of a comparison, with the dead-zone flag's measured minimum (bench model in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21, the same figures; doc/relock.md, three earlier attempts); the frequency loop's window centre (review H10) and the pump's charge per pulse (H11) remain
+2. **lock_corners**: unmet at ff: tie_pp_ps 20.808 (limit 20), met at tt (13.450) and ss (3.461), bench loop in the clean-clone sign-off of commit 7711c63, 2026-12-21 (20.904, 13.496 and 3.458 in that of ea333e1: the final deck's supply ammeters for the power by block move only the solver's rounding, doc/loop.md); the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
+3. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 
@@ -81,7 +81,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input +1.38 % of a full-scale pulse at ff, pw = 3 (benches/detector_zero.sp, 2026-12-20), over the 1 % of architecture section 3; tt -0.60 %, ss -0.89 %; at tt with the wire load doubled +1.71 / +1.87 % at pw 4 / 3 (doc/wireload2x.md, commit 50859dd); at the crossings -2.47 to -2.52 % at ss 0 C and -2.54 to -2.82 % at ff 105 C, 0.665 V (doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the clean-clone sign-off of commit ea333e1, 2026-12-21 took 45.4 min on 8 cores and 187.5 core-minutes of CPU (budget 35 min and 220 core-minutes): spec benches 29.3 min (bench agree 21-23 min a corner, bench loop 17 min), faults 15.4 min; the core-minutes and the deck's 3.8-4.6 s of CPU a simulated ns (aim 6) are met, the wall time is not; for its first 20 minutes two one-core runs of make wireload2x and make crossings ran beside it (doc/cost.md) |
+| run-cost-deck | the clean-clone sign-off of commit 7711c63, 2026-12-21 took 69.7 min on 8 cores and 326.6 core-minutes of CPU (budget 35 min and 220 core-minutes, limit 90 min): spec benches 48.4 min (bench agree 38-40 min a corner, bench loop 32-33 min), faults 20.1 min (bench flow under its fault); two one-core ngspice runs of other work beside it halved the decks' speed (8.2-8.5 s of CPU a simulated ns against 3.8-4.6 in the run of ea333e1, 45.4 min and 187.5 core-minutes; doc/cost.md) |
 | h13-ref-div2-pfd-hazard | review H13: the reference divide-by-2 is TSPC, so r2 floats while ref is low, and the PFD's edge catcher is dynamic; a PFD reset released in ref's low phase gave a 200 ps false up pulse (+94 mV on vctl, doc/failures.md, the loop bench at ss on commit ca80cc1, 2026-12-20); the logic releases pfd_rst only from ref-domain flops, but a late div_out in acquisition or a slip can do the same; waits for the static reference divide-by-2 of the frequency loop's redesign |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
@@ -107,9 +107,9 @@ The whole transistor deck at each corner, started from the model's locked state 
 
 | corner | N | band | pw | vctl at lock (V) | K_v (GHz/V) | TIE pp (ps) | TIE rms (ps) | spur f_ref (dBc) | spur f_ref/2 (dBc) | agree error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 2 | 0.2996 | 5.535 | 13.5 | 4.329 | -43.31 | -45.42 | 3.5 |
-| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 3.458 | 0.852 | -43.16 | -59.7 | 28.5 |
-| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 20.9 | 7.113 | -47.11 | -43.25 | 5.3 |
+| tt | 20 | 11 | 2 | 0.2996 | 5.535 | 13.45 | 4.314 | -43.34 | -45.47 | 3.5 |
+| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 3.461 | 0.852 | -43.15 | -59.78 | 28.5 |
+| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 20.81 | 7.123 | -47.08 | -43.3 | 5.3 |
 
 ### Output duty cycle over mismatch
 
@@ -193,24 +193,22 @@ Phase noise by source at tt, N = 18: [doc/phase_noise_tt.png](phase_noise_tt.png
 
 Average supply power of each leaf block in the whole transistor loop at typical, locked at N = 20 (bench loop, the run named above); the row power is the whole loop's (every block, the output buffer driving the spine load). The logic's power comes from the OpenROAD flow (row logic_power).
 
-The run above printed no power by block: those figures are **not yet measured** and are shown as such, never as zero.
-
 | block | power at tt (mW) |
 |---|---|
-| ring | not yet measured |
-| sampler | not yet measured |
-| pulser | not yet measured |
-| gmcell | not yet measured |
-| div2 | not yet measured |
-| rdiv2 | not yet measured |
-| div23 | not yet measured |
-| divio | not yet measured |
-| pfd | not yet measured |
-| dzd | not yet measured |
-| cp | not yet measured |
-| bias | not yet measured |
-| outbuf | not yet measured |
-| sum of the blocks | not yet measured |
+| ring | 0.664 |
+| sampler | 0.0088 |
+| pulser | 0.0018 |
+| gmcell | 0.0265 |
+| div2 | 0.004 |
+| rdiv2 | 0.0002 |
+| div23 | 0.0032 |
+| divio | 0.0044 |
+| pfd | 0.0003 |
+| dzd | 0.0001 |
+| cp | 0.0312 |
+| bias | 0.0456 |
+| outbuf | 0.0918 |
+| sum of the blocks | 0.882 |
 | whole loop (row power) | 0.882 |
 
 Beside it, from the block benches of the same run: the ring alone in the oscillator bench 0.672 mW at 0 °C and 0.67 mW at 105 °C (its band and control sweep's operating point), the output buffer in the buffer bench 0.0824 mW at 4.5 GHz.
@@ -239,7 +237,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×2, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, ring ×1, sampler ×1 (the second div2 is the reference divide-by-2).
 
-The logic (blu_ctrl) after the OpenROAD flow: area, cell count and utilisation **not yet measured** in the run named above (bench flow prints them).
+The logic (blu_ctrl) after the OpenROAD flow at typical: area 333 µm², 2903 cells, utilisation 45 % (bench flow, the run named above).
 
 ## Ports
 
