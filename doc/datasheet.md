@@ -44,16 +44,16 @@ Every row of the specification with its figure at each corner, from the run name
 | bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 15.34 to 19.31 | 17.34 to 20.62 | 17.93 to 22.86 | met |
 | peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 1.051 to 1.241 | 0.7481 to 0.8357 | 1.167 to 1.413 | met |
 | lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.732 to 0.764 | 0.704 to 0.728 | 0.76 to 0.768 | met |
-| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | pending (1) |
+| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | unmet (fail) |
 | relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | stretch, missed |
 | jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | stretch, met |
 | lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | pending (2) |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | pending (1) |
 | ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -43.34 | -43.15 | -47.08 | met |
 | half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -45.47 | -59.78 | -43.3 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 0.882 | — | — | met |
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | pending (3) |
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | pending (2) |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 48.01 | 47.8 | 47.59 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.45 | 51.5 | 51.02 | met |
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
@@ -68,9 +68,8 @@ Every row of the specification with its figure at each corner, from the run name
 
 Pending rows and their reasons, as the project's pending list states them:
 
-1. **relock**: unmet in the model at tt and ff: worst relock_ns 218.2 at tt (N = 19, -1 %) and 205.9 at ff (N = 18, +1 %), met at ss (177.8); each the worse of a step on either edge of a comparison, with the dead-zone flag's measured minimum (bench model in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21, the same figures; doc/relock.md, three earlier attempts); the frequency loop's window centre (review H10) and the pump's charge per pulse (H11) remain
-2. **lock_corners**: unmet at ff: tie_pp_ps 20.808 (limit 20), met at tt (13.450) and ss (3.461), bench loop in the clean-clone sign-off of commit 7711c63, 2026-12-21 (20.904, 13.496 and 3.458 in that of ea333e1: the final deck's supply ammeters for the power by block move only the solver's rounding, doc/loop.md); the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
-3. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
+1. **lock_corners**: unmet at ff: tie_pp_ps 20.808 (limit 20), met at tt (13.450) and ss (3.461), bench loop in the clean-clone sign-off of commit 7711c63, 2026-12-21 (20.904, 13.496 and 3.458 in that of ea333e1: the final deck's supply ammeters for the power by block move only the solver's rounding, doc/loop.md); the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
+2. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 

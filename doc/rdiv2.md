@@ -71,3 +71,26 @@ corner (45.8 / 57.5 / 76.8 ps at ff / tt / ss). The delay line is set for the mi
 15 MHz limit. In that run's tables r2_delay_s is 57.5 ps and div_delay_s 56.0 ps at 4.5 GHz (offset -1.5 ps,
 before +44.9 ps). That commit has no operating-point hold for rdiv2 (added later for ss; it changes no
 circuit). The whole deck grows from 446 to 475 transistors.
+
+## The sign-off's spec benches with rdiv2 and the gated dead-zone detector
+
+`signoff run signoff/blusampler.toml --only spec` in this worktree on commit 1589912 (rdiv2, the dead-zone
+detector's gated flag and its deck at the comparison rate, main as of 1a49316), 2026-12-21 14:53-15:41 UTC,
+beside nothing but one short test run: SIGNOFF FAIL only because the relock row now passes under its pending
+row; 22 of 25 items passed.
+
+| figure | tt | ss | ff | before (clean-clone sign-off of 1a49316) |
+|---|---|---|---|---|
+| relock_ns, worst over N and both signs | 141.4 | 157.6 | 165.7 | 218.2 / 177.8 / 205.9 |
+| bw_mhz | 15.05-18.86 | 16.72-19.75 | 17.49-22.20 | 15.34-19.31 / 17.34-20.62 / 17.93-22.86 |
+| peaking_db, worst | 1.26 | 0.83 | 1.43 | 1.24 / 0.84 / 1.41 |
+| lock_us, worst | 0.744 | 0.72 | 0.744 | 0.764 / 0.728 / 0.768 |
+| jitter_ps, worst | 2.85 | 2.79 | 1.93 | 2.82 / 2.82 / 1.91 |
+| tie_pp_ps | 13.508 | 3.577 | 20.845 | 13.450 / 3.461 / 20.808 |
+| spur_dbc / spur_half_dbc | -43.34 / -45.40 | -43.10 / -59.19 | -47.12 / -43.20 | -43.34 / -45.47, -43.15 / -59.78, -47.08 / -43.30 |
+| step_error_pct (agree) | 5.6 | 31.6 | 2.1 | 3.5 / 28.5 / 5.3 |
+| bench model, loop, agree (s) | 839, 1725, 2317 | 851, 1692, 2205 | 842, 1730, 2022 | 504, 1332, 1758 (tt) |
+
+Relock is met at every corner with these two blocks. Lock at ff (H17) and agreement at ss (H12) are not
+changed by them, and bw at tt, N = 16 has 0.05 MHz of margin. Bench model costs about 5.5 minutes more a
+corner (the dead-zone deck and the rdiv2 decks), and bench agree with it.
