@@ -76,7 +76,7 @@ circuit). The whole deck grows from 446 to 475 transistors.
 
 `signoff run signoff/blusampler.toml --only spec` in this worktree on commit 1589912 (rdiv2, the dead-zone
 detector's gated flag and its deck at the comparison rate, main as of 1a49316), 2026-12-21 14:53-15:41 UTC,
-beside nothing but one short test run: SIGNOFF FAIL only because the relock row now passes under its pending
+beside a clean-clone `make test` and the first minutes of another run's faults: SIGNOFF FAIL only because the relock row now passes under its pending
 row; 22 of 25 items passed.
 
 | figure | tt | ss | ff | before (clean-clone sign-off of 1a49316) |
