@@ -63,8 +63,9 @@ From `signoff run signoff/blusampler.toml` of 2026-12-21 13:46 UTC (verdict OPEN
 
 That clean-clone `.ci/run` (commit 7711c63) ended SIGNOFF OPEN with exit 0: spec 21 of 24 items, the four
 faults caught, in 69.7 minutes on 8 cores and 326.6 core-minutes of CPU, with two one-core ngspice runs of
-other work beside it for most of its spec part; within the 90-minute limit, over the 35-minute and
-220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). What stays open: relock at tt and ff,
+other work beside it for most of its spec part. The same `.ci/run` of commit 1a49316, alone on the machine,
+gave the same figures in 57.2 minutes and 280.7 core-minutes: within the 90-minute limit, over the
+35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). What stays open: relock at tt and ff,
 agreement at ss (doc/relock.md, doc/agree.md) and lock_corners at ff, where the loop pulls in slowly from the
 start the specification asks for (review H17, doc/loop.md); all three wait for the frequency loop's
 redesign. The logic goes through the stock OpenROAD flow on asap7 routed with no violation and positive

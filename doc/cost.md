@@ -373,3 +373,25 @@ the run of ea333e1 with the same decks (the loop's final deck now carries 13 sup
 with eleven or more processes on 8 logical cores each ran about half as fast, which also raised the
 core-minutes. The faults' part is set by bench flow under its fault (about 20 minutes of one core, detailed
 routing most of it), where the model's fault takes about 11.
+
+## The sign-off run of commit 1a49316
+
+`.ci/run` in a clean clone of commit 1a49316 (2026-12-21, 13:52-14:49 UTC), with nothing else running on the
+machine: exit 0, SIGNOFF OPEN, the same figures as the run of 7711c63, 57.2 min on 8 cores, 276.8
+core-minutes of user CPU and 3.8 of system; spec 2221 s (21 of 24 items), faults 1141 s (4 of 4).
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 105 / 100 s | 130 / 113 s | 98 / 99 s |
+| model | 504 s | 526 s | 513 s |
+| loop | 1332 s | 1300 s | 1308 s |
+| agree | 1758 s | 1686 s | 1717 s |
+| buffer (64 seeds) | 396 s | 450 s | 359 s |
+| logic | 39 s | | |
+| flow | 960 s | | |
+
+The decks ran 6.4-6.7 s of CPU a simulated ns in bench loop and 6.0-6.5 in bench agree, over the aim of 6
+and above the run of ea333e1 (3.8-4.6) with eight benches side by side here as there; the lean search's
+own decks, which carry no ammeter, took 97 s at ss against 71 s then, so the machine, not the decks, ran
+slower. Bench agree, 28-29 minutes a corner, sets the spec part; bench flow under its fault, about 19
+minutes, sets the faults' part.
