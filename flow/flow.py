@@ -11,6 +11,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -120,8 +121,10 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    # a fresh work folder: the flow's make would otherwise take an earlier run's results as up to date
     work = os.path.join(os.path.abspath(args.dir), "orfs")
-    os.makedirs(work, exist_ok=True)
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
     t0 = time.time()
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
             f"BLU_ROOT={ROOT}", "NUM_CORES=1"]
