@@ -69,7 +69,7 @@ tests/noise_tests: tests/noise_tests.cpp $(LIB) $(HDRS)
 tests/cases: tests/cases.cpp $(LIB) $(HDRS)
 	$(CXX) $(CXXFLAGS) $(VINC) -I. -o $@ tests/cases.cpp $(LINK)
 
-# Short tests with known answers; the runner writes its scratch tables under /tmp/model-tests/.
+# Short tests with known answers; the runners write their scratch tables under build/test-scratch/.
 test: tests/run_tests tests/noise_tests blumodel
 	./tests/noise_tests
 	./tests/run_tests ../tests/cases/model

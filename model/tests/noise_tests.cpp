@@ -1,5 +1,5 @@
 // Short tests of the jitter estimate (noise.h) with known answers; closes with "N passed, M failed".
-// Synthetic noise tables are written under /tmp/model-tests/noise/.
+// Synthetic noise tables are written under build/test-scratch/noise/ (run from model/).
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -28,7 +28,7 @@ std::string fmt(const char* f, double a, double b = 0) {
     return s;
 }
 
-const std::string WORK = "/tmp/model-tests/noise";
+const std::string WORK = "build/test-scratch/noise";
 
 // A table set: p1's ISF g(x) (rad/C) with n1 = p1 shifted by pi and vt flat at 0; one device "d1" at p1
 // with white W and 1/f coefficient F at every bias point; the gm cell white with a 1 MHz corner.

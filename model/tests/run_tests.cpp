@@ -1,5 +1,5 @@
 // Short tests of the model with known answers. Usage: run_tests CASES_DIR (tests/cases/model).
-// Scratch tables go under /tmp/model-tests/. Prints one line a case and closes with "N passed, M failed";
+// Scratch tables go under build/test-scratch/ (run from model/). Prints one line a case and closes with "N passed, M failed";
 // exits non-zero on any failure.
 #include <complex>
 #include <cmath>
@@ -22,7 +22,7 @@ using namespace blu;
 
 namespace {
 
-const std::string WORK = "/tmp/model-tests";
+const std::string WORK = "build/test-scratch";   // under the worktree: runs in two worktrees never share it
 
 struct LinearLoop {              // a sampled loop with fixed gains
     double f_ref = 250e6, kd = 0.1e-6, rz = 12.5e3, cz = 10e-12, cp = 0.1e-12, kv = 4.4e9, f0 = 5e9;
