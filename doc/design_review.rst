@@ -212,12 +212,12 @@ a pending key is the row under which signoff/pending lists it.
      - The model's dz_flag_min_s defaulted to 0 and no bench measured it; a default decided a binding row.
      - high
      - Every table key the model reads is required (dz_flag_min_s, t_inv_s, hold_ohm and detector2.csv had defaults); the dead-zone ladder measures each side's narrow window and the shortest passed pulse that sets each flag, in 0.5 ps steps. The flag gate that would keep a pulse under about 2 ps from setting the flag is a dzd change of the frequency loop's redesign (H14).
-     - model/tests/run_tests.cpp (``make test``): each of 16 blocks.csv keys removed in turn fails naming it, a missing detector2.csv fails, blumodel without dz_flag_min_dn_s exits 1; each side's window and flag minimum checked, sides swapped. Widths from the ladder (tests/cases/tables, 2026-12-21): flag 1.0 / 1.0 ps at tt, 1.5 / 1.0 at ss, 1.0 / 0.5 at ff (up / dn). Met for the model; the 2 ps flag gate waits for the redesign.
+     - model/tests/run_tests.cpp (``make test``): each of 16 blocks.csv keys removed in turn fails naming it, a missing detector2.csv fails, blumodel without dz_flag_min_dn_s exits 1; each side's window and flag minimum checked, sides swapped. The flag's set is now gated by a delayed copy of the passed pulse (blocks/dzd.sp): the dead-zone deck at the comparison rate (benches/dzd_deadzone.sp, doc/deadzone.md, commit 8bb4f80) gives the shortest passed pulse that sets a flag 3.01 / 2.55 ps at tt, 4.47 / 3.73 at ss, 2.48 / 2.47 at ff (up / dn; 0.99 / 1.49 ps before the gate at tt); tests/test_dzd_deadzone.py in ``make test``. Met.
    * - H10
      - The narrow window's centre sits 45-50 ps (1.3-1.6 rad) from the sampler's lock point, so capture starts with the detector saturated: relock 214 ns at tt, 226 ns at ff.
      - high
      - A reference divide-by-2 whose output stage replicates the divider's last stage and its load.
-     - Waiting for the frequency loop's redesign: the divider deck's centre offset at every corner, then relock_ns. Open (pending blusampler:spec:relock).
+     - benches/centre.py (``make centre``, commit 8e62b9d, doc/rdiv2.md): the centre's offset -10.7 to +15.0 ps over 4.0 and 5.0 GHz at tt, ss, ff, within T_vco/8 (at most 0.48 of it, ff at 4 GHz); 44.9-50.3 ps before. relock_ns worst 141.4 / 157.6 / 165.7 ns at tt / ss / ff (``signoff run --only spec`` on commit 1589912, 2026-12-21, doc/rdiv2.md). Met.
    * - H11
      - The pump enters the model as DC current times width; a 50 ps pulse moves vctl 4.0 mV where that gives 1.6 mV, so the FLL runs near a gain of 2.5.
      - high
@@ -232,12 +232,12 @@ a pending key is the row under which signoff/pending lists it.
      - The TSPC reference divide-by-2 floats while ref is low and the PFD's edge catcher is dynamic: a reset released in ref's low phase gives a 200 ps false up pulse (+94 mV on vctl); late div_out in acquisition can do the same.
      - high
      - A static master-slave reference divide-by-2 carrying H10's replica delay.
-     - Waiting for the frequency loop's redesign: a PFD and divide-by-2 deck with the reset in ref's low phase at ss, 105 C. Listed until then (pending h13-ref-div2-pfd-hazard).
+     - benches/pfd_h13.sp (``make h13``, commit 8e62b9d, doc/rdiv2.md): the reset released 0.1 ns into and halfway through ref's low phase, and a late div_out, at ss 105 C, tt and ff: no pulse above vdd/2 from rdiv2's lane (gate 2 ps); the TSPC lane beside it gives 533-1168 ps. benches/tests/h13_test.py in ``make test``. Met.
    * - H14
      - The dead-zone table comes from ideal inputs, an ideal bias, comparisons every 0.8 ns, the up side only and 15 ps steps; the window is a fixed RC.
      - medium
      - Inputs through the reference driver, bias from the bias block, comparisons at 125 MHz, both sides, finer steps; the window against T_vco/2 + 50 ps.
-     - Waiting for the frequency loop's redesign: the dead-zone deck at every corner. Open.
+     - benches/dzd_deadzone.sp with benches/dzd_deadzone.py (``make dzd``, commit 8bb4f80, doc/deadzone.md): inputs through the reference driver, ib_cp from the bias block, 125 MHz comparisons, both sides, 0.5 ps (narrow) and 1 ps (wide) steps: narrow 11.50 / 10.55 ps at tt, 14.52 / 13.08 at ss, 9.52 / 8.58 at ff; wide 215.2-217.9 ps, inside T_vco/2 + 50 ps .. 1.5 T_vco for every N (least margins 40.2 and 82.1 ps). The window is fixed, not tracking T_vco (a tracking replica would cost about 170 devices); bench model takes every dz_* key from this deck. Met.
    * - H15
      - lock_us and relock_ns came from a settle measurement with no known-answer test, and relock was stepped at one point of the comparison cycle.
      - medium

@@ -81,7 +81,6 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-zero-charge | gm cell's charge at zero input +1.38 % of a full-scale pulse at ff, pw = 3 (benches/detector_zero.sp, 2026-12-20), over the 1 % of architecture section 3; tt -0.60 %, ss -0.89 %; at tt with the wire load doubled +1.71 / +1.87 % at pw 4 / 3 (doc/wireload2x.md, commit 50859dd); at the crossings -2.47 to -2.52 % at ss 0 C and -2.54 to -2.82 % at ff 105 C, 0.665 V (doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
-| h13-ref-div2-pfd-hazard | review H13: the reference divide-by-2 is TSPC, so r2 floats while ref is low, and the PFD's edge catcher is dynamic; a PFD reset released in ref's low phase gave a 200 ps false up pulse (+94 mV on vctl, doc/failures.md, the loop bench at ss on commit ca80cc1, 2026-12-20); the logic releases pfd_rst only from ref-domain flops, but a late div_out in acquisition or a slip can do the same; waits for the static reference divide-by-2 of the frequency loop's redesign |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 
