@@ -2,14 +2,15 @@
 """The dead-zone detector's windows and flags at the comparison rate (review H9, H14), from the plain deck
 benches/dzd_deadzone.sp: one pfd - dzd - cp chain fed as in the loop, one lead step a comparison.
 
-Four chains (narrow or wide window; r leading d, the up side, or d leading r, the dn side), each run twice,
-one ngspice at a time: a coarse ladder (COARSE), then a fine one (FINE_STEP) from the coarse ladder's last
-lead that fails to its first lead that sets the flag. A window's edge is the first lead (measured at the
+Four chains (narrow or wide window; r leading d, the up side, or d leading r, the dn side), each run three
+times, one ngspice at a time: a coarse ladder (COARSE), then ladders at each step of STEPS, each from the
+last ladder's last lead that fails to its first lead that sets the flag. A window's edge is the first lead (measured at the
 pfd's pins) whose gate (upg, or dng on the dn side) reaches vdd/2, the window within one step below it;
 the flag's lead is the first whose flag (aup, adn) is high when the logic samples it; the flag's minimum
 passed pulse is the flag's lead less the edge. Each ladder must fail first, then pass at every later lead;
 the other side's gate and flag never fire; both flags are low before every comparison; a flag never sets
-without a passed pulse; every measure holds a value; the fine ladder repeats the coarse one's last fail.
+without a passed pulse; every measure holds a value; each ladder after the first repeats the last one's last
+fail.
 Anything else fails the step.
 
 By hand: python3 benches/dzd_deadzone.py --corner tt [--dir DIR]; benches/characterise.py calls measure().
@@ -32,10 +33,15 @@ PORTS = {"pfd": ["vdd", "vss", "r", "d", "rst", "up", "dn"],
          "bias": ["vdd", "vss", "en", "ib_gm", "ib_cp", "vmid"]}
 # chains: name -> (sgn: 1 when r leads, narrow)
 CHAINS = {"narrow_up": (1, 1), "narrow_dn": (-1, 1), "wide_up": (1, 0), "wide_dn": (-1, 0)}
-# coarse ladders (first lead, step, comparisons): narrow 2..32 ps, wide 140..324 ps
-COARSE = {1: (2e-12, 2e-12, 16), 0: (140e-12, 8e-12, 24)}
-FINE_STEP = {1: 0.5e-12, 0: 1e-12}
+# coarse ladders (first lead, step, comparisons): narrow 2..34 ps, wide 140..332 ps
+COARSE = {1: (2e-12, 8e-12, 5), 0: (140e-12, 32e-12, 7)}
+# the steps of the ladders that follow, the last one the figures' resolution
+STEPS = {1: (2e-12, 0.5e-12), 0: (8e-12, 1e-12)}
 LEAD_TOL = 3e-12          # measured lead against the set one: the pfd loads its two drivers unequally (1.5 ps at 48 ps)
+# step marks of the wide chains: a corner every MARK_STEP from MARK_SPAN[0] after the leading input's edge
+# at the source to MARK_SPAN[1] after the lagging one (the RC node's slow crossings lie between)
+MARK_STEP = 10e-12
+MARK_SPAN = (100e-12, 350e-12)
 BAD = re.compile(r"\berror\b|aborted|timestep too small|no such vector|no convergence|not available|"
                  r"failed", re.I)
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -138,18 +144,60 @@ def edges(name, rows, sgn, hv):
 
 
 def fine_ladder(coarse_rows, kw, kf, l0, dl, step):
-    """(first lead, comparisons) of the fine ladder: from the coarse ladder's last failing lead to its
-    first lead that sets the flag, in step."""
+    """(first lead, comparisons) of the next ladder: from the last ladder's last failing lead to its first
+    lead that sets the flag, in step."""
     a = l0 + (kw - 1) * dl
     b = l0 + kf * dl
     return a, int(round((b - a) / step)) + 1
 
 
+def deck_times():
+    """(t0, tcmp) of the deck: its first r edge at the source and its comparison period (seconds)."""
+    with open(DECK) as f:
+        text = f.read()
+    out = []
+    for name in ("t0", "tcmp"):
+        m = re.search(rf"^\.param {name}=({NUM})n\b", text, re.M)
+        if not m:
+            raise BenchError(f"dzd_deadzone.sp: no .param {name}=...n")
+        out.append(float(m.group(1)) * 1e-9)
+    return tuple(out)
+
+
+def step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp):
+    """Corner times (seconds) of the step-mark source: none in the narrow chains; in the wide chains every
+    MARK_STEP from MARK_SPAN[0] after the leading edge to MARK_SPAN[1] after the lagging one, for each of
+    the ncmp comparisons and the one the run's last 2 ns hold."""
+    if nar:
+        return []
+    out = []
+    for k in range(ncmp + 1):
+        lead = l0 + k * dl
+        tr = t0 + k * tcmp
+        first = tr if sgn > 0 else tr - lead
+        n = int((lead + MARK_SPAN[1] - MARK_SPAN[0]) / MARK_STEP + 1e-6) + 1
+        out += [first + MARK_SPAN[0] + i * MARK_STEP for i in range(n)]
+    return out
+
+
+def mark_source(times):
+    """Vmark's line: a PWL toggling 0/1 V at each time, or a plain 0 V source when there is none."""
+    if not times:
+        return "Vmark mark 0 0\n"
+    pairs = [f"{t:.6e} {i % 2}" for i, t in enumerate(times)]
+    lines = ["Vmark mark 0 PWL(0 0"]
+    for i in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[i:i + 8]))
+    return "\n".join(lines) + ")\n"
+
+
 def run_chain(run, work, sgn, nar, l0, dl, ncmp, log):
+    t0, tcmp = deck_times()
     with open(os.path.join(work, "dzd_run.spice"), "w") as f:
-        f.write("* this run's ladder (benches/dzd_deadzone.py)\n")
+        f.write("* this run's ladder and step marks (benches/dzd_deadzone.py)\n")
         f.write(f".param lsg={sgn} nar={nar} l0={l0:.6e} dl={dl:.6e} ncmp={ncmp}\n")
-    tag = f"dzd_{'n' if nar else 'w'}{'u' if sgn > 0 else 'd'}_{l0 * 1e12:.1f}"
+        f.write(mark_source(step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp)))
+    tag = f"dzd_{'n' if nar else 'w'}{'u' if sgn > 0 else 'd'}_{l0 * 1e12:.1f}_{dl * 1e12:g}"
     logf = os.path.join(work, tag + ".log")
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
@@ -179,13 +227,16 @@ def measure(run, log=None):
         rows, p = run_chain(run, work, sgn, nar, l0, dl, n, log)
         points += p
         kw, kf = edges(name + " coarse", rows, sgn, hv)
-        a, nf = fine_ladder(rows, kw, kf, l0, dl, FINE_STEP[nar])
-        fine, p = run_chain(run, work, sgn, nar, a, FINE_STEP[nar], nf, log)
-        points += p
-        fw, ff = edges(name + " fine", fine, sgn, hv)
-        if fw == 0:
-            raise BenchError(f"dzd_deadzone {name}: the coarse ladder's last failing lead passes in the fine one")
-        w, fl = abs(fine[fw][0]), abs(fine[ff][0])
+        for step in STEPS[nar]:
+            a, n = fine_ladder(rows, kw, kf, l0, dl, step)
+            rows, p = run_chain(run, work, sgn, nar, a, step, n, log)
+            points += p
+            kw, kf = edges(f"{name} {step * 1e12:g} ps", rows, sgn, hv)
+            if kw == 0:
+                raise BenchError(f"dzd_deadzone {name}: the last ladder's last failing lead passes in the "
+                                 f"{step * 1e12:g} ps one")
+            l0, dl = a, step
+        w, fl = abs(rows[kw][0]), abs(rows[kf][0])
         side = "up" if sgn > 0 else "dn"
         if nar:
             out["dz_narrow_s" if sgn > 0 else "dz_narrow_dn_s"] = w

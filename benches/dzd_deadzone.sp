@@ -11,7 +11,7 @@
 * (the lead at the pfd's pins through vdd/2, positive when r leads; peaks over the comparison; flags in V;
 * -1 where a measure failed).
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, bias), dzd_run.spice (the run's
-* .param lsg nar l0 dl ncmp) and .spiceinit.
+* .param lsg nar l0 dl ncmp and its step-mark source Vmark) and .spiceinit.
 .include header.spice
 .include cells.spice
 .include dzd_run.spice
@@ -21,7 +21,6 @@
 .param t0=4.5n     $ first r edge at the source; the flags are cleared 4 ns before it
 .param tedge=20p   $ source ramps, before the drivers
 .param tmax=200p   $ largest time step: the sources' corners and the edges set the small ones (20p gave the same lines)
-*                   (both compared with trap on a first four-chain form of this deck)
 .csparam ncmp={ncmp}
 .csparam tstop={t0+ncmp*tcmp+2n}
 .csparam tmax={tmax}
@@ -35,6 +34,11 @@ Vddr vddr 0 {vdd}
 Vctl vc 0 {0.44*vdd}   $ the pump's outputs at vmid's level, the control window's middle
 Vnar nar 0 {nar*vdd}
 Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
+* Step marks: Vmark (dzd_run.spice) has a corner every 10 ps while a wide window's RC node may cross the
+* squaring inverter's threshold. On that slow ramp trap grows the step to 45-90 ps, one step then carries
+* the inverter through its whole swing, Newton fails, and every retry starts from the failed iterate
+* (the OSDI devices take no predicted start), so the run stops with "timestep too small".
+Rmark mark 0 1k
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 
 * sources and drivers: r, d, clr
@@ -54,9 +58,7 @@ Xz vdd 0 up dn nar clr upg dng aup adn dzd
 Xq vdd 0 upg dng ib_cp vc vc cp
 
 .save v(vdd) v(ib_cp) v(r) v(d) v(upg) v(dng) v(aup) v(adn)
-* gear: trap stopped with "timestep too small" where the wide window's gate-capacitor node crossed the
-* NMOS threshold in a 45 ps step (doc/failures.md); gear gave the same narrow ladder within 0.05 ps.
-.options method=gear chgtol=1e-17 rshunt=1e12
+.options method=trap chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
 tran 0.5p $&tstop 0 $&tmax

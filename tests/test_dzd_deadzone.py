@@ -66,6 +66,8 @@ class Parse(unittest.TestCase):
             "setup off": log_text(1, 1, 8e-12, 0.5e-12, good).replace("nar 1", "nar 0"),
             "garbled": log_text(1, 1, 8e-12, 0.5e-12, good).replace("dzcmp 2 8.5", "dzcmp 2 8.5x"),
             "empty": "",
+            "stopped": log_text(1, 1, 8e-12, 0.5e-12, good, extra='doAnalyses: TRAN:  Timestep too small; '
+                                'time = 2.06966e-08, timestep = 2.5e-22: trouble with node "xbias.pg"'),
         }
         for name, text in cases.items():
             with self.subTest(name):
@@ -138,7 +140,44 @@ class Figures(unittest.TestCase):
                 "dz_wide_dn_s": 210e-12, "dz_wide_flag_lead_dn_s": 216e-12, "dz_wide_flag_min_dn_s": 6e-12}
         for k, v in want.items():
             self.assertAlmostEqual(out[k], v, delta=1e-15, msg=k)
-        self.assertEqual(out["dz_points"], 800)
+        self.assertEqual(out["dz_points"], 1200)          # four chains, three ladders each, 100 points a run
+
+    def test_ladders(self):
+        """Each ladder starts at the last one's last fail and ends at its first flag set, in the next step."""
+        calls = []
+
+        def rec(run, work, sgn, nar, l0, dl, n, log):
+            calls.append((sgn, nar, round(l0 * 1e12, 6), round(dl * 1e12, 6), n))
+            return self.fake_chain(run, work, sgn, nar, l0, dl, n, log)
+        self.measure_with(rec)
+        self.assertEqual(calls[:3], [(1, 1, 2.0, 8.0, 5), (1, 1, 10.0, 2.0, 5), (1, 1, 10.0, 0.5, 9)])
+        self.assertEqual(calls[6:9], [(1, 0, 140.0, 32.0, 7), (1, 0, 204.0, 8.0, 5), (1, 0, 212.0, 1.0, 9)])
+        self.assertEqual(len(calls), 12)
+        # 19 + 23 + 21 + 29 comparisons for these edges; the coarse and 0.5 / 1 ps ladders alone took 124
+        self.assertEqual(sum(c[4] for c in calls), 92)
+
+    def test_ladder_disagrees(self):
+        """A finer ladder whose first lead (the last one's last fail) passes fails the step."""
+        def shifted(run, work, sgn, nar, l0, dl, n, log):
+            w, f = self.TRUE[(sgn, nar)]
+            if dl < 1.5e-12:                               # the last ladder sees the window 4 ps narrower
+                w, f = w - 4e-12, f - 4e-12
+            r = ladder(sgn, l0, dl, n, w, f)
+            return [tuple([x[0] * 1e-12] + list(x[1:])) for x in r], 100
+        with self.assertRaises(BenchError):
+            self.measure_with(shifted)
+
+    def measure_with(self, chain):
+        d = tempfile.mkdtemp(dir="/tmp")
+        try:
+            for n in ("h", "c", ".spiceinit"):
+                open(os.path.join(d, n), "w").close()
+            run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
+                            path=lambda name: os.path.join(d, name))
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain):
+                return dz.measure(run)
+        finally:
+            shutil.rmtree(d)
 
     def test_bounds_and_report(self):
         self.assertEqual([round(x * 1e12, 6) for x in dz.window_bounds(4e9)], [175.0, 375.0])
@@ -152,6 +191,65 @@ class Figures(unittest.TestCase):
         lines = dz.report(dict(fig, dz_wide_s=310e-12, dz_wide_dn_s=210e-12))
         self.assertIn("inside", lines[1])
         self.assertIn("OUTSIDE", lines[2])              # 310 ps > 1.5 T_vco at 5.0 GHz
+
+
+class Marks(unittest.TestCase):
+    T0, TC = 4.5e-9, 8e-9
+
+    def test_none_in_narrow(self):
+        self.assertEqual(dz.step_marks(1, 1, 2e-12, 8e-12, 5, self.T0, self.TC), [])
+        self.assertEqual(dz.mark_source([]), "Vmark mark 0 0\n")
+
+    def test_up_and_dn(self):
+        """Up: from 100 ps after r's edge; dn: from 100 ps after d's, which leads r by the lead."""
+        for sgn, first0 in ((1, 4.6e-9), (-1, 4.6e-9 - 200e-12)):
+            with self.subTest(sgn):
+                m = dz.step_marks(sgn, 0, 200e-12, 40e-12, 2, self.T0, self.TC)
+                self.assertEqual(len(m), 46 + 50 + 54)          # (lead + 250 ps) / 10 ps + 1 a comparison
+                self.assertAlmostEqual(m[0], first0, delta=1e-16)
+                self.assertAlmostEqual(m[45], first0 + 450e-12, delta=1e-16)   # 350 ps after the lagging edge
+                self.assertAlmostEqual(m[1] - m[0], 10e-12, delta=1e-16)
+                second = first0 + 8e-9 - (40e-12 if sgn < 0 else 0)
+                self.assertAlmostEqual(m[46], second, delta=1e-16)
+                self.assertAlmostEqual(m[-1], first0 + 16e-9 - (80e-12 if sgn < 0 else 0) + 280e-12 + 250e-12,
+                                       delta=1e-16)
+                self.assertEqual(m, sorted(m))
+
+    def test_source(self):
+        text = dz.mark_source([1e-9, 1.01e-9, 1.02e-9])
+        self.assertTrue(text.startswith("Vmark mark 0 PWL(0 0\n+ 1.000000e-09 0 1.010000e-09 1 1.020000e-09 0"))
+        self.assertTrue(text.endswith(")\n"))
+        lines = dz.mark_source([i * 1e-11 for i in range(1, 20)]).splitlines()
+        self.assertEqual(len(lines), 1 + 3)                     # eight corners a line
+        self.assertTrue(all(l.startswith("+ ") for l in lines[1:]))
+
+    def test_deck_times(self):
+        self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0])
+        d = tempfile.mkdtemp(dir="/tmp")
+        try:
+            bad = os.path.join(d, "deck.sp")
+            with open(bad, "w") as f:
+                f.write(".param tcmp=8n\n")                    # no t0
+            with mock.patch.object(dz, "DECK", bad):
+                with self.assertRaises(BenchError):
+                    dz.deck_times()
+        finally:
+            shutil.rmtree(d)
+
+
+class Deck(unittest.TestCase):
+    def test_trap(self):
+        """The deck integrates with trap as every other deck does (no other method, no eased tolerance)."""
+        with open(dz.DECK) as f:
+            opts = [l.lower().split() for l in f if l.lower().startswith(".option")]
+        words = [w for o in opts for w in o[1:]]
+        self.assertIn("method=trap", words)
+        self.assertFalse([w for w in words if w.startswith("method=") and w != "method=trap"])
+        for w in words:
+            k, _, v = w.partition("=")
+            if k in ("reltol", "abstol", "vntol", "chgtol", "trtol"):
+                self.assertLessEqual(float(v), {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6,
+                                                "chgtol": 1e-14, "trtol": 7}[k], w)
 
 
 if __name__ == "__main__":
