@@ -22,7 +22,7 @@ vco: meas
 	$(SIM) vco --corner $(CORNER)
 
 # The dead-zone windows, both sides, and the flags' shortest passed pulses at the comparison rate (review
-# H9, H14): benches/dzd_deadzone.sp through benches/dzd_deadzone.py, about 3 minutes, one ngspice.
+# H9, H14): benches/dzd_deadzone.sp through benches/dzd_deadzone.py, about 2 minutes, one ngspice.
 dzd:
 	$(PYTHON) benches/dzd_deadzone.py --corner $(CORNER) --dir $(RUNS)/dzd-$(CORNER)
 

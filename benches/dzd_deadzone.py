@@ -40,8 +40,8 @@ STEPS = {1: (2e-12, 0.5e-12), 0: (8e-12, 1e-12)}
 LEAD_TOL = 3e-12          # measured lead against the set one: the pfd loads its two drivers unequally (1.5 ps at 48 ps)
 # step marks of the wide chains: a corner every MARK_STEP from MARK_SPAN[0] after the leading input's edge
 # at the source to MARK_SPAN[1] after the lagging one (the RC node's slow crossings lie between)
-MARK_STEP = 10e-12
-MARK_SPAN = (100e-12, 350e-12)
+MARK_STEP = 20e-12
+MARK_SPAN = (120e-12, 250e-12)
 BAD = re.compile(r"\berror\b|aborted|timestep too small|no such vector|no convergence|not available|"
                  r"failed", re.I)
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -34,7 +34,7 @@ Vddr vddr 0 {vdd}
 Vctl vc 0 {0.44*vdd}   $ the pump's outputs at vmid's level, the control window's middle
 Vnar nar 0 {nar*vdd}
 Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
-* Step marks: Vmark (dzd_run.spice) has a corner every 10 ps while a wide window's RC node may cross the
+* Step marks: Vmark (dzd_run.spice) has a corner every 20 ps while a wide window's RC node may cross the
 * squaring inverter's threshold. On that slow ramp trap grows the step to 45-90 ps, one step then carries
 * the inverter through its whole swing, Newton fails, and every retry starts from the failed iterate
 * (the OSDI devices take no predicted start), so the run stops with "timestep too small".

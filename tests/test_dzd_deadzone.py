@@ -201,18 +201,18 @@ class Marks(unittest.TestCase):
         self.assertEqual(dz.mark_source([]), "Vmark mark 0 0\n")
 
     def test_up_and_dn(self):
-        """Up: from 100 ps after r's edge; dn: from 100 ps after d's, which leads r by the lead."""
-        for sgn, first0 in ((1, 4.6e-9), (-1, 4.6e-9 - 200e-12)):
+        """Up: from 120 ps after r's edge; dn: from 120 ps after d's, which leads r by the lead; every 20 ps up
+        to 250 ps after the lagging edge."""
+        for sgn, first0 in ((1, 4.62e-9), (-1, 4.62e-9 - 200e-12)):
             with self.subTest(sgn):
                 m = dz.step_marks(sgn, 0, 200e-12, 40e-12, 2, self.T0, self.TC)
-                self.assertEqual(len(m), 46 + 50 + 54)          # (lead + 250 ps) / 10 ps + 1 a comparison
+                self.assertEqual(len(m), 17 + 19 + 21)          # (lead + 130 ps) // 20 ps + 1 a comparison
                 self.assertAlmostEqual(m[0], first0, delta=1e-16)
-                self.assertAlmostEqual(m[45], first0 + 450e-12, delta=1e-16)   # 350 ps after the lagging edge
-                self.assertAlmostEqual(m[1] - m[0], 10e-12, delta=1e-16)
+                self.assertAlmostEqual(m[16], first0 + 320e-12, delta=1e-16)   # within 250 ps of the lagging edge
+                self.assertAlmostEqual(m[1] - m[0], 20e-12, delta=1e-16)
                 second = first0 + 8e-9 - (40e-12 if sgn < 0 else 0)
-                self.assertAlmostEqual(m[46], second, delta=1e-16)
-                self.assertAlmostEqual(m[-1], first0 + 16e-9 - (80e-12 if sgn < 0 else 0) + 280e-12 + 250e-12,
-                                       delta=1e-16)
+                self.assertAlmostEqual(m[17], second, delta=1e-16)
+                self.assertAlmostEqual(m[-1], first0 + 16e-9 - (80e-12 if sgn < 0 else 0) + 400e-12, delta=1e-16)
                 self.assertEqual(m, sorted(m))
 
     def test_source(self):
