@@ -695,3 +695,19 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   the narrow ladder's one passing pulse there (22 ps, upg peaking at 0.44 V) is a passed pulse shorter than
   the flag's gate, so it rightly set nothing. Fix: the narrow chain gets a 38 ps pulse after its ladder for
   the flag checks; the three checks read 1 at tt, ss and ff.
+- **Trap's "timestep too small" in the dead-zone deck (above): the cause, and the deck back on trap.** The
+  gate capacitor is not the cause (a linear 4 fF capacitor in its place stops the same way); the slow ramp
+  is. The smallest deck that stops is two transistors, an unloaded minimum inverter whose input falls 0.6 V
+  in 300 ps (tests/cases/trapstop/inverter_ramp.sp: trap, 200 ps maximum step, stops at 1.085 ns at tt).
+  On such a ramp trap's step control grows the step (12, 24, 49 ps) until one step carries the inverter
+  through its whole swing; that step's Newton fails, and so does every retry down to 2.5e-22 s. With clamp
+  diodes on the squaring inverter's output, a stripped up side of the detector stopped with the diode to vdd
+  named at every retry: the iterates sit far above the rail. ngspice's OSDI load evaluates a device at the
+  last iterate, where its built-in devices start a new time point from a prediction off the last accepted
+  one, and the BSIM-CMG card has no voltage limiting, so one failed step spoils every retry. In the deck the
+  wide window's RC node (about 0.23 ns) is that ramp at the squaring inverter. Tried: maximum steps of 50 and
+  20 ps (stopped at 20.7 and 36.7 ns), 10 ps (ran, about 1,000 points a comparison: 321 s at tt); Gear at
+  200 ps ran, but its wide windows read 1.2 ps short, a step error (Gear at a 10 ps step or with the step
+  marks agrees with trap). Fix: trap at 200 ps with a step-mark source in the wide chains, a corner every
+  20 ps from 120 ps after the leading input's edge to 250 ps after the lagging one (the dead-zone
+  document, "Step marks").
