@@ -167,11 +167,11 @@ def deck_times():
 def step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp):
     """Corner times (seconds) of the step-mark source: none in the narrow chains; in the wide chains every
     MARK_STEP from MARK_SPAN[0] after the leading edge to MARK_SPAN[1] after the lagging one, for each of
-    the ncmp comparisons and the one the run's last 2 ns hold."""
+    the ncmp comparisons."""
     if nar:
         return []
     out = []
-    for k in range(ncmp + 1):
+    for k in range(ncmp):
         lead = l0 + k * dl
         tr = t0 + k * tcmp
         first = tr if sgn > 0 else tr - lead

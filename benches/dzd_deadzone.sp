@@ -22,7 +22,7 @@
 .param tedge=20p   $ source ramps, before the drivers
 .param tmax=200p   $ largest time step: the sources' corners and the edges set the small ones (20p gave the same lines)
 .csparam ncmp={ncmp}
-.csparam tstop={t0+ncmp*tcmp+2n}
+.csparam tstop={t0+(ncmp-1)*tcmp+2.5n}   $ about 0.6 ns past the last comparison's flag read
 .csparam tmax={tmax}
 .csparam lsg={lsg}
 .csparam nar={nar}

@@ -196,6 +196,11 @@ class Figures(unittest.TestCase):
 class Marks(unittest.TestCase):
     T0, TC = 4.5e-9, 8e-9
 
+    def test_one_comparison(self):
+        m = dz.step_marks(1, 0, 150e-12, 8e-12, 1, self.T0, self.TC)
+        self.assertEqual(len(m), 15)                            # 4.62 .. 4.90 ns: none past the run's end
+        self.assertAlmostEqual(m[-1], 4.9e-9, delta=1e-16)
+
     def test_none_in_narrow(self):
         self.assertEqual(dz.step_marks(1, 1, 2e-12, 8e-12, 5, self.T0, self.TC), [])
         self.assertEqual(dz.mark_source([]), "Vmark mark 0 0\n")
@@ -205,7 +210,7 @@ class Marks(unittest.TestCase):
         to 250 ps after the lagging edge."""
         for sgn, first0 in ((1, 4.62e-9), (-1, 4.62e-9 - 200e-12)):
             with self.subTest(sgn):
-                m = dz.step_marks(sgn, 0, 200e-12, 40e-12, 2, self.T0, self.TC)
+                m = dz.step_marks(sgn, 0, 200e-12, 40e-12, 3, self.T0, self.TC)
                 self.assertEqual(len(m), 17 + 19 + 21)          # (lead + 130 ps) // 20 ps + 1 a comparison
                 self.assertAlmostEqual(m[0], first0, delta=1e-16)
                 self.assertAlmostEqual(m[16], first0 + 320e-12, delta=1e-16)   # within 250 ps of the lagging edge
