@@ -26,8 +26,9 @@ alone; benches/characterise.py takes the model's dz_* keys from it.
 | ss | 14.52 | 13.01 | 4.54 | 3.69 | 218.82 | 217.15 | 3.90 / 4.00 |
 | ff | 9.51 | 8.59 | 2.49 | 2.46 | 218.84 | 218.14 | 2.90 / 1.94 |
 
-`python3 benches/dzd_deadzone.py --corner C --dir build/dzd-trap2-C`, commit 21b1b24, 2026-12-21. Each edge
-lies within one last-ladder step below the figure.
+`python3 benches/dzd_deadzone.py --corner C --dir build/dzd-trap3-C`, commit 27dbe57, 2026-12-21 (commit
+21b1b24, whose deck ran one idle comparison more, gave the same figures). Each edge lies within one
+last-ladder step below the figure.
 
 ## Trap against Gear
 
@@ -98,12 +99,12 @@ cost. It is not built.
 |---|---|---|---|
 | Gear, two ladders a chain | about 120 | 44,900-49,800 | 153-201 s |
 | trap, 10 ps maximum step, two ladders (tt) | 120 | 121,799 | 321 s |
-| trap with step marks, three ladders: tt | 84 | 25,819 | 84 s |
-| ss | 108 | 30,515 | 103 s |
-| ff | 96 | 29,504 | 109 s |
+| trap with step marks, three ladders: tt | 84 | 22,399 | 69 s |
+| ss | 108 | 27,310 | 76 s |
+| ff | 96 | 25,986 | 74 s |
 
 Row one is the Gear deck's record (commit 8bb4f80); row two the deck of commit 438c9d0 on trap with a 10 ps
 maximum step (`python3 benches/dzd_deadzone.py --corner tt`, 2026-12-21); the rest the runs of Figures.
-The aim of 90 s a corner is met at tt only. At ss (both sides) and ff (up) the flag's edge falls one 8 ps cell above the
-window's in the wide chain, so its last ladder runs 17 comparisons instead of 9. A narrow comparison
-costs about 240 points, a wide one about 380 with its marks.
+Each corner now takes under 90 s of one core. At ss (both sides) and ff (up) the flag's edge falls one 8 ps
+cell above the window's in the wide chain, so its last ladder runs 17 comparisons instead of 9. A narrow
+comparison costs about 190-215 points, a wide one about 305-325 with its marks.
