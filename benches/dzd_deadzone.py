@@ -4,7 +4,8 @@ benches/dzd_deadzone.sp: one pfd - dzd - cp chain fed as in the loop, one lead s
 
 Four chains (narrow or wide window; r leading d, the up side, or d leading r, the dn side), each run three
 times, one ngspice at a time: a coarse ladder (COARSE), then ladders at each step of STEPS, each from the
-last ladder's last lead that fails to its first lead that sets the flag. A window's edge is the first lead (measured at the
+last ladder's last lead that fails to its first lead that sets the flag. The wide chains carry step marks
+(MARK_STEP, MARK_SPAN; see the deck). A window's edge is the first lead (measured at the
 pfd's pins) whose gate (upg, or dng on the dn side) reaches vdd/2, the window within one step below it;
 the flag's lead is the first whose flag (aup, adn) is high when the logic samples it; the flag's minimum
 passed pulse is the flag's lead less the edge. Each ladder must fail first, then pass at every later lead;

@@ -36,8 +36,8 @@ Vnar nar 0 {nar*vdd}
 Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 * Step marks: Vmark (dzd_run.spice) has a corner every 20 ps while a wide window's RC node may cross the
 * squaring inverter's threshold. On that slow ramp trap grows the step to 45-90 ps, one step then carries
-* the inverter through its whole swing, Newton fails, and every retry starts from the failed iterate
-* (the OSDI devices take no predicted start), so the run stops with "timestep too small".
+* the inverter through its whole swing, Newton fails, and every retry fails too (ngspice's OSDI load starts
+* from the last iterate, not from a prediction), so the run stops with "timestep too small".
 Rmark mark 0 1k
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 

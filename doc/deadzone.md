@@ -69,8 +69,9 @@ earlier. The wide figures of the tables before commit c229239 are 0.9-1.2 ps sho
 
 Trap stopped the wide chains with "timestep too small". On the wide window's RC ramp (about 0.23 ns) trap
 grows its step to 45-90 ps, until one step carries the squaring inverter through its whole swing; that step
-fails, and so does every retry down to 2.5e-22 s, because ngspice starts an OSDI device's retry from the
-failed iterate and the BSIM-CMG card has no voltage limiting. An unloaded minimum inverter on a 300 ps ramp
+fails, and so does every retry down to 2.5e-22 s. ngspice's OSDI load starts each retry from the failed
+iterate, not from a prediction off the last accepted point, and the BSIM-CMG card has no voltage limiting;
+a clamp diode on the inverter's output reports iterates far above the rail (the failure record). An unloaded minimum inverter on a 300 ps ramp
 stops the same way (tests/cases/trapstop/inverter_ramp.sp). A 10 ps maximum step mends it but costs about
 1,000 points a comparison. So the wide chains carry a step-mark source, Vmark, a 0/1 V PWL into 1 kOhm with
 a corner every 20 ps from 120 ps after the leading input's edge to 250 ps after the lagging one in every
