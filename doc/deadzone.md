@@ -106,6 +106,8 @@ cost. It is not built.
 
 Row one is the Gear deck's record (commit 8bb4f80); row two the deck of commit 438c9d0 on trap with a 10 ps
 maximum step (`python3 benches/dzd_deadzone.py --corner tt`, 2026-12-21); the rest the runs of Figures.
-Each corner now takes under 90 s of one core. At ss (both sides) and ff (up) the flag's edge falls one 8 ps
+Each corner now takes under 90 s of one core by hand. Inside bench model at tt (`signoff sim
+signoff/blusampler.toml model --corner tt --out build/signoff-model-tt`, commit 972cec5, 2026-12-21) the
+same 22,399 points took 89 s of ngspice CPU on a busier machine and gave the figures above. At ss (both sides) and ff (up) the flag's edge falls one 8 ps
 cell above the window's in the wide chain, so its last ladder runs 17 comparisons instead of 9. A narrow
 comparison costs about 190-215 points, a wide one about 305-325 with its marks.
