@@ -169,6 +169,7 @@ test: meas model-bin
 	$(PYTHON) benches/tests/run_tests.py
 	$(PYTHON) benches/tests/h13_test.py
 	$(PYTHON) benches/tests/centre_test.py
+	$(PYTHON) benches/tests/det_curve_test.py
 	$(PYTHON) tests/sweep_test.py
 	$(MAKE) -C model tests/cases
 	$(PYTHON) tests/datasheet_test.py

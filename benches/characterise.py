@@ -438,42 +438,46 @@ Eoo oo 0 og 0 1
 
 
 # ------------------------------------------------------------------------------------------- detector
-# What is measured and what is scaled:
-#  1. A pre-run (ring at the chosen band and vctl, sampler, gm cell with its pulse held off, the reference
-#     through two tapload inverters into the sampler and the reference divide-by-2) walks the hold edge once
-#     through 2 pi in DP_WALK short cycles. It gives the ring's rising crossings (to place the later
-#     decks' edges), the held sp - sn against phase and the held common mode at its falling zero.
-#  2. The scale of every code: pulser, gm cell and filter with sp, sn from sources at that common mode
-#     +- DV/2, two cycles a code. The reference code's two charges also give the gm cell's input offset,
-#     and the phase where the held sp - sn equals it estimates the lock point.
-#  3. The whole detector (ring, sampler, pulser, gm cell, bias, the real filter) at the reference code
-#     DET_CODE: one cycle at each phase of DET_PHASES about that estimate, dense where the gm cell is
-#     linear. Its charge per cycle against the measured phase is the measured curve; its falling zero is
-#     the lock point, phase 0 of the table. The charge against phase of code c is s_c Q_ref(phase) + o_c,
-#     with s_c the ratio of the codes' charge differences at +-DV (the sampler's slope is the same for
-#     every code) and o_c the difference of their zero-input charges; the phase axis is the reference
-#     code's lock point for every code.
-# The cycles are shorter than the reference's 4 ns (the ring runs throughout, at 2 ps steps): each cycle's
-# charge adds the gm cell's DC leakage with its pulse off (from the DC sweep) over the missing time, so the
-# table holds the charge of one 4 ns reference cycle.
-DET_CODE = 3
-DET_F = 4.5e9                  # middle of 4.0-5.0 GHz (N = 18)
+# What is measured (review H12): the detector's charge per reference cycle against the ring's phase, for
+# every pulse code, at the band the loop runs and at the vctl where that band reaches N f_ref, then again
+# at a second vctl of the same band (detector2.csv).
+#  0. The loop's band and code (loop_point): the model's own search (`blumodel --search N`, N from
+#     N_OF_CORNER) on this corner's ring table, filter, vmid and divider timing. The divider's timing comes
+#     from the divider deck at the band the ring table gives for N f_ref nearest the window's middle; where
+#     the search keeps another band, the divider runs again there, so it always sits at the detector's band.
+#  1. A pre-run at each vctl (ring, sampler, gm cell with its pulse held off, the reference divide-by-2)
+#     walks the hold edge once through 2 pi in DP_WALK short cycles: the held sp - sn against phase, its
+#     falling zero and common mode, the reference driver's delay, and the taps p1, n1 that the replay
+#     fits (benches/det_curve.py, a Fourier series at the ring's frequency over the settled part).
+#  2. benches/det_curve.sp with the taps replayed (live = 0): the loop's code at six phases about the held
+#     zero gives the charge's falling zero; then every code at each phase of DET_PHASES (DET2_PHASES at the
+#     second vctl) about that zero, one 0.8 ns cycle a point, the code changed between cycles. Each code's
+#     curve is its own measurement. The loop's code's falling zero is the lock point, phase 0 of both tables.
+#  3. The check: the same deck with the ring running (live = 1) at the loop's code and CHECK_PHASES; its
+#     charges against the replayed curve at the same measured phases must agree within CHECK_TOL of the
+#     curve's charge at +-0.45 rad, or the step fails.
+# The cycles are shorter than the reference's 4 ns: each cycle's charge adds the gm cell's DC leakage with
+# its pulse off (from the DC sweep) over the missing time, so the table holds one 4 ns reference cycle.
+DET_F = 4.5e9                  # middle of 4.0-5.0 GHz (N = 18): the ring's 2 ps correction band
 DP_WALK = 12                   # pre-run cycles: 0.52 rad apart (24 gave the same zero within 0.006 rad)
 DP_CYCLE = 0.8e-9
 RING_SETTLED = 2.0e-9          # the reworked ring runs fast for up to 1.6 ns after t = 0
 DP_START = RING_SETTLED + 0.2e-9
-DET_CYCLE = 0.8e-9             # whole-detector cycles, as the code-scale deck
 # The charge bends over between 0.15 and 0.6 rad, where a 10 ps step lands (0.25-0.31 rad at 4-5 GHz):
-# points there, or the model interpolates a chord 13 % under the curve (tt, 0.27 rad).
-DET_PHASES = [0.0, -0.03, 0.03, -0.07, 0.07, -0.15, 0.15, -0.22, 0.22, -0.3, 0.3, -0.4, 0.4, -0.6, 0.6,
-              -1.1, 1.1, -1.8, 1.8, math.pi]
-SC_CYCLE = 0.8e-9              # code-scale cycles
+# points there, or the model interpolates a chord 13 % under the curve (tt, 0.27 rad). It peaks near
+# 1.5 rad and crosses zero again at pi.
+DET_PHASES = [-math.pi, -1.6, -0.8, -0.45, -0.27, -0.15, -0.05, 0.0, 0.05, 0.15, 0.27, 0.45, 0.8, 1.6]
+DET2_PHASES = [-1.4, -0.6, -0.3, -0.1, 0.0, 0.1, 0.3, 0.6, 1.4]
+ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, loop's code
+CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, loop's code
+CHECK_TOL = 0.05
+REPLAY_STEP = 5e-12            # replayed decks' largest step (the ring's own decks keep 2 ps)
+FIT_TOL = 0.01                 # the replay's fit residual (rms) against the taps' swing
 # The charge also depends on vctl (the ring's current sets the sampled swing, vctl the gm cell's output):
 # at tt a curve at 0.28 V gave a 10 ps step 22 % less charge than the loop draws at 0.38 V (N = 20). So the
-# reference code's curve is measured again on the same band DET_V2 of the window towards its far side
-# (detector2.csv), and the model interpolates between the two in vctl.
+# curves are measured again on the same band DET_V2 of the window towards its far side (detector2.csv),
+# and the model interpolates between the two in vctl.
 DET_V2 = 0.35
-SC_DV = 0.04                   # differential input of the code-scale cycles, V (gm cell near linear)
 EDGE = 20e-12
 
 
@@ -596,7 +600,7 @@ Bc cs 0 V=0.5*(v(sp)+v(sn))
 {ring_ic()}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(d1) v(ds) v(cs) v(ref) v(rs)
+.save v(d1) v(ds) v(cs) v(ref) v(rs) v(p1) v(n1)
 """
     raw = run.ngspice(run.deck(tag, body), tstop)
     cross = run.edges(raw, "d1", 0.0, "rise")
@@ -628,49 +632,7 @@ Bc cs 0 V=0.5*(v(sp)+v(sn))
     if theta0 is None:
         raise BenchError("detector pre-run: the held sp - sn has no falling zero")
     return dict(cross=np.array(cross), theta0=theta0, cm=float(cm0), drv=drv, T=T,
-                held=list(zip(th_s, h_s)))
-
-
-def _held_crossing(held, level):
-    """Phase (0..2 pi) where the pre-run's held sp - sn falls through level, nearest its falling zero."""
-    th = np.array([h[0] for h in held])
-    y = np.array([h[1] for h in held]) - level
-    best = None
-    for i in range(len(th)):
-        j = (i + 1) % len(th)
-        if y[i] > 0 >= y[j]:
-            ti, tj = th[i], th[j] + (2 * math.pi if j == 0 else 0.0)
-            z = (ti + (tj - ti) * y[i] / (y[i] - y[j])) % (2 * math.pi)
-            if best is None or tj - ti < best[1]:
-                best = (z, tj - ti)
-    return None if best is None else best[0]
-
-
-def _place(pre, phases, t0, cycle):
-    """Reference source rises that put the ref pin's rising edge at theta0 + phase, at least one cycle
-    apart. A phase is not wrapped into the period: wrapped, theta0 - 1.1 rad went one ring period late, the
-    next edge came 0.97 ns after it, and that cycle's charge window took in the next pulse."""
-    c = pre["cross"]
-    c = c[c > RING_SETTLED]
-    n = np.arange(len(c))
-    T, a = np.polyfit(n, c, 1)
-    m = round(cycle / T) + 1           # one period spare: the phase may fall by up to 2 pi between cycles
-    rises, k = [], round((t0 - a) / T)
-    for ph in phases:
-        t = a + k * T + (pre["theta0"] + ph) / (2 * math.pi) * T
-        rises.append(t - pre["drv"] - EDGE / 2)
-        k += m
-    return rises
-
-
-def _charges(run, raw, vec, t_ref, cycle, i_leak):
-    """Charge into the filter in each cycle from t_r - 0.15 ns, plus the gm cell's DC leakage with its pulse
-    off (i_leak, from the DC sweep at the filter's voltage) over the rest of a 4 ns reference cycle."""
-    q = []
-    for tr in t_ref:
-        a = tr - 0.15e-9
-        q.append(run.blumeas("avg", raw, vec, a, a + cycle)[0]["avg"] * cycle + i_leak * (T_REF - cycle))
-    return np.array(q)
+                held=list(zip(th_s, h_s)), raw=raw)
 
 
 def _filter_inst(run, node, vinit, junction="fz", hold="0", ic=True):
@@ -689,96 +651,10 @@ def _filter_inst(run, node, vinit, junction="fz", hold="0", ic=True):
     return line + (f"\n.ic v({node})={vinit:.6f} v({zn})={vinit:.6f}\n" if ic else "\n")
 
 
-def _code_bits(code, pw="pw"):
-    return bits(code, [f"{pw}0", f"{pw}1", f"{pw}2"])
-
-
-def detector_whole(run, band, vctl, pre, tag="det_whole"):
-    """Step 2: the reference code's charge against phase."""
-    rises = _place(pre, DET_PHASES, DP_START, DET_CYCLE)
-    tstop = _ts(rises[-1] + DET_CYCLE)
-    body = REF_DRIVER + TAPLOAD + f"""
-Vdd vdd 0 {{vdd}}
-Vc vctl 0 {vctl:.6f}
-{_ring_with_loads(run, band, 'vctl', with_bias=True)}
-{bias_inst(run)}
-{inst(run, 's', 'sampler', _samp_conn())}
-{inst(run, 'p', 'pulser', _pulser_conn())}
-{_code_bits(DET_CODE)}
-{inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', 'pul'))}
-Vq gout vf 0
-{_filter_inst(run, 'vf', vctl)}
-{_r2_load(run)}
-{R2_IC}{PUL_IC}{ref_source(rises, DET_CYCLE / 2, tstop)}
-Bd d1 0 V=v(p1)-v(n1)
-{ring_ic()}
-.options {OPTIONS}
-.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(d1) v(ref) v(pul) i(Vq)
-"""
-    raw = run.ngspice(run.deck(tag, body), tstop)
-    cross = run.edges(raw, "d1", 0.0, "rise")
-    tr = run.edges(raw, "ref", run.vdd / 2, "rise")
-    tp = run.edges(raw, "pul", run.vdd / 2, "rise")
-    if len(tr) != len(DET_PHASES) or len(tp) != len(tr):
-        raise BenchError(f"whole detector: {len(tr)} reference edges and {len(tp)} pulses for "
-                         f"{len(DET_PHASES)} cycles")
-    th = _phases(cross, tr)
-    q = _charges(run, raw, "i(vq)", tr, DET_CYCLE, pre["i_leak"])
-    pul_start = float(np.mean(np.array(tp) - np.array(tr)))
-    return th, q, pul_start
-
-
-def detector_scale(run, pre):
-    """Step 3: for each code, the charge at sp - sn = +DV and -DV; returns {code: (q_plus, q_minus)}."""
-    cm = pre["cm"]
-    rises = [0.6e-9 + k * SC_CYCLE for k in range(16)]
-    tstop = _ts(rises[-1] + SC_CYCLE)
-    # codes and inputs change in the middle of each cycle's low half
-    sw = [r + 0.75 * SC_CYCLE for r in rises]
-    pw_pwl = {i: [] for i in range(3)}
-    dv_pwl = []
-    for k in range(16):
-        code, sgn = k // 2, (1 if k % 2 == 0 else -1)
-        t = 0.0 if k == 0 else sw[k - 1]
-        for i in range(3):
-            lvl = "{vdd}" if (code >> i) & 1 else "0"
-            pw_pwl[i] += [f"{t + (EDGE if k else 0):.15e} {lvl}", f"{sw[k]:.15e} {lvl}"]
-        dv_pwl += [f"{t + (EDGE if k else 0):.15e} {sgn * SC_DV / 2:.6f}", f"{sw[k]:.15e} {sgn * SC_DV / 2:.6f}"]
-    vf0 = pre["vctl"]
-    body = REF_DRIVER + TAPLOAD + f"""
-Vdd vdd 0 {{vdd}}
-{bias_inst(run)}
-{inst(run, 'p', 'pulser', _pulser_conn())}
-""" + "".join(f"Vpw{i} pw{i} 0 PWL({' '.join(pw_pwl[i])})\n" for i in range(3)) + f"""
-Vdv dv 0 PWL({' '.join(dv_pwl)})
-Bsp sp 0 V={cm:.6f}+v(dv)
-Bsn sn 0 V={cm:.6f}-v(dv)
-{inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', 'pul'))}
-Vq gout vf 0
-{_filter_inst(run, 'vf', vf0)}
-{_r2_load(run)}
-{R2_IC}{PUL_IC}{ref_source(rises, SC_CYCLE / 2, tstop)}
-.options {OPTIONS}
-.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(ref) v(pul) i(Vq)
-"""
-    raw = run.ngspice(run.deck("det_scale", body), tstop)
-    tr = run.edges(raw, "ref", run.vdd / 2, "rise")
-    tp = run.edges(raw, "pul", run.vdd / 2, "rise")
-    if len(tr) != 16 or len(tp) != 16:
-        raise BenchError(f"code-scale run: {len(tr)} reference edges and {len(tp)} pulses for 16 cycles")
-    tf = run.edges(raw, "pul", run.vdd / 2, "fall")
-    if len(tf) != 16:
-        raise BenchError(f"code-scale run: {len(tf)} pulse ends for 16 cycles")
-    width = [float(np.mean([tf[2 * c] - tp[2 * c], tf[2 * c + 1] - tp[2 * c + 1]])) for c in range(8)]
-    q = _charges(run, raw, "i(vq)", tr, SC_CYCLE, pre["i_leak"])
-    return {c: (q[2 * c], q[2 * c + 1]) for c in range(8)}, width
-
-
-def _falling_zero(th, q):
-    """Phase (0..2 pi) where q falls through zero, by interpolation between the bracketing points nearest
-    each other; also the slope there."""
+def falling_zero(th, q):
+    """(phase, bracket, slope): where q falls through zero against phase th (0..2 pi, periodic), by linear
+    interpolation between the bracketing points nearest each other, and the slope of that segment."""
+    th, q = np.asarray(th, float), np.asarray(q, float)
     o = np.argsort(th)
     t, y = th[o], q[o]
     best = None
@@ -790,88 +666,234 @@ def _falling_zero(th, q):
             if best is None or tj - ti < best[1]:
                 best = (z % (2 * math.pi), tj - ti, (y[j] - y[i]) / (tj - ti))
     if best is None:
-        raise BenchError("whole detector: the charge has no falling zero against phase")
+        raise BenchError("detector: the charge has no falling zero against phase")
     return best
 
 
-def detector_table(run, table, lo, hi, out, i_off):
-    """detector.csv and the detector's rows of blocks.csv; i_off = (vctl, current) of the gm cell off."""
-    band, vctl, f0 = choose_point(run, table, lo, hi)
-    pre = detector_prerun(run, band, vctl, f0)
-    pre["vctl"] = vctl
-    pre["i_leak"] = float(np.interp(vctl, i_off[0], i_off[1]))
-    sc, width = detector_scale(run, pre)
-    g_ref = sc[DET_CODE][0] - sc[DET_CODE][1]
-    o_ref = 0.5 * (sc[DET_CODE][0] + sc[DET_CODE][1])
-    if g_ref <= 0:
-        raise BenchError("code-scale run: the reference code's charge does not rise with sp - sn")
-    # the gm cell's input offset moves the lock point off the held zero, within the held swing
-    hv = [h[1] for h in pre["held"]]
-    v_off = float(np.clip(-o_ref / (g_ref / (2 * SC_DV)), 0.9 * min(hv), 0.9 * max(hv)))
-    est = _held_crossing(pre["held"], v_off)
-    pre["theta0_held"] = pre["theta0"]
-    if est is not None:
-        pre["theta0"] = est
-    th, q, pul_start = detector_whole(run, band, vctl, pre)
-    z, _, _ = _falling_zero(th, q)
-    ph = (th - z + math.pi) % (2 * math.pi) - math.pi
-    o = np.argsort(ph)
-    ph, q = ph[o], q[o]
-    neg, pos = ph[ph < 0], ph[ph > 0]
-    if len(neg) == 0 or len(pos) == 0:
-        raise BenchError("whole detector: no phase on one side of the lock point")
-    # K_d from the two points nearest the lock point on either side
-    i_m, i_p = np.where(ph == neg.max())[0][0], np.where(ph == pos.min())[0][0]
-    kd_ref = (q[i_p] - q[i_m]) / (ph[i_p] - ph[i_m])
-    if kd_ref >= 0:
-        raise BenchError("whole detector: the charge rises with phase at the lock point (sign)")
-    rows, rows2, extra = [], [], {}
-    # the second point: the same band, DET_V2 of the window from the first towards its far side
-    v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
+def wrap(x):
+    """A phase in -pi..pi."""
+    return (np.asarray(x, float) + math.pi) % (2 * math.pi) - math.pi
+
+
+def band_vctl(table, band, target, vdd):
+    """vctl where band's ring-table curve reaches target, by interpolation on its rising part; the band
+    must reach it inside 0..vdd."""
     pts = sorted(table[band])
-    f2 = float(np.interp(v2, [p[0] for p in pts], [p[1] for p in pts]))
-    # its own pre-run places its phases: placed about the first curve's estimate instead, its points near
-    # zero moved by up to 0.045 rad and its chord slope over +-0.05 rad by 6 % (ff)
+    v = np.array([p[0] for p in pts])
+    f = np.array([p[1] for p in pts])
+    run_ = f > 0
+    v, f = v[run_], f[run_]
+    if len(f) < 2 or not np.all(np.diff(f) > 0):
+        raise BenchError(f"ring band {band}: the frequency does not rise with vctl where the ring runs")
+    if not f[0] <= target <= f[-1]:
+        raise BenchError(f"ring band {band} runs {f[0] / 1e9:.4f}..{f[-1] / 1e9:.4f} GHz over "
+                         f"{v[0]:.3f}..{v[-1]:.3f} V: it does not reach {target / 1e9:.4f} GHz")
+    vv = float(np.interp(target, f, v))
+    if not 0.0 <= vv <= vdd:
+        raise BenchError(f"ring band {band}: N f_ref at vctl {vv:.3f} V, outside 0..vdd")
+    return vv
+
+
+def loop_point(run, table, lo, hi, search_rows, log=None):
+    """The band and code the loop runs at this corner's N (loop.N_OF_CORNER): the model's own search
+    (`blumodel --search N`) on the ring table and search_rows (vmid, filter, hold switch, f_ref), with the
+    divider's timing from the divider deck at the band the table gives for N f_ref nearest the window's
+    middle (run again at the search's band when that differs). Returns (n, band, pw, vctl, pre, divider
+    measurement) with pre the pre-run at that band and vctl."""
+    import loop
+    n = loop.N_OF_CORNER[run.corner]
+    target = n * F_REF
+    band0, v0, _ = choose_point(run, table, lo, hi, target=target)
+    v0 = band_vctl(table, band0, target, run.vdd)
+    pre = detector_prerun(run, band0, v0, target)
+    dm = divider_measure(run, band0, v0, pre)
+    div = divider_from(dm, pre, pre["theta0"])
+    stables = run.path("det_search_tables")
+    os.makedirs(stables, exist_ok=True)
+    with open(os.path.join(stables, "ring.csv"), "w") as f:
+        f.write("band,vctl_v,freq_hz\n")
+        for b in range(BANDS):
+            for v, fr in table[b]:
+                f.write(f"{b},{v:.6f},{fr:.6e}\n")
+    rows = dict(search_rows)
+    rows.update({k: div[k] for k in ("div_first_edges", "div_first_extra_s", "div_delay_s")})
+    write_blocks(stables, rows)
+    rc, figs = loop.model_search(stables, n)
+    if rc != 0 or any(k not in figs for k in ("search_band", "search_pw", "search_cal_fail")):
+        raise BenchError(f"blumodel --search {n} on the full ring table exited {rc}: {figs}")
+    if figs["search_cal_fail"] != 0:
+        raise BenchError(f"blumodel --search {n} set the calibration-failure flag ({figs})")
+    band, pw = int(figs["search_band"]), int(figs["search_pw"])
+    if log:
+        log(f"loop point: N = {n}, search band {band} pw {pw} (divider timing from band {band0})")
+    if band != band0:
+        vctl = band_vctl(table, band, target, run.vdd)
+        pre = detector_prerun(run, band, vctl, target)
+        dm = divider_measure(run, band, vctl, pre)
+    else:
+        vctl = v0
+    if not lo <= vctl <= hi and log:
+        log(f"loop point: band {band} reaches N f_ref at {vctl:.4f} V, outside the control window "
+            f"{lo:.3f}..{hi:.3f} V")
+    return n, band, pw, vctl, pre, dm
+
+
+def tap_replay(run, pre):
+    """The replay parameters of the pre-run's taps p1, n1 (settled part) and the ring's period there."""
+    import det_curve
+    c = pre["cross"]
+    c = c[c > RING_SETTLED]
+    T, _ = np.polyfit(np.arange(len(c)), c, 1)
+    arr = np.array([[float(x) for x in l.split()] for l in run.blumeas("table", pre["raw"], "p1", "n1")[1]])
+    sel = arr[:, 0] > RING_SETTLED
+    fp = det_curve.fit_taps(arr[sel, 0], arr[sel, 1], 1.0 / T)
+    fn = det_curve.fit_taps(arr[sel, 0], arr[sel, 2], 1.0 / T)
+    swing = float(np.ptp(arr[sel, 1]))
+    if max(fp[3], fn[3]) > FIT_TOL * swing:
+        raise BenchError(f"replay fit: residual {max(fp[3], fn[3]) * 1e3:.2f} mV rms against a "
+                         f"{swing * 1e3:.0f} mV swing")
+    return det_curve.replay_params(fp, fn, 1.0 / T), T, det_curve.rising_zero(fp, fn, 1.0 / T), \
+        max(fp[3], fn[3]), swing
+
+
+def _replayed(run, work, tag, band, vctl, pre, rep, phases, codes, theta0, i_leak, log):
+    """det_curve.sp with the taps replayed: (phase 0..2 pi, charge of a 4 ns cycle, pulse start, width)
+    for each (phase about theta0, code); the phase is the replayed ring's, exact, with the deck's own
+    crossings checked against it."""
+    import det_curve
+    params, T, tz, _, _ = rep
+    rises = det_curve.place(tz, T, theta0, pre["drv"], phases, det_curve.T0_REPLAY)
+    tstop = _ts(rises[-1] + det_curve.CYCLE)
+    p = det_curve.base_params(0, vctl, band, len(rises), tstop, REPLAY_STEP, T, params)
+    out, points, cpu = det_curve.run_points(run, work, tag, p, rises, codes, pre["drv"], T, log)
+    res = []
+    for r, (ph_deck, q, ps, w) in zip(rises, out):
+        tr = r + EDGE / 2 + pre["drv"]
+        ph = 2 * math.pi * (((tr - tz) / T) % 1.0)
+        if abs(wrap(ph - ph_deck)) > 0.03:
+            raise BenchError(f"{tag}: the deck's ring phase {ph_deck:.4f} rad against the replay's {ph:.4f}")
+        res.append((ph, q + i_leak * (T_REF - det_curve.CYCLE), ps, w))
+    return res, points, cpu
+
+
+def _grid(phases, ncode=8):
+    """Every code at each phase, phases rising, codes inner: no phase falls between cycles."""
+    ph = sorted(phases)
+    return [p for p in ph for _ in range(ncode)], [c for _ in ph for c in range(ncode)]
+
+
+def detector_curves(run, work, tag, band, vctl, pre, pw_loop, i_leak, phases, log):
+    """One vctl: the replay, the charge's zero at the loop's code, then every code at each phase about it.
+    Returns dict(rep, zero_est, rows [(code, phase 0..2 pi, q, start, width)], points, cpu)."""
+    rep = tap_replay(run, pre)
+    zr, p1, c1 = _replayed(run, work, tag + "_zero", band, vctl, pre, rep, ZERO_PHASES,
+                           [pw_loop] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
+    z_est = falling_zero([r[0] for r in zr], [r[1] for r in zr])[0]
+    ph, codes = _grid(phases)
+    res, p2, c2 = _replayed(run, work, tag, band, vctl, pre, rep, ph, codes, z_est, i_leak, log)
+    rows = [(c,) + r for c, r in zip(codes, res)]
+    return dict(rep=rep, zero_est=z_est, rows=rows, points=p1 + p2, cpu=c1 + c2)
+
+
+def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
+    """det_curve.sp with the ring running at the loop's code and CHECK_PHASES: each charge against the
+    replayed curve of that code at the same measured phase. Returns (worst share of the curve's charge
+    at +-0.45 rad, points, cpu, lines)."""
+    import det_curve
+    c = pre["cross"]
+    c = c[c > RING_SETTLED]
+    T, a = np.polyfit(np.arange(len(c)), c, 1)
+    ph = sorted(CHECK_PHASES)
+    rises = det_curve.place(a, T, z_est, pre["drv"], ph, DP_START)
+    tstop = _ts(rises[-1] + det_curve.CYCLE)
+    p = det_curve.base_params(1, vctl, band, len(rises), tstop, float(MAXSTEP_MIXED[:-1]) * 1e-12, T)
+    out, points, cpu = det_curve.run_points(run, work, "check_live", p, rises, [pw] * len(ph), pre["drv"], T,
+                                            log)
+    live = [(ph_, q + i_leak * (T_REF - det_curve.CYCLE)) for ph_, q, _, _ in out]
+    worst, lines = check_compare(live, [(r[1], r[2]) for r in rows if r[0] == pw], z_est)
+    return worst, points, cpu, lines
+
+
+def check_compare(live, curve, z_est):
+    """The check's worst difference: each (phase, charge) of the running ring against the replayed curve
+    [(phase, charge)] interpolated (periodic) at the same phase, as a share of the curve's larger charge
+    at z_est +- 0.45 rad. Returns (worst, lines)."""
+    cur = sorted(curve)
+    x = np.array([c[0] for c in cur])
+    y = np.array([c[1] for c in cur])
+    if len(x) < 4 or len(live) < 2:
+        raise BenchError(f"detector check: {len(live)} running-ring points against {len(x)} replayed")
+    scale = max(abs(float(np.interp((z_est + s) % (2 * math.pi), x, y, period=2 * math.pi))) for s in (-0.45, 0.45))
+    if not scale > 0:
+        raise BenchError("detector check: the replayed curve has no charge at +-0.45 rad")
+    worst, lines = 0.0, []
+    for phase, qq in live:
+        qr = float(np.interp(phase, x, y, period=2 * math.pi))
+        e = (qq - qr) / scale
+        worst = max(worst, abs(e))
+        lines.append(f"check: phase {float(wrap(phase - z_est)):+.4f} rad: ring {qq * 1e18:8.2f} aC, replay "
+                     f"{qr * 1e18:8.2f} aC ({100 * e:+.2f} % of {scale * 1e18:.1f} aC)")
+    return worst, lines
+
+
+def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
+    """detector.csv, detector2.csv and the detector's rows of blocks.csv; i_off = (vctl, current) of the gm
+    cell off. Returns (rows, pre, divider measurement at the detector's band and vctl)."""
+    import det_curve
+    say = log or (lambda m: None)
+    n, band, pw, vctl, pre, dm = loop_point(run, table, lo, hi, search_rows, log)
+    f0 = n * F_REF
+    work = det_curve.workdir(run)
+    leak = float(np.interp(vctl, i_off[0], i_off[1]))
+    d1 = detector_curves(run, work, "curve1", band, vctl, pre, pw, leak, DET_PHASES, log)
+    th_l = [r[1] for r in d1["rows"] if r[0] == pw]
+    q_l = [r[2] for r in d1["rows"] if r[0] == pw]
+    z, bracket, _ = falling_zero(th_l, q_l)
+    worst, pc, cc, lines = detector_check(run, work, band, vctl, pre, pw, d1["zero_est"], leak, d1["rows"], log)
+    for line in lines:
+        say(line)
+    say(f"check: worst {100 * worst:.2f} % (bound {100 * CHECK_TOL:.0f} %)")
+    if worst > CHECK_TOL:
+        raise BenchError(f"detector: the replayed curve misses the running ring's by {100 * worst:.2f} % "
+                         f"(bound {100 * CHECK_TOL:.0f} %)")
+    # the second vctl: the same band DET_V2 of the window towards its far side
+    v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
+    f2 = float(np.interp(v2, [p[0] for p in sorted(table[band])], [p[1] for p in sorted(table[band])]))
     pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre")
-    pre2.update(vctl=v2, i_leak=float(np.interp(v2, i_off[0], i_off[1])))
-    est2 = _held_crossing(pre2["held"], float(np.clip(v_off, 0.9 * min(h[1] for h in pre2["held"]),
-                                                      0.9 * max(h[1] for h in pre2["held"]))))
-    if est2 is not None:
-        pre2["theta0"] = est2
-    th2, q2, _ = detector_whole(run, band, v2, pre2, tag="det2_whole")
-    z2, _, _ = _falling_zero(th2, q2)
-    ph2 = (th2 - z2 + math.pi) % (2 * math.pi) - math.pi
-    o2 = np.argsort(ph2)
-    ph2, q2 = ph2[o2], q2[o2]
-    for c in range(8):
-        g = sc[c][0] - sc[c][1]
-        s = g / g_ref
-        off = 0.5 * (sc[c][0] + sc[c][1]) - s * o_ref
-        if s <= 0:
-            raise BenchError(f"code-scale run: code {c} has no gain")
-        qc = q if c == DET_CODE else s * q + off
-        rows += [(c, p, x) for p, x in zip(ph, qc)]
-        qc2 = q2 if c == DET_CODE else s * q2 + off
-        rows2 += [(c, p, x) for p, x in zip(ph2, qc2)]
-        extra[f"kd_c_per_rad_pw{c}"] = kd_ref * s
-        extra[f"det_scale_pw{c}"] = s
-        extra[f"det_offset_c_pw{c}"] = off
-        extra[f"pul_width_s_pw{c}"] = width[c]
-    # the unit delay: the pulse is (2 + pw) unit delays; least squares over the eight measured widths
-    k = np.arange(8) + 2.0
-    extra["t_inv_s"] = float(np.dot(width, k) / np.dot(k, k))
-    for name, rr in (("detector.csv", rows), ("detector2.csv", rows2)):
+    leak2 = float(np.interp(v2, i_off[0], i_off[1]))
+    d2 = detector_curves(run, work, "curve2", band, v2, pre2, pw, leak2, DET2_PHASES, log)
+    z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == pw], [r[2] for r in d2["rows"] if r[0] == pw])[0]
+    extra = {}
+    for name, d in (("detector.csv", d1), ("detector2.csv", d2)):
         with open(os.path.join(out, name), "w") as f:
             f.write("pw,phase_rad,charge_c\n")
-            for c, p, x in rr:
-                f.write(f"{c},{p:.6f},{x:.6e}\n")
-    extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_ref_code=DET_CODE,
-                 lock_phase_rad=z, lock_phase_est_rad=pre["theta0"], lock_phase_held_rad=pre["theta0_held"],
-                 det_gm_offset_v=v_off, det_kd_bracket_rad=float(ph[i_p] - ph[i_m]),
-                 det_leak_a=pre["i_leak"], det2_vctl_v=v2, det2_f_hz=f2, lock_phase2_rad=z2,
-                 pul_start_s=pul_start, det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"])
-    return extra, pre
-
+            for c in range(8):
+                pts = sorted((float(wrap(r[1] - z)), r[2]) for r in d["rows"] if r[0] == c)
+                for p, x in pts:
+                    f.write(f"{c},{p:.6f},{x:.6e}\n")
+    for c in range(8):
+        th = [r[1] for r in d1["rows"] if r[0] == c]
+        q = [r[2] for r in d1["rows"] if r[0] == c]
+        zc, br, kd = falling_zero(th, q)
+        if kd >= 0:
+            raise BenchError(f"detector: code {c}'s charge rises with phase at its zero")
+        extra[f"kd_c_per_rad_pw{c}"] = kd
+        extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z))
+        extra[f"pul_width_s_pw{c}"] = float(np.mean([r[4] for r in d1["rows"] if r[0] == c]))
+    width = np.array([extra[f"pul_width_s_pw{c}"] for c in range(8)])
+    k = np.arange(8) + 2.0
+    extra["t_inv_s"] = float(np.dot(width, k) / np.dot(k, k))
+    pts = d1["points"] + d2["points"] + pc
+    extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_n=n, det_ref_code=pw,
+                 lock_phase_rad=z, lock_phase_est_rad=d1["zero_est"], lock_phase_held_rad=pre["theta0"],
+                 det_kd_bracket_rad=bracket, det_leak_a=leak, det2_vctl_v=v2, det2_f_hz=f2,
+                 lock_phase2_rad=z2, pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == pw])),
+                 det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"], det_check_pct=100 * worst,
+                 det_replay_fit_v=d1["rep"][3], det_points=pts)
+    say(f"detector: band {band} pw {pw} vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad, K_d "
+        f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad; det_curve decks {pts} points, "
+        f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")
+    return extra, pre, dm
 
 # -------------------------------------------------------------------------------------------- divider
 # The ring at the detector's band and vctl with the divider on p2/n2 (its own input inverters are those
@@ -883,7 +905,8 @@ def detector_table(run, table, lo, hi, out, i_off):
 # div_delay_s is the same time for the next rise, which must come 2N edges later. div_out carries a pfd
 # input and 1 fF for blu_ctrl's div_clk input, as r2 does in r2_delay (rdiv2 holds the same 1 fF), so
 # that the two delays differ only by the paths that drive them (review H10).
-def divider_figures(run, band, vctl, pre, lock_phase):
+def divider_measure(run, band, vctl, pre):
+    """The divider deck at band and vctl (pre: that point's pre-run): dict(n, T, raw, c1, t_fall, rises)."""
     f0 = 1.0 / pre["T"]
     n = min(max(round(f0 / F_REF), 16), 20)
     c = pre["cross"]
@@ -896,6 +919,12 @@ def divider_figures(run, band, vctl, pre, lock_phase):
         raw, c1, t_fall, rises = _divider_run(run, band, vctl, n, t_rel, _ts(t_rel + (2 * n + extra) * T))
         if len(rises) >= 2:
             break
+    return dict(n=n, T=T, c1=c1, t_fall=t_fall, rises=rises, band=band, vctl=vctl)
+
+
+def divider_from(dm, pre, lock_phase):
+    """The divider's figures from its deck, the ring's edges taken at lock_phase."""
+    n, T, c1, t_fall, rises = dm["n"], dm["T"], dm["c1"], dm["t_fall"], dm["rises"]
     # the model's ring edges: the instants the ring passes its lock phase
     cross = c1[:-1] + lock_phase / (2 * math.pi) * np.diff(c1)
     if len(t_fall) != 1 or len(rises) < 2:
@@ -913,6 +942,10 @@ def divider_figures(run, band, vctl, pre, lock_phase):
     first = int(np.sum((cross > t0) & (cross <= e1)))
     return dict(div_n=n, div_first_edges=first, div_first_extra_s=rises[0] - e1, div_delay_s=rises[1] - e2,
                 div_release_phase_rad=2 * math.pi * ((t0 - last_edge(t0)[1]) / T))
+
+
+def divider_figures(run, band, vctl, pre, lock_phase):
+    return divider_from(divider_measure(run, band, vctl, pre), pre, lock_phase)
 
 
 DIV_EXTRA = (33, 44)   # ring periods beyond 2N in the divider deck: 29 to the first rise, then a margin
@@ -1031,9 +1064,12 @@ def all_tables(run, out, log=None):
     lap("pump_window")
     rtab, ring_rows = ring_table(run, lo, hi, out)
     lap("ring")
-    det, pre = detector_table(run, rtab, lo, hi, out, i_off)
+    rz, cz, cp, _ = filter_values(run)
+    search_rows = {"corner": run.corner, "f_ref_hz": F_REF, "vmid_v": vmid, "rz_ohm": rz, "cz_f": cz, "cp_f": cp,
+                   "hold_ohm": hold_ohm, "vctl_lo_v": lo, "vctl_hi_v": hi}
+    det, pre, dm = detector_table(run, rtab, lo, hi, out, i_off, search_rows, log)
     lap("detector")
-    div = divider_figures(run, det["det_band"], det["det_vctl_v"], pre, det["lock_phase_rad"])
+    div = divider_from(dm, pre, det["lock_phase_rad"])
     lap("divider")
     dz = deadzones(run, log)
     lap("deadzone")
