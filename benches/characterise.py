@@ -465,13 +465,20 @@ RING_SETTLED = 2.0e-9          # the reworked ring runs fast for up to 1.6 ns af
 DP_START = RING_SETTLED + 0.2e-9
 # The charge bends over between 0.15 and 0.6 rad, where a 10 ps step lands (0.25-0.31 rad at 4-5 GHz):
 # points there, or the model interpolates a chord 13 % under the curve (tt, 0.27 rad). It peaks near
-# 1.5 rad and crosses zero again at pi.
-DET_PHASES = [-math.pi, -1.6, -0.8, -0.45, -0.27, -0.15, -0.05, 0.0, 0.05, 0.15, 0.27, 0.45, 0.8, 1.6]
-DET2_PHASES = [-1.4, -0.6, -0.3, -0.1, 0.0, 0.1, 0.3, 0.6, 1.4]
+# 1.5 rad and crosses zero again at pi. The loop's code is measured densest; every other code (which the
+# trim picks at another N or band offset, and model/trimgen scores for every offset) on a sparser grid;
+# the second vctl sparser again. Phases about the loop's code's zero.
+DET_PHASES = {"loop": [-math.pi, -1.6, -0.8, -0.45, -0.27, -0.12, -0.04, 0.04, 0.12, 0.27, 0.45, 0.8, 1.6],
+              "code": [-math.pi, -1.5, -0.5, -0.2, -0.06, 0.06, 0.2, 0.5, 1.5]}
+DET2_PHASES = {"loop": [-1.5, -0.5, -0.2, -0.06, 0.06, 0.2, 0.5, 1.5],
+               "code": [-1.5, -0.45, -0.12, 0.12, 0.45, 1.5]}
+DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for the replay only
 ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, loop's code
 CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, loop's code
 CHECK_TOL = 0.05
-REPLAY_STEP = 5e-12            # replayed decks' largest step (the ring's own decks keep 2 ps)
+# The replayed decks keep the ring decks' 2 ps step: at 5 ps one curve's chord slope over +-0.04 rad came
+# 10 % steeper than at 2 ps (tt, band 11), though no ring runs.
+REPLAY_STEP = 2e-12
 FIT_TOL = 0.01                 # the replay's fit residual (rms) against the taps' swing
 # The charge also depends on vctl (the ring's current sets the sampled swing, vctl the gm cell's output):
 # at tt a curve at 0.28 V gave a 10 ps step 22 % less charge than the loop draws at 0.38 V (N = 20). So the
@@ -577,11 +584,11 @@ def _ring_with_loads(run, band, vctl, load_p1n1=False, load_p2n2=True, with_bias
             "".join(f"Xl_{n} vdd 0 {n} ly_{n} tapload\n" for n in taps))
 
 
-def detector_prerun(run, band, vctl, f0, tag="det_pre"):
+def detector_prerun(run, band, vctl, f0, tag="det_pre", walk=DP_WALK):
     """Step 1; returns dict(cross, theta0_est, cm, drv) where drv is the reference driver's delay."""
     T = 1.0 / f0
     m = round(DP_CYCLE / T)
-    rises = [DP_START + k * (m * T + T / DP_WALK) for k in range(DP_WALK)]
+    rises = [DP_START + k * (m * T + T / walk) for k in range(walk)]
     tstop = _ts(rises[-1] + DP_CYCLE)
     body = REF_DRIVER + TAPLOAD + f"""
 Vdd vdd 0 {{vdd}}
@@ -606,7 +613,7 @@ Bc cs 0 V=0.5*(v(sp)+v(sn))
     cross = run.edges(raw, "d1", 0.0, "rise")
     tr = run.edges(raw, "ref", run.vdd / 2, "rise")
     ts = run.edges(raw, "rs", run.vdd / 2, "rise")
-    if len(tr) != DP_WALK or len(ts) != DP_WALK or len(cross) < 20:
+    if len(tr) != walk or len(ts) != walk or len(cross) < 20:
         raise BenchError("detector pre-run: reference or ring edges missing")
     p = np.diff(np.array(cross)[np.array(cross) > RING_SETTLED])
     if len(p) < 10 or np.max(np.abs(p - np.median(p))) > 0.01 * np.median(p):
@@ -776,23 +783,28 @@ def _replayed(run, work, tag, band, vctl, pre, rep, phases, codes, theta0, i_lea
     return res, points, cpu
 
 
-def _grid(phases, ncode=8):
-    """Every code at each phase, phases rising, codes inner: no phase falls between cycles."""
-    ph = sorted(phases)
-    return [p for p in ph for _ in range(ncode)], [c for _ in ph for c in range(ncode)]
+def _grid(phases, pw_loop, ncode=8):
+    """The loop's code at phases["loop"], every other code at phases["code"]; phases rising, codes inner,
+    so no phase falls between cycles."""
+    pts = sorted({(p, c) for p in phases["loop"] for c in [pw_loop]} |
+                 {(p, c) for p in phases["code"] for c in range(ncode) if c != pw_loop})
+    return [p for p, _ in pts], [c for _, c in pts]
 
 
-def detector_curves(run, work, tag, band, vctl, pre, pw_loop, i_leak, phases, log):
-    """One vctl: the replay, the charge's zero at the loop's code, then every code at each phase about it.
-    Returns dict(rep, zero_est, rows [(code, phase 0..2 pi, q, start, width)], points, cpu)."""
+def detector_curves(run, work, tag, band, vctl, pre, pw_loop, i_leak, phases, log, zero=None):
+    """One vctl: the replay, the charge's zero at the loop's code (from its own run about the held zero, or
+    zero where given), then the codes at their phases about it. Returns dict(rep, zero_est, rows [(code,
+    phase 0..2 pi, q, start, width)], points, cpu)."""
     rep = tap_replay(run, pre)
-    zr, p1, c1 = _replayed(run, work, tag + "_zero", band, vctl, pre, rep, ZERO_PHASES,
-                           [pw_loop] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
-    z_est = falling_zero([r[0] for r in zr], [r[1] for r in zr])[0]
-    ph, codes = _grid(phases)
-    res, p2, c2 = _replayed(run, work, tag, band, vctl, pre, rep, ph, codes, z_est, i_leak, log)
+    p1 = c1 = 0
+    if zero is None:
+        zr, p1, c1 = _replayed(run, work, tag + "_zero", band, vctl, pre, rep, ZERO_PHASES,
+                               [pw_loop] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
+        zero = falling_zero([r[0] for r in zr], [r[1] for r in zr])[0]
+    ph, codes = _grid(phases, pw_loop)
+    res, p2, c2 = _replayed(run, work, tag, band, vctl, pre, rep, ph, codes, zero, i_leak, log)
     rows = [(c,) + r for c, r in zip(codes, res)]
-    return dict(rep=rep, zero_est=z_est, rows=rows, points=p1 + p2, cpu=c1 + c2)
+    return dict(rep=rep, zero_est=zero, rows=rows, points=p1 + p2, cpu=c1 + c2)
 
 
 def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
@@ -859,16 +871,19 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     # the second vctl: the same band DET_V2 of the window towards its far side
     v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
     f2 = float(np.interp(v2, [p[0] for p in sorted(table[band])], [p[1] for p in sorted(table[band])]))
-    pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre")
+    pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre", walk=DP_WALK2)
     leak2 = float(np.interp(v2, i_off[0], i_off[1]))
-    d2 = detector_curves(run, work, "curve2", band, v2, pre2, pw, leak2, DET2_PHASES, log)
+    # placed about the first vctl's zero moved by the held zeros' difference (0.05 rad apart at tt)
+    z2_est = (z + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
+    d2 = detector_curves(run, work, "curve2", band, v2, pre2, pw, leak2, DET2_PHASES, log, zero=z2_est)
     z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == pw], [r[2] for r in d2["rows"] if r[0] == pw])[0]
     extra = {}
-    for name, d in (("detector.csv", d1), ("detector2.csv", d2)):
+    # each table's phase 0 is its own loop-code zero, as before (lock_phase_rad, lock_phase2_rad)
+    for name, d, zz in (("detector.csv", d1, z), ("detector2.csv", d2, z2)):
         with open(os.path.join(out, name), "w") as f:
             f.write("pw,phase_rad,charge_c\n")
             for c in range(8):
-                pts = sorted((float(wrap(r[1] - z)), r[2]) for r in d["rows"] if r[0] == c)
+                pts = sorted((float(wrap(r[1] - zz)), r[2]) for r in d["rows"] if r[0] == c)
                 for p, x in pts:
                     f.write(f"{c},{p:.6f},{x:.6e}\n")
     for c in range(8):
