@@ -476,6 +476,10 @@ DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for
 ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, loop's code
 CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, loop's code
 CHECK_TOL = 0.05
+# The running ring's zero sat 0.012-0.014 rad after the replay's (tt, ss): the hold edge's kick on the taps
+# is not in the replayed waveform. A phase shift leaves the tables (each from its own zero) unchanged; the
+# lock point takes it, and the check compares the curves from their own zeros.
+CHECK_SHIFT = 0.05
 # The replayed decks keep the ring decks' 2 ps step: at 5 ps one curve's chord slope over +-0.04 rad came
 # 10 % steeper than at 2 ps (tt, band 11), though no ring runs.
 REPLAY_STEP = 2e-12
@@ -658,9 +662,13 @@ def _filter_inst(run, node, vinit, junction="fz", hold="0", ic=True):
     return line + (f"\n.ic v({node})={vinit:.6f} v({zn})={vinit:.6f}\n" if ic else "\n")
 
 
+ZERO_BRACKET = 1.0             # the widest pair of points a falling zero may lie between, rad
+
+
 def falling_zero(th, q):
     """(phase, bracket, slope): where q falls through zero against phase th (0..2 pi, periodic), by linear
-    interpolation between the bracketing points nearest each other, and the slope of that segment."""
+    interpolation between the bracketing points nearest each other, and the slope of that segment. A
+    bracket wider than ZERO_BRACKET (points that do not reach the zero, joined across the wrap) fails."""
     th, q = np.asarray(th, float), np.asarray(q, float)
     o = np.argsort(th)
     t, y = th[o], q[o]
@@ -672,8 +680,9 @@ def falling_zero(th, q):
             z = ti + (tj - ti) * y[i] / (y[i] - y[j])
             if best is None or tj - ti < best[1]:
                 best = (z % (2 * math.pi), tj - ti, (y[j] - y[i]) / (tj - ti))
-    if best is None:
-        raise BenchError("detector: the charge has no falling zero against phase")
+    if best is None or best[1] > ZERO_BRACKET:
+        raise BenchError("detector: the charge has no falling zero against phase between points "
+                         f"{ZERO_BRACKET} rad apart")
     return best
 
 
@@ -808,9 +817,8 @@ def detector_curves(run, work, tag, band, vctl, pre, pw_loop, i_leak, phases, lo
 
 
 def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
-    """det_curve.sp with the ring running at the loop's code and CHECK_PHASES: each charge against the
-    replayed curve of that code at the same measured phase. Returns (worst share of the curve's charge
-    at +-0.45 rad, points, cpu, lines)."""
+    """det_curve.sp with the ring running at the loop's code and CHECK_PHASES, against the replayed curve
+    of that code (check_compare). Returns (worst, shift, points, cpu, lines)."""
     import det_curve
     c = pre["cross"]
     c = c[c > RING_SETTLED]
@@ -822,30 +830,35 @@ def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
     out, points, cpu = det_curve.run_points(run, work, "check_live", p, rises, [pw] * len(ph), pre["drv"], T,
                                             log)
     live = [(ph_, q + i_leak * (T_REF - det_curve.CYCLE)) for ph_, q, _, _ in out]
-    worst, lines = check_compare(live, [(r[1], r[2]) for r in rows if r[0] == pw], z_est)
-    return worst, points, cpu, lines
+    worst, shift, lines = check_compare(live, [(r[1], r[2]) for r in rows if r[0] == pw])
+    return worst, shift, points, cpu, lines
 
 
-def check_compare(live, curve, z_est):
-    """The check's worst difference: each (phase, charge) of the running ring against the replayed curve
-    [(phase, charge)] interpolated (periodic) at the same phase, as a share of the curve's larger charge
-    at z_est +- 0.45 rad. Returns (worst, lines)."""
+def check_compare(live, curve):
+    """The check in the tables' own frame (each curve's phase from its own falling zero): the running
+    ring's points [(phase, charge)] and its zero against the replayed curve [(phase, charge)] and its
+    zero. Returns (worst, shift, lines): shift is the running ring's zero less the replay's (rad), worst
+    the largest difference at the same phase from each zero, as a share of the replayed curve's larger
+    charge at +-0.45 rad from its zero."""
     cur = sorted(curve)
     x = np.array([c[0] for c in cur])
     y = np.array([c[1] for c in cur])
     if len(x) < 4 or len(live) < 2:
         raise BenchError(f"detector check: {len(live)} running-ring points against {len(x)} replayed")
-    scale = max(abs(float(np.interp((z_est + s) % (2 * math.pi), x, y, period=2 * math.pi))) for s in (-0.45, 0.45))
+    z_rep = falling_zero(x, y)[0]
+    z_live = falling_zero([p for p, _ in live], [q for _, q in live])[0]
+    shift = float(wrap(z_live - z_rep))
+    scale = max(abs(float(np.interp((z_rep + s) % (2 * math.pi), x, y, period=2 * math.pi))) for s in (-0.45, 0.45))
     if not scale > 0:
         raise BenchError("detector check: the replayed curve has no charge at +-0.45 rad")
     worst, lines = 0.0, []
-    for phase, qq in live:
-        qr = float(np.interp(phase, x, y, period=2 * math.pi))
+    for phase, qq in sorted(live):
+        qr = float(np.interp((phase - shift) % (2 * math.pi), x, y, period=2 * math.pi))
         e = (qq - qr) / scale
         worst = max(worst, abs(e))
-        lines.append(f"check: phase {float(wrap(phase - z_est)):+.4f} rad: ring {qq * 1e18:8.2f} aC, replay "
-                     f"{qr * 1e18:8.2f} aC ({100 * e:+.2f} % of {scale * 1e18:.1f} aC)")
-    return worst, lines
+        lines.append(f"check: phase {float(wrap(phase - z_live)):+.4f} rad from its zero: ring {qq * 1e18:8.2f} aC, "
+                     f"replay {qr * 1e18:8.2f} aC ({100 * e:+.2f} % of {scale * 1e18:.1f} aC)")
+    return worst, shift, lines
 
 
 def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
@@ -861,25 +874,30 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     th_l = [r[1] for r in d1["rows"] if r[0] == pw]
     q_l = [r[2] for r in d1["rows"] if r[0] == pw]
     z, bracket, _ = falling_zero(th_l, q_l)
-    worst, pc, cc, lines = detector_check(run, work, band, vctl, pre, pw, d1["zero_est"], leak, d1["rows"], log)
+    worst, shift, pc, cc, lines = detector_check(run, work, band, vctl, pre, pw, d1["zero_est"], leak,
+                                                 d1["rows"], log)
     for line in lines:
         say(line)
-    say(f"check: worst {100 * worst:.2f} % (bound {100 * CHECK_TOL:.0f} %)")
-    if worst > CHECK_TOL:
+    say(f"check: worst {100 * worst:.2f} % (bound {100 * CHECK_TOL:.0f} %), the running ring's zero "
+        f"{shift:+.4f} rad from the replay's (bound {CHECK_SHIFT} rad)")
+    if worst > CHECK_TOL or abs(shift) > CHECK_SHIFT:
         raise BenchError(f"detector: the replayed curve misses the running ring's by {100 * worst:.2f} % "
-                         f"(bound {100 * CHECK_TOL:.0f} %)")
+                         f"(bound {100 * CHECK_TOL:.0f} %) or its zero by {shift:+.4f} rad (bound {CHECK_SHIFT})")
+    # the lock point is the running ring's: the replay misses the hold edge's kick on the taps
+    z_rep = z
+    z = (z + shift) % (2 * math.pi)
     # the second vctl: the same band DET_V2 of the window towards its far side
     v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
     f2 = float(np.interp(v2, [p[0] for p in sorted(table[band])], [p[1] for p in sorted(table[band])]))
     pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre", walk=DP_WALK2)
     leak2 = float(np.interp(v2, i_off[0], i_off[1]))
     # placed about the first vctl's zero moved by the held zeros' difference (0.05 rad apart at tt)
-    z2_est = (z + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
+    z2_est = (z_rep + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
     d2 = detector_curves(run, work, "curve2", band, v2, pre2, pw, leak2, DET2_PHASES, log, zero=z2_est)
     z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == pw], [r[2] for r in d2["rows"] if r[0] == pw])[0]
     extra = {}
-    # each table's phase 0 is its own loop-code zero, as before (lock_phase_rad, lock_phase2_rad)
-    for name, d, zz in (("detector.csv", d1, z), ("detector2.csv", d2, z2)):
+    # each table's phase 0 is its own loop-code zero in the replay, as before (lock_phase_rad, lock_phase2_rad)
+    for name, d, zz in (("detector.csv", d1, z_rep), ("detector2.csv", d2, z2)):
         with open(os.path.join(out, name), "w") as f:
             f.write("pw,phase_rad,charge_c\n")
             for c in range(8):
@@ -893,7 +911,7 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
         if kd >= 0:
             raise BenchError(f"detector: code {c}'s charge rises with phase at its zero")
         extra[f"kd_c_per_rad_pw{c}"] = kd
-        extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z))
+        extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z_rep))
         extra[f"pul_width_s_pw{c}"] = float(np.mean([r[4] for r in d1["rows"] if r[0] == c]))
     width = np.array([extra[f"pul_width_s_pw{c}"] for c in range(8)])
     k = np.arange(8) + 2.0
@@ -902,9 +920,10 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_n=n, det_ref_code=pw,
                  lock_phase_rad=z, lock_phase_est_rad=d1["zero_est"], lock_phase_held_rad=pre["theta0"],
                  det_kd_bracket_rad=bracket, det_leak_a=leak, det2_vctl_v=v2, det2_f_hz=f2,
-                 lock_phase2_rad=z2, pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == pw])),
+                 lock_phase2_rad=(z2 + shift) % (2 * math.pi), pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == pw])),
                  det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"], det_check_pct=100 * worst,
-                 det_replay_fit_v=d1["rep"][3], det_points=pts)
+                 det_replay_fit_v=d1["rep"][3], det_points=pts, det_check_shift_rad=shift,
+                 lock_phase_replay_rad=z_rep)
     say(f"detector: band {band} pw {pw} vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad, K_d "
         f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad; det_curve decks {pts} points, "
         f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")

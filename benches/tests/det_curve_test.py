@@ -187,6 +187,11 @@ class Zero(unittest.TestCase):
     def test_rising_only_fails(self):
         with self.assertRaises(BenchError):
             ch.falling_zero([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+        # points short of the zero: only the pair across the wrap brackets it
+        with self.assertRaises(BenchError):
+            ch.falling_zero([0.7, 0.8, 0.9], [3.0, 2.0, 1.0])
+        with self.assertRaises(BenchError):
+            ch.falling_zero([0.9, 1.1], [-1.0, 1.0])
 
     def test_wrap(self):
         self.assertAlmostEqual(float(ch.wrap(3 * math.pi / 2)), -math.pi / 2)
@@ -196,30 +201,47 @@ class Zero(unittest.TestCase):
 
 class Check(unittest.TestCase):
     Z = 1.0
+    S45 = 3e-16 * math.sin(0.45)
 
     def curve(self):
-        th = np.linspace(0, 2 * math.pi, 40, endpoint=False)
-        return [(t, -3e-16 * math.sin(t - self.Z)) for t in th]
+        th = np.linspace(0, 2 * math.pi, 80, endpoint=False)
+        return [(t, self.q(t)) for t in th]
+
+    def q(self, t, shift=0.0):
+        return -3e-16 * math.sin(t - self.Z - shift)
+
+    def test_shift_alone_is_no_error(self):
+        live = [(self.Z + 0.02 + p, self.q(self.Z + 0.02 + p, 0.02)) for p in (-0.3, -0.05, 0.05, 0.3)]
+        w, s, _ = ch.check_compare(live, self.curve())
+        self.assertAlmostEqual(s, 0.02, delta=2e-4)
+        self.assertLess(w, 0.003)
+        live = [(p - 0.04, q) for p, q in live]                    # the other way, twice as far
+        self.assertAlmostEqual(ch.check_compare(live, self.curve())[1], -0.02, delta=2e-4)
 
     def test_worst_share(self):
-        s45 = 3e-16 * math.sin(0.45)
-        live = [(self.Z + 0.2, -3e-16 * math.sin(0.2) + 0.02 * s45),
-                (self.Z - 0.1, -3e-16 * math.sin(-0.1) - 0.03 * s45)]
-        w, lines = ch.check_compare(live, self.curve(), self.Z)
-        self.assertAlmostEqual(w, 0.03, delta=0.003)         # interpolation error under a tenth of it
-        self.assertAlmostEqual(ch.check_compare(live[::-1], self.curve(), self.Z)[0], w)
-        self.assertEqual(len(lines), 2)
-        # twice the error, twice the figure
-        live2 = [(p, q + (q - (-3e-16 * math.sin(p - self.Z)))) for p, q in live]
-        self.assertAlmostEqual(ch.check_compare(live2, self.curve(), self.Z)[0], 2 * w, delta=0.003)
+        pts = [-0.2, -0.05, 0.05, 0.3]
+        err = [0.0, 0.0, 0.0, -0.03]                                # away from the zero: the zero stays
+        live = [(self.Z + p, self.q(self.Z + p) + e * self.S45) for p, e in zip(pts, err)]
+        w, s, lines = ch.check_compare(live, self.curve())
+        self.assertAlmostEqual(w, 0.03, delta=0.002)
+        self.assertAlmostEqual(s, 0.0, delta=2e-4)
+        self.assertAlmostEqual(ch.check_compare(live[::-1], self.curve())[0], w)
+        self.assertEqual(len(lines), 4)
+        live2 = [(p, self.q(p) + 2 * (q - self.q(p))) for p, q in live]
+        self.assertAlmostEqual(ch.check_compare(live2, self.curve())[0], 2 * w, delta=0.003)
+        live3 = [(self.Z + p, self.q(self.Z + p) + e * self.S45) for p, e in zip(pts, [0.02, 0, 0, 0])]
+        self.assertAlmostEqual(ch.check_compare(live3, self.curve())[0], 0.02, delta=0.002)
 
     def test_missing_input_fails(self):
         with self.assertRaises(BenchError):
-            ch.check_compare([], self.curve(), self.Z)
+            ch.check_compare([], self.curve())
         with self.assertRaises(BenchError):
-            ch.check_compare([(1.0, 0.0), (1.1, 0.0)], self.curve()[:3], self.Z)
-        with self.assertRaises(BenchError):
-            ch.check_compare([(1.0, 0.0), (1.1, 0.0)], [(t, 0.0) for t, _ in self.curve()], self.Z)
+            ch.check_compare([(1.0, 1e-16), (1.1, -1e-16)], self.curve()[:3])
+        with self.assertRaises(BenchError):                         # a flat replay
+            ch.check_compare([(0.9, 1e-16), (1.1, -1e-16)], [(t, 1e-18 * math.sin(t - 1)) if abs(t - 1) < 0.1
+                                                             else (t, 0.0) for t, _ in self.curve()])
+        with self.assertRaises(BenchError):                         # no falling zero in the running ring
+            ch.check_compare([(0.9, -1e-16), (1.1, 1e-16)], self.curve())
 
 
 class BandPoint(unittest.TestCase):
