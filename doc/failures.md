@@ -695,3 +695,23 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   the narrow ladder's one passing pulse there (22 ps, upg peaking at 0.44 V) is a passed pulse shorter than
   the flag's gate, so it rightly set nothing. Fix: the narrow chain gets a 38 ps pulse after its ladder for
   the flag checks; the three checks read 1 at tt, ss and ff.
+
+## Detector curves at the loop's band, every code (benches/det_curve.sp)
+
+- **A deck parameter named ring was undefined inside `.if`** ("Undefined parameter [ring]", det_curve.sp,
+  2026-12-21). Cause: ngspice 45 does not define a `.param` that shares its name with a subcircuit (ring);
+  a ten-line deck with and without `.subckt ring` showed it. Fix: the switch between the running and the
+  replayed ring is named live.
+- **The replayed detector at a 5 ps step gave a chord slope over +-0.04 rad 10 % steeper than at 2 ps**
+  (tt, band 11, code 2, six cycles; 8 ps gave 3.5 %, and 1 ps moved it 2.7 % the other way; scratch runs
+  of det_curve.sp on commit 9b478d1, 2026-12-21). Cause: not isolated; the deck's own step control
+  already takes about 1.6 ps on average at a 2 ps limit, so the limit changes the edges, not the count.
+  Fix: the replayed decks keep the ring decks' 2 ps step.
+- **The first check of the replay against the running ring failed at tt: 6.60 % against 5 %**
+  (`python3 benches/model.py --corner tt --tables-only`, commit 1458b70, 2026-12-21; ss passed at 4.33 %).
+  Cause: the running ring's falling zero sits 0.012 rad (tt) and about 0.014 rad (ss) after the replay's,
+  a shift of the whole curve: the hold edge's kick on the taps is not in the replayed waveform, which is
+  fitted over many periods. Compared at the same absolute phase, a shift on a 0.7 fC/rad slope reads as
+  8-11 aC. Fix: the check compares the curves each from its own zero (as the tables hold them), the shift
+  has its own bound (0.05 rad), and lock_phase_rad is the running ring's zero; at tt the check then reads
+  3.67 % and +0.0121 rad.
