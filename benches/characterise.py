@@ -468,10 +468,11 @@ DP_START = RING_SETTLED + 0.2e-9
 # 1.5 rad and crosses zero again at pi. The loop's code is measured densest; every other code (which the
 # trim picks at another N or band offset, and model/trimgen scores for every offset) on a sparser grid;
 # the second vctl sparser again. Phases about the loop's code's zero.
-DET_PHASES = {"loop": [-math.pi, -1.6, -0.8, -0.45, -0.27, -0.12, -0.04, 0.04, 0.12, 0.27, 0.45, 0.8, 1.6],
-              "code": [-math.pi, -1.5, -0.5, -0.2, -0.06, 0.06, 0.2, 0.5, 1.5]}
-DET2_PHASES = {"loop": [-1.5, -0.5, -0.2, -0.06, 0.06, 0.2, 0.5, 1.5],
-               "code": [-1.5, -0.45, -0.12, 0.12, 0.45, 1.5]}
+DET_PHASES = {"loop": [-math.pi, -1.5, -0.6, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 0.6, 1.5],
+              "code": [-math.pi, -1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]}
+DET2_PHASES = {"loop": [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5],
+               "code": [-1.5, -0.45, -0.25, -0.08, 0.08, 0.25, 0.45, 1.5]}
+KD_BRACKET = 0.02              # K_d from a pair of points closer than this is noise (0.0004 rad gave 10x at ss)
 DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for the replay only
 ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, loop's code
 CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, loop's code
@@ -910,6 +911,8 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
         zc, br, kd = falling_zero(th, q)
         if kd >= 0:
             raise BenchError(f"detector: code {c}'s charge rises with phase at its zero")
+        if br < KD_BRACKET:
+            raise BenchError(f"detector: code {c}'s K_d from points {br:.4f} rad apart (at least {KD_BRACKET})")
         extra[f"kd_c_per_rad_pw{c}"] = kd
         extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z_rep))
         extra[f"pul_width_s_pw{c}"] = float(np.mean([r[4] for r in d1["rows"] if r[0] == c]))
