@@ -1,0 +1,163 @@
+# Detector tables: every pulse code at the loop's band and N
+
+The model reads the detector as a charge per reference cycle against the ring's phase, one curve for each
+pulse code, at two vctl of one band (detector.csv, detector2.csv, and the detector's rows of blocks.csv;
+architecture section 7). These curves are now measured at the band and vctl the loop runs at each corner,
+and every code's curve is its own measurement (review H12). Before, they came from N = 18 in a band of the
+step's own choosing, with code 3 measured and the other seven scaled from it.
+
+## What the step measures
+
+`detector_table` in benches/characterise.py, called by `all_tables` after the ring table:
+
+| step | what | deck |
+|---|---|---|
+| loop point | N from bench loop's N_OF_CORNER (20 at tt and ss, 16 at ff); the divider's timing at the band the ring table gives for N f_ref nearest the window's middle; then the model's own search, `model/blumodel --search N`, on the full ring table, the filter, vmid and that timing. Its band and code are the loop's; where its band differs, the pre-run and the divider run again there | det_pre, divider |
+| pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler and gm cell with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 | det_pre |
+| replay | p1 and n1 fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
+| zero | the loop's code at six phases about the held zero, taps replayed: the charge's falling zero | det_curve.sp, live = 0 |
+| curves | the loop's code at 13 phases, each other code at 11, about that zero; one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
+| check | the loop's code at six phases with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.45 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
+| second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then the loop's code at 10 phases and each other code at 8, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
+
+Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of each code
+(kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
+than 0.02 rad fails the step. pul_width_s_pwN is the mean measured width of each code, t_inv_s the least
+squares unit delay of (2 + pw) units, pul_start_s the loop's code's mean start.
+
+New keys in blocks.csv: det_n, det_zero_rad_pwN (each code's zero from the loop's code's), det_check_pct,
+det_check_shift_rad, lock_phase_replay_rad, det_replay_fit_v, det_points. Gone: det_scale_pwN,
+det_offset_c_pwN, det_gm_offset_v (the scaling they described is gone). det_ref_code is now the loop's code.
+
+### The deck
+
+benches/det_curve.sp is a plain ngspice deck; benches/det_curve.py writes its run file det_run.spice, runs
+it and reads its log. Each cycle prints one line; the reader fails on an error line, a setup line that
+does not match the run, a missing, garbled or repeated cycle, a failed measure, a code bit or a reference
+edge off its set value (3 ps), a ring period off by 2 %, a pulse outside its half cycle, or a time-point
+count missing. In the replay the phase is computed from the replayed waveform; the deck's own crossings
+must agree within 0.03 rad.
+
+| det_run.spice parameter | meaning |
+|---|---|
+| live | 1: the ring runs at bb0..bb3 and vctl; 0: p1, n1 replayed |
+| vctl | the ring's vctl (live = 1) and the filter's start |
+| ncyc, cycle, tstop, tmax, tvco | cycles, cycle and charge window (0.8 ns), stop time, largest step, ring period |
+| bb0..bb3 | the band's bits |
+| wr, pdc, pa1..pa11, pb1..pb11, ndc, na1..na11, nb1..nb11 | the replay: p1 = pdc + sum pa_k cos(k wr t) + pb_k sin(k wr t), n1 alike |
+| sources Vrs, Vpw0..Vpw2 | the reference source's rises and each cycle's code |
+
+Tests: benches/tests/det_curve_test.py (`make test`): the parser on tests/cases/det_curve/two_cycles.log
+and nine garbled forms of it, the cycle checks (swapped codes, an edge 6 ps off, half and twice the ring
+period, a count that differs), the Fourier fit and rising zero against known series, the placement, the
+code sources' switching times, the falling zero and its slope, the check's worst and shift (each in both
+orders and at twice the error), and the band's vctl.
+
+## Cost
+
+Runs: `python3 benches/model.py --corner C --tables-only --out build/tables_C --dir build/run_C`, commit
+28493aa, 2026-12-21, tt and ss side by side at 17:18-17:29 UTC, ff at 17:31-FF_END UTC, beside other work
+on the machine. ngspice CPU seconds; the detector part before is doc/cost.md's (2026-12-20, one code whole,
+seven scaled, N = 18).
+
+| deck | tt | ss | ff |
+|---|---|---|---|
+| det_pre (12 walk cycles) | 16.3 | 15.8 | FF1 |
+| det_curve zero (6 cycles) | 11.7 | 13.7 | FF2 |
+| det_curve curve1 (90 cycles) | 164.3 | 148.8 | FF3 |
+| det_curve check, ring running (6 cycles) | 23.0 | 16.7 | FF4 |
+| det2_pre (4 walk cycles) | 9.5 | 9.9 | FF5 |
+| det_curve curve2 (66 cycles) | 123.1 | 119.4 | FF6 |
+| detector part, all | 348 | 325 | FF7 |
+| detector part before | 415 | 308 | 454 |
+| divider deck (now inside the detector's lap, run once) | 35.7 | 38.7 | FF8 |
+
+The aim of about 250 s at tt is not met: 348 s, 16 % under the part before at tt (and 6 % over it at ss),
+while it measures 16 curves instead of two. A cycle costs about 1.8 s (510 points at 2 ps, 170 devices); with the ring replaced the
+time points barely fell, since the sampler's own edges set the step. At a 5 ps limit the points fell a
+third but the slope moved 10 % (doc/failures.md), and a 0.5 ns cycle gave the same charges within 0.35 aC
+but only 4 % fewer points. What is left to cut is cycles: the grids are about the fewest that keep a
+point near 0.3 rad for every code; a first grid without one (first run of commit 1458b70) read code 3's
+second-vctl curve 15 % low at -0.27 rad at tt, where it interpolated a chord.
+
+
+## Against the committed tables
+
+The committed tables (tests/cases/tables/C, from the blocks of commit 1589912) against the new ones. Charges
+in aC at the phase from each table's zero, interpolated as the model does; old codes 2 and 4 were code 3
+scaled.
+
+| key | tt new | tt old | ss new | ss old |
+|---|---|---|---|---|
+| det_band | 11 | 10 | 15 | 14 |
+| det_vctl_v | 0.2986 | 0.2763 | 0.2984 | 0.2770 |
+| det_f_hz (N) | 5.0 GHz (20) | 4.5 GHz (18) | 5.0 GHz (20) | 4.5 GHz (18) |
+| det_ref_code (the loop's) | 2 | 3 | 4 | 3 |
+| lock_phase_rad | 1.1739 | 1.1326 | 1.2881 | 1.2999 |
+| det2_vctl_v | 0.3966 | 0.3743 | 0.2249 | 0.3505 |
+| K_d pw 2, aC/rad | -702 | -755 | -534 | -5269 |
+| K_d pw 3, aC/rad | -920 | -944 | -692 | -6559 |
+| K_d pw 4, aC/rad | -1110 | -1122 | -805 | -7768 |
+| check: worst, zero shift | 1.05 %, +0.0103 rad | - | 0.91 %, +0.0139 rad | - |
+
+The old ss K_d are ten times too large: they came from two points 0.00042 rad apart (det_kd_bracket_rad),
++0.86 and -1.90 aC, where the rounding of the charge sets the slope. Bench agree reads
+kd_c_per_rad_pwN for its start check, so at ss it divided the start's charge by a K_d ten times too
+large. The new pairs are 0.08-0.10 rad apart, and a pair under 0.02 rad fails the step.
+
+detector.csv, tt, codes 2, 3, 4:
+
+| pw | -1.5 | -0.45 | -0.27 | -0.15 | -0.05 | +0.05 | +0.15 | +0.27 | +0.45 | +1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 new | 174.7 | 169.0 | 151.8 | 106.8 | 35.1 | -34.7 | -77.0 | -99.6 | -111.9 | -136.2 |
+| 2 old | 185.3 | 179.6 | 164.2 | 122.2 | 48.2 | -30.7 | -73.9 | -94.4 | -108.0 | -128.9 |
+| 3 new | 213.7 | 204.6 | 176.6 | 118.4 | 35.7 | -53.2 | -103.0 | -130.9 | -148.8 | -176.4 |
+| 3 old | 225.2 | 218.0 | 198.8 | 146.2 | 53.8 | -44.9 | -98.9 | -124.6 | -141.5 | -167.7 |
+| 4 new | 252.1 | 240.8 | 207.2 | 137.0 | 36.8 | -70.7 | -131.1 | -163.6 | -184.1 | -214.3 |
+| 4 old | 262.7 | 254.1 | 231.3 | 168.8 | 58.9 | -58.4 | -122.7 | -153.2 | -173.3 | -204.4 |
+
+detector.csv, ss, codes 2, 3, 4:
+
+| pw | -1.5 | -0.45 | -0.27 | -0.15 | -0.05 | +0.05 | +0.15 | +0.27 | +0.45 | +1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 new | 223.1 | 195.1 | 148.5 | 91.5 | 37.8 | -15.1 | -58.5 | -101.9 | -139.3 | -185.9 |
+| 2 old | 234.2 | 208.9 | 160.1 | 98.3 | 35.8 | -22.9 | -71.2 | -111.5 | -143.2 | -178.0 |
+| 3 new | 273.9 | 237.4 | 178.3 | 107.9 | 40.9 | -27.6 | -83.1 | -135.2 | -181.7 | -235.5 |
+| 3 old | 285.4 | 254.0 | 193.2 | 116.3 | 38.5 | -34.7 | -94.7 | -144.9 | -184.4 | -227.6 |
+| 4 new | 320.0 | 279.1 | 209.9 | 123.5 | 40.2 | -40.2 | -110.4 | -170.6 | -222.6 | -285.2 |
+| 4 old | 333.1 | 295.8 | 223.8 | 132.7 | 40.6 | -46.0 | -117.2 | -176.5 | -223.4 | -274.6 |
+
+At the loop's band and vctl the curves lean: at tt the negative-phase side carries 6-19 % less charge
+than the old tables gave from -0.15 rad out, the positive side 3-7 % more, and K_d moves -8 to +1 % over
+the codes. Each code's zero now lies on its own (det_zero_rad_pwN): from +0.030 rad (pw 0) to -0.034 rad
+(pw 7) of the loop's code at tt, +0.062 to -0.018 rad at ss, where the scaled curves shared one zero. detector2.csv moved more at
+ss, where the second vctl now lies below the first (0.225 V; it was 0.350 V above a first at 0.277 V).
+
+FF_COMPARE
+
+
+## The model on the new tables
+
+`model/blumodel --tables DIR`, as bench model runs it, on the new tt and ss tables (build/tables_C of the
+runs above, with their noise tables) and on tests/cases/tables/C, 2026-12-21; the trim table is the
+committed one (rtl/blu_trim.svh), so band and pw are the same in both. new / old:
+
+| corner | N | band | pw | bw_mhz | peaking_db | relock up / dn, ns |
+|---|---|---|---|---|---|---|
+| tt | 16 | 8 | 2 | 13.48 / 15.05 | 1.35 / 1.26 | 130.7, 141.4 / 130.7, 141.4 |
+| tt | 17 | 9 | 2 | 14.58 / 16.22 | 1.28 / 1.19 | 130.7, 141.4 / same |
+| tt | 18 | 10 | 2 | 15.74 / 17.24 | 1.20 / 1.14 | 130.7, 141.4 / same |
+| tt | 19 | 10 | 2 | 15.61 / 17.60 | 1.21 / 1.11 | 130.7, 141.4 / same |
+| tt | 20 | 11 | 2 | 16.81 / 18.86 | 1.14 / 1.06 | 130.7, 141.4 / same |
+| ss | 16 | 13 | 4 | 16.97 / 18.81 | 0.91 / 0.76 | 150.5, 157.6 / same |
+| ss | 17 | 14 | 4 | 15.19 / 16.72 | 0.97 / 0.83 | 142.6, 157.6 / same |
+| ss | 18 | 14 | 4 | 17.63 / 19.50 | 0.89 / 0.75 | 150.5, 149.5 / same |
+| ss | 19 | 15 | 4 | 17.96 / 19.75 | 0.87 / 0.75 | 142.6, 157.6 / same |
+| ss | 20 | 15 | 4 | 16.35 / 18.01 | 0.93 / 0.82 | 146.5, 149.5 / same |
+
+The bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code measured at its
+own band, 5 GHz and vctl gives less charge near lock than code 3's curve at 4.5 GHz did. At tt N = 16 and
+17 the bandwidth leaves the specification's 15-25 MHz (13.48 and 14.58 MHz): the trim table, made by
+model/trimgen from the committed tables, has to be made again from tables of this step. Relock does not
+move: it is set by the frequency loop and the counts, not by the detector's curve.
+
