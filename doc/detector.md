@@ -156,8 +156,9 @@ committed one (rtl/blu_trim.svh), so band and pw are the same in both. new / old
 | ss | 20 | 15 | 4 | 16.35 / 18.01 | 0.93 / 0.82 | 146.5, 149.5 / same |
 
 The bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code measured at its
-own band, 5 GHz and vctl gives less charge near lock than code 3's curve at 4.5 GHz did. At tt N = 16 and
+own band, 5 GHz and vctl gives less charge near lock than the old curve of that code (code 3's at 4.5 GHz,
+scaled). At tt N = 16 and
 17 the bandwidth leaves the specification's 15-25 MHz (13.48 and 14.58 MHz): the trim table, made by
 model/trimgen from the committed tables, has to be made again from tables of this step. Relock does not
-move: it is set by the frequency loop and the counts, not by the detector's curve.
+move by 0.1 ns.
 
