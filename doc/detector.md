@@ -20,7 +20,9 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 | check | the loop's code at six phases with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.45 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
 | second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then the loop's code at 10 phases and each other code at 8, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
 
-Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of each code
+All eight codes are measured: model/trimgen scores bandwidth and peaking for every code at every corner
+and N before it fills the trim table, and the PW_OVR register can set any code, so no code is out of the
+model's reach. Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of each code
 (kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
 than 0.02 rad fails the step. pul_width_s_pwN is the mean measured width of each code, t_inv_s the least
 squares unit delay of (2 + pw) units, pul_start_s the loop's code's mean start.

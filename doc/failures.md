@@ -715,3 +715,9 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   8-11 aC. Fix: the check compares the curves each from its own zero (as the tables hold them), the shift
   has its own bound (0.05 rad), and lock_phase_rad is the running ring's zero; at tt the check then reads
   3.67 % and +0.0121 rad.
+- **The committed ss tables' K_d was ten times too large for every code** (kd_c_per_rad_pw3 -6559 aC/rad
+  where the curve's slope is about -690; tests/cases/tables/ss, det_kd_bracket_rad 0.00042 rad). Cause:
+  the step took K_d from the two points nearest the lock point, which at ss fell 0.00042 rad apart with
+  charges of +0.86 and -1.90 aC, so the charge's rounding set the slope. Fix: each code's K_d is the slope
+  of the pair that brackets its own zero on grids 0.08-0.10 rad wide there, and a pair under 0.02 rad fails
+  the step (new ss tables: -692 aC/rad at pw 3).
