@@ -446,16 +446,17 @@ Eoo oo 0 og 0 1
 #     from the divider deck at the band the ring table gives for N f_ref nearest the window's middle; where
 #     the search keeps another band, the divider runs again there, so it always sits at the detector's band.
 #  1. A pre-run at each vctl (ring, sampler, gm cell with its pulse held off, the reference divide-by-2)
-#     walks the hold edge once through 2 pi in DP_WALK short cycles: the held sp - sn against phase, its
-#     falling zero and common mode, the reference driver's delay, and the taps p1, n1 that the replay
-#     fits (benches/det_curve.py, a Fourier series at the ring's frequency over the settled part).
-#  2. benches/det_curve.sp with the taps replayed (live = 0): the loop's code at six phases about the held
-#     zero gives the charge's falling zero; then every code at each phase of DET_PHASES (DET2_PHASES at the
-#     second vctl) about that zero, one 0.8 ns cycle a point, the code changed between cycles. Each code's
-#     curve is its own measurement. The loop's code's falling zero is the lock point, phase 0 of both tables.
-#  3. The check: the same deck with the ring running (live = 1) at the loop's code and CHECK_PHASES; its
-#     charges against the replayed curve at the same measured phases must agree within CHECK_TOL of the
-#     curve's charge at +-0.45 rad, or the step fails.
+#     walks the hold edge once through 2 pi in DP_WALK short cycles (DP_WALK2 at the second vctl): the
+#     held sp - sn against phase, its falling zero and common mode, the reference driver's delay, and the
+#     taps p1, n1 that the replay fits (benches/det_curve.py, a Fourier series at the ring's frequency).
+#  2. benches/det_curve.sp with the taps replayed (live = 0): the loop's code at ZERO_PHASES about the held
+#     zero gives the charge's falling zero; then the codes at DET_PHASES (DET2_PHASES at the second vctl)
+#     about it, one 0.8 ns cycle a point, the code changed between cycles. Each code's curve is its own
+#     measurement; each table's phase 0 is the loop's code's falling zero at that vctl.
+#  3. The check: the same deck with the ring running (live = 1) at the loop's code and CHECK_PHASES,
+#     against the replayed curve, each from its own zero (check_compare): within CHECK_TOL of the curve's
+#     charge at +-0.45 rad and zeros within CHECK_SHIFT, or the step fails. lock_phase_rad is the running
+#     ring's zero.
 # The cycles are shorter than the reference's 4 ns: each cycle's charge adds the gm cell's DC leakage with
 # its pulse off (from the DC sweep) over the missing time, so the table holds one 4 ns reference cycle.
 DET_F = 4.5e9                  # middle of 4.0-5.0 GHz (N = 18): the ring's 2 ps correction band
