@@ -746,7 +746,7 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
         log(f"loop point: N = {n}, search band {band} pw {pw} (divider timing from band {band0})")
     if band != band0:
         vctl = band_vctl(table, band, target, run.vdd)
-        pre = detector_prerun(run, band, vctl, target)
+        pre = detector_prerun(run, band, vctl, target, tag=f"det_pre_b{band}")
         dm = divider_measure(run, band, vctl, pre)
     else:
         vctl = v0

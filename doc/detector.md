@@ -58,21 +58,21 @@ orders and at twice the error), and the band's vctl.
 ## Cost
 
 Runs: `python3 benches/model.py --corner C --tables-only --out build/tables_C --dir build/run_C`, commit
-28493aa, 2026-12-21, tt and ss side by side at 17:18-17:29 UTC, ff at 17:31-FF_END UTC, beside other work
+28493aa, 2026-12-21, tt and ss side by side at 17:18-17:29 UTC, ff at 17:31-17:42 UTC, beside other work
 on the machine. ngspice CPU seconds; the detector part before is doc/cost.md's (2026-12-20, one code whole,
 seven scaled, N = 18).
 
 | deck | tt | ss | ff |
 |---|---|---|---|
-| det_pre (12 walk cycles) | 16.3 | 15.8 | FF1 |
-| det_curve zero (6 cycles) | 11.7 | 13.7 | FF2 |
-| det_curve curve1 (90 cycles) | 164.3 | 148.8 | FF3 |
-| det_curve check, ring running (6 cycles) | 23.0 | 16.7 | FF4 |
-| det2_pre (4 walk cycles) | 9.5 | 9.9 | FF5 |
-| det_curve curve2 (66 cycles) | 123.1 | 119.4 | FF6 |
-| detector part, all | 348 | 325 | FF7 |
+| det_pre (12 walk cycles) | 16.3 | 15.8 | 18.6 (band 1) + 55.3 (band 0 with its divider) |
+| det_curve zero (6 cycles) | 11.7 | 13.7 | 17.4 |
+| det_curve curve1 (90 cycles) | 164.3 | 148.8 | 150.9 |
+| det_curve check, ring running (6 cycles) | 23.0 | 16.7 | 16.2 |
+| det2_pre (4 walk cycles) | 9.5 | 9.9 | 9.0 |
+| det_curve curve2 (66 cycles) | 123.1 | 119.4 | 100.9 |
+| detector part, all, without its divider deck | 348 | 325 | 409 (two pre-runs and two divider decks) |
 | detector part before | 415 | 308 | 454 |
-| divider deck (now inside the detector's lap, run once) | 35.7 | 38.7 | FF8 |
+| divider deck (now inside the detector's lap, run once) | 35.7 | 38.7 | 41.1 (band 1) |
 
 The aim of about 250 s at tt is not met: 348 s, 16 % under the part before at tt (and 6 % over it at ss),
 while it measures 16 curves instead of two. A cycle costs about 1.8 s (510 points at 2 ps, 170 devices); with the ring replaced the
@@ -135,7 +135,29 @@ the codes. Each code's zero now lies on its own (det_zero_rad_pwN): from +0.030 
 (pw 7) of the loop's code at tt, +0.062 to -0.018 rad at ss, where the scaled curves shared one zero. detector2.csv moved more at
 ss, where the second vctl now lies below the first (0.225 V; it was 0.350 V above a first at 0.277 V).
 
-FF_COMPARE
+At ff (N = 16) the search kept band 1, where the ring table's point for N f_ref nearest the window's
+middle was band 0, so the pre-run and the divider ran again at band 1; the old tables were at band 2,
+0.361 V.
+
+| key | ff new | ff old |
+|---|---|---|
+| det_band, det_vctl_v, det_f_hz | 1, 0.2908 V, 4.0 GHz | 2, 0.3608 V, 4.5 GHz |
+| det_ref_code, lock_phase_rad | 2, 0.8528 | 3, 0.8618 |
+| K_d pw 2 / 3 / 4, aC/rad | -1096 / -1399 / -1699 | -1321 / -1662 / -1990 |
+| check: worst, zero shift | 1.11 %, +0.0084 rad | - |
+
+| pw | -1.5 | -0.45 | -0.27 | -0.15 | -0.05 | +0.05 | +0.15 | +0.27 | +0.45 | +1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 new | 179.2 | 177.1 | 168.4 | 144.6 | 54.8 | -49.5 | -76.4 | -92.7 | -105.4 | -124.2 |
+| 2 old | 150.2 | 150.5 | 144.3 | 129.0 | 64.3 | -57.3 | -104.8 | -121.2 | -134.0 | -155.1 |
+| 3 new | 219.9 | 216.3 | 199.3 | 166.9 | 54.5 | -70.1 | -107.0 | -129.0 | -142.2 | -163.9 |
+| 3 old | 188.9 | 189.4 | 181.6 | 162.3 | 80.9 | -72.0 | -131.6 | -152.3 | -168.5 | -194.9 |
+| 4 new | 257.4 | 253.3 | 233.9 | 195.0 | 54.6 | -96.6 | -138.4 | -159.7 | -177.4 | -203.1 |
+| 4 old | 225.7 | 226.3 | 216.8 | 193.7 | 96.3 | -86.9 | -158.3 | -183.1 | -202.5 | -234.2 |
+
+At ff K_d falls 12-25 % over the codes (17 % at pw 2, the code the loop runs), and pw 2's positive side
+carries a quarter less: -92.7 aC at +0.27 rad against -121.2. That is the large-signal charge review H17
+asks about at ff, N = 16, pw 2.
 
 
 ## The model on the new tables
@@ -157,7 +179,10 @@ committed one (rtl/blu_trim.svh), so band and pw are the same in both. new / old
 | ss | 19 | 15 | 4 | 17.96 / 19.75 | 0.87 / 0.75 | 142.6, 157.6 / same |
 | ss | 20 | 15 | 4 | 16.35 / 18.01 | 0.93 / 0.82 | 146.5, 149.5 / same |
 
-The bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code measured at its
+At ff, on the same footing: N = 16 band 1 pw 2 17.48 / 17.49 MHz, 1.47 / 1.43 dB; N = 20 band 5 pw 2
+20.53 / 22.20 MHz, 1.27 / 1.18 dB; relock unchanged (154.5, 165.7 ns at N = 16).
+
+At tt and ss the bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code measured at its
 own band, 5 GHz and vctl gives less charge near lock than the old curve of that code (code 3's at 4.5 GHz,
 scaled). At tt N = 16 and
 17 the bandwidth leaves the specification's 15-25 MHz (13.48 and 14.58 MHz): the trim table, made by
