@@ -22,8 +22,8 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 
 All eight codes are measured: model/trimgen scores bandwidth and peaking for every code at every corner
 and N before it fills the trim table, and the PW_OVR register can set any code, so no code is out of the
-model's reach. Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of each code
-(kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
+model's reach. Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of
+each code (kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
 than 0.02 rad fails the step. pul_width_s_pwN is the mean measured width of each code, t_inv_s the least
 squares unit delay of (2 + pw) units, pul_start_s the loop's code's mean start.
 
@@ -70,18 +70,17 @@ seven scaled, N = 18).
 | det_curve check, ring running (6 cycles) | 23.0 | 16.7 | 16.2 |
 | det2_pre (4 walk cycles) | 9.5 | 9.9 | 9.0 |
 | det_curve curve2 (66 cycles) | 123.1 | 119.4 | 100.9 |
-| detector part, all, without its divider deck | 348 | 325 | 409 (two pre-runs and two divider decks) |
+| detector part, all, without its divider deck | 348 | 325 | 368 (two pre-runs and the band-0 divider deck) |
 | detector part before | 415 | 308 | 454 |
 | divider deck (now inside the detector's lap, run once) | 35.7 | 38.7 | 41.1 (band 1) |
 
-The aim of about 250 s at tt is not met: 348 s, 16 % under the part before at tt (and 6 % over it at ss),
-while it measures 16 curves instead of two. A cycle costs about 1.8 s (510 points at 2 ps, 170 devices); with the ring replaced the
-time points barely fell, since the sampler's own edges set the step. At a 5 ps limit the points fell a
+The aim of about 250 s at tt is not met: 348 s, 16 % under the part before at tt (and 6 % over it at
+ss), while it measures 16 curves instead of two. A cycle costs about 1.8 s (510 points at 2 ps, 170
+devices); with the ring replaced the time points barely fell, since the sampler's own edges set the step. At a 5 ps limit the points fell a
 third but the slope moved 10 % (doc/failures.md), and a 0.5 ns cycle gave the same charges within 0.35 aC
 but only 4 % fewer points. What is left to cut is cycles: the grids are about the fewest that keep a
 point near 0.3 rad for every code; a first grid without one (first run of commit 1458b70) read code 3's
 second-vctl curve 15 % low at -0.27 rad at tt, where it interpolated a chord.
-
 
 ## Against the committed tables
 
@@ -132,8 +131,9 @@ detector.csv, ss, codes 2, 3, 4:
 At the loop's band and vctl the curves lean: at tt the negative-phase side carries 6-19 % less charge
 than the old tables gave from -0.15 rad out, the positive side 3-7 % more, and K_d moves -8 to +1 % over
 the codes. Each code's zero now lies on its own (det_zero_rad_pwN): from +0.030 rad (pw 0) to -0.034 rad
-(pw 7) of the loop's code at tt, +0.062 to -0.018 rad at ss, where the scaled curves shared one zero. detector2.csv moved more at
-ss, where the second vctl now lies below the first (0.225 V; it was 0.350 V above a first at 0.277 V).
+(pw 7) of the loop's code at tt, +0.062 to -0.018 rad at ss, where the scaled curves shared one zero.
+detector2.csv moved more at ss, where the second vctl now lies below the first (0.225 V; it was 0.350 V
+above a first at 0.277 V).
 
 At ff (N = 16) the search kept band 1, where the ring table's point for N f_ref nearest the window's
 middle was band 0, so the pre-run and the divider ran again at band 1; the old tables were at band 2,
@@ -159,7 +159,6 @@ At ff K_d falls 12-25 % over the codes (17 % at pw 2, the code the loop runs), a
 carries a quarter less: -92.7 aC at +0.27 rad against -121.2. That is the large-signal charge review H17
 asks about at ff, N = 16, pw 2.
 
-
 ## The model on the new tables
 
 `model/blumodel --tables DIR`, as bench model runs it, on the new tt and ss tables (build/tables_C of the
@@ -182,10 +181,9 @@ committed one (rtl/blu_trim.svh), so band and pw are the same in both. new / old
 At ff, on the same footing: N = 16 band 1 pw 2 17.48 / 17.49 MHz, 1.47 / 1.43 dB; N = 20 band 5 pw 2
 20.53 / 22.20 MHz, 1.27 / 1.18 dB; relock unchanged (154.5, 165.7 ns at N = 16).
 
-At tt and ss the bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code measured at its
-own band, 5 GHz and vctl gives less charge near lock than the old curve of that code (code 3's at 4.5 GHz,
-scaled). At tt N = 16 and
-17 the bandwidth leaves the specification's 15-25 MHz (13.48 and 14.58 MHz): the trim table, made by
+At tt and ss the bandwidth falls 8-11 % at every N and peaking rises 0.06-0.15 dB: the loop's code
+measured at its own band, 5 GHz and vctl gives less charge near lock than the old curve of that code
+(code 3's at 4.5 GHz, scaled). At tt N = 16 and 17 the bandwidth leaves the specification's 15-25 MHz (13.48 and 14.58 MHz): the trim table, made by
 model/trimgen from the committed tables, has to be made again from tables of this step. Relock does not
 move by 0.1 ns.
 
