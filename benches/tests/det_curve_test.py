@@ -15,7 +15,7 @@ import characterise as ch  # noqa: E402
 import det_curve as dc  # noqa: E402
 from spice import BenchError  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "det_curve", "two_cycles.log")
+CASE = os.path.join(ROOT, "tests", "cases", "det_curve", "two_cycles.txt")
 VDD = 0.7
 
 

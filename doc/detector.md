@@ -49,7 +49,7 @@ must agree within 0.03 rad.
 | wr, pdc, pa1..pa11, pb1..pb11, ndc, na1..na11, nb1..nb11 | the replay: p1 = pdc + sum pa_k cos(k wr t) + pb_k sin(k wr t), n1 alike |
 | sources Vrs, Vpw0..Vpw2 | the reference source's rises and each cycle's code |
 
-Tests: benches/tests/det_curve_test.py (`make test`): the parser on tests/cases/det_curve/two_cycles.log
+Tests: benches/tests/det_curve_test.py (`make test`): the parser on tests/cases/det_curve/two_cycles.txt
 and nine garbled forms of it, the cycle checks (swapped codes, an edge 6 ps off, half and twice the ring
 period, a count that differs), the Fourier fit and rising zero against known series, the placement, the
 code sources' switching times, the falling zero and its slope, the check's worst and shift (each in both
