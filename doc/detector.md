@@ -193,6 +193,7 @@ move by 0.1 ns.
 `python3 benches/agree.py --corner ss --tables build/tables_ss --dir build/agree_ss` (commit 28493aa's
 tables, 2026-12-21 17:42-17:59 UTC, 993 s of CPU): step_error_pct 31.8, against the 20 % limit and 28.5 %
 in the last sign-offs on the old tables. The detector curves alone do not close it. After the step both
-rise alike for 50 ns (model 10.9 ps, deck 9.6 ps at 50 ns); then the deck falls steadily, to 7.3 ps at
+rise alike for 50 ns (model 10.9 ps, deck 9.6 ps at 50 ns, read from agree_model.txt and agree_tr.txt at the
+model's times); then the deck falls steadily, to 7.3 ps at
 147 ns, while the model stays near 10.4 ps. A drift that grows with time fits the pump's idle current
 into the Rz-Cz junction, which the tables do not carry (review H12's other half); this run does not show it.
