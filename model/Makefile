@@ -20,7 +20,7 @@ OBJ  = $(SRC:%.cpp=$(BUILD)/%.o) $(BUILD)/jitter.o
 VLIB = $(VOBJ)/libVblu_ctrl.a $(VOBJ)/libverilated.a
 LIB  = $(BUILD)/libblusim.a
 
-.PHONY: all lib test cases trim clean
+.PHONY: all lib test cases pullin trim clean
 
 all: blumodel trimgen
 
@@ -74,10 +74,14 @@ test: tests/run_tests tests/noise_tests blumodel
 	./tests/noise_tests
 	./tests/run_tests ../tests/cases/model
 
-# Model cases (R1, R5, R9, S1, S2, R7/S3) at each corner of CASE_TABLES (tt/ ss/ ff/); every corner runs,
+# Model cases (R1, R5, R9, S1, S2, R7/S3, H17) at each corner of CASE_TABLES (tt/ ss/ ff/); every corner runs,
 # and any failed check fails the target.
 cases: tests/cases
 	@st=0; for c in tt ss ff; do echo "== $$c"; ./tests/cases --tables $(CASE_TABLES)/$$c || st=1; done; exit $$st
+
+# Review H17 alone: the pull-in from 0.6 rad at every N on the committed tables, gate 30 ns.
+pullin: tests/cases
+	@st=0; for c in tt ss ff; do echo "== $$c"; ./tests/cases --tables $(TRIM_TABLES)/$$c --only h17 || st=1; done; exit $$st
 
 # rtl/blu_trim.svh from the three corners' committed tables (the logic is rebuilt with it afterwards).
 trim: trimgen

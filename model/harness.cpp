@@ -129,4 +129,48 @@ double fll_decay(Sim& sim, double iv_scale) {
     return iv * tb.rz * kv / (4.0 * sim.n());
 }
 
+PullIn pull_in(Loop& L, double step_rad, double fast_frac, double for_s) {
+    PullIn p;
+    p.f_vco = L.N() * L.f_ref;
+    L.run_ref_edges(1, 1e9);
+    double e0 = L.e_last;
+    // the next edge is already queued: the step starts at the one after it
+    L.ref_delay += step_rad / (2 * M_PI * p.f_vco);
+    L.run_ref_edges(1, 1e9);
+    e0 = 0.5 * (e0 + L.e_last);              // the lock point: the mean of the last two unstepped edges
+    // the filter's charge moved so that the ring runs fast_frac fast
+    double dv = fast_frac * L.f_vco() / L.tb.ring[L.c.band].slope(L.vctl);
+    L.vctl += dv;
+    L.vz += dv;
+    double t0 = -1;
+    auto prev = L.on_ref;
+    L.on_ref = [&] {
+        if (prev) prev();
+        if (t0 < 0) t0 = L.t;
+        p.t.push_back(L.t - t0);
+        p.ph.push_back(-2 * M_PI * p.f_vco * (L.e_last - e0));
+        p.vctl.push_back(L.vctl);
+    };
+    while (t0 < 0 || L.t - t0 < for_s) L.run_ref_edges(1, 1e9);
+    L.on_ref = prev;
+    return p;
+}
+
+double pull_in_time(const std::vector<double>& t, const std::vector<double>& ph, double tol, double tail) {
+    if (t.size() < 2 || t.size() != ph.size()) throw std::runtime_error("pull-in: fewer than two samples or unequal lengths");
+    for (size_t i = 0; i < t.size(); ++i) {
+        if (!std::isfinite(t[i]) || !std::isfinite(ph[i])) throw std::runtime_error("pull-in: a non-finite sample");
+        if (i && t[i] <= t[i - 1]) throw std::runtime_error("pull-in: times do not rise");
+    }
+    if (!(tail > 0) || tail >= t.back() - t.front()) throw std::runtime_error("pull-in: tail not shorter than the record");
+    double sum = 0;
+    int n = 0;
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= t.back() - tail) sum += ph[i], ++n;
+    double fin = sum / n;
+    for (size_t i = t.size(); i-- > 0;)
+        if (std::fabs(ph[i] - fin) > tol) return i + 1 == t.size() ? INFINITY : t[i + 1] - t.front();
+    return 0;
+}
+
 }  // namespace blu

@@ -71,4 +71,21 @@ SearchResult search_from_reset(const std::string& tables, const Setup& s, bool s
 // I_v Rz K_v / 4N at the locked point (1/s): the FLL's decay rate (architecture section 2, S2).
 double fll_decay(Sim& sim, double iv_scale);
 
+// Pull-in from a phase error (review H17). On a locked loop, from the next reference edge on, every
+// reference edge comes step_rad VCO radians later (positive: the ring leads, as bench loop starts) and the
+// filter's two nodes move together so that the ring runs fast_frac fast. Records, at each later hold edge,
+// the ring's phase from its lock point before the step (VCO radians, unwrapped; positive = early), for
+// for_s seconds.
+struct PullIn {
+    std::vector<double> t, ph;               // time from the first stepped edge (s); phase (rad)
+    std::vector<double> vctl;                // the control voltage after each edge (V)
+    double f_vco = 0;                        // N x f_ref (Hz)
+};
+PullIn pull_in(Loop& L, double step_rad, double fast_frac, double for_s);
+
+// The pull-in time: from t[0] until |ph - final| <= tol for good, final the mean of ph over the last tail
+// seconds. +inf when the last sample is outside tol; throws on fewer than two samples, unequal lengths,
+// times that do not rise, a non-finite value, or a tail not shorter than the record.
+double pull_in_time(const std::vector<double>& t, const std::vector<double>& ph, double tol, double tail);
+
 }  // namespace blu

@@ -1,12 +1,14 @@
 // Model cases of the design review on one corner's tables (architecture section 7): R1 divider-delay sweep,
 // R5 forced residual, R9 missing reference edge, S1 search count, S2 FLL speed and relock, R7/S3 cold lock
-// then warm-up with the band kept. Usage: cases --tables DIR [--only NAME]. One line a check, closing with
+// then warm-up with the band kept, H17 pull-in from 0.6 rad. Usage: cases --tables DIR [--only NAME]. One line a check, closing with
 // "N passed, M failed"; exits non-zero on any failure.
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <fstream>
 #include <string>
+#include <sys/stat.h>
 
 #include "harness.h"
 #include "loop.h"
@@ -16,6 +18,42 @@ using namespace blu;
 
 namespace {
 int passed = 0, failed = 0;
+
+// A copy of a corner's loop tables with every code's detector curves (both vctl) replaced by
+// clamp(K_q (theta - theta_0), -K_q theta_lin, K_q theta_lin): the small-signal gain kept, the large-signal
+// charge set by theta_lin. Written under build/test-scratch/.
+std::string linearised(const std::string& dir, const Tables& tb, double th_lin) {
+    char name[64];
+    std::snprintf(name, sizeof name, "h17-%s-%.2f", tb.corner.c_str(), th_lin);
+    std::string out = std::string("build/test-scratch/") + name;
+    mkdir("build", 0755);
+    mkdir("build/test-scratch", 0755);
+    mkdir(out.c_str(), 0755);
+    for (const char* f : {"/blocks.csv", "/ring.csv", "/pump.csv"}) {
+        std::ifstream i(dir + f);
+        std::ofstream o(out + f);
+        if (!i || !(o << i.rdbuf())) throw std::runtime_error("h17: cannot copy " + dir + f);
+    }
+    for (int which = 0; which < 2; ++which) {
+        std::ofstream o(out + (which ? "/detector2.csv" : "/detector.csv"));
+        o << "pw,phase_rad,charge_c\n";
+        for (int pw = 0; pw < 8; ++pw) {
+            const Curve& cv = which ? tb.det2[pw] : tb.det[pw];
+            double th0 = 0;                  // the falling zero nearest 0
+            for (size_t i = 0; i + 1 < cv.x.size(); ++i)
+                if (cv.y[i] > 0 && cv.y[i + 1] <= 0 && std::fabs(cv.x[i]) < 1.0)
+                    th0 = cv.x[i] - cv.y[i] * (cv.x[i + 1] - cv.x[i]) / (cv.y[i + 1] - cv.y[i]);
+            double kq = cv.slope(th0), qm = std::fabs(kq) * th_lin;
+            for (int i = 0; i <= 400; ++i) {
+                double th = -M_PI + 2 * M_PI * i / 400;
+                o << pw << "," << th << "," << std::max(-qm, std::min(qm, kq * (th - th0))) << "\n";
+            }
+        }
+        if (!o) throw std::runtime_error("h17: cannot write " + out);
+    }
+    return out;
+}
+
 void check(const std::string& name, bool ok, const char* detail) {
     std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name.c_str(), detail);
     (ok ? passed : failed)++;
@@ -30,7 +68,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--only")) only = argv[i + 1];
     }
     if (tables.empty()) {
-        std::fprintf(stderr, "usage: cases --tables DIR [--only r1|r5|r9|s1|s2|r7]\n");
+        std::fprintf(stderr, "usage: cases --tables DIR [--only r1|r5|r9|s1|s2|r7|h17]\n");
         return 2;
     }
     auto want = [&](const char* n) { return only.empty() || only == n; };
@@ -210,6 +248,57 @@ int main(int argc, char** argv) {
                               n, band0, m.band(), drops, out * 1e9, m.lock());
                 check("R7/S3 warm-up with the band kept", m.lock(), b);
             }
+
+        // H17: a 0.6 rad phase error (both signs) pulled into 0.1 rad of the final phase within 30 ns, at every
+        // N with the code the trim picks; then, ungated, bench loop's start (0.63 rad, 5e-4 fast) at its N, the
+        // charge a cycle against phase at the locked point, and the same pull-ins with the detector's curves
+        // clamped-linear (K_q kept) at three linear ranges
+        if (want("h17")) {
+            const double tol = 0.1, tail = 100e-9, rec = 300e-9, gate = 30e-9;
+            auto t_in = [&](const std::string& dir, int n, double step, double fast, unsigned& band, unsigned& pw) {
+                Setup s;
+                s.n = n;
+                auto r = lock_from_reset(dir, s);
+                if (std::isinf(r->lock_s)) throw std::runtime_error("h17: no lock at N = " + std::to_string(n));
+                band = r->sim->band();
+                pw = r->sim->pw();
+                PullIn p = pull_in(r->sim->loop(), step, fast, rec);
+                return pull_in_time(p.t, p.ph, tol, tail);
+            };
+            unsigned band = 0, pw = 0;
+            for (int n = 16; n <= 20; ++n) {
+                double up = t_in(tables, n, 0.6, 0, band, pw), dn = t_in(tables, n, -0.6, 0, band, pw);
+                std::snprintf(b, sizeof b, "N=%d, band %u, pw %u: pull-in to 0.1 rad from +0.6 rad %.0f ns, from -0.6 rad "
+                              "%.0f ns (gate 30 ns)", n, band, pw, up * 1e9, dn * 1e9);
+                check("H17 pull-in from 0.6 rad", up <= gate && dn <= gate, b);
+            }
+            const int nb = tb.corner == "ff" ? 16 : 20;      // bench loop's N
+            const double step_b = 2 * M_PI * 25e-12 * nb * f_ref;
+            double tb_start = t_in(tables, nb, step_b, 5e-4, band, pw);
+            {
+                Setup s;
+                s.n = nb;
+                auto r = lock_from_reset(tables, s);
+                const Tables& t = r->sim->tables();
+                double v = r->sim->vctl();
+                double kq = (t.det_charge(pw, 0.01, v) - t.det_charge(pw, -0.01, v)) / 0.02;
+                std::printf("  H17 %s N=%d band %u pw %u vctl %.4f V: charge a cycle (aC) at -0.6 -0.4 -0.2 0 +0.2 +0.4 +0.6 rad:",
+                            tb.corner.c_str(), nb, band, pw, v);
+                for (double th : {-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6}) std::printf(" %+.0f", t.det_charge(pw, th, v) * 1e18);
+                std::printf("; K_q %.0f aC/rad; Q(+0.6)/K_q %.3f rad, Q(-0.6)/K_q %.3f rad; K_v %.3f GHz/V\n", kq * 1e18,
+                            t.det_charge(pw, 0.6, v) / kq, t.det_charge(pw, -0.6, v) / kq, t.ring[band].slope(v) * 1e-9);
+            }
+            std::printf("  H17 %s N=%d bench loop's start (%.3f rad, 5e-4 fast): pull-in %.0f ns\n", tb.corner.c_str(), nb,
+                        step_b, tb_start * 1e9);
+            for (double th : {0.09, 0.2, 0.3}) {
+                std::string d = linearised(tables, tb, th);
+                unsigned bl, pl;
+                double up = t_in(d, nb, 0.6, 0, bl, pl), dn = t_in(d, nb, -0.6, 0, bl, pl), st = t_in(d, nb, step_b, 5e-4, bl, pl);
+                std::printf("  H17 %s N=%d detector clamped-linear at %.2f rad (K_q kept), band %u pw %u: pull-in from +0.6 "
+                            "%.0f ns, -0.6 %.0f ns, bench start %.0f ns\n", tb.corner.c_str(), nb, th, bl, pl, up * 1e9,
+                            dn * 1e9, st * 1e9);
+            }
+        }
     } catch (const std::exception& e) {
         std::fprintf(stderr, "cases: %s\n", e.what());
         std::printf("%d passed, %d failed\n", passed, failed + 1);

@@ -430,6 +430,102 @@ int main(int argc, char** argv) {
         check("settle never reached at twice tol", std::isinf(got) || got > 2000e-9 - 1e-12, b);
     }
 
+    // 4f. pull-in (review H17): pull_in on the linear loop of 1 against the sampled loop's own recurrence,
+    // ph_k = D - kd T sum_n p(nT - tau) ph_(k-n), p as in h_exact and tau the pulse's middle; its sign, the
+    // step landing whole, its linearity, and a frequency start's first period
+    {
+        LinearLoop p;
+        write_linear(WORK + "/pullin", p);
+        Tables tb = load_tables(WORK + "/pullin");
+        auto run = [&](double step, double fast) {
+            FixedLogic fl;
+            Loop* L = locked_linear(tb, fl);
+            PullIn r = pull_in(*L, step, fast, 400e-9);
+            delete L;
+            return r;
+        };
+        const double T = 1 / p.f_ref, ct = p.cz + p.cp, a = p.rz * p.cz, bb = p.rz * p.cz * p.cp / ct;
+        const double tau = tb.pul_start + (2 + 3) * tb.t_inv / 2;
+        auto pr = [&](double t) { return t <= 0 ? 0.0 : 2 * M_PI * p.kv * (t + (a - bb) * (1 - std::exp(-t / bb))) / ct; };
+        for (double step : {0.3, -0.3}) {
+            PullIn r = run(step, 0);
+            std::vector<double> ph(r.ph.size());
+            double worst = 0;
+            for (size_t k = 0; k < ph.size(); ++k) {
+                double s = 0;
+                for (size_t n = 1; n <= k; ++n) s += pr(n * T - tau) * ph[k - n];
+                ph[k] = step - p.kd * T * s;
+                worst = std::max(worst, std::fabs(r.ph[k] - ph[k]));
+            }
+            std::snprintf(b, sizeof b, "step %+.2f rad: first sample %+.4f, at 40 ns %+.4f (recurrence %+.4f), worst "
+                          "difference %.4f rad over 400 ns", step, r.ph[0], r.ph[10], ph[10], worst);
+            check("pull-in against the sampled loop's recurrence", std::fabs(r.ph[0] - step) < 0.01 * std::fabs(step) &&
+                  worst < 0.03 * std::fabs(step), b);
+        }
+        PullIn big = run(0.3, 0), small = run(0.03, 0);
+        double worst = 0;
+        for (size_t k = 0; k < big.ph.size() && k < small.ph.size(); ++k)
+            worst = std::max(worst, std::fabs(big.ph[k] - 10 * small.ph[k]));
+        std::snprintf(b, sizeof b, "0.3 rad against 10 x 0.03 rad: worst difference %.2g rad", worst);
+        check("pull-in is linear on a linear detector", big.ph.size() == small.ph.size() && worst < 1e-4, b);
+        PullIn f = run(0, 5e-4);
+        double want = 2 * M_PI * 5e-4 * f.f_vco * T;
+        std::snprintf(b, sizeof b, "5e-4 fast: first sample %+.4f rad, one period's drift %+.4f", f.ph[0], want);
+        check("pull-in frequency start", std::fabs(f.ph[0] - want) < 0.02 * want, b);
+    }
+
+    // 4g. pull_in_time on known records, one sample each 4 ns to 400 ns: ph = D exp(-t / tc) + c settles
+    // within tol at the first sample where D exp(-t / tc) <= tol; a record outside tol at its end gives inf;
+    // a short, unequal, garbled or non-rising record fails
+    {
+        auto rec = [](double d, double tc, double c, std::vector<double>& t, std::vector<double>& ph) {
+            t.clear();
+            ph.clear();
+            for (int k = 0; k <= 100; ++k) {
+                t.push_back(4e-9 * k);
+                ph.push_back(d * std::exp(-4e-9 * k / tc) + c);
+            }
+        };
+        struct Case {
+            double d, tc, c, want;
+        };
+        std::vector<double> t, ph;
+        // 0.6 exp(-t / 10 ns) <= 0.1 from 17.9 ns: the sample at 20 ns; 20 ns: 35.8 -> 36 ns
+        for (const Case& k : {Case{0.6, 10e-9, 0, 20e-9}, Case{-0.6, 10e-9, 0, 20e-9}, Case{0.6, 20e-9, 0, 36e-9},
+                              Case{-0.6, 20e-9, 0, 36e-9}, Case{0.6, 10e-9, 0.05, 20e-9}, Case{0.6, 10e-9, -0.2, 20e-9},
+                              Case{0.09, 10e-9, 0, 0}}) {
+            rec(k.d, k.tc, k.c, t, ph);
+            double got = pull_in_time(t, ph, 0.1, 100e-9);
+            std::snprintf(b, sizeof b, "%+.2f exp(-t / %.0f ns) %+.2f: %.1f ns, known %.1f ns", k.d, k.tc * 1e9, k.c,
+                          got * 1e9, k.want * 1e9);
+            check("pull-in time on a known record", std::fabs(got - k.want) < 1e-12, b);
+        }
+        // a ramp still moving at the end: the final mean is its last 100 ns, and its first 300 ns are out
+        t.clear();
+        ph.clear();
+        for (int k = 0; k <= 100; ++k) t.push_back(4e-9 * k), ph.push_back(0.6 - 0.6 * k / 100.0);
+        double got = pull_in_time(t, ph, 0.01, 100e-9);
+        std::snprintf(b, sizeof b, "a ramp from 0.6 to 0 rad over 400 ns, tol 0.01 rad: %g ns", got * 1e9);
+        check("pull-in time of a record that never settles is inf", std::isinf(got), b);
+        auto fails = [&](std::vector<double> tt, std::vector<double> pp, double tail) {
+            try {
+                pull_in_time(tt, pp, 0.1, tail);
+            } catch (const std::exception&) {
+                return true;
+            }
+            return false;
+        };
+        rec(0.6, 10e-9, 0, t, ph);
+        std::vector<double> t_short(t.begin(), t.begin() + 1), ph_short(ph.begin(), ph.begin() + 1);
+        std::vector<double> ph_less(ph.begin(), ph.end() - 1), ph_nan = ph, t_back = t;
+        ph_nan[50] = std::nan("");
+        std::swap(t_back[10], t_back[11]);
+        bool ok = fails(t_short, ph_short, 100e-9) && fails(t, ph_less, 100e-9) && fails(t, ph_nan, 100e-9) &&
+                  fails(t_back, ph, 100e-9) && fails(t, ph, 500e-9) && fails({}, {}, 100e-9);
+        check("pull-in time fails on a short, unequal, garbled or non-rising record or a tail too long", ok,
+              "one sample; one phase short; a nan; two times swapped; tail longer than the record; empty");
+    }
+
     // 4e. the worse of two relock times, in both orders; nan is never hidden
     {
         double a = 150e-9, c = 210e-9, inf = INFINITY, nan = std::nan("");
