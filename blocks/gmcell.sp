@@ -17,7 +17,7 @@
 * into vctl (0.35 V) at the pulse's start cancels the switches' charge at the pulse's end (detector_zero.sp,
 * with sp, sn held at 0.31 V as on the ring at lock). rvt devices: their level moves 16 mV from ss to ff
 * where lvt moved 22 mV, and the charge moves about 0.4 aC per mV.
-.subckt gmcell vdd vss sp sn pul ib vctl params: fo=4
+.subckt gmcell vdd vss sp sn pul ib vctl params: fo=4 nth=5 fh=4 fhn=6
 Nt tail ib vss vss nmos_lvt l=20n nfin=4      $ 2x the 10 uA reference device: 20 uA tail
 N1 d1 sp tail vss nmos_slvt l=20n nfin=8      $ slvt, 8 fins: weak inversion at 10 uA, gm ~ 175 uS at the held common mode (~0.25 V), where 4 fins gave 126 uS (tail in triode)
 N2 d2 sn tail vss nmos_slvt l=20n nfin=8      $ matched to N1
@@ -45,6 +45,24 @@ Nnoa o nd z3_1 vss nmos_lvt l=20n nfin=4    $ output sink, 1:1 copy of the NMOS 
 Nnob z3_1 nd z3_2 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Nnoc z3_2 nd z3_3 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Nnod z3_3 nd vss vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
+* large-signal helper (review H17): a second pair, degenerated to about +-0.2 V, whose drain currents pass
+* their diodes only beyond a threshold of 1.25 times their balanced 20 uA; at small inputs its diodes are off,
+* so gm at zero input and the control window stay the main pair's. Its diode nodes are small (single
+* devices at ~5 uA a fin) so that they turn off within the ~45 ps from the hold edge to the pulse.
+Nt3 t3 ib vss vss nmos_lvt l=20n nfin=4      $ 20 uA a side: 2x the reference device
+Nt4 t4 ib vss vss nmos_lvt l=20n nfin=4      $ matched to Nt3
+N3 d3 sp t3 vss nmos_slvt l=20n nfin=8        $ as N1
+N4 d4 sn t4 vss nmos_slvt l=20n nfin=8        $ as N2
+Nra t3 vdd r_1 vss nmos_lvt l=20n nfin=1      $ degeneration: a 2-stack of 1-fin gates held on, ~+-0.2 V of input range at 20 uA
+Nrb r_1 vdd t4 vss nmos_lvt l=20n nfin=1      $ next gate of the same 2-stack
+Nbt bt ib vss vss nmos_lvt l=20n nfin=2       $ 10 uA for the threshold's PMOS diode
+Npbt bt bt vdd vdd pmos_lvt l=20n nfin=2      $ threshold diode: 5 uA a fin
+Npt3 d3 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ threshold source, 5 nth uA: the first 1.25 x 20 uA of I3 never reach Np3
+Npt4 d4 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ as Npt3 for I4
+Np3 d3 d3 vdd vdd pmos_rvt l=20n nfin=3       $ diode for I3 beyond the threshold; off at small inputs
+Np4 d4 d4 vdd vdd pmos_rvt l=20n nfin=3       $ as Np3 for I4
+Np3o o d3 vdd vdd pmos_rvt l=20n nfin={fh}    $ helper source into o, fh/3 of the excess
+Np4o nd d4 vdd vdd pmos_rvt l=20n nfin={fhn}  $ helper excess of I4 into the main NMOS diode, so Nno sinks it; fhn > fh: the early side gives less charge (sampled waveform)
 * steering: make o -> vctl while pul, o -> dm otherwise
 Npi pulb pul vdd vdd pmos_lvt l=20n nfin=2    $ local inverse of pul for the PMOS halves
 Nni pulb pul vss vss nmos_lvt l=20n nfin=2    $ as above
@@ -80,4 +98,10 @@ Cw_o o vss {cwire}
 Cw_pulb pulb vss {cwire}
 Cw_dm dm vss {cwire}
 Cw_vctl vctl vss {cwire}
+Cw_t3 t3 vss {cwire}
+Cw_t4 t4 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_d4 d4 vss {cwire}
+Cw_r_1 r_1 vss {cwire}
+Cw_bt bt vss {cwire}
 .ends gmcell
