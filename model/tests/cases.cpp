@@ -279,6 +279,16 @@ int main(int argc, char** argv) {
                 Setup s;
                 s.n = nb;
                 auto r = lock_from_reset(tables, s);
+                PullIn p = pull_in(r->sim->loop(), step_b, 5e-4, 144e-9);
+                std::printf("  H17 %s N=%d bench loop's start, phase (rad) every two reference periods from the first stepped edge:",
+                            tb.corner.c_str(), nb);
+                for (size_t i = 0; i < p.t.size(); i += 2) std::printf(" %+.3f", p.ph[i]);
+                std::printf("\n");
+            }
+            {
+                Setup s;
+                s.n = nb;
+                auto r = lock_from_reset(tables, s);
                 const Tables& t = r->sim->tables();
                 double v = r->sim->vctl();
                 double kq = (t.det_charge(pw, 0.01, v) - t.det_charge(pw, -0.01, v)) / 0.02;
