@@ -223,7 +223,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
 | div23 | 24 | 45 | 0 | — | 0 | — | 15 |
 | dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
-| gmcell | 35 | 205 | 0 | — | 0 | — | 26 |
+| gmcell | 49 | 261 | 0 | — | 0 | — | 32 |
 | lpf | 1 | 16 | 2 | 5.61 pF | 1 | 12.5 kΩ | 2 |
 | outbuf | 20 | 124 | 0 | — | 0 | — | 8 |
 | pfd | 24 | 43 | 0 | — | 0 | — | 14 |
@@ -231,9 +231,9 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | rdiv2 | 43 | 66 | 1 | 1 fF | 0 | — | 20 |
 | ring | 56 | 1123 | 31 | 530 fF | 27 | 2.817 MΩ | 35 |
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
-| detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
+| detector (level above, all it holds) | 109 | 601 | 2 | 7 fF | 0 | — | 58 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 481 | 17237 | 42 | 8.399 pF | 33 | 3.093 MΩ | 281 |
+| blusampler (level above, all it holds) | 495 | 17293 | 42 | 8.399 pF | 33 | 3.093 MΩ | 287 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 

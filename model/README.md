@@ -11,7 +11,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | sim.h, sim.cpp | `blu::Sim`: the loop around the Verilated `blu_ctrl` (API fixed; additions listed below) |
 | measure.h/.cpp | phase transfer, -3 dB point and peaking, settling time |
 | noise.h/.cpp | the ring's phase noise from its ISF and device noise; the loop's output phase noise and jitter by source |
-| harness.h/.cpp | cold lock from reset release, the band search alone, relock after a reference step, the FLL's decay rate |
+| harness.h/.cpp | cold lock from reset release, the band search alone, relock after a reference step, the FLL's decay rate, pull-in from a phase error |
 | blumodel.cpp | the binary of interfaces.md |
 | trimgen.cpp | writes rtl/blu_trim.svh from the three corners' tables |
 | tests/run_tests.cpp | short tests with known answers (`make test`) |
@@ -121,6 +121,11 @@ term is integrated from 10 kHz to 100 MHz with meas/jitter's integrator (a power
 decade), jitter = sqrt(2 int L) / (2 pi N f_ref), and jitter_ps is the root sum of squares of the four.
 jitter_h_bw_mhz_nN is this H's -3 dB point, beside the model's measured bw_mhz_nN.
 
+Pull-in (review H17): on a locked loop every reference edge from the next but one comes step_rad VCO radians
+later (positive: the ring leads) and vctl and the junction move by fast_frac f / K_v; the phase at each
+hold edge, -2 pi N f_ref (e_k - e_lock), is recorded. pull_in_time is the time from the first stepped edge
+until |phase - final| <= tol for good, final the mean over the last 100 ns; case H17 takes tol = 0.1 rad.
+
 FLL speed (architecture section 2): decay = I_v Rz K_v / 4N, I_v the pump's mean of up and down at the
 locked vctl, K_v the ring table's slope there.
 
@@ -128,7 +133,8 @@ locked vctl, K_v the ring table's slope there.
 
     make -C model                      # blumodel, trimgen (Verilates ../rtl/*.sv; g++ -O2)
     make -C model test                 # short tests; closes with "N passed, M failed"
-    make -C model cases                # R1 R5 R9 S1 S2 R7/S3 at tt, ss, ff of CASE_TABLES
+    make -C model cases                # R1 R5 R9 S1 S2 R7/S3 H17 at tt, ss, ff of CASE_TABLES
+    make -C model pullin               # H17 alone on tests/cases/tables: pull-in from 0.6 rad, gate 30 ns
     make -C model trim                 # rtl/blu_trim.svh from tests/cases/tables/{tt,ss,ff}
     make -C model lib BUILD=DIR VFLAGS=--coverage-line   # the library for another bench
 
