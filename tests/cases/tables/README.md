@@ -1,11 +1,11 @@
 # Block tables at tt, ss and ff
 
-Generated files: bench model's own tables from `signoff run --only spec` on commit 1589912 (the static
-reference divide-by-2 and the gated dead-zone detector), 2026-12-21, 14:53-15:41 UTC, copied here from the
-run's spec/model/C/tables. Bench model makes them with benches/characterise.py, as
-`python3 benches/model.py --corner C --tables-only --out DIR --dir RUN` does by hand. They feed the logic
-bench (tb/) and model/trimgen, which writes rtl/blu_trim.svh from them (`make -C model trim`, trim_misses =
-0, the trim unchanged), and model/tests/mklean.py, which writes tests/cases/model/lean.
+Generated files: bench model's own tables, `python3 benches/model.py --corner C --tables-only --out DIR
+--dir RUN` on commit 1cc9b32 (the gm cell with its large-signal helper, review H17), 2026-12-21,
+17:26-17:50 UTC, copied here from DIR. Bench model makes them with benches/characterise.py, as the spec
+benches do. They feed the logic bench (tb/) and model/trimgen, which writes rtl/blu_trim.svh from them
+(`make -C model trim`, trim_misses = 0; tt's code moved from pw 2 to pw 3 for offsets +1 to -2), and
+model/tests/mklean.py, which writes tests/cases/model/lean.
 
 The noise tables isf.csv, ringnoise.csv, detnoise.csv and noiseop.csv come from the same run, by bench
 model's step benches/ringnoise.py (the ring's ISF and .noise decks at that folder's det_band and
