@@ -722,7 +722,13 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
 - **A symmetric helper left the detector 1.3x stronger on the late side** (-322 / +423 aC at +-0.6 rad, ff,
   pw 2): the sampled waveform's asymmetry, which the old table shows too (-118 / +175). Fix: the helper's
   sink copy 6 fins against the source's 4: -392 / +422 aC.
-- **From -0.6 rad the loop still takes 60-84 ns at ff to stay within 0.1 rad** (case H17 on the new ff
-  detector table): it crosses zero at about 28 ns, overshoots to +0.12 rad and decays with the zero's time
-  constant (about 50 ns). The old tables overshoot alike (+0.123 rad, 104 ns); a clamped-linear detector
-  with the same K_q does not (24 ns at 0.3 rad). Not fixed: a listed miss of case H17.
+- **From -0.6 rad the loop still takes 60-84 ns at ff to stay within 0.1 rad** (case H17 on the tables
+  made again, commit 3f3bd6e): it crosses zero at about 28 ns, overshoots to +0.12 rad and decays with the
+  zero's time constant (about 50 ns). Cause: the detector is steeper on the late side near lock (1080
+  against 810 aC/rad at ff, pw 2), so an overshoot onto the early side returns slowly; the old tables
+  overshoot alike (+0.123 rad, 104 ns) and a clamped-linear detector with the same K_q does not (24 ns at
+  0.3 rad). Not fixed: a listed miss of case H17.
+- **Bench loop at ff is 1.8 ps from its final value when the window opens** (review H17's test asks for 1
+  ps; `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff-pullin`, commit 1e2f62b,
+  tie_pp_ps 2.226). Cause: the linear loop's tail after the large-signal pull-in, about 0.1 rad by 28 ns;
+  within 1 ps from 64.5 ns. Not fixed.
