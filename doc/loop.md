@@ -342,8 +342,16 @@ header, 2026-12-21:
 | ff | 80.83 -> 80.85 | 79 / 78 -> 193 / 227 | 6.4 / 6.3 -> 15.6 / 18.3 | 0.200-0.485, unchanged | 52.8 -> 95.6 |
 
 The windows are the block tables' own (vctl_lo_v, vctl_hi_v) before and after. The gm cell grows from 35
-to 49 devices. Its charge at zero input (benches/detector_zero.sp at ff) is 5.6 aC against 2.6 before at
-pw 3, but 0.92 % of the larger full scale (1.38 % before); 0.77 % at pw 4 (0.71 %).
+to 49 devices. Its charge at zero input (benches/detector_zero.sp by hand, 2026-12-21), pw 3:
+
+| corner | q0 (aC) before / after | % of full scale before / after | pw 4, % after |
+|---|---|---|---|
+| tt | - / +1.07 | -0.60 / +0.18 | +0.12 |
+| ss | - / -1.72 | -0.89 / -0.30 | -0.27 |
+| ff | +2.59 / +5.63 | +1.38 / +0.92 | +0.77 (+0.71 before) |
+
+At ff the charge doubles but the full scale more than triples, so the 1 % rule now holds at every corner;
+the crossings and the doubled wire load were not run again.
 
 ### The model on the new tables
 
