@@ -59,7 +59,7 @@ Nbt bt ib vss vss nmos_lvt l=20n nfin=2       $ 10 uA for the threshold's PMOS d
 Npbt bt bt vdd vdd pmos_lvt l=20n nfin=2      $ threshold diode: 5 uA a fin
 Npt3 d3 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ threshold source, 5 nth uA: the first 1.25 x 20 uA of I3 never reach Np3
 Npt4 d4 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ as Npt3 for I4
-Np3 d3 d3 vdd vdd pmos_rvt l=20n nfin=3       $ diode for I3 beyond the threshold; off at small inputs
+Np3 d3 d3 vdd vdd pmos_rvt l=20n nfin=3       $ diode for I3 beyond the threshold; rvt: lvt leaked enough at 105 C to raise gm 7 % at ss
 Np4 d4 d4 vdd vdd pmos_rvt l=20n nfin=3       $ as Np3 for I4
 Np3o o d3 vdd vdd pmos_rvt l=20n nfin={fh}    $ helper source into o, fh/3 of the excess
 Np4o nd d4 vdd vdd pmos_rvt l=20n nfin={fhn}  $ helper excess of I4 into the main NMOS diode, so Nno sinks it; fhn > fh: the early side gives less charge (sampled waveform)
