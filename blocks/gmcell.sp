@@ -45,7 +45,7 @@ Nnoa o nd z3_1 vss nmos_lvt l=20n nfin=4    $ output sink, 1:1 copy of the NMOS 
 Nnob z3_1 nd z3_2 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Nnoc z3_2 nd z3_3 vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
 Nnod z3_3 nd vss vss nmos_lvt l=20n nfin=4   $ next gate of the same 4-stack (an l=80n device built of l=20n gates)
-* large-signal helper (review H17): a second pair, degenerated to about +-0.2 V, whose drain currents pass
+* large-signal boost (review H17): a second pair, degenerated to about +-0.2 V, whose drain currents pass
 * their diodes only beyond a threshold of 1.25 times their balanced 20 uA; at small inputs its diodes are off,
 * so gm at zero input and the control window stay the main pair's. Its diode nodes are small (single
 * devices at ~5 uA a fin) so that they turn off within the ~45 ps from the hold edge to the pulse.
@@ -61,8 +61,8 @@ Npt3 d3 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ threshold source, 5 nth uA: the 
 Npt4 d4 bt vdd vdd pmos_lvt l=20n nfin={nth}  $ as Npt3 for I4
 Np3 d3 d3 vdd vdd pmos_rvt l=20n nfin=3       $ diode for I3 beyond the threshold; rvt: lvt leaked enough at 105 C to raise gm 7 % at ss
 Np4 d4 d4 vdd vdd pmos_rvt l=20n nfin=3       $ as Np3 for I4
-Np3o o d3 vdd vdd pmos_rvt l=20n nfin={fh}    $ helper source into o, fh/3 of the excess
-Np4o nd d4 vdd vdd pmos_rvt l=20n nfin={fhn}  $ helper excess of I4 into the main NMOS diode, so Nno sinks it; fhn > fh: the early side gives less charge (sampled waveform)
+Np3o o d3 vdd vdd pmos_rvt l=20n nfin={fh}    $ boost source into o, fh/3 of the excess
+Np4o nd d4 vdd vdd pmos_rvt l=20n nfin={fhn}  $ boost excess of I4 into the main NMOS diode, so Nno sinks it; fhn > fh: the early side gives less charge (sampled waveform)
 * steering: make o -> vctl while pul, o -> dm otherwise
 Npi pulb pul vdd vdd pmos_lvt l=20n nfin=2    $ local inverse of pul for the PMOS halves
 Nni pulb pul vss vss nmos_lvt l=20n nfin=2    $ as above

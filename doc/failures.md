@@ -705,23 +705,23 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   benches/gm_range.sp), so the detector's charge stops rising 0.107 rad from the lock point at ff (0.15 at
   tt). The proportional path then gives at most that range times the crossover, 1.3 MHz at ff, against the
   start's 2 MHz. The trim cannot help: the charge's range is the same at every code. Fix: a large-signal
-  helper pair in the gm cell (next items).
+  boost pair in the gm cell (next items).
 - **A degenerated main pair with 1:1 output copies (fo = 12) widened the range 2.6x but cut the control
   window** from 0.285 to 0.16 V at ff (0.28 to 0.16 at tt, 0.21 to 0.10 at ss; benches/window.py's sweep
   and window_from by hand, 2026-12-21), with 8-gate output stacks; 4-gate stacks were narrower still. Cause:
   the output's quiescent current tripled against the same small-signal current, so the copies' output
   conductance moved the current 3x further over the window. Not kept.
-- **The first helper (2-stack diodes and 16-fin copies at 1 uA a fin) cut the detector's gain at lock**
+- **The first boost pair (2-stack diodes and 16-fin copies at 1 uA a fin) cut the detector's gain at lock**
   from 1100 to 658 aC/rad at ff, pw 2, and moved the lock point (characterise.detector_table by hand on the
   committed ring table, 2026-12-21). Cause: its diode nodes, about 40 fin-gates, recover from the ring's
   swing during tracking on 3 uA, about 160 ps, well past the pulse 42 ps after the hold edge. Fix: single
   devices at about 5 uA a fin, 20 uA a side, threshold 1.25x: 1036 aC/rad.
-- **With lvt helper devices gm at zero input rose 7 % at ss and the ss window fell from 0.21 to 0.20 V.**
+- **With lvt boost devices gm at zero input rose 7 % at ss and the ss window fell from 0.21 to 0.20 V.**
   Cause: their off-state leakage at 105 C. Fix: rvt diodes and copies; gm within 2 % and every window as
   before.
-- **A symmetric helper left the detector 1.3x stronger on the late side** (-322 / +423 aC at +-0.6 rad, ff,
-  pw 2): the sampled waveform's asymmetry, which the old table shows too (-118 / +175). Fix: the helper's
-  sink copy 6 fins against the source's 4: -392 / +422 aC.
+- **A symmetric boost pair left the detector 1.3x stronger on the late side** (-322 / +423 aC at +-0.6 rad, ff,
+  pw 2): the sampled waveform's asymmetry, which the old table shows too (-118 / +175). Fix: the boost
+  pair's sink copy 6 fins against the source's 4: -392 / +422 aC.
 - **From -0.6 rad the loop still takes 60-84 ns at ff to stay within 0.1 rad** (case H17 on the tables
   made again, commit 3f3bd6e): it crosses zero at about 28 ns, overshoots to +0.12 rad and decays with the
   zero's time constant (about 50 ns). Cause: the detector is steeper on the late side near lock (1080

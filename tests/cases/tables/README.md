@@ -1,7 +1,7 @@
 # Block tables at tt, ss and ff
 
 Generated files: bench model's own tables, `python3 benches/model.py --corner C --tables-only --out DIR
---dir RUN` on commit 1cc9b32 (the gm cell with its large-signal helper, review H17), 2026-12-21,
+--dir RUN` on commit 1cc9b32 (the gm cell with its large-signal boost pair, review H17), 2026-12-21,
 17:26-17:50 UTC, copied here from DIR. Bench model makes them with benches/characterise.py, as the spec
 benches do. They feed the logic bench (tb/) and model/trimgen, which writes rtl/blu_trim.svh from them
 (`make -C model trim`, trim_misses = 0; tt's code moved from pw 2 to pw 3 for offsets +1 to -2), and
