@@ -392,3 +392,10 @@ Within the window's 10 ns means: -1.31, -0.62, -0.13, +0.18, +0.31, +0.35, +0.35
 The large-signal part is gone (0.1 rad, 4 ps, by about 28 ns); what is left at 50 ns, 1.8 ps, is the
 linear loop's tail, and the error stays within 1 ps of its final value from 64.5 ns on. Review H17's test
 asks for 1 ps when the window opens: missed by 0.8 ps.
+
+Bench loop at tt on the tables and trim made again (`signoff sim signoff/blusampler.toml loop --corner tt
+--out build/signoff-pullin-tt`, commit 9b43b82, 2026-12-21 17:56-18:19 UTC, runtime_s 1315, deck 6.69 s/ns):
+N = 20, band 11, pw 3, start 502.5 ppm fast and 24.99 ps off. tie_pp_ps 3.516 (13.50 on commit 50859dd
+with pw 2 and the old cell), tie_rms_ps 0.774, spur_dbc -46.98, spur_half_dbc -58.51, power_mw 0.914
+(gmcell 0.0574 mW), no FLL pulse. The error against its 140-150 ns mean, as above: -11.2 ps at 2 ns, -4.5
+at 34, -2.7 at 50, -1.0 at 74, -0.4 at 98 ns; within 1 ps from 87 ns. ss was not run again.
