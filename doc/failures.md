@@ -731,4 +731,5 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
 - **Bench loop at ff is 1.8 ps from its final value when the window opens** (review H17's test asks for 1
   ps; `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff-pullin`, commit 1e2f62b,
   tie_pp_ps 2.226). Cause: the linear loop's tail after the large-signal pull-in, about 0.1 rad by 28 ns;
-  within 1 ps from 64.5 ns. Not fixed.
+  within 1 ps from 64.5 ns. At tt (commit 9b43b82, pw 3, tie_pp_ps 3.516) the tail is 2.7 ps at 50 ns and
+  within 1 ps from 87 ns. Not fixed.
