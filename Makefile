@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks dzd vco loop model model-cases agree buffer logic flow behav-loop h13 centre swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
+.PHONY: all meas model-bin blocks dzd pumpq vco loop model model-cases agree buffer logic flow behav-loop h13 centre swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -25,6 +25,11 @@ vco: meas
 # H9, H14): benches/dzd_deadzone.sp through benches/dzd_deadzone.py, about 3 minutes, one ngspice.
 dzd:
 	$(PYTHON) benches/dzd_deadzone.py --corner $(CORNER) --dir $(RUNS)/dzd-$(CORNER)
+
+# The pump's charge per passed pulse and its idle currents into vctl and the junction (review H11, H12):
+# benches/cp_charge.sp through benches/cp_charge.py, pumpq.csv and pumpidle.csv, about 40 s, one ngspice.
+pumpq:
+	$(PYTHON) benches/cp_charge.py --corner $(CORNER) --dir $(RUNS)/cp_charge-$(CORNER)
 
 # The main job: the whole transistor loop at the corner (typical by default). signoff sim writes the
 # bench's output to its log and shows it when the bench ends (about 25 minutes): benches/follow.py shows
@@ -155,7 +160,7 @@ results:
 	$(PYTHON) benches/results.py
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the dead-zone step's reader
-# and edges, the model, the window and
+# and edges, the pump charge step's reader and tables, the model, the window and
 # vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
 # (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace;
 # the pump's currents at vmid; the warm-up case's reader),
@@ -164,6 +169,7 @@ test: meas model-bin
 	$(MAKE) -C meas test
 	$(PYTHON) -m unittest tests/test_buffer.py
 	$(PYTHON) -m unittest tests/test_dzd_deadzone.py
+	$(PYTHON) -m unittest tests/test_cp_charge.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
