@@ -1,5 +1,6 @@
-"""Block tables of one corner for the loop model (architecture section 7): ring.csv, detector.csv, pump.csv
-and blocks.csv, in the format fixed for the model (one folder a corner, CSV with a header line).
+"""Block tables of one corner for the loop model (architecture section 7): ring.csv, detector.csv, pump.csv,
+pumpq.csv and pumpidle.csv (benches/cp_charge.py) and blocks.csv, in the format fixed for the model (one folder
+a corner, CSV with a header line).
 
 Each table has its function, which takes a spice.Run (header and cells of the corner, from signoff or by
 hand) and writes its CSV into a folder; every figure comes from a transient or DC run of this corner's
@@ -1029,6 +1030,10 @@ def all_tables(run, out, log=None):
     i_up_mid = float(np.interp(mid, pump[0], pump[1]))
     i_dn_mid = float(np.interp(mid, pump[0], pump[2]))
     lap("pump_window")
+    # the pump's charge per passed pulse and its idle currents, at three levels of this window
+    import cp_charge
+    cp_charge.measure(run, out, window=(lo, hi), log=log)
+    lap("pump_charge")
     rtab, ring_rows = ring_table(run, lo, hi, out)
     lap("ring")
     det, pre = detector_table(run, rtab, lo, hi, out, i_off)

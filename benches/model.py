@@ -2,8 +2,8 @@
 """Bench model (architecture section 9): every block measured at the corner on transistors, then the loop
 model on those tables.
 
-benches/characterise.py writes ring.csv, detector.csv, pump.csv and blocks.csv into tables/ of the run's
-folder, then benches/ringnoise.py the noise tables (isf.csv, ringnoise.csv, detnoise.csv, noiseop.csv);
+benches/characterise.py writes ring.csv, detector.csv, pump.csv, pumpq.csv, pumpidle.csv and blocks.csv into
+tables/ of the run's folder, then benches/ringnoise.py the noise tables (isf.csv, ringnoise.csv, detnoise.csv, noiseop.csv);
 model/blumodel --tables that folder then prints the model's figures, which pass through with its notes
 (lines starting '# '), with this bench's runtime_s. Any failed simulation, missing vector, table that cannot be made, or a missing or
 failing model binary fails the bench.

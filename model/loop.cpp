@@ -70,15 +70,20 @@ static void filter_step(const Tables& tb, bool hold, double h, double Iv, double
     z = ze + c0 * y + c1 * (a21 * x + a22 * y);
 }
 
+// Pump: idle, its idle currents flow; while a passed pulse lasts, the DC currents of pump.csv (vctl's at
+// vctl, the junction's at z); as it ends, pump_set adds the excess charge of pumpq.csv at once.
 void Loop::step(double h) {
     double Iv = i_pul_, Iz = 0;
-    if (pump_ != 0 && pump_enable) {
+    if (pump_enable) {
         if (pump_ > 0) {
             Iv += iv_scale * tb.i_up.at(vctl);
-            Iz += iz_scale * tb.i_up_z.at(vctl);
-        } else {
+            Iz += iz_scale * tb.i_up_z.at(vz);
+        } else if (pump_ < 0) {
             Iv -= iv_scale * tb.i_dn.at(vctl);
-            Iz -= iz_scale * tb.i_dn_z.at(vctl);
+            Iz -= iz_scale * tb.i_dn_z.at(vz);
+        } else if (!tb.search_only) {            // the search's tables hold no pump: it is idle and held
+            Iv += iv_scale * tb.i_idle_v.at(vctl);
+            Iz += iz_scale * tb.i_idle_z.at(vz);
         }
     }
     double f0 = ring_f(vctl);
@@ -113,16 +118,29 @@ void Loop::advance(double t_end) {
 }
 
 void Loop::pump_set(int p) {
-    if (p != 0 && pump_ == 0) {
+    if (p == pump_) return;
+    if (pump_ != 0) {
+        // a pulse of width w ends: Q(w) - I w, the inner nodes' charge, into each node at once
+        double w = t - t_pump_on_;
+        pump_on_time += w;
+        if (pump_enable) {
+            bool up = pump_ > 0;
+            double s = up ? 1.0 : -1.0;
+            vctl += s * iv_scale * tb.pump_excess(up, false, w, v_on_) / tb.cp;
+            vz += s * iz_scale * tb.pump_excess(up, true, w, z_on_) / tb.cz;
+        }
+    }
+    if (p != 0) {
         ++pump_events;
         t_pump_on_ = t;
+        v_on_ = vctl;
+        z_on_ = vz;
         ++pump_gen_;
         double m = flag_min(p);
         if (m > 0) push(t + m, DZ_FLAG, pump_gen_);
         else if (p > 0) aup = true;                      // set dominates the clear
         else adn = true;
     }
-    if (p == 0 && pump_ != 0) pump_on_time += t - t_pump_on_;
     pump_ = p;
 }
 

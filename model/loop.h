@@ -48,7 +48,7 @@ public:
     double ref_delay = 0;                      // added to every reference edge (phase step)
     double ref_step_s = 0, ref_step_at = 1e9;  // added to the edges due at or after ref_step_at (nominal, s)
     double mod_amp = 0, mod_hz = 0, mod_t0 = 0;// reference edges moved by mod_amp sin(2 pi mod_hz (t - mod_t0))
-    double iv_scale = 1, iz_scale = 1;         // pump currents scaled (FLL sizing)
+    double iv_scale = 1, iz_scale = 1;         // pump currents and charges scaled, idle ones too (FLL sizing)
     bool pump_enable = true;
 
     // state and observation
@@ -76,6 +76,7 @@ public:
     double ring_f(double v) const;
     bool r2() const { return r2_; }            // the reference divide-by-2 after the last edge
     void tie_zero();                           // restart the timing error's offset at the next edge
+    void force_pump(int p) { pump_set(p); }    // pump up (+1), dn (-1) or idle (0) now; with the PFD held (tests)
 
     std::function<void()> on_ref;              // after each reference rising edge is processed
     void eval_logic() { logic_eval(); }       // after a pin of the logic changed outside an edge
@@ -107,6 +108,7 @@ private:
     uint64_t pfd_gen_ = 0;
     int pump_ = 0;                             // +1 upg, -1 dng, 0 off
     double t_pump_on_ = 0;
+    double v_on_ = 0, z_on_ = 0;               // vctl and the junction as the pump turned on
     uint64_t pump_gen_ = 0;                    // pump turn-ons, for the flag's minimum pulse
     // divider
     bool div_run_ = false;

@@ -4,6 +4,8 @@
 #include "csv.h"
 
 #include <algorithm>
+#include <array>
+#include <map>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -94,6 +96,35 @@ double Tables::det_charge(unsigned pw, double ph, double vctl) const {
     double q = periodic_at(det[pw & 7], ph);
     double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
     return q + w * (periodic_at(det2[pw & 7], ph) - q);
+}
+
+// At each level v_i: E_i(w) = Q_i(w') - I(v_i) w', w' = min(w, w_max), I the pulse's DC current beyond the
+// idle current (pump.csv less pumpidle.csv, in the pulse's own direction). Beyond the level's longest width
+// the pump's inner nodes have settled, so the excess stays E_i(w_max) and the DC current delivers the rest;
+// below its shortest, E_i falls linearly to 0 at w = 0 (a pulse of no width moves no charge). Between levels
+// E is linear in v; beyond the end levels it is the end level's, while the DC current still follows
+// pump.csv over 0..vdd.
+double Tables::pump_excess(bool up, bool z, double w, double v) const {
+    if (!(w > 0)) return 0;
+    const Curve& on = up ? (z ? i_up_z : i_up) : (z ? i_dn_z : i_dn);
+    const Curve& idle = z ? i_idle_z : i_idle_v;
+    auto col = up ? (z ? PumpCharge::UP_Z : PumpCharge::UP_V) : (z ? PumpCharge::DN_Z : PumpCharge::DN_V);
+    auto level = [&](size_t i) {
+        const Curve& q = pq.q[col][i];
+        double vi = pq.v[i];
+        double i_own = up ? on.at(vi) - idle.at(vi) : on.at(vi) + idle.at(vi);
+        auto excess = [&](double u) { return q.at(u) - i_own * u; };
+        double w_lo = q.x.front(), w_hi = q.x.back();
+        if (w < w_lo) return excess(w_lo) * w / w_lo;
+        return excess(std::min(w, w_hi));
+    };
+    const std::vector<double>& x = pq.v;
+    if (v <= x.front()) return level(0);
+    if (v >= x.back()) return level(x.size() - 1);
+    size_t i = std::upper_bound(x.begin(), x.end(), v) - x.begin();
+    double f = (v - x[i - 1]) / (x[i] - x[i - 1]);
+    double a = level(i - 1);
+    return a + f * (level(i) - a);
 }
 
 double Tables::key(const std::string& k) const {
@@ -193,6 +224,48 @@ Tables load_tables(const std::string& dir) {
         finish_curve(t.i_dn, p, "i_dn_a");
         finish_curve(t.i_up_z, p, "i_up_z_a");
         finish_curve(t.i_dn_z, p, "i_dn_z_a");
+    }
+
+    // pumpq.csv: each vctl level with the same number of widths, at least two
+    {
+        std::string p = dir + "/pumpq.csv";
+        std::map<double, std::array<Curve, 4>> lv;
+        for (auto& [ln, f] : read_csv(p, "vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c")) {
+            double v = number(p, ln, f[0]), w = number(p, ln, f[1]);
+            if (!(w > 0)) fail(p, ln, "width_s must be positive");
+            auto& c = lv[v];
+            for (int i = 0; i < 4; ++i) {
+                c[i].x.push_back(w);
+                c[i].y.push_back(number(p, ln, f[i + 2]));
+            }
+        }
+        if (lv.size() < 2) fail(p, 0, "fewer than two vctl levels");
+        size_t n = 0;
+        for (auto& [v, c] : lv) n = std::max(n, c[0].x.size());
+        for (auto& [v, c] : lv) {
+            std::ostringstream m;
+            m << "vctl_v " << v;
+            if (c[0].x.size() != n)
+                fail(p, 0, m.str() + ": " + std::to_string(c[0].x.size()) + " widths where another level has " +
+                     std::to_string(n));
+            for (auto& cv : c) finish_curve(cv, p, m.str());
+            t.pq.v.push_back(v);
+            for (int i = 0; i < 4; ++i) t.pq.q[i].push_back(c[i]);
+        }
+    }
+
+    // pumpidle.csv: signed, positive into the node
+    {
+        std::string p = dir + "/pumpidle.csv";
+        for (auto& [ln, f] : read_csv(p, "vctl_v,i_idle_v_a,i_idle_z_a")) {
+            double v = number(p, ln, f[0]);
+            t.i_idle_v.x.push_back(v);
+            t.i_idle_v.y.push_back(number(p, ln, f[1]));
+            t.i_idle_z.x.push_back(v);
+            t.i_idle_z.y.push_back(number(p, ln, f[2]));
+        }
+        finish_curve(t.i_idle_v, p, "i_idle_v_a");
+        finish_curve(t.i_idle_z, p, "i_idle_z_a");
     }
     return t;
 }

@@ -1,5 +1,5 @@
-// Block tables of one corner (interfaces: ring.csv, detector.csv, detector2.csv, pump.csv, blocks.csv;
-// model/README.md).
+// Block tables of one corner (interfaces: ring.csv, detector.csv, detector2.csv, pump.csv, pumpq.csv,
+// pumpidle.csv, blocks.csv; model/README.md).
 // Each is read strictly: a missing file, a wrong header, a short or non-numeric line, a missing band, code
 // or key throws std::runtime_error naming the file and line; no key has a default. Lookups interpolate linearly. The band search's
 // reader (load_search_tables) takes ring.csv and the blocks.csv keys the search uses; a band it lacks throws
@@ -18,6 +18,13 @@ struct Curve {                        // y(x), x strictly rising
     double slope(double v) const;     // dy/dx of the segment holding v
 };
 
+// pumpq.csv: the charge one passed pulse moves, at each vctl level against the widths measured there
+struct PumpCharge {
+    enum Col { UP_V, UP_Z, DN_V, DN_Z };
+    std::vector<double> v;            // vctl levels, strictly rising
+    std::vector<Curve> q[4];          // q[col][level]: charge (C) against width (s), positive in the pump's own direction
+};
+
 // The search reached a band whose frequency the search tables do not hold.
 struct MissingBand : std::runtime_error {
     unsigned band;
@@ -32,6 +39,8 @@ struct Tables {
     Curve det2[8];                    // detector2.csv: the same at det2_vctl
     double det_vctl = 0, det2_vctl = 0;
     Curve i_up, i_dn, i_up_z, i_dn_z; // pump magnitudes (A) against vctl_v
+    PumpCharge pq;                    // pumpq.csv
+    Curve i_idle_v, i_idle_z;         // pumpidle.csv: idle currents (A), signed, positive into the node
     std::map<std::string, double> num;
     std::string corner;
 
@@ -49,6 +58,10 @@ struct Tables {
     // periodic in phase; linear in vctl between the two curves, clamped at each
     double det_charge(unsigned pw, double phase_rad, double vctl) const;
     double key(const std::string& k) const;                  // a numeric key of blocks.csv, throws if absent
+    // Charge a passed pulse of width w moves beyond the DC current of pump.csv over the same time, into
+    // vctl (z = false, looked up at vctl v) or the junction (z = true, at the junction's voltage v), in the
+    // pulse's own direction (up: into the node, dn: out of it); model/README.md, the pump.
+    double pump_excess(bool up, bool z, double w, double v) const;
 };
 
 Tables load_tables(const std::string& dir);

@@ -794,7 +794,7 @@ void case_registers(const std::string& dir, const std::string& c) {
 
 void run_corner(const std::string& root, const std::string& c) {
     const std::string dir = root + "/" + c;
-    for (const char* f : {"ring.csv", "detector.csv", "pump.csv", "blocks.csv"}) {
+    for (const char* f : {"ring.csv", "detector.csv", "pump.csv", "pumpq.csv", "pumpidle.csv", "blocks.csv"}) {
         if (!file_exists(dir + "/" + f)) {
             check(false, c + " tables", "missing " + dir + "/" + f + ": every case of this corner fails");
             return;

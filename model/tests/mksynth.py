@@ -4,7 +4,7 @@ Roughly today's blocks: ring f = f_mid(band) + K_v(band) * g(vctl - 0.35), f_mid
 typical, K_v 4.4 GHz/V at 4.5 GHz and proportional to f_mid; detector charge -K_d T_ref sin(phase) with
 K_d = 0.77/3 uA/rad at pw = 3 scaled (2+pw)/5, the same curve in detector2.csv; Rz 12.5 kOhm, Cz 5.5 pF,
 Cp 110 fF, hold switch 1 kOhm; pump 80 uA into vctl and 420 uA into the junction at typical (the FLL
-currents doc/relock.md asks of the pump); narrow window 20 ps up and 18 ps dn, wide T_vco/2 + 60 ps at
+currents doc/relock.md asks of the pump), its charge per passed pulse I W and no idle current; narrow window 20 ps up and 18 ps dn, wide T_vco/2 + 60 ps at
 3.96 GHz, 1 ps of passed pulse to set either flag; divider
 first rise after 29 ring edges + 50 ps. Usage: python3 model/tests/mksynth.py OUTDIR [--iv A] [--iz A]
 """
@@ -20,6 +20,10 @@ CORNERS = {
 }
 
 
+PQ_LEVELS = (0.25, 0.35, 0.45)
+PQ_WIDTHS = (5e-12, 10e-12, 20e-12, 35e-12, 50e-12, 80e-12, 120e-12, 200e-12)
+
+
 def g(x):
     """Tuning shape: linear over the window, half the slope outside it."""
     if abs(x) <= 0.2:
@@ -32,7 +36,7 @@ def sat(x):
     return max(0.0, min(1.0, x / 0.12))
 
 
-def write(outdir, corner, iv, iz):
+def write(outdir, corner, iv, iz, k=1.0):
     fs, rcs, kds, ps, vdd, temp = CORNERS[corner]
     d = os.path.join(outdir, corner)
     os.makedirs(d, exist_ok=True)
@@ -60,6 +64,16 @@ def write(outdir, corner, iv, iz):
             v = vdd * i / 28
             up, dn = sat(vdd - v), sat(v)
             f.write("%.5f,%.6e,%.6e,%.6e,%.6e\n" % (v, iv * ps * up, iv * ps * dn, iz * ps * up, iz * ps * dn))
+    # charge per passed pulse: k I W, idle charge none (Q = I W is the DC pump of pump.csv exactly)
+    with open(os.path.join(d, "pumpq.csv"), "w") as f:
+        f.write("vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c\n")
+        for v in PQ_LEVELS:
+            up, dn = sat(vdd - v), sat(v)
+            for w in PQ_WIDTHS:
+                f.write("%.4f,%.4e,%.6e,%.6e,%.6e,%.6e\n" % (v, w, k * iv * ps * up * w, k * iz * ps * up * w,
+                                                          k * iv * ps * dn * w, k * iz * ps * dn * w))
+    with open(os.path.join(d, "pumpidle.csv"), "w") as f:
+        f.write("vctl_v,i_idle_v_a,i_idle_z_a\n%.5f,0,0\n%.5f,0,0\n" % (0.0, vdd))
     t_vco = 1 / 3.96e9                     # the slowest lock point, N = 16 after a -1 % step (R1)
     with open(os.path.join(d, "blocks.csv"), "w") as f:
         f.write("name,value\n")

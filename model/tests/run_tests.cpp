@@ -8,6 +8,8 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <memory>
+#include <algorithm>
 #include <sys/wait.h>
 #include <string>
 #include <sys/stat.h>
@@ -17,6 +19,7 @@
 #include "loop.h"
 #include "measure.h"
 #include "tables.h"
+#include "csv.h"
 
 using namespace blu;
 
@@ -47,6 +50,11 @@ void write_linear(const std::string& dir, const LinearLoop& p) {
     }
     std::ofstream u(dir + "/pump.csv");
     u << "vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a\n0,0,0,0,0\n0.7,0,0,0,0\n";
+    std::ofstream pq(dir + "/pumpq.csv");
+    pq << "vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c\n0.2,5e-12,0,0,0,0\n0.2,2e-10,0,0,0,0\n"
+          "0.5,5e-12,0,0,0,0\n0.5,2e-10,0,0,0,0\n";
+    std::ofstream pi(dir + "/pumpidle.csv");
+    pi << "vctl_v,i_idle_v_a,i_idle_z_a\n0,0,0\n0.7,0,0\n";
     std::ofstream k(dir + "/blocks.csv");
     k << "name,value\nvdd_v,0.7\nf_ref_hz," << p.f_ref << "\nrz_ohm," << p.rz << "\ncz_f," << p.cz << "\ncp_f," << p.cp
       << "\nvmid_v,0.35\nvctl_lo_v,0.2\nvctl_hi_v,0.5\ndz_narrow_s,20e-12\ndz_wide_s,180e-12\ndiv_delay_s,100e-12\n"
@@ -115,7 +123,8 @@ std::string copy_tables(const std::string& from, const std::string& name) {
     std::string d = WORK + "/" + name;
     mkdir(WORK.c_str(), 0755);
     mkdir(d.c_str(), 0755);
-    for (const char* f : {"ring.csv", "detector.csv", "detector2.csv", "pump.csv", "blocks.csv"})
+    for (const char* f : {"ring.csv", "detector.csv", "detector2.csv", "pump.csv", "pumpq.csv", "pumpidle.csv",
+                          "blocks.csv"})
         copy_file(from + "/" + f, d + "/" + f);
     return d;
 }
@@ -165,6 +174,72 @@ std::map<std::string, double> blumodel(const std::string& args, int& status) {
     status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
     return f;
 }
+
+// The filter of the tables (hold off) under constant currents Iv into vctl and Iz into z for a time h, by
+// RK4 in 0.01 ps steps: independent of the model's exact solution.
+void filter_rk4(const Tables& tb, double Iv, double Iz, double h, double& v, double& z) {
+    int n = std::max(1, (int)std::ceil(h / 0.01e-12));
+    double dt = h / n;
+    auto f = [&](double a, double b, double& da, double& db) {
+        da = (Iv - (a - b) / tb.rz) / tb.cp;
+        db = (Iz + (a - b) / tb.rz) / tb.cz;
+    };
+    for (int i = 0; i < n; ++i) {
+        double a1, b1, a2, b2, a3, b3, a4, b4;
+        f(v, z, a1, b1);
+        f(v + dt / 2 * a1, z + dt / 2 * b1, a2, b2);
+        f(v + dt / 2 * a2, z + dt / 2 * b2, a3, b3);
+        f(v + dt * a3, z + dt * b3, a4, b4);
+        v += dt / 6 * (a1 + 2 * a2 + 2 * a3 + a4);
+        z += dt / 6 * (b1 + 2 * b2 + 2 * b3 + b4);
+    }
+}
+
+// pumpq.csv of folder d: q_up_v = kv Iv w, q_up_z = kz Iz w at every level and width, dn the same with
+// dn_scale (Iv, Iz: the flat part of the synthetic pump.csv)
+void write_pumpq(const std::string& d, double kv, double kz, double iv, double iz, double dn_scale = 1) {
+    std::ofstream o(d + "/pumpq.csv");
+    o << "vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c\n";
+    for (double v : {0.25, 0.35, 0.45})
+        for (double w : {5e-12, 10e-12, 20e-12, 35e-12, 50e-12, 80e-12, 120e-12, 200e-12})
+            o << v << "," << w << "," << kv * iv * w << "," << kz * iz * w << "," << dn_scale * kv * iv * w << ","
+              << dn_scale * kz * iz * w << "\n";
+}
+
+// A loop with the ring forced to N f_ref (5 GHz, N = 20), the pulser off, the narrow window and the PFD
+// released where r2 leads (side +1) or the divider does (-1): every comparison passes one up (dn) pulse of
+// width w, the divider's edges moved to r2_delay + dz_narrow + w after r2's (dz_narrow_dn + w before).
+// Runs to 60 ns past the release.
+struct OnePulse {
+    Tables tb;
+    FixedLogic fl;
+    std::unique_ptr<Loop> L;
+    double t_on = 0;             // the next pulse's turn-on
+    OnePulse(const std::string& dir, double w, int side) : tb(load_tables(dir)) {
+        const double T = 1 / tb.f_ref;
+        L = std::make_unique<Loop>(tb, tb.f_ref, 5, 0.35);
+        fl.c.hold = false;
+        fl.c.pfd_rst = true;
+        fl.c.div_rst = false;
+        fl.c.narrow = true;
+        L->force_hz = 5e9;
+        L->attach(&fl);
+        L->run_until(100e-9);
+        double want = side > 0 ? tb.r2_delay + tb.dz_narrow + w : tb.r2_delay - tb.dz_narrow_dn - w;
+        auto offset = [&](double t) { return t - 0.5 * T - T * std::floor((t - 0.5 * T) / T); };
+        double d = want - offset(L->t_div_last);
+        L->div_extra = d - T * std::floor(d / T);
+        L->run_until(140e-9);
+        double tr = L->t_div_last + (side > 0 ? 4.5e-9 : 7e-9);
+        while (tr < L->t) tr += 2 * T;
+        L->run_until(tr);
+        fl.c.pfd_rst = false;
+        L->eval_logic();
+        L->run_until(tr + 60e-9);
+        t_on = side > 0 ? L->t_r2_last + 2 * T + tb.dz_narrow : L->t_div_last + 2 * T + tb.dz_narrow_dn;
+        while (t_on < L->t + 1e-9) t_on += 2 * T;
+    }
+};
 
 }  // namespace
 
@@ -501,6 +576,183 @@ int main(int argc, char** argv) {
         int rc = std::system(cmd.c_str());
         std::snprintf(b, sizeof b, "blumodel exit status %d", rc);
         check("blumodel fails on a missing table", rc != 0, b);
+    }
+
+    // 5b. the pump's charge per passed pulse (pumpq.csv) and its idle currents (pumpidle.csv)
+    {
+        Tables ts = load_tables(synth);
+        const double iv = ts.i_up.at(0.35), iz = ts.i_up_z.at(0.35);     // the synthetic pump's flat part
+        // one up pulse of 20, 50, 120 ps with Q = 2.5 I W into vctl and 1.5 I W into z (dn pulses: half
+        // that, out of the nodes): vctl and z 0.2 ns after it against the filter (RK4) driven by Iv and Iz over
+        // the pulse, then the rest, Q - I W, at once (the model's delivery), within 0.5 % of each step; the
+        // total charge 5 ns on (Cp dv + Cz dz) within 0.5 % of Q_v + Q_z
+        for (int side : {+1, -1})
+        for (double w : {20e-12, 50e-12, 120e-12}) {
+            std::string d = copy_tables(synth, "pumpq_k");
+            write_pumpq(d, 2.5, 1.5, iv, iz, 0.5);
+            const double kv = side > 0 ? 2.5 : 1.25, kz = side > 0 ? 1.5 : 0.75;
+            OnePulse op(d, w, side);
+            Loop& L = *op.L;
+            L.run_until(op.t_on - 20e-12);
+            double v0 = L.vctl, z0 = L.vz, v = v0, z = z0;
+            L.run_until(op.t_on + w + 0.2e-9);
+            filter_rk4(op.tb, 0, 0, 20e-12, v, z);
+            filter_rk4(op.tb, side * iv, side * iz, w, v, z);
+            v += side * (kv - 1) * iv * w / op.tb.cp;
+            z += side * (kz - 1) * iz * w / op.tb.cz;
+            filter_rk4(op.tb, 0, 0, 0.2e-9, v, z);
+            double ev = (L.vctl - v0) / (v - v0) - 1, ez = (L.vz - z0) / (z - z0) - 1;
+            std::snprintf(b, sizeof b, "%s w %.0f ps: 0.2 ns after, vctl step %.3f mV (closed form %.3f), z %.4f mV "
+                          "(%.4f); ", side > 0 ? "up" : "dn", w * 1e12, (L.vctl - v0) * 1e3, (v - v0) * 1e3, (L.vz - z0) * 1e3,
+                          (z - z0) * 1e3);
+            std::string det = b;
+            L.run_until(op.t_on + w + 5e-9);
+            double q = op.tb.cp * (L.vctl - v0) + op.tb.cz * (L.vz - z0), qk = side * (kv * iv + kz * iz) * w;
+            std::snprintf(b, sizeof b, "charge 5 ns on %.3f fC, known %.3f fC", q * 1e15, qk * 1e15);
+            check("one pulse's step against the closed form", std::fabs(ev) < 0.005 && std::fabs(ez) < 0.005 &&
+                  std::fabs(q / qk - 1) < 0.005, det + b);
+        }
+        // the excess beyond the table's widths: E(w) = Q(w) - I w, held at E(w_max) beyond the longest width
+        // and falling linearly to 0 below the shortest; linear between levels, held beyond the end levels
+        {
+            std::string d = copy_tables(synth, "pumpq_edges");
+            std::ofstream o(d + "/pumpq.csv");
+            o << "vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c\n";
+            for (double v : {0.25, 0.45})          // E = 2 fC at 0.25 V and 6 fC at 0.45 V, from 10 ps on
+                for (double w : {10e-12, 50e-12, 200e-12}) {
+                    double e = v < 0.3 ? 2e-15 : 6e-15;
+                    o << v << "," << w << "," << iv * w + e << "," << iz * w + 3 * e << "," << iv * w + 2 * e << ","
+                      << iz * w + 4 * e << "\n";
+                }
+            o.close();
+            Tables t = load_tables(d);
+            struct P { bool up, z; double w, v, want; };
+            bool ok = true;
+            std::string got;
+            for (const P& c : {P{true, false, 50e-12, 0.25, 2e-15}, P{true, false, 50e-12, 0.35, 4e-15},
+                               P{true, false, 1e-9, 0.45, 6e-15}, P{true, false, 5e-12, 0.25, 1e-15},
+                               P{true, false, 50e-12, 0.60, 6e-15}, P{true, false, 50e-12, 0.10, 2e-15},
+                               P{true, true, 1e-9, 0.35, 12e-15}, P{false, false, 2.5e-12, 0.45, 3e-15},
+                               P{false, true, 300e-12, 0.25, 8e-15}, P{true, false, 0, 0.35, 0}}) {
+                double e = t.pump_excess(c.up, c.z, c.w, c.v);
+                char one[96];
+                std::snprintf(one, sizeof one, "%s%s %.0f ps %.2f V: %.3f fC (%.3f); ", c.up ? "up" : "dn",
+                              c.z ? "_z" : "_v", c.w * 1e12, c.v, e * 1e15, c.want * 1e15);
+                got += one;
+                ok = ok && std::fabs(e - c.want) < 1e-19;
+            }
+            check("pump excess beyond the widths and levels", ok, got);
+        }
+        // the idle currents: 20 nA into vctl and -50 nA into z with the PFD held and the pulser off; after
+        // 2 us the charge Cp dv + Cz dz is (Iv + Iz) t and vctl - z has settled to Rz (Iv Cz - Iz Cp)/(Cp + Cz)
+        {
+            std::string d = copy_tables(synth, "pumpidle");
+            std::ofstream(d + "/pumpidle.csv") << "vctl_v,i_idle_v_a,i_idle_z_a\n0,20e-9,-50e-9\n0.7,20e-9,-50e-9\n";
+            Tables t = load_tables(d);
+            Loop L(t, t.f_ref, 1, 0.35);
+            FixedLogic fl;
+            fl.c.hold = false;
+            fl.c.pfd_rst = true;
+            fl.c.div_rst = true;
+            L.attach(&fl);
+            L.run_until(2e-6);
+            double q = t.cp * (L.vctl - 0.35) + t.cz * (L.vz - 0.35), qk = (20e-9 - 50e-9) * L.t;
+            double dv = L.vctl - L.vz, dk = t.rz * (20e-9 * t.cz + 50e-9 * t.cp) / (t.cp + t.cz);
+            std::snprintf(b, sizeof b, "after %.2f us: charge %.4f fC (known %.4f), vctl - z %.4f mV (known %.4f)",
+                          L.t * 1e6, q * 1e15, qk * 1e15, dv * 1e3, dk * 1e3);
+            check("idle currents drift the filter as I t / C", std::fabs(q / qk - 1) < 1e-3 &&
+                  std::fabs(dv / dk - 1) < 1e-3, b);
+        }
+        // missing files, a missing column, a garbled line, a missing grid row fail naming the file
+        {
+            std::string msg, d = copy_tables(synth, "pumpq_missing");
+            std::remove((d + "/pumpq.csv").c_str());
+            check("missing pumpq.csv fails", throws_on(d, msg) && msg.find("pumpq.csv") != std::string::npos, msg);
+            d = copy_tables(synth, "pumpidle_missing");
+            std::remove((d + "/pumpidle.csv").c_str());
+            check("missing pumpidle.csv fails", throws_on(d, msg) && msg.find("pumpidle.csv") != std::string::npos,
+                  msg);
+            d = copy_tables(synth, "pumpq_column");
+            replace_in(d + "/pumpq.csv", ",q_dn_z_c", "");
+            check("pumpq.csv without q_dn_z_c fails", throws_on(d, msg) && msg.find("pumpq.csv") != std::string::npos
+                  && msg.find("header") != std::string::npos, msg);
+            d = copy_tables(synth, "pumpidle_column");
+            replace_in(d + "/pumpidle.csv", "i_idle_z_a", "i_idle_a");
+            check("pumpidle.csv without i_idle_z_a fails", throws_on(d, msg) &&
+                  msg.find("pumpidle.csv") != std::string::npos, msg);
+            d = copy_tables(synth, "pumpq_garbled");
+            replace_in(d + "/pumpq.csv", "\n0.3500,5.0000e-12,", "\n0.3500,5.0x00e-12,");
+            check("garbled pumpq.csv line fails", throws_on(d, msg) && msg.find("pumpq.csv:") != std::string::npos &&
+                  msg.find("not a finite number") != std::string::npos, msg);
+            d = copy_tables(synth, "pumpidle_garbled");
+            replace_in(d + "/pumpidle.csv", "\n0.00000,0,0", "\n0.00000,0");
+            check("short pumpidle.csv line fails", throws_on(d, msg) && msg.find("pumpidle.csv:") != std::string::npos,
+                  msg);
+            d = copy_tables(synth, "pumpq_row");
+            replace_in(d + "/pumpq.csv", "\n0.3500,8.0000e-11,", "\n#0.3500,8.0000e-11,");
+            {   // drop the commented line entirely
+                std::ifstream i(d + "/pumpq.csv");
+                std::string line, keep;
+                while (std::getline(i, line))
+                    if (line.rfind("#", 0) != 0) keep += line + "\n";
+                i.close();
+                std::ofstream(d + "/pumpq.csv") << keep;
+            }
+            check("pumpq.csv without one level's width fails naming it", throws_on(d, msg) &&
+                  msg.find("pumpq.csv") != std::string::npos && msg.find("vctl_v 0.35: 7 widths") != std::string::npos,
+                  msg);
+        }
+    }
+
+    // 5c. agreement with the transistor pump and filter (design review H11): tests/cases/pumpstep/tt/deck.csv
+    // (benches/cp_step.py) holds vctl and z after one up and one dn pulse of 35, 50 and 120 ps into the real
+    // filter at tt; the model on tests/cases/tables/tt, started from the deck's vctl and z before the pulse
+    // and pumping over the deck's width at the pump's input, gives each step 1 ns and 6 ns after the pulse
+    // within 10 % of the deck's. The 0.2 ns point is printed and not judged: it lies inside the pump's own
+    // switching delay, which the model does not carry.
+    {
+        std::string dir = cases + "/../tables/tt", deckf = cases + "/../pumpstep/tt/deck.csv";
+        try {
+            Tables t = load_tables(dir);
+            auto rows = csv::read_csv(deckf, "side,width_s,t0_s,t_rise_s,t_fall_s,v0_v,z0_v,dv02_v,dz02_v,dv1_v,"
+                                             "dz1_v,dv6_v,dz6_v");
+            if (rows.size() != 6) csv::fail(deckf, 0, "expected 6 pulses");
+            for (auto& [ln, f] : rows) {
+                double x[13];
+                for (int i = 0; i < 13; ++i) x[i] = csv::number(deckf, ln, f[i]);
+                int side = x[0] > 0 ? 1 : -1;
+                Loop L(t, t.f_ref, 1, x[5]);
+                FixedLogic fl;
+                fl.c.hold = false;
+                fl.c.pfd_rst = true;
+                fl.c.div_rst = true;
+                fl.c.pul_en = false;
+                L.attach(&fl);
+                L.run_until(x[2]);
+                L.vctl = x[5];
+                L.vz = x[6];
+                L.run_until(x[3]);
+                L.force_pump(side);
+                L.run_until(x[4]);
+                L.force_pump(0);
+                double m[6];
+                int k = 0;
+                for (double after : {0.2e-9, 1e-9, 6e-9}) {
+                    L.run_until(x[4] + after);
+                    m[k++] = L.vctl - x[5];
+                    m[k++] = L.vz - x[6];
+                }
+                bool ok = true;
+                for (int i = 2; i < 6; ++i) ok = ok && std::fabs(m[i] - x[7 + i]) <= 0.10 * std::fabs(x[7 + i]);
+                std::snprintf(b, sizeof b, "%s %.1f ps: vctl %.3f/%.3f/%.3f mV (deck %.3f/%.3f/%.3f), z %.3f/%.3f/"
+                              "%.3f mV (deck %.3f/%.3f/%.3f) at 0.2/1/6 ns", side > 0 ? "up" : "dn", x[1] * 1e12,
+                              m[0] * 1e3, m[2] * 1e3, m[4] * 1e3, x[7] * 1e3, x[9] * 1e3, x[11] * 1e3, m[1] * 1e3,
+                              m[3] * 1e3, m[5] * 1e3, x[8] * 1e3, x[10] * 1e3, x[12] * 1e3);
+                check("one pulse against the pump deck at tt, within 10 %", ok, b);
+            }
+        } catch (const std::exception& e) {
+            check("one pulse against the pump deck at tt, within 10 %", false, e.what());
+        }
     }
 
     // 6. a second detector curve: charge linear in vctl between the two, clamped beyond them

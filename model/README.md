@@ -6,7 +6,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 
 | file | what it holds |
 |---|---|
-| tables.h/.cpp | strict readers of the four tables; linear interpolation |
+| tables.h/.cpp | strict readers of the block tables; linear interpolation; the pump's charge beyond its DC current |
 | loop.h/.cpp | the analog loop: reference, ring phase, filter, sampler and pulser, divider, PFD, dead zone, pump |
 | sim.h, sim.cpp | `blu::Sim`: the loop around the Verilated `blu_ctrl` (API fixed; additions listed below) |
 | measure.h/.cpp | phase transfer, -3 dB point and peaking, settling time |
@@ -27,7 +27,9 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
 | detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
 | detector2.csv | `pw,phase_rad,charge_c` | the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
-| pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction |
+| pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction (DC sweep, both outputs at vctl_v) |
+| pumpq.csv | `vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c` | charge one passed pulse moves into vctl and into the junction, positive in each pump's own direction (up into the node, dn out of it), idle charge removed; at least two vctl levels, each with the same number of widths (at least two, as measured at the pump's input there) |
+| pumpidle.csv | `vctl_v,i_idle_v_a,i_idle_z_a` | the idle pump's currents into vctl and into the junction, signed, positive into the node |
 | blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_narrow_dn_s dz_wide_s dz_flag_min_up_s dz_flag_min_dn_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s t_inv_s hold_ohm det_vctl_v det2_vctl_v temp_c corner |
 
 Every key is required and none has a default (design review H9): each is measured at the corner by
@@ -38,7 +40,8 @@ real drivers, the bias block; 0.5 ps steps near the narrow edges, 1 ps near the 
 is one value, the up side's; blocks.csv also carries the dn side's (dz_wide_dn_s), which the model does not
 read.
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
-without two points, or a ring band that does not span 0..vdd stops the model with the file and line.
+without two points, a ring band that does not span 0..vdd, or a vctl level of pumpq.csv with fewer widths
+than another stops the model with the file and line.
 
 The full mode (the figures for each N, and `--pn`) also reads the noise tables that benches/ringnoise.py
 writes; a missing or garbled one stops it the same way, before any lock:
@@ -61,6 +64,23 @@ Filter, exact between events for constant currents (Simpson's rule for the phase
     Cp dvctl/dt = I_v - (vctl - vz)/Rz
     Cz dvz/dt   = I_z + (vctl - vz)/Rz - hold * (vz - vmid)/R_hold
 
+Pump (design review H11, H12). While idle it drives its idle currents, I_v = i_idle_v(vctl) and
+I_z = i_idle_z(z). While a passed pulse lasts it drives the DC currents of pump.csv, vctl's looked up at
+vctl and the junction's at z (each output's compliance is its own node's). As a pulse of width w ends, the
+rest of the measured charge enters each node at once:
+
+    E_i(w) = Q_i(w') - (I_on(v_i) - I_idle(v_i)) w',   w' = min(w, w_max,i)     (up; dn: I_on + I_idle)
+    E(w, v) linear in v between the levels v_i
+    vctl += s E_v(w, vctl_on) / Cp,   z += s E_z(w, z_on) / Cz,   s = +1 up, -1 dn
+
+with Q_i the table's charge of that pump and output at level v_i, linear in width, and vctl_on, z_on the
+nodes' voltages as the pulse began. So one pulse moves Q(w) + I_idle w in all, as the deck measured it, and
+the filter sees the DC current over the pulse and the inner nodes' charge at its end. Beyond a level's
+longest width E_i stays E_i(w_max): the inner nodes have settled and the DC current carries the rest. Below
+its shortest width E_i falls linearly to 0 at w = 0. Beyond the end levels E is the end level's, while the
+DC current still follows pump.csv over 0..vdd. `--pump-scale IV IZ` multiplies every current and charge of
+that output, the idle ones too (the unit counts mv and mz of the pump scale all of them).
+
 Sampler and pulser: at each reference rising edge with pul_en, theta = 2 pi rem(phi, 1) and
 Q = detector(pw, theta) (periodic in theta), delivered as Q/w into vctl from pul_start_s for
 w = (2 + pw) t_inv. With detector2.csv, Q = Q1 + w_v (Q2 - Q1), w_v = (vctl - det_vctl_v) /
@@ -74,7 +94,7 @@ N ring periods later and at once when div_rst rises.
 Reference divide-by-2: toggles at each reference rising edge while pfd_rst is low; its rise reaches the PFD
 r2_delay_s later. PFD: tri-state, pairing whichever edge comes first after reset. Dead zone: the pump runs
 from t_dz after the leading edge (dz_narrow_s for up, dz_narrow_dn_s for dn, or dz_wide_s) until the lagging
-one; up sources I_up(vctl) into vctl and I_up_z(vctl) into the junction, down sinks the same. aup is set once
+one, a passed pulse as above. aup is set once
 the up pump has been on dz_flag_min_up_s (at once when it is 0), adn likewise with dz_flag_min_dn_s; both
 are cleared at dz_clr's rising edge unless the pump is on, and has been on that long, at that moment.
 
@@ -139,8 +159,8 @@ locked vctl, K_v the ring table's slope there.
     model/blumodel --tables DIR --pn N      # L by source after lock at N (benches/plot_pn.py)
 
 `--step` prints `e t_s e_s` at each reference edge; t = 0 is a reference rising edge of the locked loop and
-the edges due from at_ns on come step_ps later. `--pump-scale` multiplies the pump table's vctl and
-junction currents (FLL sizing). Besides the five rows for each N, blumodel prints bw_mhz_nN, peaking_db_nN,
+the edges due from at_ns on come step_ps later. `--pump-scale` multiplies the pump tables' vctl and
+junction currents and charges (FLL sizing). Besides the five rows for each N, blumodel prints bw_mhz_nN, peaking_db_nN,
 lock_us_nN, relock_up_ns_nN, relock_dn_ns_nN (the worse edge), relock_up_r2rise_ns_nN,
 relock_up_r2fall_ns_nN, relock_dn_r2rise_ns_nN, relock_dn_r2fall_ns_nN (each edge), band_nN, pw_nN,
 lock_held_bw_nN and fll_decay_per_us_nN, and once dz_flag_min_up_ps and dz_flag_min_dn_ps. For the jitter it

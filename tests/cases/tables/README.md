@@ -19,3 +19,15 @@ driver, bias from the bias block, comparisons at 125 MHz, both sides):
 | tt | 11.50 | 10.55 | 215.70 | 215.16 | 3.01 | 2.55 |
 | ss | 14.52 | 13.08 | 217.77 | 216.28 | 4.47 | 3.73 |
 | ff | 9.52 | 8.58 | 217.86 | 217.12 | 2.48 | 2.47 |
+
+pumpq.csv and pumpidle.csv (the pump's charge per passed pulse and its idle currents, design review H11,
+H12) were added afterwards, 2026-12-21, by benches/cp_charge.py's measure() at commit 4a153c2 (blocks/cp.sp,
+lpf.sp and bias.sp as at 1589912), at three levels of each folder's own control window (vctl_lo_v,
+vctl_hi_v of blocks.csv), one corner at a time:
+
+    python3 -c "import sys; sys.path.insert(0, 'benches'); import spice, cp_charge; \
+      b = dict(l.strip().split(',', 1) for l in open('tests/cases/tables/C/blocks.csv')); \
+      run = spice.Run('cp_charge', ['--corner', 'C', '--dir', 'build/cp_charge_C'], cells=['cp', 'lpf', 'bias', 'gmcell']); \
+      cp_charge.measure(run, 'tests/cases/tables/C', window=(float(b['vctl_lo_v']), float(b['vctl_hi_v'])))"
+
+Idle current into the junction: 0.45 nA at tt, 23.4 nA at ss (105 C), -0.02 nA at ff, mid-window.
