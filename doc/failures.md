@@ -695,3 +695,26 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   the narrow ladder's one passing pulse there (22 ps, upg peaking at 0.44 V) is a passed pulse shorter than
   the flag's gate, so it rightly set nothing. Fix: the narrow chain gets a 38 ps pulse after its ladder for
   the flag checks; the three checks read 1 at tt, ss and ff.
+
+## The pump as charge per passed pulse (model/, benches/cp_charge.py, benches/cp_step.sp)
+
+- **With the measured charge per pulse the model's loop no longer locks at every N** (tt N = 17 and 18, ff
+  N = 18 and 19 never lock; relock 190-5469 ns or never elsewhere; `model/blumodel --tables
+  tests/cases/tables/C`, commit 04acdaf, 2026-12-21). Cause: the pump passes no charge for a pulse under
+  about 25 ps at its input (tt, 20.6 ps: under 1e-18 C; 35.9 ps: 0.70 fC into vctl where I W gives 2.8 fC),
+  while the dead-zone detector's flag is set by 2.6-3.0 ps; a narrow-window lead of 14-36 ps sets the flag
+  and moves nothing, so the FLL stalls with the flag set and the narrow count never completes. Scaling the
+  pump (0.7-3x) does not help. Open: the pump must pass pulses from the flag's minimum up (blocks/cp.sp).
+- **After a pulse the pump keeps delivering charge for tens of ns** (tt, 50 ps up pulse: 6.8 fC into vctl
+  and z during the pulse's first 0.5 ns, then 4.5 fC over 0.5-2 ns, 3.3 fC over 2-6 ns, 3.0 fC over
+  6-16 ns, 1.7 fC over 16-29 ns; benches/cp_step.sp at vc = 0.305 V lengthened to 60 ns with 0 V sensors on
+  the outputs, a variant run by hand). Cause: the switches sit at the rails, so with the switch open the
+  4-stack's inner node psv falls to about vctl (0.32 V); a pulse lifts it to 0.67 V, and after the switch
+  opens the stack, still biased on, discharges it into the output (0.47 V at 4 ns, 0.42 V at 26 ns after).
+  The model's agreement with the one-pulse deck fails at every judged point, by 13 % to 28 times
+  (model/tests/run_tests.cpp). Open: the pump's fix of review H11 (switches at the outputs, or the current
+  steered to a buffered dummy).
+- **The pump charge deck's 8 ns windows hold the previous pulse's tail** (tests/cases/tables: the first dn
+  rows after the 201 ps up pulse read -0.37 fC at 10.7 ps, charge into vctl from a sinking pump). Cause:
+  the tail above outlasts the comparison. Open: isolated pulses, or windows longer than the tail, in
+  benches/cp_charge.sp once the tail is cut.
