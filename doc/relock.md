@@ -230,3 +230,65 @@ The row is met at ss and missed at tt (218 ns, N = 19, -1 %) and ff (206 ns, N =
     model/blumodel --tables tests/cases/model/synth/ss --n 16 --n 20 --pump-scale 1.05 1   (current scan)
     make -C model test cases
     python3 tb/logic.py --tables tests/cases/model/synth
+
+## The pump as charge per passed pulse (review H11, H12)
+
+The model now moves the charge that the pump charge deck measured for each passed pulse, and carries the
+idle pump's currents (model/README.md, the pump; tables in tests/cases/tables, added by benches/cp_charge.py
+at commit 4a153c2). At ss the idle pump puts 23.4 nA into the junction, which the model now carries.
+
+On those tables the loop misses its rows at every corner. `model/blumodel --tables tests/cases/tables/C` at
+commit 04acdaf (2026-12-21), relock_ns for N = 16..20, each the worse comparison edge (inf: no relock):
+
+| corner | +1 % | -1 % | N that never lock |
+|---|---|---|---|
+| tt | 2816 inf inf 1766 2836 | inf inf inf inf inf | 17, 18 |
+| ss | 800 927 903 1188 919 | 190 226 246 226 230 | none (lock 0.71-1.48 us) |
+| ff | 923 923 inf inf 5469 | 339 inf inf inf 949 | 18, 19 |
+
+The pump moves no charge for a pulse under about 25 ps at its input, while the dead-zone detector's flag is
+set by 2.6-3.0 ps: a lead of 14-36 ps in the narrow window sets the flag and moves nothing, and the FLL stalls
+there (doc/failures.md). No scale of the pump mends it (`python3 model/tests/pumpscan.py tests/cases/tables
+1,1 0.7,0.7 1.3,1.05 1.5,1.5`, commit 19089f2): some N never lock at 0.7, 1, 1.3/1.05 and 1.5 alike. With the
+table's charge below its first passing width replaced by a line to zero (a variant made by hand) every N
+locks, but relock takes 186-360 ns at scale 1, and the worst corner 320-392 ns at 1.3 and 1.6.
+
+### Sizing for a pump without inner-node charge
+
+The redrawn pump (review H11: switches at the outputs, or the current steered to a buffered dummy) should
+move Q = I W from the flag's minimum pulse up, all of it within the pulse. Sized on that, from the committed
+tables with Q = I W from each corner's pump.csv and the measured idle currents (`python3 model/tests/mkideal.py
+build/ideal`, then `python3 model/tests/pumpscan.py build/ideal IV,IZ ...`, commit 19089f2, 2026-12-21), the
+worst relock_ns over tt, ss, ff, N = 16..20, both signs and both comparison edges, against the scales of
+today's currents into vctl (I_v) and into the junction (I_z):
+
+| I_v scale \ I_z scale | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 |
+|---|---|---|---|---|---|
+| 0.7 | 230 | 210 | 293 | 269 | 291 |
+| 0.8 | 182 | 226 | 202 | 269 | 206 |
+| 0.9 | 190 | 174 | 206 | 279 | 214 |
+| 1.0 | 174 | 174 | 166 | 254 | 307 |
+| 1.1 | 182 | 166 | 222 | 150 | 182 |
+| 1.2 | 182 | 170 | 162 | 158 | 186 |
+| 1.3 | 182 | 174 | 162 | 158 | 170 |
+| 1.4 | 190 | 174 | 170 | 166 | 166 |
+| 1.5 | 190 | 174 | 174 | 166 | 174 |
+| 1.6 | 190 | 194 | 202 | 174 | 182 |
+
+Today's scale (1, 1) meets 200 ns (141 / 154 / 166 ns at tt / ss / ff) but sits on a ridge: 10 % less I_v
+gives 206 ns, 10 % more 222 ns. The plateau lies at I_v 1.2-1.5 times today's and I_z 0.8-1.2 times. Its
+middle, 1.3 and 1.05, relocks in 162 / 162 / 150 ns, lock 0.72-0.74 us, and every corner of a +-10 % box
+around it (1.17 or 1.43 with 0.945 or 1.155) stays within 141-170 ns. There the FLL decays at 75-97 per us
+(fll_decay_per_us) and its proportional step per comparison, 4 decay / f_ref, is 1.2-1.5.
+
+| figure | today (mv 3.5, mz 18) | sized (mv 4.5, mz 19) |
+|---|---|---|
+| I_v at tt mid-window, up / dn | 78.3 / 78.9 uA | about 101 / 101 uA |
+| I_z at tt mid-window, up / dn | 403 / 406 uA | about 425 / 429 uA |
+| charge of a 50 ps pulse into vctl, tt | 4.4 fC (deck, with its tail) | 5.1 fC, within the pulse |
+| worst relock, model with Q = I W | 166 ns (ridge) | 162 ns (+-10 % box: 141-170 ns) |
+
+mv = 4.5 and mz = 19 are 1.29 and 1.06 times today's unit counts, inside the box. They hold only for a pump
+that moves I W per pulse without a dead band or a tail; the pump is to be redrawn and measured again with
+benches/cp_charge.py, and the model's agreement test (model/tests/run_tests.cpp, one pulse against
+benches/cp_step.sp) rerun on its tables.
