@@ -251,7 +251,8 @@ set by 2.6-3.0 ps: a lead of 14-36 ps in the narrow window sets the flag and mov
 there (doc/failures.md). No scale of the pump mends it (`python3 model/tests/pumpscan.py tests/cases/tables
 1,1 0.7,0.7 1.3,1.05 1.5,1.5`, commit 19089f2): some N never lock at 0.7, 1, 1.3/1.05 and 1.5 alike. With the
 table's charge below its first passing width replaced by a line to zero (a variant made by hand) every N
-locks, but relock takes 186-360 ns at scale 1, and its worst corner 368 ns at scale 1.3 and 392 ns at 1.6.
+locks, but relock takes 186-360 ns at scale 1, and its worst corner 368 ns at scale 1.3 and 392 ns at
+1.6.
 
 ### Sizing for a pump without inner-node charge
 
