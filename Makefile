@@ -160,7 +160,7 @@ results:
 	$(PYTHON) benches/results.py
 
 # Short tests with known answers: the measurement tool, bench buffer's reader, the dead-zone step's reader
-# and edges, the pump charge step's reader and tables, the model, the window and
+# and edges, the pump charge step's reader and tables, the one-pulse step's reader, the model, the window and
 # vmid's place in it, the benches' gates (review H1-H3), the wireload2x and crossings readers, the datasheet
 # (regenerated and compared with the committed one; missing and garbled figures; netlist counts; the trace;
 # the pump's currents at vmid; the warm-up case's reader),
@@ -170,6 +170,7 @@ test: meas model-bin
 	$(PYTHON) -m unittest tests/test_buffer.py
 	$(PYTHON) -m unittest tests/test_dzd_deadzone.py
 	$(PYTHON) -m unittest tests/test_cp_charge.py
+	$(PYTHON) -m unittest tests/test_cp_step.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py
