@@ -235,7 +235,11 @@ The row is met at ss and missed at tt (218 ns, N = 19, -1 %) and ff (206 ns, N =
 
 The model now moves the charge that the pump charge deck measured for each passed pulse, and carries the
 idle pump's currents (model/README.md, the pump; tables in tests/cases/tables, added by benches/cp_charge.py
-at commit 4a153c2). At ss the idle pump puts 23.4 nA into the junction, which the model now carries.
+at commit 4a153c2). At ss the idle pump puts 23.4 nA into the junction (review H12). Carried, it moves the
+locked phase at ss (`model/blumodel --tables build/ideal/ss --state N`, tables of the sizing below, commit
+19089f2) from -0.005 rad with pumpidle.csv zeroed to 0.141 / 0.140 / 0.137 rad at N = 16 / 18 / 20, as the
+transistor loop's 0.12 rad; at tt it is 0.010 rad (0.007 without), at ff under 0.001 rad. The review's
+limit, 0.025 rad at ss, asks the junction leak five times smaller.
 
 On those tables the loop misses its rows at every corner. `model/blumodel --tables tests/cases/tables/C` at
 commit 04acdaf (2026-12-21), relock_ns for N = 16..20, each the worse comparison edge (inf: no relock):
