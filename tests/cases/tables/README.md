@@ -31,3 +31,8 @@ vctl_hi_v of blocks.csv), one corner at a time:
       cp_charge.measure(run, 'tests/cases/tables/C', window=(float(b['vctl_lo_v']), float(b['vctl_hi_v'])))"
 
 Idle current into the junction: 0.45 nA at tt, 23.4 nA at ss (105 C), -0.02 nA at ff, mid-window.
+
+Bench model's own table step, which now calls benches/cp_charge.py (`python3 benches/model.py --corner C
+--tables-only --out build/tables_C --dir build/run_C`, commit 9fe2b3e, 2026-12-21, 10-12 minutes a corner)
+made every table of each folder again byte for byte, pumpq.csv and pumpidle.csv included; only noiseop.csv's
+run times (decks_cpu_s, decks_wall_s) differ.
