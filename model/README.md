@@ -241,7 +241,10 @@ step (I_v + I_z) K_v T_cmp / (f Cz); both near 1 make it dead-beat, which 80 uA 
 junction give on the synthetic tables (0.92-1.01 and 0.6-1.0 over the corners; decay I_v Rz K_v / 4N = 55-65
 per us). With more proportional gain at ss the dead-zone FLL creeps onto the narrow window's edge and every
 shrinking pulse sets the flag; with less it is too slow for the count (doc/relock.md, scan). Both currents
-can be scaled with `--pump-scale IV IZ`.
+can be scaled with `--pump-scale IV IZ`. fll_decay_per_us reads the DC currents of pump.csv, not the charge
+per pulse. On the measured charge tables no scale relocks at every N (the pump passes nothing under about
+25 ps); on the same tables with Q = I W (tests/mkideal.py) 1.3 x I_v and 1.05 x I_z relock in 150-162 ns at
+every corner, and within 141-170 ns over +-10 % of both (doc/relock.md, the pump as charge per passed pulse).
 
 These tables are made up (tests/mksynth.py); the model's rows come from the tables that benches/model.py
 measures at each corner. They hold no noise tables, so the full mode now stops on them at isf.csv (the
