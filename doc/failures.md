@@ -695,3 +695,22 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   the narrow ladder's one passing pulse there (22 ps, upg peaking at 0.44 V) is a passed pulse shorter than
   the flag's gate, so it rightly set nothing. Fix: the narrow chain gets a 38 ps pulse after its ladder for
   the flag checks; the three checks read 1 at tt, ss and ff.
+
+## Frequency loop's charge pump (benches/cp_charge.sp)
+
+- **The rail-switched pump passed no charge below about 35 ps and carried charge into the next
+  comparison** (`python3 benches/cp_charge.py --corner C`, deck of commit 4a153c2 on cp.sp of commit
+  438c9d0, 2026-12-21): up q/IW 0.25 at 36 ps, dn 0.02-0.22; 0.65-1.11 above 50 ps, the dn side 10-50 %
+  below the up side; 0.33-0.38 fC into vctl in the comparisons after a 200 ps up pulse. Cause: 4-fin (up)
+  and 1-then-4-fin (dn) drivers into 258 fins of switch gates, and stacks whose inner nodes swing with the
+  rail switches and recharge through weak-inversion mirrors. Fix: current steering at the mirrors' drains
+  with a tapered driver (doc/pump.md); q/IW 0.95-1.08 from 20 ps.
+- **The idle rail-switched pump leaked 22.6-23.8 nA into z and 4.3-4.5 nA into vctl at ss, 105 C** (same
+  runs). Cause: its off sram switches see nearly all of vdd - vctl (or vctl) with their gates at their
+  sources. Fix: steering; the off switches' gates sit past their sources by vdd - vctl (or vctl) and the
+  leak fell to 0.35 nA or less.
+- **The deck's first pulse width (5 ps, then 9 ps at the source) never reached vdd/2 at the pump's input at
+  ss**, and a width measured by rise count then paired the next pulse with this comparison's charge (a
+  first form of the deck, not committed). Cause: the detector-sized driver turns a pulse under about 10 ps
+  into a runt. Fix: each width is measured inside its own comparison, and the first set width is 12 ps
+  (7.4-11.6 ps at the pump's input).
