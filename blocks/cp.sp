@@ -71,14 +71,14 @@ Nbs dum pg vdd vdd pmos_lvt l=20n nfin=33            $ output source, ~2 units: 
 Nbn dum bo vss vss nmos_lvt l=20n nfin=24            $ output sink, set by the loop; sized so that bo sits near ba at the idle mismatch (low offset)
 Cdum dum vss {1p*cscale}                             $ holds dum while a pulse takes the steered current: ~20 mV for 50 ps at 494 uA
 * switch drivers: upg and dng see the same gate as the first pump's inverters did
-Nu1p u1 upg vdd vdd pmos_lvt l=20n nfin=4            $ upg's only load, 4 fins as before
-Nu1n u1 upg vss vss nmos_lvt l=20n nfin=4            $ as above
+Nu1p u1 upg vdd vdd pmos_rvt l=20n nfin=4            $ upg's only load, 4 fins as before; rvt over slvt puts the trip point low
+Nu1n u1 upg vss vss nmos_slvt l=20n nfin=4           $ so that the detector's runts of ~15 ps pass wherever they set a flag
 Nu2p upd u1 vdd vdd pmos_lvt l=20n nfin=16           $ high while up: dummy switches off; 16 fins drive their 4(mv+mz) fins
 Nu2n upd u1 vss vss nmos_lvt l=20n nfin=16           $ as above
 Nu3p upo upd vdd vdd pmos_lvt l=20n nfin=16          $ low while up: output switches on
 Nu3n upo upd vss vss nmos_lvt l=20n nfin=16          $ as above
-Nd1p d1 dng vdd vdd pmos_lvt l=20n nfin=1            $ dng's only load, 1 fin as before
-Nd1n d1 dng vss vss nmos_lvt l=20n nfin=1            $ as above
+Nd1p d1 dng vdd vdd pmos_rvt l=20n nfin=1            $ dng's only load, 1 fin as before; skewed as Nu1p
+Nd1n d1 dng vss vss nmos_slvt l=20n nfin=1           $ as Nu1n
 Nd2p d2 d1 vdd vdd pmos_lvt l=20n nfin=4             $ taper 1:4:16
 Nd2n d2 d1 vss vss nmos_lvt l=20n nfin=4             $ as above
 Nd3p dnd d2 vdd vdd pmos_lvt l=20n nfin=16           $ low while dn: dummy switches off
