@@ -704,7 +704,14 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   below the up side; 0.33-0.38 fC into vctl in the comparisons after a 200 ps up pulse. Cause: 4-fin (up)
   and 1-then-4-fin (dn) drivers into 258 fins of switch gates, and stacks whose inner nodes swing with the
   rail switches and recharge through weak-inversion mirrors. Fix: current steering at the mirrors' drains
-  with a tapered driver (doc/pump.md); q/IW 0.95-1.08 from 20 ps.
+  with a tapered driver (doc/pump.md); q/IW 0.92-1.31 from the first width that passes (16 ps at tt).
+- **The steered pump's first form let adn set with no charge over 3 ps of lead** (tt 13.1-16.2 ps, ss
+  17.3-20.2 ps, narrow window; a scratch copy of the dead-zone deck that integrates the pump's current, on
+  cp.sp of commit 7f64b26, 2026-12-21). Cause: the detector's shortest passed pulses reach the pump as runts
+  (0.52-0.64 V peak) that its lvt first inverter, with a 4-fin (up) or 1-fin (dn) input and a taper behind
+  it, does not follow; lighter tapers (8 then 24 fins) changed nothing. Fix: the first inverter skewed low
+  (rvt pull-up, slvt pull-down, same input fins): up now moves charge 1 ps before aup sets, dn leaves a band
+  of about 1 ps (commit 9e96e49).
 - **The idle rail-switched pump leaked 22.6-23.8 nA into z and 4.3-4.5 nA into vctl at ss, 105 C** (same
   runs). Cause: its off sram switches see nearly all of vdd - vctl (or vctl) with their gates at their
   sources. Fix: steering; the off switches' gates sit past their sources by vdd - vctl (or vctl) and the

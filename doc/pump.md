@@ -2,7 +2,7 @@
 
 Design review H11 found that the pump enters the model as DC current times pulse width, and H12 that the
 idle pump leaks about 24 nA into the Rz-Cz junction at ss, 105 C. This page gives what the pump charge
-deck measured on the pump before and after its redesign by current steering.
+deck measured on the pump before and after its redesign by current steering (blocks/cp.sp).
 
 ## The deck
 
@@ -17,64 +17,96 @@ window's lower quarter, middle and upper quarter and writes pumpq.csv and pumpid
 
 | command | what |
 |---|---|
-| `python3 benches/cp_charge.py --corner C --dir DIR` (or `make pumpq CORNER=C`) | both tables into DIR, about 40 s of one core |
+| `python3 benches/cp_charge.py --corner C --dir DIR` (or `make pumpq CORNER=C`) | both tables into DIR, 40-50 s of one core |
 | `python3 -m unittest tests/test_cp_charge.py` | the reader's known answers (in `make test`) |
+| `benches/plot_pumpq.py OUT.png I_A LABEL=DIR ...` | charge into vctl against width at the middle level |
 
-A maximum step of 10 ps instead of 20 ps moved no charge of 20 ps or wider by more than 1.2 % (0.2 fC), at tt,
-0.305 V, on the steered pump (deck of commit 4a153c2, cp.sp of commit 7f64b26, 2026-12-21).
+A maximum step of 10 ps instead of 20 ps moved no charge of 20 ps or wider by more than 1.2 % (0.2 fC), at
+tt, 0.305 V (deck of commit 4a153c2 on cp.sp of commit 7f64b26, 2026-12-21).
+
+## The steered pump
+
+Every mirror (the same 4-stacks as before, mv and mz units of about 23 uA) runs all the time. A PMOS pair
+at each source's drain and an NMOS pair at each sink's drain steer its current into the output or into
+the dummy node dum; an amplifier (PMOS pair, NMOS sink stage, 1 pF on dum) holds dum at z. The stacks'
+nodes never move, and an idle output sees only off switches whose gates sit past their sources by about
+vdd - vctl or vctl. The switch drivers taper from the same input gates as before (4 fins on upg, 1 on
+dng), their first inverter skewed low (rvt pull-up, slvt pull-down).
 
 ## Charge per passed pulse
 
 Runs: `python3 benches/cp_charge.py --corner C --dir build/cpq/old-C` on the deck of commit 4a153c2 with
-cp.sp of commit 438c9d0 (before), and the same on cp.sp of commit 7f64b26 (after), 2026-12-21. q/IW is the
+cp.sp of commit 438c9d0 (before), and the same on cp.sp of commit 9e96e49 (after), 2026-12-21. q/IW is the
 charge over the DC current at the same vctl (benches/window.py's sweep) times the measured width. Middle of
-the control window; up is charge into the node, dn charge out of it.
+the control window; up is charge into vctl, dn charge out of it.
 
-| corner | width (ps) | before: up into vctl, fC (q/IW) | before: dn out of vctl | after: up into vctl | after: dn out of vctl |
+| corner | width (ps) | before: up, fC (q/IW) | before: dn | after: up | after: dn |
 |---|---|---|---|---|---|
-| tt, 0.305 V | 16 | 0.00 (0.00) | -0.19 (-0.15) | 1.12 (0.92) | 0.93 (0.74) |
-| | 21 | 0.00 (0.00) | -0.12 (-0.08) | 1.67 (1.06) | 1.71 (1.06) |
-| | 36 | 0.70 (0.25) | 0.07 (0.02) | 2.96 (1.07) | 3.05 (1.07) |
-| | 51 | 4.41 (1.11) | 3.29 (0.82) | 4.05 (1.03) | 4.19 (1.04) |
-| | 121 | 9.03 (0.95) | 7.78 (0.81) | 9.33 (1.00) | 9.55 (1.00) |
-| | 201 | 13.33 (0.85) | 11.50 (0.72) | 15.14 (0.98) | 15.70 (0.99) |
+| tt, 0.305 V | 16 | 0.00 (0.00) | -0.19 (-0.15) | 1.53 (1.25) | 1.52 (1.22) |
+| | 21 | 0.00 (0.00) | -0.12 (-0.08) | 2.01 (1.27) | 2.08 (1.29) |
+| | 36 | 0.70 (0.25) | 0.07 (0.02) | 3.24 (1.17) | 3.32 (1.17) |
+| | 51 | 4.41 (1.11) | 3.29 (0.82) | 4.35 (1.11) | 4.53 (1.13) |
+| | 121 | 9.03 (0.95) | 7.78 (0.81) | 9.59 (1.03) | 9.85 (1.03) |
+| | 201 | 13.33 (0.85) | 11.50 (0.72) | 15.42 (0.99) | 15.81 (1.00) |
 | ss, 0.280 V | 15 | 0.00 (0.00) | -0.10 (-0.09) | 0.00 (0.00) | 0.00 (0.00) |
-| | 20 | 0.00 (0.00) | -0.04 (-0.03) | 1.18 (0.74) | 0.55 (0.34) |
-| | 36 | 0.65 (0.23) | 0.15 (0.05) | 3.04 (1.04) | 3.15 (1.06) |
-| | 51 | 3.61 (0.89) | 1.79 (0.44) | 4.25 (1.03) | 4.41 (1.05) |
-| | 121 | 9.69 (1.01) | 7.86 (0.82) | 9.71 (1.00) | 9.93 (1.00) |
-| | 201 | 14.51 (0.91) | 12.17 (0.76) | 15.77 (0.98) | 15.99 (0.97) |
-| ff, 0.3425 V | 12 | 0.00 (0.00) | -0.38 (-0.35) | 0.22 (0.22) | 0.03 (0.03) |
-| | 16 | 0.00 (0.00) | -0.20 (-0.13) | 1.48 (1.03) | 1.50 (1.00) |
-| | 36 | 2.20 (0.68) | 0.73 (0.22) | 3.33 (1.05) | 3.43 (1.04) |
-| | 51 | 5.12 (1.11) | 4.47 (0.95) | 4.61 (1.03) | 4.81 (1.03) |
-| | 121 | 9.46 (0.86) | 8.24 (0.74) | 10.38 (0.97) | 10.83 (0.98) |
-| | 201 | 13.88 (0.76) | 11.97 (0.65) | 16.84 (0.95) | 18.06 (0.98) |
+| | 20 | 0.00 (0.00) | -0.04 (-0.03) | 1.91 (1.20) | 2.02 (1.25) |
+| | 36 | 0.65 (0.23) | 0.15 (0.05) | 3.47 (1.19) | 3.58 (1.21) |
+| | 51 | 3.61 (0.89) | 1.79 (0.44) | 4.67 (1.13) | 4.86 (1.16) |
+| | 121 | 9.69 (1.01) | 7.86 (0.82) | 10.12 (1.04) | 10.37 (1.05) |
+| | 201 | 14.51 (0.91) | 12.17 (0.76) | 16.16 (1.00) | 16.43 (1.00) |
+| ff, 0.3425 V | 12 | 0.00 (0.00) | -0.38 (-0.35) | 1.13 (1.12) | 1.08 (1.02) |
+| | 16 | 0.00 (0.00) | -0.20 (-0.13) | 1.76 (1.23) | 1.83 (1.22) |
+| | 36 | 2.20 (0.68) | 0.73 (0.22) | 3.49 (1.10) | 3.70 (1.13) |
+| | 51 | 5.12 (1.11) | 4.47 (0.95) | 4.79 (1.07) | 4.98 (1.07) |
+| | 121 | 9.46 (0.86) | 8.24 (0.74) | 10.73 (1.01) | 11.17 (1.01) |
+| | 201 | 13.88 (0.76) | 11.97 (0.65) | 17.03 (0.96) | 17.98 (0.98) |
 
-The junction charges follow the same ratios within 0.03 (the tables in each run folder). Before the
-redesign the pump passed nothing below about 35 ps: its switch drivers (a 4-fin inverter for up, 1 then 4
-fins for dn) drive 258 fins of switch gates, so a short pulse never closed the switches. Above that, q/IW
-wandered from 1.11 to 0.65 with width, the dn side 10-50 % below the up side, and each pulse left a tail:
-the first dn comparisons after the 200 ps up pulse still took 0.33-0.38 fC into vctl (the negative dn
-charges at 7-16 ps). The deck did not reproduce H11's 4.0 mV against 1.6 mV for a 50 ps pulse: with the
-detector's drive the 50 ps charge was 0.4-1.1 of I W; the fault it shows is the dead zone and the width
-dependence. After the redesign q/IW is 0.95-1.08 from 20 ps (36 ps at ss) to 200 ps at every corner and level,
-with no charge carried into the next comparison. Shorter pulses still fall short: at 16 ps 0.92 up and 0.74
-dn at tt, at 20 ps 0.74 up and 0.34 dn at ss, and 11-15 ps (up to 15 ps at ss) moves nothing, since the
-detector's drive leaves such a pulse a runt that the pump's first inverter does not follow (a 12- and
-24-fin taper instead of 16 and 16 changed nothing at tt).
+From 15 ps on, the junction's q/IW lies within 0.99-1.09 of vctl's at every level and corner (the
+tables in each run folder). Figure: doc/pump_charge_tt.png (`benches/plot_pumpq.py doc/pump_charge_tt.png 77.2e-6
+"rail switches (438c9d0)=build/cpq/old-tt" "steered (9e96e49)=build/cpq/new6-tt"`).
+
+Before the redesign the pump passed nothing below about 35 ps: its switch drivers (a 4-fin inverter for
+up, 1 then 4 fins for dn) drive 258 fins of switch gates, so a short pulse never closed the switches. Above
+that, q/IW wandered from 1.11 to 0.65 with width, the dn side 10-50 % below the up side, and each pulse
+left a tail: the first dn comparisons after the 200 ps up pulse still took 0.33-0.38 fC into vctl (the
+negative dn charges at 7-16 ps). The deck did not reproduce H11's 4.0 mV against 1.6 mV for a 50 ps pulse:
+with the detector's drive the 50 ps charge was 0.44-1.11 of I W; what it shows is the dead zone and the
+width dependence. After the redesign the charge is I W plus 0.3-0.6 fC from the first width that passes to
+80 ps and within 8 % of I W at 200 ps (q/IW 0.92-1.31 over every level and corner), with nothing carried
+into the next comparison; the up and dn charges of one width agree within 6 % at the middle level and
+within 15 % at the upper quarter, where the up current has less headroom. The first
+width that passes is 16 ps at tt, 20 ps at ss and 12 ps at ff; below it the detector's drive leaves a runt
+(0.52 V peak for 9.5 ps at tt) that moves nothing.
+
+## Flags against charge (review H9)
+
+The dead-zone flags set from a passed pulse about 3 ps beyond the window's edge. A pulse that sets a flag
+and moves no charge lets the frequency loop park on the window's edge. A scratch copy of
+benches/dzd_deadzone.sp (not kept) integrated the pump's current into its output source over each
+comparison, narrow window, leads in 1 ps steps, 2026-12-21:
+
+| pump | corner | up: flag sets at | up: charge there | dn: flag sets at | dn: first lead with charge |
+|---|---|---|---|---|---|
+| 7f64b26 (first driver lvt) | tt | 15.0 ps | 0.9 fC | 13.1 ps | 16.2 ps (6.8 fC) |
+| 7f64b26 | ss | 19.0 ps | 0.01 fC (7.2 fC at 20 ps) | 17.3 ps | 20.2 ps (7.0 fC) |
+| 9e96e49 (first driver skewed) | tt | 15.0 ps | 8.5 fC (5.2 fC from 14.0 ps) | 13.1 ps | 14.3 ps (3.9 fC) |
+| 9e96e49 | ss | 19.0 ps | 11.0 fC (7.1 fC from 18.1 ps) | 17.3 ps | 18.2 ps (7.5 fC) |
+
+With the skewed first inverter the up side moves charge a picosecond before its flag sets, and the dn
+side leaves a band of about 1 ps (tt 13.1-14.3 ps, ss 17.3-18.2 ps) where adn sets with no charge. The
+dead-zone figures move by at most one ladder step with the new pump (see below).
 
 ## Idle currents
 
-Signed, positive into the node (nA), both inputs low, from the same runs.
+Signed, positive into the node (nA), both inputs low, from the same runs as the charge.
 
 | corner | vctl (V) | before: into vctl | before: into z | after: into vctl | after: into z |
 |---|---|---|---|---|---|
-| tt | 0.235 / 0.305 / 0.375 | 0.100 / 0.081 / 0.042 | 0.553 / 0.452 / 0.257 | -0.002 / -0.005 / -0.007 | -0.007 / -0.015 / -0.033 |
-| ss | 0.2275 / 0.280 / 0.3325 | 4.52 / 4.43 / 4.28 | 23.79 / 23.41 / 22.57 | -0.069 / -0.007 / 0.037 | -0.349 / -0.030 / 0.195 |
-| ff | 0.2712 / 0.3425 / 0.4138 | 0.014 / -0.012 / -0.083 | 0.105 / -0.023 / -0.390 | -0.003 / -0.007 / -0.014 | -0.012 / -0.032 / -0.068 |
+| tt | 0.235 / 0.305 / 0.375 | 0.100 / 0.081 / 0.042 | 0.553 / 0.452 / 0.257 | -0.002 / -0.004 / -0.007 | -0.007 / -0.014 / -0.033 |
+| ss | 0.2275 / 0.280 / 0.3325 | 4.52 / 4.43 / 4.28 | 23.79 / 23.41 / 22.57 | -0.069 / -0.008 / 0.037 | -0.349 / -0.031 / 0.195 |
+| ff | 0.2712 / 0.3425 / 0.4138 | 0.014 / -0.012 / -0.083 | 0.105 / -0.023 / -0.390 | -0.003 / -0.008 / -0.014 | -0.012 / -0.033 / -0.068 |
 
-At ss, 105 C the leak into z fell 68-770 fold (at least 68 over the three levels) and into vctl 66-650 fold.
+At ss, 105 C the leak into z fell 68-750 fold (at least 68 over the three levels) and into vctl 66-580 fold.
 
 ## Static phase offset at ss, 105 C
 
@@ -85,19 +117,34 @@ gives pw = 4, so |K_d| = 7.768 fC/rad (kd_c_per_rad_pw4 of the committed ss tabl
 | pump | lower quarter | middle | upper quarter |
 |---|---|---|---|
 | before | 28.32 nA: 0.0146 rad | 27.84 nA: 0.0143 rad | 26.85 nA: 0.0138 rad |
-| after | -0.418 nA: -0.00022 rad | -0.037 nA: -0.00002 rad | 0.231 nA: 0.00012 rad |
+| after | -0.418 nA: -0.00022 rad | -0.039 nA: -0.00002 rad | 0.231 nA: 0.00012 rad |
 
 The aim is 0.025 rad. By this estimate the pump before the redesign already met it, yet bench agree's start
-check at ss found 0.118 rad off once the junction started settled (doc/agree.md, attempt 10): the estimate
-does not account for that offset, which this page leaves open for the model side.
+check at ss found 0.118 rad once the junction started settled (doc/agree.md, attempt 10): the estimate does
+not account for that offset, which stays open for the model side.
 
-## Control window, power and size
+## Control window, dead zone, power and size
 
 The control window (benches/window.py: gm cell, pump up and dn into both outputs, within 10 % of
 mid-window) is unchanged at every corner, since the gm cell bounds it: tt 0.165-0.445 V, ss 0.175-0.385 V,
-ff 0.200-0.485 V, before and after. The pump's own 10 % range narrowed but still holds the window with
-margin: before tt 0.085-0.595, ss 0.105-0.530, ff 0.085-0.635 V; after tt 0.125-0.560, ss 0.155-0.475,
-ff 0.115-0.605 V (one DC sweep a corner, `window.sweep` with cells cp, bias and gmcell, 2026-12-21).
+ff 0.200-0.485 V, before and after. The pump's own 10 % range narrowed but still holds the window: before
+tt 0.085-0.595, ss 0.105-0.530, ff 0.085-0.635 V; after tt 0.125-0.560, ss 0.155-0.475, ff 0.115-0.605 V
+(`window.sweep` with cells cp, bias and gmcell, cp.sp of 7f64b26; the drivers of 9e96e49 carry no DC
+current). The fixed 0.20-0.50 V sweep of benches/fll_cp.sp (`python3 benches/blockdecks.py --corner C
+fll_cp`) shows where the headroom went: at ss the up current falls 13.8 % at 0.50 V, beyond the window's
+top (before: 4.8 %); 6 fins a unit in the PMOS switches instead of 4 gave 9.5 % but passed a 20 ps up pulse
+at ss at half its charge, so 4 were kept.
+
+The dead-zone deck with the steered pump (`python3 benches/dzd_deadzone.py --corner C --dir DIR`,
+2026-12-21) moved no figure by more than one step of its fine ladder (0.5 ps narrow, 1 ps wide) from
+doc/deadzone.md; the pump's input gates are the same fins as before:
+
+| figure (ps) | tt, doc/deadzone.md | tt, 7f64b26 | tt, 9e96e49 | ss, doc/deadzone.md | ss, 9e96e49 |
+|---|---|---|---|---|---|
+| narrow up / dn | 11.50 / 10.55 | 11.50 / 10.55 | 11.50 / 10.55 | 14.52 / 13.08 | 15.02 / 13.08 |
+| flag min up / dn (narrow) | 3.01 / 2.55 | 3.01 / 2.55 | 3.01 / 2.55 | 4.47 / 3.73 | 3.97 / 3.72 |
+| wide up / dn | 215.70 / 215.16 | 215.70 / 215.16 | 216.80 / 215.16 | 217.77 / 216.28 | 217.77 / 216.17 |
+| flag min up / dn (wide) | 3.12 / 3.00 | 3.12 / 3.00 | 3.00 / 3.00 | 4.04 / 3.90 | 4.04 / 4.01 |
 
 | figure | before | after |
 |---|---|---|
@@ -106,8 +153,12 @@ ff 0.115-0.605 V (one DC sweep a corner, `window.sweep` with cells cp, bias and 
 | transistors, fins (mv = 3.5, mz = 18) | 44, 14728 | 59, 14662 |
 | capacitors | 2 pF (two 1 pF) | 3.5 pF (1 + 1 + 1 + 0.5 pF) |
 
-Steering keeps (mv + mz) units flowing from vdd through the dummy node into the sinks all the time: about
-23 uA a unit, so the power follows mv + mz. The architecture's budget for the pfd, dzd, pump and reference
-divide-by-2 together is 0.3 mW; the steered pump alone takes 0.40 mW at mv = 3.5, mz = 18. The pump now
+Steering keeps (mv + mz) units flowing from vdd through dum into the sinks all the time: about 23 uA a
+unit, so the power follows mv + mz. The architecture's budget for the pfd, dzd, pump and reference
+divide-by-2 together is 0.3 mW; the steered pump alone takes 0.40 mW at mv = 3.5, mz = 18. It now
 delivers I W without a 35 ps dead zone, so the frequency loop may need fewer units; the model side resizes
 mv and mz from these tables. The loop deck gains 15 devices (about 3 % of its cost).
+
+Not measured: pulses longer than 200 ps. During a pulse the steered current leaves dum, which the buffer
+refills at about 2 units; a pulse of several ns (acquisition) pulls dum towards a rail and takes the
+idle mirrors out of saturation until it recovers.
