@@ -22,7 +22,7 @@
 .param tq0=3n
 .param tq1=11n
 .param tedge=4p     $ source ramps, before the inverter pair
-.param tmax=20p     $ largest time step (10p gave the same lines, doc/pump.md)
+.param tmax=20p     $ largest time step: 10p moved the charges by under 2 % (doc/pump.md)
 .param w1=12p w2=16p w3=20p w4=35p w5=50p w6=80p w7=120p w8=200p
 .param tdn={t0+8*tcmp}  $ first dn pulse
 .csparam tstop={t0+16*tcmp}

@@ -21,8 +21,9 @@ window's lower quarter, middle and upper quarter and writes pumpq.csv and pumpid
 | `python3 -m unittest tests/test_cp_charge.py` | the reader's known answers (in `make test`) |
 | `benches/plot_pumpq.py OUT.png I_A LABEL=DIR ...` | charge into vctl against width at the middle level |
 
-A maximum step of 10 ps instead of 20 ps moved no charge of 20 ps or wider by more than 1.2 % (0.2 fC), at
-tt, 0.305 V (deck of commit 4a153c2 on cp.sp of commit 7f64b26, 2026-12-21).
+A maximum step of 10 ps instead of 20 ps moved no charge of 15 ps or wider by more than 1.9 % (0.7 fC of
+36.6 fC into z, the 81 ps dn pulse), at tt, 0.305 V (deck of commit 4a153c2 with tmax edited, cp.sp of
+commit 9e96e49, 2026-12-21).
 
 ## The steered pump
 
@@ -63,7 +64,8 @@ the control window; up is charge into vctl, dn charge out of it.
 
 From 15 ps on, the junction's q/IW lies within 0.99-1.09 of vctl's at every level and corner (the
 tables in each run folder). Figure: doc/pump_charge_tt.png (`benches/plot_pumpq.py doc/pump_charge_tt.png 77.2e-6
-"rail switches (438c9d0)=build/cpq/old-tt" "steered (9e96e49)=build/cpq/new6-tt"`).
+"rail switches (438c9d0)=build/cpq/old-tt" "steered (9e96e49)=build/cpq/new6-tt"` on those runs,
+commit 16670ca, 2026-12-21).
 
 Before the redesign the pump passed nothing below about 35 ps: its switch drivers (a 4-fin inverter for
 up, 1 then 4 fins for dn) drive 258 fins of switch gates, so a short pulse never closed the switches. Above
@@ -129,8 +131,8 @@ The control window (benches/window.py: gm cell, pump up and dn into both outputs
 mid-window) is unchanged at every corner, since the gm cell bounds it: tt 0.165-0.445 V, ss 0.175-0.385 V,
 ff 0.200-0.485 V, before and after. The pump's own 10 % range narrowed but still holds the window: before
 tt 0.085-0.595, ss 0.105-0.530, ff 0.085-0.635 V; after tt 0.125-0.560, ss 0.155-0.475, ff 0.115-0.605 V
-(`window.sweep` with cells cp, bias and gmcell, cp.sp of 7f64b26; the drivers of 9e96e49 carry no DC
-current). The fixed 0.20-0.50 V sweep of benches/fll_cp.sp (`python3 benches/blockdecks.py --corner C
+(`window.sweep` with cells cp, bias and gmcell, cp.sp of 7f64b26 and again of 9e96e49 with the same
+figures). The fixed 0.20-0.50 V sweep of benches/fll_cp.sp (`python3 benches/blockdecks.py --corner C
 fll_cp`) shows where the headroom went: at ss the up current falls 13.8 % at 0.50 V, beyond the window's
 top (before: 4.8 %); 6 fins a unit in the PMOS switches instead of 4 gave 9.5 % but passed a 20 ps up pulse
 at ss at half its charge, so 4 were kept.
