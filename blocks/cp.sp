@@ -66,7 +66,7 @@ Nba ba dum bt vdd pmos_slvt l=20n nfin=4             $ inverting input (diode si
 Nbb bo z bt vdd pmos_slvt l=20n nfin=4               $ non-inverting input, matched to Nba
 Nbla ba ba vss vss nmos_lvt l=20n nfin=2             $ mirror load, diode
 Nblb bo ba vss vss nmos_lvt l=20n nfin=2             $ mirror load, output
-Cbc bo vss {0.5p*cscale}                             $ dominant pole: ~30 MHz against the output's pole at gm/Cdum
+Cbc bo dum {0.25p*cscale}                            $ Miller: splits the poles, since dum sees only current sources; 0.5 pF to vss left it ringing 40 mV for 16 ns after a 500 ps pulse
 Nbs dum pg vdd vdd pmos_lvt l=20n nfin=33            $ output source, ~2 units: covers the idle up/dn mismatch and refills dum after an up pulse
 Nbn dum bo vss vss nmos_lvt l=20n nfin=24            $ output sink, set by the loop; sized so that bo sits near ba at the idle mismatch (low offset)
 Cdum dum vss {1p*cscale}                             $ holds dum while a pulse takes the steered current: ~20 mV for 50 ps at 494 uA
