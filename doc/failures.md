@@ -721,3 +721,9 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   first form of the deck, not committed). Cause: the detector-sized driver turns a pulse under about 10 ps
   into a runt. Fix: each width is measured inside its own comparison, and the first set width is 12 ps
   (7.4-11.6 ps at the pump's input).
+- **The dummy buffer rang for tens of ns after a pulse of a few hundred ps** (dum 17 mV under to 40 mV over
+  z one ns before the next pulse at ss, after 200-500 ps pulses; a scratch copy of benches/cp_charge.sp on
+  cp.sp of commit 9e96e49, 2026-12-21). Cause: its compensation capacitor went from the first stage's output
+  to vss, but dum sees only current sources, so its own pole was as low as the first stage's. Fix: the
+  capacitor from the first stage's output to dum (Miller, 0.25 pF): within 10 mV at ss, 15 mV at tt and
+  29 mV at ff (commit 562af77).

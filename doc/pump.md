@@ -21,15 +21,15 @@ window's lower quarter, middle and upper quarter and writes pumpq.csv and pumpid
 | `python3 -m unittest tests/test_cp_charge.py` | the reader's known answers (in `make test`) |
 | `benches/plot_pumpq.py OUT.png I_A LABEL=DIR ...` | charge into vctl against width at the middle level |
 
-A maximum step of 10 ps instead of 20 ps moved no charge of 15 ps or wider by more than 1.9 % (0.7 fC of
-36.6 fC into z, the 81 ps dn pulse), at tt, 0.305 V (deck of commit 4a153c2 with tmax edited, cp.sp of
-commit 9e96e49, 2026-12-21).
+A maximum step of 10 ps instead of 20 ps moved no charge over 1 fC by more than 1.5 % (0.02 fC), at tt,
+0.305 V (deck of commit 4a153c2 with tmax edited, cp.sp of commit 562af77, 2026-12-21).
 
 ## The steered pump
 
 Every mirror (the same 4-stacks as before, mv and mz units of about 23 uA) runs all the time. A PMOS pair
 at each source's drain and an NMOS pair at each sink's drain steer its current into the output or into
-the dummy node dum; an amplifier (PMOS pair, NMOS sink stage, 1 pF on dum) holds dum at z. The stacks'
+the dummy node dum; an amplifier (PMOS pair, NMOS sink stage, 1 pF on dum, Miller-compensated from its
+first stage to dum) holds dum at z. The stacks'
 nodes never move, and an idle output sees only off switches whose gates sit past their sources by about
 vdd - vctl or vctl. The switch drivers taper from the same input gates as before (4 fins on upg, 1 on
 dng), their first inverter skewed low (rvt pull-up, slvt pull-down).
@@ -37,35 +37,35 @@ dng), their first inverter skewed low (rvt pull-up, slvt pull-down).
 ## Charge per passed pulse
 
 Runs: `python3 benches/cp_charge.py --corner C --dir build/cpq/old-C` on the deck of commit 4a153c2 with
-cp.sp of commit 438c9d0 (before), and the same on cp.sp of commit 9e96e49 (after), 2026-12-21. q/IW is the
+cp.sp of commit 438c9d0 (before), and the same on cp.sp of commit 562af77 (after), 2026-12-21. q/IW is the
 charge over the DC current at the same vctl (benches/window.py's sweep) times the measured width. Middle of
 the control window; up is charge into vctl, dn charge out of it.
 
 | corner | width (ps) | before: up, fC (q/IW) | before: dn | after: up | after: dn |
 |---|---|---|---|---|---|
-| tt, 0.305 V | 16 | 0.00 (0.00) | -0.19 (-0.15) | 1.53 (1.25) | 1.52 (1.22) |
-| | 21 | 0.00 (0.00) | -0.12 (-0.08) | 2.01 (1.27) | 2.08 (1.29) |
-| | 36 | 0.70 (0.25) | 0.07 (0.02) | 3.24 (1.17) | 3.32 (1.17) |
-| | 51 | 4.41 (1.11) | 3.29 (0.82) | 4.35 (1.11) | 4.53 (1.13) |
-| | 121 | 9.03 (0.95) | 7.78 (0.81) | 9.59 (1.03) | 9.85 (1.03) |
-| | 201 | 13.33 (0.85) | 11.50 (0.72) | 15.42 (0.99) | 15.81 (1.00) |
-| ss, 0.280 V | 15 | 0.00 (0.00) | -0.10 (-0.09) | 0.00 (0.00) | 0.00 (0.00) |
-| | 20 | 0.00 (0.00) | -0.04 (-0.03) | 1.91 (1.20) | 2.02 (1.25) |
-| | 36 | 0.65 (0.23) | 0.15 (0.05) | 3.47 (1.19) | 3.58 (1.21) |
-| | 51 | 3.61 (0.89) | 1.79 (0.44) | 4.67 (1.13) | 4.86 (1.16) |
-| | 121 | 9.69 (1.01) | 7.86 (0.82) | 10.12 (1.04) | 10.37 (1.05) |
-| | 201 | 14.51 (0.91) | 12.17 (0.76) | 16.16 (1.00) | 16.43 (1.00) |
-| ff, 0.3425 V | 12 | 0.00 (0.00) | -0.38 (-0.35) | 1.13 (1.12) | 1.08 (1.02) |
-| | 16 | 0.00 (0.00) | -0.20 (-0.13) | 1.76 (1.23) | 1.83 (1.22) |
-| | 36 | 2.20 (0.68) | 0.73 (0.22) | 3.49 (1.10) | 3.70 (1.13) |
-| | 51 | 5.12 (1.11) | 4.47 (0.95) | 4.79 (1.07) | 4.98 (1.07) |
-| | 121 | 9.46 (0.86) | 8.24 (0.74) | 10.73 (1.01) | 11.17 (1.01) |
-| | 201 | 13.88 (0.76) | 11.97 (0.65) | 17.03 (0.96) | 17.98 (0.98) |
+| tt, 0.305 V | 16 | 0.00 (0.00) | -0.19 (-0.15) | 1.53 (1.25) | 1.56 (1.24) |
+| | 21 | 0.00 (0.00) | -0.12 (-0.08) | 1.99 (1.26) | 2.03 (1.25) |
+| | 36 | 0.70 (0.25) | 0.07 (0.02) | 3.22 (1.16) | 3.29 (1.16) |
+| | 51 | 4.41 (1.11) | 3.29 (0.82) | 4.35 (1.11) | 4.52 (1.12) |
+| | 121 | 9.03 (0.95) | 7.78 (0.81) | 9.57 (1.03) | 9.80 (1.03) |
+| | 201 | 13.33 (0.85) | 11.50 (0.72) | 15.41 (0.99) | 15.69 (0.99) |
+| ss, 0.280 V | 15 | 0.00 (0.00) | -0.10 (-0.09) | 0.00 (0.00) | -0.00 (-0.00) |
+| | 20 | 0.00 (0.00) | -0.04 (-0.03) | 1.91 (1.20) | 2.01 (1.24) |
+| | 36 | 0.65 (0.23) | 0.15 (0.05) | 3.46 (1.19) | 3.61 (1.22) |
+| | 51 | 3.61 (0.89) | 1.79 (0.44) | 4.68 (1.13) | 4.86 (1.16) |
+| | 121 | 9.69 (1.01) | 7.86 (0.82) | 10.12 (1.04) | 10.33 (1.04) |
+| | 201 | 14.51 (0.91) | 12.17 (0.76) | 16.15 (1.00) | 16.38 (1.00) |
+| ff, 0.3425 V | 12 | 0.00 (0.00) | -0.38 (-0.35) | 1.14 (1.12) | 1.13 (1.07) |
+| | 16 | 0.00 (0.00) | -0.20 (-0.13) | 1.75 (1.22) | 1.81 (1.21) |
+| | 36 | 2.20 (0.68) | 0.73 (0.22) | 3.48 (1.10) | 3.69 (1.13) |
+| | 51 | 5.12 (1.11) | 4.47 (0.95) | 4.74 (1.06) | 4.99 (1.07) |
+| | 121 | 9.46 (0.86) | 8.24 (0.74) | 10.52 (0.99) | 11.08 (1.00) |
+| | 201 | 13.88 (0.76) | 11.97 (0.65) | 16.94 (0.96) | 17.82 (0.97) |
 
-From 15 ps on, the junction's q/IW lies within 0.99-1.09 of vctl's at every level and corner (the
+From 15 ps on, the junction's q/IW lies within 0.99-1.08 of vctl's at every level and corner (the
 tables in each run folder). Figure: doc/pump_charge_tt.png (`benches/plot_pumpq.py doc/pump_charge_tt.png 77.2e-6
-"rail switches (438c9d0)=build/cpq/old-tt" "steered (9e96e49)=build/cpq/new6-tt"` on those runs,
-commit 16670ca, 2026-12-21).
+"rail switches (438c9d0)=build/cpq/old-tt" "steered (562af77)=build/cpq/new7-tt"` on those runs,
+2026-12-21).
 
 Before the redesign the pump passed nothing below about 35 ps: its switch drivers (a 4-fin inverter for
 up, 1 then 4 fins for dn) drive 258 fins of switch gates, so a short pulse never closed the switches. Above
@@ -74,9 +74,9 @@ left a tail: the first dn comparisons after the 200 ps up pulse still took 0.33-
 negative dn charges at 7-16 ps). The deck did not reproduce H11's 4.0 mV against 1.6 mV for a 50 ps pulse:
 with the detector's drive the 50 ps charge was 0.44-1.11 of I W; what it shows is the dead zone and the
 width dependence. After the redesign the charge is I W plus 0.3-0.6 fC from the first width that passes to
-80 ps and within 8 % of I W at 200 ps (q/IW 0.92-1.31 over every level and corner), with nothing carried
-into the next comparison; the up and dn charges of one width agree within 6 % at the middle level and
-within 15 % at the upper quarter, where the up current has less headroom. The first
+80 ps and within 8 % of I W at 200 ps (q/IW 0.93-1.29 over every level and corner), with nothing carried
+into the next comparison; the up and dn charges of one width agree within 7 % at the middle level and
+within 13 % at the upper quarter, where the up current has less headroom. The first
 width that passes is 16 ps at tt, 20 ps at ss and 12 ps at ff; below it the detector's drive leaves a runt
 (0.52 V peak for 9.5 ps at tt) that moves nothing.
 
@@ -94,7 +94,8 @@ comparison, narrow window, leads in 1 ps steps, 2026-12-21:
 | 9e96e49 (first driver skewed) | tt | 15.0 ps | 8.5 fC (5.2 fC from 14.0 ps) | 13.1 ps | 14.3 ps (3.9 fC) |
 | 9e96e49 | ss | 19.0 ps | 11.0 fC (7.1 fC from 18.1 ps) | 17.3 ps | 18.2 ps (7.5 fC) |
 
-With the skewed first inverter the up side moves charge a picosecond before its flag sets, and the dn
+The drivers of 9e96e49 are those of 562af77. With the skewed first inverter the up side moves charge a
+picosecond before its flag sets, and the dn
 side leaves a band of about 1 ps (tt 13.1-14.3 ps, ss 17.3-18.2 ps) where adn sets with no charge. The
 dead-zone figures move by at most one ladder step with the new pump (see below).
 
@@ -161,6 +162,18 @@ divide-by-2 together is 0.3 mW; the steered pump alone takes 0.40 mW at mv = 3.5
 delivers I W without a 35 ps dead zone, so the frequency loop may need fewer units; the model side resizes
 mv and mz from these tables. The loop deck gains 15 devices (about 3 % of its cost).
 
-Not measured: pulses longer than 200 ps. During a pulse the steered current leaves dum, which the buffer
-refills at about 2 units; a pulse of several ns (acquisition) pulls dum towards a rail and takes the
-idle mirrors out of saturation until it recovers.
+## The dummy node after long pulses
+
+During a pulse the steered currents leave dum, which Cdum holds and the buffer refills (its PMOS source
+gives about 2 units). A scratch copy of benches/cp_charge.sp (not kept) with other widths read dum - z
+1 ns before the next pulse, at the middle level, 2026-12-21:
+
+| pulses | cp.sp | tt | ss | ff |
+|---|---|---|---|---|
+| 200, 300 and 500 ps, each followed by 50 ps ones | 9e96e49 (0.5 pF from the amplifier's output to vss) | - | -17 to +40 mV | - |
+| the same | 562af77 (0.25 pF Miller) | -4 to +15 mV | -8 to +10 mV | -26 to +29 mV |
+| 1 ns up, 3 ns up, 1 ns dn, 3 ns dn | 562af77 | - | -44 mV after 1 ns up; after 3 ns dn +207, +137, +50, +14 mV in the next comparisons | - |
+
+After the 3 ns up pulse z stands at 0.54 V, above ss's window (0.385 V), where the buffer's PMOS pair has
+no headroom: dum stays 100 mV below z until z comes back. A pulse of a nanosecond or more (acquisition)
+thus leaves the next few comparisons' charge off by the dum error times the drain nodes' capacitance.
