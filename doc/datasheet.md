@@ -219,7 +219,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | block | transistors | fins | capacitors | capacitance | resistors | resistance (sum) | wire-load nets |
 |---|---|---|---|---|---|---|---|
 | bias | 26 | 147 | 2 | 250 fF | 3 | 147.1 kΩ | 14 |
-| cp | 59 | 14662 | 4 | 3.5 pF | 0 | — | 41 |
+| cp | 59 | 14662 | 4 | 3.25 pF | 0 | — | 41 |
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
 | div23 | 24 | 45 | 0 | — | 0 | — | 15 |
 | dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
@@ -233,7 +233,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
 | detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 496 | 17171 | 44 | 9.899 pF | 33 | 3.093 MΩ | 285 |
+| blusampler (level above, all it holds) | 496 | 17171 | 44 | 9.649 pF | 33 | 3.093 MΩ | 285 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 

@@ -154,7 +154,7 @@ doc/deadzone.md; the pump's input gates are the same fins as before:
 | supply current, idle, outputs at 0.3 V (tt / ss / ff) | 44.5 / 44.9 / 51.6 uA | 577 / 597 / 666 uA |
 | power at tt | 0.031 mW | 0.40 mW |
 | transistors, fins (mv = 3.5, mz = 18) | 44, 14728 | 59, 14662 |
-| capacitors | 2 pF (two 1 pF) | 3.5 pF (1 + 1 + 1 + 0.5 pF) |
+| capacitors | 2 pF (two 1 pF) | 3.25 pF (1 + 1 + 1 + 0.25 pF) |
 
 Steering keeps (mv + mz) units flowing from vdd through dum into the sinks all the time: about 23 uA a
 unit, so the power follows mv + mz. The architecture's budget for the pfd, dzd, pump and reference
