@@ -9,7 +9,7 @@
 * One buffer serves both outputs: z is the filter's slow node, and vctl returns to it within Rz Cp (1.4 ns)
 * after a pulse, so at every switch-on the two agree within the idle current times Rz; following z spares
 * the buffer vctl's pulse kicks. During a pulse the steered current leaves dum, so Cdum holds it and the
-* buffer restores it well inside the 8 ns comparison.
+* buffer restores it to within 10-30 mV of z before the next comparison after a 500 ps pulse.
 * Bias: the replica leg (a 2-stack at ib) sets the PMOS diode pg; a PMOS copy of it feeds the NMOS diode
 * ng, so that the sinks too sit deep in weak inversion. Every mirror is a 4-stack (a longer channel in
 * effect): at 0.7 V there is no room for a cascode.
@@ -39,13 +39,13 @@ Npva pv pg pv1 vdd pmos_lvt l=20n nfin={66*mv}       $ source: mv x the diode pg
 Npvb pv1 pg pv2 vdd pmos_lvt l=20n nfin={66*mv}      $ next gate of the same 4-stack
 Npvc pv2 pg pv3 vdd pmos_lvt l=20n nfin={66*mv}      $ next gate of the same 4-stack
 Npvd pv3 pg vdd vdd pmos_lvt l=20n nfin={66*mv}      $ next gate of the same 4-stack
-Nqvo vctl upo pv vdd pmos_lvt l=20n nfin={4*mv}      $ to vctl while up: 4 fins a unit keep the drop under ~60 mV at the window's top
+Nqvo vctl upo pv vdd pmos_lvt l=20n nfin={4*mv}      $ to vctl while up, 4 fins a unit: the source holds 10 % to 0.475 V at ss (6 fins slowed short pulses)
 Nqvd dum upd pv vdd pmos_lvt l=20n nfin={4*mv}       $ to dum otherwise, matched to Nqvo so pv stays put
 Nsva nv ng sv1 vss nmos_lvt l=20n nfin={88*mv}       $ sink: mv x the diode ng
 Nsvb sv1 ng sv2 vss nmos_lvt l=20n nfin={88*mv}      $ next gate of the same 4-stack
 Nsvc sv2 ng sv3 vss nmos_lvt l=20n nfin={88*mv}      $ next gate of the same 4-stack
 Nsvd sv3 ng vss vss nmos_lvt l=20n nfin={88*mv}      $ next gate of the same 4-stack
-Nwvo vctl dno nv vss nmos_lvt l=20n nfin={3*mv}      $ from vctl while dn: 3 fins a unit, as Nqvo at the window's bottom
+Nwvo vctl dno nv vss nmos_lvt l=20n nfin={3*mv}      $ from vctl while dn, 3 fins a unit: the sink holds 10 % down to 0.155 V at ss
 Nwvd dum dnd nv vss nmos_lvt l=20n nfin={3*mv}       $ from dum otherwise, matched to Nwvo
 * z: source and sink, mz units, as vctl's
 Npza pz pg pz1 vdd pmos_lvt l=20n nfin={66*mz}       $ source: mz x the diode pg
@@ -69,10 +69,10 @@ Nblb bo ba vss vss nmos_lvt l=20n nfin=2             $ mirror load, output
 Cbc bo dum {0.25p*cscale}                            $ Miller: splits the poles, since dum sees only current sources; 0.5 pF to vss left it ringing 40 mV for 16 ns after a 500 ps pulse
 Nbs dum pg vdd vdd pmos_lvt l=20n nfin=33            $ output source, ~2 units: covers the idle up/dn mismatch and refills dum after an up pulse
 Nbn dum bo vss vss nmos_lvt l=20n nfin=24            $ output sink, set by the loop; sized so that bo sits near ba at the idle mismatch (low offset)
-Cdum dum vss {1p*cscale}                             $ holds dum while a pulse takes the steered current: ~20 mV for 50 ps at 494 uA
+Cdum dum vss {1p*cscale}                             $ holds dum while a pulse takes the steered current: ~25 mV for 50 ps at 494 uA
 * switch drivers: upg and dng see the same gate as the first pump's inverters did
 Nu1p u1 upg vdd vdd pmos_rvt l=20n nfin=4            $ upg's only load, 4 fins as before; rvt over slvt puts the trip point low
-Nu1n u1 upg vss vss nmos_slvt l=20n nfin=4           $ so that the detector's runts of ~15 ps pass wherever they set a flag
+Nu1n u1 upg vss vss nmos_slvt l=20n nfin=4           $ so that the detector's shortest flagged pulses (runts) also move charge
 Nu2p upd u1 vdd vdd pmos_lvt l=20n nfin=16           $ high while up: dummy switches off; 16 fins drive their 4(mv+mz) fins
 Nu2n upd u1 vss vss nmos_lvt l=20n nfin=16           $ as above
 Nu3p upo upd vdd vdd pmos_lvt l=20n nfin=16          $ low while up: output switches on
