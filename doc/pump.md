@@ -29,8 +29,7 @@ A maximum step of 10 ps instead of 20 ps moved no charge over 1 fC by more than 
 Every mirror (the same 4-stacks as before, mv and mz units of about 23 uA) runs all the time. A PMOS pair
 at each source's drain and an NMOS pair at each sink's drain steer its current into the output or into
 the dummy node dum; an amplifier (PMOS pair, NMOS sink stage, 1 pF on dum, Miller-compensated from its
-first stage to dum) holds dum at z. The stacks'
-nodes never move, and an idle output sees only off switches whose gates sit past their sources by about
+first stage to dum) holds dum at z. The stacks' nodes never move, and an idle output sees only off switches whose gates sit past their sources by about
 vdd - vctl or vctl. The switch drivers taper from the same input gates as before (4 fins on upg, 1 on
 dng), their first inverter skewed low (rvt pull-up, slvt pull-down).
 
@@ -85,18 +84,18 @@ width that passes is 16 ps at tt, 20 ps at ss and 12 ps at ff; below it the dete
 The dead-zone flags set from a passed pulse about 3 ps beyond the window's edge. A pulse that sets a flag
 and moves no charge lets the frequency loop park on the window's edge. A scratch copy of
 benches/dzd_deadzone.sp (not kept) integrated the pump's current into its output source over each
-comparison, narrow window, leads in 1 ps steps, 2026-12-21:
+comparison (that deck ties vctl and z to one source, so the charge is both outputs' sum), narrow window,
+leads in 1 ps steps, 2026-12-21:
 
 | pump | corner | up: flag sets at | up: charge there | dn: flag sets at | dn: first lead with charge |
 |---|---|---|---|---|---|
 | 7f64b26 (first driver lvt) | tt | 15.0 ps | 0.9 fC | 13.1 ps | 16.2 ps (6.8 fC) |
 | 7f64b26 | ss | 19.0 ps | 0.01 fC (7.2 fC at 20 ps) | 17.3 ps | 20.2 ps (7.0 fC) |
-| 9e96e49 (first driver skewed) | tt | 15.0 ps | 8.5 fC (5.2 fC from 14.0 ps) | 13.1 ps | 14.3 ps (3.9 fC) |
-| 9e96e49 | ss | 19.0 ps | 11.0 fC (7.1 fC from 18.1 ps) | 17.3 ps | 18.2 ps (7.5 fC) |
+| 9e96e49 (first driver skewed) and 81b409d | tt | 15.0 ps | 8.5 fC (5.2 fC from 14.0 ps) | 13.1 ps | 14.3 ps (3.9 fC) |
+| 9e96e49 and 81b409d | ss | 19.0 ps | 11.0 fC (7.1 fC from 18.1 ps) | 17.3 ps | 18.2 ps (7.5 fC) |
 
-The drivers of 9e96e49 are those of 562af77. With the skewed first inverter the up side moves charge a
-picosecond before its flag sets, and the dn
-side leaves a band of about 1 ps (tt 13.1-14.3 ps, ss 17.3-18.2 ps) where adn sets with no charge. The
+Both commits gave the same figures to 0.02 fC. With the skewed first inverter the up side moves charge a
+picosecond before its flag sets, and the dn side leaves a band of about 1 ps (tt 13.1-14.3 ps, ss 17.3-18.2 ps) where adn sets with no charge. The
 dead-zone figures move by at most one ladder step with the new pump (see below).
 
 ## Idle currents
