@@ -176,3 +176,12 @@ gives about 2 units). A scratch copy of benches/cp_charge.sp (not kept) with oth
 After the 3 ns up pulse z stands at 0.54 V, above ss's window (0.385 V), where the buffer's PMOS pair has
 no headroom: dum stays 100 mV below z until z comes back. A pulse of a nanosecond or more (acquisition)
 thus leaves the next few comparisons' charge off by the dum error times the drain nodes' capacitance.
+
+## Bench model on the steered pump
+
+`signoff sim signoff/blusampler.toml model --corner tt --out build/signoff-model-tt` (commit 98fc4d7,
+2026-12-21, 500 s) measured every table again on this pump and ran the model, which still takes the pump as
+DC current times width (the pump charge tables are not read yet): bandwidth 15.05-18.86 MHz, lock
+0.68-0.736 us, relock 130.7 ns (up) and 141.4 ns (dn) at every N, jitter 2.51-2.85 ps. The project's last
+sign-off gave 15.34-19.31 MHz and 126.7-218.2 ns at tt on the rail-switched pump.
+
