@@ -718,3 +718,34 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   rows after the 201 ps up pulse read -0.37 fC at 10.7 ps, charge into vctl from a sinking pump). Cause:
   the tail above outlasts the comparison. Open: isolated pulses, or windows longer than the tail, in
   benches/cp_charge.sp once the tail is cut.
+## Frequency loop's charge pump (benches/cp_charge.sp)
+
+- **The rail-switched pump passed no charge below about 35 ps and carried charge into the next
+  comparison** (`python3 benches/cp_charge.py --corner C`, deck of commit 4a153c2 on cp.sp of commit
+  438c9d0, 2026-12-21): up q/IW 0.25 at 36 ps, dn 0.02-0.22; 0.65-1.11 above 50 ps, the dn side 10-50 %
+  below the up side; 0.33-0.38 fC into vctl in the comparisons after a 200 ps up pulse. Cause: 4-fin (up)
+  and 1-then-4-fin (dn) drivers into 258 fins of switch gates, and stacks whose inner nodes swing with the
+  rail switches and recharge through weak-inversion mirrors. Fix: current steering at the mirrors' drains
+  with a tapered driver (doc/pump.md); q/IW 0.92-1.31 from the first width that passes (16 ps at tt).
+- **The steered pump's first form let adn set with no charge over 3 ps of lead** (tt 13.1-16.2 ps, ss
+  17.3-20.2 ps, narrow window; a scratch copy of the dead-zone deck that integrates the pump's current, on
+  cp.sp of commit 7f64b26, 2026-12-21). Cause: the detector's shortest passed pulses reach the pump as runts
+  (0.52-0.64 V peak) that its lvt first inverter, with a 4-fin (up) or 1-fin (dn) input and a taper behind
+  it, does not follow; lighter tapers (8 then 24 fins) changed nothing. Fix: the first inverter skewed low
+  (rvt pull-up, slvt pull-down, same input fins): up now moves charge 1 ps before aup sets, dn leaves a band
+  of about 1 ps (commit 9e96e49).
+- **The idle rail-switched pump leaked 22.6-23.8 nA into z and 4.3-4.5 nA into vctl at ss, 105 C** (same
+  runs). Cause: its off sram switches see nearly all of vdd - vctl (or vctl) with their gates at their
+  sources. Fix: steering; the off switches' gates sit past their sources by vdd - vctl (or vctl) and the
+  leak fell to 0.35 nA or less.
+- **The deck's first pulse width (5 ps, then 9 ps at the source) never reached vdd/2 at the pump's input at
+  ss**, and a width measured by rise count then paired the next pulse with this comparison's charge (a
+  first form of the deck, not committed). Cause: the detector-sized driver turns a pulse under about 10 ps
+  into a runt. Fix: each width is measured inside its own comparison, and the first set width is 12 ps
+  (7.4-11.6 ps at the pump's input).
+- **The dummy buffer rang for tens of ns after a pulse of a few hundred ps** (dum 17 mV under to 40 mV over
+  z one ns before the next pulse at ss, after 200-500 ps pulses; a scratch copy of benches/cp_charge.sp on
+  cp.sp of commit 9e96e49, 2026-12-21). Cause: its compensation capacitor went from the first stage's output
+  to vss, but dum sees only current sources, so its own pole was as low as the first stage's. Fix: the
+  capacitor from the first stage's output to dum (Miller, 0.25 pF): within 10 mV at ss, 15 mV at tt and
+  29 mV at ff (commit 562af77).
