@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""The pump's charge against the model's passed pulse (review H11), from benches/cp_lead.sp: the pfd - dzd -
+cp chain in the narrow window into the real filter, one lead a comparison.
+
+The model's passed pulse is the lead beyond the side's narrow window (dz_narrow_s, dz_narrow_dn_s of the
+tables' blocks.csv); this deck sets leads of that window plus SET_W and reads each comparison's charge into
+vctl and z less the idle current. Each side's charges are interpolated in its measured width (lead at the
+pfd's pins less the window) onto GRID, and written in pumpq.csv's format, with pumpidle.csv from the same
+quiet stretch, at the levels given (the control window's quarters by default). A failed measure, a missing
+line, a lead that does not rise along its side or a grid point outside the measured widths fails.
+
+By hand: python3 benches/cp_lead.py --corner C --tables DIR [--levels mid] [--dir RUN] [--out DIR]
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cp_charge  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+DECK = os.path.join(spice.ROOT, "benches", "cp_lead.sp")
+PORTS = {"pfd": ["vdd", "vss", "r", "d", "rst", "up", "dn"],
+         "dzd": ["vdd", "vss", "up", "dn", "narrow", "clr", "upg", "dng", "aup", "adn"],
+         "cp": ["vdd", "vss", "upg", "dng", "ib", "vctl", "z"],
+         "lpf": ["vctl", "vss", "vmid", "hold", "z"],
+         "bias": ["vdd", "vss", "en", "ib_gm", "ib_cp", "vmid"]}
+# set passed pulses beyond the window (ps): below it, through the flag's minimum, to the table's longest
+SET_W = (-2, -1, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120, 160, 205)
+# the table's widths (ps)
+GRID = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120, 200)
+T0, TCMP, TEDGE = 12e-9, 8e-9, 20e-12
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SETUP = re.compile(rf"^clsetup ({NUM}) ({NUM}) ({NUM})\s*$")
+IDLE = re.compile(rf"^clidle ({NUM}) ({NUM})\s*$")
+ROW = re.compile(rf"^clq (\d+) ({NUM}) ({NUM}) ({NUM}) ({NUM})\s*$")
+POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$")
+
+
+def check_ports(run):
+    import characterise
+    for cell, want in PORTS.items():
+        got = characterise.ports(run, cell)
+        if got != want:
+            raise BenchError(f"cp_lead.sp wires {cell} as {want}, the netlist has {got}")
+
+
+def sources(dz_up, dz_dn, vdd):
+    """cp_run.spice's Vr and Vd: square waves, half a comparison high; the leading input at t0 + k tcmp,
+    the other one a set lead later."""
+    n = len(SET_W)
+    edges = {"r": [], "d": []}
+    for k in range(2 * n):
+        t = T0 + k * TCMP
+        up = k < n
+        lead = (dz_up if up else dz_dn) + SET_W[k % n] * 1e-12
+        first, second = ("r", "d") if up else ("d", "r")
+        edges[first].append(t)
+        edges[second].append(t + lead)
+    lines = []
+    for name, ts in edges.items():
+        pts = ["0 0"]
+        for t in ts:
+            pts += [f"{t - TEDGE / 2:.6e} 0", f"{t + TEDGE / 2:.6e} {vdd}",
+                    f"{t + TCMP / 2 - TEDGE / 2:.6e} {vdd}", f"{t + TCMP / 2 + TEDGE / 2:.6e} 0"]
+        lines.append(f"V{name} {name}s 0 PWL(" + "\n+ ".join(pts) + ")")
+    return lines
+
+
+def parse(text, vc, ncu):
+    """(idle (iv, iz), rows [(k, lead_s, qv, qz)], points) of one run's log; charges signed into the node."""
+    bad = [l.strip() for l in text.splitlines() if cp_charge.BAD.search(l)]
+    if bad:
+        raise BenchError("cp_lead: " + "; ".join(bad[:3]))
+    setup = idle = points = None
+    rows, done = {}, False
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("clsetup"):
+            m = SETUP.match(line)
+            if not m or setup is not None:
+                raise BenchError(f"cp_lead: setup line {line!r}")
+            setup = tuple(float(x) for x in m.groups())
+        elif line.startswith("clidle"):
+            m = IDLE.match(line)
+            if not m or idle is not None:
+                raise BenchError(f"cp_lead: idle line {line!r}")
+            idle = (float(m.group(1)), float(m.group(2)))
+        elif line.startswith("clq"):
+            m = ROW.match(line)
+            if not m:
+                raise BenchError(f"cp_lead: garbled line {line!r}")
+            k = int(m.group(1))
+            if k in rows:
+                raise BenchError(f"cp_lead: comparison {k} twice")
+            rows[k] = tuple(float(x) for x in m.groups()[1:])
+        elif line.startswith("cldone"):
+            if line != "cldone" or done:
+                raise BenchError(f"cp_lead: end line {line!r}")
+            done = True
+        elif line.startswith("cl"):
+            raise BenchError(f"cp_lead: unparsed line {line!r}")
+        elif POINTS.match(line):
+            points = int(POINTS.match(line).group(1))
+    if setup is None or idle is None or not done or points is None:
+        raise BenchError("cp_lead: no setup, idle, time-point or end line (the deck did not finish)")
+    if abs(setup[0] - vc) > 1e-6 or setup[2] != ncu:
+        raise BenchError(f"cp_lead: the deck ran vc {setup[0]} ncu {setup[2]:g}, the step set {vc} {ncu}")
+    if sorted(rows) != list(range(1, 2 * ncu + 1)):
+        raise BenchError(f"cp_lead: comparisons {sorted(rows)[:3]}... ({len(rows)}), expected 1..{2 * ncu}")
+    out = []
+    for k in range(1, 2 * ncu + 1):
+        ok, lead, qv, qz = rows[k]
+        if ok != 1:
+            raise BenchError(f"cp_lead: a measure failed at comparison {k}")
+        out.append((k, lead * 1e-12, qv, qz))
+    return idle, out, points
+
+
+def interp(x, xs, ys):
+    """Linear interpolation; x outside xs fails."""
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"cp_lead: width {x * 1e12:.2f} ps outside the measured {xs[0] * 1e12:.2f}.."
+                         f"{xs[-1] * 1e12:.2f} ps")
+    for i in range(1, len(xs)):
+        if x <= xs[i]:
+            f = (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+            return ys[i - 1] + f * (ys[i] - ys[i - 1])
+    return ys[-1]
+
+
+def side_curve(rows, sgn, dz):
+    """(widths, q_v, q_z) of one side, widths the lead beyond its window, charges positive in the pump's own
+    direction; the widths must rise."""
+    w = [sgn * r[1] - dz for r in rows]
+    if any(b <= a for a, b in zip(w, w[1:])):
+        raise BenchError(f"cp_lead: the {'up' if sgn > 0 else 'dn'} leads do not rise ({[x * 1e12 for x in w]} ps)")
+    return w, [sgn * r[2] for r in rows], [sgn * r[3] for r in rows]
+
+
+def table(vc, rows, dz_up, dz_dn):
+    """pumpq.csv rows of one level at GRID."""
+    n = len(SET_W)
+    if len(rows) != 2 * n:
+        raise BenchError(f"cp_lead: {len(rows)} comparisons, expected {2 * n}")
+    for r in rows[:n]:
+        if r[1] <= 0:
+            raise BenchError(f"cp_lead: up comparison {r[0]} has lead {r[1] * 1e12:.2f} ps")
+    for r in rows[n:]:
+        if r[1] >= 0:
+            raise BenchError(f"cp_lead: dn comparison {r[0]} has lead {r[1] * 1e12:.2f} ps")
+    uw, uv, uz = side_curve(rows[:n], 1, dz_up)
+    dw, dv, dz_ = side_curve(rows[n:], -1, dz_dn)
+    out = []
+    for g in GRID:
+        w = g * 1e-12
+        out.append((vc, w, interp(w, uw, uv), interp(w, uw, uz), interp(w, dw, dv), interp(w, dw, dz_)))
+    return out
+
+
+def run_level(run, work, vc, dz_up, dz_dn, log):
+    with open(os.path.join(work, "cp_run.spice"), "w") as f:
+        f.write("* this run's level and leads (benches/cp_lead.py)\n")
+        f.write(f".param vc={vc:.6f} ncu={len(SET_W)}\n")
+        f.write("\n".join(sources(dz_up, dz_dn, run.vdd)) + "\n")
+    logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV.log")
+    with open(logf, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
+                            stdout=lf, stderr=subprocess.STDOUT).returncode
+    if rc != 0:
+        raise BenchError(f"ngspice exit {rc} on cp_lead.sp (log {logf})")
+    idle, rows, points = parse(open(logf, errors="replace").read(), round(vc, 6), len(SET_W))
+    if log:
+        log(f"cp_lead vc {vc:.4f} V: {points} time points")
+    return idle, rows, points
+
+
+def measure(run, out, dz_up, dz_dn, levels, log=None):
+    """pumpq.csv and pumpidle.csv into out at the given vctl levels; returns (qrows, idle, raw, points)."""
+    check_ports(run)
+    work = run.path("cp_lead")
+    os.makedirs(work, exist_ok=True)
+    for src, name in ((run.header, "header.spice"), (run.netlist, "cells.spice")):
+        shutil.copyfile(src, os.path.join(work, name))
+    shutil.copyfile(os.path.join(run.dir, ".spiceinit"), os.path.join(work, ".spiceinit"))
+    qrows, idle, raw, points = [], [], [], 0
+    for vc in levels:
+        vc = round(vc, 6)
+        i, rows, p = run_level(run, work, vc, dz_up, dz_dn, log)
+        qrows += table(vc, rows, dz_up, dz_dn)
+        idle.append((vc, i[0], i[1]))
+        raw.append((vc, rows))
+        points += p
+    cp_charge.write_tables(out, qrows, idle)
+    return qrows, idle, raw, points
+
+
+def main():
+    argv = sys.argv[1:]
+    opts = {}
+    for k in ("--tables", "--levels", "--out"):
+        if k in argv:
+            i = argv.index(k)
+            opts[k] = argv[i + 1]
+            del argv[i:i + 2]
+    if "--tables" not in opts:
+        raise BenchError("cp_lead: --tables DIR (its blocks.csv gives the windows and the control window)")
+    b = dict(line.strip().split(",", 1) for line in open(os.path.join(opts["--tables"], "blocks.csv")))
+    dz_up, dz_dn = float(b["dz_narrow_s"]), float(b["dz_narrow_dn_s"])
+    lo, hi = float(b["vctl_lo_v"]), float(b["vctl_hi_v"])
+    levels = cp_charge.levels(lo, hi)
+    if opts.get("--levels") == "mid":
+        levels = [levels[1]]
+    elif opts.get("--levels") not in (None, "all"):
+        raise BenchError("cp_lead: --levels mid or all")
+    run = spice.Run("cp_lead", argv, cells=["pfd", "dzd", "cp", "lpf", "bias"])
+    out = opts.get("--out", run.dir)
+    qrows, idle, raw, points = measure(run, out, dz_up, dz_dn, levels,
+                                       log=lambda m: print(f"# {m}", file=sys.stderr, flush=True))
+    print(f"# {run.corner} {run.temp:g} C, narrow window up / dn {dz_up * 1e12:.2f} / {dz_dn * 1e12:.2f} ps: "
+          f"tables in {out} ({points} time points)")
+    print("# measured: vctl_v side lead_ps width_ps q_v_fC q_z_fC")
+    n = len(SET_W)
+    for vc, rows in raw:
+        for i, r in enumerate(rows):
+            sgn = 1 if i < n else -1
+            w = sgn * r[1] - (dz_up if sgn > 0 else dz_dn)
+            print(f"{vc:.4f} {'up' if sgn > 0 else 'dn'} {r[1] * 1e12:8.2f} {w * 1e12:7.2f} "
+                  f"{sgn * r[2] * 1e15:8.3f} {sgn * r[3] * 1e15:8.3f}")
+    print("# vctl_v i_idle_v_nA i_idle_z_nA")
+    for vc, iv, iz in idle:
+        print(f"{vc:.4f} {iv * 1e9:9.4f} {iz * 1e9:9.4f}")
+    spice.figure("runtime_s", run.runtime(), "%.1f")
+
+
+if __name__ == "__main__":
+    spice.main(main)

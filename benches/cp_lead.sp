@@ -1,0 +1,99 @@
+* cp_lead -- the pump's charge against the lead beyond the narrow window, through pfd - dzd - cp (review H11)
+* The dead-zone deck's chain (r and d through their two-inverter drivers, dz_clr as the logic drives it,
+* narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
+* open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns: first ncu with r
+* leading d (the up side), then ncu with d leading r (the dn side), each lead set by cp_run.spice's PWL
+* sources. The model's passed pulse is this lead less the side's narrow window, so the charge per
+* comparison here is the charge the model's table must give at that width.
+* Lines read by benches/cp_lead.py:
+*   clsetup VC HV NCU
+*   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
+*   clq K OK LEAD_PS QV_C QZ_C             (OK 0 where a measure failed; the lead at the pfd's pins,
+*                                           positive when r leads; charge into vctl and z over the
+*                                           comparison, less idle x tcmp)
+*   cldone
+* Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
+* bias), cp_run.spice (.param vc ncu, sources Vr, Vd) and .spiceinit.
+.include header.spice
+.include cells.spice
+.include cp_run.spice
+.include tapload.sp
+
+.param tcmp=8n      $ comparison period: f_ref/2
+.param t0=12n       $ first comparison's leading edge at the source
+.param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
+.param tq1=7.5n
+.param tedge=20p    $ source ramps, as in the dead-zone deck
+.param tmax=20p     $ largest time step, as in the pump charge deck
+.csparam tstop={t0+2*ncu*tcmp}
+.csparam tmax={tmax}
+.csparam t0={t0}
+.csparam tcmp={tcmp}
+.csparam tq0={tq0}
+.csparam tq1={tq1}
+.csparam vc={vc}
+.csparam ncu={ncu}
+
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Vnar nar 0 {vdd}
+Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
+Xbias vdd 0 vdd ib_gm ib_cp vmid bias
+
+* drivers: r, d, clr
+Vclr cs 0 PULSE(0 {vdd} {t0-tcmp/2} {tedge} {tedge} {tcmp/2-tedge} {tcmp})
+Xr1 vddr 0 rs rb tapload
+Xr2 vddr 0 rb r tapload
+Xd1 vddr 0 ds db tapload
+Xd2 vddr 0 db d tapload
+Xc1 vddr 0 cs csb tapload
+Xc2 vddr 0 csb clr tapload
+
+* the chain, the pump into the filter through the 0 V current sensors
+Xp vdd 0 r d prst up dn pfd
+Xz vdd 0 up dn nar clr upg dng aup adn dzd
+Xq vdd 0 upg dng ib_cp qv qz cp
+Vsv qv vctl 0
+Vsz qz z 0
+Xf vctl 0 vmid 0 z lpf
+.ic v(vctl)={vc} v(z)={vc}
+
+.save v(vdd) v(r) v(d) v(upg) v(dng) v(vctl) v(z) i(Vsv) i(Vsz)
+* gear, as the dead-zone deck (trap stopped there on the wide window's node; kept for the same chain)
+.options method=gear chgtol=1e-17 rshunt=1e12
+.control
+set noaskquit
+tran 0.5p $&tstop 0 $&tmax
+rusage tranpoints
+let hv = 0.5*v(vdd)[0]
+echo "clsetup $&vc $&hv $&ncu"
+let iv0 = -1
+let iz0 = -1
+meas tran iv0 avg i(Vsv) from=$&tq0 to=$&tq1
+meas tran iz0 avg i(Vsz) from=$&tq0 to=$&tq1
+echo "clidle $&iv0 $&iz0"
+let k = 1
+while k le 2*ncu
+  let ta = t0 + (k - 1)*tcmp - 1n
+  let tb = ta + tcmp
+  let tr = -1
+  let td = -1
+  let qv = -1
+  let qz = -1
+  meas tran tr when v(r)=$&hv rise=1 from=$&ta to=$&tb
+  meas tran td when v(d)=$&hv rise=1 from=$&ta to=$&tb
+  meas tran qv integ i(Vsv) from=$&ta to=$&tb
+  meas tran qz integ i(Vsz) from=$&ta to=$&tb
+  let lead = 1e12*(td - tr)
+  let dqv = qv - iv0*tcmp
+  let dqz = qz - iz0*tcmp
+  let ok = 1
+  if (tr eq -1) or (td eq -1) or (qv eq -1) or (qz eq -1) or (iv0 eq -1) or (iz0 eq -1)
+    let ok = 0
+  end
+  echo "clq $&k $&ok $&lead $&dqv $&dqz"
+  let k = k + 1
+end
+echo "cldone"
+.endc
+.end
