@@ -5,7 +5,7 @@ CONFIG := signoff/blusampler.toml
 SIM    := signoff sim $(CONFIG)
 RUNS   ?= build/runs
 
-.PHONY: all meas model-bin blocks dzd pumpq vco loop model model-cases agree buffer logic flow behav-loop h13 centre swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
+.PHONY: all meas model-bin blocks dzd pumpq pumplead vco loop model model-cases agree buffer logic flow behav-loop h13 centre swaps stepcheck searchstep plots pnplot results wireload2x crossings datasheet-figures datasheet seqplot layoutplot test check clean
 
 all: meas model-bin
 
@@ -30,6 +30,11 @@ dzd:
 # benches/cp_charge.sp through benches/cp_charge.py, pumpq.csv and pumpidle.csv, about 40 s, one ngspice.
 pumpq:
 	$(PYTHON) benches/cp_charge.py --corner $(CORNER) --dir $(RUNS)/cp_charge-$(CORNER)
+
+# The same tables against the model's passed pulse, the lead beyond the narrow window, through pfd, dzd and
+# cp (benches/cp_lead.py, as bench model makes them), windows from the committed tables, about 5 minutes.
+pumplead:
+	$(PYTHON) benches/cp_lead.py --corner $(CORNER) --tables tests/cases/tables/$(CORNER) --dir $(RUNS)/cp_lead-$(CORNER)
 
 # The main job: the whole transistor loop at the corner (typical by default). signoff sim writes the
 # bench's output to its log and shows it when the bench ends (about 25 minutes): benches/follow.py shows

@@ -1,5 +1,5 @@
 """Block tables of one corner for the loop model (architecture section 7): ring.csv, detector.csv, pump.csv,
-pumpq.csv and pumpidle.csv (benches/cp_charge.py) and blocks.csv, in the format fixed for the model (one folder
+pumpq.csv and pumpidle.csv (benches/cp_lead.py) and blocks.csv, in the format fixed for the model (one folder
 a corner, CSV with a header line).
 
 Each table has its function, which takes a spice.Run (header and cells of the corner, from signoff or by
@@ -1030,10 +1030,6 @@ def all_tables(run, out, log=None):
     i_up_mid = float(np.interp(mid, pump[0], pump[1]))
     i_dn_mid = float(np.interp(mid, pump[0], pump[2]))
     lap("pump_window")
-    # the pump's charge per passed pulse and its idle currents, at three levels of this window
-    import cp_charge
-    cp_charge.measure(run, out, window=(lo, hi), log=log)
-    lap("pump_charge")
     rtab, ring_rows = ring_table(run, lo, hi, out)
     lap("ring")
     det, pre = detector_table(run, rtab, lo, hi, out, i_off)
@@ -1042,6 +1038,13 @@ def all_tables(run, out, log=None):
     lap("divider")
     dz = deadzones(run, log)
     lap("deadzone")
+    # the pump's charge against the lead beyond each side's narrow window (the model's passed pulse) and its
+    # idle currents, at three levels of this window; the pump charge deck's width at the pump's input is not
+    # that width (doc/pump.md)
+    import cp_charge
+    import cp_lead
+    cp_lead.measure(run, out, dz["dz_narrow_s"], dz["dz_narrow_dn_s"], cp_charge.levels(lo, hi), log=log)
+    lap("pump_charge")
     rz, cz, cp, _ = filter_values(run)
     rows = {"corner": run.corner, "vdd_v": run.vdd, "temp_c": run.temp, "f_ref_hz": F_REF,
             "rz_ohm": rz, "cz_f": cz, "cp_f": cp, "vmid_v": vmid, "vctl_lo_v": lo, "vctl_hi_v": hi,

@@ -79,17 +79,22 @@ def parse(text, vc, ncu):
     rows, done = {}, False
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("clsetup"):
+        head = line.split(" ", 1)[0]
+        if head not in ("clsetup", "clidle", "clq", "cldone"):
+            if POINTS.match(line):
+                points = int(POINTS.match(line).group(1))
+            continue                      # the operating point's listing names nodes such as clr
+        if head == "clsetup":
             m = SETUP.match(line)
             if not m or setup is not None:
                 raise BenchError(f"cp_lead: setup line {line!r}")
             setup = tuple(float(x) for x in m.groups())
-        elif line.startswith("clidle"):
+        elif head == "clidle":
             m = IDLE.match(line)
             if not m or idle is not None:
                 raise BenchError(f"cp_lead: idle line {line!r}")
             idle = (float(m.group(1)), float(m.group(2)))
-        elif line.startswith("clq"):
+        elif head == "clq":
             m = ROW.match(line)
             if not m:
                 raise BenchError(f"cp_lead: garbled line {line!r}")
@@ -97,14 +102,10 @@ def parse(text, vc, ncu):
             if k in rows:
                 raise BenchError(f"cp_lead: comparison {k} twice")
             rows[k] = tuple(float(x) for x in m.groups()[1:])
-        elif line.startswith("cldone"):
+        else:
             if line != "cldone" or done:
                 raise BenchError(f"cp_lead: end line {line!r}")
             done = True
-        elif line.startswith("cl"):
-            raise BenchError(f"cp_lead: unparsed line {line!r}")
-        elif POINTS.match(line):
-            points = int(POINTS.match(line).group(1))
     if setup is None or idle is None or not done or points is None:
         raise BenchError("cp_lead: no setup, idle, time-point or end line (the deck did not finish)")
     if abs(setup[0] - vc) > 1e-6 or setup[2] != ncu:

@@ -28,7 +28,8 @@ def rows(dn_scale=0.5, skew=0.7e-12):
 
 
 def log_text(vc=0.3, body=None, extra="", done=True, ok=None):
-    lines = ["Warning: Dynamic gmin stepping failed", "Transient timepoints = 21000",
+    lines = ["Warning: Dynamic gmin stepping failed", "clr                                3.34756e-05",
+             "Transient timepoints = 21000",
              f"clsetup {vc:g} 0.35 {N}", "clidle 1e-11 -3e-11"]
     for r in (rows() if body is None else body):
         flag = 0 if ok == r[0] else 1
@@ -58,7 +59,8 @@ class Parse(unittest.TestCase):
             "twice the end": log_text(extra="cldone"),
             "missing comparison": log_text(body=good[:5] + good[6:]),
             "garbled row": log_text(extra="clq 3 1 x 1e-15 1e-15"),
-            "unknown cl line": log_text(extra="clfoo 1"),
+            "garbled end": log_text(extra="cldone 1"),
+            "garbled idle": log_text(extra="clidle 1e-11"),
             "wrong level": log_text(vc=0.31),
         }
         for name, text in cases.items():
