@@ -2,14 +2,16 @@
 """vctl and z after one passed pulse of the frequency loop's pump, from the plain deck benches/cp_step.sp, for
 the model's agreement test (design review H11).
 
-The deck runs once at level vc (one ngspice): an up and a dn pulse of each set width (35, 50, 120 ps) into
-the real filter. Its log is read strictly: a missing, garbled, repeated or extra line, a failed measure
-(-1, which the deck prints for every value of a pulse where one failed), a setup line off vc or an error line fails. The rows go into a CSV (header ROW_HEAD), one a pulse:
-its sign, its width at the pump's input, the time t0 of the first read, its rise and fall there, vctl
-and z at t0 (0.1 ns before the pulse's set start) and their steps from there
-at 0.2, 1 and 6 ns after its fall.
+The deck runs once at level vc (one ngspice): through pfd, dzd and cp, an up and a dn comparison whose
+leads are the side's narrow window (dz_narrow_s, dz_narrow_dn_s of the tables' blocks.csv) plus each set
+passed pulse (5, 20, 120 ps), into the real filter. Its log is read strictly: a missing, garbled, repeated
+or extra line, a failed measure (-1, which the deck prints for every value of a pulse where one failed), a
+setup line off vc or an error line fails. The rows go into a CSV (header ROW_HEAD), one a pulse: its sign,
+its passed pulse as the model takes it (the lead at the pfd's pins less the window), the time t0 of the
+first read, the pulse's start (leading edge plus the window) and end (lagging edge), vctl and z at t0 (0.1
+ns before the leading edge) and their steps from there at 0.2, 1 and 6 ns after the lagging edge.
 
-By hand: python3 benches/cp_step.py --corner tt --dir DIR --vc V --out FILE
+By hand: python3 benches/cp_step.py --corner tt --dir DIR --vc V --tables DIR --out FILE
 """
 import os
 import re
@@ -22,7 +24,7 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 DECK = os.path.join(spice.ROOT, "benches", "cp_step.sp")
-WIDTHS = ("35p", "50p", "120p")
+WIDTHS = ("5p", "20p", "120p")
 BAD = re.compile(r"\berror\b|aborted|timestep too small|no such vector|no convergence|not available|"
                  r"source stepping failed|failed!", re.I)
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -31,9 +33,9 @@ STEP = re.compile(rf"^cpstep ({NUM}) (\d+)p((?: {NUM}){{11}})\s*$")
 ROW_HEAD = "side,width_s,t0_s,t_rise_s,t_fall_s,v0_v,z0_v,dv02_v,dz02_v,dv1_v,dz1_v,dv6_v,dz6_v"
 
 
-def parse(text, vc):
+def parse(text, vc, dz_up, dz_dn):
     """The deck's log: rows (side, width_s, t0, t_rise, t_fall, v0, z0, dv02, dz02, dv1, dz1, dv6, dz6) in the order
-    up 35, dn 35, up 50, dn 50, up 120, dn 120."""
+    up 5, dn 5, up 20, dn 20, up 120, dn 120; width and t_rise count from the side's window dz_up or dz_dn."""
     bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
     if bad:
         raise BenchError("cp_step: " + "; ".join(bad[:3]))
@@ -68,35 +70,40 @@ def parse(text, vc):
         raise BenchError(f"cp_step: pulses {[(s, w) for s, w, _ in rows]}, expected {want}")
     out = []
     for s, w, v in rows:
-        tr, tf = v[1], v[2]
-        if not tf > tr:
-            raise BenchError(f"cp_step: pulse {s:+d} {w} ps falls at {tf} before its rise {tr}")
-        out.append((s, tf - tr) + tuple(v))
+        ta, tb = v[1], v[2]
+        t_on = ta + (dz_up if s > 0 else dz_dn)
+        if not tb > t_on:
+            raise BenchError(f"cp_step: pulse {s:+d} {w} ps: the lagging edge at {tb} is not past the window's "
+                             f"end at {t_on}")
+        out.append((s, tb - t_on, v[0], t_on) + tuple(v[2:]))
     return out
 
 
 def main():
     argv = sys.argv[1:]
     opts = {}
-    for k in ("--vc", "--out"):
+    for k in ("--vc", "--out", "--tables"):
         if k not in argv:
             raise BenchError(f"cp_step: {k} is required")
         i = argv.index(k)
         opts[k] = argv[i + 1]
         del argv[i:i + 2]
     vc = round(float(opts["--vc"]), 6)
-    run = spice.Run("cp_step", argv, cells=["cp", "lpf", "bias"])
+    b = dict(line.strip().split(",", 1) for line in open(os.path.join(opts["--tables"], "blocks.csv")))
+    dz_up, dz_dn = float(b["dz_narrow_s"]), float(b["dz_narrow_dn_s"])
+    run = spice.Run("cp_step", argv, cells=["pfd", "dzd", "cp", "lpf", "bias"])
     with open(run.path("cp_run.spice"), "w") as f:
-        f.write("* this run's vctl level (benches/cp_step.py)\n")
-        f.write(f".param vc={vc:.6f}\n")
+        f.write("* this run's vctl level and narrow windows (benches/cp_step.py)\n")
+        f.write(f".param vc={vc:.6f} dzu={dz_up:.6e} dzn={dz_dn:.6e}\n")
     shutil.copyfile(DECK, run.path("cp_step.sp"))
+    shutil.copyfile(os.path.join(spice.ROOT, "benches", "tapload.sp"), run.path("tapload.sp"))
     logf = run.path("cp_step.log")
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", "cp_step.sp"], cwd=run.dir, env=dict(os.environ, SPICE_USERINIT_DIR=run.dir),
                             stdout=lf, stderr=subprocess.STDOUT).returncode
     if rc != 0:
         raise BenchError(f"ngspice exit {rc} on cp_step.sp (log {logf})")
-    rows = parse(open(logf, errors="replace").read(), vc)
+    rows = parse(open(logf, errors="replace").read(), vc, dz_up, dz_dn)
     with open(opts["--out"], "w") as f:
         f.write(ROW_HEAD + "\n")
         for r in rows:

@@ -1,65 +1,65 @@
 * cp_step -- vctl and z after one passed pulse of the frequency loop's pump, for the model's agreement (H11)
-* The pump, its bias and its drivers as benches/cp_charge.sp (the bias block's ib_cp; the dead-zone
-* detector's output stages and loads on upg and dng), into the real filter with its hold open, both nodes
-* started at vc. One up pulse at tu and one dn pulse at td, each of set width w at the sources; three runs,
-* w = 35, 50, 120 ps. For each pulse it prints the time t0 0.1 ns before it, its rise and fall at the pump's
-* input (upg or dng at vdd/2), vctl and z at t0, and their steps from t0 at 0.2, 1 and 6 ns after the fall:
+* The dead-zone deck's chain as benches/cp_lead.sp (pfd - dzd - cp, narrow window, r and d through their
+* two-inverter drivers, the bias block's ib_cp), the pump into the real filter with its hold open, both
+* nodes started at vc. One up comparison (r leads d) at tu and one dn comparison (d leads r) at td, each
+* lead the side's narrow window (dzu, dzn) plus a set passed pulse w; three runs, w = 5, 20, 120 ps. For
+* each it prints the time t0 0.1 ns before the leading edge, the leading and lagging edges at the pfd's
+* pins (vdd/2), vctl and z at t0, and their steps from t0 at 0.2, 1 and 6 ns after the lagging edge:
 *   cpsetup VC
-*   cpstep SIGN WSET T0_S TR_S TF_S V0 Z0 DV02 DZ02 DV1 DZ1 DV6 DZ6      (WSET as 35p)
+*   cpstep SIGN WSET T0_S TA_S TB_S V0 Z0 DV02 DZ02 DV1 DZ1 DV6 DZ6      (WSET as 5p)
 *   cpdone
-* (-1 where a measure failed.) Run from a folder holding header.spice, cells.spice (cp, lpf, bias),
-* cp_run.spice (.param vc) and .spiceinit: ngspice -b cp_step.sp
+* (-1 where a measure failed.) Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
+* bias), cp_run.spice (.param vc dzu dzn) and .spiceinit: ngspice -b cp_step.sp
 .include header.spice
 .include cells.spice
 .include cp_run.spice
+.include tapload.sp
 
-.param w=35p
-.param tu=4n        $ up pulse; the bias block has settled at its operating point
-.param td=14n       $ dn pulse, after the up pulse's 6 ns read
-.param tedge=4p     $ source ramps, as cp_charge.sp
+.param w=5p
+.param tu=4.5n      $ up comparison; the bias block has settled at its operating point
+.param td=14.5n     $ dn comparison, after the up pulse's 6 ns read
+.param tedge=20p    $ source ramps, as the dead-zone deck
+.param leu={dzu+w}  $ the up side's lead
+.param len={dzn+w}  $ the dn side's lead
+.param th=4n        $ each input's high time
+.param tcmp=8n      $ comparison period, for dz_clr
 .csparam tu={tu}
 .csparam td={td}
 .csparam vc={vc}
 
 Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Vnar nar 0 {vdd}
+Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 
-* pulse sources, width set at vdd/2 of the ramps
-Vu us 0 PWL(0 0 {tu-tedge/2} 0 {tu+tedge/2} {vdd} {tu+w-tedge/2} {vdd} {tu+w+tedge/2} 0)
-Vd ds 0 PWL(0 0 {td-tedge/2} 0 {td+tedge/2} {vdd} {td+w-tedge/2} {vdd} {td+w+tedge/2} 0)
+* r and d: one up comparison, then one dn comparison, each input high for 4 ns
+Vr rs 0 PWL(0 0 {tu-tedge/2} 0 {tu+tedge/2} {vdd} {tu+th-tedge/2} {vdd} {tu+th+tedge/2} 0
++ {td+len-tedge/2} 0 {td+len+tedge/2} {vdd} {td+len+th-tedge/2} {vdd} {td+len+th+tedge/2} 0)
+Vd ds 0 PWL(0 0 {tu+leu-tedge/2} 0 {tu+leu+tedge/2} {vdd} {tu+leu+th-tedge/2} {vdd} {tu+leu+th+tedge/2} 0
++ {td-tedge/2} 0 {td+tedge/2} {vdd} {td+th-tedge/2} {vdd} {td+th+tedge/2} 0)
+Vclr cs 0 PULSE(0 {vdd} {tu-th} {tedge} {tedge} {th-tedge} {tcmp})
+Xr1 vddr 0 rs rb tapload
+Xr2 vddr 0 rb r tapload
+Xd1 vddr 0 ds db tapload
+Xd2 vddr 0 db d tapload
+Xc1 vddr 0 cs csb tapload
+Xc2 vddr 0 csb clr tapload
 
-* drivers and loads as cp_charge.sp
-Nu1p ub us vdd vdd pmos_lvt l=20n nfin=1     $ dzd's gate pull-up
-Nu1n ub us 0 0 nmos_lvt l=20n nfin=1         $ dzd's gate stack, about one fin
-Nu2p upg ub vdd vdd pmos_lvt l=20n nfin=2    $ dzd's output stage
-Nu2n upg ub 0 0 nmos_lvt l=20n nfin=2        $ dzd's output stage
-Nu3p uf upg vdd vdd pmos_rvt l=20n nfin=1    $ load: dzd's flag-gate copy
-Nu3n uf upg 0 0 nmos_lvt l=20n nfin=1        $ load: dzd's flag-gate copy
-Nu4 uf upg 0 0 nmos_lvt l=20n nfin=4         $ load: the flag's set gate
-Nd1p db ds vdd vdd pmos_lvt l=20n nfin=1     $ as Nu1p
-Nd1n db ds 0 0 nmos_lvt l=20n nfin=1         $ as Nu1n
-Nd2p dng db vdd vdd pmos_lvt l=20n nfin=2    $ as Nu2p
-Nd2n dng db 0 0 nmos_lvt l=20n nfin=2        $ as Nu2n
-Nd3p df dng vdd vdd pmos_lvt l=20n nfin=1    $ as Nu3p
-Nd3n df dng 0 0 nmos_lvt l=20n nfin=1        $ as Nu3n
-Nd4 df dng 0 0 nmos_lvt l=20n nfin=4         $ as Nu4
-Cw_ub ub 0 {cwire}
-Cw_upg upg 0 {cwire}
-Cw_uf uf 0 {cwire}
-Cw_db db 0 {cwire}
-Cw_dng dng 0 {cwire}
-Cw_df df 0 {cwire}
-
+* the chain into the filter
+Xp vdd 0 r d prst up dn pfd
+Xz vdd 0 up dn nar clr upg dng aup adn dzd
 Xq vdd 0 upg dng ib_cp vctl z cp
 Xf vctl 0 vmid 0 z lpf
 .ic v(vctl)={vc} v(z)={vc}
 
-.save v(vdd) v(upg) v(dng) v(vctl) v(z)
-.options method=trap chgtol=1e-17 rshunt=1e12
+.save v(vdd) v(r) v(d) v(vctl) v(z)
+* gear, as the dead-zone deck
+.options method=gear chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
 echo "cpsetup $&vc"
-foreach wset 35p 50p 120p
+foreach wset 5p 20p 120p
   alterparam w = $wset
   reset
   tran 0.5p 21n 0 5p
@@ -77,11 +77,11 @@ foreach wset 35p 50p 120p
     let tr = -1
     let tf = -1
     if k eq 0
-      meas tran tr when v(upg)=$&hv rise=1 from=$&ta to=$&tb
-      meas tran tf when v(upg)=$&hv fall=1 from=$&ta to=$&tb
+      meas tran tr when v(r)=$&hv rise=1 from=$&ta to=$&tb
+      meas tran tf when v(d)=$&hv rise=1 from=$&ta to=$&tb
     else
-      meas tran tr when v(dng)=$&hv rise=1 from=$&ta to=$&tb
-      meas tran tf when v(dng)=$&hv fall=1 from=$&ta to=$&tb
+      meas tran tr when v(d)=$&hv rise=1 from=$&ta to=$&tb
+      meas tran tf when v(r)=$&hv rise=1 from=$&ta to=$&tb
     end
     let t0 = ta + 0.4n
     let t02 = tf + 0.2n

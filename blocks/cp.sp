@@ -15,7 +15,9 @@
 * effect): at 0.7 V there is no room for a cascode.
 * Static current about (mv + mz + 4.5) units from vdd: the steered currents flow from the sources through
 * dum into the sinks.
-.subckt cp vdd vss upg dng ib vctl z params: mv=3.5 mz=18
+* mv and mz: sized on the charge against lead through pfd, dzd and cp (doc/relock.md); that charge rises
+* steeply just beyond the narrow window, so the junction's share is 0.22 of its old 18 units.
+.subckt cp vdd vss upg dng ib vctl z params: mv=3.5 mz=4
 * unit: replica leg, ib to the PMOS diode pg
 Nrn0 pg ib rn1 vss nmos_lvt l=20n nfin=9             $ 2-stack of 9 fins at ib: ~23 uA, the unit of both ratios
 Nrn1 rn1 ib vss vss nmos_lvt l=20n nfin=9            $ lower gate of the same stack

@@ -705,9 +705,10 @@ int main(int argc, char** argv) {
     }
 
     // 5c. agreement with the transistor pump and filter (design review H11): tests/cases/pumpstep/tt/deck.csv
-    // (benches/cp_step.py) holds vctl and z after one up and one dn pulse of 35, 50 and 120 ps into the real
-    // filter at tt; the model on tests/cases/tables/tt, started from the deck's vctl and z before the pulse
-    // and pumping over the deck's width at the pump's input, gives each step 1 ns and 6 ns after the pulse
+    // (benches/cp_step.py) holds vctl and z after one up and one dn comparison through pfd, dzd and cp whose
+    // leads pass 5, 20 and 120 ps beyond the narrow window, into the real filter at tt; the model on
+    // tests/cases/tables/tt, started from the deck's vctl and z before the pulse and pumping from the
+    // leading edge plus the window to the lagging edge, gives each step 1 ns and 6 ns after the pulse
     // within 10 % of the deck's. The 0.2 ns point is printed and not judged: it lies inside the pump's own
     // switching delay, which the model does not carry.
     {

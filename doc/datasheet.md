@@ -219,7 +219,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | block | transistors | fins | capacitors | capacitance | resistors | resistance (sum) | wire-load nets |
 |---|---|---|---|---|---|---|---|
 | bias | 26 | 147 | 2 | 250 fF | 3 | 147.1 kΩ | 14 |
-| cp | 59 | 14662 | 4 | 3.25 pF | 0 | — | 41 |
+| cp | 59 | 5842 | 4 | 3.25 pF | 0 | — | 41 |
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
 | div23 | 24 | 45 | 0 | — | 0 | — | 15 |
 | dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
@@ -233,7 +233,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
 | detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 496 | 17171 | 44 | 9.649 pF | 33 | 3.093 MΩ | 285 |
+| blusampler (level above, all it holds) | 496 | 8351 | 44 | 9.649 pF | 33 | 3.093 MΩ | 285 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
@@ -361,7 +361,7 @@ blusampler follows the published design, "A 14 GHz Integer-N Sub-Sampling PLL Wi
 | prescaler | CML divide-by-2 with a differential-to-single-ended converter, then TSPC and a multi-modulus divider (section V) | TSPC divide-by-2 straight from a ring tap, then four Vaucher 2/3 cells | at 4-5 GHz TSPC runs on 0.7 V without CML's static current |
 | loop filter's Cz | capacitor multiplier, 150 pF effective from 5.35 pF (section III) | plain Cz 5.5 pF with Rz 12.5 kΩ | area is reported, not binding; a multiplier adds noise and a bias |
 | shunt capacitor on vctl | Cp after the unity-gain bandwidth, to smooth ripple (section III) | Cp 110 fF ≈ Cz/50, sized so that Rz·Cp ≤ T_ref/2 and one pulse's kick stays inside the control window | without it a gm-cell pulse lifts vctl by about a volt a radian (review R3) |
-| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3.5 units) and the Rz-Cz junction (I_z, 18 units of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
+| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3.5 units) and the Rz-Cz junction (I_z, 4 units of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
 | acquisition | dead zone and PFD always on; the pulse width's control bits set by hand in the measurement (section V) | two phases: a narrow dead zone with the pulser off until quiet, then the wide window (T_vco/2 + 50 ps to 1.5·T_vco) and the pulser on | a zero just outside the dead zone balanced by the pump never locks (review R1) |
 | band and gain setting | none (one LC tank; bits given externally, section V) | blu_ctrl: binary band search counting divider edges against the reference with vctl held at vmid, the pulse code from a trim table indexed by the band's offset, lock and loss-of-lock from dead-zone activity, neighbour-band retry, reference watchdog, register port | the ring's bands must be found at each corner and N (review R2, R5, R6, R7, R9, S1, G5, H4) |
 | filter hold | none | a switch ties the Rz-Cz junction to vmid during start-up and search; the bias stays on from power-up | the search must run on a settled vctl (review R10) |

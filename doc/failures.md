@@ -749,3 +749,18 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   to vss, but dum sees only current sources, so its own pole was as low as the first stage's. Fix: the
   capacitor from the first stage's output to dum (Miller, 0.25 pF): within 10 mV at ss, 15 mV at tt and
   29 mV at ff (commit 562af77).
+- **The pump charge table's width axis was not the model's** (tt, middle of the window: a passed pulse of
+  2.5 ps beyond the narrow window moved 5.2 fC through pfd, dzd and cp, where the table read at 2.5 ps gave
+  nothing, and 50 ps moved 34.9 fC against the table's 26.7 fC; `python3 benches/cp_lead.py --corner tt
+  --tables tests/cases/tables/tt --levels mid`, commit 3cdcbd9, 2026-12-21). Cause: the model's passed pulse
+  is the lead beyond the window, while the pump charge deck's width is the pulse at the pump's input at
+  vdd/2 from its own driver pair; once the detector passes anything, the pump's input already carries a
+  pulse of about 10 ps. Fix: bench model's pumpq.csv and pumpidle.csv come from benches/cp_lead.py, which
+  steps the lead through the dead-zone chain into the real filter (benches/characterise.py).
+- **On the charge against lead no scale of the old pump's currents relocks within 200 ns** (mv = 3.5,
+  mz = 18: ss and ff never relock at some N; every I_v scale 0.5-1.4 with I_z 0.3-1.2 misses at some
+  corner; `python3 model/tests/pumpscan.py build/scan IV,IZ ...` on the committed tables with cp_lead's
+  middle-level tables, 2026-12-21). Cause: the charge rises by 5-8 fC within the first picosecond past the
+  window (about ten times I W's slope there), so the FLL's gain just beyond the edge is far above one and it
+  limit-cycles about the window. Fix: I_z cut to 0.22 of its units (mz = 4, I_v unchanged), where the
+  scan relocks in 166 / 182 / 186 ns at tt / ss / ff; the margin is thin (doc/relock.md).
