@@ -2,8 +2,9 @@
 """Charge per passed pulse into vctl against width, up and dn, from pumpq.csv tables (benches/cp_charge.py),
 at the middle level of each table, with I W beside them.
 
-usage: benches/plot_pumpq.py OUT.png CURRENT_A LABEL=DIR [LABEL=DIR ...]
-CURRENT_A is the pump's DC current into vctl at that level, for the I W line.
+usage: benches/plot_pumpq.py OUT.png CURRENT_A LABEL=DIR [LABEL=DIR ...] [--xlabel TEXT]
+CURRENT_A is the pump's DC current into vctl at that level, for the I W line; the width axis is the pump's
+input unless --xlabel names another (benches/cp_lead.py's tables count from the narrow window).
 """
 import csv
 import os
@@ -28,6 +29,11 @@ def middle_rows(path):
 def main(argv):
     if len(argv) < 3:
         raise SystemExit(__doc__)
+    xlabel = "pulse width at the pump's input (ps)"
+    if "--xlabel" in argv:
+        i = argv.index("--xlabel")
+        xlabel = argv[i + 1]
+        argv = argv[:i] + argv[i + 2:]
     out, cur = argv[0], float(argv[1])
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     wmax = 0.0
@@ -39,7 +45,7 @@ def main(argv):
         ax.plot(w, [r["q_up_v_c"] * 1e15 for r in rows], "o-", ms=3, label=f"{label}, up")
         ax.plot(w, [r["q_dn_v_c"] * 1e15 for r in rows], "s--", ms=3, label=f"{label}, dn")
     ax.plot([0, wmax], [0, cur * wmax * 1e-12 * 1e15], "k:", lw=1, label="I W")
-    ax.set_xlabel("pulse width at the pump's input (ps)")
+    ax.set_xlabel(xlabel)
     ax.set_ylabel("charge into / out of vctl (fC)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)

@@ -185,3 +185,83 @@ DC current times width (the pump charge tables are not read yet): bandwidth 15.0
 0.68-0.736 us, relock 130.7 ns (up) and 141.4 ns (dn) at every N, jitter 2.51-2.85 ps. The project's last
 sign-off gave 15.34-19.31 MHz and 126.7-218.2 ns at tt on the rail-switched pump.
 
+
+## Charge against the model's passed pulse (review H11)
+
+The model's passed pulse is the lead beyond the side's narrow window (dz_narrow_s, dz_narrow_dn_s); the
+pump charge deck's width is the pulse at the pump's input at vdd/2, from its own driver pair. The two
+differ most where the frequency loop works. benches/cp_lead.sp steps the lead through the dead-zone chain
+(pfd, dzd and cp, as the dead-zone deck wires them) into the real filter, one lead a comparison, 25 leads a
+side from 2 ps inside the window to 205 ps beyond it, and reads each comparison's charge into vctl and z
+less the idle current. benches/cp_lead.py puts each side on the lead less its own window, interpolates onto
+the table's 20 widths (0.5-200 ps) and writes pumpq.csv and pumpidle.csv; bench model now makes its pump
+tables so, after the dead zones (benches/characterise.py), at 85-100 s of one core a level.
+
+| command | what |
+|---|---|
+| `python3 benches/cp_lead.py --corner C --tables DIR [--levels mid] [--dir RUN] [--out DIR]` (or `make pumplead CORNER=C`) | both tables, the windows and control window from DIR/blocks.csv |
+| `python3 benches/pump_tables.py --corner C --from DIR --out DIR2 --dir RUN` | pump.csv, pumpq.csv, pumpidle.csv and blocks.csv's pump keys again after a change to the pump alone; fails if the control window moves |
+| `python3 -m unittest tests/test_cp_lead.py` | the reader's known answers (in `make test`) |
+
+Both outputs' charge at tt, middle of the window, mv = 3.5, mz = 18 (`python3 benches/cp_lead.py --corner tt
+--tables build/tab/tt --levels mid`, commit 3cdcbd9, windows from the tables of commit 868e856, 2026-12-21;
+passed pulses as measured, within 0.1 ps of the heading), against the pump charge table read at the same
+width, as the model read it until now:
+
+| passed pulse (ps) | 2.0 | 2.5 | 3.0 | 4.0 | 10 | 20 | 50 | 120 | 205 |
+|---|---|---|---|---|---|---|---|---|---|
+| up, chain (fC) | 0.00 | 5.22 | 7.58 | 9.40 | 14.96 | 20.50 | 34.94 | 67.22 | 104.95 |
+| up, pump charge table (fC) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 12.04 | 26.60 | 59.33 | 97.01 |
+
+Once the detector passes anything, the pump's input already carries a pulse of about 10 ps, so the chain
+moves 5 fC within half a picosecond of the window's edge, about ten times I W's slope there, and stays 6-11
+fC above I W (481 uA for both outputs) from there to 205 ps. Figure: doc/pump_lead_tt.png
+(`benches/plot_pumpq.py doc/pump_lead_tt.png 77.2e-6 "width at the pump's input (cp_charge,
+868e856)=build/old-tt" "lead beyond the window (cp_lead, 90b147e)=tests/cases/tables/tt" --xlabel ...`,
+charge into vctl, 2026-12-21; build/old-tt is the tt folder of commit 868e856).
+
+## Junction share cut to mz = 4
+
+The frequency loop was sized again on the chain's charge (doc/relock.md): I_v stays at mv = 3.5 units and
+I_z falls from 18 units to 4. Tables at mz = 4: `python3 benches/pump_tables.py --corner C --from
+tests/cases/tables/C --out build/pt/C --dir build/ptrun-C`, blocks/cp.sp of commit 90b147e, 2026-12-21,
+tt, ss, ff one after the other, 280-350 s each; the control window came out the same at every corner.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| I_v up / dn, mid-window (uA) | 77.2 / 79.1 | 80.3 / 81.6 | 88.3 / 91.7 |
+| both outputs, 2.5 ps passed, up (fC, pumpq.csv) | 2.19 | 2.10 | 2.06 |
+| both outputs, 20 ps passed, up / dn (fC, pumpq.csv) | 7.11 / 7.13 | 8.76 / 8.66 | 7.14 / 7.26 |
+| idle into z, mid-window (nA) | -0.014 | -0.031 | -0.033 |
+| supply current, idle, outputs at 0.3 V (uA; 577 / 597 / 666 at mz = 18) | 268 | 276 | 311 |
+
+The supply figures come from a scratch operating-point deck (bias block on its own supply, both pump
+inputs low, both outputs held at 0.3 V; cells of commit 90b147e, not kept). The pump now takes 0.19 mW at
+tt; with the pfd, dzd and reference divide-by-2 the architecture's 0.3 mW budget for the group is
+still to be checked.
+
+## Flags against charge after the cut (review H9)
+
+From the same mid-level runs, both outputs' charge at each passed pulse near the flags' minimum:
+
+| corner | aup sets from | up: charge at 2.0 / 2.5 ps | adn sets from | dn: last lead without charge | dn: first with charge |
+|---|---|---|---|---|---|
+| tt | 3.01 ps | 0.83 / 2.25 fC | 2.55 ps | 3.05 ps | 3.45 ps (1.41 fC) |
+| ss | 3.97 ps | 0.10 / 2.57 fC | 3.72 ps | 4.02 ps | 5.12 ps (3.18 fC) |
+| ff | 2.49 ps | 1.20 / 2.11 fC | 2.47 ps | 3.12 ps | 3.62 ps (1.56 fC) |
+
+The up side moves charge before aup sets at every corner. The dn side still leaves 0.5-1.4 ps of lead
+where adn sets with no charge. In the model this band does not stall the loop: with dz_flag_min_dn_s raised
+past it in copies of the tables (4.4 / 5.4 / 4.4 ps), the worst relock stays 173.7 / 173.7 / 177.8 ns at
+tt / ss / ff, the same as on the tables themselves (`python3 model/tests/pumpscan.py build/fA 1,1`,
+commit 90b147e). The dn flag gate was therefore left as it is.
+
+## The model against one pulse (review H11's test)
+
+benches/cp_step.sp now drives the pump through the same chain: one up and one dn comparison whose leads
+pass 5, 20 and 120 ps beyond the narrow window, into the real filter at tt, 0.305 V; the model pumps over
+the passed pulse from the leading edge plus the window to the lagging edge (model/tests/run_tests.cpp,
+tests/cases/pumpstep/tt/deck.csv, made at 90b147e). Every judged step, vctl and z 1 ns and 6 ns after the
+pulse, lies within 2.9 % of the deck's (limit 10 %); the worst is vctl 1 ns after the 120 ps up pulse,
+46.99 mV against 48.38 mV (`make test`, 2026-12-21). The table and the step deck are separate runs of the
+chain, the table at charge per comparison and the deck at the filter's voltages.

@@ -297,3 +297,66 @@ mv = 4.5 and mz = 19 are 1.29 and 1.06 times today's unit counts, inside the box
 that moves I W per pulse without a dead band or a tail; the pump is to be redrawn and measured again with
 benches/cp_charge.py, and the model's agreement test (model/tests/run_tests.cpp, one pulse against
 benches/cp_step.sp) rerun on its tables.
+
+## The charge against lead, and the junction share cut (review H11)
+
+The pump tables now come from the dead-zone chain, charge against the lead beyond the narrow window, which
+is the model's passed pulse (doc/pump.md, charge against the model's passed pulse). On the steered pump's
+tables from the pump charge deck (tests/cases/tables at commit 868e856, mv = 3.5, mz = 18) every N locked and
+relock took 131-331 ns at tt, 143-281 ns at ss and 147-158 ns at ff, lock 1.42 us at tt N = 19
+(`model/blumodel --tables tests/cases/tables/C`); on the chain's charge (that folder with the middle level's pumpq.csv and
+pumpidle.csv from `python3 benches/cp_lead.py --corner C --tables tests/cases/tables/C --levels mid`, the
+level repeated 20 mV either side, in build/scan) ss and ff never relocked at some N.
+
+Worst relock_ns over tt, ss, ff, N = 16..20, both signs and both edges on those tables, against scales of
+the currents of mv = 3.5 and mz = 18 (`python3 model/tests/pumpscan.py build/scan IV,IZ ...`, commit
+90b147e's model, 2026-12-21; never: some case does not relock):
+
+| I_v scale \ I_z scale | 0.1 | 0.15 | 0.2 | 0.25 | 0.3 | 0.6 | 0.8 | 1 |
+|---|---|---|---|---|---|---|---|---|
+| 0.8 | 230 | 222 | 210 | 202 | 198 | 368 | never | 5160 |
+| 0.9 | 234 | 214 | 198 | 190 | 242 | 646 | 348 | 5164 |
+| 1 | 230 | 194 | 190 | 194 | 259 | 412 | 396 | never |
+| 1.1 | 333 | 198 | 218 | 392 | 5232 | never | never | never |
+| 1.2 | never | never | never | never | never | never | never | never |
+
+The chain's charge rises 5-8 fC within the first picosecond past the window, so the FLL's step just beyond
+the edge is several times its step further out; with the old junction share it limit-cycles about the
+window. Only a much smaller I_z works: mz = 4 (scale 0.222, 166 / 182 / 186 ns there) was set in
+blocks/cp.sp, I_v unchanged, and the pump's tables made again at the three corners (doc/pump.md, junction
+share cut). `model/blumodel --tables tests/cases/tables/C` on them (commit 90b147e, 2026-12-21), with the
+trim model/trimgen made from them (trim_misses = 0):
+
+| corner | N | band | pw | bw_mhz | peaking_db | lock_us | relock_ns +1 % | relock_ns -1 % |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 8 | 2 | 15.05 | 1.26 | 0.784 | 123 | 158 |
+| tt | 17 | 9 | 2 | 16.22 | 1.19 | 0.784 | 119 | 158 |
+| tt | 18 | 10 | 2 | 17.24 | 1.14 | 0.768 | 139 | 174 |
+| tt | 19 | 10 | 2 | 17.60 | 1.11 | 0.784 | 123 | 158 |
+| tt | 20 | 11 | 2 | 18.86 | 1.06 | 0.792 | 155 | 158 |
+| ss | 16 | 13 | 4 | 18.81 | 0.75 | 0.784 | 111 | 154 |
+| ss | 17 | 14 | 4 | 16.73 | 0.83 | 0.840 | 143 | 174 |
+| ss | 18 | 14 | 4 | 19.50 | 0.75 | 0.832 | 127 | 121 |
+| ss | 19 | 15 | 4 | 19.79 | 0.74 | 0.832 | 143 | 141 |
+| ss | 20 | 15 | 4 | 18.01 | 0.82 | 0.808 | 147 | 125 |
+| ff | 16 | 1 | 2 | 17.49 | 1.43 | 0.768 | 147 | 166 |
+| ff | 17 | 2 | 2 | 18.89 | 1.35 | 0.824 | 158 | 170 |
+| ff | 18 | 3 | 2 | 20.23 | 1.28 | 0.736 | 170 | 178 |
+| ff | 19 | 4 | 2 | 21.25 | 1.23 | 0.976 | 166 | 178 |
+| ff | 20 | 5 | 2 | 22.22 | 1.18 | 0.712 | 162 | 166 |
+
+Every N locks at every corner, relock 111-178 ns (22 ns of margin at worst), lock 0.71-0.98 us, bw
+15.05-22.22 MHz, peaking at most 1.43 dB. The margin against the pump's current is poor. Worst relock over
+the corners on the same tables with both currents scaled (`python3 model/tests/pumpscan.py
+tests/cases/tables IV,IZ ...`, commit 90b147e):
+
+| I_v scale \ I_z scale | 0.9 | 1.0 | 1.1 |
+|---|---|---|---|
+| 0.8 | 190 | 198 | 190 |
+| 0.9 | 194 | 206 | 182 |
+| 1.0 | 234 | 178 | 182 |
+| 1.1 | 210 | 283 | 2800 |
+
+Ten percent more I_v misses at ss and ff (246 and 283 ns; with 10 % more I_z too, 2800 ns at ss N = 16,
++1 %), and 0.75-0.95 of I_v with 0.9-1.1 of I_z gives 182-218 ns, with no wider plateau. The loop's FLL is not robust on this chain: the fix is the chain's charge near the
+window's edge (a pulse at the pump that grows from zero with the lead), not the pump's unit counts.

@@ -30,7 +30,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
 | detector2.csv | `pw,phase_rad,charge_c` | the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction (DC sweep, both outputs at vctl_v) |
-| pumpq.csv | `vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c` | charge one passed pulse moves into vctl and into the junction, positive in each pump's own direction (up into the node, dn out of it), idle charge removed; at least two vctl levels, each with the same number of widths (at least two, as measured at the pump's input there) |
+| pumpq.csv | `vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c` | charge one passed pulse moves into vctl and into the junction, positive in each pump's own direction (up into the node, dn out of it), idle charge removed; at least two vctl levels, each with the same number of widths (at least two); width_s is the passed pulse, the lead beyond the side's narrow window (benches/cp_lead.py) |
 | pumpidle.csv | `vctl_v,i_idle_v_a,i_idle_z_a` | the idle pump's currents into vctl and into the junction, signed, positive into the node |
 | blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_narrow_dn_s dz_wide_s dz_flag_min_up_s dz_flag_min_dn_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s t_inv_s hold_ohm det_vctl_v det2_vctl_v temp_c corner |
 
@@ -242,9 +242,10 @@ junction give on the synthetic tables (0.92-1.01 and 0.6-1.0 over the corners; d
 per us). With more proportional gain at ss the dead-zone FLL creeps onto the narrow window's edge and every
 shrinking pulse sets the flag; with less it is too slow for the count (doc/relock.md, scan). Both currents
 can be scaled with `--pump-scale IV IZ`. fll_decay_per_us reads the DC currents of pump.csv, not the charge
-per pulse. On the measured charge tables no scale relocks at every N (the pump passes nothing under about
-25 ps); on the same tables with Q = I W (tests/mkideal.py) 1.3 x I_v and 1.05 x I_z relock in 150-162 ns at
-every corner, and within 141-170 ns over +-10 % of both (doc/relock.md, the pump as charge per passed pulse).
+per pulse. On the rail-switched pump's charge tables no scale relocked at every N (it passed nothing under
+about 25 ps). The steered pump's charge against lead, through pfd, dzd and cp, rises 5-8 fC within a
+picosecond of the window's edge; on it only a small junction share relocks, and mz = 4 with mv = 3.5 gives
+111-178 ns at every corner and N, with 10 % more I_v missing (doc/relock.md, the charge against lead).
 
 These tables are made up (tests/mksynth.py); the model's rows come from the tables that benches/model.py
 measures at each corner. They hold no noise tables, so the full mode now stops on them at isf.csv (the
