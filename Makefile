@@ -176,6 +176,7 @@ test: meas model-bin
 	$(PYTHON) -m unittest tests/test_dzd_deadzone.py
 	$(PYTHON) -m unittest tests/test_cp_charge.py
 	$(PYTHON) -m unittest tests/test_cp_lead.py
+	$(PYTHON) -m unittest tests/test_pump_tables.py
 	$(PYTHON) -m unittest tests/test_cp_step.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py

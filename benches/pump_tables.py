@@ -24,6 +24,21 @@ from spice import BenchError  # noqa: E402
 WINDOW_TOL = 1e-3
 
 
+def check_window(lo, hi, lo0, hi0):
+    """The new control window must be the folder's within WINDOW_TOL at both edges."""
+    if abs(lo - lo0) > WINDOW_TOL or abs(hi - hi0) > WINDOW_TOL:
+        raise BenchError(f"pump_tables: control window {lo:.4f}..{hi:.4f} V, the folder's {lo0:.4f}..{hi0:.4f} V")
+
+
+def rewrite_blocks(lines, new):
+    """blocks.csv's lines with the keys of new replaced (each must be there once), the rest as they were."""
+    keys = [line.split(",", 1)[0] for line in lines]
+    for k in new:
+        if keys.count(k) != 1:
+            raise BenchError(f"pump_tables: blocks.csv holds {k} {keys.count(k)} times")
+    return [f"{k},{new[k]:.6e}" if k in new else line for k, line in zip(keys, lines)]
+
+
 def main():
     argv = sys.argv[1:]
     opts = {}
@@ -48,18 +63,12 @@ def main():
     v, cur, _, pump, hold_ohm, _ = characterise.pump_table(run, out)
     lo, hi = (float(x) for x in win.window_from(v, cur))
     lo0, hi0 = float(b["vctl_lo_v"]), float(b["vctl_hi_v"])
-    if abs(lo - lo0) > WINDOW_TOL or abs(hi - hi0) > WINDOW_TOL:
-        raise BenchError(f"pump_tables: control window {lo:.4f}..{hi:.4f} V, the folder's {lo0:.4f}..{hi0:.4f} V")
+    check_window(lo, hi, lo0, hi0)
     mid = 0.5 * (lo0 + hi0)
     new = {"i_up_mid_a": float(np.interp(mid, pump[0], pump[1])),
            "i_dn_mid_a": float(np.interp(mid, pump[0], pump[2])), "hold_ohm": hold_ohm}
-    for k in new:
-        if k not in b:
-            raise BenchError(f"pump_tables: {src}/blocks.csv has no {k}")
     with open(os.path.join(out, "blocks.csv"), "w") as f:
-        for line in lines:
-            k = line.split(",", 1)[0]
-            f.write(f"{k},{new[k]:.6e}\n" if k in new else line + "\n")
+        f.write("\n".join(rewrite_blocks(lines, new)) + "\n")
     log = lambda m: print(f"# {m}", file=sys.stderr, flush=True)  # noqa: E731
     cp_lead.measure(run, out, float(b["dz_narrow_s"]), float(b["dz_narrow_dn_s"]), cp_charge.levels(lo0, hi0),
                     log=log)
