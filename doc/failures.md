@@ -777,3 +777,73 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   tie_pp_ps 2.226). Cause: the linear loop's tail after the large-signal pull-in, about 0.1 rad by 28 ns;
   within 1 ps from 64.5 ns. At tt (commit 9b43b82, pw 3, tie_pp_ps 3.516) the tail is 2.7 ps at 50 ns and
   within 1 ps from 87 ns. Not fixed.
+
+
+## The pump as charge per passed pulse (model/, benches/cp_charge.py, benches/cp_step.sp)
+
+- **With the measured charge per pulse the model's loop no longer locks at every N** (tt N = 17 and 18, ff
+  N = 18 and 19 never lock; relock 190-5469 ns or never elsewhere; `model/blumodel --tables
+  tests/cases/tables/C`, commit 04acdaf, 2026-12-21). Cause: the pump passes no charge for a pulse under
+  about 25 ps at its input (tt, 20.6 ps: under 1e-18 C; 35.9 ps: 0.70 fC into vctl where I W gives 2.8 fC),
+  while the dead-zone detector's flag is set by 2.6-3.0 ps; a narrow-window lead of 14-36 ps sets the flag
+  and moves nothing, so the FLL stalls with the flag set and the narrow count never completes. Scaling the
+  pump (0.7-3x) does not help. Open: the pump must pass pulses from the flag's minimum up (blocks/cp.sp).
+- **After a pulse the pump keeps delivering charge for tens of ns** (tt, 50 ps up pulse: 6.8 fC into vctl
+  and z during the pulse's first 0.5 ns, then 4.5 fC over 0.5-2 ns, 3.3 fC over 2-6 ns, 3.0 fC over
+  6-16 ns, 1.7 fC over 16-29 ns; benches/cp_step.sp at vc = 0.305 V lengthened to 60 ns with 0 V sensors on
+  the outputs, a variant run by hand). Cause: the switches sit at the rails, so with the switch open the
+  4-stack's inner node psv falls to about vctl (0.32 V); a pulse lifts it to 0.67 V, and after the switch
+  opens the stack, still biased on, discharges it into the output (0.47 V at 4 ns, 0.42 V at 26 ns after).
+  The model's agreement with the one-pulse deck fails at every judged point, by 13 % to 28 times
+  (model/tests/run_tests.cpp). Open: the pump's fix of review H11 (switches at the outputs, or the current
+  steered to a buffered dummy).
+- **The pump charge deck's 8 ns windows hold the previous pulse's tail** (tests/cases/tables: the first dn
+  rows after the 201 ps up pulse read -0.37 fC at 10.7 ps, charge into vctl from a sinking pump). Cause:
+  the tail above outlasts the comparison. Open: isolated pulses, or windows longer than the tail, in
+  benches/cp_charge.sp once the tail is cut.
+## Frequency loop's charge pump (benches/cp_charge.sp)
+
+- **The rail-switched pump passed no charge below about 35 ps and carried charge into the next
+  comparison** (`python3 benches/cp_charge.py --corner C`, deck of commit 4a153c2 on cp.sp of commit
+  438c9d0, 2026-12-21): up q/IW 0.25 at 36 ps, dn 0.02-0.22; 0.65-1.11 above 50 ps, the dn side 10-50 %
+  below the up side; 0.33-0.38 fC into vctl in the comparisons after a 200 ps up pulse. Cause: 4-fin (up)
+  and 1-then-4-fin (dn) drivers into 258 fins of switch gates, and stacks whose inner nodes swing with the
+  rail switches and recharge through weak-inversion mirrors. Fix: current steering at the mirrors' drains
+  with a tapered driver (doc/pump.md); q/IW 0.92-1.31 from the first width that passes (16 ps at tt).
+- **The steered pump's first form let adn set with no charge over 3 ps of lead** (tt 13.1-16.2 ps, ss
+  17.3-20.2 ps, narrow window; a scratch copy of the dead-zone deck that integrates the pump's current, on
+  cp.sp of commit 7f64b26, 2026-12-21). Cause: the detector's shortest passed pulses reach the pump as runts
+  (0.52-0.64 V peak) that its lvt first inverter, with a 4-fin (up) or 1-fin (dn) input and a taper behind
+  it, does not follow; lighter tapers (8 then 24 fins) changed nothing. Fix: the first inverter skewed low
+  (rvt pull-up, slvt pull-down, same input fins): up now moves charge 1 ps before aup sets, dn leaves a band
+  of about 1 ps (commit 9e96e49).
+- **The idle rail-switched pump leaked 22.6-23.8 nA into z and 4.3-4.5 nA into vctl at ss, 105 C** (same
+  runs). Cause: its off sram switches see nearly all of vdd - vctl (or vctl) with their gates at their
+  sources. Fix: steering; the off switches' gates sit past their sources by vdd - vctl (or vctl) and the
+  leak fell to 0.35 nA or less.
+- **The deck's first pulse width (5 ps, then 9 ps at the source) never reached vdd/2 at the pump's input at
+  ss**, and a width measured by rise count then paired the next pulse with this comparison's charge (a
+  first form of the deck, not committed). Cause: the detector-sized driver turns a pulse under about 10 ps
+  into a runt. Fix: each width is measured inside its own comparison, and the first set width is 12 ps
+  (7.4-11.6 ps at the pump's input).
+- **The dummy buffer rang for tens of ns after a pulse of a few hundred ps** (dum 17 mV under to 40 mV over
+  z one ns before the next pulse at ss, after 200-500 ps pulses; a scratch copy of benches/cp_charge.sp on
+  cp.sp of commit 9e96e49, 2026-12-21). Cause: its compensation capacitor went from the first stage's output
+  to vss, but dum sees only current sources, so its own pole was as low as the first stage's. Fix: the
+  capacitor from the first stage's output to dum (Miller, 0.25 pF): within 10 mV at ss, 15 mV at tt and
+  29 mV at ff (commit 562af77).
+- **The pump charge table's width axis was not the model's** (tt, middle of the window: a passed pulse of
+  2.5 ps beyond the narrow window moved 5.2 fC through pfd, dzd and cp, where the table read at 2.5 ps gave
+  nothing, and 50 ps moved 34.9 fC against the table's 26.7 fC; `python3 benches/cp_lead.py --corner tt
+  --tables tests/cases/tables/tt --levels mid`, commit 3cdcbd9, 2026-12-21). Cause: the model's passed pulse
+  is the lead beyond the window, while the pump charge deck's width is the pulse at the pump's input at
+  vdd/2 from its own driver pair; once the detector passes anything, the pump's input already carries a
+  pulse of about 10 ps. Fix: bench model's pumpq.csv and pumpidle.csv come from benches/cp_lead.py, which
+  steps the lead through the dead-zone chain into the real filter (benches/characterise.py).
+- **On the charge against lead no scale of the old pump's currents relocks within 200 ns** (mv = 3.5,
+  mz = 18: ss and ff never relock at some N; every I_v scale 0.5-1.4 with I_z 0.3-1.2 misses at some
+  corner; `python3 model/tests/pumpscan.py build/scan IV,IZ ...` on the committed tables with cp_lead's
+  middle-level tables, 2026-12-21). Cause: the charge rises by 5-8 fC within the first picosecond past the
+  window (about ten times I W's slope there), so the FLL's gain just beyond the edge is far above one and it
+  limit-cycles about the window. Fix: I_z cut to 0.22 of its units (mz = 4, I_v unchanged), where the
+  scan relocks in 166 / 182 / 186 ns at tt / ss / ff; the margin is thin (doc/relock.md).
