@@ -26,3 +26,9 @@ charge through pfd, dzd and cp against the lead beyond each side's narrow window
 folder's control window. Idle current into the junction, mid-window: -0.014 nA at tt, -0.031 nA at ss
 (105 C), -0.033 nA at ff (the rail-switched pump before: 0.45, 23.4 and -0.02 nA). The trim from these
 folders moved BAND_TYP for N = 19 back to 10.
+
+Bench model's own table step at tt on that pump (`python3 benches/model.py --corner tt --tables-only --out
+build/full-tt --dir build/fullrun-tt`, commit f7870ae, 2026-12-21, 18:27-18:43 UTC) made every table of
+the tt folder again byte for byte, but one charge of pumpq.csv (2.18302e-15 against 2.18303e-15) and
+noiseop.csv's run times; `model/blumodel --tables` on it printed the same figures. ss and ff were not
+made again that way.
