@@ -16,8 +16,10 @@
 * Static current about (mv + mz + 4.5) units from vdd: the steered currents flow from the sources through
 * dum into the sinks.
 * mv and mz: sized on the charge against lead through pfd, dzd and cp (doc/relock.md); that charge rises
-* steeply just beyond the narrow window, so the junction's share is 0.22 of its old 18 units.
-.subckt cp vdd vss upg dng ib vctl z params: mv=3.5 mz=4
+* steeply just beyond the narrow window, so the junction's share is 0.22 of its old 18 units. mv = 3 (was
+* 3.5): with the detector's curves at the loop's band and the trim made from them, 3.5 relocked in 230 ns at
+* ff (N = 20); 3 gives 174-186 ns at every corner, and at most 198 ns with either current 10 % off.
+.subckt cp vdd vss upg dng ib vctl z params: mv=3 mz=4
 * unit: replica leg, ib to the PMOS diode pg
 Nrn0 pg ib rn1 vss nmos_lvt l=20n nfin=9             $ 2-stack of 9 fins at ib: ~23 uA, the unit of both ratios
 Nrn1 rn1 ib vss vss nmos_lvt l=20n nfin=9            $ lower gate of the same stack

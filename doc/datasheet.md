@@ -81,7 +81,6 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-zero-charge | gm cell's charge at zero input +1.38 % of a full-scale pulse at ff, pw = 3 (benches/detector_zero.sp, 2026-12-20), over the 1 % of architecture section 3; tt -0.60 %, ss -0.89 %; at tt with the wire load doubled +1.71 / +1.87 % at pw 4 / 3 (doc/wireload2x.md, commit 50859dd); at the crossings -2.47 to -2.52 % at ss 0 C and -2.54 to -2.82 % at ff 105 C, 0.665 V (doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
-| h13-ref-div2-pfd-hazard | review H13: the reference divide-by-2 is TSPC, so r2 floats while ref is low, and the PFD's edge catcher is dynamic; a PFD reset released in ref's low phase gave a 200 ps false up pulse (+94 mV on vctl, doc/failures.md, the loop bench at ss on commit ca80cc1, 2026-12-20); the logic releases pfd_rst only from ref-domain flops, but a late div_out in acquisition or a slip can do the same; waits for the static reference divide-by-2 of the frequency loop's redesign |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 
@@ -219,11 +218,11 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | block | transistors | fins | capacitors | capacitance | resistors | resistance (sum) | wire-load nets |
 |---|---|---|---|---|---|---|---|
 | bias | 26 | 147 | 2 | 250 fF | 3 | 147.1 kΩ | 14 |
-| cp | 59 | 5842 | 4 | 3.25 pF | 0 | — | 41 |
+| cp | 59 | 5527 | 4 | 3.25 pF | 0 | — | 41 |
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
 | div23 | 24 | 45 | 0 | — | 0 | — | 15 |
 | dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
-| gmcell | 35 | 205 | 0 | — | 0 | — | 26 |
+| gmcell | 49 | 261 | 0 | — | 0 | — | 32 |
 | lpf | 1 | 16 | 2 | 5.61 pF | 1 | 12.5 kΩ | 2 |
 | outbuf | 20 | 124 | 0 | — | 0 | — | 8 |
 | pfd | 24 | 43 | 0 | — | 0 | — | 14 |
@@ -231,9 +230,9 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | rdiv2 | 43 | 66 | 1 | 1 fF | 0 | — | 20 |
 | ring | 56 | 1123 | 31 | 530 fF | 27 | 2.817 MΩ | 35 |
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
-| detector (level above, all it holds) | 95 | 545 | 2 | 7 fF | 0 | — | 52 |
+| detector (level above, all it holds) | 109 | 601 | 2 | 7 fF | 0 | — | 58 |
 | divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 496 | 8351 | 44 | 9.649 pF | 33 | 3.093 MΩ | 285 |
+| blusampler (level above, all it holds) | 510 | 8092 | 44 | 9.649 pF | 33 | 3.093 MΩ | 291 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
@@ -361,7 +360,7 @@ blusampler follows the published design, "A 14 GHz Integer-N Sub-Sampling PLL Wi
 | prescaler | CML divide-by-2 with a differential-to-single-ended converter, then TSPC and a multi-modulus divider (section V) | TSPC divide-by-2 straight from a ring tap, then four Vaucher 2/3 cells | at 4-5 GHz TSPC runs on 0.7 V without CML's static current |
 | loop filter's Cz | capacitor multiplier, 150 pF effective from 5.35 pF (section III) | plain Cz 5.5 pF with Rz 12.5 kΩ | area is reported, not binding; a multiplier adds noise and a bias |
 | shunt capacitor on vctl | Cp after the unity-gain bandwidth, to smooth ripple (section III) | Cp 110 fF ≈ Cz/50, sized so that Rz·Cp ≤ T_ref/2 and one pulse's kick stays inside the control window | without it a gm-cell pulse lifts vctl by about a volt a radian (review R3) |
-| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3.5 units) and the Rz-Cz junction (I_z, 4 units of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
+| frequency loop | divide-by-N, PFD and charge pump with a dead zone into the loop filter (section II, Fig. 2) | the pump drives vctl (I_v, 3 units) and the Rz-Cz junction (I_z, 4 units of its ~23 µA replica leg; measured currents under Frequency loop above); it compares at f_ref/2 through a reference divide-by-2, so every N, odd ones too, gets the same 125 MHz comparison | the FLL's decay is set by I_v·Rz·K_v alone, and the junction pump damps it (architecture, section 2; review S2, G2, R11) |
 | acquisition | dead zone and PFD always on; the pulse width's control bits set by hand in the measurement (section V) | two phases: a narrow dead zone with the pulser off until quiet, then the wide window (T_vco/2 + 50 ps to 1.5·T_vco) and the pulser on | a zero just outside the dead zone balanced by the pump never locks (review R1) |
 | band and gain setting | none (one LC tank; bits given externally, section V) | blu_ctrl: binary band search counting divider edges against the reference with vctl held at vmid, the pulse code from a trim table indexed by the band's offset, lock and loss-of-lock from dead-zone activity, neighbour-band retry, reference watchdog, register port | the ring's bands must be found at each corner and N (review R2, R5, R6, R7, R9, S1, G5, H4) |
 | filter hold | none | a switch ties the Rz-Cz junction to vmid during start-up and search; the bias stays on from power-up | the search must run on a settled vctl (review R10) |
