@@ -450,11 +450,11 @@ Eoo oo 0 og 0 1
 #     walks the hold edge once through 2 pi in DP_WALK short cycles (DP_WALK2 at the second vctl): the
 #     held sp - sn against phase, its falling zero and common mode, the reference driver's delay, and the
 #     taps p1, n1 that the replay fits (benches/det_curve.py, a Fourier series at the ring's frequency).
-#  2. benches/det_curve.sp with the taps replayed (live = 0): the loop's code at ZERO_PHASES about the held
-#     zero gives the charge's falling zero; then the codes at DET_PHASES (DET2_PHASES at the second vctl)
+#  2. benches/det_curve.sp with the taps replayed (live = 0): REF_CODE at ZERO_PHASES about the held zero
+#     gives the charge's falling zero; then every code at DET_PHASES (DET2_PHASES at the second vctl)
 #     about it, one 0.8 ns cycle a point, the code changed between cycles. Each code's curve is its own
-#     measurement; each table's phase 0 is the loop's code's falling zero at that vctl.
-#  3. The check: the same deck with the ring running (live = 1) at the loop's code and CHECK_PHASES,
+#     measurement; each table's phase 0 is REF_CODE's falling zero at that vctl.
+#  3. The check: the same deck with the ring running (live = 1) at REF_CODE and CHECK_PHASES,
 #     against the replayed curve, each from its own zero (check_compare): within CHECK_TOL of the curve's
 #     charge at +-0.45 rad and zeros within CHECK_SHIFT, or the step fails. lock_phase_rad is the running
 #     ring's zero.
@@ -467,17 +467,17 @@ RING_SETTLED = 2.0e-9          # the reworked ring runs fast for up to 1.6 ns af
 DP_START = RING_SETTLED + 0.2e-9
 # The charge bends over between 0.15 and 0.6 rad, where a 10 ps step lands (0.25-0.31 rad at 4-5 GHz):
 # points there, or the model interpolates a chord 13 % under the curve (tt, 0.27 rad). It peaks near
-# 1.5 rad and crosses zero again at pi. The loop's code is measured densest; every other code (which the
-# trim picks at another N or band offset, and model/trimgen scores for every offset) on a sparser grid;
-# the second vctl sparser again. Phases about the loop's code's zero.
-DET_PHASES = {"loop": [-math.pi, -1.5, -0.6, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 0.6, 1.5],
-              "code": [-math.pi, -1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]}
-DET2_PHASES = {"loop": [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5],
-               "code": [-1.5, -0.45, -0.25, -0.08, 0.08, 0.25, 0.45, 1.5]}
+# 1.5 rad and crosses zero again at pi. Every code on the same grid, phases about REF_CODE's zero: with the
+# loop's code on a denser grid than the others the tables hung on the trim that chose it (at ff code 3's
+# K_d read 10 % lower on the sparser grid, bw 24.7 against 27.1 MHz at N = 20, and the trim made from one
+# set chose the other's code).
+DET_PHASES = [-math.pi, -1.5, -0.6, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 0.6, 1.5]
+DET2_PHASES = [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]
+REF_CODE = 3                   # the code whose zero is each table's phase 0, and the running-ring check's
 KD_BRACKET = 0.02              # K_d from a pair of points closer than this is noise (0.0004 rad gave 10x at ss)
 DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for the replay only
-ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, loop's code
-CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, loop's code
+ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, REF_CODE
+CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, REF_CODE
 CHECK_TOL = 0.05
 # The running ring's zero sat 0.012-0.014 rad after the replay's (tt, ss): the hold edge's kick on the taps
 # is not in the replayed waveform. A phase shift leaves the tables (each from its own zero) unchanged; the
@@ -795,32 +795,30 @@ def _replayed(run, work, tag, band, vctl, pre, rep, phases, codes, theta0, i_lea
     return res, points, cpu
 
 
-def _grid(phases, pw_loop, ncode=8):
-    """The loop's code at phases["loop"], every other code at phases["code"]; phases rising, codes inner,
-    so no phase falls between cycles."""
-    pts = sorted({(p, c) for p in phases["loop"] for c in [pw_loop]} |
-                 {(p, c) for p in phases["code"] for c in range(ncode) if c != pw_loop})
+def _grid(phases, ncode=8):
+    """Every code at every phase; phases rising, codes inner, so no phase falls between cycles."""
+    pts = sorted((p, c) for p in phases for c in range(ncode))
     return [p for p, _ in pts], [c for _, c in pts]
 
 
-def detector_curves(run, work, tag, band, vctl, pre, pw_loop, i_leak, phases, log, zero=None):
-    """One vctl: the replay, the charge's zero at the loop's code (from its own run about the held zero, or
+def detector_curves(run, work, tag, band, vctl, pre, pw_ref, i_leak, phases, log, zero=None):
+    """One vctl: the replay, the charge's zero at code pw_ref (from its own run about the held zero, or
     zero where given), then the codes at their phases about it. Returns dict(rep, zero_est, rows [(code,
     phase 0..2 pi, q, start, width)], points, cpu)."""
     rep = tap_replay(run, pre)
     p1 = c1 = 0
     if zero is None:
         zr, p1, c1 = _replayed(run, work, tag + "_zero", band, vctl, pre, rep, ZERO_PHASES,
-                               [pw_loop] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
+                               [pw_ref] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
         zero = falling_zero([r[0] for r in zr], [r[1] for r in zr])[0]
-    ph, codes = _grid(phases, pw_loop)
+    ph, codes = _grid(phases)
     res, p2, c2 = _replayed(run, work, tag, band, vctl, pre, rep, ph, codes, zero, i_leak, log)
     rows = [(c,) + r for c, r in zip(codes, res)]
     return dict(rep=rep, zero_est=zero, rows=rows, points=p1 + p2, cpu=c1 + c2)
 
 
 def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
-    """det_curve.sp with the ring running at the loop's code and CHECK_PHASES, against the replayed curve
+    """det_curve.sp with the ring running at code pw (REF_CODE) and CHECK_PHASES, against the replayed curve
     of that code (check_compare). Returns (worst, shift, points, cpu, lines)."""
     import det_curve
     c = pre["cross"]
@@ -873,11 +871,12 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     f0 = n * F_REF
     work = det_curve.workdir(run)
     leak = float(np.interp(vctl, i_off[0], i_off[1]))
-    d1 = detector_curves(run, work, "curve1", band, vctl, pre, pw, leak, DET_PHASES, log)
-    th_l = [r[1] for r in d1["rows"] if r[0] == pw]
-    q_l = [r[2] for r in d1["rows"] if r[0] == pw]
+    rc = REF_CODE
+    d1 = detector_curves(run, work, "curve1", band, vctl, pre, rc, leak, DET_PHASES, log)
+    th_l = [r[1] for r in d1["rows"] if r[0] == rc]
+    q_l = [r[2] for r in d1["rows"] if r[0] == rc]
     z, bracket, _ = falling_zero(th_l, q_l)
-    worst, shift, pc, cc, lines = detector_check(run, work, band, vctl, pre, pw, d1["zero_est"], leak,
+    worst, shift, pc, cc, lines = detector_check(run, work, band, vctl, pre, rc, d1["zero_est"], leak,
                                                  d1["rows"], log)
     for line in lines:
         say(line)
@@ -896,10 +895,10 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     leak2 = float(np.interp(v2, i_off[0], i_off[1]))
     # placed about the first vctl's zero moved by the held zeros' difference (0.05 rad apart at tt)
     z2_est = (z_rep + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
-    d2 = detector_curves(run, work, "curve2", band, v2, pre2, pw, leak2, DET2_PHASES, log, zero=z2_est)
-    z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == pw], [r[2] for r in d2["rows"] if r[0] == pw])[0]
+    d2 = detector_curves(run, work, "curve2", band, v2, pre2, rc, leak2, DET2_PHASES, log, zero=z2_est)
+    z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == rc], [r[2] for r in d2["rows"] if r[0] == rc])[0]
     extra = {}
-    # each table's phase 0 is its own loop-code zero in the replay, as before (lock_phase_rad, lock_phase2_rad)
+    # each table's phase 0 is its own REF_CODE zero in the replay (lock_phase_rad, lock_phase2_rad)
     for name, d, zz in (("detector.csv", d1, z_rep), ("detector2.csv", d2, z2)):
         with open(os.path.join(out, name), "w") as f:
             f.write("pw,phase_rad,charge_c\n")
@@ -922,15 +921,15 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     k = np.arange(8) + 2.0
     extra["t_inv_s"] = float(np.dot(width, k) / np.dot(k, k))
     pts = d1["points"] + d2["points"] + pc
-    extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_n=n, det_ref_code=pw,
+    extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_n=n, det_ref_code=rc, det_loop_code=pw,
                  lock_phase_rad=z, lock_phase_est_rad=d1["zero_est"], lock_phase_held_rad=pre["theta0"],
                  det_kd_bracket_rad=bracket, det_leak_a=leak, det2_vctl_v=v2, det2_f_hz=f2,
-                 lock_phase2_rad=(z2 + shift) % (2 * math.pi), pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == pw])),
+                 lock_phase2_rad=(z2 + shift) % (2 * math.pi), pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == rc])),
                  det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"], det_check_pct=100 * worst,
                  det_replay_fit_v=d1["rep"][3], det_points=pts, det_check_shift_rad=shift,
                  lock_phase_replay_rad=z_rep)
-    say(f"detector: band {band} pw {pw} vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad, K_d "
-        f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad; det_curve decks {pts} points, "
+    say(f"detector: band {band}, the loop's pw {pw}, vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad (pw {rc}), K_d "
+        f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad (pw {pw}); det_curve decks {pts} points, "
         f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")
     return extra, pre, dm
 

@@ -36,12 +36,12 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit ff359e9, with the ring started from its snapshot: step_error_pct 2.5 at tt, 8.0 at ff, 28.8 at ss (best 22.7 at ss, attempt 7; attempts 0 and 7-10 recorded, doc/agree.md). Unmet at ss: the model carries no idle pump leakage (pending blusampler:spec:agreement).
+       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit ff359e9, with the ring started from its snapshot: step_error_pct 2.5 at tt, 8.0 at ff, 28.8 at ss (best 22.7 at ss, attempt 7; attempts 0 and 7-10 recorded, doc/agree.md). Unmet at ss then: the model carried no idle pump leakage. After the frequency loop's redesign (the steered pump's idle leak cut over 60-fold and carried, the detector's curves at the loop's band for every code; H12): 2.3 at tt, 2.4 at ss (``signoff run --only spec`` on commit 799f30e, 2026-12-21). Met.
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
      - Window tracking T_vco; the FLL sized in the model first (S2, G2).
-     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts). With each side's measured dead-zone flag (H9), the worse of either comparison edge (H15), the search repair (H4) and vmid in the window (H16): 218 ns at tt, 178 at ss, 206 at ff (model/blumodel on tests/cases/tables, commit 240db8e, doc/relock.md); pending blusampler:spec:relock.
+     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts). With each side's measured dead-zone flag (H9), the worse of either comparison edge (H15), the search repair (H4) and vmid in the window (H16): 218 ns at tt, 178 at ss, 206 at ff (model/blumodel on tests/cases/tables, commit 240db8e, doc/relock.md). After the frequency loop's redesign (rdiv2's replica delay, H10; the steered pump sized on its charge against lead, H11): RELOCK_FIG. Met.
    * - R5
      - False lock: wide-quiet counts raise lock while the sampler slips.
      - high
@@ -219,15 +219,15 @@ a pending key is the row under which signoff/pending lists it.
      - A reference divide-by-2 whose output stage replicates the divider's last stage and its load.
      - benches/centre.py (``make centre``, commit 8e62b9d, doc/rdiv2.md): the centre's offset -10.7 to +15.0 ps over 4.0 and 5.0 GHz at tt, ss, ff, within T_vco/8 (at most 0.48 of it, ff at 4 GHz); 44.9-50.3 ps before. relock_ns worst 141.4 / 157.6 / 165.7 ns at tt / ss / ff (``signoff run --only spec`` on commit 1589912, 2026-12-21, doc/rdiv2.md). Met.
    * - H11
-     - The pump enters the model as DC current times width; a 50 ps pulse moves vctl 4.0 mV where that gives 1.6 mV, so the FLL runs near a gain of 2.5.
+     - The pump enters the model as DC current times width; a 50 ps pulse moves vctl 4.0 mV where that gives 1.6 mV, so the FLL runs near a gain of 2.5. Measured here: the rail-switched pump moved nothing under about 35 ps at its input and kept draining its stacks' inner nodes into vctl for 30 ns after a pulse.
      - high
      - The charge per passed pulse from transient runs into vctl and the junction; the pump's inner nodes stop dumping charge; the FLL's gain sized again.
-     - Waiting for the frequency loop's redesign: the model against a transistor pump-and-filter deck at three widths, within 10 %. Open (pending blusampler:spec:relock).
+     - The pump steers each mirror's current at its drain into its output or a dummy held at z by a buffer (blocks/cp.sp), so its inner nodes never move: charge 0.93-1.29 of I·W from the first passing width, no carry-over into later comparisons (benches/cp_charge.sp, doc/pump.md). The model's pump table is the charge through pfd, dzd and cp against the lead beyond each side's narrow window (benches/cp_lead.sp, pumpq.csv; bench model makes it at every corner), delivered as the DC current while the pulse lasts and the rest as it ends. model/tests/run_tests.cpp "one pulse against the pump deck at tt" (``make test``): the model against benches/cp_step.sp at passed pulses of 5, 20 and 120 ps, within 10 % (tests/cases/pumpstep, mv = 3). The FLL's gain sized again on these tables: mz 18 -> 4, mv 3.5 -> 3 (doc/relock.md); relock_ns RELOCK_FIG. Met.
    * - H12
      - Agreement at ss misses: the idle pump's 24 nA into the junction is not carried, the detector curves come from another band and pw 4's is pw 3's scaled.
      - high
      - Cut the idle leak five-fold (static offset <= 0.025 rad at ss, 105 C), carry the off currents, detector curves at the band and every code.
-     - Waiting for the frequency loop's redesign: bench agree at ss. Open (pending blusampler:spec:agreement).
+     - Idle leak into z at ss, 105 C: 22.6-23.8 nA before, -0.35 to +0.19 nA with the steered pump (benches/cp_charge.py, doc/pump.md), static offset estimate <= 0.0002 rad; the idle currents are measured (pumpidle.csv) and carried by the model. Detector curves at the loop's band and N, every code measured, none scaled (benches/det_curve.sp; doc/detector.md; the replay against the running ring within 5 %). Bench agree (``signoff run --only spec`` on commit 799f30e, 2026-12-21): step_error_pct 2.3 at tt and 2.4 at ss (31.6 % at ss before, branch of commit 1589912). Met.
    * - H13
      - The TSPC reference divide-by-2 floats while ref is low and the PFD's edge catcher is dynamic: a reset released in ref's low phase gives a 200 ps false up pulse (+94 mV on vctl); late div_out in acquisition can do the same.
      - high
@@ -252,4 +252,42 @@ a pending key is the row under which signoff/pending lists it.
      - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
      - medium
      - Find the cause with the model and a lean deck, then give the shortest code enough large-signal charge to pull 0.6 rad in within 30 ns.
-     - Waiting for the frequency loop's redesign: bench loop at ff within 1 ps of its final value when the window opens. Open. With the start the specification asks for (H1's start check) the error ramps from -10 to +10 ps across the window and lock_corners misses at ff: tie_pp_ps 20.90 (commit 50859dd, doc/loop.md; pending blusampler:spec:lock_corners).
+     - Cause: the gm cell's input pair saturates at +-79 mV of held input at ff (90 mV at tt), so the charge stops rising about 0.1 rad from lock at every code (model case H17 and benches/gm_range.sp, doc/loop.md). Fix: a degenerated boost pair whose current reaches the output only beyond 1.25 times its balanced current (blocks/gmcell.sp); range 184-193 mV, gm at zero input and the control window unchanged. Model case H17 (``make -C model pullin``, 30 ns gate) on tests/cases/tables: tt and ss pull 0.6 rad in within 16-24 ns both signs; ff from +0.6 rad 16-20 ns, from -0.6 rad 60-84 ns (it crosses zero by 28 ns, then overshoots to +0.12 rad): a listed miss (pending h17-pullin-minus). Bench loop (``signoff run --only spec`` on commit 799f30e, 2026-12-21): tie_pp_ps 3.536 / 3.520 / 0.584 at tt / ss / ff from the specification's start (20.8 ps at ff before), so at ff the error stays within 1 ps of its final value across the whole window. Met.
+
+Found in the frequency loop's redesign
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, result
+   * - P1
+     - The pump's charge rises 5 fC within half a picosecond past the narrow window's edge (the pump's input already carries about a 10 ps pulse once the dzd passes anything), about ten times I·W's slope there; with the old junction share (mz = 18) the FLL limit-cycles about the window and never relocks at some N at ss and ff.
+     - high
+     - The table is the charge against the lead through pfd, dzd and cp (benches/cp_lead.sp), and the junction share cut to mz = 4, mv to 3. The margin stays narrow: the relock scan finds no plateau wider than about +-10 % of either current (doc/relock.md); a pulse at the pump that grows from zero with the lead would widen it and is not built.
+     - model/tests/pumpscan.py on tests/cases/tables (commit 799f30e): worst relock 178 / 190 / 198 ns over the points of the scan within +-10 % of mv = 3, mz = 4 (doc/relock.md). Met at the design point; margin recorded.
+   * - P2
+     - On the dn side adn sets 0.5-1.4 ps of lead before the pump moves any charge (review H9's parking hazard): tt from 2.55 ps, charge from 3.45 ps.
+     - medium
+     - None: in the model the band does not stall the loop (relock unchanged with dz_flag_min_dn_s raised past it, doc/pump.md).
+     - pumpscan.py on copies of the tables with the dn flag minimum raised (commit 90b147e): worst relock 173.7 / 173.7 / 177.8 ns, as on the tables. Recorded.
+   * - P3
+     - The committed ss detector K_d was ten times too large: it came from two points 0.00042 rad apart; bench agree's start check divides by it.
+     - high
+     - K_d from points at least 0.02 rad apart (benches/characterise.py); the step fails otherwise.
+     - benches/tests/det_curve_test.py (``make test``); ss tables of commit 799f30e: kd_c_per_rad_pw3 about -0.69 fC/rad. Met.
+   * - P4
+     - The dead-zone deck stopped on trap ("timestep too small") where the wide window's RC node crosses the squaring inverter in a 45-90 ps step; it had run Gear, whose 200 ps step read the wide windows 0.9-1.2 ps short.
+     - low
+     - Trap with a step-mark source in the wide chains (a corner every 20 ps where the node can cross); the smallest deck that stops is kept as tests/cases/trapstop/inverter_ramp.sp.
+     - tests/test_dzd_deadzone.py (``make test``, the deck runs trap with no eased tolerance); the dead-zone deck at tt, ss, ff (commit 27dbe57, doc/deadzone.md): narrow windows and flag minimums as Gear's within 0.19 ps. Met.
+   * - P5
+     - The steered pump draws its units all the time: 0.40 mW at tt with mv = 3.5, mz = 18, over architecture section 3's 0.3 mW for pfd, dzd, pump and reference divide-by-2.
+     - medium
+     - mz = 4 and mv = 3 bring it to about 11.5 units (about 0.19 mW).
+     - Bench loop's power by block (``signoff run --only spec`` on commit 799f30e): cp 0.180 mW at tt (0.176 at ss, 0.220 at ff); with rdiv2, pfd and dzd 0.181 mW at tt, within the 0.3 mW. Met.

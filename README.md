@@ -15,7 +15,7 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
       ├─► pulser: en, (2+pw) unit delays after the hold edge ─ pul ┘            ▼
       │                                                        vctl ●── lpf: Rz ─ vz ─ Cz to vss, Cp on vctl,
       │                                                              │        hold: vz → vmid
-      ├─► div2 (ref/2, held by pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v into vctl,
+      ├─► rdiv2 (static ref/2, pfd_rst) ─ r2 ─► pfd ─ up,dn ─► dzd (narrow) ─ upg,dng ─► cp ─ I_v into vctl,
       │                                   ▲                  │ aup, adn (sticky)            I_z into vz
       │        div_out ◄─ div23 ×4 (M = 16+nsel) ◄─ div2 (/2) ◄─ ring tap p2/n2
       ▼                                   │

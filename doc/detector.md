@@ -15,21 +15,21 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 | loop point | N from bench loop's N_OF_CORNER (20 at tt and ss, 16 at ff); the divider's timing at the band the ring table gives for N f_ref nearest the window's middle; then the model's own search, `model/blumodel --search N`, on the full ring table, the filter, vmid and that timing. Its band and code are the loop's; where its band differs, the pre-run and the divider run again there | det_pre, divider |
 | pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler and gm cell with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 | det_pre |
 | replay | p1 and n1 fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
-| zero | the loop's code at six phases about the held zero, taps replayed: the charge's falling zero | det_curve.sp, live = 0 |
-| curves | the loop's code at 13 phases, each other code at 11, about that zero; one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
-| check | the loop's code at six phases with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.45 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
-| second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then the loop's code at 10 phases and each other code at 8, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
+| zero | code 3 (REF_CODE) at six phases about the held zero, taps replayed: the charge's falling zero | det_curve.sp, live = 0 |
+| curves | every code at the same 13 phases about that zero; one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
+| check | code 3 at six phases with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.45 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
+| second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then every code at the same 10 phases, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
 
 All eight codes are measured: model/trimgen scores bandwidth and peaking for every code at every corner
 and N before it fills the trim table, and the PW_OVR register can set any code, so no code is out of the
-model's reach. Each table's phase 0 is the loop's code's falling zero at that vctl, as before. K_d of
+model's reach. Each table's phase 0 is code 3's falling zero at that vctl. K_d of
 each code (kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
 than 0.02 rad fails the step. pul_width_s_pwN is the mean measured width of each code, t_inv_s the least
-squares unit delay of (2 + pw) units, pul_start_s the loop's code's mean start.
+squares unit delay of (2 + pw) units, pul_start_s code 3's mean start.
 
-New keys in blocks.csv: det_n, det_zero_rad_pwN (each code's zero from the loop's code's), det_check_pct,
+New keys in blocks.csv: det_n, det_zero_rad_pwN (each code's zero from code 3's), det_check_pct,
 det_check_shift_rad, lock_phase_replay_rad, det_replay_fit_v, det_points. Gone: det_scale_pwN,
-det_offset_c_pwN, det_gm_offset_v (the scaling they described is gone). det_ref_code is now the loop's code.
+det_offset_c_pwN, det_gm_offset_v (the scaling they described is gone). det_ref_code is code 3 (REF_CODE), det_loop_code the loop's code at the loop's N and band.
 
 ### The deck
 
@@ -197,3 +197,14 @@ rise alike for 50 ns (model 10.9 ps, deck 9.6 ps at 50 ns, read from agree_model
 model's times); then the deck falls steadily, to 7.3 ps at
 147 ns, while the model stays near 10.4 ps. A drift that grows with time fits the pump's idle current
 into the Rz-Cz junction, which the tables do not carry (review H12's other half); this run does not show it.
+
+## One grid for every code
+
+The first form of this step measured the loop's code (read from the trim) on a denser grid than the other
+codes and took its zero as phase 0. The tables then depended on the trim that chose the code: at ff, code
+3's K_d read 10 % lower on the sparser grid, so the trim made from a set with code 2 densest chose code 3,
+and the set made with code 3 densest put bw at N = 19 and 20 over 25 MHz (20.9-27.1 MHz against 19.1-24.7,
+`signoff run --only spec` on commit 799f30e, bench agree's ff tables). Every code is now measured on the
+same grid (13 phases, 10 at the second vctl), and code 3 gives phase 0 and the check at every corner: the
+tables no longer depend on the trim. It costs 28 cycles more a corner (about 50 s).
+

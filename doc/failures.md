@@ -847,3 +847,14 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   window (about ten times I W's slope there), so the FLL's gain just beyond the edge is far above one and it
   limit-cycles about the window. Fix: I_z cut to 0.22 of its units (mz = 4, I_v unchanged), where the
   scan relocks in 166 / 182 / 186 ns at tt / ss / ff; the margin is thin (doc/relock.md).
+
+## The detector tables hung on the trim (benches/characterise.py)
+
+- **Bench model's tables at ff gave bw 20.9-27.1 MHz where the committed ones gave 19.1-24.7 MHz, with the
+  same blocks** (`signoff run --only spec` on commit 799f30e, 2026-12-21: bench agree's ff tables against
+  tests/cases/tables/ff). Cause: the loop's code (read from the trim) was measured on a denser phase grid
+  than the other codes and gave each table's phase 0; the trim made from tables with code 2 densest chose
+  code 3 at ff, whose sparser-grid K_d had read 10 % low, and the tables made with code 3 densest then put
+  N = 19 and 20 over 25 MHz. A table set and the trim made from it did not agree. Fix: every code on the
+  same grid, and a fixed code (REF_CODE = 3) for each table's phase 0 and the running-ring check, so the
+  tables no longer depend on the trim; about 50 s more a corner.

@@ -360,3 +360,31 @@ tests/cases/tables IV,IZ ...`, commit 90b147e):
 Ten percent more I_v misses at ss and ff (246 and 283 ns; with 10 % more I_z too, 2800 ns at ss N = 16,
 +1 %), and 0.75-0.95 of I_v with 0.9-1.1 of I_z gives 182-218 ns, with no wider plateau. The loop's FLL is not robust on this chain: the fix is the chain's charge near the
 window's edge (a pulse at the pump that grows from zero with the lead), not the pump's unit counts.
+
+## The merged blocks, and the vctl share cut to mv = 3
+
+With every block of the frequency loop's redesign merged (rdiv2, the gated dead-zone detector on trap, the
+gm cell's boost pair, the steered pump at mv = 3.5, mz = 4, the detector's curves at the loop's band and N
+for every code), the tables made again at commit 8026502 and the trim made from them (pw 3 at every corner
+now, 5 at ss), the model relocked in 230 ns at ff, N = 20 (-1 %): the longer code gives the detector more
+gain at ff. Worst relock over N, sign and comparison edge, by `python3 model/tests/pumpscan.py
+tests/cases/tables IV,IZ` on those tables (scales of today's I_v, I_z):
+
+| I_v scale | I_z scale | tt | ss | ff |
+|---|---|---|---|---|
+| 0.80 | 1.0 | 178 | 190 | 202 |
+| 0.82 | 1.0 | 190 | 190 | 174 |
+| 0.857 | 0.9 | 178 | 190 | 198 |
+| 0.857 | 1.0 | 178 | 186 | 174 |
+| 0.857 | 1.1 | 186 | 190 | 174 |
+| 0.90 | 1.0 | 182 | 190 | 174 |
+| 0.95 | 1.0 | 182 | 174 | 186 |
+| 1.00 | 1.0 | 182 | 190 | 230 |
+| 1.10 | 1.0 | 158 | 428 | 238 |
+
+mv = 3 (0.857 of 3.5, whole fins in every device) was set in blocks/cp.sp and the pump's tables made again
+at the three corners (`python3 benches/pump_tables.py`, 18:53-18:59 UTC; the control window came out the
+same). `model/blumodel --tables tests/cases/tables/C` on them (commit 799f30e): relock_ns 139-178 ns at tt,
+119-182 at ss, 154-174 at ff; lock_us at most 0.896 / 0.864 / 0.976; bw_mhz 16.50-21.15 / 17.37-21.18 /
+19.07-24.66; peaking_db at most 1.18 / 0.91 / 1.46. The margin is 18 ns at the worst point, and the scan
+shows no plateau wider than about +-10 % of either current.
