@@ -2,5 +2,5 @@
 // BAND_TYP: band the search picks at typical for N = 20..16; TRIM_PW: pw for band - band_typ(N) = +3..-4;
 // CNT_EXP: divider rises in the 16-cycle search window at N x f_ref for N = 20..16.
 localparam logic [19:0] BAND_TYP = {4'd11, 4'd10, 4'd10, 4'd9, 4'd8};
-localparam logic [23:0] TRIM_PW  = {3'd5, 3'd5, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3};
+localparam logic [23:0] TRIM_PW  = {3'd5, 3'd5, 3'd3, 3'd3, 3'd3, 3'd3, 3'd2, 3'd2};
 localparam logic [39:0] CNT_EXP  = {8'd8, 8'd8, 8'd8, 8'd8, 8'd8};

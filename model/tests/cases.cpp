@@ -29,7 +29,7 @@ std::string linearised(const std::string& dir, const Tables& tb, double th_lin) 
     mkdir("build", 0755);
     mkdir("build/test-scratch", 0755);
     mkdir(out.c_str(), 0755);
-    for (const char* f : {"/blocks.csv", "/ring.csv", "/pump.csv"}) {
+    for (const char* f : {"/blocks.csv", "/ring.csv", "/pump.csv", "/pumpq.csv", "/pumpidle.csv"}) {
         std::ifstream i(dir + f);
         std::ofstream o(out + f);
         if (!i || !(o << i.rdbuf())) throw std::runtime_error("h17: cannot copy " + dir + f);

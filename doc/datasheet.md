@@ -49,11 +49,11 @@ Every row of the specification with its figure at each corner, from the run name
 | jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | stretch, met |
 | lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | pending (1) |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | unmet (fail) |
 | ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -43.34 | -43.15 | -47.08 | met |
 | half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -45.47 | -59.78 | -43.3 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 0.882 | — | — | met |
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | pending (2) |
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | unmet (fail) |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 48.01 | 47.8 | 47.59 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.45 | 51.5 | 51.02 | met |
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
@@ -68,21 +68,20 @@ Every row of the specification with its figure at each corner, from the run name
 
 Pending rows and their reasons, as the project's pending list states them:
 
-1. **lock_corners**: unmet at ff: tie_pp_ps 20.808 (limit 20), met at tt (13.450) and ss (3.461), bench loop in the clean-clone sign-off of commit 7711c63, 2026-12-21 (20.904, 13.496 and 3.458 in that of ea333e1: the final deck's supply ammeters for the power by block move only the solver's rounding, doc/loop.md); the timing error climbs from -10 to +10 ps across the window at ff (and from -8.5 to +4.5 ps over its first 60 ns at tt, doc/lock_tt.png): the slow large-signal pull-in of review H17 with pw 2, now from the start the specification asks for (5e-4 fast, 25 ps off; review H1's start check; the earlier 13.78 ps came from a start about 2.7e-4 fast, doc/loop.md); waits for the frequency loop's redesign (H17: the shortest code's large-signal charge)
-2. **agreement**: unmet at ss: step_error_pct 28.5, met at tt (3.5) and ff (5.3), bench agree in the clean-clone sign-offs of commits ea333e1 and 7711c63, 2026-12-21; best at ss 22.7 (attempt 7); recorded attempts 0 and 7-10 in doc/agree.md; what is left at ss is the idle pump's 24 nA into the Rz-Cz junction, which the tables and the model do not carry (review H12, the frequency loop's redesign)
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 
 | item | reason |
 |---|---|
-| wireload2x-ss-ff | make wireload2x ran at tt only (doc/wireload2x.md, commit 50859dd, 47.0 min, 124.8 core-minutes: every binding row holds at 2x but relock, 218 -> 226 ns, which misses at 1x too); CORNER=ss and CORNER=ff were not run in this work |
+| wireload2x-ss-ff | make wireload2x ran at tt only, on commit 50859dd before the frequency loop's redesign (doc/wireload2x.md, 47.0 min, 124.8 core-minutes: every binding row held at 2x but relock, which missed at 1x too); it was not run again on the redesigned blocks (rdiv2, the dead-zone detector's flag gate, the gm cell's boost pair, the steered pump) at any corner, and CORNER=ss and CORNER=ff were never run |
 | s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); the +-5 % supply is not covered yet |
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| block-gm-zero-charge | gm cell's charge at zero input +1.38 % of a full-scale pulse at ff, pw = 3 (benches/detector_zero.sp, 2026-12-20), over the 1 % of architecture section 3; tt -0.60 %, ss -0.89 %; at tt with the wire load doubled +1.71 / +1.87 % at pw 4 / 3 (doc/wireload2x.md, commit 50859dd); at the crossings -2.47 to -2.52 % at ss 0 C and -2.54 to -2.82 % at ff 105 C, 0.665 V (doc/crossings.md, commit 17f9c0d) |
+| block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), within the 1 % of architecture section 3 at the three corners; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) nor with the wire load doubled (+1.71 / +1.87 % at tt, doc/wireload2x.md, commit 50859dd) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
+| h17-pullin-minus | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables pulls 0.6 rad in within 16-24 ns at tt and ss, and from +0.6 rad at ff, but from -0.6 rad at ff takes 60-84 ns: the phase crosses zero by about 28 ns, then overshoots to +0.12 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); bench loop at ff holds tie_pp_ps 0.584 from the specification's start (signoff run --only spec on commit 799f30e) |
 
 ## Oscillator and control window
 
