@@ -41,7 +41,7 @@ a pending key is the row under which signoff/pending lists it.
      - Relock after a 1 % step takes 250-500 ns.
      - high
      - Window tracking T_vco; the FLL sized in the model first (S2, G2).
-     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts). With each side's measured dead-zone flag (H9), the worse of either comparison edge (H15), the search repair (H4) and vmid in the window (H16): 218 ns at tt, 178 at ss, 206 at ff (model/blumodel on tests/cases/tables, commit 240db8e, doc/relock.md). After the frequency loop's redesign (rdiv2's replica delay, H10; the steered pump sized on its charge against lead, H11): RELOCK_FIG. Met.
+     - model relock_ns at +-1 % for N = 16..20 at every corner. Unmet: relock_ns 226 ns at tt, 491 at ss, 214 at ff (doc/relock.md, three attempts). With each side's measured dead-zone flag (H9), the worse of either comparison edge (H15), the search repair (H4) and vmid in the window (H16): 218 ns at tt, 178 at ss, 206 at ff (model/blumodel on tests/cases/tables, commit 240db8e, doc/relock.md). After the frequency loop's redesign (rdiv2's replica delay, H10; the steered pump sized on its charge against lead, H11): at most 178 ns at tt, 182 at ss, 174 at ff (model/blumodel on tests/cases/tables, commit 8c3c179, doc/relock.md). Met.
    * - R5
      - False lock: wide-quiet counts raise lock while the sampler slips.
      - high
@@ -222,7 +222,7 @@ a pending key is the row under which signoff/pending lists it.
      - The pump enters the model as DC current times width; a 50 ps pulse moves vctl 4.0 mV where that gives 1.6 mV, so the FLL runs near a gain of 2.5. Measured here: the rail-switched pump moved nothing under about 35 ps at its input and kept draining its stacks' inner nodes into vctl for 30 ns after a pulse.
      - high
      - The charge per passed pulse from transient runs into vctl and the junction; the pump's inner nodes stop dumping charge; the FLL's gain sized again.
-     - The pump steers each mirror's current at its drain into its output or a dummy held at z by a buffer (blocks/cp.sp), so its inner nodes never move: charge 0.93-1.29 of I·W from the first passing width, no carry-over into later comparisons (benches/cp_charge.sp, doc/pump.md). The model's pump table is the charge through pfd, dzd and cp against the lead beyond each side's narrow window (benches/cp_lead.sp, pumpq.csv; bench model makes it at every corner), delivered as the DC current while the pulse lasts and the rest as it ends. model/tests/run_tests.cpp "one pulse against the pump deck at tt" (``make test``): the model against benches/cp_step.sp at passed pulses of 5, 20 and 120 ps, within 10 % (tests/cases/pumpstep, mv = 3). The FLL's gain sized again on these tables: mz 18 -> 4, mv 3.5 -> 3 (doc/relock.md); relock_ns RELOCK_FIG. Met.
+     - The pump steers each mirror's current at its drain into its output or a dummy held at z by a buffer (blocks/cp.sp), so its inner nodes never move: charge 0.93-1.29 of I·W from the first passing width, no carry-over into later comparisons (benches/cp_charge.sp, doc/pump.md). The model's pump table is the charge through pfd, dzd and cp against the lead beyond each side's narrow window (benches/cp_lead.sp, pumpq.csv; bench model makes it at every corner), delivered as the DC current while the pulse lasts and the rest as it ends. model/tests/run_tests.cpp "one pulse against the pump deck at tt" (``make test``): the model against benches/cp_step.sp at passed pulses of 5, 20 and 120 ps, within 10 % (tests/cases/pumpstep, mv = 3). The FLL's gain sized again on these tables: mz 18 -> 4, mv 3.5 -> 3 (doc/relock.md); relock_ns at most 178 / 182 / 174 ns at tt / ss / ff (model/blumodel on tests/cases/tables, commit 8c3c179). Met.
    * - H12
      - Agreement at ss misses: the idle pump's 24 nA into the junction is not carried, the detector curves come from another band and pw 4's is pw 3's scaled.
      - high
@@ -252,7 +252,7 @@ a pending key is the row under which signoff/pending lists it.
      - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
      - medium
      - Find the cause with the model and a lean deck, then give the shortest code enough large-signal charge to pull 0.6 rad in within 30 ns.
-     - Cause: the gm cell's input pair saturates at +-79 mV of held input at ff (90 mV at tt), so the charge stops rising about 0.1 rad from lock at every code (model case H17 and benches/gm_range.sp, doc/loop.md). Fix: a degenerated boost pair whose current reaches the output only beyond 1.25 times its balanced current (blocks/gmcell.sp); range 184-193 mV, gm at zero input and the control window unchanged. Model case H17 (``make -C model pullin``, 30 ns gate) on tests/cases/tables: tt and ss pull 0.6 rad in within 16-24 ns both signs; ff from +0.6 rad 16-20 ns, from -0.6 rad 60-84 ns (it crosses zero by 28 ns, then overshoots to +0.12 rad): a listed miss (pending h17-pullin-minus). Bench loop (``signoff run --only spec`` on commit 799f30e, 2026-12-21): tie_pp_ps 3.536 / 3.520 / 0.584 at tt / ss / ff from the specification's start (20.8 ps at ff before), so at ff the error stays within 1 ps of its final value across the whole window. Met.
+     - Cause: the gm cell's input pair saturates at +-79 mV of held input at ff (90 mV at tt), so the charge stops rising about 0.1 rad from lock at every code (model case H17 and benches/gm_range.sp, doc/loop.md). Fix: a degenerated boost pair whose current reaches the output only beyond 1.25 times its balanced current (blocks/gmcell.sp); range 184-193 mV, gm at zero input and the control window unchanged. Model case H17 (``make -C model pullin``, 30 ns gate) on tests/cases/tables of commit 8c3c179: tt and ss pull 0.6 rad in within 16-24 ns both signs; ff within 16-20 ns from +0.6 rad at every N and from -0.6 rad at N = 17-20, but 60 ns from -0.6 rad at N = 16 (it crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant): a listed miss (pending h17-pullin-minus). Bench loop (``signoff run --only spec`` on commit 799f30e, 2026-12-21): tie_pp_ps 3.536 / 3.520 / 0.584 at tt / ss / ff from the specification's start (20.8 ps at ff before), so at ff the error stays within 1 ps of its final value across the whole window. Met.
 
 Found in the frequency loop's redesign
 --------------------------------------

@@ -208,3 +208,9 @@ and the set made with code 3 densest put bw at N = 19 and 20 over 25 MHz (20.9-2
 same grid (13 phases, 10 at the second vctl), and code 3 gives phase 0 and the check at every corner: the
 tables no longer depend on the trim. It costs 28 cycles more a corner (about 50 s).
 
+The tables of commit c6b6f72 (`python3 benches/model.py --corner C --tables-only`, 2026-12-21, 20:16-20:37
+UTC, the three corners side by side): the detector part took 446 s at tt, 400 at ss and 590 at ff (two
+pre-runs and the band-0 divider deck there), the det_curve decks 373, 331 and 448 s of it; the running-ring
+check's worst 3.10 % at tt, 0.20 at ss and 1.61 at ff, within its 5 % bound. det_loop_code in blocks.csv is the code the model's search
+picked with the trim of the binary that made the tables (3 at ff then; the trim made from these tables
+picks 2 there); nothing reads it.

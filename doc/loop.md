@@ -375,6 +375,21 @@ old tables do the same (+0.123 rad), and a clamped-linear curve with the same K_
 15.7-20.2 (ff); peaking_db at most 1.55; lock_us 0.68-0.74; relock_ns at most 141 (tt), 158 (ss), 166 (ff);
 jitter_ps 2.31-2.82.
 
+### On the tables with every code on one grid
+
+`make -C model pullin` on the tables made again with every code on one phase grid (tests/cases/tables,
+commit 8c3c179; the trim now gives pw 2 at ff, 3 at tt, 5 at ss), pull-in to 0.1 rad in ns from +0.6 / -0.6 rad:
+
+| corner, code | N = 16 | 17 | 18 | 19 | 20 | bench loop's start |
+|---|---|---|---|---|---|---|
+| tt, pw 3 | 24 / 24 | 24 / 20 | 20 / 20 | 20 / 20 | 20 / 20 | 40 |
+| ss, pw 5 | 20 / 20 | 24 / 20 | 20 / 16 | 20 / 16 | 20 / 20 | 44 |
+| ff, pw 2 | 20 / 60 | 20 / 20 | 20 / 20 | 16 / 20 | 16 / 20 | 36 |
+
+Only ff at N = 16 from -0.6 rad still misses, with the overshoot described above. The code cannot buy it:
+with pw 3 at ff (the trim's -4 and -3 entries set by hand), blumodel puts ff's bandwidth at 22.1-28.2 MHz,
+over 25 MHz at N = 19 and 20. It stays a listed miss of case H17.
+
 ### Bench loop at ff with the boost pair
 
 `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff-pullin`, commit 1e2f62b (the

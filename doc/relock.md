@@ -388,3 +388,33 @@ same). `model/blumodel --tables tests/cases/tables/C` on them (commit 799f30e): 
 119-182 at ss, 154-174 at ff; lock_us at most 0.896 / 0.864 / 0.976; bw_mhz 16.50-21.15 / 17.37-21.18 /
 19.07-24.66; peaking_db at most 1.18 / 0.91 / 1.46. The margin is 18 ns at the worst point, and the scan
 shows no plateau wider than about +-10 % of either current.
+
+## On the tables with every code on one grid
+
+The detector's tables were made again with every code on one phase grid and code 3's zero as phase 0 (doc/detector.md,
+"One grid for every code"; `python3 benches/model.py --corner C --tables-only`, commit c6b6f72,
+2026-12-21, 20:16-20:37 UTC, the three corners side by side), and the trim made from them (pw 2 for band
+offsets -4 and -3, 3 for -2 to +1, 5 for +2 and +3). The pump's tables came out the same.
+`model/blumodel --tables tests/cases/tables/C` on them (commit 8c3c179):
+
+| corner | relock_ns, N = 16..20 (+1 % / -1 %) | worst | bw_mhz | peaking_db at most | lock_us at most |
+|---|---|---|---|---|---|
+| tt | 139/178, 170/178, 147/174, 162/178, 139/178 | 178 | 16.23-20.70 | 1.19 | 0.896 |
+| ss | 135/162, 147/174, 119/133, 119/182, 123/125 | 182 | 18.36-21.77 | 0.85 | 0.896 |
+| ff | 154/174, 154/166, 154/166, 154/166, 154/166 | 174 | 16.49-20.75 | 1.55 | 0.960 |
+
+The margin against the pump's currents, by `python3 model/tests/pumpscan.py tests/cases/tables IV,IZ` on
+the same tables (worst relock over N, sign and comparison edge, ns):
+
+| I_v scale | I_z scale | tt | ss | ff |
+|---|---|---|---|---|
+| 1.0 | 1.0 | 178 | 182 | 174 |
+| 0.9 | 1.0 | 186 | 182 | 202 |
+| 1.1 | 1.0 | 190 | 166 | 186 |
+| 1.0 | 0.9 | 178 | 174 | 198 |
+| 1.0 | 1.1 | 178 | 182 | 182 |
+| 0.9 | 0.9 | 186 | 182 | 182 |
+| 1.1 | 1.1 | 182 | 174 | 166 |
+
+Every corner and N meets 200 ns at the drawn currents, with 18 ns to spare at the worst point; 10 % less
+I_v alone misses at ff by 2 ns.
