@@ -270,7 +270,7 @@ Found in the frequency loop's redesign
      - The pump's charge rises 5 fC within half a picosecond past the narrow window's edge (the pump's input already carries about a 10 ps pulse once the dzd passes anything), about ten times I·W's slope there; with the old junction share (mz = 18) the FLL limit-cycles about the window and never relocks at some N at ss and ff.
      - high
      - The table is the charge against the lead through pfd, dzd and cp (benches/cp_lead.sp), and the junction share cut to mz = 4, mv to 3. The margin stays narrow: the relock scan finds no plateau wider than about +-10 % of either current (doc/relock.md); a pulse at the pump that grows from zero with the lead would widen it and is not built.
-     - model/tests/pumpscan.py on tests/cases/tables (commit 799f30e): worst relock 178 / 190 / 198 ns over the points of the scan within +-10 % of mv = 3, mz = 4 (doc/relock.md). Met at the design point; margin recorded.
+     - model/tests/pumpscan.py on tests/cases/tables (commit 8c3c179): worst relock 178 / 182 / 174 ns at tt / ss / ff at mv = 3, mz = 4, and 190 / 182 / 202 ns over the scan's points within +-10 % of either current (10 % less I_v misses at ff by 2 ns; doc/relock.md). Met at the design point; margin recorded.
    * - P2
      - On the dn side adn sets 0.5-1.4 ps of lead before the pump moves any charge (review H9's parking hazard): tt from 2.55 ps, charge from 3.45 ps.
      - medium
