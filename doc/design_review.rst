@@ -252,7 +252,7 @@ a pending key is the row under which signoff/pending lists it.
      - At ff the loop opens its window at -9.3 ps and settles only by 120 ns (tie_pp 13.8 ps).
      - medium
      - Find the cause with the model and a lean deck, then give the shortest code enough large-signal charge to pull 0.6 rad in within 30 ns.
-     - Cause: the gm cell's input pair saturates at +-79 mV of held input at ff (90 mV at tt), so the charge stops rising about 0.1 rad from lock at every code (model case H17 and benches/gm_range.sp, doc/loop.md). Fix: a degenerated boost pair whose current reaches the output only beyond 1.25 times its balanced current (blocks/gmcell.sp); range 184-193 mV, gm at zero input and the control window unchanged. Model case H17 (``make -C model pullin``, 30 ns gate) on tests/cases/tables of commit 8c3c179: tt and ss pull 0.6 rad in within 16-24 ns both signs; ff within 16-20 ns from +0.6 rad at every N and from -0.6 rad at N = 17-20, but 60 ns from -0.6 rad at N = 16 (it crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant): a listed miss (pending h17-pullin-minus). Bench loop (``signoff run --only spec`` on commit 799f30e, 2026-12-21): tie_pp_ps 3.536 / 3.520 / 0.584 at tt / ss / ff from the specification's start (20.8 ps at ff before), so at ff the error stays within 1 ps of its final value across the whole window. Met.
+     - Cause: the gm cell's input pair saturates at +-79 mV of held input at ff (90 mV at tt), so the charge stops rising about 0.1 rad from lock at every code (model case H17 and benches/gm_range.sp, doc/loop.md). Fix: a degenerated boost pair whose current reaches the output only beyond 1.25 times its balanced current (blocks/gmcell.sp); range 184-193 mV, gm at zero input and the control window unchanged. Model case H17 (``make -C model pullin``, 30 ns gate) on tests/cases/tables of commit 8c3c179: tt and ss pull 0.6 rad in within 16-24 ns both signs; ff within 16-20 ns from +0.6 rad at every N and from -0.6 rad at N = 17-20, but 60 ns from -0.6 rad at N = 16 (it crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant): a listed miss (pending h17-pullin-ff). Bench loop from the specification's start (``signoff run --only spec`` on commit 8c3c179, 2026-12-21): tie_pp_ps 3.536 / 3.520 / 2.053 at tt / ss / ff (20.8 ps at ff before the boost pair). At ff, where the trim now gives pw 2, the error is 1.8 ps from its final value when the window opens and within 1 ps from 61 ns on (tie.txt of that run; 0.584 ps, within 1 ps throughout, on commit 799f30e with pw 3). Partly met: lock_corners holds with 18 ps to spare; the 1 ps at the window's start and the -0.6 rad case at ff, N = 16 stay listed (pending h17-pullin-ff).
 
 Found in the frequency loop's redesign
 --------------------------------------

@@ -81,7 +81,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
-| h17-pullin-minus | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables pulls 0.6 rad in within 16-24 ns at tt and ss, and from +0.6 rad at ff, but from -0.6 rad at ff takes 60-84 ns: the phase crosses zero by about 28 ns, then overshoots to +0.12 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); bench loop at ff holds tie_pp_ps 0.584 from the specification's start (signoff run --only spec on commit 799f30e) |
+| h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables of commit 8c3c179 pulls 0.6 rad in within 16-24 ns at tt and ss both ways, and at ff from +0.6 rad at every N and from -0.6 rad at N = 17-20, but from -0.6 rad at ff, N = 16 (pw 2, peaking 1.55 dB) takes 60 ns: the phase crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); pw 3 there would put ff's bandwidth over 25 MHz at N = 19 and 20 (22.1-28.2 MHz, model/blumodel with the trim's -4 and -3 entries set to 3 by hand); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) reads tie_pp_ps 2.053 from the specification's start, but its error is 1.8 ps from the final value when the window opens and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks (0.584 ps with pw 3 on commit 799f30e) |
 
 ## Oscillator and control window
 
