@@ -390,6 +390,13 @@ Only ff at N = 16 from -0.6 rad still misses, with the overshoot described above
 with pw 3 at ff (the trim's -4 and -3 entries set by hand), blumodel puts ff's bandwidth at 22.1-28.2 MHz,
 over 25 MHz at N = 19 and 20. It stays a listed miss of case H17.
 
+Bench loop on these tables and trim (`signoff run --only spec` on commit 8c3c179, 2026-12-21, beside a
+wire-load run): tie_pp_ps 3.536 / 3.520 / 2.053 at tt / ss / ff, spur_dbc -47.19 / -45.19 / -60.77,
+spur_half_dbc -58.30 / -58.78 / -62.95, no FLL pulse. At ff (N = 16, pw 2) the error's 10 ns means against
+its 140-150 ns mean, from 50 ns: -1.42, -0.76, -0.28, -0.02, +0.08, +0.10, +0.10, +0.08, +0.02 ps (tie.txt
+of that run); it stays within 1 ps from 61 ns on, so review H17's 1 ps at the window's start is missed by
+0.8 ps, as with pw 2 on commit 1e2f62b.
+
 ### Bench loop at ff with the boost pair
 
 `signoff sim signoff/blusampler.toml loop --corner ff --out build/signoff-pullin`, commit 1e2f62b (the
