@@ -22,3 +22,11 @@ export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.60
+
+
+# No half-adder cells from synthesis's adder map. The kit's HAxp5 is on the platform's dont-use list, yet
+# the map placed it; its output SN has timing arcs from its other output CON, and this OpenROAD's hold
+# repair took SN for a load of CON's net and aborted (ODB-1200; the open OpenROAD report "repair_timing hold
+# repair crashes with ODB-1200 InsertBufferBeforeLoads due to stale load pin / net mismatch").
+# Adders then map to ordinary gates.
+export ADDER_MAP_FILE =

@@ -73,13 +73,13 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 
 | item | reason |
 |---|---|
-| wireload2x-ss-ff | make wireload2x ran at tt only, on commit 50859dd before the frequency loop's redesign (doc/wireload2x.md, 47.0 min, 124.8 core-minutes: every binding row held at 2x but relock, which missed at 1x too); it was not run again on the redesigned blocks (rdiv2, the dead-zone detector's flag gate, the gm cell's boost pair, the steered pump) at any corner, and CORNER=ss and CORNER=ff were never run |
+| wireload2x-ss-ff | make wireload2x ran at tt only: on commit 8c3c179, the frequency loop's redesign (doc/wireload2x.md, 2026-12-21, 88.2 min wall beside a sign-off run, 210.9 core-minutes), every binding row met at 2x as at 1x (relock 177.8 -> 181.8 ns, bw_mhz 16.23 -> 17.98 at its least, agreement 2.5 -> 1.9 %, tie_pp_ps 3.536 -> 3.124); CORNER=ss and CORNER=ff were never run (each about 90 minutes of the machine) |
 | s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); the +-5 % supply is not covered yet |
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), within the 1 % of architecture section 3 at the three corners; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) nor with the wire load doubled (+1.71 / +1.87 % at tt, doc/wireload2x.md, commit 50859dd) |
+| block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
-| budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.65-2.82 ps, ring 1.5-2.7 ps, Rz 0.6-0.9 ps (model/blumodel on tests/cases/tables of commit 4483798; doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
+| budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables of commit 8c3c179 pulls 0.6 rad in within 16-24 ns at tt and ss both ways, and at ff from +0.6 rad at every N and from -0.6 rad at N = 17-20, but from -0.6 rad at ff, N = 16 (pw 2, peaking 1.55 dB) takes 60 ns: the phase crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); pw 3 there would put ff's bandwidth over 25 MHz at N = 19 and 20 (22.1-28.2 MHz, model/blumodel with the trim's -4 and -3 entries set to 3 by hand); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) reads tie_pp_ps 2.053 from the specification's start, but its error is 1.8 ps from the final value when the window opens and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks (0.584 ps with pw 3 on commit 799f30e) |
 

@@ -858,3 +858,17 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   N = 19 and 20 over 25 MHz. A table set and the trim made from it did not agree. Fix: every code on the
   same grid, and a fixed code (REF_CODE = 3) for each table's phase 0 and the running-ring check, so the
   tables no longer depend on the trim; about 50 s more a corner.
+
+## The flow's hold repair aborted on a half adder (flow/config.mk)
+
+- **Bench flow failed in `make finish` at CTS after the trim was made again** (`signoff run --only spec` on
+  commit 8c3c179, 2026-12-21, and the same by hand with buffer removal, gate cloning and pin swaps each
+  turned off): OpenROAD's hold repair stopped with ODB-1200, "InsertBufferBeforeLoads: Load pin
+  '_3962_/SN' is not connected to net '_0358_'". _3962_ is a HAxp5 half adder that synthesis's adder map
+  placed although the platform lists it as dont-use; its output SN has timing arcs from its other output
+  CON (net _0358_), and the resizer took SN for one of CON's loads (the open OpenROAD report
+  "repair_timing hold repair crashes with ODB-1200 InsertBufferBeforeLoads due to stale load pin / net
+  mismatch"). The new trim's reset values changed the netlist enough to reach it. Skipping the repair after
+  CTS moved the same abort to the repair after global routing with the planted constraint fault applied,
+  and a crash is no catch. Fix: no adder map in synthesis (ADDER_MAP_FILE empty), so no half-adder cell
+  reaches placement.
