@@ -69,6 +69,13 @@ In the same run every path between the two clocks fell in the exceptions' group:
 clock `-to` the other listed only bounded paths (the Gray bus, the synchronisers, the count read while held,
 ref_lost to the ports), and `check_setup` reported nothing. The sign-off's own figures are in README.md.
 
+Without the adder map (flow/config.mk, ADDER_MAP_FILE empty; doc/failures.md, "The flow's hold repair
+aborted on a half adder"), bench flow by hand on commit b8747cb (`python3 flow/flow.py --dir
+build/flowx/a0`, 2026-12-21, 18 minutes of one core beside another flow run): ref_period_ns 4.000,
+div_period_ns 2.500, setup_slack_ns +0.593, hold_slack_ns +0.019, drc_violations 0, power_mw 0.285, 341
+um2 in 2978 cells. With the planted fault on a copy (the same commit): setup_slack_ns -0.364, hold +0.019,
+no routing violation.
+
 ## The planted fault
 
 tests/faults/flow-crossing-bound-ns.patch writes the crossings' bound in ns (`set cross_max 1.0`), where the
