@@ -36,7 +36,7 @@ a pending key is the row under which signoff/pending lists it.
      - Cp = Cz/50 on vctl; the ring measured from 0 to vdd; the pump's current against vctl; the detector's
        charge into the real filter.
      - blocks/lpf.sp; the model bench's tables (ring.csv 0..vdd, pump.csv, detector.csv); bench agree.
-       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit ff359e9, with the ring started from its snapshot: step_error_pct 2.5 at tt, 8.0 at ff, 28.8 at ss (best 22.7 at ss, attempt 7; attempts 0 and 7-10 recorded, doc/agree.md). Unmet at ss then: the model carried no idle pump leakage. After the frequency loop's redesign (the steered pump's idle leak cut over 60-fold and carried, the detector's curves at the loop's band for every code; H12): 2.3 at tt, 2.4 at ss (``signoff run --only spec`` on commit 799f30e, 2026-12-21). Met.
+       Built. The detector's table gained phase points where a step lands and a second curve at another vctl, which the model interpolates (doc/agree.md). Bench agree in the clean-clone sign-off of commit ff359e9, with the ring started from its snapshot: step_error_pct 2.5 at tt, 8.0 at ff, 28.8 at ss (best 22.7 at ss, attempt 7; attempts 0 and 7-10 recorded, doc/agree.md). Unmet at ss then: the model carried no idle pump leakage. After the frequency loop's redesign (the steered pump's idle leak cut over 60-fold and carried, the detector's curves at the loop's band for every code; H12): 2.5 at tt, 2.6 at ss, 5.0 at ff (``.ci/run`` in a clean clone of commit 18014a4, 2026-12-21). Met.
    * - R4
      - Relock after a 1 % step takes 250-500 ns.
      - high
@@ -227,7 +227,7 @@ a pending key is the row under which signoff/pending lists it.
      - Agreement at ss misses: the idle pump's 24 nA into the junction is not carried, the detector curves come from another band and pw 4's is pw 3's scaled.
      - high
      - Cut the idle leak five-fold (static offset <= 0.025 rad at ss, 105 C), carry the off currents, detector curves at the band and every code.
-     - Idle leak into z at ss, 105 C: 22.6-23.8 nA before, -0.35 to +0.19 nA with the steered pump (benches/cp_charge.py, doc/pump.md), static offset estimate <= 0.0002 rad; the idle currents are measured (pumpidle.csv) and carried by the model. Detector curves at the loop's band and N, every code measured, none scaled (benches/det_curve.sp; doc/detector.md; the replay against the running ring within 5 %). Bench agree (``signoff run --only spec`` on commit 799f30e, 2026-12-21): step_error_pct 2.3 at tt and 2.4 at ss (31.6 % at ss before, branch of commit 1589912). Met.
+     - Idle leak into z at ss, 105 C: 22.6-23.8 nA before, -0.35 to +0.19 nA with the steered pump (benches/cp_charge.py, doc/pump.md), static offset estimate <= 0.0002 rad; the idle currents are measured (pumpidle.csv) and carried by the model. Detector curves at the loop's band and N, every code measured, none scaled (benches/det_curve.sp; doc/detector.md; the replay against the running ring within 5 %). Bench agree (``.ci/run`` in a clean clone of commit 18014a4, 2026-12-21, SIGNOFF PASS): step_error_pct 2.5 / 2.6 / 5.0 at tt / ss / ff (31.6 % at ss before, branch of commit 1589912). Met.
    * - H13
      - The TSPC reference divide-by-2 floats while ref is low and the PFD's edge catcher is dynamic: a reset released in ref's low phase gives a 200 ps false up pulse (+94 mV on vctl); late div_out in acquisition can do the same.
      - high

@@ -28,26 +28,26 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-21 13:46 UTC (verdict OPEN; run by .ci/run in a clean clone of commit 7711c63, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-22 00:15 UTC (verdict PASS; run by .ci/run in a clean clone of commit 18014a4, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
-| tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.33207; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.64648 | met |
-| tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.82289; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.2154 | met |
-| band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 118.56; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 194.8 | met |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 15.3402; tt: 16.5404; tt: 17.5231; tt: 18.1141; tt: 19.3129; ss: 19.4254; ss: 17.337; ss: 20.3228; ss: 20.622; ss: 18.8234; ff: 17.9317; ff: 19.3129; ff: 20.6878; ff: 21.7859; ff: 22.8607 | met |
-| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.24053; tt: 1.18082; tt: 1.13556; tt: 1.09745; tt: 1.05078; ss: 0.776833; ss: 0.835657; ss: 0.756145; ss: 0.748069; ss: 0.817082; ff: 1.41262; ff: 1.32969; ff: 1.26059; ff: 1.21104; ff: 1.16657 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.748; tt: 0.752; tt: 0.764; tt: 0.76; tt: 0.732; ss: 0.728; ss: 0.704; ss: 0.72; ff: 0.768; ff: 0.764; ff: 0.76 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 126.733; tt: 177.778; tt: 134.653; tt: 161.616; tt: 142.574; tt: 145.455; tt: 130.693; tt: 218.182; ss: 158.416; ss: 169.697; ss: 150.495; ss: 154.455; ss: 161.616; ss: 177.778; ff: 201.98; ff: 177.778; ff: 173.737; ff: 205.941; ff: 198.02; ff: 181.818; ff: 194.059 | pending (signoff/pending) |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 126.733; tt: 177.778; tt: 134.653; tt: 161.616; tt: 142.574; tt: 145.455; tt: 130.693; tt: 218.182; ss: 158.416; ss: 169.697; ss: 150.495; ss: 154.455; ss: 161.616; ss: 177.778; ff: 201.98; ff: 177.778; ff: 173.737; ff: 205.941; ff: 198.02; ff: 181.818; ff: 194.059 | stretch |
-| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | met |
-| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.82164; tt: 2.71445; tt: 2.63301; tt: 2.56376; tt: 2.48507; ss: 2.72825; ss: 2.81983; ss: 2.65058; ss: 2.61913; ss: 2.68819; ff: 1.90692; ff: 1.82244; ff: 1.75143; ff: 1.69742; ff: 1.64919 | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.45 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 13.45; ss: 3.461; ff: 20.808 | pending (signoff/pending) |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -43.34; ss: -43.15; ff: -47.08 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -45.47; ss: -59.78; ff: -43.3 | met |
-| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 0.882 | met |
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 3.5; ss: 28.5; ff: 5.3 | pending (signoff/pending) |
+| tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.35064; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.67405 | met |
+| tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.77469; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.1828 | met |
+| band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 100.914; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 175.88 | met |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 16.2334; tt: 17.6715; tt: 19.2335; tt: 19.0541; tt: 20.6956; ss: 20.4106; ss: 18.3601; ss: 21.1543; ss: 21.7696; ss: 19.5569; ff: 16.494; ff: 17.3792; ff: 18.3189; ff: 19.5166; ff: 20.7538 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.18878; tt: 1.12034; tt: 1.05625; tt: 1.05853; tt: 0.999208; ss: 0.805064; ss: 0.852652; ss: 0.793456; ss: 0.769846; ss: 0.840281; ff: 1.54986; ff: 1.49555; ff: 1.44371; ff: 1.38225; ff: 1.32627 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.808; tt: 0.816; tt: 0.736; tt: 0.896; ss: 0.784; ss: 0.776; ss: 0.864; ss: 0.752; ss: 0.896; ff: 0.96; ff: 0.776; ff: 0.736; ff: 0.84; ff: 0.72 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 177.778; tt: 170.297; tt: 146.535; tt: 173.737; tt: 162.376; ss: 134.653; ss: 161.616; ss: 146.535; ss: 173.737; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | met |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 177.778; tt: 170.297; tt: 146.535; tt: 173.737; tt: 162.376; ss: 134.653; ss: 161.616; ss: 146.535; ss: 173.737; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.67968; tt: 2.56915; tt: 2.46532; tt: 2.44928; tt: 2.35642; ss: 2.4309; ss: 2.47209; ss: 2.37907; ss: 2.31247; ss: 2.42189; ff: 2.19708; ff: 2.13376; ff: 2.07341; ff: 2.00513; ff: 1.94259 | met |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.67968; tt: 2.56915; tt: 2.46532; tt: 2.44928; tt: 2.35642; ss: 2.4309; ss: 2.47209; ss: 2.37907; ss: 2.31247; ss: 2.42189; ff: 2.19708; ff: 2.13376; ff: 2.07341; ff: 2.00513; ff: 1.94259 | stretch |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536; ss: 3.52; ff: 2.053 | met |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.19; ss: -45.19; ff: -60.77 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.3; ss: -58.78; ff: -62.95 | met |
+| power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 1.063 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.5; ss: 2.6; ff: 5 | met |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 48.009; ss: 47.795; ff: 47.589 | met |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.446; ss: 51.503; ff: 51.016 | met |
 | logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
@@ -55,24 +55,27 @@ From `signoff run signoff/blusampler.toml` of 2026-12-21 13:46 UTC (verdict OPEN
 | logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
 | flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | tt: 4 | met |
 | flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | tt: 2.5 | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.6567 | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.017 | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5932 | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0192 | met |
 | flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | tt: 0 | met |
-| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.275 | stretch |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.285 | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit 7711c63) ended SIGNOFF OPEN with exit 0: spec 21 of 24 items, the four
-faults caught, in 69.7 minutes on 8 cores and 326.6 core-minutes of CPU, with two one-core ngspice runs of
-other work beside it for most of its spec part. The same `.ci/run` of commit 1a49316, alone on the machine,
-gave the same figures in 57.2 minutes and 280.7 core-minutes: within the 90-minute limit, over the
-35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). What stays open: relock at tt and ff,
-agreement at ss (doc/relock.md, doc/agree.md) and lock_corners at ff, where the loop pulls in slowly from the
-start the specification asks for (review H17, doc/loop.md); all three wait for the frequency loop's
-redesign. The logic goes through the stock OpenROAD flow on asap7 routed with no violation and positive
-slack at the slow and fast corners with a 5 % derate, 0.275 mW at typical (doc/flow.md); the fourth fault is
-a slip in its constraints. Jitter is an estimate from the ring's ISF and its devices' noise (doc/jitter.md);
-the duty over 64 mismatch seeds is in doc/buffer.md; every bench at twice the wire load is in
-doc/wireload2x.md (tt), the crossings of the ranges in doc/crossings.md.
+That clean-clone `.ci/run` (commit 18014a4) ended SIGNOFF PASS with exit 0: spec 24 of 24 items, the
+four faults caught. It took 99.3 minutes on 8 cores and 406.9 core-minutes of CPU, over the 90-minute
+limit and the 35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). The
+frequency loop's redesign (a static reference divide-by-2 with a replica delay, a gated dead-zone flag, a
+steered pump whose charge the model takes from transient runs, the detector's curves for every code at
+the loop's band, a boost pair in the gm cell) closed relock (at most 178 / 182 / 174 ns at tt / ss / ff),
+agreement (2.5 / 2.6 / 5.0 %) and lock_corners (3.5 / 3.5 / 2.1 ps); doc/relock.md, doc/agree.md,
+doc/loop.md, doc/pump.md, doc/detector.md, doc/deadzone.md and doc/rdiv2.md give the steps. The relock
+stretch of 100 ns is missed. Review H17's pull-in from -0.6 rad at ff, N = 16, stays a listed miss
+(signoff/pending, h17-pullin-ff). The logic goes through the stock OpenROAD flow on asap7 routed with no
+violation and positive slack at the slow and fast corners with a 5 % derate, 0.285 mW at typical
+(doc/flow.md); the fourth fault is a slip in its constraints. Jitter is an estimate from the ring's ISF
+and its devices' noise (doc/jitter.md); the duty over 64 mismatch seeds is in doc/buffer.md; every bench
+at twice the wire load is in doc/wireload2x.md (tt, no miss), the crossings of the ranges in
+doc/crossings.md.
 
 The datasheet, doc/datasheet.md (`make datasheet`, from that run's figures in doc/datasheet_figures.csv),
 gives every row at every corner with its source and state, the jitter by source, the power by block, the
@@ -83,7 +86,7 @@ window (benches/plot_tuning_corners.py, `make datasheet-figures` on the run abov
 same at tt 25 C (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20,
 benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the run
 above (benches/plot_lock.py from that run's folder); doc/phase_noise_tt.png, the output's phase noise by
-source at tt, N = 18 (`make pnplot` on the committed tables, commit ea333e1); doc/lock_sequence_tt.png, the
+source at tt, N = 18 (`make pnplot` on the committed tables, commit 18014a4); doc/lock_sequence_tt.png, the
 model's cold lock from reset at tt, N = 18, band search to lock flag (`make seqplot` on the committed
 tables); doc/layout_blu_ctrl.png, the routed logic (`make layoutplot` on bench flow's GDS in the run above).
 The ring's repair is in doc/ring.md, the logic in doc/logic.md and doc/flow.md, the loop bench in

@@ -147,3 +147,10 @@ before this change).
   model's side of the bench is unchanged: `blumodel --state N` and `blumodel --step N --step-ps 10 --at-ns 5
   --for-ns 150` (N = 20, 20, 16 at tt, ss, ff) on the new tables against the binary and tables of commit
   e8f4ade differ by at most 1e-4 ps in e(t) and 3e-9 rad in the locked phase, so the figures above stand.
+
+## After the frequency loop's redesign
+
+In the clean-clone sign-off of commit 18014a4 (`.ci/run`, 2026-12-21, SIGNOFF PASS), with the steered
+pump's idle currents carried and the detector's curves measured at the loop's band for every code (review
+H12): step_error_pct 2.5 at tt, 2.6 at ss, 5.0 at ff. The row is met at every corner and has left
+signoff/pending.

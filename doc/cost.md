@@ -395,3 +395,32 @@ and above the run of ea333e1 (3.8-4.6) with eight benches side by side here as t
 own decks, which carry no ammeter, took 97 s at ss against 71 s then, so the machine, not the decks, ran
 slower. Bench agree, 28-29 minutes a corner, sets the spec part; bench flow under its fault, about 19
 minutes, sets the faults' part.
+
+## The sign-off run of commit 18014a4
+
+`.ci/run` in a clean clone of commit 18014a4 (2026-12-21 22:36 to 2026-12-22 00:15 UTC), with nothing
+else running on the machine: exit 0, SIGNOFF PASS, 99.3 min on 8 cores, 404.1 core-minutes of user CPU
+and 2.8 of system; spec 3774 s (24 of 24 items), faults 2116 s (4 of 4). It misses the 90-minute limit
+as well as the aims.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 111 / 101 s | 106 / 113 s | 88 / 94 s |
+| model | 1326 s | 1261 s | 1446 s |
+| loop | 1575 s | 1524 s | 1522 s |
+| agree | 2674 s | 2558 s | 2512 s |
+| buffer (64 seeds) | 382 s | 471 s | 404 s |
+| logic | 50 s | | |
+| flow | 1227 s | | |
+
+Bench model's tables (wall s: ring, detector, dead zone, pump charge) took 99, 577, 145, 380 at tt; 126,
+528, 142, 348 at ss; 85, 745, 134, 360 at ff; with the noise decks about 21-24 minutes a corner, where
+the tables before the frequency loop's redesign took 8-9. The detector's curves for all eight codes on one
+grid, the pump's charge against lead at three levels and the dead zone on trap are each measured rather
+than scaled, and none of the three was made cheaper; bench agree makes the same tables again. Two things
+set the wall time. First, the sign-off starts its benches in the configuration's order eight at a time,
+so bench agree at ff, the longest (42 minutes), started only at 22:58, when bench model at tt ended, and
+the spec part took 63 minutes where its longest bench took 45. Second, the gm cell fault runs bench model
+at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
+under its fault (18 minutes). Starting bench agree first and a model bench that reuses no table but runs
+shorter decks are the next steps; neither was tried in this run.

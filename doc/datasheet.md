@@ -3,7 +3,7 @@
 
 blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predictive models, pre-layout): the clock source of the PHY of an HBM-class stacked-memory interface. A 250 MHz reference and N = 16…20 give 4.0…5.0 GHz. The sub-sampling phase detector reads the ring's phase directly at each reference edge through a gm cell gated by a pulser, whose width sets the loop gain; a dead-zone frequency-locked loop runs beside it and stays silent while locked. On-chip logic (blu_ctrl) finds the ring's band, trims the loop bandwidth through the pulse code and flags lock.
 
-**Run.** Every measured figure here is from the clean-clone sign-off of commit 7711c63, 2026-12-21 (verdict OPEN), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
+**Run.** Every measured figure here is from signoff run by .ci/run in a clean clone of commit 18014a4, 2026-12-21 (verdict PASS), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
 
 ## Block diagram
 
@@ -38,22 +38,22 @@ Every row of the specification with its figure at each corner, from the run name
 
 | row | what | limit | from | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| tuning_low | Lowest frequency: lowest band at the bottom of the control window | ≤ 4 GHz | schematic (transistors), oscillator bench | 2.163 to 2.332 | 1.373 to 1.5 | 3.498 to 3.646 | met |
-| tuning_high | Highest frequency: highest band at the top of the control window | ≥ 5 GHz | schematic (transistors), oscillator bench | 7.823 to 8.259 | 5.337 to 5.66 | 11.22 to 12.01 | met |
-| band_overlap | Least overlap of adjacent bands in 4.0 to 5.0 GHz, in % of a band step | ≥ 30 % | schematic (transistors), oscillator bench | 118.6 to 225.7 | 104 to 198.3 | 194.8 to 346.8 | met |
-| bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 15.34 to 19.31 | 17.34 to 20.62 | 17.93 to 22.86 | met |
-| peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 1.051 to 1.241 | 0.7481 to 0.8357 | 1.167 to 1.413 | met |
-| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.732 to 0.764 | 0.704 to 0.728 | 0.76 to 0.768 | met |
-| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | unmet (fail) |
-| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 126.7 to 218.2 | 150.5 to 177.8 | 173.7 to 205.9 | stretch, missed |
-| jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | met |
-| jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.485 to 2.822 | 2.619 to 2.82 | 1.649 to 1.907 | stretch, met |
-| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 13.45 | 3.461 | 20.81 | unmet (fail) |
-| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -43.34 | -43.15 | -47.08 | met |
-| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -45.47 | -59.78 | -43.3 | met |
-| power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 0.882 | — | — | met |
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 3.5 | 28.5 | 5.3 | unmet (fail) |
+| tuning_low | Lowest frequency: lowest band at the bottom of the control window | ≤ 4 GHz | schematic (transistors), oscillator bench | 2.163 to 2.351 | 1.373 to 1.5 | 3.498 to 3.674 | met |
+| tuning_high | Highest frequency: highest band at the top of the control window | ≥ 5 GHz | schematic (transistors), oscillator bench | 7.775 to 8.259 | 5.337 to 5.66 | 11.18 to 12.01 | met |
+| band_overlap | Least overlap of adjacent bands in 4.0 to 5.0 GHz, in % of a band step | ≥ 30 % | schematic (transistors), oscillator bench | 100.9 to 225.7 | 104 to 198.3 | 175.9 to 346.8 | met |
+| bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 16.23 to 20.7 | 18.36 to 21.77 | 16.49 to 20.75 | met |
+| peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 0.9992 to 1.189 | 0.7698 to 0.8527 | 1.326 to 1.55 | met |
+| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.736 to 0.896 | 0.752 to 0.896 | 0.72 to 0.96 | met |
+| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 177.8 | 118.8 to 181.8 | 154.5 to 173.7 | met |
+| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 138.6 to 177.8 | 118.8 to 181.8 | 154.5 to 173.7 | stretch, missed |
+| jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.356 to 2.68 | 2.312 to 2.472 | 1.943 to 2.197 | met |
+| jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.356 to 2.68 | 2.312 to 2.472 | 1.943 to 2.197 | stretch, met |
+| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.536 | — | — | met |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.536 | 3.52 | 2.053 | met |
+| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.19 | -45.19 | -60.77 | met |
+| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.3 | -58.78 | -62.95 | met |
+| power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 1.063 | — | — | met |
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 2.5 | 2.6 | 5 | met |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 48.01 | 47.8 | 47.59 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.45 | 51.5 | 51.02 | met |
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
@@ -61,10 +61,10 @@ Every row of the specification with its figure at each corner, from the run name
 | logic_coverage | Line coverage of the logic by its benches | ≥ 90 % | logic benches (RTL) | 97.8 | — | — | met |
 | flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 4 | — | — | met |
 | flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 2.5 | — | — | met |
-| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.6567 | — | — | met |
-| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.017 | — | — | met |
+| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.5932 | — | — | met |
+| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0192 | — | — | met |
 | flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | 0 | — | — | met |
-| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.275 | — | — | stretch, met |
+| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.285 | — | — | stretch, met |
 
 Pending rows and their reasons, as the project's pending list states them:
 
@@ -78,7 +78,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the clean-clone sign-off of commit 1a49316, 2026-12-21, alone on the machine, took 57.2 min on 8 cores and 280.7 core-minutes of CPU (budget 35 min and 220 core-minutes; limit 90 min): spec benches 37.0 min (bench agree 28-29 min a corner, bench loop 22 min), faults 19.0 min (bench flow under its fault about 19 min); the decks ran 6.0-6.7 s of CPU a simulated ns (aim 6); the run of 7711c63, with two other runs beside it, took 69.7 min and 326.6 core-minutes (doc/cost.md) |
+| run-cost-deck | the clean-clone sign-off of commit 18014a4, 2026-12-21, alone on the machine, took 99.3 min on 8 cores and 406.9 core-minutes of CPU, over the 90-minute limit (budget 35 min and 220 core-minutes): spec benches 62.9 min (bench agree 42-45 min a corner, started at ff only after bench model at tt ended; bench model 21-24 min a corner, its tables 2.5 times the 8-9 minutes before the frequency loop's redesign), faults 35.3 min (the gm cell fault's bench model at three corners, two at a time); the decks ran 7.2-7.8 s of CPU a simulated ns in bench loop and 6.3-7.0 in bench agree (aim 6); doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables of commit 8c3c179 pulls 0.6 rad in within 16-24 ns at tt and ss both ways, and at ff from +0.6 rad at every N and from -0.6 rad at N = 17-20, but from -0.6 rad at ff, N = 16 (pw 2, peaking 1.55 dB) takes 60 ns: the phase crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); pw 3 there would put ff's bandwidth over 25 MHz at N = 19 and 20 (22.1-28.2 MHz, model/blumodel with the trim's -4 and -3 entries set to 3 by hand); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) reads tie_pp_ps 2.053 from the specification's start, but its error is 1.8 ps from the final value when the window opens and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks (0.584 ps with pw 3 on commit 799f30e) |
@@ -90,11 +90,11 @@ The ring at each corner and temperature end (oscillator bench, the run named abo
 | corner | temperature | band 0 bottom (GHz) | band 15 top (GHz) | overlap (% of a step) | control window (V) | vmid (V) | K_v spread (%) |
 |---|---|---|---|---|---|---|---|
 | tt | 0 °C | 2.163 | 8.259 | 225.7 | 0.155 to 0.455 | 0.3039 | 9.782 |
-| tt | 105 °C | 2.332 | 7.823 | 118.6 | 0.19 to 0.41 | 0.3019 | 6.145 |
+| tt | 105 °C | 2.351 | 7.775 | 100.9 | 0.2 to 0.4 | 0.3019 | 5.153 |
 | ss | 0 °C | 1.373 | 5.66 | 198.3 | 0.135 to 0.445 | 0.289 | 13.7 |
 | ss | 105 °C | 1.5 | 5.337 | 104 | 0.175 to 0.385 | 0.2868 | 8.121 |
 | ff | 0 °C | 3.498 | 12.01 | 346.8 | 0.2 to 0.485 | 0.3186 | 10.76 |
-| ff | 105 °C | 3.646 | 11.22 | 194.8 | 0.21 to 0.425 | 0.3169 | 4.672 |
+| ff | 105 °C | 3.674 | 11.18 | 175.9 | 0.22 to 0.42 | 0.3169 | 3.572 |
 
 Tuning curves at tt, ss and ff, both temperature ends, with the control window: [doc/tuning_corners.png](tuning_corners.png) (benches/plot_tuning_corners.py, from the run's vco_curves.csv, `make datasheet-figures`).
 
@@ -104,9 +104,9 @@ The whole transistor deck at each corner, started from the model's locked state 
 
 | corner | N | band | pw | vctl at lock (V) | K_v (GHz/V) | TIE pp (ps) | TIE rms (ps) | spur f_ref (dBc) | spur f_ref/2 (dBc) | agree error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 2 | 0.2996 | 5.535 | 13.45 | 4.314 | -43.34 | -45.47 | 3.5 |
-| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 3.461 | 0.852 | -43.15 | -59.78 | 28.5 |
-| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 20.81 | 7.123 | -47.08 | -43.3 | 5.3 |
+| tt | 20 | 11 | 3 | 0.2996 | 5.535 | 3.536 | 0.765 | -47.19 | -58.3 | 2.5 |
+| ss | 20 | 15 | 5 | 0.3003 | 4.212 | 3.52 | 0.838 | -45.19 | -58.78 | 2.6 |
+| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 2.053 | 0.491 | -60.77 | -62.95 | 5 |
 
 ### Output duty cycle over mismatch
 
@@ -126,21 +126,21 @@ The model's cold lock from reset release at each corner and N, with the band and
 
 | corner | N | band | pw | bandwidth (MHz) | peaking (dB) | lock (µs) | relock +1 % (ns) | relock −1 % (ns) | FLL decay (1/µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 8 | 2 | 15.34 | 1.241 | 0.748 | 126.7 | 177.8 | 66.59 |
-| tt | 17 | 9 | 2 | 16.54 | 1.181 | 0.752 | 134.7 | 161.6 | 68.25 |
-| tt | 18 | 10 | 2 | 17.52 | 1.136 | 0.764 | 142.6 | 145.5 | 69.91 |
-| tt | 19 | 10 | 2 | 18.11 | 1.097 | 0.76 | 130.7 | 218.2 | 65.17 |
-| tt | 20 | 11 | 2 | 19.31 | 1.051 | 0.732 | 134.7 | 177.8 | 67.9 |
-| ss | 16 | 13 | 4 | 19.43 | 0.7768 | 0.728 | 158.4 | 169.7 | 74.26 |
-| ss | 17 | 14 | 4 | 17.34 | 0.8357 | 0.728 | 150.5 | 169.7 | 63.24 |
-| ss | 18 | 14 | 4 | 20.32 | 0.7561 | 0.704 | 154.5 | 161.6 | 68.48 |
-| ss | 19 | 15 | 4 | 20.62 | 0.7481 | 0.72 | 154.5 | 169.7 | 65.8 |
-| ss | 20 | 15 | 4 | 18.82 | 0.8171 | 0.72 | 150.5 | 177.8 | 57.91 |
-| ff | 16 | 1 | 2 | 17.93 | 1.413 | 0.768 | 202 | 177.8 | 63.08 |
-| ff | 17 | 2 | 2 | 19.31 | 1.33 | 0.764 | 202 | 173.7 | 62.62 |
-| ff | 18 | 3 | 2 | 20.69 | 1.261 | 0.768 | 205.9 | 177.8 | 62.31 |
-| ff | 19 | 4 | 2 | 21.79 | 1.211 | 0.764 | 198 | 181.8 | 62.8 |
-| ff | 20 | 5 | 2 | 22.86 | 1.167 | 0.76 | 194.1 | 177.8 | 63.27 |
+| tt | 16 | 8 | 3 | 16.23 | 1.189 | 0.808 | 138.6 | 177.8 | 56.73 |
+| tt | 17 | 9 | 3 | 17.67 | 1.12 | 0.816 | 170.3 | 177.8 | 58.13 |
+| tt | 18 | 10 | 3 | 19.23 | 1.056 | 0.736 | 146.5 | 173.7 | 59.48 |
+| tt | 19 | 10 | 3 | 19.05 | 1.059 | 0.896 | 162.4 | 177.8 | 55.56 |
+| tt | 20 | 11 | 3 | 20.7 | 0.9992 | 0.896 | 138.6 | 177.8 | 57.83 |
+| ss | 16 | 13 | 5 | 20.41 | 0.8051 | 0.784 | 134.7 | 161.6 | 65.12 |
+| ss | 17 | 14 | 5 | 18.36 | 0.8527 | 0.776 | 146.5 | 173.7 | 55.13 |
+| ss | 18 | 14 | 5 | 21.15 | 0.7935 | 0.864 | 118.8 | 133.3 | 60.16 |
+| ss | 19 | 15 | 5 | 21.77 | 0.7698 | 0.752 | 118.8 | 181.8 | 57.61 |
+| ss | 20 | 15 | 5 | 19.56 | 0.8403 | 0.896 | 122.8 | 125.3 | 50.91 |
+| ff | 16 | 1 | 2 | 16.49 | 1.55 | 0.96 | 154.5 | 173.7 | 53.1 |
+| ff | 17 | 2 | 2 | 17.38 | 1.496 | 0.776 | 154.5 | 165.7 | 52.75 |
+| ff | 18 | 3 | 2 | 18.32 | 1.444 | 0.736 | 154.5 | 165.7 | 52.51 |
+| ff | 19 | 4 | 2 | 19.52 | 1.382 | 0.84 | 154.5 | 165.7 | 52.92 |
+| ff | 20 | 5 | 2 | 20.75 | 1.326 | 0.72 | 154.5 | 165.7 | 53.31 |
 
 ## Frequency loop: pump currents and filter
 
@@ -148,13 +148,13 @@ The frequency loop's charge pump at each corner, read from the run's pump table 
 
 | corner | vmid (V) | I_v up (µA) | I_v down (µA) | I_z up (µA) | I_z down (µA) | I_z/I_v (up, down) | Rz | Cz | Cp | FLL decay over N (1/µs) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3041 | 78.32 | 78.91 | 402.8 | 405.8 | 5.14, 5.14 | 12.5 kΩ | 5.5 pF | 110.1 fF | 65.17 to 69.91 |
-| ss | 0.2879 | 78.81 | 79.12 | 405.3 | 406.9 | 5.14, 5.14 | 14.38 kΩ | 6.325 pF | 126.6 fF | 57.91 to 74.26 |
-| ff | 0.3191 | 90.88 | 92.07 | 467.4 | 473.5 | 5.14, 5.14 | 10.62 kΩ | 4.675 pF | 93.65 fF | 62.31 to 63.27 |
+| tt | 0.3041 | 66.15 | 67.79 | 88.2 | 90.39 | 1.33, 1.33 | 12.5 kΩ | 5.5 pF | 110.1 fF | 55.56 to 59.48 |
+| ss | 0.2879 | 68.75 | 70.04 | 91.67 | 93.39 | 1.33, 1.33 | 14.38 kΩ | 6.325 pF | 126.6 fF | 50.91 to 65.12 |
+| ff | 0.3191 | 75.86 | 78.37 | 101.1 | 104.5 | 1.33, 1.33 | 10.62 kΩ | 4.675 pF | 93.65 fF | 52.51 to 53.31 |
 
 ## Warm-up with the band kept (review R7)
 
-The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit 2e35a70) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
+The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit 8c3c179) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
 
 | corner | worst outage (ns) | worst lock drops | band changed |
 |---|---|---|---|
@@ -168,21 +168,21 @@ Random jitter is an estimate from simulated sensitivities and device noise, not 
 
 | corner | N | ring | detector | Rz | reference | total (RSS) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 2.66 | 0.13 | 0.934 | 0.129 | 2.82 |
-| tt | 17 | 2.55 | 0.128 | 0.921 | 0.133 | 2.71 |
-| tt | 18 | 2.46 | 0.126 | 0.915 | 0.136 | 2.63 |
-| tt | 19 | 2.42 | 0.116 | 0.839 | 0.138 | 2.56 |
-| tt | 20 | 2.33 | 0.116 | 0.845 | 0.142 | 2.49 |
-| ss | 16 | 2.54 | 0.182 | 0.976 | 0.14 | 2.73 |
-| ss | 17 | 2.67 | 0.164 | 0.875 | 0.134 | 2.82 |
-| ss | 18 | 2.49 | 0.165 | 0.883 | 0.142 | 2.65 |
-| ss | 19 | 2.47 | 0.157 | 0.843 | 0.143 | 2.62 |
-| ss | 20 | 2.57 | 0.144 | 0.77 | 0.138 | 2.69 |
-| ff | 16 | 1.76 | 0.1 | 0.719 | 0.142 | 1.91 |
-| ff | 17 | 1.68 | 0.0947 | 0.685 | 0.147 | 1.82 |
-| ff | 18 | 1.61 | 0.0903 | 0.657 | 0.151 | 1.75 |
-| ff | 19 | 1.56 | 0.0878 | 0.642 | 0.154 | 1.7 |
-| ff | 20 | 1.51 | 0.0856 | 0.629 | 0.158 | 1.65 |
+| tt | 16 | 2.51 | 0.145 | 0.911 | 0.132 | 2.68 |
+| tt | 17 | 2.4 | 0.142 | 0.896 | 0.136 | 2.57 |
+| tt | 18 | 2.29 | 0.139 | 0.88 | 0.141 | 2.47 |
+| tt | 19 | 2.3 | 0.13 | 0.822 | 0.141 | 2.45 |
+| tt | 20 | 2.2 | 0.129 | 0.822 | 0.145 | 2.36 |
+| ss | 16 | 2.22 | 0.198 | 0.951 | 0.143 | 2.43 |
+| ss | 17 | 2.31 | 0.177 | 0.842 | 0.138 | 2.47 |
+| ss | 18 | 2.2 | 0.181 | 0.868 | 0.144 | 2.38 |
+| ss | 19 | 2.15 | 0.17 | 0.816 | 0.147 | 2.31 |
+| ss | 20 | 2.29 | 0.16 | 0.762 | 0.14 | 2.42 |
+| ff | 16 | 2.05 | 0.107 | 0.774 | 0.134 | 2.2 |
+| ff | 17 | 1.99 | 0.103 | 0.749 | 0.137 | 2.13 |
+| ff | 18 | 1.93 | 0.0992 | 0.726 | 0.14 | 2.07 |
+| ff | 19 | 1.87 | 0.0962 | 0.709 | 0.143 | 2.01 |
+| ff | 20 | 1.81 | 0.0935 | 0.693 | 0.146 | 1.94 |
 
 Phase noise by source at tt, N = 18: [doc/phase_noise_tt.png](phase_noise_tt.png) (benches/plot_pn.py, `make pnplot`, on the committed block tables).
 
@@ -193,20 +193,20 @@ Average supply power of each leaf block in the whole transistor loop at typical,
 | block | power at tt (mW) |
 |---|---|
 | ring | 0.664 |
-| sampler | 0.0088 |
-| pulser | 0.0018 |
-| gmcell | 0.0265 |
+| sampler | 0.009 |
+| pulser | 0.0019 |
+| gmcell | 0.0574 |
 | div2 | 0.004 |
-| rdiv2 | 0.0002 |
+| rdiv2 | 0.0007 |
 | div23 | 0.0032 |
 | divio | 0.0044 |
 | pfd | 0.0003 |
 | dzd | 0.0001 |
-| cp | 0.0312 |
+| cp | 0.18 |
 | bias | 0.0456 |
 | outbuf | 0.0918 |
-| sum of the blocks | 0.882 |
-| whole loop (row power) | 0.882 |
+| sum of the blocks | 1.06 |
+| whole loop (row power) | 1.06 |
 
 Beside it, from the block benches of the same run: the ring alone in the oscillator bench 0.672 mW at 0 °C and 0.67 mW at 105 °C (its band and control sweep's operating point), the output buffer in the buffer bench 0.0824 mW at 4.5 GHz.
 
@@ -235,7 +235,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
-The logic (blu_ctrl) after the OpenROAD flow at typical: area 333 µm², 2903 cells, utilisation 45 % (bench flow, the run named above).
+The logic (blu_ctrl) after the OpenROAD flow at typical: area 341 µm², 2978 cells, utilisation 45 % (bench flow, the run named above).
 
 ## Ports
 

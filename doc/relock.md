@@ -418,3 +418,7 @@ the same tables (worst relock over N, sign and comparison edge, ns):
 
 Every corner and N meets 200 ns at the drawn currents, with 18 ns to spare at the worst point; 10 % less
 I_v alone misses at ff by 2 ns.
+
+In the clean-clone sign-off of commit 18014a4 (`.ci/run`, 2026-12-21, SIGNOFF PASS) bench model, making
+its own tables, gave the same figures: relock_ns at most 177.8 / 181.8 / 173.7 ns at tt / ss / ff. The row is
+met and has left signoff/pending; the 100 ns stretch is missed.
