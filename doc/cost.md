@@ -418,9 +418,10 @@ Bench model's tables (wall s: ring, detector, dead zone, pump charge) took 99, 5
 the tables before the frequency loop's redesign took 8-9. The detector's curves for all eight codes on one
 grid, the pump's charge against lead at three levels and the dead zone on trap are each measured rather
 than scaled, and none of the three was made cheaper; bench agree makes the same tables again. Two things
-set the wall time. First, the sign-off starts its benches in the configuration's order eight at a time,
-so bench agree at ff, the longest (42 minutes), started only at 22:58, when bench model at tt ended, and
-the spec part took 63 minutes where its longest bench took 45. Second, the gm cell fault runs bench model
+set the wall time. First, the sign-off started its benches eight at a time in the order of the
+specification's rows (vco, model, loop, agree, then buffer, logic, flow; not the configuration's order,
+which lists loop before model), so bench agree at ff, the longest (42 minutes), started only at 22:58,
+when bench model at tt ended, and the spec part took 63 minutes where its longest bench took 45. Second, the gm cell fault runs bench model
 at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
-under its fault (18 minutes). Starting bench agree first and a model bench that reuses no table but runs
-shorter decks are the next steps; neither was tried in this run.
+under its fault (18 minutes). Shorter table decks in bench model (which bench agree runs too) are the
+next step; the run order is the sign-off's own and was not changed.
