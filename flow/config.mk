@@ -23,7 +23,6 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.60
 
-
 # No half-adder cells from synthesis's adder map. The kit's HAxp5 is on the platform's dont-use list, yet
 # the map placed it; its output SN has timing arcs from its other output CON, and this OpenROAD's hold
 # repair took SN for a load of CON's net and aborted (ODB-1200; the open OpenROAD report "repair_timing hold

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <filesystem>
 #include <fstream>
 #include <string>
 #include <sys/stat.h>
@@ -29,10 +30,13 @@ std::string linearised(const std::string& dir, const Tables& tb, double th_lin) 
     mkdir("build", 0755);
     mkdir("build/test-scratch", 0755);
     mkdir(out.c_str(), 0755);
-    for (const char* f : {"/blocks.csv", "/ring.csv", "/pump.csv", "/pumpq.csv", "/pumpidle.csv"}) {
-        std::ifstream i(dir + f);
-        std::ofstream o(out + f);
-        if (!i || !(o << i.rdbuf())) throw std::runtime_error("h17: cannot copy " + dir + f);
+    // every table but the detector's, so a table the loader gains later comes along
+    for (const auto& e : std::filesystem::directory_iterator(dir)) {
+        std::string f = e.path().filename().string();
+        if (e.path().extension() != ".csv" || f == "detector.csv" || f == "detector2.csv") continue;
+        std::ifstream i(e.path());
+        std::ofstream o(out + "/" + f);
+        if (!i || !(o << i.rdbuf())) throw std::runtime_error("h17: cannot copy " + e.path().string());
     }
     for (int which = 0; which < 2; ++which) {
         std::ofstream o(out + (which ? "/detector2.csv" : "/detector.csv"));
