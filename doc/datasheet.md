@@ -38,6 +38,7 @@ Every row of the specification with its figure at each corner, from the run name
 
 | row | what | limit | from | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 2.5 | 2.6 | 5 | met |
 | tuning_low | Lowest frequency: lowest band at the bottom of the control window | ≤ 4 GHz | schematic (transistors), oscillator bench | 2.163 to 2.351 | 1.373 to 1.5 | 3.498 to 3.674 | met |
 | tuning_high | Highest frequency: highest band at the top of the control window | ≥ 5 GHz | schematic (transistors), oscillator bench | 7.775 to 8.259 | 5.337 to 5.66 | 11.18 to 12.01 | met |
 | band_overlap | Least overlap of adjacent bands in 4.0 to 5.0 GHz, in % of a band step | ≥ 30 % | schematic (transistors), oscillator bench | 100.9 to 225.7 | 104 to 198.3 | 175.9 to 346.8 | met |
@@ -53,7 +54,6 @@ Every row of the specification with its figure at each corner, from the run name
 | ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.19 | -45.19 | -60.77 | met |
 | half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.3 | -58.78 | -62.95 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 1.063 | — | — | met |
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 2.5 | 2.6 | 5 | met |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 48.01 | 47.8 | 47.59 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.45 | 51.5 | 51.02 | met |
 | logic_bench | Self-checking logic bench: failed checks | ≤ 0 | logic benches (RTL) | 0 | — | — | met |
