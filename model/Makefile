@@ -72,7 +72,9 @@ tests/cases: tests/cases.cpp $(LIB) $(HDRS)
 # Short tests with known answers; the runners write their scratch tables under build/test-scratch/.
 test: tests/run_tests tests/noise_tests blumodel
 	./tests/noise_tests
-	./tests/run_tests ../tests/cases/model
+	rm -rf $(BUILD)/step
+	python3 tests/mkstep.py $(BUILD)/step
+	./tests/run_tests ../tests/cases/model $(BUILD)/step
 
 # Model cases (R1, R5, R9, S1, S2, R7/S3, H17) at each corner of CASE_TABLES (tt/ ss/ ff/); every corner runs,
 # and any failed check fails the target.

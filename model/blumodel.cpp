@@ -29,6 +29,7 @@ void usage() {
                  "       blumodel --tables DIR --state N [--trace FILE]\n"
                  "       blumodel --tables DIR --search N\n"
                  "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n"
+                 "       blumodel --tables DIR --lean --state N | --step N [...]\n"
                  "       blumodel --tables DIR --pn N\n");
     std::exit(2);
 }
@@ -45,6 +46,19 @@ void fig_n(const char* name, int n, double v) {
     fig(b, v);
 }
 
+// From a locked loop: t = 0 on its next reference rising edge, the edges due from at_ns on step_ps later,
+// and one line "e t_s e_s" after each reference edge until at_ns + for_ns.
+void step_after_lock(Loop& L, double step_ps, double at_ns, double for_ns) {
+    L.run_ref_edges(1, L.t + 2e-6);
+    double t0 = L.t;
+    L.tie_zero();
+    L.ref_step_at = L.t_last_nom + at_ns * 1e-9;
+    L.ref_step_s = step_ps * 1e-12;
+    L.on_ref = [&] { std::printf("e %.6e %.6e\n", L.t - t0, L.e_last); };
+    L.run_until(t0 + (at_ns + for_ns) * 1e-9 + 1e-12);
+    L.on_ref = nullptr;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -52,6 +66,7 @@ int main(int argc, char** argv) {
     std::string tables, trace_path;
     std::vector<int> ns;
     int state_n = 0, step_n = 0, search_n = 0, pn_n = 0;
+    bool lean = false;
     double step_ps = 10, at_ns = 5, for_ns = 150;
     Setup base;
     for (int i = 1; i < argc; ++i) {
@@ -66,6 +81,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--step")) step_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--pn")) pn_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--trace")) trace_path = arg(1), ++i;
+        else if (!std::strcmp(argv[i], "--lean")) lean = true;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
@@ -79,6 +95,7 @@ int main(int argc, char** argv) {
     if (tables.empty()) usage();
     for (int n : ns)
         if (n < 16 || n > 20) usage();
+    if (lean && (!!state_n == !!step_n || !ns.empty() || search_n || pn_n || !trace_path.empty())) usage();
     if (ns.empty()) ns = {16, 17, 18, 19, 20};
     if (search_n && (search_n < 16 || search_n > 20 || state_n || step_n)) usage();
     // a trace is of one cold lock: --state N, or the full mode with exactly one N
@@ -136,6 +153,27 @@ int main(int argc, char** argv) {
         return 0;
     }
 
+    if (lean) {                              // the step's own tables: a locked loop, no search or FLL
+        try {
+            auto r = lock_on_step_tables(tables, state_n ? state_n : step_n, base.seed);
+            Loop& L = *r->loop;
+            if (step_n) {
+                step_after_lock(L, step_ps, at_ns, for_ns);
+                return 0;
+            }
+            fig("state_band", L.c.band);
+            fig("state_pw", L.c.pw);
+            fig("state_vctl_v", L.vctl);
+            fig("state_vz_v", L.vz);
+            fig("state_f_hz", L.f_vco());
+            fig("state_phase_rad", L.ph_last);
+        } catch (const std::exception& e) {
+            std::fprintf(stderr, "blumodel: %s\n", e.what());
+            return 1;
+        }
+        return 0;
+    }
+
     try {
         Tables tb = load_tables(tables);     // fails here, before any run, on a missing or garbled table
 
@@ -181,15 +219,7 @@ int main(int argc, char** argv) {
             s.n = step_n;
             auto r = lock_from_reset(tables, s);
             if (std::isinf(r->lock_s)) throw std::runtime_error("no lock at N = " + std::to_string(step_n));
-            Sim& m = *r->sim;
-            Loop& L = m.loop();
-            m.run_ref_edges(1);                      // t = 0 on a reference rising edge
-            double t0 = m.now();
-            m.tie_zero();
-            L.ref_step_at = L.t_last_nom + at_ns * 1e-9;   // edges due from at_ns on come step_ps later
-            L.ref_step_s = step_ps * 1e-12;
-            L.on_ref = [&] { std::printf("e %.6e %.6e\n", L.t - t0, L.e_last); };
-            m.run((at_ns + for_ns) * 1e-9 + 1e-12);
+            step_after_lock(r->sim->loop(), step_ps, at_ns, for_ns);
             return 0;
         }
 

@@ -121,6 +121,56 @@ SearchResult search_from_reset(const std::string& tables, const Setup& st, bool 
     return r;
 }
 
+void LockedLogic::eval(bool ref_clk, bool, bool, bool) {
+    if (ref_clk && !ref_last_ && ++edges_ == release_edge) {
+        c.div_rst = false;
+        c.pfd_rst = false;
+    }
+    ref_last_ = ref_clk;
+}
+
+std::unique_ptr<StepRun> lock_on_step_tables(const std::string& tables, int n, uint64_t seed, double settle_s) {
+    std::unique_ptr<StepRun> r(new StepRun);
+    r->tb = load_step_tables(tables);
+    const Tables& tb = r->tb;
+    unsigned band = (unsigned)tb.key("step_band"), pw = (unsigned)tb.key("step_pw");
+    if (n < 16 || n > 23) throw std::runtime_error("lock on the step's tables: N outside 16..23");
+    // vctl where the band runs at N f_ref (the ring rises with vctl)
+    const Curve& ring = tb.ring[band];
+    double f_lock = n * tb.f_ref, lo = ring.x.front(), hi = ring.x.back();
+    if (!(ring.at(lo) < f_lock && f_lock < ring.at(hi)))
+        throw std::runtime_error(tables + "/ring.csv: band " + std::to_string(band) + " does not reach N f_ref");
+    for (int i = 0; i < 60; ++i) {
+        double m = 0.5 * (lo + hi);
+        (ring.at(m) < f_lock ? lo : hi) = m;
+    }
+    double v = 0.5 * (lo + hi);
+    r->loop.reset(new Loop(tb, tb.f_ref, seed, v));
+    Loop& L = *r->loop;
+    // the ring on its lock point at the first hold edge (0.5 / f_ref)
+    double turns = ring.at(v) * 0.5 / tb.f_ref;
+    L.phi = std::ceil(turns) - turns;
+    Codes& c = r->logic.c;
+    c.band = band;
+    c.pw = pw;
+    c.nsel = n - 16;
+    c.pul_en = true;
+    c.hold = false;
+    c.div_rst = c.pfd_rst = true;
+    c.narrow = false;
+    c.dz_clr = false;
+    L.attach(&r->logic);
+    L.run_ref_edges(r->logic.release_edge, 1.0);
+    if (L.c.div_rst || L.c.pfd_rst) throw std::runtime_error("lock on the step's tables: divider not released");
+    // div_out's first rise onto the reference divide-by-2's first, which comes one reference period later
+    double f = L.f_vco(), t_r2 = 1 / tb.f_ref + tb.r2_delay;
+    double k = std::round(L.phi + f * (t_r2 - tb.div_first_extra)) - std::floor(L.phi);
+    if (k < 1) throw std::runtime_error("lock on the step's tables: the divider's first edge lies in the past");
+    L.set_div_next((uint64_t)k);
+    L.run_until(L.t + settle_s);
+    return r;
+}
+
 double fll_decay(Sim& sim, double iv_scale) {
     const Tables& tb = sim.tables();
     double v = sim.vctl();

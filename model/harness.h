@@ -7,7 +7,9 @@
 #include <utility>
 #include <vector>
 
+#include "loop.h"
 #include "measure.h"
+#include "tables.h"
 #include "sim.h"
 
 namespace blu {
@@ -67,6 +69,33 @@ struct SearchResult {
 };
 SearchResult search_from_reset(const std::string& tables, const Setup& s, bool search_only,
                                int max_ref_edges = 2000);
+
+// The codes of LOCKED at a fixed band and pw, with the divider and the PFD held until the release_edge-th
+// reference rising edge and released together there, as ALIGN releases them with PFD_DLY 0.
+class LockedLogic : public Logic {
+public:
+    Codes c;
+    int release_edge = 8;
+    void eval(bool ref_clk, bool, bool, bool) override;
+    Codes codes() const override { return c; }
+private:
+    bool ref_last_ = false;
+    int edges_ = 0;
+};
+
+// A locked loop on the step's tables (load_step_tables; bench agree): the LOCKED codes at step_band and
+// step_pw, vctl and the junction where that band runs at N f_ref, the ring's phase on the lock point at the
+// first hold edge, the divider and PFD released at the eighth reference edge with div_out's first rise put on
+// the reference divide-by-2's (to the nearest ring edge, as a settled frequency loop leaves it); then settle_s
+// more. The loop throws if its pump turns on: the frequency loop stays silent in lock, or the step's tables
+// do not serve.
+struct StepRun {
+    Tables tb;
+    LockedLogic logic;
+    std::unique_ptr<Loop> loop;
+};
+std::unique_ptr<StepRun> lock_on_step_tables(const std::string& tables, int n, uint64_t seed,
+                                             double settle_s = 1.5e-6);
 
 // I_v Rz K_v / 4N at the locked point (1/s): the FLL's decay rate (architecture section 2, S2).
 double fll_decay(Sim& sim, double iv_scale);

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
+#include <string>
 
 namespace blu {
 
@@ -131,6 +133,9 @@ void Loop::pump_set(int p) {
         }
     }
     if (p != 0) {
+        if (tb.step_only)
+            throw std::runtime_error("the frequency loop's pump turned on at " + std::to_string(t * 1e9) +
+                                     " ns: the step's tables (" + tb.dir + ") hold no pump charge");
         ++pump_events;
         t_pump_on_ = t;
         v_on_ = vctl;

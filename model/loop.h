@@ -5,6 +5,7 @@
 // (found where the ring's phase reaches its count) and the PFD's and dead zone's edges. A Logic drives the
 // codes and is clocked at every reference and divider edge.
 #pragma once
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <queue>
@@ -77,6 +78,9 @@ public:
     bool r2() const { return r2_; }            // the reference divide-by-2 after the last edge
     void tie_zero();                           // restart the timing error's offset at the next edge
     void force_pump(int p) { pump_set(p); }    // pump up (+1), dn (-1) or idle (0) now; with the PFD held (tests)
+    // the divider's next div_out rise at the ring's edge `edges` whole cycles from now, as a settled
+    // frequency loop leaves its count (the lock on the step's tables, harness.h)
+    void set_div_next(uint64_t edges) { div_target_ = std::floor(phi) + (double)edges; }
 
     std::function<void()> on_ref;              // after each reference rising edge is processed
     void eval_logic() { logic_eval(); }       // after a pin of the logic changed outside an edge

@@ -64,6 +64,42 @@ void read_ring(const std::string& p, Tables& t) {
     }
 }
 
+// detector.csv or detector2.csv; every code 0..7 with two points or more, or (all = false) any codes, each
+// with two points or more
+void read_detector(const std::string& p, Curve (&det)[8], bool all) {
+    for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
+        double c = number(p, ln, f[0]);
+        if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
+        double ph = number(p, ln, f[1]);
+        if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
+        det[(int)c].x.push_back(ph);
+        det[(int)c].y.push_back(number(p, ln, f[2]));
+    }
+    for (int c = 0; c < 8; ++c)
+        if (all || !det[c].x.empty()) finish_curve(det[c], p, "pw " + std::to_string(c));
+}
+
+void read_det_vctl(const std::string& dir, Tables& t) {
+    t.det_vctl = t.key("det_vctl_v");
+    t.det2_vctl = t.key("det2_vctl_v");
+    if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
+        fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
+}
+
+// pumpidle.csv: signed, positive into the node
+void read_idle(const std::string& dir, Tables& t) {
+    std::string p = dir + "/pumpidle.csv";
+    for (auto& [ln, f] : read_csv(p, "vctl_v,i_idle_v_a,i_idle_z_a")) {
+        double v = number(p, ln, f[0]);
+        t.i_idle_v.x.push_back(v);
+        t.i_idle_v.y.push_back(number(p, ln, f[1]));
+        t.i_idle_z.x.push_back(v);
+        t.i_idle_z.y.push_back(number(p, ln, f[2]));
+    }
+    finish_curve(t.i_idle_v, p, "i_idle_v_a");
+    finish_curve(t.i_idle_z, p, "i_idle_z_a");
+}
+
 }  // namespace
 
 double Curve::at(double v) const {
@@ -93,6 +129,8 @@ static double periodic_at(const Curve& c, double ph) {
 }
 
 double Tables::det_charge(unsigned pw, double ph, double vctl) const {
+    if (det[pw & 7].x.empty() || det2[pw & 7].x.empty())
+        throw std::runtime_error(dir + "/detector.csv: no pw " + std::to_string(pw & 7));
     double q = periodic_at(det[pw & 7], ph);
     double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
     return q + w * (periodic_at(det2[pw & 7], ph) - q);
@@ -189,23 +227,9 @@ Tables load_tables(const std::string& dir) {
     }
 
     // detector.csv, and detector2.csv: the detector again at a second vctl of the same band
-    auto read_detector = [](const std::string& p, Curve (&det)[8]) {
-        for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
-            double c = number(p, ln, f[0]);
-            if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
-            double ph = number(p, ln, f[1]);
-            if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
-            det[(int)c].x.push_back(ph);
-            det[(int)c].y.push_back(number(p, ln, f[2]));
-        }
-        for (int c = 0; c < 8; ++c) finish_curve(det[c], p, "pw " + std::to_string(c));
-    };
-    read_detector(dir + "/detector.csv", t.det);
-    read_detector(dir + "/detector2.csv", t.det2);
-    t.det_vctl = t.key("det_vctl_v");
-    t.det2_vctl = t.key("det2_vctl_v");
-    if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
-        fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
+    read_detector(dir + "/detector.csv", t.det, true);
+    read_detector(dir + "/detector2.csv", t.det2, true);
+    read_det_vctl(dir, t);
 
     // pump.csv
     {
@@ -254,19 +278,7 @@ Tables load_tables(const std::string& dir) {
         }
     }
 
-    // pumpidle.csv: signed, positive into the node
-    {
-        std::string p = dir + "/pumpidle.csv";
-        for (auto& [ln, f] : read_csv(p, "vctl_v,i_idle_v_a,i_idle_z_a")) {
-            double v = number(p, ln, f[0]);
-            t.i_idle_v.x.push_back(v);
-            t.i_idle_v.y.push_back(number(p, ln, f[1]));
-            t.i_idle_z.x.push_back(v);
-            t.i_idle_z.y.push_back(number(p, ln, f[2]));
-        }
-        finish_curve(t.i_idle_v, p, "i_idle_v_a");
-        finish_curve(t.i_idle_z, p, "i_idle_z_a");
-    }
+    read_idle(dir, t);
     return t;
 }
 
@@ -302,6 +314,50 @@ Tables load_search_tables(const std::string& dir) {
     read_ring(p, t);
     for (int b = 0; b < 16; ++b)
         if (!t.ring[b].x.empty()) finish_curve(t.ring[b], p, "band " + std::to_string(b), 1);
+    return t;
+}
+
+Tables load_step_tables(const std::string& dir) {
+    Tables t;
+    t.dir = dir;
+    t.step_only = true;
+    const double nan = std::nan("");
+    t.dz_narrow = t.dz_narrow_dn = t.dz_flag_min_up = t.dz_flag_min_dn = nan;
+
+    // blocks.csv: what a locked loop uses
+    std::string p = dir + "/blocks.csv";
+    read_blocks(p, t);
+    if (t.corner.empty()) fail(p, 0, "missing key corner");
+    double* need[] = {&t.vdd, &t.f_ref, &t.rz, &t.cz, &t.cp, &t.vmid, &t.vctl_lo, &t.vctl_hi, &t.dz_wide,
+                      &t.div_delay, &t.div_first_edges, &t.div_first_extra, &t.r2_delay, &t.pul_start,
+                      &t.temp_c, &t.t_inv, &t.hold_ohm};
+    const char* keys[] = {"vdd_v", "f_ref_hz", "rz_ohm", "cz_f", "cp_f", "vmid_v", "vctl_lo_v", "vctl_hi_v",
+                          "dz_wide_s", "div_delay_s", "div_first_edges", "div_first_extra_s", "r2_delay_s",
+                          "pul_start_s", "temp_c", "t_inv_s", "hold_ohm"};
+    for (size_t i = 0; i < sizeof keys / sizeof keys[0]; ++i) *need[i] = t.key(keys[i]);
+    for (double v : {t.vdd, t.f_ref, t.rz, t.cz, t.cp, t.dz_wide, t.t_inv, t.hold_ohm})
+        if (!(v > 0)) fail(p, 0, "vdd_v, f_ref_hz, rz_ohm, cz_f, cp_f, dz_wide_s, t_inv_s and hold_ohm must be positive");
+    if (t.div_delay < 0 || t.r2_delay < 0 || t.pul_start < 0 || t.div_first_extra < 0) fail(p, 0, "negative delay");
+    if (t.div_first_edges < 1 || t.div_first_edges != std::floor(t.div_first_edges))
+        fail(p, 0, "div_first_edges must be a positive whole number");
+    double band = t.key("step_band"), pw = t.key("step_pw");
+    if (band < 0 || band > 15 || band != std::floor(band)) fail(p, 0, "step_band outside 0..15");
+    if (pw < 0 || pw > 7 || pw != std::floor(pw)) fail(p, 0, "step_pw outside 0..7");
+
+    // ring.csv: the step's band with two points or more; other bands may be missing
+    p = dir + "/ring.csv";
+    read_ring(p, t);
+    for (int b = 0; b < 16; ++b)
+        if (b == (int)band || !t.ring[b].x.empty()) finish_curve(t.ring[b], p, "band " + std::to_string(b));
+
+    // the detector at both vctl: the step's code, and any others measured
+    read_detector(dir + "/detector.csv", t.det, false);
+    read_detector(dir + "/detector2.csv", t.det2, false);
+    if (t.det[(int)pw].x.empty()) fail(dir + "/detector.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
+    if (t.det2[(int)pw].x.empty()) fail(dir + "/detector2.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
+    read_det_vctl(dir, t);
+
+    read_idle(dir, t);
     return t;
 }
 

@@ -34,6 +34,7 @@ struct MissingBand : std::runtime_error {
 struct Tables {
     std::string dir;
     bool search_only = false;         // read by load_search_tables: ring bands may be missing or one point
+    bool step_only = false;           // read by load_step_tables: no pump tables, bands and codes may be missing
     Curve ring[16];                   // freq_hz against vctl_v, for each band
     Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw, at det_vctl
     Curve det2[8];                    // detector2.csv: the same at det2_vctl
@@ -70,5 +71,13 @@ Tables load_tables(const std::string& dir);
 // div_first_edges, div_first_extra_s, div_delay_s (every other value NaN), and ring.csv with any subset of
 // the bands, each with one point or more (one point: the same frequency at every vctl).
 Tables load_search_tables(const std::string& dir);
+
+// What a locked loop uses after a small reference step (bench agree), strictly: blocks.csv's corner, vdd_v,
+// f_ref_hz, rz_ohm, cz_f, cp_f, vmid_v, vctl_lo_v, vctl_hi_v, dz_wide_s, div_delay_s, div_first_edges,
+// div_first_extra_s, r2_delay_s, pul_start_s, temp_c, t_inv_s, hold_ohm, det_vctl_v, det2_vctl_v, step_band
+// and step_pw; ring.csv with step_band (two points or more); detector.csv and detector2.csv with step_pw;
+// pumpidle.csv. No pump.csv or pumpq.csv: the loop that reads these throws when the pump turns on, since
+// the step's own tables then do not cover the run.
+Tables load_step_tables(const std::string& dir);
 
 }  // namespace blu

@@ -674,6 +674,83 @@ int main(int argc, char** argv) {
         check("blumodel fails on a missing table", rc != 0, b);
     }
 
+    // 5c. the step's tables (bench agree, load_step_tables): the locked loop on them against the full model
+    // on the tables they were cut from, and what they must hold
+    if (argc > 2) {
+        std::string step = argv[2], full = cases + "/../tables";
+        auto lines = [](const std::string& cmd, std::vector<std::pair<double, double>>& e) {
+            e.clear();
+            FILE* f = popen(cmd.c_str(), "r");
+            if (!f) return -1;
+            char line[256];
+            double t, x;
+            while (std::fgets(line, sizeof line, f))
+                if (std::sscanf(line, "e %lf %lf", &t, &x) == 2) e.push_back({t, x});
+            return pclose(f);
+        };
+        for (const char* c : {"tt", "ss", "ff"}) {
+            std::string n = std::string(c) == "ff" ? "16" : "20";
+            std::vector<std::pair<double, double>> a, f;
+            int ra = lines("./blumodel --tables " + step + "/" + c + " --lean --step " + n, a);
+            int rf = lines("./blumodel --tables " + full + "/" + c + " --step " + n, f);
+            double worst = a.size() == f.size() && !a.empty() ? 0 : INFINITY;
+            for (size_t i = 0; std::isfinite(worst) && i < a.size(); ++i)
+                worst = std::max({worst, std::fabs(a[i].first - f[i].first), std::fabs(a[i].second - f[i].second)});
+            std::snprintf(b, sizeof b, "%s: exits %d %d, %zu and %zu lines, worst %.3g ps", c, ra, rf, a.size(),
+                          f.size(), worst * 1e12);
+            check("step on the step's tables equals the full model's", ra == 0 && rf == 0 && worst < 1e-14, b);
+        }
+        std::vector<std::pair<double, double>> e;
+        int rc = lines("./blumodel --tables " + step + "/tt --lean --step 20 --step-ps 1000 2>&1", e);
+        std::snprintf(b, sizeof b, "exit %d", rc);
+        check("a step that turns the pump on fails on the step's tables", rc != 0, b);
+        auto step_copy = [&](const std::string& name) {
+            std::string d = WORK + "/" + name;
+            mkdir(WORK.c_str(), 0755);
+            mkdir(d.c_str(), 0755);
+            for (const char* f : {"ring.csv", "detector.csv", "detector2.csv", "pumpidle.csv", "blocks.csv"})
+                copy_file(step + "/tt/" + f, d + "/" + f);
+            return d;
+        };
+        auto step_throws = [](const std::string& d, std::string& msg) {
+            try {
+                lock_on_step_tables(d, 20, 1);
+            } catch (const std::exception& ex) {
+                msg = ex.what();
+                return true;
+            }
+            return false;
+        };
+        std::string msg, d = step_copy("step_ok");
+        check("the step's tables load", !step_throws(d, msg), msg);
+        d = step_copy("step_no_idle");
+        std::remove((d + "/pumpidle.csv").c_str());
+        check("step without pumpidle.csv fails", step_throws(d, msg) && msg.find("pumpidle.csv") != std::string::npos, msg);
+        d = step_copy("step_no_key");
+        replace_in(d + "/blocks.csv", "step_pw,", "step_pq,");
+        check("step without step_pw fails", step_throws(d, msg) && msg.find("step_pw") != std::string::npos, msg);
+        d = step_copy("step_no_code");
+        {
+            Tables t = load_step_tables(d);
+            unsigned pw = (unsigned)t.key("step_pw");
+            std::ifstream i(d + "/detector2.csv");
+            std::string line, keep;
+            while (std::getline(i, line))
+                if (line.rfind(std::to_string(pw) + ",", 0) != 0) keep += line + "\n";
+            i.close();
+            std::ofstream(d + "/detector2.csv") << keep;
+        }
+        check("step without its code in detector2.csv fails",
+              step_throws(d, msg) && msg.find("detector2.csv") != std::string::npos, msg);
+        d = step_copy("step_no_band");
+        {
+            std::ofstream(d + "/ring.csv") << "band,vctl_v,freq_hz\n0,0.1,4e9\n0,0.2,4.1e9\n";
+        }
+        check("step without its band in ring.csv fails", step_throws(d, msg) && msg.find("ring.csv") != std::string::npos, msg);
+    } else {
+        check("the step's tables (a second argument)", false, "not given");
+    }
+
     // 5b. the pump's charge per passed pulse (pumpq.csv) and its idle currents (pumpidle.csv)
     {
         Tables ts = load_tables(synth);
