@@ -161,12 +161,13 @@ def transistor_step(run, st, n, blk, tag="agree"):
     return edges, e, cpu, plan
 
 
-def model_step(tables, n):
-    """The model's e(t) after the same step: `model/blumodel --tables DIR --step N --step-ps 10 --at-ns 5
-    --for-ns 150`, one line "e t_s e_s" per output edge window."""
+def model_step(tables, n, lean=False):
+    """The model's e(t) after the same step: `model/blumodel --tables DIR [--lean] --step N --step-ps 10
+    --at-ns 5 --for-ns 150`, one line "e t_s e_s" per output edge window; lean on the step's own tables."""
     exe = os.path.join(ROOT, "model", "blumodel")
-    r = subprocess.run([exe, "--tables", tables, "--step", str(n), "--step-ps", "10", "--at-ns", "5",
-                        "--for-ns", "150"], capture_output=True, text=True)
+    r = subprocess.run([exe, "--tables", tables] + (["--lean"] if lean else []) +
+                       ["--step", str(n), "--step-ps", "10", "--at-ns", "5", "--for-ns", "150"],
+                       capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"blumodel --step {n}: exit {r.returncode}: {r.stderr.strip()[-300:]}")
     rows = []
@@ -212,11 +213,12 @@ def cycle_shift(plan, t_mod):
     return float(first[0] - after[0])
 
 
-def agree(run, tables, state, n):
-    """The comparison: prints and returns step_error_pct (benches/model.py --agree prints runtime_s)."""
+def agree(run, tables, state, n, lean=False):
+    """The comparison: prints and returns step_error_pct (benches/model.py --agree prints runtime_s); lean:
+    the model on the step's own tables (benches/agree_tables.py)."""
     st = loop.state_from_model(state, tables)
     t_tr, e_tr, cpu, plan = transistor_step(run, st, n, blocks(tables))
-    t_mod, e_mod = model_step(tables, n)
+    t_mod, e_mod = model_step(tables, n, lean)
     shift = cycle_shift(plan, t_mod)
     np.savetxt(run.path("agree_model.txt"), np.column_stack([t_mod + shift, e_mod]), fmt="%.9e")
     pct = step_error_pct(t_tr, e_tr, t_mod, e_mod, shift)
@@ -238,7 +240,8 @@ def bench():
     run = Run("agree", argv)
     n = loop.N_OF_CORNER[run.corner]
     import model
-    agree(run, tables, model.model_state(tables, n), n)
+    lean = "step_band" in blocks(tables)
+    agree(run, tables, model.model_state(tables, n, lean), n, lean)
     figure("runtime_s", run.runtime(), "%.0f")
 
 

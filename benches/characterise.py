@@ -795,13 +795,13 @@ def _replayed(run, work, tag, band, vctl, pre, rep, phases, codes, theta0, i_lea
     return res, points, cpu
 
 
-def _grid(phases, ncode=8):
+def _grid(phases, codes=range(8)):
     """Every code at every phase; phases rising, codes inner, so no phase falls between cycles."""
-    pts = sorted((p, c) for p in phases for c in range(ncode))
+    pts = sorted((p, c) for p in phases for c in codes)
     return [p for p, _ in pts], [c for _, c in pts]
 
 
-def detector_curves(run, work, tag, band, vctl, pre, pw_ref, i_leak, phases, log, zero=None):
+def detector_curves(run, work, tag, band, vctl, pre, pw_ref, i_leak, phases, log, zero=None, codes=range(8)):
     """One vctl: the replay, the charge's zero at code pw_ref (from its own run about the held zero, or
     zero where given), then the codes at their phases about it. Returns dict(rep, zero_est, rows [(code,
     phase 0..2 pi, q, start, width)], points, cpu)."""
@@ -811,7 +811,7 @@ def detector_curves(run, work, tag, band, vctl, pre, pw_ref, i_leak, phases, log
         zr, p1, c1 = _replayed(run, work, tag + "_zero", band, vctl, pre, rep, ZERO_PHASES,
                                [pw_ref] * len(ZERO_PHASES), pre["theta0"], i_leak, log)
         zero = falling_zero([r[0] for r in zr], [r[1] for r in zr])[0]
-    ph, codes = _grid(phases)
+    ph, codes = _grid(phases, codes)
     res, p2, c2 = _replayed(run, work, tag, band, vctl, pre, rep, ph, codes, zero, i_leak, log)
     rows = [(c,) + r for c, r in zip(codes, res)]
     return dict(rep=rep, zero_est=zero, rows=rows, points=p1 + p2, cpu=c1 + c2)
@@ -865,14 +865,23 @@ def check_compare(live, curve):
 def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     """detector.csv, detector2.csv and the detector's rows of blocks.csv; i_off = (vctl, current) of the gm
     cell off. Returns (rows, pre, divider measurement at the detector's band and vctl)."""
+    n, band, pw, vctl, pre, dm = loop_point(run, table, lo, hi, search_rows, log)
+    return detector_at(run, table[band], lo, hi, out, i_off, n, band, pw, vctl, pre, log), pre, dm
+
+
+def detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log=None, codes=range(8)):
+    """The detector's tables and blocks.csv rows at the loop's band, code pw and vctl (pre: the pre-run
+    there; curve: that band's ring points [(vctl, f)]) for the given codes, REF_CODE among them."""
     import det_curve
     say = log or (lambda m: None)
-    n, band, pw, vctl, pre, dm = loop_point(run, table, lo, hi, search_rows, log)
+    codes = sorted(set(codes))
+    if REF_CODE not in codes or pw not in codes:
+        raise BenchError(f"detector: codes {codes} lack REF_CODE {REF_CODE} or the loop's pw {pw}")
     f0 = n * F_REF
     work = det_curve.workdir(run)
     leak = float(np.interp(vctl, i_off[0], i_off[1]))
     rc = REF_CODE
-    d1 = detector_curves(run, work, "curve1", band, vctl, pre, rc, leak, DET_PHASES, log)
+    d1 = detector_curves(run, work, "curve1", band, vctl, pre, rc, leak, DET_PHASES, log, codes=codes)
     th_l = [r[1] for r in d1["rows"] if r[0] == rc]
     q_l = [r[2] for r in d1["rows"] if r[0] == rc]
     z, bracket, _ = falling_zero(th_l, q_l)
@@ -890,23 +899,24 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     z = (z + shift) % (2 * math.pi)
     # the second vctl: the same band DET_V2 of the window towards its far side
     v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
-    f2 = float(np.interp(v2, [p[0] for p in sorted(table[band])], [p[1] for p in sorted(table[band])]))
+    f2 = float(np.interp(v2, [p[0] for p in sorted(curve)], [p[1] for p in sorted(curve)]))
     pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre", walk=DP_WALK2)
     leak2 = float(np.interp(v2, i_off[0], i_off[1]))
     # placed about the first vctl's zero moved by the held zeros' difference (0.05 rad apart at tt)
     z2_est = (z_rep + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
-    d2 = detector_curves(run, work, "curve2", band, v2, pre2, rc, leak2, DET2_PHASES, log, zero=z2_est)
+    d2 = detector_curves(run, work, "curve2", band, v2, pre2, rc, leak2, DET2_PHASES, log, zero=z2_est,
+                         codes=codes)
     z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == rc], [r[2] for r in d2["rows"] if r[0] == rc])[0]
     extra = {}
     # each table's phase 0 is its own REF_CODE zero in the replay (lock_phase_rad, lock_phase2_rad)
     for name, d, zz in (("detector.csv", d1, z_rep), ("detector2.csv", d2, z2)):
         with open(os.path.join(out, name), "w") as f:
             f.write("pw,phase_rad,charge_c\n")
-            for c in range(8):
+            for c in codes:
                 pts = sorted((float(wrap(r[1] - zz)), r[2]) for r in d["rows"] if r[0] == c)
                 for p, x in pts:
                     f.write(f"{c},{p:.6f},{x:.6e}\n")
-    for c in range(8):
+    for c in codes:
         th = [r[1] for r in d1["rows"] if r[0] == c]
         q = [r[2] for r in d1["rows"] if r[0] == c]
         zc, br, kd = falling_zero(th, q)
@@ -917,8 +927,8 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
         extra[f"kd_c_per_rad_pw{c}"] = kd
         extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z_rep))
         extra[f"pul_width_s_pw{c}"] = float(np.mean([r[4] for r in d1["rows"] if r[0] == c]))
-    width = np.array([extra[f"pul_width_s_pw{c}"] for c in range(8)])
-    k = np.arange(8) + 2.0
+    width = np.array([extra[f"pul_width_s_pw{c}"] for c in codes])
+    k = np.array(codes) + 2.0
     extra["t_inv_s"] = float(np.dot(width, k) / np.dot(k, k))
     pts = d1["points"] + d2["points"] + pc
     extra.update(det_band=band, det_vctl_v=vctl, det_f_hz=f0, det_n=n, det_ref_code=rc, det_loop_code=pw,
@@ -931,7 +941,7 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
     say(f"detector: band {band}, the loop's pw {pw}, vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad (pw {rc}), K_d "
         f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad (pw {pw}); det_curve decks {pts} points, "
         f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")
-    return extra, pre, dm
+    return extra
 
 # -------------------------------------------------------------------------------------------- divider
 # The ring at the detector's band and vctl with the divider on p2/n2 (its own input inverters are those

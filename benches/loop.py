@@ -281,17 +281,21 @@ def search_codes(tables, n, f_vmid, vmid, measure):
     return figs, model_s
 
 
-def lean_search_state(run, n):
+def lean_search_state(run, n, pump=None):
     """The state from a lean run of the model's search (architecture section 9, loop row): the search's
-    tables measured at this corner, the band the model asks for measured at vmid until its search ends."""
+    tables measured at this corner, the band the model asks for measured at vmid until its search ends.
+    pump: (v, currents, vmid, hold_ohm) of a pump sweep the caller made at this corner, or None to make it."""
     import characterise as ch
     import window
     target = n * F_REF
     c0 = cpu_children()
     tables = run.path("search_tables")
     os.makedirs(tables, exist_ok=True)
-    progress("search tables: vmid, hold switch and control window (pump sweep), filter")
-    v, cur, vmid, _, hold_ohm, _ = ch.pump_table(run, tables)
+    if pump is None:
+        progress("search tables: vmid, hold switch and control window (pump sweep), filter")
+        v, cur, vmid, _, hold_ohm, _ = ch.pump_table(run, tables)
+    else:
+        v, cur, vmid, hold_ohm = pump
     w_lo, w_hi = (float(x) for x in window.window_from(v, cur))
     rz, cz, cp, _ = ch.filter_values(run)
     progress(f"search tables: ring band {SEARCH_BAND0} at vmid {vmid:.4f} V")

@@ -11,9 +11,10 @@ failing model binary fails the bench.
 Under signoff (every leaf block in cell): python3 benches/model.py
 By hand: python3 benches/model.py --corner tt [--dir DIR]
 Tables only: python3 benches/model.py --corner tt --tables-only --out DIR
-Bench agree (the same script, --agree): after the tables, the model's locked state for the corner's N
-(`model/blumodel --state N`), then the whole transistor deck from it with a 10 ps reference step, against
-the model (benches/agree.py): step_error_pct.
+Bench agree (the same script, --agree): its own tables instead (benches/agree_tables.py: only what the
+locked step uses), the model's locked state on them for the corner's N (`model/blumodel --lean --state N`),
+then the whole transistor deck from it with a 10 ps reference step, against the model (benches/agree.py):
+step_error_pct. With --tables-only --agree, those tables alone.
 """
 import os
 import re
@@ -22,6 +23,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import agree  # noqa: E402
+import agree_tables  # noqa: E402
 import characterise  # noqa: E402
 import loop  # noqa: E402
 import ringnoise  # noqa: E402
@@ -61,9 +63,11 @@ def run_model(tables):
     return figs
 
 
-def model_state(tables, n):
-    """The model's locked state after its search for N: `model/blumodel --tables DIR --state N`."""
-    r = subprocess.run([BLUMODEL, "--tables", tables, "--state", str(n)], capture_output=True, text=True)
+def model_state(tables, n, lean=False):
+    """The model's locked state for N: `model/blumodel --tables DIR --state N` after its search, or with
+    lean on the step's own tables (`--lean`: a locked loop at their band and code)."""
+    r = subprocess.run([BLUMODEL, "--tables", tables] + (["--lean"] if lean else []) + ["--state", str(n)],
+                       capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"blumodel --state {n} exited {r.returncode}: {r.stderr.strip()[-400:]}")
     state = {}
@@ -94,16 +98,20 @@ def bench():
     run = spice.Run("model", argv)
     tables = out or run.path("tables")
     note(f"{run.corner} {run.temp:g} C, tables in {tables}")
-    times, _ = characterise.all_tables(run, tables, log=note)
+    if agree_too:
+        # bench agree: its own tables (benches/agree_tables.py), the model's locked state on them, then the
+        # corner's whole transistor deck from that state against the model
+        times, _ = agree_tables.step_tables(run, tables, log=note)
+    else:
+        times, _ = characterise.all_tables(run, tables, log=note)
     note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
     if not agree_too:
         ringnoise.make(run, tables)      # the jitter's noise tables: ISF and .noise decks at the detector's point
     if tables_only:
         return
     if agree_too:
-        # bench agree: the corner's whole transistor deck from the model's locked state, against the model
         n = loop.N_OF_CORNER[run.corner]
-        agree.agree(run, tables, model_state(tables, n), n)
+        agree.agree(run, tables, model_state(tables, n, lean=True), n, lean=True)
         figure("runtime_s", run.runtime(), "%.1f")
         return
     figs = run_model(tables)
