@@ -425,3 +425,66 @@ when bench model at tt ended, and the spec part took 63 minutes where its longes
 at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
 under its fault (18 minutes). Shorter table decks in bench model (which bench agree runs too) are the
 next step; the run order is the sign-off's own and was not changed.
+
+## Bench agree's own tables
+
+Bench agree made the whole set of bench model's tables again (about 20 minutes a corner in the run of
+commit 18014a4), though its locked step uses only a few of them. It now measures those alone
+(benches/agree_tables.py), and the model reads them through its own reader (`blumodel --lean`,
+load_step_tables in model/tables.cpp):
+
+| table | what is measured | bench model's table |
+|---|---|---|
+| ring.csv | the band in use, at the ring table's levels, at 2 ps (the whole-loop decks' step, so no step correction) | 16 bands at 4-8 ps, corrected to 2 ps |
+| detector.csv, detector2.csv | the loop's code and code 3 (whose zero is phase 0), at both vctl of the band in use | every code |
+| pumpidle.csv | the pump with both inputs low, a DC sweep, at the pump tables' three levels | the quiet stretch of the charge deck |
+| blocks.csv | window, vmid, hold switch and filter (pump sweep); divider at the band in use; dead zones; reference divide-by-2 | the same, and the pump's and flags' rows |
+| pump.csv, pumpq.csv | not measured: the locked loop fails if its pump turns on | measured |
+
+The band and code come from a lean run of the model's search, as bench loop takes them. The model's locked
+state on these tables is a loop started at the band's N f_ref point, on its lock point, with the codes of
+LOCKED and the divider's first rise put on the reference divide-by-2's to the nearest ring edge (where the
+frequency loop leaves it after acquisition), run 1.5 us; then the step. On the committed tables cut down to
+this set (model/tests/mkstep.py), the locked state and the step's e(t) equal the full model's to the
+printed digits at every corner (`make -C model test`).
+
+The step's tables against bench model's own at the same corner (baseline: tables-only runs of commit
+1db28ef, 2026-12-22 05:36-06:05 UTC; step tables: `python3 benches/model.py --corner C --agree
+--tables-only`, commit c73a279, 05:48-06:20 UTC; all on a machine running 8-10 ngspice at once):
+
+| figure | tt | ss | ff | use tolerates |
+|---|---|---|---|---|
+| band, pw | 11, 3 (same) | 15, 5 (same) | 1, 2 (same) | equal |
+| ring at the band, in the control window | +7 to +120 ppm | -54 to 0 ppm | -30 to +24 ppm | 0.1 % |
+| K_d at the loop's code | +3.9 % | -0.05 % | -1.0 % | 2 % |
+| charge within +-0.45 rad (detector.csv / detector2.csv), worst | 1.2 / 1.2 % | 0.55 / 0.77 % | 0.49 / 0.40 % | 2 % |
+| lock_phase_rad | +0.00003 rad | +0.0001 rad | +0.0001 rad | 0.01 rad |
+| t_inv_s | +1.0 % | +0.4 % | +0.4 % | |
+| div_delay_s, div_first_extra_s | +0.04, -0.002 ps | +0.02, -0.005 ps | +0.05, -0.02 ps | 1 ps |
+| dz_wide_s, r2_delay_s | equal | equal | equal | 2 ps, 1 ps |
+| idle pump, worst | 0.9 pA | 1.0 pA | 1.2 pA | |
+| the model's e(t) over the 150 ns after the step, worst | 0.098 ps (0.98 % of the step) | 0.073 ps (0.73 %) | 0.046 ps (0.46 %) | a tenth of the agreement's margin, 1.5 % |
+
+At tt the loop's code is code 3, and its K_d moved by 3.9 %. Bench model measures the codes interleaved
+(phases rising, codes inner, 0.8 ns cycles), so each code 3 point follows a code 2 cycle; here every point
+follows a code 3 cycle, as in the loop. The running-ring check at code 3 points the same way: near zero
+(+-0.05 rad) the running ring gave 49.73 and -37.71 aC, this set's replay 49.24 and -37.42 aC, bench model's
+47.39 and -35.83 aC. Where the loop's code is not code 3 (ss, ff), the pairs are mixed only of the two codes.
+t_inv_s is fitted to the two codes' pulse widths, not eight; the model's pulse at the loop's code is then its
+measured width. The idle pump differs by about 1 pA (the charge deck's quiet stretch carries the filter's
+1 TOhm shunts and its hold switch), which moves the locked phase by about 5e-6 rad.
+
+Time (wall / ngspice CPU s, beside 8-10 other ngspice):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| pump window | 7 / 3 | 1 / 1 | 2 / 2 |
+| search (lean: ring at vmid in the bands asked, the divider at band 7, the secant) | 141 / 106 | 169 / 114 | 145 / 92 |
+| ring, one band at 2 ps | 10 / 9 | 10 / 10 | 27 / 24 |
+| detector | 161 / 123 | 229 / 171 | 329 / 230 |
+| divider | 121 / 64 | 99 / 55 | 77 / 63 |
+| dead zones | 237 / 140 | 224 / 179 | 215 / 173 |
+| idle pump | 1 / 1 | 1 / 1 | 1 / 1 |
+| all | 678 / 446 | 733 / 531 | 796 / 585 |
+
+Bench model's tables in the same baseline run took 1224 s of ngspice CPU at tt with the noise decks.
