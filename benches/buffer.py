@@ -5,7 +5,8 @@ duty_hi_pct; architecture sections 3, 8 and 9).
 Runs the plain deck benches/buffer.sp once, in the run folder with the corner's header and the cells
 (ring, outbuf, sampler) as header.spice and cells.spice, and reads the lines it echoes: the band and vctl
 it found for 4.5 GHz, the nominal duty, one duty a seed (each seed's ring retuned to 4.5 GHz by one vctl
-step, more where it lands over 0.4 % off), the nominal duty again, and two probe devices.
+step, more where it lands over 0.4 % off), the nominal duty again, the run's length in time points, and
+two probe devices (in a circuit of their own after the transient). It prints ngspice's CPU time.
 Before the run it checks the deck's mismatch list against the netlist: every transistor of ring and
 outbuf once, with sigma = sigvt/sqrt(nfin*m). The run fails on any ngspice error, a missing or garbled
 line, a ring more than 1 % off 4.5 GHz in any segment, a nominal duty that does not repeat within 0.05 % after the
@@ -22,6 +23,7 @@ Run by hand: python3 benches/buffer.py --corner tt --dir build/runs/buffer-tt
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -125,7 +127,7 @@ def parse_log(text):
         "nominal": rf"^nominal duty_pct {NUM} freq {NUM} buffer_power_mw {NUM} vctl {NUM}$",
         "sample": rf"^sample {NUM} seed {NUM} duty_pct {NUM} freq {NUM} vctl {NUM} steps {NUM}$",
         "repeat": rf"^repeat duty_pct {NUM} freq {NUM} vctl {NUM}$",
-        "done": rf"^done segments {NUM} time {NUM}$",
+        "done": rf"^done segments {NUM} time {NUM} points {NUM}$",
         "probe": rf"^probe (\w+) nfin {NUM} delvtrand_v {NUM} gate_shift_mv {NUM}$",
     }
     for line in text.splitlines():
@@ -191,9 +193,13 @@ def bench():
     print(f"# buffer: {run.corner}, {ndev} transistors of ring and outbuf get offsets", flush=True)
     log = run.path("buffer.log")
     env = dict(os.environ, SPICE_USERINIT_DIR=run.dir)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", DECK], cwd=run.dir, env=env, stdout=lf,
                             stderr=subprocess.STDOUT).returncode
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# buffer: ngspice took {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f} s of CPU",
+          flush=True)
     if rc != 0:
         raise BenchError(f"ngspice exit {rc} (log {log})")
     r = parse_log(open(log, errors="replace").read())
@@ -201,6 +207,8 @@ def bench():
         print(f"search: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
     for band, vctl, f in r["secant"]:
         print(f"secant: band {band:.0f} at vctl {vctl:.4f} V runs {f / 1e9:.4f} GHz")
+    nseg, tend, npts = r["done"]
+    print(f"# buffer: {nseg:.0f} segments, {tend * 1e9:.1f} ns, {npts:.0f} time points", flush=True)
     for seed, duty, f, v, n in r["samples"]:
         print(f"sample: seed {seed} duty {duty:.3f} % at {f / 1e9:.4f} GHz, vctl {v:.4f} V after {n} step(s)")
     check(r)

@@ -8,6 +8,8 @@
 * the nominal vctl, one vctl step with the secant's slope brings it back near ftarget before its duty
 * (a second or third step where the duty segment's frequency is more than ftol2 off).
 * A duty is the high time over the period at vdd/2 at out, over ncyc whole cycles after tsd of settling.
+* The probes then run in a circuit of their own. Run cost and the comparison behind each window and the
+* step: doc/buffer.md.
 * ngspice reports the transient's first pause as "Too many iterations without convergence"; it goes on
 * from there as from every later pause.
 * Run from a folder holding header.spice, cells.spice (ring, outbuf, sampler) and .spiceinit
@@ -23,13 +25,16 @@
 .param nsec=6          $ and after this many steps at most
 .param nseeds=64
 .param mring=1 mbuf=1  $ weights of the ring's and the buffer's offsets: 1 here; a split by hand sets one to 0
-.param ncyc=6          $ whole cycles in each duty
+.param ncyc=2          $ whole cycles in each duty: one cycle repeats the next within about 0.01-0.02 %
 .param tsf=0.8n        $ settling after a band or vctl change
 .param tmf=1.1n        $ frequency window: two periods down to 1.9 GHz after the first rise
-.param tsd=0.4n        $ settling after a mismatch or retune change
-.param tmr=0.56n       $ retune's frequency window: one period down to 3.6 GHz after the first rise
+.param tsd=0.3n        $ settling after a retune step, before the duty
+.param tsr=0.05n       $ settling after a mismatch change, before the retune's frequency
+.param tmr=0.42n       $ retune's frequency window: a period and a half down to 3.6 GHz
+.param mcyc=1.3        $ duty window beyond ncyc cycles: the first rise's wait, and periods 10 % long
+.param npw=6           $ whole cycles in the nominal's outbuf power
 .param ftol2=4e-3     $ a seed's duty segment this far off ftarget takes another vctl step
-.param tmax=1.5p       $ maximum step: 148 points a cycle at 4.5 GHz
+.param tmax=2p         $ maximum step: 111 points a cycle at 4.5 GHz
 .param tstop=400n      $ beyond the last segment: the run is paused there, never finished
 .csparam vsup={vdd}
 .csparam vh={vdd/2}
@@ -46,7 +51,10 @@
 .csparam tsf={tsf}
 .csparam tmf={tmf}
 .csparam tsd={tsd}
+.csparam tsr={tsr}
 .csparam tmr={tmr}
+.csparam mcyc={mcyc}
+.csparam npw={npw}
 .csparam ftol2={ftol2}
 .csparam tmax={tmax}
 .csparam tstop={tstop}
@@ -74,18 +82,6 @@ Xt2p vdd 0 p2 t2p tapload
 Xt2n vdd 0 n2 t2n tapload
 Xbuf vddb 0 p3 n3 out outbuf
 Xsp vddl 0 out spine
-
-* probes: twins of the buffer's input devices, one of each pair with delvtrand = sigvt
-Vgn gn 0 0
-Vdn dn 0 {vdd}
-Vdn2 dn2 0 {vdd}
-Npbn dn gn 0 0 nmos_rvt l=20n nfin=1
-Npbn2 dn2 gn 0 0 nmos_rvt l=20n nfin=1
-Vgp gp 0 {vdd}
-Vdp dp 0 0
-Vdp2 dp2 0 0
-Npbp dp gp vdd vdd pmos_slvt l=20n nfin=3
-Npbp2 dp2 gp vdd vdd pmos_slvt l=20n nfin=3
 
 * the ring's start (its rails apart, as the loop's lean decks)
 .ic v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}
@@ -120,7 +116,7 @@ dowhile bit > 0.5
   delete all
   stop when time = $&tn
   if nseg = 0
-    save v(out) i(vbuf)
+    save v(out) i(vbuf) v(p1) v(n1)
     tran 0.5p $&tstop 0 $&tmax
   else
     resume
@@ -178,6 +174,15 @@ dowhile go > 0.5
   let f1 = 2/(rb - ra)
   echo "secant band $&code vctl $&v1 freq $&f1"
   let it = it + 1
+  * the first two points, dvs apart, for the seeds' slope
+  if it = 1
+    let va = v1
+    let fa1 = f1
+  end
+  if it = 2
+    let vb = v1
+    let fb1 = f1
+  end
   let vn = v1
   if it = 1
     let vn = v1 - dvs
@@ -210,12 +215,19 @@ dowhile go > 0.5
     let v1 = vn
   end
 end
-let kv = (f1 - f0)/(v1 - v0)
+* the seeds' slope: a chord to whichever of the first two points lies farther from vnom, since the last
+* two can lie a mV apart, where a 1e-4 error in either frequency moves their slope by 20 %
+let kv = (f1 - fa1)/(v1 - va)
+if abs(vb - v1) > abs(va - v1)
+  let kv = (f1 - fb1)/(v1 - vb)
+end
 let vnom = v1
 echo "chosen band $&code vctl $&v1 freq $&f1 kv $&kv"
 
 * --- the nominal ring, then one segment a seed, then the nominal ring again
-let tmd = (ncyc + 2.5)/ftarget
+let tmd = (ncyc + mcyc)/ftarget
+let ksum = 0
+let kn = 0
 let k = 0
 dowhile k <= nseeds + 1
   * mismatch: mm = 1 for the seeds, 0 for the nominal segments
@@ -305,10 +317,12 @@ dowhile k <= nseeds + 1
   end
   * end of the mismatch list
   * retune: the offsets move the ring's frequency by several %, which the loop would take out. Its
-  * frequency at the nominal vctl, one step with the secant's slope, then the duty segment; where that
-  * segment's frequency is more than ftol2 off, a secant step on this seed's own points and the duty again
+  * frequency at the nominal vctl, one step with the mean of the slopes met so far (the secant's and the
+  * seeds'), then the duty segment; where that segment's frequency is more than ftol2 off, a secant step
+  * on this seed's own points and the duty again. The ring's period is read where p1 and n1 cross, whose
+  * first crossing comes within half a period and follows the offsets at once, where out lags by outbuf
   alter vc = $&vnom
-  let tn = tn + tsd + tmr
+  let tn = tn + tsr + tmr
   delete all
   stop when time = $&tn
   resume
@@ -318,11 +332,11 @@ dowhile k <= nseeds + 1
     echo "ERROR: segment $&nseg ends at $&tl, before $&tn"
   end
   let td = tn - tmr
-  meas tran ra when v(out)=$&vh rise=1 td=$&td
-  meas tran rb when v(out)=$&vh rise=2 td=$&td
-  let fq = 1/(rb - ra)
+  meas tran ca when v(p1)=v(n1) cross=1 td=$&td
+  meas tran cb when v(p1)=v(n1) cross=3 td=$&td
+  let fq = 1/(cb - ca)
   let vp = vnom
-  let vs = vnom + (ftarget - fq)/kv
+  let vs = vnom + (ftarget - fq)*(1 + kn)/(kv + ksum)
   let steps = 0
   let again = 1
   dowhile again > 0.5
@@ -368,6 +382,15 @@ dowhile k <= nseeds + 1
       let j = j + 1
     end
     let fr = ncyc/(ra - r1)
+    * a seed's first step, where it is over 5 mV, adds its slope to the mean
+    if steps = 1
+      if mm > 0.5
+        if abs(vs - vnom) > 5m
+          let ksum = ksum + (fr - fq)/(vs - vnom)
+          let kn = kn + 1
+        end
+      end
+    end
     let again = 0
     if abs(fr/ftarget - 1) > ftol2
       if steps < 3
@@ -383,7 +406,22 @@ dowhile k <= nseeds + 1
   end
   let duty = 100*hs/(ra - r1)
   if k = 0
-    meas tran ib avg i(vbuf) from=$&r1 to=$&ra
+    * outbuf's power over npw cycles more: over one, the supply current's spikes between time points
+    * move the mean by a few %
+    let tn = tn + (npw + mcyc)/ftarget
+    delete all
+    stop when time = $&tn
+    resume
+    let nseg = nseg + 1
+    let tl = time[length(time)-1]
+    if tl < tn - 1p
+      echo "ERROR: segment $&nseg ends at $&tl, before $&tn"
+    end
+    let t0 = tn - (npw + mcyc)/ftarget
+    let np1 = npw + 1
+    meas tran pa when v(out)=$&vh rise=1 td=$&t0
+    meas tran pb when v(out)=$&vh rise=$&np1 td=$&t0
+    meas tran ib avg i(vbuf) from=$&pa to=$&pb
     let pw = -1000*ib*vsup
     echo "nominal duty_pct $&duty freq $&fr buffer_power_mw $&pw vctl $&vs"
   end
@@ -395,12 +433,28 @@ dowhile k <= nseeds + 1
   end
   let k = k + 1
 end
-echo "done segments $&nseg time $&tl"
+let npts = length(time)
+echo "done segments $&nseg time $&tl points $&npts"
 
-* --- probes: the shift in gate voltage at the current of vgs = vdd/2 that delvtrand = sigvt gives; run
-* after the transient, since a dc sweep before it left a stale time that voided its first stop's breakpoint
-delete all
-save i(vdn) i(vdn2) i(vdp) i(vdp2)
+* --- probes: the shift in gate voltage at the current of vgs = vdd/2 that delvtrand = sigvt gives, on twins
+* of the buffer's input devices, one of each pair with delvtrand = sigvt. They sit in a circuit of their own
+* after the transient: in the ring's circuit they cost a transistor evaluation a point each, and the dc
+* sweep's operating point of the whole ring needed gmin or source stepping, whose failure warnings vary
+* with the state the transient left
+circbyline * buffer: probes
+circbyline .include header.spice
+circbyline Vgn gn 0 0
+circbyline Vdn dn 0 {vdd}
+circbyline Vdn2 dn2 0 {vdd}
+circbyline Npbn dn gn 0 0 nmos_rvt l=20n nfin=1
+circbyline Npbn2 dn2 gn 0 0 nmos_rvt l=20n nfin=1
+circbyline Vgp gp 0 {vdd}
+circbyline Vdp dp 0 0
+circbyline Vdp2 dp2 0 0
+circbyline Npbp dp gp vdd vdd pmos_slvt l=20n nfin=3
+circbyline Npbp2 dp2 gp vdd vdd pmos_slvt l=20n nfin=3
+circbyline Vdd vdd 0 {vdd}
+circbyline .end
 alter npbn2 delvtrand = sigvt
 alter npbp2 delvtrand = sigvt
 dc vgn 0 $&vsup 1m

@@ -1,6 +1,7 @@
 """Known answers for bench buffer's statistics, log reader and mismatch-list check (benches/buffer.py)."""
 import math
 import os
+import re
 import sys
 import unittest
 
@@ -20,7 +21,7 @@ LOG = [
     "sample 2 seed 2 duty_pct 47.0929 freq 4.5118E+09 vctl 0.3962 steps 1",
     "sample 3 seed 3 duty_pct 51.258 freq 4.5072E+09 vctl 0.3971 steps 1",
     "repeat duty_pct 49.024 freq 4.5004E+09 vctl 0.3487",
-    "done segments 12 time 2.74667E-08",
+    "done segments 12 time 2.74667E-08 points 13874",
     "probe nmos_rvt nfin 1 delvtrand_v 0.015 gate_shift_mv 15.0001",
     "probe pmos_slvt nfin 3 delvtrand_v 0.015 gate_shift_mv 15.0001",
 ]
@@ -116,8 +117,43 @@ class Log(unittest.TestCase):
     def test_not_settled(self):
         self.bad([l.replace("repeat duty_pct 49.024", "repeat duty_pct 49.124") for l in LOG])
 
+    def test_done_without_points(self):
+        self.bad([l.replace(" points 13874", "") for l in LOG])
+
     def test_probe_not_moved(self):
         self.bad([l.replace("gate_shift_mv 15.0001", "gate_shift_mv 0.0001") for l in LOG])
+
+
+def deck_params():
+    """The deck's .param values, in seconds, hertz or plain numbers."""
+    unit = {"p": 1e-12, "n": 1e-9}
+    out = {}
+    with open(buffer.DECK) as f:
+        lines = f.readlines()
+    for line in lines:
+        if line.startswith(".param "):
+            for name, val in re.findall(r"(\w+)=([-+.\deE]+[pn]?)", line.split("$")[0]):
+                out[name] = float(val[:-1]) * unit[val[-1]] if val[-1] in unit else float(val)
+    return out
+
+
+class Windows(unittest.TestCase):
+    """The deck's windows hold the crossings they measure, with the spare their comments give."""
+
+    def test_retune_window(self):
+        # three crossings of p1 and n1 after the settling: a period and a half down to 3.6 GHz
+        p = deck_params()
+        self.assertGreaterEqual(p["tmr"], 1.5 / 3.6e9)
+
+    def test_duty_window(self):
+        # the first rise's wait and ncyc periods more, with periods 10 % long (the gate allows 1 %)
+        p = deck_params()
+        self.assertGreaterEqual((p["ncyc"] + p["mcyc"]) / p["ftarget"], (p["ncyc"] + 1) * 1.1 / p["ftarget"] - 1e-18)
+
+    def test_step(self):
+        # at least 100 points a cycle at ftarget
+        p = deck_params()
+        self.assertLessEqual(p["tmax"], 1 / (100 * p["ftarget"]))
 
 
 class MismatchList(unittest.TestCase):
