@@ -1,4 +1,5 @@
-"""Known answers for bench buffer's statistics, log reader and mismatch-list check (benches/buffer.py)."""
+"""Known answers for bench buffer's statistics, log reader and mismatch-list check (benches/buffer.py), and
+its deck's windows."""
 import math
 import os
 import re

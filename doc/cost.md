@@ -425,3 +425,25 @@ when bench model at tt ended, and the spec part took 63 minutes where its longes
 at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
 under its fault (18 minutes). Shorter table decks in bench model (which bench agree runs too) are the
 next step; the run order is the sign-off's own and was not changed.
+
+## Bench buffer's run time
+
+Bench buffer took 382, 471 and 404 s at tt, ss and ff in the sign-off of commit 18014a4. Its deck (commit
+6fb3e0f) now runs 114-119 ns of transient in 65,000-68,000 time points at every corner, against 230-307 ns
+and 167,000-213,000 points before: 40 % of the points at tt and ff, 31 % at ss. doc/buffer.md gives each
+cut, the comparison behind it and how far the figures moved.
+
+| corner | time points before / after | wall before / after (s) | CPU before / after (s) | duty_lo_pct moved / may move | duty_hi_pct moved / may move |
+|---|---|---|---|---|---|
+| tt | 167,425 / 67,631 | 396 / 201 | 392 / 199 | -0.016 / 0.101 | +0.012 / 0.155 |
+| ss | 212,657 / 65,122 | 455 / 189 | 450 / 188 | +0.008 / 0.080 | +0.016 / 0.150 |
+| ff | 166,983 / 67,975 | 371 / 230 | 362 / 229 | -0.008 / 0.059 | -0.002 / 0.198 |
+
+Before: `python3 benches/buffer.py --corner X` on commit 1db28ef by hand, 2026-12-22 05:38-05:52 UTC; the
+points from the same deck 06:30-06:53 UTC. After: the same command on 6fb3e0f's deck, 06:37-06:45 UTC.
+Two corners ran side by side beside other work, load average about 8 on 8 cores throughout. The machine
+slowed between the two: the old deck took 392 s of CPU at tt at 05:38 and 544 s at 06:30 (2.3 and 3.3 ms
+a point), 450 and 545 s at ss, 362 and 423 s at ff, and the new deck's runs took 2.9-3.4 ms a point. At
+the earlier rate the new deck needs about 140-160 s of CPU a corner; under the later load it took
+188-229 s. The bench ends well inside 5 minutes a corner, but not well under 3 minutes of CPU on the
+slower machine.
