@@ -444,12 +444,14 @@ Eoo oo 0 og 0 1
 # at a second vctl of the same band (detector2.csv).
 #  0. The loop's band and code (loop_point): the model's own search (`blumodel --search N`, N from
 #     N_OF_CORNER) on this corner's ring table, filter, vmid and divider timing. The divider's timing comes
-#     from the divider deck at the band the ring table gives for N f_ref nearest the window's middle; where
-#     the search keeps another band, the divider runs again there, so it always sits at the detector's band.
+#     from the divider deck, on the pre-run's taps p2, n2 replayed, at the band the ring table gives for
+#     N f_ref nearest the window's middle; where the search keeps another band, the pre-run and the divider
+#     run again there, so the divider always sits at the detector's band.
 #  1. A pre-run at each vctl (ring, sampler, gm cell with its pulse held off, the reference divide-by-2)
 #     walks the hold edge once through 2 pi in DP_WALK short cycles (DP_WALK2 at the second vctl): the
 #     held sp - sn against phase, its falling zero and common mode, the reference driver's delay, and the
-#     taps p1, n1 that the replay fits (benches/det_curve.py, a Fourier series at the ring's frequency).
+#     taps p1, n1 (p2, n2 for the divider) that the replay fits (benches/det_curve.py, a Fourier series at
+#     the ring's frequency).
 #  2. benches/det_curve.sp with the taps replayed (live = 0): REF_CODE at ZERO_PHASES about the held zero
 #     gives the charge's falling zero; then every code at DET_PHASES (DET2_PHASES at the second vctl)
 #     about it, one 0.8 ns cycle a point, the code changed between cycles. Each code's curve is its own
@@ -614,7 +616,7 @@ Bc cs 0 V=0.5*(v(sp)+v(sn))
 {ring_ic()}
 .options {OPTIONS}
 .tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
-.save v(d1) v(ds) v(cs) v(ref) v(rs) v(p1) v(n1)
+.save v(d1) v(ds) v(cs) v(ref) v(rs) v(p1) v(n1) v(p2) v(n2)
 """
     raw = run.ngspice(run.deck(tag, body), tstop)
     cross = run.edges(raw, "d1", 0.0, "rise")
@@ -725,7 +727,7 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
     band0, v0, _ = choose_point(run, table, lo, hi, target=target)
     v0 = band_vctl(table, band0, target, run.vdd)
     pre = detector_prerun(run, band0, v0, target)
-    dm = divider_measure(run, band0, v0, pre)
+    dm = divider_measure_replay(run, band0, v0, pre)
     div = divider_from(dm, pre, pre["theta0"])
     stables = run.path("det_search_tables")
     os.makedirs(stables, exist_ok=True)
@@ -748,7 +750,7 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
     if band != band0:
         vctl = band_vctl(table, band, target, run.vdd)
         pre = detector_prerun(run, band, vctl, target, tag=f"det_pre_b{band}")
-        dm = divider_measure(run, band, vctl, pre)
+        dm = divider_measure_replay(run, band, vctl, pre)
     else:
         vctl = v0
     if not lo <= vctl <= hi and log:
@@ -757,20 +759,27 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
     return n, band, pw, vctl, pre, dm
 
 
-def tap_replay(run, pre):
-    """The replay parameters of the pre-run's taps p1, n1 (settled part) and the ring's period there."""
+def tap_fits(run, pre, p="p1", n="n1"):
+    """Fourier fits of the pre-run's taps p, n (settled part) at the ring's period there: (fp, fn, T, swing)."""
     import det_curve
     c = pre["cross"]
     c = c[c > RING_SETTLED]
     T, _ = np.polyfit(np.arange(len(c)), c, 1)
-    arr = np.array([[float(x) for x in l.split()] for l in run.blumeas("table", pre["raw"], "p1", "n1")[1]])
+    arr = np.array([[float(x) for x in l.split()] for l in run.blumeas("table", pre["raw"], p, n)[1]])
     sel = arr[:, 0] > RING_SETTLED
     fp = det_curve.fit_taps(arr[sel, 0], arr[sel, 1], 1.0 / T)
     fn = det_curve.fit_taps(arr[sel, 0], arr[sel, 2], 1.0 / T)
     swing = float(np.ptp(arr[sel, 1]))
     if max(fp[3], fn[3]) > FIT_TOL * swing:
-        raise BenchError(f"replay fit: residual {max(fp[3], fn[3]) * 1e3:.2f} mV rms against a "
+        raise BenchError(f"replay fit of {p}, {n}: residual {max(fp[3], fn[3]) * 1e3:.2f} mV rms against a "
                          f"{swing * 1e3:.0f} mV swing")
+    return fp, fn, T, swing
+
+
+def tap_replay(run, pre):
+    """The replay parameters of the pre-run's taps p1, n1 (settled part) and the ring's period there."""
+    import det_curve
+    fp, fn, T, swing = tap_fits(run, pre)
     return det_curve.replay_params(fp, fn, 1.0 / T), T, det_curve.rising_zero(fp, fn, 1.0 / T), \
         max(fp[3], fn[3]), swing
 
@@ -957,6 +966,52 @@ def divider_measure(run, band, vctl, pre):
         raw, c1, t_fall, rises = _divider_run(run, band, vctl, n, t_rel, _ts(t_rel + (2 * n + extra) * T))
         if len(rises) >= 2:
             break
+    return dict(n=n, T=T, c1=c1, t_fall=t_fall, rises=rises, band=band, vctl=vctl)
+
+
+# The detector's own divider deck replays the pre-run's taps p2, n2 in place of the running ring, as the
+# detector's decks replay p1, n1 (the same fit; in the pre-run p2, n2 carry the rule's loads, which the
+# divider's input inverters are): 142 devices instead of 206, and no ring start-up before the release. The
+# ring's edges are the replayed p1 - n1's rising zeros.
+DIV_T0_REPLAY = 1.0e-9   # five clock periods or more in reset before the release
+
+
+def _series_text(fit, w):
+    dc, a, b, _ = fit
+    return f"{dc:.10g}\n" + "".join(f"+ + {a[k]:.10g}*cos({k + 1}*{w:.12g}*time) + {b[k]:.10g}*sin({k + 1}*{w:.12g}*time)\n"
+                                    for k in range(len(a)))
+
+
+def divider_measure_replay(run, band, vctl, pre):
+    """The divider deck on the replayed taps of pre (that point's pre-run): dict as divider_measure."""
+    import det_curve
+    fp, fn, T, _ = tap_fits(run, pre)
+    f2p, f2n, _, _ = tap_fits(run, pre, "p2", "n2")
+    f0 = 1.0 / T
+    n = min(max(round(f0 / F_REF), 16), 20)
+    a = det_curve.rising_zero(fp, fn, f0)
+    k = math.ceil((DIV_T0_REPLAY - a) / T)
+    t_rel = a + (k + 0.5) * T - EDGE / 2
+    w = 2 * math.pi * f0
+    for extra in DIV_EXTRA:
+        tstop = _ts(t_rel + (2 * n + extra) * T)
+        body = f"""
+Vdd vdd 0 {{vdd}}
+Bp2 p2 0 V = {_series_text(f2p, w)}Bn2 n2 0 V = {_series_text(f2n, w)}{bits(n - 16, ['ns0', 'ns1', 'ns2', 'ns3'])}
+Xdiv vdd 0 p2 n2 ns0 ns1 ns2 ns3 div_rst div_out divider
+Cdo div_out 0 1f
+{inst(run, 'pl', 'pfd', {'vdd': 'vdd', 'vss': '0', 'r': '0', 'd': 'div_out', 'rst': 'vdd', 'up': 'lu', 'dn': 'ld'})}
+Vdrst div_rst 0 PWL(0 {{vdd}} {t_rel:.15e} {{vdd}} {t_rel + EDGE:.15e} 0)
+.options {OPTIONS}
+.tran 0.5p {tstop:.6e} 0 {MAXSTEP_MIXED}
+.save v(div_out) v(div_rst)
+"""
+        raw = run.ngspice(run.deck("divider_replay", body, ["divider"]), tstop)
+        t_fall = run.edges(raw, "div_rst", run.vdd / 2, "fall")
+        rises = run.edges(raw, "div_out", run.vdd / 2, "rise")
+        if len(rises) >= 2:
+            break
+    c1 = a + T * np.arange(0, math.ceil(tstop / T) + 2)
     return dict(n=n, T=T, c1=c1, t_fall=t_fall, rises=rises, band=band, vctl=vctl)
 
 

@@ -130,6 +130,15 @@ class Replay(unittest.TestCase):
         # swapped taps: the rising zero half a period on
         self.assertAlmostEqual(dc.rising_zero(fn, fp, self.F), 1 / self.F * (1 / 6 + 1 / 2), delta=1e-16)
 
+    def test_divider_source_text(self):
+        # the divider deck's B-source text (continuation lines joined) is the fitted series
+        t = np.linspace(1e-9, 3e-9, 3000)
+        f = dc.fit_taps(t, self.wave(t), self.F)
+        expr = ch._series_text(f, 2 * math.pi * self.F).replace("\n+ ", " ").strip()
+        for tt in (0.0, 1.234e-10, 2.5e-9):
+            got = eval(expr, {"cos": math.cos, "sin": math.sin, "time": tt})
+            self.assertAlmostEqual(got, float(dc.series(f, self.F, tt)), places=7)
+
     def test_params_count(self):
         t = np.linspace(1e-9, 3e-9, 3000)
         f = dc.fit_taps(t, self.wave(t), self.F)
