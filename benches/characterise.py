@@ -458,7 +458,7 @@ Eoo oo 0 og 0 1
 #     measurement; each table's phase 0 is REF_CODE's falling zero at that vctl.
 #  3. The check: the same deck with the ring running (live = 1) at REF_CODE and CHECK_PHASES,
 #     against the replayed curve, each from its own zero (check_compare): within CHECK_TOL of the curve's
-#     charge at +-0.45 rad and zeros within CHECK_SHIFT, or the step fails. lock_phase_rad is the running
+#     charge at +-CHECK_SCALE and zeros within CHECK_SHIFT, or the step fails. lock_phase_rad is the running
 #     ring's zero.
 # The cycles are shorter than the reference's 4 ns: each cycle's charge adds the gm cell's DC leakage with
 # its pulse off (from the DC sweep) over the missing time, so the table holds one 4 ns reference cycle.
@@ -472,14 +472,18 @@ DP_START = RING_SETTLED + 0.2e-9
 # 1.5 rad and crosses zero again at pi. Every code on the same grid, phases about REF_CODE's zero: with the
 # loop's code on a denser grid than the others the tables hung on the trim that chose it (at ff code 3's
 # K_d read 10 % lower on the sparser grid, bw 24.7 against 27.1 MHz at N = 20, and the trim made from one
-# set chose the other's code).
-DET_PHASES = [-math.pi, -1.5, -0.6, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 0.6, 1.5]
+# set chose the other's code). Beyond +-0.4 rad only relock and lock reach: without the points at +-0.6 no
+# model figure moved at any corner, where without pi relock went from 170 to 210 ns (tt, N = 17); +-0.4
+# keeps the chord from 0.27 to 0.31 rad (doc/cost.md, third round). The second curve keeps +-0.5: its
+# grid lies 0.03-0.21 rad off its own zero (DP_WALK2's coarse held zero), so they carry -0.31..-0.25 rad.
+DET_PHASES = [-math.pi, -1.5, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 1.5]
 DET2_PHASES = [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]
 REF_CODE = 3                   # the code whose zero is each table's phase 0, and the running-ring check's
 KD_BRACKET = 0.02              # K_d from a pair of points closer than this is noise (0.0004 rad gave 10x at ss)
 DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for the replay only
 ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, REF_CODE
-CHECK_PHASES = [-0.45, -0.15, -0.05, 0.05, 0.15, 0.45]  # ring running, REF_CODE
+CHECK_PHASES = [-0.38, -0.15, -0.05, 0.05, 0.15, 0.38]  # ring running, REF_CODE; inside DET_PHASES' +-0.4
+CHECK_SCALE = 0.38             # the check's errors are shares of the replayed curve's charge here, rad
 CHECK_TOL = 0.05
 # The running ring's zero sat 0.012-0.014 rad after the replay's (tt, ss): the hold edge's kick on the taps
 # is not in the replayed waveform. A phase shift leaves the tables (each from its own zero) unchanged; the
@@ -849,7 +853,7 @@ def check_compare(live, curve):
     ring's points [(phase, charge)] and its zero against the replayed curve [(phase, charge)] and its
     zero. Returns (worst, shift, lines): shift is the running ring's zero less the replay's (rad), worst
     the largest difference at the same phase from each zero, as a share of the replayed curve's larger
-    charge at +-0.45 rad from its zero."""
+    charge at +-CHECK_SCALE from its zero."""
     cur = sorted(curve)
     x = np.array([c[0] for c in cur])
     y = np.array([c[1] for c in cur])
@@ -858,9 +862,10 @@ def check_compare(live, curve):
     z_rep = falling_zero(x, y)[0]
     z_live = falling_zero([p for p, _ in live], [q for _, q in live])[0]
     shift = float(wrap(z_live - z_rep))
-    scale = max(abs(float(np.interp((z_rep + s) % (2 * math.pi), x, y, period=2 * math.pi))) for s in (-0.45, 0.45))
+    scale = max(abs(float(np.interp((z_rep + s) % (2 * math.pi), x, y, period=2 * math.pi)))
+                for s in (-CHECK_SCALE, CHECK_SCALE))
     if not scale > 0:
-        raise BenchError("detector check: the replayed curve has no charge at +-0.45 rad")
+        raise BenchError(f"detector check: the replayed curve has no charge at +-{CHECK_SCALE} rad")
     worst, lines = 0.0, []
     for phase, qq in sorted(live):
         qr = float(np.interp((phase - shift) % (2 * math.pi), x, y, period=2 * math.pi))

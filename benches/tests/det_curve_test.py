@@ -210,7 +210,7 @@ class Zero(unittest.TestCase):
 
 class Check(unittest.TestCase):
     Z = 1.0
-    S45 = 3e-16 * math.sin(0.45)
+    S45 = 3e-16 * math.sin(ch.CHECK_SCALE)
 
     def curve(self):
         th = np.linspace(0, 2 * math.pi, 80, endpoint=False)
