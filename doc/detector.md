@@ -12,12 +12,12 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 
 | step | what | deck |
 |---|---|---|
-| loop point | N from bench loop's N_OF_CORNER (20 at tt and ss, 16 at ff); the divider's timing at the band the ring table gives for N f_ref nearest the window's middle; then the model's own search, `model/blumodel --search N`, on the full ring table, the filter, vmid and that timing. Its band and code are the loop's; where its band differs, the pre-run and the divider run again there | det_pre, divider |
-| pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler and gm cell with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 | det_pre |
-| replay | p1 and n1 fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
+| loop point | N from bench loop's N_OF_CORNER (20 at tt and ss, 16 at ff); the divider's timing at the band the ring table gives for N f_ref nearest the window's middle, the divider on the pre-run's taps p2, n2 replayed; then the model's own search, `model/blumodel --search N`, on the full ring table, the filter, vmid and that timing. Its band and code are the loop's; where its band differs, the pre-run and the divider run again there | det_pre, divider_replay |
+| pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler and gm cell with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 (and p2, n2 for the divider) | det_pre |
+| replay | p1 and n1 (p2 and n2 for the divider) fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
 | zero | code 3 (REF_CODE) at six phases about the held zero, taps replayed: the charge's falling zero | det_curve.sp, live = 0 |
-| curves | every code at the same 13 phases about that zero; one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
-| check | code 3 at six phases with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.45 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
+| curves | every code at the same 11 phases about that zero (pi, +-1.5, +-0.4, +-0.27, +-0.15, +-0.05 rad); one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
+| check | code 3 at six phases (+-0.38, +-0.15, +-0.05 rad) with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.38 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
 | second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then every code at the same 10 phases, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
 
 All eight codes are measured: model/trimgen scores bandwidth and peaking for every code at every corner
@@ -51,9 +51,10 @@ must agree within 0.03 rad.
 
 Tests: benches/tests/det_curve_test.py (`make test`): the parser on tests/cases/det_curve/two_cycles.txt
 and nine garbled forms of it, the cycle checks (swapped codes, an edge 6 ps off, half and twice the ring
-period, a count that differs), the Fourier fit and rising zero against known series, the placement, the
-code sources' switching times, the falling zero and its slope, the check's worst and shift (each in both
-orders and at twice the error), and the band's vctl.
+period, a count that differs), the Fourier fit and rising zero against known series, the divider deck's
+replay source against the fitted series, the placement, the code sources' switching times, the falling
+zero and its slope, the check's worst and shift (each in both orders and at twice the error), and the
+band's vctl.
 
 ## Cost
 
@@ -205,8 +206,9 @@ codes and took its zero as phase 0. The tables then depended on the trim that ch
 3's K_d read 10 % lower on the sparser grid, so the trim made from a set with code 2 densest chose code 3,
 and the set made with code 3 densest put bw at N = 19 and 20 over 25 MHz (20.9-27.1 MHz against 19.1-24.7,
 `signoff run --only spec` on commit 799f30e, bench agree's ff tables). Every code is now measured on the
-same grid (13 phases, 10 at the second vctl), and code 3 gives phase 0 and the check at every corner: the
-tables no longer depend on the trim. It costs 28 cycles more a corner (about 50 s).
+same grid (13 phases then, 11 since doc/cost.md's third round; 10 at the second vctl), and code 3 gives
+phase 0 and the check at every corner: the tables no longer depend on the trim. It costs 28 cycles more a
+corner (about 50 s).
 
 The tables of commit c6b6f72 (`python3 benches/model.py --corner C --tables-only`, 2026-12-21, 20:16-20:37
 UTC, the three corners side by side): the detector part took 446 s at tt, 400 at ss and 590 at ff (two
