@@ -455,8 +455,8 @@ at 0.6 rad. The running-ring check read the replayed curve at +-0.44 rad on that
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| before: baseline (commit 1db28ef, three corners side by side and other work, 05:37-05:50 UTC) | 531 / 491 | 486 / 450 | 677 / 629 |
-| after: by hand (two corners side by side and other work, load average 7-9, 06:20-06:43 UTC) | 627 / 595 | 608 / 546 | 857 / 778 |
+| before: `python3 benches/model.py --corner C --tables-only` at commit 1db28ef, three corners side by side beside other work, 2026-12-22 05:37-05:50 UTC | 531 / 491 | 486 / 450 | 677 / 629 |
+| after: detector_table of commit d0a4228 by hand on the before runs' ring tables, two corners side by side beside other work, load average 7-9, 2026-12-22 06:20-06:43 UTC | 627 / 595 | 608 / 546 | 857 / 778 |
 | ngspice analysis time of the decks, summed: before (ff's band-0 divider taken as its band-1 one) | 496 | 458 | 645 |
 | the same after, estimated at the baseline's cost a point (curve1 by its points, the divider by the ratios above) | 447 | 408 | 564 |
 
@@ -464,7 +464,7 @@ The machine ran slower in the later runs: the curve2 deck, unchanged and with th
 174 and 255 s against 170, 147 and 159 s. The estimate is the baseline's decks with curve1 scaled by its
 time points and the divider by the side-by-side ratio: 10 % under the baseline at tt, 11 % at ss, 13 %
 at ff. Both forms side by side at tt (the baseline's code from `git archive 1db28ef` and this one, by
-hand on the baseline's ring table, 06:51-07:02 UTC, load average 4-8): 653 s wall and 648 s of ngspice CPU
+hand on the baseline's ring table, 2026-12-22 06:51-07:02 UTC, load average 4-8): 653 s wall and 648 s of ngspice CPU
 before, 620 and 615 s after (-5 %); curve1 253.9 against 221.6 s, the divider 46.5 against 32.0 s, while
 the unchanged decks differed by up to 19 % between the two runs (the zero run 18.2 against 21.7 s, curve2
 252.4 against 264.1 s).
@@ -526,10 +526,10 @@ held for any change of the divider's timing; the replayed divider moves that tim
 
 | cut | result |
 |---|---|
-| curve2 without +-0.5 rad (64 cycles, not 80) | its grid lies 0.056 / 0.033 / 0.214 rad off its own zero at tt / ss / ff (placed from the 4-cycle pre-run's held zero), so +-0.5 carries -0.31..-0.25 rad: the chord there read 8.7 % low at tt and 4.3 % at ss (runs of 06:09 UTC) |
+| curve2 without +-0.5 rad (64 cycles, not 80) | its grid lies 0.056 / 0.033 / 0.214 rad off its own zero at tt / ss / ff (placed from the 4-cycle pre-run's held zero), so +-0.5 carries -0.31..-0.25 rad: the chord there read 8.7 % low at tt and 4.3 % at ss (by hand, 2026-12-22 06:09-06:18 UTC) |
 | curve2 without +-1.5 rad as well | relock at ss, N = 17, dn: 174 -> 372 ns (baseline tables, points taken out) |
 | curve1 without +-0.4 rad | the chord at 0.25-0.31 rad 2.2-2.9 % off (tests/cases/tables, tt) |
-| 0.6 ns cycles (3 ring periods at 5 GHz) | 19 % fewer points; at a 1 ps step the charges at +0.27 rad moved by 2.2-2.6 % against 0.8 ns (tt, codes 3 and 7) |
+| 0.6 ns cycles (3 ring periods at 5 GHz) | by hand on the baseline's tt replay, 2026-12-22 05:45-06:00 UTC: 19 % fewer points; at a 1 ps step the charges at +0.27 rad moved by 2.2-2.6 % against 0.8 ns (tt, codes 3 and 7) |
 | 0.6 ns cycles, ref high 0.4 ns | up to 19 % at +-0.05 rad: 0.2 ns of tracking is too short |
 | replayed decks at 3 or 4 ps | 19 / 29 % fewer points but 4 / 6 % less CPU (more iterations a point), and charges moved by up to 8 aC; trtol=1 at 4-6 ps took 50 % more points than 2 ps |
 | a 6-cycle walk in det_pre | its held zero moved by 0.02-0.07 rad (the baseline's walk taken every other cycle), enough to change the zero run's bracket; not run |
