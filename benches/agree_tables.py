@@ -102,7 +102,7 @@ def step_tables(run, out, log=None):
     pre = ch.detector_prerun(run, band, vctl, n * ch.F_REF)
     det = ch.detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log, codes=(ch.REF_CODE, pw))
     lap("detector")
-    div = ch.divider_figures(run, band, vctl, pre, det["lock_phase_rad"])
+    div = ch.divider_from(ch.divider_measure_replay(run, band, vctl, pre), pre, det["lock_phase_rad"])
     lap("divider")
     dz = ch.deadzones(run, log)
     lap("deadzone")
