@@ -876,11 +876,48 @@ def check_compare(live, curve):
     return worst, shift, lines
 
 
-def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None):
+TRIM_SVH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "blu_trim.svh")
+
+
+def trim_table(path=TRIM_SVH):
+    """The logic's reset trim (rtl/blu_trim.svh): ({N: band_typ}, {band offset: pw})."""
+    text = open(path).read()
+
+    def field(name, bits, count):
+        m = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\{{([^}}]*)\}}", text)
+        vals = re.findall(rf"{bits}'d(\d+)", m.group(1)) if m else []
+        if len(vals) != count:
+            raise BenchError(f"{path}: {name} does not hold {count} values of {bits} bits")
+        return [int(v) for v in vals]
+    band_typ = dict(zip(range(20, 15, -1), field("BAND_TYP", 4, 5)))
+    pw = dict(zip(range(3, -5, -1), field("TRIM_PW", 3, 8)))
+    return band_typ, pw
+
+
+def loop_codes(run, log=None):
+    """REF_CODE and the codes the trim gives at the band the model's search picks for each N = 16..20 on
+    loop_point's search tables, and at the bands either side of it (a neighbour step, review R7)."""
+    import loop
+    band_typ, trim = trim_table()
+    codes, bands = {REF_CODE}, {}
+    for n in range(16, 21):
+        rc, figs = loop.model_search(run.path("det_search_tables"), n)
+        if rc != 0 or "search_band" not in figs or figs.get("search_cal_fail") != 0:
+            raise BenchError(f"blumodel --search {n} on the full ring table exited {rc}: {figs}")
+        bands[n] = int(figs["search_band"])
+        codes |= {trim[min(3, max(-4, bands[n] + d - band_typ[n]))] for d in (-1, 0, 1)}
+    if log:
+        log("detector codes " + ", ".join(map(str, sorted(codes))) + ": code 3 and the trim's at the searched "
+            "bands +-1 (" + ", ".join(f"N = {n}: band {b}" for n, b in bands.items()) + ")")
+    return sorted(codes)
+
+
+def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None, all_codes=False):
     """detector.csv, detector2.csv and the detector's rows of blocks.csv; i_off = (vctl, current) of the gm
-    cell off. Returns (rows, pre, divider measurement at the detector's band and vctl)."""
+    cell off. The codes are loop_codes' (every code with all_codes, for model/trimgen's tables). Returns (rows, pre, divider measurement at the detector's band and vctl)."""
     n, band, pw, vctl, pre, dm = loop_point(run, table, lo, hi, search_rows, log)
-    return detector_at(run, table[band], lo, hi, out, i_off, n, band, pw, vctl, pre, log), pre, dm
+    codes = range(8) if all_codes else loop_codes(run, log)
+    return detector_at(run, table[band], lo, hi, out, i_off, n, band, pw, vctl, pre, log, codes=codes), pre, dm
 
 
 def detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log=None, codes=range(8)):
@@ -1141,7 +1178,7 @@ def write_blocks(out, rows):
                 f.write(f"{k},{float(v):.6e}\n")
 
 
-def all_tables(run, out, log=None):
+def all_tables(run, out, log=None, all_codes=False):
     """Every table of the corner into folder out; returns the part times in seconds."""
     import resource
     import time
@@ -1175,7 +1212,7 @@ def all_tables(run, out, log=None):
     rz, cz, cp, _ = filter_values(run)
     search_rows = {"corner": run.corner, "f_ref_hz": F_REF, "vmid_v": vmid, "rz_ohm": rz, "cz_f": cz, "cp_f": cp,
                    "hold_ohm": hold_ohm, "vctl_lo_v": lo, "vctl_hi_v": hi}
-    det, pre, dm = detector_table(run, rtab, lo, hi, out, i_off, search_rows, log)
+    det, pre, dm = detector_table(run, rtab, lo, hi, out, i_off, search_rows, log, all_codes)
     lap("detector")
     div = divider_from(dm, pre, det["lock_phase_rad"])
     lap("divider")

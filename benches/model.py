@@ -10,7 +10,9 @@ failing model binary fails the bench.
 
 Under signoff (every leaf block in cell): python3 benches/model.py
 By hand: python3 benches/model.py --corner tt [--dir DIR]
-Tables only: python3 benches/model.py --corner tt --tables-only --out DIR
+Tables only: python3 benches/model.py --corner tt --tables-only --out DIR [--all-codes]
+The detector's tables hold code 3 and the codes the trim gives at the searched bands +-1 (N = 16..20); --all-codes
+measures every code, as model/trimgen needs (tests/cases/tables).
 Bench agree (the same script, --agree): its own tables instead (benches/agree_tables.py: only what the
 locked step uses), the model's locked state on them for the corner's N (`model/blumodel --lean --state N`),
 then the whole transistor deck from it with a 10 ps reference step, against the model (benches/agree.py):
@@ -84,6 +86,9 @@ def bench():
     agree_too = "--agree" in argv
     if agree_too:
         argv.remove("--agree")
+    all_codes = "--all-codes" in argv
+    if all_codes:
+        argv.remove("--all-codes")
     if "--tables-only" in argv:
         tables_only = True
         argv.remove("--tables-only")
@@ -91,8 +96,8 @@ def bench():
         i = argv.index("--out")
         out = os.path.abspath(argv[i + 1])
         del argv[i:i + 2]
-    if (tables_only or out) and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("--tables-only and --out are for runs by hand")
+    if (tables_only or out or all_codes) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--tables-only, --out and --all-codes are for runs by hand")
     if tables_only and not out:
         raise BenchError("--tables-only needs --out DIR")
     run = spice.Run("model", argv)
@@ -103,7 +108,7 @@ def bench():
         # corner's whole transistor deck from that state against the model
         times, _ = agree_tables.step_tables(run, tables, log=note)
     else:
-        times, _ = characterise.all_tables(run, tables, log=note)
+        times, _ = characterise.all_tables(run, tables, log=note, all_codes=all_codes)
     note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
     if not agree_too:
         ringnoise.make(run, tables)      # the jitter's noise tables: ISF and .noise decks at the detector's point

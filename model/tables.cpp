@@ -79,6 +79,17 @@ void read_detector(const std::string& p, Curve (&det)[8], bool all) {
         if (all || !det[c].x.empty()) finish_curve(det[c], p, "pw " + std::to_string(c));
 }
 
+// the two detector tables hold the same codes, one at least
+void same_codes(const std::string& dir, const Tables& t) {
+    int n = 0;
+    for (int c = 0; c < 8; ++c) {
+        if (t.det[c].x.empty() != t.det2[c].x.empty())
+            fail(dir + "/detector2.csv", 0, "pw " + std::to_string(c) + " is in one detector table only");
+        n += !t.det[c].x.empty();
+    }
+    if (n == 0) fail(dir + "/detector.csv", 0, "no code");
+}
+
 void read_det_vctl(const std::string& dir, Tables& t) {
     t.det_vctl = t.key("det_vctl_v");
     t.det2_vctl = t.key("det2_vctl_v");
@@ -130,7 +141,8 @@ static double periodic_at(const Curve& c, double ph) {
 
 double Tables::det_charge(unsigned pw, double ph, double vctl) const {
     if (det[pw & 7].x.empty() || det2[pw & 7].x.empty())
-        throw std::runtime_error(dir + "/detector.csv: no pw " + std::to_string(pw & 7));
+        throw std::runtime_error(dir + "/detector.csv: the loop runs pw " + std::to_string(pw & 7) +
+                                 ", which the detector's tables do not hold");
     double q = periodic_at(det[pw & 7], ph);
     double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
     return q + w * (periodic_at(det2[pw & 7], ph) - q);
@@ -227,8 +239,9 @@ Tables load_tables(const std::string& dir) {
     }
 
     // detector.csv, and detector2.csv: the detector again at a second vctl of the same band
-    read_detector(dir + "/detector.csv", t.det, true);
-    read_detector(dir + "/detector2.csv", t.det2, true);
+    read_detector(dir + "/detector.csv", t.det, false);
+    read_detector(dir + "/detector2.csv", t.det2, false);
+    same_codes(dir, t);
     read_det_vctl(dir, t);
 
     // pump.csv
@@ -353,6 +366,7 @@ Tables load_step_tables(const std::string& dir) {
     // the detector at both vctl: the step's code, and any others measured
     read_detector(dir + "/detector.csv", t.det, false);
     read_detector(dir + "/detector2.csv", t.det2, false);
+    same_codes(dir, t);
     if (t.det[(int)pw].x.empty()) fail(dir + "/detector.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
     if (t.det2[(int)pw].x.empty()) fail(dir + "/detector2.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
     read_det_vctl(dir, t);

@@ -449,6 +449,34 @@ int main(int argc, char** argv) {
         std::string msg;
         check("table without detector2.csv fails", throws_on(d, msg) && msg.find("detector2.csv") != std::string::npos,
               msg);
+        // the detector's codes: a code in one table only fails at load; a code the loop reaches and the
+        // tables lack stops the run
+        auto drop_code = [](const std::string& file, int code) {
+            std::ifstream i(file);
+            std::string line, keep;
+            while (std::getline(i, line))
+                if (line.rfind(std::to_string(code) + ",", 0) != 0) keep += line + "\n";
+            i.close();
+            std::ofstream(file) << keep;
+        };
+        d = copy_tables(synth, "code_in_one");
+        drop_code(d + "/detector2.csv", 5);
+        check("a code in one detector table only fails", throws_on(d, msg) && msg.find("pw 5") != std::string::npos, msg);
+        d = copy_tables(synth, "code_unmeasured");
+        {
+            int st0;
+            auto r0 = blumodel("--tables " + d + " --state 20", st0);
+            int pw = r0.count("state_pw") ? (int)r0["state_pw"] : -1;
+            if (pw >= 0) {
+                drop_code(d + "/detector.csv", pw);
+                drop_code(d + "/detector2.csv", pw);
+            }
+            int st1;
+            auto r1 = blumodel("--tables " + d + " --state 20", st1);
+            bool loads = !throws_on(d, msg);
+            std::snprintf(b, sizeof b, "pw %d: loads %d, exit %d with %zu figures", pw, loads, st1, r1.size());
+            check("the loop reaching a code the tables lack stops", pw >= 0 && loads && st1 == 1 && r1.empty(), b);
+        }
         d = copy_tables(synth, "no_flag_key");
         set_key(d + "/blocks.csv", "dz_flag_min_dn_s", "");
         int st;

@@ -27,8 +27,8 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | file | header | content |
 |---|---|---|
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
-| detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); every code 0..7. An early ring gives negative charge. |
-| detector2.csv | `pw,phase_rad,charge_c` | the same at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
+| detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); the codes the loop runs at this corner and code 3 (bench model measures those; by hand, `--all-codes` measures every code 0..7, which model/trimgen needs). A code the loop reaches and the tables lack stops the run. An early ring gives negative charge. |
+| detector2.csv | `pw,phase_rad,charge_c` | the same codes at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction (DC sweep, both outputs at vctl_v) |
 | pumpq.csv | `vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c` | charge one passed pulse moves into vctl and into the junction, positive in each pump's own direction (up into the node, dn out of it), idle charge removed; at least two vctl levels, each with the same number of widths (at least two); width_s is the passed pulse, the lead beyond the side's narrow window (benches/cp_lead.py) |
 | pumpidle.csv | `vctl_v,i_idle_v_a,i_idle_z_a` | the idle pump's currents into vctl and into the junction, signed, positive into the node |
@@ -42,8 +42,8 @@ real drivers, the bias block; 0.5 ps steps near the narrow edges, 1 ps near the 
 is one value, the up side's; blocks.csv also carries the dn side's (dz_wide_dn_s), which the model does not
 read.
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
-without two points, a ring band that does not span 0..vdd, or a vctl level of pumpq.csv with fewer widths
-than another stops the model with the file and line.
+without two points, a code in one detector table and not the other, a ring band that does not span 0..vdd,
+or a vctl level of pumpq.csv with fewer widths than another stops the model with the file and line.
 
 The full mode (the figures for each N, and `--pn`) also reads the noise tables that benches/ringnoise.py
 writes; a missing or garbled one stops it the same way, before any lock:
