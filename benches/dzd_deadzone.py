@@ -4,7 +4,8 @@ benches/dzd_deadzone.sp: one pfd - dzd - cp chain fed as in the loop, one lead s
 
 Four chains (narrow or wide window; r leading d, the up side, or d leading r, the dn side), each run three
 times, one ngspice at a time: a coarse ladder (COARSE), then ladders at each step of STEPS, each from the
-last ladder's last lead that fails to its first lead that sets the flag. The wide chains carry step marks
+last ladder's last lead that fails to its first lead that sets the flag (narrow) or passes the gate
+(wide: the model takes the narrow window's flag minimums in both windows). The wide chains carry step marks
 (MARK_STEP, MARK_SPAN; see the deck). A window's edge is the first lead (measured at the
 pfd's pins) whose gate (upg, or dng on the dn side) reaches vdd/2, the window within one step below it;
 the flag's lead is the first whose flag (aup, adn) is high when the logic samples it; the flag's minimum
@@ -127,8 +128,10 @@ def first_pass(name, passed):
     return k
 
 
-def edges(name, rows, sgn, hv):
-    """(window index, flag index) of one ladder's rows; checks the flags and the other side."""
+def edges(name, rows, sgn, hv, flag=True):
+    """(window index, flag index) of one ladder's rows; checks the flags and the other side. With flag
+    False the flag need not set (the wide chains' ladders end at the window's first pass) and its index is
+    None; a flag that sets still must not set before the gate passes."""
     g, o, f, fo, f0, fo0 = (1, 2, 3, 4, 5, 6) if sgn > 0 else (2, 1, 4, 3, 6, 5)
     for r in rows:
         if r[o] > hv or r[fo] > hv:
@@ -137,6 +140,12 @@ def edges(name, rows, sgn, hv):
             raise BenchError(f"dzd_deadzone {name}: a flag is high before the comparison at lead "
                              f"{r[0] * 1e12:.2f} ps ({r})")
     kw = first_pass(f"{name} window", [r[g] > hv for r in rows])
+    if not flag:
+        early = [r for r in rows[:kw] if r[f] > hv]
+        if early:
+            raise BenchError(f"dzd_deadzone {name}: the flag sets at lead {early[0][0] * 1e12:.2f} ps, before the "
+                             f"gate passes at {rows[kw][0] * 1e12:.2f} ps")
+        return kw, None
     kf = first_pass(f"{name} flag", [r[f] > hv for r in rows])
     if kf < kw:
         raise BenchError(f"dzd_deadzone {name}: the flag sets at lead {rows[kf][0] * 1e12:.2f} ps, before the "
@@ -146,7 +155,9 @@ def edges(name, rows, sgn, hv):
 
 def fine_ladder(coarse_rows, kw, kf, l0, dl, step):
     """(first lead, comparisons) of the next ladder: from the last ladder's last failing lead to its first
-    lead that sets the flag, in step."""
+    lead that sets the flag (kf), or passes the gate where kf is None, in step."""
+    if kf is None:
+        kf = kw
     a = l0 + (kw - 1) * dl
     b = l0 + kf * dl
     return a, int(round((b - a) / step)) + 1
@@ -213,8 +224,9 @@ def run_chain(run, work, sgn, nar, l0, dl, ncmp, log):
 
 def measure(run, log=None):
     """Every dead-zone figure of the corner (seconds): dz_narrow_s, dz_narrow_dn_s, dz_wide_s, dz_wide_dn_s
-    (each side's window), dz_flag_lead_{up,dn}_s and dz_flag_min_{up,dn}_s (narrow window), and the same
-    flag figures in the wide window (dz_wide_flag_lead_*, dz_wide_flag_min_*); dz_points, the time points."""
+    (each side's window), dz_flag_lead_{up,dn}_s and dz_flag_min_{up,dn}_s (narrow window); dz_points, the
+    time points. The model takes the flags' minimums of the narrow window in both windows, so the wide
+    chains' ladders end at the window's edge and give no flag figure."""
     check_ports(run)
     work = run.path("dzd_deadzone")
     os.makedirs(work, exist_ok=True)
@@ -227,26 +239,25 @@ def measure(run, log=None):
         l0, dl, n = COARSE[nar]
         rows, p = run_chain(run, work, sgn, nar, l0, dl, n, log)
         points += p
-        kw, kf = edges(name + " coarse", rows, sgn, hv)
+        kw, kf = edges(name + " coarse", rows, sgn, hv, flag=bool(nar))
         for step in STEPS[nar]:
             a, n = fine_ladder(rows, kw, kf, l0, dl, step)
             rows, p = run_chain(run, work, sgn, nar, a, step, n, log)
             points += p
-            kw, kf = edges(f"{name} {step * 1e12:g} ps", rows, sgn, hv)
+            kw, kf = edges(f"{name} {step * 1e12:g} ps", rows, sgn, hv, flag=bool(nar))
             if kw == 0:
                 raise BenchError(f"dzd_deadzone {name}: the last ladder's last failing lead passes in the "
                                  f"{step * 1e12:g} ps one")
             l0, dl = a, step
-        w, fl = abs(rows[kw][0]), abs(rows[kf][0])
+        w = abs(rows[kw][0])
         side = "up" if sgn > 0 else "dn"
         if nar:
+            fl = abs(rows[kf][0])
             out["dz_narrow_s" if sgn > 0 else "dz_narrow_dn_s"] = w
             out[f"dz_flag_lead_{side}_s"] = fl
             out[f"dz_flag_min_{side}_s"] = fl - w
         else:
             out["dz_wide_s" if sgn > 0 else "dz_wide_dn_s"] = w
-            out[f"dz_wide_flag_lead_{side}_s"] = fl
-            out[f"dz_wide_flag_min_{side}_s"] = fl - w
     out["dz_points"] = points
     return out
 
@@ -261,10 +272,8 @@ def report(dz):
                      "(T_vco/2 + 50 ps .. 1.5 T_vco): {}".format(
                          dz["dz_wide_s"] * 1e12, dz["dz_wide_dn_s"] * 1e12, lo * 1e12, hi * 1e12, f / 1e9,
                          "inside" if all(lo <= dz[k] <= hi for k in ("dz_wide_s", "dz_wide_dn_s")) else "OUTSIDE"))
-    lines.append("shortest passed pulse setting aup / adn {:.1f} / {:.1f} ps (narrow), {:.1f} / {:.1f} ps "
-                 "(wide) (aim about 2 ps or more)".format(
-                     *(dz[k] * 1e12 for k in ("dz_flag_min_up_s", "dz_flag_min_dn_s", "dz_wide_flag_min_up_s",
-                                              "dz_wide_flag_min_dn_s"))))
+    lines.append("shortest passed pulse setting aup / adn {:.1f} / {:.1f} ps (narrow) (aim about 2 ps or more)".format(
+        *(dz[k] * 1e12 for k in ("dz_flag_min_up_s", "dz_flag_min_dn_s"))))
     return lines
 
 

@@ -105,6 +105,20 @@ class Edges(unittest.TestCase):
         with self.assertRaises(BenchError):
             dz.edges("t", self.rows(base), -1, HV)
 
+    def test_window_only(self):
+        """A wide ladder reads its window alone: a flag that never sets is no failure, one that sets before
+        the gate passes still is."""
+        to_window = ladder(1, 2e-12, 2e-12, 5, 9e-12, 13e-12)                 # ends where the gate passes
+        self.assertEqual(dz.edges("t", self.rows(to_window), 1, HV, flag=False), (4, None))
+        with self.assertRaises(BenchError):
+            dz.edges("t", self.rows(to_window), 1, HV)
+        early = ladder(1, 2e-12, 2e-12, 10, 13e-12, 9e-12)
+        with self.assertRaises(BenchError):
+            dz.edges("t", self.rows(early), 1, HV, flag=False)
+        a, n = dz.fine_ladder(None, 4, None, 2e-12, 2e-12, 0.5e-12)
+        self.assertAlmostEqual(a, 8e-12)
+        self.assertEqual(n, 5)
+
     def test_fine_ladder(self):
         self.assertEqual(dz.fine_ladder(None, 4, 5, 2e-12, 2e-12, 0.5e-12)[1], 9)
         self.assertAlmostEqual(dz.fine_ladder(None, 4, 5, 2e-12, 2e-12, 0.5e-12)[0], 8e-12)
@@ -136,14 +150,15 @@ class Figures(unittest.TestCase):
             shutil.rmtree(d)
         want = {"dz_narrow_s": 10.5e-12, "dz_flag_lead_up_s": 13.0e-12, "dz_flag_min_up_s": 2.5e-12,
                 "dz_narrow_dn_s": 9.5e-12, "dz_flag_lead_dn_s": 11.0e-12, "dz_flag_min_dn_s": 1.5e-12,
-                "dz_wide_s": 215e-12, "dz_wide_flag_lead_up_s": 217e-12, "dz_wide_flag_min_up_s": 2e-12,
-                "dz_wide_dn_s": 210e-12, "dz_wide_flag_lead_dn_s": 216e-12, "dz_wide_flag_min_dn_s": 6e-12}
+                "dz_wide_s": 215e-12, "dz_wide_dn_s": 210e-12}
         for k, v in want.items():
             self.assertAlmostEqual(out[k], v, delta=1e-15, msg=k)
+        self.assertEqual(set(out), set(want) | {"dz_points"})   # no flag figure from the wide window
         self.assertEqual(out["dz_points"], 1200)          # four chains, three ladders each, 100 points a run
 
     def test_ladders(self):
-        """Each ladder starts at the last one's last fail and ends at its first flag set, in the next step."""
+        """Each ladder starts at the last one's last fail and ends at its first flag set (narrow) or its
+        window's first pass (wide), in the next step."""
         calls = []
 
         def rec(run, work, sgn, nar, l0, dl, n, log):
@@ -152,9 +167,10 @@ class Figures(unittest.TestCase):
         self.measure_with(rec)
         self.assertEqual(calls[:3], [(1, 1, 2.0, 8.0, 5), (1, 1, 10.0, 2.0, 5), (1, 1, 10.0, 0.5, 9)])
         self.assertEqual(calls[6:9], [(1, 0, 140.0, 32.0, 7), (1, 0, 204.0, 8.0, 5), (1, 0, 212.0, 1.0, 9)])
+        self.assertEqual(calls[9:12], [(-1, 0, 140.0, 32.0, 7), (-1, 0, 204.0, 8.0, 5), (-1, 0, 204.0, 1.0, 9)])
         self.assertEqual(len(calls), 12)
-        # 19 + 23 + 21 + 29 comparisons for these edges; the coarse and 0.5 / 1 ps ladders alone took 124
-        self.assertEqual(sum(c[4] for c in calls), 92)
+        # 19 + 23 + 21 + 21 comparisons for these edges; to the wide flags as well, 92
+        self.assertEqual(sum(c[4] for c in calls), 84)
 
     def test_ladder_disagrees(self):
         """A finer ladder whose first lead (the last one's last fail) passes fails the step."""
