@@ -2,9 +2,10 @@
 * The dead-zone deck's chain (r and d through their two-inverter drivers, dz_clr as the logic drives it,
 * narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
 * open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns: first ncu with r
-* leading d (the up side), then ncu with d leading r (the dn side), each lead set by cp_run.spice's PWL
-* sources. The model's passed pulse is this lead less the side's narrow window, so the charge per
-* comparison here is the charge the model's table must give at that width.
+* leading d (the up side), then, trst later, ncu with d leading r (the dn side), each lead set by
+* cp_run.spice's PWL sources; between the sides the hold (Vhold) ties z to vc again. The model's passed
+* pulse is this lead less the side's narrow window, so the charge per comparison here is the charge the
+* model's table must give at that width.
 * Lines read by benches/cp_lead.py:
 *   clsetup VC HV NCU
 *   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
@@ -13,7 +14,7 @@
 *                                           comparison, less idle x tcmp)
 *   cldone
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
-* bias), cp_run.spice (.param vc ncu, sources Vr, Vd) and .spiceinit.
+* bias), cp_run.spice (.param vc ncu tmax trst, sources Vr, Vd, Vhold, Vmark) and .spiceinit.
 .include header.spice
 .include cells.spice
 .include cp_run.spice
@@ -24,8 +25,8 @@
 .param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
 .param tq1=7.5n
 .param tedge=20p    $ source ramps, as in the dead-zone deck
-.param tmax=20p     $ largest time step, as in the pump charge deck
-.csparam tstop={t0+2*ncu*tcmp}
+.csparam tstop={t0+2*ncu*tcmp+trst}
+.csparam trst={trst}
 .csparam tmax={tmax}
 .csparam t0={t0}
 .csparam tcmp={tcmp}
@@ -38,6 +39,7 @@ Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
 Vnar nar 0 {vdd}
 Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
+Rmark mark 0 1k
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 
 * drivers: r, d, clr
@@ -55,40 +57,68 @@ Xz vdd 0 up dn nar clr upg dng aup adn dzd
 Xq vdd 0 upg dng ib_cp qv qz cp
 Vsv qv vctl 0
 Vsz qz z 0
-Xf vctl 0 vmid 0 z lpf
+Vrst vrst 0 {vc}
+Xf vctl 0 vrst hold z lpf
 .ic v(vctl)={vc} v(z)={vc}
 
 .save v(vdd) v(r) v(d) v(upg) v(dng) v(vctl) v(z) i(Vsv) i(Vsz)
-* gear, as the dead-zone deck (trap stopped there on the wide window's node; kept for the same chain)
-.options method=gear chgtol=1e-17 rshunt=1e12
+.options method=trap chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
 tran 0.5p $&tstop 0 $&tmax
 rusage tranpoints
 let hv = 0.5*v(vdd)[0]
 echo "clsetup $&vc $&hv $&ncu"
-let iv0 = -1
-let iz0 = -1
-meas tran iv0 avg i(Vsv) from=$&tq0 to=$&tq1
-meas tran iz0 avg i(Vsz) from=$&tq0 to=$&tq1
+* charges from the running integrals (trapezoidal, as the method): meas's integ read a comparison's charge
+* up to 0.4 fC off where the pump's output current rings from step to step (trap on the pump's stiff
+* nodes at steps of 100 ps and more), while the running integral, read at the step marks, matches 20 ps runs
+let cqv = integ(i(Vsv))
+let cqz = integ(i(Vsz))
+let qv0 = -1
+let qv1 = -1
+let qz0 = -1
+let qz1 = -1
+meas tran qv0 find cqv at=$&tq0
+meas tran qv1 find cqv at=$&tq1
+meas tran qz0 find cqz at=$&tq0
+meas tran qz1 find cqz at=$&tq1
+let okidle = 1
+if (qv0 eq -1) or (qv1 eq -1) or (qz0 eq -1) or (qz1 eq -1)
+  let okidle = 0
+end
+let iv0 = (qv1 - qv0)/(tq1 - tq0)
+let iz0 = (qz1 - qz0)/(tq1 - tq0)
+if okidle eq 0
+  let iv0 = -1
+  let iz0 = -1
+end
 echo "clidle $&iv0 $&iz0"
 let k = 1
 while k le 2*ncu
   let ta = t0 + (k - 1)*tcmp - 1n
+  if k gt ncu
+    let ta = ta + trst
+  end
   let tb = ta + tcmp
   let tr = -1
   let td = -1
-  let qv = -1
-  let qz = -1
+  let qva = -1
+  let qvb = -1
+  let qza = -1
+  let qzb = -1
   meas tran tr when v(r)=$&hv rise=1 from=$&ta to=$&tb
   meas tran td when v(d)=$&hv rise=1 from=$&ta to=$&tb
-  meas tran qv integ i(Vsv) from=$&ta to=$&tb
-  meas tran qz integ i(Vsz) from=$&ta to=$&tb
+  meas tran qva find cqv at=$&ta
+  meas tran qvb find cqv at=$&tb
+  meas tran qza find cqz at=$&ta
+  meas tran qzb find cqz at=$&tb
+  let qv = qvb - qva
+  let qz = qzb - qza
   let lead = 1e12*(td - tr)
   let dqv = qv - iv0*tcmp
   let dqz = qz - iz0*tcmp
   let ok = 1
-  if (tr eq -1) or (td eq -1) or (qv eq -1) or (qz eq -1) or (iv0 eq -1) or (iz0 eq -1)
+  if (tr eq -1) or (td eq -1) or (qva eq -1) or (qvb eq -1) or (qza eq -1) or (qzb eq -1) or (okidle eq 0)
     let ok = 0
   end
   echo "clq $&k $&ok $&lead $&dqv $&dqz"

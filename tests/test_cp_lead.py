@@ -47,7 +47,7 @@ class Parse(unittest.TestCase):
         self.assertEqual(pts, 21000)
         self.assertAlmostEqual(idle[1], -3e-11)
         self.assertEqual(len(out), 2 * N)
-        self.assertAlmostEqual(out[N][1], -(DZ_DN - 2e-12 + 0.7e-12), delta=1e-17)
+        self.assertAlmostEqual(out[N][1], -(DZ_DN + cl.SET_W[0] * 1e-12 + 0.7e-12), delta=1e-17)
         self.assertLess(out[N + 5][2], 0)                   # dn: charge out of vctl, as printed
 
     def test_failures(self):
@@ -86,8 +86,8 @@ class Table(unittest.TestCase):
 
     def test_windows_not_swapped(self):
         # with the windows swapped each side's width moves by 1 ps: at 2 ps the up side reads 1 ps of
-        # charge, the dn side 3 ps
-        _, out, _ = cl.parse(log_text(), 0.3, N)
+        # charge, the dn side 3 ps (skew -0.3 ps keeps the up side's shortest width under 0.5 ps when swapped)
+        _, out, _ = cl.parse(log_text(body=rows(skew=-0.3e-12)), 0.3, N)
         t = cl.table(0.3, out, DZ_DN, DZ_UP)
         r = [x for x in t if abs(x[1] - 2e-12) < 1e-18][0]
         self.assertAlmostEqual(r[2], I_V * 1e-12, delta=1e-21)
@@ -106,6 +106,32 @@ class Table(unittest.TestCase):
         # the grid's longest width beyond the longest lead measured
         with self.assertRaises(BenchError):
             cl.table(0.3, rows(skew=-6e-12), DZ_UP, DZ_DN)
+
+
+class Sources(unittest.TestCase):
+    def test_times(self):
+        """The dn side starts TRST after the up side; the hold spans the gap and ends HOLD_END before the dn
+        side's first window; a step mark at every measure window's ends and through each long lead's RC ramp."""
+        self.assertAlmostEqual(cl.t_lead(N) - cl.t_lead(N - 1), cl.TCMP + cl.TRST, delta=1e-18)
+        marks = cl.mark_times(DZ_UP, DZ_DN)
+        for t in list(cl.TQ) + [cl.t_lead(k) - cl.TA for k in range(2 * N)] + [cl.t_lead(N - 1) + cl.TCMP - cl.TA,
+                                                                            cl.t_lead(2 * N - 1) + cl.TCMP - cl.TA]:
+            self.assertTrue(any(abs(m - t) < 1e-18 for m in marks), t)
+        self.assertEqual(marks, sorted(marks))
+        long = [k for k in range(2 * N) if cl.SET_W[k % N] * 1e-12 + (DZ_UP if k < N else DZ_DN) >= cl.MARK_LEAD]
+        self.assertTrue(long)
+        for k in long:
+            inside = [m for m in marks if cl.t_lead(k) + cl.MARK_SPAN[0] - 1e-15 <= m <= cl.t_lead(k) + 0.5e-9]
+            self.assertGreater(len(inside), 5, k)
+        short = [k for k in range(2 * N) if k not in long]
+        for k in short:
+            self.assertFalse([m for m in marks if cl.t_lead(k) < m < cl.t_lead(k) + 1e-9], k)
+        lines = cl.sources(DZ_UP, DZ_DN, 0.7)
+        hold = [l for l in lines if l.startswith("Vhold")][0]
+        pts = [float(x) for x in hold[hold.index("(") + 1:-1].split()]
+        times = pts[0::2]
+        self.assertAlmostEqual(times[2], cl.t_lead(N - 1) + cl.TCMP - cl.TA + cl.TEDGE, delta=1e-18)
+        self.assertAlmostEqual(cl.t_lead(N) - cl.TA - times[-1], cl.HOLD_END - cl.TEDGE, delta=1e-18)
 
 
 if __name__ == "__main__":
