@@ -4,7 +4,7 @@ cp chain in the narrow window into the real filter, one lead a comparison.
 
 The model's passed pulse is the lead beyond the side's narrow window (dz_narrow_s, dz_narrow_dn_s of the
 tables' blocks.csv); this deck sets leads of that window plus SET_W and reads each comparison's charge into
-vctl and z less the idle current, the dn side after the filter's hold has brought it back to the level.
+vctl and z less the idle current, up and dn comparisons in turn so that the filter stays at the level.
 The deck runs trap at steps up to TMAX, with step marks (Vmark) where the wide window's RC node ramps and at
 every measure window's ends. Each side's charges are interpolated in its measured width (lead at the
 pfd's pins less the window) onto GRID, and written in pumpq.csv's format, with pumpidle.csv from the same
@@ -37,13 +37,8 @@ SET_W = (-1, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 13, 16, 20, 25, 50,
 # the table's widths (ps)
 GRID = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120, 200)
 T0, TCMP, TEDGE = 12e-9, 8e-9, 20e-12
-TMAX = 200e-12               # largest time step (400 ps stopped trap after the hold at tt)
+TMAX = 200e-12               # largest time step
 TQ = (3e-9, 7.5e-9)          # the idle window (the deck's tq0, tq1)
-# Between the sides the filter's hold ties z to a source at the level (from the up side's last window's
-# end, for TRST less HOLD_END): the up side's charge had left the dn side 25-30 mV above its level, and the
-# dn side's first charges moved 1.4 % with the up side's leads (ff, 4 ps)
-TRST = 40e-9
-HOLD_END = 10e-9
 TA = 1e-9                     # each comparison's charge from TA before its leading edge, for TCMP
 # Step marks (Vmark): a corner at each measure window's ends, so that no window ends inside a long step;
 # and, for leads from MARK_LEAD, a corner every MARK_STEP from MARK_SPAN[0] after the leading edge to
@@ -68,14 +63,13 @@ def check_ports(run):
 
 
 def sources(dz_up, dz_dn, vdd):
-    """cp_run.spice's Vr and Vd: square waves, half a comparison high; the leading input at t_lead(k), the
-    other one a set lead later; Vhold and Vmark."""
+    """cp_run.spice's Vr and Vd: square waves, half a comparison high; the leading input at T0 + k TCMP, the
+    other one a set lead later; and Vmark."""
     n = len(SET_W)
     edges = {"r": [], "d": []}
     for k in range(2 * n):
-        t = t_lead(k)
-        up = k < n
-        lead = (dz_up if up else dz_dn) + SET_W[k % n] * 1e-12
+        t = T0 + k * TCMP
+        up, lead = side_lead(k, dz_up, dz_dn)
         first, second = ("r", "d") if up else ("d", "r")
         edges[first].append(t)
         edges[second].append(t + lead)
@@ -86,31 +80,37 @@ def sources(dz_up, dz_dn, vdd):
             pts += [f"{t - TEDGE / 2:.6e} 0", f"{t + TEDGE / 2:.6e} {vdd}",
                     f"{t + TCMP / 2 - TEDGE / 2:.6e} {vdd}", f"{t + TCMP / 2 + TEDGE / 2:.6e} 0"]
         lines.append(f"V{name} {name}s 0 PWL(" + "\n+ ".join(pts) + ")")
-    th = T0 + n * TCMP - TA
-    lines.append(f"Vhold hold 0 PWL(0 0 {th:.6e} 0 {th + TEDGE:.6e} {vdd} {th + TRST - HOLD_END:.6e} {vdd} "
-                 f"{th + TRST - HOLD_END + TEDGE:.6e} 0)")
     lines.append(mark_source(mark_times(dz_up, dz_dn)))
     return lines
 
 
-def t_lead(k):
-    """The leading input's edge of comparison k (0 .. 2n - 1) at the source; the dn side TRST later."""
-    return T0 + k * TCMP + (TRST if k >= len(SET_W) else 0.0)
+def side_lead(k, dz_up, dz_dn):
+    """(up, lead in s) of comparison k (0 .. 2n - 1): up and dn in turn, each side through SET_W. In one
+    side after the other the filter had drifted 25-30 mV by the second side (tt, 0.305 V), and that side's
+    first charges moved 1.4 % with the first side's leads (ff, 4 ps)."""
+    up = k % 2 == 0
+    return up, (dz_up if up else dz_dn) + SET_W[k // 2] * 1e-12
+
+
+def by_side(rows):
+    """The deck's rows (in turn up, dn) as the up side's then the dn side's, each in SET_W's order."""
+    return rows[0::2] + rows[1::2]
 
 
 def mark_times(dz_up, dz_dn):
     """Vmark's corners: the idle window's ends, every comparison's window ends, and the step marks of the
     long leads."""
     n = len(SET_W)
-    out = list(TQ) + [T0 + n * TCMP - TA]
-    for k in range(2 * n):
-        t = t_lead(k)
-        out.append(t - TA)
-        lead = (dz_up if k < n else dz_dn) + SET_W[k % n] * 1e-12
+    out = list(TQ)
+    for k in range(2 * n + 1):
+        out.append(T0 + k * TCMP - TA)
+        if k == 2 * n:
+            break
+        t = T0 + k * TCMP
+        _, lead = side_lead(k, dz_up, dz_dn)
         if lead >= MARK_LEAD:
             m = int((lead + MARK_SPAN[1] - MARK_SPAN[0]) / MARK_STEP + 1e-6) + 1
             out += [t + MARK_SPAN[0] + i * MARK_STEP for i in range(m)]
-    out.append(t_lead(2 * n - 1) + TCMP - TA)
     out = sorted(out)
     if any(b - a < 1e-12 for a, b in zip(out, out[1:])):
         raise BenchError("cp_lead: step marks closer than 1 ps")
@@ -218,7 +218,7 @@ def table(vc, rows, dz_up, dz_dn):
 def run_level(run, work, vc, dz_up, dz_dn, log):
     with open(os.path.join(work, "cp_run.spice"), "w") as f:
         f.write("* this run's level and leads (benches/cp_lead.py)\n")
-        f.write(f".param vc={vc:.6f} ncu={len(SET_W)} tmax={TMAX:.3e} trst={TRST:.3e}\n")
+        f.write(f".param vc={vc:.6f} ncu={len(SET_W)} tmax={TMAX:.3e}\n")
         f.write("\n".join(sources(dz_up, dz_dn, run.vdd)) + "\n")
     logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV.log")
     with open(logf, "w") as lf:
@@ -227,6 +227,7 @@ def run_level(run, work, vc, dz_up, dz_dn, log):
     if rc != 0:
         raise BenchError(f"ngspice exit {rc} on cp_lead.sp (log {logf})")
     idle, rows, points = parse(open(logf, errors="replace").read(), round(vc, 6), len(SET_W))
+    rows = by_side(rows)
     if log:
         log(f"cp_lead vc {vc:.4f} V: {points} time points")
     return idle, rows, points

@@ -1,11 +1,10 @@
 * cp_lead -- the pump's charge against the lead beyond the narrow window, through pfd - dzd - cp (review H11)
 * The dead-zone deck's chain (r and d through their two-inverter drivers, dz_clr as the logic drives it,
 * narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
-* open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns: first ncu with r
-* leading d (the up side), then, trst later, ncu with d leading r (the dn side), each lead set by
-* cp_run.spice's PWL sources; between the sides the hold (Vhold) ties z to vc again. The model's passed
-* pulse is this lead less the side's narrow window, so the charge per comparison here is the charge the
-* model's table must give at that width.
+* open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns, 2 ncu in all: r
+* leading d (the up side) and d leading r (the dn side) in turn, each lead set by cp_run.spice's PWL
+* sources. The model's passed pulse is this lead less the side's narrow window, so the charge per
+* comparison here is the charge the model's table must give at that width.
 * Lines read by benches/cp_lead.py:
 *   clsetup VC HV NCU
 *   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
@@ -14,7 +13,7 @@
 *                                           comparison, less idle x tcmp)
 *   cldone
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
-* bias), cp_run.spice (.param vc ncu tmax trst, sources Vr, Vd, Vhold, Vmark) and .spiceinit.
+* bias), cp_run.spice (.param vc ncu tmax, sources Vr, Vd, Vmark) and .spiceinit.
 .include header.spice
 .include cells.spice
 .include cp_run.spice
@@ -25,8 +24,7 @@
 .param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
 .param tq1=7.5n
 .param tedge=20p    $ source ramps, as in the dead-zone deck
-.csparam tstop={t0+2*ncu*tcmp+trst}
-.csparam trst={trst}
+.csparam tstop={t0+2*ncu*tcmp}
 .csparam tmax={tmax}
 .csparam t0={t0}
 .csparam tcmp={tcmp}
@@ -57,8 +55,7 @@ Xz vdd 0 up dn nar clr upg dng aup adn dzd
 Xq vdd 0 upg dng ib_cp qv qz cp
 Vsv qv vctl 0
 Vsz qz z 0
-Vrst vrst 0 {vc}
-Xf vctl 0 vrst hold z lpf
+Xf vctl 0 vmid 0 z lpf
 .ic v(vctl)={vc} v(z)={vc}
 
 .save v(vdd) v(r) v(d) v(upg) v(dng) v(vctl) v(z) i(Vsv) i(Vsz)
@@ -96,9 +93,6 @@ echo "clidle $&iv0 $&iz0"
 let k = 1
 while k le 2*ncu
   let ta = t0 + (k - 1)*tcmp - 1n
-  if k gt ncu
-    let ta = ta + trst
-  end
   let tb = ta + tcmp
   let tr = -1
   let td = -1

@@ -109,29 +109,36 @@ class Table(unittest.TestCase):
 
 
 class Sources(unittest.TestCase):
-    def test_times(self):
-        """The dn side starts TRST after the up side; the hold spans the gap and ends HOLD_END before the dn
-        side's first window; a step mark at every measure window's ends and through each long lead's RC ramp."""
-        self.assertAlmostEqual(cl.t_lead(N) - cl.t_lead(N - 1), cl.TCMP + cl.TRST, delta=1e-18)
+    def test_turns(self):
+        """Up and dn in turn, each side through SET_W; by_side puts the deck's rows back side by side."""
+        sides = [cl.side_lead(k, DZ_UP, DZ_DN) for k in range(2 * N)]
+        self.assertEqual([u for u, _ in sides], [True, False] * N)
+        self.assertAlmostEqual(sides[2][1], DZ_UP + cl.SET_W[1] * 1e-12, delta=1e-18)
+        self.assertAlmostEqual(sides[3][1], DZ_DN + cl.SET_W[1] * 1e-12, delta=1e-18)
+        self.assertEqual(cl.by_side(list(range(2 * N))), list(range(0, 2 * N, 2)) + list(range(1, 2 * N, 2)))
+        lines = cl.sources(DZ_UP, DZ_DN, 0.7)
+        r = [float(x.split()[0]) for x in lines[0].split("PWL(")[1].rstrip(")").split("\n+ ")]
+        d = [float(x.split()[0]) for x in lines[1].split("PWL(")[1].rstrip(")").split("\n+ ")]
+        # comparison 1 (dn): d rises at T0 + TCMP, r the dn lead later
+        self.assertAlmostEqual(d[6] - cl.TEDGE / 2, cl.T0 + cl.TCMP, delta=1e-18)
+        self.assertAlmostEqual(r[6] - d[6], DZ_DN + cl.SET_W[0] * 1e-12, delta=1e-18)
+
+    def test_marks(self):
+        """A step mark at every measure window's ends and through each long lead's RC ramp, none at a short
+        lead's edge."""
         marks = cl.mark_times(DZ_UP, DZ_DN)
-        for t in list(cl.TQ) + [cl.t_lead(k) - cl.TA for k in range(2 * N)] + [cl.t_lead(N - 1) + cl.TCMP - cl.TA,
-                                                                            cl.t_lead(2 * N - 1) + cl.TCMP - cl.TA]:
+        for t in list(cl.TQ) + [cl.T0 + k * cl.TCMP - cl.TA for k in range(2 * N + 1)]:
             self.assertTrue(any(abs(m - t) < 1e-18 for m in marks), t)
         self.assertEqual(marks, sorted(marks))
-        long = [k for k in range(2 * N) if cl.SET_W[k % N] * 1e-12 + (DZ_UP if k < N else DZ_DN) >= cl.MARK_LEAD]
-        self.assertTrue(long)
-        for k in long:
-            inside = [m for m in marks if cl.t_lead(k) + cl.MARK_SPAN[0] - 1e-15 <= m <= cl.t_lead(k) + 0.5e-9]
-            self.assertGreater(len(inside), 5, k)
-        short = [k for k in range(2 * N) if k not in long]
-        for k in short:
-            self.assertFalse([m for m in marks if cl.t_lead(k) < m < cl.t_lead(k) + 1e-9], k)
-        lines = cl.sources(DZ_UP, DZ_DN, 0.7)
-        hold = [l for l in lines if l.startswith("Vhold")][0]
-        pts = [float(x) for x in hold[hold.index("(") + 1:-1].split()]
-        times = pts[0::2]
-        self.assertAlmostEqual(times[2], cl.t_lead(N - 1) + cl.TCMP - cl.TA + cl.TEDGE, delta=1e-18)
-        self.assertAlmostEqual(cl.t_lead(N) - cl.TA - times[-1], cl.HOLD_END - cl.TEDGE, delta=1e-18)
+        long = [k for k in range(2 * N) if cl.side_lead(k, DZ_UP, DZ_DN)[1] >= cl.MARK_LEAD]
+        self.assertEqual(len(long), 2 * sum(1 for w in cl.SET_W if w * 1e-12 + DZ_DN >= cl.MARK_LEAD))
+        for k in range(2 * N):
+            t = cl.T0 + k * cl.TCMP
+            inside = [m for m in marks if t < m < t + 1e-9]
+            if k in long:
+                self.assertGreater(len(inside), 5, k)
+            else:
+                self.assertFalse(inside, k)
 
 
 if __name__ == "__main__":
