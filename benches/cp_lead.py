@@ -4,7 +4,7 @@ cp chain in the narrow window into the real filter, one lead a comparison.
 
 The model's passed pulse is the lead beyond the side's narrow window (dz_narrow_s, dz_narrow_dn_s of the
 tables' blocks.csv); this deck sets leads of that window plus SET_W and reads each comparison's charge into
-vctl and z less the idle current, up and dn comparisons in turn so that the filter stays at the level.
+vctl and z less the idle current, one run a side from the level.
 The deck runs trap at steps up to TMAX, with step marks (Vmark) where the wide window's RC node ramps and at
 every measure window's ends. Each side's charges are interpolated in its measured width (lead at the
 pfd's pins less the window) onto GRID, and written in pumpq.csv's format, with pumpidle.csv from the same
@@ -62,17 +62,16 @@ def check_ports(run):
             raise BenchError(f"cp_lead.sp wires {cell} as {want}, the netlist has {got}")
 
 
-def sources(dz_up, dz_dn, vdd):
-    """cp_run.spice's Vr and Vd: square waves, half a comparison high; the leading input at T0 + k TCMP, the
-    other one a set lead later; and Vmark."""
-    n = len(SET_W)
+def sources(dz, sgn, vdd):
+    """cp_run.spice's Vr and Vd for one side (sgn 1: r leads, the up side; -1: d leads) through SET_W: square
+    waves, half a comparison high, the leading input at T0 + k TCMP, the other one the side's window dz plus
+    the set lead later; and Vmark."""
     edges = {"r": [], "d": []}
-    for k in range(2 * n):
+    first, second = ("r", "d") if sgn > 0 else ("d", "r")
+    for k, w in enumerate(SET_W):
         t = T0 + k * TCMP
-        up, lead = side_lead(k, dz_up, dz_dn)
-        first, second = ("r", "d") if up else ("d", "r")
         edges[first].append(t)
-        edges[second].append(t + lead)
+        edges[second].append(t + dz + w * 1e-12)
     lines = []
     for name, ts in edges.items():
         pts = ["0 0"]
@@ -80,37 +79,20 @@ def sources(dz_up, dz_dn, vdd):
             pts += [f"{t - TEDGE / 2:.6e} 0", f"{t + TEDGE / 2:.6e} {vdd}",
                     f"{t + TCMP / 2 - TEDGE / 2:.6e} {vdd}", f"{t + TCMP / 2 + TEDGE / 2:.6e} 0"]
         lines.append(f"V{name} {name}s 0 PWL(" + "\n+ ".join(pts) + ")")
-    lines.append(mark_source(mark_times(dz_up, dz_dn)))
+    lines.append(mark_source(mark_times(dz)))
     return lines
 
 
-def side_lead(k, dz_up, dz_dn):
-    """(up, lead in s) of comparison k (0 .. 2n - 1): up and dn in turn, each side through SET_W. In one
-    side after the other the filter had drifted 25-30 mV by the second side (tt, 0.305 V), and that side's
-    first charges moved 1.4 % with the first side's leads (ff, 4 ps)."""
-    up = k % 2 == 0
-    return up, (dz_up if up else dz_dn) + SET_W[k // 2] * 1e-12
-
-
-def by_side(rows):
-    """The deck's rows (in turn up, dn) as the up side's then the dn side's, each in SET_W's order."""
-    return rows[0::2] + rows[1::2]
-
-
-def mark_times(dz_up, dz_dn):
+def mark_times(dz):
     """Vmark's corners: the idle window's ends, every comparison's window ends, and the step marks of the
     long leads."""
     n = len(SET_W)
-    out = list(TQ)
-    for k in range(2 * n + 1):
-        out.append(T0 + k * TCMP - TA)
-        if k == 2 * n:
-            break
-        t = T0 + k * TCMP
-        _, lead = side_lead(k, dz_up, dz_dn)
+    out = list(TQ) + [T0 + k * TCMP - TA for k in range(n + 1)]
+    for k, w in enumerate(SET_W):
+        lead = dz + w * 1e-12
         if lead >= MARK_LEAD:
             m = int((lead + MARK_SPAN[1] - MARK_SPAN[0]) / MARK_STEP + 1e-6) + 1
-            out += [t + MARK_SPAN[0] + i * MARK_STEP for i in range(m)]
+            out += [T0 + k * TCMP + MARK_SPAN[0] + i * MARK_STEP for i in range(m)]
     out = sorted(out)
     if any(b - a < 1e-12 for a, b in zip(out, out[1:])):
         raise BenchError("cp_lead: step marks closer than 1 ps")
@@ -123,7 +105,7 @@ def mark_source(times):
     return "\n".join(["Vmark mark 0 PWL(0 0"] + ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]) + ")"
 
 
-def parse(text, vc, ncu):
+def parse(text, vc, ncmp):
     """(idle (iv, iz), rows [(k, lead_s, qv, qz)], points) of one run's log; charges signed into the node."""
     bad = [l.strip() for l in text.splitlines() if cp_charge.BAD.search(l)]
     if bad:
@@ -161,12 +143,12 @@ def parse(text, vc, ncu):
             done = True
     if setup is None or idle is None or not done or points is None:
         raise BenchError("cp_lead: no setup, idle, time-point or end line (the deck did not finish)")
-    if abs(setup[0] - vc) > 1e-6 or setup[2] != ncu:
-        raise BenchError(f"cp_lead: the deck ran vc {setup[0]} ncu {setup[2]:g}, the step set {vc} {ncu}")
-    if sorted(rows) != list(range(1, 2 * ncu + 1)):
-        raise BenchError(f"cp_lead: comparisons {sorted(rows)[:3]}... ({len(rows)}), expected 1..{2 * ncu}")
+    if abs(setup[0] - vc) > 1e-6 or setup[2] != ncmp:
+        raise BenchError(f"cp_lead: the deck ran vc {setup[0]} ncmp {setup[2]:g}, the step set {vc} {ncmp}")
+    if sorted(rows) != list(range(1, ncmp + 1)):
+        raise BenchError(f"cp_lead: comparisons {sorted(rows)[:3]}... ({len(rows)}), expected 1..{ncmp}")
     out = []
-    for k in range(1, 2 * ncu + 1):
+    for k in range(1, ncmp + 1):
         ok, lead, qv, qz = rows[k]
         if ok != 1:
             raise BenchError(f"cp_lead: a measure failed at comparison {k}")
@@ -215,22 +197,35 @@ def table(vc, rows, dz_up, dz_dn):
     return out
 
 
-def run_level(run, work, vc, dz_up, dz_dn, log):
+def run_side(run, work, vc, dz, sgn, log):
+    """One side's run at level vc: ((i_v, i_z) idle, rows, time points)."""
+    side = "up" if sgn > 0 else "dn"
     with open(os.path.join(work, "cp_run.spice"), "w") as f:
-        f.write("* this run's level and leads (benches/cp_lead.py)\n")
-        f.write(f".param vc={vc:.6f} ncu={len(SET_W)} tmax={TMAX:.3e}\n")
-        f.write("\n".join(sources(dz_up, dz_dn, run.vdd)) + "\n")
-    logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV.log")
+        f.write("* this run's level, side and leads (benches/cp_lead.py)\n")
+        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e}\n")
+        f.write("\n".join(sources(dz, sgn, run.vdd)) + "\n")
+    logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV_{side}.log")
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
                             stdout=lf, stderr=subprocess.STDOUT).returncode
     if rc != 0:
         raise BenchError(f"ngspice exit {rc} on cp_lead.sp (log {logf})")
     idle, rows, points = parse(open(logf, errors="replace").read(), round(vc, 6), len(SET_W))
-    rows = by_side(rows)
     if log:
-        log(f"cp_lead vc {vc:.4f} V: {points} time points")
+        log(f"cp_lead vc {vc:.4f} V, {side}: {points} time points")
     return idle, rows, points
+
+
+def run_level(run, work, vc, dz_up, dz_dn, log):
+    """Both sides at level vc, each in its own run from the level: one side after the other in one run left
+    the second side 25-31 mV from the level (tt, 0.305 V), and taking them in turn moved the first charges
+    beyond the window by up to 0.2 fC (ss, 3 ps): there the charge rises 2 fC a picosecond and follows the
+    comparison before. Idle currents: the mean of the two runs' quiet stretches."""
+    iu, up, pu = run_side(run, work, vc, dz_up, 1, log)
+    idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log)
+    n = len(SET_W)
+    dn = [(n + k, lead, qv, qz) for k, lead, qv, qz in dn]
+    return (0.5 * (iu[0] + idn[0]), 0.5 * (iu[1] + idn[1])), up + dn, pu + pd
 
 
 def measure(run, out, dz_up, dz_dn, levels, log=None):

@@ -1,19 +1,19 @@
 * cp_lead -- the pump's charge against the lead beyond the narrow window, through pfd - dzd - cp (review H11)
 * The dead-zone deck's chain (r and d through their two-inverter drivers, dz_clr as the logic drives it,
 * narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
-* open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns, 2 ncu in all: r
-* leading d (the up side) and d leading r (the dn side) in turn, each lead set by cp_run.spice's PWL
+* open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns, ncmp in all, all
+* with r leading d (the up side) or all with d leading r (the dn side), each lead set by cp_run.spice's PWL
 * sources. The model's passed pulse is this lead less the side's narrow window, so the charge per
 * comparison here is the charge the model's table must give at that width.
 * Lines read by benches/cp_lead.py:
-*   clsetup VC HV NCU
+*   clsetup VC HV NCMP
 *   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
 *   clq K OK LEAD_PS QV_C QZ_C             (OK 0 where a measure failed; the lead at the pfd's pins,
 *                                           positive when r leads; charge into vctl and z over the
 *                                           comparison, less idle x tcmp)
 *   cldone
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
-* bias), cp_run.spice (.param vc ncu tmax, sources Vr, Vd, Vmark) and .spiceinit.
+* bias), cp_run.spice (.param vc ncmp tmax, sources Vr, Vd, Vmark) and .spiceinit.
 .include header.spice
 .include cells.spice
 .include cp_run.spice
@@ -24,14 +24,14 @@
 .param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
 .param tq1=7.5n
 .param tedge=20p    $ source ramps, as in the dead-zone deck
-.csparam tstop={t0+2*ncu*tcmp}
+.csparam tstop={t0+ncmp*tcmp}
 .csparam tmax={tmax}
 .csparam t0={t0}
 .csparam tcmp={tcmp}
 .csparam tq0={tq0}
 .csparam tq1={tq1}
 .csparam vc={vc}
-.csparam ncu={ncu}
+.csparam ncmp={ncmp}
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -65,7 +65,7 @@ set noaskquit
 tran 0.5p $&tstop 0 $&tmax
 rusage tranpoints
 let hv = 0.5*v(vdd)[0]
-echo "clsetup $&vc $&hv $&ncu"
+echo "clsetup $&vc $&hv $&ncmp"
 * charges from the running integrals (trapezoidal, as the method): meas's integ read a comparison's charge
 * up to 0.4 fC off where the pump's output current rings from step to step (trap on the pump's stiff
 * nodes at steps of 100 ps and more), while the running integral, read at the step marks, matches 20 ps runs
@@ -91,7 +91,7 @@ if okidle eq 0
 end
 echo "clidle $&iv0 $&iz0"
 let k = 1
-while k le 2*ncu
+while k le ncmp
   let ta = t0 + (k - 1)*tcmp - 1n
   let tb = ta + tcmp
   let tr = -1

@@ -30,7 +30,7 @@ def rows(dn_scale=0.5, skew=0.7e-12):
 def log_text(vc=0.3, body=None, extra="", done=True, ok=None):
     lines = ["Warning: Dynamic gmin stepping failed", "clr                                3.34756e-05",
              "Transient timepoints = 21000",
-             f"clsetup {vc:g} 0.35 {N}", "clidle 1e-11 -3e-11"]
+             f"clsetup {vc:g} 0.35 {2 * N}", "clidle 1e-11 -3e-11"]
     for r in (rows() if body is None else body):
         flag = 0 if ok == r[0] else 1
         lines.append(f"clq {r[0]} {flag} {r[1] * 1e12:.6g} {r[2]:.9g} {r[3]:.9g}")
@@ -43,7 +43,7 @@ def log_text(vc=0.3, body=None, extra="", done=True, ok=None):
 
 class Parse(unittest.TestCase):
     def test_rows(self):
-        idle, out, pts = cl.parse(log_text(), 0.3, N)
+        idle, out, pts = cl.parse(log_text(), 0.3, 2 * N)
         self.assertEqual(pts, 21000)
         self.assertAlmostEqual(idle[1], -3e-11)
         self.assertEqual(len(out), 2 * N)
@@ -66,12 +66,12 @@ class Parse(unittest.TestCase):
         for name, text in cases.items():
             with self.subTest(name):
                 with self.assertRaises(BenchError):
-                    cl.parse(text, 0.3, N)
+                    cl.parse(text, 0.3, 2 * N)
 
 
 class Table(unittest.TestCase):
     def test_known_charge(self):
-        _, out, _ = cl.parse(log_text(), 0.3, N)
+        _, out, _ = cl.parse(log_text(), 0.3, 2 * N)
         t = cl.table(0.3, out, DZ_UP, DZ_DN)
         self.assertEqual([round(r[1] * 1e12, 6) for r in t], list(cl.GRID))
         by_w = {round(r[1] * 1e12, 6): r for r in t}
@@ -87,7 +87,7 @@ class Table(unittest.TestCase):
     def test_windows_not_swapped(self):
         # with the windows swapped each side's width moves by 1 ps: at 2 ps the up side reads 1 ps of
         # charge, the dn side 3 ps (skew -0.3 ps keeps the up side's shortest width under 0.5 ps when swapped)
-        _, out, _ = cl.parse(log_text(body=rows(skew=-0.3e-12)), 0.3, N)
+        _, out, _ = cl.parse(log_text(body=rows(skew=-0.3e-12)), 0.3, 2 * N)
         t = cl.table(0.3, out, DZ_DN, DZ_UP)
         r = [x for x in t if abs(x[1] - 2e-12) < 1e-18][0]
         self.assertAlmostEqual(r[2], I_V * 1e-12, delta=1e-21)
@@ -109,30 +109,27 @@ class Table(unittest.TestCase):
 
 
 class Sources(unittest.TestCase):
-    def test_turns(self):
-        """Up and dn in turn, each side through SET_W; by_side puts the deck's rows back side by side."""
-        sides = [cl.side_lead(k, DZ_UP, DZ_DN) for k in range(2 * N)]
-        self.assertEqual([u for u, _ in sides], [True, False] * N)
-        self.assertAlmostEqual(sides[2][1], DZ_UP + cl.SET_W[1] * 1e-12, delta=1e-18)
-        self.assertAlmostEqual(sides[3][1], DZ_DN + cl.SET_W[1] * 1e-12, delta=1e-18)
-        self.assertEqual(cl.by_side(list(range(2 * N))), list(range(0, 2 * N, 2)) + list(range(1, 2 * N, 2)))
-        lines = cl.sources(DZ_UP, DZ_DN, 0.7)
-        r = [float(x.split()[0]) for x in lines[0].split("PWL(")[1].rstrip(")").split("\n+ ")]
-        d = [float(x.split()[0]) for x in lines[1].split("PWL(")[1].rstrip(")").split("\n+ ")]
-        # comparison 1 (dn): d rises at T0 + TCMP, r the dn lead later
-        self.assertAlmostEqual(d[6] - cl.TEDGE / 2, cl.T0 + cl.TCMP, delta=1e-18)
-        self.assertAlmostEqual(r[6] - d[6], DZ_DN + cl.SET_W[0] * 1e-12, delta=1e-18)
+    def test_sides(self):
+        """One side a run: r leads on the up side, d on the dn side, by the side's window plus SET_W."""
+        for dz, sgn in ((DZ_UP, 1), (DZ_DN, -1)):
+            lines = cl.sources(dz, sgn, 0.7)
+            r = [float(x.split()[0]) for x in lines[0].split("PWL(")[1].rstrip(")").split("\n+ ")]
+            d = [float(x.split()[0]) for x in lines[1].split("PWL(")[1].rstrip(")").split("\n+ ")]
+            lead, lag = (r, d) if sgn > 0 else (d, r)
+            for k, w in enumerate(cl.SET_W):
+                self.assertAlmostEqual(lead[1 + 4 * k] + cl.TEDGE / 2, cl.T0 + k * cl.TCMP, delta=1e-18)
+                self.assertAlmostEqual(lag[1 + 4 * k] - lead[1 + 4 * k], dz + w * 1e-12, delta=1e-18)
 
     def test_marks(self):
         """A step mark at every measure window's ends and through each long lead's RC ramp, none at a short
         lead's edge."""
-        marks = cl.mark_times(DZ_UP, DZ_DN)
-        for t in list(cl.TQ) + [cl.T0 + k * cl.TCMP - cl.TA for k in range(2 * N + 1)]:
+        marks = cl.mark_times(DZ_UP)
+        for t in list(cl.TQ) + [cl.T0 + k * cl.TCMP - cl.TA for k in range(N + 1)]:
             self.assertTrue(any(abs(m - t) < 1e-18 for m in marks), t)
         self.assertEqual(marks, sorted(marks))
-        long = [k for k in range(2 * N) if cl.side_lead(k, DZ_UP, DZ_DN)[1] >= cl.MARK_LEAD]
-        self.assertEqual(len(long), 2 * sum(1 for w in cl.SET_W if w * 1e-12 + DZ_DN >= cl.MARK_LEAD))
-        for k in range(2 * N):
+        long = [k for k, w in enumerate(cl.SET_W) if w * 1e-12 + DZ_UP >= cl.MARK_LEAD]
+        self.assertTrue(long)
+        for k in range(N):
             t = cl.T0 + k * cl.TCMP
             inside = [m for m in marks if t < m < t + 1e-9]
             if k in long:
