@@ -33,8 +33,9 @@ PORTS = {"pfd": ["vdd", "vss", "r", "d", "rst", "up", "dn"],
 # set passed pulses beyond the window (ps): inside it, every 0.5 ps through the flag's minimum and the
 # charge's steep start, then wider where the charge runs straight in width (35 ps, interpolated between 25
 # and 50, moved the table by under 0.5 %; without 160 the 200 ps point moved 1.4 % at ss), to the
-# table's longest
-SET_W = (-1, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 13, 16, 20, 25, 50, 80, 120, 160, 205)
+# table's longest. The leads inside the window move nothing, but the first lead that passes follows the
+# comparisons before it: without -2 ps it moved 0.034 fC (2.3 %) at ss.
+SET_W = (-2, -1, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 13, 16, 20, 25, 50, 80, 120, 160, 205)
 # the table's widths (ps)
 GRID = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120, 200)
 T0, TCMP, TEDGE = 12e-9, 8e-9, 20e-12
