@@ -220,9 +220,9 @@ def run_side(run, work, vc, dz, sgn, log):
 
 def run_level(run, work, vc, dz_up, dz_dn, log):
     """Both sides at level vc, each in its own run from the level: one side after the other in one run left
-    the second side 25-31 mV from the level (tt, 0.305 V), and taking them in turn moved the first charges
-    beyond the window by up to 0.2 fC (ss, 3 ps): there the charge rises 2 fC a picosecond and follows the
-    comparison before. Idle currents: the mean of the two runs' quiet stretches."""
+    the second side 31 mV above the level (tt, 0.305 V), and taking them in turn moved the first charges
+    beyond the window by up to 0.17 fC (14 %, ss, 3 ps), where the charge rises 2 fC a picosecond and
+    follows the comparison before. Idle currents: the mean of the two runs' quiet stretches."""
     iu, up, pu = run_side(run, work, vc, dz_up, 1, log)
     idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log)
     n = len(SET_W)

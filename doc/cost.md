@@ -425,3 +425,139 @@ when bench model at tt ended, and the spec part took 63 minutes where its longes
 at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
 under its fault (18 minutes). Shorter table decks in bench model (which bench agree runs too) are the
 next step; the run order is the sign-off's own and was not changed.
+
+## Pump charge, dead zone and noise: third round
+
+In the sign-off of commit 18014a4 bench model's pump charge part (benches/cp_lead.py) took 348-380 s a
+corner and its dead-zone part 134-145 s. Both were cut here; the ring and noise parts were looked at and
+left as they are.
+
+**Before.** Tables-only runs of commit 1db28ef (`python3 benches/model.py --corner C --tables-only --out
+/work/baseline/C`, 2026-12-22 05:36-06:05 UTC, three corners side by side beside other work, load average
+8-10 on 8 cores). Wall seconds / ngspice CPU seconds as `all_tables` logs them, and time points:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| ring | 104 / 100 | 135 / 130 | 94 / 90 |
+| deadzone (dead-zone deck and the reference divide-by-2) | 107 / 103 | 110 / 107 | 195 / 138 |
+| dead-zone deck, time points | 25,577 | 27,744 | 26,473 |
+| pump_charge | 559 / 380 | 435 / 324 | 585 / 397 |
+| pump charge deck, time points | 106,533 | 99,643 | 109,836 |
+| noise decks (ringnoise.py) | 208 / 130 | 298 / 146 | 183 / 121 |
+
+**After.** By hand, `cp_lead.measure` on the code of commit d82c6f2 (2026-12-22 06:44-06:56 UTC) and
+`python3 benches/dzd_deadzone.py --corner C --dir DIR` on that of commit c5dbc58 (06:03-06:12 UTC), with
+each corner's windows and control window from tests/cases/tables (the same as in the runs above), two
+runs side by side beside other work (load average 7-10):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| pump charge deck, time points | 38,330 | 34,508 | 39,860 |
+| pump charge, wall / ngspice CPU (s) | 207 / 205 | 169 / 168 | 176 / 175 |
+| dead-zone deck, time points | 22,833 | 22,644 | 23,733 |
+| dead-zone deck, wall (s) | 103 | 140 | 161 |
+
+The pump charge deck takes 35-36 % of the time points it took and 44-54 % of the CPU: a point at steps up
+to 200 ps cost more than Gear's at 20 ps (5.4 ms against 3.6 ms at tt, under the same load; not taken
+apart further). Neither part reaches its aim on a busy machine (pump charge under 90 s, dead zone under
+60 s): at the baseline's 3.6 ms a point the pump charge deck would take about 137 s at tt.
+
+### Pump charge
+
+benches/cp_lead.sp ran Gear at steps up to 20 ps, 25 leads a side, both sides in one run at each of three
+levels. Now (doc/pump.md, "The deck on trap"):
+
+| change | why it holds |
+|---|---|
+| trap at steps up to 200 ps; step marks (a 0/1 V source into its own 1 kOhm) every 20 ps where the wide window's RC node ramps, on leads from 100 ps, and at each measure window's ends | the node falls past its squaring inverter on 160 and 205 ps pulses even in the narrow window; nothing added to the chain |
+| charges from running integrals (`integ()`) read at the marks | meas's integ read up to 0.69 fC (35 %) off at 200 ps, where trap's pump current rings from step to step; the running integrals at 200 ps match 20 ps within 0.3 % (tt, 0.305 V) |
+| one run a side, each from the level | one run for both sides had left the dn side about 30 mV above its level (31 mV at tt, 0.305 V) |
+| 24 leads a side, not 25: 35 ps dropped | 35 ps interpolated between 25 and 50 ps moved the table by under 0.5 % |
+
+Tried and dropped: steps up to 400 ps (trap stopped at xbias.enb); reltol 4e-3 (37 % fewer points, charges
+moved by up to 3.5 %, the first passing leads' by 19 and 100 %); up and dn in turn in one run, and the filter's hold between the sides in one run
+(see doc/pump.md); 160 ps dropped as well (the 200 ps point moved 1.4 % at ss); -2 ps dropped as well
+(the dn side's first passing lead at ss moved 0.034 fC, 2.3 %, with the comparisons before it).
+
+How far pumpq.csv moved against the baseline runs, worst over the three levels and four columns, entries
+of 0.5 fC or more in per cent and all entries in fC:
+
+| widths (ps) | tt | ss | ff |
+|---|---|---|---|
+| 0.5-1.5 | - / -0.000 fC | - / +0.000 fC | - / -0.000 fC |
+| 2-3 | -1.3 % / -0.019 fC | +8.4 % / +0.093 fC | -4.6 % / -0.029 fC |
+| 4-6 | +2.2 % / -0.034 fC | +7.9 % / +0.120 fC | +5.4 % / +0.064 fC |
+| 8-25 | -2.1 % / -0.063 fC | -4.4 % / -0.129 fC | -2.8 % / -0.079 fC |
+| 35-120 | -1.6 % / -0.143 fC | -3.6 % / -0.355 fC | -1.7 % / -0.140 fC |
+| 200 | -3.0 % / -0.419 fC | -5.3 % / -0.772 fC | -2.7 % / -0.419 fC |
+
+Three causes, separated by runs of the uncut lead set:
+
+| cause | run | move |
+|---|---|---|
+| trap instead of Gear (and the running integrals) | one run for both sides, 25 leads, against the baseline | under 1 % from 13 ps at every corner; up to 0.145 fC (10 %) within 6 ps of the window's edge (ss, dn, 5 ps), where the charge rises up to 2 fC a picosecond and Gear's damping shows (at 20 ps steps Gear read 0.575 fC where trap read 0.499 fC, dn, 3.45 ps, tt) |
+| one run a side | the final tables against one run for both sides, 25 leads | the dn rows only, from the first passing lead on: -1.3 to -3.0 % at tt, -2.6 to -5.3 % at ss, -1.1 to -3.9 % at ff (worst level at each width): they now sit at their level; the old dn rows agree within 0.6 % with the new ones read 29 mV higher (tt and ss, middle level, 8, 20 and 50 ps) |
+| the lead cut | 24 leads against 25, one run a side (ss, ff; at tt the up side against one run for both sides) | none below 35 ps; -0.4 % (0.026 fC) at 35 ps, interpolated; under 0.4 % (0.05 fC) from 50 to 200 ps |
+
+The idle currents (pumpidle.csv) moved by under 0.0002 nA at every corner and level.
+
+**The model.** `model/blumodel --tables` on a copy of each corner's baseline tables with pumpq.csv,
+pumpidle.csv and the dead-zone rows of blocks.csv replaced by the new ones (by hand, 2026-12-22), baseline
+-> new:
+
+| corner, N | bw_mhz | lock_us | relock_ns up | relock_ns dn |
+|---|---|---|---|---|
+| tt, 16 | 16.23 | 0.808 -> 0.800 | 138.6 | 177.8 -> 173.7 |
+| tt, 17 | 17.67 | 0.816 -> 0.824 | 170.3 | 177.8 |
+| tt, 18 | 19.23 | 0.736 -> 0.712 | 146.5 | 173.7 |
+| tt, 19 | 19.05 | 0.896 -> 0.776 | 162.4 -> 178.2 | 177.8 |
+| tt, 20 | 20.70 | 0.896 -> 0.768 | 138.6 | 177.8 |
+| ss, 16 | 20.41 | 0.784 -> 0.856 | 134.7 | 161.6 |
+| ss, 17 | 18.36 | 0.776 -> 0.856 | 146.5 | 173.7 -> 177.8 |
+| ss, 18 | 21.15 | 0.864 -> 0.848 | 118.8 | 133.3 |
+| ss, 19 | 21.77 | 0.752 -> 0.704 | 118.8 | 181.8 -> 149.5 |
+| ss, 20 | 19.56 | 0.896 -> 0.816 | 122.8 | 125.3 -> 149.5 |
+| ff, 16 | 16.49 | 0.960 -> 0.760 | 154.5 | 173.7 |
+| ff, 17 | 17.38 | 0.776 -> 0.832 | 154.5 | 165.7 |
+| ff, 18 | 18.32 | 0.736 | 154.5 | 165.7 |
+| ff, 19 | 19.52 | 0.840 -> 0.848 | 154.5 | 165.7 |
+| ff, 20 | 20.75 | 0.720 | 154.5 | 165.7 |
+
+bw_mhz and peaking_db do not move. relock_ns and lock_us move by whole reference cycles (3.96 ns after the
++1 % step, 4.04 ns after the -1 % step, 8 ns a lock step), as the first round found for the ring table
+("Model figures", above). The same holds for the pump tables: along a blend of the two, baseline + a (new - baseline), relock
+and lock jump back and forth rather than move with a (ss, relock dn at N = 17: 173.7 ns for a up to 0.1,
+185.9 at 0.25, 173.7 at 0.5, 185.9 at 0.75, 177.8 at 1; at N = 19: 181.8 ns up to 0.1, then 149.5, 173.7,
+173.7, 149.5; lock_us at N = 19 and 20 at tt falls 0.112 us at a = 0.01), and scaling
+the baseline's pump tables by 1.0001 moves tt relock up at N = 17 from 170.3 to 178.2 ns and lock_us at
+N = 20 from 0.896 to 1.000 us (`blumodel --pump-scale`). The worst relock over N and both steps is
+178.2 / 177.8 / 173.7 ns at tt / ss / ff, against 177.8 / 181.8 / 173.7 ns on the baseline tables;
+lock_us at most 0.824 / 0.856 / 0.848 us against the 1.5 us limit.
+
+### Dead zones
+
+The model takes dz_narrow_s, dz_narrow_dn_s, dz_wide_s, and the narrow window's flag minimums
+(dz_flag_min_up_s, dz_flag_min_dn_s) in both windows (model/loop.h). The wide chains' ladders ended at the
+first lead that set the flag, for the wide flag figures, which nothing reads; they now end at the window's
+first pass (commit c5dbc58), and blocks.csv loses dz_wide_flag_lead_* and dz_wide_flag_min_*. Where the wide
+flag set one 8 ps cell beyond the window (tt up, ss both sides, ff up) the last ladder runs 9 comparisons,
+not 17. Every figure kept is the same to the last digit at every corner (`python3 benches/dzd_deadzone.py
+--corner C --dir DIR`, 2026-12-22 06:03-06:12 UTC), so the model's figures move with the pump tables alone:
+
+| figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| narrow up / dn | 11.51 / 10.55 | 14.52 / 13.01 | 9.51 / 8.59 |
+| flag min up / dn | 3.08 / 2.50 | 4.54 / 3.69 | 2.49 / 2.46 |
+| wide up / dn | 216.86 / 216.06 | 218.82 / 217.15 | 218.84 / 218.14 |
+
+Left: each of the twelve ladders is its own ngspice run, about 0.7 s of start and operating point each
+beside 4.5 ms a point (tt, from the runs' log times); putting the four chains of one step in one deck
+would save about 9 s a corner. A narrow comparison costs about 210 time points, a wide one about 310 with
+its marks; the comparisons are close to the fewest a ladder in one deck can make at 0.5 and 1 ps.
+
+### Ring and noise
+
+Not changed. In the baseline run at tt the noise part's 208 s went to ring_isf.sp (183 s: the unkicked run
+and four kicked ones, 24 kicks each at 200 points a cycle), ring_snap.sp (16 s), the 24 .noise points (7 s)
+and det_noise.sp (1 s); the kicked runs are the table and its linearity check, and 200 points a cycle is the
+jitter step of ../shared/toolnotes.md. The ring part is as the first round left it.

@@ -191,11 +191,12 @@ sign-off gave 15.34-19.31 MHz and 126.7-218.2 ns at tt on the rail-switched pump
 The model's passed pulse is the lead beyond the side's narrow window (dz_narrow_s, dz_narrow_dn_s); the
 pump charge deck's width is the pulse at the pump's input at vdd/2, from its own driver pair. The two
 differ most where the frequency loop works. benches/cp_lead.sp steps the lead through the dead-zone chain
-(pfd, dzd and cp, as the dead-zone deck wires them) into the real filter, one lead a comparison, 25 leads a
-side from 2 ps inside the window to 205 ps beyond it, and reads each comparison's charge into vctl and z
-less the idle current. benches/cp_lead.py puts each side on the lead less its own window, interpolates onto
-the table's 20 widths (0.5-200 ps) and writes pumpq.csv and pumpidle.csv; bench model now makes its pump
-tables so, after the dead zones (benches/characterise.py), at 85-100 s of one core a level.
+(pfd, dzd and cp, as the dead-zone deck wires them) into the real filter, one lead a comparison, 24 leads a
+side from 2 ps inside the window to 205 ps beyond it, one run a side, and reads each comparison's charge
+into vctl and z less the idle current. benches/cp_lead.py puts each side on the lead less its own window,
+interpolates onto the table's 20 widths (0.5-200 ps) and writes pumpq.csv and pumpidle.csv; bench model
+makes its pump tables so, after the dead zones (benches/characterise.py), at about 11,400 time points a
+level (see "The deck on trap" below).
 
 | command | what |
 |---|---|
@@ -219,6 +220,41 @@ fC above I W (481 uA for both outputs) from there to 205 ps. Figure: doc/pump_le
 (`benches/plot_pumpq.py doc/pump_lead_tt.png 77.2e-6 "width at the pump's input (cp_charge,
 868e856)=build/old-tt" "lead beyond the window (cp_lead, 90b147e)=tests/cases/tables/tt" --xlabel ...`,
 charge into vctl, 2026-12-21; build/old-tt is the tt folder of commit 868e856).
+
+## The deck on trap
+
+Until commit 1db28ef the deck ran Gear at steps up to 20 ps, because trap had stopped the dead-zone deck on
+the wide window's RC node. The narrow window does not keep that node still: on pulses of 160 and 205 ps
+beyond the window it falls past its squaring inverter's threshold (xu reaches 0.54 and 0.70 V at tt), the
+slow ramp on which trap's step grows until Newton fails (doc/deadzone.md, "Step marks"). The deck now runs
+trap at steps up to 200 ps, with the dead-zone deck's step marks on every lead from 100 ps (a corner of Vmark,
+a 0/1 V source into its own 1 kOhm, every 20 ps from 120 ps after the leading edge to 250 ps after the
+lagging one) and a mark at each measure window's ends. Nothing is added to the chain or the filter.
+
+Three more things changed with it (by hand at tt, 0.305 V, unless stated; 2026-12-22):
+
+| found | changed |
+|---|---|
+| At steps of 200 ps the pump's output current rings from step to step after each pulse (trap on stiff nodes, +-2.5 uA), and `meas ... integ` read some comparisons up to 0.69 fC (35 %) off, though a trapezoidal sum of the same points matched the 20 ps run | charges from running integrals (`integ()`) read at the marks; against the same deck at 20 ps every charge within 0.3 % |
+| One side after the other, the up side's charge had raised the filter 31 mV by the dn side (0.3359 V at its first comparison), so the dn rows were measured there, and the dn side's first charges moved 1.4 % with the up side's leads (ff, 4 ps) | one run a side, each from the level |
+| From 25 ps the charge runs straight in width (slope within 5 %) | 24 leads a side, not 25: 35 ps dropped (interpolated between 25 and 50 ps, within 0.5 %) |
+
+Tried and dropped: steps up to 400 ps (trap stopped, "timestep too small" at xbias.enb); reltol 4e-3
+(37 % fewer points; charges moved by up to 3.5 %, and the first passing leads' by 19 % (dn) and 100 % (up)); up and dn in
+turn in one run (the filter stays at the level, but the first charges beyond the window followed the
+other side's comparison before: +0.17 fC, 14 %, at 3 ps at ss, where the charge rises 2 fC a picosecond);
+the filter's own hold between the sides in one run (trap stopped at a lone dz_clr edge in the 40 ns gap at
+every corner); 160 ps dropped too (the 200 ps point moved 1.4 % at ss); -2 ps dropped (it moves no
+charge, but the first passing lead follows the comparisons before it: 0.034 fC, 2.3 %, at ss).
+
+Gear's damping shows at the first passing leads: at the same 20 ps steps Gear read 0.575 fC where trap
+read 0.499 fC (dn, 3.45 ps). With trap alone (one run for both sides, 25 leads) the tables moved by up to
+0.145 fC (10 %) within 6 ps of the window's edge (ss, dn, 5 ps) and by under 1 % from 13 ps on. The dn rows
+moved further with one run a side, by 1.3-3.0 % at tt, 2.6-5.3 % at ss and 1.1-3.9 % at ff (the worst
+level at each width from the first passing lead): they are now measured at their
+level, where before they sat about 29 mV above it; the old dn rows agree within 0.6 % with the new ones
+read 29 mV higher (tt and ss, middle level, 8, 20 and 50 ps). doc/cost.md, "Pump charge, dead zone and
+noise: third round", has the run cost and every column's move at each corner.
 
 ## Junction share cut to mz = 4
 
