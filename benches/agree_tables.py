@@ -2,7 +2,7 @@
 on transistors, and nothing more. The band and code come from a lean run of the model's search, as bench
 loop takes them; then that band's ring at the whole-loop decks' 2 ps step, the detector's curves at the
 loop's code and REF_CODE at both vctl of that band, the divider and the reference divide-by-2 there, the
-dead-zone windows, and the idle pump. `model/blumodel --lean` reads the folder (load_step_tables): a locked
+wide dead-zone window, and the idle pump. `model/blumodel --lean` reads the folder (load_step_tables): a locked
 loop that fails if its frequency loop's pump turns on, since no pump charge is measured here.
 """
 import os
@@ -104,7 +104,10 @@ def step_tables(run, out, log=None):
     lap("detector")
     div = ch.divider_from(ch.divider_measure_replay(run, band, vctl, pre), pre, det["lock_phase_rad"])
     lap("divider")
-    dz = ch.deadzones(run, log)
+    # the locked loop's window is the wide one, the up side's for both (model/loop.cpp)
+    dz = dzd_deadzone.measure(run, log, chains=("wide_up",))
+    dz.pop("dz_points")
+    dz["r2_delay_s"] = ch.r2_delay(run)
     lap("deadzone")
     idle = idle_pump(run, cp_charge.levels(lo, hi))
     with open(os.path.join(out, "pumpidle.csv"), "w") as f:

@@ -222,11 +222,12 @@ def run_chain(run, work, sgn, nar, l0, dl, ncmp, log):
     return rows, points
 
 
-def measure(run, log=None):
+def measure(run, log=None, chains=tuple(CHAINS)):
     """Every dead-zone figure of the corner (seconds): dz_narrow_s, dz_narrow_dn_s, dz_wide_s, dz_wide_dn_s
     (each side's window), dz_flag_lead_{up,dn}_s and dz_flag_min_{up,dn}_s (narrow window); dz_points, the
     time points. The model takes the flags' minimums of the narrow window in both windows, so the wide
-    chains' ladders end at the window's edge and give no flag figure."""
+    chains' ladders end at the window's edge and give no flag figure. chains: those of CHAINS to run (bench
+    agree's locked loop takes the wide window alone, the up side's)."""
     check_ports(run)
     work = run.path("dzd_deadzone")
     os.makedirs(work, exist_ok=True)
@@ -235,7 +236,8 @@ def measure(run, log=None):
     shutil.copyfile(os.path.join(run.dir, ".spiceinit"), os.path.join(work, ".spiceinit"))
     hv = run.vdd / 2
     out, points = {}, 0
-    for name, (sgn, nar) in CHAINS.items():
+    for name in chains:
+        sgn, nar = CHAINS[name]
         l0, dl, n = COARSE[nar]
         rows, p = run_chain(run, work, sgn, nar, l0, dl, n, log)
         points += p
