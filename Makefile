@@ -32,7 +32,7 @@ pumpq:
 	$(PYTHON) benches/cp_charge.py --corner $(CORNER) --dir $(RUNS)/cp_charge-$(CORNER)
 
 # The same tables against the model's passed pulse, the lead beyond the narrow window, through pfd, dzd and
-# cp (benches/cp_lead.py, as bench model makes them), windows from the committed tables, about 5 minutes.
+# cp (benches/cp_lead.py, as bench model makes them), windows from the committed tables, about 3 minutes.
 pumplead:
 	$(PYTHON) benches/cp_lead.py --corner $(CORNER) --tables tests/cases/tables/$(CORNER) --dir $(RUNS)/cp_lead-$(CORNER)
 

@@ -18,6 +18,11 @@ the first lead that sets aup (adn), read when the logic samples it, less that ed
 trapezoidal method at a 200 ps maximum step, as every deck of the project. `make dzd CORNER=...` runs it
 alone; benches/characterise.py takes the model's dz_* keys from it.
 
+Since the run-cost work of 2026-12-22 (doc/cost.md, "Pump charge, dead zone and noise: third round") the
+wide chains' ladders stop at the window's first passing lead: the model takes the narrow window's flag
+minimums in both windows, so the wide flag minimums below are no longer measured. Bench agree runs the
+wide up chain alone (its locked loop uses the wide window, the up side's, in both directions).
+
 ## Figures (ps)
 
 | corner | narrow up | narrow dn | flag min up | flag min dn | wide up | wide dn | wide flag min up / dn |

@@ -872,3 +872,25 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   CTS moved the same abort to the repair after global routing with the planted constraint fault applied,
   and a crash is no catch. Fix: no adder map in synthesis (ADDER_MAP_FILE empty), so no half-adder cell
   reaches placement.
+
+## The pump charge deck on trap (benches/cp_lead.sp)
+
+- **Trap stopped, then read charges 35 % off.** The deck had run Gear because trap stopped ("timestep too
+  small") where the wide window's RC node falls past its squaring inverter on 160 and 205 ps pulses, even
+  with the narrow window selected. Fix: step marks on those leads, as in the dead-zone deck. At 200 ps
+  steps trap's pump current then rang from step to step and meas's integ read some charges up to 0.69 fC
+  (35 %) off; the charges now come from running integrals (`integ()`) read at the marks, within 0.3 % of a
+  20 ps run (doc/cost.md, "Pump charge, dead zone and noise: third round").
+- **The dn side was measured 30 mV above its level.** Both sides ran in one deck from each level, and the up
+  side's charge left vctl about 31 mV high (tt, 0.305 V) when the dn comparisons began. Resetting through
+  the filter's hold between the sides stopped trap at a lone dz_clr edge in the gap at every corner. Fix:
+  one run a side, each from its level; the dn rows moved by 1-5 %.
+
+## Bench model's detector codes measured interleaved (benches/characterise.py)
+
+- **K_d at tt read 3.9 % shallower than the running ring shows.** Bench model measures the codes on one
+  grid with the codes inner (0.8 ns cycles), so each code 3 point followed a code 2 cycle; bench agree's
+  own tables measure the loop's code alone, and near zero their replay matched the running ring within
+  0.2 % where bench model's missed by 0.7-0.8 % (doc/cost.md, "Bench agree's own tables"). With only the
+  codes the trim gives (code 3 alone at tt) the history is the loop's own again. Not a fix for
+  --all-codes tables, which keep the interleaved grid.
