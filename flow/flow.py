@@ -4,13 +4,15 @@ flow/blu_ctrl.sdc, in a work folder outside the sources ($SIGNOFF_DIR/orfs, else
 routed design's power at the typical corner (flow/power.tcl). Prints, from OpenROAD's own reports:
 ref_period_ns, div_period_ns (the final SDC), setup_slack_ns, hold_slack_ns (worst over the slow and fast
 corners after routing), drc_violations (detailed routing), power_mw, area_um2, cells, util_pct. A step that
-fails, or a report or section that is missing or cannot be read, fails the bench.
+fails, or a report or section that is missing or cannot be read, fails the bench. Each step's wall and CPU
+time, and the detailed router's pin access and iterations, go to DIR/stages.txt.
 Usage: python3 flow/flow.py [--dir DIR]"""
 import argparse
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -114,6 +116,59 @@ def cells(metrics_text, path):
     return n
 
 
+def hms(text):
+    """Seconds of '[h:]m:s.ss' or 'hh:mm:ss'."""
+    s = 0.0
+    for part in text.split(":"):
+        s = 60 * s + float(part)
+    return s
+
+
+def step_time(text):
+    """Wall and CPU seconds of one step, from the 'Elapsed time' line its log ends with (None if none)."""
+    m = re.findall(r"^Elapsed time: ([0-9:.]+)\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+) ", text, re.M)
+    if not m:
+        return None
+    wall, user, sys_ = m[-1]
+    return hms(wall), float(user) + float(sys_)
+
+
+def route_steps(text):
+    """The detailed router's CPU seconds: pin access, then each iteration with its violations."""
+    rows = []
+    pa = re.search(r"^\[INFO DRT-0166\] Complete pin access\.\n\[INFO DRT-0267\] cpu time = ([0-9:]+),", text, re.M)
+    if pa:
+        rows.append(("pin access", None, hms(pa.group(1))))
+    for name, viol, cpu in re.findall(r"^\[INFO DRT-0195\] Start (\d+\w* [a-z ]+?) iteration\.\n"
+                                      r"(?:(?!\[INFO DRT-0195\]).*\n)*?\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\n"
+                                      r"(?:(?!\[INFO DRT-0195\]).*\n)*?\[INFO DRT-0267\] cpu time = ([0-9:]+),", text, re.M):
+        rows.append((name, int(viol), hms(cpu)))
+    return rows
+
+
+def write_stages(logs, path, runs):
+    """Each make run's wall and CPU time, each step's in the flow's order, and the detailed router's parts."""
+    lines = [f"{'make run':<26} {'wall_s':>8} {'cpu_s':>8}"]
+    lines += [f"{name:<26} {w:8.1f} {c:8.1f}" for name, w, c in runs]
+    lines += ["", f"{'step':<26} {'wall_s':>8} {'cpu_s':>8}"]
+    wall = cpu = 0.0
+    for name in sorted(f for f in os.listdir(logs) if f.endswith(".log")):
+        t = step_time(read(os.path.join(logs, name)))
+        if t is None:
+            lines.append(f"{name[:-4]:<26} {'-':>8} {'-':>8}  (no time in its log)")
+            continue
+        wall, cpu = wall + t[0], cpu + t[1]
+        lines.append(f"{name[:-4]:<26} {t[0]:8.1f} {t[1]:8.1f}")
+    lines.append(f"{'steps total':<26} {wall:8.1f} {cpu:8.1f}")
+    route = os.path.join(logs, "5_2_route.log")
+    if os.path.isfile(route):
+        lines += ["", "detailed routing (5_2_route.log), CPU s:"]
+        for name, viol, c in route_steps(read(route)):
+            lines.append(f"  {name:<28} {c:8.0f}" + ("" if viol is None else f"  {viol} violations after"))
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "flow")))
@@ -128,12 +183,17 @@ def main():
     t0 = time.time()
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
             f"BLU_ROOT={ROOT}", "NUM_CORES=1"]
+    runs = []
     for target, extra, log in (("finish", [], "flow.log"),
                                ("run", [f"RUN_SCRIPT={ROOT}/flow/power.tcl", "CORNERS=typ",
                                         "RUN_LOG_NAME_STEM=7_power_typ"], "power.log")):
         logp = os.path.join(args.dir, log)
+        w0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(logp, "w") as f:
             r = subprocess.run(make + extra + [target], stdout=f, stderr=subprocess.STDOUT)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        runs.append((f"{target} ({log})", time.time() - w0,
+                     r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime))
         if r.returncode != 0:
             raise FlowError(f"make {target} failed (exit {r.returncode}), see {logp}")
 
@@ -152,6 +212,7 @@ def main():
     a_um2, util = area(read(area_p), area_p)
     met_p = os.path.join(logs, "6_report.json")
     n_cells = cells(read(met_p), met_p)
+    write_stages(logs, os.path.join(args.dir, "stages.txt"), runs)
     print(f"ref_period_ns = {clock_period_ns(sdc, 'ref_clk', sdc_p):.3f}")
     print(f"div_period_ns = {clock_period_ns(sdc, 'div_clk', sdc_p):.3f}")
     print(f"setup_slack_ns = {setup:.4f}")

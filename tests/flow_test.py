@@ -99,5 +99,32 @@ class Other(unittest.TestCase):
             flow.read(os.path.join(CASES, "no-such-report.rpt"))
 
 
+class Stages(unittest.TestCase):
+    def test_step_time(self):
+        self.assertEqual(flow.step_time(case("steps/3_3_place_gp.log")), (18.63, 17.99 + 0.63))
+        wall, cpu = flow.step_time(case("steps/5_2_route.log"))
+        self.assertAlmostEqual(wall, 17 * 60 + 44.80, places=6)
+        self.assertAlmostEqual(cpu, 978.99 + 36.12, places=6)
+        self.assertIsNone(flow.step_time(case("steps/7_power_typ.log")))
+        self.assertEqual(flow.hms("1:02:03.5"), 3723.5)
+
+    def test_route_steps(self):
+        self.assertEqual(flow.route_steps(case("steps/5_2_route.log")),
+                         [("pin access", None, 72.0), ("0th optimization", 638, 250.0),
+                          ("1st optimization", 74, 271.0)])
+
+    def test_table(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            out = os.path.join(d, "stages.txt")
+            flow.write_stages(os.path.join(CASES, "steps"), out, [("finish (flow.log)", 1100.0, 1050.0)])
+            with open(out) as f:
+                text = f.read()
+        self.assertIn("finish (flow.log)            1100.0   1050.0", text)
+        self.assertIn("7_power_typ                       -        -  (no time in its log)", text)
+        self.assertIn("steps total                  1083.4   1033.7", text)
+        self.assertIn("1st optimization                  271  74 violations after", text)
+
+
 if __name__ == "__main__":
     unittest.main()
