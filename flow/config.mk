@@ -26,8 +26,8 @@ export PLACE_DENSITY       = 0.60
 # searched each row's abutting cells together and took 70-90 s of CPU each time; with the gap, 20-25 s.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-# Signals on M2-M5 (the kit's flow offers M2-M7): M6 and M7 carried 12 um of 8300, and each of the detailed
-# router's passes searched them.
+# Signals on M2-M5 (the kit's flow offers M2-M7): M6 and M7 carried 12 um of 8300. The router's passes took
+# as long either way (doc/flow.md).
 export MAX_ROUTING_LAYER   = M5
 
 # No half-adder cells from synthesis's adder map. The kit's HAxp5 is on the platform's dont-use list, yet

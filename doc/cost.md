@@ -425,3 +425,41 @@ when bench model at tt ended, and the spec part took 63 minutes where its longes
 at three corners two at a time (tt and ss 23:40-23:57, ff 23:57-00:15), 35 minutes, beside bench flow
 under its fault (18 minutes). Shorter table decks in bench model (which bench agree runs too) are the
 next step; the run order is the sign-off's own and was not changed.
+
+## Bench flow's run time
+
+Bench flow (flow/flow.py) took 1227 s in the sign-off run of commit 18014a4, detailed routing most of it.
+Two runs by hand side by side on 2026-12-22 from 06:52 UTC (`nice -n 5 python3 flow/flow.py --dir
+/tmp/flowtime-B` on commit 124a230, whose flow/config.mk is the one before; `/tmp/flowtime-F` on commit
+6b7a2e3), load average 2.5-6 on 8 cores, one core each. Seconds from stages.txt, which bench flow now writes;
+wall and CPU agree within 1 % for every step.
+
+| part | before (B), CPU s | after (F), CPU s |
+|---|---|---|
+| synthesis (1_*) | 25 | 25 |
+| floorplan (2_*) | 40 | 41 |
+| placement (3_*) | 75 | 76 |
+| clock tree and hold repair (4_1_cts) | 35 | 34 |
+| global route (5_1_grt), pin access in it | 140, 113 | 62, 30 |
+| detailed route (5_2_route): pin access | 126 | 27 |
+| detailed route: first three passes (violations after) | 333 + 299 + 185 (638, 74, 48) | 351 + 299 + 157 (743, 40, 30) |
+| detailed route: passes on violations' tiles | 42 + 4 + 2 + 151 (enlarged tiles) | 36 |
+| detailed route: the rest (loading, track assignment, checks) | 26 | 20 |
+| fill, GDS, final report (5_3, 6_*) | 49 | 45 |
+| power at typical (make run) | 9 | 9 |
+| the bench (both make runs) | 1575 (wall 1576) | 1216 (wall 1218) |
+
+What was cut: pin access, which searched each row's run of abutting cells as one group, now finds one free
+site beside every cell and takes a fifth of the time in both routers; and the last two violations before
+(M1 spacing at neighbouring pins), which took a pass on enlarged tiles, did not occur in runs F, 5 or the
+fault's (doc/flow.md lists every trial). Routing signals on M2-M5 only (also in F) did not change the
+passes' time. The figures moved within their margins: setup slack +0.593 to +0.586 ns, hold +0.019 to +0.018 ns (both
+limits 0), no routing violation either way, power 0.285 to 0.291 mW at typical (limit 1.0), area 341 um2
+both; the planted fault still gives −0.375 ns of setup slack.
+
+What is left: the router's first pass leaves 570-750 violations on M2 at the cells' pins whatever the
+utilisation (30, 40 or 55 %), density or signal layers, and the two passes after it reroute every net, so
+about 800 s of one core on this machine stay in three whole passes; the ten-minute aim is not met. The
+first pass cost 250-380 s on the same netlist as the machine's load changed, so a time limit needs room for
+the slower figure: the flow as it was ran 1406 s (run 0, 05:37 UTC) and 1576 s (B) here, 1227 s in the
+sign-off run.

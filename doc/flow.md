@@ -5,7 +5,8 @@ flow/flow.py (bench flow). The repository holds only the design's own inputs: fl
 corners, floorplan), flow/blu_ctrl.sdc (constraints) and flow/power.tcl (the power step). The script runs the
 flow's `make finish` with WORK_HOME in a folder outside the sources ($SIGNOFF_DIR/orfs under signoff), then
 `make run` with flow/power.tcl, and reads its figures from OpenROAD's reports; a report or section that is
-missing or cannot be read fails the bench (tests/flow_test.py, in `make test`).
+missing or cannot be read fails the bench (tests/flow_test.py, in `make test`). It writes each step's wall
+and CPU time, with the detailed router's pin access and passes, to stages.txt in its folder.
 
 | figure | read from |
 |---|---|
@@ -50,20 +51,76 @@ timed as a synchronous path between the unrelated clocks (−1.9 ps at its close
 ref_lost to the status port left it 0.2 ns after the output delay (−108 ps). Both were constraint errors, not
 logic errors; the constraints above fix them (doc/failures.md).
 
+## Floorplan and the router's time
+
+| setting (flow/config.mk) | value | reason |
+|---|---|---|
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | about 45 % of the core filled after repair; denser or sparser did not shorten routing (below) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one free site each side of every cell, for the router's pin access |
+| MAX_ROUTING_LAYER | M5 | signals on M2-M5; M6 and M7 had carried 12 µm of 8300 |
+
+Detailed routing took most of the flow: 1015 of 1306 s of CPU in by-hand run 0 below. Three things set it.
+
+- Pin access runs twice, in global routing and again at the start of detailed routing. It searches each
+  row's run of abutting cells as one group (1727 groups), which took 86 s and 72 s. One free site beside
+  every cell breaks the runs: 21-30 s each.
+- The router's first pass leaves 570-750 violations whatever the floorplan, nearly all on M2 at the cells'
+  pins: end-of-line keep-out and end-of-line spacing (asap7's M2 rules), shorts, and their rechecks. Any
+  violation left makes the next two passes rip up and reroute every net again, so three whole passes of
+  4-6 minutes of CPU each are the floor, then short passes on the violations' tiles. The global route is
+  not congested (9.6 % of M2-M7 used, no overflow), and neither a denser nor a sparser floorplan changed the
+  first pass's count (table). Routing signals on M2-M5 only did not shorten the passes either (runs B and
+  F below: 333 and 351 s for the first pass, 299 s each for the second).
+- In run 0 the last two violations (M1 spacing between neighbouring pins' access) took a pass of 182 s
+  on enlarged tiles. With the free sites runs 5, F and the fault's ended after the first short pass.
+
+The netlist itself is 2978 cells and 2730 nets, with 313 tie cells (the asynchronous-reset flops' unused
+set pins), about 130 hold buffers for the 20 ps hold margin, and 50 port buffers.
+
+Trials by hand on 2026-12-22, `python3 flow/flow.py --dir /tmp/flowtime-N` on copies of the working tree
+(commit 1db28ef plus the setting named; B and F as named), niced, beside other work (load average 2.5-10 on
+8 cores). CPU seconds of the router's parts from its log; the first pass's CPU swings with the load by up to
+1.5×:
+
+| run (UTC start) | setting | pin access, global / detailed | first pass: CPU, violations | later passes | flow wall |
+|---|---|---|---|---|---|
+| 0 (05:37) | as committed before (40 %, 0.60) | 86 / 72 s | 250 s, 638 | 271, 161, 49, 5, 2, 182 s (stubborn tiles) | 1406 s |
+| 1 (05:50) | 55 %, 0.65 | 94 / 108 s | 271 s, 739 | stopped | |
+| 2 (06:02) | free site each side | 21 / 25 s | 363 s, 656 | stopped | |
+| 3 (06:02) | 30 %, 0.45 | 75 / 80 s | 379 s, 630 | stopped | |
+| 5 (06:17) | free site each side, M2-M5 | 21 / 25 s | 315 s, 743 | 366, 169, 53 s | 1296 s |
+| 6 (06:27) | as 5, with ABC_AREA = 1 | | | stopped after synthesis: 2360 cells against 2307 | |
+| B (06:52) | as committed before, beside F | 113 / 126 s | 333 s, 638 | 299, 185, 42, 4, 2, 151 s (stubborn tiles) | 1576 s |
+| F (06:52) | committed (6b7a2e3), beside B | 30 / 27 s | 351 s, 743 | 299, 157, 36 s | 1218 s |
+
+Run 4 (free site each side, beside run 5) was stopped in its first pass. Runs 0 and B, and runs 5 and F,
+routed the same netlists to the same violation counts: the flow is repeatable, its CPU time is not (run B's
+first pass took 333 s where run 0's took 250 s). B and F ran side by side, so they compare; F's flow took
+1216 s of CPU in all against 1575 s for B. ABC_AREA, synthesis for area, gave more cells, not fewer.
+
 ## Results
 
-Bench flow by hand (`python3 flow/flow.py --dir /tmp/flowrun1` on the working tree of 2026-12-21 that became
-the commit adding flow/; 16 minutes of one core, detailed routing 11 of them, beside other runs):
+Bench flow by hand on commit 6b7a2e3 (run F above: `nice -n 5 python3 flow/flow.py --dir /tmp/flowtime-F`,
+2026-12-22 06:52-07:13 UTC, beside run B; 1218 s wall, 1216 s of one core, detailed routing 890 s of it):
 
 | figure | value | limit |
 |---|---|---|
 | ref_period_ns | 4.000 | ≤ 4.0 |
 | div_period_ns | 2.500 | ≤ 4.0 |
-| setup_slack_ns | +0.657 (the lock port from ref_lost; the worst path inside ref_clk has +1.25) | ≥ 0 |
-| hold_slack_ns | +0.017 | ≥ 0 |
+| setup_slack_ns | +0.586 | ≥ 0 |
+| hold_slack_ns | +0.018 | ≥ 0 |
 | drc_violations | 0 | 0 |
-| power_mw | 0.275 at typical (sequential 35 %, combinational 40 %, clock tree 25 %) | ≤ 1.0 (stretch) |
-| area_um2 | 333 (2903 cells, 311 of them flops; 45 % of the core) | reported |
+| power_mw | 0.291 at typical | ≤ 1.0 (stretch) |
+| area_um2 | 341 (2981 cells; 45 % of the core) | reported |
+
+Before the free sites (run 0, commit 1db28ef, 2026-12-22 05:37 UTC): setup +0.593, hold +0.019, no routing
+violation, 0.285 mW, 341 um2 in 2978 cells, the same as the run of commit b8747cb below.
+
+The first bench flow by hand (`python3 flow/flow.py --dir /tmp/flowrun1` on the working tree of 2026-12-21
+that became the commit adding flow/; 16 minutes of one core, detailed routing 11 of them, beside other
+runs), with synthesis's adder map: setup +0.657 (the lock port from ref_lost; the worst path inside ref_clk
+had +1.25), hold +0.017, no routing violation, 0.275 mW at typical (sequential 35 %, combinational 40 %,
+clock tree 25 %), 333 um2 in 2903 cells, 311 of them flops.
 
 In the same run every path between the two clocks fell in the exceptions' group: `report_checks -from` each
 clock `-to` the other listed only bounded paths (the Gray bus, the synchronisers, the count read while held,
@@ -83,6 +140,7 @@ asap7 SDC counts in ps: a slip that the kit's units invite. Every crossing and a
 close in 1 ps, and bench flow reports a negative setup slack, so row flow_setup fails ([[fault]]
 flow-crossing-bound-ns in signoff/blusampler.toml).
 
-By hand on a copy with the patch applied (`python3 flow/flow.py --dir /tmp/flowfault1`, the same working
-tree, 19 minutes): setup_slack_ns −0.308, every other figure within its limit (hold +0.016 ns, no routing
-violation), so the row flow_setup fails.
+By hand on a copy of commit 6b7a2e3 with the patch applied (`nice -n 5 python3 flow/flow.py --dir
+/tmp/flowtime-fault`, 2026-12-22 06:31-06:51 UTC, 1189 s, beside run 5): setup_slack_ns −0.375, every other
+figure within its limit (hold +0.019 ns, no routing violation), so the row flow_setup fails. Before the free
+sites (the first working tree, 19 minutes): −0.308.

@@ -2,8 +2,8 @@
 
 | file | what it holds |
 |---|---|
-| flow.py | bench flow: runs the stock flow from $FLOW_HOME in a work folder outside the sources, then the power step, and prints the figures from OpenROAD's reports |
-| config.mk | the design's flow settings: sources, SDC, corners, floorplan |
+| flow.py | bench flow: runs the stock flow from $FLOW_HOME in a work folder outside the sources, then the power step, prints the figures from OpenROAD's reports and writes each step's time to stages.txt |
+| config.mk | the design's flow settings: sources, SDC, corners, floorplan, cell spacing, signal layers |
 | blu_ctrl.sdc | the logic's constraints (asap7: ps and fF) |
 | power.tcl | the routed design's power at the typical corner, with the clocks of lock |
 
