@@ -62,26 +62,11 @@ Eov ov 0 og 0 1
 def step_tables(run, out, log=None):
     """Bench agree's tables of the corner into out (model/README.md, the step's tables); returns the part
     times (wall s, ngspice cpu s) and blocks.csv's rows."""
-    import resource
-    import time
-
     import cp_charge
     import dzd_deadzone
     import window as win
-    say = log or (lambda m: None)
     os.makedirs(out, exist_ok=True)
-
-    def cpu():
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    times, t, c = {}, time.time(), cpu()
-
-    def lap(name):
-        nonlocal t, c
-        now, cnow = time.time(), cpu()
-        times[name] = (now - t, cnow - c)
-        t, c = now, cnow
-        say(f"{name}: {times[name][0]:.0f} s, ngspice cpu {times[name][1]:.0f} s")
+    times, lap = ch.lap_timer(log)
 
     n = loop.N_OF_CORNER[run.corner]
     v, cur, vmid, _, hold_ohm, i_off = ch.pump_table(run, out)

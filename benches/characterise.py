@@ -1178,25 +1178,31 @@ def write_blocks(out, rows):
                 f.write(f"{k},{float(v):.6e}\n")
 
 
-def all_tables(run, out, log=None, all_codes=False):
-    """Every table of the corner into folder out; returns the part times in seconds."""
+def lap_timer(log=None):
+    """(times, lap): lap(name) records the wall and ngspice CPU seconds since the last lap under name in
+    times, and logs them."""
     import resource
     import time
-    import window as win
-    os.makedirs(out, exist_ok=True)
 
     def cpu():
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    times, t, c = {}, time.time(), cpu()
+    times, last = {}, [time.time(), cpu()]
 
     def lap(name):
-        nonlocal t, c
         now, cnow = time.time(), cpu()
-        times[name] = (now - t, cnow - c)
-        t, c = now, cnow
+        times[name] = (now - last[0], cnow - last[1])
+        last[:] = [now, cnow]
         if log:
             log(f"{name}: {times[name][0]:.0f} s, ngspice cpu {times[name][1]:.0f} s")
+    return times, lap
+
+
+def all_tables(run, out, log=None, all_codes=False):
+    """Every table of the corner into folder out; returns the part times in seconds."""
+    import window as win
+    os.makedirs(out, exist_ok=True)
+    times, lap = lap_timer(log)
 
     v, cur, vmid, pump, hold_ohm, i_off = pump_table(run, out)
     lo, hi = win.window_from(v, cur)
