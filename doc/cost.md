@@ -489,6 +489,18 @@ Time (wall / ngspice CPU s, beside 8-10 other ngspice):
 
 Bench model's tables in the same baseline run took 1224 s of ngspice CPU at tt with the noise decks.
 
+Two parts were cut further after this table: the dead zone is the wide up chain alone, the window the
+locked loop uses in both directions (`dzd_deadzone.measure(..., chains=("wide_up",))`), and the divider
+runs on the pre-run's replayed taps, as bench model's now does (third round). At tt (commit 78ece13,
+2026-12-22 07:06-07:11 UTC, beside two bench model runs): search 107, ring 9, detector 118, divider
+25, dead zone 37, idle pump 1 s of ngspice CPU, 300 s in all; the step's e(t) on these tables against bench
+model's baseline tables moved by 0.053 ps (0.53 % of the step).
+
+The whole bench by hand at tt (`python3 benches/model.py --corner tt --agree`, commit c73a279, 2026-12-22
+05:50-06:38 UTC, beside 8-10 other ngspice): step_error_pct 2.7 (2.5 in the sign-off of commit 18014a4),
+start 2.0 ppm and 0.022 rad; ngspice CPU: tables 446 s, start 209 s, the two check runs 290 s, the deck
+1495 s (9.62 s a simulated ns); 48 minutes in all.
+
 ## Bench buffer's run time
 
 Bench buffer took 382, 471 and 404 s at tt, ss and ff in the sign-off of commit 18014a4. Its deck (commit
@@ -801,3 +813,34 @@ about 800 s of one core on this machine stay in three whole passes; the ten-minu
 first pass cost 250-380 s on the same netlist as the machine's load changed, so a time limit needs room for
 the slower figure: the flow as it was ran 1406 s (run 0, 05:37 UTC) and 1576 s (B) here, 1227 s in the
 sign-off run.
+
+## Bench model's detector codes
+
+Bench model measured the detector's curves for every code, though the model runs only the codes the trim
+gives at the bands its search picks. It now measures code 3 (each table's phase 0) and the trim's codes at
+each N's searched band and the bands either side (a neighbour step, review R7), from rtl/blu_trim.svh's
+reset values (characterise.loop_codes): code 3 alone at tt, codes 3 and 5 at ss, 2 and 3 at ff on today's
+trim. The model stops on a code its tables lack (model/tests/run_tests.cpp); `--all-codes` by hand measures
+all eight, which model/trimgen needs. On the baseline tables cut to those codes the model's figures are the
+same to the printed digit at every corner.
+
+Measuring a code alone moves its curve: bench model's grid runs the codes inner, each point after another
+code's cycle, and at tt code 3's K_d read 3.9 % shallower that way than alone, where the running ring
+agrees with the curve measured alone (bench agree's tables above). So bandwidth moves with the cut.
+Bench model by hand (`python3 benches/model.py --corner C`, the code of commit 5d3bdcb: 76b6e4e's with the
+pump and dead-zone files of the merge that followed, read after it; 2026-12-22 07:07-07:22 UTC, tt and ff side by side, nothing else heavy):
+
+| figure | tt | ff | a tenth of the margin |
+|---|---|---|---|
+| bw_mhz, N = 16..20 | 16.72, 18.24, 19.84, 19.52, 21.32 (18014a4: 16.23, 17.67, 19.23, 19.05, 20.70) | 16.28, 17.17, 18.12, 19.29, 20.52 (16.49, 17.38, 18.32, 19.52, 20.75) | 0.12 / 0.15 MHz |
+| peaking_db, worst | 1.165 (1.189) | 1.564 (1.550) | 0.08 dB |
+| relock_ns, worst | 186.1 (177.8) | 173.7 (173.7) | 2.2 ns |
+| lock_us, worst | 0.824 (0.96) | 0.96 (0.96) | 0.05 us |
+| jitter_ps, worst | 2.64 | 2.21 | 0.24 ps |
+| detector part, ngspice CPU | 159 s (baseline 491) | 294 s (629) | |
+| bench runtime_s | 752 | 877 | |
+
+Bandwidth moved by +0.5-0.6 MHz at tt and -0.2 MHz at ff, more than a tenth of its margin: that is the
+K_d of a code measured alone (+3.9 % at tt, -1.0 % at ff in the comparison above), not a loss of
+resolution. Relock at tt, N = 19 (up) moved by two reference cycles, as the pump tables' third round moved
+it (doc/cost.md above: relock moves by whole cycles for changes of 1e-4 in the pump).
