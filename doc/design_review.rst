@@ -2,7 +2,8 @@ Design review: findings and their coverage
 ==========================================
 
 Every finding of the reviews of the plan: R1-R12 (the plan), S1-S3 (its second reading), F1-F8 (the first
-closed loop), G1-G5 (the revised plan) and H1-H17 (the calibrating loop). Severity: high stops a binding row or the loop, medium costs a
+closed loop), G1-G5 (the revised plan), H1-H17 (the calibrating loop), P1-P5 (found in the frequency loop's redesign)
+and J1-J8 (the review of the redesigned frequency loop; J4 so far). Severity: high stops a binding row or the loop, medium costs a
 margin or a budget, low is a record. "Result" gives where the finding stands, with the run that shows it;
 a pending key is the row under which signoff/pending lists it.
 
@@ -291,3 +292,21 @@ Found in the frequency loop's redesign
      - medium
      - mz = 4 and mv = 3 bring it to about 11.5 units (about 0.19 mW).
      - Bench loop's power by block (``signoff run --only spec`` on commit 799f30e): cp 0.180 mW at tt (0.176 at ss, 0.220 at ff); with rdiv2, pfd and dzd 0.181 mW at tt, within the 0.3 mW. Met.
+
+Found in the review of the redesigned frequency loop
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, result
+   * - J4
+     - The sign-off took 99.3 min alone on 8 cores (clean-clone run of commit 18014a4); on a slower machine of the same kind (the whole-loop deck at 10.5 s/ns) bench loop ran past its 40-minute limit at tt and ff. Bench agree at ff waited for bench model at tt; bench model's tables cost 2.5 times their earlier 8-9 minutes; bench agree made every table again; the gm cell's fault runs bench model at three corners on two cores.
+     - high
+     - The agreement row first in the locked limits; bench agree's own tables (only what its locked step uses, read by ``blumodel --lean``); bench model's detector at the trim's codes, the pump charge deck on trap, the dead-zone ladders ending at the window's edge, the divider on replayed taps; bench buffer's and bench flow's decks cut; each bench's time limit set for the slower machine.
+     - ``.ci/run`` in a clean clone of commit 359133c (2026-12-22, alone on the machine, whole-loop deck at 8.85-10.0 s/ns): SIGNOFF PASS in 77.9 min and 387.7 core-minutes (doc/cost.md, "The sign-off run of commit 359133c"). Not met: over the 60 minutes of the slower machine and the 35-minute, 220-core-minute aims (pending run-cost-deck).

@@ -28,46 +28,49 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-22 00:15 UTC (verdict PASS; run by .ci/run in a clean clone of commit 18014a4, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-22 08:40 UTC (verdict PASS; the clean-clone sign-off of commit 359133c, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.2; ss: 2.5; ff: 5.6 | met |
 | tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.35064; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.67405 | met |
 | tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.77469; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.1828 | met |
 | band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 100.914; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 175.88 | met |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 16.2334; tt: 17.6715; tt: 19.2335; tt: 19.0541; tt: 20.6956; ss: 20.4106; ss: 18.3601; ss: 21.1543; ss: 21.7696; ss: 19.5569; ff: 16.494; ff: 17.3792; ff: 18.3189; ff: 19.5166; ff: 20.7538 | met |
-| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.18878; tt: 1.12034; tt: 1.05625; tt: 1.05853; tt: 0.999208; ss: 0.805064; ss: 0.852652; ss: 0.793456; ss: 0.769846; ss: 0.840281; ff: 1.54986; ff: 1.49555; ff: 1.44371; ff: 1.38225; ff: 1.32627 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.808; tt: 0.816; tt: 0.736; tt: 0.896; ss: 0.784; ss: 0.776; ss: 0.864; ss: 0.752; ss: 0.896; ff: 0.96; ff: 0.776; ff: 0.736; ff: 0.84; ff: 0.72 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 177.778; tt: 170.297; tt: 146.535; tt: 173.737; tt: 162.376; ss: 134.653; ss: 161.616; ss: 146.535; ss: 173.737; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | met |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 177.778; tt: 170.297; tt: 146.535; tt: 173.737; tt: 162.376; ss: 134.653; ss: 161.616; ss: 146.535; ss: 173.737; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
-| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.67968; tt: 2.56915; tt: 2.46532; tt: 2.44928; tt: 2.35642; ss: 2.4309; ss: 2.47209; ss: 2.37907; ss: 2.31247; ss: 2.42189; ff: 2.19708; ff: 2.13376; ff: 2.07341; ff: 2.00513; ff: 1.94259 | met |
-| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.67968; tt: 2.56915; tt: 2.46532; tt: 2.44928; tt: 2.35642; ss: 2.4309; ss: 2.47209; ss: 2.37907; ss: 2.31247; ss: 2.42189; ff: 2.19708; ff: 2.13376; ff: 2.07341; ff: 2.00513; ff: 1.94259 | stretch |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 16.718; tt: 18.2401; tt: 19.8374; tt: 19.5203; tt: 21.3214; ss: 20.3685; ss: 18.312; ss: 21.1305; ss: 21.7288; ss: 19.5423; ff: 16.276; ff: 17.1721; ff: 18.1175; ff: 19.2948; ff: 20.5218 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.16497; tt: 1.09751; tt: 1.03471; tt: 1.03844; tt: 0.978845; ss: 0.805452; ss: 0.853195; ss: 0.793934; ss: 0.770255; ss: 0.840566; ff: 1.5636; ff: 1.50745; ff: 1.45423; ff: 1.39247; ff: 1.3363 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.8; tt: 0.824; tt: 0.712; tt: 0.776; tt: 0.768; ss: 0.848; ss: 0.856; ss: 0.704; ss: 0.816; ff: 0.76; ff: 0.832; ff: 0.736; ff: 0.96; ff: 0.72 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 186.139; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | met |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 186.139; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.63915; tt: 2.52953; tt: 2.42754; tt: 2.41532; tt: 2.32049; ss: 2.4344; ss: 2.47318; ss: 2.38069; ss: 2.31652; ss: 2.42251; ff: 2.2127; ff: 2.14733; ff: 2.08548; ff: 2.01693; ff: 1.9542 | met |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.63915; tt: 2.52953; tt: 2.42754; tt: 2.41532; tt: 2.32049; ss: 2.4344; ss: 2.47318; ss: 2.38069; ss: 2.31652; ss: 2.42251; ff: 2.2127; ff: 2.14733; ff: 2.08548; ff: 2.01693; ff: 1.9542 | stretch |
 | lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536 | met |
 | lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536; ss: 3.52; ff: 2.053 | met |
 | ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.19; ss: -45.19; ff: -60.77 | met |
 | half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.3; ss: -58.78; ff: -62.95 | met |
 | power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 1.063 | met |
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.5; ss: 2.6; ff: 5 | met |
-| duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 48.009; ss: 47.795; ff: 47.589 | met |
-| duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.446; ss: 51.503; ff: 51.016 | met |
+| duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 47.993; ss: 47.803; ff: 47.582 | met |
+| duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.458; ss: 51.52; ff: 51.014 | met |
 | logic_bench | logic.bench_failures | ≤ 0  | logic benches | tt: 0 | met |
 | logic_reset | logic.reset_failures | ≤ 0  | logic benches | tt: 0 | met |
 | logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
 | flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | tt: 4 | met |
 | flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | tt: 2.5 | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5932 | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0192 | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5856 | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0181 | met |
 | flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | tt: 0 | met |
-| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.285 | stretch |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.291 | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit 18014a4) ended SIGNOFF PASS with exit 0: spec 24 of 24 items, the
-four faults caught. It took 99.3 minutes on 8 cores and 406.9 core-minutes of CPU, over the 90-minute
-limit and the 35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md). The
+That clean-clone `.ci/run` (commit 359133c, 2026-12-22, alone on the machine) ended SIGNOFF PASS with exit 0:
+spec 24 of 24 items, the four faults caught. It took 77.9 minutes on 8 cores and 387.7 core-minutes of CPU,
+over the 45-minute limit (60 on this machine, whose whole-loop deck ran at 8.9-10.0 s/ns) and the
+35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md): bench agree now measures
+only what its locked step uses, bench model's detector only the trim's codes, the pump charge deck runs
+trap, bench buffer and bench flow are shorter. The
 frequency loop's redesign (a static reference divide-by-2 with a replica delay, a gated dead-zone flag, a
-steered pump whose charge the model takes from transient runs, the detector's curves for every code at
-the loop's band, a boost pair in the gm cell) closed relock (at most 178 / 182 / 174 ns at tt / ss / ff),
-agreement (2.5 / 2.6 / 5.0 %) and lock_corners (3.5 / 3.5 / 2.1 ps); doc/relock.md, doc/agree.md,
+steered pump whose charge the model takes from transient runs, the detector's curves at
+the loop's band, a boost pair in the gm cell) closed relock (at most 186 / 178 / 174 ns at tt / ss / ff),
+agreement (2.2 / 2.5 / 5.6 %) and lock_corners (3.5 / 3.5 / 2.1 ps); doc/relock.md, doc/agree.md,
 doc/loop.md, doc/pump.md, doc/detector.md, doc/deadzone.md and doc/rdiv2.md give the steps. The relock
 stretch of 100 ns is missed. Review H17's pull-in from -0.6 rad at ff, N = 16, stays a listed miss
 (signoff/pending, h17-pullin-ff). The logic goes through the stock OpenROAD flow on asap7 routed with no

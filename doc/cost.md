@@ -844,3 +844,42 @@ Bandwidth moved by +0.5-0.6 MHz at tt and -0.2 MHz at ff, more than a tenth of i
 K_d of a code measured alone (+3.9 % at tt, -1.0 % at ff in the comparison above), not a loss of
 resolution. Relock at tt, N = 19 (up) moved by two reference cycles, as the pump tables' third round moved
 it (doc/cost.md above: relock moves by whole cycles for changes of 1e-4 in the pump).
+
+## The sign-off run of commit 359133c
+
+`.ci/run` in a clean clone of commit 359133c (empty HOME, 2026-12-22 07:22 to 08:40 UTC), with nothing
+else running on the machine: exit 0, SIGNOFF PASS, 77.9 min on 8 cores, 384.0 core-minutes of user CPU
+and 3.8 of system (387.7 in all); spec 2778 s (24 of 24 items), faults 1792 s (4 of 4). The whole-loop
+deck ran at 8.85-10.0 s of CPU a simulated ns, so this machine is the slower kind (above 9 s/ns), whose
+limit is 60 minutes: missed by 18 minutes, and the 35-minute and 220-core-minute aims by more.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| agree | 2467 s | 2441 s | 2497 s |
+| loop | 2024 s | 1915 s | 1833 s |
+| model | 819 s | 857 s | 1037 s |
+| buffer (64 seeds) | 264 s | 213 s | 241 s |
+| logic | 61 s | | |
+| flow | 1241 s | | |
+
+Against the run of commit 18014a4 (on the faster machine): bench agree 41-42 min a corner where it took
+42-45, though its tables fell from about 20 minutes to 5-9 (the deck's 155.5 ns now cost 25 minutes at
+9.4-9.7 s/ns, against 19-20 at 7.5); bench model 14-17 min (21-24); bench buffer 4 min (6-8); bench flow
+21 min (20). The spec part's wall is bench agree's, which now starts first; the faults' wall is the gm
+cell fault's bench model at three corners two at a time (about 29 minutes) beside bench flow under its
+fault (21 minutes).
+
+Every figure against the run of commit 18014a4: step_error_pct 2.2 / 2.5 / 5.6 (2.5 / 2.6 / 5.0); tie_pp_ps
+3.536 / 3.520 / 2.053 (the same); bw_mhz at tt 16.72-21.32 (16.23-20.70), ss 18.31-21.73 (18.36-21.77),
+ff 16.28-20.52 (16.49-20.75), the move at tt and ff being the K_d of a code measured alone (bench model's
+detector codes, above); peaking_db at most 1.165 / 0.853 / 1.564 dB (1.189 / 0.853 / 1.550); relock_ns at
+most 186.1 / 177.8 / 173.7 (177.8 / 181.8 / 173.7), moving by whole reference cycles as the pump tables'
+third round found; lock_us at most 0.824 / 0.856 / 0.96 (0.896 / 0.896 / 0.96); jitter_ps at most 2.64 /
+2.47 / 2.21 (2.68 / 2.47 / 2.20); duty within 47.58-51.52 % (47.59-51.50); power 1.063 mW (the same);
+flow setup slack +0.586 ns (+0.593), hold +0.018 ns (+0.019), no routing violation, 0.291 mW (0.285).
+step_error_pct at ff moved by 0.6 points, a tenth of its margin being 1.4: within it.
+
+What is left, by what it would save: bench model's parts (detector, ring, pump charge, dead zone, noise
+decks, each 2-5 minutes) toward 10 minutes a corner, which also sets the faults' wall; bench agree's start
+and two check runs (about 8 minutes a corner) and its deck's length; bench flow's three whole routing
+passes (about 13 of its 21 minutes).
