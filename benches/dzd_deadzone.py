@@ -164,16 +164,35 @@ def fine_ladder(coarse_rows, kw, kf, l0, dl, step):
 
 
 def deck_times():
-    """(t0, tcmp) of the deck: its first r edge at the source and its comparison period (seconds)."""
+    """(t0, tcmp, tedge) of the deck: its first r edge at the source, its comparison period and the sources'
+    ramps (seconds)."""
     with open(DECK) as f:
         text = f.read()
     out = []
-    for name in ("t0", "tcmp"):
-        m = re.search(rf"^\.param {name}=({NUM})n\b", text, re.M)
+    for name in ("t0", "tcmp", "tedge"):
+        m = re.search(rf"^\.param {name}=({NUM})([np])\b", text, re.M)
         if not m:
-            raise BenchError(f"dzd_deadzone.sp: no .param {name}=...n")
-        out.append(float(m.group(1)) * 1e-9)
+            raise BenchError(f"dzd_deadzone.sp: no .param {name}=...n or ...p")
+        out.append(float(m.group(1)) * (1e-9 if m.group(2) == "n" else 1e-12))
     return tuple(out)
+
+
+def d_source(sgn, l0, dl, ncmp, t0, tcmp, tedge, vdd):
+    """Vd's line: d rises lsg (l0 + k dl) after r's k-th rise and falls with r, half a comparison after r's
+    rise (apart, the falls cost the deck a second cluster of steps a comparison; they do nothing in the
+    pfd)."""
+    pts = ["0 0"]
+    for k in range(ncmp):
+        tr = t0 + k * tcmp
+        td = tr + sgn * (l0 + k * dl)
+        tf = tr + tcmp / 2
+        if not 0 < td < tf - tedge:
+            raise BenchError(f"dzd_deadzone: d's rise {td * 1e9:.4f} ns does not fit before its fall")
+        pts += [f"{td:.6e} 0", f"{td + tedge:.6e} {vdd:g}", f"{tf:.6e} {vdd:g}", f"{tf + tedge:.6e} 0"]
+    lines = ["Vd ds 0 PWL(0 0"]
+    for i in range(1, len(pts), 4):
+        lines.append("+ " + " ".join(pts[i:i + 4]))
+    return "\n".join(lines) + ")\n"
 
 
 def step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp):
@@ -204,10 +223,11 @@ def mark_source(times):
 
 
 def run_chain(run, work, sgn, nar, l0, dl, ncmp, log):
-    t0, tcmp = deck_times()
+    t0, tcmp, tedge = deck_times()
     with open(os.path.join(work, "dzd_run.spice"), "w") as f:
-        f.write("* this run's ladder and step marks (benches/dzd_deadzone.py)\n")
+        f.write("* this run's ladder, d and step marks (benches/dzd_deadzone.py)\n")
         f.write(f".param lsg={sgn} nar={nar} l0={l0:.6e} dl={dl:.6e} ncmp={ncmp}\n")
+        f.write(d_source(sgn, l0, dl, ncmp, t0, tcmp, tedge, run.vdd))
         f.write(mark_source(step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp)))
     tag = f"dzd_{'n' if nar else 'w'}{'u' if sgn > 0 else 'd'}_{l0 * 1e12:.1f}_{dl * 1e12:g}"
     logf = os.path.join(work, tag + ".log")

@@ -2,7 +2,8 @@
 * pfd - dzd - cp fed as in the loop: r (the reference divided by 2) and d (div_out), 125 MHz square waves,
 * each through its own two-inverter driver (tapload.sp) on the drivers' supply; the pump takes ib_cp from
 * the bias block and drives a source at the control window's middle. With lsg = 1 r leads d, with lsg = -1
-* d leads r; d's period is 8 ns plus lsg times dl, so the lead grows by dl each comparison from l0. narrow
+* d leads r; d (dzd_run.spice's PWL) rises lsg times l0 + (k - 1) dl after r's k-th rise, so the lead grows
+* by dl each comparison from l0, and falls with r (the falls do nothing in the pfd). narrow
 * is held at nar (1 high: the narrow window). dz_clr rises 4 ns after each comparison and falls at the
 * next, as the logic drives it; the flags are read 1.9 ns after r rises (the logic samples them at the
 * falling reference edge 2 ns after the one that made r rise) and must be low 0.1 ns before it.
@@ -11,7 +12,7 @@
 * (the lead at the pfd's pins through vdd/2, positive when r leads; peaks over the comparison; flags in V;
 * -1 where a measure failed).
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, bias), dzd_run.spice (the run's
-* .param lsg nar l0 dl ncmp and its step-mark source Vmark) and .spiceinit.
+* .param lsg nar l0 dl ncmp, the source Vd and the step-mark source Vmark) and .spiceinit.
 .include header.spice
 .include cells.spice
 .include dzd_run.spice
@@ -41,9 +42,8 @@ Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 Rmark mark 0 1k
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 
-* sources and drivers: r, d, clr
+* sources (Vd in dzd_run.spice) and drivers: r, d, clr
 Vr rs 0 PULSE(0 {vdd} {t0} {tedge} {tedge} {tcmp/2-tedge} {tcmp})
-Vd ds 0 PULSE(0 {vdd} {t0+lsg*l0} {tedge} {tedge} {tcmp/2-tedge} {tcmp+lsg*dl})
 Vclr cs 0 PULSE(0 {vdd} {t0-tcmp/2} {tedge} {tedge} {tcmp/2-tedge} {tcmp})
 Xr1 vddr 0 rs rb tapload
 Xr2 vddr 0 rb r tapload

@@ -5,19 +5,25 @@
 * kick's phase (benches/ringnoise.py reads the crossings of p1 - n1 from the raw files written here).
 * The kicks alternate in sign: a starved ring keeps the charge it is given (Gamma has a large mean), and
 * kicks of one sign moved it by a radian over the run, so later kicks landed off their planned phase.
-* p1 runs at two sizes, qk and 2 qk, to show that the kicks are small enough to be linear.
-* Run from a folder holding header.spice, cells.spice, ring_op.spice and ring_ic.spice (the snapshot).
+* The linearity run kicks p1 with 2 qk at every third phase of the others (ring_kick.spice's Ikx2, nk/3
+* kicks, one every ncyc periods plus 3 tper/nk) and stops after its last one.
+* Every run carries every kick source, the unused ones at zero, so that all runs share their breakpoints.
+* Run from a folder holding header.spice, cells.spice, ring_op.spice, ring_kick.spice and ring_ic.spice.
 .include header.spice
 .include cells.spice
 .include ring_op.spice
 .include ring_ic.spice
 .include tapload.sp
-.param kp1=0 kn1=0 kvt=0
+.param kp1=0 kn1=0 kvt=0 kx2=0
 .param tw=2p
 .param ik={qk/(tw+1p)}
 .param tk0={2.5*tper}
 .param tslot={ncyc*tper + tper/nk}
 .param tstop={tk0 + nk*tslot}
+.include ring_kick.spice
+.csparam tstop={tstop}
+.csparam tstop2={tstop2}
+.csparam tstep={tper/200}
 Vdd vdd 0 {vdd}
 Vc vctl 0 {vctl}
 Vb0 b0 0 {bb0*vdd}
@@ -44,33 +50,32 @@ Ikvtm xring.vt 0 PULSE(0 {kvt*ik} {tk0+tslot} 1p 1p {tw} {2*tslot})
 * p1 - n1 for the crossings; the taps, vt and the tap loads' outputs for ring_noise.sp's bias points
 .save v(d) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(xring.vt)
 + v(y_p1) v(y_n1) v(y_p2) v(y_n2) v(y_p3) v(y_n3)
-* trap, 200 points a cycle (jitter)
-.tran 1p {tstop} 0 {tper/200}
 .control
-* unkicked, then each kicked node and size
-run
+* trap, 200 points a cycle (jitter): unkicked, then each kicked node and size
+tran 1p $&tstop 0 $&tstep
 write isf_0.raw
 destroy all
 alterparam kp1=1
 reset
-run
+tran 1p $&tstop 0 $&tstep
 write isf_p1.raw
 destroy all
-alterparam kp1=2
+alterparam kp1=0
+alterparam kx2=2
 reset
-run
+tran 1p $&tstop2 0 $&tstep
 write isf_p1x2.raw
 destroy all
-alterparam kp1=0
+alterparam kx2=0
 alterparam kn1=1
 reset
-run
+tran 1p $&tstop 0 $&tstep
 write isf_n1.raw
 destroy all
 alterparam kn1=0
 alterparam kvt=1
 reset
-run
+tran 1p $&tstop 0 $&tstep
 write isf_vt.raw
 .endc
 .end

@@ -34,14 +34,21 @@ from spice import BenchError  # noqa: E402
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 NK = 24              # kicks through one cycle
-NCYC = 3             # periods between kicks (the phase is read 1.5 to 3 periods after each)
+# Periods between kicks; the phase is read from half a period after each kick to the next. At three periods
+# (read from 1.5) the crossing between 0.5 and 1.5 periods after a kick already sat within 0.9 % of the
+# largest step of the later ones (tt).
+NCYC = 2
+READ = 0.5
+X2_STRIDE = 3        # the linearity run (p1 at 2 qk): every third phase of the others, NK / 3 kicks
 QK = 1e-15           # kick charge, C: a few % of the tap's q_max
 NBIAS = 24           # .noise bias points through one cycle
 SNAP_TOL = 1e-4      # the snapshot's last two 4 ns windows: mean periods within this
 LIN_TOL = 0.1        # 2 qk against qk: phase steps within this share of the largest step
 SETTLE_TOL = 0.1     # the two crossings read after a kick agree within this share of the largest step
 F_SPOT = 1e6         # ring_noise.sp's .noise frequency
-ISF_RUNS = [("p1", "isf_p1.raw", 1), ("p1x2", "isf_p1x2.raw", 2), ("n1", "isf_n1.raw", 1), ("vt", "isf_vt.raw", 1)]
+# (name, raw file, charge in qk, phase stride)
+ISF_RUNS = [("p1", "isf_p1.raw", 1, 1), ("p1x2", "isf_p1x2.raw", 2, X2_STRIDE), ("n1", "isf_n1.raw", 1, 1),
+            ("vt", "isf_vt.raw", 1, 1)]
 BIAS_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "xring.vt", "y_p1", "y_n1", "y_p2", "y_n2", "y_p3", "y_n3"]
 
 
@@ -88,6 +95,25 @@ def table(run, raw, vecs):
     return a
 
 
+def kick_times(tper, stride=1):
+    """The kicks' start times of a run that kicks at every stride-th phase (NK / stride kicks)."""
+    return 2.5 * tper + (NCYC * tper + stride * tper / NK) * np.arange(NK // stride)
+
+
+def write_kick(work, tper):
+    """ring_kick.spice: the linearity run's kick source Ikx2 (a PWL of 2 ps pulses of alternating sign into
+    p1, kx2 x ik, ring_isf.sp's pulse shape) and its stop time tstop2."""
+    tk = kick_times(tper, X2_STRIDE)
+    pts = ["0 0"]
+    for k, t in enumerate(tk):
+        a = "{kx2*ik}" if k % 2 == 0 else "{-kx2*ik}"
+        pts += [f"{t:.6e} 0", f"{t + 1e-12:.6e} {a}", f"{t + 3e-12:.6e} {a}", f"{t + 4e-12:.6e} 0"]
+    with open(os.path.join(work, "ring_kick.spice"), "w") as f:
+        f.write("* the linearity run's kicks and stop (benches/ringnoise.py)\n")
+        f.write(f".param tstop2={tk[-1] + NCYC * tper + X2_STRIDE * tper / NK:.6e}\n")
+        f.write("Ikx2 0 p1 PWL(" + "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ")\n")
+
+
 def write_op(work, bits, vctl, cm, tper):
     with open(os.path.join(work, "ring_op.spice"), "w") as f:
         f.write("* the loop's operating point of the ring and the detector (benches/ringnoise.py)\n")
@@ -117,20 +143,24 @@ def snapshot(run, work):
 
 def kicks(run, work, tper):
     """Each kicked run against the unkicked one: rows (node, x_rad, q_c, dphi_rad), and checks."""
-    c0 = np.array(run.edges(os.path.join(work, "isf_0.raw"), "d", 0.0, "rise"))
-    tk0, slot = 2.5 * tper, NCYC * tper + tper / NK
-    tk = tk0 + slot * np.arange(NK)
+    c0_all = np.array(run.edges(os.path.join(work, "isf_0.raw"), "d", 0.0, "rise"))
+    tk0 = 2.5 * tper
     rows, spread = {}, 0.0
-    for name, raw, scale in ISF_RUNS:
+    for name, raw, scale, stride in ISF_RUNS:
+        tk = kick_times(tper, stride)
+        nk = len(tk)
         c = np.array(run.edges(os.path.join(work, raw), "d", 0.0, "rise"))
-        if len(c) != len(c0):
-            raise BenchError(f"{raw}: {len(c)} crossings of p1 - n1, the unkicked run {len(c0)}")
+        # the linearity run stops early: its crossings against the unkicked run's first ones
+        c0 = c0_all[:len(c)]
+        if len(c) > len(c0_all) or (stride == 1 and len(c) != len(c0_all)) or \
+                np.sum(c0_all < tk[-1] + NCYC * tper) > len(c):
+            raise BenchError(f"{raw}: {len(c)} crossings of p1 - n1, the unkicked run {len(c0_all)}")
         dt = c - c0
         before = dt[c0 < tk0].mean() if np.any(c0 < tk0) else 0.0
         shift, out = [], []
-        for k in range(NK):
-            end = tk[k + 1] if k + 1 < NK else tk[k] + NCYC * tper
-            sel = (c > tk[k] + 1.5 * tper) & (c < end)     # the kicked run's crossings between its kicks
+        for k in range(nk):
+            end = tk[k + 1] if k + 1 < nk else tk[k] + NCYC * tper
+            sel = (c > tk[k] + READ * tper) & (c < end)     # the kicked run's crossings between its kicks
             if sel.sum() < 1:
                 raise BenchError(f"{raw}: no crossing read after kick {k}")
             shift.append(dt[sel].mean())
@@ -145,11 +175,12 @@ def kicks(run, work, tper):
             out.append((x % (2 * math.pi), sign * QK * scale, -2 * math.pi * (shift[k] - prev) / tper))
         rows[name] = out
     big = max(np.max(np.abs(np.array([d / q for _, q, d in r]))) for r in rows.values())
-    # linearity: 2 qk's step per charge against qk's, at qk's kick phases (periodic interpolation)
+    # linearity: 2 qk's step per charge against qk's, at 2 qk's kick phases (periodic interpolation of
+    # qk's, whose phases are three times as dense)
     a, b = np.array(rows["p1"]), np.array(rows["p1x2"])
-    o = np.argsort(b[:, 0])
-    g2 = np.interp(a[:, 0], b[o, 0], b[o, 2] / b[o, 1], period=2 * math.pi)
-    lin = float(np.max(np.abs(g2 - a[:, 2] / a[:, 1])) / big)
+    o = np.argsort(a[:, 0])
+    g1 = np.interp(b[:, 0], a[o, 0], a[o, 2] / a[o, 1], period=2 * math.pi)
+    lin = float(np.max(np.abs(b[:, 2] / b[:, 1] - g1)) / big)
     if lin > LIN_TOL:
         raise BenchError(f"ISF kicks not linear: 2 qk against 2 x qk differ by {lin:.1%} of the largest step")
     if spread > SETTLE_TOL * big:
@@ -275,6 +306,7 @@ def make(run, tables):
     write_op(work, band, vctl, cm, 1.0 / float(blk["det_f_hz"]))
     tper = snapshot(run, work)
     write_op(work, band, vctl, cm, tper)
+    write_kick(work, tper)
     note(f"band {band}, vctl {vctl:.4f} V: period {tper * 1e12:.3f} ps; kicks")
     deck(run, work, "ring_isf")
     isf, lin, settle = kicks(run, work, tper)
@@ -284,7 +316,7 @@ def make(run, tables):
     gm, ch, spec = det_noise(run, work)
     with open(os.path.join(tables, "isf.csv"), "w") as f:
         f.write("node,x_rad,q_c,dphi_rad\n")
-        for name, _, _ in ISF_RUNS:
+        for name, _, _, _ in ISF_RUNS:
             for x, q, d in isf[name]:
                 f.write(f"{name},{x:.6f},{q:.6e},{d:.6e}\n")
     with open(os.path.join(tables, "ringnoise.csv"), "w") as f:

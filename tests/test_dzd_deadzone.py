@@ -244,8 +244,28 @@ class Marks(unittest.TestCase):
         self.assertEqual(len(lines), 1 + 3)                     # eight corners a line
         self.assertTrue(all(l.startswith("+ ") for l in lines[1:]))
 
+    def test_d_source(self):
+        """d rises at each set lead from r's rise (after it on the up side, before it on the dn side) and falls
+        with r, half a comparison after r's rise."""
+        for sgn in (1, -1):
+            with self.subTest(sgn):
+                text = dz.d_source(sgn, 200e-12, 40e-12, 3, self.T0, self.TC, 20e-12, 0.7)
+                self.assertTrue(text.startswith("Vd ds 0 PWL(0 0\n+ "))
+                pts = [float(x) for x in text.replace("Vd ds 0 PWL(", "").replace("+", "").replace(")", "").split()]
+                t, v = pts[2::2], pts[3::2]
+                self.assertEqual(len(t), 12)
+                for k in range(3):
+                    tr = self.T0 + k * self.TC
+                    self.assertAlmostEqual(t[4 * k], tr + sgn * (200e-12 + k * 40e-12), delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 1] - t[4 * k], 20e-12, delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 2], tr + 4e-9, delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 3], tr + 4e-9 + 20e-12, delta=1e-16)
+                    self.assertEqual(v[4 * k:4 * k + 4], [0, 0.7, 0.7, 0])
+        with self.assertRaises(BenchError):          # a lead longer than r's high time
+            dz.d_source(1, 4e-9, 0, 1, self.T0, self.TC, 20e-12, 0.7)
+
     def test_deck_times(self):
-        self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0])
+        self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0, 20.0])
         d = tempfile.mkdtemp(dir="/tmp")
         try:
             bad = os.path.join(d, "deck.sp")
