@@ -11,11 +11,16 @@
 *   dzcmp K LEAD_PS UPG_PEAK DNG_PEAK AUP ADN AUP_BEFORE ADN_BEFORE
 * (the lead at the pfd's pins through vdd/2, positive when r leads; peaks over the comparison; flags in V;
 * -1 where a measure failed).
+* With opmode = 1 the deck solves its operating point alone and writes every node's voltage to dzd_op.txt,
+* which benches/dzd_deadzone.py turns into the ladders' .nodeset (dzd_nodeset.spice): from it the ladders'
+* own operating points take a few Newton iterations instead of about 1,460 of gmin stepping.
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, bias), dzd_run.spice (the run's
-* .param lsg nar l0 dl ncmp, the source Vd and the step-mark source Vmark) and .spiceinit.
+* .param lsg nar l0 dl ncmp opmode, the source Vd and the step-mark source Vmark), dzd_nodeset.spice and
+* .spiceinit.
 .include header.spice
 .include cells.spice
 .include dzd_run.spice
+.include dzd_nodeset.spice
 .include tapload.sp
 
 .param tcmp=8n     $ comparison period: f_ref/2
@@ -29,6 +34,7 @@
 .csparam nar={nar}
 .csparam l0={l0}
 .csparam dl={dl}
+.csparam opmode={opmode}
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -61,6 +67,13 @@ Xq vdd 0 upg dng ib_cp vc vc cp
 .options method=trap chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
+if opmode > 0
+  save all
+  op
+  print all > dzd_op.txt
+  echo "dzop"
+  quit
+end
 tran 0.5p $&tstop 0 $&tmax
 rusage tranpoints
 let hv = 0.5*v(vdd)[0]

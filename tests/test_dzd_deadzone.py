@@ -132,7 +132,7 @@ class Figures(unittest.TestCase):
     TRUE = {(1, 1): (10.3e-12, 12.6e-12), (-1, 1): (9.2e-12, 11.0e-12),
             (1, 0): (214.5e-12, 216.2e-12), (-1, 0): (209.1e-12, 215.9e-12)}
 
-    def fake_chain(self, run, work, sgn, nar, l0, dl, n, log):
+    def fake_chain(self, run, work, sgn, nar, l0, dl, n, log, ns=None):
         w, f = self.TRUE[(sgn, nar)]
         r = ladder(sgn, l0, dl, n, w, f)
         return [tuple([x[0] * 1e-12] + list(x[1:])) for x in r], 100
@@ -144,7 +144,8 @@ class Figures(unittest.TestCase):
                 open(os.path.join(d, n), "w").close()
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
-            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain):
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain), \
+                    mock.patch.object(dz, "op_point", lambda work, nar, vdd: f"op {nar}"):
                 out = dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -161,8 +162,9 @@ class Figures(unittest.TestCase):
         window's first pass (wide), in the next step."""
         calls = []
 
-        def rec(run, work, sgn, nar, l0, dl, n, log):
+        def rec(run, work, sgn, nar, l0, dl, n, log, ns):
             calls.append((sgn, nar, round(l0 * 1e12, 6), round(dl * 1e12, 6), n))
+            self.assertEqual(ns, f"op {nar}")               # each window's ladders from its own operating point
             return self.fake_chain(run, work, sgn, nar, l0, dl, n, log)
         self.measure_with(rec)
         self.assertEqual(calls[:3], [(1, 1, 2.0, 8.0, 5), (1, 1, 10.0, 2.0, 5), (1, 1, 10.0, 0.5, 9)])
@@ -174,7 +176,7 @@ class Figures(unittest.TestCase):
 
     def test_ladder_disagrees(self):
         """A finer ladder whose first lead (the last one's last fail) passes fails the step."""
-        def shifted(run, work, sgn, nar, l0, dl, n, log):
+        def shifted(run, work, sgn, nar, l0, dl, n, log, ns):
             w, f = self.TRUE[(sgn, nar)]
             if dl < 1.5e-12:                               # the last ladder sees the window 4 ps narrower
                 w, f = w - 4e-12, f - 4e-12
@@ -190,7 +192,8 @@ class Figures(unittest.TestCase):
                 open(os.path.join(d, n), "w").close()
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
-            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain):
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain), \
+                    mock.patch.object(dz, "op_point", lambda work, nar, vdd: f"op {nar}"):
                 return dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -263,6 +266,19 @@ class Marks(unittest.TestCase):
                     self.assertEqual(v[4 * k:4 * k + 4], [0, 0.7, 0.7, 0])
         with self.assertRaises(BenchError):          # a lead longer than r's high time
             dz.d_source(1, 4e-9, 0, 1, self.T0, self.TC, 20e-12, 0.7)
+
+    def test_nodeset(self):
+        """Circuit nodes only: the devices' inner nodes, branch currents and garbled lines left out or failed."""
+        text = "\n".join(["adn = 6.999990e-01", "n.xbias.na1#di = 5.2e-01", "vdd#branch = -1.2e-04"] +
+                         [f"xq.n{i} = {i * 0.01:.6e}" for i in range(25)])
+        ns = dz.nodeset(text)
+        self.assertTrue(ns.splitlines()[1].startswith(".nodeset v(adn)=6.999990000e-01 v(xq.n0)=0"))
+        self.assertNotIn("#", ns)
+        self.assertEqual(ns.count("v("), 26)
+        with self.assertRaises(BenchError):
+            dz.nodeset("adn = x\n" + text)
+        with self.assertRaises(BenchError):
+            dz.nodeset("adn = 0.7\n")                  # too few nodes: the run did not print them
 
     def test_deck_times(self):
         self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0, 20.0])
