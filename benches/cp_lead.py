@@ -41,12 +41,12 @@ GRID = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120,
 T0, TCMP, TEDGE = 12e-9, 8e-9, 20e-12
 TMAX = 200e-12               # largest time step
 TQ = (3e-9, 7.5e-9)          # the idle window (the deck's tq0, tq1)
-# each comparison's charge from TA before its leading edge, for TCMP: from the start of the inputs' falls
-# in the comparison before, a corner of both sources (the first window's start is a step mark), so that no
-# window ends inside a long step
-TA = TCMP / 2 + TEDGE / 2
-# Step marks (Vmark): a corner at the idle window's ends and at the first comparison's window start, so
-# that no window ends inside a long step; and, for leads from MARK_LEAD, a corner every MARK_STEP from MARK_SPAN[0] after the leading edge to
+# each comparison's charge from TA before its leading edge, for TCMP: from the inputs' falls and dz_clr's rise
+# in the comparison before (for the first comparison, dz_clr's first rise), corners of the sources, so
+# that no window ends inside a long step
+TA = TCMP / 2
+# Step marks (Vmark): a corner at the idle window's ends, so that it does not end inside a long step;
+# and, for leads from MARK_LEAD, a corner every MARK_STEP from MARK_SPAN[0] after the leading edge to
 # MARK_SPAN[1] after the lagging one, where the wide window's RC node ramps past its squaring inverter
 # (as in the dead-zone deck's wide chains)
 MARK_LEAD = 100e-12
@@ -70,14 +70,14 @@ def check_ports(run):
 def sources(dz, sgn, vdd):
     """cp_run.spice's Vr and Vd for one side (sgn 1: r leads, the up side; -1: d leads) through SET_W: the
     leading input rises at T0 + k TCMP, the other one the side's window dz plus the set lead later; both
-    fall together half a comparison after the leading edge (the falls do nothing in the pfd, and apart they
-    cost the deck a second cluster of steps); and Vmark."""
+    fall together with dz_clr's rise, their ramps on its corners, half a comparison after the leading edge
+    (the falls do nothing in the pfd, and apart they cost the deck more steps); and Vmark."""
     edges = {"r": [], "d": []}
     first, second = ("r", "d") if sgn > 0 else ("d", "r")
     for k, w in enumerate(SET_W):
         t = T0 + k * TCMP
-        edges[first].append((t, t + TCMP / 2))
-        edges[second].append((t + dz + w * 1e-12, t + TCMP / 2))
+        edges[first].append((t, t + TCMP / 2 + TEDGE / 2))
+        edges[second].append((t + dz + w * 1e-12, t + TCMP / 2 + TEDGE / 2))
     lines = []
     for name, ts in edges.items():
         pts = ["0 0"]
@@ -90,9 +90,8 @@ def sources(dz, sgn, vdd):
 
 
 def mark_times(dz):
-    """Vmark's corners: the idle window's ends, the first comparison's window start, and the step marks of
-    the long leads."""
-    out = list(TQ) + [T0 - TA]
+    """Vmark's corners: the idle window's ends and the step marks of the long leads."""
+    out = list(TQ)
     for k, w in enumerate(SET_W):
         lead = dz + w * 1e-12
         if lead >= MARK_LEAD:

@@ -3,7 +3,7 @@
 * narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
 * open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns, ncmp in all, all
 * with r leading d (the up side) or all with d leading r (the dn side), each lead set by cp_run.spice's PWL
-* sources; both inputs fall together 4 ns after the leading edge. The model's passed pulse is this lead
+* sources; both inputs fall together as dz_clr rises, 4 ns after the leading edge. The model's passed pulse is this lead
 * less the side's narrow window, so the charge per comparison here is the charge the model's table must
 * give at that width.
 * Lines read by benches/cp_lead.py:
@@ -11,8 +11,8 @@
 *   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
 *   clq K OK LEAD_PS QV_C QZ_C             (OK 0 where a measure failed; the lead at the pfd's pins,
 *                                           positive when r leads; charge into vctl and z over the
-*                                           comparison, from the start of the inputs' falls before its
-*                                           leading edge to the next, less idle x tcmp)
+*                                           comparison, from dz_clr's rise before its leading edge to
+*                                           the next, less idle x tcmp)
 *   cldone
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
 * bias), cp_run.spice (.param vc ncmp tmax, sources Vr, Vd, Vmark) and .spiceinit.
@@ -26,11 +26,10 @@
 .param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
 .param tq1=7.5n
 .param tedge=20p    $ source ramps, as in the dead-zone deck
-.csparam tstop={t0+(ncmp-0.5)*tcmp}   $ the last window ends at its inputs' falls
+.csparam tstop={t0+(ncmp-0.5)*tcmp+tedge}   $ the last window ends at dz_clr's rise
 .csparam tmax={tmax}
 .csparam t0={t0}
 .csparam tcmp={tcmp}
-.csparam tedge={tedge}
 .csparam tq0={tq0}
 .csparam tq1={tq1}
 .csparam vc={vc}
@@ -95,7 +94,7 @@ end
 echo "clidle $&iv0 $&iz0"
 let k = 1
 while k le ncmp
-  let ta = t0 + (k - 1)*tcmp - tcmp/2 - tedge/2
+  let ta = t0 + (k - 1)*tcmp - tcmp/2
   let tb = ta + tcmp
   let tr = -1
   let td = -1

@@ -111,7 +111,7 @@ class Table(unittest.TestCase):
 class Sources(unittest.TestCase):
     def test_sides(self):
         """One side a run: r leads on the up side, d on the dn side, by the side's window plus SET_W; both fall
-        together, their first corner a comparison's window end."""
+        together, their first corner a comparison's window end (dz_clr's rise)."""
         for dz, sgn in ((DZ_UP, 1), (DZ_DN, -1)):
             lines = cl.sources(dz, sgn, 0.7)
             r = [float(x.split()[0]) for x in lines[0].split("PWL(")[1].rstrip(")").split("\n+ ")]
@@ -124,10 +124,10 @@ class Sources(unittest.TestCase):
                     self.assertAlmostEqual(src[3 + 4 * k], cl.T0 + (k + 1) * cl.TCMP - cl.TA, delta=1e-18)
 
     def test_marks(self):
-        """A step mark at the idle window's ends, the first comparison's window start and through each long
-        lead's RC ramp, none at a short lead's edge."""
+        """A step mark at the idle window's ends and through each long lead's RC ramp, none at a short lead's
+        edge."""
         marks = cl.mark_times(DZ_UP)
-        for t in list(cl.TQ) + [cl.T0 - cl.TA]:
+        for t in cl.TQ:
             self.assertTrue(any(abs(m - t) < 1e-18 for m in marks), t)
         self.assertEqual(marks, sorted(marks))
         long = [k for k, w in enumerate(cl.SET_W) if w * 1e-12 + DZ_UP >= cl.MARK_LEAD]
