@@ -201,12 +201,59 @@ def table(vc, rows, dz_up, dz_dn):
     return out
 
 
-def run_side(run, work, vc, dz, sgn, log):
-    """One side's run at level vc: ((i_v, i_z) idle, rows, time points)."""
+HELD = ("v(vctl)", "v(z)", "v(qv)", "v(qz)")      # the .ic's nodes and their sensors' far ends: no .nodeset
+
+
+def nodeset(names, values):
+    """cp_nodeset.spice's text: a .nodeset of every circuit node of the operating point but the .ic's (the
+    devices' inner nodes, named n.INST#NODE, left out)."""
+    items = [f"{n}={v:.9e}" for n, v in zip(names, values) if n not in HELD]
+    if len(items) < 20:
+        raise BenchError(f"cp_lead: the operating point has {len(items)} nodes")
+    return "* the deck's own operating point at this level (benches/cp_lead.py)\n.nodeset " + \
+        "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
+
+
+def op_point(run, work, vc, dz):
+    """The deck's operating point at level vc (opmode = 1: the .ic held, no .nodeset): cp_nodeset.spice's
+    text. The sources are at 0 V at t = 0, so both sides' runs share it."""
+    with open(os.path.join(work, "cp_nodeset.spice"), "w") as f:
+        f.write("* none: this run solves the operating point\n")
+    with open(os.path.join(work, "cp_run.spice"), "w") as f:
+        f.write("* the operating point's run (benches/cp_lead.py)\n")
+        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e} opmode=1\n")
+        f.write("\n".join(sources(dz, 1, run.vdd)) + "\n")
+    raw = os.path.join(work, "cp_op.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    logf = os.path.join(work, f"cp_op_{vc * 1e3:.1f}mV.log")
+    with open(logf, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
+                            stdout=lf, stderr=subprocess.STDOUT).returncode
+    text = open(logf, errors="replace").read()
+    bad = [l.strip() for l in text.splitlines() if cp_charge.BAD.search(l)]
+    if rc != 0 or bad or "clop" not in text.split() or not os.path.exists(raw):
+        raise BenchError(f"cp_lead: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) + f" (log {logf})")
+    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
+             if v.startswith("v(") and "#" not in v and not v.startswith("v(n.")]
+    values = []
+    for i in range(0, len(names), 60):
+        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
+        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
+            raise BenchError(f"cp_lead: operating point table {first[:3]}...")
+        values += [float(x) for x in first[1:]]
+    return nodeset(names, values)
+
+
+def run_side(run, work, vc, dz, sgn, log, ns):
+    """One side's run at level vc from its operating point ns (cp_nodeset.spice's text): ((i_v, i_z) idle,
+    rows, time points)."""
     side = "up" if sgn > 0 else "dn"
+    with open(os.path.join(work, "cp_nodeset.spice"), "w") as f:
+        f.write(ns)
     with open(os.path.join(work, "cp_run.spice"), "w") as f:
         f.write("* this run's level, side and leads (benches/cp_lead.py)\n")
-        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e}\n")
+        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e} opmode=0\n")
         f.write("\n".join(sources(dz, sgn, run.vdd)) + "\n")
     logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV_{side}.log")
     with open(logf, "w") as lf:
@@ -225,8 +272,9 @@ def run_level(run, work, vc, dz_up, dz_dn, log):
     the second side 31 mV above the level (tt, 0.305 V), and taking them in turn moved the first charges
     beyond the window by up to 0.17 fC (14 %, ss, 3 ps), where the charge rises 2 fC a picosecond and
     follows the comparison before. Idle currents: the mean of the two runs' quiet stretches."""
-    iu, up, pu = run_side(run, work, vc, dz_up, 1, log)
-    idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log)
+    ns = op_point(run, work, vc, dz_up)
+    iu, up, pu = run_side(run, work, vc, dz_up, 1, log, ns)
+    idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log, ns)
     n = len(SET_W)
     dn = [(n + k, lead, qv, qz) for k, lead, qv, qz in dn]
     return (0.5 * (iu[0] + idn[0]), 0.5 * (iu[1] + idn[1])), up + dn, pu + pd

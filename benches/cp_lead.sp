@@ -14,8 +14,11 @@
 *                                           comparison, from dz_clr's rise before its leading edge to
 *                                           the next, less idle x tcmp)
 *   cldone
-* Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
-* bias), cp_run.spice (.param vc ncmp tmax, sources Vr, Vd, Vmark) and .spiceinit.
+* With opmode = 1 the deck solves its operating point alone (with the .ic) and writes it to cp_op.raw, which
+* benches/cp_lead.py turns into both sides' .nodeset (cp_nodeset.spice): from it their own operating points
+* take a few Newton iterations instead of about 1,650 of gmin stepping.
+* Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf, bias), cp_run.spice (.param vc
+* ncmp tmax opmode, sources Vr, Vd, Vmark), cp_nodeset.spice and .spiceinit.
 .include header.spice
 .include cells.spice
 .include cp_run.spice
@@ -34,6 +37,7 @@
 .csparam tq1={tq1}
 .csparam vc={vc}
 .csparam ncmp={ncmp}
+.csparam opmode={opmode}
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -59,11 +63,19 @@ Vsv qv vctl 0
 Vsz qz z 0
 Xf vctl 0 vmid 0 z lpf
 .ic v(vctl)={vc} v(z)={vc}
+.include cp_nodeset.spice
 
 .save v(vdd) v(r) v(d) v(upg) v(dng) v(vctl) v(z) i(Vsv) i(Vsz)
 .options method=trap chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
+if opmode > 0
+  save all
+  tran 0.5p 1p
+  write cp_op.raw
+  echo "clop"
+  quit
+end
 tran 0.5p $&tstop 0 $&tmax
 rusage tranpoints
 let hv = 0.5*v(vdd)[0]

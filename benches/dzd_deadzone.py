@@ -222,49 +222,49 @@ def mark_source(times):
     return "\n".join(lines) + ")\n"
 
 
-def nodeset(text):
-    """dzd_nodeset.spice's text from the operating point's `print all`: a .nodeset of every circuit node (the
-    devices' inner nodes, named n.INST#NODE, and branch currents left out)."""
-    items = []
-    for line in text.splitlines():
-        name, eq, value = line.partition("=")
-        name = name.strip()
-        if not eq or "#" in name or name.startswith("n.") or not re.fullmatch(r"[\w.]+", name):
-            continue
-        try:
-            items.append(f"v({name})={float(value):.9e}")
-        except ValueError:
-            raise BenchError(f"dzd_deadzone: operating point line {line!r}")
+def nodeset(names, values):
+    """dzd_nodeset.spice's text: a .nodeset of every circuit node of the operating point (the devices' inner
+    nodes, named n.INST#NODE, left out)."""
+    items = [f"{n}={v:.9e}" for n, v in zip(names, values) if "#" not in n and not n.startswith("v(n.")]
     if len(items) < 20:
         raise BenchError(f"dzd_deadzone: the operating point has {len(items)} nodes")
     return "* the deck's own operating point (benches/dzd_deadzone.py)\n.nodeset " + \
         "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
 
 
-def op_point(work, nar, vdd):
-    """The deck's operating point at nar (opmode = 1, no .nodeset): dzd_nodeset.spice's text. The sources are
-    at 0 V at t = 0 whatever the ladder, so every ladder of the window shares it."""
+def op_point(run, work, nar):
+    """The deck's operating point at nar (opmode = 1, no .nodeset), solved as the ladders' transients solve
+    it: dzd_nodeset.spice's text. The sources are at 0 V at t = 0 whatever the ladder, so every ladder of
+    the window shares it."""
     t0, tcmp, tedge = deck_times()
     with open(os.path.join(work, "dzd_nodeset.spice"), "w") as f:
         f.write("* none: this run solves the operating point\n")
     with open(os.path.join(work, "dzd_run.spice"), "w") as f:
         f.write("* the operating point's run (benches/dzd_deadzone.py)\n")
         f.write(f".param lsg=1 nar={nar} l0=1e-11 dl=1e-12 ncmp=1 opmode=1\n")
-        f.write(d_source(1, 1e-11, 1e-12, 1, t0, tcmp, tedge, vdd))
         f.write(mark_source([]))
-    opf = os.path.join(work, "dzd_op.txt")
-    if os.path.exists(opf):
-        os.remove(opf)
+    with open(os.path.join(work, "dzd_d.spice"), "w") as f:
+        f.write(d_source(1, 1e-11, 1e-12, 1, t0, tcmp, tedge, run.vdd))
+    raw = os.path.join(work, "dzd_op.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
     logf = os.path.join(work, f"dzd_op_{'n' if nar else 'w'}.log")
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
                             stdout=lf, stderr=subprocess.STDOUT).returncode
     text = open(logf, errors="replace").read()
     bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
-    if rc != 0 or bad or "dzop" not in text.split() or not os.path.exists(opf):
+    if rc != 0 or bad or "dzop" not in text.split() or not os.path.exists(raw):
         raise BenchError(f"dzd_deadzone: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) +
                          f" (log {logf})")
-    return nodeset(open(opf).read())
+    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split() if v.startswith("v(")]
+    values = []
+    for i in range(0, len(names), 60):
+        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
+        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
+            raise BenchError(f"dzd_deadzone: operating point table {first[:3]}...")
+        values += [float(x) for x in first[1:]]
+    return nodeset(names, values)
 
 
 def run_chain(run, work, sgn, nar, l0, dl, ncmp, log, ns):
@@ -273,10 +273,11 @@ def run_chain(run, work, sgn, nar, l0, dl, ncmp, log, ns):
     with open(os.path.join(work, "dzd_nodeset.spice"), "w") as f:
         f.write(ns)
     with open(os.path.join(work, "dzd_run.spice"), "w") as f:
-        f.write("* this run's ladder, d and step marks (benches/dzd_deadzone.py)\n")
+        f.write("* this run's ladder and step marks (benches/dzd_deadzone.py)\n")
         f.write(f".param lsg={sgn} nar={nar} l0={l0:.6e} dl={dl:.6e} ncmp={ncmp} opmode=0\n")
-        f.write(d_source(sgn, l0, dl, ncmp, t0, tcmp, tedge, run.vdd))
         f.write(mark_source(step_marks(sgn, nar, l0, dl, ncmp, t0, tcmp)))
+    with open(os.path.join(work, "dzd_d.spice"), "w") as f:
+        f.write(d_source(sgn, l0, dl, ncmp, t0, tcmp, tedge, run.vdd))
     tag = f"dzd_{'n' if nar else 'w'}{'u' if sgn > 0 else 'd'}_{l0 * 1e12:.1f}_{dl * 1e12:g}"
     logf = os.path.join(work, tag + ".log")
     with open(logf, "w") as lf:
@@ -304,7 +305,7 @@ def measure(run, log=None, chains=tuple(CHAINS)):
     shutil.copyfile(os.path.join(run.dir, ".spiceinit"), os.path.join(work, ".spiceinit"))
     hv = run.vdd / 2
     out, points = {}, 0
-    ops = {nar: op_point(work, nar, run.vdd) for nar in sorted({CHAINS[c][1] for c in chains})}
+    ops = {nar: op_point(run, work, nar) for nar in sorted({CHAINS[c][1] for c in chains})}
     for name in chains:
         sgn, nar = CHAINS[name]
         l0, dl, n = COARSE[nar]

@@ -2,7 +2,7 @@
 * pfd - dzd - cp fed as in the loop: r (the reference divided by 2) and d (div_out), 125 MHz square waves,
 * each through its own two-inverter driver (tapload.sp) on the drivers' supply; the pump takes ib_cp from
 * the bias block and drives a source at the control window's middle. With lsg = 1 r leads d, with lsg = -1
-* d leads r; d (dzd_run.spice's PWL) rises lsg times l0 + (k - 1) dl after r's k-th rise, so the lead grows
+* d leads r; d (dzd_d.spice's PWL) rises lsg times l0 + (k - 1) dl after r's k-th rise, so the lead grows
 * by dl each comparison from l0, and falls with r (the falls do nothing in the pfd). narrow
 * is held at nar (1 high: the narrow window). dz_clr rises 4 ns after each comparison and falls at the
 * next, as the logic drives it; the flags are read 1.9 ns after r rises (the logic samples them at the
@@ -11,16 +11,17 @@
 *   dzcmp K LEAD_PS UPG_PEAK DNG_PEAK AUP ADN AUP_BEFORE ADN_BEFORE
 * (the lead at the pfd's pins through vdd/2, positive when r leads; peaks over the comparison; flags in V;
 * -1 where a measure failed).
-* With opmode = 1 the deck solves its operating point alone and writes every node's voltage to dzd_op.txt,
-* which benches/dzd_deadzone.py turns into the ladders' .nodeset (dzd_nodeset.spice): from it the ladders'
-* own operating points take a few Newton iterations instead of about 1,460 of gmin stepping.
+* With opmode = 1 the deck solves its operating point alone, as a transient starts (a 1 ps transient), and
+* writes it to dzd_op.raw, which benches/dzd_deadzone.py turns into the ladders' .nodeset
+* (dzd_nodeset.spice): from it the ladders' own operating points take a few Newton iterations instead of
+* about 1,460 of gmin stepping.
 * Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, bias), dzd_run.spice (the run's
-* .param lsg nar l0 dl ncmp opmode, the source Vd and the step-mark source Vmark), dzd_nodeset.spice and
-* .spiceinit.
+* .param lsg nar l0 dl ncmp opmode and the step-mark source Vmark), dzd_d.spice (the source Vd),
+* dzd_nodeset.spice and .spiceinit. The files keep the sources in the order of the deck before d became a
+* PWL: with Vd among the run's first lines the operating point's gmin stepping failed at ff.
 .include header.spice
 .include cells.spice
 .include dzd_run.spice
-.include dzd_nodeset.spice
 .include tapload.sp
 
 .param tcmp=8n     $ comparison period: f_ref/2
@@ -48,8 +49,9 @@ Vprst prst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 Rmark mark 0 1k
 Xbias vdd 0 vdd ib_gm ib_cp vmid bias
 
-* sources (Vd in dzd_run.spice) and drivers: r, d, clr
+* sources and drivers: r, d, clr
 Vr rs 0 PULSE(0 {vdd} {t0} {tedge} {tedge} {tcmp/2-tedge} {tcmp})
+.include dzd_d.spice
 Vclr cs 0 PULSE(0 {vdd} {t0-tcmp/2} {tedge} {tedge} {tcmp/2-tedge} {tcmp})
 Xr1 vddr 0 rs rb tapload
 Xr2 vddr 0 rb r tapload
@@ -62,6 +64,7 @@ Xc2 vddr 0 csb clr tapload
 Xp vdd 0 r d prst up dn pfd
 Xz vdd 0 up dn nar clr upg dng aup adn dzd
 Xq vdd 0 upg dng ib_cp vc vc cp
+.include dzd_nodeset.spice
 
 .save v(vdd) v(ib_cp) v(r) v(d) v(upg) v(dng) v(aup) v(adn)
 .options method=trap chgtol=1e-17 rshunt=1e12
@@ -69,8 +72,8 @@ Xq vdd 0 upg dng ib_cp vc vc cp
 set noaskquit
 if opmode > 0
   save all
-  op
-  print all > dzd_op.txt
+  tran 0.5p 1p
+  write dzd_op.raw
   echo "dzop"
   quit
 end

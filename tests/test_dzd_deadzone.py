@@ -145,7 +145,7 @@ class Figures(unittest.TestCase):
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
             with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain), \
-                    mock.patch.object(dz, "op_point", lambda work, nar, vdd: f"op {nar}"):
+                    mock.patch.object(dz, "op_point", lambda run, work, nar: f"op {nar}"):
                 out = dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -193,7 +193,7 @@ class Figures(unittest.TestCase):
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
             with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain), \
-                    mock.patch.object(dz, "op_point", lambda work, nar, vdd: f"op {nar}"):
+                    mock.patch.object(dz, "op_point", lambda run, work, nar: f"op {nar}"):
                 return dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -268,17 +268,14 @@ class Marks(unittest.TestCase):
             dz.d_source(1, 4e-9, 0, 1, self.T0, self.TC, 20e-12, 0.7)
 
     def test_nodeset(self):
-        """Circuit nodes only: the devices' inner nodes, branch currents and garbled lines left out or failed."""
-        text = "\n".join(["adn = 6.999990e-01", "n.xbias.na1#di = 5.2e-01", "vdd#branch = -1.2e-04"] +
-                         [f"xq.n{i} = {i * 0.01:.6e}" for i in range(25)])
-        ns = dz.nodeset(text)
-        self.assertTrue(ns.splitlines()[1].startswith(".nodeset v(adn)=6.999990000e-01 v(xq.n0)=0"))
+        """Circuit nodes only: the devices' inner nodes left out; too few nodes fail."""
+        names = ["v(adn)", "v(n.xbias.na1#di)"] + [f"v(xq.n{i})" for i in range(25)]
+        ns = dz.nodeset(names, [0.7, 0.52] + [i * 0.01 for i in range(25)])
+        self.assertTrue(ns.splitlines()[1].startswith(".nodeset v(adn)=7.000000000e-01 v(xq.n0)=0"))
         self.assertNotIn("#", ns)
         self.assertEqual(ns.count("v("), 26)
         with self.assertRaises(BenchError):
-            dz.nodeset("adn = x\n" + text)
-        with self.assertRaises(BenchError):
-            dz.nodeset("adn = 0.7\n")                  # too few nodes: the run did not print them
+            dz.nodeset(["v(adn)"], [0.7])               # too few nodes: the run did not write them
 
     def test_deck_times(self):
         self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0, 20.0])
