@@ -883,3 +883,113 @@ What is left, by what it would save: bench model's parts (detector, ring, pump c
 decks, each 2-5 minutes) toward 10 minutes a corner, which also sets the faults' wall; bench agree's start
 and two check runs (about 8 minutes a corner) and its deck's length; bench flow's three whole routing
 passes (about 13 of its 21 minutes).
+
+## Pump charge, dead zone and noise: fourth round
+
+In the sign-off of commit 359133c bench model took 819 / 857 / 1037 s at tt / ss / ff; the faults part
+runs it again at three corners under the gm cell fault. The pump charge deck (benches/cp_lead.sp), the
+dead-zone deck (benches/dzd_deadzone.sp) and the ISF deck (benches/ring_isf.sp) were cut here without
+changing a ladder, a lead, a level, a step or a table's format; the detector, ring and divider parts were
+not touched.
+
+**Runs.** Each part by hand as `all_tables` and `ringnoise.make` call it, on a copy of
+tests/cases/tables/C (its windows, control window and detector point): the code of commit 1bde5de (before)
+and of this round (after) side by side, one pair a corner, 2026-12-22 15:42-15:58 UTC, beside other work
+(load average 4-8 on 8 cores). Wall seconds / ngspice CPU seconds and time points:
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| dead zone (and r2) | 85 / 84 | 61 / 60 | 78 / 78 | 62 / 62 | 71 / 70 | 72 / 71 |
+| dead-zone deck, time points | 22,833 | 20,990 | 22,644 | 20,658 | 23,733 | 21,794 |
+| pump charge | 121 / 120 | 111 / 110 | 127 / 102 | 87 / 77 | 111 / 111 | 92 / 91 |
+| pump charge deck, time points | 38,330 | 33,183 | 34,508 | 30,119 | 39,860 | 34,225 |
+| noise decks | 78 / 75 | 63 / 60 | 74 / 71 | 71 / 54 | 79 / 76 | 51 / 49 |
+
+The load moved under these pairs (the after run of ff's dead zone ran beside two other benches' ngspice, the
+before run beside one); the time points and Newton iterations are the measure to trust. The same parts run
+alone at 15:05-15:14 UTC (load 1.5-5) took 63 / 96 / 70 s of CPU at tt (dead zone / pump charge / noise),
+59 / 76 / 66 at ss and 65 / 99 / 71 at ff before the cuts; after, 51 s for the dead zone at tt against 64 s
+for the code before in a pair started together (15:35 UTC), 75-81 s for the pump charge and 45 s for the
+noise decks at tt (15:14-15:38 UTC).
+
+**What was cut.**
+
+| deck | change | what it saves |
+|---|---|---|
+| pump charge | the lagging input falls with the leading one, both on dz_clr's rise corners (4 ns after the leading edge) | the falls do nothing in the pfd; apart, their corners restarted the step twice more a comparison |
+| pump charge | each comparison's window from dz_clr's rise before its leading edge (the sources' corner) to the next, not from a step mark 1 ns before it; the run ends at the last window's end | 24 marks and 4 ns a run |
+| pump charge | each level's operating point solved once (a 1 ps run, the .ic held) and given to both sides' runs as a .nodeset | the sides' operating points take 4 Newton iterations instead of about 1,650 of gmin stepping (tt, 0.375 V): about 5 % of the deck's iterations |
+| dead zone | d a PWL (dzd_d.spice) that falls with r | 8 % of the points |
+| dead zone | each window's operating point solved once (a 1 ps run) and given to its six ladders as a .nodeset | 4 Newton iterations instead of about 1,460 a ladder, which had been about a fifth of the deck's iterations |
+| ISF | kicks 2 periods apart, not 3, the phase read from half a period after each kick to the next, not from 1.5 periods | a third of every kicked run; at tt the crossing half a period to 1.5 periods after a kick sat within 0.9 % of the largest step of the later crossings (the runs before the cut) |
+| ISF | the linearity run (p1 at 2 qk) kicks at every third phase of the others (8 kicks, 2.125 periods apart) and stops after its last kick; the check compares its steps with the 1 qk steps interpolated at its own phases | its run is 19.5 periods, not 75.5; every run carries both kick sources, the unused at zero, so that all share their breakpoints with the unkicked run |
+
+The ISF runs take 225.5 periods at 200 points a period where they took 377.5 (60 %). The model reads only
+p1, n1 and vt's ISF; isf.csv keeps its p1x2 rows, 8 of them (the model asks for at least 8).
+
+**How far the tables moved.** After against before, the same corner and runs:
+
+| table | tt | ss | ff | use tolerates |
+|---|---|---|---|---|
+| pumpq.csv, entries of 0.5 fC or more, widths 2-6 ps, worst | -0.4 % | -0.1 % | -0.8 % | 1 % |
+| pumpq.csv, widths 8-200 ps, worst | +0.4 % | +0.2 % | -0.5 % | 1 % |
+| pumpq.csv, any entry, worst in fC | 0.013 fC | 0.008 fC | 0.019 fC | |
+| pumpidle.csv | 0.00003 nA | 0.00002 nA | 0.00004 nA | |
+| dead-zone figures (blocks.csv) | identical | dz_wide_s 218.77 for 218.82 ps, the rest identical | identical | 2 ps |
+| isf.csv, p1 / n1 / vt: Gamma at the before run's phases, worst against the largest | 3.8 / 5.0 / 1.6 % (rms 1.5 / 1.5 / 0.8 %) | 3.8 / 4.1 / 2.2 % (rms 1.5 / 1.4 / 1.1 %) | 3.5 / 2.3 / 1.0 % (rms 1.0 / 0.8 / 0.5 %) | through jitter_ps |
+| noiseop.csv: kick linearity, settling | 2.7 -> 4.5 %, 0.3 -> 0.6 % | 2.8 -> 5.4 %, 0.5 -> 0.8 % | 1.5 -> 2.8 %, 0.1 -> 0.8 % | 10 %, 10 % |
+
+The isf.csv moves are those of phases: the kicks fall at other phases of the ring (kick k now comes k periods
+earlier, after other steps), and Gamma has sharp features between the 24 points, so the before and after tables read at
+the same phase differ by interpolation; Gamma's mean moved by at most 0.005 of the largest step. The kick
+linearity figure grew because it now compares at the 2 qk kicks' own 8 phases, interpolating the 1 qk steps
+there.
+
+**Model figures.** `model/blumodel --tables` on the before and after folders (tests/cases/tables/C with
+each run's pumpq.csv, pumpidle.csv, dead-zone rows of blocks.csv and noise tables), by hand, 2026-12-22:
+bw_mhz and peaking_db are the same to the printed digit at every corner and N. jitter_ps moved by -0.005 to
+-0.006 ps at tt, -0.008 to -0.009 ps at ss and under 0.001 ps at ff (a tenth of its margin: 0.24 ps).
+lock_us and relock_ns moved by whole steps:
+
+| corner, N | lock_us | relock_ns up | relock_ns dn |
+|---|---|---|---|
+| tt, 17 | 0.824 -> 0.928 | 170.3 | 177.8 |
+| tt, 19 | 0.776 | 178.2 -> 202.0 | 177.8 |
+| tt, 20 | 0.768 -> 0.864 | 138.6 | 177.8 |
+| ss, 16 | 0.856 -> 0.784 | 134.7 | 161.6 |
+| ss, 18 | 0.848 -> 0.800 | 118.8 | 133.3 |
+| ss, 19 | 0.704 | 118.8 | 149.5 -> 181.8 |
+| ff, 19 | 0.848 -> 0.728 | 154.5 | 165.7 |
+
+Every other lock and relock figure is unchanged. Along a blend of the two pump tables, before + a (after -
+before), with everything else the before run's, they jump rather than move with a: at tt relock up at N =
+19 reads 178.2 ns for a up to 0.75, 209.9 ns at 0.9 and 202.0 ns at 1, and lock_us at N = 17 reads 0.824,
+0.936, 0.816, 0.928, 0.912, 0.816 us for a = 0, 0.01, 0.1, 0.25, 0.5, 0.75; at ss relock dn at N = 19 reads
+149.5 ns up to a = 0.25 and 181.8 ns from 0.5; at ff lock_us at N = 19 reads 0.848, 0.976, 0.904, 0.848,
+then 0.728 us from a = 0.5. Writing the after table with one more digit (the blend at a = 1) moves tt lock_us
+at N = 20 from 0.864 to 0.904 us. These are the whole-cycle jumps of the first round ("Model figures") and
+the third, not a trend. On these tables tt relock up at N = 19 sits next to the relock limit of 200 ns:
+202.0 ns after and 209.9 ns at a = 0.9, against 178.2 before, for pump entries that moved by at most 0.4 %.
+The sign-off's own tables decide its figure; a margin of a few reference cycles on relock is all that this
+figure can be held to for any change of the pump tables.
+
+**Tried and dropped.**
+
+| trial | result |
+|---|---|
+| pump charge deck's chgtol 2e-17, 3e-17, 5e-17, 1e-16 (1e-17 now) | 13, 18, 24, 33 % fewer points; the first passing lead's charge moved +10, +9, +43, +95 % (tt, 0.375 V, dn); 1e-15 stopped the run |
+| dz_clr's edges on the leading input's corners in the pump charge deck, as in the dead-zone deck | 6 % fewer points, but the leads moved by up to 0.1 ps and the first passing charge (2 ps) by +0.10 fC, +28 % (tt, 0.305 V, up): the pump charge deck's dz_clr falls 10 ps after the dead-zone deck's against the leading input, and its tables were measured so (The frequency loop's charge pump, "Falls, windows and the operating point"); left |
+| the 3.5 ps lead dropped from the pump charge deck | 3.7 % fewer points; the table moved by up to 0.7 % (4-6 ps, dn) and 0.6 % (10 ps), history rather than interpolation |
+| d's PWL in the dead-zone run's first include | the operating point's gmin stepping failed at ff (node order); d now sits where its PULSE stood (the failure record, "The dead-zone deck's operating point at ff") |
+| the dead-zone operating point from an `op` command | at ff it needed source stepping where the ladders' transients need gmin stepping alone, so it could be another solution; the operating point now comes from a 1 ps transient, as the ladders solve it |
+| the pump charge deck's .nodeset from an `op` command | `op` ignores the .ic (vctl settled at 0.204 V); from that .nodeset the sides still took about 1,560 iterations |
+| ISF with 8 kicks for every node | jitter_ps moved by under 0.008 ps (tt, ff, on the tables before), but the tool notes give 20 to 50 kicks for an ISF; not taken |
+
+**Left.** The pump charge deck still costs about 230 points a comparison; before this round about 90 of
+them fell in the 0.3 ns from the leading edge (the pulse, at steps of 1-2 ps set by trap's truncation
+error on the pump's nodes) and about 60 at the falls and dz_clr's rise, and 17 % of its steps are
+rejected (tt, 0.375 V, dn). Loosening the truncation error
+(chgtol) moves the first passing charges first, so the next cut there is in the lead set (24 leads, three of
+them inside the window), the levels (three) or the comparison's 8 ns, each a change of what the table
+measures. The dead-zone deck's ladders are close to the fewest comparisons a ladder at 0.5 and 1 ps can
+make (third round). The noise decks' cost is now the four 51.5-period ISF runs (about 80 % of it).

@@ -2,8 +2,9 @@
 
 The plain deck benches/dzd_deadzone.sp holds one pfd - dzd - cp chain fed as the loop feeds it: r and d
 are 125 MHz square waves, each through its own two-inverter driver (benches/tapload.sp), the pump takes
-ib_cp from the bias block, and dz_clr rises 4 ns after each comparison as the logic drives it. d's period is
-8 ns plus one lead step, so the lead at the pfd's pins grows by one step a comparison. benches/dzd_deadzone.py
+ib_cp from the bias block, and dz_clr rises 4 ns after each comparison as the logic drives it. d rises one
+lead step later each comparison, so the lead at the pfd's pins grows by one step a comparison, and falls with
+r (a PWL since the fourth round of doc/cost.md; the falls do nothing in the pfd). benches/dzd_deadzone.py
 runs it for four chains (narrow or wide window, r leading or d leading), three ladders a chain, each from the
 last ladder's last failing lead to its first lead that sets the flag:
 
@@ -116,3 +117,12 @@ signoff/blusampler.toml model --corner tt --out build/signoff-model-tt`, commit 
 same 22,399 points took 89 s of ngspice CPU on a busier machine and gave the figures above. At ss (both sides) and ff (up) the flag's edge falls one 8 ps
 cell above the window's in the wide chain, so its last ladder runs 17 comparisons instead of 9. A narrow
 comparison costs about 190-215 points, a wide one about 305-325 with its marks.
+
+In the run-cost work's fourth round (Run cost of the block tables, "Pump charge, dead zone and noise: fourth
+round") d became a PWL that falls with r, saving the second cluster of steps its own fall cost each
+comparison (8 % of the points: 20,990 against 22,833 at tt), and each window's operating point is solved
+once (a 1 ps run, as a transient starts) and given to its ladders as a .nodeset: a ladder's operating
+point then takes 4 Newton iterations instead of about 1,460 of gmin stepping, which had been about a fifth
+of the deck's iterations. The ladders and their comparisons are the same; every figure came out the same
+at tt and ff, and at ss the wide up window read 218.77 ps for 218.82 ps (the same comparison, its lead
+measured 0.05 ps shorter).

@@ -894,3 +894,12 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   0.2 % where bench model's missed by 0.7-0.8 % (doc/cost.md, "Bench agree's own tables"). With only the
   codes the trim gives (code 3 alone at tt) the history is the loop's own again. Not a fix for
   --all-codes tables, which keep the interleaved grid.
+
+## The dead-zone deck's operating point at ff (benches/dzd_deadzone.sp)
+
+- **Gmin stepping failed at ff once d became a PWL.** With d's source written into the run's first include
+  (dzd_run.spice, before the deck's own sources), every ladder's operating point at ff fell through
+  dynamic and true gmin stepping to source stepping, and the step failed on the warnings; at tt it did not.
+  The circuit was the same: only the order in which ngspice met the nodes, and so its matrix order, had
+  changed. Fix: d's source sits where the PULSE stood, in a file of its own (dzd_d.spice), and the ladders'
+  .nodeset file comes after every device; the operating point then converges as before at every corner.

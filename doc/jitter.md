@@ -8,9 +8,16 @@ their tables into the output's phase noise and jitter for each N (model/noise.h,
 | deck | what it gives |
 |---|---|
 | benches/ring_snap.sp | the ring from rest, 12 ns at 4 ps; its last point is the snapshot (.ic) of the others |
-| benches/ring_isf.sp | unkicked, then 24 kicks of 1 fC (2 ps pulses, alternating sign, 3 periods apart, walking once through the cycle) into p1, p1 at 2 fC, n1 and the tail node vt; trap, 200 points a cycle; dphi/dq of each kick |
+| benches/ring_isf.sp | unkicked, then 24 kicks of 1 fC (2 ps pulses, alternating sign, 2 periods apart, walking once through the cycle) into p1, n1 and the tail node vt, and 8 kicks of 2 fC into p1 at every third phase (the linearity check); trap, 200 points a cycle; dphi/dq of each kick, read from half a period after it to the next |
 | benches/ring_noise.sp | at 24 bias points of the unkicked cycle, the taps, vt and the tap loads' outputs held; .noise at 1 MHz with every generator: each device's white and 1/f current into each held node |
 | benches/det_noise.sp | the gm cell's gm and output noise (pulse on, 1 kHz to 1 GHz, fitted white + 1/f), the capacitance at sp while held (kT/C) |
+
+The kicks came 3 periods apart, read from 1.5 periods after each, and the 2 fC run had 24 kicks, until the
+run-cost work of 2026-12-22 (Run cost of the block tables, "Pump charge, dead zone and noise: fourth
+round"): the crossing half a period to 1.5 periods after a kick already sat within 0.9 % of the largest
+step of the later ones, and the linearity check compares the 2 fC steps with the 1 fC ones at the 2 fC
+kicks' phases. The ISF decks take 60 % of the periods they took, and jitter_ps moved by at most 0.009 ps.
+The results below are from the earlier deck.
 
 The loop at each N is the model's own: the band, pw and vctl its search and lock reach, the detector's
 slope at its falling zero (pw, vctl), the ring table's K_v, the filter's Rz, Cz, Cp, and the pulse's

@@ -195,8 +195,8 @@ differ most where the frequency loop works. benches/cp_lead.sp steps the lead th
 side from 2 ps inside the window to 205 ps beyond it, one run a side, and reads each comparison's charge
 into vctl and z less the idle current. benches/cp_lead.py puts each side on the lead less its own window,
 interpolates onto the table's 20 widths (0.5-200 ps) and writes pumpq.csv and pumpidle.csv; bench model
-makes its pump tables so, after the dead zones (benches/characterise.py), at about 11,400 time points a
-level (see "The deck on trap" below).
+makes its pump tables so, after the dead zones (benches/characterise.py), at about 11,000 time points a
+level at tt (see "The deck on trap" and "Falls, windows and the operating point" below).
 
 | command | what |
 |---|---|
@@ -229,7 +229,8 @@ beyond the window it falls past its squaring inverter's threshold (xu reaches 0.
 slow ramp on which trap's step grows until Newton fails (doc/deadzone.md, "Step marks"). The deck now runs
 trap at steps up to 200 ps, with the dead-zone deck's step marks on every lead from 100 ps (a corner of Vmark,
 a 0/1 V source into its own 1 kOhm, every 20 ps from 120 ps after the leading edge to 250 ps after the
-lagging one) and a mark at each measure window's ends. Nothing is added to the chain or the filter.
+lagging one) and a mark at each measure window's ends (since the fourth round, below, the windows end on
+the sources' own corners). Nothing is added to the chain or the filter.
 
 Three more things changed with it (by hand at tt, 0.305 V, unless stated; 2026-12-22):
 
@@ -255,6 +256,25 @@ level at each width from the first passing lead): they are now measured at their
 level, where before they sat about 29 mV above it; the old dn rows agree within 0.6 % with the new ones
 read 29 mV higher (tt and ss, middle level, 8, 20 and 50 ps). doc/cost.md, "Pump charge, dead zone and
 noise: third round", has the run cost and every column's move at each corner.
+
+## Falls, windows and the operating point
+
+In the run-cost work's fourth round (Run cost of the block tables, "Pump charge, dead zone and noise: fourth
+round") the deck kept its chain, leads, levels and step, and lost steps that measured nothing:
+
+| change | why it holds |
+|---|---|
+| the lagging input falls with the leading one and dz_clr's rise, 4 ns after the leading edge, their ramps on dz_clr's corners | the falls do nothing in the pfd; apart, the three sources' six corners each restarted the step. The leads and charges of a run at tt, 0.305 V, up, agreed within 0.003 fC with the deck before |
+| each comparison's window from dz_clr's rise before its leading edge to the next, not from 1 ns before it | the windows end on the sources' corners, so the step marks at 1 ns are gone; the pump is idle 4 ns after a pulse |
+| the run ends at the last window's end (4 ns after the last leading edge), not 8 ns after it | nothing is read later |
+| each level's operating point solved once (a 1 ps run, the .ic held) and given to both sides as a .nodeset | the sides' own operating points then take 4 Newton iterations instead of about 1,650 of gmin stepping (tt, 0.375 V); the charges moved by under 0.1 % |
+
+The deck takes 86-87 % of the time points it took (33,183 against 38,330 at tt). Tried and dropped:
+dz_clr's edges on the leading input's corners, as the dead-zone deck has them: the deck's dz_clr falls 10 ps
+after the leading input starts to rise, the dead-zone deck's with it. Aligned, the deck saved another 6 % of
+its points, but the leads at the pfd's pins moved by up to 0.1 ps and the first passing lead's charge
+(2 ps) by +0.10 fC (+28 %, tt, 0.305 V, up): the two decks differ there, and the pump charge tables were
+measured with the later dz_clr. Left as it is.
 
 ## Junction share cut to mz = 4
 
