@@ -908,9 +908,9 @@ and of this round (after) side by side, one pair a corner, 2026-12-22 15:42-15:5
 The load moved under these pairs (the after run of ff's dead zone ran beside two other benches' ngspice, the
 before run beside one); the time points and Newton iterations are the measure to trust. The same parts run
 alone at 15:05-15:14 UTC (load 1.5-5) took 63 / 96 / 70 s of CPU at tt (dead zone / pump charge / noise),
-59 / 76 / 66 at ss and 65 / 99 / 71 at ff before the cuts; after, 51 s for the dead zone at tt against 64 s
-for the code before in a pair started together (15:35 UTC), 75-81 s for the pump charge and 45 s for the
-noise decks at tt (15:14-15:38 UTC).
+59 / 76 / 66 at ss and 65 / 99 / 71 at ff before the cuts. The dead zone alone, before and after started
+together: 64 against 51 s at tt (15:35 UTC), 70 against 54 s at ff (15:59 UTC). After, alone beside lighter
+work, the pump charge took 75-81 s and the noise decks 45 s at tt (15:14-15:38 UTC).
 
 **What was cut.**
 
