@@ -102,15 +102,18 @@ def kick_times(tper, stride=1):
 
 def write_kick(work, tper):
     """ring_kick.spice: the linearity run's kick source Ikx2 (a PWL of 2 ps pulses of alternating sign into
-    p1, kx2 x ik, ring_isf.sp's pulse shape) and its stop time tstop2."""
+    p1, kx2 x ik, ring_isf.sp's pulse shape) and its stop time tstop2. Its times come from tper as
+    ring_op.spice gives it, to the last digit: its first kick falls where the other runs' first kick does,
+    and two corners a rounding apart each restart the step from a femtosecond."""
+    tper = float(f"{tper:.6e}")
     tk = kick_times(tper, X2_STRIDE)
     pts = ["0 0"]
     for k, t in enumerate(tk):
         a = "{kx2*ik}" if k % 2 == 0 else "{-kx2*ik}"
-        pts += [f"{t:.6e} 0", f"{t + 1e-12:.6e} {a}", f"{t + 3e-12:.6e} {a}", f"{t + 4e-12:.6e} 0"]
+        pts += [f"{t:.12e} 0", f"{t + 1e-12:.12e} {a}", f"{t + 3e-12:.12e} {a}", f"{t + 4e-12:.12e} 0"]
     with open(os.path.join(work, "ring_kick.spice"), "w") as f:
         f.write("* the linearity run's kicks and stop (benches/ringnoise.py)\n")
-        f.write(f".param tstop2={tk[-1] + NCYC * tper + X2_STRIDE * tper / NK:.6e}\n")
+        f.write(f".param tstop2={tk[-1] + NCYC * tper + X2_STRIDE * tper / NK:.12e}\n")
         f.write("Ikx2 0 p1 PWL(" + "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ")\n")
 
 
