@@ -447,7 +447,7 @@ Eoo oo 0 og 0 1
 #     from the divider deck, on the pre-run's taps p2, n2 replayed, at the band the ring table gives for
 #     N f_ref nearest the window's middle; where the search keeps another band, the pre-run and the divider
 #     run again there, so the divider always sits at the detector's band.
-#  1. A pre-run at each vctl (ring, sampler, gm cell with its pulse held off, the reference divide-by-2)
+#  1. A pre-run at each vctl (ring, sampler, gm cell with its pulse held off, rdiv2's clock input on ref)
 #     walks the hold edge once through 2 pi in DP_WALK short cycles (DP_WALK2 at the second vctl): the
 #     held sp - sn against phase, its falling zero and common mode, the reference driver's delay, and the
 #     taps p1, n1 (p2, n2 for the divider) that the replay fits (benches/det_curve.py, a Fourier series at
@@ -481,7 +481,9 @@ DET2_PHASES = [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]
 REF_CODE = 3                   # the code whose zero is each table's phase 0, and the running-ring check's
 KD_BRACKET = 0.02              # K_d from a pair of points closer than this is noise (0.0004 rad gave 10x at ss)
 DP_WALK2 = 4                   # pre-run cycles at the second vctl: its taps for the replay only
-ZERO_PHASES = [-0.3, -0.12, -0.04, 0.04, 0.12, 0.3]     # about the held zero, REF_CODE
+# REF_CODE about the held zero. The charge's zero lay 0.050-0.058 rad after the held one at every corner
+# (tests/cases/tables), between the points at 0.04 and 0.12; points at +-0.3 never made the bracket.
+ZERO_PHASES = [-0.12, -0.04, 0.04, 0.12]
 CHECK_PHASES = [-0.38, -0.15, -0.05, 0.05, 0.15, 0.38]  # ring running, REF_CODE; inside DET_PHASES' +-0.4
 CHECK_SCALE = 0.38             # the check's errors are shares of the replayed curve's charge here, rad
 CHECK_TOL = 0.05
@@ -573,6 +575,38 @@ def _r2_load(run):
             "\nVr2rst r2rst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)\n")
 
 
+# The detector's decks carry rdiv2 only as ref's load: its clock input stage (one inverter) is all of it that
+# ref sees. R2_CK_STAGES inverters of its clock chain from ck, with their wire capacitances, stand for it, read
+# from the run's netlist: the third inverter's output reaches ref through two Miller couplings in series.
+# The 37 latch and output devices left out toggled in every cycle (43 devices of 183 in a replayed cycle).
+R2_CK_STAGES = 3
+
+
+def r2_ck_subckt(run, name="rdiv2_ck"):
+    """.subckt name vdd vss ck: rdiv2's first R2_CK_STAGES inverters from its clock input, as the netlist
+    gives them. Every device gated by a stage's input must be an inverter half (source on a rail)."""
+    lines = _subckt_lines(run, "rdiv2")
+    pl = ports(run, "rdiv2")
+    vdd, vss, ck = pl[0], pl[1], pl[2]
+    body = [l for l in lines[1:-1] if l.split() and l.split()[0][0] not in "*$;."]
+    keep, node = [], ck
+    for _ in range(R2_CK_STAGES):
+        stage = [l for l in body if l.split()[0][0].lower() == "n" and l.split()[2].lower() == node]
+        outs = {l.split()[1].lower() for l in stage}
+        if len(stage) != 2 or len(outs) != 1 or {l.split()[3].lower() for l in stage} != {vdd, vss}:
+            raise BenchError(f"rdiv2: the devices gated by {node} are no inverter ({len(stage)} devices)")
+        node = outs.pop()
+        keep += stage + [l for l in body if l.split()[0][0].lower() == "c" and node in
+                         (l.split()[1].lower(), l.split()[2].lower())]
+    return (f"* rdiv2's clock input chain, {R2_CK_STAGES} inverters (characterise.r2_ck_subckt)\n"
+            f".subckt {name} {vdd} {vss} {ck}\n" + "\n".join(keep) + f"\n.ends {name}\n")
+
+
+def _r2_ck_load(run):
+    """rdiv2's clock input chain on ref (r2_ck_subckt), where a deck needs only ref's load."""
+    return r2_ck_subckt(run) + "Xr2 vdd 0 ref rdiv2_ck\n"
+
+
 # In reset every signal node of rdiv2 is driven, but the stack node k3 of its slave nand has both devices
 # off; at ss the r2 deck's operating point failed (gmin and source stepping) without a hold. The signal
 # nodes' reset values (the same in both phases of ck), held only while the operating point is solved; k3
@@ -612,8 +646,7 @@ Iib vdd ibx 10u
 Nib ibx ibx 0 0 nmos_lvt l=20n nfin=2
 {inst(run, 'g', 'gmcell', _gm_conn(run, 'gout', '0', ib='ibx'))}
 Vgo gout 0 {vctl:.6f}
-{_r2_load(run)}
-{R2_IC}{ref_source(rises, DP_CYCLE / 2, tstop)}
+{_r2_ck_load(run)}{ref_source(rises, DP_CYCLE / 2, tstop)}
 Bd d1 0 V=v(p1)-v(n1)
 Bs ds 0 V=v(sp)-v(sn)
 Bc cs 0 V=0.5*(v(sp)+v(sn))

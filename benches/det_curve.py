@@ -257,13 +257,16 @@ def run_points(run, work, tag, params, rises, codes, drv, tvco, log=None):
 
 
 def workdir(run):
-    """RUN/det_curve with the corner's header and cells, tapload.sp and .spiceinit."""
+    """RUN/det_curve with the corner's header and cells, rdiv2's clock input chain, tapload.sp and .spiceinit."""
     check_ports(run)
     work = run.path("det_curve")
     os.makedirs(work, exist_ok=True)
+    import characterise
     for src, name in ((run.header, "header.spice"), (run.netlist, "cells.spice"), (TAPLOAD, "tapload.sp"),
                       (os.path.join(run.dir, ".spiceinit"), ".spiceinit")):
         shutil.copyfile(src, os.path.join(work, name))
+    with open(os.path.join(work, "r2ck.spice"), "w") as f:
+        f.write(characterise.r2_ck_subckt(run))
     return work
 
 

@@ -1,6 +1,6 @@
 * det_curve -- the detector's charge per cycle against the ring's phase, one cycle a (phase, code) point
 * (architecture section 7; review H12). Sampler, pulser, gm cell and the real filter on the bias block, the
-* reference divide-by-2 on ref, the reference through two tapload inverters from the bench's source (F5).
+* reference divide-by-2's clock input chain on ref, the reference through two tapload inverters from the bench's source (F5).
 * With live = 1 the ring itself runs at band bb0..bb3 and vctl, its other taps loaded by the tap-loading
 * rule; with live = 0 p1 and n1 come from sources that replay the ring's measured tap waveforms at that band
 * and vctl (a Fourier series of nh = 11 harmonics at wr, fitted by benches/det_curve.py). The step writes
@@ -10,12 +10,14 @@
 * (ref's rising edge at the sampler's pin through vdd/2; the rising zero crossings of p1 - n1 before and
 * after it; the pulse's edges through vdd/2; the charge into the filter from TREF - 0.15 ns over one cycle;
 * the code bits at TREF in V; -1, or 999 for Q, where a measure failed).
-* Run from a folder holding header.spice, cells.spice (sampler, pulser, gmcell, lpf, rdiv2, bias, ring),
-* det_run.spice, tapload.sp and .spiceinit.
+* Run from a folder holding header.spice, cells.spice (sampler, pulser, gmcell, lpf, bias, ring),
+* r2ck.spice (rdiv2's clock input chain, written by benches/characterise.py), det_run.spice, tapload.sp and
+* .spiceinit.
 .include header.spice
 .include cells.spice
 .include det_run.spice
 .include tapload.sp
+.include r2ck.spice
 
 .csparam ncyc={ncyc}
 .csparam tstop={tstop}
@@ -72,14 +74,11 @@ Vq gout vf 0
 Xf vf 0 vmid 0 fz lpf
 .ic v(vf)={vctl} v(fz)={vctl}
 
-* reference divide-by-2 on ref, reset for the first 0.3 ns
-Xr2 vdd 0 ref r2rst r2 rdiv2
-Vr2rst r2rst 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
+* the reference divide-by-2 as ref's load: its clock input chain (r2ck.spice), all of it that ref sees
+Xr2 vdd 0 ref rdiv2_ck
 
-* Operating point holds. rdiv2's signal nodes at their reset values: without them its operating point
-* failed at ss. The pulser's delay-trim nodes k0-k2 float when their code bit is off: its state with ref
-* low, or the operating point failed at ss for vctl 0.350-0.351 V.
-.ic v(xr2.mb)={vdd} v(xr2.s)={vdd} v(xr2.sf)={vdd} v(xr2.sb)=0 v(r2)=0
+* Operating point hold. The pulser's delay-trim nodes k0-k2 float when their code bit is off: its state
+* with ref low, or the operating point failed at ss for vctl 0.350-0.351 V.
 .ic v(xp.q1)={vdd} v(xp.q2)=0 v(xp.q3)={vdd} v(xp.q4)=0 v(xp.q5)={vdd} v(xp.refd)=0
 + v(xp.c)={vdd} v(xp.h)=0 v(xp.s)=0 v(xp.x)=0 v(xp.eb)={vdd} v(xp.k0)=0 v(xp.k1)=0 v(xp.k2)=0
 + v(xp.pb)={vdd} v(xp.g1)=0 v(pul)=0

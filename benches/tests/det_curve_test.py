@@ -270,5 +270,29 @@ class BandPoint(unittest.TestCase):
             ch.band_vctl({1: [(0.1, 5e9), (0.3, 4.8e9), (0.5, 4.9e9)]}, 1, 4.85e9, VDD)
 
 
+class RefDivideByTwoLoad(unittest.TestCase):
+    """rdiv2's clock input chain, read from the blocks' netlist, stands for it as ref's load."""
+
+    class Netlist:
+        def __init__(self, path):
+            self.netlist = path
+
+    def test_chain_of_the_block(self):
+        text = ch.r2_ck_subckt(self.Netlist(os.path.join(ROOT, "blocks", "rdiv2.sp")))
+        lines = [l.split() for l in text.splitlines() if l and l[0] in "NC"]
+        self.assertEqual(sorted(l[2] for l in lines if l[0][0] == "N"), ["c1", "c1", "c2", "c2", "ck", "ck"])
+        self.assertEqual(sorted(l[1] for l in lines if l[0][0] == "C"), ["c1", "c2", "c3"])
+        self.assertIn(".subckt rdiv2_ck vdd vss ck", text)
+
+    def test_no_inverter_fails(self):
+        path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "rdiv2_tg_case.sp")
+        with open(path, "w") as f:
+            f.write(".subckt rdiv2 vdd vss ck rst q\nNt1 m ck s vss nmos_lvt l=20n nfin=1\n"
+                    "Nt2 m ckb s vdd pmos_lvt l=20n nfin=1\n.ends rdiv2\n")
+        with self.assertRaises(BenchError):
+            ch.r2_ck_subckt(self.Netlist(path))
+        os.remove(path)
+
+
 if __name__ == "__main__":
     unittest.main()
