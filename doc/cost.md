@@ -883,3 +883,113 @@ What is left, by what it would save: bench model's parts (detector, ring, pump c
 decks, each 2-5 minutes) toward 10 minutes a corner, which also sets the faults' wall; bench agree's start
 and two check runs (about 8 minutes a corner) and its deck's length; bench flow's three whole routing
 passes (about 13 of its 21 minutes).
+
+## Bench model's detector and ring: fourth round
+
+In the sign-off of commit 359133c bench model took 819 / 857 / 1037 s at tt / ss / ff on the slower
+machine, and the gm cell's planted fault runs it again at every corner. Here the detector part was cut;
+the ring and divider parts are unchanged.
+
+**What was cut.**
+
+| deck | before | after | what changed |
+|---|---|---|---|
+| det_curve.sp (zero run, curves, check) | the whole reference divide-by-2 on ref: 183 devices a replayed cycle, 247 with the ring running | rdiv2's clock input chain on ref: 146 and 210 | see below |
+| det_pre, det2_pre | the same: 173 devices | 136 | see below |
+| zero run | REF_CODE at +-0.3, +-0.12, +-0.04 rad about the held zero | +-0.12, +-0.04 rad | the charge's zero lay 0.050-0.058 rad after the held one at every corner, between the points at 0.04 and 0.12 rad; the points at +-0.3 rad never made the bracket |
+
+Ref sees of rdiv2 only its clock input inverter (4 fins); the latches, the rest of the delay line and the
+output buffer (37 devices) toggled in every cycle for nothing but time. The decks now carry the first three
+inverters of its clock chain from ck with their wire capacitances, read from the run's netlist
+(`characterise.r2_ck_subckt`, which fails if a gate on that chain is no inverter); the third's output
+reaches ref through two Miller couplings in series. r2_delay (the dead-zone part) and the whole-loop decks
+keep the whole rdiv2, which they measure.
+
+**Time.** Wall seconds / ngspice CPU seconds as `all_tables` logs them. Before: `python3 benches/model.py
+--corner C --tables-only --out DIR` on commit 1bde5de, tt and ff side by side 15:04-15:11 UTC, ss alone
+15:14-15:20 UTC beside one detector-only run (load average 3-5 on 8 cores, other work on the machine).
+After: the same command on commit bc8d8b3, tt and ff side by side 15:28-15:36 UTC, ss 15:36-15:44 UTC
+beside one bench agree tables run (load average 5.5-7).
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring (code unchanged) | 58/56 | 55/52 | 73/71 | 71/69 | 57/55 | 51/49 |
+| detector (divider deck inside) | 83/82 | 68/66 | 98/97 | 90/89 | 159/158 | 125/123 |
+
+ngspice analysis seconds of the detector's decks (det_curve decks as det_curve.py logs them), and
+det_curve's time points:
+
+| deck | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| det_pre (ff: band 0, band 1) | 14.2 / 11.0 | 13.7 / 11.4 | 14.5 + 14.6 / 10.9 + 10.9 |
+| divider_replay (unchanged; ff twice) | 14.1 / 14.4 | 13.9 / 15.4 | 14.8 / 15.6 |
+| zero run | 7.4 / 4.4 (3348 / 2307 points) | 6.9 / 6.7 (3075 / 2143) | 9.6 / 5.3 (4100 / 2767) |
+| curve1 | 13.2 / 10.8 (5995 / 5923) | 23.0 / 19.6 (10502 / 10488) | 31.4 / 25.1 (14333 / 13992) |
+| check, ring running | 13.4 / 11.1 (4158 / 4112) | 11.9 / 11.0 (3874 / 3859) | 16.5 / 12.9 (4877 / 4773) |
+| det2_pre | 6.3 / 4.7 | 6.1 / 5.6 | 9.1 / 5.6 |
+| curve2 | 13.6 / 10.2 (5916 / 5835) | 21.7 / 18.9 (10018 / 9989) | 32.0 / 21.6 (12183 / 11862) |
+
+The time points barely moved, so a point costs about the ratio of devices, 0.80 (146 / 183). At tt and
+ff the detector part fell by 20 and 22 % (ngspice CPU); at ss by 8 %, where the after run met the
+heavier load (its zero run took 6.7 s for two thirds of the points that took 6.9 s before). The aim of
+150 s of ngspice CPU a corner is met here on a lightly loaded machine (66 / 89 / 123 s), not shown under
+the sign-off's load. The ring part ran 49-69 s against the aim of 60 s with its code unchanged.
+
+**How far the tables moved.** After against before at the same corner, charges as the model
+interpolates them (periodic in phase).
+
+| figure | tt | ss | ff | use tolerates |
+|---|---|---|---|---|
+| detector.csv within +-0.31 rad, worst (code) | 3.3 aC, 1.65 % of the charge at 0.3 rad (3) | 1.6 aC, 0.64 % (5) | 7.1 aC, 1.83 % (3) | 2 % |
+| detector.csv slope over +-0.05 rad | -0.68 % | -0.62 % (3), +0.86 % (5) | -1.04 % (2), -0.56 % (3) | 2 % |
+| detector2.csv within +-0.31 rad, worst (code) | 2.1 aC, 1.10 % (3) | 2.8 aC, 1.10 % (5) | 5.1 aC, 1.18 % (3) | 2 % |
+| detector2.csv slope over +-0.05 rad | -0.92 % | +0.35 % (3), -0.17 % (5) | +0.45 % (2), -1.95 % (3) | 2 % |
+| K_d (kd_c_per_rad_pwN) | -0.14 % | -0.58 % (3), +0.90 % (5) | -0.93 % (2), -0.34 % (3) | 2 % |
+| det_zero_rad_pwN | - | -0.0011 rad (5) | +0.0004 rad (2) | 0.01 rad |
+| lock_phase_rad, lock_phase2_rad | -0.0015, -0.0043 rad | -0.0005, +0.0009 rad | -0.0030, -0.0018 rad | 0.01 rad |
+| div_delay_s, div_first_extra_s | +0.053, -0.009 ps | +0.012, +0.015 ps | +0.099, +0.085 ps | 1 ps |
+| pul_start_s, t_inv_s | -0.020, +0.005 ps | -0.012, +0.009 ps | -0.049, +0.004 ps | 1 ps |
+| check: worst, zero shift | 2.31 -> 2.02 %, 0.0134 -> 0.0096 rad | 0.64 -> 0.67 %, 0.0149 -> 0.0138 | 1.81 -> 0.99 %, 0.0111 -> 0.0078 | 5 %, 0.05 rad |
+| ring.csv, pump.csv, pumpq.csv, pumpidle.csv, isf.csv, ringnoise.csv | identical | identical | identical | |
+| detnoise.csv, noiseop.csv (the held common mode moved by 4 uV at most) | moved | noiseop.csv only | moved | |
+
+These moves are the deck's numerical floor, not ref's load. The uncut decks of commit 1bde5de with the
+replay's largest step at 1.9 ps instead of 2 ps (ff, detector part alone on the same ring table,
+15:20-15:23 UTC) moved code 3's K_d by -1.9 % and its charges by up to 5 aC; at 1 ps (15:23-15:28 UTC)
+by -3.5 % and 7.9 aC, and code 2's K_d by -2.1 %. At 1 ps the cut and uncut decks differ by 4.0 aC at
+most, and code 2's K_d by +6.6 %, the other way from the 2 ps comparison (-0.9 %).
+
+**Model figures.** `model/blumodel --tables` on the before and after tables (each a whole run above).
+
+| corner | bw_mhz, N = 16..20 | peaking_db, worst | lock_us | relock_ns | jitter_ps, worst |
+|---|---|---|---|---|---|
+| tt | 16.715, 18.240, 19.837, 19.520, 21.321 -> 16.652, 18.148, 19.719, 19.385, 21.174 | 1.165 -> 1.167 | unchanged | N = 19 up: 209.9 -> 186.1 | 2.639 -> 2.643 |
+| ss | 20.369, 18.312, 21.131, 21.729, 19.542 -> 20.468, 18.357, 21.278, 21.802, 19.715 | 0.853 -> 0.853 | unchanged | N = 19 dn: 173.7 -> 149.5 | 2.473 -> 2.472 |
+| ff | 16.294, 17.195, 18.141, 19.331, 20.560 -> 16.130, 17.044, 18.002, 19.169, 20.388 | 1.564 -> 1.574 | N = 19: 0.960 -> 0.848 | unchanged | 2.213 -> 2.224 |
+
+bw_mhz moved by up to 0.15 MHz at tt and 0.17 at ss, within a tenth of its margin at every N (the
+closest, tt N = 16: 0.06 against 0.17); at ff by 0.14-0.17 MHz, within a tenth except at N = 16, where
+0.164 MHz is over a tenth of its 1.29 MHz margin (0.129). That is the same floor: the model's bandwidth
+follows the slope between the points at +-0.05 rad, and the uncut decks at 1 ps gave 15.947 MHz there
+against 16.294 at 2 ps, the cut ones at 1 ps 16.875. peaking_db and jitter_ps moved by under 0.01 dB
+and 0.012 ps. lock_us at ff N = 19 follows the divider's timing, which moved by 0.1 ps (the third round
+above: this figure moves by reference cycles for any change of it); relock_ns moved by whole reference
+cycles (6 at tt, 6 at ss), as in every round before.
+
+Before the cut these tables at tt gave relock_ns 209.9 ns at N = 19 (up), over the 200 ns limit, where
+the sign-off run of commit 359133c read 186.1 ns; its bandwidths agree with that run to the printed
+digit. Relock at tt sits within a few reference cycles of its limit and moves by whole cycles with any
+change of the tables.
+
+**Not cut.** The ring: its 16 band decks are a 2 ns start and 11 holds of about 1 ns each (2.5 ns at ss's
+slowest bands), and its levels outside the control window are not straight (band 9 at tt, 0.5-0.7 V: the
+chord at 0.6 V 1 % low). The divider deck: its 2N + 33 periods hold both rises, whose spacing is the
+divider's 2N check. The second curve on its own zero: a zero run of four cycles for the two points at
++-0.5 rad saves 2 cycles a code, a loss with the one or two codes measured now. At ff the band-0 pre-run
+and divider deck (29 s) stay: the search picks band 1 only with the divider's measured delay.
+
+**What is left.** Per corner the divider deck (14-16 s, twice at ff), the two pre-runs (11 and 5 s), the
+check with the ring running (11-13 s) and the replayed cycles (about 1 s each at 2 ps, 146 devices:
+the bias block 26, pulser 48, gm cell 49). The K_d of a code, the slope of two points 0.1 rad apart, scatters by 2-7 %
+between numerically equal decks (2 ps, 1.9 ps, 1 ps above), which moves bw_mhz at ff N = 16 by more than a
+tenth of its margin; points at +-0.1 rad would read the slope over a wider chord.

@@ -13,9 +13,9 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 | step | what | deck |
 |---|---|---|
 | loop point | N from bench loop's N_OF_CORNER (20 at tt and ss, 16 at ff); the divider's timing at the band the ring table gives for N f_ref nearest the window's middle, the divider on the pre-run's taps p2, n2 replayed; then the model's own search, `model/blumodel --search N`, on the full ring table, the filter, vmid and that timing. Its band and code are the loop's; where its band differs, the pre-run and the divider run again there | det_pre, divider_replay |
-| pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler and gm cell with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 (and p2, n2 for the divider) | det_pre |
+| pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler, gm cell and rdiv2's clock input chain on ref, with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 (and p2, n2 for the divider) | det_pre |
 | replay | p1 and n1 (p2 and n2 for the divider) fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
-| zero | code 3 (REF_CODE) at six phases about the held zero, taps replayed: the charge's falling zero | det_curve.sp, live = 0 |
+| zero | code 3 (REF_CODE) at four phases about the held zero (+-0.12, +-0.04 rad), taps replayed: the charge's falling zero, which lay 0.050-0.058 rad after the held one at every corner | det_curve.sp, live = 0 |
 | curves | every code at the same 11 phases about that zero (pi, +-1.5, +-0.4, +-0.27, +-0.15, +-0.05 rad); one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
 | check | code 3 at six phases (+-0.38, +-0.15, +-0.05 rad) with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.38 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
 | second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then every code at the same 10 phases, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
@@ -34,7 +34,9 @@ det_offset_c_pwN, det_gm_offset_v (the scaling they described is gone). det_ref_
 ### The deck
 
 benches/det_curve.sp is a plain ngspice deck; benches/det_curve.py writes its run file det_run.spice, runs
-it and reads its log. Each cycle prints one line; the reader fails on an error line, a setup line that
+it and reads its log. Ref carries the reference divide-by-2 as its load: the three inverters of rdiv2's
+clock chain from ck, read from the netlist (characterise.r2_ck_subckt, written as r2ck.spice), which is all
+of rdiv2 that ref sees; the same chain loads ref in the pre-runs. Each cycle prints one line; the reader fails on an error line, a setup line that
 does not match the run, a missing, garbled or repeated cycle, a failed measure, a code bit or a reference
 edge off its set value (3 ps), a ring period off by 2 %, a pulse outside its half cycle, or a time-point
 count missing. In the replay the phase is computed from the replayed waveform; the deck's own crossings
@@ -53,8 +55,8 @@ Tests: benches/tests/det_curve_test.py (`make test`): the parser on tests/cases/
 and nine garbled forms of it, the cycle checks (swapped codes, an edge 6 ps off, half and twice the ring
 period, a count that differs), the Fourier fit and rising zero against known series, the divider deck's
 replay source against the fitted series, the placement, the code sources' switching times, the falling
-zero and its slope, the check's worst and shift (each in both orders and at twice the error), and the
-band's vctl.
+zero and its slope, the check's worst and shift (each in both orders and at twice the error), the
+band's vctl, and rdiv2's clock chain read from blocks/rdiv2.sp (and a gate that is no inverter failing).
 
 ## Cost
 
