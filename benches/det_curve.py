@@ -27,7 +27,7 @@ TAPLOAD = os.path.join(spice.ROOT, "benches", "tapload.sp")
 NH = 11                  # harmonics of the replay (the deck's Bp1, Bn1)
 CYCLE = 0.8e-9           # one point's cycle and its charge window, as the whole-detector decks before
 EDGE = 20e-12            # the bench source's ramps
-T0_REPLAY = 0.6e-9       # first replayed rise: after rdiv2's reset (0.32 ns)
+T0_REPLAY = 0.6e-9       # first replayed rise: set after rdiv2's reset (0.32 ns), kept without it
 REF_TOL = 3e-12          # ref's edge at the pin against its set time (source + driver delay)
 PERIOD_TOL = 0.02        # the ring period read around each edge against the expected one
 # the deck's wiring of each block, in its port order (architecture section 3)

@@ -1,6 +1,7 @@
 * det_curve -- the detector's charge per cycle against the ring's phase, one cycle a (phase, code) point
 * (architecture section 7; review H12). Sampler, pulser, gm cell and the real filter on the bias block, the
-* reference divide-by-2's clock input chain on ref, the reference through two tapload inverters from the bench's source (F5).
+* reference divide-by-2's clock input chain on ref, the reference through two tapload inverters from the
+* bench's source (F5).
 * With live = 1 the ring itself runs at band bb0..bb3 and vctl, its other taps loaded by the tap-loading
 * rule; with live = 0 p1 and n1 come from sources that replay the ring's measured tap waveforms at that band
 * and vctl (a Fourier series of nh = 11 harmonics at wr, fitted by benches/det_curve.py). The step writes
