@@ -981,6 +981,13 @@ the sign-off run of commit 359133c read 186.1 ns; its bandwidths agree with that
 digit. Relock at tt sits within a few reference cycles of its limit and moves by whole cycles with any
 change of the tables.
 
+Bench agree's tables take the same decks (`python3 benches/model.py --corner C --tables-only --agree`,
+commit 1bde5de against bc8d8b3, 15:38-15:57 UTC, two runs side by side): at tt its detector part took 83
+against 58 s of ngspice CPU, at ff 137 against 96 s; its tables moved as bench model's (K_d -0.06 % at tt,
+-1.6 % and -0.4 % at ff; div_delay_s +0.10 and +0.16 ps), and the model's locked state that starts its
+transistor deck (`blumodel --lean --state N`) kept its band, code and vctl, its phase moving by under
+0.001 rad. Its step_error_pct was not run.
+
 **Not cut.** The ring: its 16 band decks are a 2 ns start and 11 holds of about 1 ns each (2.5 ns at ss's
 slowest bands), and its levels outside the control window are not straight (band 9 at tt, 0.5-0.7 V: the
 chord at 0.6 V 1 % low). The divider deck: its 2N + 33 periods hold both rises, whose spacing is the
