@@ -1088,7 +1088,19 @@ at N = 20 from 0.864 to 0.904 us. These are the whole-cycle jumps of the first r
 the third, not a trend. On these tables tt relock up at N = 19 sits next to the relock limit of 200 ns:
 202.0 ns after and 209.9 ns at a = 0.9, against 178.2 before, for pump entries that moved by at most 0.4 %.
 The sign-off's own tables decide its figure; a margin of a few reference cycles on relock is all that this
-figure can be held to for any change of the pump tables.
+figure can be held to for any change of the pump tables (the detector's fourth round, above, found the same
+of its tables).
+
+**Bench model at tt.** `signoff sim signoff/blusampler.toml model --corner tt`, commit 1bde5de (before,
+16:09-16:17 UTC) and the code of this round before its merge with the detector's fourth round (after,
+16:02-16:08 UTC), one at a time beside other work (load average 3.5-8): runtime_s 481.2 against 355.2 s.
+The parts this round left alone ran slower in the before run (ring 82 against 64 s of ngspice CPU, detector
+114 against 100 s: 1.20 times); this round's parts took 76 / 115 / 82 s (dead zone / pump charge / noise)
+before and 56 / 76 / 51 s after, 183 against 273 s, or against 228 s with the before run scaled by 1.20.
+Every figure came out as on the parts' tables above but relock: at N = 19 (up) 209.9 ns before, over the
+200 ns limit (the row failed, as the detector's fourth round found on the same code), and 194.1 ns after;
+lock_us at N = 17 and 20 read 0.92 and 0.824 us after (0.824 and 0.768 before), jitter_ps 2.315-2.633 ps
+(2.321-2.639).
 
 **Tried and dropped.**
 
