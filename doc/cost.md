@@ -1041,7 +1041,10 @@ work, the pump charge took 75-81 s and the noise decks 45 s at tt (15:14-15:38 U
 | ISF | kicks 2 periods apart, not 3, the phase read from half a period after each kick to the next, not from 1.5 periods | a third of every kicked run; at tt the crossing half a period to 1.5 periods after a kick sat within 0.9 % of the largest step of the later crossings (the runs before the cut) |
 | ISF | the linearity run (p1 at 2 qk) kicks at every third phase of the others (8 kicks, 2.125 periods apart) and stops after its last kick; the check compares its steps with the 1 qk steps interpolated at its own phases | its run is 19.5 periods, not 75.5; every run carries both kick sources, the unused at zero, so that all share their breakpoints with the unkicked run |
 
-The ISF runs take 225.5 periods at 200 points a period where they took 377.5 (60 %). The model reads only
+The ISF runs take 225.5 periods at 200 points a period where they took 377.5 (60 %). After the runs above,
+the linearity run's kick times were written from tper as the deck reads it (commit 364f40d): its first kick
+had fallen a rounding away from the other runs' first kick, and each of the two corners restarted the step
+from a femtosecond, 72 points a run at tt; the tables came out the same to the printed digit. The model reads only
 p1, n1 and vt's ISF; isf.csv keeps its p1x2 rows, 8 of them (the model asks for at least 8).
 
 **How far the tables moved.** After against before, the same corner and runs:
