@@ -1103,7 +1103,10 @@ before and 56 / 76 / 51 s after, 183 against 273 s, or against 228 s with the be
 Every figure came out as on the parts' tables above but relock: at N = 19 (up) 209.9 ns before, over the
 200 ns limit (the row failed, as the detector's fourth round found on the same code), and 194.1 ns after;
 lock_us at N = 17 and 20 read 0.92 and 0.824 us after (0.824 and 0.768 before), jitter_ps 2.315-2.633 ps
-(2.321-2.639).
+(2.321-2.639). After the merge with the detector's fourth round, the same at ff (commit 364f40d's merge,
+16:19-16:27 UTC, load average 3.5-5): runtime_s 441.4, parts 68 / 164 / 71 / 86 / 44 s of ngspice CPU
+(ring / detector / dead zone / pump charge / noise), every locked row met (relock 154.5-173.7 ns, lock
+0.72-0.864 us, jitter 1.962-2.224 ps, bw_mhz 16.130-20.388 MHz as the detector's round gives them).
 
 **Tried and dropped.**
 
