@@ -1106,7 +1106,10 @@ lock_us at N = 17 and 20 read 0.92 and 0.824 us after (0.824 and 0.768 before), 
 (2.321-2.639). After the merge with the detector's fourth round, the same at ff (commit 364f40d's merge,
 16:19-16:27 UTC, load average 3.5-5): runtime_s 441.4, parts 68 / 164 / 71 / 86 / 44 s of ngspice CPU
 (ring / detector / dead zone / pump charge / noise), every locked row met (relock 154.5-173.7 ns, lock
-0.72-0.864 us, jitter 1.962-2.224 ps, bw_mhz 16.130-20.388 MHz as the detector's round gives them).
+0.72-0.864 us, jitter 1.962-2.224 ps, bw_mhz 16.130-20.388 MHz as the detector's round gives them). At ss
+(16:28-16:35 UTC): runtime_s 338.5, parts 76 / 81 / 52 / 74 / 48 s, every locked row met (relock
+118.8-181.8 ns, lock 0.704-0.856 us, jitter 2.303-2.463 ps, bw_mhz 18.357-21.802 MHz). Only relock_stretch
+(100 ns) was missed at both corners, as in every sign-off before.
 
 **Tried and dropped.**
 
