@@ -184,20 +184,22 @@ def main():
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
             f"BLU_ROOT={ROOT}", "NUM_CORES=1"]
     runs = []
-    for target, extra, log in (("finish", [], "flow.log"),
-                               ("run", [f"RUN_SCRIPT={ROOT}/flow/power.tcl", "CORNERS=typ",
-                                        "RUN_LOG_NAME_STEM=7_power_typ"], "power.log")):
+    # the final report and SDC, without the flow's GDS merge, which no figure reads
+    sub = os.path.join("asap7", DESIGN, "base")
+    finish = [os.path.join(work, "logs", sub, "6_report.log"), os.path.join(work, "results", sub, "6_final.sdc")]
+    for name, targets, extra, log in (("finish", finish, [], "flow.log"),
+                                      ("run", ["run"], [f"RUN_SCRIPT={ROOT}/flow/power.tcl", "CORNERS=typ",
+                                                        "RUN_LOG_NAME_STEM=7_power_typ"], "power.log")):
         logp = os.path.join(args.dir, log)
         w0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(logp, "w") as f:
-            r = subprocess.run(make + extra + [target], stdout=f, stderr=subprocess.STDOUT)
+            r = subprocess.run(make + extra + targets, stdout=f, stderr=subprocess.STDOUT)
         r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        runs.append((f"{target} ({log})", time.time() - w0,
+        runs.append((f"{name} ({log})", time.time() - w0,
                      r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime))
         if r.returncode != 0:
-            raise FlowError(f"make {target} failed (exit {r.returncode}), see {logp}")
+            raise FlowError(f"make {name} failed (exit {r.returncode}), see {logp}")
 
-    sub = os.path.join("asap7", DESIGN, "base")
     res, rep, logs = (os.path.join(work, d, sub) for d in ("results", "reports", "logs"))
     sdc_p = os.path.join(res, "6_final.sdc")
     sdc = read(sdc_p)
