@@ -29,6 +29,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Signals on M2-M5 (the kit's flow offers M2-M7): M6 and M7 carried 12 um of 8300. The router's passes took
 # as long either way (doc/flow.md).
 export MAX_ROUTING_LAYER   = M5
+# Global routing offers 20 % of M2 (flow/fastroute.tcl; the kit's file offers 75 % of every layer).
+export FASTROUTE_TCL       = $(BLU_ROOT)/flow/fastroute.tcl
 # The flow's own detailed-route arguments, with -no_pin_access: the router takes the access points that
 # global routing's pin access stored in the database instead of searching them a second time.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
