@@ -35,7 +35,7 @@ export FASTROUTE_TCL       = $(BLU_ROOT)/flow/fastroute.tcl
 # global routing's pin access stored in the database instead of searching them a second time.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 # Two threads for the detailed router alone (flow/route.tcl): its passes route the same wires with one or two
-# (doc/flow.md, the second round).
+# ("The logic's OpenROAD flow", second round).
 export PRE_DETAIL_ROUTE_TCL = $(BLU_ROOT)/flow/route.tcl
 
 # No half-adder cells from synthesis's adder map. The kit's HAxp5 is on the platform's dont-use list, yet

@@ -883,3 +883,46 @@ What is left, by what it would save: bench model's parts (detector, ring, pump c
 decks, each 2-5 minutes) toward 10 minutes a corner, which also sets the faults' wall; bench agree's start
 and two check runs (about 8 minutes a corner) and its deck's length; bench flow's three whole routing
 passes (about 13 of its 21 minutes).
+
+## Bench flow: second round
+
+Bench flow took 1241 s in the sign-off run of commit 359133c (every core busy) and 1218 s by hand on
+2026-12-22 06:52 UTC (run F of "The logic's OpenROAD flow", beside one other flow run). The same flow ran
+511 s by hand at 15:22 UTC the same day (run A below, load average 5-6 on 8 cores): the machine's load
+moves this bench by more than any setting did. The runs below are `nice -n 5 python3 flow/flow.py --dir
+/tmp/fc/RUN` on copies of the trees named, two at a time beside other work (load average 4-9), 2026-12-22
+15:22-16:10 UTC; "The logic's OpenROAD flow", section "Second round: the router's first pass", lists every
+trial and why the router's first pass leaves its violations.
+
+| part, CPU s (wall where it differs) | before: A, commit 1bde5de | after, one thread: D2b | after: E, commit 3b5921a, two router threads |
+|---|---|---|---|
+| synthesis to global route (1_* to 5_1) | 102 | 111 | 118 |
+| detailed routing: pin access | 11 | - | - |
+| detailed routing: first pass (violations after) | 134 (743) | 112 (473) | 112 (473) |
+| detailed routing: second pass | 128 (40) | 123 (13) | 126 (13) |
+| detailed routing: third pass | 63 (30) | 17 (2) | 26 (2) |
+| detailed routing: passes on the violations' tiles | 17 (0) | 2 (0) | 3 (0) |
+| detailed routing in all | 365 | 267 | 280 (wall 150) |
+| fill, GDS merge (before only), final report (5_3, 6_*) | 21 | 22 | 26 |
+| the bench (both make runs) | 512 (wall 511) | 424 (wall 424) | 450 (wall 320) |
+
+What was cut: the detailed router's second pin access (it takes global routing's), the GDS merge (no figure
+reads it), and most of the third routing pass: global routing now offers 20 % of M2 (flow/fastroute.tcl),
+which moves horizontal wires off the pin layer onto M4, so the first pass leaves 473 violations rather than
+743 and the second 13 rather than 40. The detailed router runs on two threads (flow/route.tcl) and routes
+the same wires as on one: runs D2 and D2b, C and B, D and D1 wrote byte-identical final DEFs.
+
+Figures against the run of commit 6b7a2e3 (run F of "The logic's OpenROAD flow"): ref_period_ns 4.000
+and div_period_ns 2.500 (the same), setup slack +0.591 ns (+0.586), hold slack +0.017 ns (+0.018), no routing violation (none),
+power 0.289 mW at typical (0.291), area 341 um2 in 2981 cells (the same). The planted fault on a copy of
+commit 3b5921a (run K2, 16:00 UTC, 338 s wall, 504 s of CPU) gives setup −0.377 ns (−0.375 before), hold
++0.019 ns, no routing violation: row flow_setup still fails. Under the fault the first pass leaves 458, the
+second 44 and the third 26, so the M2 setting saves less there (its routing 357 s of CPU against 377 s in
+run K1, the fault on commit 9d28c4a, 15:38 UTC).
+
+What is left: the first two passes, 235-290 s of CPU between them in every run, rip up every net by the
+router's fixed schedule and are most of the bench; the violations they clear are the kit's M2 end-of-line
+keep-out between neighbouring input pins of one cell (same section). An incremental restart after the first
+pass costs 78-87 s a pass that routes nothing, more than the passes it replaces. The ten-minute aim is met at
+this round's load (424 s on one core, 320 s of wall on two router threads); on a fully loaded machine the
+bench ran 2.4 times slower in the sign-off run, so the aim there stays open.

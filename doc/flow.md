@@ -2,9 +2,10 @@
 
 blu_ctrl goes through the stock OpenROAD-flow-scripts on asap7 from $FLOW_HOME, driven by one short script,
 flow/flow.py (bench flow). The repository holds only the design's own inputs: flow/config.mk (sources,
-corners, floorplan), flow/blu_ctrl.sdc (constraints) and flow/power.tcl (the power step). The script runs the
-flow's `make finish` with WORK_HOME in a folder outside the sources ($SIGNOFF_DIR/orfs under signoff), then
-`make run` with flow/power.tcl, and reads its figures from OpenROAD's reports; a report or section that is
+corners, floorplan, router settings), flow/blu_ctrl.sdc (constraints), flow/route.tcl (the detailed router's
+threads) and flow/power.tcl (the power step). The script runs the flow up to its final report and SDC (the
+steps of `make finish` without the GDS merge, which no figure reads) with WORK_HOME in a folder outside the
+sources ($SIGNOFF_DIR/orfs under signoff), then `make run` with flow/power.tcl, and reads its figures from OpenROAD's reports; a report or section that is
 missing or cannot be read fails the bench (tests/flow_test.py, in `make test`). It writes each step's wall
 and CPU time, with the detailed router's pin access and passes, to stages.txt in its folder.
 
@@ -58,6 +59,9 @@ logic errors; the constraints above fix them (doc/failures.md).
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | about 45 % of the core filled after repair; denser or sparser did not shorten routing (below) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one free site each side of every cell, for the router's pin access |
 | MAX_ROUTING_LAYER | M5 | signals on M2-M5; M6 and M7 had carried 12 µm of 8300 |
+| FASTROUTE_TCL | flow/fastroute.tcl: M2 at 20 % for global routing | horizontal wires off the pin layer: the detailed router's first pass leaves 473 violations, not 743, and its third pass is short (second round, below) |
+| DETAILED_ROUTE_ARGS | the flow's own, with -no_pin_access | the detailed router takes the access points global routing found, instead of searching them again |
+| PRE_DETAIL_ROUTE_TCL | flow/route.tcl: two threads | the detailed router alone; it routes the same wires with one thread or two (second round, below) |
 
 Detailed routing took most of the flow: 1015 of 1306 s of CPU in by-hand run 0 below. Three things set it.
 
@@ -98,20 +102,107 @@ routed the same netlists to the same violation counts: the flow is repeatable, i
 first pass took 333 s where run 0's took 250 s). B and F ran side by side, so they compare; F's flow took
 1216 s of CPU in all against 1575 s for B. ABC_AREA, synthesis for area, gave more cells, not fewer.
 
+## Second round: the router's first pass
+
+Trials by hand on 2026-12-22 from 15:03 UTC, niced, beside other work (load average 3-9 on 8 cores). Runs A-K2
+are `python3 flow/flow.py --dir /tmp/fc/RUN` on copies of the tree named; G is `make grt` of the flow as it
+was, and R0-R2 run the detailed router by hand (`make run` with a script of their own) on G's global route.
+CPU seconds from stages.txt and the router's log.
+
+### Why the first pass leaves violations
+
+The router's report after its first pass (R1: `detailed_route -droute_end_iter 0 -output_drc`) lists 743
+violations, the count of runs 5 and F of the first round: 267 end-of-line keep-outs (Lef58EolKeepOut, 252
+on M2), 41 end-of-line spacings, 77 metal spacings, 48 shorts, 3 cut spacings and 307 rechecks (markers
+the router sets on tiles it must visit again). Each violation was matched to the nearest pins of its nets
+in the routed database (an odb script by hand). The M2 keep-outs are 83 places (the report lists each
+three times: its box and two edges): 63 between two input pins of one cell, 13 between neighbouring cells,
+7 on one net. The cells are the kit's complex gates: AO21x1 (A2 and B) 14, AO221x1 13, OA211x2 (B and C)
+12, OR3x1 6, then AND3x1, AO32x1, AO222x2 and others.
+
+At each place both pins are reached by a V1 via on the same M2 track. The pins stand 54 nm apart (the
+cells' gate pitch) and the via's M2 pad is 28 nm long, so the two pads' ends are 26 nm apart, where the
+kit's M2 keep-out (LEF58_EOLKEEPOUT: 31 nm ahead of a line end narrower than 25 nm) asks for 31. The first
+pass routes with no cost on violations (the router's fixed schedule, in OpenROAD's detailed router source:
+three passes that rip up every net, the first with no marker cost), so it leaves them; the second clears
+all but 40 (21 of them the same keep-outs at the same kind of pin pair), the third leaves 30, and a pass
+on their tiles ends at 0. The rule and the pin pitch are the kit's, in cells the flow does not draw; the
+floorplan only decides how crowded M2 is around such pins.
+
+### Passes on the violations' tiles only
+
+When the nets already carry wires, the router turns its first three passes incremental: they route only
+nets without wires, and the passes after them work on the violations' tiles. R1 ran the first pass, then
+a second `detailed_route` in the same process; R2 read R1's first-pass database in a new process.
+
+| run (UTC start) | what | passes: CPU s, violations after |
+|---|---|---|
+| G (15:03) | `make grt`, the flow as it was (commit 1bde5de, flow/ as 6b7a2e3) | synthesis to global route 100 s |
+| R0 (15:06) | detailed router, limit 1 (two whole passes) | 136 s, 743; 126 s, 40 |
+| R1 (15:11) | first pass alone, then a second call in the same process | 121 s, 743; second call: one incremental pass of 78 s that routed nothing, counted 1171 (the first call's markers kept) and stopped (the first call's pass limit kept) |
+| R2 (15:16) | R1's first pass read by a new process | incremental pass 87 s, routed nothing, 437 (743 less the rechecks); stopped in the next |
+
+An incremental pass that routes nothing still sets up and checks every tile: 78-87 s, and three of them
+cost more than the two whole passes they would replace (126-134 and 63-71 s in runs A and B). Dropped.
+
+### Where the flow's time goes, and what was cut
+
+| run (UTC start) | setting | detailed routing: pin access; passes, CPU s (violations after) | routing CPU / wall | flow CPU / wall |
+|---|---|---|---|---|
+| A (15:22) | as committed before (commit 1bde5de) | 11; 134 (743), 128 (40), 63 (30), 17 (0) | 365 / 365 s | 512 / 511 s |
+| B (15:26) | A, the router takes global routing's pin access; no GDS merge | -; 125 (743), 131 (40), 71 (30), 22 (0) | 363 / 367 s | 509 / 518 s |
+| C (15:31) | B, two router threads | -; 156 (743), 134 (40), 61 (30), 17 (0) | 380 / 212 s | 519 / 350 s |
+| D (15:38) | C, M2 offered at 40 % to global routing | -; 124 (516), 134 (29), 31 (8), 5 (0) | 308 / 183 s | 468 / 342 s |
+| D1 (15:46) | D, one thread | -; 130 (516), 143 (29), 25 (8), 3 (0) | 315 / 327 s | 486 / 497 s |
+| D2 (15:46) | C, M2 at 20 % | -; 119 (473), 140 (13), 18 (2), 3 (0) | 291 / 169 s | 459 / 335 s |
+| D3 (15:54) | C, M2 at 10 % | -; 113 (461), 132 (32), 35 (15), 5 (0) | 297 / 158 s | 442 / 303 s |
+| D2b (15:56) | D2, one thread | -; 112 (473), 123 (13), 17 (2), 2 (0) | 267 / 267 s | 424 / 424 s |
+| E (16:04) | commit 3b5921a (D2's setting, two threads) | -; 112 (473), 126 (13), 26 (2), 3 (0) | 280 / 150 s | 450 / 320 s |
+| K1 (15:38) | commit 9d28c4a (C's setting) with the planted fault | -; 132 (571), 149 (53), 77 (9), 6 (0) | 377 / 219 s | 536 / 376 s |
+| K2 (16:00) | commit 3b5921a with the planted fault | -; 115 (458), 143 (44), 73 (26), 13 (0) | 357 / 192 s | 504 / 338 s |
+
+- Runs A, B and C wrote the same final DEF, byte for byte (dates apart), and so did D and D1: the router's
+  second pin access found what global routing had found, and two threads route the same wires as one.
+  D2, D2b and E too (the committed setting: two threads, one, and the commit itself).
+- Pin access in detailed routing (11 s) and the GDS merge (2 s) are gone; the load's swing between runs
+  (B's passes took 7 s more than A's) is as large.
+- Less of M2 for the global route (flow/fastroute.tcl) moves the horizontal wires off M2, the cells' pin
+  layer, onto M4: the detailed route's M2 falls from 3553 to 1846 µm and its M4 rises from 1033 to 2670 µm
+  (runs A and D2). The first pass then leaves 473 violations instead of 743 (20 % of M2 offered), the
+  second 13 instead of 40, and the third pass takes 17-18 s instead of 61-71. The global route needed extra
+  rounds to clear its overflow at 20 % and ended with none (M2 53 % used); the detailed route is shorter
+  (8944 µm and 23,972 vias against 9075 µm and 24,884). At 40 % the second pass left 29, at 10 % 32, so
+  20 % stays.
+- Under the planted fault (K1, K2; 2997 cells) the M2 setting leaves 458, 44 and 26 violations after the
+  first three passes and saves less: the router took 357 s of CPU against 377 s.
+- The first two passes stay whole: a profile of run A's first pass (perf, 40 s of it) finds the maze
+  search in about 27 % of the time, spacing look-ups in 8 % and memory allocation in 7 %, the router's own
+  work. They take 245-290 s of CPU between them in every run, most of the flow.
+- Two threads: the router's wall time falls from 267-367 s to 158-212 s, and its CPU moves by -2 to +9 %
+  (C against A and B, D against D1, D2 against D2b). Signoff runs benches side by side on every core, so
+  the second thread takes a core another bench would use for about three minutes; in the faults part each
+  fault has two cores, and there it is free.
+
 ## Results
 
-Bench flow by hand on commit 6b7a2e3 (run F above: `nice -n 5 python3 flow/flow.py --dir /tmp/flowtime-F`,
-2026-12-22 06:52-07:13 UTC, beside run B; 1218 s wall, 1216 s of one core, detailed routing 890 s of it):
+Bench flow by hand on commit 3b5921a (run E of the second round: `nice -n 5 python3 flow/flow.py --dir
+/tmp/fc/E` on a copy of the commit, 2026-12-22 16:04-16:10 UTC, beside another flow run and other work;
+320 s wall, 450 s of CPU, detailed routing 150 s of wall and 280 s of CPU on two threads), against the run
+of commit 6b7a2e3 (run F of the first round, 06:52-07:13 UTC, beside run B; 1218 s wall, 1216 s of one core,
+detailed routing 890 s of it):
 
-| figure | value | limit |
-|---|---|---|
-| ref_period_ns | 4.000 | ≤ 4.0 |
-| div_period_ns | 2.500 | ≤ 4.0 |
-| setup_slack_ns | +0.586 | ≥ 0 |
-| hold_slack_ns | +0.018 | ≥ 0 |
-| drc_violations | 0 | 0 |
-| power_mw | 0.291 at typical | ≤ 1.0 (stretch) |
-| area_um2 | 341 (2981 cells; 45 % of the core) | reported |
+| figure | 3b5921a (E) | 6b7a2e3 (F) | limit |
+|---|---|---|---|
+| ref_period_ns | 4.000 | 4.000 | ≤ 4.0 |
+| div_period_ns | 2.500 | 2.500 | ≤ 4.0 |
+| setup_slack_ns | +0.591 | +0.586 | ≥ 0 |
+| hold_slack_ns | +0.017 | +0.018 | ≥ 0 |
+| drc_violations | 0 | 0 | 0 |
+| power_mw | 0.289 at typical | 0.291 at typical | ≤ 1.0 (stretch) |
+| area_um2 | 341 (2981 cells; 45 % of the core) | 341 (2981 cells; 45 %) | reported |
+
+The same flow as run F ran 511 s on one core at 15:22 UTC (run A of the second round): the machine's load
+moves this bench by more than any setting.
 
 Before the free sites (run 0, commit 1db28ef, 2026-12-22 05:37 UTC): setup +0.593, hold +0.019, no routing
 violation, 0.285 mW, 341 um2 in 2978 cells, the same as the run of commit b8747cb below.
@@ -140,7 +231,12 @@ asap7 SDC counts in ps: a slip that the kit's units invite. Every crossing and a
 close in 1 ps, and bench flow reports a negative setup slack, so row flow_setup fails ([[fault]]
 flow-crossing-bound-ns in signoff/blusampler.toml).
 
-By hand on a copy of commit 6b7a2e3 with the patch applied (`nice -n 5 python3 flow/flow.py --dir
+By hand on a copy of commit 3b5921a with the patch applied (run K2 of the second round: `nice -n 5 python3
+flow/flow.py --dir /tmp/fc/F2`, 2026-12-22 16:00-16:06 UTC, 338 s wall, 504 s of CPU, beside other work):
+setup_slack_ns −0.377, hold +0.019 ns, no routing violation, 0.290 mW, 343 um2 in 2997 cells, so the row
+flow_setup fails. On commit 9d28c4a (run K1, the router on two threads before the M2 setting): −0.375.
+
+On a copy of commit 6b7a2e3 with the patch applied (`nice -n 5 python3 flow/flow.py --dir
 /tmp/flowtime-fault`, 2026-12-22 06:31-06:51 UTC, 1189 s, beside run 5): setup_slack_ns −0.375, every other
 figure within its limit (hold +0.019 ns, no routing violation), so the row flow_setup fails. Before the free
 sites (the first working tree, 19 minutes): −0.308.
