@@ -156,6 +156,7 @@ cost more than the two whole passes they would replace (126-134 and 63-71 s in r
 | D1 (15:46) | D, one thread | -; 130 (516), 143 (29), 25 (8), 3 (0) | 315 / 327 s | 486 / 497 s |
 | D2 (15:46) | C, M2 at 20 % | -; 119 (473), 140 (13), 18 (2), 3 (0) | 291 / 169 s | 459 / 335 s |
 | D3 (15:54) | C, M2 at 10 % | -; 113 (461), 132 (32), 35 (15), 5 (0) | 297 / 158 s | 442 / 303 s |
+| D4 (16:12) | commit 0a07f27 (as E), M2 at 30 % | -; 141 (569), 136 (25), 58 (18), 12 (0) | 361 / 193 s | 539 / 369 s |
 | D2b (15:56) | D2, one thread | -; 112 (473), 123 (13), 17 (2), 2 (0) | 267 / 267 s | 424 / 424 s |
 | E (16:04) | commit 3b5921a (D2's setting, two threads) | -; 112 (473), 126 (13), 26 (2), 3 (0) | 280 / 150 s | 450 / 320 s |
 | K1 (15:38) | commit 9d28c4a (C's setting) with the planted fault | -; 132 (571), 149 (53), 77 (9), 6 (0) | 377 / 219 s | 536 / 376 s |
@@ -171,8 +172,8 @@ cost more than the two whole passes they would replace (126-134 and 63-71 s in r
   (runs A and D2). The first pass then leaves 473 violations instead of 743 (20 % of M2 offered), the
   second 13 instead of 40, and the third pass takes 17-18 s instead of 61-71. The global route needed extra
   rounds to clear its overflow at 20 % and ended with none (M2 53 % used); the detailed route is shorter
-  (8944 µm and 23,972 vias against 9075 µm and 24,884). At 40 % the second pass left 29, at 10 % 32, so
-  20 % stays.
+  (8944 µm and 23,972 vias against 9075 µm and 24,884). At 40 % the second pass left 29, at 30 % 25, at
+  10 % 32, so 20 % stays.
 - Under the planted fault (K1, K2; 2997 cells) the M2 setting leaves 458, 44 and 26 violations after the
   first three passes and saves less: the router took 357 s of CPU against 377 s.
 - The first two passes stay whole: a profile of run A's first pass (perf, 40 s of it) finds the maze
@@ -201,8 +202,10 @@ detailed routing 890 s of it):
 | power_mw | 0.289 at typical | 0.291 at typical | ≤ 1.0 (stretch) |
 | area_um2 | 341 (2981 cells; 45 % of the core) | 341 (2981 cells; 45 %) | reported |
 
-The same flow as run F ran 511 s on one core at 15:22 UTC (run A of the second round): the machine's load
-moves this bench by more than any setting.
+`signoff sim signoff/blusampler.toml flow` on commit 0a07f27 (the flow of 3b5921a; 2026-12-22 16:12-16:18
+UTC, beside run D4) gave the same figures, every flow row met, in 347 s of wall and 495 s of CPU. The same
+flow as run F ran 511 s on one core at 15:22 UTC (run A of the second round): the machine's load moves
+this bench by more than any setting.
 
 Before the free sites (run 0, commit 1db28ef, 2026-12-22 05:37 UTC): setup +0.593, hold +0.019, no routing
 violation, 0.285 mW, 341 um2 in 2978 cells, the same as the run of commit b8747cb below.
