@@ -125,7 +125,7 @@ cells' gate pitch) and the via's M2 pad is 28 nm long, so the two pads' ends are
 kit's M2 keep-out (LEF58_EOLKEEPOUT: 31 nm ahead of a line end narrower than 25 nm) asks for 31. The first
 pass routes with no cost on violations (the router's fixed schedule, in OpenROAD's detailed router source:
 three passes that rip up every net, the first with no marker cost), so it leaves them; the second clears
-all but 40 (21 of them the same keep-outs at the same kind of pin pair), the third leaves 30, and a pass
+all but 40 (21 of them keep-outs at seven pin pairs, six of them inside one cell), the third leaves 30, and a pass
 on their tiles ends at 0. The rule and the pin pitch are the kit's, in cells the flow does not draw; the
 floorplan only decides how crowded M2 is around such pins.
 
@@ -139,7 +139,7 @@ a second `detailed_route` in the same process; R2 read R1's first-pass database 
 |---|---|---|
 | G (15:03) | `make grt`, the flow as it was (commit 1bde5de, flow/ as 6b7a2e3) | synthesis to global route 100 s |
 | R0 (15:06) | detailed router, limit 1 (two whole passes) | 136 s, 743; 126 s, 40 |
-| R1 (15:11) | first pass alone, then a second call in the same process | 121 s, 743; second call: one incremental pass of 78 s that routed nothing, counted 1171 (the first call's markers kept) and stopped (the first call's pass limit kept) |
+| R1 (15:11) | first pass alone, then a second call in the same process | 121 s, 743; second call: one incremental pass of 78 s that routed nothing and counted 1171, more than the 743 it started from; it stopped there, the first call's pass limit still in force |
 | R2 (15:16) | R1's first pass read by a new process | incremental pass 87 s, routed nothing, 437 (743 less the rechecks); stopped in the next |
 
 An incremental pass that routes nothing still sets up and checks every tile: 78-87 s, and three of them
@@ -170,7 +170,7 @@ cost more than the two whole passes they would replace (126-134 and 63-71 s in r
 - Less of M2 for the global route (flow/fastroute.tcl) moves the horizontal wires off M2, the cells' pin
   layer, onto M4: the detailed route's M2 falls from 3553 to 1846 µm and its M4 rises from 1033 to 2670 µm
   (runs A and D2). The first pass then leaves 473 violations instead of 743 (20 % of M2 offered), the
-  second 13 instead of 40, and the third pass takes 17-18 s instead of 61-71. The global route needed extra
+  second 13 instead of 40, and the third pass takes 17-26 s instead of 61-71. The global route needed extra
   rounds to clear its overflow at 20 % and ended with none (M2 53 % used); the detailed route is shorter
   (8944 µm and 23,972 vias against 9075 µm and 24,884). At 40 % the second pass left 29, at 30 % 25, at
   10 % 32, so 20 % stays.
@@ -178,7 +178,7 @@ cost more than the two whole passes they would replace (126-134 and 63-71 s in r
   first three passes and saves less: the router took 357 s of CPU against 377 s.
 - The first two passes stay whole: a profile of run A's first pass (perf, 40 s of it) finds the maze
   search in about 27 % of the time, spacing look-ups in 8 % and memory allocation in 7 %, the router's own
-  work. They take 245-290 s of CPU between them in every run, most of the flow.
+  work. They take 235-290 s of CPU between them in every run, most of the flow.
 - Two threads: the router's wall time falls from 267-367 s to 158-212 s, and its CPU moves by -2 to +9 %
   (C against A and B, D against D1, D2 against D2b). Signoff runs benches side by side on every core, so
   the second thread takes a core another bench would use for about three minutes; in the faults part each
