@@ -302,7 +302,9 @@ def lean_search_state(run, n, pump=None):
     f_vmid = {SEARCH_BAND0: ring_freq(run, SEARCH_BAND0, vmid, f"b{SEARCH_BAND0}_vmid")}
     progress(f"search tables: divider timing at band {SEARCH_BAND0}, vmid")
     pre = ch.detector_prerun(run, SEARCH_BAND0, vmid, f_vmid[SEARCH_BAND0])
-    div = ch.divider_figures(run, SEARCH_BAND0, vmid, pre, pre["theta0"])
+    # the divider on the pre-run's replayed taps, as the tables' own divider runs (the ring's 56 devices and
+    # its start-up out of the deck)
+    div = ch.divider_from(ch.divider_measure_replay(run, SEARCH_BAND0, vmid, pre), pre, pre["theta0"])
     ch.write_blocks(tables, {"corner": run.corner, "f_ref_hz": F_REF, "vmid_v": vmid, "rz_ohm": rz, "cz_f": cz,
                              "cp_f": cp, "hold_ohm": hold_ohm, "div_first_edges": div["div_first_edges"],
                              "div_first_extra_s": div["div_first_extra_s"], "div_delay_s": div["div_delay_s"],
@@ -376,7 +378,7 @@ T_SNAP = 12e-9         # the snapshot deck's length: the ring's start-up (tail, 
 SNAP_WIN = 4e-9        # its last two windows of this length are compared
 SNAP_TOL_F = 3e-6      # settled: the two windows' mean periods within this (under a sixth of agree's 2e-5)
 SNAP_TOL_A = 1e-3      # and p1's swing within this, V
-SNAP_RUNS = 3          # snapshot decks in a row, each from the last one's end, before the start fails
+SNAP_RUNS = 3          # snapshot decks in a row at one vctl, each from the last one's end, before the start fails
 
 
 # The ring's divider in reset (div_rst high at t = 0 in the lean and whole decks), held only while the
@@ -462,20 +464,25 @@ def ring_ic(snap, prefix="x1."):
     return ".ic " + "\n+ ".join(lines) + "\n"
 
 
-def ring_snapshot(run, band, vctl, n, tag, start=None):
+def ring_snapshot(run, band, vctl, n, tag, start=None, aim=None):
     """The ring's state after its start-up: the lean phase deck with the divider held in reset runs T_SNAP
     from the taps' kick (or from `start`, an earlier snapshot), checks that the ring has settled (the mean
     period and p1's swing of the last two SNAP_WIN windows within SNAP_TOL_F and SNAP_TOL_A; if not, it
-    runs on from its end, SNAP_RUNS decks in all), and returns the voltage of every net of the ring's
-    instance (ring_nodes) at the deck's last time point, a solved point of the transient (no interpolation).
-    Returns (snapshot, the settled frequency, a summary string)."""
+    runs on from its end, SNAP_RUNS decks at one vctl in all), and returns the voltage of every net of the
+    ring's instance (ring_nodes) at the deck's last time point, a solved point of the transient (no
+    interpolation). aim = (target, tol, kv, corrections): where a settled ring runs outside tol of target,
+    vctl moves by the miss over K_v and the next deck runs on from this one's end, at most `corrections`
+    times, so the lean phase run starts near its aim. Returns (snapshot, the settled
+    frequency, a summary string, vctl, corrections made)."""
     nodes = ring_nodes(run)
     save = " ".join(f"v(x1.{x})" for x in nodes) + " v(d1)"
     t0, t1, t2 = T_SNAP - 2 * SNAP_WIN, T_SNAP - SNAP_WIN, T_SNAP
-    for i in range(SNAP_RUNS):
+    made, at_v, i = 0, 0, 0
+    while True:
+        i += 1
         ic = tap_ic("x1.") if start is None else ring_ic(start)
         body = lean_phase_deck(run, band, vctl, n, ic, T_SNAP, None, save)
-        raw = run.ngspice(run.deck(f"lean_{tag}{i + 1}", body, ["divider"]), T_SNAP)
+        raw = run.ngspice(run.deck(f"lean_{tag}{i}", body, ["divider"]), T_SNAP)
         rows = run.blumeas("table", raw, *[f"x1.{x}" for x in nodes])[1]
         last = [float(x) for x in rows[-1].split()]
         if abs(last[0] - T_SNAP) > 1e-15:
@@ -487,12 +494,22 @@ def ring_snapshot(run, band, vctl, n, tag, start=None):
         amp = [np.ptp(tab[(tab[:, 0] >= a) & (tab[:, 0] <= b), 1]) for a, b in ((t0, t1), (t1, t2))]
         df, da = per[1] / per[0] - 1, amp[1] - amp[0]
         note = (f"period {per[1] * 1e12:.4f} ps ({df:+.1e} over {SNAP_WIN * 1e9:.0f} ns), swing {amp[1]:.4f} V "
-                f"({da * 1e3:+.2f} mV), after {(i + 1) * T_SNAP * 1e9:.0f} ns")
+                f"({da * 1e3:+.2f} mV), after {i * T_SNAP * 1e9:.0f} ns")
         progress(f"ring snapshot {tag}: {note}")
-        if abs(df) <= SNAP_TOL_F and abs(da) <= SNAP_TOL_A:
-            return start, 1.0 / per[1], note
-    raise BenchError(f"ring snapshot {tag}: not settled after {SNAP_RUNS} decks ({note}; tolerance "
-                     f"{SNAP_TOL_F:.0e} and {SNAP_TOL_A * 1e3:.0f} mV)")
+        at_v += 1
+        settled = abs(df) <= SNAP_TOL_F and abs(da) <= SNAP_TOL_A
+        if settled and aim is not None and made < aim[3] and abs(1.0 / per[1] / aim[0] - 1) > aim[1]:
+            # Aimed only once settled: moved from a ring still settling from its kick, the next decks
+            # drifted for 36 ns (tt, 1 mV), where from a settled ring one deck was settled.
+            vctl += (aim[0] - 1.0 / per[1]) / aim[2]
+            made, at_v = made + 1, 0
+            progress(f"ring snapshot {tag}: {1.0 / per[1] / aim[0] - 1:+.2e} from its aim; on at vctl {vctl:.4f} V")
+            continue
+        if settled:
+            return start, 1.0 / per[1], note, vctl, made
+        if at_v >= SNAP_RUNS:
+            raise BenchError(f"ring snapshot {tag}: not settled after {SNAP_RUNS} decks at vctl {vctl:.4f} V "
+                             f"({note}; tolerance {SNAP_TOL_F:.0e} and {SNAP_TOL_A * 1e3:.0f} mV)")
 
 
 def phase_run(run, band, vctl, n, tag, snap, t_end=T_PHASE):
@@ -591,16 +608,21 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     progress("reference driver deck")
     d_pin, d_hold, d_r2, sign_pn = driver_delays(run, state["pw"], vctl)
     progress(f"ring snapshot and lean phase run at vctl {vctl:.4f} V")
-    snap, _, snap_note = ring_snapshot(run, state["band"], vctl, n, f"{tag}_snap")
+    # The snapshot decks aim vctl from their own frequency (the lean phase run's within a few 1e-6), so
+    # the phase run is run again only if it misses; each move of vctl counts as one correction.
+    v0 = vctl
+    snap, _, snap_note, vctl, made = ring_snapshot(run, state["band"], vctl, n, f"{tag}_snap",
+                                                  aim=(target, tol, state["kv"], corrections))
+    dv += vctl - v0
     raw, div, f = phase_run(run, state["band"], vctl, n, tag, snap)
-    for i in range(corrections):
+    for i in range(made, corrections):
         if abs(f / target - 1) <= tol:
             break
         dv2 = (target - f) / state["kv"]
         vctl += dv2
         dv += dv2
         progress(f"lean phase run gave {f / 1e9:.5f} GHz; again at vctl {vctl:.4f} V")
-        snap, _, snap_note = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
+        snap, _, snap_note, _, _ = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
         raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}", snap)
     if abs(f / target - 1) > tol:
         raise BenchError(f"lean phase run: the ring starts {f / target - 1:+.2e} from its aim after "

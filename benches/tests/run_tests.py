@@ -217,7 +217,7 @@ def test_start_plan_gate():
     for miss, fails in ((3e-4, True), (-2e-4, True), (5e-5, False)):
         f = target * (1 + miss)
         with patched(loop, driver_delays=lambda run, pw, v: (20e-12, 30e-12, 10e-12, 1),
-                     ring_snapshot=lambda run, b, v, n, tag, start=None: ({"rp1": 0.3}, f, "settled"),
+                     ring_snapshot=lambda run, b, v, n, tag, start=None, aim=None: ({"rp1": 0.3}, f, "settled", v, 0),
                      phase_run=lambda run, b, v, n, tag, snap: ("raw", [6e-9, 10e-9], f)):
             if fails:
                 raises(loop.start_plan, LeanRun(f), st, N, match="lean phase run")
@@ -369,8 +369,9 @@ def test_lean_search_unreachable():
     stand = dict(pump_table=lambda r, t: (np.linspace(0, VDD, 5), [], TABLE_VMID, None, 944.0, None),
                  filter_values=lambda r: (12.5e3, 5.5e-12, 1.1e-13, None),
                  detector_prerun=lambda r, b, v, f: {"theta0": 1.0},
-                 divider_figures=lambda r, b, v, pre, th: {"div_first_edges": 29, "div_first_extra_s": 5.6e-11,
-                                                             "div_delay_s": 5.6e-11},
+                 divider_measure_replay=lambda r, b, v, pre: {},
+                 divider_from=lambda dm, pre, th: {"div_first_edges": 29, "div_first_extra_s": 5.6e-11,
+                                                   "div_delay_s": 5.6e-11},
                  write_blocks=lambda d, kv: None)
     with patched(ch, **stand), patched(window, window_from=lambda v, c: (0.165, 0.445)), \
             patched(loop, BLUMODEL=os.path.join(CASES, "fake_blumodel"),
