@@ -379,6 +379,10 @@ SNAP_WIN = 4e-9        # its last two windows of this length are compared
 SNAP_TOL_F = 3e-6      # settled: the two windows' mean periods within this (under a sixth of agree's 2e-5)
 SNAP_TOL_A = 1e-3      # and p1's swing within this, V
 SNAP_RUNS = 3          # snapshot decks in a row at one vctl, each from the last one's end, before the start fails
+# A snapshot is kept for an aim's move of vctl within this share of f: the check runs move the whole deck's
+# vctl by 4e-5 (agree) to 2e-4 (loop) of f from its snapshot, and a new snapshot deck after a 2e-5 move
+# drifted by 1e-5 from the restart alone (agree, tt).
+SNAP_KEEP = 5e-5
 
 
 # The ring's divider in reset (div_rst high at t = 0 in the lean and whole decks), held only while the
@@ -471,8 +475,9 @@ def ring_snapshot(run, band, vctl, n, tag, start=None, aim=None):
     runs on from its end, SNAP_RUNS decks at one vctl in all), and returns the voltage of every net of the
     ring's instance (ring_nodes) at the deck's last time point, a solved point of the transient (no
     interpolation). aim = (target, tol, kv, corrections): where a settled ring runs outside tol of target,
-    vctl moves by the miss over K_v and the next deck runs on from this one's end, at most `corrections`
-    times, so the lean phase run starts near its aim. Returns (snapshot, the settled
+    vctl moves by the miss over K_v and the next deck runs on from this one's end (or, for a miss within
+    SNAP_KEEP, the snapshot is kept at the new vctl), at most `corrections` times, so the lean phase run
+    starts near its aim. Returns (snapshot, the settled
     frequency, a summary string, vctl, corrections made)."""
     nodes = ring_nodes(run)
     save = " ".join(f"v(x1.{x})" for x in nodes) + " v(d1)"
@@ -498,12 +503,16 @@ def ring_snapshot(run, band, vctl, n, tag, start=None, aim=None):
         progress(f"ring snapshot {tag}: {note}")
         at_v += 1
         settled = abs(df) <= SNAP_TOL_F and abs(da) <= SNAP_TOL_A
-        if settled and aim is not None and made < aim[3] and abs(1.0 / per[1] / aim[0] - 1) > aim[1]:
+        miss = 1.0 / per[1] / aim[0] - 1 if aim is not None else 0.0
+        if settled and aim is not None and made < aim[3] and abs(miss) > aim[1]:
             # Aimed only once settled: moved from a ring still settling from its kick, the next decks
             # drifted for 36 ns (tt, 1 mV), where from a settled ring one deck was settled.
             vctl += (aim[0] - 1.0 / per[1]) / aim[2]
             made, at_v = made + 1, 0
-            progress(f"ring snapshot {tag}: {1.0 / per[1] / aim[0] - 1:+.2e} from its aim; on at vctl {vctl:.4f} V")
+            if abs(miss) <= SNAP_KEEP:
+                progress(f"ring snapshot {tag}: {miss:+.2e} from its aim; kept, at vctl {vctl:.6f} V")
+                return start, 1.0 / per[1], note, vctl, made
+            progress(f"ring snapshot {tag}: {miss:+.2e} from its aim; on at vctl {vctl:.4f} V")
             continue
         if settled:
             return start, 1.0 / per[1], note, vctl, made
@@ -609,7 +618,8 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
     d_pin, d_hold, d_r2, sign_pn = driver_delays(run, state["pw"], vctl)
     progress(f"ring snapshot and lean phase run at vctl {vctl:.4f} V")
     # The snapshot decks aim vctl from their own frequency (the lean phase run's within a few 1e-6), so
-    # the phase run is run again only if it misses; each move of vctl counts as one correction.
+    # the phase run is run again only if it misses; each move of vctl counts as one correction, and a move
+    # within SNAP_KEEP keeps the snapshot.
     v0 = vctl
     snap, _, snap_note, vctl, made = ring_snapshot(run, state["band"], vctl, n, f"{tag}_snap",
                                                   aim=(target, tol, state["kv"], corrections))
@@ -621,8 +631,9 @@ def start_plan(run, state, n, fast=START_FAST, offset=REF_OFFSET, tol=FAST_TOL, 
         dv2 = (target - f) / state["kv"]
         vctl += dv2
         dv += dv2
-        progress(f"lean phase run gave {f / 1e9:.5f} GHz; again at vctl {vctl:.4f} V")
-        snap, _, snap_note, _, _ = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
+        progress(f"lean phase run gave {f / 1e9:.5f} GHz; again at vctl {vctl:.6f} V")
+        if abs(f / target - 1) > SNAP_KEEP:
+            snap, _, snap_note, _, _ = ring_snapshot(run, state["band"], vctl, n, f"{tag}{i + 2}_snap", start=snap)
         raw, div, f = phase_run(run, state["band"], vctl, n, f"{tag}{i + 2}", snap)
     if abs(f / target - 1) > tol:
         raise BenchError(f"lean phase run: the ring starts {f / target - 1:+.2e} from its aim after "
