@@ -225,6 +225,61 @@ def test_start_plan_gate():
                 quiet(loop.start_plan, LeanRun(f), st, N)
 
 
+class SnapRun:
+    """A Run stand-in for ring_snapshot: a ring of F_G + KV (vctl - V0) Hz, unsettled in its first deck (from
+    the kick; its two windows 1e-5 apart), or in every deck where drift is set; each deck is its vctl."""
+    vdd = VDD
+    V0 = 0.35
+
+    def __init__(self, drift=0.0):
+        self.decks, self.drift = [], drift
+
+    def deck(self, name, body, levels=()):
+        return body
+
+    def ngspice(self, deck, tstop=None):
+        self.decks.append(float(deck))
+        return deck
+
+    def blumeas(self, what, raw, *vecs):
+        return {}, [f"{t:.6e} 0.3" for t in (loop.T_SNAP - 2 * loop.SNAP_WIN, loop.T_SNAP)]
+
+    def edges(self, raw, vec, level, sense, t0, t1):
+        f = F_G + KV * (float(raw) - self.V0)
+        d = self.drift or (1e-5 if len(self.decks) == 1 else 0.0)
+        mid = t0 + (t1 - t0) / 2
+        a = t0 + np.arange(0, (mid - t0) * f) / f
+        b = a[-1] + np.arange(1, (t1 - a[-1]) * f * (1 - d)) / (f * (1 - d))
+        return list(np.concatenate([a, b[b <= t1]]))
+
+
+def test_snapshot_aim():
+    stand = dict(ring_nodes=lambda run: ["rp1"], lean_phase_deck=lambda run, b, v, n, ic, t, d, save: f"{v:.12f}")
+    with patched(loop, **stand):
+        # 1e-3 off: moved once settled (the second deck), then settled at the new vctl in one deck
+        run = SnapRun()
+        target = F_G * (1 + 1e-3)
+        _, f, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 1e-4, KV, 1))[0]
+        if made != 1 or len(run.decks) != 3 or run.decks[1] != SnapRun.V0:
+            raise AssertionError(f"aim from 1e-3: {made} move(s), decks at {run.decks}")
+        close(f, target, 1e-6 * target, "the aimed ring")
+        # 3e-5 off (inside SNAP_KEEP, outside 2e-5): moved, the snapshot kept, no third deck
+        run = SnapRun()
+        target = F_G * (1 + 3e-5)
+        _, _, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 3))[0]
+        if made != 1 or len(run.decks) != 2:
+            raise AssertionError(f"aim from 3e-5: {made} move(s), {len(run.decks)} decks")
+        close(v, SnapRun.V0 + 3e-5 * F_G / KV, 1e-9, "vctl after a kept snapshot")
+        # no corrections left: the ring stays where it is and the caller's gate judges it
+        run = SnapRun()
+        _, _, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 0))[0]
+        if made != 0 or v != SnapRun.V0:
+            raise AssertionError(f"aim with no corrections moved vctl to {v}")
+        # never settled: fails after SNAP_RUNS decks
+        raises(loop.ring_snapshot, SnapRun(drift=1e-5), 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 3),
+               match="not settled")
+
+
 def agree_with(f_res, deck_error=None):
     calls = []
 
@@ -555,6 +610,8 @@ TESTS = [
     ("H1 start gate: inside passes, outside either side fails, nan fails", test_start_gate),
     ("H1 bench loop fails on a whole-deck start 3e-4 fast or 31 ps off", test_bench_start_gate),
     ("H1 start_plan fails when the lean run misses after its correction", test_start_plan_gate),
+    ("H1 the ring snapshot aims vctl once settled, keeps a snapshot for a small move, fails unsettled",
+     test_snapshot_aim),
     ("H1 agree fails on a start check outside 2e-5, before its deck", test_agree_start_gate),
     ("H2 a deck with timestep too small fails Run.ngspice", test_ngspice_stops),
     ("H2 a deck that ends short of tstop fails Run.ngspice", test_ngspice_short),
