@@ -7,7 +7,8 @@ agree(run, tables, state, n) is called by benches/model.py --agree with the mode
 `name = value` lines of `model/blumodel --tables DIR --state N`, as a dict). It prints step_error_pct and
 returns it. The start is bench loop's (benches/loop.py, start_plan) with no offset: the ring started from a
 snapshot of its settled state, within 2e-5 of N f_ref in a lean phase run with its real tap loads (up to
-three corrections), the sampler's hold edges on the ring's locking crossing, the reference through the same
+three corrections, aimed from the snapshot decks' settled frequency; a move within 5e-5 keeps the
+snapshot), the sampler's hold edges on the ring's locking crossing, the reference through the same
 two inverters; the whole deck starts from the same snapshot. The lean run holds ref low, so
 its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
 short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and

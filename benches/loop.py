@@ -5,15 +5,17 @@
 1. The locked state (locked_state): band and pulse code from a lean run of the model's search at this
    corner, `model/blumodel --tables DIR --search N` on a tables folder holding what the search reads: vmid,
    the hold switch and the filter (benches/characterise.py, pump_table and filter_values), the divider's
-   timing (characterise's divider run at band 7, vmid) and the ring's frequency at vmid in each band the
+   timing (characterise's divider deck on the detector pre-run's replayed taps at band 7, vmid) and the
+   ring's frequency at vmid in each band the
    model asks for (ring_freq: the ring, taps loaded by benches/tapload.sp, vctl from a source). Then vctl for
    N f_ref in that band by secant; K_v from a point 15 mV above. A search that sets the calibration-failure
    flag, or a band that does not reach N f_ref inside the control window, fails the bench (review H3).
 2. The start (start_plan): vctl and the Rz-Cz junction moved by 5e-4 f / K_v, so the ring runs 5e-4 fast. A
    lean deck (the ring with its real tap loads: sampler, divider in reset, buffer, spine) at that vctl runs
-   until the ring has settled and gives a snapshot of every net of the ring; a lean phase run from that
-   snapshot checks the frequency (one correction, with a new snapshot), and gives the ring's locking
-   crossings and the divider's first edge. The whole deck starts from the same snapshot, on the same
+   until the ring has settled and gives a snapshot of every net of the ring; where the settled ring misses
+   its aim, vctl moves by the miss over K_v and the snapshot deck runs on (one correction); a lean phase
+   run from the snapshot checks the frequency and gives the ring's locking crossings and the divider's
+   first edge. The whole deck starts from the same snapshot, on the same
    timeline, so the ring runs at its settled frequency and phase from t = 0. A check run of the whole deck
    to 12 ns measures the start as that deck runs it (start_check: the frequency from the output's edges less
    vctl's excursions through K_v, the offset from the sampler's hold edge and the ring's crossing) and
