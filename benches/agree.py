@@ -136,11 +136,14 @@ def transistor_step(run, st, n, blk, tag="agree"):
     the deck's CPU seconds and the plan (with the start check's residuals, printed as figures; a residual
     frequency outside LOCK_TOL fails the bench before the deck runs)."""
     c0 = loop.cpu_children()
+    mark = loop.lap("")
     plan = loop.start_plan(run, st, n, fast=0.0, offset=0.0, tol=LOCK_TOL, corrections=3, tag="agree_phase")
+    mark = loop.lap("agree start plan (driver, snapshots, lean phase runs)", mark)
     c1 = loop.cpu_children()
     loop.progress(f"agree: start {plan['f_start'] / (n * loop.F_REF) - 1:+.2e} from N f_ref")
     for i in range(CHECKS):
         plan, f_res, theta = settle_start(run, st, plan, n, blk, tag=f"agree_pre{i + 1}")
+        mark = loop.lap(f"agree start check {i + 1}", mark)
     plan["pre_f_residual"], plan["pre_theta"] = f_res, theta
     figure("agree_start_ppm", f_res * 1e6, "%.1f")
     figure("agree_start_phase_rad", theta, "%.4f")

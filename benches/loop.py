@@ -87,6 +87,14 @@ def progress(msg):
     print(f"loop: {msg}", file=sys.stderr, flush=True)
 
 
+def lap(what, mark=None):
+    """A stage's wall and ngspice CPU seconds since mark, as a progress line; returns the new mark."""
+    now = (time.time(), cpu_children())
+    if mark is not None:
+        progress(f"lap: {what} {now[0] - mark[0]:.0f} s wall, {now[1] - mark[1]:.0f} s ngspice CPU")
+    return now
+
+
 def bits(value, names):
     return "".join(f"V{n} {n} 0 {{{'vdd' if (value >> i) & 1 else '0'}}}\n" for i, n in enumerate(names))
 
@@ -985,14 +993,19 @@ def bench():
     run = Run("loop", argv)
     n = N_OF_CORNER[run.corner]
     c0 = cpu_children()
+    mark = lap("")
     state = locked_state(run, n)
+    mark = lap("state (search, secant, K_v)", mark)
     c1 = cpu_children()
     plan = start_plan(run, state, n, pul_en=pul_en)
+    mark = lap("start plan (driver, snapshots, lean phase runs)", mark)
     progress("start check: the whole deck to its first reference cycles")
     plan = start_check(run, state, plan, n, pul_en=pul_en)
+    mark = lap("start check", mark)
     c2 = cpu_children()
     raw, cpu = whole_deck(run, state, plan, n, pul_en=pul_en, extra_save=START_SAVE + " " + POWER_SAVE,
                           levels_dir=metered_levels(run))
+    lap("whole deck", mark)
     progress(f"ngspice CPU: state {c1 - c0:.0f} s, start {c2 - c1:.0f} s, whole deck {cpu:.0f} s")
     progress("measuring the start")
     fast, offset = measure_start(run, raw, state, plan, n)
