@@ -12,7 +12,8 @@ snapshot), the sampler's hold edges on the ring's locking crossing, the referenc
 two inverters; the whole deck starts from the same snapshot. The lean run holds ref low, so
 its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
 short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and
-phase, and the deck starts again with both taken out (settle_start). A lean run still outside 2e-5 after
+phase, and the deck starts again with both taken out (settle_start); each check run stops 0.5 ns after
+the last hold edge it measures. A lean run still outside 2e-5 after
 its corrections, or a last check outside it, fails the bench (review H1); so does a deck that stops (H2).
 Timing error e(t): each output rising edge's time less its place on the ideal grid of period 1/(N f_ref),
 taken relative to its mean over the last 4 ns before the step; positive = the output late, so it rises
@@ -25,6 +26,7 @@ Run by hand, `benches/agree.py --corner tt --tables DIR` runs the transistor par
 on the tables of DIR (made before by benches/model.py --tables-only) and the comparison, and keeps both
 e(t) in the run folder (agree_tr.txt; agree_model.txt on the deck's time axis).
 """
+import math
 import os
 import subprocess
 import sys
@@ -43,6 +45,7 @@ LOCK_TOL = 2e-5        # the ring within 2e-5 of N f_ref at the start (the note 
 T_STOP = T_STEP + T_AFTER + 0.5e-9
 T_CHECK = 13e-9        # the start's check run: two whole reference cycles after the ring's start-up, before
 T_CHECK_FROM = 2.5e-9  # the PFD leaves reset; the ring's start-up transient is over by T_CHECK_FROM
+T_CHECK_PAST = 0.5e-9  # each check run stops this long after the last hold edge before T_CHECK - 0.5 ns
 CHECKS = 2             # check runs, each correcting the start; the second shows what the first left
 # A MOS capacitor's internal nodes (drain and source on one net) and the dynamic nodes of the divide-by-2
 # have no DC path: at tt the whole deck's operating point failed (gmin and source stepping) for a 0.2 mV
@@ -90,16 +93,19 @@ def filter_charge(t, vctl, blk):
 
 
 def settle_start(run, st, plan, n, blk, tag="agree_pre"):
-    """The whole deck without the step to T_CHECK from the plan's start. Over the whole reference cycles after
-    T_CHECK_FROM: the ring's residual frequency at the start's vctl, from the output's timing error less what
+    """The whole deck without the step from the plan's start, to T_CHECK_PAST after the last hold edge before
+    T_CHECK - 0.5 ns (11.1 ns at tt). Over the whole reference cycles after T_CHECK_FROM: the ring's residual frequency at the start's vctl, from the output's timing error less what
     vctl's excursions give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
     the hold edges, from the detector's charge there over K_d. Returns the plan with vctl and the junction
     moved by b f / K_v and the reference's edges moved onto the phase's zero, and the two residuals it
     found."""
-    raw, _ = loop.whole_deck(run, st, plan, n, t_stop=T_CHECK, tag=tag, options=OPTIONS)
     h = hold_edges(plan, T_CHECK_FROM, T_CHECK - 0.5e-9)
     if len(h) < 2:
         raise BenchError(f"agree start check: {len(h)} hold edges after {T_CHECK_FROM * 1e9:.1f} ns")
+    # The deck ends 0.5 ns after the last hold edge it measures (nothing later enters the figures), on a
+    # whole 10 ps: the deck prints its stop time to 7 digits, and a stop rounded down ends short of it.
+    t_stop = min(T_CHECK, math.ceil((h[-1] + T_CHECK_PAST) / 1e-11) * 1e-11)
+    raw, _ = loop.whole_deck(run, st, plan, n, t_stop=t_stop, tag=tag, options=OPTIONS)
     rows = run.blumeas("table", raw, "v(vctl)")[1]
     tab = np.array([[float(x) for x in r.split()] for r in rows])
     t, v = tab[:, 0], tab[:, 1]
