@@ -883,3 +883,88 @@ What is left, by what it would save: bench model's parts (detector, ring, pump c
 decks, each 2-5 minutes) toward 10 minutes a corner, which also sets the faults' wall; bench agree's start
 and two check runs (about 8 minutes a corner) and its deck's length; bench flow's three whole routing
 passes (about 13 of its 21 minutes).
+
+## The whole-loop benches' preparation
+
+Where bench loop's and bench agree's preparation goes at tt, before (the code of commit 1bde5de) and after
+(commits af060ee to 69ef034 of this change), as ngspice's own analysis time of each deck (its log's "Total
+analysis time"). Both benches now log each stage's wall and ngspice CPU seconds (`loop: lap: ...` on stderr).
+All runs were on one machine beside three other helpers' runs, at a load of 2 to 8 on its 8 cores; the
+whole deck ran at 4.3-4.6 s of CPU a simulated ns, against 9.4-10.0 in the sign-off of commit 359133c, so
+that sign-off's times are about 2.1 times these.
+
+- Before: bench loop's preparation alone (loop.locked_state, start_plan, start_check, by a scratch driver;
+  2026-12-22 15:07-15:11 UTC, load 2-5), and bench agree's tables, start and two check runs alone
+  (agree_tables.step_tables, start_plan, settle_start twice; 15:14-15:21, load 3-6).
+- After: `signoff sim signoff/blusampler.toml loop --corner tt` (commit af060ee, 15:30-15:44, load 5-8),
+  `signoff sim signoff/blusampler.toml agree --corner tt` (commit 16c7f1c, 15:33-15:52, load 5-8), and the
+  check run's new length against the old on one plan (commit 69ef034, 15:45-15:51).
+
+| part (tt) | before: decks, s | after: decks, s | what changed |
+|---|---|---|---|
+| search: pump sweep, ring at vmid (4 bands), detector pre-run | 6, 26.0 | 6, 22.7 | nothing |
+| search: divider at band 7, vmid | 1, 27.1 | 1, 16.2 | on the pre-run's replayed taps, as the tables' divider |
+| secant, K_v | 3, 5.5 | 3, 5.4 | nothing |
+| loop start: driver, ring snapshots, lean phase runs | 6, 80.9 | 5, 68.5 | the snapshot decks aim vctl |
+| loop: whole-deck check, 12 ns | 1, 53.4 | 1, 57.6 | nothing |
+| loop: the preparation | 17, 192.9 | 16, 170.4 | |
+| agree start: driver, ring snapshots, lean phase runs | 8, 122.0 | 5, 70.2 | the snapshot decks aim vctl, and keep a snapshot for a small move |
+| agree: two whole-deck checks | 2 x 13 ns, 130.0 | 2 x 11.16 ns | each stops 0.5 ns after its last hold edge |
+
+The start's snapshot decks now aim vctl from their own settled frequency (loop.ring_snapshot, aim): where
+the settled ring misses its aim, vctl moves by the miss over K_v and the next deck runs on from this one's
+end, so the lean phase run, which is the gate, runs once where it ran twice. The snapshot's frequency is the
+phase run's within 2.5e-6 (tt: 5.002474 against 5.002487 GHz). A move within 5e-5 of f (SNAP_KEEP) keeps
+the snapshot: at tt bench agree's first settled snapshot sat -2.19e-5 from N f_ref, outside its 2e-5, and
+the phase run at the moved vctl read +1.13e-5, inside it; before, a new snapshot after the same move
+drifted 1e-5 from its restart alone and took two decks. The whole deck's vctl sits 4e-5 (agree) to 2e-4
+(loop) of f from its snapshot after the check runs in any case. Bench loop's aims (about 1e-3 off the
+tapload ring's secant) always take a new snapshot. In bench agree the two check runs are whole reference
+cycles after 2.5 ns; each now ends 0.5 ns after the last hold edge it measures, on a whole 10 ps (11.16 ns
+at tt, at most 13). On the deck's own plan the 13 ns and the 11.16 ns check gave the same residual
+(+4.450194569e-7) and phase (+0.004556 rad) to every digit; their wall times (71.8 and 72.6 s) were set by
+the load, so the saving is counted in simulated time: 22.3 ns where 26 ran, 14 % of the checks.
+
+The figures against the sign-off of commit 359133c (bench code the same as commit 1bde5de's), and agree's
+start against the before-run above:
+
+| figure (tt) | before | after | a tenth of its margin |
+|---|---|---|---|
+| loop.tie_pp_ps | 3.536 | 3.436 | 1.65 ps |
+| loop.spur_dbc | -47.19 | -47.22 | 1.22 dB |
+| loop.spur_half_dbc | -58.30 | -58.70 | 2.33 dB |
+| loop.power_mw | 1.063 | 1.063 | 1.39 mW |
+| loop.start_fast_ppm, start_offset_ps (gate 500 +- 100, 25 +- 2.5) | not recorded | 500.9, 24.99 | 10 ppm, 0.25 ps |
+| loop.start_check_fast_ppm, start_check_offset_ps | 299.6, 24.41 | 304.8, 24.39 | |
+| agree.step_error_pct | 2.2 | 2.1 | 1.78 |
+| agree.agree_start_ppm (gate 20) | -2.3 | -2.2 | 1.77 ppm |
+| agree.agree_start_phase_rad | +0.0231 | +0.0238 | |
+
+The search chose the same bands, counts, band and code (7, 11, 9, 10; 6, 8, 7, 7; band 11, pw 3); the
+replayed divider moved div_first_extra_s by -0.004 ps and div_delay_s by +0.02 ps. agree_start_ppm is the
+residual that the first check's correction leaves, and it scatters by several ppm with the lean start: an
+intermediate version of this change (aim from the snapshot, no kept snapshot) read +5.3 ppm at tt where
+the before-run read -2.3, its lean start 4 uV of vctl apart. The deck's own start, measured by a third check
+on its plan, was +0.45 ppm and +0.0046 rad.
+
+Bench agree at tt took 1099 s here (runtime_s; ngspice CPU: start 71 s, checks 134 s, deck 709 s) and bench
+loop 821 s (state 44 s, start and check 126 s, deck 640 s). At the sign-off's 2.1 times, the preparation of
+bench loop is about 6.0 minutes of ngspice (6.8 before), and bench agree's tables, start and checks about
+11.8 (14.6 before: 417 s here, now about 337 s, with the tables' 160 s of a scratch run of commit af060ee
+and the checks at 86 % of 130 s): bench agree stays near 38 minutes a corner there, over the 33-minute
+aim, and bench loop's preparation over its 4 minutes. Bench agree's deck of 155.5 ns alone takes 25
+minutes at 9.6 s/ns.
+
+Tried and dropped:
+- A lean check in bench loop instead of the whole deck's 12 ns check: the lean phase deck with the
+  reference driven through its driver, so the sampler holds (19 s of ngspice against 53-58). The held
+  sampler is what slows the whole deck by 2e-4 against the lean phase run (tt, one plan, 8 ns: +690 ppm
+  with ref low, +484 driven), but the whole deck started from the lean check's correction read +525.0 ppm
+  and 24.73 ps at tt, +509.6 and 26.12 at ss, and +518.5 and 18.44 ps at ff, outside 25 +- 2.5 ps
+  (12 ns whole decks measured as bench loop's start, commit af060ee's lean start, 15:22-15:30).
+- Aiming vctl from the first snapshot deck, still settling from the taps' kick: the decks after the move
+  drifted for 36 ns (tt, +1.1e-5, +4.2e-6, then settled), one deck more than settling first.
+- A shorter whole-deck check in bench loop: its frequency over 1.5-5.5, 6.5, 7.5, 9.5 ns read +456, +489,
+  +533, +508 ppm against +525 over bench loop's 1.5-11.5 ns (the hold edges' kicks), so it stays 12 ns.
+- One check run in bench agree: the first correction leaves -2.2 to +5.3 ppm, which over the 150 ns after
+  the step is up to 0.8 ps, 8 % of the step, against step_error_pct's tenth of margin of 1.78.
