@@ -28,7 +28,7 @@ deck's time axis). N is 20 at tt and ss, 16 at ff.
   and phase from t = 0 in both, on one timeline.
 - Start check (benches/agree.py, settle_start): the lean phase run holds ref low, so its sampler only
   tracks; in the whole deck it also holds, which slows the ring. Twice, the whole deck runs without the step
-  to 13 ns; over the two reference cycles after 2.5 ns the output's timing error less what vctl's own
+  to 0.5 ns after the last hold edge before 12.5 ns (11.16 ns at tt, at most 13); over the two reference cycles after 2.5 ns the output's timing error less what vctl's own
   excursions give through K_v is a straight line whose slope is the ring's residual frequency, and the
   detector's charge at the hold edges (Cp vctl + Cz vz across each edge) over K_d is the phase off the
   deck's own lock point. vctl and vz move by the residual over K_v, the reference's edges by the phase.

@@ -11,10 +11,10 @@ runs bench loop through `signoff sim` into build/signoff/blusampler.sim.loop.COR
 
 | step | what | cost at tt |
 |---|---|---|
-| locked state | band and pw from a lean run of the model's search (below); vctl for N f_ref in that band by secant from vmid to 2e-4 on the lean ring (taps loaded by benches/tapload.sp, vctl from a source), K_v from a point 15 mV above | a pump sweep, a 12 ns pre-run, a 17 ns divider deck, 7-10 lean ring runs of 4.5 ns; about 100 s of CPU more than the lean ring's own search |
+| locked state | band and pw from a lean run of the model's search (below); vctl for N f_ref in that band by secant from vmid to 2e-4 on the lean ring (taps loaded by benches/tapload.sp, vctl from a source), K_v from a point 15 mV above | a pump sweep, a 12 ns pre-run, a 16 ns divider deck on the pre-run's replayed taps, 7-10 lean ring runs of 4.5 ns |
 | reference driver | the source's PWL edges (20 ps) through two tapload inverters (lvt, nfin=2) on their own supply; a lean deck with ref's real loads (detector, reference divide-by-2) gives the delays to ref, to the sampler's hold gate and to r2, and the detector's sign (which crossing the loop locks on) | 1.6 ns |
 | ring snapshot | at the start's band and vctl (next row), a lean deck (the ring with its real tap loads: sampler, divider held in reset, buffer, spine; ref low) runs 12 ns from the taps' kick; settled when the mean period of 4-8 and 8-12 ns agree within 3e-6 and p1's swing within 1 mV (else it runs on from its end, three decks at most); every net of the ring's instance (six taps, tail, V-to-I nodes, the 24 band plates) at its last time point | 12 ns (24 ns at ss) |
-| start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; a lean phase run (the same lean deck, the divider released at 1 ns) from the snapshot checks the frequency over 3-11 ns and corrects once, with a new snapshot from the last one, if it misses 1 + 5e-4 by more than 1e-4 | 11 ns each |
+| start frequency | vctl and the Rz-Cz junction moved by 5e-4 f / K_v; where the settled snapshot misses 1 + 5e-4 by more than 1e-4, vctl moves by the miss over K_v and the snapshot deck runs on from its end (once); a lean phase run (the same lean deck, the divider released at 1 ns) from the snapshot checks the frequency over 3-11 ns and corrects once more only if a correction is left | 11 ns each |
 | start phase | the reference edge whose r2 edge meets div_out's first counted edge gets its hold edge on the ring's locking crossing nearest there; that crossing family, at the first reference edge after 1.5 ns, gets the hold edges 25 ps after it (the ring leads and is fast); pfd_rst falls 100 ps after ref's rising edge one cycle before the meeting edge, where the logic's ref-domain flop lets it go, so that r2 first rises at the meeting edge | - |
 | start check | the whole deck to 12 ns from that start: the ring's frequency over 1.5-11.5 ns from the output's rising edges less what vctl's excursions give through K_v (e = -(K_v/f) int (vctl - v_s) dt - x t + c), the offset as the sampler's hold edge (ckb falling through vdd/2) less the ring's locking crossing of pi - ni nearest it, at the start's first reference edge after 1.5 ns; vctl and the junction move by the frequency's miss over K_v, the reference's edges and pfd_rst's release by the offset's miss | 12 ns |
 | whole deck | N = 20 at tt and ss, 16 at ff; `method=trap chgtol=1e-17 reltol=4e-3`, 2 ps maximum step; 50 ns to settle, window 50-150 ns; its own start measured as in the check; the divide-by-2's reset state and the pulser's off trim nodes held while its operating point is solved (op_hold) | 150.5 ns (152 ns in the runs below) |
@@ -111,7 +111,7 @@ and runs `model/blumodel --tables search_tables --search N` (model/README.md) un
 |---|---|---|
 | vmid, hold switch, control window | one DC sweep of the gm cell and pump with the bias block | characterise.pump_table, window.window_from |
 | filter | Rz, Cz, Cp from the netlist | characterise.filter_values |
-| divider timing | div_first_edges, div_first_extra_s, div_delay_s at band 7, vmid; the ring's edges at the pre-run's lock-phase estimate (the full tables take the detector's measured lock point, about 0.03 rad away at tt) | characterise.detector_prerun, divider_figures |
+| divider timing | div_first_edges, div_first_extra_s, div_delay_s at band 7, vmid, the divider on the pre-run's replayed taps; the ring's edges at the pre-run's lock-phase estimate (the full tables take the detector's measured lock point, about 0.03 rad away at tt) | characterise.detector_prerun, divider_measure_replay, divider_from |
 | ring | band 7 at vmid, then each band the model names (exit 3, `need_band = b`) at vmid, one point a band | ring_freq |
 | codes | search_band, search_pw, search_cal_fail and each step's band and count | blumodel --search |
 
