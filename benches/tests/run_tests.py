@@ -280,6 +280,28 @@ def test_snapshot_aim():
                match="not settled")
 
 
+def test_agree_check_length():
+    # the check run ends 0.5 ns after the last hold edge it measures, on a whole 10 ps that the deck's
+    # printed stop time (6 digits after the point) does not round below, and never after T_CHECK
+    for t_src, want in ((2.6223983172e-9, 11.16e-9), (0.1e-9, 12.63e-9), (0.47e-9, 13e-9)):
+        plan = dict(t_src=t_src, d_hold=28.2e-12)
+        got = []
+
+        def deck(run, st, pl, n, t_stop, **kw):
+            got.append(t_stop)
+            raise Sentinel()
+        with patched(loop, whole_deck=deck):
+            try:
+                agree.settle_start(None, {}, plan, N, {})
+            except Sentinel:
+                pass
+        h = agree.hold_edges(plan, agree.T_CHECK_FROM, agree.T_CHECK - 0.5e-9)
+        t = got[0]
+        close(t, want, 1e-15, f"check stop for t_src {t_src:.4g}")
+        if not (h[-1] + agree.T_CHECK_PAST <= t <= agree.T_CHECK and float(f"{t:.6e}") >= t * (1 - 1e-9)):
+            raise AssertionError(f"check stop {t!r} for hold edges {h}")
+
+
 def agree_with(f_res, deck_error=None):
     calls = []
 
@@ -613,6 +635,7 @@ TESTS = [
     ("H1 the ring snapshot aims vctl once settled, keeps a snapshot for a small move, fails unsettled",
      test_snapshot_aim),
     ("H1 agree fails on a start check outside 2e-5, before its deck", test_agree_start_gate),
+    ("agree's check run stops 0.5 ns after its last hold edge, on a whole 10 ps", test_agree_check_length),
     ("H2 a deck with timestep too small fails Run.ngspice", test_ngspice_stops),
     ("H2 a deck that ends short of tstop fails Run.ngspice", test_ngspice_short),
     ("H2 whole_deck runs a stopped deck once and fails", test_whole_deck_no_rerun),
