@@ -955,6 +955,13 @@ and the checks at 86 % of 130 s): bench agree stays near 38 minutes a corner the
 aim, and bench loop's preparation over its 4 minutes. Bench agree's deck of 155.5 ns alone takes 25
 minutes at 9.6 s/ns.
 
+Bench agree's start at ss and ff on the final code (the same scratch driver as the before-run, commit
+6ae0518, 15:53-16:01 UTC, the two side by side): at ss the settled snapshot sat +1.51e-4 from N f_ref, one
+move, the lean phase run -3.5e-6, check runs of 11.16 ns, residuals -284 then +7.1 ppm (phase +0.0387
+rad); at ff +1.04e-4, one move, -1.4e-7, check runs of 13 ns (its last hold edge near 12.5 ns), -56.1 then
++2.7 ppm (-0.0113 rad). The start took 3 snapshot decks and one phase run at ss (70 s of ngspice), 2 and
+one at ff (53 s); the checks 111 and 118 s.
+
 Tried and dropped:
 - A lean check in bench loop instead of the whole deck's 12 ns check: the lean phase deck with the
   reference driven through its driver, so the sampler holds (19 s of ngspice against 53-58). The held
