@@ -94,8 +94,9 @@ def filter_charge(t, vctl, blk):
 
 def settle_start(run, st, plan, n, blk, tag="agree_pre"):
     """The whole deck without the step from the plan's start, to T_CHECK_PAST after the last hold edge before
-    T_CHECK - 0.5 ns (11.1 ns at tt). Over the whole reference cycles after T_CHECK_FROM: the ring's residual frequency at the start's vctl, from the output's timing error less what
-    vctl's excursions give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
+    T_CHECK - 0.5 ns (11.16 ns at tt). Over the whole reference cycles after T_CHECK_FROM: the ring's
+    residual frequency at the start's vctl, from the output's timing error less what vctl's excursions
+    give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
     the hold edges, from the detector's charge there over K_d. Returns the plan with vctl and the junction
     moved by b f / K_v and the reference's edges moved onto the phase's zero, and the two residuals it
     found."""
