@@ -962,6 +962,17 @@ rad); at ff +1.04e-4, one move, -1.4e-7, check runs of 13 ns (its last hold edge
 +2.7 ppm (-0.0113 rad). The start took 3 snapshot decks and one phase run at ss (70 s of ngspice), 2 and
 one at ff (53 s); the checks 111 and 118 s.
 
+On the branch's bench code (commit 6ae0518), 16:03-16:24 UTC side by side at a load of 4-6: `signoff sim
+signoff/blusampler.toml agree --corner tt` read step_error_pct 2.1, agree_start_ppm -2.2 and
+agree_start_phase_rad +0.0238, both check runs' residuals the same to every printed digit as the run of
+commit 16c7f1c with 13 ns checks; runtime_s 1154 (ngspice CPU: start 71 s, checks 144 s, deck 753 s at
+4.85 s/ns). `signoff sim signoff/blusampler.toml loop --corner ff` read tie_pp_ps 2.004, spur_dbc -60.79,
+spur_half_dbc -63.54 dBc (sign-off of commit 359133c: 2.053, -60.77, -62.95; a tenth of their margins 1.79
+ps, 2.58 and 2.80 dB), power_mw 1.402, start 498.9 ppm and 24.97 ps; the search's bands and counts as
+before (7, 3, 1, 0; 11, 9, 8, 7; band 1, pw 2); its preparation 188 s of ngspice (state 54 s; start plan
+75 s, two snapshot decks and one phase run where the settled snapshot's 1.23e-4 miss took a second phase
+run before; check 59 s), runtime_s 943.
+
 Tried and dropped:
 - A lean check in bench loop instead of the whole deck's 12 ns check: the lean phase deck with the
   reference driven through its driver, so the sampler holds (19 s of ngspice against 53-58). The held
