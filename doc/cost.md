@@ -1042,6 +1042,7 @@ keep-out between neighbouring input pins of one cell (same section). An incremen
 pass costs 78-87 s a pass that routes nothing, more than the passes it replaces. The ten-minute aim is met at
 this round's load (424 s on one core, 320 s of wall on two router threads); on a fully loaded machine the
 bench ran 2.4 times slower in the sign-off run, so the aim there stays open.
+
 ## The whole-loop benches' preparation
 
 Where bench loop's and bench agree's preparation goes at tt, before (the code of commit 1bde5de) and after
