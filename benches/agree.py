@@ -7,11 +7,13 @@ agree(run, tables, state, n) is called by benches/model.py --agree with the mode
 `name = value` lines of `model/blumodel --tables DIR --state N`, as a dict). It prints step_error_pct and
 returns it. The start is bench loop's (benches/loop.py, start_plan) with no offset: the ring started from a
 snapshot of its settled state, within 2e-5 of N f_ref in a lean phase run with its real tap loads (up to
-three corrections), the sampler's hold edges on the ring's locking crossing, the reference through the same
+three corrections, aimed from the snapshot decks' settled frequency; a move within 5e-5 keeps the
+snapshot), the sampler's hold edges on the ring's locking crossing, the reference through the same
 two inverters; the whole deck starts from the same snapshot. The lean run holds ref low, so
 its sampler only tracks; in the whole deck it also holds, and the ring runs about 2e-4 slower at tt. A
 short run of the whole deck without the step (T_CHECK) then measures the start's residual frequency and
-phase, and the deck starts again with both taken out (settle_start). A lean run still outside 2e-5 after
+phase, and the deck starts again with both taken out (settle_start); each check run stops 0.5 ns after
+the last hold edge it measures. A lean run still outside 2e-5 after
 its corrections, or a last check outside it, fails the bench (review H1); so does a deck that stops (H2).
 Timing error e(t): each output rising edge's time less its place on the ideal grid of period 1/(N f_ref),
 taken relative to its mean over the last 4 ns before the step; positive = the output late, so it rises
@@ -24,6 +26,7 @@ Run by hand, `benches/agree.py --corner tt --tables DIR` runs the transistor par
 on the tables of DIR (made before by benches/model.py --tables-only) and the comparison, and keeps both
 e(t) in the run folder (agree_tr.txt; agree_model.txt on the deck's time axis).
 """
+import math
 import os
 import subprocess
 import sys
@@ -42,6 +45,7 @@ LOCK_TOL = 2e-5        # the ring within 2e-5 of N f_ref at the start (the note 
 T_STOP = T_STEP + T_AFTER + 0.5e-9
 T_CHECK = 13e-9        # the start's check run: two whole reference cycles after the ring's start-up, before
 T_CHECK_FROM = 2.5e-9  # the PFD leaves reset; the ring's start-up transient is over by T_CHECK_FROM
+T_CHECK_PAST = 0.5e-9  # each check run stops this long after the last hold edge before T_CHECK - 0.5 ns
 CHECKS = 2             # check runs, each correcting the start; the second shows what the first left
 # A MOS capacitor's internal nodes (drain and source on one net) and the dynamic nodes of the divide-by-2
 # have no DC path: at tt the whole deck's operating point failed (gmin and source stepping) for a 0.2 mV
@@ -89,16 +93,20 @@ def filter_charge(t, vctl, blk):
 
 
 def settle_start(run, st, plan, n, blk, tag="agree_pre"):
-    """The whole deck without the step to T_CHECK from the plan's start. Over the whole reference cycles after
-    T_CHECK_FROM: the ring's residual frequency at the start's vctl, from the output's timing error less what
-    vctl's excursions give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
+    """The whole deck without the step from the plan's start, to T_CHECK_PAST after the last hold edge before
+    T_CHECK - 0.5 ns (11.16 ns at tt). Over the whole reference cycles after T_CHECK_FROM: the ring's
+    residual frequency at the start's vctl, from the output's timing error less what vctl's excursions
+    give through K_v (e = -(K_v/f) int(vctl - v_s) dt + b t + c), and the ring's phase at
     the hold edges, from the detector's charge there over K_d. Returns the plan with vctl and the junction
     moved by b f / K_v and the reference's edges moved onto the phase's zero, and the two residuals it
     found."""
-    raw, _ = loop.whole_deck(run, st, plan, n, t_stop=T_CHECK, tag=tag, options=OPTIONS)
     h = hold_edges(plan, T_CHECK_FROM, T_CHECK - 0.5e-9)
     if len(h) < 2:
         raise BenchError(f"agree start check: {len(h)} hold edges after {T_CHECK_FROM * 1e9:.1f} ns")
+    # The deck ends 0.5 ns after the last hold edge it measures (nothing later enters the figures), on a
+    # whole 10 ps: the deck prints its stop time to 7 digits, and a stop rounded down ends short of it.
+    t_stop = min(T_CHECK, math.ceil((h[-1] + T_CHECK_PAST) / 1e-11) * 1e-11)
+    raw, _ = loop.whole_deck(run, st, plan, n, t_stop=t_stop, tag=tag, options=OPTIONS)
     rows = run.blumeas("table", raw, "v(vctl)")[1]
     tab = np.array([[float(x) for x in r.split()] for r in rows])
     t, v = tab[:, 0], tab[:, 1]
@@ -135,11 +143,14 @@ def transistor_step(run, st, n, blk, tag="agree"):
     the deck's CPU seconds and the plan (with the start check's residuals, printed as figures; a residual
     frequency outside LOCK_TOL fails the bench before the deck runs)."""
     c0 = loop.cpu_children()
+    mark = loop.lap("")
     plan = loop.start_plan(run, st, n, fast=0.0, offset=0.0, tol=LOCK_TOL, corrections=3, tag="agree_phase")
+    mark = loop.lap("agree start plan (driver, snapshots, lean phase runs)", mark)
     c1 = loop.cpu_children()
     loop.progress(f"agree: start {plan['f_start'] / (n * loop.F_REF) - 1:+.2e} from N f_ref")
     for i in range(CHECKS):
         plan, f_res, theta = settle_start(run, st, plan, n, blk, tag=f"agree_pre{i + 1}")
+        mark = loop.lap(f"agree start check {i + 1}", mark)
     plan["pre_f_residual"], plan["pre_theta"] = f_res, theta
     figure("agree_start_ppm", f_res * 1e6, "%.1f")
     figure("agree_start_phase_rad", theta, "%.4f")

@@ -217,12 +217,89 @@ def test_start_plan_gate():
     for miss, fails in ((3e-4, True), (-2e-4, True), (5e-5, False)):
         f = target * (1 + miss)
         with patched(loop, driver_delays=lambda run, pw, v: (20e-12, 30e-12, 10e-12, 1),
-                     ring_snapshot=lambda run, b, v, n, tag, start=None: ({"rp1": 0.3}, f, "settled"),
+                     ring_snapshot=lambda run, b, v, n, tag, start=None, aim=None: ({"rp1": 0.3}, f, "settled", v, 0),
                      phase_run=lambda run, b, v, n, tag, snap: ("raw", [6e-9, 10e-9], f)):
             if fails:
                 raises(loop.start_plan, LeanRun(f), st, N, match="lean phase run")
             else:
                 quiet(loop.start_plan, LeanRun(f), st, N)
+
+
+class SnapRun:
+    """A Run stand-in for ring_snapshot: a ring of F_G + KV (vctl - V0) Hz, unsettled in its first deck (from
+    the kick; its two windows 1e-5 apart), or in every deck where drift is set; each deck is its vctl."""
+    vdd = VDD
+    V0 = 0.35
+
+    def __init__(self, drift=0.0):
+        self.decks, self.drift = [], drift
+
+    def deck(self, name, body, levels=()):
+        return body
+
+    def ngspice(self, deck, tstop=None):
+        self.decks.append(float(deck))
+        return deck
+
+    def blumeas(self, what, raw, *vecs):
+        return {}, [f"{t:.6e} 0.3" for t in (loop.T_SNAP - 2 * loop.SNAP_WIN, loop.T_SNAP)]
+
+    def edges(self, raw, vec, level, sense, t0, t1):
+        f = F_G + KV * (float(raw) - self.V0)
+        d = self.drift or (1e-5 if len(self.decks) == 1 else 0.0)
+        mid = t0 + (t1 - t0) / 2
+        a = t0 + np.arange(0, (mid - t0) * f) / f
+        b = a[-1] + np.arange(1, (t1 - a[-1]) * f * (1 - d)) / (f * (1 - d))
+        return list(np.concatenate([a, b[b <= t1]]))
+
+
+def test_snapshot_aim():
+    stand = dict(ring_nodes=lambda run: ["rp1"], lean_phase_deck=lambda run, b, v, n, ic, t, d, save: f"{v:.12f}")
+    with patched(loop, **stand):
+        # 1e-3 off: moved once settled (the second deck), then settled at the new vctl in one deck
+        run = SnapRun()
+        target = F_G * (1 + 1e-3)
+        _, f, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 1e-4, KV, 1))[0]
+        if made != 1 or len(run.decks) != 3 or run.decks[1] != SnapRun.V0:
+            raise AssertionError(f"aim from 1e-3: {made} move(s), decks at {run.decks}")
+        close(f, target, 1e-6 * target, "the aimed ring")
+        # 3e-5 off (inside SNAP_KEEP, outside 2e-5): moved, the snapshot kept, no third deck
+        run = SnapRun()
+        target = F_G * (1 + 3e-5)
+        _, _, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 3))[0]
+        if made != 1 or len(run.decks) != 2:
+            raise AssertionError(f"aim from 3e-5: {made} move(s), {len(run.decks)} decks")
+        close(v, SnapRun.V0 + 3e-5 * F_G / KV, 1e-9, "vctl after a kept snapshot")
+        # no corrections left: the ring stays where it is and the caller's gate judges it
+        run = SnapRun()
+        _, _, _, v, made = quiet(loop.ring_snapshot, run, 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 0))[0]
+        if made != 0 or v != SnapRun.V0:
+            raise AssertionError(f"aim with no corrections moved vctl to {v}")
+        # never settled: fails after SNAP_RUNS decks
+        raises(loop.ring_snapshot, SnapRun(drift=1e-5), 10, SnapRun.V0, N, "t", aim=(target, 2e-5, KV, 3),
+               match="not settled")
+
+
+def test_agree_check_length():
+    # the check run ends 0.5 ns after the last hold edge it measures, on a whole 10 ps that the deck's
+    # printed stop time (6 digits after the point) does not round below, and never after T_CHECK
+    for t_src, want in ((2.6223983172e-9, 11.16e-9), (0.1e-9, 12.63e-9), (0.47e-9, 13e-9)):
+        plan = dict(t_src=t_src, d_hold=28.2e-12)
+        got = []
+
+        def deck(run, st, pl, n, t_stop, **kw):
+            got.append(t_stop)
+            raise Sentinel()
+        with patched(loop, whole_deck=deck):
+            try:
+                agree.settle_start(None, {}, plan, N, {})
+            except Sentinel:
+                pass
+        h = agree.hold_edges(plan, agree.T_CHECK_FROM, agree.T_CHECK - 0.5e-9)
+        t = got[0]
+        close(t, want, 1e-15, f"check stop for t_src {t_src:.4g}")
+        if not (h[-1] + agree.T_CHECK_PAST <= t <= agree.T_CHECK and float(f"{t:.6e}") >= t * (1 - 1e-9)):
+            raise AssertionError(f"check stop {t!r} for hold edges {h}")
 
 
 def agree_with(f_res, deck_error=None):
@@ -369,8 +446,9 @@ def test_lean_search_unreachable():
     stand = dict(pump_table=lambda r, t: (np.linspace(0, VDD, 5), [], TABLE_VMID, None, 944.0, None),
                  filter_values=lambda r: (12.5e3, 5.5e-12, 1.1e-13, None),
                  detector_prerun=lambda r, b, v, f: {"theta0": 1.0},
-                 divider_figures=lambda r, b, v, pre, th: {"div_first_edges": 29, "div_first_extra_s": 5.6e-11,
-                                                             "div_delay_s": 5.6e-11},
+                 divider_measure_replay=lambda r, b, v, pre: {},
+                 divider_from=lambda dm, pre, th: {"div_first_edges": 29, "div_first_extra_s": 5.6e-11,
+                                                   "div_delay_s": 5.6e-11},
                  write_blocks=lambda d, kv: None)
     with patched(ch, **stand), patched(window, window_from=lambda v, c: (0.165, 0.445)), \
             patched(loop, BLUMODEL=os.path.join(CASES, "fake_blumodel"),
@@ -554,7 +632,10 @@ TESTS = [
     ("H1 start gate: inside passes, outside either side fails, nan fails", test_start_gate),
     ("H1 bench loop fails on a whole-deck start 3e-4 fast or 31 ps off", test_bench_start_gate),
     ("H1 start_plan fails when the lean run misses after its correction", test_start_plan_gate),
+    ("H1 the ring snapshot aims vctl once settled, keeps a snapshot for a small move, fails unsettled",
+     test_snapshot_aim),
     ("H1 agree fails on a start check outside 2e-5, before its deck", test_agree_start_gate),
+    ("agree's check run stops 0.5 ns after its last hold edge, on a whole 10 ps", test_agree_check_length),
     ("H2 a deck with timestep too small fails Run.ngspice", test_ngspice_stops),
     ("H2 a deck that ends short of tstop fails Run.ngspice", test_ngspice_short),
     ("H2 whole_deck runs a stopped deck once and fails", test_whole_deck_no_rerun),
