@@ -41,8 +41,11 @@ GRID = (0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 35, 50, 80, 120,
 T0, TCMP, TEDGE = 12e-9, 8e-9, 20e-12
 TMAX = 200e-12               # largest time step
 TQ = (3e-9, 7.5e-9)          # the idle window (the deck's tq0, tq1)
-TA = 1e-9                     # each comparison's charge from TA before its leading edge, for TCMP
-# Step marks (Vmark): a corner at each measure window's ends, so that no window ends inside a long step;
+# each comparison's charge from TA before its leading edge, for TCMP: from the inputs' falls and dz_clr's rise
+# in the comparison before (for the first comparison, dz_clr's first rise), corners of the sources, so
+# that no window ends inside a long step
+TA = TCMP / 2
+# Step marks (Vmark): a corner at the idle window's ends, so that it does not end inside a long step;
 # and, for leads from MARK_LEAD, a corner every MARK_STEP from MARK_SPAN[0] after the leading edge to
 # MARK_SPAN[1] after the lagging one, where the wide window's RC node ramps past its squaring inverter
 # (as in the dead-zone deck's wide chains)
@@ -65,31 +68,30 @@ def check_ports(run):
 
 
 def sources(dz, sgn, vdd):
-    """cp_run.spice's Vr and Vd for one side (sgn 1: r leads, the up side; -1: d leads) through SET_W: square
-    waves, half a comparison high, the leading input at T0 + k TCMP, the other one the side's window dz plus
-    the set lead later; and Vmark."""
+    """cp_run.spice's Vr and Vd for one side (sgn 1: r leads, the up side; -1: d leads) through SET_W: the
+    leading input rises at T0 + k TCMP, the other one the side's window dz plus the set lead later; both
+    fall together with dz_clr's rise, their ramps on its corners, half a comparison after the leading edge
+    (the falls do nothing in the pfd, and apart they cost the deck more steps); and Vmark."""
     edges = {"r": [], "d": []}
     first, second = ("r", "d") if sgn > 0 else ("d", "r")
     for k, w in enumerate(SET_W):
         t = T0 + k * TCMP
-        edges[first].append(t)
-        edges[second].append(t + dz + w * 1e-12)
+        edges[first].append((t, t + TCMP / 2 + TEDGE / 2))
+        edges[second].append((t + dz + w * 1e-12, t + TCMP / 2 + TEDGE / 2))
     lines = []
     for name, ts in edges.items():
         pts = ["0 0"]
-        for t in ts:
+        for t, tf in ts:
             pts += [f"{t - TEDGE / 2:.6e} 0", f"{t + TEDGE / 2:.6e} {vdd}",
-                    f"{t + TCMP / 2 - TEDGE / 2:.6e} {vdd}", f"{t + TCMP / 2 + TEDGE / 2:.6e} 0"]
+                    f"{tf - TEDGE / 2:.6e} {vdd}", f"{tf + TEDGE / 2:.6e} 0"]
         lines.append(f"V{name} {name}s 0 PWL(" + "\n+ ".join(pts) + ")")
     lines.append(mark_source(mark_times(dz)))
     return lines
 
 
 def mark_times(dz):
-    """Vmark's corners: the idle window's ends, every comparison's window ends, and the step marks of the
-    long leads."""
-    n = len(SET_W)
-    out = list(TQ) + [T0 + k * TCMP - TA for k in range(n + 1)]
+    """Vmark's corners: the idle window's ends and the step marks of the long leads."""
+    out = list(TQ)
     for k, w in enumerate(SET_W):
         lead = dz + w * 1e-12
         if lead >= MARK_LEAD:
@@ -199,12 +201,59 @@ def table(vc, rows, dz_up, dz_dn):
     return out
 
 
-def run_side(run, work, vc, dz, sgn, log):
-    """One side's run at level vc: ((i_v, i_z) idle, rows, time points)."""
+HELD = ("v(vctl)", "v(z)", "v(qv)", "v(qz)")      # the .ic's nodes and their sensors' far ends: no .nodeset
+
+
+def nodeset(names, values):
+    """cp_nodeset.spice's text: a .nodeset of every circuit node of the operating point but the .ic's (the
+    devices' inner nodes, named n.INST#NODE, left out)."""
+    items = [f"{n}={v:.9e}" for n, v in zip(names, values) if n not in HELD]
+    if len(items) < 20:
+        raise BenchError(f"cp_lead: the operating point has {len(items)} nodes")
+    return "* the deck's own operating point at this level (benches/cp_lead.py)\n.nodeset " + \
+        "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
+
+
+def op_point(run, work, vc, dz):
+    """The deck's operating point at level vc (opmode = 1: the .ic held, no .nodeset): cp_nodeset.spice's
+    text. The sources are at 0 V at t = 0, so both sides' runs share it."""
+    with open(os.path.join(work, "cp_nodeset.spice"), "w") as f:
+        f.write("* none: this run solves the operating point\n")
+    with open(os.path.join(work, "cp_run.spice"), "w") as f:
+        f.write("* the operating point's run (benches/cp_lead.py)\n")
+        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e} opmode=1\n")
+        f.write("\n".join(sources(dz, 1, run.vdd)) + "\n")
+    raw = os.path.join(work, "cp_op.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    logf = os.path.join(work, f"cp_op_{vc * 1e3:.1f}mV.log")
+    with open(logf, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
+                            stdout=lf, stderr=subprocess.STDOUT).returncode
+    text = open(logf, errors="replace").read()
+    bad = [l.strip() for l in text.splitlines() if cp_charge.BAD.search(l)]
+    if rc != 0 or bad or "clop" not in text.split() or not os.path.exists(raw):
+        raise BenchError(f"cp_lead: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) + f" (log {logf})")
+    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
+             if v.startswith("v(") and "#" not in v and not v.startswith("v(n.")]
+    values = []
+    for i in range(0, len(names), 60):
+        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
+        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
+            raise BenchError(f"cp_lead: operating point table {first[:3]}...")
+        values += [float(x) for x in first[1:]]
+    return nodeset(names, values)
+
+
+def run_side(run, work, vc, dz, sgn, log, ns):
+    """One side's run at level vc from its operating point ns (cp_nodeset.spice's text): ((i_v, i_z) idle,
+    rows, time points)."""
     side = "up" if sgn > 0 else "dn"
+    with open(os.path.join(work, "cp_nodeset.spice"), "w") as f:
+        f.write(ns)
     with open(os.path.join(work, "cp_run.spice"), "w") as f:
         f.write("* this run's level, side and leads (benches/cp_lead.py)\n")
-        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e}\n")
+        f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e} opmode=0\n")
         f.write("\n".join(sources(dz, sgn, run.vdd)) + "\n")
     logf = os.path.join(work, f"cp_lead_{vc * 1e3:.1f}mV_{side}.log")
     with open(logf, "w") as lf:
@@ -223,8 +272,9 @@ def run_level(run, work, vc, dz_up, dz_dn, log):
     the second side 31 mV above the level (tt, 0.305 V), and taking them in turn moved the first charges
     beyond the window by up to 0.17 fC (14 %, ss, 3 ps), where the charge rises 2 fC a picosecond and
     follows the comparison before. Idle currents: the mean of the two runs' quiet stretches."""
-    iu, up, pu = run_side(run, work, vc, dz_up, 1, log)
-    idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log)
+    ns = op_point(run, work, vc, dz_up)
+    iu, up, pu = run_side(run, work, vc, dz_up, 1, log, ns)
+    idn, dn, pd = run_side(run, work, vc, dz_dn, -1, log, ns)
     n = len(SET_W)
     dn = [(n + k, lead, qv, qz) for k, lead, qv, qz in dn]
     return (0.5 * (iu[0] + idn[0]), 0.5 * (iu[1] + idn[1])), up + dn, pu + pd

@@ -3,17 +3,22 @@
 * narrow window, ib_cp from the bias block), with the pump's outputs into the real filter with its hold
 * open through 0 V sensors, both filter nodes started at vc. One comparison every 8 ns, ncmp in all, all
 * with r leading d (the up side) or all with d leading r (the dn side), each lead set by cp_run.spice's PWL
-* sources. The model's passed pulse is this lead less the side's narrow window, so the charge per
-* comparison here is the charge the model's table must give at that width.
+* sources; both inputs fall together as dz_clr rises, 4 ns after the leading edge. The model's passed pulse is this lead
+* less the side's narrow window, so the charge per comparison here is the charge the model's table must
+* give at that width.
 * Lines read by benches/cp_lead.py:
 *   clsetup VC HV NCMP
 *   clidle IV_A IZ_A                       (inputs low, mean over the quiet stretch)
 *   clq K OK LEAD_PS QV_C QZ_C             (OK 0 where a measure failed; the lead at the pfd's pins,
 *                                           positive when r leads; charge into vctl and z over the
-*                                           comparison, less idle x tcmp)
+*                                           comparison, from dz_clr's rise before its leading edge to
+*                                           the next, less idle x tcmp)
 *   cldone
-* Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf,
-* bias), cp_run.spice (.param vc ncmp tmax, sources Vr, Vd, Vmark) and .spiceinit.
+* With opmode = 1 the deck solves its operating point alone (with the .ic) and writes it to cp_op.raw, which
+* benches/cp_lead.py turns into both sides' .nodeset (cp_nodeset.spice): from it their own operating points
+* take a few Newton iterations instead of about 1,650 of gmin stepping.
+* Run from a folder holding header.spice, cells.spice (pfd, dzd, cp, lpf, bias), cp_run.spice (.param vc
+* ncmp tmax opmode, sources Vr, Vd, Vmark), cp_nodeset.spice and .spiceinit.
 .include header.spice
 .include cells.spice
 .include cp_run.spice
@@ -24,7 +29,7 @@
 .param tq0=3n       $ idle window, before dz_clr's first edge at t0 - tcmp/2
 .param tq1=7.5n
 .param tedge=20p    $ source ramps, as in the dead-zone deck
-.csparam tstop={t0+ncmp*tcmp}
+.csparam tstop={t0+(ncmp-0.5)*tcmp+tedge}   $ the last window ends at dz_clr's rise
 .csparam tmax={tmax}
 .csparam t0={t0}
 .csparam tcmp={tcmp}
@@ -32,6 +37,7 @@
 .csparam tq1={tq1}
 .csparam vc={vc}
 .csparam ncmp={ncmp}
+.csparam opmode={opmode}
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -57,11 +63,19 @@ Vsv qv vctl 0
 Vsz qz z 0
 Xf vctl 0 vmid 0 z lpf
 .ic v(vctl)={vc} v(z)={vc}
+.include cp_nodeset.spice
 
 .save v(vdd) v(r) v(d) v(upg) v(dng) v(vctl) v(z) i(Vsv) i(Vsz)
 .options method=trap chgtol=1e-17 rshunt=1e12
 .control
 set noaskquit
+if opmode > 0
+  save all
+  tran 0.5p 1p
+  write cp_op.raw
+  echo "clop"
+  quit
+end
 tran 0.5p $&tstop 0 $&tmax
 rusage tranpoints
 let hv = 0.5*v(vdd)[0]
@@ -92,7 +106,7 @@ end
 echo "clidle $&iv0 $&iz0"
 let k = 1
 while k le ncmp
-  let ta = t0 + (k - 1)*tcmp - 1n
+  let ta = t0 + (k - 1)*tcmp - tcmp/2
   let tb = ta + tcmp
   let tr = -1
   let td = -1

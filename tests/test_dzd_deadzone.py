@@ -132,7 +132,7 @@ class Figures(unittest.TestCase):
     TRUE = {(1, 1): (10.3e-12, 12.6e-12), (-1, 1): (9.2e-12, 11.0e-12),
             (1, 0): (214.5e-12, 216.2e-12), (-1, 0): (209.1e-12, 215.9e-12)}
 
-    def fake_chain(self, run, work, sgn, nar, l0, dl, n, log):
+    def fake_chain(self, run, work, sgn, nar, l0, dl, n, log, ns=None):
         w, f = self.TRUE[(sgn, nar)]
         r = ladder(sgn, l0, dl, n, w, f)
         return [tuple([x[0] * 1e-12] + list(x[1:])) for x in r], 100
@@ -144,7 +144,8 @@ class Figures(unittest.TestCase):
                 open(os.path.join(d, n), "w").close()
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
-            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain):
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", self.fake_chain), \
+                    mock.patch.object(dz, "op_point", lambda run, work, nar: f"op {nar}"):
                 out = dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -161,8 +162,9 @@ class Figures(unittest.TestCase):
         window's first pass (wide), in the next step."""
         calls = []
 
-        def rec(run, work, sgn, nar, l0, dl, n, log):
+        def rec(run, work, sgn, nar, l0, dl, n, log, ns):
             calls.append((sgn, nar, round(l0 * 1e12, 6), round(dl * 1e12, 6), n))
+            self.assertEqual(ns, f"op {nar}")               # each window's ladders from its own operating point
             return self.fake_chain(run, work, sgn, nar, l0, dl, n, log)
         self.measure_with(rec)
         self.assertEqual(calls[:3], [(1, 1, 2.0, 8.0, 5), (1, 1, 10.0, 2.0, 5), (1, 1, 10.0, 0.5, 9)])
@@ -174,7 +176,7 @@ class Figures(unittest.TestCase):
 
     def test_ladder_disagrees(self):
         """A finer ladder whose first lead (the last one's last fail) passes fails the step."""
-        def shifted(run, work, sgn, nar, l0, dl, n, log):
+        def shifted(run, work, sgn, nar, l0, dl, n, log, ns):
             w, f = self.TRUE[(sgn, nar)]
             if dl < 1.5e-12:                               # the last ladder sees the window 4 ps narrower
                 w, f = w - 4e-12, f - 4e-12
@@ -190,7 +192,8 @@ class Figures(unittest.TestCase):
                 open(os.path.join(d, n), "w").close()
             run = mock.Mock(vdd=0.7, dir=d, header=os.path.join(d, "h"), netlist=os.path.join(d, "c"),
                             path=lambda name: os.path.join(d, name))
-            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain):
+            with mock.patch.object(dz, "check_ports"), mock.patch.object(dz, "run_chain", chain), \
+                    mock.patch.object(dz, "op_point", lambda run, work, nar: f"op {nar}"):
                 return dz.measure(run)
         finally:
             shutil.rmtree(d)
@@ -244,8 +247,38 @@ class Marks(unittest.TestCase):
         self.assertEqual(len(lines), 1 + 3)                     # eight corners a line
         self.assertTrue(all(l.startswith("+ ") for l in lines[1:]))
 
+    def test_d_source(self):
+        """d rises at each set lead from r's rise (after it on the up side, before it on the dn side) and falls
+        with r, half a comparison after r's rise."""
+        for sgn in (1, -1):
+            with self.subTest(sgn):
+                text = dz.d_source(sgn, 200e-12, 40e-12, 3, self.T0, self.TC, 20e-12, 0.7)
+                self.assertTrue(text.startswith("Vd ds 0 PWL(0 0\n+ "))
+                pts = [float(x) for x in text.replace("Vd ds 0 PWL(", "").replace("+", "").replace(")", "").split()]
+                t, v = pts[2::2], pts[3::2]
+                self.assertEqual(len(t), 12)
+                for k in range(3):
+                    tr = self.T0 + k * self.TC
+                    self.assertAlmostEqual(t[4 * k], tr + sgn * (200e-12 + k * 40e-12), delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 1] - t[4 * k], 20e-12, delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 2], tr + 4e-9, delta=1e-16)
+                    self.assertAlmostEqual(t[4 * k + 3], tr + 4e-9 + 20e-12, delta=1e-16)
+                    self.assertEqual(v[4 * k:4 * k + 4], [0, 0.7, 0.7, 0])
+        with self.assertRaises(BenchError):          # a lead longer than r's high time
+            dz.d_source(1, 4e-9, 0, 1, self.T0, self.TC, 20e-12, 0.7)
+
+    def test_nodeset(self):
+        """Circuit nodes only: the devices' inner nodes left out; too few nodes fail."""
+        names = ["v(adn)", "v(n.xbias.na1#di)"] + [f"v(xq.n{i})" for i in range(25)]
+        ns = dz.nodeset(names, [0.7, 0.52] + [i * 0.01 for i in range(25)])
+        self.assertTrue(ns.splitlines()[1].startswith(".nodeset v(adn)=7.000000000e-01 v(xq.n0)=0"))
+        self.assertNotIn("#", ns)
+        self.assertEqual(ns.count("v("), 26)
+        with self.assertRaises(BenchError):
+            dz.nodeset(["v(adn)"], [0.7])               # too few nodes: the run did not write them
+
     def test_deck_times(self):
-        self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0])
+        self.assertEqual([round(x * 1e12, 3) for x in dz.deck_times()], [4500.0, 8000.0, 20.0])
         d = tempfile.mkdtemp(dir="/tmp")
         try:
             bad = os.path.join(d, "deck.sp")
