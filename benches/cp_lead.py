@@ -207,11 +207,8 @@ HELD = ("v(vctl)", "v(z)", "v(qv)", "v(qz)")      # the .ic's nodes and their se
 def nodeset(names, values):
     """cp_nodeset.spice's text: a .nodeset of every circuit node of the operating point but the .ic's (the
     devices' inner nodes, named n.INST#NODE, left out)."""
-    items = [f"{n}={v:.9e}" for n, v in zip(names, values) if n not in HELD]
-    if len(items) < 20:
-        raise BenchError(f"cp_lead: the operating point has {len(items)} nodes")
-    return "* the deck's own operating point at this level (benches/cp_lead.py)\n.nodeset " + \
-        "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
+    return spice.nodeset_text(names, values, "cp_lead",
+                              "the deck's own operating point at this level (benches/cp_lead.py)", skip=HELD)
 
 
 def op_point(run, work, vc, dz):
@@ -224,25 +221,8 @@ def op_point(run, work, vc, dz):
         f.write(f".param vc={vc:.6f} ncmp={len(SET_W)} tmax={TMAX:.3e} opmode=1\n")
         f.write("\n".join(sources(dz, 1, run.vdd)) + "\n")
     raw = os.path.join(work, "cp_op.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    logf = os.path.join(work, f"cp_op_{vc * 1e3:.1f}mV.log")
-    with open(logf, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
-                            stdout=lf, stderr=subprocess.STDOUT).returncode
-    text = open(logf, errors="replace").read()
-    bad = [l.strip() for l in text.splitlines() if cp_charge.BAD.search(l)]
-    if rc != 0 or bad or "clop" not in text.split() or not os.path.exists(raw):
-        raise BenchError(f"cp_lead: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) + f" (log {logf})")
-    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
-             if v.startswith("v(") and "#" not in v and not v.startswith("v(n.")]
-    values = []
-    for i in range(0, len(names), 60):
-        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
-        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
-            raise BenchError(f"cp_lead: operating point table {first[:3]}...")
-        values += [float(x) for x in first[1:]]
-    return nodeset(names, values)
+    spice.op_run(DECK, work, raw, os.path.join(work, f"cp_op_{vc * 1e3:.1f}mV.log"), cp_charge.BAD, "clop", "cp_lead")
+    return nodeset(*spice.first_point(run, raw, "cp_lead"))
 
 
 def run_side(run, work, vc, dz, sgn, log, ns):

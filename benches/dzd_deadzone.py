@@ -225,11 +225,7 @@ def mark_source(times):
 def nodeset(names, values):
     """dzd_nodeset.spice's text: a .nodeset of every circuit node of the operating point (the devices' inner
     nodes, named n.INST#NODE, left out)."""
-    items = [f"{n}={v:.9e}" for n, v in zip(names, values) if "#" not in n and not n.startswith("v(n.")]
-    if len(items) < 20:
-        raise BenchError(f"dzd_deadzone: the operating point has {len(items)} nodes")
-    return "* the deck's own operating point (benches/dzd_deadzone.py)\n.nodeset " + \
-        "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
+    return spice.nodeset_text(names, values, "dzd_deadzone", "the deck's own operating point (benches/dzd_deadzone.py)")
 
 
 def op_point(run, work, nar):
@@ -246,25 +242,9 @@ def op_point(run, work, nar):
     with open(os.path.join(work, "dzd_d.spice"), "w") as f:
         f.write(d_source(1, 1e-11, 1e-12, 1, t0, tcmp, tedge, run.vdd))
     raw = os.path.join(work, "dzd_op.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    logf = os.path.join(work, f"dzd_op_{'n' if nar else 'w'}.log")
-    with open(logf, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", DECK], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
-                            stdout=lf, stderr=subprocess.STDOUT).returncode
-    text = open(logf, errors="replace").read()
-    bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
-    if rc != 0 or bad or "dzop" not in text.split() or not os.path.exists(raw):
-        raise BenchError(f"dzd_deadzone: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) +
-                         f" (log {logf})")
-    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split() if v.startswith("v(")]
-    values = []
-    for i in range(0, len(names), 60):
-        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
-        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
-            raise BenchError(f"dzd_deadzone: operating point table {first[:3]}...")
-        values += [float(x) for x in first[1:]]
-    return nodeset(names, values)
+    spice.op_run(DECK, work, raw, os.path.join(work, f"dzd_op_{'n' if nar else 'w'}.log"), BAD, "dzop",
+                 "dzd_deadzone")
+    return nodeset(*spice.first_point(run, raw, "dzd_deadzone"))
 
 
 def run_chain(run, work, sgn, nar, l0, dl, ncmp, log, ns):

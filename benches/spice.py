@@ -141,6 +141,43 @@ class Run:
         return time.time() - self.t0
 
 
+def op_run(deck, work, raw, logf, bad_re, marker, who):
+    """A deck's operating-point run in work (SPICE_USERINIT_DIR there): it fails unless ngspice exits 0, logs
+    no line that bad_re matches, echoes marker and writes raw."""
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(logf, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=work, env=dict(os.environ, SPICE_USERINIT_DIR=work),
+                            stdout=lf, stderr=subprocess.STDOUT).returncode
+    text = open(logf, errors="replace").read()
+    bad = [l.strip() for l in text.splitlines() if bad_re.search(l)]
+    if rc != 0 or bad or marker not in text.split() or not os.path.exists(raw):
+        raise BenchError(f"{who}: operating point run failed (exit {rc}): " + "; ".join(bad[:3]) + f" (log {logf})")
+
+
+def first_point(run, raw, who):
+    """Every circuit node's voltage at a raw file's first point (t = 0), the devices' inner nodes (named
+    n.INST#NODE) left out: (names, values)."""
+    names = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
+             if v.startswith("v(") and "#" not in v and not v.startswith("v(n.")]
+    values = []
+    for i in range(0, len(names), 60):
+        first = run.blumeas("table", raw, *names[i:i + 60])[1][0].split()
+        if len(first) != len(names[i:i + 60]) + 1 or float(first[0]) != 0.0:
+            raise BenchError(f"{who}: operating point table {first[:3]}...")
+        values += [float(x) for x in first[1:]]
+    return names, values
+
+
+def nodeset_text(names, values, who, title, skip=()):
+    """A .nodeset of the nodes given, but those in skip and the devices' inner nodes, under a title line."""
+    items = [f"{n}={v:.9e}" for n, v in zip(names, values)
+             if n not in skip and "#" not in n and not n.startswith("v(n.")]
+    if len(items) < 20:
+        raise BenchError(f"{who}: the operating point has {len(items)} nodes")
+    return f"* {title}\n.nodeset " + "\n+ ".join(" ".join(items[i:i + 4]) for i in range(0, len(items), 4)) + "\n"
+
+
 def figure(name, value, fmt="%.6g"):
     """Print one figure as signoff reads it."""
     print(f"{name} = {fmt % value}", flush=True)

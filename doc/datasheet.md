@@ -78,7 +78,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the clean-clone sign-off of commit 359133c, 2026-12-22, alone on the machine, took 77.9 min on 8 cores and 387.7 core-minutes of CPU (spec 46.3 min, faults 29.9 min), over the 45-minute limit (60 on a machine whose whole-loop deck runs above 9 s/ns: this one ran it at 8.9-10.0 s of CPU a simulated ns) and the 35-minute, 220-core-minute aims: bench agree 41-42 min a corner (its own tables 5-9 min, the start and two check runs about 8, the 155.5 ns deck 25 at 9.4-9.7 s/ns), bench loop 31-34, bench model 14-17 (aim 10; the detector, ring, pump charge, dead-zone and noise parts each 2-5 minutes), bench flow 21 (aim 10); faults set by the gm cell fault's bench model at three corners, two at a time; the decks over their budget of 6 s/ns; doc/cost.md |
+| run-cost-deck | the 35-minute and 220-core-minute aims are met on a machine running the whole-loop deck at 4.0-4.5 s of CPU a simulated ns (the clean-clone sign-off of commit 2265e9b, 2026-12-22, alone on 8 cores: 33.7 min, 162.1 core-minutes; spec 20.5 min, faults 12.1 min; bench agree 987-1020 s a corner, loop 786-845 s, model 312-367 s, flow 293 s), and not shown on the slower machine (deck above 9 s/ns), where the last sign-off (commit 359133c, before this round's cuts to bench model's decks, the whole-loop benches' preparation and bench flow) took 77.9 min and 387.7 core-minutes, over its 60-minute limit; doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables of commit 8c3c179 pulls 0.6 rad in within 16-24 ns at tt and ss both ways, and at ff from +0.6 rad at every N and from -0.6 rad at N = 17-20, but from -0.6 rad at ff, N = 16 (pw 2, peaking 1.55 dB) takes 60 ns: the phase crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); pw 3 there would put ff's bandwidth over 25 MHz at N = 19 and 20 (22.1-28.2 MHz, model/blumodel with the trim's -4 and -3 entries set to 3 by hand); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) reads tie_pp_ps 2.053 from the specification's start, but its error is 1.8 ps from the final value when the window opens and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks (0.584 ps with pw 3 on commit 799f30e) |

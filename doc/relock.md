@@ -422,3 +422,35 @@ I_v alone misses at ff by 2 ns.
 In the clean-clone sign-off of commit 18014a4 (`.ci/run`, 2026-12-21, SIGNOFF PASS) bench model, making
 its own tables, gave the same figures: relock_ns at most 177.8 / 181.8 / 173.7 ns at tt / ss / ff. The row is
 met and has left signoff/pending; the 100 ns stretch is missed.
+
+## Relock on another machine: the row missed at tt
+
+The clean-clone sign-off of commit 2265e9b (`.ci/run`, 2026-12-22 16:38-17:12 UTC, a machine running the
+whole-loop deck at 4.0-4.5 s of CPU a simulated ns) gave relock_ns at most 209.9 / 181.8 / 173.7 ns at tt /
+ss / ff: the row fails at tt, N = 19, +1 %, with the step where the reference divide-by-2 falls (134.7 ns
+where it rises). The code before this round's table cuts (commit 1bde5de) gives the same 209.9 ns on the
+tables its bench model makes on this machine, where the clean-clone sign-off of commit 359133c, the same code
+on the slower machine, had 186.1 ns: the tables differ in their last digits between machines, and relock moves
+by whole reference cycles for such differences (doc/cost.md, the pump tables' third round).
+
+A trace of that relock on the sign-off's tt tables (a scratch program around relock_after_step of
+model/harness.h, printing state, lock, e and vctl at each reference edge): LOCKED drops to RELOCK_F 36 ns
+after the step; the wide window's pulses take vctl from 0.3254 to 0.3367 V by 55 ns; then the narrow window
+fires four more times (67, 91, 122 and 146 ns), each pulse leaving a residual drift of -3.1, -1.4, -0.8 and
++0.66 ps a reference period, until eight narrow-quiet cycles pass at 182 ns; RELOCK_S's eight wide-quiet
+cycles end at 214 ns. Each narrow pulse fires with its lead between the window's edge and one comparison's
+drift past it, where the pump's charge rises steeply (review P1), so the number of pulses RELOCK_F needs is
+a matter of where the leads fall. The same tables with both pump currents scaled (`blumodel --pump-scale`,
+worst relock over N, sign and edge, ns):
+
+| scale | 0.980 | 0.984 | 0.988 | 0.992 | 0.996 | 1.000 | 1.004 | 1.008 | 1.012 | 1.016 | 1.020 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 198 | 178 | 178 | 182 | 178 | 210 | 178 | 178 | 194 | 186 | 190 |
+| ss | 190 | 190 | 178 | 182 | 178 | 182 | 178 | 174 | 186 | 186 | 174 |
+| ff | 174 | 178 | 190 | 198 | 174 | 174 | 174 | 174 | 174 | 174 | 182 |
+
+and at 0.90 / 0.95 / 1.05 / 1.10 / 1.15 / 1.20: tt 186 / 190 / 182 / 182 / 182 / 174, ss 186 / 182 / 190 /
+178 / 166 / 182, ff 174 / 210 / 166 / 218 / 170 / 218. Within 2 % of the drawn currents the worst relock
+spans 178-210 ns at tt: the row's pass at 178-186 ns in the earlier sign-offs was the luck of the tables'
+last digits, not a margin. The row stands on signoff/pending with these figures; the narrow-window
+frequency loop's pulse count is what must change (review J1 and J6, relock within 160 ns).
