@@ -28,25 +28,25 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-22 08:40 UTC (verdict PASS; the clean-clone sign-off of commit 359133c, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-22 18:06 UTC (verdict OPEN; the clean-clone sign-off of commit 1a18e00, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 2.2; ss: 2.5; ff: 5.6 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 1.8; ss: 2.4; ff: 5.8 | met |
 | tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.35064; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.67405 | met |
 | tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.77469; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.1828 | met |
 | band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 100.914; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 175.88 | met |
-| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 16.718; tt: 18.2401; tt: 19.8374; tt: 19.5203; tt: 21.3214; ss: 20.3685; ss: 18.312; ss: 21.1305; ss: 21.7288; ss: 19.5423; ff: 16.276; ff: 17.1721; ff: 18.1175; ff: 19.2948; ff: 20.5218 | met |
-| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.16497; tt: 1.09751; tt: 1.03471; tt: 1.03844; tt: 0.978845; ss: 0.805452; ss: 0.853195; ss: 0.793934; ss: 0.770255; ss: 0.840566; ff: 1.5636; ff: 1.50745; ff: 1.45423; ff: 1.39247; ff: 1.3363 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.8; tt: 0.824; tt: 0.712; tt: 0.776; tt: 0.768; ss: 0.848; ss: 0.856; ss: 0.704; ss: 0.816; ff: 0.76; ff: 0.832; ff: 0.736; ff: 0.96; ff: 0.72 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 186.139; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | met |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 186.139; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
-| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.63915; tt: 2.52953; tt: 2.42754; tt: 2.41532; tt: 2.32049; ss: 2.4344; ss: 2.47318; ss: 2.38069; ss: 2.31652; ss: 2.42251; ff: 2.2127; ff: 2.14733; ff: 2.08548; ff: 2.01693; ff: 1.9542 | met |
-| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.63915; tt: 2.52953; tt: 2.42754; tt: 2.41532; tt: 2.32049; ss: 2.4344; ss: 2.47318; ss: 2.38069; ss: 2.31652; ss: 2.42251; ff: 2.2127; ff: 2.14733; ff: 2.08548; ff: 2.01693; ff: 1.9542 | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.536; ss: 3.52; ff: 2.053 | met |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.19; ss: -45.19; ff: -60.77 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.3; ss: -58.78; ff: -62.95 | met |
+| bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 16.6524; tt: 18.148; tt: 19.7188; tt: 19.3854; tt: 21.1741; ss: 20.468; ss: 18.3567; ss: 21.2775; ss: 21.8022; ss: 19.7151; ff: 16.1303; ff: 17.0438; ff: 18.0024; ff: 19.1687; ff: 20.3876 | met |
+| peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.16742; tt: 1.09865; tt: 1.03577; tt: 1.04328; tt: 0.979855; ss: 0.803186; ss: 0.852616; ss: 0.790143; ss: 0.768892; ss: 0.835062; ff: 1.57384; ff: 1.51561; ff: 1.46088; ff: 1.39904; ff: 1.34284 | met |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.8; tt: 0.92; tt: 0.712; tt: 0.776; tt: 0.84; ss: 0.784; ss: 0.856; ss: 0.8; ss: 0.704; ss: 0.816; ff: 0.76; ff: 0.864; ff: 0.736; ff: 0.728; ff: 0.72 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 209.901; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | pending (signoff/pending) |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 209.901; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 181.818; ss: 122.772; ss: 149.495; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
+| jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.63687; tt: 2.52594; tt: 2.42413; tt: 2.41695; tt: 2.31719; ss: 2.41973; ss: 2.46321; ss: 2.36441; ss: 2.30276; ss: 2.40261; ff: 2.22423; ff: 2.15645; ff: 2.09291; ff: 2.0243; ff: 1.96162 | met |
+| jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.63687; tt: 2.52594; tt: 2.42413; tt: 2.41695; tt: 2.31719; ss: 2.41973; ss: 2.46321; ss: 2.36441; ss: 2.30276; ss: 2.40261; ff: 2.22423; ff: 2.15645; ff: 2.09291; ff: 2.0243; ff: 1.96162 | stretch |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.436 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.436; ss: 3.522; ff: 2.004 | met |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.22; ss: -45.18; ff: -60.79 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.7; ss: -58.86; ff: -63.54 | met |
 | power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 1.063 | met |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 47.993; ss: 47.803; ff: 47.582 | met |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.458; ss: 51.52; ff: 51.014 | met |
@@ -55,26 +55,28 @@ From `signoff run signoff/blusampler.toml` of 2026-12-22 08:40 UTC (verdict PASS
 | logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
 | flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | tt: 4 | met |
 | flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | tt: 2.5 | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5856 | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0181 | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5907 | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0171 | met |
 | flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | tt: 0 | met |
-| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.291 | stretch |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.289 | stretch |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit 359133c, 2026-12-22, alone on the machine) ended SIGNOFF PASS with exit 0:
-spec 24 of 24 items, the four faults caught. It took 77.9 minutes on 8 cores and 387.7 core-minutes of CPU,
-over the 45-minute limit (60 on this machine, whose whole-loop deck ran at 8.9-10.0 s/ns) and the
-35-minute and 220-core-minute aims (signoff/pending, run-cost-deck; doc/cost.md): bench agree now measures
-only what its locked step uses, bench model's detector only the trim's codes, the pump charge deck runs
-trap, bench buffer and bench flow are shorter. The
+That clean-clone `.ci/run` (commit 1a18e00, 2026-12-22, alone on the machine) ended SIGNOFF OPEN with exit 0:
+spec 23 of 24 items, the four faults caught, in 34.2 minutes on 8 cores and 170.5 core-minutes of CPU
+(doc/cost.md). The relock row misses at tt, N = 19: 209.9 ns against 200, where earlier sign-offs on
+another machine read 178-186 ns; within 2 % of the pump's drawn currents the worst relock spans 178-210 ns,
+so it stands on signoff/pending (doc/relock.md). This machine ran the whole-loop deck at 4.2-4.4 s of CPU
+a simulated ns, against 8.9-10.0 in the run of commit 359133c (77.9 minutes, 387.7 core-minutes, before
+the latest cuts to bench model's decks, the whole-loop benches' preparation and bench flow), so the
+slower machine's time is not shown (signoff/pending, run-cost-deck). The
 frequency loop's redesign (a static reference divide-by-2 with a replica delay, a gated dead-zone flag, a
 steered pump whose charge the model takes from transient runs, the detector's curves at
-the loop's band, a boost pair in the gm cell) closed relock (at most 186 / 178 / 174 ns at tt / ss / ff),
-agreement (2.2 / 2.5 / 5.6 %) and lock_corners (3.5 / 3.5 / 2.1 ps); doc/relock.md, doc/agree.md,
+the loop's band, a boost pair in the gm cell) brought relock to 210 / 182 / 174 ns at tt / ss / ff,
+agreement to 1.8 / 2.4 / 5.8 % and lock_corners to 3.4 / 3.5 / 2.0 ps; doc/relock.md, doc/agree.md,
 doc/loop.md, doc/pump.md, doc/detector.md, doc/deadzone.md and doc/rdiv2.md give the steps. The relock
 stretch of 100 ns is missed. Review H17's pull-in from -0.6 rad at ff, N = 16, stays a listed miss
 (signoff/pending, h17-pullin-ff). The logic goes through the stock OpenROAD flow on asap7 routed with no
-violation and positive slack at the slow and fast corners with a 5 % derate, 0.285 mW at typical
+violation and positive slack at the slow and fast corners with a 5 % derate, 0.289 mW at typical
 (doc/flow.md); the fourth fault is a slip in its constraints. Jitter is an estimate from the ring's ISF
 and its devices' noise (doc/jitter.md); the duty over 64 mismatch seeds is in doc/buffer.md; every bench
 at twice the wire load is in doc/wireload2x.md (tt, no miss), the crossings of the ranges in
@@ -108,7 +110,8 @@ $FLOW_HOME with Yosys and OpenROAD, and `signoff` on the path; the layout plot u
                   # runs it, then signoff's figures
     make check    # the tests: meas/ and model/ known-answer tests, then `signoff run signoff/blusampler.toml`
 
-`.ci/run` installs what is missing, prints signoff/pending and runs `make check`.
+On the machine of the sign-off above, `make loop` took 13.7 minutes from a fresh clone with an empty HOME
+(doc/cost.md). `.ci/run` installs what is missing, prints signoff/pending and runs `make check`.
 
 Other targets (CORNER=tt, ss or ff where a corner applies):
 

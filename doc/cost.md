@@ -1276,3 +1276,57 @@ rejected (tt, 0.375 V, dn). Loosening the truncation error
 them inside the window), the levels (three) or the comparison's 8 ns, each a change of what the table
 measures. The dead-zone deck's ladders are close to the fewest comparisons a ladder at 0.5 and 1 ps can
 make (third round). The noise decks' cost is now the four 51.5-period ISF runs (about 80 % of it).
+
+## The sign-off run of commit 1a18e00
+
+`.ci/run` in a clean clone of commit 1a18e00 (empty HOME, environment cleared, 2026-12-22 17:31:56 to 18:06:06
+UTC), with nothing else running on the machine: exit 0, SIGNOFF OPEN (the relock row at tt, on
+signoff/pending), spec 23 of 24 items in 1242 s, faults 4 of 4 in 747 s. **34.2 minutes on 8 cores and 170.5
+core-minutes** (168.3 user, 2.3 system). This machine ran the whole-loop deck at 4.2-4.4 s of CPU a simulated
+ns (bench loop) where the run of commit 359133c, on the slower machine, ran it at 8.9-10.0: it is faster than
+both kinds that the time limits were set for, so its wall time says nothing of the slower machine's. The run
+of commit 2265e9b on the same machine an hour earlier (the same code but pending texts and one shared
+operating-point reader) took 33.7 minutes and 162.1 core-minutes with the same figures.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 69 / 63 s | 85 / 79 s | 67 / 64 s |
+| model | 360 s | 387 s | 425 s |
+| loop | 859 s | 841 s | 814 s |
+| agree | 1062 s | 1075 s | 1084 s |
+| buffer (64 seeds) | 116 s | 108 s | 120 s |
+| logic | 30 s | | |
+| flow | 303 s | | |
+
+Faults: the gm cell's bench model 332 / 354 / 411 s (tt and ss side by side, then ff), bench flow under its
+fault 347 s, the ring's vco bench 56-72 s a run, the logic's 33 s. The spec part's wall is bench agree's (18
+minutes); the faults' is the gm cell fault's two rounds of bench model (12.4 minutes).
+
+`make loop CORNER=tt` from a fresh clone of commit 1a18e00 with an empty HOME, alone on the same machine
+(2026-12-22 17:16:35 to 17:30:18 UTC): 13.7 minutes including the builds, 818 s of CPU; bench loop 797 s,
+its deck at 4.16 s/ns; tie_pp_ps 3.436, the same figures as in the sign-off.
+
+Every figure against the run of commit 18014a4 (the machine before; a tenth of each margin in brackets
+where a figure moved by more):
+
+| figure | 1a18e00: tt / ss / ff | 18014a4 |
+|---|---|---|
+| step_error_pct | 1.8 / 2.4 / 5.8 | 2.5 / 2.6 / 5.0 |
+| tie_pp_ps | 3.436 / 3.522 / 2.004 | 3.536 / 3.520 / 2.053 |
+| spur_dbc, spur_half_dbc | -47.22, -58.70 / -45.18, -58.86 / -60.79, -63.54 | -47.19, -58.30 / -45.19, -58.78 / -60.77, -62.95 |
+| power_mw (tt) | 1.063 | 1.063 |
+| bw_mhz | 16.65-21.17 / 18.36-21.80 / 16.13-20.39 | 16.23-20.70 / 18.36-21.77 / 16.49-20.75 (0.12 MHz at tt and ff) |
+| peaking_db, at most | 1.167 / 0.853 / 1.574 | 1.189 / 0.853 / 1.550 |
+| lock_us, at most | 0.92 / 0.856 / 0.864 | 0.896 / 0.896 / 0.96 |
+| relock_ns, at most | 209.9 / 181.8 / 173.7 | 177.8 / 181.8 / 173.7 (2.2 ns at tt) |
+| jitter_ps, at most | 2.64 / 2.46 / 2.22 | 2.68 / 2.47 / 2.20 |
+| duty_lo_pct, duty_hi_pct | 47.99, 51.46 / 47.80, 51.52 / 47.58, 51.01 | 47.59-51.50 |
+| flow: setup, hold (ns), violations, power (mW) | +0.591, +0.017, 0, 0.289 | +0.593, +0.019, 0, 0.285 (hold: 0.002 ns) |
+
+Three moved by more than a tenth of their margin. Bandwidth at tt (+0.4-0.5 MHz) and ff (-0.36 MHz): the K_d
+of a code measured alone ("Bench model's detector codes", above) and, at ff, the 2-7 % by which K_d scatters
+between numerically equal decks ("Bench model's detector and ring: fourth round"). Relock at tt, N = 19: 209.9
+ns, over the row's 200 ns; the same code before these cuts gives the same figure on this machine, and within
+2 % of the pump's drawn currents the worst relock spans 178-210 ns (doc/relock.md, "Relock on another
+machine"; signoff/pending). Hold slack: the hold repair works to a 20 ps margin, and the routing with less of
+M2 left it 2 ps nearer its limit of 0.
