@@ -903,3 +903,12 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   The circuit was the same: only the order in which ngspice met the nodes, and so its matrix order, had
   changed. Fix: d's source sits where the PULSE stood, in a file of its own (dzd_d.spice), and the ladders'
   .nodeset file comes after every device; the operating point then converges as before at every corner.
+
+## Relock over 200 ns at tt on another machine (model, RELOCK_F)
+
+- **Relock read 209.9 ns at tt, N = 19, +1 %** in the clean-clone sign-offs of commits 2265e9b and 1a18e00,
+  where the same code on an earlier machine read 186.1 ns. Cause: the block tables differ between machines in
+  their last digits, and RELOCK_F's narrow window needs three or four pulses whose charge depends on where
+  each lead falls past the window's edge; within 2 % of the pump's drawn currents the worst relock spans
+  178-210 ns (doc/relock.md, "Relock on another machine"). Not fixed: the narrow-window frequency loop must
+  change; the row stands on signoff/pending.
