@@ -178,6 +178,8 @@ test: meas model-bin
 	$(PYTHON) -m unittest tests/test_cp_lead.py
 	$(PYTHON) -m unittest tests/test_pump_tables.py
 	$(PYTHON) -m unittest tests/test_cp_step.py
+	$(PYTHON) -m unittest tests/test_det_bands.py
+	$(PYTHON) -m unittest tests/test_logic_tables.py
 	$(MAKE) -C model test
 	$(PYTHON) benches/window_test.py
 	$(PYTHON) benches/tests/run_tests.py

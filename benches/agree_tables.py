@@ -85,7 +85,9 @@ def step_tables(run, out, log=None):
     vctl = ch.band_vctl({band: curve}, band, n * ch.F_REF, run.vdd)
     lap("ring")
     pre = ch.detector_prerun(run, band, vctl, n * ch.F_REF)
-    det = ch.detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log, codes=(ch.REF_CODE, pw))
+    det, rows1, rows2 = ch.detector_at(run, curve, lo, hi, i_off, n, band, pw, vctl, pre, log,
+                                       codes=(ch.REF_CODE, pw))
+    ch.write_detector(out, rows1, rows2)
     lap("detector")
     div = ch.divider_from(ch.divider_measure_replay(run, band, vctl, pre), pre, det["lock_phase_rad"])
     lap("divider")

@@ -474,9 +474,10 @@ DP_START = RING_SETTLED + 0.2e-9
 # K_d read 10 % lower on the sparser grid, bw 24.7 against 27.1 MHz at N = 20, and the trim made from one
 # set chose the other's code). Beyond +-0.4 rad only relock and lock reach: without the points at +-0.6 no
 # model figure moved at any corner, where without pi relock went from 170 to 210 ns (tt, N = 17); +-0.4
-# keeps the chord from 0.27 to 0.31 rad (doc/cost.md, third round). The second curve keeps +-0.5: its
+# keeps the chord from 0.27 to 0.31 rad (doc/cost.md, third round). The points at +-0.02 give the slope at
+# the zero itself, where the chord over +-0.05 reads low. The second curve keeps +-0.5: its
 # grid lies 0.03-0.21 rad off its own zero (DP_WALK2's coarse held zero), so they carry -0.31..-0.25 rad.
-DET_PHASES = [-math.pi, -1.5, -0.4, -0.27, -0.15, -0.05, 0.05, 0.15, 0.27, 0.4, 1.5]
+DET_PHASES = [-math.pi, -1.5, -0.4, -0.27, -0.15, -0.05, -0.02, 0.02, 0.05, 0.15, 0.27, 0.4, 1.5]
 DET2_PHASES = [-1.5, -0.5, -0.3, -0.12, -0.04, 0.04, 0.12, 0.3, 0.5, 1.5]
 REF_CODE = 3                   # the code whose zero is each table's phase 0, and the running-ring check's
 KD_BRACKET = 0.02              # K_d from a pair of points closer than this is noise (0.0004 rad gave 10x at ss)
@@ -500,6 +501,7 @@ FIT_TOL = 0.01                 # the replay's fit residual (rms) against the tap
 # curves are measured again on the same band DET_V2 of the window towards its far side (detector2.csv),
 # and the model interpolates between the two in vctl.
 DET_V2 = 0.35
+DET_V2_MIN = 0.02               # two N's vctl in one band closer than this: the second curve at DET_V2
 EDGE = 20e-12
 
 
@@ -759,7 +761,7 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
     middle (run again at the search's band when that differs). Returns (n, band, pw, vctl, pre, divider
     measurement) with pre the pre-run at that band and vctl."""
     import loop
-    n = loop.N_OF_CORNER[run.corner]
+    n = getattr(run, "loop_n", None) or loop.N_OF_CORNER[run.corner]
     target = n * F_REF
     band0, v0, _ = choose_point(run, table, lo, hi, target=target)
     v0 = band_vctl(table, band0, target, run.vdd)
@@ -832,8 +834,9 @@ def _replayed(run, work, tag, band, vctl, pre, rep, phases, codes, theta0, i_lea
     p = det_curve.base_params(0, vctl, band, len(rises), tstop, REPLAY_STEP, T, params)
     out, points, cpu = det_curve.run_points(run, work, tag, p, rises, codes, pre["drv"], T, log)
     res = []
-    for r, (ph_deck, q, ps, w) in zip(rises, out):
-        tr = r + EDGE / 2 + pre["drv"]
+    for ph_deck, q, ps, w, tr in out:
+        # the replayed ring's phase at ref's edge as the deck measured it, which the pulser's load on ref
+        # moves from the pre-run's driver delay
         ph = 2 * math.pi * (((tr - tz) / T) % 1.0)
         if abs(wrap(ph - ph_deck)) > 0.03:
             raise BenchError(f"{tag}: the deck's ring phase {ph_deck:.4f} rad against the replay's {ph:.4f}")
@@ -876,7 +879,7 @@ def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
     p = det_curve.base_params(1, vctl, band, len(rises), tstop, float(MAXSTEP_MIXED[:-1]) * 1e-12, T)
     out, points, cpu = det_curve.run_points(run, work, "check_live", p, rises, [pw] * len(ph), pre["drv"], T,
                                             log)
-    live = [(ph_, q + i_leak * (T_REF - det_curve.CYCLE)) for ph_, q, _, _ in out]
+    live = [(o[0], o[1] + i_leak * (T_REF - det_curve.CYCLE)) for o in out]
     worst, shift, lines = check_compare(live, [(r[1], r[2]) for r in rows if r[0] == pw])
     return worst, shift, points, cpu, lines
 
@@ -909,6 +912,7 @@ def check_compare(live, curve):
     return worst, shift, lines
 
 
+TRIM_OFF_MIN, TRIM_OFF_MAX = -4, 5     # the band offsets that TRIM_PW covers (rtl/blu_seq.sv saturates to them)
 TRIM_SVH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "blu_trim.svh")
 
 
@@ -923,39 +927,106 @@ def trim_table(path=TRIM_SVH):
             raise BenchError(f"{path}: {name} does not hold {count} values of {bits} bits")
         return [int(v) for v in vals]
     band_typ = dict(zip(range(20, 15, -1), field("BAND_TYP", 4, 5)))
-    pw = dict(zip(range(3, -5, -1), field("TRIM_PW", 3, 8)))
+    pw = dict(zip(range(TRIM_OFF_MAX, TRIM_OFF_MIN - 1, -1), field("TRIM_PW", 3, TRIM_OFF_MAX - TRIM_OFF_MIN + 1)))
     return band_typ, pw
 
 
-def loop_codes(run, log=None):
-    """REF_CODE and the codes the trim gives at the band the model's search picks for each N = 16..20 on
-    loop_point's search tables, and at the bands either side of it (a neighbour step, review R7)."""
+def search_bands(run):
+    """{N: band} that the model's search picks for N = 16..20 on loop_point's search tables."""
     import loop
-    band_typ, trim = trim_table()
-    codes, bands = {REF_CODE}, {}
+    bands = {}
     for n in range(16, 21):
         rc, figs = loop.model_search(run.path("det_search_tables"), n)
         if rc != 0 or "search_band" not in figs or figs.get("search_cal_fail") != 0:
             raise BenchError(f"blumodel --search {n} on the full ring table exited {rc}: {figs}")
         bands[n] = int(figs["search_band"])
-        codes |= {trim[min(3, max(-4, bands[n] + d - band_typ[n]))] for d in (-1, 0, 1)}
-    if log:
-        log("detector codes " + ", ".join(map(str, sorted(codes))) + ": code 3 and the trim's at the searched "
-            "bands +-1 (" + ", ".join(f"N = {n}: band {b}" for n, b in bands.items()) + ")")
-    return sorted(codes)
+    return bands
+
+
+def band_codes(band, ns, trim=None):
+    """REF_CODE and the codes the trim gives at band for each N of ns, and at the bands either side of it
+    (a neighbour step, review R7)."""
+    band_typ, pw = trim or trim_table()
+    return sorted({REF_CODE} | {pw[min(TRIM_OFF_MAX, max(TRIM_OFF_MIN, band + d - band_typ[n]))] for n in ns
+                          for d in (-1, 0, 1)})
 
 
 def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None, all_codes=False):
-    """detector.csv, detector2.csv and the detector's rows of blocks.csv; i_off = (vctl, current) of the gm
-    cell off. The codes are loop_codes' (every code with all_codes, for model/trimgen's tables). Returns (rows, pre, divider measurement at the detector's band and vctl)."""
+    """detector.csv, detector2.csv and the detector's rows of blocks.csv, at every band the model's search
+    picks for N = 16..20; i_off = (vctl, current) of the gm cell off. The loop point's band (N_OF_CORNER)
+    is measured whole with the running-ring check; every other band at the vctl where its lowest N reaches
+    N f_ref, and again at its highest N's (or DET_V2 of the window towards the far side where one N uses
+    it). The codes are band_codes' (every code with all_codes, for model/trimgen's tables). Returns (rows,
+    pre, divider measurement at the loop point's band and vctl)."""
     n, band, pw, vctl, pre, dm = loop_point(run, table, lo, hi, search_rows, log)
-    codes = range(8) if all_codes else loop_codes(run, log)
-    return detector_at(run, table[band], lo, hi, out, i_off, n, band, pw, vctl, pre, log, codes=codes), pre, dm
+    bands = search_bands(run)
+    trim = trim_table()
+    say = log or (lambda m: None)
+    say("search bands: " + ", ".join(f"N = {k}: band {b}" for k, b in bands.items()))
+    uses = {}
+    for k, b in bands.items():
+        uses.setdefault(b, []).append(k)
+    uses.setdefault(band, [n])
+
+    def codes_of(b):
+        return list(range(8)) if all_codes else band_codes(b, uses[b], trim)
+
+    det, rows1, rows2 = detector_at(run, table[band], lo, hi, i_off, n, band, pw, vctl, pre, log,
+                                    codes=codes_of(band))
+    say(f"detector band {band}: codes {', '.join(map(str, codes_of(band)))} (N = "
+        f"{', '.join(map(str, sorted(uses[band])))})")
+    for b in sorted(uses):
+        if b == band:
+            continue
+        ns = sorted(uses[b])
+        v1 = band_vctl(table, b, ns[0] * F_REF, run.vdd)
+        v2 = band_vctl(table, b, ns[-1] * F_REF, run.vdd) if len(ns) > 1 else None
+        if v2 is not None and abs(v2 - v1) < DET_V2_MIN:
+            v2 = None
+        pre_b = detector_prerun(run, b, v1, ns[0] * F_REF, tag=f"det_pre_b{b}")
+        cb = codes_of(b)
+        say(f"detector band {b}: codes {', '.join(map(str, cb))} (N = {', '.join(map(str, ns))}), vctl "
+            f"{v1:.4f} V")
+        pw_b = trim[1][min(TRIM_OFF_MAX, max(TRIM_OFF_MIN, b - trim[0][ns[0]]))]
+        ex, r1, r2 = detector_at(run, table[b], lo, hi, i_off, ns[0], b, pw_b, v1, pre_b, log, codes=cb, v2=v2,
+                                 check=False, tag=f"b{b}_")
+        rows1 += r1
+        rows2 += r2
+        for c in cb:
+            det[f"kd_c_per_rad_pw{c}_b{b}"] = ex[f"kd_c_per_rad_pw{c}"]
+        det[f"det_vctl_v_b{b}"] = ex["det_vctl_v"]
+        det[f"det2_vctl_v_b{b}"] = ex["det2_vctl_v"]
+    write_detector(out, rows1, rows2)
+    return det, pre, dm
 
 
-def detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log=None, codes=range(8)):
-    """The detector's tables and blocks.csv rows at the loop's band, code pw and vctl (pre: the pre-run
-    there; curve: that band's ring points [(vctl, f)]) for the given codes, REF_CODE among them."""
+def write_detector(out, rows1, rows2):
+    """detector.csv and detector2.csv from rows (band, vctl, code, phase, charge); each set must hold the same
+    bands and codes, one vctl a band."""
+    keys = []
+    for name, rows in (("detector.csv", rows1), ("detector2.csv", rows2)):
+        vctl = {}
+        for b, v, c, _, _ in rows:
+            if vctl.setdefault(b, v) != v:
+                raise BenchError(f"{name}: band {b} at two vctl, {vctl[b]:.6f} and {v:.6f} V")
+        if not rows:
+            raise BenchError(f"{name}: no rows")
+        keys.append(sorted({(r[0], r[2]) for r in rows}))
+    if keys[0] != keys[1]:
+        raise BenchError("detector.csv and detector2.csv hold different bands or codes")
+    for name, rows in (("detector.csv", rows1), ("detector2.csv", rows2)):
+        with open(os.path.join(out, name), "w") as f:
+            f.write("band,vctl_v,pw,phase_rad,charge_c\n")
+            for b, v, c, p, x in sorted(rows, key=lambda r: (r[0], r[2], r[3])):
+                f.write(f"{b},{v:.6f},{c},{p:.6f},{x:.6e}\n")
+
+
+def detector_at(run, curve, lo, hi, i_off, n, band, pw, vctl, pre, log=None, codes=range(8), v2=None,
+                check=True, tag=""):
+    """The detector at one band, code pw and vctl (pre: the pre-run there; curve: that band's ring points
+    [(vctl, f)]) for the given codes, REF_CODE among them, with the running-ring check where check is set;
+    the second curve at v2, or DET_V2 of the window towards its far side. Returns (blocks.csv rows, rows
+    of detector.csv, rows of detector2.csv), rows as (band, vctl, code, phase, charge)."""
     import det_curve
     say = log or (lambda m: None)
     codes = sorted(set(codes))
@@ -965,49 +1036,49 @@ def detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log=None
     work = det_curve.workdir(run)
     leak = float(np.interp(vctl, i_off[0], i_off[1]))
     rc = REF_CODE
-    d1 = detector_curves(run, work, "curve1", band, vctl, pre, rc, leak, DET_PHASES, log, codes=codes)
+    d1 = detector_curves(run, work, tag + "curve1", band, vctl, pre, rc, leak, DET_PHASES, log, codes=codes)
     th_l = [r[1] for r in d1["rows"] if r[0] == rc]
     q_l = [r[2] for r in d1["rows"] if r[0] == rc]
     z, bracket, _ = falling_zero(th_l, q_l)
-    worst, shift, pc, cc, lines = detector_check(run, work, band, vctl, pre, rc, d1["zero_est"], leak,
-                                                 d1["rows"], log)
-    for line in lines:
-        say(line)
-    say(f"check: worst {100 * worst:.2f} % (bound {100 * CHECK_TOL:.0f} %), the running ring's zero "
-        f"{shift:+.4f} rad from the replay's (bound {CHECK_SHIFT} rad)")
-    if worst > CHECK_TOL or abs(shift) > CHECK_SHIFT:
-        raise BenchError(f"detector: the replayed curve misses the running ring's by {100 * worst:.2f} % "
-                         f"(bound {100 * CHECK_TOL:.0f} %) or its zero by {shift:+.4f} rad (bound {CHECK_SHIFT})")
+    worst = shift = cc = pc = 0
+    if check:
+        worst, shift, pc, cc, lines = detector_check(run, work, band, vctl, pre, rc, d1["zero_est"], leak,
+                                                     d1["rows"], log)
+        for line in lines:
+            say(line)
+        say(f"check: worst {100 * worst:.2f} % (bound {100 * CHECK_TOL:.0f} %), the running ring's zero "
+            f"{shift:+.4f} rad from the replay's (bound {CHECK_SHIFT} rad)")
+        if worst > CHECK_TOL or abs(shift) > CHECK_SHIFT:
+            raise BenchError(f"detector: the replayed curve misses the running ring's by {100 * worst:.2f} % "
+                             f"(bound {100 * CHECK_TOL:.0f} %) or its zero by {shift:+.4f} rad (bound {CHECK_SHIFT})")
     # the lock point is the running ring's: the replay misses the hold edge's kick on the taps
     z_rep = z
     z = (z + shift) % (2 * math.pi)
-    # the second vctl: the same band DET_V2 of the window towards its far side
-    v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
+    # the second vctl: v2, or the same band DET_V2 of the window towards its far side
+    if v2 is None:
+        v2 = vctl + DET_V2 * (hi - lo) * (1 if vctl < 0.5 * (lo + hi) else -1)
     f2 = float(np.interp(v2, [p[0] for p in sorted(curve)], [p[1] for p in sorted(curve)]))
-    pre2 = detector_prerun(run, band, v2, f2, tag="det2_pre", walk=DP_WALK2)
+    pre2 = detector_prerun(run, band, v2, f2, tag=f"det2_pre{'_b%d' % band if tag else ''}", walk=DP_WALK2)
     leak2 = float(np.interp(v2, i_off[0], i_off[1]))
     # placed about the first vctl's zero moved by the held zeros' difference (0.05 rad apart at tt)
     z2_est = (z_rep + wrap(pre2["theta0"] - pre["theta0"])) % (2 * math.pi)
-    d2 = detector_curves(run, work, "curve2", band, v2, pre2, rc, leak2, DET2_PHASES, log, zero=z2_est,
+    d2 = detector_curves(run, work, tag + "curve2", band, v2, pre2, rc, leak2, DET2_PHASES, log, zero=z2_est,
                          codes=codes)
     z2 = falling_zero([r[1] for r in d2["rows"] if r[0] == rc], [r[2] for r in d2["rows"] if r[0] == rc])[0]
     extra = {}
     # each table's phase 0 is its own REF_CODE zero in the replay (lock_phase_rad, lock_phase2_rad)
-    for name, d, zz in (("detector.csv", d1, z_rep), ("detector2.csv", d2, z2)):
-        with open(os.path.join(out, name), "w") as f:
-            f.write("pw,phase_rad,charge_c\n")
-            for c in codes:
-                pts = sorted((float(wrap(r[1] - zz)), r[2]) for r in d["rows"] if r[0] == c)
-                for p, x in pts:
-                    f.write(f"{c},{p:.6f},{x:.6e}\n")
+    tables = []
+    for d, zz, vv in ((d1, z_rep, vctl), (d2, z2, v2)):
+        tables.append([(band, vv, c, float(wrap(r[1] - zz)), r[2]) for c in codes for r in d["rows"] if r[0] == c])
     for c in codes:
         th = [r[1] for r in d1["rows"] if r[0] == c]
         q = [r[2] for r in d1["rows"] if r[0] == c]
         zc, br, kd = falling_zero(th, q)
         if kd >= 0:
-            raise BenchError(f"detector: code {c}'s charge rises with phase at its zero")
+            raise BenchError(f"detector: band {band} code {c}'s charge rises with phase at its zero")
         if br < KD_BRACKET:
-            raise BenchError(f"detector: code {c}'s K_d from points {br:.4f} rad apart (at least {KD_BRACKET})")
+            raise BenchError(f"detector: band {band} code {c}'s K_d from points {br:.4f} rad apart (at least "
+                             f"{KD_BRACKET})")
         extra[f"kd_c_per_rad_pw{c}"] = kd
         extra[f"det_zero_rad_pw{c}"] = float(wrap(zc - z_rep))
         extra[f"pul_width_s_pw{c}"] = float(np.mean([r[4] for r in d1["rows"] if r[0] == c]))
@@ -1022,10 +1093,10 @@ def detector_at(run, curve, lo, hi, out, i_off, n, band, pw, vctl, pre, log=None
                  det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"], det_check_pct=100 * worst,
                  det_replay_fit_v=d1["rep"][3], det_points=pts, det_check_shift_rad=shift,
                  lock_phase_replay_rad=z_rep)
-    say(f"detector: band {band}, the loop's pw {pw}, vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad (pw {rc}), K_d "
+    say(f"detector: band {band}, pw {pw}, vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad (pw {rc}), K_d "
         f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad (pw {pw}); det_curve decks {pts} points, "
         f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")
-    return extra
+    return extra, tables[0], tables[1]
 
 # -------------------------------------------------------------------------------------------- divider
 # The ring at the detector's band and vctl with the divider on p2/n2 (its own input inverters are those

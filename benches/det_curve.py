@@ -208,7 +208,7 @@ def parse(text, ring, vctl, ncyc, cycle, tvco):
 
 
 def cycles(rows, rises, codes, drv, tvco, vdd):
-    """Per cycle (phase, charge, pulse start after ref, pulse width), checked against the set run: the
+    """Per cycle (phase, charge, pulse start after ref, pulse width, ref's edge), checked against the set run: the
     code bits at ref's edge, ref's edge within REF_TOL of its set time, c0 <= tr < c1 with c1 - c0 within
     PERIOD_TOL of tvco, and a pulse that starts after ref's edge and ends within half a cycle."""
     if not len(rows) == len(rises) == len(codes):
@@ -230,12 +230,12 @@ def cycles(rows, rises, codes, drv, tvco, vdd):
                              f"{tr:.6e} s (period {tvco:.4e} s)")
         if not (tr < pr < pf < tr + CYCLE / 2):
             raise BenchError(f"det_curve: cycle {k}: pulse {pr:.6e}..{pf:.6e} s after ref at {tr:.6e} s")
-        out.append((2 * math.pi * (tr - c0) / (c1 - c0), q, pr - tr, pf - pr))
+        out.append((2 * math.pi * (tr - c0) / (c1 - c0), q, pr - tr, pf - pr, tr))
     return out
 
 
 def run_points(run, work, tag, params, rises, codes, drv, tvco, log=None):
-    """One run of det_curve.sp; returns ([(phase, q, pulse start, width)], time points, ngspice CPU s)."""
+    """One run of det_curve.sp; returns ([(phase, q, pulse start, width, ref edge)], time points, ngspice CPU s)."""
     import resource
     with open(os.path.join(work, "det_run.spice"), "w") as f:
         f.write(run_text(params, rises, codes))

@@ -72,6 +72,11 @@ Xs vdd 0 ref p1 n1 sp sn sampler
 Xp vdd 0 ref vdd pw0 pw1 pw2 pul pulser
 Xg vdd 0 sp sn pul ib_gm gout gmcell
 Vq gout vf 0
+* charge meter: the current into vf integrated on 1 fF from 0 V, 1 V a fC. meas integ picks Simpson's or the
+* trapezoid rule segment by segment, which moved a cycle's charge by 1.5 aC between runs of one waveform.
+Fq 0 qi Vq 1
+Cq qi 0 1f
+.ic v(qi)=0
 Xf vf 0 vmid 0 fz lpf
 .ic v(vf)={vctl} v(fz)={vctl}
 
@@ -83,9 +88,14 @@ Xr2 vdd 0 ref rdiv2_ck
 .ic v(xp.q1)={vdd} v(xp.q2)=0 v(xp.q3)={vdd} v(xp.q4)=0 v(xp.q5)={vdd} v(xp.refd)=0
 + v(xp.c)={vdd} v(xp.h)=0 v(xp.s)=0 v(xp.x)=0 v(xp.eb)={vdd} v(xp.k0)=0 v(xp.k1)=0 v(xp.k2)=0
 + v(xp.pb)={vdd} v(xp.g1)=0 v(pul)=0
+* The rest of ref's logic at ref low (driver, rdiv2's chain, the sampler's clocks), the bias's enable and
+* the gm cell's pulse inverter. Without them dynamic and true gmin stepping failed at ss 0 C 0.665 V for
+* the second curve's vctl (0.192 V), and in 29 of 875 vctl, phase and code points over the corners.
+.ic v(rsb)={vdd} v(ref)=0 v(xr2.c1)={vdd} v(xr2.c2)=0 v(xr2.c3)={vdd} v(xs.ckb)={vdd} v(xs.ckd)=0
++ v(xbias.enb)=0 v(xg.pulb)={vdd}
 
 Bd d1 0 V = v(p1) - v(n1)
-.save v(ref) v(d1) v(pul) v(pw0) v(pw1) v(pw2) i(vq) v(vdd)
+.save v(ref) v(d1) v(pul) v(pw0) v(pw1) v(pw2) i(vq) v(vdd) v(qi)
 * rshunt (1 TOhm from every node, under 1 pA) gives the pulser's dynamic nodes a path at the operating point
 .options method=trap chgtol=1e-17 rshunt=1e12
 .control
@@ -106,15 +116,36 @@ while k le ncyc
   let b1 = -1
   let b2 = -1
   meas tran tr when v(ref)=$&hv rise=$&k
-  let ta = tr - tvco
-  meas tran c0 when v(d1)=0 rise=1 td=$&ta
-  let tb = c0 + 0.5*tvco
-  meas tran c1 when v(d1)=0 rise=1 td=$&tb
+  * three crossings from 1.5 periods before ref: a crossing within a time step after a search's start
+  * can be missed, so c0, c1 are the pair that brackets ref
+  let ca = -1
+  let cb = -1
+  let cc = -1
+  let ta = tr - 1.5*tvco
+  meas tran ca when v(d1)=0 rise=1 td=$&ta
+  let tb = ca + 0.5*tvco
+  meas tran cb when v(d1)=0 rise=1 td=$&tb
+  let tc = cb + 0.5*tvco
+  meas tran cc when v(d1)=0 rise=1 td=$&tc
+  let c0 = cb
+  let c1 = cc
+  if cb > tr
+    let c0 = ca
+    let c1 = cb
+  end
   meas tran pr when v(pul)=$&hv rise=$&k
   meas tran pf when v(pul)=$&hv fall=$&k
   let qa = tr - 0.15n
   let qb = qa + cyc
-  meas tran q integ i(vq) from=$&qa to=$&qb
+  let qa0 = 1e30
+  let qb0 = 1e30
+  meas tran qa0 find v(qi) at=$&qa
+  meas tran qb0 find v(qi) at=$&qb
+  if qa0 < 1e29
+    if qb0 < 1e29
+      let q = (qb0 - qa0) * 1e-15
+    end
+  end
   meas tran b0 find v(pw0) at=$&tr
   meas tran b1 find v(pw1) at=$&tr
   meas tran b2 find v(pw2) at=$&tr

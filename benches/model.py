@@ -10,7 +10,8 @@ failing model binary fails the bench.
 
 Under signoff (every leaf block in cell): python3 benches/model.py
 By hand: python3 benches/model.py --corner tt [--dir DIR]
-Tables only: python3 benches/model.py --corner tt --tables-only --out DIR [--all-codes]
+Tables only: python3 benches/model.py --corner tt [--at NAME=VALUE ...] --tables-only --out DIR [--all-codes]
+[--loop-n N] (the loop point's N, where the corner's own N cannot serve)
 The detector's tables hold code 3 and the codes the trim gives at the searched bands +-1 (N = 16..20); --all-codes
 measures every code, as model/trimgen needs (tests/cases/tables).
 Bench agree (the same script, --agree): its own tables instead (benches/agree_tables.py: only what the
@@ -96,11 +97,21 @@ def bench():
         i = argv.index("--out")
         out = os.path.abspath(argv[i + 1])
         del argv[i:i + 2]
-    if (tables_only or out or all_codes) and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("--tables-only, --out and --all-codes are for runs by hand")
+    loop_n = None
+    if "--loop-n" in argv:
+        i = argv.index("--loop-n")
+        loop_n = int(argv[i + 1])
+        del argv[i:i + 2]
+        if not 16 <= loop_n <= 20:
+            raise BenchError(f"--loop-n {loop_n}: N is 16..20")
+    if (tables_only or out or all_codes or loop_n) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--tables-only, --out, --all-codes and --loop-n are for runs by hand")
+    if loop_n and not tables_only:
+        raise BenchError("--loop-n is for --tables-only")
     if tables_only and not out:
         raise BenchError("--tables-only needs --out DIR")
     run = spice.Run("model", argv)
+    run.loop_n = loop_n
     tables = out or run.path("tables")
     note(f"{run.corner} {run.temp:g} C, tables in {tables}")
     if agree_too:

@@ -1,7 +1,8 @@
 * ring_snap: the ring at the loop's operating point (band and vctl from ring_op.spice), taps loaded by the
 * tap-loading rule, from rest to a settled state. Its last point is the snapshot that ring_isf.sp starts
 * from; benches/ringnoise.py checks that the period has settled over the last two 4 ns windows.
-* Run from a folder holding header.spice, cells.spice and ring_op.spice (benches/ringnoise.py).
+* Run from a folder holding header.spice, cells.spice, ring_op.spice and ring_len.spice (the run's .tran),
+* written by benches/ringnoise.py.
 .include header.spice
 .include cells.spice
 .include ring_op.spice
@@ -23,6 +24,8 @@ Bd d 0 V = v(p1) - v(n1)
 * start: taps held in a legal state while the operating point is solved
 .ic v(p1)=0 v(n1)={vdd} v(p2)={vdd} v(n2)=0 v(p3)=0 v(n3)={vdd}
 .options method=trap chgtol=1e-17 rshunt=1e12
-* 12 ns at 4 ps (about 50 points a cycle): the band plates settle at 1 ns, the tail within a few
-.tran 4p 12n 0 4p
+* The run: .tran 4p T 0 4p (about 50 points a cycle), T = 12 ns first, longer while the ring still drifts
+* (the off band plates' far nodes and the tail node settle with about 1 ns). T is written as a plain
+* number: as a parameter ({tsnap}) the same 12 ns moved the waveforms by 0.25 nV.
+.include ring_len.spice
 .end

@@ -43,6 +43,11 @@ X2_STRIDE = 3        # the linearity run (p1 at 2 qk): every third phase of the 
 QK = 1e-15           # kick charge, C: a few % of the tap's q_max
 NBIAS = 24           # .noise bias points through one cycle
 SNAP_TOL = 1e-4      # the snapshot's last two 4 ns windows: mean periods within this
+SNAP_WIN = 4e-9      # each of those windows
+# The snapshot's lengths in ns, each tried while the last is unsettled. At ss 0 C 0.735 V the ring still
+# settled from rest in the 4-8 ns window (off band plates and tail, about 1 ns): 12 ns read 1.35e-4, 16 ns
+# 3.7e-5. At the 4 ps step a settled ring's 1 ns means still wander by about 1e-4 (2e-6 at 2 ps).
+SNAP_NS = (12, 16, 20, 24)
 LIN_TOL = 0.1        # 2 qk against qk: phase steps within this share of the largest step
 SETTLE_TOL = 0.1     # the two crossings read after a kick agree within this share of the largest step
 F_SPOT = 1e6         # ring_noise.sp's .noise frequency
@@ -125,14 +130,35 @@ def write_op(work, bits, vctl, cm, tper):
         f.write(f".param tper={tper:.6e} nk={NK} ncyc={NCYC} qk={QK:.3e}\n")
 
 
+def snap_periods(e, t_ns):
+    """The mean periods of the last two SNAP_WIN windows of a snapshot t_ns long, from its rising crossings."""
+    e, w = np.asarray(e), round(SNAP_WIN * 1e9)
+    per = []
+    for a_ns in (t_ns - 2 * w, t_ns - w):
+        a = a_ns * 1e-9                   # whole ns: the 12 ns run's windows start at 4e-9 and 8e-9 exactly
+        d = np.diff(e[(e >= a) & (e <= a + SNAP_WIN)])
+        if len(d) < 2:
+            raise BenchError(f"ring_snap: {len(d) + 1} rising crossings in {a_ns}-{a_ns + w} ns")
+        per.append(float(np.mean(d)))
+    return per
+
+
 def snapshot(run, work):
-    """ring_snap.sp; the .ic of every ring net at its last point, and the settled period."""
+    """ring_snap.sp, SNAP_NS[0] long, then each longer length in turn while the last two windows' mean periods
+    differ by more than SNAP_TOL (fails after the last); the .ic of every ring net at its last point, and the
+    settled period."""
     raw = os.path.join(work, "snap.raw")
-    deck(run, work, "ring_snap", raw)
-    e = np.array(run.edges(raw, "d", 0.0, "rise"))
-    per = [np.mean(np.diff(e[(e >= a) & (e <= a + 4e-9)])) for a in (4e-9, 8e-9)]
-    if abs(per[1] / per[0] - 1) > SNAP_TOL:
-        raise BenchError(f"ring_snap: period {per[0] * 1e12:.3f} then {per[1] * 1e12:.3f} ps, not settled")
+    for t_ns in SNAP_NS:
+        with open(os.path.join(work, "ring_len.spice"), "w") as f:
+            f.write(f"* the snapshot's run (benches/ringnoise.py)\n.tran 4p {t_ns}n 0 4p\n")
+        deck(run, work, "ring_snap", raw)
+        per = snap_periods(run.edges(raw, "d", 0.0, "rise"), t_ns)
+        if abs(per[1] / per[0] - 1) <= SNAP_TOL:
+            break
+        msg = f"period {per[0] * 1e12:.3f} then {per[1] * 1e12:.3f} ps at {t_ns} ns, not settled"
+        if t_ns == SNAP_NS[-1]:
+            raise BenchError(f"ring_snap: {msg}")
+        note(f"snapshot: {msg}; run again longer")
     vecs = [v for v in " ".join(run.blumeas("vectors", raw)[1]).split()
             if v.startswith("v(") and not v.startswith("v(n.")
             and v[2:-1] not in ("vdd", "vctl", "b0", "b1", "b2", "b3", "d")]

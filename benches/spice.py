@@ -2,7 +2,7 @@
 and how the C++ measurement tool meas/blumeas is called.
 
 Under signoff a bench reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. Run by hand it takes
---corner (and --temp) and writes the same header with benches/header.py, and the netlist from blocks/ (or
+--corner (and --temp, --at NAME=VALUE) and writes the same header with benches/header.py, and the netlist from blocks/ (or
 behav/ with --behav, the behavioural blocks used while the loop was first closed).
 """
 import argparse
@@ -43,6 +43,8 @@ class Run:
             ap = argparse.ArgumentParser(prog=name)
             ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
             ap.add_argument("--temp", type=float, default=None)
+            ap.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                            help="temp, vdd or a corner parameter, as signoff sim --at (one value each)")
             ap.add_argument("--dir", default=None)
             ap.add_argument("--behav", action="store_true", help="behavioural leaf blocks from behav/")
             ap.add_argument("--swap", default="",
@@ -53,14 +55,15 @@ class Run:
             self.levels = a.levels
             self.corner = a.corner
             self.behav = a.behav
-            c = _header.corner(a.corner)
-            self.vdd = float(c["vdd"])
-            self.temp = float(c["temp"] if a.temp is None else a.temp)
+            at = _header.parse_at(a.at)
+            c = _header.conditions(a.corner, a.temp, at)
+            self.vdd = c["vdd"]
+            self.temp = c["temp"]
             self.dir = os.path.abspath(a.dir or f"/tmp/blusampler-{name}-{a.corner}")
             os.makedirs(self.dir, exist_ok=True)
             self.header = os.path.join(self.dir, "header.spice")
             with open(self.header, "w") as f:
-                f.write(_header.header(a.corner, self.temp))
+                f.write(_header.header(a.corner, a.temp, at))
             self.netlist = os.path.join(self.dir, "cells.spice")
             swap = [c for c in a.swap.split(",") if c]
             for c in swap:

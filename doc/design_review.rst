@@ -3,7 +3,7 @@ Design review: findings and their coverage
 
 Every finding of the reviews of the plan: R1-R12 (the plan), S1-S3 (its second reading), F1-F8 (the first
 closed loop), G1-G5 (the revised plan), H1-H17 (the calibrating loop), P1-P5 (found in the frequency loop's redesign)
-and J1-J8 (the review of the redesigned frequency loop; J4 so far). Severity: high stops a binding row or the loop, medium costs a
+and J1-J8 (the review of the redesigned frequency loop; J3 and J4 so far). Severity: high stops a binding row or the loop, medium costs a
 margin or a budget, low is a record. "Result" gives where the finding stands, with the run that shows it;
 a pending key is the row under which signoff/pending lists it.
 
@@ -305,6 +305,11 @@ Found in the review of the redesigned frequency loop
      - severity
      - fix, or the reason for none
      - test or run, result
+   * - J3
+     - A trim scored at three corners misses between them: ss devices, 0 C read 26.7 / 33.0 MHz.
+     - high
+     - Detector per band; offsets -4..+5; trimgen scores 14 points.
+     - Row bandwidth_slow_cold: 17.9-21.4 MHz (signoff sim, 2026-12-23); trimgen: 15.1-23.3 MHz.
    * - J4
      - The sign-off took 99.3 min alone on 8 cores (clean-clone run of commit 18014a4); on a slower machine of the same kind (the whole-loop deck at 10.5 s/ns) bench loop ran past its 40-minute limit at tt and ff. Bench agree at ff waited for bench model at tt; bench model's tables cost 2.5 times their earlier 8-9 minutes; bench agree made every table again; the gm cell's fault runs bench model at three corners on two cores.
      - high

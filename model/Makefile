@@ -85,7 +85,8 @@ cases: tests/cases
 pullin: tests/cases
 	@st=0; for c in tt ss ff; do echo "== $$c"; ./tests/cases --tables $(TRIM_TABLES)/$$c --only h17 || st=1; done; exit $$st
 
-# rtl/blu_trim.svh from the three corners' committed tables (the logic is rebuilt with it afterwards).
+# rtl/blu_trim.svh from the committed corners' tables, every folder of TRIM_TABLES with a blocks.csv (the logic
+# is rebuilt with it afterwards).
 trim: trimgen
 	./trimgen $(TRIM_TABLES) -o ../rtl/blu_trim.svh
 

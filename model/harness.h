@@ -15,7 +15,7 @@
 namespace blu {
 
 // Register addresses of blu_ctrl (doc/logic.md).
-enum : unsigned { A_N = 0x01, A_BOVR = 0x04, A_POVR = 0x05, A_TRIM0 = 0x06, A_BTYP0 = 0x0a, A_CEXP16 = 0x0d,
+enum : unsigned { A_N = 0x01, A_BOVR = 0x04, A_POVR = 0x05, A_TRIM0 = 0x06, A_TRIM4 = 0x12, A_BTYP0 = 0x0a, A_CEXP16 = 0x0d,
                   A_CNT0 = 0x18 };
 // Sequencer states the band search passes through (doc/logic.md).
 enum : unsigned { ST_RESET = 0, ST_BIAS = 1, ST_SEARCH = 2, ST_TRIM = 3 };

@@ -239,7 +239,7 @@ void Loop::run_ref_edges(int n, double t_max) {
                 ph_last = 2 * M_PI * std::remainder(phi, 1.0);
                 if (c.pul_en) {
                     double w = (2 + c.pw) * tb.t_inv;
-                    double q = tb.det_charge(c.pw, ph_last, vctl);
+                    double q = tb.det_charge(c.band, c.pw, ph_last, vctl);
                     push(t + tb.pul_start, PUL_ON, 0);
                     pul_pending_ = q / w;
                     pul_w_ = w;

@@ -233,7 +233,7 @@ LoopPoint loop_point(const Tables& t, unsigned n, unsigned band, unsigned pw, do
     lp.delay = t.pul_start + lp.w / 2;
     lp.kv = t.ring[band & 15].slope(vctl);
     // the detector's falling zero nearest the lock point, then its slope there
-    auto q = [&](double th) { return t.det_charge(pw, th, vctl); };
+    auto q = [&](double th) { return t.det_charge(band, pw, th, vctl); };
     double z = NAN;
     const int S = 600;
     for (int i = 0; i < S; ++i) {

@@ -64,37 +64,70 @@ void read_ring(const std::string& p, Tables& t) {
     }
 }
 
-// detector.csv or detector2.csv; every code 0..7 with two points or more, or (all = false) any codes, each
-// with two points or more
-void read_detector(const std::string& p, Curve (&det)[8], bool all) {
-    for (auto& [ln, f] : read_csv(p, "pw,phase_rad,charge_c")) {
-        double c = number(p, ln, f[0]);
+// detector.csv or detector2.csv: any bands, each at one vctl_v, with any codes of two points or more; the
+// line of each band's and each code's first row, for the messages
+struct DetLines {
+    int band[16] = {}, code[16][8] = {};
+};
+
+DetLines read_detector(const std::string& p, Curve (&det)[16][8], double (&vctl)[16], bool (&has)[16]) {
+    DetLines ln0;
+    for (auto& [ln, f] : read_csv(p, "band,vctl_v,pw,phase_rad,charge_c")) {
+        double b = number(p, ln, f[0]);
+        if (b < 0 || b > 15 || b != std::floor(b)) fail(p, ln, "band outside 0..15");
+        double v = number(p, ln, f[1]);
+        double c = number(p, ln, f[2]);
         if (c < 0 || c > 7 || c != std::floor(c)) fail(p, ln, "pw outside 0..7");
-        double ph = number(p, ln, f[1]);
+        double ph = number(p, ln, f[3]);
         if (std::fabs(ph) > M_PI + 1e-6) fail(p, ln, "phase outside -pi..pi");
-        det[(int)c].x.push_back(ph);
-        det[(int)c].y.push_back(number(p, ln, f[2]));
+        double q = number(p, ln, f[4]);
+        int bi = (int)b, ci = (int)c;
+        if (!has[bi]) {
+            has[bi] = true;
+            vctl[bi] = v;
+            ln0.band[bi] = ln;
+        } else if (v != vctl[bi]) {
+            fail(p, ln, "band " + std::to_string(bi) + ": vctl_v " + f[1] + " differs from the band's first row (line " +
+                 std::to_string(ln0.band[bi]) + ")");
+        }
+        if (det[bi][ci].x.empty()) ln0.code[bi][ci] = ln;
+        det[bi][ci].x.push_back(ph);
+        det[bi][ci].y.push_back(q);
     }
-    for (int c = 0; c < 8; ++c)
-        if (all || !det[c].x.empty()) finish_curve(det[c], p, "pw " + std::to_string(c));
+    for (int b = 0; b < 16; ++b)
+        for (int c = 0; c < 8; ++c)
+            if (!det[b][c].x.empty()) finish_curve(det[b][c], p, "band " + std::to_string(b) + " pw " + std::to_string(c));
+    return ln0;
 }
 
-// the two detector tables hold the same codes, one at least
-void same_codes(const std::string& dir, const Tables& t) {
-    int n = 0;
-    for (int c = 0; c < 8; ++c) {
-        if (t.det[c].x.empty() != t.det2[c].x.empty())
-            fail(dir + "/detector2.csv", 0, "pw " + std::to_string(c) + " is in one detector table only");
-        n += !t.det[c].x.empty();
+// detector.csv and detector2.csv: the same bands, one at least, each with the same codes and its two vctl
+// at least 1 mV apart
+void read_detectors(const std::string& dir, Tables& t) {
+    std::string p1 = dir + "/detector.csv", p2 = dir + "/detector2.csv";
+    DetLines l1 = read_detector(p1, t.det, t.det_vctl, t.det_has);
+    bool has2[16] = {};
+    DetLines l2 = read_detector(p2, t.det2, t.det2_vctl, has2);
+    for (int b = 0; b < 16; ++b) {
+        std::string band = "band " + std::to_string(b);
+        if (t.det_has[b] != has2[b]) {
+            bool first = t.det_has[b];
+            fail(first ? p1 : p2, first ? l1.band[b] : l2.band[b],
+                 band + " is in one detector table only (not in " + (first ? "detector2.csv)" : "detector.csv)"));
+        }
+        if (!t.det_has[b]) continue;
+        for (int c = 0; c < 8; ++c)
+            if (t.det[b][c].x.empty() != t.det2[b][c].x.empty()) {
+                bool first = !t.det[b][c].x.empty();
+                fail(first ? p1 : p2, first ? l1.code[b][c] : l2.code[b][c],
+                     band + " pw " + std::to_string(c) + " is in one detector table only (not in " +
+                         (first ? "detector2.csv)" : "detector.csv)"));
+            }
+        if (!(std::fabs(t.det2_vctl[b] - t.det_vctl[b]) >= 1e-3 - 1e-9)) {   // less 1 nV: 0.0802 - 0.0792 < 1e-3 in binary
+            std::ostringstream m;
+            m << band << ": vctl_v " << t.det2_vctl[b] << " lies within 1 mV of detector.csv's " << t.det_vctl[b];
+            fail(p2, l2.band[b], m.str());
+        }
     }
-    if (n == 0) fail(dir + "/detector.csv", 0, "no code");
-}
-
-void read_det_vctl(const std::string& dir, Tables& t) {
-    t.det_vctl = t.key("det_vctl_v");
-    t.det2_vctl = t.key("det2_vctl_v");
-    if (!(std::fabs(t.det2_vctl - t.det_vctl) > 1e-3))
-        fail(dir + "/blocks.csv", 0, "det2_vctl_v must lie at least 1 mV from det_vctl_v");
 }
 
 // pumpidle.csv: signed, positive into the node
@@ -139,13 +172,18 @@ static double periodic_at(const Curve& c, double ph) {
     return y0 + (p - x0) / (x1 - x0) * (y1 - y0);
 }
 
-double Tables::det_charge(unsigned pw, double ph, double vctl) const {
-    if (det[pw & 7].x.empty() || det2[pw & 7].x.empty())
-        throw std::runtime_error(dir + "/detector.csv: the loop runs pw " + std::to_string(pw & 7) +
+double Tables::det_charge(unsigned band, unsigned pw, double ph, double vctl) const {
+    band &= 15;
+    pw &= 7;
+    if (!det_has[band])
+        throw std::runtime_error(dir + "/detector.csv: the loop runs band " + std::to_string(band) +
                                  ", which the detector's tables do not hold");
-    double q = periodic_at(det[pw & 7], ph);
-    double w = std::clamp((vctl - det_vctl) / (det2_vctl - det_vctl), 0.0, 1.0);
-    return q + w * (periodic_at(det2[pw & 7], ph) - q);
+    if (det[band][pw].x.empty() || det2[band][pw].x.empty())
+        throw std::runtime_error(dir + "/detector.csv: the loop runs pw " + std::to_string(pw) +
+                                 ", which the detector's tables do not hold at band " + std::to_string(band));
+    double q = periodic_at(det[band][pw], ph);
+    double w = std::clamp((vctl - det_vctl[band]) / (det2_vctl[band] - det_vctl[band]), 0.0, 1.0);
+    return q + w * (periodic_at(det2[band][pw], ph) - q);
 }
 
 // At each level v_i: E_i(w) = Q_i(w') - I(v_i) w', w' = min(w, w_max), I the pulse's DC current beyond the
@@ -238,11 +276,8 @@ Tables load_tables(const std::string& dir) {
         }
     }
 
-    // detector.csv, and detector2.csv: the detector again at a second vctl of the same band
-    read_detector(dir + "/detector.csv", t.det, false);
-    read_detector(dir + "/detector2.csv", t.det2, false);
-    same_codes(dir, t);
-    read_det_vctl(dir, t);
+    // detector.csv, and detector2.csv: each band's detector again at a second vctl
+    read_detectors(dir, t);
 
     // pump.csv
     {
@@ -363,13 +398,12 @@ Tables load_step_tables(const std::string& dir) {
     for (int b = 0; b < 16; ++b)
         if (b == (int)band || !t.ring[b].x.empty()) finish_curve(t.ring[b], p, "band " + std::to_string(b));
 
-    // the detector at both vctl: the step's code, and any others measured
-    read_detector(dir + "/detector.csv", t.det, false);
-    read_detector(dir + "/detector2.csv", t.det2, false);
-    same_codes(dir, t);
-    if (t.det[(int)pw].x.empty()) fail(dir + "/detector.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
-    if (t.det2[(int)pw].x.empty()) fail(dir + "/detector2.csv", 0, "no pw " + std::to_string((int)pw) + " (step_pw)");
-    read_det_vctl(dir, t);
+    // the detector at both vctl: the step's band and code, and any others measured
+    read_detectors(dir, t);
+    std::string sb = std::to_string((int)band), sp = std::to_string((int)pw);
+    if (!t.det_has[(int)band]) fail(dir + "/detector.csv", 0, "no band " + sb + " (step_band)");
+    if (t.det[(int)band][(int)pw].x.empty())
+        fail(dir + "/detector.csv", 0, "band " + sb + " has no pw " + sp + " (step_band, step_pw)");
 
     read_idle(dir, t);
     return t;

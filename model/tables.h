@@ -36,9 +36,10 @@ struct Tables {
     bool search_only = false;         // read by load_search_tables: ring bands may be missing or one point
     bool step_only = false;           // read by load_step_tables: no pump tables, bands and codes may be missing
     Curve ring[16];                   // freq_hz against vctl_v, for each band
-    Curve det[8];                     // charge_c against phase_rad (-pi..pi), for each pw, at det_vctl
-    Curve det2[8];                    // detector2.csv: the same at det2_vctl
-    double det_vctl = 0, det2_vctl = 0;
+    Curve det[16][8];                 // charge_c against phase_rad (-pi..pi), for each band and pw, at det_vctl[band]
+    Curve det2[16][8];                // detector2.csv: the same at det2_vctl[band]
+    double det_vctl[16] = {}, det2_vctl[16] = {};   // each band's vctl_v in detector.csv and detector2.csv
+    bool det_has[16] = {};            // the bands the detector's tables hold
     Curve i_up, i_dn, i_up_z, i_dn_z; // pump magnitudes (A) against vctl_v
     PumpCharge pq;                    // pumpq.csv
     Curve i_idle_v, i_idle_z;         // pumpidle.csv: idle currents (A), signed, positive into the node
@@ -56,8 +57,9 @@ struct Tables {
         if (c.x.empty()) throw MissingBand(band & 15);
         return c.at(vctl);
     }
-    // periodic in phase; linear in vctl between the two curves, clamped at each
-    double det_charge(unsigned pw, double phase_rad, double vctl) const;
+    // the band's curves: periodic in phase; linear in vctl between its two curves, clamped at each. A band
+    // or code the tables do not hold throws.
+    double det_charge(unsigned band, unsigned pw, double phase_rad, double vctl) const;
     double key(const std::string& k) const;                  // a numeric key of blocks.csv, throws if absent
     // Charge a passed pulse of width w moves beyond the DC current of pump.csv over the same time, into
     // vctl (z = false, looked up at vctl v) or the junction (z = true, at the junction's voltage v), in the
@@ -74,10 +76,10 @@ Tables load_search_tables(const std::string& dir);
 
 // What a locked loop uses after a small reference step (bench agree), strictly: blocks.csv's corner, vdd_v,
 // f_ref_hz, rz_ohm, cz_f, cp_f, vmid_v, vctl_lo_v, vctl_hi_v, dz_wide_s, div_delay_s, div_first_edges,
-// div_first_extra_s, r2_delay_s, pul_start_s, temp_c, t_inv_s, hold_ohm, det_vctl_v, det2_vctl_v, step_band
-// and step_pw; ring.csv with step_band (two points or more); detector.csv and detector2.csv with step_pw;
-// pumpidle.csv. No pump.csv or pumpq.csv: the loop that reads these throws when the pump turns on, since
-// the step's own tables then do not cover the run.
+// div_first_extra_s, r2_delay_s, pul_start_s, temp_c, t_inv_s, hold_ohm, step_band and step_pw; ring.csv
+// with step_band (two points or more); detector.csv and detector2.csv with step_pw at step_band; pumpidle.csv.
+// No pump.csv or pumpq.csv: the loop that reads these throws when the pump turns on, since the step's own
+// tables then do not cover the run.
 Tables load_step_tables(const std::string& dir);
 
 }  // namespace blu

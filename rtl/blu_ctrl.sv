@@ -34,7 +34,7 @@ module blu_ctrl (
     logic [3:0]  band_ovr, band_typ, searches, neighbours;
     logic [2:0]  pw_ovr, pfd_dly;
     logic        pfd_rst_q;
-    logic [23:0] trim_pw;
+    logic [29:0] trim_pw;
     logic [7:0]  cnt_exp, nq_acq, nq_rel, wq, persist, lock_to, divcnt, quiet_nx;
     logic [9:0]  pers_up, pers_dn;
     logic [31:0] cnt_steps;

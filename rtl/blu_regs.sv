@@ -28,7 +28,7 @@ module blu_regs (
     output logic [3:0]  band_ovr,
     output logic        pw_ovr_en,
     output logic [2:0]  pw_ovr,
-    output logic [23:0] trim_pw,      // 3 bits for each offset -4..+3, offset -4 lowest
+    output logic [29:0] trim_pw,      // 3 bits for each offset -4..+5, offset -4 lowest
     output logic [3:0]  band_typ,     // for the N in force
     output logic [7:0]  cnt_exp,      // for the N in force
     output logic [7:0]  nq_acq,
@@ -41,7 +41,7 @@ module blu_regs (
     `include "blu_trim.svh"
 
     localparam logic [4:0] A_STATUS = 5'h00, A_N = 5'h01, A_CODES = 5'h02, A_CTRL = 5'h03,
-                           A_BOVR = 5'h04, A_POVR = 5'h05, A_TRIM0 = 5'h06, A_TRIM3 = 5'h09,
+                           A_BOVR = 5'h04, A_POVR = 5'h05, A_TRIM0 = 5'h06, A_TRIM3 = 5'h09, A_TRIM4 = 5'h12,
                            A_BTYP0 = 5'h0a, A_BTYP1 = 5'h0b, A_BTYP2 = 5'h0c,
                            A_CEXP16 = 5'h0d, A_CEXP20 = 5'h11,
                            A_NQACQ = 5'h13, A_NQREL = 5'h14, A_WQ = 5'h15, A_PERS = 5'h16,
@@ -105,6 +105,7 @@ module blu_regs (
                 A_PERS:   persist  <= wdata;
                 A_LOCKTO: lock_to  <= wdata;
                 A_TIMING: pfd_dly  <= wdata[2:0];
+                A_TRIM4:  trim_pw[29:24] <= {wdata[6:4], wdata[2:0]};
                 default: begin
                     if (addr >= A_TRIM0 && addr <= A_TRIM3)
                         trim_pw[6*(addr - A_TRIM0) +: 6] <= {wdata[6:4], wdata[2:0]};
@@ -138,6 +139,7 @@ module blu_regs (
             A_PERS:   rdata = persist;
             A_LOCKTO: rdata = lock_to;
             A_TIMING: rdata = {5'd0, pfd_dly};
+            A_TRIM4:  rdata = {1'b0, trim_pw[29:27], 1'b0, trim_pw[26:24]};
             A_RUNS:   rdata = {st_neighbours, st_searches};
             A_ID:     rdata = ID;
             default: begin

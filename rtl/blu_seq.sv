@@ -14,7 +14,7 @@ module blu_seq (
     input  logic [3:0]  band_ovr,
     input  logic        pw_ovr_en,
     input  logic [2:0]  pw_ovr,
-    input  logic [23:0] trim_pw,
+    input  logic [29:0] trim_pw,
     input  logic [3:0]  band_typ,
     input  logic [7:0]  cnt_exp,
     input  logic [7:0]  nq_acq,
@@ -71,8 +71,8 @@ module blu_seq (
     logic        rl, rl_d, cal_fail_d, wd_evt, fast, in_acq, new_search;
     logic [3:0]  searches_d, neighbours_d;
     logic [3:0]  mid_d;
-    logic [4:0]  off;
-    logic [2:0]  tidx;
+    logic signed [5:0] off;
+    logic [3:0]  tidx;
 
     assign wd_evt = ref_lost_s && !wd_ack;
     assign count  = divcnt - cnt0;
@@ -80,11 +80,11 @@ module blu_seq (
     assign in_acq = (state == S_ACQ_F) || (state == S_ACQ_S) || (state == S_RELOCK_F) ||
                     (state == S_RELOCK_S);
 
-    // trim index: band - band_typ(N), saturated to -4..+3
-    assign off = 5'(band) - 5'(band_typ);
-    assign tidx = (off[4] && off < 5'h1c) ? 3'd0 :            // below -4
-                  (!off[4] && off > 5'd3) ? 3'd7 :            // above +3
-                  3'(off + 5'd4);
+    // trim index: band - band_typ(N), saturated to -4..+5
+    assign off = $signed({2'b00, band}) - $signed({2'b00, band_typ});
+    assign tidx = (off < -6'sd4) ? 4'd0 :                      // below -4
+                  (off > 6'sd5)  ? 4'd9 :                      // above +5
+                  4'(off + 6'sd4);
 
     always_comb begin
         state_d      = state;

@@ -3,9 +3,14 @@
 prints bench_failures, reset_failures, line_coverage_pct and runtime_s. Line coverage is Verilator's, from
 the bench around the model and the reset test's Verilator build, merged on the RTL's source lines. Exits
 non-zero when a build or a run fails or a count cannot be read.
-Usage: python3 tb/logic.py [--tables ROOT]  (ROOT holds tt/ ss/ ff/; default tests/cases/tables)"""
+Usage: python3 tb/logic.py [--tables ROOT]  (ROOT holds tt/ ss/ ff/; default tests/cases/tables)
+The bench's cases force the ring into bands the loop never runs at a corner (the search's boundaries, the
+end bands, a neighbour step), where the corner's tables hold no detector curves: its own copies of the
+tables (in its run folder) give each such band the curves of the nearest measured band. The logic's
+checks do not depend on the detector's gain."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -31,6 +36,29 @@ def count(text, name, log):
     if len(m) != 1:
         raise BenchError(f"no single '{name} = N' line in {log}")
     return int(m[0])
+
+
+def every_band(src, dst):
+    """A copy of one corner's tables in dst whose detector.csv and detector2.csv hold every band 0..15: a band
+    the tables lack takes the rows of the nearest measured band (the lower one where two are as near)."""
+    os.makedirs(dst, exist_ok=True)
+    for f in os.listdir(src):
+        if f.endswith(".csv"):
+            shutil.copyfile(os.path.join(src, f), os.path.join(dst, f))
+    for name in ("detector.csv", "detector2.csv"):
+        with open(os.path.join(src, name)) as f:
+            head = f.readline()
+            rows = {}
+            for line in f:
+                b, rest = line.split(",", 1)
+                rows.setdefault(int(b), []).append(rest)
+        if head.strip() != "band,vctl_v,pw,phase_rad,charge_c" or not rows:
+            raise BenchError(f"{src}/{name}: not a detector table by band")
+        with open(os.path.join(dst, name), "w") as f:
+            f.write(head)
+            for b in range(16):
+                near = min(rows, key=lambda m: (abs(m - b), m))
+                f.writelines(f"{b},{r}" for r in rows[near])
 
 
 def canonical(key):
@@ -107,8 +135,12 @@ def main():
         os.makedirs(covdir, exist_ok=True)
         for fn in os.listdir(covdir):
             os.remove(os.path.join(covdir, fn))
+        filled = os.path.join(out, "tables")
+        shutil.rmtree(filled, ignore_errors=True)
+        for c in ("tt", "ss", "ff"):
+            every_band(os.path.join(tables, c), os.path.join(filled, c))
         log = os.path.join(out, "bench.log")
-        text = run([os.path.join(out, "logic_tb"), "--tables", tables, "--cov", covdir], log, out)
+        text = run([os.path.join(out, "logic_tb"), "--tables", filled, "--cov", covdir], log, out)
         bench_failures = count(text, "bench_failures", log)
         # coverage
         files = [os.path.join(covdir, f) for f in sorted(os.listdir(covdir))] + [cov_reset]

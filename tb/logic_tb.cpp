@@ -762,7 +762,7 @@ void case_registers(const std::string& dir, const std::string& c) {
     std::string which;
     for (unsigned a = 0x06; a <= 0x1d; ++a) {
         if (a >= 0x18 && a <= 0x1c) continue;    // the search's counts, read only
-        unsigned mask = (a >= 0x06 && a <= 0x09) ? 0x77 : a == 0x0c ? 0x0f : a == 0x12 ? 0x00 : a == 0x1d ? 0x07 : 0xff;
+        unsigned mask = ((a >= 0x06 && a <= 0x09) || a == 0x12) ? 0x77 : a == 0x0c ? 0x0f : a == 0x1d ? 0x07 : 0xff;
         unsigned v0 = r.s().read_reg(a);
         unsigned v1 = (v0 ^ 0x5a) & mask;
         r.s().write_reg(a, v1);
@@ -775,7 +775,7 @@ void case_registers(const std::string& dir, const std::string& c) {
         }
     }
     check(bad == 0, fmt("%s configuration registers read back", c.c_str()),
-          bad == 0 ? "0x06..0x17 and 0x1d read back a written pattern and their reset values, 0x12 reads 0"
+          bad == 0 ? "0x06..0x17 and 0x1d read back a written pattern and their reset values"
                    : "mismatch:" + which);
     unsigned codes = r.s().read_reg(A_CODES);
     check((codes & 15) == r.s().band() && ((codes >> 4) & 7) == r.s().pw(), fmt("%s CODES register", c.c_str()),

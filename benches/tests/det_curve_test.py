@@ -47,6 +47,8 @@ class Parse(unittest.TestCase):
                t.replace("7.01E-10", "-1"),                                       # failed edge measure
                t.replace("Transient timepoints = 1234\n", ""),                    # no point count
                t + "Error: no such vector v(pul)\n",                              # an error line
+               t.replace("Transient", "Warning: Dynamic gmin stepping failed\nTransient"),  # gmin failed
+               t.replace("Transient", "Note: Starting source stepping\nTransient"),         # source stepping
                t.replace("detsetup live 0 vctl 0.3 ncyc 2 cycle 8e-10 tvco 2e-10 tstop 2.5e-09\n", ""),
                "\n".join(l for l in t.splitlines() if not l.startswith("detcyc 2")) + "\n"]  # a cycle missing
         for b in bad:
@@ -68,6 +70,8 @@ class Cycles(unittest.TestCase):
         self.assertAlmostEqual(out[0][2], 51e-12)
         self.assertAlmostEqual(out[0][3], 34e-12)
         self.assertAlmostEqual(out[1][3], 44e-12)
+        self.assertAlmostEqual(out[0][4], 6.5e-10)                    # ref's edge as measured
+        self.assertAlmostEqual(out[1][4], 1.45e-9)
 
     def test_wrong_code_fails(self):
         with self.assertRaises(BenchError):

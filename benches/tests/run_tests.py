@@ -5,6 +5,7 @@ Scratch files go to a fresh folder under /tmp/gates-tests/. Ends with "N passed,
 failure."""
 import contextlib
 import io
+import math
 import os
 import shutil
 import sys
@@ -19,6 +20,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "gates")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import agree  # noqa: E402
 import loop  # noqa: E402
+import ringnoise  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -335,6 +337,67 @@ def test_agree_start_gate():
         raise AssertionError(f"a start 5e-6 off did not reach the deck ({err})")
 
 
+# ---------------------------------------------------------------- ringnoise: the snapshot's length
+def drifting_crossings(t_stop, per0=200e-12, amp=0.0, tau=1e-9, ramp=0.0):
+    """Rising crossings of a ring whose period is per0 (1 + amp exp(-t / tau) + ramp t / 1 ns)."""
+    t, out = 0.0, []
+    while t < t_stop:
+        t += per0 * (1 + amp * math.exp(-t / tau) + ramp * t / 1e-9)
+        out.append(t)
+    return out[:-1]
+
+
+class RingSnapRun:
+    """What ringnoise.snapshot uses of a Run: edges of the drifting ring over the deck's length (read from
+    ring_len.spice as the stand-in deck left it), the vectors and the last point."""
+    dir = WORK
+
+    def __init__(self, work, **ring):
+        self.work, self.ring, self.lengths = work, ring, []
+
+    def deck(self, run, work, name, raw=None):
+        text = open(os.path.join(work, "ring_len.spice")).read()
+        self.lengths.append(int(text.split(".tran 4p ")[1].split("n")[0]))
+        return ""
+
+    def edges(self, raw, vec, level, sense):
+        return drifting_crossings(self.lengths[-1] * 1e-9, **self.ring)
+
+    def blumeas(self, what, raw, *vecs):
+        return {}, ["v(p1) v(n1) v(d)"]
+
+
+def snap_with(**ring):
+    work = tempfile.mkdtemp(dir=WORK)
+    run = RingSnapRun(work, **ring)
+    with patched(ringnoise, deck=run.deck, table=lambda r, raw, vecs: np.array([[1e-9, 0.2, 0.6]])):
+        try:
+            return quiet(ringnoise.snapshot, run, work)[0], run.lengths, None
+        except BenchError as e:
+            return None, run.lengths, str(e)
+
+
+def test_ring_snapshot_length():
+    # the windows: the last two 4 ns of the run, each its mean period
+    e = drifting_crossings(16e-9, ramp=1e-5)
+    p = ringnoise.snap_periods(e, 16)
+    close(p[1] / p[0] - 1, 4e-5, 2e-6, "two windows 4 ns apart on a 1e-5/ns ramp")
+    raises(ringnoise.snap_periods, [1e-9, 2e-9, 11e-9], 12, match="rising crossings")
+    # settled at 12 ns: one deck, 12 ns long
+    per, lengths, err = snap_with(amp=1e-3)
+    if err or lengths != [12]:
+        raise AssertionError(f"a settled ring ran {lengths} ({err})")
+    close(per, 200e-12, 1e-16, "settled period")
+    # still settling in 4-8 ns (about 1.3e-4, as at ss 0 C 0.735 V): 12 ns, then 16 ns passes
+    per, lengths, err = snap_with(amp=3e-2)
+    if err or lengths != [12, 16]:
+        raise AssertionError(f"a ring settling in 4-8 ns ran {lengths} ({err})")
+    # a ring that keeps drifting fails after the last length
+    per, lengths, err = snap_with(ramp=3e-5)
+    if not err or "not settled" not in err or lengths != list(ringnoise.SNAP_NS):
+        raise AssertionError(f"a drifting ring ran {lengths} and gave {err}")
+
+
 # ---------------------------------------------------------------- H2: a deck that stops
 def scratch_run(tag):
     return spice.Run("gates", ["--corner", "tt", "--dir", os.path.join(WORK, tag)])
@@ -636,6 +699,8 @@ TESTS = [
      test_snapshot_aim),
     ("H1 agree fails on a start check outside 2e-5, before its deck", test_agree_start_gate),
     ("agree's check run stops 0.5 ns after its last hold edge, on a whole 10 ps", test_agree_check_length),
+    ("ringnoise's snapshot: 12 ns when settled, longer while it drifts, fails after the last length",
+     test_ring_snapshot_length),
     ("H2 a deck with timestep too small fails Run.ngspice", test_ngspice_stops),
     ("H2 a deck that ends short of tstop fails Run.ngspice", test_ngspice_short),
     ("H2 whole_deck runs a stopped deck once and fails", test_whole_deck_no_rerun),

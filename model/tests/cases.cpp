@@ -20,7 +20,7 @@ using namespace blu;
 namespace {
 int passed = 0, failed = 0;
 
-// A copy of a corner's loop tables with every code's detector curves (both vctl) replaced by
+// A copy of a corner's loop tables with every band's and code's detector curves (both vctl) replaced by
 // clamp(K_q (theta - theta_0), -K_q theta_lin, K_q theta_lin): the small-signal gain kept, the large-signal
 // charge set by theta_lin. Written under build/test-scratch/.
 std::string linearised(const std::string& dir, const Tables& tb, double th_lin) {
@@ -40,19 +40,24 @@ std::string linearised(const std::string& dir, const Tables& tb, double th_lin) 
     }
     for (int which = 0; which < 2; ++which) {
         std::ofstream o(out + (which ? "/detector2.csv" : "/detector.csv"));
-        o << "pw,phase_rad,charge_c\n";
-        for (int pw = 0; pw < 8; ++pw) {
-            const Curve& cv = which ? tb.det2[pw] : tb.det[pw];
-            double th0 = 0;                  // the falling zero nearest 0
-            for (size_t i = 0; i + 1 < cv.x.size(); ++i)
-                if (cv.y[i] > 0 && cv.y[i + 1] <= 0 && std::fabs(cv.x[i]) < 1.0)
-                    th0 = cv.x[i] - cv.y[i] * (cv.x[i + 1] - cv.x[i]) / (cv.y[i + 1] - cv.y[i]);
-            double kq = cv.slope(th0), qm = std::fabs(kq) * th_lin;
-            for (int i = 0; i <= 400; ++i) {
-                double th = -M_PI + 2 * M_PI * i / 400;
-                o << pw << "," << th << "," << std::max(-qm, std::min(qm, kq * (th - th0))) << "\n";
+        o << "band,vctl_v,pw,phase_rad,charge_c\n";
+        for (int band = 0; band < 16; ++band)
+            for (int pw = 0; pw < 8; ++pw) {
+                const Curve& cv = which ? tb.det2[band][pw] : tb.det[band][pw];
+                if (cv.x.empty()) continue;      // a code the tables lack stays lacking
+                char vctl[32];                   // the band's vctl to the last bit
+                std::snprintf(vctl, sizeof vctl, "%.17g", which ? tb.det2_vctl[band] : tb.det_vctl[band]);
+                double th0 = 0;                  // the falling zero nearest 0
+                for (size_t i = 0; i + 1 < cv.x.size(); ++i)
+                    if (cv.y[i] > 0 && cv.y[i + 1] <= 0 && std::fabs(cv.x[i]) < 1.0)
+                        th0 = cv.x[i] - cv.y[i] * (cv.x[i + 1] - cv.x[i]) / (cv.y[i + 1] - cv.y[i]);
+                double kq = cv.slope(th0), qm = std::fabs(kq) * th_lin;
+                for (int i = 0; i <= 400; ++i) {
+                    double th = -M_PI + 2 * M_PI * i / 400;
+                    o << band << "," << vctl << "," << pw << "," << th << "," << std::max(-qm, std::min(qm, kq * (th - th0)))
+                      << "\n";
+                }
             }
-        }
         if (!o) throw std::runtime_error("h17: cannot write " + out);
     }
     return out;
@@ -295,12 +300,12 @@ int main(int argc, char** argv) {
                 auto r = lock_from_reset(tables, s);
                 const Tables& t = r->sim->tables();
                 double v = r->sim->vctl();
-                double kq = (t.det_charge(pw, 0.01, v) - t.det_charge(pw, -0.01, v)) / 0.02;
+                double kq = (t.det_charge(band, pw, 0.01, v) - t.det_charge(band, pw, -0.01, v)) / 0.02;
                 std::printf("  H17 %s N=%d band %u pw %u vctl %.4f V: charge a cycle (aC) at -0.6 -0.4 -0.2 0 +0.2 +0.4 +0.6 rad:",
                             tb.corner.c_str(), nb, band, pw, v);
-                for (double th : {-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6}) std::printf(" %+.0f", t.det_charge(pw, th, v) * 1e18);
+                for (double th : {-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6}) std::printf(" %+.0f", t.det_charge(band, pw, th, v) * 1e18);
                 std::printf("; K_q %.0f aC/rad; Q(+0.6)/K_q %.3f rad, Q(-0.6)/K_q %.3f rad; K_v %.3f GHz/V\n", kq * 1e18,
-                            t.det_charge(pw, 0.6, v) / kq, t.det_charge(pw, -0.6, v) / kq, t.ring[band].slope(v) * 1e-9);
+                            t.det_charge(band, pw, 0.6, v) / kq, t.det_charge(band, pw, -0.6, v) / kq, t.ring[band].slope(v) * 1e-9);
             }
             std::printf("  H17 %s N=%d bench loop's start (%.3f rad, 5e-4 fast): pull-in %.0f ns\n", tb.corner.c_str(), nb,
                         step_b, tb_start * 1e9);

@@ -1,7 +1,7 @@
 """Step tables for the model's tests (bench agree's set, load_step_tables), made from the committed tables
-(tests/cases/tables): ring.csv with the locked band alone, detector.csv and detector2.csv with the locked pw
-and code 3 alone, pumpidle.csv, and blocks.csv with step_band and step_pw added and the pump's, the narrow
-windows' and the flags' keys left out. Band and pw are the full model's locked state at the corner's N.
+(tests/cases/tables): ring.csv with the locked band alone, detector.csv and detector2.csv with that band's
+locked pw and code 3 alone, pumpidle.csv, and blocks.csv with step_band and step_pw added and the pump's, the
+narrow windows' and the flags' keys left out. Band and pw are the full model's locked state at the corner's N.
 Usage: python3 model/tests/mkstep.py OUTDIR
 """
 import os
@@ -36,8 +36,8 @@ def corner(c, out):
             g.writelines(l for l in f if test(l.split(",")))
 
     keep("ring.csv", lambda f: int(f[0]) == band)
-    keep("detector.csv", lambda f: int(f[0]) in (3, pw))
-    keep("detector2.csv", lambda f: int(f[0]) in (3, pw))
+    keep("detector.csv", lambda f: int(f[0]) == band and int(f[2]) in (3, pw))
+    keep("detector2.csv", lambda f: int(f[0]) == band and int(f[2]) in (3, pw))
     keep("pumpidle.csv", lambda f: True)
     keep("blocks.csv", lambda f: not DROP.match(f[0]))
     with open(os.path.join(d, "blocks.csv"), "a") as g:

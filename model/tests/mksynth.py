@@ -2,11 +2,12 @@
 
 Roughly today's blocks: ring f = f_mid(band) + K_v(band) * g(vctl - 0.35), f_mid 2.6..8 GHz over 16 bands at
 typical, K_v 4.4 GHz/V at 4.5 GHz and proportional to f_mid; detector charge -K_d T_ref sin(phase) with
-K_d = 0.77/3 uA/rad at pw = 3 scaled (2+pw)/5, the same curve in detector2.csv; Rz 12.5 kOhm, Cz 5.5 pF,
-Cp 110 fF, hold switch 1 kOhm; pump 80 uA into vctl and 420 uA into the junction at typical (the FLL
-currents doc/relock.md asks of the pump), its charge per passed pulse I W and no idle current; narrow window 20 ps up and 18 ps dn, wide T_vco/2 + 60 ps at
-3.96 GHz, 1 ps of passed pulse to set either flag; divider
-first rise after 29 ring edges + 50 ps. Usage: python3 model/tests/mksynth.py OUTDIR [--iv A] [--iz A]
+K_d = 0.77/3 uA/rad at pw = 3 scaled (2+pw)/5, the same curve at every band, at vctl 0.30 V in detector.csv
+and 0.40 V in detector2.csv; Rz 12.5 kOhm, Cz 5.5 pF, Cp 110 fF, hold switch 1 kOhm; pump 80 uA into vctl
+and 420 uA into the junction at typical (the FLL currents doc/relock.md asks of the pump), its charge per
+passed pulse I W and no idle current; narrow window 20 ps up and 18 ps dn, wide T_vco/2 + 60 ps at
+3.96 GHz, 1 ps of passed pulse to set either flag; divider first rise after 29 ring edges + 50 ps.
+Usage: python3 model/tests/mksynth.py OUTDIR [--iv A] [--iz A]
 """
 import math
 import os
@@ -21,6 +22,7 @@ CORNERS = {
 
 
 PQ_LEVELS = (0.25, 0.35, 0.45)
+DET_VCTL, DET2_VCTL = 0.30, 0.40           # each band's vctl in detector.csv and detector2.csv
 PQ_WIDTHS = (5e-12, 10e-12, 20e-12, 35e-12, 50e-12, 80e-12, 120e-12, 200e-12)
 
 
@@ -50,14 +52,15 @@ def write(outdir, corner, iv, iz, k=1.0):
             for i in range(n + 1):
                 v = vdd * i / n
                 f.write("%d,%.5f,%.6e\n" % (b, v, max(0.0, fmid + kv * g(v - 0.35))))
-    for name in ("detector.csv", "detector2.csv"):     # the same curve at det_vctl_v and det2_vctl_v
+    for name, vctl in (("detector.csv", DET_VCTL), ("detector2.csv", DET2_VCTL)):     # the same curve at both
         with open(os.path.join(d, name), "w") as f:
-            f.write("pw,phase_rad,charge_c\n")
-            for pw in range(8):
-                kd = 0.77e-6 / 3 * (2 + pw) / 5 * kds
-                for i in range(73):
-                    ph = -math.pi + 2 * math.pi * i / 72
-                    f.write("%d,%.6f,%.6e\n" % (pw, ph, -kd / f_ref * math.sin(ph)))
+            f.write("band,vctl_v,pw,phase_rad,charge_c\n")
+            for b in range(16):
+                for pw in range(8):
+                    kd = 0.77e-6 / 3 * (2 + pw) / 5 * kds
+                    for i in range(73):
+                        ph = -math.pi + 2 * math.pi * i / 72
+                        f.write("%d,%.2f,%d,%.6f,%.6e\n" % (b, vctl, pw, ph, -kd / f_ref * math.sin(ph)))
     with open(os.path.join(d, "pump.csv"), "w") as f:
         f.write("vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a\n")
         for i in range(29):
@@ -82,8 +85,7 @@ def write(outdir, corner, iv, iz, k=1.0):
                        ("dz_narrow_s", 20e-12), ("dz_narrow_dn_s", 18e-12), ("dz_wide_s", t_vco / 2 + 60e-12),
                        ("dz_flag_min_up_s", 1e-12), ("dz_flag_min_dn_s", 1e-12), ("div_delay_s", 120e-12),
                        ("div_first_edges", 29), ("div_first_extra_s", 50e-12), ("r2_delay_s", 30e-12),
-                       ("pul_start_s", 15e-12), ("t_inv_s", 8e-12), ("hold_ohm", 1e3), ("det_vctl_v", 0.30),
-                       ("det2_vctl_v", 0.40), ("temp_c", temp)]:
+                       ("pul_start_s", 15e-12), ("t_inv_s", 8e-12), ("hold_ohm", 1e3), ("temp_c", temp)]:
             f.write("%s,%.6g\n" % (k, val))
         f.write("corner,%s\n" % corner)
 

@@ -186,14 +186,14 @@ int main() {
         check("a node with other bias points fails", fails(d));
     }
 
-    // 6. blumodel on the committed typical tables: without ringnoise.csv, or with a garbled line in it, it
-    //    exits 1 before any lock and prints no jitter
+    // 6. blumodel on the committed typical tables at N = 20 (the band their detector holds): without
+    //    ringnoise.csv, or with a garbled line in it, it exits 1 before any lock and prints no jitter
     {
         std::string d = WORK + "/tt";
         std::system(("mkdir -p " + d + " && cp ../tests/cases/tables/tt/*.csv " + d).c_str());
         auto run = [&](const std::string& tag) {
             std::string out = WORK + "/" + tag + ".txt";
-            int rc = std::system(("./blumodel --tables " + d + " --n 18 > " + out + " 2>&1").c_str());
+            int rc = std::system(("./blumodel --tables " + d + " --n 20 > " + out + " 2>&1").c_str());
             std::ifstream f(out);
             std::string all((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
             return std::make_pair(WEXITSTATUS(rc), all.find("jitter_ps") != std::string::npos);

@@ -39,14 +39,16 @@ void write_linear(const std::string& dir, const LinearLoop& p) {
     r << "band,vctl_v,freq_hz\n";
     for (int b = 0; b < 16; ++b)
         for (int i = 0; i <= 7; ++i) r << b << "," << 0.1 * i << "," << p.f0 + p.kv * (0.1 * i - 0.35) << "\n";
-    for (const char* name : {"/detector.csv", "/detector2.csv"}) {     // the same curve at both vctl
-        std::ofstream d(dir + name);
-        d << "pw,phase_rad,charge_c\n";
-        for (int c = 0; c < 8; ++c)
-            for (int i = 0; i <= 64; ++i) {
-                double ph = -M_PI + 2 * M_PI * i / 64;
-                d << c << "," << ph << "," << -p.sign * p.kd / p.f_ref * ph << "\n";   // linear, no saturation
-            }
+    for (int which = 0; which < 2; ++which) {     // the same curve at both vctl, every band
+        std::ofstream d(dir + (which ? "/detector2.csv" : "/detector.csv"));
+        d << "band,vctl_v,pw,phase_rad,charge_c\n";
+        for (int b = 0; b < 16; ++b)
+            for (int c = 0; c < 8; ++c)
+                for (int i = 0; i <= 64; ++i) {
+                    double ph = -M_PI + 2 * M_PI * i / 64;
+                    d << b << "," << (which ? "0.4" : "0.3") << "," << c << "," << ph << ","
+                      << -p.sign * p.kd / p.f_ref * ph << "\n";   // linear, no saturation
+                }
     }
     std::ofstream u(dir + "/pump.csv");
     u << "vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a\n0,0,0,0,0\n0.7,0,0,0,0\n";
@@ -60,7 +62,7 @@ void write_linear(const std::string& dir, const LinearLoop& p) {
       << "\nvmid_v,0.35\nvctl_lo_v,0.2\nvctl_hi_v,0.5\ndz_narrow_s,20e-12\ndz_wide_s,180e-12\ndiv_delay_s,100e-12\n"
          "div_first_edges,29\ndiv_first_extra_s,50e-12\nr2_delay_s,30e-12\npul_start_s,15e-12\ntemp_c,25\n"
          "dz_narrow_dn_s,20e-12\ndz_flag_min_up_s,1e-12\ndz_flag_min_dn_s,1e-12\nt_inv_s,8e-12\nhold_ohm,1e3\n"
-         "det_vctl_v,0.3\ndet2_vctl_v,0.4\ncorner,tt\n";
+         "corner,tt\n";
 }
 
 // Exact sampled response of that loop: a charge -K*phase at each edge into Z(s) = (1 + s a)/(s Ctot (1 + s b)),
@@ -154,6 +156,51 @@ bool set_key(const std::string& file, const std::string& k, const std::string& v
     i.close();
     std::ofstream(file) << out;
     return found;
+}
+
+// the header and the rows of a CSV file whose fields keep(fields) accepts
+void keep_rows(const std::string& file, const std::function<bool(const std::vector<std::string>&)>& keep) {
+    std::ifstream i(file);
+    std::string line, out;
+    std::getline(i, line);
+    out = line + "\n";
+    while (std::getline(i, line))
+        if (keep(csv::split(line))) out += line + "\n";
+    i.close();
+    std::ofstream(file) << out;
+}
+
+// detector.csv and detector2.csv of folder d: for each band (in the order given) every code with
+// q = -k (2 + pw) / 5 phase / f_ref (250 MHz) on 65 phases, linear, at vctl v (k2 and v2 for detector2.csv);
+// interleaved, the bands' rows alternate line by line
+struct DetBand {
+    int band;
+    double v, k, v2, k2;
+};
+void write_det(const std::string& d, const std::vector<DetBand>& bands, bool interleaved = false) {
+    for (int which = 0; which < 2; ++which) {
+        std::vector<std::vector<std::string>> rows(bands.size());
+        for (size_t j = 0; j < bands.size(); ++j) {
+            const DetBand& b = bands[j];
+            for (int pw = 0; pw < 8; ++pw)
+                for (int i = 0; i <= 64; ++i) {
+                    double ph = -M_PI + 2 * M_PI * i / 64, k = which ? b.k2 : b.k;
+                    char l[160];
+                    std::snprintf(l, sizeof l, "%d,%.17g,%d,%.17g,%.17g\n", b.band, which ? b.v2 : b.v, pw, ph,
+                                  -k * (2 + pw) / 5 * ph / 250e6);
+                    rows[j].push_back(l);
+                }
+        }
+        std::ofstream o(d + (which ? "/detector2.csv" : "/detector.csv"));
+        o << "band,vctl_v,pw,phase_rad,charge_c\n";
+        if (interleaved) {
+            for (size_t i = 0; i < rows[0].size(); ++i)
+                for (auto& r : rows) o << r[i];
+        } else {
+            for (auto& r : rows)
+                for (auto& l : r) o << l;
+        }
+    }
 }
 
 std::string num(double v) {
@@ -436,8 +483,8 @@ int main(int argc, char** argv) {
     // load_tables with a message naming it; so does a missing detector2.csv, and blumodel exits 1
     {
         for (const char* k : {"dz_flag_min_up_s", "dz_flag_min_dn_s", "dz_narrow_s", "dz_narrow_dn_s", "dz_wide_s",
-                              "t_inv_s", "hold_ohm", "det_vctl_v", "det2_vctl_v", "r2_delay_s", "pul_start_s",
-                              "div_delay_s", "div_first_extra_s", "vmid_v", "cp_f", "temp_c"}) {
+                              "t_inv_s", "hold_ohm", "r2_delay_s", "pul_start_s", "div_delay_s", "div_first_extra_s",
+                              "vmid_v", "cp_f", "temp_c"}) {
             std::string d = copy_tables(synth, "no_key");
             bool had = set_key(d + "/blocks.csv", k, "");
             std::string msg;
@@ -449,33 +496,61 @@ int main(int argc, char** argv) {
         std::string msg;
         check("table without detector2.csv fails", throws_on(d, msg) && msg.find("detector2.csv") != std::string::npos,
               msg);
-        // the detector's codes: a code in one table only fails at load; a code the loop reaches and the
-        // tables lack stops the run
-        auto drop_code = [](const std::string& file, int code) {
-            std::ifstream i(file);
-            std::string line, keep;
-            while (std::getline(i, line))
-                if (line.rfind(std::to_string(code) + ",", 0) != 0) keep += line + "\n";
-            i.close();
-            std::ofstream(file) << keep;
+        // the detector's bands and codes: a band or code in one table only fails at load, naming the file and
+        // line that hold it; a band or code the loop reaches and the tables lack stops the run
+        auto field = [](const std::vector<std::string>& f, size_t i) {
+            return f.size() > i ? std::atoi(f[i].c_str()) : -1;
         };
         d = copy_tables(synth, "code_in_one");
-        drop_code(d + "/detector2.csv", 5);
-        check("a code in one detector table only fails", throws_on(d, msg) && msg.find("pw 5") != std::string::npos, msg);
+        keep_rows(d + "/detector2.csv", [&](const std::vector<std::string>& f) { return field(f, 2) != 5; });
+        check("a code in one detector table only fails", throws_on(d, msg) && msg.find("pw 5") != std::string::npos &&
+              msg.find("detector.csv:") != std::string::npos, msg);
+        d = copy_tables(synth, "band_in_one");
+        keep_rows(d + "/detector2.csv", [&](const std::vector<std::string>& f) { return field(f, 0) != 7; });
+        check("a band in one detector table only fails", throws_on(d, msg) &&
+              msg.find("band 7 is in one") != std::string::npos && msg.find("detector.csv:") != std::string::npos, msg);
+        d = copy_tables(synth, "band_in_one2");
+        keep_rows(d + "/detector.csv", [&](const std::vector<std::string>& f) { return field(f, 0) != 12; });
+        check("a band in detector2.csv only fails", throws_on(d, msg) &&
+              msg.find("band 12 is in one") != std::string::npos && msg.find("detector2.csv:") != std::string::npos, msg);
         d = copy_tables(synth, "code_unmeasured");
         {
             int st0;
             auto r0 = blumodel("--tables " + d + " --state 20", st0);
             int pw = r0.count("state_pw") ? (int)r0["state_pw"] : -1;
-            if (pw >= 0) {
-                drop_code(d + "/detector.csv", pw);
-                drop_code(d + "/detector2.csv", pw);
-            }
+            if (pw >= 0)
+                for (const char* f : {"/detector.csv", "/detector2.csv"})
+                    keep_rows(d + f, [&](const std::vector<std::string>& x) { return field(x, 2) != pw; });
             int st1;
             auto r1 = blumodel("--tables " + d + " --state 20", st1);
             bool loads = !throws_on(d, msg);
             std::snprintf(b, sizeof b, "pw %d: loads %d, exit %d with %zu figures", pw, loads, st1, r1.size());
             check("the loop reaching a code the tables lack stops", pw >= 0 && loads && st1 == 1 && r1.empty(), b);
+        }
+        d = copy_tables(synth, "band_unmeasured");
+        {
+            int st0;
+            auto r0 = blumodel("--tables " + d + " --state 20", st0);
+            int band = r0.count("state_band") ? (int)r0["state_band"] : -1;
+            if (band >= 0)
+                for (const char* f : {"/detector.csv", "/detector2.csv"})
+                    keep_rows(d + f, [&](const std::vector<std::string>& x) { return field(x, 0) != band; });
+            int st1;
+            auto r1 = blumodel("--tables " + d + " --state 20", st1);
+            bool loads = !throws_on(d, msg);
+            std::string why;
+            try {
+                Setup s;
+                s.n = 20;
+                lock_from_reset(d, s);
+            } catch (const std::exception& e) {
+                why = e.what();
+            }
+            std::string want = d + "/detector.csv: the loop runs band " + std::to_string(band) +
+                               ", which the detector's tables do not hold";
+            std::snprintf(b, sizeof b, "band %d: loads %d, exit %d with %zu figures; ", band, loads, st1, r1.size());
+            check("the loop reaching a band the tables lack stops", band >= 0 && loads && st1 == 1 && r1.empty() &&
+                  why == want, b + why);
         }
         d = copy_tables(synth, "no_flag_key");
         set_key(d + "/blocks.csv", "dz_flag_min_dn_s", "");
@@ -679,6 +754,47 @@ int main(int argc, char** argv) {
         d = copy_tables(synth, "garbled_header");
         replace_in(d + "/detector.csv", "pw,phase_rad,charge_c", "pw,phase,charge");
         check("wrong header fails", throws_on(d, msg) && msg.find("detector.csv") != std::string::npos, msg);
+        // the detector's rows: each failure names the file and line
+        auto line_of = [](const std::string& file, const std::string& start) {
+            std::ifstream i(file);
+            std::string line;
+            for (int n = 1; std::getline(i, line); ++n)
+                if (line.rfind(start, 0) == 0) return n;
+            return -1;
+        };
+        struct Bad {
+            const char* what;
+            const char* file;
+            const char* from;       // a row's start, replaced by to
+            const char* to;
+            const char* says;
+        };
+        for (const Bad& k : {Bad{"the header without band and vctl_v", "detector.csv", "band,vctl_v,pw,phase_rad,charge_c",
+                                 "pw,phase_rad,charge_c", "header must be"},
+                             Bad{"band 16", "detector2.csv", "15,0.40,7,0.087266,", "16,0.40,7,0.087266,", "band outside 0..15"},
+                             Bad{"pw 8", "detector.csv", "4,0.30,7,0.087266,", "4,0.30,8,0.087266,", "pw outside 0..7"},
+                             Bad{"a short line", "detector.csv", "4,0.30,2,0.087266,", "4,0.30,0.087266,", "expected 5 fields"},
+                             Bad{"a non-numeric vctl_v", "detector2.csv", "9,0.40,1,0.087266,", "9,0.4O,1,0.087266,",
+                                 "not a finite number"},
+                             Bad{"a vctl_v that changes within a band", "detector.csv", "3,0.30,3,0.087266,",
+                                 "3,0.31,3,0.087266,", "band 3: vctl_v 0.31 differs"},
+                             Bad{"two vctl of a band within 1 mV", "detector2.csv", "6,0.40,",
+                                 "6,0.3005,", "band 6: vctl_v 0.3005 lies within 1 mV"}}) {
+            d = copy_tables(synth, "bad_detector");
+            std::string f = d + "/" + k.file, from = k.from, line, out;
+            int ln = line_of(f, from);
+            bool all = from == "6,0.40,";                    // every row of the band, else the first
+            std::ifstream i(f);
+            for (bool done = false; std::getline(i, line);) {
+                if (line.rfind(from, 0) == 0 && (all || !done)) line = k.to + line.substr(from.size()), done = true;
+                out += line + "\n";
+            }
+            i.close();
+            std::ofstream(f) << out;
+            std::string at = f + ":" + std::to_string(ln) + ": ";
+            check(std::string("detector table with ") + k.what + " fails at its line", ln > 0 && throws_on(d, msg) &&
+                  msg.rfind(at, 0) == 0 && msg.find(k.says) != std::string::npos, msg);
+        }
         d = copy_tables(synth, "short_line");
         replace_in(d + "/pump.csv", "\n0.02500,", "\n0.02500\n0.03,");
         check("short line fails", throws_on(d, msg) && msg.find("pump.csv") != std::string::npos, msg);
@@ -758,18 +874,40 @@ int main(int argc, char** argv) {
         replace_in(d + "/blocks.csv", "step_pw,", "step_pq,");
         check("step without step_pw fails", step_throws(d, msg) && msg.find("step_pw") != std::string::npos, msg);
         d = step_copy("step_no_code");
-        {
-            Tables t = load_step_tables(d);
-            unsigned pw = (unsigned)t.key("step_pw");
-            std::ifstream i(d + "/detector2.csv");
-            std::string line, keep;
-            while (std::getline(i, line))
-                if (line.rfind(std::to_string(pw) + ",", 0) != 0) keep += line + "\n";
-            i.close();
-            std::ofstream(d + "/detector2.csv") << keep;
-        }
+        Tables ts = load_step_tables(d);
+        const std::string pw = std::to_string((int)ts.key("step_pw")), band = std::to_string((int)ts.key("step_band"));
+        keep_rows(d + "/detector2.csv", [&](const std::vector<std::string>& f) { return f.size() > 2 && f[2] != pw; });
         check("step without its code in detector2.csv fails",
               step_throws(d, msg) && msg.find("detector2.csv") != std::string::npos, msg);
+        // the same rows filed under another code (field 2) or another band (field 0): the step's code or band
+        // is then in neither detector table
+        auto refile = [&](const std::string& dir, size_t col, const std::string& from, const std::string& to) {
+            for (const char* f : {"/detector.csv", "/detector2.csv"}) {
+                std::ifstream i(dir + f);
+                std::string line, out;
+                std::getline(i, line);
+                out = line + "\n";
+                while (std::getline(i, line)) {
+                    auto x = csv::split(line);
+                    if (x[col] == from) x[col] = to;
+                    for (size_t k = 0; k < x.size(); ++k) out += x[k] + (k + 1 < x.size() ? "," : "\n");
+                }
+                i.close();
+                std::ofstream(dir + f) << out;
+            }
+        };
+        d = step_copy("step_code_elsewhere");
+        std::string pw_other = std::to_string((std::stoi(pw) + 1) % 8);
+        keep_rows(d + "/detector.csv", [&](const std::vector<std::string>& x) { return x.size() > 2 && x[2] != pw_other; });
+        keep_rows(d + "/detector2.csv", [&](const std::vector<std::string>& x) { return x.size() > 2 && x[2] != pw_other; });
+        refile(d, 2, pw, pw_other);
+        check("step without its code in either detector table fails",
+              step_throws(d, msg) && msg.find("band " + band + " has no pw " + pw + " (step_band, step_pw)") !=
+              std::string::npos, msg);
+        d = step_copy("step_band_elsewhere");
+        refile(d, 0, band, std::to_string((std::stoi(band) + 1) % 16));
+        check("step without its band in the detector tables fails",
+              step_throws(d, msg) && msg.find("detector.csv: no band " + band + " (step_band)") != std::string::npos, msg);
         d = step_copy("step_no_band");
         {
             std::ofstream(d + "/ring.csv") << "band,vctl_v,freq_hz\n0,0.1,4e9\n0,0.2,4.1e9\n";
@@ -957,7 +1095,9 @@ int main(int argc, char** argv) {
         }
     }
 
-    // 6. a second detector curve: charge linear in vctl between the two, clamped beyond them
+    // 6. a second detector curve: charge linear in vctl between the band's two, clamped beyond them; each
+    // band its own curves and vctl, whatever the order of the rows; blocks.csv's det_vctl_v and det2_vctl_v
+    // are not read
     {
         std::string d = copy_tables(synth, "detector2");
         {
@@ -965,40 +1105,86 @@ int main(int argc, char** argv) {
             std::string line, out;
             std::getline(i, line);
             out = line + "\n";
-            while (std::getline(i, line)) {     // the same phases, twice the charge
-                size_t c = line.rfind(',');
+            while (std::getline(i, line)) {     // the same phases at 0.40 V, twice the charge
+                auto f = csv::split(line);
                 char v[64];
-                std::snprintf(v, sizeof v, "%.9e", 2 * std::atof(line.c_str() + c + 1));
-                out += line.substr(0, c + 1) + v + "\n";
+                std::snprintf(v, sizeof v, "%.9e", 2 * std::atof(f[4].c_str()));
+                out += f[0] + ",0.40," + f[2] + "," + f[3] + "," + v + "\n";
             }
             std::ofstream(d + "/detector2.csv") << out;
         }
-        set_key(d + "/blocks.csv", "det_vctl_v", "0.30");
-        set_key(d + "/blocks.csv", "det2_vctl_v", "0.40");
         Tables t1 = load_tables(synth), t2 = load_tables(d);
-        double q = t1.det_charge(3, 0.2, 0.35), qm = t2.det_charge(3, 0.2, 0.35);
-        double qlo = t2.det_charge(3, 0.2, 0.1), qhi = t2.det_charge(3, 0.2, 0.6);
-        std::snprintf(b, sizeof b, "q %.3e, with detector2 at 0.35 / 0.1 / 0.6 V: %.3e / %.3e / %.3e", q, qm, qlo,
-                      qhi);
-        std::string msg;
-        replace_in(d + "/blocks.csv", "det2_vctl_v,", "det2_vctl,");
-        bool key_fails = throws_on(d, msg) && msg.find("det2_vctl_v") != std::string::npos;
+        double q = t1.det_charge(9, 3, 0.2, 0.35), qm = t2.det_charge(9, 3, 0.2, 0.35);
+        double qlo = t2.det_charge(9, 3, 0.2, 0.1), qhi = t2.det_charge(9, 3, 0.2, 0.6);
+        std::snprintf(b, sizeof b, "band 9: q %.3e, with detector2 at 0.35 / 0.1 / 0.6 V: %.3e / %.3e / %.3e", q, qm,
+                      qlo, qhi);
         check("second detector curve interpolated in vctl", q != 0 && std::fabs(qm / q - 1.5) < 1e-6 &&
-              std::fabs(qlo / q - 1) < 1e-6 && std::fabs(qhi / q - 2) < 1e-6 && key_fails, b);
+              std::fabs(qlo / q - 1) < 1e-6 && std::fabs(qhi / q - 2) < 1e-6, b);
+
+        // det_vctl_v and det2_vctl_v in blocks.csv, even at one value, change nothing
+        std::string msg;
+        std::ofstream(d + "/blocks.csv", std::ios::app) << "det_vctl_v,0.9\ndet2_vctl_v,0.9\n";
+        bool loads = !throws_on(d, msg);
+        double qk = loads ? load_tables(d).det_charge(9, 3, 0.2, 0.35) : NAN;
+        std::snprintf(b, sizeof b, "loads %d, q at 0.35 V %.3e (without the keys %.3e)", loads, qk, qm);
+        check("blocks.csv's det_vctl_v and det2_vctl_v are not read", loads && qk == qm, loads ? b : msg);
+
+        // two bands: band 2 with k = 0.3 uA/rad at 0.30 V and 0.6 at 0.40 V, band 9 with 0.5 at 0.50 V and 1.5
+        // at 0.20 V (below); known answers at pw 3 (k scaled by 1) and phase 0.2 (linear in phase: exact)
+        const double ph = 0.2;
+        auto want = [&](double k1, double v1, double k2, double v2, double v) {
+            double w = std::clamp((v - v1) / (v2 - v1), 0.0, 1.0);
+            return -(k1 + w * (k2 - k1)) * ph / 250e6;
+        };
+        for (int order = 0; order < 3; ++order) {
+            const char* how[3] = {"band 2 first", "band 9 first", "rows interleaved"};
+            DetBand b2{2, 0.30, 0.3e-6, 0.40, 0.6e-6}, b9{9, 0.50, 0.5e-6, 0.20, 1.5e-6};
+            std::string db = copy_tables(synth, "two_bands");
+            write_det(db, order == 1 ? std::vector<DetBand>{b9, b2} : std::vector<DetBand>{b2, b9}, order == 2);
+            std::string got;
+            bool ok = !throws_on(db, msg);
+            if (ok) {
+                Tables t = load_tables(db);
+                for (double v : {0.1, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.6}) {
+                    double q2 = t.det_charge(2, 3, ph, v), q9 = t.det_charge(9, 3, ph, v);
+                    double w2 = want(0.3e-6, 0.30, 0.6e-6, 0.40, v), w9 = want(0.5e-6, 0.50, 1.5e-6, 0.20, v);
+                    char one[128];
+                    std::snprintf(one, sizeof one, "%.2f V: band 2 %.4f aC (%.4f), band 9 %.4f aC (%.4f); ", v,
+                                  q2 * 1e18, w2 * 1e18, q9 * 1e18, w9 * 1e18);
+                    got += one;
+                    ok = ok && std::fabs(q2 - w2) < 1e-9 * std::fabs(w2) && std::fabs(q9 - w9) < 1e-9 * std::fabs(w9);
+                }
+                // the other codes scale as (2 + pw) / 5 in their own band
+                ok = ok && std::fabs(t.det_charge(9, 0, ph, 0.5) - 0.4 * t.det_charge(9, 3, ph, 0.5)) < 1e-25 &&
+                     std::fabs(t.det_charge(2, 7, ph, 0.3) - 1.8 * t.det_charge(2, 3, ph, 0.3)) < 1e-25;
+                // a band the tables lack throws, naming it
+                std::string e;
+                try {
+                    t.det_charge(5, 3, ph, 0.35);
+                } catch (const std::exception& x) {
+                    e = x.what();
+                }
+                ok = ok && e == db + "/detector.csv: the loop runs band 5, which the detector's tables do not hold";
+                got += e;
+            }
+            check(std::string("two bands, each its own curves and vctl (") + how[order] + ")", ok, got.empty() ? msg : got);
+        }
     }
 
     // 7. the band search alone (--search): the band and pw of the full model's locked state (--state), on the
-    // committed tables and on their lean copies (tests/cases/model/lean, one point a band at vmid); a lean
-    // copy without a band the search counts exits 3 naming it. A band on its count's threshold could differ
-    // between the two (the full model runs its first 2 ns before the first reference edge with the logic's
-    // outputs still 0, which moves the ring's phase at the divider's release); none is, with a 16-cycle window.
+    // committed tables (their detector at every band the loop uses) and on their lean copies
+    // (tests/cases/model/lean, one point a band at vmid); a lean copy without a band the search counts exits 3
+    // naming it. A band on its count's threshold could differ between the two (the full model runs its first 2 ns before the
+    // first reference edge with the logic's outputs still 0, which moves the ring's phase at the divider's
+    // release); none is, with a 16-cycle window.
     {
         std::string full = cases + "/../tables", lean = cases + "/lean";
-        for (const char* c : {"tt", "ss", "ff"})
+        for (const char* c : {"tt", "ss", "ff"}) {
+            std::string all = full + "/" + c;
             for (int n = 16; n <= 20; ++n) {
                 int st0, st1, st2;
                 std::string ns = std::to_string(n);
-                auto s0 = blumodel("--tables " + full + "/" + c + " --state " + ns, st0);
+                auto s0 = blumodel("--tables " + all + " --state " + ns, st0);
                 auto s1 = blumodel("--tables " + full + "/" + c + " --search " + ns, st1);
                 auto s2 = blumodel("--tables " + lean + "/" + c + " --search " + ns, st2);
                 double want = s0["state_band"];
@@ -1011,6 +1197,7 @@ int main(int argc, char** argv) {
                               s2["search_band"], s2["search_pw"]);
                 check("search alone gives the locked codes", ok, b);
             }
+        }
         // without a band the search counts (tt, N = 20: 7, 11, 9, 8): exit 3, need_band = 11
         std::string d = WORK + "/lean_no11";
         mkdir(WORK.c_str(), 0755);

@@ -117,7 +117,7 @@ Other targets (CORNER=tt, ss or ff where a corner applies):
 
 | target | what it runs |
 |---|---|
-| `make model` | the block tables at the corner (the detector at the codes the trim gives; with the ring's ISF and noise decks), then the model: bw_mhz, peaking_db, lock_us, relock_ns and jitter_ps for N = 16…20 |
+| `make model` | the block tables at the corner (the detector at every band the loop uses, at the codes the trim gives; with the ring's ISF and noise decks), then the model: bw_mhz, peaking_db, lock_us, relock_ns and jitter_ps for N = 16…20 |
 | `make model-cases` | the model's review cases (R1 divider-delay sweep, R5, R9, S1, S2, R7/S3 warm-up) |
 | `make agree` | bench agree's own tables (what the locked step uses), then the model against the whole transistor deck after a 10 ps reference step |
 | `make buffer` | the ring at 4.5 GHz with the output buffer and the spine load over 64 mismatch seeds: duty_lo_pct, duty_hi_pct |

@@ -1330,3 +1330,26 @@ ns, over the row's 200 ns; the same code before these cuts gives the same figure
 2 % of the pump's drawn currents the worst relock spans 178-210 ns (doc/relock.md, "Relock on another
 machine"; signoff/pending). Hold slack: the hold repair works to a 20 ps margin, and the routing with less of
 M2 left it 2 ps nearer its limit of 0.
+
+## Bench model's detector at every band
+
+Bench model now measures the detector at every band the model's search picks for N = 16..20 (doc/detector.md):
+four bands at tt, three at ss and at ss 0 C, five at ff, each with code 3 and the trim's codes at its offsets and
+the offsets either side, two more phases a curve (+-0.02 rad), and no running-ring check beyond the loop
+point's band. `signoff sim signoff/blusampler.toml model` at tt, ss, ff and ss at 0 C with 0.665 and
+0.735 V, five runs side by side by hand (2026-12-23, 07:59-08:11 UTC, load 8-10 on 8 cores):
+
+| point | bands | detector part, wall / ngspice cpu (s) | bench runtime_s |
+|---|---|---|---|
+| tt | 8, 9, 10, 11 | 233 / 231 | 539 |
+| ss | 13, 14, 15 | 250 / 249 | 539 |
+| ff | 1, 2, 3, 4, 5 | 458 / 455 | 705 |
+| ss 0 C 0.665 V | 13, 14, 15 | 272 / 268 | 566 |
+| ss 0 C 0.735 V | 12, 13, 14 | 305 / 298 | 591 |
+
+The detector part took 66-125 s of ngspice CPU a corner in the fourth round above; bench model took 360-425 s
+in the sign-off of commit 1a18e00. The sign-off now runs bench model at five points (the two at ss, 0 C for
+the rows bandwidth_slow_cold and peaking_slow_cold) and the gm cell's fault at three, eight runs where six
+ran before. The tables with every code at every point (tests/cases/tables, for model/trimgen) took 957-1591 s
+a point, six or seven side by side.
+

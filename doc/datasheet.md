@@ -45,7 +45,7 @@ Every row of the specification with its figure at each corner, from the run name
 | bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 16.65 to 21.17 | 18.36 to 21.8 | 16.13 to 20.39 | met |
 | peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 0.9799 to 1.167 | 0.7689 to 0.8526 | 1.343 to 1.574 | met |
 | lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.712 to 0.92 | 0.704 to 0.856 | 0.72 to 0.864 | met |
-| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 209.9 | 118.8 to 181.8 | 154.5 to 173.7 | pending (1) |
+| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 209.9 | 118.8 to 181.8 | 154.5 to 173.7 | unmet (fail) |
 | relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 138.6 to 209.9 | 118.8 to 181.8 | 154.5 to 173.7 | stretch, missed |
 | jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.317 to 2.637 | 2.303 to 2.463 | 1.962 to 2.224 | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.317 to 2.637 | 2.303 to 2.463 | 1.962 to 2.224 | stretch, met |
@@ -68,7 +68,6 @@ Every row of the specification with its figure at each corner, from the run name
 
 Pending rows and their reasons, as the project's pending list states them:
 
-1. **relock**: unmet at tt: relock_ns 209.9 ns at N = 19, +1 %, the step on the reference divide-by-2's fall (at most 181.8 at ss, 173.7 at ff) in the clean-clone sign-offs of commits 2265e9b and 1a18e00, 2026-12-22, on a machine running the whole-loop deck at 4.0-4.5 s/ns; the code before that work (commit 1bde5de) gives the same 209.9 there, and 186.1 in the sign-off of commit 359133c on the slower machine: with both pump currents within 2 % of their drawn values the worst relock spans 178-210 ns at tt and 174-198 at ff, since RELOCK_F's narrow window needs three or four pulses whose charge depends on how far past the window's edge each lead falls (doc/relock.md, "Relock on another machine"; three earlier attempts there); the narrow-window frequency loop must change (review J1, J6)
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 
@@ -82,7 +81,8 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | run-cost-deck | the 35-minute and 220-core-minute aims are met on a machine running the whole-loop deck at 4.2-4.4 s of CPU a simulated ns (the clean-clone sign-off of commit 1a18e00, 2026-12-22, alone on 8 cores: 34.2 min, 170.5 core-minutes; spec 20.7 min, faults 12.5 min; bench agree 1062-1084 s a corner, loop 814-859 s, model 360-425 s, flow 303 s), and not shown on the slower machine (deck above 9 s/ns), where the last sign-off (commit 359133c, before the latest cuts to bench model's decks, the whole-loop benches' preparation and bench flow) took 77.9 min and 387.7 core-minutes, over its 60-minute limit; doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
-| h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables of commit 8c3c179 pulls 0.6 rad in within 16-24 ns at tt and ss both ways, and at ff from +0.6 rad at every N and from -0.6 rad at N = 17-20, but from -0.6 rad at ff, N = 16 (pw 2, peaking 1.55 dB) takes 60 ns: the phase crosses zero by about 28 ns, then overshoots past +0.1 rad and decays with the loop zero's time constant (the detector is steeper on the late side near lock, doc/loop.md); pw 3 there would put ff's bandwidth over 25 MHz at N = 19 and 20 (22.1-28.2 MHz, model/blumodel with the trim's -4 and -3 entries set to 3 by hand); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) reads tie_pp_ps 2.053 from the specification's start, but its error is 1.8 ps from the final value when the window opens and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks (0.584 ps with pw 3 on commit 799f30e) |
+| h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables (the detector at every band the loop uses, 2026-12-23) pulls 0.6 rad in within 20-28 ns at tt and ss both ways and at ff from +0.6 rad (20 ns), but from -0.6 rad at ff takes 72 ns at every N (pw 2, bands 1-5; on the tables of commit 8c3c179, one band's curves for every N, only N = 16 took 60 ns): the ff detector is steeper before its zero than after it, so the phase overshoots past +0.1 rad and decays with the loop zero's time constant (doc/loop.md); pw 3 there would put ff devices at 105 C, 0.735 V over 25 MHz (26.1-26.8 MHz, model/trimgen on those tables); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) read tie_pp_ps 2.053 from the specification's start, but its error was 1.8 ps from the final value when the window opened and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks |
+| divider-105c | the 2/3 chain stops at N = 20 (5 GHz) at 105 C, tt devices 0.665 V and ss devices 0.735 V: in its divide-by-3 cycle the third cell (xc2) leaves f2 floating high for one f1 period, charge sharing into its blocked stack and the clock's coupling sag it by about 75 mV, and at 105 C the last cell's TSPC clock devices then half-switch (its bf falls to 0.50 vdd), so its modulus pulse and div_out stop after the first output (bench model's divider deck by hand, `python3 benches/model.py --tables-only` at those points, 2026-12-23, the replayed taps and the running ring alike; N = 16-19 divide there, and the ss corner itself fails the same way at N = 21-23, outside the range); the tables at those two points take their loop point at N = 19 (`--loop-n 19`); mend proposed, not applied: an inverter of sw and an NMOS beside Nn2 in each 2/3 cell, so that bf discharges and Np4 holds f high (3 devices a cell), which divided N = 16-20 at both points and N = 22-23 at ss in scratch decks |
 
 ## Oscillator and control window
 
@@ -318,7 +318,7 @@ A synchronous port in the reference domain (addr[4:0], wdata[7:0], we; rdata[7:0
 | 0x06..0x09 | TRIM01..TRIM67 | RW | TRIM_PW | pw for band - band_typ = -4..+3: two codes a register, [2:0] the lower offset, [6:4] the next |
 | 0x0A..0x0C | BTYP | RW | BAND_TYP | band_typ for N = 16..20: 0x0A [3:0] N=16, [7:4] N=17; 0x0B N=18, N=19; 0x0C [3:0] N=20 |
 | 0x0D..0x11 | CNTEXP16..20 | RW | CNT_EXP | a band is fast enough when its count reaches this (generated: the count at N x f_ref in the 16-cycle window) |
-| 0x12 | - | R | 0 | reserved (was CNT_SPAN: the search no longer flags a fast band 0) |
+| 0x12 | TRIM89 | RW | TRIM_PW | pw for band - band_typ = +4 ([2:0]) and +5 ([6:4]) |
 | 0x13 | NQ_ACQ | RW | 16 | narrow-quiet cycles that end ACQ_F |
 | 0x14 | NQ_REL | RW | 8 | narrow-quiet cycles that end RELOCK_F |
 | 0x15 | WQ | RW | 8 | wide-quiet cycles that raise lock |

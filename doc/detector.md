@@ -1,10 +1,11 @@
-# Detector tables: every pulse code at the loop's band and N
+# Detector tables: every pulse code at every band the loop uses
 
 The model reads the detector as a charge per reference cycle against the ring's phase, one curve for each
-pulse code, at two vctl of one band (detector.csv, detector2.csv, and the detector's rows of blocks.csv;
-architecture section 7). These curves are now measured at the band and vctl the loop runs at each corner,
-and every code's curve is its own measurement (review H12). Before, they came from N = 18 in a band of the
-step's own choosing, with code 3 measured and the other seven scaled from it.
+pulse code, at two vctl of each band the loop uses at the corner (detector.csv, detector2.csv, columns
+band, vctl_v, pw, phase_rad, charge_c; the detector's rows of blocks.csv; architecture section 7). The
+detector's gain falls by about a sixth from the lowest band in use to the highest, so a curve set of one
+band does not serve the others: the model stops on a band its tables lack. Every code's curve is its own
+measurement (review H12).
 
 ## What the step measures
 
@@ -16,11 +17,15 @@ step's own choosing, with code 3 measured and the other seven scaled from it.
 | pre-run, first vctl | the vctl where that band reaches N f_ref (ring table, interpolated); the ring, sampler, gm cell and rdiv2's clock input chain on ref, with the hold edge walked through 2 pi in 12 cycles: the held zero and common mode, the reference driver's delay, and the taps p1, n1 (and p2, n2 for the divider) | det_pre |
 | replay | p1 and n1 (p2 and n2 for the divider) fitted as Fourier series (11 harmonics) at the ring's frequency over the pre-run's settled part; the fit's rms residual must stay under 1 % of the swing | - |
 | zero | code 3 (REF_CODE) at four phases about the held zero (+-0.12, +-0.04 rad), taps replayed: the charge's falling zero, which lay 0.050-0.058 rad after the held one at every corner | det_curve.sp, live = 0 |
-| curves | every code at the same 11 phases about that zero (pi, +-1.5, +-0.4, +-0.27, +-0.15, +-0.05 rad); one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
+| curves | every code at the same 13 phases about that zero (pi, +-1.5, +-0.4, +-0.27, +-0.15, +-0.05, +-0.02 rad); one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
 | check | code 3 at six phases (+-0.38, +-0.15, +-0.05 rad) with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.38 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
 | second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then every code at the same 10 phases, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
+| other bands | every other band the model's search picks for N = 16..20 (`blumodel --search`): its pre-run, zero and curves at the vctl where its lowest N reaches N f_ref, the second curve at its highest N's vctl (0.35 of the window where one N uses it or the two lie within 20 mV); no running-ring check, which the loop point's band makes for the step | det_pre_bB, det_curve.sp |
 
-All eight codes are measured: model/trimgen scores bandwidth and peaking for every code at every corner
+Bench model measures code 3 and the codes the trim gives at each band's offsets and the offsets either
+side (`band_codes`); `--all-codes`, by hand, measures all eight, which model/trimgen needs. Each cycle's
+charge is the deck's own trapezoid integral of the current into the filter (a 1 fF meter from 0 V), and
+its phase is the replayed ring's at ref's edge as the deck measured it. All eight codes are in the trimgen tables: model/trimgen scores bandwidth and peaking for every code at every corner
 and N before it fills the trim table, and the PW_OVR register can set any code, so no code is out of the
 model's reach. Each table's phase 0 is code 3's falling zero at that vctl. K_d of
 each code (kd_c_per_rad_pwN) is the slope of the pair of points that brackets that code's own zero; a pair closer
@@ -30,6 +35,8 @@ squares unit delay of (2 + pw) units, pul_start_s code 3's mean start.
 New keys in blocks.csv: det_n, det_zero_rad_pwN (each code's zero from code 3's), det_check_pct,
 det_check_shift_rad, lock_phase_replay_rad, det_replay_fit_v, det_points. Gone: det_scale_pwN,
 det_offset_c_pwN, det_gm_offset_v (the scaling they described is gone). det_ref_code is code 3 (REF_CODE), det_loop_code the loop's code at the loop's N and band.
+The loop point's band gives the keys above; each other band B adds kd_c_per_rad_pwN_bB, det_vctl_v_bB and
+det2_vctl_v_bB (the model reads the vctl from the detector tables themselves).
 
 ### The deck
 

@@ -912,3 +912,47 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   each lead falls past the window's edge; within 2 % of the pump's drawn currents the worst relock spans
   178-210 ns (doc/relock.md, "Relock on another machine"). Not fixed: the narrow-window frequency loop must
   change; the row stands on signoff/pending.
+
+## Bench model at ss 0 C (benches/det_curve.sp, benches/ring_snap.sp)
+
+- **At ss 0 C 0.665 V the detector's second curve (det_curve.sp replayed at vctl 0.192 V, the run folder's
+  det_curve/curve2_run.spice) fell through dynamic and true gmin stepping to source stepping, and the step
+  failed on the warnings.** Cause: no one node without a solution. In these OSDI BSIM-CMG decks Newton's
+  first step from rest is NaN (a chain of two inverters does the same), so every deck reaches its
+  operating point by dynamic gmin stepping, and in this deck that stepping failed at scattered points:
+  29 of 875 op-only runs over vctl 0.15-0.45 V, replay phase, first code and five corner points (tt, ss,
+  ff, ss 0 C at 0.665 and 0.735 V). Fix: the rest of ref's logic is held at ref low as well while the
+  operating point is solved (rsb, ref, rdiv2's clock chain, the sampler's ckb and ckd), with the bias's
+  enb and the gm cell's pulb: 0 of the same 875 fail, still by dynamic gmin stepping (only holding every
+  node, the analog ones at their corner's values, solved it directly). curve1 at this point and at tt
+  keeps its waveforms (i(vq) within 3 pA); its measured charges stay within 1e-4 aC but for one cycle,
+  1.47 aC apart, where ngspice's meas integ switches between Simpson's and the trapezoid rule on step
+  widths equal within 100 ulps: the same points read 92.78 or 94.25 aC (trapezoid 93.12 aC in both). The deck now
+  reads each cycle's charge from a 1 fF charge meter of its own, which the solver integrates like its
+  capacitors.
+- **At ss 0 C 0.735 V ringnoise's snapshot (ring_snap.sp from rest, 12 ns at 4 ps; the run folder's
+  ringnoise/) read 200.295 then 200.268 ps over 4-8 and 8-12 ns (1.35e-4, tolerance 1e-4).** Cause: at
+  band 14 the three off band plates' far nodes start 22 mV above their level and the tail node vt 0.6 mV,
+  and both settle with about 1 ns (the V-to-I and the tail's diode node settle within 1 ns), so at 4-5 ns
+  the period still stood 4.5e-4 high and the first window held 1.5e-4 of the settling (the same at 2 ps);
+  at 4 ps a settled ring's 1 ns means also wander by about 1e-4 (2e-6 at 2 ps). Fix: the snapshot runs
+  again 4 ns longer while its last two windows disagree, up to 24 ns, then fails: here 16 ns reads
+  3.7e-5. At tt, ss and ff (band and vctl of tests/cases/tables) it stops at 12 ns, bit for bit as before.
+
+## Bandwidth over 25 MHz at slow devices, 0 C (rtl/blu_trim.svh, benches/characterise.py)
+
+- **At ss devices, 0 C, bench model read bw_mhz 26.66 MHz at 0.665 V (N = 16; 23.07-26.66 over N = 16..20)
+  and 33.02 MHz at 0.735 V (22.84-33.02), against 15-25 MHz** (rows bandwidth_slow_cold, peaking_slow_cold;
+  `signoff sim signoff/blusampler.toml model --corner ss --at temp=0 --at vdd=...`, 2026-12-23, on the
+  detector measured at every band in use). Cause: the trim set pw from the band's offset alone, clamped at
+  +3, and was scored at the three corners only. Slow devices land at offsets +3 to +5 hot and cold alike,
+  all given pw 5, while the ring's K_v at lock is a fifth higher at 0 C than at 105 C; at 0.735 V the
+  search lands a band lower, where the detector's gain is higher. The model had hidden part of it: its
+  detector tables came from one band a corner (the gain falls by about a sixth from the lowest band in use
+  to the highest), read the slope at the zero as the chord over +-0.05 rad, and took each cycle's charge
+  from ngspice's meas integ, which moved by up to 1.5 aC between runs of one waveform. Fix: the detector
+  is measured at every band the search picks, with points at +-0.02 rad and the deck's own charge meter;
+  the trim covers offsets -4 to +5 (TRIM89 at 0x12), and model/trimgen scores every point of
+  tests/cases/tables: the three corners, the supply and temperature ends at each process corner, and ff
+  devices with nominal passives. On those tables every point and N lies at 15.1-23.3 MHz with peaking at
+  most 1.62 dB.

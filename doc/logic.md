@@ -86,7 +86,7 @@ reset is released (its reset synchroniser).
 | 0x06..0x09 | TRIM01..TRIM67 | RW | TRIM_PW | pw for band - band_typ = -4..+3: two codes a register, [2:0] the lower offset, [6:4] the next |
 | 0x0A..0x0C | BTYP | RW | BAND_TYP | band_typ for N = 16..20: 0x0A [3:0] N=16, [7:4] N=17; 0x0B N=18, N=19; 0x0C [3:0] N=20 |
 | 0x0D..0x11 | CNTEXP16..20 | RW | CNT_EXP | a band is fast enough when its count reaches this (generated: the count at N x f_ref in the 16-cycle window) |
-| 0x12 | - | R | 0 | reserved (was CNT_SPAN: the search no longer flags a fast band 0) |
+| 0x12 | TRIM89 | RW | TRIM_PW | pw for band - band_typ = +4 ([2:0]) and +5 ([6:4]) |
 | 0x13 | NQ_ACQ | RW | 16 | narrow-quiet cycles that end ACQ_F |
 | 0x14 | NQ_REL | RW | 8 | narrow-quiet cycles that end RELOCK_F |
 | 0x15 | WQ | RW | 8 | wide-quiet cycles that raise lock |
@@ -170,7 +170,7 @@ is why the loop at ss ran on band 15; with the 16-cycle window band 14 is kept a
 
 ## Trim
 
-pw = TRIM[clamp(band - band_typ(N), -4, +3)], or PW_OVR when enabled, taken in TRIM after every search and
+pw = TRIM[clamp(band - band_typ(N), -4, +5)], or PW_OVR when enabled, taken in TRIM after every search and
 every neighbour step.
 
 ## Acquisition, lock and loss
@@ -270,7 +270,7 @@ tests/cases/tables; a missing table fails every case of its corner.
 | reset mid-search | reset values at once, the same band as a clean run, lock |
 | relock N=20 and N=16, +-1 % | lock falls and comes back with the band kept, no full search, no slip |
 | neighbour band up / down (R7) | a drift that leaves the band half a step short at the vctl rail: the first move is to the neighbour in the pump's direction, then lock |
-| registers | ID, band and pw overrides, configuration registers 0x06..0x17 and TIMING read back (0x12 reads 0), CODES, power-down and back |
+| registers | ID, band and pw overrides, configuration registers 0x06..0x17 and TIMING read back, CODES, power-down and back |
 
 ### Results
 

@@ -13,7 +13,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | noise.h/.cpp | the ring's phase noise from its ISF and device noise; the loop's output phase noise and jitter by source |
 | harness.h/.cpp | cold lock from reset release, the band search alone, relock after a reference step, the FLL's decay rate, pull-in from a phase error |
 | blumodel.cpp | the binary of interfaces.md |
-| trimgen.cpp | writes rtl/blu_trim.svh from the three corners' tables |
+| trimgen.cpp | writes rtl/blu_trim.svh from the tables of every corner folder of a tables folder (tt required) |
 | tests/run_tests.cpp | short tests with known answers (`make test`) |
 | tests/noise_tests.cpp | the jitter estimate's tests with known answers (`make test`) |
 | tests/cases.cpp | the design review's model cases (`make cases`) |
@@ -27,12 +27,12 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | file | header | content |
 |---|---|---|
 | ring.csv | `band,vctl_v,freq_hz` | every band 0..15, vctl spanning 0..vdd; 0 Hz = stopped |
-| detector.csv | `pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early); the codes the loop runs at this corner and code 3 (bench model measures those; by hand, `--all-codes` measures every code 0..7, which model/trimgen needs). A code the loop reaches and the tables lack stops the run. An early ring gives negative charge. |
-| detector2.csv | `pw,phase_rad,charge_c` | the same codes at a second vctl of the same band (blocks.csv det_vctl_v for detector.csv, det2_vctl_v for this one) |
+| detector.csv | `band,vctl_v,pw,phase_rad,charge_c` | charge into vctl in one reference cycle against the ring's phase at the hold edge, VCO radians from the lock point (-pi..pi, positive = ring early), for each band the loop runs at this corner; each band at one vctl_v on all its rows; the codes the loop runs and code 3 (bench model measures those; by hand, `--all-codes` measures every code 0..7, which model/trimgen needs). Rows in any order. A band or code the loop reaches and the tables lack stops the run. An early ring gives negative charge. |
+| detector2.csv | `band,vctl_v,pw,phase_rad,charge_c` | the same bands and codes, each band at a second vctl_v at least 1 mV above or below its vctl_v in detector.csv |
 | pump.csv | `vctl_v,i_up_a,i_dn_a,i_up_z_a,i_dn_z_a` | pump current magnitudes into vctl and into the Rz-Cz junction (DC sweep, both outputs at vctl_v) |
 | pumpq.csv | `vctl_v,width_s,q_up_v_c,q_up_z_c,q_dn_v_c,q_dn_z_c` | charge one passed pulse moves into vctl and into the junction, positive in each pump's own direction (up into the node, dn out of it), idle charge removed; at least two vctl levels, each with the same number of widths (at least two); width_s is the passed pulse, the lead beyond the side's narrow window (benches/cp_lead.py) |
 | pumpidle.csv | `vctl_v,i_idle_v_a,i_idle_z_a` | the idle pump's currents into vctl and into the junction, signed, positive into the node |
-| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_narrow_dn_s dz_wide_s dz_flag_min_up_s dz_flag_min_dn_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s t_inv_s hold_ohm det_vctl_v det2_vctl_v temp_c corner |
+| blocks.csv | `name,value` | vdd_v f_ref_hz rz_ohm cz_f cp_f vmid_v vctl_lo_v vctl_hi_v dz_narrow_s dz_narrow_dn_s dz_wide_s dz_flag_min_up_s dz_flag_min_dn_s div_delay_s div_first_edges div_first_extra_s r2_delay_s pul_start_s t_inv_s hold_ohm temp_c corner |
 
 Every key is required and none has a default (design review H9): each is measured at the corner by
 benches/characterise.py. dz_narrow_s and dz_narrow_dn_s are the narrow window on the up and dn sides;
@@ -40,10 +40,12 @@ dz_flag_min_up_s and dz_flag_min_dn_s the passed pulse (the lead beyond that sid
 sets aup and adn, from the dead-zone deck benches/dzd_deadzone.sp (comparisons at 125 MHz, r and d through
 real drivers, the bias block; 0.5 ps steps near the narrow edges, 1 ps near the wide ones). The wide window
 is one value, the up side's; blocks.csv also carries the dn side's (dz_wide_dn_s), which the model does not
-read.
+read, nor det_vctl_v and det2_vctl_v (each band's vctl is in the detector tables).
 A missing file or key, a wrong header, a short line, a non-numeric or non-finite field, a band or code
-without two points, a code in one detector table and not the other, a ring band that does not span 0..vdd,
-or a vctl level of pumpq.csv with fewer widths than another stops the model with the file and line.
+without two points, a band outside 0..15 or a code outside 0..7, a band whose vctl_v changes between its
+rows, a band or code in one detector table and not the other, a band's two vctl_v less than 1 mV apart, a
+ring band that does not span 0..vdd, or a vctl level of pumpq.csv with fewer widths than another stops the
+model with the file and line. No band stands in for another.
 
 The full mode (the figures for each N, and `--pn`) also reads the noise tables that benches/ringnoise.py
 writes; a missing or garbled one stops it the same way, before any lock:
@@ -84,10 +86,10 @@ DC current still follows pump.csv over 0..vdd. `--pump-scale IV IZ` multiplies e
 that output, the idle ones too (the unit counts mv and mz of the pump scale all of them).
 
 Sampler and pulser: at each reference rising edge with pul_en, theta = 2 pi rem(phi, 1) and
-Q = detector(pw, theta) (periodic in theta), delivered as Q/w into vctl from pul_start_s for
-w = (2 + pw) t_inv. With detector2.csv, Q = Q1 + w_v (Q2 - Q1), w_v = (vctl - det_vctl_v) /
-(det2_vctl_v - det_vctl_v) clamped to 0..1: the sampled swing follows the ring's current, so the charge
-depends on where vctl sits.
+Q = detector(band, pw, theta) (periodic in theta), delivered as Q/w into vctl from pul_start_s for
+w = (2 + pw) t_inv. Q = Q1 + w_v (Q2 - Q1), w_v = (vctl - v1) / (v2 - v1) clamped to 0..1, with Q1, v1 the
+band's curve and vctl_v in detector.csv and Q2, v2 in detector2.csv: the sampled swing follows the ring's
+current, so the charge depends on where vctl sits.
 
 Divider: from div_rst's fall at phi_r, div_out rises when phi reaches floor(phi_r) + div_first_edges, plus
 div_first_extra_s; then every 2N ring edges plus div_delay_s (plus the R1 sweep's extra delay); it falls
@@ -129,8 +131,8 @@ otherwise each node counts alone. With W_d(x) its white density and F_d(x)/f its
 less capacitance runs the same current, so q_max falls as 1/f. Gamma_rms and Gamma_dc are p1's, with
 q_max = cap_p1_f x swing_p1_v; the flicker corner is a_f / a_w.
 
-The loop at the locked band, pw and vctl of each N: K_q = dQ/dtheta of the detector table (with
-detector2.csv's vctl interpolation) at its falling zero nearest 0, K_v the ring table's slope, w the
+The loop at the locked band, pw and vctl of each N: K_q = dQ/dtheta of the band's detector tables (with
+the vctl interpolation above) at its falling zero nearest 0, K_v the ring table's slope, w the
 code's pulse width, tau = pul_start_s + w/2:
 
     G(s) = -K_q f_ref Z(s) 2 pi K_v / s e^(-s tau),   Z = (1 + s Rz Cz) / (s (Cz + Cp) (1 + s Rz Cz Cp / (Cz + Cp)))
@@ -157,7 +159,7 @@ locked vctl, K_v the ring table's slope there.
     make -C model test                 # short tests; closes with "N passed, M failed"
     make -C model cases                # R1 R5 R9 S1 S2 R7/S3 H17 at tt, ss, ff of CASE_TABLES
     make -C model pullin               # H17 alone on tests/cases/tables: pull-in from 0.6 rad, gate 30 ns
-    make -C model trim                 # rtl/blu_trim.svh from tests/cases/tables/{tt,ss,ff}
+    make -C model trim                 # rtl/blu_trim.svh from every corner folder of tests/cases/tables
     make -C model lib BUILD=DIR VFLAGS=--coverage-line   # the library for another bench
 
     model/blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S]
@@ -204,7 +206,8 @@ mode does not: Verilated flops start at 0 and take an asynchronous reset only on
 the outputs read 0 (band 0, PFD and divider released) until the first reference edge, 2 ns in. That moves
 the ring's phase at the divider's release, which moves a count on its threshold: on the committed ff tables
 at N = 17, band 0 counts 8 here and 7 in `--state`, which then locks on band 1. The other fourteen corner and
-N pairs of tests/cases/tables give the same band and pw in both modes, and on the lean copies.
+N pairs of tests/cases/tables give the same band and pw in both modes, and on the lean copies (`--state` runs
+on copies whose detector tables hold their one band's curves at every band, as `make test` makes them).
 
 ## Sim additions (sim.h)
 

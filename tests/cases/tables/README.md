@@ -1,26 +1,38 @@
-# Block tables at tt, ss and ff
+# Block tables at the corners and the ends of the ranges
 
-Generated files: bench model's own tables, made by `python3 benches/model.py --corner C --tables-only --out
-build/tab2/tables_C --dir build/tab2/run_C` at commit c6b6f72 (the static reference divide-by-2, the gated
-dead-zone detector on trap, the gm cell's boost pair, the steered pump with mv = 3 and mz = 4, the
-detector's curves at the loop's band and N for every code on one phase grid, code 3's zero as each table's
-phase 0), 2026-12-21, 20:16-20:37 UTC, the three corners side by side, and copied here. Bench model makes
-them with benches/characterise.py: detector.csv and detector2.csv from benches/det_curve.sp
-(doc/detector.md), the dead zones from benches/dzd_deadzone.sp (doc/deadzone.md), pumpq.csv and
-pumpidle.csv from benches/cp_lead.sp (the charge through pfd, dzd and cp against the lead beyond each
-side's narrow window, at three levels of the control window; design review H11, H12), the noise tables
-isf.csv, ringnoise.csv, detnoise.csv and noiseop.csv from benches/ringnoise.py. The pump's tables came out
-the same as those made at commit 799f30e.
+Generated files: bench model's own tables with every pulse code, one folder a point, made by
+`python3 benches/model.py --corner P --at vdd=V --at temp=T --tables-only --all-codes --out DIR` (the
+points at 105 C with tt devices at 0.665 V and ss devices at 0.735 V also with `--loop-n 19`, since the
+divider stops there at N = 20: signoff/pending, divider-105c) on the code of the commit that adds them,
+2026-12-23, 06:44-07:55 UTC, six or seven side by side, and copied here. Only ss_v0735_t105 ran with
+det_curve.sp's search for the ring's crossings about ref from 1.5 periods before it; the earlier search,
+from one period before, gave the same cycles in every deck where it passed (the ss zero run compared). Bench model makes them with
+benches/characterise.py and benches/ringnoise.py (doc/detector.md, doc/deadzone.md, doc/pump.md). The
+detector's tables hold every band the model's search picks at that point for N = 16..20, each at two vctl.
 
-They feed the logic bench (tb/) and model/trimgen, which writes rtl/blu_trim.svh from them (`make -C model
-trim`, trim_misses = 0; TRIM_PW now 2 for band offsets -4 and -3, 3 for -2 to +1, 5 for +2 and +3), and
-model/tests/mklean.py, which writes tests/cases/model/lean.
+tt, ss and ff are the specification's three corners. A folder named P_vVVVV_tTT is process P at supply V
+and temperature T with that process corner's passives (rscale = cscale = 1.15 at ss, 0.85 at ff);
+ff_v0700_t25_rctyp has ff devices with nominal passives (design review J3's point between the corners).
 
-Dead zone at each corner, from the dead-zone deck (inputs through the reference driver, bias from the bias
-block, comparisons at 125 MHz, both sides; trap):
+They feed model/trimgen, which writes rtl/blu_trim.svh from every folder here (`make -C model trim`:
+trim_misses = 0; TRIM_PW 2 for band offset -4, 3 for -3 to +3, 4 for +4 and +5), the logic bench (tb/,
+tt, ss and ff) and model/tests/mklean.py, which writes tests/cases/model/lean.
 
-| corner | narrow up (ps) | narrow dn (ps) | wide up (ps) | wide dn (ps) | aup flag from (ps) | adn flag from (ps) |
-|---|---|---|---|---|---|---|
-| tt | 11.51 | 10.55 | 216.86 | 216.06 | 3.08 | 2.50 |
-| ss | 14.52 | 13.01 | 218.82 | 217.15 | 4.54 | 3.69 |
-| ff | 9.51 | 8.59 | 218.84 | 218.14 | 2.49 | 2.46 |
+Conditions and dead zones (the dead-zone deck: inputs through the reference driver, bias from the bias
+block, comparisons at 125 MHz, both sides; trap), in ps:
+
+| folder | devices | vdd (V) | temp (C) | passives | narrow up | narrow dn | wide up | wide dn | aup flag from | adn flag from |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | ff | 0.735 | 0 | x0.85 | 9.51 | 8.59 | 218.84 | 218.14 | 2.49 | 2.46 |
+| ff_v0665_t0 | ff | 0.665 | 0 | x0.85 | 10.51 | 9.55 | 215.92 | 215.16 | 3.03 | 2.49 |
+| ff_v0665_t105 | ff | 0.665 | 105 | x0.85 | 11.50 | 10.53 | 209.08 | 208.28 | 3.04 | 2.52 |
+| ff_v0700_t25_rctyp | ff | 0.700 | 25 | x1.00 | 10.50 | 9.54 | 248.09 | 246.17 | 2.50 | 2.48 |
+| ff_v0735_t105 | ff | 0.735 | 105 | x0.85 | 11.00 | 9.55 | 213.15 | 211.31 | 2.53 | 2.47 |
+| ss | ss | 0.665 | 105 | x1.15 | 14.52 | 13.01 | 218.77 | 217.15 | 4.54 | 3.69 |
+| ss_v0665_t0 | ss | 0.665 | 0 | x1.15 | 13.51 | 12.05 | 222.79 | 222.24 | 4.10 | 3.66 |
+| ss_v0735_t0 | ss | 0.735 | 0 | x1.15 | 12.01 | 11.03 | 221.88 | 221.07 | 3.61 | 2.55 |
+| tt | tt | 0.700 | 25 | x1.00 | 11.51 | 10.55 | 216.86 | 216.06 | 3.08 | 2.50 |
+| tt_v0665_t0 | tt | 0.665 | 0 | x1.00 | 11.51 | 10.54 | 217.86 | 217.37 | 4.12 | 3.04 |
+| tt_v0665_t105 | tt | 0.665 | 105 | x1.00 | 13.01 | 11.54 | 213.00 | 212.34 | 3.53 | 3.06 |
+| tt_v0735_t0 | tt | 0.735 | 0 | x1.00 | 10.51 | 9.56 | 218.78 | 218.11 | 3.02 | 2.47 |
+| tt_v0735_t105 | tt | 0.735 | 105 | x1.00 | 12.01 | 10.53 | 215.04 | 214.25 | 3.05 | 3.01 |
