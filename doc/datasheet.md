@@ -74,7 +74,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | item | reason |
 |---|---|
 | wireload2x-ss-ff | make wireload2x ran at tt only: on commit 8c3c179, the frequency loop's redesign (doc/wireload2x.md, 2026-12-21, 88.2 min wall beside a sign-off run, 210.9 core-minutes), every binding row met at 2x as at 1x (relock 177.8 -> 181.8 ns, bw_mhz 16.23 -> 17.98 at its least, agreement 2.5 -> 1.9 %, tie_pp_ps 3.536 -> 3.124); CORNER=ss and CORNER=ff were never run (each about 90 minutes of the machine) |
-| s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); the +-5 % supply is not covered yet |
+| s3-band-drift-margin | review S3: measured with each band held at 0 and 105 C (doc/ring.md): worst +2.0 % of f in the bands that reach 3.96-5.05 GHz, but -0.33 % in band 15 at ff (10.5-10.9 GHz, outside the loop's range); with the band held, a move of the supply across its +-5 % range takes the vctl that lock needs outside the control window at fast devices, 105 C and slow devices, 0 C (failing) |
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
