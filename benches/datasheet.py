@@ -13,13 +13,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import netlist_area  # noqa: E402
 from datasheet_spec import (ABSENT_GROUPS, CORNERS, DERIVED, NOT_MEASURED, NS, POWER_CELLS, REQUIRED,  # noqa: E402
-                            TEMPS, WARMUP_NS, header_line)
+                            TEMPS, WARMUP_NS, header_line, limits_with_rows)
 
 HEADER = ["kind", "name", "where", "value", "unit", "source"]
 LEVELS_ABOVE = {"detector", "divider", "blusampler"}
@@ -653,7 +652,7 @@ def generate(fig_path, out_path):
     label, absent, fig = read_figures(fig_path)
     d = Doc(label, fig)
     d.absent = absent
-    limits = tomllib.load(open(os.path.join(ROOT, "signoff", "blusampler.limits.toml"), "rb"))
+    limits = limits_with_rows(ROOT)
     for s in limits["spec"]:
         if ("state", s["name"], "") not in fig:
             raise DatasheetError(f"{fig_path}: no state for row {s['name']}")

@@ -16,12 +16,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from datasheet_spec import (ABSENT_GROUPS, CORNERS, NOT_MEASURED, REQUIRED, WARMUP_NS, header_line,  # noqa: E402
-                            unit_of)
+                            limits_with_rows, unit_of)
 
 CASES_BIN = os.path.join(ROOT, "model", "tests", "cases")
 PUMP_HEADER = ["vctl_v", "i_up_a", "i_dn_a", "i_up_z_a", "i_dn_z_a"]
@@ -224,7 +223,7 @@ def extract(run, label, absent=(), cases_bin=CASES_BIN, revision=None):
     except (KeyError, TypeError):
         raise FigureError("report.json: no checks.spec.items section")
     notes = report["checks"]["spec"].get("notes", [])
-    limits = tomllib.load(open(os.path.join(ROOT, "signoff", "blusampler.limits.toml"), "rb"))
+    limits = limits_with_rows(ROOT)
     values = {}
     with open(need(os.path.join(run, "spec", "values.csv"))) as f:
         rd = csv.DictReader(f)

@@ -1,8 +1,27 @@
 """The figures the datasheet needs, shared by benches/datasheet_figures.py (which extracts them from a run)
 and benches/datasheet.py (which requires every one of them in doc/datasheet_figures.csv)."""
+import os
 import re
+import tomllib
 
 CORNERS = ["tt", "ss", "ff"]
+
+
+def limits_with_rows(root):
+    """The locked limits file (signoff/blusampler.limits.toml) with spec_rows in place of its rows."""
+    with open(os.path.join(root, "signoff", "blusampler.limits.toml"), "rb") as f:
+        limits = tomllib.load(f)
+    limits["spec"] = spec_rows(root)
+    return limits
+
+
+def spec_rows(root):
+    """The specification's rows (signoff/blusampler.limits.toml), then the project's own (signoff/blusampler.toml)."""
+    rows = []
+    for name in ("blusampler.limits.toml", "blusampler.toml"):
+        with open(os.path.join(root, "signoff", name), "rb") as f:
+            rows += tomllib.load(f).get("spec", [])
+    return rows
 TEMPS = [0, 105]
 NS = [16, 17, 18, 19, 20]
 # Bench loop's power by block: the leaf blocks of signoff/blusampler.toml with a supply (lpf has none), rdiv2

@@ -12,7 +12,9 @@ import json
 import os
 import re
 import sys
-import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet_spec import spec_rows  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "blusampler")
@@ -27,7 +29,7 @@ def main():
     if len(sys.argv) > 1:
         RUN = os.path.abspath(sys.argv[1])       # another checkout's build/signoff/blusampler
         where = sys.argv[2] if len(sys.argv) > 2 else RUN
-    limits = tomllib.load(open(os.path.join(ROOT, "signoff", "blusampler.limits.toml"), "rb"))
+    limits = {"spec": spec_rows(ROOT)}
     report = json.load(open(os.path.join(RUN, "report.json")))
     values = {}
     for r in csv.DictReader(open(os.path.join(RUN, "spec", "values.csv"))):

@@ -1353,3 +1353,25 @@ the rows bandwidth_slow_cold and peaking_slow_cold) and the gm cell's fault at t
 ran before. The tables with every code at every point (tests/cases/tables, for model/trimgen) took 957-1591 s
 a point, six or seven side by side.
 
+
+## The sign-off run of commit 0a94a35
+
+`.ci/run` in a clean clone of commit 0a94a35 (empty HOME, environment cleared, 2026-12-23 08:17:15 to
+08:56:18 UTC), alone on the machine: exit 0, SIGNOFF PASS, spec 26 of 26 items in 1261 s, faults 4 of 4 in
+1030 s. **39.0 minutes on 8 cores and 179.0 core-minutes** (176.6 user, 2.4 system), against 34.2 minutes and
+170.5 core-minutes for commit 1a18e00 on the same machine.
+
+| bench | tt | ss | ff | ss 0 C, 0.665 / 0.735 V |
+|---|---|---|---|---|
+| vco (0 / 105 C) | 56 / 50 s | 62 / 56 s | 52 / 49 s | |
+| model | 415 s | 434 s | 632 s | 460 / 475 s |
+| loop | 723 s | 735 s | 743 s | |
+| agree | 895 s | 863 s | 925 s | |
+| buffer (64 seeds) | 99 s | 82 s | 102 s | |
+| logic | 34 s | | | |
+| flow | 348 s | | | |
+
+Faults: the gm cell's bench model 413 / 417 / 615 s at tt / ss / ff (bandwidth 98.7 / 78.0 / 62.7 MHz at
+most), bench flow under its fault 287 s, the ring's vco bench 48-61 s a run, the logic's 26 s. The faults'
+wall (17 minutes) is the gm cell fault's bench model at ff, whose detector now runs at five bands. Every
+bench is within half its time limit here.

@@ -3,7 +3,7 @@
 
 blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predictive models, pre-layout): the clock source of the PHY of an HBM-class stacked-memory interface. A 250 MHz reference and N = 16…20 give 4.0…5.0 GHz. The sub-sampling phase detector reads the ring's phase directly at each reference edge through a gm cell gated by a pulser, whose width sets the loop gain; a dead-zone frequency-locked loop runs beside it and stays silent while locked. On-chip logic (blu_ctrl) finds the ring's band, trims the loop bandwidth through the pulse code and flags lock.
 
-**Run.** Every measured figure here is from clean-clone .ci/run of commit 1a18e00, 2026-12-22 17:32-18:06 UTC (verdict OPEN), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
+**Run.** Every measured figure here is from the clean-clone sign-off of commit 0a94a35 (verdict PASS), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
 
 ## Block diagram
 
@@ -38,21 +38,21 @@ Every row of the specification with its figure at each corner, from the run name
 
 | row | what | limit | from | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 1.8 | 2.4 | 5.8 | met |
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 1.7 | 2.8 | 6.9 | met |
 | tuning_low | Lowest frequency: lowest band at the bottom of the control window | ≤ 4 GHz | schematic (transistors), oscillator bench | 2.163 to 2.351 | 1.373 to 1.5 | 3.498 to 3.674 | met |
 | tuning_high | Highest frequency: highest band at the top of the control window | ≥ 5 GHz | schematic (transistors), oscillator bench | 7.775 to 8.259 | 5.337 to 5.66 | 11.18 to 12.01 | met |
 | band_overlap | Least overlap of adjacent bands in 4.0 to 5.0 GHz, in % of a band step | ≥ 30 % | schematic (transistors), oscillator bench | 100.9 to 225.7 | 104 to 198.3 | 175.9 to 346.8 | met |
-| bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 16.65 to 21.17 | 18.36 to 21.8 | 16.13 to 20.39 | met |
-| peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 0.9799 to 1.167 | 0.7689 to 0.8526 | 1.343 to 1.574 | met |
-| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.712 to 0.92 | 0.704 to 0.856 | 0.72 to 0.864 | met |
-| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 209.9 | 118.8 to 181.8 | 154.5 to 173.7 | unmet (fail) |
-| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 138.6 to 209.9 | 118.8 to 181.8 | 154.5 to 173.7 | stretch, missed |
-| jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.317 to 2.637 | 2.303 to 2.463 | 1.962 to 2.224 | met |
-| jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.317 to 2.637 | 2.303 to 2.463 | 1.962 to 2.224 | stretch, met |
+| bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 20.43 to 21.33 | 16.38 to 20.91 | 15.09 to 17.32 | met |
+| peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 0.9796 to 1.016 | 0.7859 to 0.9479 | 1.41 to 1.645 | met |
+| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.712 to 0.944 | 0.704 to 0.856 | 0.72 to 0.888 | met |
+| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 181.8 | 118.8 to 177.8 | 154.5 to 173.7 | met |
+| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 138.6 to 181.8 | 118.8 to 177.8 | 154.5 to 173.7 | stretch, missed |
+| jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.305 to 2.372 | 2.396 to 2.618 | 2.028 to 2.301 | met |
+| jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.305 to 2.372 | 2.396 to 2.618 | 2.028 to 2.301 | stretch, met |
 | lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.436 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.436 | 3.522 | 2.004 | met |
-| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.22 | -45.18 | -60.79 | met |
-| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.7 | -58.86 | -63.54 | met |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.436 | 4.414 | 2.004 | met |
+| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.22 | -44.82 | -60.79 | met |
+| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.7 | -56.29 | -63.54 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 1.063 | — | — | met |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 47.99 | 47.8 | 47.58 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.46 | 51.52 | 51.01 | met |
@@ -61,10 +61,12 @@ Every row of the specification with its figure at each corner, from the run name
 | logic_coverage | Line coverage of the logic by its benches | ≥ 90 % | logic benches (RTL) | 97.8 | — | — | met |
 | flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 4 | — | — | met |
 | flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 2.5 | — | — | met |
-| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.5907 | — | — | met |
-| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0171 | — | — | met |
+| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.5736 | — | — | met |
+| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0172 | — | — | met |
 | flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | 0 | — | — | met |
-| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.289 | — | — | stretch, met |
+| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.324 | — | — | stretch, met |
+| bandwidth_slow_cold | Closed-loop -3 dB bandwidth after trim, slow devices at 0 C, both supply ends | 15 to 25 MHz | model, on block tables from the corner's transistors | — | 17.91 to 21.4 | — | met |
+| peaking_slow_cold | Closed-loop peaking after trim, slow devices at 0 C, both supply ends | ≤ 2 dB | model, on block tables from the corner's transistors | — | 0.7869 to 0.8828 | — | met |
 
 Pending rows and their reasons, as the project's pending list states them:
 
@@ -78,7 +80,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the 35-minute and 220-core-minute aims are met on a machine running the whole-loop deck at 4.2-4.4 s of CPU a simulated ns (the clean-clone sign-off of commit 1a18e00, 2026-12-22, alone on 8 cores: 34.2 min, 170.5 core-minutes; spec 20.7 min, faults 12.5 min; bench agree 1062-1084 s a corner, loop 814-859 s, model 360-425 s, flow 303 s), and not shown on the slower machine (deck above 9 s/ns), where the last sign-off (commit 359133c, before the latest cuts to bench model's decks, the whole-loop benches' preparation and bench flow) took 77.9 min and 387.7 core-minutes, over its 60-minute limit; doc/cost.md |
+| run-cost-deck | the 45-minute limit and the 220-core-minute aim are met and the 35-minute aim missed on a machine running the whole-loop deck at 4.2-4.4 s of CPU a simulated ns (the clean-clone sign-off of commit 0a94a35, 2026-12-23, alone on 8 cores: 39.0 min, 179.0 core-minutes; spec 21.0 min, faults 17.2 min, the gm cell fault's bench model at ff 615 s; bench agree 863-925 s a corner, loop 723-743 s, model 415-632 s at five points, flow 348 s), and not shown on the slower machine (deck above 9 s/ns), where the last sign-off (commit 359133c) took 77.9 min and 387.7 core-minutes, over its 60-minute limit; doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables (the detector at every band the loop uses, 2026-12-23) pulls 0.6 rad in within 20-28 ns at tt and ss both ways and at ff from +0.6 rad (20 ns), but from -0.6 rad at ff takes 72 ns at every N (pw 2, bands 1-5; on the tables of commit 8c3c179, one band's curves for every N, only N = 16 took 60 ns): the ff detector is steeper before its zero than after it, so the phase overshoots past +0.1 rad and decays with the loop zero's time constant (doc/loop.md); pw 3 there would put ff devices at 105 C, 0.735 V over 25 MHz (26.1-26.8 MHz, model/trimgen on those tables); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) read tie_pp_ps 2.053 from the specification's start, but its error was 1.8 ps from the final value when the window opened and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks |
@@ -105,9 +107,9 @@ The whole transistor deck at each corner, started from the model's locked state 
 
 | corner | N | band | pw | vctl at lock (V) | K_v (GHz/V) | TIE pp (ps) | TIE rms (ps) | spur f_ref (dBc) | spur f_ref/2 (dBc) | agree error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 3 | 0.2996 | 5.535 | 3.436 | 0.748 | -47.22 | -58.7 | 1.8 |
-| ss | 20 | 15 | 5 | 0.3003 | 4.212 | 3.522 | 0.837 | -45.18 | -58.86 | 2.4 |
-| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 2.004 | 0.48 | -60.79 | -63.54 | 5.8 |
+| tt | 20 | 11 | 3 | 0.2996 | 5.535 | 3.436 | 0.748 | -47.22 | -58.7 | 1.7 |
+| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 4.414 | 1.101 | -44.82 | -56.29 | 2.8 |
+| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 2.004 | 0.48 | -60.79 | -63.54 | 6.9 |
 
 ### Output duty cycle over mismatch
 
@@ -127,21 +129,21 @@ The model's cold lock from reset release at each corner and N, with the band and
 
 | corner | N | band | pw | bandwidth (MHz) | peaking (dB) | lock (µs) | relock +1 % (ns) | relock −1 % (ns) | FLL decay (1/µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 8 | 3 | 16.65 | 1.167 | 0.8 | 138.6 | 173.7 | 56.73 |
-| tt | 17 | 9 | 3 | 18.15 | 1.099 | 0.92 | 170.3 | 177.8 | 58.13 |
-| tt | 18 | 10 | 3 | 19.72 | 1.036 | 0.712 | 146.5 | 173.7 | 59.48 |
-| tt | 19 | 10 | 3 | 19.39 | 1.043 | 0.776 | 209.9 | 177.8 | 55.56 |
-| tt | 20 | 11 | 3 | 21.17 | 0.9799 | 0.84 | 138.6 | 177.8 | 57.83 |
-| ss | 16 | 13 | 5 | 20.47 | 0.8032 | 0.784 | 134.7 | 161.6 | 65.12 |
-| ss | 17 | 14 | 5 | 18.36 | 0.8526 | 0.856 | 146.5 | 177.8 | 55.13 |
-| ss | 18 | 14 | 5 | 21.28 | 0.7901 | 0.8 | 118.8 | 133.3 | 60.16 |
-| ss | 19 | 15 | 5 | 21.8 | 0.7689 | 0.704 | 118.8 | 181.8 | 57.61 |
-| ss | 20 | 15 | 5 | 19.72 | 0.8351 | 0.816 | 122.8 | 149.5 | 50.91 |
-| ff | 16 | 1 | 2 | 16.13 | 1.574 | 0.76 | 154.5 | 173.7 | 53.1 |
-| ff | 17 | 2 | 2 | 17.04 | 1.516 | 0.864 | 154.5 | 165.7 | 52.75 |
-| ff | 18 | 3 | 2 | 18 | 1.461 | 0.736 | 154.5 | 165.7 | 52.51 |
-| ff | 19 | 4 | 2 | 19.17 | 1.399 | 0.728 | 154.5 | 165.7 | 52.92 |
-| ff | 20 | 5 | 2 | 20.39 | 1.343 | 0.72 | 154.5 | 165.7 | 53.31 |
+| tt | 16 | 8 | 3 | 20.46 | 1.012 | 0.8 | 138.6 | 173.7 | 56.73 |
+| tt | 17 | 9 | 3 | 20.7 | 1.002 | 0.944 | 170.3 | 177.8 | 58.13 |
+| tt | 18 | 10 | 3 | 20.43 | 1.016 | 0.712 | 146.5 | 181.8 | 59.48 |
+| tt | 19 | 10 | 3 | 20.46 | 0.9796 | 0.776 | 154.5 | 177.8 | 55.56 |
+| tt | 20 | 11 | 3 | 21.33 | 0.9811 | 0.824 | 138.6 | 177.8 | 57.83 |
+| ss | 16 | 13 | 4 | 20.91 | 0.7859 | 0.784 | 134.7 | 161.6 | 65.12 |
+| ss | 17 | 14 | 4 | 17.01 | 0.8978 | 0.856 | 146.5 | 177.8 | 55.14 |
+| ss | 18 | 14 | 4 | 19.26 | 0.8484 | 0.8 | 118.8 | 133.3 | 60.16 |
+| ss | 19 | 15 | 4 | 17.78 | 0.8734 | 0.704 | 118.8 | 173.7 | 57.61 |
+| ss | 20 | 15 | 4 | 16.38 | 0.9479 | 0.816 | 122.8 | 125.3 | 50.91 |
+| ff | 16 | 1 | 2 | 15.09 | 1.645 | 0.76 | 154.5 | 173.7 | 53.1 |
+| ff | 17 | 2 | 2 | 16.23 | 1.533 | 0.888 | 154.5 | 165.7 | 52.75 |
+| ff | 18 | 3 | 2 | 17.21 | 1.455 | 0.736 | 154.5 | 165.7 | 52.51 |
+| ff | 19 | 4 | 2 | 17.22 | 1.471 | 0.728 | 154.5 | 165.7 | 52.92 |
+| ff | 20 | 5 | 2 | 17.32 | 1.41 | 0.72 | 154.5 | 165.7 | 53.31 |
 
 ## Frequency loop: pump currents and filter
 
@@ -155,7 +157,7 @@ The frequency loop's charge pump at each corner, read from the run's pump table 
 
 ## Warm-up with the band kept (review R7)
 
-The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit 76b6e4e) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
+The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit ebdc6e2) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
 
 | corner | worst outage (ns) | worst lock drops | band changed |
 |---|---|---|---|
@@ -169,21 +171,21 @@ Random jitter is an estimate from simulated sensitivities and device noise, not 
 
 | corner | N | ring | detector | Rz | reference | total (RSS) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 2.47 | 0.143 | 0.899 | 0.133 | 2.64 |
-| tt | 17 | 2.36 | 0.14 | 0.883 | 0.138 | 2.53 |
-| tt | 18 | 2.25 | 0.136 | 0.868 | 0.142 | 2.42 |
-| tt | 19 | 2.27 | 0.128 | 0.814 | 0.142 | 2.42 |
-| tt | 20 | 2.16 | 0.127 | 0.811 | 0.147 | 2.32 |
-| ss | 16 | 2.21 | 0.198 | 0.95 | 0.143 | 2.42 |
-| ss | 17 | 2.3 | 0.177 | 0.842 | 0.138 | 2.46 |
-| ss | 18 | 2.19 | 0.181 | 0.866 | 0.144 | 2.36 |
-| ss | 19 | 2.14 | 0.17 | 0.815 | 0.147 | 2.3 |
-| ss | 20 | 2.27 | 0.159 | 0.759 | 0.14 | 2.4 |
-| ff | 16 | 2.07 | 0.108 | 0.783 | 0.133 | 2.22 |
-| ff | 17 | 2.01 | 0.104 | 0.756 | 0.136 | 2.16 |
-| ff | 18 | 1.95 | 0.1 | 0.733 | 0.139 | 2.09 |
-| ff | 19 | 1.89 | 0.0973 | 0.715 | 0.142 | 2.02 |
-| ff | 20 | 1.82 | 0.0945 | 0.699 | 0.145 | 1.96 |
+| tt | 16 | 2.2 | 0.127 | 0.809 | 0.145 | 2.35 |
+| tt | 17 | 2.19 | 0.129 | 0.823 | 0.146 | 2.34 |
+| tt | 18 | 2.21 | 0.133 | 0.85 | 0.145 | 2.37 |
+| tt | 19 | 2.16 | 0.122 | 0.779 | 0.147 | 2.31 |
+| tt | 20 | 2.16 | 0.127 | 0.81 | 0.147 | 2.31 |
+| ss | 16 | 2.19 | 0.178 | 0.941 | 0.144 | 2.4 |
+| ss | 17 | 2.41 | 0.168 | 0.878 | 0.133 | 2.57 |
+| ss | 18 | 2.29 | 0.172 | 0.906 | 0.139 | 2.47 |
+| ss | 19 | 2.34 | 0.17 | 0.889 | 0.136 | 2.51 |
+| ss | 20 | 2.48 | 0.159 | 0.825 | 0.13 | 2.62 |
+| ff | 16 | 2.15 | 0.113 | 0.808 | 0.13 | 2.3 |
+| ff | 17 | 2.02 | 0.105 | 0.761 | 0.136 | 2.17 |
+| ff | 18 | 1.94 | 0.0996 | 0.729 | 0.139 | 2.08 |
+| ff | 19 | 1.95 | 0.101 | 0.738 | 0.139 | 2.1 |
+| ff | 20 | 1.89 | 0.0981 | 0.721 | 0.142 | 2.03 |
 
 Phase noise by source at tt, N = 18: [doc/phase_noise_tt.png](phase_noise_tt.png) (benches/plot_pn.py, `make pnplot`, on the committed block tables).
 
@@ -236,7 +238,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
-The logic (blu_ctrl) after the OpenROAD flow at typical: area 341 µm², 2981 cells, utilisation 45 % (bench flow, the run named above).
+The logic (blu_ctrl) after the OpenROAD flow at typical: area 354 µm², 3084 cells, utilisation 45 % (bench flow, the run named above).
 
 ## Ports
 
