@@ -943,12 +943,17 @@ def search_bands(run):
     return bands
 
 
+def trim_code(trim, band, n):
+    """The code the trim (trim_table's) gives at band for N, the offset saturated as rtl/blu_seq.sv does."""
+    band_typ, pw = trim
+    return pw[min(TRIM_OFF_MAX, max(TRIM_OFF_MIN, band - band_typ[n]))]
+
+
 def band_codes(band, ns, trim=None):
     """REF_CODE and the codes the trim gives at band for each N of ns, and at the bands either side of it
     (a neighbour step, review R7)."""
-    band_typ, pw = trim or trim_table()
-    return sorted({REF_CODE} | {pw[min(TRIM_OFF_MAX, max(TRIM_OFF_MIN, band + d - band_typ[n]))] for n in ns
-                          for d in (-1, 0, 1)})
+    trim = trim or trim_table()
+    return sorted({REF_CODE} | {trim_code(trim, band + d, n) for n in ns for d in (-1, 0, 1)})
 
 
 def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None, all_codes=False):
@@ -987,9 +992,8 @@ def detector_table(run, table, lo, hi, out, i_off, search_rows, log=None, all_co
         cb = codes_of(b)
         say(f"detector band {b}: codes {', '.join(map(str, cb))} (N = {', '.join(map(str, ns))}), vctl "
             f"{v1:.4f} V")
-        pw_b = trim[1][min(TRIM_OFF_MAX, max(TRIM_OFF_MIN, b - trim[0][ns[0]]))]
-        ex, r1, r2 = detector_at(run, table[b], lo, hi, i_off, ns[0], b, pw_b, v1, pre_b, log, codes=cb, v2=v2,
-                                 check=False, tag=f"b{b}_")
+        ex, r1, r2 = detector_at(run, table[b], lo, hi, i_off, ns[0], b, trim_code(trim, b, ns[0]), v1, pre_b,
+                                 log, codes=cb, v2=v2, check=False, tag=f"b{b}_")
         rows1 += r1
         rows2 += r2
         for c in cb:

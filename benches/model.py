@@ -12,8 +12,8 @@ Under signoff (every leaf block in cell): python3 benches/model.py
 By hand: python3 benches/model.py --corner tt [--dir DIR]
 Tables only: python3 benches/model.py --corner tt [--at NAME=VALUE ...] --tables-only --out DIR [--all-codes]
 [--loop-n N] (the loop point's N, where the corner's own N cannot serve)
-The detector's tables hold code 3 and the codes the trim gives at the searched bands +-1 (N = 16..20); --all-codes
-measures every code, as model/trimgen needs (tests/cases/tables).
+The detector's tables hold every band the search picks for N = 16..20, each with code 3 and the codes the trim
+gives at its offsets +-1; --all-codes measures every code, as model/trimgen needs (tests/cases/tables).
 Bench agree (the same script, --agree): its own tables instead (benches/agree_tables.py: only what the
 locked step uses), the model's locked state on them for the corner's N (`model/blumodel --lean --state N`),
 then the whole transistor deck from it with a 10 ps reference step, against the model (benches/agree.py):

@@ -15,6 +15,9 @@ TRIM = ({16: 8, 17: 9, 18: 10, 19: 10, 20: 11},
 
 
 class Codes(unittest.TestCase):
+    def test_trim_code_saturates(self):
+        self.assertEqual([ch.trim_code(TRIM, b, 16) for b in (2, 4, 8, 12, 13, 15)], [0, 0, 4, 0, 1, 1])
+
     def test_offsets_either_side(self):
         self.assertEqual(ch.band_codes(10, [18], TRIM), [3, 4, 5])          # offsets -1, 0, +1
         self.assertEqual(ch.band_codes(10, [19, 18], TRIM), [3, 4, 5])      # the same offsets, either order

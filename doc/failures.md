@@ -956,3 +956,16 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   tests/cases/tables: the three corners, the supply and temperature ends at each process corner, and ff
   devices with nominal passives. On those tables every point and N lies at 15.1-23.3 MHz with peaking at
   most 1.62 dB.
+
+## The divider stops at 105 C (blocks/div23.sp)
+
+- **At 105 C, with tt devices at 0.665 V and ss devices at 0.735 V, the divider gave one div_out pulse at
+  N = 20 (5 GHz) and then none** (bench model's divider deck, by hand, `python3 benches/model.py
+  --tables-only` at those points, 2026-12-23; the replayed taps and the running ring alike). Cause: in its
+  divide-by-3 cycle the third 2/3 cell (xc2) leaves f2 floating high for one f1 period; charge sharing into
+  its blocked stack and the clock's coupling sag it by about 75 mV, and at 105 C the last cell's TSPC clock
+  devices then half-switch (its bf falls to half of vdd), so the modulus pulse stops. The ss corner itself
+  fails the same way at N = 21-23, outside the range. Not mended yet (signoff/pending, divider-105c): an
+  inverter of sw and an NMOS beside Nn2 in each cell, so that bf discharges and Np4 holds f high, divided
+  N = 16-20 at both points in scratch decks. The trim's tables at those points take their loop point at
+  N = 19.
