@@ -492,6 +492,13 @@ CHECK_TOL = 0.05
 # is not in the replayed waveform. A phase shift leaves the tables (each from its own zero) unchanged; the
 # lock point takes it, and the check compares the curves from their own zeros.
 CHECK_SHIFT = 0.05
+# The curves take each point in one 0.8 ns cycle, the code changed between cycles; the loop samples once a
+# 4 ns reference cycle with its phase moving slowly near lock. The held check measures the loop's code at
+# HELD_PHASES about the zero in whole reference cycles, each phase held for HELD_CYCLES of them, and fails
+# when the last cycles' chord slope over +-0.02 rad leaves the curve's own by more than HELD_TOL.
+HELD_PHASES = [-0.05, -0.02, 0.02, 0.05]
+HELD_CYCLES = 2
+HELD_TOL = 0.05
 # The replayed decks keep the ring decks' 2 ps step: at 5 ps one curve's chord slope over +-0.04 rad came
 # 10 % steeper than at 2 ps (tt, band 11), though no ring runs.
 REPLAY_STEP = 2e-12
@@ -884,6 +891,38 @@ def detector_check(run, work, band, vctl, pre, pw, z_est, i_leak, rows, log):
     return worst, shift, points, cpu, lines
 
 
+def detector_held(run, work, band, vctl, pre, pw, theta0, i_leak, curve_q, log):
+    """det_curve.sp with the taps replayed, code pw at HELD_PHASES about theta0 (the curves' placement), ref
+    at f_ref (each cycle the whole number of ring periods nearest T_REF), each phase held for HELD_CYCLES;
+    against the curve's charges at the same placed phases (curve_q {phase: charge}). Returns (kd_held,
+    kd_curve, worst charge difference of the last cycles, largest move between held cycles, points, cpu):
+    the K_d are chords over +-0.02 rad of placed phase. The deck's measured phases differ from the placed
+    ones by about 0.001 rad between runs, which is 2-3 % of that chord; the same placement is exact."""
+    import det_curve
+    params, T, tz, _, _ = tap_replay(run, pre)
+    cycle = T_REF - T / 2
+    ph = [p for p in HELD_PHASES for _ in range(HELD_CYCLES)]
+    rises = det_curve.place(tz, T, theta0, pre["drv"], ph, det_curve.T0_REPLAY, cycle=cycle)
+    tstop = _ts(rises[-1] + cycle)
+    p = det_curve.base_params(0, vctl, band, len(rises), tstop, REPLAY_STEP, T, params, cycle=cycle)
+    out, points, cpu = det_curve.run_points(run, work, "held", p, rises, [pw] * len(ph), pre["drv"], T, log)
+    return held_compare([o[1] + i_leak * (T_REF - cycle) for o in out], curve_q) + (points, cpu)
+
+
+def held_compare(q, curve_q, phases=HELD_PHASES, n=HELD_CYCLES):
+    """The held run's charges q (each of phases n times, in order) against the curve's {phase: charge}:
+    (kd_held, kd_curve, worst difference of the last cycles, largest move between held cycles), the K_d
+    as chords over +-0.02 rad of placed phase."""
+    if len(q) != n * len(phases) or any(v not in curve_q for v in phases) or not {-0.02, 0.02} <= set(phases):
+        raise BenchError(f"held check: {len(q)} charges for {len(phases)} phases held {n} times")
+    last = {v: q[(i + 1) * n - 1] for i, v in enumerate(phases)}
+    move = max(abs(q[i * n + k] - q[i * n]) for i in range(len(phases)) for k in range(n))
+    kd_h = (last[0.02] - last[-0.02]) / 0.04
+    kd_c = (curve_q[0.02] - curve_q[-0.02]) / 0.04
+    worst = max(abs(last[v] - curve_q[v]) for v in phases)
+    return kd_h, kd_c, worst, move
+
+
 def check_compare(live, curve):
     """The check in the tables' own frame (each curve's phase from its own falling zero): the running
     ring's points [(phase, charge)] and its zero against the replayed curve [(phase, charge)] and its
@@ -1055,6 +1094,24 @@ def detector_at(run, curve, lo, hi, i_off, n, band, pw, vctl, pre, log=None, cod
         if worst > CHECK_TOL or abs(shift) > CHECK_SHIFT:
             raise BenchError(f"detector: the replayed curve misses the running ring's by {100 * worst:.2f} % "
                              f"(bound {100 * CHECK_TOL:.0f} %) or its zero by {shift:+.4f} rad (bound {CHECK_SHIFT})")
+    held = {}
+    if check:
+        grid = zip(*_grid(DET_PHASES, codes))
+        curve_q = {ph: r[2] for (ph, c), r in zip(grid, d1["rows"]) if c == pw == r[0] and ph in HELD_PHASES}
+        if sorted(curve_q) != sorted(HELD_PHASES):
+            raise BenchError(f"held check: the curve of pw {pw} lacks points at {HELD_PHASES} rad")
+        kd_h, kd_c, hq, hmove, hp, hc = detector_held(run, work, band, vctl, pre, pw, d1["zero_est"], leak,
+                                                      curve_q, log)
+        pc += hp
+        cc += hc
+        dev = kd_h / kd_c - 1
+        say(f"held check: pw {pw}, whole reference cycles, each phase held {HELD_CYCLES}: K_d {kd_h:.4e} C/rad "
+            f"against the curve's {kd_c:.4e} ({100 * dev:+.2f} %, bound {100 * HELD_TOL:.0f} %); charges within "
+            f"{hq * 1e18:.2f} aC of the curve, {hmove * 1e18:.2f} aC between held cycles")
+        if not abs(dev) <= HELD_TOL:
+            raise BenchError(f"detector: over whole reference cycles K_d reads {100 * dev:+.2f} % from the curves' "
+                             f"(bound {100 * HELD_TOL:.0f} %)")
+        held = dict(det_held_kd_pct=100 * dev, det_held_q_c=hq, det_held_move_c=hmove)
     # the lock point is the running ring's: the replay misses the hold edge's kick on the taps
     z_rep = z
     z = (z + shift) % (2 * math.pi)
@@ -1096,7 +1153,7 @@ def detector_at(run, curve, lo, hi, i_off, n, band, pw, vctl, pre, log=None, cod
                  lock_phase2_rad=(z2 + shift) % (2 * math.pi), pul_start_s=float(np.mean([r[3] for r in d1["rows"] if r[0] == rc])),
                  det_held_cm_v=pre["cm"], ref_driver_s=pre["drv"], det_check_pct=100 * worst,
                  det_replay_fit_v=d1["rep"][3], det_points=pts, det_check_shift_rad=shift,
-                 lock_phase_replay_rad=z_rep)
+                 lock_phase_replay_rad=z_rep, **held)
     say(f"detector: band {band}, pw {pw}, vctl {vctl:.4f} / {v2:.4f} V, lock {z:.4f} rad (pw {rc}), K_d "
         f"{extra[f'kd_c_per_rad_pw{pw}']:.4e} C/rad (pw {pw}); det_curve decks {pts} points, "
         f"{d1['cpu'] + d2['cpu'] + cc:.0f} s")

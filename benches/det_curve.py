@@ -136,32 +136,32 @@ def place(a, T, theta0, drv, phases, t0, cycle=CYCLE):
     return rises
 
 
-def codes_pwl(name, bit, rises, codes, vdd_expr="{vdd}"):
+def codes_pwl(name, bit, rises, codes, vdd_expr="{vdd}", cycle=CYCLE):
     """PWL of one code bit: each cycle's level from t = 0 or from the middle of the low half before it."""
     lv = [vdd_expr if (c >> bit) & 1 else "0" for c in codes]
     pts = [f"0 {lv[0]}"]
     for k in range(1, len(rises)):
-        s = 0.5 * (rises[k - 1] + CYCLE / 2 + EDGE + rises[k])
+        s = 0.5 * (rises[k - 1] + cycle / 2 + EDGE + rises[k])
         pts += [f"{s:.15e} {lv[k - 1]}", f"{s + EDGE:.15e} {lv[k]}"]
     return f"V{name} {name} 0 PWL({' '.join(pts)})\n"
 
 
-def ref_pwl(rises):
+def ref_pwl(rises, cycle=CYCLE):
     pts = ["0 0"]
     for r in rises:
-        f = r + CYCLE / 2
+        f = r + cycle / 2
         pts += [f"{r:.15e} 0", f"{r + EDGE:.15e} {{vdd}}", f"{f:.15e} {{vdd}}", f"{f + EDGE:.15e} 0"]
     return "Vrs rs 0 PWL(" + " ".join(pts) + ")\n"
 
 
 def run_text(params, rises, codes):
-    """det_run.spice: the run's parameters and its sources."""
+    """det_run.spice: the run's parameters and its sources (ref high for half of params["cycle"])."""
     out = ["* this run's points (benches/det_curve.py)\n"]
     for k, v in params.items():
         out.append(f".param {k}={v:.12g}\n" if not isinstance(v, int) else f".param {k}={v}\n")
-    out.append(ref_pwl(rises))
+    out.append(ref_pwl(rises, params["cycle"]))
     for i in range(3):
-        out.append(codes_pwl(f"pw{i}", i, rises, codes))
+        out.append(codes_pwl(f"pw{i}", i, rises, codes, cycle=params["cycle"]))
     return "".join(out)
 
 
@@ -207,7 +207,7 @@ def parse(text, ring, vctl, ncyc, cycle, tvco):
     return rows, points
 
 
-def cycles(rows, rises, codes, drv, tvco, vdd):
+def cycles(rows, rises, codes, drv, tvco, vdd, cycle=CYCLE):
     """Per cycle (phase, charge, pulse start after ref, pulse width, ref's edge), checked against the set run: the
     code bits at ref's edge, ref's edge within REF_TOL of its set time, c0 <= tr < c1 with c1 - c0 within
     PERIOD_TOL of tvco, and a pulse that starts after ref's edge and ends within half a cycle."""
@@ -228,7 +228,7 @@ def cycles(rows, rises, codes, drv, tvco, vdd):
         if not (c0 <= tr < c1) or abs((c1 - c0) / tvco - 1) > PERIOD_TOL:
             raise BenchError(f"det_curve: cycle {k}: ring crossings {c0:.6e}, {c1:.6e} s around ref at "
                              f"{tr:.6e} s (period {tvco:.4e} s)")
-        if not (tr < pr < pf < tr + CYCLE / 2):
+        if not (tr < pr < pf < tr + cycle / 2):
             raise BenchError(f"det_curve: cycle {k}: pulse {pr:.6e}..{pf:.6e} s after ref at {tr:.6e} s")
         out.append((2 * math.pi * (tr - c0) / (c1 - c0), q, pr - tr, pf - pr, tr))
     return out
@@ -250,7 +250,7 @@ def run_points(run, work, tag, params, rises, codes, drv, tvco, log=None):
         raise BenchError(f"ngspice exit {rc} on det_curve.sp (log {logf})")
     rows, points = parse(open(logf, errors="replace").read(), params["live"], params["vctl"], len(rises),
                          params["cycle"], tvco)
-    out = cycles(rows, rises, codes, drv, tvco, run.vdd)
+    out = cycles(rows, rises, codes, drv, tvco, run.vdd, params["cycle"])
     if log:
         log(f"det_curve {tag}: {len(rises)} cycles, {points} time points, {cpu:.1f} s")
     return out, points, cpu
@@ -270,8 +270,8 @@ def workdir(run):
     return work
 
 
-def base_params(ring, vctl, band, ncyc, tstop, tmax, tvco, replay=None):
-    p = {"live": ring, "vctl": vctl, "ncyc": ncyc, "cycle": CYCLE, "tstop": tstop, "tmax": tmax, "tvco": tvco}
+def base_params(ring, vctl, band, ncyc, tstop, tmax, tvco, replay=None, cycle=CYCLE):
+    p = {"live": ring, "vctl": vctl, "ncyc": ncyc, "cycle": cycle, "tstop": tstop, "tmax": tmax, "tvco": tvco}
     p.update({f"bb{i}": (band >> i) & 1 for i in range(4)})
     if replay is None:
         replay = {"wr": 1.0, "pdc": 0.0, "ndc": 0.0}

@@ -257,6 +257,31 @@ class Check(unittest.TestCase):
             ch.check_compare([(0.9, -1e-16), (1.1, 1e-16)], self.curve())
 
 
+class HeldCheck(unittest.TestCase):
+    """The held run against the curve: chords over +-0.02 rad of placed phase, the last of each held set."""
+    CURVE = {-0.05: 40e-18, -0.02: 7e-18, 0.02: -29e-18, 0.05: -49e-18}
+
+    def test_same_charges(self):
+        q = [v for p in (-0.05, -0.02, 0.02, 0.05) for v in (self.CURVE[p] + 1e-18, self.CURVE[p])]
+        kd_h, kd_c, worst, move = ch.held_compare(q, self.CURVE, n=2)
+        self.assertAlmostEqual(kd_h / kd_c, 1.0)
+        self.assertAlmostEqual(kd_c, -36e-18 / 0.04)
+        self.assertAlmostEqual(worst, 0.0)
+        self.assertAlmostEqual(move, 1e-18)
+
+    def test_steeper_held(self):
+        q = [self.CURVE[p] * (1.2 if abs(p) < 0.03 else 1.0) for p in (-0.05, -0.02, 0.02, 0.05)]
+        kd_h, kd_c, worst, _ = ch.held_compare(q, self.CURVE, n=1)
+        self.assertAlmostEqual(kd_h / kd_c, 1.2)
+        self.assertAlmostEqual(worst, 0.2 * 29e-18)
+
+    def test_count_or_phase_off_fails(self):
+        with self.assertRaises(BenchError):
+            ch.held_compare([0.0] * 7, self.CURVE, n=2)
+        with self.assertRaises(BenchError):
+            ch.held_compare([0.0] * 4, {0.02: 0.0, -0.02: 0.0, 0.05: 0.0}, n=1)
+
+
 class BandPoint(unittest.TestCase):
     TABLE = {3: [(0.0, 0.0), (0.1, 4.0e9), (0.3, 4.6e9), (0.5, 5.0e9), (0.7, 5.2e9)]}
 

@@ -19,6 +19,7 @@ measurement (review H12).
 | zero | code 3 (REF_CODE) at four phases about the held zero (+-0.12, +-0.04 rad), taps replayed: the charge's falling zero, which lay 0.050-0.058 rad after the held one at every corner | det_curve.sp, live = 0 |
 | curves | every code at the same 13 phases about that zero (pi, +-1.5, +-0.4, +-0.27, +-0.15, +-0.05, +-0.02 rad); one 0.8 ns cycle a point, the code changed in ref's low half, codes inner so no phase falls between cycles | det_curve.sp, live = 0 |
 | check | code 3 at six phases (+-0.38, +-0.15, +-0.05 rad) with the ring running (2 ps): each curve from its own falling zero, the running ring's charges against the replayed curve; the step fails beyond 5 % of the curve's charge at 0.38 rad, or a shift of the zeros beyond 0.05 rad. The lock point, lock_phase_rad, is the running ring's zero | det_curve.sp, live = 1 |
+| held check | the loop's code at +-0.05 and +-0.02 rad of the curves' placement, taps replayed, in whole reference cycles (ref at f_ref: the whole number of ring periods nearest 4 ns, ref high for half of it, the charge over the cycle), each phase held for two cycles; the step fails where the last cycles' chord over +-0.02 rad leaves the curve's chord at the same placed phases by more than 5 % (det_held_kd_pct, det_held_q_c: the largest charge difference, det_held_move_c: the largest move between held cycles) | det_curve.sp, live = 0 |
 | second vctl | 0.35 of the control window towards its far side, same band: a 4-cycle pre-run for the taps, then every code at the same 10 phases, placed about the first zero moved by the held zeros' difference | det2_pre, det_curve.sp |
 | other bands | every other band the model's search picks for N = 16..20 (`blumodel --search`): its pre-run, zero and curves at the vctl where its lowest N reaches N f_ref, the second curve at its highest N's vctl (0.35 of the window where one N uses it or the two lie within 20 mV); no running-ring check, which the loop point's band makes for the step | det_pre_bB, det_curve.sp |
 
@@ -225,3 +226,46 @@ pre-runs and the band-0 divider deck there), the det_curve decks 373, 331 and 44
 check's worst 3.10 % at tt, 0.20 at ss and 1.61 at ff, within its 5 % bound. det_loop_code in blocks.csv is the code the model's search
 picked with the trim of the binary that made the tables (3 at ff then; the trim made from these tables
 picks 2 there); nothing reads it.
+
+## Whole reference cycles
+
+The curves take each point in one 0.8 ns cycle, with the code changed between cycles; the loop samples
+once in a 4 ns reference cycle and its phase moves slowly near lock. Runs of det_curve.sp by hand
+(scratch scripts around benches/det_curve.py's functions on the code of this section, 2026-12-23), ff
+devices at 0 C and 0.665 V with the ff passives, band 8 at the vctl where it reaches 5.0 GHz (N = 20,
+0.2662 V), code 3, the charge in the last cycle at each placed phase, in aC:
+
+| run | -0.05 rad | -0.02 rad | +0.02 rad | +0.05 rad | chord +-0.02, aC/rad |
+|---|---|---|---|---|---|
+| 0.8 ns cycle, one a point (the curves) | 39.09 | 7.04 | -28.63 | -48.86 | 892 |
+| 0.8 ns cycle, each phase held 3 cycles | 39.03 | 7.05 | -28.59 | -48.81 | 891 |
+| 2 ns cycle, held 3 | 39.14 | 7.08 | -28.68 | -48.96 | 894 |
+| 4 ns cycle, one a point | 39.18 | 7.11 | -28.68 | -49.00 | 895 |
+| 4 ns cycle, held 3 | 39.16 | 7.08 | -28.70 | -48.99 | 894 |
+| 0.8 ns, code 3 alone, largest step 1 / 0.5 / 0.25 ps (2 ps in the bench) | | | | | 891 / 892 / 893.5 |
+
+The charges over whole reference cycles include the gm cell's off current over the rest of the cycle,
+which the curves add from the pump table's idle current. The first and later held cycles differ by under
+0.06 aC at 4 ns and under 0.1 aC at 0.8 ns. With the ring running (4 ns cycles, each phase held 3 cycles,
+phases from the deck's crossings) the chord over the same points reads 862-874 aC/rad. With the reference
+through two inverters of rvt 3-fin devices instead of the tap-loading rule's, the same placed phases sit
+about 0.1 rad earlier on the curve (139.6, 115.0, 76.6, 41.4 aC); that run did not place its points about
+its own zero. At the ff corner (0.735 V, 0 C), band 1,
+code 2, N = 16, the one-cycle curve reads 988 aC/rad (0.247 uA/rad) over +-0.02 rad of placed phase, and
+the running ring held four 4 ns cycles a phase reads 1068 aC/rad on the early side of its zero and 511-722
+on the late side: the curve has a knee at the zero, steeper before it.
+
+The transistor loop itself: bench agree at ff by hand (`benches/model.py --corner ff --tables-only
+--agree`, then `benches/agree.py --corner ff --tables DIR`, 2026-12-23; band 1, pw 2, N = 16) gave
+step_error_pct 6.9 as in the sign-off. The model's e(t) on the same tables with every detector charge
+scaled, against the deck's e(t):
+
+| scale of the detector's charges | 0.9 | 1.0 | 1.05 | 1.1 | 1.15 | 1.2 | 1.32 | 1.4 |
+|---|---|---|---|---|---|---|---|---|
+| rms difference, % of the 10 ps step | 4.92 | 3.64 | 3.34 | 3.30 | 3.47 | 3.79 | 4.84 | 5.61 |
+| largest difference, % | 11.1 | 6.9 | 5.0 | 5.1 | 5.6 | 6.2 | 7.4 | 9.5 |
+
+The deck's response lies closest to the model's with the charges 5-10 % above the tables', and further
+from it at 1.32 than at 1.0. Bench model keeps the 0.8 ns cycles, which cost a fifth of whole cycles, and
+checks them at the loop point's band with the held check above.
+

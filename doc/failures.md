@@ -969,3 +969,19 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   inverter of sw and an NMOS beside Nn2 in each cell, so that bf discharges and Np4 holds f high, divided
   N = 16-20 at both points in scratch decks. The trim's tables at those points take their loop point at
   N = 19.
+
+## The detector's gain against whole reference cycles (benches/characterise.py)
+
+- **Reported: at ff devices, 0 C, 0.665 V the loop's bandwidth reads 25.8 and 26.5 MHz at N = 19 and 20
+  (band 7 and 8, pw 3) when K_d is measured with the phase held over whole 4 ns reference cycles (0.280
+  and 0.268 uA/rad), where the tables, made in 0.8 ns cycles, read 11-27 % less.** Not reproduced on this
+  project's decks: at band 8, code 3, the charges in 0.8, 2 and 4 ns cycles, with each phase held one to
+  three cycles, agree within 0.2 aC and their chord over +-0.02 rad within 0.5 % (891-895 aC/rad, 0.223
+  uA/rad); the running ring gives 862-874 aC/rad, and a largest step of 0.25 ps 893.5 (doc/detector.md,
+  "Whole reference cycles"). The whole transistor loop at ff (bench agree by hand) fits the model best
+  with the detector's charges 5-10 % above the tables' and worse at 1.32 times them than at 1.0. Rows
+  bandwidth_fast_cold and peaking_fast_cold hold fast devices at 0 C and both supply ends; bench model at
+  0.665 V read 15.25-21.62 MHz and at most 1.57 dB (`signoff sim ... model --corner ff --at temp=0 --at
+  vdd=0.665`, 2026-12-23), met. Bench model now measures the loop's code in whole reference cycles, each
+  phase held two cycles, and fails where that K_d leaves the curve's by more than 5 % (+0.61 % at tt, pw
+  3; +0.32 % at ff, 0 C, 0.665 V, pw 2). No circuit or trim was changed.
