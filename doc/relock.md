@@ -454,3 +454,15 @@ and at 0.90 / 0.95 / 1.05 / 1.10 / 1.15 / 1.20: tt 186 / 190 / 182 / 182 / 182 /
 spans 178-210 ns at tt: the row's pass at 178-186 ns in the earlier sign-offs was the luck of the tables'
 last digits, not a margin. The row stands on signoff/pending with these figures; the narrow-window
 frequency loop's pulse count is what must change (review J1 and J6, relock within 160 ns).
+
+## At 105 C with typical and fast devices
+
+Row relock_hot (signoff/blusampler.toml) holds relock at 105 C with tt and ff devices at both supply
+ends, on the tables bench model makes there. `signoff sim signoff/blusampler.toml model --corner C --at
+temp=105 --at vdd=V` (2026-12-23) gave at most 181.8 ns at tt 0.735 V, 165.7 ns at ff 0.665 V and 186.1
+ns at ff 0.735 V (N = 20, +1 %); at tt 0.665 V bench model stopped in its divider deck at N = 20
+(signoff/pending, divider-105c), so the row is not measured there. On the tables of tests/cases/tables
+the model reads 217.8 ns at ff 105 C 0.735 V (N = 20, +1 %, the step on r2's fall; 142.6 ns on its rise)
+and 202.0 ns at tt 105 C 0.665 V (N = 17): one more narrow-window pulse and the eight quiet readings after
+it, as in "Relock on another machine" above. The row stands on signoff/pending.
+
