@@ -9,7 +9,9 @@
 // change, under either window: it never counts as activity, and counts as quiet only in the wide window
 // (quiet under the narrow window is quiet under the wide one too). Counts are kept in reference cycles
 // (one comparison = 2 cycles): quiet cycles, loss (an active comparison among the last four, i.e. the last
-// 8 cycles) and the persistence of one direction (R7).
+// 8 cycles) and the persistence of one direction (R7). In RELOCK_F a narrow-window event that ends a run of
+// at most three begun from a quiet reading marks the phase at the window's edge, where its pulse turns it
+// back: it counts as the first reading of the next quiet span, not as none (doc/relock.md).
 module blu_act (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +20,7 @@ module blu_act (
     input  logic       adn,
     input  logic       clr,          // restart the counts (state change)
     input  logic       narrow,       // registered narrow output: the window of the present state
+    input  logic       edge_en,      // registered: RELOCK_F, where an edge event counts (edge_rd)
     output logic       dz_clr,
     output logic [7:0] quiet_nx,     // cycles since the last active comparison (saturating), this edge's reading included
     output logic       loss_nx,      // an active comparison among the last 4 (any 8 cycles), this edge's included
@@ -28,6 +31,7 @@ module blu_act (
     logic       use_rd;              // and it counts in full (not the first after a restart)
     logic       first_q;             // the first after a restart, quiet, in the wide window
     logic       act;                 // that comparison saw up or dn activity
+    logic       edge_rd;             // and it is a narrow event that ends a short run from inside
     logic       ph;                  // 1 in the cycle after an A edge: the next edge is a B edge
     logic       warm;                // a sample of a real comparison has reached the second flop
     logic       fresh;               // a reading has been dropped since the last restart
@@ -68,8 +72,12 @@ module blu_act (
     assign use_rd  = cmp && fresh;
     assign act     = flags[1] | flags[0];
     assign first_q = cmp && !fresh && !narrow && !act;
+    // A ring that does not answer the pump runs on outward, so its run exceeds three and the count restarts
+    // from none: the forced residual of R5 is rejected as before.
+    assign edge_rd = act && edge_en && (quiet_cyc != 8'd0) && !(&hist[2:0]);
 
     assign quiet_nx = !(use_rd || first_q) ? quiet_cyc :
+                      edge_rd ? 8'd2 :
                       act ? 8'd0 :
                       (quiet_cyc < 8'd254) ? quiet_cyc + 8'd2 : quiet_cyc;
     // loss: one wide-window event already means the divided phase left the lock point by T_vco/2 + 50 ps

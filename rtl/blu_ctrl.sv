@@ -29,7 +29,7 @@ module blu_ctrl (
 );
     logic        rst_n_ref, rst_n_div;
     logic        restart, band_ovr_en, pw_ovr_en, ref_lost, ref_lost_s, wd_ack, lock_q;
-    logic        loss_nx, act_clr;
+    logic        loss_nx, act_clr, edge_en;
     logic [4:0]  n_val;
     logic [3:0]  band_ovr, band_typ, searches, neighbours;
     logic [2:0]  pw_ovr, pfd_dly;
@@ -66,7 +66,7 @@ module blu_ctrl (
 
     blu_act u_act (
         .clk(ref_clk), .rst_n(rst_n_ref), .pfd_rst(pfd_rst_q), .aup(aup), .adn(adn), .clr(act_clr),
-        .narrow(narrow),
+        .narrow(narrow), .edge_en(edge_en),
         .dz_clr(dz_clr), .quiet_nx(quiet_nx), .loss_nx(loss_nx),
         .pers_up(pers_up), .pers_dn(pers_dn)
     );
@@ -79,7 +79,7 @@ module blu_ctrl (
         .pfd_dly(pfd_dly), .quiet(quiet_nx), .loss(loss_nx), .pers_up(pers_up),
         .pers_dn(pers_dn), .act_clr(act_clr), .divcnt(divcnt), .ref_lost_s(ref_lost_s),
         .wd_ack(wd_ack), .state(state), .band(band), .pw(pw), .pul_en(pul_en), .hold(hold),
-        .div_rst(div_rst), .pfd_rst(pfd_rst_q), .narrow(narrow), .lock_q(lock_q),
+        .div_rst(div_rst), .pfd_rst(pfd_rst_q), .narrow(narrow), .edge_en(edge_en), .lock_q(lock_q),
         .cal_fail(cal_fail), .cnt_steps(cnt_steps), .searches(searches), .neighbours(neighbours)
     );
 

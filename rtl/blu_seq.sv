@@ -42,6 +42,7 @@ module blu_seq (
     output logic        div_rst,
     output logic        pfd_rst,
     output logic        narrow,
+    output logic        edge_en,
     output logic        lock_q,
     output logic        cal_fail,
     output logic [31:0] cnt_steps,
@@ -249,6 +250,7 @@ module blu_seq (
             pfd_rst    <= 1'b1;
             pul_en     <= 1'b0;
             narrow     <= 1'b1;
+            edge_en    <= 1'b0;
             lock_q     <= 1'b0;
         end else begin
             state      <= state_d;
@@ -284,6 +286,8 @@ module blu_seq (
             endcase
             pul_en <= (state_d == S_ACQ_S) || (state_d == S_LOCKED) || (state_d == S_RELOCK_S);
             narrow <= !((state_d == S_ACQ_S) || (state_d == S_LOCKED) || (state_d == S_RELOCK_S));
+            // the relock's narrow count credits an edge event (blu_act); acquisition's count does not
+            edge_en <= (state_d == S_RELOCK_F);
             lock_q <= (state_d == S_LOCKED);
         end
     end

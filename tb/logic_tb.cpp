@@ -683,6 +683,70 @@ void case_relock(const std::string& dir, const std::string& c, unsigned n) {
     }
 }
 
+// The narrow count of RELOCK_F (doc/relock.md). The ring is forced to N x f_ref so that the bench sets each
+// comparison's lead through its reference edge's delay: 500 ps for a long run of events (from lock: loss,
+// then RELOCK_F), none for a quiet comparison on the narrow window's centre, 40 ps (either side) for a
+// narrow event. After a
+// long run the count starts from none: RELOCK_S 5 comparisons after the last event (4 quiet readings and the
+// reading's 8 ns). A run of one to three events begun from a quiet reading counts as the first reading of the
+// next span, so RELOCK_S comes one comparison sooner; a run of four does not count.
+void case_narrow_count(const std::string& dir, const std::string& c) {
+    for (int run : {0, 1, 2, 3, 4}) {
+        std::string name = fmt("%s narrow count, a run of %d event%s from a quiet reading", c.c_str(), run,
+                               run == 1 ? "" : "s");
+        if (run == 0) name = fmt("%s narrow count after a long run of events", c.c_str());
+        Run r(dir, c, 23, 0.0);
+        r.start(20);
+        r.s().write_reg(A_PERS, 255);
+        r.s().write_reg(A_LOCKTO, 255);
+        bool held;
+        double tpp;
+        if (r.lock_and_hold(4e-6, 0.2e-6, held, tpp) < 0) {
+            check(false, name, "no first lock");
+            continue;
+        }
+        blu::Loop& L = r.s().loop();
+        r.s().force_ring_hz(20 * F_REF);
+        do r.s().run_ref_edges(1);
+        while (!L.r2());                         // just after an A edge: the next edge is a B edge
+        r.s().run_ref_edges(2);
+        // quiet comparisons on the narrow window's centre, not on the lock point, which may lie near an edge
+        double base = L.pfd_e - 0.5 * (r.tb->dz_narrow - r.tb->dz_narrow_dn);
+        r.s().set_ref_delay(base);
+        r.s().run_ref_edges(2);
+        // one comparison: the next A edge d later, the edges after it on the base
+        auto cmp = [&](double d) {
+            r.s().set_ref_delay(base + d);
+            r.s().run_ref_edges(1);
+            r.s().set_ref_delay(base);
+            r.s().run_ref_edges(1);
+        };
+        bool entered = false;
+        for (int i = 0; i < 10; ++i) {
+            cmp(500e-12);
+            entered = entered || r.s().state() == S_RELOCK_F;
+        }
+        cmp(0);                                  // quiet, on the lock point
+        bool early = r.s().state() != S_RELOCK_F;
+        if (run > 0) {
+            cmp(0);                              // a counted quiet reading
+            for (int i = 0; i < run; ++i) cmp(run == 2 && i == 1 ? -40e-12 : 40e-12);
+        }
+        int k = run == 0 ? 1 : 0;                // comparisons since the last event
+        while (k < 12 && r.s().state() == S_RELOCK_F) {
+            cmp(0);
+            ++k;
+            early = early || r.s().lock();
+        }
+        double lead = L.pfd_e;                   // the last quiet comparison but one
+        int want = (run >= 1 && run <= 3) ? 4 : 5;
+        check(entered && !early && r.s().state() == S_RELOCK_S && k == want, name,
+              fmt("RELOCK_F %s, quiet lead %.1f ps, RELOCK_S %d comparisons after the last event "
+                  "(expected %d), state %u", entered ? "entered" : "NOT entered", lead * 1e12, k, want,
+                  r.s().state()));
+    }
+}
+
 // R7: a drift that leaves the band's reach (half a band step short even with vctl at a rail): the first
 // move is to the neighbouring band in the pump's direction, and the loop locks again.
 // The case runs at the largest N whose band has a neighbour in the drift's direction: at ss N = 20 takes
@@ -821,6 +885,7 @@ void run_corner(const std::string& root, const std::string& c) {
     guard("reset mid-search", [&] { case_reset_mid(dir, c); });
     guard("relock N=20", [&] { case_relock(dir, c, 20); });
     guard("relock N=16", [&] { case_relock(dir, c, 16); });
+    guard("narrow count", [&] { case_narrow_count(dir, c); });
     guard("neighbour", [&] { case_neighbour(dir, c); });
     guard("registers", [&] { case_registers(dir, c); });
 }

@@ -985,3 +985,25 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   vdd=0.665`, 2026-12-23), met. Bench model now measures the loop's code in whole reference cycles, each
   phase held two cycles, and fails where that K_d leaves the curve's by more than 5 % (+0.61 % at tt, pw
   3; +0.32 % at ff, 0 C, 0.665 V, pw 2). No circuit or trim was changed.
+
+## Relock over 200 ns at two corner points (rtl/blu_act.sv, RELOCK_F's narrow count)
+
+- **On the 14 points of tests/cases/tables relock read 217.8 ns at ff_v0735_t105 (N = 20, +1 %) and 202.0
+  ns at tt_v0665_t105 (N = 17, +1 %), and 209.9-262.6 ns and 181.8-210.1 ns there with both pump currents
+  scaled 0.98-1.02.** Cause: after the large-signal FLL a residual of 0.02-0.08 % drifts through a 23-36 ps
+  narrow window and fires one to four more pulses from leads just past its edge, where the pump's charge
+  rises steeply; each restarted the four-reading count, so lock came 72 ns after the last. Fix: in RELOCK_F
+  an event that ends a run of at most three begun from a quiet reading counts as the first reading of the
+  next span (the pulse turns the phase back from the edge); a ring that does not answer the pump still
+  restarts the count. Worst 178.2 ns at scale 1, 181.8 ns over 0.98-1.02 in 0.01 steps (doc/relock.md).
+- **Crediting only a single event (attempt 1) left 209.9 ns at ff_v0735_t105.** Cause: adn sets 0.5 ps of
+  lead before the dn pump moves charge, so a crossing there fires two events in a row. Fix: runs of up to
+  three count.
+- **The same rule in ACQ_F moved R1's divider-delay sweep off its limit** (synthetic ff tables, N = 16:
+  locked with a lead of 160 ps, 23.7 ps beyond t_dz - 50 ps). Cause: acquisition left the narrow window
+  sooner and the sampler settled on a zero that far from the window's centre. Fix: the rule is enabled in
+  RELOCK_F alone (edge_en).
+- **Not robust at every pump scale: 206.1 ns at ff_v0735_t105 with both currents at 1.0075, 194.1 ns at tt
+  (1.0025) and tt_v0735_t0 (0.995).** Cause: a crossing to the far edge after two quiet readings, and the
+  FLL creeping onto the dn edge where flags set with little or no charge. Open: the pump's and the dead
+  zone's shape at the edge.

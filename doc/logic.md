@@ -59,7 +59,7 @@ forced (lock low, PFD held) from there; they are released only through the ref d
 | 4 | ACQ_F | 0 | 0 | 0 | 0 | 1 | 16 narrow-quiet cycles, to ACQ_S |
 | 5 | ACQ_S | 0 | 0 | 0 | 1 | 0 | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
 | 6 | LOCKED | 0 | 0 | 0 | 1 | 0 | loss (one wide-window event in any 8 cycles), to RELOCK_F |
-| 7 | RELOCK_F | 0 | 0 | 0 | 0 | 1 | 8 narrow-quiet cycles, to RELOCK_S |
+| 7 | RELOCK_F | 0 | 0 | 0 | 0 | 1 | 8 narrow-quiet cycles, to RELOCK_S (an edge event counts as their first reading, below) |
 | 8 | RELOCK_S | 0 | 0 | 0 | 1 | 0 | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
 | 9 | NEIGHBOR | 1 | 1 | 1 | 0 | 1 | 8 cycles at the neighbouring band, to TRIM |
 | 10 | FAIL | 1 | 1 | 1 | 0 | 1 | parked (cal_fail high) until a restart; entered only from acquisition at band 0 or 15 |
@@ -193,6 +193,7 @@ narrow-window comparison.
 | count | rule |
 |---|---|
 | narrow-quiet | consecutive quiet readings x 2 cycles; ACQ_F ends at NQ_ACQ (16), RELOCK_F at NQ_REL (8) |
+| edge event (RELOCK_F) | an event that ends a run of at most three begun from a quiet reading sets the narrow-quiet count to 2 cycles instead of 0: its phase lay just past the window's edge and its pulse turns it back, so it is the first reading of the next span; a longer run (a ring that does not answer the pump) restarts the count from 0 (doc/relock.md) |
 | wide-quiet | the same with the wide window and the pulser on; lock rises at WQ (8) (R5) |
 | loss | an active reading among the last 4 (any 8 cycles), in ACQ_S, LOCKED and RELOCK_S: RELOCK_F, band and pw kept. A wide-window event means the divided phase is beyond T_vco/2 + 50 ps of the centre, which a locked loop does not reach; waiting for a second one cost 8 ns of the relock budget (doc/relock.md) |
 | persistence | aup alone (or adn alone) in consecutive readings for PERSIST x 8 cycles (128): the neighbouring band up (down), through NEIGHBOR and TRIM (R7); at band 15 (0) there is none: cal_fail |
@@ -269,6 +270,7 @@ tests/cases/tables; a missing table fails every case of its corner.
 | N=21, 15, 0, 255 refused; N=18 after a refusal | n_err set, N and lock kept; a valid N clears n_err, restarts and locks at 18 |
 | reset mid-search | reset values at once, the same band as a clean run, lock |
 | relock N=20 and N=16, +-1 % | lock falls and comes back with the band kept, no full search, no slip |
+| narrow count (RELOCK_F) | ring forced to N f_ref and each comparison's lead set by its reference edge's delay: quiet on the narrow window's centre, events 40 ps beyond it; after a long run of events RELOCK_S comes 5 comparisons after the last one, after a run of one, two or three begun from a quiet reading 4, after a run of four 5 |
 | neighbour band up / down (R7) | a drift that leaves the band half a step short at the vctl rail: the first move is to the neighbour in the pump's direction, then lock |
 | registers | ID, band and pw overrides, configuration registers 0x06..0x17 and TIMING read back, CODES, power-down and back |
 
@@ -288,6 +290,11 @@ build/signoff-logic` (rows logic_bench, logic_reset, logic_coverage met: 0, 0, 9
 | runtime_s | 9 (36 with a full build) | 9 |
 
 The coverage misses are the saturation branches of counters.
+
+With the narrow count's edge event (the commit that adds it, 2026-12-23) `python3 tb/logic.py` and
+`python3 tb/logic.py --tables tests/cases/model/synth` each run 78 checks a corner (234), bench_failures 0,
+reset_failures 0, line coverage 97.8 %. On the logic before it the narrow count checks for runs of one to
+three fail at each corner (9 failures).
 
 | tables, corner | bands N = 16..20 | lock after reset release (us) | relock +1 % / -1 %, N = 20 (ns from the step) | lock low after the reference stops (divider periods) |
 |---|---|---|---|---|

@@ -464,5 +464,93 @@ ns at ff 0.735 V (N = 20, +1 %); at tt 0.665 V bench model stopped in its divide
 (signoff/pending, divider-105c), so the row is not measured there. On the tables of tests/cases/tables
 the model reads 217.8 ns at ff 105 C 0.735 V (N = 20, +1 %, the step on r2's fall; 142.6 ns on its rise)
 and 202.0 ns at tt 105 C 0.665 V (N = 17): one more narrow-window pulse and the eight quiet readings after
-it, as in "Relock on another machine" above. The row stands on signoff/pending.
+it, as in "Relock on another machine" above, before the narrow count's edge event below (178.2 and 165.7
+ns there after it). At tt 0.665 V the row stays unmeasured until the divider divides by 20 at 105 C
+(signoff/pending).
 
+## The narrow count's edge event (rtl/blu_act.sv, blu_seq.sv)
+
+On the 14 points of tests/cases/tables (commit 171d49e) the row was missed at two corner points: 217.8 ns at
+ff_v0735_t105 (N = 20, +1 %, step where the reference divide-by-2 falls) and 202.0 ns at tt_v0665_t105
+(N = 17, +1 %). Traces (a scratch program around lock_from_reset and the step of relock_after_step,
+printing state, the lead, the passed pulse and the ring's frequency error at each reference edge) show the
+same shape everywhere: the wake takes 32-40 ns, the large-signal FLL 4-6 comparisons, and then the
+residual, 0.02-0.08 %, drifts through a window of only 23-36 ps (both narrow sides and their flag minima)
+and fires one to four more narrow pulses near its edges, each with a flag set from a lead just past the
+edge, where the pump's charge rises steeply (the dn side even sets adn 0.5 ps before it moves any charge).
+Every such pulse restarted the count from none, so lock came 72 ns after the last one.
+
+**The rule.** In RELOCK_F a narrow event that ends a run of at most three, begun from a quiet reading,
+counts as the first reading of the next quiet span instead of restarting it: RELOCK_S follows the third
+quiet reading after it, 8 ns sooner. The event's phase lay just past the window's edge and its pulse turns
+it back inward, so with the phase inside the window after the pulse, the three quiet readings bound the
+residual to the window over 24 ns as four readings did (R5: 2 x 20 ps / 24 ns = 0.17 % at the design's
+window). A ring that does not answer the pump runs on outward, its run exceeds three and the count restarts
+from none: the forced residual of R5 is rejected as before (tb/logic.py, model cases). The bound needs the
+pulse not to throw the phase past the window's far edge; were it thrown there, three readings would bound
+only 2 x 20 ps / 16 ns. In the traces a narrow pulse after a quiet reading moves the phase 7-15 ps against
+a 23-36 ps window, and the frequency error at RELOCK_F's exit is at most 0.112 % after the change (every
+corner point, N, sign and edge at scales 1, 0.98 and 1.02), as it was before at scale 1. ACQ_F keeps its count as it was: with the
+rule there too, R1's divider-delay sweep on the synthetic ff tables (N = 16) locked 160 ps from the centre,
+23.7 ps beyond its limit.
+
+**Attempts.** They differ in the longest run of events that still counts: the logic of the commit that
+adds this section (attempt 3), and the same logic with edge_rd's run limit set to one and two (attempts 1
+and 2). Worst relock_ns over N,
+sign and step edge, `model/blumodel --tables tests/cases/tables/P` (scale 1) and `python3
+model/tests/pumpscan.py --points all tests/cases/tables IV,IZ ...` over 25 scales: 0.98 to 1.02 in steps of
+0.0025 for both currents, and (I_v, I_z) = (0.98, 1.02), (1.02, 0.98), (0.98, 1), (1.02, 1), (1, 0.98),
+(1, 1.02), (0.99, 1.01), (1.01, 0.99); 2026-12-23:
+
+| point | before, scale 1 | attempt 1 (run of one) | attempt 2 (up to two) | attempt 3 (up to three, kept) |
+|---|---|---|---|---|
+| tt | 181.8 | 165.7 | 165.7 | 165.7 |
+| tt_v0665_t0 | 189.9 | 169.7 | 169.7 | 169.7 |
+| tt_v0735_t0 | 189.9 | 173.7 | 173.7 | 173.7 |
+| tt_v0665_t105 | 202.0 | 165.7 | 165.7 | 165.7 |
+| tt_v0735_t105 | 181.8 | 165.7 | 165.7 | 165.7 |
+| ss | 177.8 | 169.7 | 169.7 | 169.7 |
+| ss_v0665_t0 | 158.4 | 150.5 | 150.5 | 150.5 |
+| ss_v0735_t0 | 169.7 | 157.6 | 157.6 | 157.6 |
+| ss_v0735_t105 | 177.8 | 153.5 | 153.5 | 153.5 |
+| ff | 173.7 | 165.7 | 165.7 | 165.7 |
+| ff_v0665_t0 | 165.7 | 157.6 | 157.6 | 157.6 |
+| ff_v0665_t105 | 165.7 | 157.6 | 157.6 | 157.6 |
+| ff_v0735_t105 | 217.8 | 209.9 | 178.2 | 178.2 |
+| worst, scales 0.98-1.02 in 0.01 steps | 262.6 | 209.9 | 181.8 | 181.8 |
+| worst, all 25 scales | 297.0 | 289.1 | 206.1 | 206.1 |
+| values over 185 / over 200 ns, of 3240 | 218 / 37 | 18 / 9 | 9 / 1 | 7 / 1 |
+
+Attempt 1 missed at ff_v0735_t105: there the crossing's first event sets adn with a lead in the dn side's
+band without charge, so a second event follows at once and the count restarted. Attempt 2 took such pairs;
+attempt 3 also takes a run of three (ff_v0665_t0 at 0.985: 190.1 to 182.2 ns).
+
+Attempt 3 by point, worst relock_ns (same runs):
+
+| point | scale 1, before / after | 0.98-1.02 in 0.01 steps, before / after | all 25 scales, before / after | lock_us |
+|---|---|---|---|---|
+| tt | 181.8 / 165.7 | 202.0 / 165.7 | 209.9 / 194.1 | 0.944 |
+| tt_v0665_t0 | 189.9 / 169.7 | 198.0 / 181.8 | 217.8 / 181.8 | 0.776 |
+| tt_v0735_t0 | 189.9 / 173.7 | 189.9 / 173.7 | 213.9 / 194.1 | 0.776 |
+| tt_v0665_t105 | 202.0 / 165.7 | 210.1 / 165.7 | 258.6 / 173.7 | 0.912 |
+| tt_v0735_t105 | 181.8 / 165.7 | 202.0 / 173.7 | 238.4 / 181.8 | 0.824 |
+| ss | 177.8 / 169.7 | 189.9 / 181.8 | 198.0 / 181.8 | 0.856 |
+| ss_v0665_t0 | 158.4 / 150.5 | 190.1 / 157.6 | 190.1 / 174.3 | 0.928 |
+| ss_v0735_t0 | 169.7 / 157.6 | 189.9 / 174.3 | 189.9 / 174.3 | 0.888 |
+| ss_v0735_t105 | 177.8 / 153.5 | 185.9 / 173.7 | 198.0 / 173.7 | 0.872 |
+| ff | 173.7 / 165.7 | 193.9 / 173.7 | 202.0 / 177.8 | 0.888 |
+| ff_v0665_t0 | 165.7 / 157.6 | 178.2 / 170.3 | 190.1 / 182.2 | 0.832 |
+| ff_v0665_t105 | 165.7 / 157.6 | 166.3 / 158.4 | 297.0 / 178.2 | 1.000 |
+| ff_v0735_t105 | 217.8 / 178.2 | 262.6 / 178.2 | 262.6 / 206.1 | 0.832 |
+
+lock_us, bw_mhz, peaking_db, jitter, band and pw are unchanged to the printed digit at all 14 points
+(blumodel's output before and after, compared line by line); ff_v0700_t25_rctyp's relock fell from 202.0
+to 193.9 ns. The row is met at every corner point, N, sign and edge with 21.8 ns to spare at scale 1 and
+18.2 ns over 0.98-1.02 in 0.01 steps; it is not robust at every scale between them: ff_v0735_t105 reads
+206.1 ns at 1.0075 (N = 16, -1 %: a crossing to the far edge after two quiet readings, a residual of about
+a third of the window a comparison, which the count rightly waits out), and tt and tt_v0735_t0 194.1 ns at
+1.0025 and 0.995 (the FLL creeps onto the dn edge, where flags set with little or no charge). Those last
+misses are the pump's and the dead zone's shape at the edge, not the count's. At tt, scale (1.02, 0.98),
+blumodel stops before and after alike: the cold lock parks on the dn edge in ACQ_F and steps to band 7,
+which the tables lack. On the synthetic tables (`make -C model cases`) the S2 case's relock at ff, N = 20,
++1 % moved from 182.2 to 190.1 ns; every other figure of the cases is the same or lower.

@@ -20,7 +20,7 @@ lock_us, relock_ns). The logic's Verilator bench (tb/) drives the same loop thro
 | tests/mksynth.py | synthetic tables for the tests (tests/cases/model/synth) |
 | tests/mklean.py | lean search tables for the tests (tests/cases/model/lean), from tests/cases/tables |
 | tests/mkideal.py | tests/cases/tables with pumpq.csv replaced by Q = I W from pump.csv, for sizing the FLL |
-| tests/pumpscan.py | the worst relock and lock at each corner of a tables folder for each pump scale |
+| tests/pumpscan.py | the worst relock and lock at each corner of a tables folder for each pump scale (`--points all`: every corner point, supply and temperature ends included) |
 
 ## Tables (one folder a corner, CSV with a header line)
 
