@@ -18,7 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import netlist_area  # noqa: E402
 from datasheet_spec import (ABSENT_GROUPS, CORNERS, DERIVED, NOT_MEASURED, NS, POWER_CELLS, REQUIRED,  # noqa: E402
-                            TEMPS, WARMUP_NS, header_line, limits_with_rows)
+                            TEMPS, WARMUP_NS, header_line, limits_with_rows,
+                            spec_rows_locked)
 
 HEADER = ["kind", "name", "where", "value", "unit", "source"]
 LEVELS_ABOVE = {"detector", "divider", "blusampler"}
@@ -301,6 +302,9 @@ def spec_section(d, limits, pending):
             state = f"unmet ({st})"
         rows.append([name, s["about"], limit_text(s), SOURCE.get(src_kind, src_kind)] + cells + [state])
     out += table(["row", "what", "limit", "from", "tt", "ss", "ff", "state"], rows)
+    if getattr(d, "later", None):
+        out += ["", "Rows added after the run named above, not in it and not printed here: "
+                + ", ".join(d.later) + " (signoff/blusampler.toml; the README gives the sign-off that ran them)."]
     out += ["", "Pending rows and their reasons, as the project's pending list states them:", ""]
     for k, (name, why) in enumerate(notes, 1):
         out.append(f"{k}. **{name}**: {why}")
@@ -653,6 +657,11 @@ def generate(fig_path, out_path):
     d = Doc(label, fig)
     d.absent = absent
     limits = limits_with_rows(ROOT)
+    # a project row (signoff/blusampler.toml) added after the figures' run is named as not in that run;
+    # a locked row must be in it
+    locked = {r["name"] for r in spec_rows_locked(ROOT)}
+    d.later = [s["name"] for s in limits["spec"] if s["name"] not in locked and ("state", s["name"], "") not in fig]
+    limits["spec"] = [s for s in limits["spec"] if s["name"] not in d.later]
     for s in limits["spec"]:
         if ("state", s["name"], "") not in fig:
             raise DatasheetError(f"{fig_path}: no state for row {s['name']}")

@@ -15,6 +15,12 @@ def limits_with_rows(root):
     return limits
 
 
+def spec_rows_locked(root):
+    """The specification's rows alone (signoff/blusampler.limits.toml)."""
+    with open(os.path.join(root, "signoff", "blusampler.limits.toml"), "rb") as f:
+        return tomllib.load(f).get("spec", [])
+
+
 def spec_rows(root):
     """The specification's rows (signoff/blusampler.limits.toml), then the project's own (signoff/blusampler.toml)."""
     rows = []

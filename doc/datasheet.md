@@ -68,6 +68,8 @@ Every row of the specification with its figure at each corner, from the run name
 | bandwidth_slow_cold | Closed-loop -3 dB bandwidth after trim, slow devices at 0 C, both supply ends | 15 to 25 MHz | model, on block tables from the corner's transistors | — | 17.91 to 21.4 | — | met |
 | peaking_slow_cold | Closed-loop peaking after trim, slow devices at 0 C, both supply ends | ≤ 2 dB | model, on block tables from the corner's transistors | — | 0.7869 to 0.8828 | — | met |
 
+Rows added after the run named above, not in it and not printed here: bandwidth_fast_cold, peaking_fast_cold, relock_hot (signoff/blusampler.toml; the README gives the sign-off that ran them).
+
 Pending rows and their reasons, as the project's pending list states them:
 
 
@@ -346,7 +348,7 @@ blu_ctrl's state (STATUS[3:0] and the state port); lock is high in LOCKED only.
 | 4 | ACQ_F | 16 narrow-quiet cycles, to ACQ_S |
 | 5 | ACQ_S | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
 | 6 | LOCKED | loss (one wide-window event in any 8 cycles), to RELOCK_F |
-| 7 | RELOCK_F | 8 narrow-quiet cycles, to RELOCK_S |
+| 7 | RELOCK_F | 8 narrow-quiet cycles, to RELOCK_S (an edge event counts as their first reading, below) |
 | 8 | RELOCK_S | 8 wide-quiet cycles, to LOCKED; loss, to RELOCK_F |
 | 9 | NEIGHBOR | 8 cycles at the neighbouring band, to TRIM |
 | 10 | FAIL | parked (cal_fail high) until a restart; entered only from acquisition at band 0 or 15 |
