@@ -82,7 +82,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the 45-minute limit and the 220-core-minute aim are met and the 35-minute aim missed on a machine running the whole-loop deck at 4.2-4.4 s of CPU a simulated ns (the clean-clone sign-off of commit 0a94a35, 2026-12-23, alone on 8 cores: 39.0 min, 179.0 core-minutes; spec 21.0 min, faults 17.2 min, the gm cell fault's bench model at ff 615 s; bench agree 863-925 s a corner, loop 723-743 s, model 415-632 s at five points, flow 348 s), and not shown on the slower machine (deck above 9 s/ns), where the last sign-off (commit 359133c) took 77.9 min and 387.7 core-minutes, over its 60-minute limit; doc/cost.md |
+| run-cost-deck | the 45-minute limit is missed: the clean-clone sign-off of commit 78c527c (2026-12-23, alone on 8 cores, the whole-loop deck at about 4.2 s of CPU a simulated ns) took 46.2 min and 290.6 core-minutes (spec 2094 s, faults 613 s), over the 220-core-minute aim, with eleven bench model runs at 538-925 s (rows bandwidth_fast_cold, peaking_fast_cold and relock_hot add six; ff at 0 C, 0.735 V repeats the ff corner's conditions); the run of commit 0a94a35 took 39.0 min and 179.0 core-minutes; the slower machine (deck above 9 s/ns) was not run; doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables (the detector at every band the loop uses, 2026-12-23) pulls 0.6 rad in within 20-28 ns at tt and ss both ways and at ff from +0.6 rad (20 ns), but from -0.6 rad at ff takes 72 ns at every N (pw 2, bands 1-5; on the tables of commit 8c3c179, one band's curves for every N, only N = 16 took 60 ns): the ff detector is steeper before its zero than after it, so the phase overshoots past +0.1 rad and decays with the loop zero's time constant (doc/loop.md); pw 3 there would put ff devices at 105 C, 0.735 V over 25 MHz (26.1-26.8 MHz, model/trimgen on those tables); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) read tie_pp_ps 2.053 from the specification's start, but its error was 1.8 ps from the final value when the window opened and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks |
