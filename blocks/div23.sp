@@ -8,8 +8,9 @@
 * fout = f, modout = mo.
 * The swallow may not read mo in a precharged stage at the edge where mo itself falls (both act one
 * stage after fin rises). It reads sw = not (mo and p) from a p-latch, transparent while fin is low
-* and holding through the high phase, and sw low blocks f's stage-3 pull-down, so f stays high for a
-* second fin period.
+* and holding through the high phase. sw low blocks f's stage-3 pull-down, and its inverse swb pulls bf
+* low beside Nn2, so Np4 holds f high for the second fin period. A floating f there sagged by charge
+* sharing and stopped the chain at N = 20, 105 C (doc/failures.md).
 * modin comes from the next (slower) cell, clocked by this cell's f: it changes two stages after f
 * rises, while a falls one stage after f rises and closes mo's sample first.
 * Reset: the previous cell's f (or div2's q) is held low in reset, so fin is low, both second stages
@@ -20,9 +21,10 @@
 Np1 n1  fout vdd vdd pmos_lvt l=20n nfin=2  $ data device; a has a whole low phase to charge
 Np2 a   fin  n1  vdd pmos_lvt l=20n nfin=2  $ clock device next to the output
 Nn1 a   fout vss vss nmos_lvt l=20n nfin=2  $ pulls a low within one stage of f rising (closes mo's sample)
-* f flip-flop, stage 2: bf falls when fin rises if a
+* f flip-flop, stage 2: bf falls when fin rises if a (f low) or swb (swallow)
 Np3 bf  fin  vdd vdd pmos_lvt l=20n nfin=2  $ precharge
 Nn2 bf  a    x   vss nmos_lvt l=20n nfin=2  $ two-high stack
+Nn16 bf swb  x   vss nmos_lvt l=20n nfin=2  $ swallow: bf falls so Np4 holds f high statically, as Nn2
 Nn3 x   fin  vss vss nmos_lvt l=20n nfin=2  $ clock foot
 * f flip-flop, stage 3: f drives the next cell's clock (7 gates), stage 1 and the swallow latch
 Np4 fout bf  vdd vdd pmos_lvt l=20n nfin=3  $ rising f is the next cell's clock edge
@@ -36,6 +38,9 @@ Np6 s1  p    vdd vdd pmos_lvt l=20n nfin=1  $ ... or p low; sw has half a period
 Np7 sw  fin  s1  vdd pmos_lvt l=20n nfin=1  $ clock device next to sw: no charge sharing onto sw while fin is high
 Nn8 sw  modout s2 vss nmos_lvt l=20n nfin=1 $ NAND pull-down: falls within the high phase after mo rises
 Nn9 s2  p    vss vss nmos_lvt l=20n nfin=1  $ static control bit
+* swb = not sw, for the swallow's bf pull-down
+Np10 swb sw  vdd vdd pmos_lvt l=20n nfin=1  $ one gate of load
+Nn17 swb sw  vss vss nmos_lvt l=20n nfin=1  $ one gate of load
 * mo flip-flop, stage 2: bm falls when fin rises if (modin and a)
 Np8 bm  fin  vdd vdd pmos_lvt l=20n nfin=2  $ precharge
 Nn10 bm modin u  vss nmos_lvt l=20n nfin=2  $ modin at the top: it changes last
@@ -56,6 +61,7 @@ Cw_fo fout vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_sw sw vss {cwire}
 Cw_s2 s2 vss {cwire}
+Cw_swb swb vss {cwire}
 Cw_bm bm vss {cwire}
 Cw_u  u  vss {cwire}
 Cw_w  w  vss {cwire}
