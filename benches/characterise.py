@@ -768,7 +768,7 @@ def loop_point(run, table, lo, hi, search_rows, log=None):
     middle (run again at the search's band when that differs). Returns (n, band, pw, vctl, pre, divider
     measurement) with pre the pre-run at that band and vctl."""
     import loop
-    n = getattr(run, "loop_n", None) or loop.N_OF_CORNER[run.corner]
+    n = loop.N_OF_CORNER[run.corner]
     target = n * F_REF
     band0, v0, _ = choose_point(run, table, lo, hi, target=target)
     v0 = band_vctl(table, band0, target, run.vdd)

@@ -8,10 +8,10 @@ model/blumodel --tables that folder then prints the model's figures, which pass 
 (lines starting '# '), with this bench's runtime_s. Any failed simulation, missing vector, table that cannot be made, or a missing or
 failing model binary fails the bench.
 
-Under signoff (every leaf block in cell): python3 benches/model.py
+Under signoff (every leaf block in cell): python3 benches/model.py [--no-jitter]
+--no-jitter makes no noise table and prints no jitter (bench model_ends: points where no row reads it).
 By hand: python3 benches/model.py --corner tt [--dir DIR]
 Tables only: python3 benches/model.py --corner tt [--at NAME=VALUE ...] --tables-only --out DIR [--all-codes]
-[--loop-n N] (the loop point's N, where the corner's own N cannot serve)
 The detector's tables hold every band the search picks for N = 16..20, each with code 3 and the codes the trim
 gives at its offsets +-1; --all-codes measures every code, as model/trimgen needs (tests/cases/tables).
 Bench agree (the same script, --agree): its own tables instead (benches/agree_tables.py: only what the
@@ -43,11 +43,12 @@ def note(msg):
     print(f"# model: {msg}", file=sys.stderr, flush=True)
 
 
-def run_model(tables):
-    """model/blumodel --tables DIR; its figure lines, parsed; anything else with '=' fails."""
+def run_model(tables, no_jitter=False):
+    """model/blumodel --tables DIR [--no-jitter]; its figure lines, parsed; anything else with '=' fails."""
     if not os.access(BLUMODEL, os.X_OK):
         raise BenchError(f"{BLUMODEL} is missing or not executable (make -C model)")
-    r = subprocess.run([BLUMODEL, "--tables", tables], capture_output=True, text=True)
+    r = subprocess.run([BLUMODEL, "--tables", tables] + (["--no-jitter"] if no_jitter else []),
+                       capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"blumodel exited {r.returncode}: {r.stderr.strip()[-400:]}")
     figs = []
@@ -87,6 +88,11 @@ def bench():
     agree_too = "--agree" in argv
     if agree_too:
         argv.remove("--agree")
+    no_jitter = "--no-jitter" in argv
+    if no_jitter:
+        argv.remove("--no-jitter")
+        if agree_too:
+            raise BenchError("--no-jitter is not for --agree")
     all_codes = "--all-codes" in argv
     if all_codes:
         argv.remove("--all-codes")
@@ -97,21 +103,11 @@ def bench():
         i = argv.index("--out")
         out = os.path.abspath(argv[i + 1])
         del argv[i:i + 2]
-    loop_n = None
-    if "--loop-n" in argv:
-        i = argv.index("--loop-n")
-        loop_n = int(argv[i + 1])
-        del argv[i:i + 2]
-        if not 16 <= loop_n <= 20:
-            raise BenchError(f"--loop-n {loop_n}: N is 16..20")
-    if (tables_only or out or all_codes or loop_n) and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("--tables-only, --out, --all-codes and --loop-n are for runs by hand")
-    if loop_n and not tables_only:
-        raise BenchError("--loop-n is for --tables-only")
+    if (tables_only or out or all_codes) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--tables-only, --out and --all-codes are for runs by hand")
     if tables_only and not out:
         raise BenchError("--tables-only needs --out DIR")
     run = spice.Run("model", argv)
-    run.loop_n = loop_n
     tables = out or run.path("tables")
     note(f"{run.corner} {run.temp:g} C, tables in {tables}")
     if agree_too:
@@ -121,7 +117,7 @@ def bench():
     else:
         times, _ = characterise.all_tables(run, tables, log=note, all_codes=all_codes)
     note("parts (wall s / ngspice cpu s): " + ", ".join(f"{k} {w:.0f}/{c:.0f}" for k, (w, c) in times.items()))
-    if not agree_too:
+    if not agree_too and not no_jitter:
         ringnoise.make(run, tables)      # the jitter's noise tables: ISF and .noise decks at the detector's point
     if tables_only:
         return
@@ -130,7 +126,7 @@ def bench():
         agree.agree(run, tables, model_state(tables, n, lean=True), n, lean=True)
         figure("runtime_s", run.runtime(), "%.1f")
         return
-    figs = run_model(tables)
+    figs = run_model(tables, no_jitter)
     for name, value in figs:
         if name == "runtime_s":
             continue          # the bench's own run time, tables and model together, is printed below

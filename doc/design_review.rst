@@ -292,6 +292,16 @@ Found in the frequency loop's redesign
      - medium
      - mz = 4 and mv = 3 bring it to about 11.5 units (about 0.19 mW).
      - Bench loop's power by block (``signoff run --only spec`` on commit 799f30e): cp 0.180 mW at tt (0.176 at ss, 0.220 at ff); with rdiv2, pfd and dzd 0.181 mW at tt, within the 0.3 mW. Met.
+   * - P6
+     - Tables said to read K_d 11-27 % low against held 4 ns cycles (ff, 0 C, 0.665 V).
+     - low
+     - Not reproduced (within 0.5 %); held check added.
+     - Rows bandwidth_fast_cold, peaking_fast_cold: met.
+   * - P7
+     - Relock over 200 ns at 105 C: 217.8 ns at ff, 0.735 V; 202.0 ns at tt, 0.665 V.
+     - low
+     - Narrow count's edge event; the divider's swallow holds f statically.
+     - Row relock_hot: 157.6-178.2 ns, but 205.9 ns at tt 0.665 V (pending).
 
 Found in the review of the redesigned frequency loop
 ----------------------------------------------------
@@ -315,8 +325,3 @@ Found in the review of the redesigned frequency loop
      - high
      - The agreement row first in the locked limits; bench agree's own tables (only what its locked step uses, read by ``blumodel --lean``); bench model's detector at the trim's codes, the pump charge deck on trap, the dead-zone ladders ending at the window's edge, the divider on replayed taps; bench buffer's and bench flow's decks cut; each bench's time limit set for the slower machine.
      - ``.ci/run`` in a clean clone of commit 359133c (2026-12-22, alone on the machine, whole-loop deck at 8.85-10.0 s/ns): SIGNOFF PASS in 77.9 min and 387.7 core-minutes. Then bench model's decks a fifth shorter (rdiv2's clock chain as ref's load, operating points solved once, shorter ISF kicks), the whole-loop benches' preparation shorter (the snapshot decks aim vctl, the search's divider on replayed taps, shorter checks), bench flow with 20 % of M2 for the global route and two detailed-router threads: ``.ci/run`` in a clean clone of commit 1a18e00 (2026-12-22, alone, on a machine running the deck at 4.2-4.4 s/ns) in 34.2 min and 170.5 core-minutes, SIGNOFF OPEN with the relock row pending; ``make loop CORNER=tt`` from a fresh clone in 13.7 min (doc/cost.md, "The sign-off run of commit 1a18e00"). Met on that machine; the slower machine's time is not shown (pending run-cost-deck).
-   * - J5
-     - Tables said to read K_d 11-27 % low against held 4 ns cycles (ff, 0 C, 0.665 V).
-     - low
-     - Not reproduced (within 0.5 %); held check added.
-     - Rows bandwidth_fast_cold, peaking_fast_cold: met.

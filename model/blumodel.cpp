@@ -2,7 +2,8 @@
 // is measured"). For each N it locks from reset release through the logic's search and trim (lock_us),
 // modulates the reference's phase from 1 to 100 MHz (bw_mhz, peaking_db), and relocks after +1 % and -1 %
 // reference steps on either edge of a comparison, each from a fresh lock (relock_ns, the worse edge),
-// printing the FLL's decay rate beside them (S2). --search N
+// printing the FLL's decay rate beside them (S2), and the jitter from the noise tables; --no-jitter leaves
+// the jitter out and reads no noise table (points where no row reads it). --search N
 // runs the logic's band search and trim alone, on ring.csv and a few blocks.csv keys (bench loop's codes).
 // --trace FILE writes the cold lock from reset (--state N, or the full mode with one --n) as a CSV, one row
 // after each reference edge; it changes no printed figure.
@@ -25,7 +26,7 @@ namespace {
 
 void usage() {
     std::fprintf(stderr,
-                 "usage: blumodel --tables DIR [--n N]... [--pump-scale IV IZ] [--seed S] [--trace FILE]\n"
+                 "usage: blumodel --tables DIR [--n N]... [--no-jitter] [--pump-scale IV IZ] [--seed S] [--trace FILE]\n"
                  "       blumodel --tables DIR --state N [--trace FILE]\n"
                  "       blumodel --tables DIR --search N\n"
                  "       blumodel --tables DIR --step N [--step-ps 10] [--at-ns 5] [--for-ns 150]\n"
@@ -66,7 +67,7 @@ int main(int argc, char** argv) {
     std::string tables, trace_path;
     std::vector<int> ns;
     int state_n = 0, step_n = 0, search_n = 0, pn_n = 0;
-    bool lean = false;
+    bool lean = false, no_jitter = false;
     double step_ps = 10, at_ns = 5, for_ns = 150;
     Setup base;
     for (int i = 1; i < argc; ++i) {
@@ -82,6 +83,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(argv[i], "--pn")) pn_n = std::atoi(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--trace")) trace_path = arg(1), ++i;
         else if (!std::strcmp(argv[i], "--lean")) lean = true;
+        else if (!std::strcmp(argv[i], "--no-jitter")) no_jitter = true;
         else if (!std::strcmp(argv[i], "--step-ps")) step_ps = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--at-ns")) at_ns = std::atof(arg(1)), ++i;
         else if (!std::strcmp(argv[i], "--for-ns")) for_ns = std::atof(arg(1)), ++i;
@@ -96,6 +98,7 @@ int main(int argc, char** argv) {
     for (int n : ns)
         if (n < 16 || n > 20) usage();
     if (lean && (!!state_n == !!step_n || !ns.empty() || search_n || pn_n || !trace_path.empty())) usage();
+    if (no_jitter && (state_n || step_n || search_n || pn_n || lean)) usage();
     if (ns.empty()) ns = {16, 17, 18, 19, 20};
     if (search_n && (search_n < 16 || search_n > 20 || state_n || step_n)) usage();
     // a trace is of one cold lock: --state N, or the full mode with exactly one N
@@ -224,15 +227,21 @@ int main(int argc, char** argv) {
         }
 
         // jitter (noise.h): the noise tables fail the run here, before any lock, when missing or garbled
-        NoiseTables nt = load_noise_tables(tables);
-        RingNoise rn = ring_noise(nt);
-        DetNoise dn = det_noise(nt);
-        std::printf("# jitter: estimates from simulated sensitivities (the ring's ISF from charge kicks) and "
-                    "device noise (.noise at bias points through the cycle), not from a noise transient\n");
-        fig("ring_gamma_rms", rn.gamma_rms);
-        fig("ring_gamma_dc", rn.gamma_dc);
-        fig("ring_flicker_corner_hz", rn.corner_hz());
-        fig("ring_l1m_dbc", 10 * std::log10(rn.L(1e6, rn.f_osc)));
+        RingNoise rn;
+        DetNoise dn;
+        if (!no_jitter) {
+            NoiseTables nt = load_noise_tables(tables);
+            rn = ring_noise(nt);
+            dn = det_noise(nt);
+            std::printf("# jitter: estimates from simulated sensitivities (the ring's ISF from charge kicks) and "
+                        "device noise (.noise at bias points through the cycle), not from a noise transient\n");
+            fig("ring_gamma_rms", rn.gamma_rms);
+            fig("ring_gamma_dc", rn.gamma_dc);
+            fig("ring_flicker_corner_hz", rn.corner_hz());
+            fig("ring_l1m_dbc", 10 * std::log10(rn.L(1e6, rn.f_osc)));
+        } else {
+            std::printf("# jitter: not measured here (--no-jitter)\n");
+        }
 
         fig("dz_flag_min_up_ps", tb.dz_flag_min_up * 1e12);
         fig("dz_flag_min_dn_ps", tb.dz_flag_min_dn * 1e12);
@@ -257,8 +266,9 @@ int main(int argc, char** argv) {
             int band = m.band(), pw = m.pw();
             Jitter jt;
             jt.total_ps = jt.ring_ps = jt.det_ps = jt.rz_ps = jt.ref_ps = jt.h_bw_hz = NAN;
-            if (!std::isinf(r->lock_s)) jt = loop_jitter(loop_point(m.tables(), n, band, pw, m.vctl()), rn, dn);
-            fig("jitter_ps", jt.total_ps);
+            if (!no_jitter && !std::isinf(r->lock_s))
+                jt = loop_jitter(loop_point(m.tables(), n, band, pw, m.vctl()), rn, dn);
+            if (!no_jitter) fig("jitter_ps", jt.total_ps);
             // relock each way, the worse of a step on either edge of a comparison, each from a fresh lock
             double rel[2], edge[2][2];
             Setup s_relock = s;
@@ -280,6 +290,7 @@ int main(int argc, char** argv) {
             fig_n("pw", n, pw);
             fig_n("lock_held_bw", n, held ? 1 : 0);
             fig_n("fll_decay_per_us", n, decay * 1e-6);
+            if (no_jitter) continue;
             fig_n("jitter_ps", n, jt.total_ps);
             fig_n("jitter_ring_ps", n, jt.ring_ps);
             fig_n("jitter_det_ps", n, jt.det_ps);

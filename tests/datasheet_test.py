@@ -451,6 +451,17 @@ class Trace(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stderr)
         return r.stdout
 
+    def test_no_jitter_leaves_the_other_figures(self):
+        def figs(*extra):
+            r = subprocess.run([self.MODEL, "--tables", self.TABLES, "--n", "18", *extra], capture_output=True,
+                               text=True)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            return [ln for ln in r.stdout.splitlines() if "=" in ln and not ln.startswith(("# ", "runtime_s"))]
+        full, lean = figs(), figs("--no-jitter")
+        noise = ("jitter", "ring_gamma", "ring_flicker", "ring_l1m")
+        self.assertTrue(any(ln.startswith("jitter_ps") for ln in full))
+        self.assertEqual([ln for ln in full if not ln.startswith(noise)], lean)
+
     def test_states_in_the_logic_order(self):
         names = {}
         for line in datasheet.md_section(os.path.join(ROOT, "doc", "logic.md"), "States"):

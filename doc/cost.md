@@ -1375,3 +1375,15 @@ Faults: the gm cell's bench model 413 / 417 / 615 s at tt / ss / ff (bandwidth 9
 most), bench flow under its fault 287 s, the ring's vco bench 48-61 s a run, the logic's 26 s. The faults'
 wall (17 minutes) is the gm cell fault's bench model at ff, whose detector now runs at five bands. Every
 bench is within half its time limit here.
+
+## Bench model_ends
+
+The project's rows at the supply and temperature ends (bandwidth_slow_cold, peaking_slow_cold,
+bandwidth_fast_cold, peaking_fast_cold, relock_hot) read no jitter, so they run bench model_ends,
+`python3 benches/model.py --no-jitter`: the same tables without the noise decks, and `blumodel --no-jitter`,
+which prints every other figure unchanged (tests/datasheet_test.py). The noise decks took 65 of bench
+model's 616 s at tt (`python3 benches/model.py --corner tt` by hand, 2026-12-23 19:35-19:45 UTC, beside two
+other runs; ring 71, detector 316, dead zone 62, pump charge 99 s). bandwidth_fast_cold and
+peaking_fast_cold run at 0.665 V only: their 0.735 V point was the ff corner itself, which the locked rows
+run. The sign-off so runs bench model at the three corners and bench model_ends at seven points, where it
+ran bench model at eleven; the gm cell's fault runs model_ends at two.

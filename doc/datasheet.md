@@ -65,8 +65,8 @@ Every row of the specification with its figure at each corner, from the run name
 | flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0172 | — | — | met |
 | flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | 0 | — | — | met |
 | logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.324 | — | — | stretch, met |
-| bandwidth_slow_cold | Closed-loop -3 dB bandwidth after trim, slow devices at 0 C, both supply ends | 15 to 25 MHz | model, on block tables from the corner's transistors | — | 17.91 to 21.4 | — | met |
-| peaking_slow_cold | Closed-loop peaking after trim, slow devices at 0 C, both supply ends | ≤ 2 dB | model, on block tables from the corner's transistors | — | 0.7869 to 0.8828 | — | met |
+| bandwidth_slow_cold | Closed-loop -3 dB bandwidth after trim, slow devices at 0 C, both supply ends | 15 to 25 MHz | model_ends | — | 17.91 to 21.4 | — | met |
+| peaking_slow_cold | Closed-loop peaking after trim, slow devices at 0 C, both supply ends | ≤ 2 dB | model_ends | — | 0.7869 to 0.8828 | — | met |
 
 Rows added after the run named above, not in it and not printed here: bandwidth_fast_cold, peaking_fast_cold, relock_hot (signoff/blusampler.toml; the README gives the sign-off that ran them).
 
@@ -86,7 +86,6 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables (the detector at every band the loop uses, 2026-12-23) pulls 0.6 rad in within 20-28 ns at tt and ss both ways and at ff from +0.6 rad (20 ns), but from -0.6 rad at ff takes 72 ns at every N (pw 2, bands 1-5; on the tables of commit 8c3c179, one band's curves for every N, only N = 16 took 60 ns): the ff detector is steeper before its zero than after it, so the phase overshoots past +0.1 rad and decays with the loop zero's time constant (doc/loop.md); pw 3 there would put ff devices at 105 C, 0.735 V over 25 MHz (26.1-26.8 MHz, model/trimgen on those tables); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) read tie_pp_ps 2.053 from the specification's start, but its error was 1.8 ps from the final value when the window opened and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks |
-| divider-105c | the 2/3 chain stops at N = 20 (5 GHz) at 105 C, tt devices 0.665 V and ss devices 0.735 V: in its divide-by-3 cycle the third cell (xc2) leaves f2 floating high for one f1 period, charge sharing into its blocked stack and the clock's coupling sag it by about 75 mV, and at 105 C the last cell's TSPC clock devices then half-switch (its bf falls to 0.50 vdd), so its modulus pulse and div_out stop after the first output (bench model's divider deck by hand, `python3 benches/model.py --tables-only` at those points, 2026-12-23, the replayed taps and the running ring alike; N = 16-19 divide there, and the ss corner itself fails the same way at N = 21-23, outside the range); the tables at those two points take their loop point at N = 19 (`--loop-n 19`); mend proposed, not applied: an inverter of sw and an NMOS beside Nn2 in each 2/3 cell, so that bf discharges and Np4 holds f high (3 devices a cell), which divided N = 16-20 at both points and N = 22-23 at ss in scratch decks |
 
 ## Oscillator and control window
 
@@ -224,7 +223,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | bias | 26 | 147 | 2 | 250 fF | 3 | 147.1 kΩ | 14 |
 | cp | 59 | 5527 | 4 | 3.25 pF | 0 | — | 41 |
 | div2 | 14 | 37 | 0 | — | 0 | — | 8 |
-| div23 | 24 | 45 | 0 | — | 0 | — | 15 |
+| div23 | 27 | 49 | 0 | — | 0 | — | 16 |
 | dzd | 54 | 208 | 1 | 1 fF | 2 | 116 kΩ | 27 |
 | gmcell | 49 | 261 | 0 | — | 0 | — | 32 |
 | lpf | 1 | 16 | 2 | 5.61 pF | 1 | 12.5 kΩ | 2 |
@@ -235,8 +234,8 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 | ring | 56 | 1123 | 31 | 530 fF | 27 | 2.817 MΩ | 35 |
 | sampler | 12 | 32 | 2 | 7 fF | 0 | — | 6 |
 | detector (level above, all it holds) | 109 | 601 | 2 | 7 fF | 0 | — | 58 |
-| divider (level above, all it holds) | 118 | 237 | 1 | 0.5 fF | 0 | — | 72 |
-| blusampler (level above, all it holds) | 510 | 8092 | 44 | 9.649 pF | 33 | 3.093 MΩ | 291 |
+| divider (level above, all it holds) | 130 | 253 | 1 | 0.5 fF | 0 | — | 76 |
+| blusampler (level above, all it holds) | 522 | 8108 | 44 | 9.649 pF | 33 | 3.093 MΩ | 295 |
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 

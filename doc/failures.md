@@ -965,10 +965,13 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   divide-by-3 cycle the third 2/3 cell (xc2) leaves f2 floating high for one f1 period; charge sharing into
   its blocked stack and the clock's coupling sag it by about 75 mV, and at 105 C the last cell's TSPC clock
   devices then half-switch (its bf falls to half of vdd), so the modulus pulse stops. The ss corner itself
-  fails the same way at N = 21-23, outside the range. Not mended yet (signoff/pending, divider-105c): an
-  inverter of sw and an NMOS beside Nn2 in each cell, so that bf discharges and Np4 holds f high, divided
-  N = 16-20 at both points in scratch decks. The trim's tables at those points take their loop point at
-  N = 19.
+  fails the same way at N = 21-23, outside the range. Fix: in each 2/3 cell an inverter of sw (swb) and an
+  NMOS beside Nn2 gated by swb, so that in the swallow bf falls and Np4 holds f high statically (three
+  devices a cell). The failing divider decks of those two points, run again by hand with the mended cell
+  (2026-12-23), divide by 2N at every N from 16 to 23 with the replayed ring at its own frequency, at 1.1,
+  1.2 and 1.3 times it (N = 16 and 20) and at 0.5 and 0.7 times it (N = 20 and 23); the cell before the fix
+  still stops at N = 20 there.
+  Every table of tests/cases/tables was made again on the mended cell, each point's loop at N = 20.
 
 ## The detector's gain against whole reference cycles (benches/characterise.py)
 

@@ -458,15 +458,24 @@ frequency loop's pulse count is what must change (review J1 and J6, relock withi
 ## At 105 C with typical and fast devices
 
 Row relock_hot (signoff/blusampler.toml) holds relock at 105 C with tt and ff devices at both supply
-ends, on the tables bench model makes there. `signoff sim signoff/blusampler.toml model --corner C --at
-temp=105 --at vdd=V` (2026-12-23) gave at most 181.8 ns at tt 0.735 V, 165.7 ns at ff 0.665 V and 186.1
-ns at ff 0.735 V (N = 20, +1 %); at tt 0.665 V bench model stopped in its divider deck at N = 20
-(signoff/pending, divider-105c), so the row is not measured there. On the tables of tests/cases/tables
-the model reads 217.8 ns at ff 105 C 0.735 V (N = 20, +1 %, the step on r2's fall; 142.6 ns on its rise)
-and 202.0 ns at tt 105 C 0.665 V (N = 17): one more narrow-window pulse and the eight quiet readings after
-it, as in "Relock on another machine" above, before the narrow count's edge event below (178.2 and 165.7
-ns there after it). At tt 0.665 V the row stays unmeasured until the divider divides by 20 at 105 C
-(signoff/pending).
+ends, on the tables bench model_ends makes there (bench model without the noise decks).
+`signoff sim signoff/blusampler.toml model_ends --corner C --at temp=105 --at vdd=V` (2026-12-23, the
+divider's 2/3 cells with the swallow's bf pull-down, doc/failures.md), worst over N = 16..20, both signs
+and both comparison edges:
+
+| point | relock_ns, at most | where |
+|---|---|---|
+| tt, 0.665 V | 205.9 | N = 20, +1 %, step on r2's rise |
+| tt, 0.735 V | 165.7 | |
+| ff, 0.665 V | 157.6 | |
+| ff, 0.735 V | 178.2 | |
+
+At tt 0.665 V the miss is one table's digits: with both pump currents scaled by 0.98, 0.99, 1.01 and 1.02
+on that run's tables the worst relock reads 165.7, 165.7, 166.3 and 165.7 ns, and tests/cases/tables at
+that point gives 165.7 ns. It is the narrow-window count of the section below, one more pulse and its
+quiet readings, after the three recorded attempts there; the row stays on signoff/pending. Before the
+narrow count's edge event the model on tests/cases/tables read 217.8 ns at ff 105 C 0.735 V and 202.0 ns
+at tt 105 C 0.665 V.
 
 ## The narrow count's edge event (rtl/blu_act.sv, blu_seq.sv)
 

@@ -1,12 +1,9 @@
 # Block tables at the corners and the ends of the ranges
 
 Generated files: bench model's own tables with every pulse code, one folder a point, made by
-`python3 benches/model.py --corner P --at vdd=V --at temp=T --tables-only --all-codes --out DIR` (the
-points at 105 C with tt devices at 0.665 V and ss devices at 0.735 V also with `--loop-n 19`, since the
-divider stops there at N = 20: signoff/pending, divider-105c) on the code of the commit that adds them,
-2026-12-23, 06:44-07:55 UTC, six or seven side by side, and copied here. Only ss_v0735_t105 ran with
-det_curve.sp's search for the ring's crossings about ref from 1.5 periods before it; the earlier search,
-from one period before, gave the same cycles in every deck where it passed (the ss zero run compared). Bench model makes them with
+`python3 benches/model.py --corner P --at vdd=V --at temp=T --tables-only --all-codes --out DIR` (ff_v0700_t25_rctyp
+also with `--at rscale=1.0 --at cscale=1.0`) on the code of the commit that adds them, 2026-12-23,
+20:02-20:44 UTC, all fourteen side by side, and copied here. Bench model makes them with
 benches/characterise.py and benches/ringnoise.py (doc/detector.md, doc/deadzone.md, doc/pump.md). The
 detector's tables hold every band the model's search picks at that point for N = 16..20, each at two vctl.
 
@@ -31,6 +28,7 @@ block, comparisons at 125 MHz, both sides; trap), in ps:
 | ss | ss | 0.665 | 105 | x1.15 | 14.52 | 13.01 | 218.77 | 217.15 | 4.54 | 3.69 |
 | ss_v0665_t0 | ss | 0.665 | 0 | x1.15 | 13.51 | 12.05 | 222.79 | 222.24 | 4.10 | 3.66 |
 | ss_v0735_t0 | ss | 0.735 | 0 | x1.15 | 12.01 | 11.03 | 221.88 | 221.07 | 3.61 | 2.55 |
+| ss_v0735_t105 | ss | 0.735 | 105 | x1.15 | 13.53 | 12.03 | 219.95 | 218.11 | 3.53 | 3.09 |
 | tt | tt | 0.700 | 25 | x1.00 | 11.51 | 10.55 | 216.86 | 216.06 | 3.08 | 2.50 |
 | tt_v0665_t0 | tt | 0.665 | 0 | x1.00 | 11.51 | 10.54 | 217.86 | 217.37 | 4.12 | 3.04 |
 | tt_v0665_t105 | tt | 0.665 | 105 | x1.00 | 13.01 | 11.54 | 213.00 | 212.34 | 3.53 | 3.06 |
