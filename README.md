@@ -28,25 +28,25 @@ with a ring in place of the LC oscillator (the kit has no inductor) and TSPC div
 ## Results
 
 <!-- RESULTS -->
-From `signoff run signoff/blusampler.toml` of 2026-12-23 08:56 UTC (verdict PASS; the clean-clone sign-off of commit 0a94a35, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
+From `signoff run signoff/blusampler.toml` of 2026-12-23 21:48 UTC (verdict OPEN; the clean-clone sign-off of commit a608298, spec/values.csv), made into this table by benches/results.py. Pre-layout, on ASAP7's predictive models; the source column says where each figure comes from.
 
 | row | figure | limit | source | measured (corner: value) | state |
 |---|---|---|---|---|---|
-| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 1.7; ss: 2.8; ff: 6.9 | met |
+| agreement | agree.step_error_pct | ≤ 20 % | model against schematic | tt: 1.7; ss: 2.8; ff: 7.3 | met |
 | tuning_low | vco.fmin_ghz | ≤ 4 GHz | schematic (transistors) | tt temp=0: 2.16281; tt temp=105: 2.35064; ss temp=0: 1.37333; ss temp=105: 1.50024; ff temp=0: 3.49772; ff temp=105: 3.67405 | met |
 | tuning_high | vco.fmax_ghz | ≥ 5 GHz | schematic (transistors) | tt temp=0: 8.25864; tt temp=105: 7.77469; ss temp=0: 5.66005; ss temp=105: 5.33711; ff temp=0: 12.0117; ff temp=105: 11.1828 | met |
 | band_overlap | vco.overlap_pct | ≥ 30 % | schematic (transistors) | tt temp=0: 225.701; tt temp=105: 100.914; ss temp=0: 198.257; ss temp=105: 103.992; ff temp=0: 346.75; ff temp=105: 175.88 | met |
 | bandwidth | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | tt: 20.4604; tt: 20.6956; tt: 20.4335; tt: 20.4565; tt: 21.3254; ss: 20.91; ss: 17.0056; ss: 19.2587; ss: 17.7811; ss: 16.38; ff: 15.0865; ff: 16.2273; ff: 17.2139; ff: 17.2204; ff: 17.324 | met |
 | peaking | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | tt: 1.01178; tt: 1.00221; tt: 1.01571; tt: 0.979616; tt: 0.981109; ss: 0.785948; ss: 0.897796; ss: 0.848387; ss: 0.873443; ss: 0.947887; ff: 1.64467; ff: 1.53305; ff: 1.45463; ff: 1.47079; ff: 1.40953 | met |
-| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.8; tt: 0.944; tt: 0.712; tt: 0.776; tt: 0.824; ss: 0.784; ss: 0.856; ss: 0.8; ss: 0.704; ss: 0.816; ff: 0.76; ff: 0.888; ff: 0.736; ff: 0.728; ff: 0.72 | met |
-| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 181.818; tt: 154.455; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | met |
-| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 138.614; tt: 173.737; tt: 170.297; tt: 177.778; tt: 146.535; tt: 181.818; tt: 154.455; ss: 134.653; ss: 161.616; ss: 146.535; ss: 177.778; ss: 118.812; ss: 133.333; ss: 173.737; ss: 122.772; ss: 125.253; ff: 154.455; ff: 173.737; ff: 165.657 | stretch |
+| lock_time | model.lock_us | ≤ 1.5 us | model, on block tables from the corner's transistors | tt: 0.8; tt: 0.952; tt: 0.712; tt: 0.776; tt: 0.824; ss: 0.784; ss: 0.856; ss: 0.8; ss: 0.704; ss: 0.816; ff: 0.76; ff: 0.872; ff: 0.736; ff: 0.728; ff: 0.72 | met |
+| relock | model.relock_ns | ≤ 200 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 165.657; tt: 138.614; tt: 161.616; tt: 146.535; ss: 126.733; ss: 153.535; ss: 138.614; ss: 169.697; ss: 118.812; ss: 133.333; ss: 165.657; ss: 122.772; ss: 125.253; ff: 146.535; ff: 165.657; ff: 157.576 | met |
+| relock_stretch | model.relock_ns | ≤ 100 ns | model, on block tables from the corner's transistors | tt: 130.693; tt: 165.657; tt: 138.614; tt: 161.616; tt: 146.535; ss: 126.733; ss: 153.535; ss: 138.614; ss: 169.697; ss: 118.812; ss: 133.333; ss: 165.657; ss: 122.772; ss: 125.253; ff: 146.535; ff: 165.657; ff: 157.576 | stretch |
 | jitter | model.jitter_ps | ≤ 5 ps | model, on block tables from the corner's transistors | tt: 2.35253; tt: 2.34375; tt: 2.37203; tt: 2.30542; tt: 2.3138; ss: 2.39575; ss: 2.57017; ss: 2.47339; ss: 2.51262; ss: 2.61819; ff: 2.30079; ff: 2.16967; ff: 2.08062; ff: 2.09532; ff: 2.02784 | met |
 | jitter_stretch | model.jitter_ps | ≤ 4 ps | model, on block tables from the corner's transistors | tt: 2.35253; tt: 2.34375; tt: 2.37203; tt: 2.30542; tt: 2.3138; ss: 2.39575; ss: 2.57017; ss: 2.47339; ss: 2.51262; ss: 2.61819; ff: 2.30079; ff: 2.16967; ff: 2.08062; ff: 2.09532; ff: 2.02784 | stretch |
-| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.436 | met |
-| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.436; ss: 4.414; ff: 2.004 | met |
-| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.22; ss: -44.82; ff: -60.79 | met |
-| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.7; ss: -56.29; ff: -63.54 | met |
+| lock_typical | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.453 | met |
+| lock_corners | loop.tie_pp_ps | ≤ 20 ps | schematic (transistors) | tt: 3.453; ss: 4.407; ff: 2.095 | met |
+| ref_spur | loop.spur_dbc | ≤ -35 dBc | schematic (transistors) | tt: -47.26; ss: -44.84; ff: -60.64 | met |
+| half_ref_spur | loop.spur_half_dbc | ≤ -35 dBc | schematic (transistors) | tt: -58.4; ss: -56.3; ff: -63.6 | met |
 | power | loop.power_mw | ≤ 15 mW | schematic (transistors) | tt: 1.063 | met |
 | duty_low | buffer.duty_lo_pct | ≥ 47 % | schematic (transistors) | tt: 47.993; ss: 47.803; ff: 47.582 | met |
 | duty_high | buffer.duty_hi_pct | ≤ 53 % | schematic (transistors) | tt: 51.458; ss: 51.52; ff: 51.014 | met |
@@ -55,32 +55,37 @@ From `signoff run signoff/blusampler.toml` of 2026-12-23 08:56 UTC (verdict PASS
 | logic_coverage | logic.line_coverage_pct | ≥ 90 % | logic benches | tt: 97.8 | met |
 | flow_ref_period | flow.ref_period_ns | ≤ 4 ns | OpenROAD flow | tt: 4 | met |
 | flow_div_period | flow.div_period_ns | ≤ 4 ns | OpenROAD flow | tt: 2.5 | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5736 | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0172 | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.5839 | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | OpenROAD flow | tt: 0.0179 | met |
 | flow_drc | flow.drc_violations | ≤ 0  | OpenROAD flow | tt: 0 | met |
-| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.324 | stretch |
-| bandwidth_slow_cold | model.bw_mhz | 15 to 25 MHz | model, on block tables from the corner's transistors | ss temp=0 vdd=0.665: 21.3975; ss temp=0 vdd=0.665: 20.3953; ss temp=0 vdd=0.665: 19.6267; ss temp=0 vdd=0.665: 19.1292; ss temp=0 vdd=0.665: 18.732; ss temp=0 vdd=0.735: 17.9149; ss temp=0 vdd=0.735: 20.1559; ss temp=0 vdd=0.735: 18.5434; ss temp=0 vdd=0.735: 19.856; ss temp=0 vdd=0.735: 18.0937 | met |
-| peaking_slow_cold | model.peaking_db | ≤ 2 dB | model, on block tables from the corner's transistors | ss temp=0 vdd=0.665: 0.786893; ss temp=0 vdd=0.665: 0.793007; ss temp=0 vdd=0.665: 0.849674; ss temp=0 vdd=0.665: 0.833644; ss temp=0 vdd=0.665: 0.847344; ss temp=0 vdd=0.735: 0.882804; ss temp=0 vdd=0.735: 0.803356; ss temp=0 vdd=0.735: 0.849658; ss temp=0 vdd=0.735: 0.85775; ss temp=0 vdd=0.735: 0.882806 | met |
+| logic_power | flow.power_mw | ≤ 1 mW | OpenROAD flow | tt: 0.331 | stretch |
+| bandwidth_slow_cold | model_ends.bw_mhz | 15 to 25 MHz |  | ss temp=0 vdd=0.665: 21.3975; ss temp=0 vdd=0.665: 20.3953; ss temp=0 vdd=0.665: 19.6267; ss temp=0 vdd=0.665: 19.1292; ss temp=0 vdd=0.665: 18.732; ss temp=0 vdd=0.735: 17.9149; ss temp=0 vdd=0.735: 20.1559; ss temp=0 vdd=0.735: 18.5434; ss temp=0 vdd=0.735: 19.856; ss temp=0 vdd=0.735: 18.0937 | met |
+| peaking_slow_cold | model_ends.peaking_db | ≤ 2 dB |  | ss temp=0 vdd=0.665: 0.786893; ss temp=0 vdd=0.665: 0.793007; ss temp=0 vdd=0.665: 0.849674; ss temp=0 vdd=0.665: 0.833644; ss temp=0 vdd=0.665: 0.847344; ss temp=0 vdd=0.735: 0.882804; ss temp=0 vdd=0.735: 0.803356; ss temp=0 vdd=0.735: 0.849658; ss temp=0 vdd=0.735: 0.85775; ss temp=0 vdd=0.735: 0.882806 | met |
+| bandwidth_fast_cold | model_ends.bw_mhz | 15 to 25 MHz |  | ff temp=0 vdd=0.665: 15.2542; ff temp=0 vdd=0.665: 15.935; ff temp=0 vdd=0.665: 15.9739; ff temp=0 vdd=0.665: 21.6192; ff temp=0 vdd=0.665: 21.3534 | met |
+| peaking_fast_cold | model_ends.peaking_db | ≤ 2 dB |  | ff temp=0 vdd=0.665: 1.55864; ff temp=0 vdd=0.665: 1.56679; ff temp=0 vdd=0.665: 1.54781; ff temp=0 vdd=0.665: 1.24665; ff temp=0 vdd=0.665: 1.25638 | met |
+| relock_hot | model_ends.relock_ns | ≤ 200 ns |  | tt temp=105 vdd=0.665: 162.376; tt temp=105 vdd=0.665: 141.414; tt temp=105 vdd=0.665: 130.693; tt temp=105 vdd=0.665: 165.657; tt temp=105 vdd=0.665: 170.297; tt temp=105 vdd=0.665: 153.535; tt temp=105 vdd=0.665: 154.455; tt temp=105 vdd=0.665: 205.941; tt temp=105 vdd=0.665: 161.616; tt temp=105 vdd=0.735: 150.495; tt temp=105 vdd=0.735: 165.657; tt temp=105 vdd=0.735: 122.772; tt temp=105 vdd=0.735: 146.535; tt temp=105 vdd=0.735: 145.455; tt temp=105 vdd=0.735: 161.616; ff temp=105 vdd=0.665: 154.455; ff temp=105 vdd=0.665: 157.576; ff temp=105 vdd=0.665: 138.614; ff temp=105 vdd=0.665: 149.495; ff temp=105 vdd=0.665: 142.574; ff temp=105 vdd=0.735: 138.614; ff temp=105 vdd=0.735: 165.657; ff temp=105 vdd=0.735: 142.574; ff temp=105 vdd=0.735: 157.576; ff temp=105 vdd=0.735: 146.535; ff temp=105 vdd=0.735: 178.218; ff temp=105 vdd=0.735: 149.495 | pending (signoff/pending) |
 <!-- /RESULTS -->
 
-That clean-clone `.ci/run` (commit 0a94a35, 2026-12-23, alone on the machine) ended SIGNOFF PASS with exit 0:
-spec 26 of 26 items, the four faults caught, in 39.0 minutes on 8 cores and 179.0 core-minutes of CPU
-(doc/cost.md). The model's rows hold at every corner and at slow devices, 0 C and both supply ends (the
-project's rows bandwidth_slow_cold and peaking_slow_cold): the detector is measured at every band the loop
-uses, and the trim (pw from the band's offset, -4 to +5) is scored at 14 points, the three corners, the
-supply and temperature ends of each process corner and ff devices with nominal passives, where every N lies
-at 15.1-23.3 MHz (tests/cases/tables, model/trimgen). ff at N = 16 sits 0.09 MHz inside the 15 MHz bound:
-the pulse code's step there is a third of the bandwidth, and ff devices at 105 C and 0.735 V, on the same
-offsets, take the next code over 25 MHz. Relock reads 182 / 178 / 174 ns at tt / ss / ff, within a few
-reference cycles of its 200 ns on the tables of any machine (doc/relock.md); the relock stretch of 100 ns is
-missed. This machine ran the whole-loop deck at 4.2-4.4 s of CPU a simulated ns, against 8.9-10.0 in the
-run of commit 359133c (77.9 minutes, 387.7 core-minutes), so the slower machine's time is not shown
-(signoff/pending, run-cost-deck). The divider stops at N = 20 at 105 C with tt devices at 0.665 V and ss
-devices at 0.735 V (signoff/pending, divider-105c), and review H17's pull-in from -0.6 rad at ff stays a
-listed miss (signoff/pending, h17-pullin-ff). doc/relock.md, doc/agree.md, doc/loop.md, doc/pump.md,
+That clean-clone `.ci/run` (commit a608298, 2026-12-23, alone on the machine) ended SIGNOFF OPEN with exit 0:
+spec 28 of 29 items, the four faults caught, in 37.6 minutes on 8 cores and 231.4 core-minutes of CPU
+(doc/cost.md). The one open item is the project's row relock_hot, on signoff/pending: relock reads 205.9 ns
+at tt devices, 105 C, 0.665 V (N = 20, +1 %), over its 200 ns, and 157.6-178.2 ns at its other three points;
+with the pump's currents 1-2 % off on the same tables it reads at most 166.3 ns there. The model's other
+rows hold at every corner, at slow devices, 0 C and both supply ends and at fast devices, 0 C and 0.665 V
+(the project's rows bandwidth_slow_cold, peaking_slow_cold, bandwidth_fast_cold, peaking_fast_cold): the
+detector is measured at every band the loop uses, and the trim (pw from the band's offset, -4 to +5) is
+scored at 14 points, the three corners, the supply and temperature ends of each process corner and ff
+devices with nominal passives, where every N lies at 15.1-23.3 MHz (tests/cases/tables, model/trimgen).
+ff at N = 16 sits 0.09 MHz inside the 15 MHz bound: the pulse code's step there is a third of the
+bandwidth, and ff devices at 105 C and 0.735 V, on the same offsets, take the next code over 25 MHz.
+Relock reads 166 / 170 / 166 ns at tt / ss / ff, within a few reference cycles of its 200 ns on the tables
+of any machine (doc/relock.md); the relock stretch of 100 ns is missed. The sign-off's time is under its
+45-minute limit here but over the 35-minute and 220-core-minute aims, and the slower machine's was not run
+(signoff/pending, run-cost-deck). Review H17's pull-in from -0.6 rad at ff stays a listed miss
+(signoff/pending, h17-pullin-ff). doc/relock.md, doc/agree.md, doc/loop.md, doc/pump.md,
 doc/detector.md, doc/deadzone.md and doc/rdiv2.md give the steps of the frequency loop's redesign. The
 logic goes through the stock OpenROAD flow on asap7 routed with no violation and positive slack at the slow
-and fast corners with a 5 % derate, 0.324 mW at typical (doc/flow.md); the fourth fault is a slip in its
+and fast corners with a 5 % derate, 0.331 mW at typical (doc/flow.md); the fourth fault is a slip in its
 constraints. Jitter is an estimate from the ring's ISF and its devices' noise (doc/jitter.md); the duty over
 64 mismatch seeds is in doc/buffer.md; every bench at twice the wire load is in doc/wireload2x.md (tt, no
 miss), the crossings of the ranges in doc/crossings.md.
@@ -94,7 +99,7 @@ window (benches/plot_tuning_corners.py, `make datasheet-figures` on the run abov
 same at tt 25 C (`python3 benches/vco.py --corner tt --temp 25` by hand on commit 9e3b2d2, 2026-12-20,
 benches/plot_tuning.py); doc/lock_tt.png, vctl and the output's timing error of bench loop at tt in the run
 above (benches/plot_lock.py from that run's folder); doc/phase_noise_tt.png, the output's phase noise by
-source at tt, N = 18 (`make pnplot` on the committed tables, commit 0a94a35); doc/lock_sequence_tt.png, the
+source at tt, N = 18 (`make pnplot` on the committed tables, commit a608298); doc/lock_sequence_tt.png, the
 model's cold lock from reset at tt, N = 18, band search to lock flag (`make seqplot` on the committed
 tables); doc/layout_blu_ctrl.png, the routed logic (`make layoutplot` on bench flow's GDS in the run above).
 The ring's repair is in doc/ring.md, the logic in doc/logic.md and doc/flow.md, the loop bench in
@@ -106,7 +111,7 @@ recorded in doc/swaps.md, the time-step comparison in doc/stepcheck.md.
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under
 $PDK_ROOT, g++, Verilator, Icarus Verilog, Python 3 with numpy, OpenROAD-flow-scripts with its asap7 platform in
-$FLOW_HOME with Yosys and OpenROAD, and `signoff` on the path; the layout plot uses $PYTHON_EXE, a Python with klayout):
+$FLOW_HOME with Yosys and OpenROAD, and `signoff` on the path; the plots use matplotlib, the layout plot $PYTHON_EXE, a Python with klayout):
 
     make loop     # the main job: the whole transistor loop at typical (CORNER=ss or ff for the others);
                   # it shows the bench's log (each stage, the deck's simulated time) while signoff sim

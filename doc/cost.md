@@ -1387,3 +1387,33 @@ other runs; ring 71, detector 316, dead zone 62, pump charge 99 s). bandwidth_fa
 peaking_fast_cold run at 0.665 V only: their 0.735 V point was the ff corner itself, which the locked rows
 run. The sign-off so runs bench model at the three corners and bench model_ends at seven points, where it
 ran bench model at eleven; the gm cell's fault runs model_ends at two.
+
+## The sign-off run of commit a608298
+
+`.ci/run` in a clean clone of commit a608298 (empty HOME, environment cleared, 2026-12-23 21:10:43 to
+21:48:22 UTC), alone on the machine: exit 0, SIGNOFF OPEN (relock_hot at tt 105 C 0.665 V, on
+signoff/pending), spec 28 of 29 items in 1683 s, faults 4 of 4 in 528 s. **37.6 minutes on 8 cores and
+231.4 core-minutes** (228.5 user, 2.9 system), against 46.2 minutes and 290.6 core-minutes for commit
+78c527c on the same machine, which ran bench model at eleven points.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| vco (0 / 105 C) | 57 / 53 s | 66 / 59 s | 55 / 51 s |
+| model | 463 s | 487 s | 672 s |
+| loop | 775 s | 745 s | 836 s |
+| agree | 1046 s | 947 s | 1021 s |
+| buffer (64 seeds) | 92 s | 87 s | 98 s |
+| logic | 30 s | | |
+| flow | 319 s | | |
+
+| bench model_ends | 0.665 V | 0.735 V |
+|---|---|---|
+| ss, 0 C | 497 s | 519 s |
+| ff, 0 C | 659 s | |
+| tt, 105 C | 464 s | 451 s |
+| ff, 105 C | 636 s | 565 s |
+
+Faults: the gm cell's bench model_ends 509 / 525 s at ss 0 C, bench flow under its fault 431 s, the ring's
+vco bench 50-66 s a run, the logic's 30 s. The 45-minute limit is met here; the 35-minute and 220
+core-minute aims are not, and the slower machine (about 1.5 times this one's run time, so about 56
+minutes) was not run. Bench agree, 16-17 minutes a corner, and the ten bench model runs set the spec part.

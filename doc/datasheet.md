@@ -3,7 +3,7 @@
 
 blusampler is a 4.0–5.0 GHz integer-N sub-sampling PLL on ASAP7 FinFETs (predictive models, pre-layout): the clock source of the PHY of an HBM-class stacked-memory interface. A 250 MHz reference and N = 16…20 give 4.0…5.0 GHz. The sub-sampling phase detector reads the ring's phase directly at each reference edge through a gm cell gated by a pulser, whose width sets the loop gain; a dead-zone frequency-locked loop runs beside it and stays silent while locked. On-chip logic (blu_ctrl) finds the ring's band, trims the loop bandwidth through the pulse code and flags lock.
 
-**Run.** Every measured figure here is from the clean-clone sign-off of commit 0a94a35 (verdict PASS), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
+**Run.** Every measured figure here is from clean-clone sign-off of commit a608298, 2026-12-23 21:10-21:48 UTC (verdict OPEN), through doc/datasheet_figures.csv. Each table names where its figures come from: the model (on block tables measured on the corner's transistors), the schematic (transistor netlists with estimated wire loads; no layout is extracted), or the OpenROAD flow (the routed logic).
 
 ## Block diagram
 
@@ -38,21 +38,21 @@ Every row of the specification with its figure at each corner, from the run name
 
 | row | what | limit | from | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 1.7 | 2.8 | 6.9 | met |
+| agreement | Model against transistors on the phase-step response, greatest error in % of the step | ≤ 20 % | model against schematic (transistors) | 1.7 | 2.8 | 7.3 | met |
 | tuning_low | Lowest frequency: lowest band at the bottom of the control window | ≤ 4 GHz | schematic (transistors), oscillator bench | 2.163 to 2.351 | 1.373 to 1.5 | 3.498 to 3.674 | met |
 | tuning_high | Highest frequency: highest band at the top of the control window | ≥ 5 GHz | schematic (transistors), oscillator bench | 7.775 to 8.259 | 5.337 to 5.66 | 11.18 to 12.01 | met |
 | band_overlap | Least overlap of adjacent bands in 4.0 to 5.0 GHz, in % of a band step | ≥ 30 % | schematic (transistors), oscillator bench | 100.9 to 225.7 | 104 to 198.3 | 175.9 to 346.8 | met |
 | bandwidth | Closed-loop -3 dB bandwidth after trim | 15 to 25 MHz | model, on block tables from the corner's transistors | 20.43 to 21.33 | 16.38 to 20.91 | 15.09 to 17.32 | met |
 | peaking | Closed-loop peaking | ≤ 2 dB | model, on block tables from the corner's transistors | 0.9796 to 1.016 | 0.7859 to 0.9479 | 1.41 to 1.645 | met |
-| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.712 to 0.944 | 0.704 to 0.856 | 0.72 to 0.888 | met |
-| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 138.6 to 181.8 | 118.8 to 177.8 | 154.5 to 173.7 | met |
-| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 138.6 to 181.8 | 118.8 to 177.8 | 154.5 to 173.7 | stretch, missed |
+| lock_time | Reset release to lock flag, band search included | ≤ 1.5 µs | model, on block tables from the corner's transistors | 0.712 to 0.952 | 0.704 to 0.856 | 0.72 to 0.872 | met |
+| relock | Relock after a 1 % reference frequency step | ≤ 200 ns | model, on block tables from the corner's transistors | 130.7 to 165.7 | 118.8 to 169.7 | 146.5 to 165.7 | met |
+| relock_stretch | Relock after a 1 % reference frequency step (stretch) | ≤ 100 ns | model, on block tables from the corner's transistors | 130.7 to 165.7 | 118.8 to 169.7 | 146.5 to 165.7 | stretch, missed |
 | jitter | Integrated jitter, 10 kHz to 100 MHz, from the ring's ISF and .noise | ≤ 5 ps | model, on block tables from the corner's transistors | 2.305 to 2.372 | 2.396 to 2.618 | 2.028 to 2.301 | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 100 MHz (stretch) | ≤ 4 ps | model, on block tables from the corner's transistors | 2.305 to 2.372 | 2.396 to 2.618 | 2.028 to 2.301 | stretch, met |
-| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.436 | — | — | met |
-| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.436 | 4.414 | 2.004 | met |
-| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.22 | -44.82 | -60.79 | met |
-| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.7 | -56.29 | -63.54 | met |
+| lock_typical | Transistor loop phase-locked at typical: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.453 | — | — | met |
+| lock_corners | Transistor loop phase-locked: output timing error, peak to peak, over the locked window | ≤ 20 ps | schematic (transistors), loop run | 3.453 | 4.407 | 2.095 | met |
+| ref_spur | Reference spur at the output | ≤ -35 dBc | schematic (transistors), loop run | -47.26 | -44.84 | -60.64 | met |
+| half_ref_spur | Spur at half the reference frequency, from the frequency loop's comparison | ≤ -35 dBc | schematic (transistors), loop run | -58.4 | -56.3 | -63.6 | met |
 | power | Supply power of the transistor loop, locked at 5.0 GHz | ≤ 15 mW | schematic (transistors), loop run | 1.063 | — | — | met |
 | duty_low | Output duty cycle, low bound over mismatch | ≥ 47 % | schematic (transistors), buffer bench over mismatch | 47.99 | 47.8 | 47.58 | met |
 | duty_high | Output duty cycle, high bound over mismatch | ≤ 53 % | schematic (transistors), buffer bench over mismatch | 51.46 | 51.52 | 51.01 | met |
@@ -61,17 +61,19 @@ Every row of the specification with its figure at each corner, from the run name
 | logic_coverage | Line coverage of the logic by its benches | ≥ 90 % | logic benches (RTL) | 97.8 | — | — | met |
 | flow_ref_period | Reference clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 4 | — | — | met |
 | flow_div_period | Divider clock period that the flow closes | ≤ 4 ns | OpenROAD flow (routed logic) | 2.5 | — | — | met |
-| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.5736 | — | — | met |
-| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0172 | — | — | met |
+| flow_setup | Worst setup slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.5839 | — | — | met |
+| flow_hold | Worst hold slack after routing, over the flow's corners | ≥ 0 ns | OpenROAD flow (routed logic) | 0.0179 | — | — | met |
 | flow_drc | Routing violations after detailed routing | ≤ 0 | OpenROAD flow (routed logic) | 0 | — | — | met |
-| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.324 | — | — | stretch, met |
+| logic_power | Power of the logic from the flow, at the reference clock (its budget; counted in ip_power_mw) | ≤ 1 mW | OpenROAD flow (routed logic) | 0.331 | — | — | stretch, met |
 | bandwidth_slow_cold | Closed-loop -3 dB bandwidth after trim, slow devices at 0 C, both supply ends | 15 to 25 MHz | model_ends | — | 17.91 to 21.4 | — | met |
 | peaking_slow_cold | Closed-loop peaking after trim, slow devices at 0 C, both supply ends | ≤ 2 dB | model_ends | — | 0.7869 to 0.8828 | — | met |
-
-Rows added after the run named above, not in it and not printed here: bandwidth_fast_cold, peaking_fast_cold, relock_hot (signoff/blusampler.toml; the README gives the sign-off that ran them).
+| bandwidth_fast_cold | Closed-loop -3 dB bandwidth after trim, fast devices at 0 C and 0.665 V | 15 to 25 MHz | model_ends | — | — | 15.25 to 21.62 | met |
+| peaking_fast_cold | Closed-loop peaking after trim, fast devices at 0 C and 0.665 V | ≤ 2 dB | model_ends | — | — | 1.247 to 1.567 | met |
+| relock_hot | Relock after a 1 % reference frequency step, typical and fast devices at 105 C, both supply ends | ≤ 200 ns | model_ends | 122.8 to 205.9 | — | 138.6 to 178.2 | pending (1) |
 
 Pending rows and their reasons, as the project's pending list states them:
 
+1. **relock_hot**: missed at tt devices, 105 C, 0.665 V: 205.9 ns (N = 20, +1 % step on the reference divide-by-2's rise; bench model_ends' own tables, `signoff sim signoff/blusampler.toml model_ends --corner tt --at temp=105 --at vdd=0.665`, 2026-12-23), where both pump currents scaled by 0.98, 0.99, 1.01 and 1.02 on the same tables give at most 166.3 ns and tests/cases/tables at that point 165.7 ns: one more narrow-window pulse and its quiet readings, as in doc/relock.md; met at tt 0.735 V (165.7 ns), ff 0.665 V (157.6 ns) and ff 0.735 V (178.2 ns) in the same runs; three recorded attempts at the narrow count (doc/relock.md, "The narrow count's edge event"), the best of which is the design now
 
 Other open items on the pending list (block aims, budgets, parts not yet built):
 
@@ -82,7 +84,7 @@ Other open items on the pending list (block aims, budgets, parts not yet built):
 | block-gm-window | control window: 0.280 V at tt, 0.210 V at ss, 0.285 V at ff (benches/window.py, vco bench of 2026-12-20), short of the 0.30 V aim of architecture section 3; the gm cell's output headroom sets every edge; 0.26 V at ss with passives -15 % (doc/crossings.md, commit 17f9c0d) |
 | block-gm-zero-charge | gm cell's charge at zero input with the boost pair, pw 3: +0.18 % of a full-scale pulse at tt, -0.30 % at ss, +0.92 % at ff (benches/detector_zero.sp by hand, 2026-12-21, doc/loop.md), and at tt with the wire load doubled +0.87 % at pw 4 (+0.12 % at 1x; doc/wireload2x.md, commit 8c3c179): within the 1 % of architecture section 3; not run again at the crossings (before the boost pair -2.47 to -2.82 % at ss 0 C and ff 105 C, 0.665 V, doc/crossings.md, commit 17f9c0d) |
 | block-kv-spread | K_v spread over the central 80 % of the window 13.7 % at ss 0 C and 10.7 % at ff 0 C (vco bench, 2026-12-20), over the +-10 % aim of review R2; 12.9 % at ss 0 C with passives -15 % (doc/crossings.md, commit 17f9c0d) |
-| run-cost-deck | the 45-minute limit is missed: the clean-clone sign-off of commit 78c527c (2026-12-23, alone on 8 cores, the whole-loop deck at about 4.2 s of CPU a simulated ns) took 46.2 min and 290.6 core-minutes (spec 2094 s, faults 613 s), over the 220-core-minute aim, with eleven bench model runs at 538-925 s (rows bandwidth_fast_cold, peaking_fast_cold and relock_hot add six; ff at 0 C, 0.735 V repeats the ff corner's conditions); the run of commit 0a94a35 took 39.0 min and 179.0 core-minutes; the slower machine (deck above 9 s/ns) was not run; doc/cost.md |
+| run-cost-deck | the 35-minute and 220-core-minute aims are missed: the clean-clone sign-off of commit a608298 (2026-12-23, alone on 8 cores, the whole-loop deck at about 4.2 s of CPU a simulated ns) took 37.6 min and 231.4 core-minutes (spec 1683 s, faults 528 s), within the 45-minute limit, with bench agree at 947-1046 s a corner and bench model or model_ends at ten points (451-672 s); the slower machine (deck above 9 s/ns, about 1.5 times this run) was not run; doc/cost.md |
 | budget-jitter | architecture section 8's jitter budget of 1.0 ps (ring 0.7, detector and Rz 0.5, reference 0.2) is missed though the row is met: jitter_ps 1.94-2.68 ps (model/blumodel on tests/cases/tables of commit 8c3c179), with ring 1.5-2.7 ps and Rz 0.6-0.9 ps by source on the tables of commit 4483798 (doc/jitter.md); the ring's tail and V-to-I devices give 86-100 % of its noise |
 | budget-duty | architecture section 8's duty budget (systematic +-0.5 %, mismatch 3 sigma +-1 %) is missed though the rows are met: 3 sigma 1.7-1.9 %, ff nominal 49.43 % (bench buffer at tt, ss, ff on commit fb44b16, doc/buffer.md) |
 | h17-pullin-ff | architecture section 3 (gmcell row, review H17): model case H17 (make -C model pullin, 30 ns gate) on tests/cases/tables (the detector at every band the loop uses, 2026-12-23) pulls 0.6 rad in within 20-28 ns at tt and ss both ways and at ff from +0.6 rad (20 ns), but from -0.6 rad at ff takes 72 ns at every N (pw 2, bands 1-5; on the tables of commit 8c3c179, one band's curves for every N, only N = 16 took 60 ns): the ff detector is steeper before its zero than after it, so the phase overshoots past +0.1 rad and decays with the loop zero's time constant (doc/loop.md); pw 3 there would put ff devices at 105 C, 0.735 V over 25 MHz (26.1-26.8 MHz, model/trimgen on those tables); bench loop at ff (pw 2, N = 16; signoff run --only spec on commit 8c3c179) read tie_pp_ps 2.053 from the specification's start, but its error was 1.8 ps from the final value when the window opened and within 1 ps only from 61 ns, against the 1 ps at the window's start that review H17 asks |
@@ -108,9 +110,9 @@ The whole transistor deck at each corner, started from the model's locked state 
 
 | corner | N | band | pw | vctl at lock (V) | K_v (GHz/V) | TIE pp (ps) | TIE rms (ps) | spur f_ref (dBc) | spur f_ref/2 (dBc) | agree error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 11 | 3 | 0.2996 | 5.535 | 3.436 | 0.748 | -47.22 | -58.7 | 1.7 |
-| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 4.414 | 1.101 | -44.82 | -56.29 | 2.8 |
-| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 2.004 | 0.48 | -60.79 | -63.54 | 6.9 |
+| tt | 20 | 11 | 3 | 0.2996 | 5.535 | 3.453 | 0.748 | -47.26 | -58.4 | 1.7 |
+| ss | 20 | 15 | 4 | 0.3003 | 4.212 | 4.407 | 1.101 | -44.84 | -56.3 | 2.8 |
+| ff | 16 | 1 | 2 | 0.2906 | 4.147 | 2.095 | 0.504 | -60.64 | -63.6 | 7.3 |
 
 ### Output duty cycle over mismatch
 
@@ -130,21 +132,21 @@ The model's cold lock from reset release at each corner and N, with the band and
 
 | corner | N | band | pw | bandwidth (MHz) | peaking (dB) | lock (µs) | relock +1 % (ns) | relock −1 % (ns) | FLL decay (1/µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 8 | 3 | 20.46 | 1.012 | 0.8 | 138.6 | 173.7 | 56.73 |
-| tt | 17 | 9 | 3 | 20.7 | 1.002 | 0.944 | 170.3 | 177.8 | 58.13 |
-| tt | 18 | 10 | 3 | 20.43 | 1.016 | 0.712 | 146.5 | 181.8 | 59.48 |
-| tt | 19 | 10 | 3 | 20.46 | 0.9796 | 0.776 | 154.5 | 177.8 | 55.56 |
-| tt | 20 | 11 | 3 | 21.33 | 0.9811 | 0.824 | 138.6 | 177.8 | 57.83 |
-| ss | 16 | 13 | 4 | 20.91 | 0.7859 | 0.784 | 134.7 | 161.6 | 65.12 |
-| ss | 17 | 14 | 4 | 17.01 | 0.8978 | 0.856 | 146.5 | 177.8 | 55.14 |
+| tt | 16 | 8 | 3 | 20.46 | 1.012 | 0.8 | 130.7 | 165.7 | 56.73 |
+| tt | 17 | 9 | 3 | 20.7 | 1.002 | 0.952 | 130.7 | 165.7 | 58.13 |
+| tt | 18 | 10 | 3 | 20.43 | 1.016 | 0.712 | 138.6 | 161.6 | 59.48 |
+| tt | 19 | 10 | 3 | 20.46 | 0.9796 | 0.776 | 146.5 | 165.7 | 55.56 |
+| tt | 20 | 11 | 3 | 21.33 | 0.9811 | 0.824 | 130.7 | 165.7 | 57.83 |
+| ss | 16 | 13 | 4 | 20.91 | 0.7859 | 0.784 | 126.7 | 153.5 | 65.12 |
+| ss | 17 | 14 | 4 | 17.01 | 0.8978 | 0.856 | 138.6 | 169.7 | 55.14 |
 | ss | 18 | 14 | 4 | 19.26 | 0.8484 | 0.8 | 118.8 | 133.3 | 60.16 |
-| ss | 19 | 15 | 4 | 17.78 | 0.8734 | 0.704 | 118.8 | 173.7 | 57.61 |
+| ss | 19 | 15 | 4 | 17.78 | 0.8734 | 0.704 | 118.8 | 165.7 | 57.61 |
 | ss | 20 | 15 | 4 | 16.38 | 0.9479 | 0.816 | 122.8 | 125.3 | 50.91 |
-| ff | 16 | 1 | 2 | 15.09 | 1.645 | 0.76 | 154.5 | 173.7 | 53.1 |
-| ff | 17 | 2 | 2 | 16.23 | 1.533 | 0.888 | 154.5 | 165.7 | 52.75 |
-| ff | 18 | 3 | 2 | 17.21 | 1.455 | 0.736 | 154.5 | 165.7 | 52.51 |
-| ff | 19 | 4 | 2 | 17.22 | 1.471 | 0.728 | 154.5 | 165.7 | 52.92 |
-| ff | 20 | 5 | 2 | 17.32 | 1.41 | 0.72 | 154.5 | 165.7 | 53.31 |
+| ff | 16 | 1 | 2 | 15.09 | 1.645 | 0.76 | 146.5 | 165.7 | 53.1 |
+| ff | 17 | 2 | 2 | 16.23 | 1.533 | 0.872 | 146.5 | 157.6 | 52.75 |
+| ff | 18 | 3 | 2 | 17.21 | 1.455 | 0.736 | 146.5 | 157.6 | 52.51 |
+| ff | 19 | 4 | 2 | 17.22 | 1.471 | 0.728 | 146.5 | 157.6 | 52.92 |
+| ff | 20 | 5 | 2 | 17.32 | 1.41 | 0.72 | 146.5 | 157.6 | 53.31 |
 
 ## Frequency loop: pump currents and filter
 
@@ -158,7 +160,7 @@ The frequency loop's charge pump at each corner, read from the run's pump table 
 
 ## Warm-up with the band kept (review R7)
 
-The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit ebdc6e2) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
+The outage of a loop that locks cold and then warms with its band kept. The figure comes from the model on the run's block tables of each corner, not from a transistor run: the review case R7/S3 (`cases --only r7`, model/tests/cases.cpp; the model as last changed in commit a608298) locks from reset at N = 16 and 20, then slows the ring by 9 % (its drift from 0 to 105 °C) over 20 µs with the band kept and runs 3 µs more. The outage is the time with lock low, counted at the reference edges; the worst over N is given, and the number of N whose band changed.
 
 | corner | worst outage (ns) | worst lock drops | band changed |
 |---|---|---|---|
@@ -202,7 +204,7 @@ Average supply power of each leaf block in the whole transistor loop at typical,
 | gmcell | 0.0574 |
 | div2 | 0.004 |
 | rdiv2 | 0.0007 |
-| div23 | 0.0032 |
+| div23 | 0.0034 |
 | divio | 0.0044 |
 | pfd | 0.0003 |
 | dzd | 0.0001 |
@@ -239,7 +241,7 @@ No analog block is drawn on ASAP7, so the analog area is given as device counts 
 
 Instances in blusampler: bias ×1, cp ×1, detector ×1, div2 ×1, div23 ×4, divider ×1, dzd ×1, gmcell ×1, lpf ×1, outbuf ×1, pfd ×1, pulser ×1, rdiv2 ×1, ring ×1, sampler ×1 (rdiv2 is the reference divide-by-2, static; div2 the ring's prescaler).
 
-The logic (blu_ctrl) after the OpenROAD flow at typical: area 354 µm², 3084 cells, utilisation 45 % (bench flow, the run named above).
+The logic (blu_ctrl) after the OpenROAD flow at typical: area 355 µm², 3107 cells, utilisation 45 % (bench flow, the run named above).
 
 ## Ports
 
