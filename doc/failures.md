@@ -1010,3 +1010,7 @@ stops fails its bench, see "Bench gates" below). The start-up deck ties en and
   (1.0025) and tt_v0735_t0 (0.995).** Cause: a crossing to the far edge after two quiet readings, and the
   FLL creeping onto the dn edge where flags set with little or no charge. Open: the pump's and the dead
   zone's shape at the edge.
+- **Row relock_hot read 205.9 ns at tt, 105 C, 0.665 V (N = 20, +1 %, step on r2's rise), once the
+  divider divided there** (bench model_ends' own tables, clean-clone sign-off of commit a608298). Cause:
+  the same narrow-window count; the same tables with both pump currents at 0.98-1.02 read at most 166.3 ns.
+  Open after the three attempts above (signoff/pending).
